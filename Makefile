@@ -1,0 +1,35 @@
+# glarcwire lane
+
+PYTHON ?= python3
+VENV := .venv
+RUN := build/signoff/lane.sim.lane/spec/lane/tt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all lane test tests signoff venv clean
+
+all: test
+
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+venv: $(VENV)/ready
+
+# lane bench at the typical corner, with its eye plot
+lane: venv
+	signoff sim signoff/lane.toml lane --corner tt
+	python benches/eye_plot.py $(RUN)/eye.npz doc/plots/eye_tt.png
+
+# measurement tests, then the whole sign-off
+test: tests signoff
+
+tests: venv
+	python -m pytest -q tests
+
+signoff: venv
+	@status=0; signoff run signoff/lane.toml || status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+"""Supply energy"""
+
+import math
+from collections.abc import Mapping
+
+import numpy as np
+
+from .eye import check_trace
+
+
+def supply_energy(t, current, voltage, start, stop):
+    """Energy (J) delivered by one supply over [start, stop].
+
+    t (s) and current (A) are the simulator's trace of a voltage source's current,
+    signed as ngspice reports it: positive into the + terminal, so a source that
+    delivers power shows a negative current. voltage (V) is the source's value, a
+    scalar or an array on the same time points. The power -current * voltage is
+    integrated by the trapezoidal rule on the trace's own time steps, with the power
+    interpolated linearly at the window ends. A supply that delivers energy gives a
+    positive result, one that absorbs energy a negative one. The window must lie
+    inside the trace.
+    """
+    t, current = check_trace(t, current, "current")
+    try:
+        voltage = np.asarray(voltage, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"voltage is not numeric: {error}") from None
+    if voltage.ndim == 0:
+        voltage = np.full_like(t, voltage)
+    if voltage.shape != t.shape:
+        raise ValueError(f"voltage must be a scalar or match t's {t.size} points, got shape {voltage.shape}")
+    if not np.isfinite(voltage).all():
+        raise ValueError("voltage holds NaN or infinite values")
+
+    # check the window
+    start, stop = _number(start, "start"), _number(stop, "stop")
+    if stop <= start:
+        raise ValueError(f"window is empty: start {start} s, stop {stop} s")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start * 1e9:.4f} ns to {stop * 1e9:.4f} ns lies outside the trace, "
+                         f"{t[0] * 1e9:.4f} ns to {t[-1] * 1e9:.4f} ns")
+
+    # integrate the delivered power between the window ends
+    power = -current * voltage
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, power)], power[inside], [np.interp(stop, t, power)]))
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2)
+
+
+def energy_per_bit(energies, bits):
+    """Energy per bit (J/bit): the energies of all supplies (J) summed, over `bits`.
+
+    energies is a sequence of energies or a mapping of supply name to energy. The
+    sum is exact to rounding whatever the order of the supplies.
+    """
+    if isinstance(energies, Mapping):
+        energies = list(energies.values())
+    try:
+        values = np.asarray(list(energies), dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"energies are not numeric: {error}") from None
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("energies must be a non-empty list of numbers")
+    if not np.isfinite(values).all():
+        raise ValueError("energies hold NaN or infinite values")
+    if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
+        raise ValueError(f"bits must be a positive integer, got {bits!r}")
+    return math.fsum(values) / int(bits)
+
+
+def _number(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {number}")
+    return number
