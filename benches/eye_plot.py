@@ -18,14 +18,14 @@ def main(source, destination):
     print(f"eye_plot: folding {count} bits from {source}")
 
     # Resample two UI around each sampling instant
-    offsets = np.linspace(-ui, ui, 161)
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    offsets = np.linspace(-ui, ui, 81)
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     for index in range(count - 1):
         centre = start + index * ui + phase
         axes.plot(offsets * 1e12, np.interp(centre + offsets, time_axis, slicer) * 1e3,
                   color="tab:blue", linewidth=0.4, alpha=0.25)
     axes.axvline(0.0, color="0.4", linewidth=0.8, linestyle=":")
-    axes.set_xlabel("time from the best sampling phase (ps)")
+    axes.set_xlabel("time from the eye centre (ps)")
     axes.set_ylabel("differential slicer input (mV)")
     axes.set_title(str(run["title"]) if "title" in run.files else "Slicer input eye (schematic)")
     axes.grid(True, linewidth=0.3)

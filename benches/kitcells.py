@@ -15,7 +15,8 @@ PORTS = {"BUFx2_ASAP7_75t_R": "A VDD VSS Y", "DFFHQNx1_ASAP7_75t_R": "CLK D QN V
 
 def extract(cells, destination):
     """Write the named kit cells as a netlist that the OSDI model accepts: device names M...
-    become N..., and the drawn width, which BSIM-CMG does not take (nfin sets it), is dropped."""
+    become N..., the drawn width, which BSIM-CMG does not take (nfin sets it), is dropped, and
+    each device gets the junction geometry of its fins (27 nm pitch, 44 nm of diffusion)."""
     path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBRARY
     if not path.is_file():
         raise FileNotFoundError(f"kit cell library {path} is missing")
@@ -30,6 +31,9 @@ def extract(cells, destination):
         for line in match[0].split("\n"):
             if re.match(r"M\w+ ", line):
                 line = re.sub(r" w=\S+", "", "N" + line[1:], flags=re.I)
+                fins = int(re.search(r"nfin=(\d+)", line)[1])
+                area, perimeter = fins * 1.19e-15, 2 * (fins * 27e-9 + 44e-9)
+                line += f" asej={area:.4g} adej={area:.4g} psej={perimeter:.4g} pdej={perimeter:.4g}"
             lines.append(line)
     Path(destination).write_text("\n".join(lines) + "\n")
     return destination

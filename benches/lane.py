@@ -29,7 +29,7 @@ KIT_CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 4 * UI
-STEP = 0.5e-12
+STEP = 1e-12
 
 # Bench clocks: 0.3 V a side around mid-supply, 15 ps 10-90% edges, 50 ohm and a 150 fF pad.
 # The positive side crosses mid-supply upwards at CLOCK_START.
@@ -39,13 +39,13 @@ CLOCK_SWING = 0.3
 FORWARD_SKEW = 27e-12
 
 # Sequence: reset and electrical idle, then data. Warm-up and window are counted in bits.
-RESET_RELEASE = 0.8e-9
-IDLE_RELEASE = 1.6e-9
+RESET_RELEASE = 0.5e-9
+IDLE_RELEASE = 1.0e-9
 WARMUP_BITS = 64
 COMPARED_BITS = 254
 PERIOD_BITS = 127
 PIPELINE_BITS = 10
-TAIL = 1.2e-9
+TAIL = 0.3e-9
 ROUTE_FLIGHT = 28e-12
 
 # The lane's one mismatch draw: 7.07 mV on each device of each matched pair.
@@ -55,18 +55,21 @@ DEVICE_SIGMA = 7.07e-3
 # Codes until the logic sets them: mid-scale.
 RP_CODE = 4
 TRIM_CODE = 32
-DELAY_CODES = list(range(0, 64, 4)) + [63]
+DELAY_CODES = [0, 16, 32, 48, 63]
 
 # Demux order: received bit i of each group is RX output RECEIVED[i][0] sampled RECEIVED[i][1]
 # quarter-rate clocks later. The serialiser's order is read from the transmitter timing run.
-RECEIVED = [(0, 0), (2, 0), (1, 0), (3, 0)]
-LAUNCH_AFTER_CK4 = 60e-12
+RECEIVED = [(2, 0), (0, 0), (3, 0), (1, 0)]
+LAUNCH_AFTER_CK4 = 125e-12
 
 # Aggressors: ideal drivers behind the nominal crdw network, edges half a UI after the victim's.
+# Rp is the large-signal value of the triode resistor at code 4; the bias tap is the wires' level.
 AGGRESSOR_EDGE = 12e-12
-NOMINAL_CS = 200e-15
-NOMINAL_RP = 4e3
-NOMINAL_RL = 4e3
+NOMINAL_RS = 100.0
+NOMINAL_CS = 250e-15
+NOMINAL_RP = 8.3e3
+NOMINAL_RL = 2e3
+NOMINAL_TAP = 0.39
 NOMINAL_RX_COUPLING = 200e-15
 NOMINAL_RX_BIAS = 25e3
 
@@ -97,8 +100,12 @@ def setting(args):
     folder.mkdir(parents=True, exist_ok=True)
     overrides = {"wirescale": args.wirescale} if args.wirescale else {}
     (folder / "header.spice").write_text(corner.header(args.corner, **overrides))
-    source = ROOT / "circuits" / ("behavioural" if args.twins else "")
-    (folder / "cells.spice").write_text("\n".join((source / f"{cell}.sp").read_text() for cell in CELLS))
+    twins = CELLS if args.twins == "all" else [name for name in (args.twins or "").split(",") if name]
+    unknown = set(twins) - set(CELLS)
+    if unknown:
+        fail(f"no such cells: {', '.join(sorted(unknown))}")
+    (folder / "cells.spice").write_text("\n".join(
+        (ROOT / "circuits" / ("behavioural" if cell in twins else "") / f"{cell}.sp").read_text() for cell in CELLS))
     os.environ.update(corner.spice_environment(folder / "spice"))
     return Setting(args.corner, corner.corners()[args.corner]["vdd"], str(folder / "header.spice"),
                    str(folder / "cells.spice"), folder)
@@ -127,6 +134,12 @@ def instance_parameters(draw, level):
     return " ".join(f"{name}={value:.6g}" for (owner, name), value in draw.items() if owner == level)
 
 
+def grid(moment):
+    """A source corner on the 0.1 ps grid, written in ps. Corners of different sources are then
+    equal or at least 0.1 ps apart: breakpoints a rounding error apart stall the time step."""
+    return f"{round(moment * 1e13) / 10:.1f}p"
+
+
 def pwl(name, positive, negative, sequence, start, period, edge, low, high):
     """A PWL source pair from a bit sequence: value changes at start + k * period, linear edges."""
     points = [(0.0, sequence[0])]
@@ -138,7 +151,7 @@ def pwl(name, positive, negative, sequence, start, period, edge, low, high):
     for node, invert in ((positive, False), (negative, True)):
         if node is None:
             continue
-        pairs = [f"{moment:.6e} {high if (bit ^ invert) else low:.4f}" for moment, bit in points]
+        pairs = [f"{grid(moment)} {high if (bit ^ invert) else low:.4f}" for moment, bit in points]
         body = "\n".join("+ " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
         lines.append(f"V{name}{'n' if invert else 'p'} {node} 0 PWL(\n{body} )")
     return "\n".join(lines)
@@ -166,19 +179,21 @@ def clock(name, positive, negative, delay, vdd):
 def control(name, node, value_before, value_after, moment, vdd):
     """A static control from logic: a real edge through 1 kohm."""
     before, after = value_before * vdd, value_after * vdd
-    return (f"V{name} {node}_source 0 PWL(0 {before} {moment:.4e} {before} {moment + 20e-12:.4e} {after})\n"
+    return (f"V{name} {node}_source 0 PWL(0 {before} {grid(moment)} {before} {grid(moment + 20e-12)} {after})\n"
             f"R{name} {node}_source {node} 1k")
 
 
 def code(name, nodes, value, vdd):
-    return "\n".join(f"V{name}{bit} {node} 0 {vdd if (value >> bit) & 1 else 0}" for bit, node in enumerate(nodes))
+    """A register's bits, each through 1 kohm: ideal sources straight on the gates stalled the time step."""
+    return "\n".join(f"V{name}{bit} {node}_source 0 {vdd if (value >> bit) & 1 else 0}\nR{name}{bit} {node}_source {node} 1k"
+                      for bit, node in enumerate(nodes))
 
 
 def preamble(run, title):
     return (f"{title}\n.include {run.header}\n.include {run.netlist}\n"
             f".include {ROOT}/circuits/lane_tx.sp\n.include {ROOT}/circuits/lane_rx.sp\n"
             f".include {ROOT}/channel/interposer.sp\n.include {run.folder}/kitcells.sp\n"
-            ".option method=gear\n")
+            ".option method=gear klu\n")
 
 
 def simulate(run, name, deck, stop, vectors):
@@ -186,7 +201,7 @@ def simulate(run, name, deck, stop, vectors):
     data = run.folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     deck += (f"\n.tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             f"option numdgt=9\nrun\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
+             f"option numdgt=9\noptran 0 0 0 5p 1n 0\nrun\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
     (run.folder / f"{name}.sp").write_text(deck)
     print(f"lane: simulating {name} to {stop * 1e9:.1f} ns at {run.corner}", flush=True)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
@@ -240,7 +255,8 @@ def transmitter(run, draw, quarter, launch, vdd):
              code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd)]
     for index, stream in enumerate(quarter):
         parts.append(pwl(f"d{index}", f"d{index}_source", None, stream, launch, WORD_PERIOD, 15e-12, 0.0, vdd))
-        parts.append(f"Xbuf{index} d{index}_source vdd_bench 0 d{index} BUFx2_ASAP7_75t_R")
+        parts.append(f"Rd{index} d{index}_source d{index}_buffer 50")
+        parts.append(f"Xbuf{index} d{index}_buffer vdd_bench 0 d{index} BUFx2_ASAP7_75t_R")
     parts.append(f"Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn ck4 vdd_tx 0 lane_tx "
                  f"{instance_parameters(draw, 'lane_tx')}")
     return "\n".join(parts)
@@ -248,18 +264,19 @@ def transmitter(run, draw, quarter, launch, vdd):
 
 def aggressors(victim_phase, first_bit, count, vdd):
     """Pairs A and B: PRBS9 and PRBS11 behind the nominal network, edges half a UI after the victim's."""
-    parts = ["Vbias_agg agg_bias 0 {vdd/2}"]
+    parts = [f"Vbias_agg agg_bias 0 {NOMINAL_TAP}", "Vrx_agg agg_rx 0 {vdd/2}"]
     start = victim_phase + UI / 2
     for pair, order in (("a", 9), ("b", 11)):
         sequence = prbs(order, count)
         parts.append(pwl(f"agg{pair}", f"agg_{pair}p", f"agg_{pair}n", sequence, start, UI, AGGRESSOR_EDGE, 0.0, vdd))
         for side in "pn":
             drive, wire = f"agg_{pair}{side}", f"tx_{pair}{side}"
-            parts += [f"Cs_{pair}{side} {drive} {wire} {NOMINAL_CS:.4e}",
-                      f"Rp_{pair}{side} {drive} {wire} {NOMINAL_RP:.4e}",
+            parts += [f"Rs_{pair}{side} {drive} {drive}_x {NOMINAL_RS:.4e}",
+                      f"Cs_{pair}{side} {drive}_x {wire} {NOMINAL_CS:.4e}",
+                      f"Rp_{pair}{side} {drive}_x {wire} {NOMINAL_RP:.4e}",
                       f"Rl_{pair}{side} {wire} agg_bias {NOMINAL_RL:.4e}",
                       f"Cc_{pair}{side} rx_{pair}{side} afe_{pair}{side} {NOMINAL_RX_COUPLING:.4e}",
-                      f"Rb_{pair}{side} afe_{pair}{side} agg_bias {NOMINAL_RX_BIAS:.4e}"]
+                      f"Rb_{pair}{side} afe_{pair}{side} agg_rx {NOMINAL_RX_BIAS:.4e}"]
     return "\n".join(parts), start
 
 
@@ -312,16 +329,16 @@ def serial_order(moments, values, quarter, launch):
 def transmitter_timing(run, draw, ck4_phase, vdd):
     """Serialiser order, driver edge phase and the data's phase at the slicer input, with the
     route and the RX input stage as load."""
-    words = int((IDLE_RELEASE + 48 * WORD_PERIOD) / WORD_PERIOD)
+    words = int((IDLE_RELEASE + 32 * WORD_PERIOD) / WORD_PERIOD)
     generator = np.random.default_rng(DRAW_SEED)
     quarter = [generator.integers(0, 2, words, dtype=np.uint8) for _ in range(4)]
     launch = ck4_phase + LAUNCH_AFTER_CK4
     deck = "\n".join([preamble(run, "* lane transmitter timing"), supplies(),
                       transmitter(run, draw, quarter, launch, vdd),
                       "Xroute 0 0 tx_vp tx_vn 0 0 0 0 rx_vp rx_vn 0 0 0 interposer",
-                      "Vcal cal 0 0",
+                      code("cal", ["cal"], 0, vdd),
                       "Xafe rx_vp rx_vn ap an cal vdd_rx 0 rx_afe"])
-    stop = IDLE_RELEASE + 40 * WORD_PERIOD
+    stop = IDLE_RELEASE + 26 * WORD_PERIOD
     data = simulate(run, "timing", deck, stop, ["v(xtx.dp)", "v(xtx.dn)", "v(ap)", "v(an)"])
     late = data["time"] > IDLE_RELEASE + 8 * UI
     drive = (data["v(xtx.dp)"] - data["v(xtx.dn)"])[late]
@@ -353,14 +370,14 @@ def clock_delays(run, draw, vdd):
                   f"Xdly{index} ckr{index} ckrb{index} ck{index} ckb{index} {' '.join(nodes)} vdd_rx 0 clk_dly",
                   f"Cload{index} ck{index} 0 7f",
                   f"Cloadb{index} ckb{index} 0 7f"]
-    stop = CLOCK_START + 24 * CLOCK_PERIOD
+    stop = CLOCK_START + 12 * CLOCK_PERIOD
     vectors = [f"v(ck{index})" for index in range(len(DELAY_CODES))]
     data = simulate(run, "delays", "\n".join(parts), stop, vectors)
     reference = CLOCK_START + FORWARD_SKEW
     delays = []
     for index in range(len(DELAY_CODES)):
         edges = crossings(data["time"], data[f"v(ck{index})"], vdd / 2)
-        edges = edges[edges > stop - 6 * CLOCK_PERIOD]
+        edges = edges[edges > stop - 4 * CLOCK_PERIOD]
         if len(edges) < 3:
             fail(f"clock delay sweep: code {DELAY_CODES[index]} gives no clock")
         delays.append(phase_of(edges - reference, CLOCK_PERIOD))
@@ -369,11 +386,12 @@ def clock_delays(run, draw, vdd):
 
 
 def choose_delay_code(delays, eye_phase):
-    """The code whose slicer clock edge lands nearest the eye's centre, nearest mid-range on a tie."""
+    """The code whose slicer clock edge lands nearest the eye's centre. Of the codes within 1 ps
+    of the best, the one nearest mid-range is taken, away from the ends of the delay line."""
     sampling = (CLOCK_START + FORWARD_SKEW + delays) % UI
     error = np.abs((sampling - eye_phase + UI / 2) % UI - UI / 2)
-    score = error + 1e-15 * np.abs(np.arange(64) - 32)
-    best = int(np.argmin(score))
+    near = np.nonzero(error <= error.min() + 1e-12)[0]
+    best = int(near[np.argmin(np.abs(near - 32))])
     return best, float(error[best])
 
 
@@ -386,7 +404,7 @@ def lane_deck(run, draw, sequence, order, launch, words, victim_phase, delay_cod
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn 0 interposer",
              clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
              control("rstrx", "rstb_rx", 0, 1, RESET_RELEASE, vdd),
-             "Vcal cal 0 0",
+             code("cal", ["cal"], 0, vdd),
              code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
              code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
              code("c", [f"c{bit}" for bit in range(6)], delay_code, vdd),
@@ -414,7 +432,7 @@ def main():
     parser = argparse.ArgumentParser(description="The whole lane on transistors at one corner.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wirescale", type=float)
-    parser.add_argument("--twins", action="store_true", help="behavioural twins in place of the transistor blocks")
+    parser.add_argument("--twins", help="comma-separated cells (or 'all') to run as behavioural twins, outside signoff")
     parser.add_argument("--folder")
     args = parser.parse_args()
     started = time.time()
@@ -437,7 +455,7 @@ def main():
           f"sampling {miss * 1e12:.1f} ps from the eye centre", flush=True)
 
     # Simulate the whole lane
-    stop = IDLE_RELEASE + (WARMUP_BITS + COMPARED_BITS + 40) * UI + TAIL
+    stop = IDLE_RELEASE + (WARMUP_BITS + 2 + PIPELINE_BITS + COMPARED_BITS + 8) * UI + TAIL
     launch = ck4_phase + LAUNCH_AFTER_CK4
     words = int(stop / WORD_PERIOD) + 2
     sequence = prbs(7, 4 * words + 16)
@@ -479,8 +497,11 @@ def main():
         edges[pair] = int(np.count_nonzero((arrival >= start + opening.phase - UI / 2) &
                                            (arrival < stop_window + opening.phase - UI / 2)))
 
-    np.savez(run.folder / "eye.npz", time=data["time"], slicer=slicer, start=start, phase=opening.phase,
-             ui=UI, lag=opening.lag, labels=sequence, bits=COMPARED_BITS)
+    centre = opening.centre if opening.centre is not None else opening.phase
+    window = (data["time"] > start - 2 * UI) & (data["time"] < stop_window + 2 * UI)
+    np.savez(run.folder / "eye.npz", time=data["time"][window], slicer=slicer[window], start=start, phase=centre,
+             ui=UI, bits=COMPARED_BITS,
+             title=f"Slicer input eye, lane bench at {run.corner}, {COMPARED_BITS} bits (schematic)")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"lane: done in {time.time() - started:.0f} s wall", flush=True)
     print(f"errors = {result.errors}")

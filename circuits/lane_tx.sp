@@ -1,8 +1,10 @@
 * glarcwire transmitter
 .subckt lane_tx d0 d1 d2 d3 ckinp ckinn rstb idle rp0 rp1 rp2 wp wn ck4 vdd vss
++ mm_rcv_inp_n=0 mm_rcv_inp_p=0 mm_rcv_inn_n=0 mm_rcv_inn_p=0
 
-* forwarded clock source side
+* clock receiver and quarter-rate divider
 Xrcv ckinp ckinn ck8 ck8b vdd vss clk_rcv
++ mm_inp_n={mm_rcv_inp_n} mm_inp_p={mm_rcv_inp_p} mm_inn_n={mm_rcv_inn_n} mm_inn_p={mm_rcv_inn_p}
 Xdiv ck8 ck8b rstb ck4 ck4b vdd vss div2
 
 * 4:2:1 serialiser

@@ -1,11 +1,7 @@
 * crdw_bias behavioural twin
 .subckt crdw_bias dp dn wp wn vdd vss
-* load resistors to mid-supply
-Bmid mid vss V = 0.5*v(vdd,vss)
-Rp wp mid 4k
-Rn wn mid 4k
-
-* small transconductor from the driver side
-Gp vss wp dp mid 20u
-Gn vss wn dn mid 20u
+* load resistors to a 0.39 V tap
+Btap tap vss V = 0.39
+Rp wp tap 2k
+Rn wn tap 2k
 .ends crdw_bias

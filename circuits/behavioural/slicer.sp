@@ -1,5 +1,5 @@
 * slicer behavioural twin
-.subckt slicer inp inn ck t0 t1 t2 t3 t4 t5 outp outn vdd vss
+.subckt slicer inp inn ck t0 t1 t2 t3 t4 t5 outp outn vdd vss mm_inp=0 mm_inn=0 mm_nlatchp=0 mm_nlatchn=0 mm_platchp=0 mm_platchn=0
 Bck k vss V = 0.5*(1+tanh((v(ck,vss)-0.5*v(vdd,vss))/0.02))
 
 * threshold from the offset-binary trim, 1.5 mV a code
