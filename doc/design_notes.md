@@ -1,0 +1,218 @@
+# Design notes
+
+Each entry records a failure met while the lane was designed: what failed, its cause and the fix. Figures are schematic, from the block decks in benches/ or the lane bench at the corner named.
+
+## Route
+
+### Skin branches went negative
+
+Series R||L blocks fitted to the resistance alone gave a negative middle branch, because each block turns on as f squared. The skin model is now three parallel R-L branches fitted to the complex impedance rdc*sqrt(1+j*f/4GHz) with corners at 3, 15 and 100 GHz. Every branch is positive and the worst error is 8% up to 40 GHz.
+
+### No pi in parameters
+
+ngspice stopped with "Undefined parameter [pi]" on the branch inductances. The expressions use 6.2832 instead.
+
+### Include not found
+
+With a relative `--folder`, `benches/corner.py` gave ngspice a relative start-up folder while ngspice ran inside the run folder, so the start-up file that loads the OSDI model and sets the source path was never read, and `.include channel/interposer.sp` failed. The script now resolves the folder to an absolute path.
+
+### Fit deck off by 0.013 dB
+
+The first fit deck tied the aggressor ends to ground, which gave 2.675 dB where the bench gave 2.687 dB with the same resistance. The fit deck now terminates every end in 50 ohm as the bench does.
+
+### Dielectric branches too narrow
+
+R-C branches at 2 and 20 GHz held the loss tangent only within 38% from 1 to 60 GHz. They now sit at 1.5 and 25 GHz and are fitted from 1 to 40 GHz, within 12%.
+
+## Clock receiver, divider and serialiser
+
+### Receiver duty cycle with resistor-feedback bias
+
+The first receiver biased each input inverter with 80 kohm from its own output. Its duty cycle read 55 % after 2 ns, because in large signal the bias follows the output average, not the trip point, and 80 kohm with 40 fF took several nanoseconds to settle. A replica inverter shared by both sides through 10 kohm now sets the bias, and the duty-cycle error is under 0.5 %.
+
+### Reset retiming at ss
+
+The retiming flops first used 1-fin RVT devices. At ss their 2-high NOR pull-ups resolved so slowly that the divider started two edges late and the serialiser bench read 45 errors in 80 bits, and at ff the operating point did not converge. The retiming devices are now LVT with 2-fin NOR pull-ups.
+
+### Divider duty cycle
+
+With a 3-fin NOR pull-up stack in the slave, q rose later than it fell and its duty cycle was 48.3 % at tt and 47.4 % at ss. A 5-fin stack overshot to 53 %. The stack is now 4 fins and the duty cycle is 50.6 % to 50.7 % at all corners.
+
+### Stimulus buffer in the testbench
+
+The kit's extracted BUFx2_ASAP7_75t_R needed about 13 Newton iterations a step because of its 10 micro-ohm straps, and the schematic view without junction geometry aborted within 0.5 ns. The testbench now copies the schematic view from the kit's CDL netlist, adds junction geometry and drives it through 50 ohm.
+
+### Transient aborts after 3.7 ns
+
+Runs with 0.5 ps steps aborted between 3.9 and 4.1 ns with a time step of 6.25e-25 s. Beyond 2^-28 s (3.73 ns) that step is finer than the spacing of double-precision time values, so time cannot advance. Runs longer than 3.7 ns use 1 ps steps, and the 3.2 ns receiver runs keep 0.5 ps.
+
+### Clock stopped at its mean
+
+Without hysteresis, a -10 mV offset on one input device made the receiver output fall about 1 ns into the stop, as the charge left on the coupling capacitors decayed against the offset. The restart then gave div2 one extra edge and its phase moved by one 8 GHz cycle. The 120 kohm hysteresis resistors fixed it, as the next section shows.
+
+## Driver and capacitive-resistive wire
+
+### Far end overshoots with a strong driver
+
+With a 60 ohm source the far-end differential overshot to 650 mVpp against a settled level of 280 mVpp and rang for about a UI. The route is unterminated at both ends, and a fast step through Cs launches a wave that doubles at the open far end. About 150 to 200 ohm of source resistance damps it. The final inverters were made strong (70 to 100 ohm) to keep the skew low, and a 100 ohm resistor was added in series in `crdw`.
+
+### Operating point fails at the fast corner
+
+The first Rp used two transmission gates in series for every code weight. With a segment switched off, its middle node connects only through off devices, and at ff (0 C) the operating point did not converge. Rp is now one fixed gate in series with the coded gates, which share a node that the fixed gate always drives. A node carrying only its wire-load capacitor (a leftover stack node) made the matrix singular in the same way and was removed.
+
+### p/n skew of 3 to 6 ps at the slow corner
+
+The true and complement paths were first split directly after the 3-fin input inverter. At ss that inverter could not drive the split, the cross-coupled keepers fought it, and the split nodes took about 100 ps to switch. A fanout-3 buffer was inserted before the split, the keepers were cut to a third of the split inverter and the pass gate was reduced to 4 fins. The skew is now below 0.8 ps at every corner.
+
+### Common mode drops in idle
+
+With both driver outputs low, Rp pulls both wires towards ground. The push-pull transconductor alone let the common mode fall 60 to 120 mV below its data level at tt, depending on its sizing, which the AC-coupled receiver would see as a step on leaving idle. A series pull-up gated by both driver outputs was added. It conducts only in idle and holds the idle level within 10 mV of the data level at tt and ss (10 mV low at ff).
+
+### Time step too small at 1 ps
+
+The bench stopped with "timestep too small" at the Rp code inputs when those inputs were driven directly by ideal sources and the step was 1 ps or 0.8 ps. Driving the code inputs through 1 kohm, as a logic output would, removes the failure.
+
+## Receiver input and slicer
+
+### Trim capacitors behind switches lost their binary weighting
+
+The first trim put binary-weighted capacitors on the X nodes through PMOS switches. Every switched node is a local net and carries its 0.15 fF wire load, which is several times the 20 aF unit capacitor, so the low bits all weighed about the same. The trim now uses MOS varactors whose gate is the X node and whose source and drain are the bit line, so no new net appears. One fin switches about 45 aF at tt.
+
+### Offset of 22 mV at code 32 and a reversed MSB step
+
+With the xn varactors on the trim inputs and the xp varactors on internal inverters, code 32 tripped at -22 mV and code 31 sat above code 32. The varactor displacement current bounces the line that holds it, and the two sides had drivers of different strength. Both polarities now come from inverters of the same size, with pull-downs holding four varactor fins per fin. Code 32 now trips within 0.35 mV of zero at every corner. A sweep of all 64 codes on the slicer alone (DC inputs at 0.44 V) is monotonic, in steps of 1.55 to 2.40 mV at tt, 1.45 to 2.18 mV at ss and 1.68 to 2.79 mV at ff.
+
+### Slicer too slow for 10 mV
+
+With a 4-fin input pair at 0.40 V common mode, 10 mV took 41 ps at tt from the clock edge to mid-supply. All the output discharge current passes through the input pair and the tail, and the varactors load the X nodes. The pair went to 12 fins, the tail to 18 and the latch to 6 and 3. The rx_afe pull-downs moved to nmos_sram, which raises its output common mode to 0.44 V. At ss, 10 mV now reaches mid-supply in 24 ps and a tenth of the supply in 37 ps.
+
+### Incomplete precharge
+
+With 1-fin precharge devices the X nodes had recovered only to 0.44 V when the next rising edge came at ss, because of their varactor load. This leaves a memory of the previous decision. The X-node precharge is now 6 fins and the output precharge 3 fins, and the X nodes are back within 3 mV of the supply.
+
+### Inverted rx_afe output
+
+The first netlist drove outp from the inverter on the inp side, so outp fell when inp rose. Each inverter now drives the opposite output.
+
+### Operating point failure in the slicer bench at ff
+
+The partner slicer started with its clock high, so the operating point had to solve a latch in evaluation. At ff this failed with "timestep too small". Both clocks now start low and the partner's first edge comes before the sampling edge.
+
+### Bisection results lost between transients
+
+In the ngspice control section, vectors made by `let` belong to the plot of the latest analysis, and results from earlier codes were no longer found. The bench keeps the bisection state and results in `set` variables.
+
+## SR latch and demux
+
+### Kit flip-flop rejected by the device model
+
+The DFFHQNx1 netlist names its devices M and gives W, both of which the OSDI model rejects, and it carries layout annotations after `$`. The testbench writes a copy into its run folder with the devices renamed to N and W and the annotations removed. ngspice reads includes before any control command runs, so the copy is made in the control section and the deck is then loaded again with the flip-flop lines enabled.
+
+### Kit flip-flop does not converge
+
+The extracted flip-flop failed its operating point at 25 C and 0 C, and with that fixed the transient stopped at 0.4 fs with "timestep too small" on the flip-flop supply. The likely cause is the extracted network, which joins capacitances well below one attofarad through resistances below one ohm. The testbench sets gmin to 1e-10, abstol to 1e-10 and itl1 to 500. The currents that matter here are microamperes.
+
+### Shell commands mangled by the control section
+
+A `shell` line in the control section loses its quotes and backslashes, and ngspice takes `>` as its own redirection and drops commas and anything after `//`. The sed commands that copy the flip-flop came out empty. They now sit in comment lines starting with `*prep`, and the control section pipes those lines to sh.
+
+### Output margins of -10 ns
+
+The first margin check added the transition flags of the four outputs. Where two outputs switched in the same time step the flag was 2, and the time of the last transition came out doubled. The flags are now combined with `gt 0`.
+
+### Stand-in StrongARM three times too slow
+
+The first stand-in sampled its input in a flip-flop and fired NANDs from a delayed clock, so its outputs fell 61 ps after ck at tt and 81 ps at ss. The lane's StrongARM falls after 12 to 20 ps at tt. With the slow stand-in, d changed after the demux sampled, which is the other bit order from the lane's. The stand-in is now a NAND pair fired by its clock directly, with A slowed to the lane's StrongARM at 5 mV and B at the speed it has at 100 mV.
+
+### Sampling too close to slicer A's data
+
+With one inverter in the demux clock path, the demux sampled between 10 and 1 ps before the ckp edge (aperture deck, tt, clean pins). The lane's StrongARM at 5 mV plus sr_latch changes d 7 ps before the ck4r edge at tt and 3 ps before it at ff (StrongARM probe deck with the lane's slicer and div2), which at tt falls inside that interval. Three inverters move the sampling about 17 ps later at tt, to 7 to 16 ps after the edge.
+
+### Outputs late with doubled wire loads
+
+The output latches first opened on the three-stage clock. At ss with every wire load doubled, q0 then changed only 30.0 ps before ckp rose, against the 30 ps the flip-flops need. The output latches now open on a one-stage clock of their own and close before the hold and capture latches reopen. The same run gives 62.1 ps, and 73.4 ps with normal loads.
+
+### Operating point lost with div2 and demux together
+
+At ff, div2 with one demux on its outputs ended gmin and source stepping with NaN on every node, although each block converges alone. The testbench starts the transient from zero node voltages (`uic`). A lane deck with the same blocks can meet the same failure at ff.
+
+### Sampling point moved by the sweep's own load
+
+An aperture sweep with 25 demux instances on one div2 put the sampling point about 20 ps later than a sweep with 13 instances, because the load slowed div2. The aperture is now measured against the demux pins, with clean ckp and ckn pulses that do not depend on the number of instances.
+
+## Clock delay
+
+### Overloaded stages at ss
+
+A first chain of 12 stages with up to 5 fF per stage lost the first short clock pulse at ss for codes above 47 and amplified any pulse-width error along the chain. The stage time constant at ss was close to the 62.5 ps half period, so a stage never reached the rail before its next edge. The range was spread over 16 stages with at most 3.8 fF each.
+
+### Series resistor per stage
+
+A 1.5 to 3 kohm resistor after each inverter brought the ss-to-ff range ratio from about 1.25 down to 1.07 to 1.15, because R times C does not move with the corners. The exponential edges then failed to settle within a half period at ss, and the chain swallowed pulses at code 63. The resistor was dropped, and the remaining ratio of 1.22 is absorbed in the step margin.
+
+### Floating differential slots
+
+One switch between a capacitor on the p stage and one on the n stage halves the switch count. The p and n stages do not switch at the same instant, however, so the slot loaded one edge more than the other and the duty error reached 13 % at ff. Each chain now has its own grounded slots.
+
+### Rise against fall at ss
+
+With 4-fin pull-ups the outp high time at ss, code 63, was 4.3 ps longer than the input's (3.4 % duty error), because the pull-up is the weaker device at ss and the loaded chain amplifies the difference. The pull-ups went to 5 fins, which cut the difference to 0.3 ps on the same test bench.
+
+### Duty error gain at ss
+
+With 0.95 fF units and only a 1-fin cross-coupled pair at the output, the duty error still reached 17 % at ss, code 63. The heavily loaded chain amplified the input driver's small duty error several times over. Cross-coupled 2-fin pairs at stages 4, 8, 11 and 15 and at the output buffer reset the duty cycle along the chain, and the duty error is now below 0.9 % at every corner.
+
+### Bit weights
+
+Stages that feed a cross-coupled pair move the delay about 9 % more per fF. With those stages mostly in c4, the steps at codes 15 to 16 and 47 to 48 reached 4.8 ps at ss. A first trim taken from single-bit weights overshot, and code 31 to 32 went to -1.5 ps, because bits loaded together add more delay than the sum of each alone. The final trim was fitted on the carry steps themselves.
+
+### Counting edges from time zero
+
+A delay longer than a period was first measured by pairing the n-th input rise with the n-th output rise. A start-up pulse lost in the chain shifted that pairing by one period and gave delays 125 ps too long. The bench now follows each edge stage group by stage group, so no hop is longer than a period.
+
+### Solver time
+
+With 64 instances, the default Sparse 1.3 solver took ten times longer than device evaluation. The deck selects KLU with `.option klu`.
+
+## Lane testbench
+
+### Behavioural latches crept toward mid-supply
+
+The first twins of div2, ser_mux2 and demux2 copied an analog level from stage to stage through gated current sources. Each transfer lost a few millivolts, and after a dozen cycles the quarter-rate clock swung only 0.24 to 0.46 V. Every stage of a twin now restores its target to a rail through a smooth threshold before the next stage copies it.
+
+### Gated twin nodes had no operating point
+
+A twin latch node is held only by its capacitor while the gate is closed, so the operating point was singular and gmin stepping failed. A 1 Gohm leak on each held node defines the operating point and is far too weak to disturb a held bit.
+
+### Kit buffer cells stalled the operating point
+
+With the extracted SPICE view of BUFx2_ASAP7_75t_R between the bench's data sources and the serialiser, the operating point ended in NaN on the buffers' parasitic nodes, and where it converged a 0.4 ns transient took 90 CPU seconds. The bench now writes the schematic (CDL) view of the kit cells into its run folder, which runs in a fraction of a second. The bench data streams and the flip-flop loads are outside the IP, so the missing cell parasitics only touch the stand-ins.
+
+### Pulse clocks stopped the time step
+
+With a trapezoidal PULSE source for each side of the bench clocks, ngspice stopped with "timestep too small" at a corner of the pulse, every run at the same clock edge. The bench clocks are now a square wave built from the first, third and fifth harmonics with Lanczos factors, which has 15 ps edges from 10% to 90% and no breakpoints.
+
+### Ideal code sources on gates
+
+Register bits driven straight from ideal sources onto transmission-gate gates stopped the time step at 1 ps steps. Every static control in the lane bench now reaches its pin through 1 kohm, as a register output would.
+
+### Data sources straight on the buffer gates
+
+A lane run stopped with "timestep too small" 0.4 ps before a corner of a data source's PWL, with the source's own branch current named as the trouble. The source drove the kit buffer's gate directly, so its branch current was the gate's displacement current, which did not converge as the step shrank toward the corner. Each data source now reaches its buffer through 50 ohm, as a bench generator would.
+
+## Measurements
+
+### Energy checks hidden by the default tolerance of pytest.approx
+
+An end-of-window interpolation fault that moved an integral by 0.7% still passed the energy tests. pytest.approx allows an absolute error of 1e-12 by default, which is as large as the energies themselves when they are given in joules (7 pJ is 7e-12). The energy tests now compare through a helper that sets abs=0, so only the relative tolerance applies. Keep abs=0, or work in pJ, in any new test on energies or times given in SI units.
+### Receiver order taken from the twins
+
+The twins were swapped for transistors in steps at tt: clk_rcv, then div2, ser_mux2, the driver blocks, rx_afe and the slicer, each step with the blocks before it. From the step with the transistor div2 on, every run read 64 errors in 254 bits with an eye of 230 to 360 mV. The bench interleaved the four demux outputs in the order that the twins' timing gave, and the transistor div2 is about 40 ps slower than its twin, so one stream sat a word off. The bench now takes the order that the transistor blocks give (q2, q0, q3, q1), and the whole transistor lane reads no error at any corner. The twins are kept for bring-up only and keep their own timing.
+
+### Operating point of the whole lane
+
+With every block on transistors, the operating point failed in gmin and source stepping with singular-matrix warnings on internal nodes of the slicers, the demux and the delay line, although each block converges alone. The many latches have no unique DC solution. The bench now takes its operating point from ngspice's transient operating point (`optran`, 1 ns at 5 ps steps with the sources held), which settles the latches as a power-up would.
+
+### Lane too slow for CI
+
+The first all-transistor runs cost about 80 CPU seconds a nanosecond with 0.5 ps steps, so a corner took over 30 minutes. KLU, 1 ps steps and a shorter set-up (reset at 0.5 ns, idle released at 1 ns, five delay codes in the sweep) bring a corner to 17 to 20 CPU minutes. The 1 ps step moves the slicer-input waveform by at most 13.5 mV (2.9 mV rms) against 0.5 ps over the first 4 ns at tt. Steps of 2 ps moved it by up to 49 mV and were rejected.
