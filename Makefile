@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 VENV := .venv
-RUN := build/signoff/lane.sim.lane/spec/lane/tt
+LANE := build/lane/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all lane test tests signoff venv clean
@@ -18,8 +18,8 @@ venv: $(VENV)/ready
 
 # lane bench at the typical corner, with its eye plot
 lane: venv
-	signoff sim signoff/lane.toml lane --corner tt
-	python benches/eye_plot.py $(RUN)/eye.npz doc/plots/eye_tt.png
+	python benches/lane.py --corner tt --folder $(LANE)
+	python benches/eye_plot.py $(LANE)/eye.npz doc/plots/eye_tt.png
 
 # measurement tests, then the whole sign-off
 test: tests signoff

@@ -35,6 +35,8 @@ Figures from the lane bench and the block decks, schematic on the locked corners
 | clk_dly range at ff (project row) | at least 134 ps | 142.2 ps | clk_dly deck, ff | met |
 | clk_dly largest step at ss (project row) | at most 3.5 ps | 3.15 ps | clk_dly deck, ss | met |
 | serialiser errors, 8 GHz clock (project row) | 0 | 0 in 80 bits at tt, ss and ff | serialiser deck | met |
+| divider phase kept through a 5 ns clock stop, ±10 mV offset (project rows) | kept | kept at tt, ss and ff | clk_rcv deck | met |
+| clk_rcv duty-cycle error (project row) | at most 2% | under 0.5% at tt, ss and ff | clk_rcv deck | met |
 
 The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate. The logic's bench, reset test and OpenROAD flow rows are not built yet and stand unmet.
 

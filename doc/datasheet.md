@@ -76,6 +76,7 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 |---|---|---|---|---|
 | clk_rcv duty-cycle error, worst of four source cases (%) | 0.29 | 0.42 | 0.33 | clk_rcv.sp |
 | clk_rcv delay (ps) | 24.3 | 28.8 | 21.4 | clk_rcv.sp |
+| divider phase kept through a 5 ns stop, +10 / -10 mV offset | kept / kept | kept / kept | kept / kept | clk_rcv.sp |
 | serialiser errors in 80 bits, 8 GHz clock | 0 | 0 | 0 | serialiser.sp |
 | serialiser 8 GHz stage setup / hold slack (ps) | 69.5 / 53.3 | 46.9 / 74.6 | 81.5 / 41.7 | serialiser.sp |
 | far-end swing, Rp code 4 (mVpp) | 299 | 230 | 378 | tx_driver.sp |
@@ -88,7 +89,7 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | slicer trim span up / down, at the pads (mV) | 44.1 / 45.3 | 46.5 / 48.2 | 44.6 / 45.7 | slicer_dev.sp |
 | slicer 10 mV to a tenth of the supply (ps) | 29.3 | 37.1 | 24.2 | slicer_dev.sp |
 | demux errors in 148 bits | 0 | 0 | 0 | rx_demux.sp |
-| demux outputs stable before / after ckp rising (ps) | 88.0 / 153.0 | 73.4 / 164.6 | 97.1 / 145.9 | rx_demux.sp |
+| demux outputs stable before / after ckp rising (ps) | 89.1 / 152.9 | 74.2 / 163.3 | 97.9 / 146.1 | rx_demux.sp |
 | clk_dly range, code 63 less code 0 (ps) | 161.1 | 174.2 | 142.2 | clk_dly.sp |
 | clk_dly largest step (ps) | 3.10 | 3.15 | 2.90 | clk_dly.sp |
 | clk_dly duty-cycle error, worst code (%) | 0.82 | 0.82 | 0.74 | clk_dly.sp |
@@ -117,7 +118,7 @@ The lane draws 0.114 pJ/b at tt from both dies' supplies, clock buffers included
 | clk_dly at code 32 | 33.2 | clk_dly.sp (531 µW) |
 | rx_afe | 3.6 | rx_afe.sp |
 | slicer, one decision a bit | 5.1 | slicer_dev.sp |
-| sr_latch and demux2 | 2.7 | rx_demux.sp |
+| sr_latch and demux2 | 2.7 | rx_demux.sp (1.9 and 0.8) |
 
 The RX clock receiver and divider are not in a deck of their own and are left out of the split.
 
