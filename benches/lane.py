@@ -163,8 +163,8 @@ def clock(name, positive, negative, delay, vdd):
     stalled the time step next to the kit's buffer cells."""
     omega = 2 * np.pi / CLOCK_PERIOD
     weights = {k: 4 / np.pi / k * np.sinc(k / 7) for k in (1, 3, 5)}
-    grid = np.linspace(0, CLOCK_PERIOD, 4001)
-    peak = max(sum(w * np.sin(k * omega * grid) for k, w in weights.items()))
+    phases = np.linspace(0, CLOCK_PERIOD, 4001)
+    peak = max(sum(w * np.sin(k * omega * phases) for k, w in weights.items()))
     terms = "+".join(f"{CLOCK_SWING / 2 * w / peak:.6f}*sin({k * omega:.6e}*(time-{delay:.4e}))"
                      for k, w in weights.items())
     return "\n".join([
@@ -248,7 +248,7 @@ def streams(sequence, order, words):
     return result
 
 
-def transmitter(run, draw, quarter, launch, vdd):
+def transmitter(draw, quarter, launch, vdd):
     parts = [clock("tck", "tckp", "tckn", CLOCK_START, vdd),
              control("rsttx", "rstb_tx", 0, 1, RESET_RELEASE, vdd),
              control("idle", "idle", 1, 0, IDLE_RELEASE, vdd),
@@ -262,7 +262,7 @@ def transmitter(run, draw, quarter, launch, vdd):
     return "\n".join(parts)
 
 
-def aggressors(victim_phase, first_bit, count, vdd):
+def aggressors(victim_phase, count, vdd):
     """Pairs A and B: PRBS9 and PRBS11 behind the nominal network, edges half a UI after the victim's."""
     parts = [f"Vbias_agg agg_bias 0 {NOMINAL_TAP}", "Vrx_agg agg_rx 0 {vdd/2}"]
     start = victim_phase + UI / 2
@@ -288,7 +288,7 @@ def quarter_clock(run, draw, vdd):
     """Phase of the transmitter's quarter-rate clock after reset, from a clock-only run."""
     quiet = [np.zeros(4, dtype=np.uint8)] * 4
     deck = "\n".join([preamble(run, "* lane quarter-rate clock"), supplies(),
-                      transmitter(run, draw, quiet, CLOCK_START, vdd),
+                      transmitter(draw, quiet, CLOCK_START, vdd),
                       "Xroute 0 0 tx_vp tx_vn 0 0 0 0 rx_vp rx_vn 0 0 0 interposer"])
     stop = RESET_RELEASE + 8 * WORD_PERIOD
     data = simulate(run, "clock", deck, stop, ["v(ck4)"])
@@ -334,7 +334,7 @@ def transmitter_timing(run, draw, ck4_phase, vdd):
     quarter = [generator.integers(0, 2, words, dtype=np.uint8) for _ in range(4)]
     launch = ck4_phase + LAUNCH_AFTER_CK4
     deck = "\n".join([preamble(run, "* lane transmitter timing"), supplies(),
-                      transmitter(run, draw, quarter, launch, vdd),
+                      transmitter(draw, quarter, launch, vdd),
                       "Xroute 0 0 tx_vp tx_vn 0 0 0 0 rx_vp rx_vn 0 0 0 interposer",
                       code("cal", ["cal"], 0, vdd),
                       "Xafe rx_vp rx_vn ap an cal vdd_rx 0 rx_afe"])
@@ -358,7 +358,11 @@ def transmitter_timing(run, draw, ck4_phase, vdd):
 
 
 def clock_delays(run, draw, vdd):
-    """Delay from the forwarded clock's pins to the slicer clock, for a sweep of delay codes."""
+    """Delay from the forwarded clock's pins to the slicer clock, for a sweep of delay codes.
+
+    Each output carries 7 fF in place of a slicer's clock input, the divider and the wire (about
+    3.5 fF). At tt and code 32 that makes the sweep's delay 3.7 ps longer than the lane's, so the
+    chosen code samples about that much ahead of the eye's centre."""
     parts = [preamble(run, "* lane clock delay sweep"), supplies(),
              clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd)]
     parameters = {name: value for (owner, name), value in draw.items() if owner == "lane_rx" and "rcv" in name}
@@ -397,9 +401,9 @@ def choose_delay_code(delays, eye_phase):
 
 def lane_deck(run, draw, sequence, order, launch, words, victim_phase, delay_code, vdd):
     count = len(sequence)
-    aggressor, aggressor_start = aggressors(victim_phase, 0, count, vdd)
+    aggressor, aggressor_start = aggressors(victim_phase, count, vdd)
     parts = [preamble(run, "* glarcwire lane"), supplies(),
-             transmitter(run, draw, streams(sequence, order, words), launch, vdd),
+             transmitter(draw, streams(sequence, order, words), launch, vdd),
              aggressor,
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn 0 interposer",
              clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),

@@ -26,7 +26,7 @@ A run of 254 bits proves no low error rate: ngspice's devices make no noise in a
 
 The lane bench (`benches/lane.py`) builds the whole transistor deck of a corner. Four quarter-rate PRBS7 streams reach the serialiser through buffers of the kit's BUFx2 cell on a bench supply, and the two neighbouring pairs carry PRBS9 and PRBS11 from ideal drivers behind the nominal Cs, Rp and bias network, with edges half a UI after the victim's. Both dies run from their own supply at the corner's voltage. A run starts in electrical idle, leaves it, and compares 254 bits after a warm-up of at least 64, with a search over the lag. The eye is the inner opening at the slicer input over the same bits, and the energy comes from the TX and RX supplies over the same window, clock buffers included. The run uses one fixed mismatch draw (seed 1, 7.07 mV on each device of each matched pair).
 
-Until the training logic exists, the slicer trims sit at mid-scale (32) and the Rp code at 4. The delay code comes from a sweep inside the bench: the bench measures the data's phase at the slicer input and the clock delay of five codes, and takes the code that puts the sampling edge nearest the eye's centre. The lane will use the codes that the logic finds on the model once both exist.
+Until the training logic exists, the slicer trims sit at mid-scale (32) and the Rp code at 4. The delay code comes from a sweep inside the bench: the bench measures the data's phase at the slicer input and the clock delay of five codes, and takes the code that puts the sampling edge nearest the eye's centre. The sweep loads the delay line a little more than the slicers do, so the chosen code samples about 4 ps ahead of the centre (3.7 ps at tt, code 32). The lane will use the codes that the logic finds on the model once both exist.
 
 ## Interface
 
@@ -124,7 +124,7 @@ The RX clock receiver and divider are not in a deck of their own and are left ou
 
 ## Run times
 
-Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The lane figures are from the runs in the table above. The first estimates of the plan are beside them.
+Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The lane figures are from the runs in the table above, and the first estimates made before design are beside them.
 
 | Run | Corners | CPU time each (min) | Total (min) | Planned total (min) |
 |---|---|---|---|---|

@@ -48,7 +48,7 @@ Runs with 0.5 ps steps aborted between 3.9 and 4.1 ns with a time step of 6.25e-
 
 ### Clock stopped at its mean
 
-Without hysteresis, a -10 mV offset on one input device made the receiver output fall about 1 ns into the stop, as the charge left on the coupling capacitors decayed against the offset. The restart then gave div2 one extra edge and its phase moved by one 8 GHz cycle. The 120 kohm hysteresis resistors fixed it, as the next section shows.
+Without hysteresis, a -10 mV offset on one input device made the receiver output fall about 1 ns into the stop, as the charge left on the coupling capacitors decayed against the offset. The restart then gave div2 one extra edge and its phase moved by one 8 GHz cycle. Two 120 kohm resistors from each output back to its own input node add about 27 mV of hysteresis a side, and with them the output holds its last state through the stop and the phase is kept at tt, ss and ff for either sign of offset (clk_rcv deck, held by rows of the project's configuration). Noise was not simulated.
 
 ## Driver and capacitive-resistive wire
 
