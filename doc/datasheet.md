@@ -94,7 +94,7 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | clk_dly largest step (ps) | 3.10 | 3.15 | 2.90 | clk_dly.sp |
 | clk_dly duty-cycle error, worst code (%) | 0.82 | 0.82 | 0.74 | clk_dly.sp |
 
-The untrimmed offset of the whole receiver path (rx_afe and slicer), referred to the pads, has a sigma of 10.9 mV over 20 seeds at tt, against a budget of 13 mV (slicer_dev.sp with a seed sweep, tt). The specification's slicer bench, with its residual after the logic's trim search, is not built yet.
+Over the five mismatch seeds of slicer_dev.sp, the untrimmed offset of the whole receiver path (rx_afe and slicer), referred to the pads, has a sigma of 7.9 mV at tt, 9.1 mV at ss and 7.4 mV at ff, and at worst 11.9 mV. A 20-seed variant of that deck, which is not committed, gave 10.9 mV at tt against the budget of 13 mV. The specification's slicer bench, with its residual after the logic's trim search, is not built yet.
 
 ## Route
 
@@ -104,7 +104,7 @@ The route model (`channel/interposer.sp`) holds six wires, 3 mm long, as coupled
 
 ## Doubled wire loads
 
-ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. At ss the lane's eye height moves from 230 to 228 mV and its width from 0.865 to 0.856 UI (lane bench, ss and ss×2). The slicer's trim span at ss with doubled loads is +44.8 / -45.7 mV against +46.5 / -48.2 mV with normal loads, and 10 mV reaches a tenth of the supply in 39.3 ps against 37.1 ps (slicer_dev.sp, ss). The offset after trim with doubled loads needs the slicer bench, which is not built yet.
+ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. At ss the lane's eye height moves from 230 to 228 mV and its width from 0.865 to 0.856 UI (lane bench, ss and ss×2). The slicer's trim span at ss with doubled loads is +44.8 / -45.7 mV against +46.5 / -48.2 mV with normal loads, and 10 mV reaches a tenth of the supply in 39.3 ps against 37.1 ps (slicer_dev.sp at ss, wirescale 2 and 1). The offset after trim with doubled loads needs the slicer bench, which is not built yet.
 
 ## Energy
 

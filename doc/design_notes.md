@@ -80,7 +80,7 @@ The first trim put binary-weighted capacitors on the X nodes through PMOS switch
 
 ### Offset of 22 mV at code 32 and a reversed MSB step
 
-With the xn varactors on the trim inputs and the xp varactors on internal inverters, code 32 tripped at -22 mV and code 31 sat above code 32. The varactor displacement current bounces the line that holds it, and the two sides had drivers of different strength. Both polarities now come from inverters of the same size, with pull-downs holding four varactor fins per fin. Code 32 now trips within 0.35 mV of zero at every corner. A sweep of all 64 codes on the slicer alone (DC inputs at 0.44 V) is monotonic, in steps of 1.55 to 2.40 mV at tt, 1.45 to 2.18 mV at ss and 1.68 to 2.79 mV at ff.
+With the xn varactors on the trim inputs and the xp varactors on internal inverters, code 32 tripped at -22 mV and code 31 sat above code 32. The varactor displacement current bounces the line that holds it, and the two sides had drivers of different strength. Both polarities now come from inverters of the same size, with pull-downs holding four varactor fins per fin. Code 32 now trips within 0.35 mV of zero at every corner. A sweep of all 64 codes on the slicer alone (DC inputs at 0.44 V, a development deck that is not committed) is monotonic, in steps of 1.55 to 2.40 mV at tt, 1.45 to 2.18 mV at ss and 1.68 to 2.79 mV at ff.
 
 ### Slicer too slow for 10 mV
 
@@ -126,7 +126,7 @@ The first stand-in sampled its input in a flip-flop and fired NANDs from a delay
 
 ### Sampling too close to slicer A's data
 
-With one inverter in the demux clock path, the demux sampled between 10 and 1 ps before the ckp edge (aperture deck, tt, clean pins). The lane's StrongARM at 5 mV plus sr_latch changes d 7 ps before the ck4r edge at tt and 3 ps before it at ff (StrongARM probe deck with the lane's slicer and div2), which at tt falls inside that interval. Three inverters move the sampling about 17 ps later at tt, to 7 to 16 ps after the edge.
+With one inverter in the demux clock path, the demux sampled between 10 and 1 ps before the ckp edge (aperture deck, tt, clean pins; the aperture and probe decks were development decks and are not committed). The lane's StrongARM at 5 mV plus sr_latch changes d 7 ps before the ck4r edge at tt and 3 ps before it at ff (StrongARM probe deck with the lane's slicer and div2), which at tt falls inside that interval. Three inverters move the sampling about 17 ps later at tt, to 7 to 16 ps after the edge.
 
 ### Outputs late with doubled wire loads
 
