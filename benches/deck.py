@@ -1,0 +1,210 @@
+"""Deck set-up and sources shared by the lane and block benches"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+import corner
+import kitcells
+
+ROOT = Path(__file__).resolve().parent.parent
+
+CELLS = ["clk_rcv", "div2", "ser_mux2", "tx_drv", "crdw", "crdw_bias", "rx_afe", "slicer", "sr_latch",
+         "demux2", "clk_dly"]
+KIT_CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+
+UI = 62.5e-12
+CLOCK_PERIOD = 2 * UI
+WORD_PERIOD = 4 * UI
+STEP = 1e-12
+
+# Bench clocks: 0.3 V a side around mid-supply, 15 ps 10-90% edges, 50 ohm and a 150 fF pad.
+# The positive side crosses mid-supply upwards at CLOCK_START.
+# The forwarded clock leaves the bench one route flight time after the transmitter's clock.
+CLOCK_START = 100e-12
+CLOCK_SWING = 0.3
+FORWARD_SKEW = 27e-12
+
+# Sequence: reset and electrical idle, then data
+RESET_RELEASE = 0.5e-9
+IDLE_RELEASE = 1.0e-9
+
+# The lane's one mismatch draw: 7.07 mV on each device of each matched pair.
+DRAW_SEED = 1
+DEVICE_SIGMA = 7.07e-3
+
+
+@dataclass
+class Setting:
+    corner: str
+    vdd: float
+    header: str
+    netlist: str
+    folder: Path
+
+
+def fail(message, name="bench"):
+    print(f"{name}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def setting(corner_name, folder, wirescale=None, twins=()):
+    """Corner set-up from signoff's environment, or from the lock's corners outside signoff."""
+    if "SIGNOFF_HEADER" in os.environ:
+        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+            if not os.environ.get(name):
+                fail(f"{name} is not set")
+        return Setting(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    overrides = {"wirescale": wirescale} if wirescale else {}
+    (folder / "header.spice").write_text(corner.header(corner_name, **overrides))
+    unknown = set(twins) - set(CELLS)
+    if unknown:
+        fail(f"no such cells: {', '.join(sorted(unknown))}")
+    (folder / "cells.spice").write_text("\n".join(
+        (ROOT / "circuits" / ("behavioural" if cell in twins else "") / f"{cell}.sp").read_text() for cell in CELLS))
+    os.environ.update(corner.spice_environment(folder / "spice"))
+    return Setting(corner_name, corner.corners()[corner_name]["vdd"], str(folder / "header.spice"),
+                   str(folder / "cells.spice"), folder)
+
+
+def subckt_parameters(path, name):
+    """The mismatch parameters (mm_*) declared on a subcircuit's definition."""
+    text = Path(path).read_text()
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)\n(?!\+)", text)
+    if not match:
+        fail(f"no subcircuit {name} in {path}")
+    return re.findall(r"\b(mm_\w+)\s*=", match[1])
+
+
+def mismatch_draw(seed=DRAW_SEED):
+    """One fixed draw over every matched device of both dies."""
+    generator = np.random.default_rng(seed)
+    draw = {}
+    for level in ("lane_tx", "lane_rx"):
+        for name in subckt_parameters(ROOT / "circuits" / f"{level}.sp", level):
+            draw[(level, name)] = generator.normal(0.0, DEVICE_SIGMA)
+    return draw
+
+
+def instance_parameters(draw, level):
+    return " ".join(f"{name}={value:.6g}" for (owner, name), value in draw.items() if owner == level)
+
+
+def grid(moment):
+    """A source corner on the 0.1 ps grid, written in ps. Corners of different sources are then
+    equal or at least 0.1 ps apart: breakpoints a rounding error apart stall the time step."""
+    return f"{round(moment * 1e13) / 10:.1f}p"
+
+
+def pwl(name, positive, negative, sequence, start, period, edge, low, high):
+    """A PWL source pair from a bit sequence: value changes at start + k * period, linear edges."""
+    points = [(0.0, sequence[0])]
+    for index in range(1, len(sequence)):
+        if sequence[index] != sequence[index - 1]:
+            moment = start + index * period
+            points += [(moment, sequence[index - 1]), (moment + edge, sequence[index])]
+    lines = []
+    for node, invert in ((positive, False), (negative, True)):
+        if node is None:
+            continue
+        pairs = [f"{grid(moment)} {high if (bit ^ invert) else low:.4f}" for moment, bit in points]
+        body = "\n".join("+ " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
+        lines.append(f"V{name}{'n' if invert else 'p'} {node} 0 PWL(\n{body} )")
+    return "\n".join(lines)
+
+
+def clock(name, positive, negative, delay, vdd):
+    """A differential bench clock: a square wave of odd harmonics 1, 3 and 5 with Lanczos factors,
+    15 ps from 10% to 90%. The source has no corners, because a pulse source's breakpoints
+    stalled the time step next to the kit's buffer cells."""
+    omega = 2 * np.pi / CLOCK_PERIOD
+    weights = {k: 4 / np.pi / k * np.sinc(k / 7) for k in (1, 3, 5)}
+    phases = np.linspace(0, CLOCK_PERIOD, 4001)
+    peak = max(sum(w * np.sin(k * omega * phases) for k, w in weights.items()))
+    terms = "+".join(f"{CLOCK_SWING / 2 * w / peak:.6f}*sin({k * omega:.6e}*(time-{delay:.4e}))"
+                     for k, w in weights.items())
+    return "\n".join([
+        f"B{name}p {positive}_source 0 V={vdd / 2}+({terms})",
+        f"B{name}n {negative}_source 0 V={vdd / 2}-({terms})",
+        f"R{name}p {positive}_source {positive} 50",
+        f"R{name}n {negative}_source {negative} 50",
+        f"C{name}p {positive} 0 150f",
+        f"C{name}n {negative} 0 150f"])
+
+
+def control(name, node, value_before, value_after, moment, vdd):
+    """A static control from logic: a real edge through 1 kohm."""
+    before, after = value_before * vdd, value_after * vdd
+    return (f"V{name} {node}_source 0 PWL(0 {before} {grid(moment)} {before} {grid(moment + 20e-12)} {after})\n"
+            f"R{name} {node}_source {node} 1k")
+
+
+def code(name, nodes, value, vdd):
+    """A register's bits, each through 1 kohm: ideal sources straight on the gates stalled the time step."""
+    return "\n".join(f"V{name}{bit} {node}_source 0 {vdd if (value >> bit) & 1 else 0}\nR{name}{bit} {node}_source {node} 1k"
+                     for bit, node in enumerate(nodes))
+
+
+def supplies():
+    return "Vtx vdd_tx 0 {vdd}\nVrx vdd_rx 0 {vdd}\nVbench vdd_bench 0 {vdd}"
+
+
+def preamble(run, title):
+    return (f"{title}\n.include {run.header}\n.include {run.netlist}\n"
+            f".include {ROOT}/circuits/lane_tx.sp\n.include {ROOT}/circuits/lane_rx.sp\n"
+            f".include {ROOT}/channel/interposer.sp\n.include {run.folder}/kitcells.sp\n"
+            ".option method=gear klu\n")
+
+
+def kit_cells(run):
+    kitcells.extract(KIT_CELLS, run.folder / "kitcells.sp")
+
+
+def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench"):
+    """Run one transient deck, check that it reached its end, and return its vectors as arrays."""
+    data = run.folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    deck += (f"\n.tran {step:.3e} {stop:.4e} 0 {step:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+             f"option numdgt=9\noptran 0 0 0 5p 1n 0\nrun\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
+    (run.folder / f"{name}.sp").write_text(deck)
+    print(f"{bench}: simulating {name} to {stop * 1e9:.1f} ns at {run.corner}", flush=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (run.folder / f"{name}.log").write_text(log)
+    try:
+        corner.check_log(log, analysis=None)
+    except RuntimeError as error:
+        fail(f"{name}: {error}; see {run.folder / (name + '.log')}", bench)
+    if done.returncode != 0:
+        fail(f"{name}: ngspice exit code {done.returncode}", bench)
+    if not data.is_file():
+        fail(f"{name}: ngspice wrote no data", bench)
+    table = np.loadtxt(data, skiprows=1)
+    names = data.read_text().split("\n", 1)[0].split()
+    if table.ndim != 2 or table.shape[1] != len(names) or len(names) != len(vectors) + 1:
+        fail(f"{name}: data file has an unexpected shape", bench)
+    if not np.all(np.isfinite(table)) or table[-1, 0] < stop - 1e-12:
+        fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.3f} ns", bench)
+    return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
+
+
+def crossings(time_axis, signal, level, rising=True):
+    """Times at which a signal crosses a level, by linear interpolation."""
+    above = signal > level
+    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time_axis[index] + fraction * (time_axis[index + 1] - time_axis[index])
+
+
+def phase_of(moments, period):
+    """Circular mean of event times modulo a period."""
+    angles = 2 * np.pi * np.asarray(moments) / period
+    return (np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * period) % period
