@@ -1,4 +1,5 @@
 clk_dly delay, step and duty over the 64 codes
+.include benches/standin.sp
 
 * supplies; the code 32 instance has its own for the power figure
 Vdd vdd 0 {vdd}
@@ -11,10 +12,8 @@ Vck ck vss pulse(0 {vdd} 20p 12p 12p 50.5p 125p)
 Vckb ckb vss pulse({vdd} 0 20p 12p 12p 50.5p 125p)
 
 * clk_rcv output stand-in: a 2/1.5-fin inverter for each of the 64 instances, merged
-Ndrv_inp_pu inp ckb vdr vdr pmos_lvt nfin=128 asej=1.52e-13 adej=1.52e-13 psej=7e-06 pdej=7e-06
-Ndrv_inp_pd inp ckb vss vss nmos_lvt nfin=96 asej=1.14e-13 adej=1.14e-13 psej=5.27e-06 pdej=5.27e-06
-Ndrv_inn_pu inn ck vdr vdr pmos_lvt nfin=128 asej=1.52e-13 adej=1.52e-13 psej=7e-06 pdej=7e-06
-Ndrv_inn_pd inn ck vss vss nmos_lvt nfin=96 asej=1.14e-13 adej=1.14e-13 psej=5.27e-06 pdej=5.27e-06
+Xdrive_p ckb inp vdr vss clock_driver
+Xdrive_n ck inn vdr vss clock_driver
 
 * one instance per code; 4 fF on each output stands in for a slicer and the divider
 X0 inp inn op0 on0 vss vss vss vss vss vss vdd vss clk_dly

@@ -1,4 +1,5 @@
 rx_afe bench
+.include benches/standin.sp
 
 Vdd vdd 0 {vdd}
 Vafe vafe 0 {vdd}
@@ -78,18 +79,10 @@ Xeven outp outn ck t0 t1 t2 t3 t4 t5 evenp evenn vdd 0 slicer
 Xodd outp outn ckb t0 t1 t2 t3 t4 t5 oddp oddn vdd 0 slicer
 
 * SR latch inputs
-Nldevenpp ldevenp evenp vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nldevenpn ldevenp evenp 0 0 nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_ldevenp ldevenp 0 {0.15f*wirescale}
-Nldevennp ldevenn evenn vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nldevennn ldevenn evenn 0 0 nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_ldevenn ldevenn 0 {0.15f*wirescale}
-Nldoddpp ldoddp oddp vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nldoddpn ldoddp oddp 0 0 nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_ldoddp ldoddp 0 {0.15f*wirescale}
-Nldoddnp ldoddn oddn vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nldoddnn ldoddn oddn 0 0 nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_ldoddn ldoddn 0 {0.15f*wirescale}
+Xload_evenp evenp vdd 0 gate_load
+Xload_evenn evenn vdd 0 gate_load
+Xload_oddp oddp vdd 0 gate_load
+Xload_oddn oddn vdd 0 gate_load
 
 * differential step of 75 mV for the coupling time constant
 Vstepp stepsrcp 0 pwl(0 0.35 1n 0.35 1.02n 0.3875)

@@ -1,4 +1,5 @@
 rx decision path testbench
+.include benches/standin.sp
 
 * supplies, split so each block's energy can be read
 Vdd vdd 0 {vdd}
@@ -12,10 +13,10 @@ Vck ck_src 0 pulse(0 {vdd} 100p 15p 15p 47.5p 125p)
 Vckb ckb_src 0 pulse({vdd} 0 100p 15p 15p 47.5p 125p)
 Rck ck_src ck_in 100
 Rckb ckb_src ckb_in 100
-Xck1 ck_in ck_mid vdd vss tb_inv2
-Xck2 ck_mid ck vdd vss tb_inv4
-Xckb1 ckb_in ckb_mid vdd vss tb_inv2
-Xckb2 ckb_mid ckb vdd vss tb_inv4
+Xck1 ck_in ck_mid vdd vss inverter_2fin
+Xck2 ck_mid ck vdd vss inverter_4fin
+Xckb1 ckb_in ckb_mid vdd vss inverter_2fin
+Xckb2 ckb_mid ckb vdd vss inverter_4fin
 
 * quarter-rate clock on ck, reset released after 400 ps
 Vrst rst_src 0 pwl(0 0 400p 0 420p {vdd})
@@ -55,13 +56,13 @@ Rdina dina_src dina 100
 Rdinb dinb_src dinb 100
 
 * StrongARM stand-ins, A as slow as the lane's StrongARM at 5 mV and B as fast as at 100 mV
-Xda1 ck cka1 vdd vss tb_inv2
-Xda2 cka1 cka vdd vss tb_inv2
+Xda1 ck cka1 vdd vss inverter_2fin
+Xda2 cka1 cka vdd vss inverter_2fin
 Cda cka vss 0.3f
-Xsa cka dina sa_p sa_n vdd vss tb_strongarm
+Xsa cka dina sa_p sa_n vdd vss strongarm
 Rdb ckb ckbd 1.5k
 Cdb ckbd vss 1.5f
-Xsb ckbd dinb sb_p sb_n vdd vss tb_strongarm
+Xsb ckbd dinb sb_p sb_n vdd vss strongarm
 
 * decision path under test
 Xsra sa_n sa_p da dab vdd_sr vss sr_latch
@@ -72,43 +73,10 @@ Xdmb db ck4r ck4rb q0b q1b vdd_dmx vss demux2
 * flip-flop loads
 * Each output drives the D input of a flip-flop: the 3-fin gate pair of the kit
 * DFFHQNx1's input stage, clocked by nothing.
-Xff0a q0a vdd_ff vss tb_ffin
-Xff1a q1a vdd_ff vss tb_ffin
-Xff0b q0b vdd_ff vss tb_ffin
-Xff1b q1b vdd_ff vss tb_ffin
-
-* bench inverters
-.subckt tb_ffin d vdd vss
-Np x d vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nn x d vss vss nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_x x vss {0.15f*wirescale}
-.ends tb_ffin
-.subckt tb_inv2 a y vdd vss
-Np y a vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nn y a vss vss nmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-.ends tb_inv2
-.subckt tb_inv4 a y vdd vss
-Np y a vdd vdd pmos_rvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Nn y a vss vss nmos_rvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-.ends tb_inv4
-
-* two-input NAND
-.subckt tb_nand a b y vdd vss
-Npa y a vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Npb y b vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nna y a mid vss nmos_rvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Nnb mid b vss vss nmos_rvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Cw_y y vss {0.15f*wirescale}
-.ends tb_nand
-
-* StrongARM stand-in
-* Both outputs are high while ck is low. After ck rises, outn falls if din is high,
-* else outp falls. din must hold while ck is high.
-.subckt tb_strongarm ck din outp outn vdd vss
-Xi din dinb vdd vss tb_inv2
-Xn ck din outn vdd vss tb_nand
-Xp ck dinb outp vdd vss tb_nand
-.ends tb_strongarm
+Xff0a q0a vdd_ff vss gate_load
+Xff1a q1a vdd_ff vss gate_load
+Xff0b q0b vdd_ff vss gate_load
+Xff1b q1b vdd_ff vss gate_load
 
 * Start from zero node voltages, because at ff the operating point of the div2
 * and demux latches does not converge.

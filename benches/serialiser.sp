@@ -1,4 +1,5 @@
 Serialiser 4:2:1 at 16 Gb/s
+.include benches/standin.sp
 .param vmid={vdd/2} vlo={vdd/2-0.15} vhi={vdd/2+0.15}
 
 * supplies
@@ -47,17 +48,11 @@ Vs3 ps3 0 pwl(0 {vdd} 175.625p {vdd} 194.375p 0 925.625p 0 944.375p {vdd} 1175.6
 * stimulus buffers
 * A two-stage buffer with the kit BUFx2's fins (2, then 6) stands for the gearbox
 * flip-flops. Each is driven through 50 ohm.
-.subckt tb_buffer a y vdd vss
-Nbn1 an a vss vss nmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nbp1 an a vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nbn2 y an vss vss nmos_rvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
-Nbp2 y an vdd vdd pmos_rvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
-.ends tb_buffer
-Xbr qrst rstb vddbuf 0 tb_buffer
-Xb0 qs0 s0 vddbuf 0 tb_buffer
-Xb1 qs1 s1 vddbuf 0 tb_buffer
-Xb2 qs2 s2 vddbuf 0 tb_buffer
-Xb3 qs3 s3 vddbuf 0 tb_buffer
+Xbr qrst rstb vddbuf 0 buffer
+Xb0 qs0 s0 vddbuf 0 buffer
+Xb1 qs1 s1 vddbuf 0 buffer
+Xb2 qs2 s2 vddbuf 0 buffer
+Xb3 qs3 s3 vddbuf 0 buffer
 Rbr prst qrst 50
 Rb0 ps0 qs0 50
 Rb1 ps1 qs1 50

@@ -1,4 +1,5 @@
 slicer bench
+.include benches/standin.sp
 
 .param vtest=0 code=32
 .param msinkp=0 msinkn=0 msourcep=0 msourcen=0
@@ -42,18 +43,10 @@ Xdut outp outn ck t0 t1 t2 t3 t4 t5 decp decn vslicer 0 slicer mm_inp={minp} mm_
 Xpartner outp outn ckb t0 t1 t2 t3 t4 t5 partp partn vdd 0 slicer
 
 * SR latch inputs
-Nlddecpp lddecp decp vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nlddecpn lddecp decp 0 0 nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_lddecp lddecp 0 {0.15f*wirescale}
-Nlddecnp lddecn decn vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nlddecnn lddecn decn 0 0 nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_lddecn lddecn 0 {0.15f*wirescale}
-Nldpartpp ldpartp partp vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nldpartpn ldpartp partp 0 0 nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_ldpartp ldpartp 0 {0.15f*wirescale}
-Nldpartnp ldpartn partn vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Nldpartnn ldpartn partn 0 0 nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-Cw_ldpartn ldpartn 0 {0.15f*wirescale}
+Xload_decp decp vdd 0 gate_load
+Xload_decn decn vdd 0 gate_load
+Xload_partp partp vdd 0 gate_load
+Xload_partn partn vdd 0 gate_load
 
 .control
 * trip points at the ends and the middle of the trim

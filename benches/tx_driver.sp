@@ -1,5 +1,6 @@
 TX driver bench, PRBS7 through the CRDW over the interposer route
 .include channel/interposer.sp
+.include benches/standin.sp
 
 * supplies
 Vdd vdd 0 {vdd}
@@ -86,10 +87,7 @@ Vsrc src 0 pwl(
 + 38.3185n 0
 + )
 Rsrc src din 100
-Nbuf1_p db din vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nbuf1_n db din 0 0 nmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nbuf2_p d db vdd vdd pmos_rvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
-Nbuf2_n d db 0 0 nmos_rvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
+Xbuffer din d vdd 0 buffer
 Cw_d d 0 1f
 
 * electrical idle from 15 ns to 35 ns, on bit boundaries
