@@ -1,0 +1,984 @@
+// RX link controller and training sequencer
+
+module rx_ctrl (
+  input  logic        word_clk,
+  input  logic        rst_n,
+  input  logic [15:0] raw,
+  input  logic [15:0] word,
+  output logic [3:0]  slip,
+  output logic        cal,
+  output logic [5:0]  trim_a,
+  output logic [5:0]  trim_b,
+  output logic [5:0]  delay,
+  output logic [1:0]  req_pattern,
+  output logic [2:0]  req_rp,
+  output logic        req_toggle,
+  input  logic        ack_toggle,
+  output logic [15:0] payload_word,
+  output logic        payload_valid,
+  input  logic [3:0]  reg_addr,
+  input  logic        reg_write,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic [3:0]  state,
+  output logic [3:0]  cause,
+  output logic        done,
+  output logic        error
+);
+
+  import link_pkg::*;
+
+  // Sequencer states
+  localparam logic [3:0] STATE_RESET    = 4'd0;
+  localparam logic [3:0] STATE_WAKE     = 4'd1;
+  localparam logic [3:0] STATE_CAL      = 4'd2;
+  localparam logic [3:0] STATE_SEARCH   = 4'd3;
+  localparam logic [3:0] STATE_ALIGN    = 4'd4;
+  localparam logic [3:0] STATE_CHECK    = 4'd5;
+  localparam logic [3:0] STATE_DONE     = 4'd6;
+  localparam logic [3:0] STATE_RECENTRE = 4'd7;
+  localparam logic [3:0] STATE_ERROR    = 4'd8;
+
+  // Error causes, one a wait
+  localparam logic [3:0] CAUSE_NONE         = 4'd0;
+  localparam logic [3:0] CAUSE_WAKE_ACK     = 4'd1;
+  localparam logic [3:0] CAUSE_CAL          = 4'd2;
+  localparam logic [3:0] CAUSE_SEARCH_ACK   = 4'd3;
+  localparam logic [3:0] CAUSE_SEARCH       = 4'd4;
+  localparam logic [3:0] CAUSE_ALIGN_ACK    = 4'd5;
+  localparam logic [3:0] CAUSE_ALIGN        = 4'd6;
+  localparam logic [3:0] CAUSE_CHECK_ACK    = 4'd7;
+  localparam logic [3:0] CAUSE_CHECK        = 4'd8;
+  localparam logic [3:0] CAUSE_PAYLOAD_ACK  = 4'd9;
+  localparam logic [3:0] CAUSE_LEAD         = 4'd10;
+  localparam logic [3:0] CAUSE_RECENTRE_ACK = 4'd11;
+  localparam logic [3:0] CAUSE_RECENTRE     = 4'd12;
+
+  // Register addresses
+  localparam logic [3:0] REG_CONTROL   = 4'd0;
+  localparam logic [3:0] REG_STATUS    = 4'd1;
+  localparam logic [3:0] REG_ERRORS    = 4'd2;
+  localparam logic [3:0] REG_TRIM_A    = 4'd3;
+  localparam logic [3:0] REG_TRIM_B    = 4'd4;
+  localparam logic [3:0] REG_DELAY     = 4'd5;
+  localparam logic [3:0] REG_RP        = 4'd6;
+  localparam logic [3:0] REG_WAKE      = 4'd7;
+  localparam logic [3:0] REG_ACK       = 4'd8;
+  localparam logic [3:0] REG_ALIGN     = 4'd9;
+  localparam logic [3:0] REG_INTERVAL  = 4'd10;
+  localparam logic [3:0] REG_WORDS     = 4'd11;
+  localparam logic [3:0] REG_CHECK     = 4'd12;
+  localparam logic [3:0] REG_MARGIN    = 4'd13;
+  localparam logic [3:0] REG_SLIP      = 4'd14;
+  localparam logic [3:0] REG_TRAINED   = 4'd15;
+
+  // Fixed counts in word clocks
+  localparam logic [15:0] QUIET_WORDS   = 16'd16;
+  localparam logic [15:0] WAKE_WORDS    = 16'd64;
+  localparam logic [15:0] SHORT_WORDS   = 16'd16;
+  localparam logic [15:0] TRIAL_WORDS   = 16'd4;
+  localparam logic [15:0] VOTE_WORDS    = 16'd4;
+  localparam logic [15:0] PROBE_SETTLE  = 16'd4;
+  localparam logic [3:0]  ALIGN_REPEATS = 4'd4;
+  localparam logic [2:0]  END_STEPS     = 3'd4;
+  localparam logic [6:0]  MIN_RUN       = 7'd4;
+
+  // Request engine steps
+  localparam logic [1:0] REQUEST_IDLE   = 2'd0;
+  localparam logic [1:0] REQUEST_HOLD   = 2'd1;
+  localparam logic [1:0] REQUEST_WAIT   = 2'd2;
+  localparam logic [1:0] REQUEST_SETTLE = 2'd3;
+
+  // Probe engine steps
+  localparam logic [1:0] PROBE_IDLE   = 2'd0;
+  localparam logic [1:0] PROBE_WALK   = 2'd1;
+  localparam logic [1:0] PROBE_WAIT   = 2'd2;
+  localparam logic [1:0] PROBE_COUNT  = 2'd3;
+
+  logic        reset_n;
+  logic        ack_sync;
+
+  // Registers
+  logic        restart;
+  logic        trim_a_override_enable;
+  logic [5:0]  trim_a_override;
+  logic        trim_b_override_enable;
+  logic [5:0]  trim_b_override;
+  logic        delay_override_enable;
+  logic [5:0]  delay_override;
+  logic [2:0]  rp_code;
+  logic [15:0] wake_timeout;
+  logic [15:0] ack_timeout;
+  logic [15:0] align_timeout;
+  logic [15:0] recentre_interval;
+  logic [7:0]  search_words;
+  logic [7:0]  probe_words;
+  logic [15:0] check_words;
+  logic [5:0]  search_margin;
+  logic [7:0]  settle_words;
+  logic [15:0] error_count;
+
+  // Sequencer
+  logic [3:0]  step;
+  logic [15:0] timer;
+  logic [5:0]  cal_a;
+  logic [5:0]  cal_b;
+  logic [2:0]  bit_index;
+  logic [5:0]  vote_a;
+  logic [5:0]  vote_b;
+  logic [5:0]  vote_a_next;
+  logic [5:0]  vote_b_next;
+  logic        keep_a;
+  logic        keep_b;
+  logic [5:0]  target;
+  logic [4:0]  index;
+  logic [4:0]  run_start;
+  logic [5:0]  run_length;
+  logic [4:0]  best_start;
+  logic [5:0]  best_length;
+  logic [5:0]  low;
+  logic [5:0]  high;
+  logic [5:0]  operating;
+  logic [5:0]  trained_delay;
+  logic [5:0]  centre;
+  logic [6:0]  run_codes;
+  logic [2:0]  moves;
+  logic        outward;
+  logic        end_high;
+  logic        at_outer_rail;
+  logic        at_inner_rail;
+  logic [5:0]  outer_code;
+  logic [5:0]  inner_code;
+  logic        request_go;
+  logic        request_copy;
+  logic [1:0]  request_next;
+  logic        probe_go;
+  logic [15:0] probe_length;
+
+  // Engines
+  logic [1:0]  request_step;
+  logic [15:0] request_timer;
+  logic [15:0] request_limit;
+  logic        request_ok;
+  logic        request_fail;
+  logic [1:0]  probe_step;
+  logic [15:0] probe_timer;
+  logic [15:0] probe_sum;
+  logic [16:0] probe_sum_next;
+  logic        probe_done;
+  logic        probe_clean;
+
+  // Data path
+  logic [15:0] raw_prev;
+  logic [15:0] mismatch;
+  logic [4:0]  word_errors;
+  logic [3:0]  ones_a;
+  logic [3:0]  ones_b;
+  logic [15:0] hit;
+  logic        any_hit;
+  logic [3:0]  first_slip;
+  logic [3:0]  run_slip;
+  logic [3:0]  run_count;
+  logic [3:0]  run_next;
+  logic        run_locked;
+  logic        align_found;
+  logic        line_quiet;
+  logic        lead_ready;
+  logic        seeded;
+  logic        seed_now;
+  logic [15:0] keystream;
+  logic [5:0]  walk_target;
+  logic        delay_reached;
+  logic        margin_on;
+  logic [6:0]  search_a;
+  logic [6:0]  search_b;
+
+  reset_sync word_reset (
+    .clk        (word_clk),
+    .rst_n      (rst_n),
+    .sync_rst_n (reset_n)
+  );
+
+  sideband #(.WIDTH(1)) ack_sync_flops (
+    .clk      (word_clk),
+    .rst_n    (reset_n),
+    .async_in (ack_toggle),
+    .sync_out (ack_sync)
+  );
+
+  // Take register writes
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      restart                <= 1'b0;
+      trim_a_override_enable <= 1'b0;
+      trim_a_override        <= 6'd32;
+      trim_b_override_enable <= 1'b0;
+      trim_b_override        <= 6'd32;
+      delay_override_enable  <= 1'b0;
+      delay_override         <= 6'd0;
+      rp_code                <= RP_DEFAULT;
+      wake_timeout           <= 16'd1024;
+      ack_timeout            <= 16'd64;
+      align_timeout          <= 16'd64;
+      recentre_interval      <= 16'd0;
+      search_words           <= 8'd16;
+      probe_words            <= 8'd8;
+      check_words            <= 16'd64;
+      search_margin          <= 6'd10;
+      settle_words           <= 8'd8;
+    end else begin
+      restart <= 1'b0;
+      if (reg_write) begin
+        case (reg_addr)
+          REG_CONTROL: restart <= reg_wdata[0];
+          REG_TRIM_A: begin
+            trim_a_override_enable <= reg_wdata[15];
+            trim_a_override        <= reg_wdata[5:0];
+          end
+          REG_TRIM_B: begin
+            trim_b_override_enable <= reg_wdata[15];
+            trim_b_override        <= reg_wdata[5:0];
+          end
+          REG_DELAY: begin
+            delay_override_enable <= reg_wdata[15];
+            delay_override        <= reg_wdata[5:0];
+          end
+          REG_RP:       rp_code           <= reg_wdata[2:0];
+          REG_WAKE:     wake_timeout      <= reg_wdata;
+          REG_ACK:      ack_timeout       <= reg_wdata;
+          REG_ALIGN:    align_timeout     <= reg_wdata;
+          REG_INTERVAL: recentre_interval <= reg_wdata;
+          REG_WORDS: begin
+            search_words <= reg_wdata[7:0];
+            probe_words  <= reg_wdata[15:8];
+          end
+          REG_CHECK:    check_words <= reg_wdata;
+          REG_MARGIN: begin
+            search_margin <= reg_wdata[5:0];
+            settle_words  <= reg_wdata[15:8];
+          end
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // Read registers
+  always_comb begin
+    case (reg_addr)
+      REG_STATUS:   reg_rdata = {6'd0, error, done, cause, state};
+      REG_ERRORS:   reg_rdata = error_count;
+      REG_TRIM_A:   reg_rdata = {trim_a_override_enable, 9'd0, trim_a};
+      REG_TRIM_B:   reg_rdata = {trim_b_override_enable, 9'd0, trim_b};
+      REG_DELAY:    reg_rdata = {delay_override_enable, 1'b0, walk_target, 2'd0, delay};
+      REG_RP:       reg_rdata = {13'd0, rp_code};
+      REG_WAKE:     reg_rdata = wake_timeout;
+      REG_ACK:      reg_rdata = ack_timeout;
+      REG_ALIGN:    reg_rdata = align_timeout;
+      REG_INTERVAL: reg_rdata = recentre_interval;
+      REG_WORDS:    reg_rdata = {probe_words, search_words};
+      REG_CHECK:    reg_rdata = check_words;
+      REG_MARGIN:   reg_rdata = {settle_words, 2'd0, search_margin};
+      REG_SLIP:     reg_rdata = {2'd0, trained_delay, 4'd0, slip};
+      REG_TRAINED:  reg_rdata = {2'd0, cal_b, 2'd0, cal_a};
+      default:      reg_rdata = 16'd0;
+    endcase
+  end
+
+  // Count PRBS7 errors, each bit against the bits six and seven before it. An
+  // all-zero word counts as sixteen errors, because PRBS7 never holds seven zeros.
+  assign mismatch = raw ^ {raw[9:0], raw_prev[15:10]} ^ {raw[8:0], raw_prev[15:9]};
+
+  always_comb begin
+    logic [4:0] count;
+    count = 5'd0;
+    for (int i = 0; i < 16; i++)
+      count = count + 5'(mismatch[i]);
+    word_errors = raw == 16'd0 ? 5'd16 : count;
+  end
+
+  // Count each slicer's ones, A on the odd bits and B on the even bits
+  always_comb begin
+    ones_a = 4'd0;
+    ones_b = 4'd0;
+    for (int i = 0; i < 8; i++) begin
+      ones_a = ones_a + 4'(raw[2 * i + 1]);
+      ones_b = ones_b + 4'(raw[2 * i]);
+    end
+  end
+
+  align_detect #(.PATTERN(ALIGN_WORD)) detector (
+    .raw      (raw),
+    .raw_prev (raw_prev),
+    .hit      (hit)
+  );
+
+  // Find the lowest slip that sees the alignment word
+  always_comb begin
+    first_slip = 4'd0;
+    for (int s = 15; s >= 0; s--)
+      if (hit[s])
+        first_slip = 4'(s);
+  end
+
+  assign any_hit     = |hit;
+  assign run_next    = !any_hit ? 4'd0 :
+                       (run_count != 4'd0 && first_slip == run_slip) ? run_count + 4'd1 : 4'd1;
+  assign run_locked  = run_next >= ALIGN_REPEATS;
+  assign align_found = state == STATE_ALIGN && step == 4'd2 && run_locked;
+  assign line_quiet  = (raw == 16'h0000 || raw == 16'hffff) && raw == raw_prev;
+  assign seed_now    = state == STATE_DONE && !run_locked && !line_quiet && lead_ready && !hit[slip];
+
+  scrambler descrambler (
+    .clk       (word_clk),
+    .rst_n     (reset_n),
+    .seed      (seed_now),
+    .advance   (seeded),
+    .keystream (keystream)
+  );
+
+  // Track alignment runs, take the slip and descramble payload
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      raw_prev      <= '0;
+      run_slip      <= 4'd0;
+      run_count     <= 4'd0;
+      slip          <= 4'd0;
+      lead_ready    <= 1'b0;
+      seeded        <= 1'b0;
+      payload_word  <= '0;
+      payload_valid <= 1'b0;
+    end else begin
+      raw_prev  <= raw;
+      run_slip  <= any_hit ? first_slip : run_slip;
+      run_count <= run_locked ? ALIGN_REPEATS : run_next;
+
+      if (align_found)
+        slip <= first_slip;
+
+      // Follow a lead seen at another slip, as after a TX reset alone
+      if (state != STATE_DONE) begin
+        lead_ready    <= 1'b0;
+        seeded        <= 1'b0;
+        payload_valid <= 1'b0;
+      end else if (run_locked) begin
+        slip          <= first_slip;
+        lead_ready    <= 1'b1;
+        seeded        <= 1'b0;
+        payload_valid <= 1'b0;
+      end else if (line_quiet) begin
+        // Drop the keystream when the line holds still for two words, which
+        // scrambled payload all but never does, because the TX has stopped
+        lead_ready    <= 1'b0;
+        seeded        <= 1'b0;
+        payload_valid <= 1'b0;
+      end else if (seed_now || seeded) begin
+        lead_ready    <= 1'b0;
+        seeded        <= 1'b1;
+        payload_word  <= word ^ keystream;
+        payload_valid <= !hit[slip];
+      end else begin
+        payload_valid <= 1'b0;
+      end
+    end
+  end
+
+  assign walk_target   = delay_override_enable ? delay_override : target;
+  assign delay_reached = delay == walk_target;
+
+  // Walk one code a word clock, because a jump can make the divider miss a count
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n)
+      delay <= 6'd0;
+    else if (delay < walk_target)
+      delay <= delay + 6'd1;
+    else if (delay > walk_target)
+      delay <= delay - 6'd1;
+  end
+
+  // Offset both trims while probing so that the gap between eyes reads as errors
+  assign margin_on = state == STATE_SEARCH || state == STATE_RECENTRE;
+  assign search_a  = 7'(cal_a) + 7'(search_margin);
+  assign search_b  = 7'(cal_b) + 7'(search_margin);
+
+  // Drive the trims
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      trim_a <= 6'd32;
+      trim_b <= 6'd32;
+    end else begin
+      if (trim_a_override_enable)
+        trim_a <= trim_a_override;
+      else if (margin_on)
+        trim_a <= search_a[6] ? 6'd63 : search_a[5:0];
+      else
+        trim_a <= cal_a;
+
+      if (trim_b_override_enable)
+        trim_b <= trim_b_override;
+      else if (margin_on)
+        trim_b <= search_b[6] ? 6'd63 : search_b[5:0];
+      else
+        trim_b <= cal_b;
+    end
+  end
+
+  assign request_limit = state == STATE_WAKE ? wake_timeout : ack_timeout;
+
+  // Send a request: hold the code one word clock before the toggle flips, wait
+  // for the echo, then let the new pattern cross the gearboxes and the route
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      request_step  <= REQUEST_IDLE;
+      request_timer <= 16'd0;
+      request_ok    <= 1'b0;
+      request_fail  <= 1'b0;
+      req_pattern   <= PATTERN_IDLE;
+      req_rp        <= RP_DEFAULT;
+      req_toggle    <= 1'b0;
+    end else begin
+      request_ok   <= 1'b0;
+      request_fail <= 1'b0;
+      if (restart) begin
+        request_step <= REQUEST_IDLE;
+      end else begin
+        case (request_step)
+          REQUEST_IDLE: begin
+            if (request_copy) begin
+              req_toggle <= ack_sync;
+            end else if (request_go) begin
+              req_pattern  <= request_next;
+              req_rp       <= rp_code;
+              request_step <= REQUEST_HOLD;
+            end
+          end
+          REQUEST_HOLD: begin
+            req_toggle    <= ~req_toggle;
+            request_timer <= 16'd0;
+            request_step  <= REQUEST_WAIT;
+          end
+          REQUEST_WAIT: begin
+            if (ack_sync == req_toggle) begin
+              request_timer <= 16'd0;
+              request_step  <= REQUEST_SETTLE;
+            end else if (request_timer >= request_limit) begin
+              request_fail <= 1'b1;
+              request_step <= REQUEST_IDLE;
+            end else begin
+              request_timer <= request_timer + 16'd1;
+            end
+          end
+          default: begin
+            if (request_timer >= 16'(settle_words)) begin
+              request_ok   <= 1'b1;
+              request_step <= REQUEST_IDLE;
+            end else begin
+              request_timer <= request_timer + 16'd1;
+            end
+          end
+        endcase
+      end
+    end
+  end
+
+  assign probe_sum_next = 17'(probe_sum) + 17'(word_errors);
+
+  // Probe a code: walk to it, settle, then count PRBS7 errors over the given words
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      probe_step  <= PROBE_IDLE;
+      probe_timer <= 16'd0;
+      probe_sum   <= 16'd0;
+      probe_done  <= 1'b0;
+      probe_clean <= 1'b0;
+      error_count <= 16'd0;
+    end else begin
+      probe_done <= 1'b0;
+      if (restart) begin
+        probe_step <= PROBE_IDLE;
+      end else begin
+        case (probe_step)
+          PROBE_IDLE: begin
+            if (probe_go)
+              probe_step <= PROBE_WALK;
+          end
+          PROBE_WALK: begin
+            if (delay_reached) begin
+              probe_timer <= 16'd0;
+              probe_step  <= PROBE_WAIT;
+            end
+          end
+          PROBE_WAIT: begin
+            if (probe_timer >= PROBE_SETTLE - 16'd1) begin
+              probe_timer <= 16'd0;
+              probe_sum   <= 16'd0;
+              probe_step  <= PROBE_COUNT;
+            end else begin
+              probe_timer <= probe_timer + 16'd1;
+            end
+          end
+          default: begin
+            if (probe_timer >= probe_length) begin
+              probe_done  <= 1'b1;
+              probe_clean <= probe_sum == 16'd0;
+              error_count <= probe_sum;
+              probe_step  <= PROBE_IDLE;
+            end else begin
+              probe_timer <= probe_timer + 16'd1;
+              probe_sum   <= probe_sum_next[16] ? 16'hffff : probe_sum_next[15:0];
+            end
+          end
+        endcase
+      end
+    end
+  end
+
+  assign vote_a_next = vote_a + 6'(ones_a);
+  assign vote_b_next = vote_b + 6'(ones_b);
+  assign keep_a      = vote_a_next > 6'd16;
+  assign keep_b      = vote_b_next > 6'd16;
+  assign run_codes   = 7'(high) - 7'(low) + 7'd1;
+  assign centre      = 6'((7'(low) + 7'(high)) >> 1);
+
+  // Step one end of the run, outward being down for the low end
+  assign outer_code    = end_high ? target + 6'd1 : target - 6'd1;
+  assign inner_code    = end_high ? target - 6'd1 : target + 6'd1;
+  assign at_outer_rail = end_high ? target == 6'd63 : target == 6'd0;
+  assign at_inner_rail = end_high ? target == 6'd0 : target == 6'd63;
+
+  // Keep done through re-centring bursts
+  assign done  = state == STATE_DONE || state == STATE_RECENTRE;
+  assign error = state == STATE_ERROR;
+
+  // Step through training
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      state         <= STATE_RESET;
+      step          <= 4'd0;
+      cause         <= CAUSE_NONE;
+      timer         <= 16'd0;
+      cal           <= 1'b0;
+      cal_a         <= 6'd32;
+      cal_b         <= 6'd32;
+      bit_index     <= 3'd5;
+      vote_a        <= 6'd0;
+      vote_b        <= 6'd0;
+      target        <= 6'd0;
+      index         <= 5'd0;
+      run_start     <= 5'd0;
+      run_length    <= 6'd0;
+      best_start    <= 5'd0;
+      best_length   <= 6'd0;
+      low           <= 6'd0;
+      high          <= 6'd0;
+      operating     <= 6'd0;
+      trained_delay <= 6'd0;
+      moves         <= 3'd0;
+      outward       <= 1'b0;
+      end_high      <= 1'b0;
+      request_go    <= 1'b0;
+      request_copy  <= 1'b0;
+      request_next  <= PATTERN_IDLE;
+      probe_go      <= 1'b0;
+      probe_length  <= 16'd0;
+    end else begin
+      request_go   <= 1'b0;
+      request_copy <= 1'b0;
+      probe_go     <= 1'b0;
+
+      if (restart) begin
+        state <= STATE_RESET;
+        step  <= 4'd0;
+        cause <= CAUSE_NONE;
+        timer <= 16'd0;
+        cal   <= 1'b0;
+      end else begin
+        case (state)
+
+          // Let a stale acknowledge arrive, then adopt it as the toggle
+          STATE_RESET: begin
+            timer <= timer + 16'd1;
+            if (timer >= QUIET_WORDS - 16'd1) begin
+              request_copy <= 1'b1;
+              timer        <= 16'd0;
+              state        <= STATE_WAKE;
+              step         <= 4'd0;
+            end
+          end
+
+          STATE_WAKE: begin
+            case (step)
+              4'd0: begin
+                request_next <= PATTERN_IDLE;
+                request_go   <= 1'b1;
+                step         <= 4'd1;
+              end
+              4'd1: begin
+                if (request_ok) begin
+                  timer <= 16'd0;
+                  step  <= 4'd2;
+                end else if (request_fail) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_WAKE_ACK;
+                end
+              end
+              default: begin
+                timer <= timer + 16'd1;
+                if (timer >= WAKE_WORDS - 16'd1) begin
+                  timer <= 16'd0;
+                  cal   <= 1'b1;
+                  state <= STATE_CAL;
+                  step  <= 4'd0;
+                end
+              end
+            endcase
+          end
+
+          // Approximate both trims bit by bit with the pair shorted
+          STATE_CAL: begin
+            case (step)
+              4'd0: begin
+                timer <= timer + 16'd1;
+                if (timer >= SHORT_WORDS - 16'd1) begin
+                  timer     <= 16'd0;
+                  cal_a     <= 6'b100000;
+                  cal_b     <= 6'b100000;
+                  bit_index <= 3'd5;
+                  step      <= 4'd1;
+                end
+              end
+              4'd1: begin
+                timer <= timer + 16'd1;
+                if (timer >= TRIAL_WORDS - 16'd1) begin
+                  timer  <= 16'd0;
+                  vote_a <= 6'd0;
+                  vote_b <= 6'd0;
+                  step   <= 4'd2;
+                end
+              end
+              4'd2: begin
+                timer  <= timer + 16'd1;
+                vote_a <= vote_a_next;
+                vote_b <= vote_b_next;
+                if (timer >= VOTE_WORDS - 16'd1) begin
+                  timer <= 16'd0;
+
+                  // Keep the bit while ones win, because the trip point is still below the input
+                  if (!keep_a)
+                    cal_a[bit_index] <= 1'b0;
+                  if (!keep_b)
+                    cal_b[bit_index] <= 1'b0;
+                  if (bit_index == 3'd0) begin
+                    step <= 4'd3;
+                  end else begin
+                    cal_a[bit_index - 3'd1] <= 1'b1;
+                    cal_b[bit_index - 3'd1] <= 1'b1;
+                    bit_index <= bit_index - 3'd1;
+                    step      <= 4'd1;
+                  end
+                end
+              end
+              default: begin
+                cal <= 1'b0;
+                if (cal_a == 6'd0 || cal_a == 6'd63 || cal_b == 6'd0 || cal_b == 6'd63) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_CAL;
+                end else begin
+                  state <= STATE_SEARCH;
+                  step  <= 4'd0;
+                end
+              end
+            endcase
+          end
+
+          // Sweep the even codes, keep the longest clean run inside the table,
+          // widen it by the odd codes beside it and centre on it
+          STATE_SEARCH: begin
+            case (step)
+              4'd0: begin
+                request_next <= PATTERN_PRBS7;
+                request_go   <= 1'b1;
+                index        <= 5'd0;
+                run_length   <= 6'd0;
+                best_length  <= 6'd0;
+                step         <= 4'd1;
+              end
+              4'd1: begin
+                if (request_ok) begin
+                  target       <= 6'd0;
+                  probe_length <= 16'(search_words);
+                  probe_go     <= 1'b1;
+                  step         <= 4'd2;
+                end else if (request_fail) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_SEARCH_ACK;
+                end
+              end
+              4'd2: begin
+                if (probe_done) begin
+                  if (probe_clean) begin
+                    if (run_length == 6'd0)
+                      run_start <= index;
+                    run_length <= run_length + 6'd1;
+                  end else begin
+                    if (run_length != 6'd0 && run_start != 5'd0 && run_length > best_length) begin
+                      best_start  <= run_start;
+                      best_length <= run_length;
+                    end
+                    run_length <= 6'd0;
+                  end
+
+                  // Drop a run still open at the last code, because it touches the end
+                  if (index == 5'd31) begin
+                    step <= 4'd3;
+                  end else begin
+                    index    <= index + 5'd1;
+                    target   <= target + 6'd2;
+                    probe_go <= 1'b1;
+                  end
+                end
+              end
+              4'd3: begin
+                if (best_length == 6'd0) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_SEARCH;
+                end else begin
+                  low          <= {best_start, 1'b0};
+                  high         <= {best_start + 5'(best_length) - 5'd1, 1'b0} + 6'd1;
+                  target       <= {best_start + 5'(best_length) - 5'd1, 1'b0} + 6'd1;
+                  probe_length <= 16'(search_words);
+                  probe_go     <= 1'b1;
+                  step         <= 4'd4;
+                end
+              end
+              4'd4: begin
+                if (probe_done) begin
+                  if (!probe_clean)
+                    high <= high - 6'd1;
+                  target   <= low - 6'd1;
+                  probe_go <= 1'b1;
+                  step     <= 4'd5;
+                end
+              end
+              4'd5: begin
+                if (probe_done) begin
+                  if (probe_clean)
+                    low <= low - 6'd1;
+                  step <= 4'd6;
+                end
+              end
+              4'd6: begin
+                if (run_codes < MIN_RUN) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_SEARCH;
+                end else begin
+                  target        <= centre;
+                  operating     <= centre;
+                  trained_delay <= centre;
+                  step          <= 4'd7;
+                end
+              end
+              default: begin
+                if (delay_reached) begin
+                  state <= STATE_ALIGN;
+                  step  <= 4'd0;
+                end
+              end
+            endcase
+          end
+
+          STATE_ALIGN: begin
+            case (step)
+              4'd0: begin
+                request_next <= PATTERN_ALIGN;
+                request_go   <= 1'b1;
+                step         <= 4'd1;
+              end
+              4'd1: begin
+                if (request_ok) begin
+                  timer <= 16'd0;
+                  step  <= 4'd2;
+                end else if (request_fail) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_ALIGN_ACK;
+                end
+              end
+              default: begin
+                timer <= timer + 16'd1;
+                if (align_found) begin
+                  state <= STATE_CHECK;
+                  step  <= 4'd0;
+                end else if (timer >= align_timeout) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_ALIGN;
+                end
+              end
+            endcase
+          end
+
+          STATE_CHECK: begin
+            case (step)
+              4'd0: begin
+                request_next <= PATTERN_PRBS7;
+                request_go   <= 1'b1;
+                step         <= 4'd1;
+              end
+              4'd1: begin
+                if (request_ok) begin
+                  probe_length <= check_words;
+                  probe_go     <= 1'b1;
+                  step         <= 4'd2;
+                end else if (request_fail) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_CHECK_ACK;
+                end
+              end
+              default: begin
+                if (probe_done) begin
+                  if (probe_clean) begin
+                    state <= STATE_DONE;
+                    step  <= 4'd0;
+                  end else begin
+                    state <= STATE_ERROR;
+                    cause <= CAUSE_CHECK;
+                  end
+                end
+              end
+            endcase
+          end
+
+          // Run payload and start a re-centring burst at every interval
+          STATE_DONE: begin
+            case (step)
+              4'd0: begin
+                request_next <= PATTERN_PAYLOAD;
+                request_go   <= 1'b1;
+                step         <= 4'd1;
+              end
+              4'd1: begin
+                if (request_ok) begin
+                  timer <= 16'd0;
+                  step  <= 4'd2;
+                end else if (request_fail) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_PAYLOAD_ACK;
+                end
+              end
+              4'd2: begin
+                timer <= timer + 16'd1;
+                if (seeded) begin
+                  timer <= 16'd0;
+                  step  <= 4'd3;
+                end else if (timer >= align_timeout) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_LEAD;
+                end
+              end
+              default: begin
+                if (recentre_interval != 16'd0) begin
+                  timer <= timer + 16'd1;
+                  if (timer >= recentre_interval - 16'd1) begin
+                    timer <= 16'd0;
+                    state <= STATE_RECENTRE;
+                    step  <= 4'd0;
+                  end
+                end
+              end
+            endcase
+          end
+
+          // Probe both ends of the clean run, then move one code toward its middle
+          STATE_RECENTRE: begin
+            case (step)
+              4'd0: begin
+                request_next <= PATTERN_PRBS7;
+                request_go   <= 1'b1;
+                step         <= 4'd1;
+              end
+              4'd1: begin
+                if (request_ok) begin
+                  end_high     <= 1'b0;
+                  moves        <= 3'd0;
+                  target       <= low;
+                  probe_length <= 16'(probe_words);
+                  probe_go     <= 1'b1;
+                  step         <= 4'd2;
+                end else if (request_fail) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_RECENTRE_ACK;
+                end
+              end
+              4'd2: begin
+                if (probe_done) begin
+                  if (moves == 3'd0)
+                    outward <= probe_clean;
+
+                  if (probe_clean && (moves == 3'd0 || outward)) begin
+                    // Step outward while clean, within the steps and the table
+                    if (moves == END_STEPS || at_outer_rail) begin
+                      step <= 4'd3;
+                    end else begin
+                      target   <= outer_code;
+                      moves    <= moves + 3'd1;
+                      probe_go <= 1'b1;
+                    end
+                  end else if (moves != 3'd0 && outward) begin
+                    // End at the last clean code on the way out
+                    target <= inner_code;
+                    step   <= 4'd3;
+                  end else if (!probe_clean) begin
+                    // Step inward while erroring
+                    if (moves == END_STEPS || at_inner_rail) begin
+                      state <= STATE_ERROR;
+                      cause <= CAUSE_RECENTRE;
+                    end else begin
+                      target   <= inner_code;
+                      moves    <= moves + 3'd1;
+                      probe_go <= 1'b1;
+                    end
+                  end else begin
+                    step <= 4'd3;
+                  end
+                end
+              end
+              4'd3: begin
+                if (end_high) begin
+                  high <= target;
+                  step <= 4'd4;
+                end else begin
+                  low          <= target;
+                  end_high     <= 1'b1;
+                  moves        <= 3'd0;
+                  target       <= high;
+                  probe_go     <= 1'b1;
+                  step         <= 4'd2;
+                end
+              end
+              4'd4: begin
+                if (centre > operating) begin
+                  operating <= operating + 6'd1;
+                  target    <= operating + 6'd1;
+                end else if (centre < operating) begin
+                  operating <= operating - 6'd1;
+                  target    <= operating - 6'd1;
+                end else begin
+                  target <= operating;
+                end
+                step <= 4'd5;
+              end
+              default: begin
+                if (delay_reached) begin
+                  state <= STATE_DONE;
+                  step  <= 4'd0;
+                end
+              end
+            endcase
+          end
+
+          default: ;
+        endcase
+      end
+    end
+  end
+
+endmodule
