@@ -34,6 +34,13 @@ FORWARD_SKEW = 27e-12
 RESET_RELEASE = 0.5e-9
 IDLE_RELEASE = 1.0e-9
 
+# Reset release of each die, placed between the divider's clock edges (tx_clock and rx_clock
+# block decks). The receiver's divider runs on the delay line's output, whose code-0 delay moves
+# by about 70 ps between ff and ss, so its release is set for each corner, a little past the
+# middle so that doubled wire loads (about 20 ps more delay) keep 40 ps of margin too.
+RESET_RELEASE_TX = 0.556e-9
+RESET_RELEASE_RX = {"tt": 0.585e-9, "ss": 0.635e-9, "ff": 0.553e-9}
+
 # The lane's one mismatch draw: 7.07 mV on each device of each matched pair.
 DRAW_SEED = 1
 DEVICE_SIGMA = 7.07e-3
@@ -153,6 +160,29 @@ def code(name, nodes, value, vdd):
                      for bit, node in enumerate(nodes))
 
 
+def block_parameters(draw, level, block):
+    """The mismatch parameters of one block inside a die, renamed as the block declares them
+    (mm_afe_sinkp of lane_rx becomes mm_sinkp of rx_afe)."""
+    prefix = f"mm_{block}_"
+    return " ".join(f"mm_{name[len(prefix):]}={value:.6g}" for (owner, name), value in draw.items()
+                    if owner == level and name.startswith(prefix))
+
+
+def register(name, nodes, schedule, vdd):
+    """A register whose value steps through schedule, a list of (moment, value) starting at
+    moment 0, each bit through 1 kohm with 20 ps edges."""
+    lines = []
+    for bit, node in enumerate(nodes):
+        level = [((value >> bit) & 1) * vdd for _, value in schedule]
+        points = [f"0 {level[0]}"]
+        for index in range(1, len(schedule)):
+            if level[index] != level[index - 1]:
+                moment = schedule[index][0]
+                points += [f"{grid(moment)} {level[index - 1]}", f"{grid(moment + 20e-12)} {level[index]}"]
+        lines += [f"V{name}{bit} {node}_source 0 PWL({' '.join(points)})", f"R{name}{bit} {node}_source {node} 1k"]
+    return "\n".join(lines)
+
+
 def supplies():
     return "Vtx vdd_tx 0 {vdd}\nVrx vdd_rx 0 {vdd}\nVbench vdd_bench 0 {vdd}"
 
@@ -193,6 +223,36 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench"):
         fail(f"{name}: data file has an unexpected shape", bench)
     if not np.all(np.isfinite(table)) or table[-1, 0] < stop - 1e-12:
         fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.3f} ns", bench)
+    return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
+
+
+def simulate_from_dc(run, name, deck, stop, vectors, step=STEP, bench="bench"):
+    """As simulate(), but the transient starts from the DC operating point. The transient operating
+    point runs only 1 ns, and rx_afe's self-bias settles over several nanoseconds: optran leaves
+    its outputs near 0.69 V against 0.44 V at DC. Decks with rx_afe and few latches use this."""
+    data = run.folder / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    deck += (f"\n.tran {step:.3e} {stop:.4e} 0 {step:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\n"
+             f"option numdgt=9\nrun\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
+    (run.folder / f"{name}.sp").write_text(deck)
+    print(f"{bench}: simulating {name} to {stop * 1e9:.2f} ns at {run.corner}", flush=True)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (run.folder / f"{name}.log").write_text(log)
+    try:
+        corner.check_log(log, analysis=None)
+    except RuntimeError as error:
+        fail(f"{name}: {error}; see {run.folder / (name + '.log')}", bench)
+    if done.returncode != 0:
+        fail(f"{name}: ngspice exit code {done.returncode}", bench)
+    if not data.is_file():
+        fail(f"{name}: ngspice wrote no data", bench)
+    table = np.loadtxt(data, skiprows=1)
+    names = data.read_text().split("\n", 1)[0].split()
+    if table.ndim != 2 or table.shape[1] != len(names) or len(names) != len(vectors) + 1:
+        fail(f"{name}: data file has an unexpected shape", bench)
+    if not np.all(np.isfinite(table)) or table[-1, 0] < stop - 1e-13:
+        fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.4f} ns", bench)
     return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
 
 

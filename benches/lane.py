@@ -1,66 +1,49 @@
 #!/usr/bin/env python3
-"""Lane bench"""
+"""Lane and model bench"""
 
 import argparse
-import os
-import re
 import resource
-import subprocess
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
-import corner  # noqa: E402
-import kitcells  # noqa: E402
+import blocks  # noqa: E402
+import offsets  # noqa: E402
+import deck  # noqa: E402
+import fit  # noqa: E402
+import train  # noqa: E402
+from deck import CLOCK_PERIOD, CLOCK_START, FORWARD_SKEW, IDLE_RELEASE, UI, WORD_PERIOD  # noqa: E402
 from measure import bits as bitcompare  # noqa: E402
-from measure import energy, eye  # noqa: E402
+from measure import energy, eye, words  # noqa: E402
 from measure.prbs import prbs  # noqa: E402
 
-CELLS = ["clk_rcv", "div2", "ser_mux2", "tx_drv", "crdw", "crdw_bias", "rx_afe", "slicer", "sr_latch",
-         "demux2", "clk_dly"]
-KIT_CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+BENCH = "lane"
 
-UI = 62.5e-12
-CLOCK_PERIOD = 2 * UI
-WORD_PERIOD = 4 * UI
-STEP = 1e-12
-
-# Bench clocks: 0.3 V a side around mid-supply, 15 ps 10-90% edges, 50 ohm and a 150 fF pad.
-# The positive side crosses mid-supply upwards at CLOCK_START.
-# The forwarded clock leaves the bench one route flight time after the transmitter's clock.
-CLOCK_START = 100e-12
-CLOCK_SWING = 0.3
-FORWARD_SKEW = 27e-12
-
-# Sequence: reset and electrical idle, then data. Warm-up and window are counted in bits.
-RESET_RELEASE = 0.5e-9
-IDLE_RELEASE = 1.0e-9
+# Sequence after the block runs: electrical idle, then data; warm-up and window in bits
 WARMUP_BITS = 64
 COMPARED_BITS = 254
 PERIOD_BITS = 127
 PIPELINE_BITS = 10
 TAIL = 0.3e-9
 ROUTE_FLIGHT = 28e-12
+LAUNCH_AFTER_CK4 = WORD_PERIOD / 2
 
-# The lane's one mismatch draw: 7.07 mV on each device of each matched pair.
-DRAW_SEED = 1
-DEVICE_SIGMA = 7.07e-3
+# The delay code stays at its reset value until both dividers run, then takes the trained
+# code in one step. A step up only lengthens one clock period, so the divider cannot lose
+# a count, as it can when the delay shrinks by a large step.
+DELAY_SWITCH = 1.2e-9
 
-# Codes until the logic sets them: mid-scale.
-RP_CODE = 4
-TRIM_CODE = 32
-DELAY_CODES = [0, 16, 32, 48, 63]
+# Logic leaves reset after the dividers and the input stage have settled.
+LOGIC_RESET = 2.0e-9
 
-# Demux order: received bit i of each group is RX output RECEIVED[i][0] sampled RECEIVED[i][1]
-# quarter-rate clocks later. The serialiser's order is read from the transmitter timing run.
-RECEIVED = [(2, 0), (0, 0), (3, 0), (1, 0)]
-LAUNCH_AFTER_CK4 = 125e-12
+# Clock-to-data skews of the model bench's sweep, over one UI
+SKEWS = 8
 
 # Aggressors: ideal drivers behind the nominal crdw network, edges half a UI after the victim's.
 # Rp is the large-signal value of the triode resistor at code 4; the bias tap is the wires' level.
@@ -74,191 +57,91 @@ NOMINAL_RX_COUPLING = 200e-15
 NOMINAL_RX_BIAS = 25e3
 
 
-@dataclass
-class Setting:
-    corner: str
-    vdd: float
-    header: str
-    netlist: str
-    folder: Path
-
-
 def fail(message):
-    print(f"lane: {message}", file=sys.stderr)
-    sys.exit(1)
+    deck.fail(message, BENCH)
 
 
-def setting(args):
-    """Corner set-up from signoff's environment, or from the lock's corners outside signoff."""
-    if "SIGNOFF_HEADER" in os.environ:
-        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
-            if not os.environ.get(name):
-                fail(f"{name} is not set")
-        return Setting(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
-    folder = Path(args.folder or ROOT / "build" / "dev" / "lane" / args.corner).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    overrides = {"wirescale": args.wirescale} if args.wirescale else {}
-    (folder / "header.spice").write_text(corner.header(args.corner, **overrides))
-    twins = CELLS if args.twins == "all" else [name for name in (args.twins or "").split(",") if name]
-    unknown = set(twins) - set(CELLS)
-    if unknown:
-        fail(f"no such cells: {', '.join(sorted(unknown))}")
-    (folder / "cells.spice").write_text("\n".join(
-        (ROOT / "circuits" / ("behavioural" if cell in twins else "") / f"{cell}.sp").read_text() for cell in CELLS))
-    os.environ.update(corner.spice_environment(folder / "spice"))
-    return Setting(args.corner, corner.corners()[args.corner]["vdd"], str(folder / "header.spice"),
-                   str(folder / "cells.spice"), folder)
+def ps(value):
+    return f"{value * 1e12:.4f}"
 
 
-def subckt_parameters(path, name):
-    """The mismatch parameters (mm_*) declared on a subcircuit's definition."""
-    text = Path(path).read_text()
-    match = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)\n(?!\+)", text)
-    if not match:
-        fail(f"no subcircuit {name} in {path}")
-    return re.findall(r"\b(mm_\w+)\s*=", match[1])
+# ---- Model: block runs, fit and training
+
+def bench_timing(measured):
+    """The bench's clock sources and reset crossings, shared by the model and the lane deck."""
+    return {"tx_clock_start_ps": ps(CLOCK_START), "rx_clock_start_ps": ps(CLOCK_START + FORWARD_SKEW),
+            "tx_reset_ps": f"{measured['tx_clock']['reset_crossing_ps']:.4f}",
+            "rx_reset_ps": f"{measured['rx_clock']['reset_crossing_ps']:.4f}",
+            "tx_logic_reset_ps": ps(LOGIC_RESET), "rx_logic_reset_ps": ps(LOGIC_RESET)}
 
 
-def mismatch_draw():
-    """One fixed draw over every matched device of both dies."""
-    generator = np.random.default_rng(DRAW_SEED)
-    draw = {}
-    for level in ("lane_tx", "lane_rx"):
-        for name in subckt_parameters(ROOT / "circuits" / f"{level}.sp", level):
-            draw[(level, name)] = generator.normal(0.0, DEVICE_SIGMA)
-    return draw
+def model_eye(eye_data):
+    """Eye height (V), centre (s, modulo a UI) and the sampling instants' worst miss of that
+    centre (s), from a training run's record of the slicer input."""
+    ui, start = eye_data["ui"], eye_data["start"]
+    window = eye_data["time"][0] + 2 * ui
+    window_start = start + np.ceil((window - start) / ui) * ui
+    samples = int((eye_data["time"][-1] - ui - window_start) / ui) - 1
+    opening = eye.measure(eye_data["time"], eye_data["slicer"], ui, eye_data["bits"], window_start,
+                          window_start + samples * ui, period=None)
+    if opening.centre is None:
+        return opening.height, None, None
+    centre = (window_start + opening.centre) % ui
+    misses = [words.phase_miss(eye_data["instants"][eye_data["side"] == side], centre, ui) for side in (0, 1)]
+    return opening.height, centre, max(misses, key=abs)
 
 
-def instance_parameters(draw, level):
-    return " ".join(f"{name}={value:.6g}" for (owner, name), value in draw.items() if owner == level)
+def model_part(run, draw):
+    """Block runs, the fit, and the RTL of both dies trained on the model at the bench's timing."""
+    measured = blocks.run(run, draw)
+    parameters = fit.parameters(measured, run.folder / "blocks.npz", run.folder / "model.params")
+    for name, value in parameters["quality"].items():
+        print(f"{BENCH}: fit {name} {value:.3f}", flush=True)
+    print(f"{BENCH}: training the logic on the model at {run.corner}", flush=True)
+    image = train.compile_testbench(run.folder / "training", "train_tb")
+    training = train.run(image, run.folder / "model.params", run.folder / "training", "train",
+                         eye="train_eye", trace="train.trace", **bench_timing(measured))
+    if training.figures.get("train_done") != 1:
+        fail(f"training did not finish: cause {training.figures.get('cause')}; see {run.folder / 'training'}")
+    height, centre, miss = model_eye(training.eye)
+    return measured, parameters, training, height, miss
 
 
-def grid(moment):
-    """A source corner on the 0.1 ps grid, written in ps. Corners of different sources are then
-    equal or at least 0.1 ps apart: breakpoints a rounding error apart stall the time step."""
-    return f"{round(moment * 1e13) / 10:.1f}p"
-
-
-def pwl(name, positive, negative, sequence, start, period, edge, low, high):
-    """A PWL source pair from a bit sequence: value changes at start + k * period, linear edges."""
-    points = [(0.0, sequence[0])]
-    for index in range(1, len(sequence)):
-        if sequence[index] != sequence[index - 1]:
-            moment = start + index * period
-            points += [(moment, sequence[index - 1]), (moment + edge, sequence[index])]
-    lines = []
-    for node, invert in ((positive, False), (negative, True)):
-        if node is None:
+def skew_sweep(run, measured):
+    """Train at clock-to-data skews over one UI; the worst miss of the model eye's centre (s)."""
+    image = run.folder / "training" / "train_tb.vvp"
+    worst, trained = 0.0, 0
+    for index in range(SKEWS):
+        skew = index * UI / SKEWS
+        result = train.run(image, run.folder / "model.params", run.folder / "training", f"skew{index}",
+                           eye=f"skew{index}_eye", skew_ps=ps(skew), **bench_timing(measured))
+        if result.figures.get("train_done") != 1:
+            print(f"{BENCH}: skew {skew * 1e12:.1f} ps did not train (cause {result.figures.get('cause')})",
+                  flush=True)
             continue
-        pairs = [f"{grid(moment)} {high if (bit ^ invert) else low:.4f}" for moment, bit in points]
-        body = "\n".join("+ " + " ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8))
-        lines.append(f"V{name}{'n' if invert else 'p'} {node} 0 PWL(\n{body} )")
-    return "\n".join(lines)
+        _, centre, miss = model_eye(result.eye)
+        if miss is None:
+            continue
+        trained += 1
+        worst = max(worst, abs(miss))
+        print(f"{BENCH}: skew {skew * 1e12:.1f} ps trains to delay code {result.figures['delay_code']:.0f}, "
+              f"{miss * 1e12:+.1f} ps from the model eye's centre", flush=True)
+    return worst, trained
 
 
-def clock(name, positive, negative, delay, vdd):
-    """A differential bench clock: a square wave of odd harmonics 1, 3 and 5 with Lanczos factors,
-    15 ps from 10% to 90%. The source has no corners, because a pulse source's breakpoints
-    stalled the time step next to the kit's buffer cells."""
-    omega = 2 * np.pi / CLOCK_PERIOD
-    weights = {k: 4 / np.pi / k * np.sinc(k / 7) for k in (1, 3, 5)}
-    phases = np.linspace(0, CLOCK_PERIOD, 4001)
-    peak = max(sum(w * np.sin(k * omega * phases) for k, w in weights.items()))
-    terms = "+".join(f"{CLOCK_SWING / 2 * w / peak:.6f}*sin({k * omega:.6e}*(time-{delay:.4e}))"
-                     for k, w in weights.items())
-    return "\n".join([
-        f"B{name}p {positive}_source 0 V={vdd / 2}+({terms})",
-        f"B{name}n {negative}_source 0 V={vdd / 2}-({terms})",
-        f"R{name}p {positive}_source {positive} 50",
-        f"R{name}n {negative}_source {negative} 50",
-        f"C{name}p {positive} 0 150f",
-        f"C{name}n {negative} 0 150f"])
+# ---- Lane deck on transistors
 
-
-def control(name, node, value_before, value_after, moment, vdd):
-    """A static control from logic: a real edge through 1 kohm."""
-    before, after = value_before * vdd, value_after * vdd
-    return (f"V{name} {node}_source 0 PWL(0 {before} {grid(moment)} {before} {grid(moment + 20e-12)} {after})\n"
-            f"R{name} {node}_source {node} 1k")
-
-
-def code(name, nodes, value, vdd):
-    """A register's bits, each through 1 kohm: ideal sources straight on the gates stalled the time step."""
-    return "\n".join(f"V{name}{bit} {node}_source 0 {vdd if (value >> bit) & 1 else 0}\nR{name}{bit} {node}_source {node} 1k"
-                      for bit, node in enumerate(nodes))
-
-
-def preamble(run, title):
-    return (f"{title}\n.include {run.header}\n.include {run.netlist}\n"
-            f".include {ROOT}/circuits/lane_tx.sp\n.include {ROOT}/circuits/lane_rx.sp\n"
-            f".include {ROOT}/channel/interposer.sp\n.include {run.folder}/kitcells.sp\n"
-            ".option method=gear klu\n")
-
-
-def simulate(run, name, deck, stop, vectors):
-    """Run one deck, check that it reached its end, and return its vectors as arrays."""
-    data = run.folder / f"{name}.dat"
-    data.unlink(missing_ok=True)
-    deck += (f"\n.tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             f"option numdgt=9\noptran 0 0 0 5p 1n 0\nrun\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
-    (run.folder / f"{name}.sp").write_text(deck)
-    print(f"lane: simulating {name} to {stop * 1e9:.1f} ns at {run.corner}", flush=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run.folder / f"{name}.log").write_text(log)
-    try:
-        corner.check_log(log, analysis=None)
-    except RuntimeError as error:
-        fail(f"{name}: {error}; see {run.folder / (name + '.log')}")
-    if done.returncode != 0:
-        fail(f"{name}: ngspice exit code {done.returncode}")
-    if not data.is_file():
-        fail(f"{name}: ngspice wrote no data")
-    table = np.loadtxt(data, skiprows=1)
-    names = data.read_text().split("\n", 1)[0].split()
-    if table.ndim != 2 or table.shape[1] != len(names) or len(names) != len(vectors) + 1:
-        fail(f"{name}: data file has an unexpected shape")
-    if not np.all(np.isfinite(table)) or table[-1, 0] < stop - 1e-12:
-        fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.3f} ns")
-    return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
-
-
-def crossings(time_axis, signal, level, rising=True):
-    """Times at which a signal crosses a level, by linear interpolation."""
-    above = signal > level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time_axis[index] + fraction * (time_axis[index + 1] - time_axis[index])
-
-
-def phase_of(moments, period):
-    """Circular mean of event times modulo a period."""
-    angles = 2 * np.pi * np.asarray(moments) / period
-    return (np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * period) % period
-
-
-def streams(sequence, order, words):
-    """The four quarter-rate streams that the serialiser, with the given order, turns into the sequence."""
-    result = [np.zeros(words, dtype=np.uint8) for _ in range(4)]
-    for slot, (stream, delay) in enumerate(order):
-        for word in range(words):
-            source = 4 * (word + delay) + slot
-            result[stream][word] = sequence[source] if source < len(sequence) else 0
-    return result
-
-
-def transmitter(draw, quarter, launch, vdd):
-    parts = [clock("tck", "tckp", "tckn", CLOCK_START, vdd),
-             control("rsttx", "rstb_tx", 0, 1, RESET_RELEASE, vdd),
-             control("idle", "idle", 1, 0, IDLE_RELEASE, vdd),
-             code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd)]
+def transmitter(draw, quarter, launch, rp_code, vdd):
+    parts = [deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd),
+             deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
+             deck.control("idle", "idle", 1, 0, IDLE_RELEASE, vdd),
+             deck.code("rp", ["rp0", "rp1", "rp2"], rp_code, vdd)]
     for index, stream in enumerate(quarter):
-        parts.append(pwl(f"d{index}", f"d{index}_source", None, stream, launch, WORD_PERIOD, 15e-12, 0.0, vdd))
+        parts.append(deck.pwl(f"d{index}", f"d{index}_source", None, stream, launch, WORD_PERIOD, 15e-12, 0.0, vdd))
         parts.append(f"Rd{index} d{index}_source d{index}_buffer 50")
         parts.append(f"Xbuf{index} d{index}_buffer vdd_bench 0 d{index} BUFx2_ASAP7_75t_R")
     parts.append(f"Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn ck4 vdd_tx 0 lane_tx "
-                 f"{instance_parameters(draw, 'lane_tx')}")
+                 f"{deck.instance_parameters(draw, 'lane_tx')}")
     return "\n".join(parts)
 
 
@@ -268,7 +151,8 @@ def aggressors(victim_phase, count, vdd):
     start = victim_phase + UI / 2
     for pair, order in (("a", 9), ("b", 11)):
         sequence = prbs(order, count)
-        parts.append(pwl(f"agg{pair}", f"agg_{pair}p", f"agg_{pair}n", sequence, start, UI, AGGRESSOR_EDGE, 0.0, vdd))
+        parts.append(deck.pwl(f"agg{pair}", f"agg_{pair}p", f"agg_{pair}n", sequence, start, UI, AGGRESSOR_EDGE,
+                              0.0, vdd))
         for side in "pn":
             drive, wire = f"agg_{pair}{side}", f"tx_{pair}{side}"
             parts += [f"Rs_{pair}{side} {drive} {drive}_x {NOMINAL_RS:.4e}",
@@ -280,199 +164,113 @@ def aggressors(victim_phase, count, vdd):
     return "\n".join(parts), start
 
 
-def supplies():
-    return "Vtx vdd_tx 0 {vdd}\nVrx vdd_rx 0 {vdd}\nVbench vdd_bench 0 {vdd}"
-
-
-def quarter_clock(run, draw, vdd):
-    """Phase of the transmitter's quarter-rate clock after reset, from a clock-only run."""
-    quiet = [np.zeros(4, dtype=np.uint8)] * 4
-    deck = "\n".join([preamble(run, "* lane quarter-rate clock"), supplies(),
-                      transmitter(draw, quiet, CLOCK_START, vdd),
-                      "Xroute 0 0 tx_vp tx_vn 0 0 0 0 rx_vp rx_vn 0 0 0 interposer"])
-    stop = RESET_RELEASE + 8 * WORD_PERIOD
-    data = simulate(run, "clock", deck, stop, ["v(ck4)"])
-    edges = crossings(data["time"], data["v(ck4)"], vdd / 2)
-    edges = edges[edges > RESET_RELEASE + CLOCK_PERIOD]
-    if len(edges) < 4 or np.ptp(np.diff(edges)) > 5e-12:
-        fail("the quarter-rate clock does not run after reset")
-    return edges[0] % WORD_PERIOD
-
-
-def serial_order(moments, values, quarter, launch):
-    """Find, for each bit of a 4-bit group, the stream and word that the serialiser sent there.
-
-    Returns [(stream, delay)] with delays such that streams() rebuilds any sequence."""
-    word = np.floor((moments - launch) / WORD_PERIOD).astype(int)
-    slot = np.floor(((moments - launch) % WORD_PERIOD) / UI).astype(int) % 4
-    found = []
-    for position in range(4):
-        chosen = [index for index in range(len(moments)) if slot[index] == position]
-        matches = []
-        for stream in range(4):
-            for shift in range(-4, 5):
-                source = word[chosen] + shift
-                inside = (source >= 0) & (source < len(quarter[stream]))
-                if np.count_nonzero(inside) < 16:
-                    continue
-                if np.array_equal(quarter[stream][source[inside]], values[chosen][inside]):
-                    matches.append((stream, shift))
-        if len(matches) != 1:
-            fail(f"serialiser order: bit {position} of a word matches {len(matches)} stream positions")
-        found.append(matches[0])
-    if sorted(stream for stream, _ in found) != [0, 1, 2, 3]:
-        fail("serialiser order: the four bits of a word do not come from the four streams")
-    latest = max(shift for _, shift in found)
-    return [(stream, latest - shift) for stream, shift in found]
-
-
-def transmitter_timing(run, draw, ck4_phase, vdd):
-    """Serialiser order, driver edge phase and the data's phase at the slicer input, with the
-    route and the RX input stage as load."""
-    words = int((IDLE_RELEASE + 32 * WORD_PERIOD) / WORD_PERIOD)
-    generator = np.random.default_rng(DRAW_SEED)
-    quarter = [generator.integers(0, 2, words, dtype=np.uint8) for _ in range(4)]
-    launch = ck4_phase + LAUNCH_AFTER_CK4
-    deck = "\n".join([preamble(run, "* lane transmitter timing"), supplies(),
-                      transmitter(draw, quarter, launch, vdd),
-                      "Xroute 0 0 tx_vp tx_vn 0 0 0 0 rx_vp rx_vn 0 0 0 interposer",
-                      code("cal", ["cal"], 0, vdd),
-                      "Xafe rx_vp rx_vn ap an cal vdd_rx 0 rx_afe"])
-    stop = IDLE_RELEASE + 26 * WORD_PERIOD
-    data = simulate(run, "timing", deck, stop, ["v(xtx.dp)", "v(xtx.dn)", "v(ap)", "v(an)"])
-    late = data["time"] > IDLE_RELEASE + 8 * UI
-    drive = (data["v(xtx.dp)"] - data["v(xtx.dn)"])[late]
-    edges = np.concatenate([crossings(data["time"][late], drive, 0.0, rising) for rising in (True, False)])
-    slicer_input = (data["v(ap)"] - data["v(an)"])[late]
-    arrivals = np.concatenate([crossings(data["time"][late], slicer_input, 0.0, rising) for rising in (True, False)])
-    if len(edges) < 32 or len(arrivals) < 32:
-        fail("transmitter timing: too few data edges at the driver or the slicer input")
-    victim_phase = phase_of(edges, UI)
-
-    # Read the serialiser's bits mid-UI at the driver
-    moments = np.arange(IDLE_RELEASE + 12 * UI, stop - 2 * UI, UI)
-    moments = moments - (moments % UI) + victim_phase + UI / 2
-    values = (np.interp(moments, data["time"], data["v(xtx.dp)"] - data["v(xtx.dn)"]) > 0).astype(np.uint8)
-    order = serial_order(moments, values, quarter, launch)
-    return order, victim_phase, (phase_of(arrivals, UI) + UI / 2) % UI
-
-
-def clock_delays(run, draw, vdd):
-    """Delay from the forwarded clock's pins to the slicer clock, for a sweep of delay codes.
-
-    Each output carries 7 fF in place of a slicer's clock input, the divider and the wire (about
-    3.5 fF). At tt and code 32 that makes the sweep's delay 3.7 ps longer than the lane's, so the
-    chosen code samples about that much ahead of the eye's centre."""
-    parts = [preamble(run, "* lane clock delay sweep"), supplies(),
-             clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd)]
-    parameters = {name: value for (owner, name), value in draw.items() if owner == "lane_rx" and "rcv" in name}
-    for index, value in enumerate(DELAY_CODES):
-        nodes = [f"c{index}_{bit}" for bit in range(6)]
-        parts += [code(f"code{index}_", nodes, value, vdd),
-                  f"Xrcv{index} rckp rckn ckr{index} ckrb{index} vdd_rx 0 clk_rcv "
-                  + " ".join(f"{name.replace('mm_rcv_', 'mm_')}={parameter:.6g}" for name, parameter in parameters.items()),
-                  f"Xdly{index} ckr{index} ckrb{index} ck{index} ckb{index} {' '.join(nodes)} vdd_rx 0 clk_dly",
-                  f"Cload{index} ck{index} 0 7f",
-                  f"Cloadb{index} ckb{index} 0 7f"]
-    stop = CLOCK_START + 12 * CLOCK_PERIOD
-    vectors = [f"v(ck{index})" for index in range(len(DELAY_CODES))]
-    data = simulate(run, "delays", "\n".join(parts), stop, vectors)
-    reference = CLOCK_START + FORWARD_SKEW
-    delays = []
-    for index in range(len(DELAY_CODES)):
-        edges = crossings(data["time"], data[f"v(ck{index})"], vdd / 2)
-        edges = edges[edges > stop - 4 * CLOCK_PERIOD]
-        if len(edges) < 3:
-            fail(f"clock delay sweep: code {DELAY_CODES[index]} gives no clock")
-        delays.append(phase_of(edges - reference, CLOCK_PERIOD))
-    delays = np.unwrap(np.array(delays) / CLOCK_PERIOD * 2 * np.pi) / (2 * np.pi) * CLOCK_PERIOD
-    return np.interp(np.arange(64), DELAY_CODES, delays)
-
-
-def choose_delay_code(delays, eye_phase):
-    """The code whose slicer clock edge lands nearest the eye's centre. Of the codes within 1 ps
-    of the best, the one nearest mid-range is taken, away from the ends of the delay line."""
-    sampling = (CLOCK_START + FORWARD_SKEW + delays) % UI
-    error = np.abs((sampling - eye_phase + UI / 2) % UI - UI / 2)
-    near = np.nonzero(error <= error.min() + 1e-12)[0]
-    best = int(near[np.argmin(np.abs(near - 32))])
-    return best, float(error[best])
-
-
-def lane_deck(run, draw, sequence, order, launch, words, victim_phase, delay_code, vdd):
-    count = len(sequence)
+def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, vdd):
     aggressor, aggressor_start = aggressors(victim_phase, count, vdd)
-    parts = [preamble(run, "* glarcwire lane"), supplies(),
-             transmitter(draw, streams(sequence, order, words), launch, vdd),
+    delay_nodes = [f"c{bit}" for bit in range(6)]
+    parts = [deck.preamble(run, "* glarcwire lane"), deck.supplies(),
+             transmitter(draw, quarter, launch, codes["rp_code"], vdd),
              aggressor,
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn 0 interposer",
-             clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
-             control("rstrx", "rstb_rx", 0, 1, RESET_RELEASE, vdd),
-             code("cal", ["cal"], 0, vdd),
-             code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
-             code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
-             code("c", [f"c{bit}" for bit in range(6)], delay_code, vdd),
+             deck.clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
+             deck.control("rstrx", "rstb_rx", 0, 1, deck.RESET_RELEASE_RX[run.corner], vdd),
+             deck.code("cal", ["cal"], 0, vdd),
+             deck.code("ta", [f"ta{bit}" for bit in range(6)], codes["trim_a_code"], vdd),
+             deck.code("tb", [f"tb{bit}" for bit in range(6)], codes["trim_b_code"], vdd),
+             deck.register("c", delay_nodes, [(0.0, 0), (DELAY_SWITCH, codes["delay_code"])], vdd),
              "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
-             "c0 c1 c2 c3 c4 c5 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx " + instance_parameters(draw, "lane_rx")]
+             "c0 c1 c2 c3 c4 c5 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx " + deck.instance_parameters(draw, "lane_rx")]
     for index in range(4):
         parts.append(f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R")
     return "\n".join(parts), aggressor_start
 
 
-def received_bits(data, vdd):
-    """Sample the four demux outputs at the quarter-rate clock's rising edges and interleave them."""
-    moments = crossings(data["time"], data["v(ck4r)"], vdd / 2)
-    samples = [np.interp(moments, data["time"], data[f"v(q{index})"]) > vdd / 2 for index in range(4)]
-    count = len(moments) - max(delay for _, delay in RECEIVED)
-    received, times = [], []
-    for word in range(count):
-        for output, delay in RECEIVED:
-            received.append(samples[output][word + delay])
-            times.append(moments[word + delay])
-    return np.array(received, dtype=np.uint8), np.array(times)
+def replay(run, measured, codes, quarter, launch, window):
+    """The lane's streams, timing and codes on the model: slicer input over the window, and the
+    quarter-rate edges with the demux outputs."""
+    folder = run.folder / "training"
+    stream_file = folder / "replay.streams"
+    timing = bench_timing(measured)
+    header = [timing["tx_clock_start_ps"], timing["rx_clock_start_ps"], timing["tx_reset_ps"], timing["rx_reset_ps"],
+              ps(IDLE_RELEASE), ps(launch), ps(DELAY_SWITCH), ps(window[0]), ps(window[1])]
+    lines = [" ".join(header), f"{codes['rp_code']} {codes['trim_a_code']} {codes['trim_b_code']} "
+                               f"{codes['delay_code']} {len(quarter[0])}"]
+    lines += ["".join(str(int(quarter[stream][word])) for stream in (3, 2, 1, 0)) for word in range(len(quarter[0]))]
+    stream_file.write_text("\n".join(lines) + "\n")
+    image = train.compile_testbench(folder, "replay_tb")
+    train.run(image, run.folder / "model.params", folder, "replay", streams=stream_file, out="replay")
+    wave = np.loadtxt(folder / "replay.wave")
+    return wave[:, 0] * 1e-12, wave[:, 1], words.read_edges(folder / "replay.edges")
 
 
 def main():
-    parser = argparse.ArgumentParser(description="The whole lane on transistors at one corner.")
+    parser = argparse.ArgumentParser(description="The lane's model and the whole lane on transistors at one corner.")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--wirescale", type=float)
     parser.add_argument("--twins", help="comma-separated cells (or 'all') to run as behavioural twins, outside signoff")
     parser.add_argument("--folder")
+    parser.add_argument("--model", action="store_true", help="stop after the model: block runs, fit, training "
+                                                             "and the skew sweep")
     args = parser.parse_args()
     started = time.time()
-    run = setting(args)
+    twins = deck.CELLS if args.twins == "all" else [name for name in (args.twins or "").split(",") if name]
+    run = deck.setting(args.corner, args.folder or ROOT / "build" / "dev" / BENCH / args.corner,
+                       wirescale=args.wirescale, twins=twins)
     vdd = run.vdd
-    kitcells.extract(KIT_CELLS, run.folder / "kitcells.sp")
-    draw = mismatch_draw()
-    print(f"lane: corner {run.corner}, vdd {vdd} V, mismatch draw {DRAW_SEED} over {len(draw)} devices", flush=True)
+    deck.kit_cells(run)
+    draw = deck.mismatch_draw()
+    print(f"{BENCH}: corner {run.corner}, vdd {vdd} V, mismatch draw {deck.DRAW_SEED} over {len(draw)} devices",
+          flush=True)
 
-    # Find the transmitter's clock, serialiser order and data phases
-    ck4_phase = quarter_clock(run, draw, vdd)
-    order, victim_phase, eye_phase = transmitter_timing(run, draw, ck4_phase, vdd)
-    print(f"lane: quarter-rate clock at {ck4_phase * 1e12:.1f} ps, serialiser order {order}, driver edges at "
-          f"{victim_phase * 1e12:.1f} ps, eye centre at {eye_phase * 1e12:.1f} ps (modulo a word and a UI)", flush=True)
+    # Model: block runs, fit, training
+    measured, parameters, training, model_height, model_miss = model_part(run, draw)
+    codes = {name: int(training.figures[name]) for name in
+             ("trim_a_code", "trim_b_code", "delay_code", "rp_code", "slip", "tx_word_phase", "rx_word_phase")}
+    print(f"{BENCH}: trained in {training.figures['train_word_clocks']:.0f} word clocks: trims "
+          f"{codes['trim_a_code']} and {codes['trim_b_code']}, delay code {codes['delay_code']}, Rp code "
+          f"{codes['rp_code']}, slip {codes['slip']}, model eye {model_height * 1e3:.1f} mV", flush=True)
+    print(f"train_word_clocks = {training.figures['train_word_clocks']:.0f}")
+    print(f"train_done = {training.figures['train_done']:.0f}")
+    for name in ("trim_a_code", "trim_b_code", "delay_code", "rp_code", "slip"):
+        print(f"{name} = {codes[name]}")
+    print(f"model_eye_mv = {model_height * 1e3:.2f}")
+    if args.model:
+        worst, trained = skew_sweep(run, measured)
+        print(f"skew_runs = {SKEWS}")
+        print(f"skew_trained = {trained}")
+        print(f"skew_phase_error_ps = {worst * 1e12:.2f}")
+        print(f"{BENCH}: model bench done in {time.time() - started:.0f} s wall", flush=True)
+        print(f"cpu_seconds = {train.cpu_seconds():.0f}")
+        return
 
-    # Sweep the delay code against the eye's centre
-    delays = clock_delays(run, draw, vdd)
-    delay_code, miss = choose_delay_code(delays, eye_phase)
-    print(f"lane: delay code {delay_code} (range {np.ptp(delays) * 1e12:.1f} ps), "
-          f"sampling {miss * 1e12:.1f} ps from the eye centre", flush=True)
-
-    # Simulate the whole lane
+    # Lane deck with the trained codes
+    order = [tuple(slot) for slot in measured["transmit"]["serial_order"]]
+    launch = measured["tx_clock"]["ck4_phase_ps"] * 1e-12 + LAUNCH_AFTER_CK4
+    victim_phase = measured["transmit"]["driver_edge_phase_ps"] * 1e-12
     stop = IDLE_RELEASE + (WARMUP_BITS + 2 + PIPELINE_BITS + COMPARED_BITS + 8) * UI + TAIL
-    launch = ck4_phase + LAUNCH_AFTER_CK4
-    words = int(stop / WORD_PERIOD) + 2
-    sequence = prbs(7, 4 * words + 16)
-    deck, aggressor_start = lane_deck(run, draw, sequence, order, launch, words, victim_phase, delay_code, vdd)
-    vectors = ["v(ck4r)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xrx.ap)", "v(xrx.an)", "i(vtx)", "i(vrx)"]
-    data = simulate(run, "lane", deck, stop, vectors)
+    count = int(stop / WORD_PERIOD) + 2
+    sequence = prbs(7, 4 * count + 16)
+    quarter = words.streams(sequence, order, count)
+    deck_text, aggressor_start = lane_deck(run, draw, quarter, launch, victim_phase, len(sequence), codes, vdd)
+    vectors = ["v(ck4)", "v(ck4r)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xrx.ap)", "v(xrx.an)",
+               "v(xrx.ck)", "v(xrx.ckb)", "i(vtx)", "i(vrx)"]
+    data = deck.simulate(run, "lane", deck_text, stop, vectors, bench=BENCH)
 
-    # Compare the bits after the warm-up
-    received, moments = received_bits(data, vdd)
-    keep = moments > IDLE_RELEASE + (WARMUP_BITS + 2 + PIPELINE_BITS) * UI
-    if np.count_nonzero(keep) < COMPARED_BITS:
-        fail(f"only {np.count_nonzero(keep)} bits after the warm-up")
-    result = bitcompare.compare(sequence, received[keep][:COMPARED_BITS])
+    # Compare the bits after the warm-up, on word boundaries
+    receiver = words.receiver_order(parameters["values"])
+    ck4r_rises = deck.crossings(data["time"], data["v(ck4r)"], vdd / 2)
+    received, moments = words.received_bits(data, ck4r_rises, receiver, vdd)
+    first = int(np.searchsorted(moments, IDLE_RELEASE + (WARMUP_BITS + 2 + PIPELINE_BITS) * UI, side="right"))
+    if moments.size - first < COMPARED_BITS:
+        fail(f"only {moments.size - first} bits after the warm-up")
+    ck4_rises = deck.crossings(data["time"], data["v(ck4)"], vdd / 2)
+    sent_offset = words.sent_word_offset(launch, ck4_rises, WORD_PERIOD, codes["tx_word_phase"])
+    received_offset = words.received_word_offset(codes["rx_word_phase"], codes["slip"])
+    window = received[first:first + COMPARED_BITS]
+    free = bitcompare.compare(sequence, window)
+    result = bitcompare.compare(sequence, window, lags=words.aligned_lags(
+        sequence.size - COMPARED_BITS, sent_offset, received_offset, first))
+    print(f"{BENCH}: {result.errors} errors at the word-aligned lag {result.lag}, {free.errors} at the best lag "
+          f"{free.lag} ({(free.lag - result.lag) % 16} bits off a word boundary)", flush=True)
 
     # Measure the eye at the slicer input over the same bits
     slicer = data["v(xrx.ap)"] - data["v(xrx.an)"]
@@ -486,6 +284,27 @@ def main():
     if stop_window + UI > data["time"][-1]:
         fail("the run ends inside the compared window")
     opening = eye.measure(data["time"], slicer, UI, sequence, start, stop_window, period=PERIOD_BITS)
+    if opening.centre is None:
+        fail("the transistor eye is closed")
+    centre = (start + opening.centre) % UI
+
+    # The trained sampling instants against the transistor eye's centre
+    aperture = parameters["values"]["slicer_aperture_ps"] * 1e-12
+    inside = (data["time"] > start) & (data["time"] < stop_window)
+    misses = [words.phase_miss(deck.crossings(data["time"][inside], data[vector][inside], vdd / 2) + aperture,
+                               centre, UI) for vector in ("v(xrx.ck)", "v(xrx.ckb)")]
+    phase_error = max(abs(miss) for miss in misses)
+
+    # The model's eye over the same bits
+    model_time, model_slicer, model_edges = replay(run, measured, codes, quarter, launch,
+                                                   (start - 3 * UI, stop_window + 3 * UI))
+    model_opening = eye.measure(model_time, model_slicer, UI, sequence, start, stop_window, period=None)
+    model_error = 100.0 * (model_opening.height - opening.height) / opening.height
+    model_received, _ = words.received_bits_from_edges(model_edges, receiver)
+    model_window = model_received[first:first + COMPARED_BITS]
+    model_result = bitcompare.compare(sequence, model_window, lags=words.aligned_lags(
+        sequence.size - COMPARED_BITS, words.sent_word_offset(launch, model_edges["tx"], WORD_PERIOD,
+                                                              codes["tx_word_phase"]), received_offset, first))
 
     # Integrate both supplies over the window
     spent = [energy.supply_energy(data["time"], data[f"i({source})"], vdd, start, stop_window)
@@ -501,24 +320,33 @@ def main():
         edges[pair] = int(np.count_nonzero((arrival >= start + opening.phase - UI / 2) &
                                            (arrival < stop_window + opening.phase - UI / 2)))
 
-    centre = opening.centre if opening.centre is not None else opening.phase
-    window = (data["time"] > start - 2 * UI) & (data["time"] < stop_window + 2 * UI)
-    np.savez(run.folder / "eye.npz", time=data["time"][window], slicer=slicer[window], start=start, phase=centre,
-             ui=UI, bits=COMPARED_BITS,
+    # Residual offset of each slicer at its trained trim
+    residual = offsets.residual_offsets(run, draw, codes["trim_a_code"], codes["trim_b_code"])
+
+    window_mask = (data["time"] > start - 2 * UI) & (data["time"] < stop_window + 2 * UI)
+    np.savez(run.folder / "eye.npz", time=data["time"][window_mask], slicer=slicer[window_mask], start=start,
+             phase=opening.centre, ui=UI, bits=COMPARED_BITS,
              title=f"Slicer input eye, lane bench at {run.corner}, {COMPARED_BITS} bits (schematic)")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"lane: done in {time.time() - started:.0f} s wall", flush=True)
+    print(f"{BENCH}: done in {time.time() - started:.0f} s wall", flush=True)
     print(f"errors = {result.errors}")
     print(f"bits = {result.bits}")
+    print(f"word_offset_bits = {(free.lag - result.lag) % 16}")
+    print(f"model_errors = {model_result.errors}")
     print(f"agg_a_edges = {edges['a']}")
     print(f"agg_b_edges = {edges['b']}")
     print(f"eye_height_mv = {opening.height * 1e3:.2f}")
     print(f"eye_width_ui = {opening.width_ui:.3f}")
     print(f"eye_first_period_mv = {opening.first_height * 1e3:.2f}")
     print(f"eye_last_period_mv = {opening.last_height * 1e3:.2f}")
+    print(f"model_eye_window_mv = {model_opening.height * 1e3:.2f}")
+    print(f"model_eye_error_pct = {model_error:.2f}")
+    print(f"phase_error_ps = {phase_error * 1e12:.2f}")
+    print(f"phase_error_a_ps = {misses[0] * 1e12:.2f}")
+    print(f"phase_error_b_ps = {misses[1] * 1e12:.2f}")
+    print(f"offset_residual_a_mv = {residual['a']:.2f}")
+    print(f"offset_residual_b_mv = {residual['b']:.2f}")
     print(f"energy_pj_per_bit = {per_bit * 1e12:.4f}")
-    print(f"delay_code = {delay_code}")
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
+    print(f"cpu_seconds = {train.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

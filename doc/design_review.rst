@@ -134,3 +134,97 @@ Second review
      - rx_afe at ss after a 160-UI run of zeros keeps 10.7 mV at the pads (time constant
        81 UI), so the case holds for runs beyond about 186 UI. The scrambler and its logic
        test are not built yet.
+
+Review of the logic and model plan
+----------------------------------
+
+The logic and the model were planned again after the first lane: two controllers joined by a
+sideband, a scrambler, re-centring, and the forwarded clock running through idle. One reviewer who
+had no part in that plan read it with the specification and the first lane's datasheet, worked
+cases by hand and timed one slicer bisection. The plan was fixed as below, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R3-1
+     - serious
+     - The idle bench was priced with the clock stopped. With the clock running, the whole lane
+       deck costs about 35 CPU-s a simulated nanosecond, so 215 ns of idle is 130 to 150
+       CPU-min a corner, and CI would take four to five hours on two cores.
+     - The idle bench keeps only the receiver input and slicers behind the transmitter front end
+       and the route, with the slicer clocks from the bench. The model measures clk_dly at a few
+       codes and interpolates. Every bench has a CPU share within a total of 200 CPU-min.
+     - Every command bench prints ``cpu_seconds``, and the run table in the datasheet holds the
+       measured figures. The clk_dly interpolation was checked against the 64-code deck (see the
+       datasheet). The idle bench and the two-core timing target are not built yet.
+   * - R3-2
+     - serious
+     - The calibration-failure case injected +35 mV, but the built trim spans about ±45 mV at
+       the pads, so calibration settled near code 57 and training finished: the case could not
+       fail.
+     - Inject an offset 15 mV beyond the model's own trim span in each polarity, and add a case
+       5 mV inside the span that must calibrate.
+     - Logic bench cases ``cal_high``, ``cal_low`` (counted in ``cal_fail_caught``) and
+       ``cal_inside``.
+   * - R3-3
+     - serious
+     - The scrambler was seeded at the start of payload, which the receiver only learns from an
+       acknowledge that crosses a synchroniser 2 or 3 clocks late, while the data's own latency
+       moves with the slip and the divider phase. At some latencies the keystream starts a word
+       off and every payload bit is wrong.
+     - The alignment word runs until payload starts. The transmitter seeds on the first payload
+       word and the receiver on the first word after the alignment words.
+     - Logic bench case ``latency``: scrambled all-zero and counting payload compared word by word
+       after the descrambler at all 16 latencies and both divider phases, and after a
+       re-centring burst.
+   * - R3-4
+     - moderate
+     - The timing terms and 4 ps of drift came to 18.25 ps against the ±15.6 ps of a bare
+       0.5 UI eye, the drift term left out the transmitter's data path on its own supply, and
+       the re-centring interval came from the slowest drift.
+     - Hold the timing budget against the designed eye, include the transmitter's drift with the
+       two supplies moving apart, and set the interval from the fastest drift at a stated slew.
+     - The timing budget in the datasheet and the logic bench case ``drift``. The budget script
+       is not built yet.
+   * - R3-5
+     - moderate
+     - At ff the eye is 0.921 UI wide, so the gap between two eyes is about 5 ps, less than a
+       two-code search step. When no coarse code lands in the gap, two eyes read as one clean
+       run centred on the crossing, and CHECK fails on a healthy lane.
+     - Offset both trims by about 15 mV during the search so that the gap spans several coarse
+       steps, and never step coarser than two codes.
+     - Model bench skew sweep: eight clock-to-data skews over one UI at every corner, each
+       trained and compared with the model eye's centre (project rows ``skew_trained`` and
+       ``skew_centre``).
+   * - R3-6
+     - moderate
+     - A jump of the delay code from 62 to about 20 at ss removes about 116 ps at once, so one
+       period of ck4r shrinks to about 134 ps and div2 can miss a count, moving the word boundary
+       by two bits where a PRBS7 burst cannot see it.
+     - The delay code walks one step a word clock in every state, overrides included.
+     - An assertion in every logic bench case, and the RTL's development testbench.
+   * - R3-7
+     - moderate
+     - The receiver changed the sideband code and flipped the toggle in one clock, so the
+       transmitter could read a half-changed code, and after one die was reset a stale
+       acknowledge could pass as idle on the wire.
+     - Hold the code one word clock before the toggle, read it when the synchronised toggle
+       changes, and copy the synchronised acknowledge into the toggle at reset.
+     - Logic bench case ``resets``: each sideband change held back by 0 or 1 receiving clock at
+       random from a fixed seed, the dies leaving reset far apart, and each die reset alone.
+   * - R3-8
+     - moderate
+     - An order-23 scrambler gives runs of up to 23 bits, which droop 25% at ss with the 81 UI
+       time constant, the whole ISI budget, and a 7-UI run bound would fail scrambled zeros
+       within about 16 words.
+     - Budget the payload eye with the 23-UI droop, and bound payload runs by what rx_afe
+       holds (about 186 UI at ss).
+     - Logic bench case ``zeros``: the longest run on the line during scrambled all-zero payload
+       against the bound that the model's coupling time constant gives. The budget script's
+       swing line is not built yet.

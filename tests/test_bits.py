@@ -110,3 +110,22 @@ def test_transitions():
         transitions([])
     with pytest.raises(ValueError):
         transitions([0, 1, 5])
+
+
+def test_restricted_lags_pick_the_best_allowed():
+    received = SENT[37:37 + 254]
+    assert compare(SENT, received, lags=[5, 21, 37, 53]) == Comparison(lag=37, errors=0, bits=254)
+    restricted = compare(SENT, received, lags=[36, 38])
+    assert restricted.lag in (36, 38) and restricted.errors > 50
+
+
+def test_restricted_lags_take_the_smallest_of_equal_counts():
+    # a period-5 pattern matches at every fifth lag, so 10 and 20 tie and 10 wins
+    sent = np.tile([1, 0, 0, 1, 1], 9)
+    assert compare(sent, sent[:20], lags=[20, 10]).lag == 10
+
+
+@pytest.mark.parametrize("lags", [[], [-1], [400], [1.5]])
+def test_bad_lags_fail(lags):
+    with pytest.raises(ValueError):
+        compare(SENT, SENT[:254], lags=lags)

@@ -39,13 +39,15 @@ def as_bits(values, name="bits"):
     return array.astype(np.uint8)
 
 
-def compare(sent, received, max_lag=None):
+def compare(sent, received, max_lag=None, lags=None):
     """Align received bits against sent bits and count the errors.
 
     Every lag from 0 to max_lag is tried: received[i] is checked against
     sent[lag + i]. The lag with the fewest mismatches wins, and of equal counts the
     smallest lag. max_lag defaults to len(sent) - len(received), the last lag at which
-    the received bits still fit inside the sent ones, and may not exceed it.
+    the received bits still fit inside the sent ones, and may not exceed it. lags, when
+    given, restricts the choice to those lags (for example the ones that keep word
+    boundaries on word boundaries); each must lie within 0 .. max_lag.
     Returns a Comparison with lag (bits), errors (count) and bits (len(received)).
     """
     sent = as_bits(sent, "sent")
@@ -66,7 +68,16 @@ def compare(sent, received, max_lag=None):
     errors = np.concatenate([np.count_nonzero(windows[first:first + rows] != received, axis=1)
                              for first in range(0, max_lag + 1, rows)])
 
-    lag = int(np.argmin(errors))
+    if lags is not None:
+        allowed = np.asarray(list(lags))
+        if allowed.size == 0 or allowed.dtype.kind not in "iu":
+            raise ValueError(f"lags must be a non-empty list of integers, got {lags!r}")
+        if allowed.min() < 0 or allowed.max() > max_lag:
+            raise ValueError(f"lags must lie within 0 .. {max_lag}")
+        allowed = np.unique(allowed)
+        lag = int(allowed[np.argmin(errors[allowed])])
+    else:
+        lag = int(np.argmin(errors))
     return Comparison(lag=lag, errors=int(errors[lag]), bits=int(received.size))
 
 

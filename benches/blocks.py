@@ -1,0 +1,838 @@
+#!/usr/bin/env python3
+"""Block benches for the real-number model"""
+
+import argparse
+import json
+import re
+import resource
+import sys
+import time
+from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import deck  # noqa: E402
+from deck import CLOCK_PERIOD, CLOCK_START, FORWARD_SKEW, IDLE_RELEASE, UI, WORD_PERIOD  # noqa: E402
+from measure import bits as bitcompare  # noqa: E402
+from measure import timing, trim  # noqa: E402
+
+BENCH = "blocks"
+PS = 1e12
+RESET_MARGIN = 40e-12
+
+# Codes until the logic sets them
+RP_CODE = 4
+TRIM_CODE = 32
+
+# Transmitter: streams are launched halfway between the quarter-rate clock's rising edges.
+# Serial bit n of the sequence is stream SERIAL_ORDER[n % 4][0], word n // 4 - SERIAL_ORDER[n % 4][1].
+# TX_PIPELINE estimates the time from a word's launch to its first bit at the driver, which
+# only places the sequence after the idle release.
+LAUNCH_AFTER_CK4 = WORD_PERIOD / 2
+SERIAL_ORDER = [(0, 0), (1, 0), (2, 0), (3, 0)]
+TX_PIPELINE = 190e-12
+RANDOM_BITS = (8, 12, 12)
+RUN_BITS = 24
+TAIL_BITS = 2
+
+# Receiver clock: the delay code steps up through codes whose bits only ever get set, so no
+# intermediate value is lower than the last. At ss a stage does not settle within a half period,
+# so an edge's delay depends on the edges before it: after a step the first two edges through
+# the chain are up to 2.7 ps off. Edges launched within CODE_SETTLE of a step are left out, and
+# each code is held (in periods) until at least one later edge has crossed the whole chain.
+DELAY_CODES = [0, 15, 47, 63]
+DELAY_HOLDS = [5, 6, 6]
+DELAY_LEAD = 40e-12
+CODE_SETTLE = 2 * CLOCK_PERIOD + 50e-12
+DELAY_STAGES = ["p4", "p8", "p12", "p16"]
+
+# Slicer: one sampling edge a transient, ckb's before ck's
+SLICER_STEP = 1e-12
+SLICER_STOP = 170e-12
+CKB_RISE = 10e-12
+CK_RISE = 70e-12
+CLOCK_EDGE = 15e-12
+TRIM_TABLE = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+TRIM_SLOPE = (1.0e-3, 3.5e-3)
+TRIP_OFFSET = 4e-3
+TRIP_RESOLUTION = 0.2e-3
+APERTURE_SPAN = (-19.2e-12, 32.0e-12)
+APERTURE_RESOLUTION = 0.4e-12
+STEP_SIZE = 50e-3
+STEP_EDGE = 10e-12
+SLICER_SOURCE = 1.2e3
+
+
+def fail(message):
+    deck.fail(message, BENCH)
+
+
+def ps(value):
+    return round(float(value) * PS, 3)
+
+
+def edges_of(data, vector, level, rising=True):
+    return timing.crossings(data["time"], data[vector], level, rising)
+
+
+def source_crossings(delay, stop):
+    return delay + np.arange(int(stop / CLOCK_PERIOD) + 1) * CLOCK_PERIOD
+
+
+def reset_release_rx(run):
+    if run.corner not in deck.RESET_RELEASE_RX:
+        fail(f"no receiver reset release time for corner {run.corner}")
+    return deck.RESET_RELEASE_RX[run.corner]
+
+
+def divider_start(name, reset, clock_edges, divided_edges):
+    """Reset retiming and margin of a divider: clock edges from the reset crossing up to the one
+    that raises the divided clock first, and the distance to the nearest clock edge."""
+    if np.any(divided_edges < reset):
+        fail(f"{name}: the divided clock rose before the reset was released")
+    if divided_edges.size == 0:
+        fail(f"{name}: the divided clock never rose after the reset")
+    moments, _ = timing.latencies(clock_edges, divided_edges[:1], CLOCK_PERIOD)
+    if moments.size != 1:
+        fail(f"{name}: no clock edge within a period before the first divided edge")
+    launching = clock_edges[clock_edges < divided_edges[0]][-1]
+    margin = timing.nearest(reset, clock_edges)
+    if abs(margin) < RESET_MARGIN:
+        fail(f"{name}: the reset crosses mid-supply {abs(margin) * PS:.1f} ps from a clock edge, "
+             f"closer than {RESET_MARGIN * PS:.0f} ps")
+    return timing.count_between(clock_edges, reset, launching), margin
+
+
+def latency_summary(name, sources, targets, longest, minimum_count=2):
+    _, delays = timing.latencies(sources, targets, longest)
+    if delays.size < minimum_count:
+        fail(f"{name}: only {delays.size} edges to measure")
+    return timing.mean_spread(delays, name)
+
+
+# ---- B0: transmitter clock path
+
+def tx_clock(run, draw):
+    vdd = run.vdd
+    stop = deck.RESET_RELEASE_TX + 0.8e-9
+    parts = [deck.preamble(run, "* blocks: transmitter clock path"), deck.supplies(),
+             deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd),
+             deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
+             deck.code("idle", ["idle"], 1, vdd),
+             deck.code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd),
+             "Cpadp tx_vp 0 150f", "Cpadn tx_vn 0 150f",
+             "Xtx 0 0 0 0 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn ck4 vdd_tx 0 lane_tx "
+             + deck.instance_parameters(draw, "lane_tx")]
+    data = deck.simulate(run, "tx_clock", "\n".join(parts), stop, ["v(xtx.ck8)", "v(ck4)", "v(rstb_tx)"],
+                         bench=BENCH)
+    ck8 = edges_of(data, "v(xtx.ck8)", vdd / 2)
+    ck4 = edges_of(data, "v(ck4)", vdd / 2)
+    reset = edges_of(data, "v(rstb_tx)", vdd / 2)
+    if reset.size != 1:
+        fail(f"tx_clock: rstb_tx crosses mid-supply {reset.size} times")
+    reset = reset[0]
+
+    # Check the divider's start and the reset margin
+    edges, margin = divider_start("tx_clock", reset, ck8, ck4)
+    if ck4.size < 2 or np.ptp(np.diff(ck4)) > 5e-12 or abs(np.mean(np.diff(ck4)) - WORD_PERIOD) > 2e-12:
+        fail("tx_clock: the quarter-rate clock does not run steadily after reset")
+
+    # Time the clock path once the divider runs
+    running = ck8[ck8 > ck4[0] - CLOCK_PERIOD]
+    receiver = latency_summary("tx_clock clk_rcv", source_crossings(CLOCK_START, stop), running, CLOCK_PERIOD)
+    divider = latency_summary("tx_clock div2", ck8, ck4, CLOCK_PERIOD)
+    return {"ck4_phase_ps": ps(timing.phase(ck4, WORD_PERIOD)),
+            "ck4_first_ps": ps(ck4[0]),
+            "clock_rcv_ps": ps(receiver[0]), "clock_rcv_spread_ps": ps(receiver[1]),
+            "div2_ps": ps(divider[0]), "div2_spread_ps": ps(divider[1]),
+            "reset_crossing_ps": ps(reset),
+            "div2_reset_edges": edges,
+            "reset_margin_ps": ps(abs(margin)),
+            "reset_nearest_edge_ps": ps(margin)}
+
+
+# ---- B1: transmitter data path with the route and the receiver input
+
+def serial_sequence(seed, first, count):
+    """Serial bits: random with one run of ones and one of zeros. The designed part starts
+    at index first; it is preceded by random bits that the idle hides and followed by zeros."""
+    generator = np.random.default_rng(seed)
+    lead, middle, last = RANDOM_BITS
+    sequence = generator.integers(0, 2, count, dtype=np.uint8)
+    ones = first + lead
+    zeros = ones + RUN_BITS + middle
+    end = zeros + RUN_BITS + last
+    sequence[ones:ones + RUN_BITS] = 1
+    sequence[[ones - 1, ones + RUN_BITS]] = 0
+    sequence[zeros:zeros + RUN_BITS] = 0
+    sequence[[zeros - 1, zeros + RUN_BITS]] = 1
+    sequence[end:] = 0
+    return sequence, end
+
+
+def streams(sequence, order, words):
+    """The four quarter-rate streams that the serialiser, in the given order, turns into the sequence."""
+    result = [np.zeros(words, dtype=np.uint8) for _ in range(4)]
+    for slot, (stream, delay) in enumerate(order):
+        for word in range(words):
+            source = 4 * (word + delay) + slot
+            result[stream][word] = sequence[source] if 0 <= source < len(sequence) else 0
+    return result
+
+
+def serial_order(moments, values, quarter, launch, minimum=12):
+    """For each bit of a 4-bit group at the driver, the stream and word that the serialiser sent
+    there, as [(stream, delay)] with the delays of lane.py's serial_order()."""
+    word = np.floor((moments - launch) / WORD_PERIOD).astype(int)
+    slot = np.floor(((moments - launch) % WORD_PERIOD) / UI).astype(int) % 4
+    found = []
+    for position in range(4):
+        chosen = np.nonzero(slot == position)[0]
+        matches = []
+        for stream in range(4):
+            for shift in range(-4, 5):
+                source = word[chosen] + shift
+                inside = (source >= 0) & (source < len(quarter[stream]))
+                if np.count_nonzero(inside) < minimum:
+                    continue
+                if np.array_equal(quarter[stream][source[inside]], values[chosen][inside]):
+                    matches.append((stream, shift))
+        if len(matches) != 1:
+            return None
+        found.append(matches[0])
+    if sorted(stream for stream, _ in found) != [0, 1, 2, 3]:
+        return None
+    latest = max(shift for _, shift in found)
+    return [(stream, latest - shift) for stream, shift in found]
+
+
+def aligned_edges(name, t, signal, level, sequence, window, minimum):
+    """Crossings of a waveform that carries the sequence, each labelled with the serial index of
+    the bit it starts, and the time at which bit 0 would start on the crossings' UI grid. Bits
+    are read mid-UI on that grid and must match the sequence without error."""
+    edges = np.sort(np.concatenate([timing.crossings(t, signal, level, rising) for rising in (True, False)]))
+    edges = edges[(edges > window[0]) & (edges < window[1])]
+    if edges.size < minimum:
+        fail(f"transmit: only {edges.size} edges at {name}")
+    grid_phase = timing.phase(edges, UI)
+    starts = np.arange(window[0] + (grid_phase - window[0]) % UI, window[1] - UI, UI)
+    values = (np.interp(starts + UI / 2, t, signal) > level).astype(np.uint8)
+    result = bitcompare.compare(sequence, values)
+    if result.errors:
+        fail(f"transmit: the bits at {name} differ from the sequence in {result.errors} of {result.bits}; "
+             "the serialiser order is not SERIAL_ORDER")
+    origin = starts[0] - result.lag * UI
+    labelled = {}
+    for edge in edges:
+        n = int(np.round((edge - origin) / UI))
+        if sequence[n] == sequence[n - 1] or n in labelled:
+            fail(f"transmit: an edge at {name} at {edge * 1e9:.4f} ns where the sequence has none")
+        labelled[n] = float(edge)
+    return labelled, grid_phase, origin
+
+
+def slot_offsets(labelled, origin):
+    """Mean offset of the edges of each serial slot (index modulo 4) from the UI grid, in ps."""
+    slots = {}
+    for n, edge in labelled.items():
+        slots.setdefault(n % 4, []).append(edge - origin - n * UI)
+    return [ps(np.mean(slots[slot])) if slot in slots else None for slot in range(4)]
+
+
+def transmit(run, draw, ck4_phase):
+    vdd = run.vdd
+    launch = ck4_phase + LAUNCH_AFTER_CK4
+    first = int(np.ceil((IDLE_RELEASE + UI - launch - TX_PIPELINE) / UI))
+    count = 4 * int((IDLE_RELEASE + 8e-9) / WORD_PERIOD)
+    sequence, end = serial_sequence(deck.DRAW_SEED, first, count)
+    stop = launch + TX_PIPELINE + (end + TAIL_BITS) * UI
+    words = int(stop / WORD_PERIOD) + 2
+    quarter = streams(sequence, SERIAL_ORDER, words)
+
+    # Build the transmitter, route and receiver input stage
+    parts = [deck.preamble(run, "* blocks: transmitter data path"), deck.supplies(),
+             deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd),
+             deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
+             deck.control("idle", "idle", 1, 0, IDLE_RELEASE, vdd),
+             deck.code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd)]
+    for index, stream in enumerate(quarter):
+        parts += [deck.pwl(f"d{index}", f"d{index}_source", None, stream, launch, WORD_PERIOD, 15e-12, 0.0, vdd),
+                  f"Rd{index} d{index}_source d{index}_buffer 50",
+                  f"Xbuf{index} d{index}_buffer vdd_bench 0 d{index} BUFx2_ASAP7_75t_R"]
+    parts += ["Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn ck4 vdd_tx 0 lane_tx "
+              + deck.instance_parameters(draw, "lane_tx"),
+              "Xroute 0 0 tx_vp tx_vn 0 0 0 0 rx_vp rx_vn 0 0 0 interposer",
+              deck.code("cal", ["cal"], 0, vdd),
+              "Xafe rx_vp rx_vn ap an cal vdd_rx 0 rx_afe " + deck.block_parameters(draw, "lane_rx", "afe"),
+              deck.code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
+              deck.code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
+              "Vckoff ckoff 0 0", "Rcka ckoff cka 200", "Rckb ckoff ckb 200",
+              "Xsa ap an cka ta0 ta1 ta2 ta3 ta4 ta5 sap san vdd_rx 0 slicer "
+              + deck.block_parameters(draw, "lane_rx", "sa"),
+              "Xsb ap an ckb tb0 tb1 tb2 tb3 tb4 tb5 sbp sbn vdd_rx 0 slicer "
+              + deck.block_parameters(draw, "lane_rx", "sb"),
+              "Xla san sap da dab vdd_rx 0 sr_latch",
+              "Xlb sbn sbp db dbb vdd_rx 0 sr_latch"]
+    vectors = ["v(xtx.ck8)", "v(ck4)", "v(rstb_tx)", "v(xtx.ser)", "v(xtx.dp)", "v(xtx.dn)",
+               "v(tx_vp)", "v(tx_vn)", "v(rx_vp)", "v(rx_vn)", "v(ap)", "v(an)"]
+    data = deck.simulate(run, "transmit", "\n".join(parts), stop, vectors, bench=BENCH)
+    t = data["time"]
+
+    # Time the clock path under the real load
+    ck8 = edges_of(data, "v(xtx.ck8)", vdd / 2)
+    ck4 = edges_of(data, "v(ck4)", vdd / 2)
+    reset = edges_of(data, "v(rstb_tx)", vdd / 2)
+    if reset.size != 1:
+        fail(f"transmit: rstb_tx crosses mid-supply {reset.size} times")
+    reset_edges, margin = divider_start("transmit", reset[0], ck8, ck4)
+    drift = (timing.phase(ck4, WORD_PERIOD) - ck4_phase + WORD_PERIOD / 2) % WORD_PERIOD - WORD_PERIOD / 2
+    if abs(drift) > WORD_PERIOD / 8:
+        fail(f"transmit: the quarter-rate clock sits {drift * PS:.1f} ps from the tx_clock deck's phase")
+    settled = ck8[ck8 > IDLE_RELEASE]
+    receiver = latency_summary("transmit clk_rcv", source_crossings(CLOCK_START, stop), settled, CLOCK_PERIOD)
+    divider = latency_summary("transmit div2", ck8, ck4[ck4 > IDLE_RELEASE], CLOCK_PERIOD)
+
+    # Align the bits at the serialiser output and at the driver to the sequence
+    drive = data["v(xtx.dp)"] - data["v(xtx.dn)"]
+    window = (IDLE_RELEASE + 4 * UI, t[-1] - UI)
+    at_ser, ser_phase, ser_origin = aligned_edges("xtx.ser", t, data["v(xtx.ser)"], vdd / 2, sequence, window, 12)
+    at_drive, drive_phase, origin = aligned_edges("the driver", t, drive, 0.0, sequence, window, 12)
+    common = sorted(set(at_ser) & set(at_drive))
+    if len(common) < 12:
+        fail(f"transmit: only {len(common)} edges found at both the serialiser and the driver")
+    driver_delay = timing.mean_spread([at_drive[n] - at_ser[n] for n in common], "drv")
+    driver_edges = {level: timing.mean_spread([at_drive[n] - at_ser[n] for n in common if sequence[n] == level],
+                                              "drv by edge")[0] for level in (0, 1)}
+
+    # Time each word's first bit from its sampling edge. Few first bits carry an edge, so every
+    # word is timed on its slot's mean edge, and the first bits' own edges are reported beside it.
+    offsets = slot_offsets(at_ser, ser_origin)
+    if None in offsets:
+        fail("transmit: a serial slot carries no edge at xtx.ser")
+    sampled, direct = [], []
+    for word in range(words):
+        sampling = ck4[(ck4 > launch + word * WORD_PERIOD) & (ck4 < launch + (word + 1) * WORD_PERIOD)]
+        first_bit = min(4 * (word + delay) + slot for slot, (_, delay) in enumerate(SERIAL_ORDER))
+        if sampling.size != 1 or not window[0] < ser_origin + first_bit * UI < window[1]:
+            continue
+        sampled.append(ser_origin + first_bit * UI + offsets[first_bit % 4] / PS - sampling[0])
+        if first_bit in at_ser:
+            direct.append(at_ser[first_bit] - sampling[0])
+    if len(sampled) < 8 or not direct:
+        fail(f"transmit: {len(sampled)} words sampled, {len(direct)} with an edge on their first bit")
+    serialiser = timing.mean_spread(sampled, "ser")
+    if np.max(np.abs(np.array(direct) - serialiser[0])) > UI / 4:
+        fail("transmit: the first bits' own edges stray more than a quarter UI from their slot's mean")
+
+    # Read the driver swing over the second half of each run
+    ones = np.nonzero(np.convolve(sequence == 1, np.ones(RUN_BITS), "valid") == RUN_BITS)[0]
+    zeros = np.nonzero(np.convolve(sequence == 0, np.ones(RUN_BITS), "valid") == RUN_BITS)[0]
+    zeros = zeros[zeros < end - RUN_BITS]
+    if ones.size != 1 or zeros.size != 1:
+        fail("transmit: the sequence does not hold exactly one run of ones and one of zeros")
+    levels = []
+    for start_bit in (ones[0], zeros[0]):
+        inside = (t > origin + (start_bit + RUN_BITS / 2) * UI) & (t < origin + (start_bit + RUN_BITS - 1) * UI)
+        levels.append(np.median(drive[inside]))
+    swing = (levels[0] - levels[1]) / 2
+
+    # List the launched bits from 0.2 ns before the idle release
+    start = IDLE_RELEASE - 0.2e-9
+    index = np.arange(int(np.ceil((start - origin) / UI)), int(np.floor((t[-1] - UI - origin) / UI)) + 1)
+    launched_at = origin + index * UI
+    middle = np.interp(launched_at + UI / 2, t, drive)
+    idle = np.abs(middle) < abs(swing) / 2
+    if np.any(np.diff(idle.astype(int)) > 0):
+        fail("transmit: the driver goes back to idle inside the sequence")
+    launched = np.where(idle, 0.5, sequence[index].astype(float))
+    if np.any(launched[~idle] != (middle[~idle] > 0)):
+        fail("transmit: a launched bit differs from the driver's level at its middle")
+
+    # Read the serialiser order as the lane bench does
+    moments = launched_at[~idle][2:] + UI / 2
+    order = serial_order(moments, launched[~idle][2:].astype(np.uint8), quarter, launch)
+    if order is None:
+        fail("transmit: the serialiser order cannot be read without ambiguity from the driver bits")
+
+    # Find the data phases at the driver and the slicer input
+    slicer_input = data["v(ap)"] - data["v(an)"]
+    arrivals = np.concatenate([timing.crossings(t, slicer_input, 0.0, rising) for rising in (True, False)])
+    arrivals = arrivals[arrivals > IDLE_RELEASE + 8 * UI]
+    if arrivals.size < 16:
+        fail("transmit: too few data edges at the slicer input")
+    eye_phase = (timing.phase(arrivals, UI) + UI / 2) % UI
+    slicer_edges, _, _ = aligned_edges("the slicer input", t, slicer_input, 0.0, sequence,
+                                          (IDLE_RELEASE + 4 * UI, t[-1] - 2 * UI), 12)
+    route = sorted(set(slicer_edges) & set(at_drive))
+    flight = timing.mean_spread([slicer_edges[n] - at_drive[n] for n in route], "driver to slicer input")
+
+    # Resample the waveforms on a 1 ps grid
+    uniform = np.arange(start, t[-1], 1e-12)
+    waves = {"time": uniform,
+             "drive": np.interp(uniform, t, drive),
+             "near": np.interp(uniform, t, data["v(tx_vp)"] - data["v(tx_vn)"]),
+             "far": np.interp(uniform, t, data["v(rx_vp)"] - data["v(rx_vn)"]),
+             "slicer": np.interp(uniform, t, slicer_input),
+             "bits": launched, "bit_times": launched_at}
+    result = {"launch_ps": ps(launch),
+              "clock_rcv_ps": ps(receiver[0]), "clock_rcv_spread_ps": ps(receiver[1]),
+              "div2_ps": ps(divider[0]), "div2_spread_ps": ps(divider[1]),
+              "div2_reset_edges": reset_edges, "reset_margin_ps": ps(abs(margin)),
+              "ser_ps": ps(serialiser[0]), "ser_spread_ps": ps(serialiser[1]),
+              "ser_first_bit_edges": len(direct),
+              "ser_first_bit_ps": ps(np.mean(direct)),
+              "ser_slot_offset_ps": offsets,
+              "drv_slot_offset_ps": slot_offsets(at_drive, origin),
+              "serial_order": [list(pair) for pair in order],
+              "drv_ps": ps(driver_delay[0]), "drv_spread_ps": ps(driver_delay[1]),
+              "drv_rise_ps": ps(driver_edges[1]), "drv_fall_ps": ps(driver_edges[0]),
+              "drv_swing_v": round(float(swing), 4),
+              "driver_edge_phase_ps": ps(drive_phase),
+              "ser_edge_phase_ps": ps(ser_phase),
+              "eye_centre_phase_ps": ps(eye_phase),
+              "drive_to_slicer_ps": ps(flight[0]), "drive_to_slicer_spread_ps": ps(flight[1]),
+              "bits_sent": int(np.count_nonzero(~idle)),
+              "first_data_bit_ps": ps(launched_at[~idle][0])}
+    return result, waves
+
+
+# ---- B2: receiver clock path
+
+def delay_schedule(release):
+    """Delay code steps, each DELAY_LEAD before a forwarded clock edge at the bench."""
+    edge = int(np.ceil((release + 4 * CLOCK_PERIOD + DELAY_LEAD - CLOCK_START - FORWARD_SKEW) / CLOCK_PERIOD))
+    schedule = [(0.0, DELAY_CODES[0])]
+    for code, hold in zip(DELAY_CODES[1:], [0] + DELAY_HOLDS[:-1]):
+        edge += hold
+        schedule.append((CLOCK_START + FORWARD_SKEW + edge * CLOCK_PERIOD - DELAY_LEAD, code))
+    return schedule
+
+
+def rx_clock(run, draw):
+    vdd = run.vdd
+    release = reset_release_rx(run)
+    schedule = delay_schedule(release)
+    stop = schedule[-1][0] + DELAY_HOLDS[-1] * CLOCK_PERIOD
+    parts = [deck.preamble(run, "* blocks: receiver clock path"), deck.supplies(),
+             deck.clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
+             deck.control("rstrx", "rstb_rx", 0, 1, release, vdd),
+             deck.code("cal", ["cal"], 0, vdd),
+             deck.code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
+             deck.code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
+             deck.register("c", [f"c{bit}" for bit in range(6)], schedule, vdd),
+             "Vmid pad_mid 0 {vdd/2}", "Rmidp pad_mid rx_vp 10k", "Rmidn pad_mid rx_vn 10k",
+             "Cpadp rx_vp 0 150f", "Cpadn rx_vn 0 150f",
+             "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
+             "c0 c1 c2 c3 c4 c5 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx " + deck.instance_parameters(draw, "lane_rx")]
+    parts += [f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R" for index in range(4)]
+    stages = [f"v(xrx.xdly.{stage})" for stage in DELAY_STAGES]
+    demux = [f"v(xrx.{unit}.{node})" for unit in ("xdma", "xdmb") for node in ("ckb_l", "ck_l")]
+    vectors = ["v(xrx.ckr)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck4r)", "v(rstb_rx)"] + stages + demux
+    data = deck.simulate(run, "rx_clock", "\n".join(parts), stop, vectors, bench=BENCH)
+    ckr = edges_of(data, "v(xrx.ckr)", vdd / 2)
+    ck = edges_of(data, "v(xrx.ck)", vdd / 2)
+    ckb = edges_of(data, "v(xrx.ckb)", vdd / 2)
+    ck4r = edges_of(data, "v(ck4r)", vdd / 2)
+    reset = edges_of(data, "v(rstb_rx)", vdd / 2)
+    if reset.size != 1:
+        fail(f"rx_clock: rstb_rx crosses mid-supply {reset.size} times")
+    reset = reset[0]
+
+    # Check the divider's start at code 0
+    edges, margin = divider_start("rx_clock", reset, ck, ck4r)
+    if ck4r[0] > schedule[1][0]:
+        fail("rx_clock: the divider starts after the first code step")
+
+    # Time the forwarded clock to ckr
+    settled = ckr[ckr > ck4r[0]]
+    receiver = latency_summary("rx_clock clk_rcv", source_crossings(CLOCK_START + FORWARD_SKEW, stop), settled,
+                               CLOCK_PERIOD)
+
+    # Follow each edge stage by stage through the delay line, so that no hop is longer than a period
+    stage_edges = [edges_of(data, vector, vdd / 2) for vector in stages] + [ck]
+    arrival = timing.follow(ckr, stage_edges, CLOCK_PERIOD)
+    table, offsets = [], []
+    bounds = [reset] + [moment for moment, _ in schedule[1:]] + [stop]
+    for index, code in enumerate(DELAY_CODES):
+        begin = bounds[index] + (CODE_SETTLE if index else 0.0)
+        clean = (ckr >= begin) & np.isfinite(arrival) & (arrival <= bounds[index + 1])
+        if not np.any(clean):
+            fail(f"rx_clock: no edge crosses the delay line under code {code} alone")
+        delays = timing.mean_spread(arrival[clean] - ckr[clean], f"delay at code {code}")
+        partners = []
+        for moment in arrival[clean]:
+            later = ckb[(ckb > moment) & (ckb < moment + CLOCK_PERIOD)]
+            if later.size and later[0] <= bounds[index + 1]:
+                partners.append(later[0] - moment - UI)
+        if not partners:
+            fail(f"rx_clock: no ckb edge under code {code} alone")
+        offset = timing.mean_spread(partners, f"ckb at code {code}")
+        table.append({"code": code, "delay_ps": ps(delays[0]), "delay_spread_ps": ps(delays[1]),
+                      "edges": int(np.count_nonzero(clean)), "ckb_offset_ps": ps(offset[0])})
+        offsets += partners
+    delays = [row["delay_ps"] for row in table]
+    if np.any(np.diff(delays) <= 0):
+        fail(f"rx_clock: the delay does not rise with the code: {delays}")
+    duty = timing.mean_spread(offsets, "ckb offset")
+
+    # Time the divider and the demux capture clocks
+    divider = latency_summary("rx_clock div2", ck, ck4r, CLOCK_PERIOD)
+    capture = {}
+    for unit in ("xdma", "xdmb"):
+        for node, rising in (("ckb_l", False), ("ck_l", True)):
+            target = edges_of(data, f"v(xrx.{unit}.{node})", vdd / 2, rising)
+            capture[(unit, node)] = latency_summary(f"rx_clock {unit}.{node}", ck4r, target, WORD_PERIOD / 2)
+    return {"reset_crossing_ps": ps(reset),
+            "ck4r_first_ps": ps(ck4r[0]),
+            "delay_steps_ps": [ps(moment) for moment, _ in schedule[1:]],
+            "clock_rcv_ps": ps(receiver[0]), "clock_rcv_spread_ps": ps(receiver[1]),
+            "delay_codes": DELAY_CODES,
+            "delay_ps": delays,
+            "delay_table": table,
+            "ckb_offset_ps": ps(duty[0]), "ckb_offset_spread_ps": ps(duty[1]),
+            "div2_ps": ps(divider[0]), "div2_spread_ps": ps(divider[1]),
+            "div2_reset_edges": edges,
+            "reset_margin_ps": ps(abs(margin)),
+            "reset_nearest_edge_ps": ps(margin),
+            "demux_capture_ps": ps(capture[("xdma", "ckb_l")][0]),
+            "demux_capture_spread_ps": ps(capture[("xdma", "ckb_l")][1]),
+            "demux_capture_b_ps": ps(capture[("xdmb", "ckb_l")][0]),
+            "demux_capture_pmos_ps": ps(capture[("xdma", "ck_l")][0]),
+            "demux_capture_pmos_b_ps": ps(capture[("xdmb", "ck_l")][0])}
+
+
+# ---- B3: slicer offsets, trim table, aperture and decision time
+
+# The slicer decks' operating point ends in gmin stepping, because the matrix is singular at
+# the first Newton step. Coarser gmin steps reach the same point in 100 iterations against 240.
+SLICER_OPTIONS = ".option gminfactor=1000"
+
+
+def slicer_clocks(vdd):
+    """Bench sources for ck and ckb, both low at the operating point, ckb's rising edge first."""
+    def pulse(name, rise, fall):
+        points = [(0.0, 0.0), (rise, 0.0), (rise + CLOCK_EDGE, vdd)]
+        if fall is not None:
+            points += [(fall, vdd), (fall + CLOCK_EDGE, 0.0)]
+        return f"V{name} {name}_source 0 PWL({' '.join(f'{deck.grid(moment)} {value:.4f}' for moment, value in points)})"
+    return [pulse("ck", CK_RISE, None), pulse("ckb", CKB_RISE, CK_RISE)]
+
+
+def slicer_pair(name, inputs, code_nodes, parameters=("", "")):
+    """A slicer on ck and its partner on ckb, sharing inputs and trim lines, each with its SR latch
+    and its own 200 ohm from the clock sources."""
+    positive, negative = inputs
+    trims = " ".join(code_nodes)
+    return "\n".join([
+        f"Rck_{name} ck_source {name}_ck 200", f"Rckb_{name} ckb_source {name}_ckb 200",
+        f"Xs_{name} {positive} {negative} {name}_ck {trims} {name}_op {name}_on vdd_rx 0 slicer {parameters[0]}",
+        f"Xp_{name} {positive} {negative} {name}_ckb {trims} {name}_pp {name}_pn vdd_rx 0 slicer {parameters[1]}",
+        f"Xl_{name} {name}_on {name}_op {name}_q {name}_qb vdd_rx 0 sr_latch",
+        f"Xm_{name} {name}_pn {name}_pp {name}_pq {name}_pqb vdd_rx 0 sr_latch"])
+
+
+def driven_inputs(name, positive, negative):
+    """A differential source through SLICER_SOURCE a side; positive and negative are the two
+    sources' values or PWL bodies."""
+    return "\n".join([f"V{name}p {name}_sp 0 {positive}", f"V{name}n {name}_sn 0 {negative}",
+                      f"R{name}p {name}_sp {name}_ip {SLICER_SOURCE:g}",
+                      f"R{name}n {name}_sn {name}_in {SLICER_SOURCE:g}"])
+
+
+def step_source(common, moment):
+    """PWL bodies of a rising step from -STEP_SIZE to +STEP_SIZE that crosses zero at moment."""
+    points = [(0.0, -1), (moment - STEP_EDGE / 2, -1), (moment + STEP_EDGE / 2, 1)]
+
+    def body(polarity):
+        return "PWL(" + " ".join(f"{deck.grid(at)} {common + polarity * level * STEP_SIZE / 2:.5f}"
+                                 for at, level in points) + ")"
+    return body(1), body(-1)
+
+
+def calibration_parts(run, draw, codes):
+    vdd = run.vdd
+    parts = ["Vmid pad_mid 0 {vdd/2}", "Rmidp pad_mid rx_vp 10k", "Rmidn pad_mid rx_vn 10k",
+             "Cpadp rx_vp 0 150f", "Cpadn rx_vn 0 150f",
+             deck.code("cal", ["cal"], 1, vdd),
+             "Xafe rx_vp rx_vn ap an cal vdd_rx 0 rx_afe " + deck.block_parameters(draw, "lane_rx", "afe")]
+    for unit in ("a", "b"):
+        nodes = [f"t{unit}{bit}" for bit in range(6)]
+        parts.append(deck.code(f"t{unit}", nodes, codes[unit], vdd))
+    parts += ["Rck_a ck_source ck 200", "Rckb_b ckb_source ckb 200",
+              "Xsa ap an ck ta0 ta1 ta2 ta3 ta4 ta5 sap san vdd_rx 0 slicer " + deck.block_parameters(draw, "lane_rx", "sa"),
+              "Xsb ap an ckb tb0 tb1 tb2 tb3 tb4 tb5 sbp sbn vdd_rx 0 slicer " + deck.block_parameters(draw, "lane_rx", "sb"),
+              "Xla san sap da dab vdd_rx 0 sr_latch",
+              "Xlb sbn sbp db dbb vdd_rx 0 sr_latch"]
+    return parts
+
+
+def decision_of(data, name, q, outp, outn, vdd, moment=None):
+    """The latched decision at the end of a transient. The slicer must have resolved by moment
+    (the end of the transient when None), and its latch must agree."""
+    index = -1 if moment is None else int(np.searchsorted(data["time"], moment))
+    high, low = data[outp][index], data[outn][index]
+    if not (min(high, low) < vdd / 2 < max(high, low)):
+        fail(f"slicer: {name} has not resolved at {data['time'][index] * PS:.1f} ps")
+    decision = int(data[q][-1] > vdd / 2)
+    if decision != int(high > low):
+        fail(f"slicer: {name}'s latch disagrees with its slicer")
+    return decision
+
+
+def trip_bracket(code):
+    """Starting bracket of a trip point: the trim's slope over the corners, the trip at code 32
+    within TRIP_OFFSET, widened to a power of two of the resolution."""
+    slopes = np.array(TRIM_SLOPE) * (code - TRIM_CODE)
+    low, high = min(slopes) - TRIP_OFFSET, max(slopes) + TRIP_OFFSET
+    width = TRIP_RESOLUTION * 2 ** np.ceil(np.log2((high - low) / TRIP_RESOLUTION))
+    return (low + high - width) / 2, (low + high + width) / 2
+
+
+def slicer(run, draw):
+    vdd = run.vdd
+    clocks = slicer_clocks(vdd)
+
+    # Read the rx_afe output common mode under cal from the operating point
+    parts = [deck.preamble(run, "* blocks: slicer operating point"), SLICER_OPTIONS, deck.supplies(), *clocks,
+             *calibration_parts(run, draw, {"a": TRIM_CODE, "b": TRIM_CODE})]
+    data = deck.simulate_from_dc(run, "slicer_op", "\n".join(parts), 2e-12, ["v(ap)", "v(an)"],
+                                 step=SLICER_STEP, bench=BENCH)
+    common = float((data["v(ap)"][0] + data["v(an)"][0]) / 2)
+
+    centre = CK_RISE + CLOCK_EDGE / 2
+    searches = {"a": trim.successive_approximation_steps(), "b": trim.successive_approximation_steps()}
+    for code in TRIM_TABLE:
+        searches[f"t{code}"] = trim.bisection_steps(*trip_bracket(code), TRIP_RESOLUTION)
+    searches["aperture"] = trim.bisection_steps(centre + APERTURE_SPAN[0], centre + APERTURE_SPAN[1],
+                                                APERTURE_RESOLUTION)
+    runs = {"count": 0}
+    shifts, decision_times = [], {}
+    code_nodes = {code: [f"tt{code}_{bit}" for bit in range(6)] for code in TRIM_TABLE}
+
+    def evaluate(trials):
+        runs["count"] += 1
+        step = runs["count"]
+        parts = [deck.preamble(run, f"* blocks: slicer step {step}"), SLICER_OPTIONS, deck.supplies(), *clocks]
+        vectors = []
+
+        # Add the calibration pair on the lane's draw
+        if "a" in trials:
+            parts += calibration_parts(run, draw, trials)
+            vectors += ["v(da)", "v(sap)", "v(san)", "v(db)", "v(sbp)", "v(sbn)"]
+
+        # Add the nominal pairs: trim table and aperture
+        for code in TRIM_TABLE:
+            name = f"t{code}"
+            if name not in trials:
+                continue
+            level = trials[name]
+            parts += [deck.code(f"c{code}_", code_nodes[code], code, vdd),
+                      driven_inputs(name, f"{common + level / 2:.6f}", f"{common - level / 2:.6f}"),
+                      slicer_pair(name, (f"{name}_ip", f"{name}_in"), code_nodes[code])]
+            vectors += [f"v({name}_q)", f"v({name}_op)", f"v({name}_on)"]
+        if f"t{TRIM_CODE}" not in trials and (step == 1 or "aperture" in trials):
+            parts.append(deck.code(f"c{TRIM_CODE}_", code_nodes[TRIM_CODE], TRIM_CODE, vdd))
+        if "aperture" in trials:
+            positive, negative = step_source(common, trials["aperture"])
+            parts += [driven_inputs("aperture", positive, negative),
+                      slicer_pair("aperture", ("aperture_ip", "aperture_in"), code_nodes[TRIM_CODE])]
+            vectors += [f"v(aperture_{node})" for node in ("q", "op", "on", "ip", "in", "ck")]
+        if step == 1:
+            # Add the decision-time pairs on steady inputs. Their latches are held in the other state
+            # by .ic for the operating point: with a nodeset, ss settled on the latch's midpoint.
+            for name, sign in (("dpos", 1), ("dneg", -1)):
+                level = sign * STEP_SIZE
+                parts += [driven_inputs(name, f"{common + level / 2:.6f}", f"{common - level / 2:.6f}"),
+                          slicer_pair(name, (f"{name}_ip", f"{name}_in"), code_nodes[TRIM_CODE]),
+                          f".ic v({name}_q)={0 if sign > 0 else vdd} v({name}_qb)={vdd if sign > 0 else 0}"]
+                vectors += [f"v({name}_q)", f"v({name}_op)", f"v({name}_on)", f"v({name}_ck)"]
+        data = deck.simulate_from_dc(run, f"slicer_{step:02d}", "\n".join(parts), SLICER_STOP, vectors,
+                                     step=SLICER_STEP, bench=BENCH)
+        t = data["time"]
+
+        # Read each pair's decision
+        answers = {}
+        for name, trial in trials.items():
+            if name in ("a", "b"):
+                q, outp, outn = (("v(da)", "v(sap)", "v(san)") if name == "a" else ("v(db)", "v(sbp)", "v(sbn)"))
+                # slicer B precharges again when ckb falls, so it is read just before
+                answers[name] = decision_of(data, f"slicer {name.upper()}", q, outp, outn, vdd,
+                                            None if name == "a" else CK_RISE)
+            elif name.startswith("t"):
+                answers[name] = decision_of(data, name, f"v({name}_q)", f"v({name}_op)", f"v({name}_on)", vdd)
+            else:
+                # a step after the sampling instant leaves the slicer on the step's old level
+                answers[name] = decision_of(data, name, f"v({name}_q)", f"v({name}_op)", f"v({name}_on)", vdd) == 0
+                crossing = timing.crossings(t, data["v(aperture_ip)"] - data["v(aperture_in)"], 0.0)
+                crossing = crossing[np.abs(crossing - trial) < STEP_EDGE]
+                if crossing.size != 1:
+                    fail(f"slicer: the input step does not cross zero once near {trial * PS:.1f} ps")
+                shifts.append(crossing[0] - trial)
+
+        # Time the decisions from the clock crossing
+        if step == 1:
+            for name, rising in (("dpos", True), ("dneg", False)):
+                if abs(data[f"v({name}_q)"][0] - (0 if rising else vdd)) > 0.05 * vdd:
+                    fail(f"slicer: the latch of {name} does not start from its preset state")
+                clock = timing.crossings(t, data[f"v({name}_ck)"], vdd / 2)
+                output = timing.crossings(t, data[f"v({name}_q)"], vdd / 2, rising)
+                if clock.size != 1 or output.size != 1:
+                    fail(f"slicer: {name} gives {clock.size} clock edges and {output.size} output edges")
+                decision_times[name] = output[0] - clock[0]
+            clock_crossing = timing.crossings(t, data["v(aperture_ck)"], vdd / 2)
+            if clock_crossing.size != 1:
+                fail("slicer: the sampling clock crosses mid-supply more than once")
+            runs["clock"] = clock_crossing[0]
+        return answers
+
+    try:
+        results, steps = trim.lockstep(searches, evaluate)
+    except ValueError as error:
+        fail(f"slicer: {error}")
+
+    # Build the trim table at the slicer input
+    trips = {code: sum(results[f"t{code}"]) / 2 for code in TRIM_TABLE}
+    table = [round((trips[code] - trips[TRIM_CODE]) * 1e3, 3) for code in TRIM_TABLE]
+    if np.any(np.diff(table) <= 0):
+        fail(f"slicer: the trim table does not rise with the code: {table}")
+
+    # Place the aperture on the input's own zero crossing
+    aperture = sum(results["aperture"]) / 2 + float(np.mean(shifts)) - runs["clock"]
+    sar = {unit: [[trial, int(decision)] for step in steps for name, (trial, decision) in step.items()
+                  if name == unit] for unit in ("a", "b")}
+    return {"output_common_mode_v": round(common, 4),
+            "sar_code_a": results["a"], "sar_code_b": results["b"],
+            "sar_steps_a": sar["a"], "sar_steps_b": sar["b"],
+            "sar_at_rail": any(results[unit] in (0, 63) for unit in ("a", "b")),
+            "trim_codes": TRIM_TABLE,
+            "trim_mv": table,
+            "trip_code32_mv": round(trips[TRIM_CODE] * 1e3, 3),
+            "slicer_aperture_ps": ps(aperture),
+            "input_step_delay_ps": ps(np.mean(shifts)),
+            "slicer_decision_ps": ps((decision_times["dpos"] + decision_times["dneg"]) / 2),
+            "slicer_decision_rise_ps": ps(decision_times["dpos"]),
+            "slicer_decision_fall_ps": ps(decision_times["dneg"]),
+            "transients": runs["count"] + 1}
+
+
+# ---- Runs
+
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed(function, *arguments):
+    before = child_seconds()
+    result = function(*arguments)
+    return result, round(child_seconds() - before, 1)
+
+
+def transmitter_task(run, draw):
+    clock, clock_seconds = timed(tx_clock, run, draw)
+    print(f"{BENCH}: tx_clock done, ck4 at {clock['ck4_phase_ps']:.1f} ps, reset margin "
+          f"{clock['reset_margin_ps']:.1f} ps", flush=True)
+    (data, waves), data_seconds = timed(transmit, run, draw, clock["ck4_phase_ps"] / PS)
+    print(f"{BENCH}: transmit done, {data['bits_sent']} bits", flush=True)
+    return {"tx_clock": (clock, clock_seconds), "transmit": (data, data_seconds)}, waves
+
+
+def receiver_task(run, draw):
+    result, seconds = timed(rx_clock, run, draw)
+    print(f"{BENCH}: rx_clock done, reset margin {result['reset_margin_ps']:.1f} ps", flush=True)
+    return {"rx_clock": (result, seconds)}, None
+
+
+def slicer_task(run, draw):
+    result, seconds = timed(slicer, run, draw)
+    print(f"{BENCH}: slicer done, codes {result['sar_code_a']} and {result['sar_code_b']}", flush=True)
+    return {"slicer": (result, seconds)}, None
+
+
+def run(setting, draw, jobs=3):
+    """Run the block decks at one corner, write blocks.json and blocks.npz and return the results."""
+    deck.kit_cells(setting)
+    results = {"corner": setting.corner, "vdd": setting.vdd}
+    seconds, waves = {}, None
+    with ProcessPoolExecutor(max_workers=max(1, int(jobs))) as pool:
+        futures = [pool.submit(task, setting, draw) for task in (transmitter_task, receiver_task, slicer_task)]
+        wait(futures, return_when=FIRST_EXCEPTION)
+        for future in futures:
+            if future.done() and future.exception() is not None:
+                for other in futures:
+                    other.cancel()
+                error = future.exception()
+                if isinstance(error, SystemExit):
+                    raise error
+                raise RuntimeError(f"{BENCH}: a deck failed") from error
+        for future in futures:
+            blocks, block_waves = future.result()
+            for name, (result, cpu) in blocks.items():
+                results[name] = result
+                seconds[name] = cpu
+            if block_waves is not None:
+                waves = block_waves
+    results["cpu_seconds"] = {name: seconds[name] for name in ("tx_clock", "transmit", "rx_clock", "slicer")}
+    results["cpu_seconds_total"] = round(sum(seconds.values()), 1)
+    folder = Path(setting.folder)
+    (folder / "blocks.json").write_text(json.dumps(results, indent=1) + "\n")
+    np.savez(folder / "blocks.npz", **waves, ui=UI, corner=setting.corner)
+    return results
+
+
+def flatten(results, prefix=""):
+    for key, value in results.items():
+        if isinstance(value, dict):
+            yield from flatten(value, f"{prefix}{key}.")
+        else:
+            yield f"{prefix}{key}", value
+
+
+def clk_dly_check(results, log):
+    """Worst difference between the delay table interpolated from the block deck's codes and
+    the 64 codes of the clk_dly deck, with and without the load offset of the lane."""
+    block = np.array([float(value) for value in re.findall(r"^code \d+: delay ([-\d.]+) ps to outp", log, re.M)])
+    if block.size != 64:
+        fail(f"the clk_dly log holds {block.size} codes, not 64")
+    codes = np.array(results["rx_clock"]["delay_codes"])
+    table = np.array(results["rx_clock"]["delay_ps"])
+    every = np.arange(64)
+    shape = np.interp(every, codes, block[codes]) - block
+    offset = float(np.mean(table - block[codes]))
+    lane = np.interp(every, codes, table) - offset - block
+    return {"interpolation_worst_ps": round(float(np.max(np.abs(shape))), 3),
+            "load_offset_ps": round(offset, 3),
+            "table_worst_ps": round(float(np.max(np.abs(lane))), 3)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block decks behind the lane's real-number model, at one corner.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--wirescale", type=float)
+    parser.add_argument("--folder")
+    parser.add_argument("--jobs", type=int, default=3, help="decks run at once")
+    parser.add_argument("--clk-dly-log", help="compare the delay table of a finished run in --folder with this "
+                                              "clk_dly deck log, without simulating")
+    args = parser.parse_args()
+    folder = args.folder or ROOT / "build" / "dev" / "blocks" / args.corner
+    if args.clk_dly_log:
+        results = json.loads((Path(folder) / "blocks.json").read_text())
+        for name, value in clk_dly_check(results, Path(args.clk_dly_log).read_text()).items():
+            print(f"{name} = {value}")
+        return
+    started = time.time()
+    setting = deck.setting(args.corner, folder, wirescale=args.wirescale)
+    draw = deck.mismatch_draw()
+    print(f"{BENCH}: corner {setting.corner}, vdd {setting.vdd} V, {args.jobs} decks at once", flush=True)
+    results = run(setting, draw, jobs=args.jobs)
+    print(f"{BENCH}: done in {time.time() - started:.0f} s wall", flush=True)
+    for name, value in flatten(results):
+        print(f"{name} = {json.dumps(value)}")
+
+
+if __name__ == "__main__":
+    main()

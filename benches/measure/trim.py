@@ -1,0 +1,99 @@
+"""Trim searches"""
+
+import math
+
+
+def _decision(value):
+    if isinstance(value, bool) or value in (0, 1):
+        return bool(value)
+    raise ValueError(f"a decision must be 0 or 1, got {value!r}")
+
+
+def successive_approximation_steps(bits=6):
+    """The calibration's successive approximation as a generator: it yields each trial
+    code and is sent the decision for it, and returns the final code.
+
+    The search starts at the MSB (code 32 for 6 bits) and tries setting each bit in
+    turn. A decision of 1 says the trip point is still below the input, so the bit
+    is kept."""
+    if isinstance(bits, bool) or not isinstance(bits, int) or bits < 1:
+        raise ValueError(f"bits must be a positive integer, got {bits!r}")
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if _decision((yield trial)):
+            code = trial
+    return code
+
+
+def successive_approximation(decide, bits=6):
+    """Final code of the successive approximation, one call of decide(code) a bit."""
+    return drive(successive_approximation_steps(bits), decide)
+
+
+def bisection_steps(low, high, resolution):
+    """Bisection for the flip point of a decision as a generator: it yields each trial
+    value and is sent True when the trial lies above the flip point. It returns the
+    final bracket (low, high), no wider than resolution.
+
+    A flip point outside the starting bracket raises ValueError: the search has then
+    answered the same way at every step and cannot tell where the flip is."""
+    low, high, resolution = float(low), float(high), float(resolution)
+    if not all(math.isfinite(value) for value in (low, high, resolution)) or resolution <= 0 or high <= low:
+        raise ValueError(f"bisection needs low < high and a positive resolution, got {low}, {high}, {resolution}")
+    start = (low, high)
+    # a bracket of resolution times a power of two ends on exactly that many steps
+    while high - low > resolution * (1 + 1e-9):
+        middle = (low + high) / 2
+        if _decision((yield middle)):
+            high = middle
+        else:
+            low = middle
+    if low == start[0] or high == start[1]:
+        side = "below" if low == start[0] else "above"
+        raise ValueError(f"the flip point lies {side} the bracket {start[0]:g} to {start[1]:g}")
+    return low, high
+
+
+def bisect(decide, low, high, resolution):
+    """Bracket (low, high) around the flip point, one call of decide(value) a step."""
+    return drive(bisection_steps(low, high, resolution), decide)
+
+
+def drive(search, decide):
+    """Run one search generator to its end with decide() answering each trial."""
+    try:
+        trial = next(search)
+        while True:
+            trial = search.send(decide(trial))
+    except StopIteration as done:
+        return done.value
+
+
+def lockstep(searches, evaluate):
+    """Run several searches side by side, one shared evaluation a step.
+
+    searches maps a name to a search generator. evaluate() is called with a dict of
+    the pending trials by name and must return the decision for each of them; a
+    search that has finished drops out. Returns (results by name, steps), where
+    steps lists the trials and decisions of every call."""
+    pending, results, steps = {}, {}, []
+    for name, search in searches.items():
+        try:
+            pending[name] = next(search)
+        except StopIteration as done:
+            results[name] = done.value
+    while pending:
+        decisions = evaluate(dict(pending))
+        if set(decisions) != set(pending):
+            raise ValueError(f"evaluate answered for {sorted(decisions)}, asked for {sorted(pending)}")
+        steps.append({name: (pending[name], decisions[name]) for name in pending})
+        for name in list(pending):
+            try:
+                pending[name] = searches[name].send(decisions[name])
+            except StopIteration as done:
+                results[name] = done.value
+                del pending[name]
+            except ValueError as error:
+                raise ValueError(f"{name}: {error}") from None
+    return results, steps

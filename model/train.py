@@ -1,0 +1,82 @@
+"""Training runs of the logic on the model"""
+
+import re
+import resource
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# package files first, then the rest of each folder
+SOURCES = ["model/params.sv", "rtl/link_pkg.sv"]
+FOLDERS = ["model", "rtl"]
+FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$", re.M)
+
+
+@dataclass
+class Training:
+    figures: dict
+    log: str
+    eye: dict | None
+
+
+def sources(testbench):
+    """Every model and RTL file in compile order, then the system and the testbench."""
+    listed = [ROOT / name for name in SOURCES]
+    for folder in FOLDERS:
+        listed += sorted(path for path in (ROOT / folder).glob("*.sv") if path not in listed)
+    return listed + [ROOT / "tb" / "lane_system.sv", ROOT / "tb" / f"{testbench}.sv"]
+
+
+def compile_testbench(folder, testbench="train_tb"):
+    """Compile the model, the RTL of both dies and a testbench with Icarus into folder."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("Icarus Verilog (iverilog, vvp) is not installed")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{testbench}.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources(testbench)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (folder / f"{testbench}.compile.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not image.is_file():
+        raise RuntimeError(f"iverilog failed:\n{done.stdout}{done.stderr}")
+    return image
+
+
+def run(image, parameters, folder, name, **plusargs):
+    """Run a compiled training testbench and return its figures, and its eye when asked."""
+    folder = Path(folder)
+    arguments = [f"+params={parameters}"] + [f"+{key}={value}" for key, value in plusargs.items()]
+    done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True, cwd=folder)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or "$finish called" not in log or re.search(r"(?m)^(ERROR|FATAL|.*error:)", log):
+        raise RuntimeError(f"training run {name} failed; see {folder / (name + '.log')}")
+    figures = {key: float(value) for key, value in FIGURE.findall(log)}
+    eye = read_eye(folder / plusargs["eye"]) if "eye" in plusargs and figures.get("train_done") == 1 else None
+    return Training(figures, log, eye)
+
+
+def read_eye(prefix):
+    """The slicer input, the bits sent and the sampling instants written by a training run."""
+    prefix = Path(prefix)
+    header = prefix.with_suffix(".bits").read_text().split("\n", 1)[0].split()
+    if header[:2] != ["#", "start_ps"] or header[3] != "ui_ps":
+        raise RuntimeError(f"{prefix}.bits has no start line")
+    bits = np.loadtxt(prefix.with_suffix(".bits"), comments="#", dtype=int)
+    wave = np.loadtxt(prefix.with_suffix(".wave"))
+    instants = np.loadtxt(prefix.with_suffix(".instants"))
+    if wave.ndim != 2 or instants.ndim != 2 or bits.ndim != 1 or bits.size < 256:
+        raise RuntimeError(f"the eye files of {prefix} are incomplete")
+    return {"start": float(header[2]) * 1e-12, "ui": float(header[4]) * 1e-12, "bits": bits,
+            "time": wave[:, 0] * 1e-12, "slicer": wave[:, 1], "instants": instants[:, 0] * 1e-12,
+            "side": instants[:, 1].astype(int)}
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

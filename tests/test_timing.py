@@ -1,0 +1,145 @@
+"""Edge timing tests"""
+
+import numpy as np
+import pytest
+
+from measure.timing import count_between, crossings, follow, latencies, mean_spread, nearest, phase
+
+PERIOD = 125e-12
+
+
+def picoseconds(expected, tolerance=1e-3):
+    """Absolute match in ps; times are given in s."""
+    return pytest.approx(expected, abs=tolerance * 1e-12, rel=0)
+
+
+def clock(t, first, period=PERIOD, edge=20e-12):
+    """A 0 to 1 trapezoid clock whose rising edges cross 0.5 at first + k * period."""
+    phase_in = ((t - first + edge / 2) % period)
+    rise = np.clip(phase_in / edge, 0, 1)
+    fall = np.clip((phase_in - period / 2) / edge, 0, 1)
+    return rise - fall
+
+
+def test_crossings_of_a_clock():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = clock(t, 30.3e-12)
+    up = crossings(t, v, 0.5)
+    down = crossings(t, v, 0.5, rising=False)
+    assert up == picoseconds(30.3e-12 + np.arange(8) * PERIOD)
+    assert down == picoseconds(30.3e-12 + PERIOD / 2 + np.arange(8) * PERIOD)
+
+
+def test_crossing_between_samples_is_interpolated():
+    t = np.array([0.0, 10e-12, 20e-12])
+    assert crossings(t, [0.0, 0.2, 1.0], 0.6) == picoseconds([15e-12])
+    assert crossings(t, [1.0, 0.8, 0.0], 0.6, rising=False) == picoseconds([12.5e-12])
+
+
+@pytest.mark.parametrize("t, v, level", [
+    ([0.0, 1.0], [0.0], 0.5),
+    ([0.0, 1.0, np.nan], [0.0, 1.0, 0.0], 0.5),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5),
+    ([0.0, 1.0], [0.0, 1.0], "half"),
+    ([0.0], [0.0], 0.5),
+])
+def test_garbled_trace_raises(t, v, level):
+    with pytest.raises(ValueError):
+        crossings(t, v, level)
+
+
+def test_latency_pairs_the_latest_earlier_source():
+    sources = 100e-12 + np.arange(6) * PERIOD
+    targets = sources[1:] + 37e-12
+    moments, delays = latencies(sources, targets, PERIOD)
+    assert delays == picoseconds(np.full(5, 37e-12))
+    assert moments == picoseconds(targets)
+
+
+def test_latency_longer_than_allowed_is_dropped():
+    sources = np.array([0.0, 100e-12])
+    targets = np.array([-5e-12, 40e-12, 190e-12])
+    moments, delays = latencies(sources, targets, 80e-12)
+    # -5 ps has no source before it, 190 ps is 90 ps after its source
+    assert moments == picoseconds([40e-12])
+    assert delays == picoseconds([40e-12])
+
+
+def test_latency_sign_follows_the_order_of_the_edges():
+    early = np.array([10e-12, 135e-12])
+    late = np.array([30e-12, 155e-12])
+    assert latencies(early, late, 100e-12)[1] == picoseconds([20e-12, 20e-12])
+    # the other way round, each late edge pairs with the early edge a period later
+    assert latencies(late, early, 120e-12)[1] == picoseconds([105e-12])
+
+
+@pytest.mark.parametrize("sources, targets, longest", [
+    ([2.0, 1.0], [3.0], 1.0),
+    ([1.0], [np.inf], 1.0),
+    ([1.0], [[2.0]], 1.0),
+    ([1.0], [2.0], 0.0),
+    ([1.0], [2.0], -1.0),
+    ("abc", [2.0], 1.0),
+])
+def test_latency_garbage_raises(sources, targets, longest):
+    with pytest.raises(ValueError):
+        latencies(sources, targets, longest)
+
+
+def test_follow_counts_a_delay_longer_than_a_period():
+    # 290 ps through four hops of 72.5 ps; each stage is a clock with the same period
+    start = 20e-12 + np.arange(10) * PERIOD
+    stages = [start + hop * 72.5e-12 for hop in range(1, 5)]
+    arrival = follow(start[:4], stages, 100e-12)
+    assert arrival - start[:4] == picoseconds(np.full(4, 290e-12))
+
+
+def test_follow_marks_a_lost_edge():
+    start = np.array([0.0, 125e-12])
+    stage = np.array([50e-12, 400e-12])
+    arrival = follow(start, [stage], 100e-12)
+    assert arrival[0] == picoseconds(50e-12)
+    assert np.isnan(arrival[1])
+
+
+def test_follow_needs_stages():
+    with pytest.raises(ValueError):
+        follow([0.0], [], 1.0)
+
+
+def test_count_between_is_open_at_the_start():
+    edges = np.array([1.0, 2.0, 3.0, 4.0])
+    assert count_between(edges, 1.0, 3.0) == 2
+    assert count_between(edges, 0.5, 4.0) == 4
+    assert count_between(edges, 4.0, 9.0) == 0
+    with pytest.raises(ValueError):
+        count_between(edges, 3.0, 1.0)
+
+
+def test_nearest_gives_the_signed_distance():
+    edges = np.array([100e-12, 225e-12])
+    assert nearest(140e-12, edges) == picoseconds(-40e-12)
+    assert nearest(190e-12, edges) == picoseconds(35e-12)
+    # equal distances: the earlier edge
+    assert nearest(2.0, [1.0, 3.0]) == -1.0
+    with pytest.raises(ValueError):
+        nearest(0.0, [])
+
+
+def test_mean_spread():
+    mean, spread = mean_spread([3.0, 1.0, 2.0, 6.0])
+    assert mean == 3.0
+    assert spread == 5.0
+    with pytest.raises(ValueError):
+        mean_spread([])
+    with pytest.raises(ValueError):
+        mean_spread([1.0, np.nan])
+
+
+def test_phase_wraps_around_the_period():
+    moments = np.array([1e-12, 124e-12 + PERIOD, 2 * PERIOD + 2e-12])
+    # +1, -1 and +2 ps from the period grid
+    assert phase(moments, PERIOD) == picoseconds(2e-12 / 3, tolerance=0.01)
+    assert phase([40e-12, 40e-12 + 3 * PERIOD], PERIOD) == picoseconds(40e-12)
+    with pytest.raises(ValueError):
+        phase([], PERIOD)
