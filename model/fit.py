@@ -5,6 +5,10 @@ model's 1 ps grid, and feeds the next block with its own fitted output, so that 
 the chain do not add up unseen. Times are in ps and voltages in V unless a name says otherwise.
 """
 
+import argparse
+import json
+from pathlib import Path
+
 import numpy as np
 
 GRID_PS = 1.0
@@ -117,7 +121,7 @@ def fit_afe(far_v, slicer_v):
             error = float(np.sum((design @ [gain, offset] - slicer_v) ** 2))
             if best is None or error < best[0]:
                 best = (error, float(gain), float(pole_ps), float(highpass_ps), float(offset))
-    for highpass_ps in best[3] * np.geomspace(0.75, 1.33, 7):
+    for highpass_ps in best[3] * np.geomspace(0.75, 1.33, 21):
         for pole_ps in best[2] + np.arange(-1.5, 1.6, 0.5):
             shape = afe_output(far_v, 1.0, pole_ps, highpass_ps)
             design = np.column_stack([shape, np.ones_like(shape)])
@@ -183,9 +187,10 @@ def data_path(waves):
             "chain_rms_mv": 1e3 * float(np.sqrt(np.mean((slicer - waves["slicer"]) ** 2)))}
 
 
-def parameters(measured, waves_path, destination):
+def parameters(measured, waves_path, destination, note=()):
     """The model's parameters from the block runs at one corner, written to destination in
-    the form model/params.sv reads. Returns the values, the route taps and the fit quality."""
+    the form model/params.sv reads, after any note lines. Returns the values, the route taps
+    and the fit quality."""
     waves = np.load(waves_path)
     chain = data_path(waves)
     transmit, receiver, slicer = measured["transmit"], measured["rx_clock"], measured["slicer"]
@@ -220,8 +225,9 @@ def parameters(measured, waves_path, destination):
         "demux_output_ps": receiver["demux_capture_ps"] + 1.0,
     }
     knots = chain["route"]["knots"]
-    lines = [f"# glarcwire model parameters, corner {measured['corner']}",
-             "# written by model/fit.py from the block runs of the bench that runs the model"]
+    lines = [f"# {line}" for line in note]
+    lines += [f"# glarcwire model parameters, corner {measured['corner']}",
+              "# written by model/fit.py from the block runs of the bench that runs the model"]
     lines += [f"{name} {value:.6g}" for name, value in values.items()]
     lines += [f"route_tap {index} {knot:.6g}" for index, knot in enumerate(knots)]
     lines += [f"clk_dly {code} {delay:.4f}" for code, delay in zip(receiver["delay_codes"], receiver["delay_ps"])]
@@ -231,3 +237,21 @@ def parameters(measured, waves_path, destination):
                "route_rms_mv": chain["route"]["rms_mv"], "afe_rms_mv": chain["afe"]["rms_mv"],
                "chain_rms_mv": chain["chain_rms_mv"]}
     return {"values": values, "knots": knots, "quality": quality, "chain": chain}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the lane model to a finished block run.")
+    parser.add_argument("blocks", help="folder holding blocks.json and blocks.npz")
+    parser.add_argument("destination", help="parameter file to write")
+    parser.add_argument("--note", action="append", default=[], help="comment line to put first")
+    args = parser.parse_args()
+    folder = Path(args.blocks)
+    measured = json.loads((folder / "blocks.json").read_text())
+    result = parameters(measured, folder / "blocks.npz", Path(args.destination), args.note)
+    for name, value in result["quality"].items():
+        print(f"fit: {name} {value:.3f}")
+    print(f"fit: wrote {args.destination}")
+
+
+if __name__ == "__main__":
+    main()

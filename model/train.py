@@ -49,9 +49,10 @@ def compile_testbench(folder, testbench="train_tb"):
 
 def run(image, parameters, folder, name, **plusargs):
     """Run a compiled training testbench and return its figures, and its eye when asked."""
-    folder = Path(folder)
-    arguments = [f"+params={parameters}"] + [f"+{key}={value}" for key, value in plusargs.items()]
-    done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True, cwd=folder)
+    folder = Path(folder).resolve()
+    arguments = [f"+params={Path(parameters).resolve()}"] + [f"+{key}={value}" for key, value in plusargs.items()]
+    done = subprocess.run(["vvp", "-n", str(Path(image).resolve())] + arguments, capture_output=True, text=True,
+                          cwd=folder)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or "$finish called" not in log or re.search(r"(?m)^(ERROR|FATAL|.*error:)", log):

@@ -90,13 +90,13 @@ module logic_tb;
   // Bench clocks, rising source crossings at start + k * period
   initial begin
     wait (configured);
-    #(tx_clock_start_ps - clock_period_ps / 2 - $realtime);
+    #(tx_clock_start_ps - $realtime);
     forever begin tck = 1; #(clock_period_ps / 2); tck = 0; #(clock_period_ps / 2); end
   end
 
   initial begin
     wait (configured);
-    #(rx_clock_start_ps + skew_ps - clock_period_ps / 2 - $realtime);
+    #(rx_clock_start_ps + skew_ps - $realtime);
     forever begin fck = 1; #(clock_period_ps / 2); fck = 0; #(clock_period_ps / 2); end
   end
 

@@ -44,12 +44,12 @@ module replay_tb;
   // bench clocks, resets, idle, the delay code and the streams at the lane's times
   initial begin
     #1;
-    #(tx_clock_start_ps - 1.0 - clock_period_ps / 2);
+    #(tx_clock_start_ps - 1.0);
     forever begin tck = 1; #(clock_period_ps / 2); tck = 0; #(clock_period_ps / 2); end
   end
   initial begin
     #1;
-    #(rx_clock_start_ps - 1.0 - clock_period_ps / 2);
+    #(rx_clock_start_ps - 1.0);
     forever begin fck = 1; #(clock_period_ps / 2); fck = 0; #(clock_period_ps / 2); end
   end
   initial begin #1; #(tx_reset_ps - 1.0) rstb_tx = 1; end

@@ -44,12 +44,12 @@ module train_tb;
   // bench clocks: rising source crossings at start + k * period
   initial begin
     #1;
-    #(tx_clock_start_ps - 1.0 - clock_period_ps / 2);
+    #(tx_clock_start_ps - 1.0);
     forever begin tck = 1; #(clock_period_ps / 2); tck = 0; #(clock_period_ps / 2); end
   end
   initial begin
     #1;
-    #(rx_clock_start_ps + skew_ps - 1.0 - clock_period_ps / 2);
+    #(rx_clock_start_ps + skew_ps - 1.0);
     forever begin fck = 1; #(clock_period_ps / 2); fck = 0; #(clock_period_ps / 2); end
   end
 
