@@ -56,7 +56,7 @@ SLICER_STOP = 170e-12
 CKB_RISE = 10e-12
 CK_RISE = 70e-12
 CLOCK_EDGE = 15e-12
-TRIM_TABLE = [0, 8, 16, 24, 32, 40, 48, 56, 63]
+TRIM_TABLE = [0, 16, 32, 48, 63]
 TRIM_SLOPE = (1.0e-3, 3.5e-3)
 TRIP_OFFSET = 4e-3
 TRIP_RESOLUTION = 0.2e-3
@@ -719,6 +719,67 @@ def slicer(run, draw):
             "transients": runs["count"] + 1}
 
 
+# ---- B4: demux capture instant
+
+DEMUX_UNITS = 16
+DEMUX_SPACING = 3e-12
+DEMUX_CLOCK = 200e-12
+DEMUX_EDGE = 20e-12
+DEMUX_EARLIEST = -8e-12
+DEMUX_STOP = 420e-12
+
+
+def demux_capture(run):
+    """Where demux2 takes its data, against the mid-supply fall of its own capture clock ckb_l.
+
+    Twelve demux2 units share one ckp/ckn pair. Each takes its data from an sr_latch whose
+    output rises at its own time, 3 ps apart across the capture, and shows after ckp's fall
+    whether its rising-edge capture took the new level. The capture instant lies between the
+    last unit that took it and the first that did not. The lane's own ckb_l timing comes from
+    the rx_clock deck, so the model adds the two."""
+    vdd = run.vdd
+    parts = [f"* blocks: demux capture\n.include {run.header}\n.include {run.netlist}",
+             ".option method=gear klu", "Vdd vdd 0 {vdd}",
+             f"Vckp ckp_source 0 PWL(0 0 {deck.grid(DEMUX_CLOCK)} 0 {deck.grid(DEMUX_CLOCK + DEMUX_EDGE)} {vdd} "
+             f"{deck.grid(DEMUX_CLOCK + CLOCK_PERIOD)} {vdd} {deck.grid(DEMUX_CLOCK + CLOCK_PERIOD + DEMUX_EDGE)} 0)",
+             f"Vckn ckn_source 0 PWL(0 {vdd} {deck.grid(DEMUX_CLOCK)} {vdd} {deck.grid(DEMUX_CLOCK + DEMUX_EDGE)} 0 "
+             f"{deck.grid(DEMUX_CLOCK + CLOCK_PERIOD)} 0 {deck.grid(DEMUX_CLOCK + CLOCK_PERIOD + DEMUX_EDGE)} {vdd})",
+             "Rckp ckp_source ckp 100", "Rckn ckn_source ckn 100"]
+    for unit in range(DEMUX_UNITS):
+        moment = DEMUX_CLOCK + DEMUX_EARLIEST + unit * DEMUX_SPACING
+        parts += [f"Vr{unit} r{unit}_source 0 PWL(0 0 40p 0 55p {vdd})",
+                  f"Vs{unit} s{unit}_source 0 PWL(0 {vdd} {deck.grid(moment - 20e-12)} {vdd} "
+                  f"{deck.grid(moment - 5e-12)} 0)",
+                  f"Rr{unit} r{unit}_source r{unit} 200", f"Rs{unit} s{unit}_source s{unit} 200",
+                  f"Xlatch{unit} s{unit} r{unit} d{unit} db{unit} vdd 0 sr_latch",
+                  f"Xdm{unit} d{unit} ckp ckn q0_{unit} q1_{unit} vdd 0 demux2",
+                  f"Cq0_{unit} q0_{unit} 0 {{0.6f*cscale}}", f"Cq1_{unit} q1_{unit} 0 {{0.6f*cscale}}"]
+    vectors = ["v(ckp)", "v(xdm0.ckb_l)"] + [f"v(d{unit})" for unit in range(DEMUX_UNITS)] + \
+              [f"v(q0_{unit})" for unit in range(DEMUX_UNITS)]
+    data = deck.simulate_from_dc(run, "demux", "\n".join(parts), DEMUX_STOP, vectors, step=SLICER_STEP,
+                                 bench=BENCH) if hasattr(deck, "simulate_from_dc") else None
+    if data is None:
+        fail("demux: deck.simulate_from_dc is missing")
+    t = data["time"]
+    node = timing.crossings(t, data["v(xdm0.ckb_l)"], vdd / 2, rising=False)
+    node = node[(node > DEMUX_CLOCK) & (node < DEMUX_CLOCK + CLOCK_PERIOD / 2)]
+    if node.size != 1:
+        fail(f"demux: ckb_l falls {node.size} times after ckp rises")
+    taken, arrivals = [], []
+    for unit in range(DEMUX_UNITS):
+        rise = timing.crossings(t, data[f"v(d{unit})"], vdd / 2)
+        if rise.size != 1:
+            fail(f"demux: unit {unit}'s data rises {rise.size} times")
+        arrivals.append(rise[0] - node[0])
+        taken.append(data[f"v(q0_{unit})"][-1] > vdd / 2)
+    if not taken[0] or taken[-1] or any(taken[index + 1] and not taken[index] for index in range(DEMUX_UNITS - 1)):
+        fail(f"demux: the units do not change over once inside the sweep: {taken}")
+    last = max(index for index, value in enumerate(taken) if value)
+    return {"capture_after_node_ps": ps((arrivals[last] + arrivals[last + 1]) / 2),
+            "capture_resolution_ps": ps(arrivals[last + 1] - arrivals[last]),
+            "node_after_ckp_ps": ps(node[0] - timing.crossings(t, data["v(ckp)"], vdd / 2)[0])}
+
+
 # ---- Runs
 
 def child_seconds():
@@ -747,6 +808,12 @@ def receiver_task(run, draw):
     return {"rx_clock": (result, seconds)}, None
 
 
+def demux_task(run, draw):
+    result, seconds = timed(demux_capture, run)
+    print(f"{BENCH}: demux done, capture {result['capture_after_node_ps']:+.1f} ps from ckb_l", flush=True)
+    return {"demux": (result, seconds)}, None
+
+
 def slicer_task(run, draw):
     result, seconds = timed(slicer, run, draw)
     print(f"{BENCH}: slicer done, codes {result['sar_code_a']} and {result['sar_code_b']}", flush=True)
@@ -759,7 +826,8 @@ def run(setting, draw, jobs=3):
     results = {"corner": setting.corner, "vdd": setting.vdd}
     seconds, waves = {}, None
     with ProcessPoolExecutor(max_workers=max(1, int(jobs))) as pool:
-        futures = [pool.submit(task, setting, draw) for task in (transmitter_task, receiver_task, slicer_task)]
+        futures = [pool.submit(task, setting, draw)
+                   for task in (transmitter_task, receiver_task, slicer_task, demux_task)]
         wait(futures, return_when=FIRST_EXCEPTION)
         for future in futures:
             if future.done() and future.exception() is not None:
@@ -776,7 +844,7 @@ def run(setting, draw, jobs=3):
                 seconds[name] = cpu
             if block_waves is not None:
                 waves = block_waves
-    results["cpu_seconds"] = {name: seconds[name] for name in ("tx_clock", "transmit", "rx_clock", "slicer")}
+    results["cpu_seconds"] = {name: seconds[name] for name in ("tx_clock", "transmit", "rx_clock", "slicer", "demux")}
     results["cpu_seconds_total"] = round(sum(seconds.values()), 1)
     folder = Path(setting.folder)
     (folder / "blocks.json").write_text(json.dumps(results, indent=1) + "\n")

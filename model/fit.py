@@ -221,7 +221,7 @@ def parameters(measured, waves_path, destination, note=()):
         "slicer_decision_ps": slicer["slicer_decision_ps"],
         "slicer_a_offset_mv": slicer_offset(slicer["sar_code_a"], slicer["trim_codes"], slicer["trim_mv"]),
         "slicer_b_offset_mv": slicer_offset(slicer["sar_code_b"], slicer["trim_codes"], slicer["trim_mv"]),
-        "demux_capture_ps": receiver["demux_capture_ps"],
+        "demux_capture_ps": receiver["demux_capture_ps"] + measured["demux"]["capture_after_node_ps"],
         "demux_output_ps": receiver["demux_capture_ps"] + 1.0,
     }
     knots = chain["route"]["knots"]

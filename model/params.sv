@@ -1,8 +1,13 @@
 // Model parameters
 `timescale 1ps/1fs
+
 // Times are in ps and voltages in V (offsets and trims in mV). Every value comes from the
 // block simulations of the bench that runs the model, through model/fit.py, and is read at
 // time zero from the file named by +params=FILE.
+//
+// The model assumes no noise and no jitter: its clocks are exact, the slicers decide on the
+// noiseless input, and no crosstalk from the neighbouring pairs is modelled. A bit error rate
+// taken from it would assume all three away.
 package model_params;
 
   localparam int STEPS = 1024;        // step-response grid, 1 ps a point

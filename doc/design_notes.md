@@ -216,3 +216,33 @@ With every block on transistors, the operating point failed in gmin and source s
 ### Lane too slow for CI
 
 The first all-transistor runs cost about 80 CPU seconds a nanosecond with 0.5 ps steps, so a corner took over 30 minutes. KLU, 1 ps steps and a shorter set-up (reset at 0.5 ns, idle released at 1 ns, five delay codes in the sweep) bring a corner to 17 to 20 CPU minutes. The 1 ps step moves the slicer-input waveform by at most 13.5 mV (2.9 mV rms) against 0.5 ps over the first 4 ns at tt. Steps of 2 ps moved it by up to 49 mV and were rejected.
+
+## Model, block runs and training
+
+### Testbench clocks half a period early
+
+The first training and replay testbenches started their bench clocks half a period before the source crossing, so every rising edge of the model's clocks came 62.5 ps earlier than the transistor bench's. Training still finished, because both clocks moved together, but the dividers started on other edges than on transistors. At ss the transistor lane then read no errors at a bit lag two bits away from the word boundary that the logic had found (`word_offset_bits` 14), while at tt both dividers moved by one edge alike and the words still lined up. The clocks now rise on the source crossings, and the model's first ck4 and ck4r edges lie within 1 ps of the transistor lane's at ss (934.1 against 935.0 ps, 999.2 against 999.3 ps).
+
+### Reset released next to a clock edge
+
+The lane's reset at 0.5 ns crossed mid-supply 6.9 ps after a ck8 edge at tt and 2 ps after one at ss, and the RX reset was 11 ps from a ck edge at tt. The transistor lane and the model could then start their dividers on different edges. The TX reset is now released at 0.556 ns and the RX reset at a time set for each corner, because the delay line's code-0 delay moves 74 ps between ff and ss and no single time leaves 40 ps. The block runs measure the margin at every run (47 to 62 ps at tt, ss and ff).
+
+### The end of the transmit record
+
+The driver went on sending bits after the last bit that the transmit block run records, so the driver fit saw 0.38 V rms of error over the last 0.5 ns and its error doubled to 125 mV rms. The fit now stops one UI after the last recorded bit.
+
+### Route taps slow to apply
+
+With the route as 512 taps on the 1 ps grid, the model spent 0.46 s of every 1.9 s logic-bench run convolving the route in Icarus, and the logic bench took 101 to 141 CPU-s against its 2-minute share. The taps now lie 4 ps apart, linear in between, as the fit already found them, and the convolution takes a quarter of the time. The logic bench takes 79 to 92 CPU-s.
+
+### Step response that never settled
+
+The slow part of the input stage's step response was first taken from the analytic poles alone. It missed the numerically stepped response by about 0.5 mV at the end of the 1 ns grid, because of the route's long taps, so the fast part never fell below the threshold and the model stopped. The coupling term now meets the numerical step at the end of the grid.
+
+### Icarus limits met in the model
+
+Icarus 13 rejects a `return` in a function that is called from inside a fork, unpacked array arguments of functions, and a `case` on a `string`. The model's functions assign to their own names, the tables are read through two functions of their own (`delay_at`, `trim_at`), and the parameter reader compares fixed-width vectors. Listing rtl/link_pkg.sv twice gives only "syntax error", and `$isunknown` of a concatenation and `$countones` of an expression give wrong answers, which the reset test avoids.
+
+### Input stage not at its DC point after optran
+
+ngspice's transient operating point leaves rx_afe's outputs near 0.69 V, against 0.44 V at a true DC point, and the common mode then drifts down during the first 1.5 ns of data in the transmit block run. The slicer block runs therefore start from a DC operating point. The lane bench starts from optran as before. Over its trained window at ss the eye over the first PRBS7 period (231.9 mV) still lies 6.5 mV above the eye over the last (225.4 mV), more than the 3 mV that the warm-up was sized for, so the lane's warm-up is listed in signoff/pending.
