@@ -756,10 +756,7 @@ def demux_capture(run):
                   f"Cq0_{unit} q0_{unit} 0 {{0.6f*cscale}}", f"Cq1_{unit} q1_{unit} 0 {{0.6f*cscale}}"]
     vectors = ["v(ckp)", "v(xdm0.ckb_l)"] + [f"v(d{unit})" for unit in range(DEMUX_UNITS)] + \
               [f"v(q0_{unit})" for unit in range(DEMUX_UNITS)]
-    data = deck.simulate_from_dc(run, "demux", "\n".join(parts), DEMUX_STOP, vectors, step=SLICER_STEP,
-                                 bench=BENCH) if hasattr(deck, "simulate_from_dc") else None
-    if data is None:
-        fail("demux: deck.simulate_from_dc is missing")
+    data = deck.simulate(run, "demux", "\n".join(parts), DEMUX_STOP, vectors, step=SLICER_STEP, bench=BENCH)
     t = data["time"]
     node = timing.crossings(t, data["v(xdm0.ckb_l)"], vdd / 2, rising=False)
     node = node[(node > DEMUX_CLOCK) & (node < DEMUX_CLOCK + CLOCK_PERIOD / 2)]
