@@ -27,8 +27,8 @@ First review
        passes.
      - Every model block carries its latency measured at the corner, referred to the bench's
        clock sources.
-     - Lane bench figure ``phase_error_ps`` (at most 6 ps at every corner) and a fault that
-       adds 20 ps to tx_drv. Not built yet: the model does not exist.
+     - Lane bench figure ``phase_error_ps``, a project row of at most 6 ps at every corner,
+       which exists. The fault that adds 20 ps to tx_drv is not built yet.
    * - DR-2
      - serious
      - Calibration with the input shorted nulled only the slicer's offset. With 10 mV on each
@@ -36,8 +36,10 @@ First review
        +24 mV slicer draw rails the ±40 mV trim.
      - ``cal`` shorts the pair after rx_afe's coupling capacitors, the bias is common to both
        sides, and the path's sigma is budgeted at 13 mV.
-     - rx_afe's ``cal`` gate exists. The slicer bench through rx_afe over 20 seeds a corner,
-       the lane's residual with trained codes and the logic case with +35 mV are not built yet.
+     - rx_afe's ``cal`` gate exists, the model's offsets are measured with ``cal`` asserted, and
+       the lane bench prints each slicer's residual at its trained trim (project rows). The
+       logic bench's calibration cases exist, with the offsets that R3-2 replaced +35 mV with.
+       The slicer bench through rx_afe over 20 seeds a corner is not built yet.
    * - DR-3
      - serious
      - After 200 ns with the data parked at one level the AC coupling forgets it, and at ss
@@ -53,14 +55,16 @@ First review
      - An ALIGN state sets a 0 to 15 bit slip in the RX gearbox, and the divider's reset is
        retimed to its clock.
      - div2 retimes its reset through two flops (block deck ``benches/serialiser.sp``). The
-       logic bench over 16 latencies and both divider phases is not built yet.
+       logic bench case ``latency`` runs all 16 latencies with both divider phases, and the
+       lane bench counts errors on the word boundaries that the logic found (project row
+       ``word_alignment``). Both exist.
    * - DR-5
      - serious
      - The CI budget left out the doubled-load run, the faults and the per-run block
        characterisation, about 280 CPU-min in all, or 140 minutes on two cores.
      - A run table with measured CPU time, offsets by bisection, faults aimed at short benches.
-     - The lane bench prints ``cpu_seconds``, and the measured run table is in the datasheet.
-       The make target that times ``signoff run`` on two cores is not built yet.
+     - Every command bench prints ``cpu_seconds``, and the measured run table is in the
+       datasheet. The make target that times ``signoff run`` on two cores is not built yet.
    * - DR-6
      - moderate
      - The lane started from its operating point with data held, so the early compared bits
@@ -76,7 +80,8 @@ First review
      - A 6-bit clk_dly with designed load capacitors, a range that always holds a whole eye,
        and a coarse-then-fine search that ignores runs touching either end.
      - The clk_dly deck prints the range at ff and the largest step at ss, held by rows of the
-       project's configuration. The logic case with the eye across both ends is not built yet.
+       project's configuration. The logic bench cases ``ends_low`` and ``ends_high`` put the eye
+       across each end of the table. Both exist.
 
 Second review
 -------------
@@ -108,23 +113,25 @@ Second review
      - A drift term in the timing budget and a re-centring of the delay code after DONE.
      - clk_dly at the tt process moves 25.3 ps at code 32 from 0.735 to 0.665 V and 16.1 ps
        from 0 to 100 °C (clk_dly deck with the supply or temperature moved), so the case
-       holds. The re-centring logic and the lane run with codes trained at the opposite supply
-       and temperature are not built yet.
+       holds. Re-centring exists, and the logic bench case ``drift`` follows 25 ps of drift
+       without a payload error.
    * - R2-3
      - serious
      - A range of 1.75 UI holds a clean run that touches neither end only for eyes up to
        0.75 UI, so training can fail on a good wide eye at ff.
      - clk_dly's range is at least 2 UI plus two coarse search steps at ff (134 ps), with the
        3.5 ps step limit at ss kept.
-     - The clk_dly deck, with rows for the range at ff and the step at ss. The model bench's
-       sweep of the clock-to-data skew over 1 UI is not built yet.
+     - The clk_dly deck, with rows for the range at ff and the step at ss, and the model
+       bench's sweep of the clock-to-data skew over 1 UI at every corner (project rows
+       ``skew_trained`` and ``skew_centre``). Both exist.
    * - R2-4
      - serious
      - One sequencer drives both dies. With separate resets the TX sends the alignment word
        while the RX is still searching, and the RX times out in ALIGN.
      - Separate TX and RX controllers with a synchronised request and acknowledge sideband
        that selects idle, PRBS7, the alignment word or payload.
-     - Not built yet: the logic bench with separate resets and clock phases.
+     - Logic bench case ``resets``: the dies leaving reset far apart in either order and each
+       die reset alone, with unrelated word-clock phases. It exists.
    * - R2-5
      - moderate
      - Payload words are not scrambled, so a long run of equal words lets the AC-coupled
@@ -132,8 +139,8 @@ Second review
      - Scramble payload words in the TX logic and descramble them after alignment, and size
        the coupling time constant for scrambled data.
      - rx_afe at ss after a 160-UI run of zeros keeps 10.7 mV at the pads (time constant
-       81 UI), so the case holds for runs beyond about 186 UI. The scrambler and its logic
-       test are not built yet.
+       81 UI), so the case holds for runs beyond about 186 UI. The scrambler exists, and the
+       logic bench case ``zeros`` bounds the longest run of scrambled zeros.
 
 Review of the logic and model plan
 ----------------------------------

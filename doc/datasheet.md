@@ -1,32 +1,180 @@
 # glarcwire datasheet
 
-glarcwire is one die-to-die data lane for chiplets on a silicon interposer. It carries 16 Gb/s NRZ on a differential pair (UI 62.5 ps) beside a forwarded 8 GHz half-rate clock over a 3 mm route, on the ASAP7 predictive kit at 0.70 V ±5% from 0 to 100 °C. The design is pre-layout. Every figure below is from a schematic simulation unless it says otherwise, and names the bench and corner that made it.
+glarcwire is one die-to-die data lane for chiplets on a silicon interposer. It carries 16 Gb/s NRZ on a differential pair (UI 62.5 ps) beside a forwarded 8 GHz half-rate clock over a 3 mm route, on the ASAP7 predictive kit at 0.70 V ±5% from 0 to 100 °C. The design is pre-layout. The lane trains itself: logic on each die calibrates the slicers' offsets, finds the sampling instant and aligns the words, and the transistor lane runs on the codes that this logic found on a real-number model of the blocks. Every figure below names the bench and corner that made it and says whether it comes from the schematic or the model.
 
 The transmitter is a capacitive-resistively driven wire after J. Bae, J.-Y. Kim and H.-J. Yoo, "A 0.6pJ/b 3Gb/s/ch Transceiver in 0.18 um CMOS for 10mm On-chip Interconnects", sections II.A and III. An inverter-chain driver feeds each wire through a series capacitor Cs shunted by a triode resistor Rp. The zero-pole pair turns each transition into a low-swing pulse, and a load resistor with a small transconductor sets the wires' DC level. The receiver is AC coupled and self-biased (the same paper, section II.B), followed by two half-rate StrongARM slicers with SR latches and a 1:2 demux each. The forwarded clock passes a clock receiver and a 6-bit switched-load delay that places the slicers' sampling instant.
 
 ## Lane
 
-Figures from the lane bench (`benches/lane.py`, schematic) at each locked corner, run on 2026-12-20 with the blocks as committed here. ss×2 is the slow corner with every local wire load doubled.
+Figures from the lane bench (`benches/lane.py`) at each locked corner, run on 2026-12-21. ss×2 is the slow corner with every local wire load doubled. The transistor figures are schematic. The codes come from the logic trained on the model at the same corner, and the model's eye is the model's over the same bits.
 
 | Figure | Limit | tt | ss | ff | ss×2 |
 |---|---|---|---|---|---|
-| bit errors, PRBS7 with both neighbouring pairs switching | 0 | 0 | 0 | 0 | 0 |
+| bit errors, PRBS7 with both neighbouring pairs switching, on word boundaries (schematic) | 0 | 0 | 0 | 0 | 0 |
 | bits compared | at least 254 | 254 | 254 | 254 | 254 |
-| edges of pair A / pair B in the window | at least 100 | 128 / 129 | 129 / 129 | 129 / 129 | 128 / 129 |
-| eye height at the slicer input (mV) | at least 60 at ss | 369 | 230 | 516 | 228 |
-| eye width at the slicer input (UI) | at least 0.5 at ss | 0.906 | 0.865 | 0.921 | 0.856 |
-| eye over the first / last PRBS7 period (mV) | within 3 mV at ss | 372 / 369 | 232.8 / 229.9 | 524 / 517 | 230.5 / 228.3 |
-| energy, TX and RX with clock buffers (pJ/b) | at most 0.6 at tt | 0.114 | 0.084 | 0.143 | 0.092 |
-| delay code from the bench's sweep | | 37 | 23 | 23 | 41 |
-| CPU time of the run (s) | | 1000 | 1020 | 1172 | 1022 |
+| best bit lag off the trained word boundary (schematic) | 0 | 0 | 0 | 0 | 0 |
+| edges of pair A / pair B in the window | at least 100 | 129 / 129 | 128 / 129 | 129 / 129 | 129 / 129 |
+| eye height at the slicer input (mV, schematic) | at least 60 at ss | 369.51 | 225.37 | 511.97 | 227.26 |
+| eye width at the slicer input (UI, schematic) | at least 0.5 at ss | 0.906 | 0.866 | 0.922 | 0.856 |
+| eye over the first / last PRBS7 period (mV, schematic) | | 372.50 / 370.01 | 231.93 / 225.37 | 520.85 / 512.25 | 228.80 / 227.26 |
+| eye height over the same bits (mV, model) | | 368.25 | 220.89 | 523.28 | 219.75 |
+| model against schematic, eye height (%) | within ±20 | -0.34 | -1.99 | 2.21 | -3.31 |
+| trained sampling instant against the eye's centre, slicer A / B (ps) | at most 6 | -0.64 / -0.67 | 2.43 / 2.30 | -1.96 / -1.98 | -0.35 / -0.44 |
+| residual offset at the pads with the trained trim, slicer A / B (mV, schematic) | within ±8 | -1.07 / -0.10 | -0.88 / -1.27 | -1.07 / -1.27 | 0.29 / -1.46 |
+| energy, TX and RX with clock buffers (pJ/b, schematic) | at most 0.6 at tt | 0.1037 | 0.0902 | 0.1418 | 0.0860 |
+| trained trims A / B, delay code, Rp code (model) | | 36 / 32, 12, 4 | 36 / 30, 47, 4 | 36 / 32, 21, 4 | 37 / 30, 17, 4 |
+| CPU time of the run (s) | | 976 | 922 | 1058 | 969 |
 
 ![Slicer input eye at tt](plots/eye_tt.png)
 
 A run of 254 bits proves no low error rate: ngspice's devices make no noise in a transient, and the only jitter is what the circuits' own edges carry. The lane takes 1 ps time steps. Over the first 4 ns at tt, the slicer-input waveform of a 1 ps run lies within 13.5 mV (2.9 mV rms) of a 0.5 ps run, which takes twice the CPU time.
 
-The lane bench (`benches/lane.py`) builds the whole transistor deck of a corner. Four quarter-rate PRBS7 streams reach the serialiser through buffers of the kit's BUFx2 cell on a bench supply, and the two neighbouring pairs carry PRBS9 and PRBS11 from ideal drivers behind the nominal Cs, Rp and bias network, with edges half a UI after the victim's. Both dies run from their own supply at the corner's voltage. A run starts in electrical idle, leaves it, and compares 254 bits after a warm-up of at least 64, with a search over the lag. The eye is the inner opening at the slicer input over the same bits, and the energy comes from the TX and RX supplies over the same window, clock buffers included. The run uses one fixed mismatch draw (seed 1, 7.07 mV on each device of each matched pair).
+The lane bench first runs the model bench's part: the block simulations, the fit, and the RTL of both controllers trained from cold on the model at the bench's own timing. It then builds the corner's whole transistor deck with the trims, delay code and Rp code that the logic found. Four quarter-rate PRBS7 streams reach the serialiser through buffers of the kit's BUFx2 cell on a bench supply, and the two neighbouring pairs carry PRBS9 and PRBS11 from ideal drivers behind the nominal Cs, Rp and bias network, with edges half a UI after the victim's. Both dies run from their own supply at the corner's voltage and leave reset at the same instants as in the model, halfway between their dividers' clock edges. The delay code is 0 through the RX reset, as in the logic, and steps up to the trained code at 1.2 ns, once both dividers run (a step that lengthens the delay only stretches one clock period, so no divider count is lost).
 
-Until the training logic exists, the slicer trims sit at mid-scale (32) and the Rp code at 4. The delay code comes from a sweep inside the bench: the bench measures the data's phase at the slicer input and the clock delay of five codes, and takes the code that puts the sampling edge nearest the eye's centre. The sweep loads the delay line a little more than the slicers do, so the chosen code samples about 4 ps ahead of the centre (3.7 ps at tt, code 32). The lane will use the codes that the logic finds on the model once both exist.
+A run starts in electrical idle, leaves it, and compares 254 bits after a warm-up of at least 64. The receiver's bit order within each ck4r cycle comes from the receiver's own timing in the model's parameters, and the words are framed with the slip and the word phases that the logic found on the model, so the compared bits must lie on the trained word boundaries: the errors are counted at the best lag that keeps a word boundary on a word boundary, and the bench also prints how far the best free lag lies from one. The same stimulus replayed on the model gives the model's eye over the same bits and its own bit compare (no error at any corner). The eye is the inner opening at the slicer input, the energy comes from the TX and RX supplies over the same window, clock buffers included, and the trained sampling instant is each slicer's clock crossing plus its measured aperture. The residual offsets come from a separate bisection of each slicer's trip point at the pads with its trained trim, through rx_afe at the lane's draw; `cal` is low there, because its short after the coupling capacitors removes any test step at the pads. The run uses one fixed mismatch draw (seed 1, 7.07 mV on each device of each matched pair).
+
+At ss the eye over the first compared PRBS7 period lies 6.6 mV above the eye over the last, more than the 3 mV that the warm-up was sized for. ngspice's transient operating point leaves rx_afe's common mode about 0.25 V above its DC point, and it settles over several nanoseconds. This stands open in signoff/pending.
+
+## Training logic
+
+Each die has its own controller, and the two meet only through the lane and a slow sideband. The RX controller (`rtl/rx_ctrl.sv`) runs the training and holds the register block; the TX controller (`rtl/tx_ctrl.sv`) puts on the wire the pattern that the RX asks for. Both run at the 1 GHz word clock, which each die's gearbox makes from its 4 GHz quarter-rate clock (`rtl/ser16to4.sv`, `rtl/des4to16.sv`). Bit 0 of a word is sent first.
+
+### Sideband
+
+The RX requests a pattern on `req_pattern` (0 electrical idle, 1 PRBS7, 2 alignment word, 3 payload) together with the Rp code on `req_rp`, holds both for one word clock, and then flips `req_toggle`. The TX passes every request wire through a two-flop synchroniser (`rtl/sideband.sv`), reads the code only when its synchronised toggle changes, switches its pattern at the next word boundary and echoes the toggle on `ack_toggle`, which the RX synchronises in turn. The RX waits a settle count of 8 word clocks after each acknowledge before it uses the data, because the acknowledge can arrive before the new pattern has crossed the gearboxes and the route. At reset the RX copies the synchronised acknowledge into its toggle, and the TX serves the standing request, so either die can be reset alone and the dies can leave reset at any time apart.
+
+### Sequence
+
+| State | What happens | Wait and time-out | Cause on time-out or failure |
+|---|---|---|---|
+| RESET | wait for a stale acknowledge to arrive | 16 word clocks | |
+| WAKE | request electrical idle, then let the input stage settle | acknowledge within the wake time-out (1,024), then 64 | 1 WAKE_ACK |
+| CAL | TX in electrical idle, `cal` asserted; 6-step successive approximation per slicer, both at once, each step a majority vote over 32 decisions | 16 to settle, then 4 + 4 a step | 2 CAL (a code at 0 or 63) |
+| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); codes 0, 2, ..., 62, then the odd codes beside the longest clean run that touches neither end | acknowledge time-out (64); 4 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes) |
+| ALIGN | request the alignment word 0xED14; take the slip at which it is seen 4 word clocks in a row | align time-out (64) | 5 ALIGN_ACK, 6 ALIGN |
+| CHECK | request PRBS7, count errors | 64 words, no error | 7 CHECK_ACK, 8 CHECK |
+| DONE | request payload; seed the descrambler on the first word after the alignment lead | align time-out for the lead | 9 PAYLOAD_ACK, 10 LEAD |
+| RECENTRE | at the re-centring interval: a PRBS7 burst, probe both ends of the clean run, move the delay code one step toward its centre, request payload again | acknowledge time-out; 4 steps at most at each end | 11 RECENTRE_ACK, 12 RECENTRE |
+| ERROR | hold until reset or the restart bit | | |
+
+The delay code walks one step a word clock toward its target in every state, overrides included, because a large step that shortens the delay can cut a period of the RX quarter-rate clock and move the word boundary. The PRBS7 checker is self-synchronising (x^7 + x^6 + 1) and works on the unaligned bits, so the search needs no alignment. The TX scrambles payload with an additive x^23 + x^18 + 1 keystream, seeded with all ones on the first payload word after an alignment lead of 8 words; the RX seeds its own on the first word after the alignment words it sees, so the keystream follows the data's own latency. Re-centring is off after reset; set its interval from the timing budget below.
+
+Note that a first payload word equal to the alignment word (0xED14) after a lead makes the RX seed one word late, because the first keystream word is zero, and every payload word is then wrong until the next lead. Payload that scrambles to two equal constant words in a row (0x0000 or 0xFFFF) drops the keystream until the next lead.
+
+### Registers
+
+The register port of `rx_ctrl` runs on the RX word clock. A write takes effect at the next word clock.
+
+| Address | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 | control | [0] restart | W, self-clearing | 0 | restart training from RESET |
+| 1 | status | [3:0] state, [7:4] cause, [8] done, [9] error | R | 0x0000 | sequencer state |
+| 2 | error count | [15:0] | R | 0 | PRBS7 errors of the last count, saturating |
+| 3 | trim A | [5:0] value, [15] override enable | R driven value, W override | 0x0020 | slicer A trim (offset binary, 32 = none) |
+| 4 | trim B | [5:0] value, [15] override enable | R driven value, W override | 0x0020 | slicer B trim |
+| 5 | delay | [5:0] driven code, [13:8] target, [15] override enable | R, W override | 0x0000 | clk_dly code; the driven code walks to an override one step a word clock |
+| 6 | rp | [2:0] | RW | 4 | Rp code, sent to the TX with every request |
+| 7 | wake time-out | [15:0] | RW | 1024 | word clocks |
+| 8 | acknowledge time-out | [15:0] | RW | 64 | word clocks, every later request |
+| 9 | align time-out | [15:0] | RW | 64 | word clocks, ALIGN and the payload lead |
+| 10 | re-centring interval | [15:0] | RW | 0 (off) | word clocks of payload between bursts |
+| 11 | word counts | [7:0] search, [15:8] probe | RW | 0x0810 | words counted at each search code and each re-centring probe |
+| 12 | check words | [15:0] | RW | 64 | words counted in CHECK |
+| 13 | margin and settle | [5:0] search trim margin, [15:8] settle | RW | 0x080A | margin in trim codes, settle in word clocks |
+| 14 | slip | [3:0] slip, [13:8] search result | R | 0x0000 | |
+| 15 | trained trims | [5:0] A, [13:8] B | R | 0x2020 | calibrated codes |
+
+### Training on the model
+
+Figures from the model bench (`benches/lane.py --model`) at each locked corner, run on 2026-12-21, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep shifts the forwarded clock against the data in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| training from cold (word clocks) | at most 2,000 | 1216 | 1179 | 1209 |
+| done with no time-out or failure | 1 | 1 | 1 | 1 |
+| trims A / B, delay code, slip | | 36 / 32, 12, 8 | 36 / 30, 47, 6 | 36 / 32, 21, 8 |
+| eye at the slicer input over 320 bits of scrambled payload (mV) | | 334.58 | 200.36 | 477.52 |
+| skews trained, of 8 | 8 | 8 | 8 | 8 |
+| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 1.95 | 1.28 | 3.20 |
+| CPU time of the run (s) | | 295 | 287 | 307 |
+
+![Training from cold on the model at tt](plots/training_tt.png)
+
+The trace shows the sequence at tt: the wake, the calibration with `cal` asserted and both trims searched at once, the search with both trims raised by the margin, the coarse codes and the odd codes beside the clean run, then alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
+
+The logic bench (`benches/logic.py`, model at tt's fitted parameters, run on 2026-12-21) runs 43 cases of both controllers around the model, each with its assertions, and the reset test: no failure, `cal_fail_caught` 1 and no unknown output (79 to 127 CPU-s, depending on the other runs beside it). The cases are training from cold; an offset 15 mV beyond the model's trim span in each polarity (both end in ERROR with the calibration cause) and one 5 mV inside it (calibrates); the eye cut by each end of the delay table; all 16 word latencies with both divider phases, with counting and all-zero payload compared word by word after the descrambler; the dies leaving reset far apart in either order and each die reset alone after DONE, with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed; a transmitter that never acknowledges; scrambled zeros before and after a re-centring burst (longest run 18 UI against the 197 UI that the coupling holds at tt); and 25 ps of clk_dly drift followed by re-centring without a payload error. An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits).
+
+The drift case applies 25 ps at 0.01 ps a word clock with a re-centring interval of 160 word clocks: one burst every 288 word clocks, 2.9 ps of drift between bursts, and the delay code moved from 12 to 6 with no payload error. Note that re-centring follows the eye only within the clean run that the search found: after this drift the run at tt reaches code 0, so a larger drift in the same direction needs a new search, which the restart bit starts.
+
+## Real-number model
+
+The logic trains on a real-number SystemVerilog model of every block and of the route (`model/`), and the transistor lane then runs on the codes it found. Each block's model reads like its equation, carries its own latency, and takes its parameters from block simulations that the bench running the model makes at the same corner through the corner's header and netlist (`benches/blocks.py`, fitted by `model/fit.py`). Nothing is cached between benches. Time is referred to the bench's clock sources, so the data path's latency from the TX clock to the slicer input and the clock path's latency from the forwarded clock to the slicer's sampling instant are both measured, not assumed.
+
+| Block | Model | Parameters, and the block run that gives them |
+|---|---|---|
+| clk_rcv | out(t) = in(t − L) | L, source crossing to ck8 (transmit) or ckr (rx_clock) |
+| div2 | q starts on the N-th rising edge after the reset crossing, then toggles on each rising edge, L later | N (3 at every corner) and L, tx_clock and rx_clock |
+| ser_mux2 | q = d0 while ckp is high and d1 while low, both taken at the rising edge, L later | L = serialiser latency − one 8 GHz period + div2's L, transmit |
+| tx_drv | level −1, +1 with data, 0 in electrical idle; v(t) = A Σ Δk (1 − e^(−(t − tk)/τ)) | latency, A and τ, transmit |
+| crdw | W(s) = G (1 + s τz) / (1 + s τp) | G, τz, τp fitted to the near-end pads, transmit |
+| route and pads | far(t) = Σk hk near(t − 4k ps), linear between taps, 128 taps | hk fitted from the crdw model's output to the far-end pads, transmit |
+| rx_afe | y = g LP(x) − LPh(g LP(x)): gain, first-order pole, first-order coupling high pass; y = 0 while `cal` is asserted | g, pole, high-pass time constant fitted to the slicer input, transmit |
+| clk_dly | delay(code) linear between measured codes (0, 15, 47, 63), plus any applied drift; ckb rises at ck's fall plus the measured duty offset | rx_clock |
+| slicer and sr_latch | q = [v(tck + a) − O − trim(code) > 0], held from tck + td | whole-path offset O of each slicer, measured with `cal` asserted at the lane's mismatch draw; trim table at 5 codes; aperture a; decision time td; slicer |
+| demux2 | q0, q2 take the latches a capture delay after ck4r rises, q1, q3 after it falls; all four change after the fall | capture delay, rx_clock |
+
+The data path from the driver to the slicer input is linear, so the model builds its step response once on a 1 ps grid by passing the driver's step through the crdw, route and rx_afe models, and sums the steps of the driver's level changes at each sampling instant. The slow parts of the response (the wire's pole and the coupling's high pass) are carried by two decaying memories, so that a sample costs only the last few level changes.
+
+The offset O puts the model's calibration on the code that a successive approximation on transistors found with `cal` asserted (one decision a step, at the lane's mismatch draw), halfway between the trim table's shifts of that code and the next. The model therefore resolves the offset to one trim step (about 2 mV at the slicer input).
+
+The model has no noise, no jitter and no crosstalk: its eye is the deterministic eye of the data path, and its decisions are exact. An error rate taken from it would be an estimate that assumes none of these; the project quotes none. The slicers' clocks in the transmit block run are held low, so their kickback is not in the fitted data path.
+
+### Fitted parameters
+
+From the model bench (`benches/lane.py --model`), run on 2026-12-21, model.
+
+| Parameter | tt | ss | ff |
+|---|---|---|---|
+| TX clk_rcv latency (ps) | 24.9 | 29.4 | 21.9 |
+| TX div2 latency (ps) | 40.2 | 54.7 | 31.5 |
+| ser_mux2 latency (ps) | 13.4 | 18.5 | 10.4 |
+| tx_drv latency (ps) | 39.4 | 51.6 | 32.8 |
+| tx_drv amplitude (V) | 0.674 | 0.644 | 0.705 |
+| tx_drv edge time constant (ps) | 14.5 | 19.0 | 12.0 |
+| crdw gain | 0.201 | 0.167 | 0.231 |
+| crdw zero / pole (ps) | 70 / 109 | 70 / 109 | 64 / 100 |
+| rx_afe gain | 1.49 | 1.15 | 1.75 |
+| rx_afe pole (ps) | 3.0 | 4.0 | 2.0 |
+| rx_afe coupling time constant (ns) | 5.50 | 5.50 | 5.66 |
+| RX clk_rcv latency (ps) | 23.3 | 27.5 | 20.5 |
+| ckb offset (ps) | -0.05 | -0.12 | -0.03 |
+| RX div2 latency (ps) | 42.0 | 56.9 | 33.0 |
+| slicer aperture (ps) | 6.7 | 8.2 | 5.7 |
+| slicer and latch decision time at 50 mV (ps) | 28.2 | 36.2 | 22.8 |
+| whole-path offset, slicer A / B (mV at the slicer input) | -9.8 / -1.1 | -8.7 / 2.9 | -11.6 / -1.3 |
+| demux capture after ck4r rises (ps) | 14.9 | 18.9 | 10.9 |
+| clk_dly delay at codes 0 / 15 / 47 / 63 (ps) | 121.2 / 155.8 / 239.0 / 282.1 | 162.8 / 202.7 / 292.6 / 336.9 | 95.5 / 124.7 / 198.1 / 237.3 |
+| trim shift at codes 0 / 16 / 48 / 63 (mV at the slicer input) | -71.0 / -35.0 / +34.8 / +69.0 | -63.0 / -31.2 / +30.8 / +61.0 | -83.8 / -41.0 / +41.2 / +82.2 |
+| fit of the chain to the transmit run, rms (mV) | 15.4 | 23.3 | 14.0 |
+
+The fitted zero and pole of crdw lie near 70 and 110 ps. The single pair that fits the near-end pads best is the wire charging through the source resistance, because Rp's own pair nearly cancels (Cs over the route's load and the load resistor over Rp plus that resistor are both about 0.2). The route's taps, fitted from the crdw model's output to the far-end pads, take up what the pair leaves out, so the chain from the driver to the slicer input fits the transmit run as the last row shows. The coupling's time constant is fitted from a 5 ns record with two 24-bit runs and lies within 11% of the rx_afe deck's (5.3, 5.05 and 5.1 ns at tt, ss and ff).
+
+The delay table interpolated between codes 0, 15, 47 and 63 was checked once against the 64-code clk_dly deck: it lies within 0.91 ps at tt and 0.79 ps at ss (block run rx_clock against clk_dly.sp, schematic, 2026-12-21), and the table itself, less the lane's heavier load (2.5 ps at tt, 4.1 ps at ss), within 0.79 and 0.93 ps.
+
+## Timing budget
+
+The sampling instant is budgeted against the designed eye at ss, 0.866 UI on the trained codes (lane bench, ss, schematic), which leaves ±27.1 ps around its centre.
+
+| Term | ps | Source |
+|---|---|---|
+| duty error of the slicer clocks | 2.5 | budget; ckb rises -0.12 ps from half a period after ck at ss (block run rx_clock) |
+| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.15 ps at ss (clk_dly deck) |
+| trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 2.43 ps over the corners above |
+| slicer aperture | 4 | budget; the aperture's offset itself (5.7 to 8.2 ps) is part of the model's sampling instant |
+| drift between re-centrings | 4 | set by the re-centring interval below |
+| total | 18.25 | ±27.1 ps available, so 8.8 ps spare |
+
+The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path (clk_rcv and clk_dly at code 32) moved 25.43 ps and the eye at the slicer input, behind the TX data path, moved 6.09 ps. With the two supplies moving apart, the sampling instant moves 31.52 ps against the eye for 70 mV, or 0.315 ps a microsecond at the stated slew. Temperature adds 16.1 ps over 100 °C (clk_dly deck), 0.0016 ps a microsecond, which is negligible. The 4 ps term therefore allows 12.6 µs between bursts. Set the re-centring interval to 10,000 word clocks (10 µs, 3.2 ps of drift). A burst takes about 128 word clocks in the logic bench's drift case, so re-centring takes about 1.3% of the payload time.
 
 ## Interface
 
@@ -46,7 +194,7 @@ Until the training logic exists, the slicer trims sit at mid-scale (32) and the 
 | q0 to q3 | RX | out | four 4 Gb/s streams, stable around the rising edge of ck4r |
 | ck4r | RX | out | RX quarter-rate clock, for the 4:16 gearbox |
 
-The serialiser sends d0, d1, d2 and d3 of one word in that order. The receiver's 16 Gb/s order at each rising edge of ck4r is q2, q0, q3, q1, oldest first.
+The serialiser sends d0, d1, d2 and d3 of one word in that order. The receiver's 16 Gb/s order at each rising edge of ck4r is q2, q0, q3, q1, oldest first, at every corner and with doubled wire loads; the lane bench reads it from the receiver's timing in the model's parameters, and the RX gearbox assumes it.
 
 The forwarded clock keeps running through electrical idle, and only the data stops. The dividers then never see a false edge and the word boundary holds. clk_rcv also holds its last state if its clock stops at its mean (about 27 mV of hysteresis a side).
 
@@ -104,11 +252,13 @@ The route model (`channel/interposer.sp`) holds six wires, 3 mm long, as coupled
 
 ## Doubled wire loads
 
-ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. At ss the lane's eye height moves from 230 to 228 mV and its width from 0.865 to 0.856 UI (lane bench, ss and ss×2). The slicer's trim span at ss with doubled loads is +44.8 / -45.7 mV against +46.5 / -48.2 mV with normal loads, and 10 mV reaches a tenth of the supply in 39.3 ps against 37.1 ps (slicer_dev.sp at ss, wirescale 2 and 1). The offset after trim with doubled loads needs the slicer bench, which is not built yet.
+ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. At ss on the codes trained at the same loads, the lane's eye height moves from 225.37 to 227.26 mV, its width from 0.866 to 0.856 UI, the trained instant's miss of the eye's centre from 2.43 to 0.44 ps, and the energy from 0.0902 to 0.0860 pJ/b (lane bench, ss and ss×2, schematic). The slicer's trim span at ss with doubled loads is +44.8 / -45.7 mV against +46.5 / -48.2 mV with normal loads, and 10 mV reaches a tenth of the supply in 39.3 ps against 37.1 ps (slicer_dev.sp at ss, wirescale 2 and 1). The offset after trim with doubled loads needs the slicer bench, which is not built yet.
+
+The doubled loads eat into the demux's timing. demux2 takes its input 11.1 ps before its capture clock's mid-supply fall at tt and 19.7 ps before it at ss×2 (block run demux), so at ss×2 it takes the data 90 ps after ck rises, while slicer B's next decision reaches its SR latch output 13 ps later. The order of the receiver's four bits holds at every corner, but a capture centred between the two slicers' decisions would leave about 31 ps on each side.
 
 ## Energy
 
-The lane draws 0.114 pJ/b at tt from both dies' supplies, clock buffers included, against a limit of 0.6 pJ/b and a stretch goal of 0.35 pJ/b (lane bench, tt). The block decks split it roughly as below at tt.
+The lane draws 0.1037 pJ/b at tt from both dies' supplies on its trained codes, clock buffers included, against a limit of 0.6 pJ/b and a stretch goal of 0.35 pJ/b (lane bench, tt, schematic). The delay line draws more at a higher delay code, so the figure moves with the trained code (0.114 pJ/b at code 37 in the first lane). The block decks split it roughly as below at tt.
 
 | Part | fJ/b | Deck |
 |---|---|---|
@@ -124,15 +274,18 @@ The RX clock receiver and divider are not in a deck of their own and are left ou
 
 ## Run times
 
-Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The lane figures are from the runs in the table above, and the first estimates made before design are beside them.
+Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The lane, model and logic figures are from the runs named above, made on this machine with other runs beside them; the clk_dly, serialiser and channel figures are from the first lane's runs, and the clk_rcv figure from one run of its deck at tt on 2026-12-21. The lane and the model bench each start with the same block simulations (261 to 275 CPU-s a corner); the lane adds its training, the replay on the model and the residual-offset bisection to its transistor deck. The plan's share of each run is beside it.
 
-| Run | Corners | CPU time each (min) | Total (min) | Planned total (min) |
+| Run | Corners | CPU time each (s) | Total (min) | Planned total (min) |
 |---|---|---|---|---|
-| lane, 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 17 to 20 | 70 | 28 |
-| clk_dly, 64 codes | ss, ff | 5.7 | 11 | |
-| serialiser, 80 bits | tt, ss, ff | 0.6 | 2 | |
-| channel | tt | 0.1 | 0.1 | 15 with logic and flow |
-| model, slicer, idle, logic, flow, faults | | not built yet | | 73 |
-| total | | | 83 | 116 |
+| lane, model part and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 922 to 1058 | 65 | 76 |
+| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 287 to 307 | 15 | 12 |
+| logic bench and reset test | once | 79 to 127 | 2 | 2 |
+| clk_dly, 64 codes | ss, ff | 342 | 11 | 27 with the next three |
+| serialiser, 80 bits | tt, ss, ff | 36 | 2 | |
+| clk_rcv, duty and clock stops | tt, ss, ff | 90 | 5 | |
+| channel | tt | 6 | 0.1 | |
+| slicer, idle, flow, faults | | not built yet | | 82 |
+| total | | | 100 | 199 |
 
-The lane run is the long pole: about 20 minutes of wall time on 8 cores, and about 45 minutes on 2. Its pre-runs (clock phase, serialiser order and data phase, delay sweep) take about 4 of its 17 minutes at tt.
+The model bench takes 4.8 to 5.1 CPU-min a corner here against its share of 4: its block simulations alone took 261 to 275 CPU-s with other runs beside them, against 178 to 207 CPU-s measured on a quieter machine. The whole run stays within its 200 CPU-min. On two cores the lane runs are the long pole, about 15 to 20 minutes of wall time each.

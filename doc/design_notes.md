@@ -245,4 +245,8 @@ Icarus 13 rejects a `return` in a function that is called from inside a fork, un
 
 ### Input stage not at its DC point after optran
 
-ngspice's transient operating point leaves rx_afe's outputs near 0.69 V, against 0.44 V at a true DC point, and the common mode then drifts down during the first 1.5 ns of data in the transmit block run. The slicer block runs therefore start from a DC operating point. The lane bench starts from optran as before. Over its trained window at ss the eye over the first PRBS7 period (231.9 mV) still lies 6.5 mV above the eye over the last (225.4 mV), more than the 3 mV that the warm-up was sized for, so the lane's warm-up is listed in signoff/pending.
+ngspice's transient operating point leaves rx_afe's outputs near 0.69 V, against 0.44 V at a true DC point, and the common mode then drifts down during the first 1.5 ns of data in the transmit block run. The slicer block runs therefore start from a DC operating point. The lane bench starts from optran as before. Over its trained window at ss the eye over the first PRBS7 period (231.9 mV) still lies 6.6 mV above the eye over the last (225.4 mV), more than the 3 mV that the warm-up was sized for, so the lane's warm-up is listed in signoff/pending.
+
+### Demux capture taken at its clock node
+
+The model first took demux2's capture at the mid-supply fall of its capture clock ckb_l, 26 ps after ck4r rises at tt. At ss with doubled wire loads that put slicer B's new decision 7 ps ahead of the capture, so the model's receiver read its four bits in another order than the RX gearbox assumes, and training stopped in SEARCH with errors at every delay code. A deck of sixteen demux2 units with their data 3 ps apart shows that the latch takes its input 11 ps (tt) to 22 ps (ss with doubled loads) before that node crosses mid-supply, because the pass gates stop conducting while the clock is still falling. The model now adds this to the node timing of the rx_clock run, training finishes at ss with doubled loads, and the transistor lane there reads no error on the trained word boundaries. The capture still lies only about 13 ps ahead of slicer B's next decision at that corner (datasheet, doubled wire loads).
