@@ -599,8 +599,8 @@ def slicer(run, draw):
     # Read the rx_afe output common mode under cal from the operating point
     parts = [deck.preamble(run, "* blocks: slicer operating point"), SLICER_OPTIONS, deck.supplies(), *clocks,
              *calibration_parts(run, draw, {"a": TRIM_CODE, "b": TRIM_CODE})]
-    data = deck.simulate_from_dc(run, "slicer_op", "\n".join(parts), 2e-12, ["v(ap)", "v(an)"],
-                                 step=SLICER_STEP, bench=BENCH)
+    data = deck.simulate(run, "slicer_op", "\n".join(parts), 2e-12, ["v(ap)", "v(an)"], step=SLICER_STEP,
+                         bench=BENCH, from_dc=True)
     common = float((data["v(ap)"][0] + data["v(an)"][0]) / 2)
 
     centre = CK_RISE + CLOCK_EDGE / 2
@@ -650,8 +650,8 @@ def slicer(run, draw):
                           slicer_pair(name, (f"{name}_ip", f"{name}_in"), code_nodes[TRIM_CODE]),
                           f".ic v({name}_q)={0 if sign > 0 else vdd} v({name}_qb)={vdd if sign > 0 else 0}"]
                 vectors += [f"v({name}_q)", f"v({name}_op)", f"v({name}_on)", f"v({name}_ck)"]
-        data = deck.simulate_from_dc(run, f"slicer_{step:02d}", "\n".join(parts), SLICER_STOP, vectors,
-                                     step=SLICER_STEP, bench=BENCH)
+        data = deck.simulate(run, f"slicer_{step:02d}", "\n".join(parts), SLICER_STOP, vectors,
+                             step=SLICER_STEP, bench=BENCH, from_dc=True)
         t = data["time"]
 
         # Read each pair's decision

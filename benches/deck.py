@@ -198,42 +198,19 @@ def kit_cells(run):
     kitcells.extract(KIT_CELLS, run.folder / "kitcells.sp")
 
 
-def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench"):
-    """Run one transient deck, check that it reached its end, and return its vectors as arrays."""
+def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=False):
+    """Run one transient deck, check that it reached its end, and return its vectors as arrays.
+
+    The transient starts from ngspice's transient operating point (1 ns with the sources held),
+    which settles the lane's many latches as a power-up would. from_dc starts it from the DC
+    operating point instead: rx_afe's self-bias settles over several nanoseconds, and optran
+    leaves its outputs near 0.69 V against 0.44 V at DC, so decks with rx_afe and few latches
+    use it."""
     data = run.folder / f"{name}.dat"
     data.unlink(missing_ok=True)
+    operating_point = "" if from_dc else "optran 0 0 0 5p 1n 0\n"
     deck += (f"\n.tran {step:.3e} {stop:.4e} 0 {step:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             f"option numdgt=9\noptran 0 0 0 5p 1n 0\nrun\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
-    (run.folder / f"{name}.sp").write_text(deck)
-    print(f"{bench}: simulating {name} to {stop * 1e9:.1f} ns at {run.corner}", flush=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run.folder / f"{name}.log").write_text(log)
-    try:
-        corner.check_log(log, analysis=None)
-    except RuntimeError as error:
-        fail(f"{name}: {error}; see {run.folder / (name + '.log')}", bench)
-    if done.returncode != 0:
-        fail(f"{name}: ngspice exit code {done.returncode}", bench)
-    if not data.is_file():
-        fail(f"{name}: ngspice wrote no data", bench)
-    table = np.loadtxt(data, skiprows=1)
-    names = data.read_text().split("\n", 1)[0].split()
-    if table.ndim != 2 or table.shape[1] != len(names) or len(names) != len(vectors) + 1:
-        fail(f"{name}: data file has an unexpected shape", bench)
-    if not np.all(np.isfinite(table)) or table[-1, 0] < stop - 1e-12:
-        fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.3f} ns", bench)
-    return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
-
-
-def simulate_from_dc(run, name, deck, stop, vectors, step=STEP, bench="bench"):
-    """As simulate(), but the transient starts from the DC operating point. The transient operating
-    point runs only 1 ns, and rx_afe's self-bias settles over several nanoseconds: optran leaves
-    its outputs near 0.69 V against 0.44 V at DC. Decks with rx_afe and few latches use this."""
-    data = run.folder / f"{name}.dat"
-    data.unlink(missing_ok=True)
-    deck += (f"\n.tran {step:.3e} {stop:.4e} 0 {step:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             f"option numdgt=9\nrun\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
+             f"option numdgt=9\n{operating_point}run\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
     (run.folder / f"{name}.sp").write_text(deck)
     print(f"{bench}: simulating {name} to {stop * 1e9:.2f} ns at {run.corner}", flush=True)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
@@ -251,7 +228,7 @@ def simulate_from_dc(run, name, deck, stop, vectors, step=STEP, bench="bench"):
     names = data.read_text().split("\n", 1)[0].split()
     if table.ndim != 2 or table.shape[1] != len(names) or len(names) != len(vectors) + 1:
         fail(f"{name}: data file has an unexpected shape", bench)
-    if not np.all(np.isfinite(table)) or table[-1, 0] < stop - 1e-13:
+    if not np.all(np.isfinite(table)) or table[-1, 0] < stop - step / 10:
         fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.4f} ns", bench)
     return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
 
