@@ -23,9 +23,10 @@ BENCH = "logic"
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.params"
 PROCESSES = 4
 
-# Clock sources and reset releases of the lane bench at tt, as the model bench trains with them
+# Clock sources and reset crossings of the lane bench at tt (its block runs measure the
+# crossings), with the logic released at 2 ns as in the lane bench's training
 TIMING = {"tx_clock_start_ps": "100", "rx_clock_start_ps": "127", "tx_reset_ps": "566.318",
-          "rx_reset_ps": "584.319", "tx_logic_reset_ps": "2000", "rx_logic_reset_ps": "2000"}
+          "rx_reset_ps": "595.318", "tx_logic_reset_ps": "2000", "rx_logic_reset_ps": "2000"}
 
 
 @dataclass
