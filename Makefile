@@ -7,7 +7,7 @@ MODEL := build/model/tt
 PARAMS := build/params/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lane model logic params drift unit test tests signoff venv clean
+.PHONY: all lane model logic params drift unit test tests signoff venv clean crossed margin-plot margins
 
 all: test
 
@@ -43,6 +43,24 @@ params: venv
 # drift of the sampling instant with the two dies' supplies, for the timing budget
 drift: venv
 	python benches/drift.py --folder build/drift
+
+# every bench with corners at the crossed corners, four runs at once (not in CI)
+crossed: venv
+	python benches/crossed.py $(BENCHES)
+
+# the lane's eye at tt, ss, ff and ss with doubled wire loads, plotted with the crossed corners (not in CI)
+margin-plot: venv
+	python benches/margin_plot.py
+
+# 100 mismatch seeds through the slicer bench at ss, its offset distribution recorded (not in CI)
+MARGINS := build/margins/slicer_ss
+margins: venv
+	mkdir -p $(MARGINS)
+	python benches/slicer.py --corner ss --seeds 100 --folder $(MARGINS) > $(MARGINS)/slicer.log 2>&1; \
+	  echo $$? > $(MARGINS)/slicer.status
+	mkdir -p doc/results
+	python benches/slicer_margin.py $(MARGINS) doc/results/slicer_margin_ss.md \
+	  --title "Slicer offsets over 100 mismatch seeds at ss"
 
 # the RTL's own development testbench
 unit:

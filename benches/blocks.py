@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import os
 import re
 import resource
 import sys
@@ -83,10 +84,30 @@ def source_crossings(delay, stop):
     return delay + np.arange(int(stop / CLOCK_PERIOD) + 1) * CLOCK_PERIOD
 
 
-def reset_release_rx(run):
+def reset_release_rx(run, draw):
+    """The receiver's reset release, placed so that rstb_rx crosses mid-supply halfway between two
+    code-0 edges of the delay line. The corner's table value only picks which gap. A crossed corner
+    keeps its locked corner's name while the delay line's speed follows its own conditions, so the
+    gap is found by a short run of the rx_clock deck itself up to a little past the release."""
     if run.corner not in deck.RESET_RELEASE_RX:
         fail(f"no receiver reset release time for corner {run.corner}")
-    return deck.RESET_RELEASE_RX[run.corner]
+    anchor = deck.RESET_RELEASE_RX[run.corner]
+    stop = anchor + 3 * CLOCK_PERIOD
+    parts = rx_clock_parts(run, draw, anchor, delay_schedule(anchor))
+    data = deck.simulate(run, "rx_release", parts, stop, ["v(xrx.ck)", "v(rstb_rx)"], bench=BENCH)
+    ck = edges_of(data, "v(xrx.ck)", run.vdd / 2)
+    reset = edges_of(data, "v(rstb_rx)", run.vdd / 2)
+    if reset.size != 1 or ck.size < 4:
+        fail("rx_release: no reset crossing or too few clock edges")
+    return centred_release(anchor, reset[0], ck)
+
+
+def centred_release(release, crossing, edges):
+    """Move a reset source so that its crossing, which trails the source, lands halfway between the
+    two clock edges around the nearest middle."""
+    middles = edges[:-1] + np.diff(edges) / 2
+    middle = middles[np.argmin(np.abs(middles - crossing))]
+    return release + middle - crossing
 
 
 def divider_start(name, reset, clock_edges, divided_edges):
@@ -412,11 +433,8 @@ def delay_schedule(release):
     return schedule
 
 
-def rx_clock(run, draw):
+def rx_clock_parts(run, draw, release, schedule):
     vdd = run.vdd
-    release = reset_release_rx(run)
-    schedule = delay_schedule(release)
-    stop = schedule[-1][0] + DELAY_HOLDS[-1] * CLOCK_PERIOD
     parts = [deck.preamble(run, "* blocks: receiver clock path"), deck.supplies(),
              deck.clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
              deck.control("rstrx", "rstb_rx", 0, 1, release, vdd),
@@ -429,10 +447,19 @@ def rx_clock(run, draw):
              "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
              "c0 c1 c2 c3 c4 c5 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx " + deck.instance_parameters(draw, "lane_rx")]
     parts += [f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R" for index in range(4)]
+    return "\n".join(parts)
+
+
+def rx_clock(run, draw):
+    vdd = run.vdd
+    release = reset_release_rx(run, draw)
+    schedule = delay_schedule(release)
+    stop = schedule[-1][0] + DELAY_HOLDS[-1] * CLOCK_PERIOD
+    parts = rx_clock_parts(run, draw, release, schedule)
     stages = [f"v(xrx.xdly.{stage})" for stage in DELAY_STAGES]
     demux = [f"v(xrx.{unit}.{node})" for unit in ("xdma", "xdmb") for node in ("ckb_l", "ck_l")]
     vectors = ["v(xrx.ckr)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck4r)", "v(rstb_rx)"] + stages + demux
-    data = deck.simulate(run, "rx_clock", "\n".join(parts), stop, vectors, bench=BENCH)
+    data = deck.simulate(run, "rx_clock", parts, stop, vectors, bench=BENCH)
     ckr = edges_of(data, "v(xrx.ckr)", vdd / 2)
     ck = edges_of(data, "v(xrx.ck)", vdd / 2)
     ckb = edges_of(data, "v(xrx.ckb)", vdd / 2)
@@ -486,7 +513,8 @@ def rx_clock(run, draw):
         for node, rising in (("ckb_l", False), ("ck_l", True)):
             target = edges_of(data, f"v(xrx.{unit}.{node})", vdd / 2, rising)
             capture[(unit, node)] = latency_summary(f"rx_clock {unit}.{node}", ck4r, target, WORD_PERIOD / 2)
-    return {"reset_crossing_ps": ps(reset),
+    return {"reset_release_ps": ps(release),
+            "reset_crossing_ps": ps(reset),
             "ck4r_first_ps": ps(ck4r[0]),
             "delay_steps_ps": [ps(moment) for moment, _ in schedule[1:]],
             "clock_rcv_ps": ps(receiver[0]), "clock_rcv_spread_ps": ps(receiver[1]),
@@ -817,8 +845,10 @@ def slicer_task(run, draw):
     return {"slicer": (result, seconds)}, None
 
 
-def run(setting, draw, jobs=3):
-    """Run the block decks at one corner, write blocks.json and blocks.npz and return the results."""
+def run(setting, draw, jobs=None):
+    """Run the block decks at one corner, write blocks.json and blocks.npz and return the results.
+    BLOCKS_JOBS in the environment sets the decks run at once when the caller is signoff."""
+    jobs = jobs or int(os.environ.get("BLOCKS_JOBS", 3))
     deck.kit_cells(setting)
     results = {"corner": setting.corner, "vdd": setting.vdd}
     seconds, waves = {}, None

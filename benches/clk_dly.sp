@@ -211,7 +211,8 @@ Cln63 on63 vss 4f
 
 * KLU: Sparse 1.3 spends ten times longer on this matrix
 .option klu
-.tran 1p 700p
+* 760 ps hold the falling edge of code 63 at ss with every wire load doubled
+.tran 1p 760p
 
 .control
 run

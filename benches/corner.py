@@ -66,9 +66,10 @@ def cells(text):
 
 def check_log(text, analysis="tran"):
     """Raise if ngspice reported an error or stopped before the end of its analysis."""
-    found = ERROR.findall(text)
+    found = ERROR.search(text)
     if found:
-        raise RuntimeError(f"ngspice error: {found[0]!r}")
+        line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+        raise RuntimeError(f"ngspice error: {line!r}")
     if analysis and not re.search(r"No\. of Data Rows|Note: Simulation executed", text):
         raise RuntimeError("ngspice stopped before the analysis finished")
 

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -36,8 +37,10 @@ IDLE_RELEASE = 1.0e-9
 
 # Reset release of each die, placed between the divider's clock edges (tx_clock and rx_clock
 # block decks). The receiver's divider runs on the delay line's output, whose code-0 delay moves
-# by about 70 ps between ff and ss, so its release is set for each corner, a little past the
-# middle so that doubled wire loads (about 20 ps more delay) keep 40 ps of margin too.
+# by about 70 ps between ff and ss, so the table only picks a gap between its edges for each
+# corner. The block runs centre the release in that gap from a short run of the clock path,
+# because a crossed corner keeps its locked corner's name while the delay follows its own
+# conditions.
 RESET_RELEASE_TX = 0.556e-9
 RESET_RELEASE_RX = {"tt": 0.585e-9, "ss": 0.635e-9, "ff": 0.553e-9}
 
@@ -198,30 +201,57 @@ def kit_cells(run):
     kitcells.extract(KIT_CELLS, run.folder / "kitcells.sp")
 
 
-def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=False):
+def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=False, max_step=None,
+             progress=None):
     """Run one transient deck, check that it reached its end, and return its vectors as arrays.
 
     The transient starts from ngspice's transient operating point (1 ns with the sources held),
     which settles the lane's many latches as a power-up would. from_dc starts it from the DC
     operating point instead: rx_afe's self-bias settles over several nanoseconds, and optran
     leaves its outputs near 0.69 V against 0.44 V at DC, so decks with rx_afe and few latches
-    use it."""
+    use it. max_step (step when None) is the largest time step, and progress (s) prints a line
+    each time the simulated time passes another multiple of it."""
     data = run.folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     operating_point = "" if from_dc else "optran 0 0 0 5p 1n 0\n"
-    deck += (f"\n.tran {step:.3e} {stop:.4e} 0 {step:.3e}\n.control\nset wr_singlescale\nset wr_vecnames\n"
-             f"option numdgt=9\n{operating_point}run\nwrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
+    deck += (f"\n.tran {step:.3e} {stop:.9e} 0 {(max_step or step):.3e}\n.control\nset wr_singlescale\n"
+             f"set wr_vecnames\noption numdgt=9\n{operating_point}run\nwrdata {data} {' '.join(vectors)}\n"
+             ".endc\n.end\n")
     (run.folder / f"{name}.sp").write_text(deck)
     print(f"{bench}: simulating {name} to {stop * 1e9:.2f} ns at {run.corner}", flush=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT)
+    chunks = []
+
+    # Report the simulated time as ngspice prints it. A chunk can end inside a number, so only
+    # values closed by a carriage return are read.
+    def follow():
+        reported, pending = 0.0, b""
+        while True:
+            chunk = process.stdout.read1(65536)
+            if not chunk:
+                return
+            chunks.append(chunk)
+            if progress is None:
+                continue
+            pending = (pending + chunk)[-256:]
+            found = re.findall(rb"Reference value :\s*([-+.\deE]+)\r", pending)
+            if found and float(found[-1]) >= reported + progress:
+                reported = float(found[-1])
+                print(f"{bench}: {name} at {reported * 1e9:.1f} of {stop * 1e9:.1f} ns", flush=True)
+
+    reader = threading.Thread(target=follow, daemon=True)
+    reader.start()
+    code = process.wait()
+    reader.join()
+    log = b"".join(chunks).decode(errors="replace")
     (run.folder / f"{name}.log").write_text(log)
     try:
         corner.check_log(log, analysis=None)
     except RuntimeError as error:
         fail(f"{name}: {error}; see {run.folder / (name + '.log')}", bench)
-    if done.returncode != 0:
-        fail(f"{name}: ngspice exit code {done.returncode}", bench)
+    if code != 0:
+        fail(f"{name}: ngspice exit code {code}", bench)
     if not data.is_file():
         fail(f"{name}: ngspice wrote no data", bench)
     table = np.loadtxt(data, skiprows=1)

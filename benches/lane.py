@@ -164,7 +164,7 @@ def aggressors(victim_phase, count, vdd):
     return "\n".join(parts), start
 
 
-def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, vdd):
+def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, vdd):
     aggressor, aggressor_start = aggressors(victim_phase, count, vdd)
     delay_nodes = [f"c{bit}" for bit in range(6)]
     parts = [deck.preamble(run, "* glarcwire lane"), deck.supplies(),
@@ -172,7 +172,7 @@ def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, vdd):
              aggressor,
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn 0 interposer",
              deck.clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
-             deck.control("rstrx", "rstb_rx", 0, 1, deck.RESET_RELEASE_RX[run.corner], vdd),
+             deck.control("rstrx", "rstb_rx", 0, 1, release, vdd),
              deck.code("cal", ["cal"], 0, vdd),
              deck.code("ta", [f"ta{bit}" for bit in range(6)], codes["trim_a_code"], vdd),
              deck.code("tb", [f"tb{bit}" for bit in range(6)], codes["trim_b_code"], vdd),
@@ -250,7 +250,9 @@ def main():
     count = int(stop / WORD_PERIOD) + 2
     sequence = prbs(7, 4 * count + 16)
     quarter = words.streams(sequence, order, count)
-    deck_text, aggressor_start = lane_deck(run, draw, quarter, launch, victim_phase, len(sequence), codes, vdd)
+    release = measured["rx_clock"]["reset_release_ps"] * 1e-12
+    deck_text, aggressor_start = lane_deck(run, draw, quarter, launch, victim_phase, len(sequence), codes, release,
+                                           vdd)
     vectors = ["v(ck4)", "v(ck4r)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xrx.ap)", "v(xrx.an)",
                "v(xrx.ck)", "v(xrx.ckb)", "i(vtx)", "i(vrx)"]
     data = deck.simulate(run, "lane", deck_text, stop, vectors, bench=BENCH)

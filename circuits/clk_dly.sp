@@ -6,167 +6,168 @@
 * spreads over stages of both parities. A stage that feeds a cross-coupled pair
 * (3, 7, 10, 14 and 16) moves the delay about 9 % more per fF, so slot values are
 * trimmed by bit: c2 and c3 up 7.5 %, c5 up 2.8 % and c4 up 0.8 %. The c0 slot is half
-* a slot plus 15 %.
+* a slot plus 15 %. Every slot is 4 % larger than the first sizing, so that the range at ff
+* stays above 134 ps with every wire load doubled (133.4 ps before).
 
 * chain inp to outp
 * stage 1
 Npu_p1 p1 inp vdd vdd pmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; 4 fins, the most the input may present
 Npd_p1 p1 inp vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; 4 fins, the most the input may present
 Cw_p1 p1 vss {0.15f*wirescale}
-Cs_p1_s5 p1 p1_s5 {1.87f*cscale}
+Cs_p1_s5 p1 p1_s5 {1.94f*cscale}
 Nsw_p1_s5 p1_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p1_s5 p1_s5 vss {0.15f*wirescale}
-Cs_p1_s0 p1 p1_s0 {1.05f*cscale}
+Cs_p1_s0 p1 p1_s0 {1.09f*cscale}
 Nsw_p1_s0 p1_s0 c0 vss vss nmos_lvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07 ; half the width for half a slot
 Cw_p1_s0 p1_s0 vss {0.15f*wirescale}
 * stage 2
 Npu_p2 p2 p1 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p2 p2 p1 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p2 p2 vss {0.15f*wirescale}
-Cs_p2_s5 p2 p2_s5 {1.87f*cscale}
+Cs_p2_s5 p2 p2_s5 {1.94f*cscale}
 Nsw_p2_s5 p2_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p2_s5 p2_s5 vss {0.15f*wirescale}
-Cs_p2_s4 p2 p2_s4 {1.83f*cscale}
+Cs_p2_s4 p2 p2_s4 {1.9f*cscale}
 Nsw_p2_s4 p2_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p2_s4 p2_s4 vss {0.15f*wirescale}
 * stage 3
 Npu_p3 p3 p2 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p3 p3 p2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p3 p3 vss {0.15f*wirescale}
-Cs_p3_s5 p3 p3_s5 {1.87f*cscale}
+Cs_p3_s5 p3 p3_s5 {1.94f*cscale}
 Nsw_p3_s5 p3_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p3_s5 p3_s5 vss {0.15f*wirescale}
-Cs_p3_s4 p3 p3_s4 {1.83f*cscale}
+Cs_p3_s4 p3 p3_s4 {1.9f*cscale}
 Nsw_p3_s4 p3_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p3_s4 p3_s4 vss {0.15f*wirescale}
 * stage 4
 Npu_p4 p4 p3 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p4 p4 p3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p4 p4 vss {0.15f*wirescale}
-Cs_p4_s5 p4 p4_s5 {1.87f*cscale}
+Cs_p4_s5 p4 p4_s5 {1.94f*cscale}
 Nsw_p4_s5 p4_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p4_s5 p4_s5 vss {0.15f*wirescale}
-Cs_p4_s3 p4 p4_s3 {1.96f*cscale}
+Cs_p4_s3 p4 p4_s3 {2.04f*cscale}
 Nsw_p4_s3 p4_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p4_s3 p4_s3 vss {0.15f*wirescale}
 * stage 5
 Npu_p5 p5 p4 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p5 p5 p4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p5 p5 vss {0.15f*wirescale}
-Cs_p5_s5 p5 p5_s5 {1.87f*cscale}
+Cs_p5_s5 p5 p5_s5 {1.94f*cscale}
 Nsw_p5_s5 p5_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p5_s5 p5_s5 vss {0.15f*wirescale}
-Cs_p5_s3 p5 p5_s3 {1.96f*cscale}
+Cs_p5_s3 p5 p5_s3 {2.04f*cscale}
 Nsw_p5_s3 p5_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p5_s3 p5_s3 vss {0.15f*wirescale}
 * stage 6
 Npu_p6 p6 p5 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p6 p6 p5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p6 p6 vss {0.15f*wirescale}
-Cs_p6_s5 p6 p6_s5 {1.87f*cscale}
+Cs_p6_s5 p6 p6_s5 {1.94f*cscale}
 Nsw_p6_s5 p6_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p6_s5 p6_s5 vss {0.15f*wirescale}
-Cs_p6_s4 p6 p6_s4 {1.83f*cscale}
+Cs_p6_s4 p6 p6_s4 {1.9f*cscale}
 Nsw_p6_s4 p6_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p6_s4 p6_s4 vss {0.15f*wirescale}
 * stage 7
 Npu_p7 p7 p6 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p7 p7 p6 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p7 p7 vss {0.15f*wirescale}
-Cs_p7_s5 p7 p7_s5 {1.87f*cscale}
+Cs_p7_s5 p7 p7_s5 {1.94f*cscale}
 Nsw_p7_s5 p7_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p7_s5 p7_s5 vss {0.15f*wirescale}
-Cs_p7_s4 p7 p7_s4 {1.83f*cscale}
+Cs_p7_s4 p7 p7_s4 {1.9f*cscale}
 Nsw_p7_s4 p7_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p7_s4 p7_s4 vss {0.15f*wirescale}
 * stage 8
 Npu_p8 p8 p7 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p8 p8 p7 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p8 p8 vss {0.15f*wirescale}
-Cs_p8_s5 p8 p8_s5 {1.87f*cscale}
+Cs_p8_s5 p8 p8_s5 {1.94f*cscale}
 Nsw_p8_s5 p8_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p8_s5 p8_s5 vss {0.15f*wirescale}
-Cs_p8_s2 p8 p8_s2 {1.96f*cscale}
+Cs_p8_s2 p8 p8_s2 {2.04f*cscale}
 Nsw_p8_s2 p8_s2 c2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p8_s2 p8_s2 vss {0.15f*wirescale}
 * stage 9
 Npu_p9 p9 p8 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p9 p9 p8 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p9 p9 vss {0.15f*wirescale}
-Cs_p9_s5 p9 p9_s5 {1.87f*cscale}
+Cs_p9_s5 p9 p9_s5 {1.94f*cscale}
 Nsw_p9_s5 p9_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p9_s5 p9_s5 vss {0.15f*wirescale}
-Cs_p9_s2 p9 p9_s2 {1.96f*cscale}
+Cs_p9_s2 p9 p9_s2 {2.04f*cscale}
 Nsw_p9_s2 p9_s2 c2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p9_s2 p9_s2 vss {0.15f*wirescale}
 * stage 10
 Npu_p10 p10 p9 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p10 p10 p9 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p10 p10 vss {0.15f*wirescale}
-Cs_p10_s5 p10 p10_s5 {1.87f*cscale}
+Cs_p10_s5 p10 p10_s5 {1.94f*cscale}
 Nsw_p10_s5 p10_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p10_s5 p10_s5 vss {0.15f*wirescale}
-Cs_p10_s4 p10 p10_s4 {1.83f*cscale}
+Cs_p10_s4 p10 p10_s4 {1.9f*cscale}
 Nsw_p10_s4 p10_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p10_s4 p10_s4 vss {0.15f*wirescale}
 * stage 11
 Npu_p11 p11 p10 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p11 p11 p10 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p11 p11 vss {0.15f*wirescale}
-Cs_p11_s5 p11 p11_s5 {1.87f*cscale}
+Cs_p11_s5 p11 p11_s5 {1.94f*cscale}
 Nsw_p11_s5 p11_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p11_s5 p11_s5 vss {0.15f*wirescale}
-Cs_p11_s4 p11 p11_s4 {1.83f*cscale}
+Cs_p11_s4 p11 p11_s4 {1.9f*cscale}
 Nsw_p11_s4 p11_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p11_s4 p11_s4 vss {0.15f*wirescale}
 * stage 12
 Npu_p12 p12 p11 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p12 p12 p11 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p12 p12 vss {0.15f*wirescale}
-Cs_p12_s5 p12 p12_s5 {1.87f*cscale}
+Cs_p12_s5 p12 p12_s5 {1.94f*cscale}
 Nsw_p12_s5 p12_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p12_s5 p12_s5 vss {0.15f*wirescale}
-Cs_p12_s3 p12 p12_s3 {1.96f*cscale}
+Cs_p12_s3 p12 p12_s3 {2.04f*cscale}
 Nsw_p12_s3 p12_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p12_s3 p12_s3 vss {0.15f*wirescale}
 * stage 13
 Npu_p13 p13 p12 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p13 p13 p12 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p13 p13 vss {0.15f*wirescale}
-Cs_p13_s5 p13 p13_s5 {1.87f*cscale}
+Cs_p13_s5 p13 p13_s5 {1.94f*cscale}
 Nsw_p13_s5 p13_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p13_s5 p13_s5 vss {0.15f*wirescale}
-Cs_p13_s3 p13 p13_s3 {1.96f*cscale}
+Cs_p13_s3 p13 p13_s3 {2.04f*cscale}
 Nsw_p13_s3 p13_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p13_s3 p13_s3 vss {0.15f*wirescale}
 * stage 14
 Npu_p14 p14 p13 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p14 p14 p13 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p14 p14 vss {0.15f*wirescale}
-Cs_p14_s5 p14 p14_s5 {1.87f*cscale}
+Cs_p14_s5 p14 p14_s5 {1.94f*cscale}
 Nsw_p14_s5 p14_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p14_s5 p14_s5 vss {0.15f*wirescale}
-Cs_p14_s4 p14 p14_s4 {1.83f*cscale}
+Cs_p14_s4 p14 p14_s4 {1.9f*cscale}
 Nsw_p14_s4 p14_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p14_s4 p14_s4 vss {0.15f*wirescale}
 * stage 15
 Npu_p15 p15 p14 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p15 p15 p14 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p15 p15 vss {0.15f*wirescale}
-Cs_p15_s5 p15 p15_s5 {1.87f*cscale}
+Cs_p15_s5 p15 p15_s5 {1.94f*cscale}
 Nsw_p15_s5 p15_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p15_s5 p15_s5 vss {0.15f*wirescale}
-Cs_p15_s4 p15 p15_s4 {1.83f*cscale}
+Cs_p15_s4 p15 p15_s4 {1.9f*cscale}
 Nsw_p15_s4 p15_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p15_s4 p15_s4 vss {0.15f*wirescale}
 * stage 16
 Npu_p16 p16 p15 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_p16 p16 p15 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_p16 p16 vss {0.15f*wirescale}
-Cs_p16_s5 p16 p16_s5 {1.87f*cscale}
+Cs_p16_s5 p16 p16_s5 {1.94f*cscale}
 Nsw_p16_s5 p16_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p16_s5 p16_s5 vss {0.15f*wirescale}
-Cs_p16_s1 p16 p16_s1 {1.82f*cscale}
+Cs_p16_s1 p16 p16_s1 {1.89f*cscale}
 Nsw_p16_s1 p16_s1 c1 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p16_s1 p16_s1 vss {0.15f*wirescale}
 
@@ -175,160 +176,160 @@ Cw_p16_s1 p16_s1 vss {0.15f*wirescale}
 Npu_n1 n1 inn vdd vdd pmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; 4 fins, the most the input may present
 Npd_n1 n1 inn vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; 4 fins, the most the input may present
 Cw_n1 n1 vss {0.15f*wirescale}
-Cs_n1_s5 n1 n1_s5 {1.87f*cscale}
+Cs_n1_s5 n1 n1_s5 {1.94f*cscale}
 Nsw_n1_s5 n1_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n1_s5 n1_s5 vss {0.15f*wirescale}
-Cs_n1_s0 n1 n1_s0 {1.05f*cscale}
+Cs_n1_s0 n1 n1_s0 {1.09f*cscale}
 Nsw_n1_s0 n1_s0 c0 vss vss nmos_lvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07 ; half the width for half a slot
 Cw_n1_s0 n1_s0 vss {0.15f*wirescale}
 * stage 2
 Npu_n2 n2 n1 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n2 n2 n1 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n2 n2 vss {0.15f*wirescale}
-Cs_n2_s5 n2 n2_s5 {1.87f*cscale}
+Cs_n2_s5 n2 n2_s5 {1.94f*cscale}
 Nsw_n2_s5 n2_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n2_s5 n2_s5 vss {0.15f*wirescale}
-Cs_n2_s4 n2 n2_s4 {1.83f*cscale}
+Cs_n2_s4 n2 n2_s4 {1.9f*cscale}
 Nsw_n2_s4 n2_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n2_s4 n2_s4 vss {0.15f*wirescale}
 * stage 3
 Npu_n3 n3 n2 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n3 n3 n2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n3 n3 vss {0.15f*wirescale}
-Cs_n3_s5 n3 n3_s5 {1.87f*cscale}
+Cs_n3_s5 n3 n3_s5 {1.94f*cscale}
 Nsw_n3_s5 n3_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n3_s5 n3_s5 vss {0.15f*wirescale}
-Cs_n3_s4 n3 n3_s4 {1.83f*cscale}
+Cs_n3_s4 n3 n3_s4 {1.9f*cscale}
 Nsw_n3_s4 n3_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n3_s4 n3_s4 vss {0.15f*wirescale}
 * stage 4
 Npu_n4 n4 n3 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n4 n4 n3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n4 n4 vss {0.15f*wirescale}
-Cs_n4_s5 n4 n4_s5 {1.87f*cscale}
+Cs_n4_s5 n4 n4_s5 {1.94f*cscale}
 Nsw_n4_s5 n4_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n4_s5 n4_s5 vss {0.15f*wirescale}
-Cs_n4_s3 n4 n4_s3 {1.96f*cscale}
+Cs_n4_s3 n4 n4_s3 {2.04f*cscale}
 Nsw_n4_s3 n4_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n4_s3 n4_s3 vss {0.15f*wirescale}
 * stage 5
 Npu_n5 n5 n4 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n5 n5 n4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n5 n5 vss {0.15f*wirescale}
-Cs_n5_s5 n5 n5_s5 {1.87f*cscale}
+Cs_n5_s5 n5 n5_s5 {1.94f*cscale}
 Nsw_n5_s5 n5_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n5_s5 n5_s5 vss {0.15f*wirescale}
-Cs_n5_s3 n5 n5_s3 {1.96f*cscale}
+Cs_n5_s3 n5 n5_s3 {2.04f*cscale}
 Nsw_n5_s3 n5_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n5_s3 n5_s3 vss {0.15f*wirescale}
 * stage 6
 Npu_n6 n6 n5 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n6 n6 n5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n6 n6 vss {0.15f*wirescale}
-Cs_n6_s5 n6 n6_s5 {1.87f*cscale}
+Cs_n6_s5 n6 n6_s5 {1.94f*cscale}
 Nsw_n6_s5 n6_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n6_s5 n6_s5 vss {0.15f*wirescale}
-Cs_n6_s4 n6 n6_s4 {1.83f*cscale}
+Cs_n6_s4 n6 n6_s4 {1.9f*cscale}
 Nsw_n6_s4 n6_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n6_s4 n6_s4 vss {0.15f*wirescale}
 * stage 7
 Npu_n7 n7 n6 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n7 n7 n6 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n7 n7 vss {0.15f*wirescale}
-Cs_n7_s5 n7 n7_s5 {1.87f*cscale}
+Cs_n7_s5 n7 n7_s5 {1.94f*cscale}
 Nsw_n7_s5 n7_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n7_s5 n7_s5 vss {0.15f*wirescale}
-Cs_n7_s4 n7 n7_s4 {1.83f*cscale}
+Cs_n7_s4 n7 n7_s4 {1.9f*cscale}
 Nsw_n7_s4 n7_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n7_s4 n7_s4 vss {0.15f*wirescale}
 * stage 8
 Npu_n8 n8 n7 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n8 n8 n7 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n8 n8 vss {0.15f*wirescale}
-Cs_n8_s5 n8 n8_s5 {1.87f*cscale}
+Cs_n8_s5 n8 n8_s5 {1.94f*cscale}
 Nsw_n8_s5 n8_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n8_s5 n8_s5 vss {0.15f*wirescale}
-Cs_n8_s2 n8 n8_s2 {1.96f*cscale}
+Cs_n8_s2 n8 n8_s2 {2.04f*cscale}
 Nsw_n8_s2 n8_s2 c2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n8_s2 n8_s2 vss {0.15f*wirescale}
 * stage 9
 Npu_n9 n9 n8 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n9 n9 n8 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n9 n9 vss {0.15f*wirescale}
-Cs_n9_s5 n9 n9_s5 {1.87f*cscale}
+Cs_n9_s5 n9 n9_s5 {1.94f*cscale}
 Nsw_n9_s5 n9_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n9_s5 n9_s5 vss {0.15f*wirescale}
-Cs_n9_s2 n9 n9_s2 {1.96f*cscale}
+Cs_n9_s2 n9 n9_s2 {2.04f*cscale}
 Nsw_n9_s2 n9_s2 c2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n9_s2 n9_s2 vss {0.15f*wirescale}
 * stage 10
 Npu_n10 n10 n9 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n10 n10 n9 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n10 n10 vss {0.15f*wirescale}
-Cs_n10_s5 n10 n10_s5 {1.87f*cscale}
+Cs_n10_s5 n10 n10_s5 {1.94f*cscale}
 Nsw_n10_s5 n10_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n10_s5 n10_s5 vss {0.15f*wirescale}
-Cs_n10_s4 n10 n10_s4 {1.83f*cscale}
+Cs_n10_s4 n10 n10_s4 {1.9f*cscale}
 Nsw_n10_s4 n10_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n10_s4 n10_s4 vss {0.15f*wirescale}
 * stage 11
 Npu_n11 n11 n10 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n11 n11 n10 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n11 n11 vss {0.15f*wirescale}
-Cs_n11_s5 n11 n11_s5 {1.87f*cscale}
+Cs_n11_s5 n11 n11_s5 {1.94f*cscale}
 Nsw_n11_s5 n11_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n11_s5 n11_s5 vss {0.15f*wirescale}
-Cs_n11_s4 n11 n11_s4 {1.83f*cscale}
+Cs_n11_s4 n11 n11_s4 {1.9f*cscale}
 Nsw_n11_s4 n11_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n11_s4 n11_s4 vss {0.15f*wirescale}
 * stage 12
 Npu_n12 n12 n11 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n12 n12 n11 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n12 n12 vss {0.15f*wirescale}
-Cs_n12_s5 n12 n12_s5 {1.87f*cscale}
+Cs_n12_s5 n12 n12_s5 {1.94f*cscale}
 Nsw_n12_s5 n12_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n12_s5 n12_s5 vss {0.15f*wirescale}
-Cs_n12_s3 n12 n12_s3 {1.96f*cscale}
+Cs_n12_s3 n12 n12_s3 {2.04f*cscale}
 Nsw_n12_s3 n12_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n12_s3 n12_s3 vss {0.15f*wirescale}
 * stage 13
 Npu_n13 n13 n12 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n13 n13 n12 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n13 n13 vss {0.15f*wirescale}
-Cs_n13_s5 n13 n13_s5 {1.87f*cscale}
+Cs_n13_s5 n13 n13_s5 {1.94f*cscale}
 Nsw_n13_s5 n13_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n13_s5 n13_s5 vss {0.15f*wirescale}
-Cs_n13_s3 n13 n13_s3 {1.96f*cscale}
+Cs_n13_s3 n13 n13_s3 {2.04f*cscale}
 Nsw_n13_s3 n13_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n13_s3 n13_s3 vss {0.15f*wirescale}
 * stage 14
 Npu_n14 n14 n13 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n14 n14 n13 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n14 n14 vss {0.15f*wirescale}
-Cs_n14_s5 n14 n14_s5 {1.87f*cscale}
+Cs_n14_s5 n14 n14_s5 {1.94f*cscale}
 Nsw_n14_s5 n14_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n14_s5 n14_s5 vss {0.15f*wirescale}
-Cs_n14_s4 n14 n14_s4 {1.83f*cscale}
+Cs_n14_s4 n14 n14_s4 {1.9f*cscale}
 Nsw_n14_s4 n14_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n14_s4 n14_s4 vss {0.15f*wirescale}
 * stage 15
 Npu_n15 n15 n14 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n15 n15 n14 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n15 n15 vss {0.15f*wirescale}
-Cs_n15_s5 n15 n15_s5 {1.87f*cscale}
+Cs_n15_s5 n15 n15_s5 {1.94f*cscale}
 Nsw_n15_s5 n15_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n15_s5 n15_s5 vss {0.15f*wirescale}
-Cs_n15_s4 n15 n15_s4 {1.83f*cscale}
+Cs_n15_s4 n15 n15_s4 {1.9f*cscale}
 Nsw_n15_s4 n15_s4 c4 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n15_s4 n15_s4 vss {0.15f*wirescale}
 * stage 16
 Npu_n16 n16 n15 vdd vdd pmos_lvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; 5 fins balance rise and fall at ss
 Npd_n16 n16 n15 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; sets the delay per fF of the slots
 Cw_n16 n16 vss {0.15f*wirescale}
-Cs_n16_s5 n16 n16_s5 {1.87f*cscale}
+Cs_n16_s5 n16 n16_s5 {1.94f*cscale}
 Nsw_n16_s5 n16_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n16_s5 n16_s5 vss {0.15f*wirescale}
-Cs_n16_s1 n16 n16_s1 {1.82f*cscale}
+Cs_n16_s1 n16 n16_s1 {1.89f*cscale}
 Nsw_n16_s1 n16_s1 c1 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n16_s1 n16_s1 vss {0.15f*wirescale}
 

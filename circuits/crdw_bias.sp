@@ -15,8 +15,8 @@ Ngb_p vm dp vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pd
 Ngb_n vm dn vss vss nmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07 ; minimum, sets the branch current
 
 * idle pull-up, conducts only with dp and dn both low
-Nsp vs dp vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07 ; idle common mode within 10 mV of data at tt
-Nsn vm dn vs vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07 ; idle common mode within 10 mV of data at tt
+Nsp vs dp vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07 ; 2 fins lift idle to 37 mV under the data's common mode at the far end at tt (idle bench)
+Nsn vm dn vs vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07 ; 2 fins lift idle to 37 mV under the data's common mode at the far end at tt (idle bench)
 
 * wire loads
 Cw_vm vm vss {0.15f*wirescale}

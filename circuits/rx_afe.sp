@@ -16,16 +16,18 @@ Rbn gn bias {50k*rscale}
 
 * inverting amplifiers, p input to outn and n input to outp
 * 16 fins: the slvt pull-up against the sram pull-down puts the trip point near 0.44 V,
-* which suits the slicer pair, and gives about 80 uA for a gain of 1.2 to 1.8 into the load below.
+* which suits the slicer pair, and gives about 80 uA for a gain of about 1.0 to 1.5 into the load below.
 Nsourcep outn gp vdd vdd pmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sourcep}
 Nsinkp outn gp vss vss nmos_sram nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sinkp}
 Nsourcen outp gn vdd vdd pmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sourcen}
 Nsinkn outp gn vss vss nmos_sram nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sinkn}
 
 * differential load and common-mode sense
-* 1.2 kohm a side sets the gain and keeps the output pole near 10 GHz with both slicers on it
-Rlp outp bias {1.2k*rscale}
-Rln outn bias {1.2k*rscale}
+* 1.0 kohm a side sets the gain and keeps the output pole above 10 GHz with both slicers on it.
+* 1.2 kohm gave more gain than the eye needs, and the slicer trim's reach referred to the
+* pads then fell to 43 mV at tt, too close to 40 mV once mismatch lowers it further.
+Rlp outp bias {1.0k*rscale}
+Rln outn bias {1.0k*rscale}
 
 * calibration short
 * 1 fin for the static inverter, 2 fins for the gate that only has to beat 50 kohm

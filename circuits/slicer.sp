@@ -22,7 +22,7 @@ Nplatchp outp outn vdd vdd pmos_slvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5
 * 3 fins restore the outputs and the SR latch load within half a period
 Nprep outp ck vdd vdd pmos_slvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
 Npren outn ck vdd vdd pmos_slvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
-* 6 fins, because the X nodes carry about 3 fF of varactor and must be back within 3 mV of the supply
+* 6 fins, because the X nodes carry about 4.3 fF of varactor and must be back within 3 mV of the supply
 Nprexp xp ck vdd vdd pmos_slvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
 Nprexn xn ck vdd vdd pmos_slvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
 
@@ -39,44 +39,47 @@ Nbarn1 tbar1 t1 vss vss nmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-0
 Nbufp1 tbuf1 tbar1 vdd vdd pmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
 Nbufn1 tbuf1 tbar1 vss vss nmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
 Nbarp2 tbar2 t2 vdd vdd pmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
-Nbarn2 tbar2 t2 vss vss nmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
+Nbarn2 tbar2 t2 vss vss nmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
 Nbufp2 tbuf2 tbar2 vdd vdd pmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
-Nbufn2 tbuf2 tbar2 vss vss nmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
-Nbarp3 tbar3 t3 vdd vdd pmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
-Nbarn3 tbar3 t3 vss vss nmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nbufp3 tbuf3 tbar3 vdd vdd pmos_rvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
-Nbufn3 tbuf3 tbar3 vss vss nmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nbarp4 tbar4 t4 vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nbarn4 tbar4 t4 vss vss nmos_rvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Nbufp4 tbuf4 tbar4 vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nbufn4 tbuf4 tbar4 vss vss nmos_rvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Nbarp5 tbar5 t5 vdd vdd pmos_rvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Nbarn5 tbar5 t5 vss vss nmos_rvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07
-Nbufp5 tbuf5 tbar5 vdd vdd pmos_rvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Nbufn5 tbuf5 tbar5 vss vss nmos_rvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07
+Nbufn2 tbuf2 tbar2 vss vss nmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
+Nbarp3 tbar3 t3 vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
+Nbarn3 tbar3 t3 vss vss nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
+Nbufp3 tbuf3 tbar3 vdd vdd pmos_rvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
+Nbufn3 tbuf3 tbar3 vss vss nmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
+Nbarp4 tbar4 t4 vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
+Nbarn4 tbar4 t4 vss vss nmos_rvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
+Nbufp4 tbuf4 tbar4 vdd vdd pmos_rvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
+Nbufn4 tbuf4 tbar4 vss vss nmos_rvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
+Nbarp5 tbar5 t5 vdd vdd pmos_rvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
+Nbarn5 tbar5 t5 vss vss nmos_rvt nfin=12 asej=1.428e-14 adej=1.428e-14 psej=7.36e-07 pdej=7.36e-07
+Nbufp5 tbuf5 tbar5 vdd vdd pmos_rvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
+Nbufn5 tbuf5 tbar5 vss vss nmos_rvt nfin=12 asej=1.428e-14 adej=1.428e-14 psej=7.36e-07 pdej=7.36e-07
 
 * trim varactors on xp, inverted while their bit is high
-* Fin counts are binary, one fin switching about 45 aF at tt.
+* Fin counts go 1, 3, 6, 12, 24, 48, one fin switching about 45 aF at tt. Binary counts
+* (1 to 32) left 38.5 mV of span at the pads for some mismatch draws at tt, against 40; the
+* half-step bits lengthen the span by about 16% (the rest goes into the X nodes' own load) and
+* make every other code step twice as large, still monotonic.
 Nvp0 tbar0 xp tbar0 vss nmos_slvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
-Nvp1 tbar1 xp tbar1 vss nmos_slvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nvp2 tbar2 xp tbar2 vss nmos_slvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Nvp3 tbar3 xp tbar3 vss nmos_slvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07
-Nvp4 tbar4 xp tbar4 vss nmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07
-Nvp5 tbar5 xp tbar5 vss nmos_slvt nfin=32 asej=3.808e-14 adej=3.808e-14 psej=1.816e-06 pdej=1.816e-06
+Nvp1 tbar1 xp tbar1 vss nmos_slvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
+Nvp2 tbar2 xp tbar2 vss nmos_slvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
+Nvp3 tbar3 xp tbar3 vss nmos_slvt nfin=12 asej=1.428e-14 adej=1.428e-14 psej=7.36e-07 pdej=7.36e-07
+Nvp4 tbar4 xp tbar4 vss nmos_slvt nfin=24 asej=2.856e-14 adej=2.856e-14 psej=1.384e-06 pdej=1.384e-06
+Nvp5 tbar5 xp tbar5 vss nmos_slvt nfin=48 asej=5.712e-14 adej=5.712e-14 psej=2.68e-06 pdej=2.68e-06
 
 * trim varactors on xn, inverted while their bit is low
 Nvn0 tbuf0 xn tbuf0 vss nmos_slvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
-Nvn1 tbuf1 xn tbuf1 vss nmos_slvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
-Nvn2 tbuf2 xn tbuf2 vss nmos_slvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07
-Nvn3 tbuf3 xn tbuf3 vss nmos_slvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07
-Nvn4 tbuf4 xn tbuf4 vss nmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07
-Nvn5 tbuf5 xn tbuf5 vss nmos_slvt nfin=32 asej=3.808e-14 adej=3.808e-14 psej=1.816e-06 pdej=1.816e-06
+Nvn1 tbuf1 xn tbuf1 vss nmos_slvt nfin=3 asej=3.57e-15 adej=3.57e-15 psej=2.5e-07 pdej=2.5e-07
+Nvn2 tbuf2 xn tbuf2 vss nmos_slvt nfin=6 asej=7.14e-15 adej=7.14e-15 psej=4.12e-07 pdej=4.12e-07
+Nvn3 tbuf3 xn tbuf3 vss nmos_slvt nfin=12 asej=1.428e-14 adej=1.428e-14 psej=7.36e-07 pdej=7.36e-07
+Nvn4 tbuf4 xn tbuf4 vss nmos_slvt nfin=24 asej=2.856e-14 adej=2.856e-14 psej=1.384e-06 pdej=1.384e-06
+Nvn5 tbuf5 xn tbuf5 vss nmos_slvt nfin=48 asej=5.712e-14 adej=5.712e-14 psej=2.68e-06 pdej=2.68e-06
 
 * centre the code
-* One more fin stays inverted on xn and one stays off on xp, so that code 32 leaves both sides
-* equal and each code step moves two fins.
-Nvpd vdd xp vdd vss nmos_slvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
-Nvnd vss xn vss vss nmos_slvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07
+* Two more fins stay inverted on xn and two stay off on xp, so that code 32 leaves both sides
+* equal (48 fins inverted on each).
+Nvpd vdd xp vdd vss nmos_slvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
+Nvnd vss xn vss vss nmos_slvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
 
 * wire load
 Cw_tail tail vss {0.15f*wirescale}

@@ -39,7 +39,11 @@ First review
      - rx_afe's ``cal`` gate exists, the model's offsets are measured with ``cal`` asserted, and
        the lane bench prints each slicer's residual at its trained trim (project rows). The
        logic bench's calibration cases exist, with the offsets that R3-2 replaced +35 mV with.
-       The slicer bench through rx_afe over 20 seeds a corner is not built yet.
+       The slicer bench (``benches/slicer.py``) drives both slicers through rx_afe over 20 named
+       seeds at every corner and at ss with doubled wire loads, runs the logic's calibration
+       search on them (a short test checks it against the RTL's on shared tables of decisions),
+       counts a code at a rail as a failed sample, and bisects each residual and the trim's span
+       at the pads. Both exist.
    * - DR-3
      - serious
      - After 200 ns with the data parked at one level the AC coupling forgets it, and at ss
@@ -47,7 +51,9 @@ First review
      - Electrical idle: tx_drv's ``idle`` drives both wires to one level, so the differential
        sits at its mean. rx_afe's time constant stays at 66 UI or more.
      - tx_drv's ``idle`` exists, and the lane bench starts every run in electrical idle. The
-       idle bench is not built yet.
+       idle bench (``benches/idle.py``) parks the data path in 200 ns of electrical idle with the
+       slicer clocks running at tt, ss and ff, and compares 8 words after it, with a 7-bit run in
+       word 3. It exists. The plan's stopped clock became a running one (R2-1).
    * - DR-4
      - serious
      - Training never aligned words. The PRBS7 checker is clean at any bit offset, so a word
@@ -72,7 +78,9 @@ First review
      - The lane starts in electrical idle, leaves it, and warms up for at least 64 bits
        outside every window.
      - Lane bench figures ``eye_first_period_mv`` and ``eye_last_period_mv``, and the eye
-       measurement's test with a known decaying offset. Both exist.
+       measurement's test with a known decaying offset. Both exist. The two periods now lie
+       0.58 mV apart at ss and 0.86 mV at ss×2 (6.6 mV at ss before rx_afe's loads went to
+       1.0 kΩ).
    * - DR-7
      - moderate
      - A 5-bit clk_dly cannot give 75 ps at ff with 3 ps steps at ss, and with 1 UI of range
@@ -103,8 +111,8 @@ Second review
      - The forwarded clock keeps running through idle and only the data stops. clk_rcv also
        holds its last state through a stopped clock (27 mV of hysteresis a side).
      - A clk_rcv and div2 run with the clock stopped for 5 ns kept the divider's phase at tt,
-       ss and ff. The idle bench that sends data before idle and compares afterwards with the
-       same lag is not built yet.
+       ss and ff. The idle bench compares the words after idle at the bit lag that it found
+       before idle, with the slicer clocks running throughout. Both exist.
    * - R2-2
      - serious
      - The delay code is trained once. A supply falling from 0.735 to 0.665 V after training
@@ -169,7 +177,9 @@ cases by hand and timed one slicer bisection. The plan was fixed as below, and n
        codes and interpolates. Every bench has a CPU share within a total of 200 CPU-min.
      - Every command bench prints ``cpu_seconds``, and the run table in the datasheet holds the
        measured figures. The clk_dly interpolation was checked against the 64-code deck (see the
-       datasheet). The idle bench and the two-core timing target are not built yet.
+       datasheet). The idle bench exists with the reduced deck. The slicer and idle benches
+       take more than their shares (datasheet, run times), which signoff/pending lists. The
+       two-core timing target is not built yet.
    * - R3-2
      - serious
      - The calibration-failure case injected +35 mV, but the built trim spans about ±45 mV at

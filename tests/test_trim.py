@@ -2,7 +2,8 @@
 
 import pytest
 
-from measure.trim import bisect, bisection_steps, lockstep, successive_approximation, successive_approximation_steps
+from measure.trim import (bisect, bisection_steps, drive, lockstep, moving_bisection_steps, successive_approximation,
+                          successive_approximation_steps)
 
 
 def slicer(trip_code_zero, step):
@@ -115,3 +116,50 @@ def test_lockstep_rejects_a_missing_answer():
     with pytest.raises(ValueError):
         lockstep({"a": successive_approximation_steps(), "b": successive_approximation_steps()},
                  lambda trials: {"a": 1})
+
+
+def moving(flip, centre=0.0, half_width=4.0, resolution=0.25, limit=64.0):
+    trials = []
+
+    def decide(value):
+        trials.append(value)
+        return value > flip
+
+    return drive(moving_bisection_steps(centre, half_width, resolution, limit), decide), trials
+
+
+@pytest.mark.parametrize("flip", [0.3, -3.6, 2.01, -0.01])
+def test_moving_bisection_inside_takes_the_bisection_steps(flip):
+    (low, high), trials = moving(flip)
+    assert low <= flip < high
+    assert high - low == pytest.approx(0.25)
+    assert len(trials) == 5
+
+
+@pytest.mark.parametrize("flip", [3.9, 4.0, 4.1, 9.7, -4.0, -11.2, 40.3])
+def test_moving_bisection_follows_a_flip_outside_or_at_the_edge(flip):
+    (low, high), trials = moving(flip)
+    print(f"flip {flip}: bracket {low} to {high} after {len(trials)} trials")
+    assert low <= flip < high
+    assert high - low == pytest.approx(0.25)
+
+
+def test_moving_bisection_tries_an_untried_end_once():
+    # a flip in the last cell below the top: the top is tried once and confirms the bracket
+    (low, high), trials = moving(3.9)
+    assert (low, high) == (3.75, 4.0)
+    assert trials[-1] == 4.0 and len(trials) == 6
+
+
+def test_moving_bisection_stops_at_the_limit():
+    with pytest.raises(ValueError, match="above"):
+        moving(40.0, limit=16.0)
+    with pytest.raises(ValueError, match="below"):
+        moving(-40.0, limit=16.0)
+
+
+@pytest.mark.parametrize("half_width, resolution, limit", [(0.0, 0.1, 1.0), (1.0, 0.0, 1.0), (2.0, 0.1, 1.0),
+                                                          (float("nan"), 0.1, 1.0)])
+def test_moving_bisection_rejects_a_bad_bracket(half_width, resolution, limit):
+    with pytest.raises(ValueError):
+        drive(moving_bisection_steps(0.0, half_width, resolution, limit), lambda value: True)

@@ -55,6 +55,48 @@ def bisection_steps(low, high, resolution):
     return low, high
 
 
+def moving_bisection_steps(centre, half_width, resolution, limit):
+    """Bisection for a flip point expected near centre, as a generator like bisection_steps.
+
+    The bracket starts at centre +- half_width, widened to a power of two of the resolution.
+    An end that the bisection never tried is tried at the close. When the flip lies beyond
+    it, a new bracket of the same width starts from that end, until the bracket reaches
+    beyond +-limit about centre; then ValueError is raised."""
+    centre, half_width, resolution, limit = (float(value) for value in (centre, half_width, resolution, limit))
+    if not all(math.isfinite(value) for value in (centre, half_width, resolution, limit)) \
+            or resolution <= 0 or half_width <= 0 or limit < half_width:
+        raise ValueError(f"a moving bisection needs 0 < half_width <= limit and a positive resolution, "
+                         f"got {half_width}, {limit}, {resolution}")
+    width = resolution * 2 ** math.ceil(math.log2(2 * half_width / resolution))
+    low, high = centre - width / 2, centre + width / 2
+    low_tried = high_tried = False
+    while True:
+        if low < centre - limit - 1e-9 * width or high > centre + limit + 1e-9 * width:
+            side = "below" if low < centre - limit else "above"
+            raise ValueError(f"the flip point lies {side} {centre:g} +- {limit:g}")
+
+        # Bisect
+        while high - low > resolution * (1 + 1e-9):
+            middle = (low + high) / 2
+            if _decision((yield middle)):
+                high, high_tried = middle, True
+            else:
+                low, low_tried = middle, True
+
+        # Try an untried end, and move past it if the flip lies beyond
+        if not low_tried:
+            if _decision((yield low)):
+                high, high_tried, low = low, True, low - width
+                continue
+            low_tried = True
+        if not high_tried:
+            if not _decision((yield high)):
+                low, low_tried, high = high, True, high + width
+                continue
+            high_tried = True
+        return low, high
+
+
 def bisect(decide, low, high, resolution):
     """Bracket (low, high) around the flip point, one call of decide(value) a step."""
     return drive(bisection_steps(low, high, resolution), decide)

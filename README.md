@@ -16,23 +16,25 @@ glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwa
 
 ## Results
 
-Figures from the lane, model and logic benches, run on 2026-12-21, and the block decks, run on 2026-12-20, on the locked corners (ss×2: the slow corner with every local wire load doubled). The transistor lane runs on the codes that the logic found on the model. The datasheet (`doc/datasheet.md`) names the run behind each figure.
+Figures from a whole `signoff run` of 2026-12-21 on the locked corners (ss×2: the slow corner with every local wire load doubled), and from the block decks. The transistor lane runs on the codes that the logic found on the model at the same corner. The crossed corners and the 100-seed slicer run are make targets outside CI, recorded in `doc/results/`.
 
 | Row of the specification | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | PRBS7 errors, both neighbouring pairs switching, typical | 0 | 0 in 254 bits | lane bench, tt, schematic | met |
 | the same at every corner | 0 | 0 in 254 bits at tt, ss, ff and ss×2 | lane bench, schematic | met |
-| eye height at the slicer input, slow corner | at least 60 mV | 225.37 mV (227.26 at ss×2) | lane bench, ss, schematic | met |
-| eye width at the slicer input, slow corner | at least 0.5 UI | 0.866 UI (0.856 at ss×2) | lane bench, ss, schematic | met |
-| energy, TX and RX with their clock buffers, typical | at most 0.6 pJ/b | 0.1037 pJ/b | lane bench, tt, schematic | met |
-| energy, stretch | at most 0.35 pJ/b | 0.1037 pJ/b | lane bench, tt, schematic | met |
-| training from cold | within 2,000 word clocks | 1216, 1179 and 1209 at tt, ss and ff | model bench, model | met |
-| model agreement on eye height | within 20% | -3.3 to +2.2% over tt, ss, ff and ss×2 | lane bench, model against schematic | met |
+| eye height at the slicer input, slow corner | at least 60 mV | 194.45 mV (196.32 at ss×2) | lane bench, ss, schematic | met |
+| eye width at the slicer input, slow corner | at least 0.5 UI | 0.867 UI (0.858 at ss×2) | lane bench, ss, schematic | met |
+| energy, TX and RX with their clock buffers, typical | at most 0.6 pJ/b | 0.1150 pJ/b | lane bench, tt, schematic | met |
+| energy, stretch | at most 0.35 pJ/b | 0.1150 pJ/b | lane bench, tt, schematic | met |
+| training from cold | within 2,000 word clocks | 1191, 1180 and 1212 at tt, ss and ff | model bench, model | met |
+| model agreement on eye height | within 20% | -4.6 to +0.8% over tt, ss, ff and ss×2 | lane bench, model against schematic | met |
+| slicer offset after trim, 20 seeds through rx_afe | at most 8 mV | at most 4.5 mV at tt, ss and ff (3.5 at ss×2) | slicer bench, schematic | met |
+| seeds in the slicer bench, none at a rail | at least 20 | 20 of 20 at every corner | slicer bench, schematic | met |
+| trim span up / down from mid-code, smallest over the seeds | at least 40 mV | 41.0 / 46.0 at tt, 48.0 / 53.0 at ss, 43.0 / 47.0 at ff | slicer bench, schematic | met |
+| error-free from the third word after 200 ns idle | word 3 | from word 2 at tt, ss and ff, 8 words compared | idle bench, schematic | met |
 | logic bench, failures | 0 | 0 of 43 cases | logic bench, model | met |
 | logic bench, calibration that can't succeed caught | 1 | 1 | logic bench, model | met |
 | outputs unknown after reset | 0 | 0 | reset test, Icarus | met |
-| slicer offset after trim | at most 8 mV | not measured over seeds (the lane's one draw: -1.46 to +0.29 mV) | slicer bench, not built | unmet |
-| error-free from the third word after 200 ns idle | word 3 | not measured | idle bench, not built | unmet |
 | logic routed with no violation and no negative slack | | not run | flow, not built | unmet |
 | route loss at 8 GHz | 2.9 to 3.1 dB | 3.00 dB | channel bench, route model | met |
 | route pulse against FFT of S21 | at most 5% | 0.47% | channel bench, route model | met |
@@ -41,27 +43,28 @@ Rows of the project's own configuration:
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| trained sampling instant against the transistor eye's centre | at most 6 ps | at most 2.43 ps at tt, ss, ff and ss×2 | lane bench, schematic | met |
+| trained sampling instant against the transistor eye's centre | at most 6 ps | at most 1.19 ps at tt, ss, ff and ss×2 | lane bench, schematic | met |
 | bit lag of the transistor lane off the trained word boundary | 0 bits | 0 at every corner | lane bench, schematic | met |
-| residual offset of each slicer at its trained trim | within ±8 mV | -1.46 to +0.29 mV | lane bench, schematic | met |
-| skew sweep: skews trained, and the worst miss of the model eye's centre | 8 of 8, at most 6 ps | 8 of 8 at tt, ss and ff, at most 3.20 ps | model bench, model | met |
-| clk_dly range at ff | at least 134 ps | 142.2 ps | clk_dly deck, ff | met |
-| clk_dly largest step at ss | at most 3.5 ps | 3.15 ps | clk_dly deck, ss | met |
-| serialiser errors, 8 GHz clock | 0 | 0 in 80 bits at tt, ss and ff | serialiser deck | met |
+| residual offset of each slicer at its trained trim | within ±8 mV | -2.12 to +1.88 mV | lane bench, schematic | met |
+| skew sweep: skews trained, and the worst miss of the model eye's centre | 8 of 8, at most 6 ps | 8 of 8 at tt, ss and ff, at most 3.31 ps | model bench, model | met |
+| clk_dly range at ff | at least 134 ps | 148.1 ps (139.1 at ff×2) | clk_dly deck | met |
+| clk_dly largest step at ss | at most 3.5 ps | 3.27 ps (3.05 at ss×2) | clk_dly deck | met |
+| serialiser errors, 8 GHz clock | 0 | 0 in 80 bits at tt, ss, ff and ss×2 | serialiser deck | met |
 | divider phase kept through a 5 ns clock stop, ±10 mV offset | kept | kept at tt, ss and ff | clk_rcv deck | met |
 | clk_rcv duty-cycle error | at most 2% | under 0.5% at tt, ss and ff | clk_rcv deck | met |
+| the lane, slicer, clk_dly and serialiser rows again with doubled wire loads | as above | all met (datasheet, doubled wire loads) | lane, slicer, clk_dly and serialiser, schematic | met |
 
-The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate, and the model makes no noise or jitter.
+The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate, and the model makes no noise or jitter. The first word after electrical idle carries 4 or 5 errors at every corner, because the driver's common mode steps when data resumes (datasheet, electrical idle).
 
 | Block | Verified to | Missing |
 |---|---|---|
-| transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner and with doubled wire loads; serialiser at 8 GHz at tt, ss and ff | crossed corners |
-| receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims, residual offset at the lane's draw | the slicer bench over 20 seeds; the idle bench; crossed corners |
-| clk_dly | range, step and monotonic on rows; trained within 2.5 ps of the eye's centre at every corner | crossed corners |
-| logic (rtl/) | 43 cases around the model, reset test, training from cold at every corner | the OpenROAD flow and its slack |
-| model (model/) | eye within 3.3% of the transistor lane, training instant within 2.5 ps of the transistor eye's centre | runs of 10^6 bits |
+| transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner, with doubled wire loads and at the four crossed corners; serialiser at 8 GHz | clk_rcv's deck fails numerically at ss with fast passives (the serialiser and lane run clean there); a driver common mode held through idle |
+| receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims; offset after the logic's trim over 20 seeds at every corner and with doubled loads; 200 ns of idle at every corner; 100 seeds at ss | the trim's reach at ff with slow passives (28 / 31 mV against 40) |
+| clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; trained within 1.2 ps of the eye's centre at every corner | |
+| logic (rtl/) | 43 cases around the model, reset test, training from cold at every corner and crossed corner | the OpenROAD flow and its slack |
+| model (model/) | eye within 4.6% of the transistor lane at every corner and within 7.3% at the crossed corners | runs of 10^6 bits |
 
-Every unmet row and every part not built yet stands in `signoff/pending` with its reason: the slicer and idle benches, the logic's OpenROAD flow, the planted faults, the link budget script, the crossed corners, the long model runs, the two-core timing target, and the lane's warm-up, whose first and last PRBS7 periods differ by more than the 3 mV planned at ss.
+Every unmet row and every part not built yet stands in `signoff/pending` with its reason: the logic's OpenROAD flow, the planted faults, the link budget script, the long model runs, the two-core timing target, the two findings at the crossed corners, and the CPU shares of the model, slicer and idle benches, whose whole run already takes about 189 CPU-min before the flow and the faults.
 
 The datasheet (`doc/datasheet.md`) gives the blocks, the logic, the model and their figures. The design notes (`doc/design_notes.md`) record each failure met on the way, and the review table (`doc/design_review.rst`) lists the faults found in the plan with the test that covers each.
 
@@ -76,6 +79,9 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `make logic` | the logic bench (both controllers around the model) and the reset test |
 | `make params` | regenerates the logic bench's model parameters (`tests/cases/model_tt.params`) from fresh block runs at tt |
 | `make drift` | the sampling point's drift with the two dies' supplies, for the timing budget (outside CI) |
+| `make margins` | 100 mismatch seeds through the slicer bench at ss; writes `doc/results/slicer_margin_ss.md` (outside CI) |
+| `make crossed` | every bench with corners at the four crossed corners; writes `doc/results/crossed.md` and `crossed.csv` (outside CI) |
+| `make margin-plot` | the lane at tt, ss, ff and ss×2, plotted with the crossed corners in `doc/plots/margins.png` (outside CI); `python3 benches/margin_plot.py --from-signoff build/signoff/lane/spec` takes the four lane points from a whole signoff run instead |
 | `make unit` | the RTL's own development testbench (outside CI) |
 | `make test` | the measurement tests, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
 
@@ -87,10 +93,10 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 |---|---|
 | `circuits/` | one leaf block a file, `lane_tx.sp` and `lane_rx.sp` above them; `behavioural/` holds twins used only for bring-up |
 | `channel/` | the interposer route and its fit |
-| `benches/` | the lane and model bench, the block runs behind the model, the logic bench, the block decks, and the measurement code in `measure/` |
+| `benches/` | the lane and model bench, the block runs behind the model, the slicer, idle and logic benches, the block decks, the crossed-corner runner, and the measurement code in `measure/` |
 | `rtl/` | the logic of both dies: gearboxes, TX and RX controllers, sideband |
 | `model/` | the real-number model of every block and the route, its fit to the block runs, and the training runner |
 | `tb/` | the testbenches around the model: training, replay of the lane, the logic bench's cases, the reset test, the RTL's development testbench |
 | `signoff/` | `lane.toml`, the locked `lane.limits.toml`, and `pending` |
-| `tests/` | tests of the measurement code and of the reset test; `cases/` holds the logic bench's model parameters, `faults/` a deliberate-bug patch |
-| `doc/` | datasheet, design notes, review table, plots |
+| `tests/` | tests of the measurement code, of the reset test and of the slicer bench's calibration search against the RTL's; `cases/` holds the logic bench's model parameters, `faults/` a deliberate-bug patch |
+| `doc/` | datasheet, design notes, review table, plots; `results/` holds the tables that the make targets outside CI write |

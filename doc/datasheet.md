@@ -6,24 +6,24 @@ The transmitter is a capacitive-resistively driven wire after J. Bae, J.-Y. Kim 
 
 ## Lane
 
-Figures from the lane bench (`benches/lane.py`) at each locked corner, run on 2026-12-21. ss×2 is the slow corner with every local wire load doubled. The transistor figures are schematic. The codes come from the logic trained on the model at the same corner, and the model's eye is the model's over the same bits.
+Figures from the lane bench (`benches/lane.py`) at each locked corner, from a whole `signoff run` of the tree that CI checks, on 2026-12-21. ss×2 is the slow corner with every local wire load doubled. The transistor figures are schematic. The codes come from the logic trained on the model at the same corner, and the model's eye is the model's over the same bits.
 
 | Figure | Limit | tt | ss | ff | ss×2 |
 |---|---|---|---|---|---|
 | bit errors, PRBS7 with both neighbouring pairs switching, on word boundaries (schematic) | 0 | 0 | 0 | 0 | 0 |
 | bits compared | at least 254 | 254 | 254 | 254 | 254 |
 | best bit lag off the trained word boundary (schematic) | 0 | 0 | 0 | 0 | 0 |
-| edges of pair A / pair B in the window | at least 100 | 129 / 129 | 128 / 129 | 129 / 129 | 129 / 129 |
-| eye height at the slicer input (mV, schematic) | at least 60 at ss | 369.51 | 225.37 | 511.97 | 227.26 |
-| eye width at the slicer input (UI, schematic) | at least 0.5 at ss | 0.906 | 0.866 | 0.922 | 0.856 |
-| eye over the first / last PRBS7 period (mV, schematic) | | 372.50 / 370.01 | 231.93 / 225.37 | 520.85 / 512.25 | 228.80 / 227.26 |
-| eye height over the same bits (mV, model) | | 368.25 | 220.89 | 523.28 | 219.75 |
-| model against schematic, eye height (%) | within ±20 | -0.34 | -1.99 | 2.21 | -3.31 |
-| trained sampling instant against the eye's centre, slicer A / B (ps) | at most 6 | -0.64 / -0.67 | 2.43 / 2.30 | -1.96 / -1.98 | -0.35 / -0.44 |
-| residual offset at the pads with the trained trim, slicer A / B (mV, schematic) | within ±8 | -1.07 / -0.10 | -0.88 / -1.27 | -1.07 / -1.27 | 0.29 / -1.46 |
-| energy, TX and RX with clock buffers (pJ/b, schematic) | at most 0.6 at tt | 0.1037 | 0.0902 | 0.1418 | 0.0860 |
-| trained trims A / B, delay code, Rp code (model) | | 36 / 32, 12, 4 | 36 / 30, 47, 4 | 36 / 32, 21, 4 | 37 / 30, 17, 4 |
-| CPU time of the run (s) | | 976 | 922 | 1058 | 969 |
+| edges of pair A / pair B in the window | at least 100 | 128 / 128 | 128 / 129 | 129 / 129 | 129 / 129 |
+| eye height at the slicer input (mV, schematic) | at least 60 at ss | 316.90 | 194.45 | 442.64 | 196.32 |
+| eye width at the slicer input (UI, schematic) | at least 0.5 at ss | 0.906 | 0.867 | 0.922 | 0.858 |
+| eye over the first / last PRBS7 period (mV, schematic) |  | 318.72 / 317.12 | 195.21 / 194.63 | 449.95 / 443.42 | 197.18 / 196.32 |
+| eye height over the same bits (mV, model) |  | 312.65 | 187.86 | 446.07 | 187.29 |
+| model against schematic, eye height (%) | within ±20 | -1.34 | -3.39 | 0.77 | -4.60 |
+| trained sampling instant against the eye's centre, slicer A / B (ps) | at most 6 | 0.16 / 0.13 | 0.93 / 0.80 | -1.19 / -1.18 | -1.06 / -1.16 |
+| residual offset at the pads with the trained trim, slicer A / B (mV, schematic) | within ±8 | -2.12 / -1.13 | -1.88 / -1.13 | -0.88 / 1.88 | -2.12 / -1.13 |
+| energy, TX and RX with clock buffers (pJ/b, schematic) | at most 0.6 at tt | 0.1150 | 0.0908 | 0.1434 | 0.0867 |
+| trained trims A / B, delay code, Rp code (model) |  | 35 / 31, 35, 4 | 35 / 30, 44, 4 | 35 / 32, 20, 4 | 35 / 30, 15, 4 |
+| CPU time of the run (s) |  | 1005 | 941 | 1065 | 925 |
 
 ![Slicer input eye at tt](plots/eye_tt.png)
 
@@ -33,7 +33,42 @@ The lane bench first runs the model bench's part: the block simulations, the fit
 
 A run starts in electrical idle, leaves it, and compares 254 bits after a warm-up of at least 64. The receiver's bit order within each ck4r cycle comes from the receiver's own timing in the model's parameters, and the words are framed with the slip and the word phases that the logic found on the model, so the compared bits must lie on the trained word boundaries: the errors are counted at the best lag that keeps a word boundary on a word boundary, and the bench also prints how far the best free lag lies from one. The same stimulus replayed on the model gives the model's eye over the same bits and its own bit compare (no error at any corner). The eye is the inner opening at the slicer input, the energy comes from the TX and RX supplies over the same window, clock buffers included, and the trained sampling instant is each slicer's clock crossing plus its measured aperture. The residual offsets come from a separate bisection of each slicer's trip point at the pads with its trained trim, through rx_afe at the lane's draw; `cal` is low there, because its short after the coupling capacitors removes any test step at the pads. The run uses one fixed mismatch draw (seed 1, 7.07 mV on each device of each matched pair).
 
-At ss the eye over the first compared PRBS7 period lies 6.6 mV above the eye over the last, more than the 3 mV that the warm-up was sized for. ngspice's transient operating point leaves rx_afe's common mode about 0.25 V above its DC point, and it settles over several nanoseconds. This stands open in signoff/pending.
+At ss the eye over the first compared PRBS7 period lies 0.58 mV above the eye over the last (0.86 mV at ss×2), within the 3 mV that the warm-up was sized for. With rx_afe's earlier 1.2 kΩ loads the two lay 6.6 mV apart at ss: ngspice's transient operating point leaves rx_afe's common mode above its DC point, and the lower gain of the present loads passes less of its settling to the slicer input. At ff they still lie 6.5 mV apart.
+
+## Offset calibration
+
+Figures from the slicer bench (`benches/slicer.py`) at each locked corner, schematic, in the whole `signoff run` of 2026-12-21. The bench draws 20 named mismatch seeds (101 to 120) over rx_afe and both slicers, 7.07 mV on each device of each matched pair as the lane's draw does, and builds one receiver a seed: the pads, rx_afe and both slicers with their SR latches. With `cal` asserted, both slicers of a receiver run the logic's calibration, a successive approximation with one decision a step on the noiseless transistors, clocked as in the lane: each slicer precharges for half a clock period and samples as the other starts to precharge. A code at 0 or 63 counts as a failed sample. With `cal` low, each slicer's trip point at the pads is then bisected at its code to 0.5 mV, and at codes 0, 32 and 63 to 2 mV, with the other slicer's clock held low so that its kickback stays out of the trip point. The residual is reported at its bracket's worse end, and each span at its brackets' centres less one resolution.
+
+| Figure | Limit | tt | ss | ff | ss×2 |
+|---|---|---|---|---|---|
+| worst residual offset at the pads after the logic's search, bracket end (mV) | at most 8 | 4.50 | 3.50 | 3.00 | 3.50 |
+| seeds trimmed without a code at a rail | at least 20 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 |
+| smallest trim span up / down over the seeds (mV) | at least 40 | 41.0 / 46.0 | 48.0 / 53.0 | 43.0 / 47.0 | 47.0 / 52.0 |
+| nominal receiver's trim span up / down (mV) |  | 51.0 / 52.0 | 56.0 / 59.0 | 49.0 / 57.0 | 55.0 / 58.0 |
+| untrimmed offset at code 32, sigma / worst (mV) |  | 11.29 / 26.39 | 13.59 / 30.29 | 11.13 / 25.55 | 13.85 / 29.61 |
+| transients / receiver runs |  | 28 / 689 | 25 / 662 | 25 / 674 | 25 / 671 |
+| CPU time of the run (s) |  | 540 | 548 | 459 | 595 |
+
+The bench's search and the RTL's calibration are the same algorithm: a short test (`tests/test_sar_search.py`) runs both against shared tables of decisions, with uneven steps, codes out of order and both rails, and asserts the same codes and, at a rail, the calibration's error state. The majority vote of the RTL decides nothing on noiseless transistors, because every decision of a step is the same.
+
+The residuals' centres lie between -4.25 and +1.75 mV, and their mean is -0.8 to -1.1 mV at every corner (about three quarters of the slicers read below zero), because the code is found with `cal` shorting the pair after the coupling capacitors and both slicers clocked, while the residual is taken from a step at the pads with the other slicer idle. Every other code step is about 3 mV at the pads (the varactors go 1, 3, 6, 12, 24 and 48 fins).
+
+The make target `margins` runs the same bench over 100 seeds (101 to 200) at ss (2026-12-21, schematic, 3,804 CPU-s; `doc/results/slicer_margin_ss.md` holds the histogram). None of its 200 slicers trimmed to a rail: the codes lie between 17 and 51. The worst residual is 5.0 mV at its bracket's end, and the residuals' mean and sigma are -1.07 and 1.16 mV. The untrimmed offset at code 32 has a sigma of 13.5 mV at the pads, a little above the 13 mV that the plan budgeted for the whole path, and a worst of 41.3 mV, still inside the trim's reach at ss. The smallest spans are 48 and 49 mV.
+
+## Electrical idle
+
+Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic, in the whole `signoff run` of 2026-12-21. The bench makes its own block runs, fit and training on the model, as the lane bench does, and takes the trims and Rp code that the logic found there. Its deck holds the data path only: serial data from a kit BUFx2 cell into tx_drv, crdw and crdw_bias, the route with both neighbouring pairs held static behind their nominal network, and rx_afe, both slicers and their SR latches at the lane's draw. The slicer clocks come from the bench, rail to rail through 200 Ω, and run throughout. They are placed at the sampling instant that the logic trained on the model, taken against this deck's own eye centre, which a short run of the data path alone gives. PRBS7 runs for a warm-up of 64 bits and 127 compared bits, then tx_drv's `idle` holds the wires for 200 ns, then PRBS7 resumes with a run of seven ones in word 3, and eight words are compared at the bit lag found before idle. The serialiser, the TX clock path, clk_rcv, clk_dly and the aggressors' switching stay out of the deck, which takes about 1.5 CPU-s a simulated nanosecond at a 4 ps time step.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| first word from which every later word is error-free | at most 3 | 2 | 2 | 2 |
+| electrical idle (ns) | at least 200 | 200.0 | 200.0 | 200.0 |
+| words compared after idle | at least 8 | 8 | 8 | 8 |
+| errors before idle, in bits |  | 0 in 127 | 0 in 127 | 0 in 127 |
+| errors after idle, all in word 1 |  | 5 | 4 | 4 |
+| CPU time of the run (s) |  | 763 | 740 | 837 |
+
+Word 1 after idle carries errors at every corner. tx_drv holds both outputs low in idle, so the driver's common mode steps from 0 to mid-supply when data resumes, crdw's series capacitors carry the step onto the wires, and rx_afe, whose common-mode rejection is poor, pulls the slicer inputs' common mode far below its operating point for about nine bits. Both slicer outputs then stay high, and the SR latches keep their last state, although the differential input is already there. Every later word is clean. A driver that holds its common mode at mid-supply in idle, or an input stage with common-mode feedback, would remove the word-1 errors. Neither is built, so send no payload in the first word after electrical idle.
 
 ## Training logic
 
@@ -86,25 +121,25 @@ The register port of `rx_ctrl` runs on the RX word clock. A write takes effect a
 
 ### Training on the model
 
-Figures from the model bench (`benches/lane.py --model`) at each locked corner, run on 2026-12-21, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep shifts the forwarded clock against the data in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
+Figures from the model bench (`benches/lane.py --model`) at each locked corner, in the whole `signoff run` of 2026-12-21, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep shifts the forwarded clock against the data in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| training from cold (word clocks) | at most 2,000 | 1216 | 1179 | 1209 |
+| training from cold (word clocks) | at most 2,000 | 1191 | 1180 | 1212 |
 | done with no time-out or failure | 1 | 1 | 1 | 1 |
-| trims A / B, delay code, slip | | 36 / 32, 12, 8 | 36 / 30, 47, 6 | 36 / 32, 21, 8 |
-| eye at the slicer input over 320 bits of scrambled payload (mV) | | 334.58 | 200.36 | 477.52 |
+| trims A / B, delay code, slip | | 35 / 31, 35, 7 | 35 / 30, 44, 6 | 35 / 32, 20, 8 |
+| eye at the slicer input over 320 bits of scrambled payload (mV) | | 283.87 | 169.98 | 405.74 |
 | skews trained, of 8 | 8 | 8 | 8 | 8 |
-| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 1.95 | 1.28 | 3.20 |
-| CPU time of the run (s) | | 295 | 287 | 307 |
+| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 1.08 | 2.08 | 3.31 |
+| CPU time of the run (s) | | 321 | 317 | 345 |
 
 ![Training from cold on the model at tt](plots/training_tt.png)
 
 The trace shows the sequence at tt: the wake, the calibration with `cal` asserted and both trims searched at once, the search with both trims raised by the margin, the coarse codes and the odd codes beside the clean run, then alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
 
-The logic bench (`benches/logic.py`, model at tt's fitted parameters, run on 2026-12-21) runs 43 cases of both controllers around the model, each with its assertions, and the reset test: no failure, `cal_fail_caught` 1 and no unknown output (79 to 127 CPU-s, depending on the other runs beside it). The cases are training from cold; an offset 15 mV beyond the model's trim span in each polarity (both end in ERROR with the calibration cause) and one 5 mV inside it (calibrates); the eye cut by each end of the delay table; all 16 word latencies with both divider phases, with counting and all-zero payload compared word by word after the descrambler; the dies leaving reset far apart in either order and each die reset alone after DONE, with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed; a transmitter that never acknowledges; scrambled zeros before and after a re-centring burst (longest run 18 UI against the 197 UI that the coupling holds at tt); and 25 ps of clk_dly drift followed by re-centring without a payload error. An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits).
+The logic bench (`benches/logic.py`, model at tt's fitted parameters, run on 2026-12-21) runs 43 cases of both controllers around the model, each with its assertions, and the reset test: no failure, `cal_fail_caught` 1 and no unknown output (88 to 128 CPU-s, depending on the other runs beside it). The cases are training from cold; an offset 15 mV beyond the model's trim span in each polarity (both end in ERROR with the calibration cause) and one 5 mV inside it (calibrates); the eye cut by each end of the delay table; all 16 word latencies with both divider phases, with counting and all-zero payload compared word by word after the descrambler; the dies leaving reset far apart in either order and each die reset alone after DONE, with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed; a transmitter that never acknowledges; scrambled zeros before and after a re-centring burst (longest run 18 UI against the 202 UI that the coupling holds at tt); and 25 ps of clk_dly drift followed by re-centring without a payload error. An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits).
 
-The drift case applies 25 ps at 0.01 ps a word clock with a re-centring interval of 160 word clocks: one burst every 288 word clocks, 2.9 ps of drift between bursts, and the delay code moved from 12 to 6 with no payload error. Note that re-centring follows the eye only within the clean run that the search found: after this drift the run at tt reaches code 0, so a larger drift in the same direction needs a new search, which the restart bit starts.
+The drift case applies 25 ps at 0.01 ps a word clock with a re-centring interval of 160 word clocks: 9 bursts over the 2,500 word clocks of the drift, and the delay code moved from its trained 36 to 21 with no payload error, the clean run then spanning codes 17 to 37. Note that re-centring follows the eye only within the delay table: a drift that carries the clean run to either end of the table needs a new search, which the restart bit starts.
 
 ## Real-number model
 
@@ -131,7 +166,7 @@ The model has no noise, no jitter and no crosstalk: its eye is the deterministic
 
 ### Fitted parameters
 
-From the model bench (`benches/lane.py --model`), run on 2026-12-21, model.
+From the model bench (`benches/lane.py --model`) in the whole `signoff run` of 2026-12-21, model.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
@@ -143,38 +178,38 @@ From the model bench (`benches/lane.py --model`), run on 2026-12-21, model.
 | tx_drv edge time constant (ps) | 14.5 | 19.0 | 12.0 |
 | crdw gain | 0.201 | 0.167 | 0.231 |
 | crdw zero / pole (ps) | 70 / 109 | 70 / 109 | 64 / 100 |
-| rx_afe gain | 1.49 | 1.15 | 1.75 |
-| rx_afe pole (ps) | 3.0 | 4.0 | 2.0 |
-| rx_afe coupling time constant (ns) | 5.50 | 5.50 | 5.66 |
+| rx_afe gain | 1.26 | 0.98 | 1.50 |
+| rx_afe pole (ps) | 2.5 | 3.5 | 2.0 |
+| rx_afe coupling time constant (ns) | 5.50 | 5.50 | 5.35 |
 | RX clk_rcv latency (ps) | 23.3 | 27.5 | 20.5 |
-| ckb offset (ps) | -0.05 | -0.12 | -0.03 |
-| RX div2 latency (ps) | 42.0 | 56.9 | 33.0 |
-| slicer aperture (ps) | 6.7 | 8.2 | 5.7 |
-| slicer and latch decision time at 50 mV (ps) | 28.2 | 36.2 | 22.8 |
-| whole-path offset, slicer A / B (mV at the slicer input) | -9.8 / -1.1 | -8.7 / 2.9 | -11.6 / -1.3 |
+| ckb offset (ps) | -0.05 | -0.14 | -0.02 |
+| RX div2 latency (ps) | 42.0 | 56.8 | 33.0 |
+| slicer aperture (ps) | 7.9 | 9.4 | 6.5 |
+| slicer and latch decision time at 50 mV (ps) | 32.1 | 40.5 | 26.3 |
+| whole-path offset, slicer A / B (mV at the slicer input) | -8.9 / 1.3 | -8.1 / 3.4 | -10.4 / -1.5 |
 | demux capture after ck4r rises (ps) | 14.9 | 18.9 | 10.9 |
-| clk_dly delay at codes 0 / 15 / 47 / 63 (ps) | 121.2 / 155.8 / 239.0 / 282.1 | 162.8 / 202.7 / 292.6 / 336.9 | 95.5 / 124.7 / 198.1 / 237.3 |
-| trim shift at codes 0 / 16 / 48 / 63 (mV at the slicer input) | -71.0 / -35.0 / +34.8 / +69.0 | -63.0 / -31.2 / +30.8 / +61.0 | -83.8 / -41.0 / +41.2 / +82.2 |
-| fit of the chain to the transmit run, rms (mV) | 15.4 | 23.3 | 14.0 |
+| clk_dly delay at codes 0 / 15 / 47 / 63 (ps) | 121.4 / 157.4 / 244.0 / 288.8 | 163.1 / 204.6 / 297.9 / 343.8 | 95.6 / 125.9 / 202.4 / 243.3 |
+| trim shift at codes 0 / 16 / 48 / 63 (mV at the slicer input) | -83.6 / -41.0 / +40.8 / +80.2 | -74.6 / -36.6 / +37.0 / +72.0 | -98.2 / -47.6 / +47.6 / +93.8 |
+| fit of the chain to the transmit run, rms (mV) | 12.6 | 19.2 | 11.9 |
 
-The fitted zero and pole of crdw lie near 70 and 110 ps. The single pair that fits the near-end pads best is the wire charging through the source resistance, because Rp's own pair nearly cancels (Cs over the route's load and the load resistor over Rp plus that resistor are both about 0.2). The route's taps, fitted from the crdw model's output to the far-end pads, take up what the pair leaves out, so the chain from the driver to the slicer input fits the transmit run as the last row shows. The coupling's time constant is fitted from a 5 ns record with two 24-bit runs and lies within 11% of the rx_afe deck's (5.3, 5.05 and 5.1 ns at tt, ss and ff).
+The fitted zero and pole of crdw lie near 70 and 110 ps. The single pair that fits the near-end pads best is the wire charging through the source resistance, because Rp's own pair nearly cancels (Cs over the route's load and the load resistor over Rp plus that resistor are both about 0.2). The route's taps, fitted from the crdw model's output to the far-end pads, take up what the pair leaves out, so the chain from the driver to the slicer input fits the transmit run as the last row shows. The coupling's time constant is fitted from a 5 ns record with two 24-bit runs and lies within 9% of the rx_afe deck's (5.27, 5.03 and 5.07 ns at tt, ss and ff).
 
 The delay table interpolated between codes 0, 15, 47 and 63 was checked once against the 64-code clk_dly deck: it lies within 0.91 ps at tt and 0.79 ps at ss (block run rx_clock against clk_dly.sp, schematic, 2026-12-21), and the table itself, less the lane's heavier load (2.5 ps at tt, 4.1 ps at ss), within 0.79 and 0.93 ps.
 
 ## Timing budget
 
-The sampling instant is budgeted against the designed eye at ss, 0.866 UI on the trained codes (lane bench, ss, schematic), which leaves ±27.1 ps around its centre.
+The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the trained codes (lane bench, ss, schematic), which leaves ±27.1 ps around its centre.
 
 | Term | ps | Source |
 |---|---|---|
-| duty error of the slicer clocks | 2.5 | budget; ckb rises -0.12 ps from half a period after ck at ss (block run rx_clock) |
-| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.15 ps at ss (clk_dly deck) |
-| trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 2.43 ps over the corners above |
-| slicer aperture | 4 | budget; the aperture's offset itself (5.7 to 8.2 ps) is part of the model's sampling instant |
+| duty error of the slicer clocks | 2.5 | budget; ckb rises -0.14 ps from half a period after ck at ss (block run rx_clock) |
+| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.27 ps at ss (clk_dly deck) |
+| trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 1.19 ps over the corners above |
+| slicer aperture | 4 | budget; the aperture's offset itself (6.5 to 9.4 ps) is part of the model's sampling instant |
 | drift between re-centrings | 4 | set by the re-centring interval below |
 | total | 18.25 | ±27.1 ps available, so 8.8 ps spare |
 
-The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path (clk_rcv and clk_dly at code 32) moved 25.43 ps and the eye at the slicer input, behind the TX data path, moved 6.09 ps. With the two supplies moving apart, the sampling instant moves 31.52 ps against the eye for 70 mV, or 0.315 ps a microsecond at the stated slew. Temperature adds 16.1 ps over 100 °C (clk_dly deck), 0.0016 ps a microsecond, which is negligible. The 4 ps term therefore allows 12.6 µs between bursts. Set the re-centring interval to 10,000 word clocks (10 µs, 3.2 ps of drift). A burst takes about 128 word clocks in the logic bench's drift case, so re-centring takes about 1.3% of the payload time.
+The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path (clk_rcv and clk_dly at code 32) moved 25.86 ps and the eye at the slicer input, behind the TX data path, moved 6.07 ps. With the two supplies moving apart, the sampling instant moves 31.93 ps against the eye for 70 mV, or 0.319 ps a microsecond at the stated slew. Temperature adds 16.1 ps over 100 °C (clk_dly deck, run before its slots grew by 4%, which moves this by about as much), 0.0016 ps a microsecond, which is negligible. The 4 ps term therefore allows 12.5 µs between bursts. Set the re-centring interval to 10,000 word clocks (10 µs, 3.2 ps of drift). A burst takes about 128 word clocks in the logic bench's drift case, so re-centring takes about 1.3% of the payload time.
 
 ## Interface
 
@@ -208,8 +243,8 @@ The forwarded clock keeps running through electrical idle, and only the data sto
 | tx_drv | d idle outp outn vdd vss | complement generator and tapered chains, both outputs low in idle |
 | crdw | dp dn wp wn rp0 rp1 rp2 vdd vss | 100 Ω series, Cs 250 fF, Rp a fixed transmission gate in series with coded gates of 1, 2 and 4 fins |
 | crdw_bias | dp dn wp wn vdd vss | 2 kΩ from each wire to a centre tap held by a push-pull transconductor, pull-up active in idle |
-| rx_afe | inp inn outp outn cal vdd vss | 100 fF coupling, 50 kΩ bias to the load midpoint, one 16-fin inverter a side into 1.2 kΩ loads, cal gate between the inputs |
-| slicer | inp inn ck t0..t5 outp outn vdd vss | StrongARM with a 12-fin SLVT pair, trim by binary varactors on the X nodes |
+| rx_afe | inp inn outp outn cal vdd vss | 100 fF coupling, 50 kΩ bias to the load midpoint, one 16-fin inverter a side into 1.0 kΩ loads, cal gate between the inputs |
+| slicer | inp inn ck t0..t5 outp outn vdd vss | StrongARM with a 12-fin SLVT pair, trim by varactors of 1, 3, 6, 12, 24 and 48 fins on the X nodes |
 | sr_latch | s r q qb vdd vss | NAND latch, active-low inputs from the slicer |
 | demux2 | d ckp ckn q0 q1 vdd vss | static latches, q0 takes d at the rising edge of ckp and q1 at the falling edge |
 | clk_dly | inp inn outp outn c0..c5 vdd vss | two 16-stage inverter chains with switched capacitors on every stage, cross-coupled every four stages |
@@ -231,18 +266,18 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | far-end eye, PRBS7 (mV) | 262 | 197 | 320 | tx_driver.sp |
 | driver p/n skew (ps) | 0.63 | 0.68 | 0.52 | tx_driver.sp |
 | far-end differential in idle (mV) | 1.1 | 1.2 | 1.2 | tx_driver.sp |
-| rx_afe coupling time constant (UI) | 84.6 | 80.8 | 81.5 | rx_afe.sp |
-| rx_afe droop over a 7-UI run (%) | 6.8 | 7.4 | 7.1 | rx_afe.sp |
-| rx_afe gain one UI after a step | 1.47 | 1.21 | 1.77 | rx_afe.sp |
-| slicer trim span up / down, at the pads (mV) | 44.1 / 45.3 | 46.5 / 48.2 | 44.6 / 45.7 | slicer_dev.sp |
-| slicer 10 mV to a tenth of the supply (ps) | 29.3 | 37.1 | 24.2 | slicer_dev.sp |
+| rx_afe coupling time constant (UI) | 84.3 | 80.5 | 81.2 | rx_afe.sp |
+| rx_afe droop over a 7-UI run (%) | 6.9 | 7.4 | 7.1 | rx_afe.sp |
+| rx_afe gain one UI after a step | 1.24 | 1.02 | 1.50 | rx_afe.sp |
+| slicer trim span up / down of the nominal receiver, at the pads (mV) | 51.0 / 52.0 | 56.0 / 59.0 | 49.0 / 57.0 | slicer.py |
+| slicer 10 mV to a tenth of the supply (ps) | 34.4 | 42.8 | 28.7 | slicer_dev.sp |
 | demux errors in 148 bits | 0 | 0 | 0 | rx_demux.sp |
 | demux outputs stable before / after ckp rising (ps) | 89.1 / 152.9 | 74.2 / 163.3 | 97.9 / 146.1 | rx_demux.sp |
-| clk_dly range, code 63 less code 0 (ps) | 161.1 | 174.2 | 142.2 | clk_dly.sp |
-| clk_dly largest step (ps) | 3.10 | 3.15 | 2.90 | clk_dly.sp |
-| clk_dly duty-cycle error, worst code (%) | 0.82 | 0.82 | 0.74 | clk_dly.sp |
+| clk_dly range, code 63 less code 0 (ps) | 167.7 | 180.9 | 148.1 | clk_dly.sp |
+| clk_dly largest step (ps) | 3.26 | 3.27 | 3.06 | clk_dly.sp |
+| clk_dly duty-cycle error, worst code (%) | 0.83 | 0.73 | 0.75 | clk_dly.sp |
 
-Over the five mismatch seeds of slicer_dev.sp, the untrimmed offset of the whole receiver path (rx_afe and slicer), referred to the pads, has a sigma of 7.9 mV at tt, 9.1 mV at ss and 7.4 mV at ff, and at worst 11.9 mV. A 20-seed variant of that deck, which is not committed, gave 10.9 mV at tt against the budget of 13 mV. The specification's slicer bench, with its residual after the logic's trim search, is not built yet.
+The rx_afe, slicer and clk_dly figures are from runs of their decks on 2026-12-21 with the circuits as they stand; the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
 
 ## Route
 
@@ -250,42 +285,87 @@ The route model (`channel/interposer.sp`) holds six wires, 3 mm long, as coupled
 
 ![Route loss and crosstalk](plots/route_loss.png)
 
+## Crossed corners
+
+The locked corners pair slow transistors with the low supply, the high temperature and the slow passives, and fast with fast. Every bench with corners also ran once, outside CI, at four crossings that the specification's ranges allow (`make crossed`, 2026-12-21, schematic and model as each bench is): slow and cold (ss models, 0.665 V, 0 °C), fast and hot at the low supply (ff models, 0.665 V, 100 °C), and the passives against the transistors (ss with rscale and cscale 0.8, ff with both at 1.2). The whole table, with every row and the CPU time of each run, is in `doc/results/crossed.md`. The slicer bench first stopped at ss with fast passives on a slicer whose input lay at its trip point and whose outputs had not split when read; the bench now takes the way the outputs have split as the decision, and its rerun there is the one in the table.
+
+| Figure | Limit | slow and cold | fast and hot, low supply | ss, passives 0.8 | ff, passives 1.2 |
+|---|---|---|---|---|---|
+| lane errors in 254 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
+| lane eye height / width at the slicer input (mV / UI, schematic) | at least 60 / 0.5 at ss | 182.0 / 0.885 | 295.6 / 0.903 | 123.0 / 0.875 | 568.4 / 0.905 |
+| trained instant against the eye's centre (ps) | at most 6 | 0.66 | 2.28 | 0.99 | 0.63 |
+| model against schematic, eye height (%) | within ±20 | -6.01 | -2.55 | 0.39 | -7.24 |
+| training from cold, model bench (word clocks) | at most 2,000 | 1198 | 1212 | 1202 | 1209 |
+| slicer bench, worst residual (mV) | at most 8 | 4.0 | 4.5 | 5.5 | 4.0 |
+| slicer bench, smallest trim span up / down (mV) | at least 40 | 44 / 51 | 56 / 58 | 70 / 76 | **28 / 31** |
+| first clean word after 200 ns idle | at most 3 | 2 | 2 | 2 | 2 |
+| clk_dly range / largest step (ps) | | 174.0 / 3.18 | 178.1 / 3.41 | as ss | as ff |
+| serialiser errors in 80 bits | 0 | 0 | 0 | 0 | 0 |
+| clk_rcv duty-cycle error (%) and divider phase kept | at most 2, kept | 0.05, kept | 0.05, kept | deck fails | 0.14, kept |
+
+Two things failed at the crossings, and both stand in signoff/pending:
+
+- With ff transistors and both passives 1.2 the slicer trim's reach at the pads falls to 28 and 31 mV from mid-code. rx_afe's gain grows with its load resistors to about 1.8 there, and the trim sits behind rx_afe, so its reach referred to the pads shrinks by the same factor. The offset after trim still holds (4.0 mV), because the draws there need less than the reach. A trim whose reach follows rx_afe's gain, or a gain that moves less with the passives, would mend it; neither is built.
+- With ss transistors and both passives 0.8 the clk_rcv deck fails numerically on its first time step (every node goes to nan; the deck passes at rscale 0.9 and at 90 °C). The serialiser deck, which holds the same clk_rcv and div2, and the whole lane both run clean at that crossing, so the receiver itself works there.
+
+clk_dly and its deck hold no resistor, so the two crossings of the passives run it exactly as at ss and ff. signoff refuses a parameter that a deck's own text never names, although a block that the deck instantiates uses it, so the serialiser, clk_rcv and clk_dly decks ran at those crossings through `benches/corner.py` with the same header.
+
+![Lane eye at every corner, crossed corner and wire scale](plots/margins.png)
+
+The plot (`make margin-plot`) shows the lane's eye height and width on the trained codes at the locked corners, at ss with doubled wire loads and at the four crossings, against the specification's 60 mV and 0.5 UI.
+
 ## Doubled wire loads
 
-ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. At ss on the codes trained at the same loads, the lane's eye height moves from 225.37 to 227.26 mV, its width from 0.866 to 0.856 UI, the trained instant's miss of the eye's centre from 2.43 to 0.44 ps, and the energy from 0.0902 to 0.0860 pJ/b (lane bench, ss and ss×2, schematic). The slicer's trim span at ss with doubled loads is +44.8 / -45.7 mV against +46.5 / -48.2 mV with normal loads, and 10 mV reaches a tenth of the supply in 39.3 ps against 37.1 ps (slicer_dev.sp at ss, wirescale 2 and 1). The offset after trim with doubled loads needs the slicer bench, which is not built yet.
+ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. Each bench that judges a margin runs again with doubled loads at its binding corner, as rows of the project's configuration: the lane and the slicer bench at ss, clk_dly's range at ff and its step at ss, and the serialiser at ss. The codes are those that the logic trained at the same loads. The figures are from the whole `signoff run` of 2026-12-21, schematic.
 
-The doubled loads eat into the demux's timing. demux2 takes its input 11.1 ps before its capture clock's mid-supply fall at tt and 19.7 ps before it at ss×2 (block run demux), so at ss×2 it takes the data 90 ps after ck rises, while slicer B's next decision reaches its SR latch output 13 ps later. The order of the receiver's four bits holds at every corner, but a capture centred between the two slicers' decisions would leave about 31 ps on each side.
+| Figure | Limit | normal loads | doubled loads | Bench, corner |
+|---|---|---|---|---|
+| PRBS7 errors in 254 bits on the trained codes | 0 | 0 | 0 | lane, ss |
+| eye height at the slicer input (mV) | at least 60 | 194.45 | 196.32 | lane, ss |
+| eye width at the slicer input (UI) | at least 0.5 | 0.867 | 0.858 | lane, ss |
+| trained instant against the eye's centre, worse slicer (ps) | at most 6 | 0.93 | 1.16 | lane, ss |
+| model against schematic, eye height (%) | within ±20 | -3.39 | -4.60 | lane, ss |
+| worst residual offset after the logic's search (mV) | at most 8 | 3.50 | 3.50 | slicer, ss |
+| smallest trim span up / down over 20 seeds (mV) | at least 40 | 48.0 / 53.0 | 47.0 / 52.0 | slicer, ss |
+| clk_dly range, code 63 less code 0 (ps) | at least 134 | 148.1 | 139.1 | clk_dly, ff |
+| clk_dly largest step (ps) | at most 3.5 | 3.27 | 3.05 | clk_dly, ss |
+| serialiser errors in 80 bits | 0 | 0 | 0 | serialiser, ss |
+| energy, TX and RX with clock buffers (pJ/b) | | 0.0908 | 0.0867 | lane, ss |
+
+The doubled loads eat into the demux's timing. demux2 takes its input 11.1 ps before its capture clock's mid-supply fall at tt and 22.5 ps before it at ss×2 (block run demux, whole signoff run). With the first slicer sizing, slicer B's next decision reached its SR latch output only 13 ps after that capture at ss×2; the present slicer decides about 4 ps later at ss, which widens the gap by as much. The order of the receiver's four bits holds at every corner, but a capture centred between the two slicers' decisions would leave about 31 ps on each side.
 
 ## Energy
 
-The lane draws 0.1037 pJ/b at tt from both dies' supplies on its trained codes, clock buffers included, against a limit of 0.6 pJ/b and a stretch goal of 0.35 pJ/b (lane bench, tt, schematic). The delay line draws more at a higher delay code, so the figure moves with the trained code (0.114 pJ/b at code 37 in the first lane). The block decks split it roughly as below at tt.
+The lane draws 0.1150 pJ/b at tt from both dies' supplies on its trained codes (delay code 35), clock buffers included, against a limit of 0.6 pJ/b and a stretch goal of 0.35 pJ/b (lane bench, tt, schematic). The delay line draws more at a higher delay code, so the figure moves with the trained code (0.1037 pJ/b at code 12 before the slicer and rx_afe changes of this run). The block decks split it roughly as below at tt.
 
 | Part | fJ/b | Deck |
 |---|---|---|
 | tx_drv, crdw and crdw_bias | 51.9 | tx_driver.sp |
 | clk_rcv and div2, TX clock path | 7.0 | serialiser.sp |
 | serialiser, three ser_mux2 | 1.4 | serialiser.sp |
-| clk_dly at code 32 | 33.2 | clk_dly.sp (531 µW) |
+| clk_dly at code 32 | 33.8 | clk_dly.sp (541 µW) |
 | rx_afe | 3.6 | rx_afe.sp |
-| slicer, one decision a bit | 5.1 | slicer_dev.sp |
+| slicer, one decision a bit | 6.2 | slicer_dev.sp |
 | sr_latch and demux2 | 2.7 | rx_demux.sp (1.9 and 0.8) |
 
 The RX clock receiver and divider are not in a deck of their own and are left out of the split.
 
 ## Run times
 
-Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The lane, model and logic figures are from the runs named above, made on this machine with other runs beside them; the clk_dly, serialiser and channel figures are from the first lane's runs, and the clk_rcv figure from one run of its deck at tt on 2026-12-21. The lane and the model bench each start with the same block simulations (261 to 275 CPU-s a corner); the lane adds its training, the replay on the model and the residual-offset bisection to its transistor deck. The plan's share of each run is beside it.
+Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The command benches' figures are their own `cpu_seconds` in the whole `signoff run` of 2026-12-21, made with the crossed-corner runs and the 100-seed slicer run beside it, so they read high by perhaps a fifth. The deck benches print no CPU time to signoff; their figures are from the crossed-corner runs of the same circuits (`doc/results/crossed.md`). The lane, the model bench and the idle bench each start with the same block simulations, fit and training. The plan's share of each run is beside it.
 
 | Run | Corners | CPU time each (s) | Total (min) | Planned total (min) |
 |---|---|---|---|---|
-| lane, model part and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 922 to 1058 | 65 | 76 |
-| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 287 to 307 | 15 | 12 |
-| logic bench and reset test | once | 79 to 127 | 2 | 2 |
-| clk_dly, 64 codes | ss, ff | 342 | 11 | 27 with the next three |
-| serialiser, 80 bits | tt, ss, ff | 36 | 2 | |
-| clk_rcv, duty and clock stops | tt, ss, ff | 90 | 5 | |
+| lane, model part and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 925 to 1065 | 66 | 76 |
+| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 317 to 345 | 16 | 12 |
+| slicer, 20 seeds | tt, ss, ff, ss×2 | 459 to 595 | 36 | 16 |
+| idle, model part and 200 ns of idle | tt, ss, ff | 740 to 837 | 39 | 24 |
+| logic bench and reset test | once | 128 | 2 | 2 |
+| clk_dly, 64 codes | ss, ff, ss×2, ff×2 | about 330 | 22 | 27 with the next three |
+| serialiser, 80 bits | tt, ss, ff, ss×2 | about 35 | 2 | |
+| clk_rcv, duty and clock stops | tt, ss, ff | about 120 | 6 | |
 | channel | tt | 6 | 0.1 | |
-| slicer, idle, flow, faults | | not built yet | | 82 |
-| total | | | 100 | 199 |
+| flow, faults | | not built yet | | 42 |
+| total | | | 189 | 199 |
 
-The model bench takes 4.8 to 5.1 CPU-min a corner here against its share of 4: its block simulations alone took 261 to 275 CPU-s with other runs beside them, against 178 to 207 CPU-s measured on a quieter machine. The whole run stays within its 200 CPU-min. On two cores the lane runs are the long pole, about 15 to 20 minutes of wall time each.
+The slicer, idle and model benches take more than their shares, and the whole run already stands at about 189 CPU-min before the flow and the faults, against 200 for everything; signoff/pending lists each. The slicer bench spends its time in some 670 short transients a corner (120 for the calibration search, about 160 for the residuals and about 330 for the trim spans), each about 0.7 CPU-s for a receiver. The idle bench spends about 5 CPU-min in its model part and the rest in the 200 ns deck at a 4 ps step.

@@ -250,3 +250,53 @@ ngspice's transient operating point leaves rx_afe's outputs near 0.69 V, against
 ### Demux capture taken at its clock node
 
 The model first took demux2's capture at the mid-supply fall of its capture clock ckb_l, 26 ps after ck4r rises at tt. At ss with doubled wire loads that put slicer B's new decision 7 ps ahead of the capture, so the model's receiver read its four bits in another order than the RX gearbox assumes, and training stopped in SEARCH with errors at every delay code. A deck of sixteen demux2 units with their data 3 ps apart shows that the latch takes its input 11 ps (tt) to 22 ps (ss with doubled loads) before that node crosses mid-supply, because the pass gates stop conducting while the clock is still falling. The model now adds this to the node timing of the rx_clock run, training finishes at ss with doubled loads, and the transistor lane there reads no error on the trained word boundaries. The capture still lies only about 13 ps ahead of slicer B's next decision at that corner (datasheet, doubled wire loads).
+
+## Slicer bench
+
+### Trim span short of 40 mV with mismatch
+
+The first slicer bench runs at tt found the trim's span at the pads down to 38.5 mV from mid-code for some mismatch draws, against 40 mV, while the nominal receiver spanned 43 and 45 mV. The draws that lose span lose it on both slicers of a receiver alike, so it is rx_afe's gain that moves the span referred to the pads. The varactors now go 1, 3, 6, 12, 24 and 48 fins instead of 1 to 32, with two fins in each centring device. That lengthened the span by about 16% rather than 50%, because the extra fins also load the X nodes that they trim, made every other code step twice as large, and made slicer B decide 4.3 ps later at ss (block run slicer, 40.5 against 36.2 ps).
+
+### Trip points moved by the partner slicer
+
+The span then depended on what the other slicer did. With the partner evaluating and starting to precharge as the measured slicer sampled, the nominal receiver's trips at codes 0 and 63 lay at -50.2 and +48.1 mV at tt, and with the partner's clock held low at -45.1 and +43.0 mV. A partner that has just decided kicks the shared rx_afe output back as it precharges, by an amount that follows its own decision, and at codes 0 and 63 that decision follows the test level, so the kickback entered the span. In the lane this kickback is intersymbol interference that the eye already contains. The bench now holds the partner's clock low for every trip point at the pads, and clocks both slicers as the logic's calibration does only for the calibration search. The trim's own reach, 43 mV at tt and 42.4 mV at ff, was then too close to 40 mV, so rx_afe's load resistors went from 1.2 to 1.0 kΩ: its gain one UI after a step is now 1.24, 1.02 and 1.50 at tt, ss and ff (rx_afe.sp), and the nominal trips at codes 0 and 63 lie at -53.0 and +50.7 mV at tt and -54.1 and +51.8 mV at ff.
+
+### Operating point lost at ff with the clocks high
+
+The slicer bench first held both clocks high at the operating point, which converged in a third of the Newton iterations. At ff one calibration round of twenty receivers then failed its operating point (gmin stepping, source stepping and the transient operating point all gave up at rx_afe's input node). Both clocks are now low at the operating point, as in the block runs, and each slicer makes one short decision of its own before its 62.5 ps of precharge.
+
+### Slicer still regenerating when read
+
+At ss a slicer whose input lies within a fraction of a millivolt of its trip point has not resolved 55 ps after it samples, and its SR latch can still be following a late decision when the clock falls. The bench read this as a failed run. It now takes the way the slicer's outputs have split as the decision, and keeps the SR latch only as the slicer's load. At ss with fast passives one slicer's outputs had still not split by a millivolt when read, and the bench stopped again; any split, even none, is now taken as the decision, because either answer keeps the trip point inside the bisection's last step, and only outputs that never left the supply fail the run.
+
+### Bench time
+
+With a 1 ps step everywhere, four seeds took 143 CPU-s at tt, about 12 CPU-min for 20. On that clocking, at tt with two seeds, a 0.5 ps run gave the same codes and trips as 1 ps, while 2 ps moved trips by up to 0.5 mV and one calibration code by one step. The residuals, which the limit judges, keep the 1 ps step, and the calibration search and the span trips take 2 ps. Each slicer has a receiver of its own for the pad steps, because a second pad level within one run leaves about 2% of the first on the coupling capacitors.
+
+## Idle bench
+
+### Slicers silent for the first word after idle
+
+In electrical idle tx_drv holds both outputs low. When data resumes the driver's common mode steps from 0 to mid-supply, and crdw's series capacitors carry the step onto the wires: in an idle bench run at tt, made before rx_afe's load resistors went to 1.0 kΩ, the far-end common mode moved from 375 mV late in idle to 447 mV over word 1, against 417 mV with data. rx_afe's coupling passes the step to its inverters, whose common-mode gain pulled the slicer inputs' common mode from 451 mV down to between 29 and 350 mV over word 1. Both slicer outputs then stayed at the supply for up to nine bits, so the SR latches kept their last state, although the differential input was already 95 to 150 mV. Word 1 carried 3 to 5 errors at tt, ss and ff, and every later word was clean (`first_clean_word` 2 against the limit of 3). A driver that holds its common mode at mid-supply in idle, or more common-mode rejection in rx_afe, would remove the word-1 errors. Neither is built, and the datasheet lists the word-1 errors as a limitation.
+
+### Time step in idle
+
+A 20 ns prototype of the idle deck took 4.2 CPU-s a simulated ns at a 1 ps step and 1.6 at 4 ps. Steps of 6 ps and more ended in a singular matrix with the slicer clocks running, whatever the solver and the options, and 5 ps took more Newton iterations than 4 ps. The bench holds 4 ps throughout. At tt its decisions before and after 10 ns of idle were the same, bit for bit, as at 1 ps.
+
+## Corners and wire loads
+
+### Delay range short with doubled wire loads at ff
+
+The new row that holds clk_dly's range at ff with every wire load doubled read 133.4 ps against 134 ps: the doubled wires dilute the switched slots (142.2 ps with normal loads). Every slot is now 4% larger, which gives 139.1 ps at ff×2, and the largest step at ss grows from 3.15 to 3.27 ps against 3.5 ps.
+
+### Delay deck too short for the slowest code
+
+With the larger slots, the clk_dly deck at ss×2 lost the falling edge of codes 61 to 63, whose delay then ran past the deck's 700 ps window, and the deck stopped with three failed measurements. The window is now 760 ps.
+
+### RX reset release keyed by the corner's name
+
+At the slow and cold crossing the block runs stopped because the RX reset crossed mid-supply 32.7 ps from a delay-line edge, closer than 40 ps. The release time came from a table keyed by the corner's name, while the delay line's speed follows the crossing's temperature and supply. The block runs now find the gap between two code-0 edges with a short run of the clock path and centre the release in it; the margin is 62.4 to 62.5 ps everywhere, and the locked corners' figures did not move.
+
+### Crossed corners run on a moving tree
+
+The first crossed-corner runs started while the slicer, rx_afe and the residual-offset bisection were still changing, and their lanes at ss failed in the bisection that was being rewritten. All crossings were run again on the circuits as they now stand, and `doc/results/crossed.md` holds only those runs.
