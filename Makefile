@@ -7,7 +7,8 @@ MODEL := build/model/tt
 PARAMS := build/params/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lane model logic params drift unit test tests signoff venv clean crossed margin-plot margins
+.PHONY: all lane model logic params drift unit test tests signoff venv clean crossed margin-plot margins budget prbs31 \
+        flow layout-plot two-cores
 
 all: test
 
@@ -44,6 +45,10 @@ params: venv
 drift: venv
 	python benches/drift.py --folder build/drift
 
+# link budget from the datasheet's figures, against the limits and signoff/pending
+budget: venv
+	python budget/link_budget.py
+
 # every bench with corners at the crossed corners, four runs at once (not in CI)
 crossed: venv
 	python benches/crossed.py $(BENCHES)
@@ -62,6 +67,21 @@ margins: venv
 	python benches/slicer_margin.py $(MARGINS) doc/results/slicer_margin_ss.md \
 	  --title "Slicer offsets over 100 mismatch seeds at ss"
 
+# 10^6 bits of PRBS31 payload on the model trained at tt, ss and ff, with assumed noise and jitter (not in CI)
+prbs31: venv
+	python benches/prbs31.py --folder build/prbs31
+
+# both dies' logic through the kit's OpenROAD flow, then the routed layout as a picture
+flow: venv
+	python flow/run.py --folder build/flow
+
+layout-plot:
+	$${PYTHON_EXE:?KLayout's Python is needed} flow/plot.py build/flow doc/plots/logic_layout.png
+
+# signoff run with its flow and faults pinned to two cores, timed and recorded (not in CI)
+two-cores: venv
+	python benches/two_cores.py
+
 # the RTL's own development testbench
 unit:
 	$(MAKE) -C tb unit
@@ -71,6 +91,7 @@ test: tests signoff
 
 tests: venv
 	python -m pytest -q tests
+	python budget/link_budget.py
 
 signoff: venv
 	@status=0; signoff run signoff/lane.toml || status=$$?; \

@@ -102,9 +102,18 @@ def model_part(run, draw):
     training = train.run(image, run.folder / "model.params", run.folder / "training", "train",
                          eye="train_eye", trace="train.trace", **bench_timing(measured))
     if training.figures.get("train_done") != 1:
-        fail(f"training did not finish: cause {training.figures.get('cause')}; see {run.folder / 'training'}")
+        return measured, parameters, training, None, None
     height, centre, miss = model_eye(training.eye)
     return measured, parameters, training, height, miss
+
+
+def delay_range(measured):
+    """clk_dly's range in the model's delay table (s), code 63 less code 0."""
+    receiver = measured["rx_clock"]
+    table = dict(zip(receiver["delay_codes"], receiver["delay_ps"]))
+    if 0 not in table or 63 not in table:
+        fail("the block run's delay table lacks code 0 or code 63")
+    return (table[63] - table[0]) * 1e-12
 
 
 def skew_sweep(run, measured):
@@ -221,8 +230,19 @@ def main():
     print(f"{BENCH}: corner {run.corner}, vdd {vdd} V, mismatch draw {deck.DRAW_SEED} over {len(draw)} devices",
           flush=True)
 
-    # Model: block runs, fit, training
+    # Model: block runs, fit, training. The model bench reports a training that never
+    # finishes as a figure; the lane can't run without its codes.
     measured, parameters, training, model_height, model_miss = model_part(run, draw)
+    if args.model:
+        print(f"delay_range_ps = {delay_range(measured) * 1e12:.2f}")
+    if training.figures.get("train_done") != 1:
+        cause = training.figures.get("cause")
+        if not args.model:
+            fail(f"training did not finish: cause {cause}; see {run.folder / 'training'}")
+        print(f"{BENCH}: training did not finish at {run.corner}: cause {cause}", flush=True)
+        print("train_done = 0")
+        print(f"cpu_seconds = {train.cpu_seconds():.0f}")
+        return
     codes = {name: int(training.figures[name]) for name in
              ("trim_a_code", "trim_b_code", "delay_code", "rp_code", "slip", "tx_word_phase", "rx_word_phase")}
     print(f"{BENCH}: trained in {training.figures['train_word_clocks']:.0f} word clocks: trims "

@@ -102,17 +102,21 @@ while n <= nbits
   end
   let edges[n] = te
   let trans[n] = -1
+  * a bit with no later edge on the output leaves tq at -1
+  let tq = -1
   meas tran tq when v(dout)=half cross=1 td=$&te
   let phi = tq - te
-  if phi lt 62.5p
-    let trans[n] = tq
-    let phisum = phisum + phi
-    let nphi = nphi + 1
-    if phi lt phimin
-      let phimin = phi
-    end
-    if phi gt phimax
-      let phimax = phi
+  if tq gt 0
+    if phi lt 62.5p
+      let trans[n] = tq
+      let phisum = phisum + phi
+      let nphi = nphi + 1
+      if phi lt phimin
+        let phimin = phi
+      end
+      if phi gt phimax
+        let phimax = phi
+      end
     end
   end
   let n = n + 1
@@ -152,16 +156,20 @@ let k = 7
 while k < 7 + nbits/2
   let tbench = k*125p
   meas tran te when v(ck8)=half rise=1 td=$&tbench
+  let ta = -1
+  let tb = -1
   meas tran ta when v(e0)=half cross=1 td=$&te
   meas tran tb when v(e1)=half cross=1 td=$&te
   foreach name ta tb
     let x = $name - te
-    if x lt 125p
-      if x lt launchmin
-        let launchmin = x
-      end
-      if x gt launchmax
-        let launchmax = x
+    if $name gt 0
+      if x lt 125p
+        if x lt launchmin
+          let launchmin = x
+        end
+        if x gt launchmax
+          let launchmax = x
+        end
       end
     end
   end

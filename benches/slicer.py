@@ -111,8 +111,9 @@ def receiver(name, draw, cal, codes, level, vdd):
     middle = vdd / 2
     parts = []
     for side, sign in (("p", 1), ("n", -1)):
-        parts += [f"V{side}_{name} {name}_s{side} 0 PWL(0 {middle:.5f} {deck.grid(PAD_STEP)} {middle:.5f} "
-                  f"{deck.grid(PAD_STEP + PAD_EDGE)} {middle + sign * level / 2:.6f})",
+        start = f"0 {middle:.5f} " + (f"{deck.grid(PAD_STEP)} {middle:.5f} " if PAD_STEP > 0 else "")
+        parts += [f"V{side}_{name} {name}_s{side} 0 PWL({start}{deck.grid(PAD_STEP + PAD_EDGE)} "
+                  f"{middle + sign * level / 2:.6f})",
                   f"R{side}_{name} {name}_s{side} {name}_pad{side} {PAD_SOURCE}",
                   f"C{side}_{name} {name}_pad{side} 0 {PAD_CAPACITANCE:.4e}"]
     parts += [deck.code(f"cal_{name}_", [f"{name}_cal"], int(cal), vdd),

@@ -28,7 +28,13 @@ First review
      - Every model block carries its latency measured at the corner, referred to the bench's
        clock sources.
      - Lane bench figure ``phase_error_ps``, a project row of at most 6 ps at every corner,
-       which exists. The fault that adds 20 ps to tx_drv is not built yet.
+       which exists. The planted fault that adds 20 ps to tx_drv was not built: the model
+       measures the data path's latency in situ at the same corner, so it is expected to follow
+       such a slip (not run), and a fault on a lane row would rerun the lane at every corner,
+       beyond the CI budget. The planted circuit slip that must move a row of the model is in
+       clk_dly instead (``tests/faults/clk_dly_msb_slots_small.patch``): the model's delay
+       table follows it, and the model bench's project row ``model_delay_range_fast`` (ff)
+       fails on it.
    * - DR-2
      - serious
      - Calibration with the input shorted nulled only the slicer's offset. With 10 mV on each
@@ -207,8 +213,8 @@ cases by hand and timed one slicer bisection. The plan was fixed as below, and n
        the re-centring interval came from the slowest drift.
      - Hold the timing budget against the designed eye, include the transmitter's drift with the
        two supplies moving apart, and set the interval from the fastest drift at a stated slew.
-     - The timing budget in the datasheet and the logic bench case ``drift``. The budget script
-       is not built yet.
+     - The timing budget in the datasheet, the budget script's timing and drift lines
+       (``budget/link_budget.py``, run in CI), and the logic bench case ``drift``.
    * - R3-5
      - moderate
      - At ff the eye is 0.921 UI wide, so the gap between two eyes is about 5 ps, less than a
@@ -243,5 +249,5 @@ cases by hand and timed one slicer bisection. The plan was fixed as below, and n
      - Budget the payload eye with the 23-UI droop, and bound payload runs by what rx_afe
        holds (about 186 UI at ss).
      - Logic bench case ``zeros``: the longest run on the line during scrambled all-zero payload
-       against the bound that the model's coupling time constant gives. The budget script's
-       swing line is not built yet.
+       against the bound that the model's coupling time constant gives, and the budget script's
+       swing lines, which budget the payload eye with the 23-UI droop on top of the ISI.

@@ -5,9 +5,10 @@
 // block simulations of the bench that runs the model, through model/fit.py, and is read at
 // time zero from the file named by +params=FILE.
 //
-// The model assumes no noise and no jitter: its clocks are exact, the slicers decide on the
-// noiseless input, and no crosstalk from the neighbouring pairs is modelled. A bit error rate
-// taken from it would assume all three away.
+// By default the model assumes no noise and no jitter: its clocks are exact, the slicers
+// decide on the noiseless input, and no crosstalk from the neighbouring pairs is modelled. A
+// bit error rate taken from it would assume all three away. The receiver model adds Gaussian
+// slicer noise and sampling jitter when +slicer_noise_mv and +jitter_ps ask for them.
 package model_params;
 
   localparam int STEPS = 1024;        // step-response grid, 1 ps a point

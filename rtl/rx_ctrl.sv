@@ -72,16 +72,32 @@ module rx_ctrl (
   localparam logic [3:0] REG_SLIP      = 4'd14;
   localparam logic [3:0] REG_TRAINED   = 4'd15;
 
-  // Fixed counts in word clocks
+  // Fixed counts in word clocks. A word reaches the sequencer two word clocks after
+  // des4to16 hands it over, and its error count one more, so the settling waits before a
+  // vote and before an error count are that much longer. A slip found on the fourth
+  // alignment word of a lead applies from the seventh, inside the TX's lead of eight.
+  localparam logic [15:0] INPUT_WORDS   = 16'd2;
+  localparam logic [15:0] ERROR_WORDS   = 16'd3;
   localparam logic [15:0] QUIET_WORDS   = 16'd16;
   localparam logic [15:0] WAKE_WORDS    = 16'd64;
   localparam logic [15:0] SHORT_WORDS   = 16'd16;
-  localparam logic [15:0] TRIAL_WORDS   = 16'd4;
+  localparam logic [15:0] TRIAL_WORDS   = 16'd4 + INPUT_WORDS;
   localparam logic [15:0] VOTE_WORDS    = 16'd4;
-  localparam logic [15:0] PROBE_SETTLE  = 16'd4;
+  localparam logic [15:0] PROBE_SETTLE  = 16'd4 + ERROR_WORDS;
   localparam logic [3:0]  ALIGN_REPEATS = 4'd4;
   localparam logic [2:0]  END_STEPS     = 3'd4;
   localparam logic [6:0]  MIN_RUN       = 7'd4;
+
+  // A 16-bit count with the carries into its upper three groups of four bits kept in
+  // registers, each flag true when every bit below its group is a one. The count then steps
+  // with four-bit carry chains. Synthesis maps a plain sixteen-bit increment to a chain of
+  // half adders that takes most of the word clock at the slow corner.
+  typedef struct packed {
+    logic [2:0]  ones;
+    logic [15:0] value;
+  } count_t;
+
+  localparam count_t COUNT_ZERO = '0;
 
   // Request engine steps
   localparam logic [1:0] REQUEST_IDLE   = 2'd0;
@@ -120,7 +136,7 @@ module rx_ctrl (
 
   // Sequencer
   logic [3:0]  step;
-  logic [15:0] timer;
+  count_t      timer;
   logic [5:0]  cal_a;
   logic [5:0]  cal_b;
   logic [2:0]  bit_index;
@@ -157,20 +173,28 @@ module rx_ctrl (
 
   // Engines
   logic [1:0]  request_step;
-  logic [15:0] request_timer;
+  count_t      request_timer;
   logic [15:0] request_limit;
   logic        request_ok;
   logic        request_fail;
   logic [1:0]  probe_step;
-  logic [15:0] probe_timer;
+  count_t      probe_timer;
   logic [15:0] probe_sum;
-  logic [16:0] probe_sum_next;
+  logic [2:0]  probe_ones;
+  logic [15:0] probe_sum_next;
   logic        probe_done;
   logic        probe_clean;
 
   // Data path
+  logic [15:0] raw_in;
+  logic [15:0] word_in;
   logic [15:0] raw_prev;
+  logic [15:0] word_late;
+  logic        word_aligned;
+  logic [3:0]  hit_slip;
   logic [15:0] mismatch;
+  logic [15:0] error_bits;
+  logic        all_zero;
   logic [4:0]  word_errors;
   logic [3:0]  ones_a;
   logic [3:0]  ones_b;
@@ -192,6 +216,44 @@ module rx_ctrl (
   logic        margin_on;
   logic [6:0]  search_a;
   logic [6:0]  search_b;
+
+  // Load a count with a value and its carry flags
+  function automatic count_t count_of(input logic [15:0] value);
+    return {{&value[11:0], &value[7:0], &value[3:0]}, value};
+  endfunction
+
+  // Step a count by one
+  function automatic count_t count_up(input count_t count);
+    return count_of({count.value[15:12] + 4'(count.ones[2]), count.value[11:8] + 4'(count.ones[1]),
+                     count.value[7:4] + 4'(count.ones[0]), count.value[3:0] + 4'd1});
+  endfunction
+
+  // Add a word's errors to a sum and hold it at all ones. Only the low five bits take a
+  // carry chain. Each group of bits above adds that chain's carry where a flag kept with
+  // the sum shows that every bit between is a one.
+  function automatic logic [15:0] add_errors(input logic [15:0] sum, input logic [2:0] ones,
+                                             input logic [4:0] errors);
+    logic [5:0] bottom;
+    bottom = {1'b0, sum[4:0]} + {1'b0, errors};
+    if (bottom[5] && ones[2])
+      return 16'hffff;
+    return {sum[15:13] + 3'(bottom[5] && ones[1]), sum[12:9] + 4'(bottom[5] && ones[0]),
+            sum[8:5] + 4'(bottom[5]), bottom[4:0]};
+  endfunction
+
+  // Count ones in a tree of adders, so that the sum takes a few adder delays and not sixteen
+  function automatic logic [4:0] count_ones(input logic [15:0] bits);
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    logic [3:0] halves [2];
+    for (int i = 0; i < 8; i++)
+      pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 4; i++)
+      quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++)
+      halves[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+    return {1'b0, halves[0]} + {1'b0, halves[1]};
+  endfunction
 
   reset_sync word_reset (
     .clk        (word_clk),
@@ -285,49 +347,73 @@ module rx_ctrl (
     endcase
   end
 
-  // Count PRBS7 errors, each bit against the bits six and seven before it. An
-  // all-zero word counts as sixteen errors, because PRBS7 never holds seven zeros.
-  assign mismatch = raw ^ {raw[9:0], raw_prev[15:10]} ^ {raw[8:0], raw_prev[15:9]};
-
-  always_comb begin
-    logic [4:0] count;
-    count = 5'd0;
-    for (int i = 0; i < 16; i++)
-      count = count + 5'(mismatch[i]);
-    word_errors = raw == 16'd0 ? 5'd16 : count;
-  end
-
-  // Count each slicer's ones, A on the odd bits and B on the even bits
-  always_comb begin
-    ones_a = 4'd0;
-    ones_b = 4'd0;
-    for (int i = 0; i < 8; i++) begin
-      ones_a = ones_a + 4'(raw[2 * i + 1]);
-      ones_b = ones_b + 4'(raw[2 * i]);
+  // Take both gearbox outputs into the word clock domain before any logic
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      raw_in   <= '0;
+      word_in  <= '0;
+      raw_prev <= '0;
+    end else begin
+      raw_in   <= raw;
+      word_in  <= word;
+      raw_prev <= raw_in;
     end
   end
 
+  // Count PRBS7 errors, each bit against the bits six and seven before it. An
+  // all-zero word counts as sixteen errors, because PRBS7 never holds seven zeros.
+  assign mismatch = raw_in ^ {raw_in[9:0], raw_prev[15:10]} ^ {raw_in[8:0], raw_prev[15:9]};
+
   align_detect #(.PATTERN(ALIGN_WORD)) detector (
-    .raw      (raw),
+    .raw      (raw_in),
     .raw_prev (raw_prev),
     .hit      (hit)
   );
 
   // Find the lowest slip that sees the alignment word
   always_comb begin
-    first_slip = 4'd0;
+    hit_slip = 4'd0;
     for (int s = 15; s >= 0; s--)
       if (hit[s])
-        first_slip = 4'(s);
+        hit_slip = 4'(s);
   end
 
-  assign any_hit     = |hit;
+  // Register what the sequencer reads of each word, and count the errors a word clock later
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      error_bits   <= '0;
+      all_zero     <= 1'b0;
+      word_errors  <= 5'd0;
+      ones_a       <= 4'd0;
+      ones_b       <= 4'd0;
+      any_hit      <= 1'b0;
+      first_slip   <= 4'd0;
+      line_quiet   <= 1'b0;
+      word_aligned <= 1'b0;
+      word_late    <= '0;
+    end else begin
+      error_bits   <= mismatch;
+      all_zero     <= raw_in == 16'd0;
+      word_errors  <= all_zero ? 5'd16 : count_ones(error_bits);
+      ones_a       <= 4'(count_ones({8'd0, raw_in[15], raw_in[13], raw_in[11], raw_in[9], raw_in[7], raw_in[5],
+                                     raw_in[3], raw_in[1]}));
+      ones_b       <= 4'(count_ones({8'd0, raw_in[14], raw_in[12], raw_in[10], raw_in[8], raw_in[6], raw_in[4],
+                                     raw_in[2], raw_in[0]}));
+      any_hit      <= |hit;
+      first_slip   <= hit_slip;
+      line_quiet   <= (raw_in == 16'h0000 || raw_in == 16'hffff) && raw_in == raw_prev;
+      word_aligned <= word_in == ALIGN_WORD;
+      word_late    <= word_in;
+    end
+  end
+
+  // Count alignment words at one slip. A word that equals the alignment word is the hit
+  // at the slip that built it, and is never taken as payload.
   assign run_next    = !any_hit ? 4'd0 :
                        (run_count != 4'd0 && first_slip == run_slip) ? run_count + 4'd1 : 4'd1;
   assign run_locked  = run_next >= ALIGN_REPEATS;
   assign align_found = state == STATE_ALIGN && step == 4'd2 && run_locked;
-  assign line_quiet  = (raw == 16'h0000 || raw == 16'hffff) && raw == raw_prev;
-  assign seed_now    = state == STATE_DONE && !run_locked && !line_quiet && lead_ready && !hit[slip];
+  assign seed_now    = state == STATE_DONE && !run_locked && !line_quiet && lead_ready && !word_aligned;
 
   scrambler descrambler (
     .clk       (word_clk),
@@ -340,7 +426,6 @@ module rx_ctrl (
   // Track alignment runs, take the slip and descramble payload
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) begin
-      raw_prev      <= '0;
       run_slip      <= 4'd0;
       run_count     <= 4'd0;
       slip          <= 4'd0;
@@ -349,7 +434,6 @@ module rx_ctrl (
       payload_word  <= '0;
       payload_valid <= 1'b0;
     end else begin
-      raw_prev  <= raw;
       run_slip  <= any_hit ? first_slip : run_slip;
       run_count <= run_locked ? ALIGN_REPEATS : run_next;
 
@@ -375,8 +459,8 @@ module rx_ctrl (
       end else if (seed_now || seeded) begin
         lead_ready    <= 1'b0;
         seeded        <= 1'b1;
-        payload_word  <= word ^ keystream;
-        payload_valid <= !hit[slip];
+        payload_word  <= word_late ^ keystream;
+        payload_valid <= !word_aligned;
       end else begin
         payload_valid <= 1'b0;
       end
@@ -430,7 +514,7 @@ module rx_ctrl (
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) begin
       request_step  <= REQUEST_IDLE;
-      request_timer <= 16'd0;
+      request_timer <= COUNT_ZERO;
       request_ok    <= 1'b0;
       request_fail  <= 1'b0;
       req_pattern   <= PATTERN_IDLE;
@@ -454,26 +538,26 @@ module rx_ctrl (
           end
           REQUEST_HOLD: begin
             req_toggle    <= ~req_toggle;
-            request_timer <= 16'd0;
+            request_timer <= COUNT_ZERO;
             request_step  <= REQUEST_WAIT;
           end
           REQUEST_WAIT: begin
             if (ack_sync == req_toggle) begin
-              request_timer <= 16'd0;
+              request_timer <= COUNT_ZERO;
               request_step  <= REQUEST_SETTLE;
-            end else if (request_timer >= request_limit) begin
+            end else if (request_timer.value >= request_limit) begin
               request_fail <= 1'b1;
               request_step <= REQUEST_IDLE;
             end else begin
-              request_timer <= request_timer + 16'd1;
+              request_timer <= count_up(request_timer);
             end
           end
           default: begin
-            if (request_timer >= 16'(settle_words)) begin
+            if (request_timer.value >= 16'(settle_words)) begin
               request_ok   <= 1'b1;
               request_step <= REQUEST_IDLE;
             end else begin
-              request_timer <= request_timer + 16'd1;
+              request_timer <= count_up(request_timer);
             end
           end
         endcase
@@ -481,14 +565,15 @@ module rx_ctrl (
     end
   end
 
-  assign probe_sum_next = 17'(probe_sum) + 17'(word_errors);
+  assign probe_sum_next = add_errors(probe_sum, probe_ones, word_errors);
 
   // Probe a code: walk to it, settle, then count PRBS7 errors over the given words
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) begin
       probe_step  <= PROBE_IDLE;
-      probe_timer <= 16'd0;
+      probe_timer <= COUNT_ZERO;
       probe_sum   <= 16'd0;
+      probe_ones  <= 3'd0;
       probe_done  <= 1'b0;
       probe_clean <= 1'b0;
       error_count <= 16'd0;
@@ -504,28 +589,30 @@ module rx_ctrl (
           end
           PROBE_WALK: begin
             if (delay_reached) begin
-              probe_timer <= 16'd0;
+              probe_timer <= COUNT_ZERO;
               probe_step  <= PROBE_WAIT;
             end
           end
           PROBE_WAIT: begin
-            if (probe_timer >= PROBE_SETTLE - 16'd1) begin
-              probe_timer <= 16'd0;
+            if (probe_timer.value >= PROBE_SETTLE - 16'd1) begin
+              probe_timer <= COUNT_ZERO;
               probe_sum   <= 16'd0;
+              probe_ones  <= 3'd0;
               probe_step  <= PROBE_COUNT;
             end else begin
-              probe_timer <= probe_timer + 16'd1;
+              probe_timer <= count_up(probe_timer);
             end
           end
           default: begin
-            if (probe_timer >= probe_length) begin
+            if (probe_timer.value >= probe_length) begin
               probe_done  <= 1'b1;
               probe_clean <= probe_sum == 16'd0;
               error_count <= probe_sum;
               probe_step  <= PROBE_IDLE;
             end else begin
-              probe_timer <= probe_timer + 16'd1;
-              probe_sum   <= probe_sum_next[16] ? 16'hffff : probe_sum_next[15:0];
+              probe_timer <= count_up(probe_timer);
+              probe_sum   <= probe_sum_next;
+              probe_ones  <= {&probe_sum_next[15:5], &probe_sum_next[12:5], &probe_sum_next[8:5]};
             end
           end
         endcase
@@ -537,8 +624,17 @@ module rx_ctrl (
   assign vote_b_next = vote_b + 6'(ones_b);
   assign keep_a      = vote_a_next > 6'd16;
   assign keep_b      = vote_b_next > 6'd16;
-  assign run_codes   = 7'(high) - 7'(low) + 7'd1;
-  assign centre      = 6'((7'(low) + 7'(high)) >> 1);
+
+  // Register the clean run's length and centre, each valid a word clock after low or high moves
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      run_codes <= 7'd0;
+      centre    <= 6'd0;
+    end else begin
+      run_codes <= 7'(high) - 7'(low) + 7'd1;
+      centre    <= 6'((7'(low) + 7'(high)) >> 1);
+    end
+  end
 
   // Step one end of the run, outward being down for the low end
   assign outer_code    = end_high ? target + 6'd1 : target - 6'd1;
@@ -556,7 +652,7 @@ module rx_ctrl (
       state         <= STATE_RESET;
       step          <= 4'd0;
       cause         <= CAUSE_NONE;
-      timer         <= 16'd0;
+      timer         <= COUNT_ZERO;
       cal           <= 1'b0;
       cal_a         <= 6'd32;
       cal_b         <= 6'd32;
@@ -590,17 +686,17 @@ module rx_ctrl (
         state <= STATE_RESET;
         step  <= 4'd0;
         cause <= CAUSE_NONE;
-        timer <= 16'd0;
+        timer <= COUNT_ZERO;
         cal   <= 1'b0;
       end else begin
         case (state)
 
           // Let a stale acknowledge arrive, then adopt it as the toggle
           STATE_RESET: begin
-            timer <= timer + 16'd1;
-            if (timer >= QUIET_WORDS - 16'd1) begin
+            timer <= count_up(timer);
+            if (timer.value >= QUIET_WORDS - 16'd1) begin
               request_copy <= 1'b1;
-              timer        <= 16'd0;
+              timer        <= COUNT_ZERO;
               state        <= STATE_WAKE;
               step         <= 4'd0;
             end
@@ -615,7 +711,7 @@ module rx_ctrl (
               end
               4'd1: begin
                 if (request_ok) begin
-                  timer <= 16'd0;
+                  timer <= COUNT_ZERO;
                   step  <= 4'd2;
                 end else if (request_fail) begin
                   state <= STATE_ERROR;
@@ -623,9 +719,9 @@ module rx_ctrl (
                 end
               end
               default: begin
-                timer <= timer + 16'd1;
-                if (timer >= WAKE_WORDS - 16'd1) begin
-                  timer <= 16'd0;
+                timer <= count_up(timer);
+                if (timer.value >= WAKE_WORDS - 16'd1) begin
+                  timer <= COUNT_ZERO;
                   cal   <= 1'b1;
                   state <= STATE_CAL;
                   step  <= 4'd0;
@@ -638,9 +734,9 @@ module rx_ctrl (
           STATE_CAL: begin
             case (step)
               4'd0: begin
-                timer <= timer + 16'd1;
-                if (timer >= SHORT_WORDS - 16'd1) begin
-                  timer     <= 16'd0;
+                timer <= count_up(timer);
+                if (timer.value >= SHORT_WORDS - 16'd1) begin
+                  timer     <= COUNT_ZERO;
                   cal_a     <= 6'b100000;
                   cal_b     <= 6'b100000;
                   bit_index <= 3'd5;
@@ -648,20 +744,20 @@ module rx_ctrl (
                 end
               end
               4'd1: begin
-                timer <= timer + 16'd1;
-                if (timer >= TRIAL_WORDS - 16'd1) begin
-                  timer  <= 16'd0;
+                timer <= count_up(timer);
+                if (timer.value >= TRIAL_WORDS - 16'd1) begin
+                  timer  <= COUNT_ZERO;
                   vote_a <= 6'd0;
                   vote_b <= 6'd0;
                   step   <= 4'd2;
                 end
               end
               4'd2: begin
-                timer  <= timer + 16'd1;
+                timer  <= count_up(timer);
                 vote_a <= vote_a_next;
                 vote_b <= vote_b_next;
-                if (timer >= VOTE_WORDS - 16'd1) begin
-                  timer <= 16'd0;
+                if (timer.value >= VOTE_WORDS - 16'd1) begin
+                  timer <= COUNT_ZERO;
 
                   // Keep the bit while ones win, because the trip point is still below the input
                   if (!keep_a)
@@ -768,6 +864,9 @@ module rx_ctrl (
                 end
               end
               4'd6: begin
+                step <= 4'd7;
+              end
+              4'd7: begin
                 if (run_codes < MIN_RUN) begin
                   state <= STATE_ERROR;
                   cause <= CAUSE_SEARCH;
@@ -775,7 +874,7 @@ module rx_ctrl (
                   target        <= centre;
                   operating     <= centre;
                   trained_delay <= centre;
-                  step          <= 4'd7;
+                  step          <= 4'd8;
                 end
               end
               default: begin
@@ -796,7 +895,7 @@ module rx_ctrl (
               end
               4'd1: begin
                 if (request_ok) begin
-                  timer <= 16'd0;
+                  timer <= COUNT_ZERO;
                   step  <= 4'd2;
                 end else if (request_fail) begin
                   state <= STATE_ERROR;
@@ -804,11 +903,11 @@ module rx_ctrl (
                 end
               end
               default: begin
-                timer <= timer + 16'd1;
+                timer <= count_up(timer);
                 if (align_found) begin
                   state <= STATE_CHECK;
                   step  <= 4'd0;
-                end else if (timer >= align_timeout) begin
+                end else if (timer.value >= align_timeout) begin
                   state <= STATE_ERROR;
                   cause <= CAUSE_ALIGN;
                 end
@@ -857,7 +956,7 @@ module rx_ctrl (
               end
               4'd1: begin
                 if (request_ok) begin
-                  timer <= 16'd0;
+                  timer <= COUNT_ZERO;
                   step  <= 4'd2;
                 end else if (request_fail) begin
                   state <= STATE_ERROR;
@@ -865,20 +964,21 @@ module rx_ctrl (
                 end
               end
               4'd2: begin
-                timer <= timer + 16'd1;
+                timer <= count_up(timer);
                 if (seeded) begin
-                  timer <= 16'd0;
+                  timer <= count_of(16'd1);
                   step  <= 4'd3;
-                end else if (timer >= align_timeout) begin
+                end else if (timer.value >= align_timeout) begin
                   state <= STATE_ERROR;
                   cause <= CAUSE_LEAD;
                 end
               end
+              // Count from one, so that the interval is compared as it is written
               default: begin
                 if (recentre_interval != 16'd0) begin
-                  timer <= timer + 16'd1;
-                  if (timer >= recentre_interval - 16'd1) begin
-                    timer <= 16'd0;
+                  timer <= count_up(timer);
+                  if (timer.value >= recentre_interval) begin
+                    timer <= COUNT_ZERO;
                     state <= STATE_RECENTRE;
                     step  <= 4'd0;
                   end
@@ -955,6 +1055,9 @@ module rx_ctrl (
                 end
               end
               4'd4: begin
+                step <= 4'd5;
+              end
+              4'd5: begin
                 if (centre > operating) begin
                   operating <= operating + 6'd1;
                   target    <= operating + 6'd1;
@@ -964,7 +1067,7 @@ module rx_ctrl (
                 end else begin
                   target <= operating;
                 end
-                step <= 4'd5;
+                step <= 4'd6;
               end
               default: begin
                 if (delay_reached) begin

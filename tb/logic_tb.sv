@@ -131,6 +131,21 @@ module logic_tb;
     end
   end
 
+  // Search: a kept run touches neither end of the delay table. Index 0 is code 0 and
+  // index 31 is code 62, the last even code, where a run still open is dropped.
+  integer kept_start = -1;
+  integer kept_length = 0;
+  always @(posedge system.word_clk_rx) begin
+    if (system.rx_control.reset_n === 1'b1 && system.rx_control.best_length != 0 &&
+        (int'(system.rx_control.best_start) != kept_start || int'(system.rx_control.best_length) != kept_length)) begin
+      kept_start = int'(system.rx_control.best_start);
+      kept_length = int'(system.rx_control.best_length);
+      assert (kept_start > 0 && kept_start + kept_length - 1 < 31)
+      else violation($sformatf("the search kept a run of %0d even codes from index %0d, touching an end of the table",
+                               kept_length, kept_start));
+    end
+  end
+
   // Follow the sequencer
   logic [3:0] last_state = STATE_RESET;
   integer state_entries [0:15];

@@ -273,7 +273,7 @@ module rtl_unit_tb;
   int          rx_index;
   int          rx_gap;
   bit          rx_had_valid;
-  logic [15:0] rx_word_prev;
+  logic [15:0] rx_word_before [3];
   int          payload_checked;
   int          payload_errors;
 
@@ -302,8 +302,10 @@ module rtl_unit_tb;
     payload_errors  = 0;
   endtask
 
-  // Compare the descrambled word and the aligned word behind it. A gap of two
-  // words or more means a new lead, after which both dies restart the keystream.
+  // Compare the descrambled word and the aligned word behind it, which des4to16 handed
+  // over three word clocks earlier (two input registers in rx_ctrl, then the payload
+  // register). A gap of two words or more means a new lead, after which both dies
+  // restart the keystream.
   always @(posedge rx_word_clk) begin
     if (check_payload) begin
       if (rx_payload_valid) begin
@@ -318,7 +320,7 @@ module rtl_unit_tb;
         end else begin
           if (rx_payload !== payload_value(rx_index))
             payload_errors++;
-          if (rx_word_prev !== (payload_value(rx_index) ^ key_word[rx_index]))
+          if (rx_word_before[2] !== (payload_value(rx_index) ^ key_word[rx_index]))
             payload_errors++;
         end
         payload_checked++;
@@ -326,7 +328,9 @@ module rtl_unit_tb;
         rx_gap++;
       end
     end
-    rx_word_prev = rx_word;
+    rx_word_before[2] = rx_word_before[1];
+    rx_word_before[1] = rx_word_before[0];
+    rx_word_before[0] = rx_word;
   end
 
   // Standing checks
@@ -745,7 +749,9 @@ module rtl_unit_tb;
       expect_payload(60, 20);
       slip_before = rx_slip;
       tx_rst_n = 1'b0;
-      rx_words(6);
+
+      // Six word clocks on the line, and two for rx_ctrl's input registers
+      rx_words(8);
       if (rx_payload_valid)
         fail("payload still valid with the TX in reset");
       restart_payload_check();

@@ -1,0 +1,385 @@
+#!/usr/bin/env python3
+"""Link budget of the lane"""
+
+import argparse
+import fnmatch
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
+UI_PS = 62.5
+WORD_CLOCK_NS = 1.0
+
+# Limits of the specification
+EYE_SPEC_MV = 60.0
+OFFSET_SPEC_MV = 8.0
+ENERGY_SPEC_FJ = 600.0
+ENERGY_STRETCH_FJ = 350.0
+TRAINING_SPEC_WORD_CLOCKS = 2000
+
+# Allowances (lane plan, Budgets)
+SWING_MIN_MV = {"tt": 200.0, "ss": 150.0}
+ISI_MAX_FRAC = 0.25
+DROOP_MAX_FRAC = 0.25
+XTALK_MAX_FRAC = 0.05
+EYE_SPARE_MV = 20.0
+TRAINING_RUN_UI = 7
+PAYLOAD_RUN_UI = 23
+TIMING_PS = {"duty": 2.5, "quantisation": 1.75, "phase": 6.0, "aperture": 4.0, "drift": 4.0}
+ENERGY_SHARE_FJ = {"tx_clock": 90.0, "serialiser": 60.0, "driver": 110.0, "rx_clock": 110.0,
+                   "rx_afe": 30.0, "slicers": 50.0, "demux": 30.0}
+TRAINING_SHARE = {"wake": 128, "calibration": 240, "search": 960, "align": 32, "check": 64, "sideband": 48}
+FINE_CODES = 8
+CPU_SHARE_MIN = {"lane": 76.0, "model": 12.0, "slicer": 16.0, "idle": 24.0, "logic": 2.0, "decks": 27.0,
+                 "flow": 12.0, "faults": 30.0}
+CPU_MAX_MIN = 200.0
+
+# Data path, schematic
+FAR_SWING_MV = {"tt": 299.0, "ss": 230.0}                    # tx_driver deck, Rp code 4, first lane's runs
+FAR_EYE_MV = {"tt": 262.0, "ss": 197.0}                      # tx_driver deck, PRBS7, first lane's runs
+AFE_GAIN = {"tt": 1.24, "ss": 1.02}                         # rx_afe deck, one UI after a step, run of 2026-12-21
+AFE_TAU_UI = {"ss": 80.5}                                   # rx_afe deck, coupling, run of 2026-12-21
+AFE_DROOP_7UI_FRAC = {"ss": 0.074}                          # rx_afe deck, 7-UI run, run of 2026-12-21
+LANE_EYE_MV = {"ss": 194.45, "ss x2": 196.32}                # lane bench, whole signoff run of 2026-12-21
+LANE_WIDTH_UI = 0.867                                        # lane bench at ss, whole signoff run of 2026-12-21
+
+# Worst residual offset at the pads after the logic's search, schematic
+OFFSET_MV = {
+    "tt": 4.50, "ss": 3.50, "ff": 3.00, "ss x2": 3.50,  # slicer bench, 20 seeds, whole signoff run of 2026-12-21
+    "ss, 100 seeds": 5.0,                                # slicer bench, make margins of 2026-12-21
+}
+
+# Sampling instant
+CKB_OFFSET_PS = {"tt": -0.05, "ss": -0.14, "ff": -0.02}      # block run rx_clock, whole signoff run of 2026-12-21
+DELAY_STEP_PS = {"tt": 3.26, "ss": 3.27, "ff": 3.06,         # clk_dly deck of 2026-12-21
+                 "ss x2": 3.05}                               # clk_dly, whole signoff run of 2026-12-21
+PHASE_ERROR_PS = [0.16, 0.13, 0.93, 0.80, -1.19, -1.18, -1.06, -1.16]  # lane bench, A and B, whole signoff run
+RX_CLOCK_DRIFT_PS = 25.86                                    # drift bench at tt, make drift of 2026-12-21
+TX_DATA_DRIFT_PS = 6.07                                      # drift bench at tt, make drift of 2026-12-21
+SUPPLY_SLEW_US = 100.0                                       # 70 mV (glarcwire datasheet, Timing budget)
+TEMPERATURE_DRIFT_PS = 16.1                                  # clk_dly deck over 100 C, before its slots grew
+TEMPERATURE_SLEW_US = 10_000.0                               # 100 C (glarcwire datasheet, Timing budget)
+RECENTRE_WORD_CLOCKS = 10_000                                # interval set in the Timing budget
+
+# Energy at tt, fJ/b, schematic
+TX_DRIVER_FJ = 51.9          # tx_driver deck
+TX_CLOCK_FJ = 7.0            # serialiser deck, clk_rcv and div2
+SERIALISER_FJ = 1.4          # serialiser deck, three ser_mux2
+CLK_DLY_FJ = 33.8            # clk_dly deck at code 32
+RX_AFE_FJ = 3.6              # rx_afe deck
+SLICER_FJ = 6.2              # slicer_dev deck
+SR_LATCH_FJ = 1.9            # rx_demux deck
+DEMUX_FJ = 0.8               # rx_demux deck
+LANE_ENERGY_FJ = 115.0       # lane bench at tt, whole signoff run of 2026-12-21
+
+# Counts of the training logic (glarcwire datasheet, Sequence), and training from cold
+# (model bench, whole signoff run of 2026-12-21)
+RESET_WAIT = 16
+WAKE_SETTLE = 64
+CAL_SETTLE, CAL_STEPS, CAL_STEP = 16, 6, 4 + 4
+COARSE_CODES, CODE_WORD_CLOCKS = 32, 4 + 16
+CHECK_WORDS = 64
+TRAINING_WORD_CLOCKS = {"tt": 1191, "ss": 1180, "ff": 1212}
+
+# CPU seconds of each run, whole signoff run of 2026-12-21 (decks: make crossed of 2026-12-21)
+CPU_SECONDS = {
+    "lane": [1005, 941, 1065, 925],
+    "model": [321, 317, 345],
+    "slicer": [540, 548, 459, 595],
+    "idle": [763, 740, 837],
+    "logic": [128],
+    "decks": [330] * 4 + [35] * 4 + [120] * 3 + [6],  # clk_dly, serialiser, clk_rcv, channel
+}
+CPU_LABELS = {
+    "lane": "lane, tt, ss, ff and ss x2",
+    "model": "model bench, tt, ss and ff",
+    "slicer": "slicer, 20 seeds, tt, ss, ff and ss x2",
+    "idle": "idle, tt, ss and ff",
+    "logic": "logic bench and reset test",
+    "decks": "clk_dly, serialiser, clk_rcv and channel",
+}
+
+ROW = re.compile(r"([A-Za-z0-9_.:*-]+)\s+(\S.*)")
+
+
+class PendingError(Exception):
+    pass
+
+
+@dataclass
+class Line:
+    key: str
+    label: str
+    value: float | None
+    unit: str
+    limit: float | None = None
+    bound: str = ""
+    note: str = ""
+
+
+def slicer_swing_mv(far_swing_mv, afe_gain):
+    """Far-end swing of the CRDW through rx_afe (Bae, Kim and Yoo, "A 0.6pJ/b 3Gb/s/ch Transceiver
+    in 0.18 um CMOS for 10mm On-chip Interconnects", sections II.A and II.B)."""
+    return far_swing_mv * afe_gain
+
+
+def isi_fraction(far_eye_mv, far_swing_mv):
+    """Share of the swing that the data path's ISI closes."""
+    return 1.0 - far_eye_mv / far_swing_mv
+
+
+def droop_fraction(run_ui, tau_ui):
+    """Droop of a run through a first-order coupling high pass (the same paper, section II.B)."""
+    return 1.0 - float(np.exp(-run_ui / tau_ui))
+
+
+def eye_height_mv(swing_mv, isi_frac, xtalk_frac, offset_mv):
+    """Inner eye left at the slicer (lane plan, Budgets)."""
+    return swing_mv * (1.0 - isi_frac - xtalk_frac) - 2.0 * offset_mv
+
+
+def half_eye_ps(width_ui, ui_ps=UI_PS):
+    return width_ui * ui_ps / 2.0
+
+
+def drift_rate_ps_per_us(rx_clock_ps, tx_data_ps, supply_us, temperature_ps, temperature_us):
+    """Sampling instant against the eye, both supplies moving apart (glarcwire datasheet, Timing budget)."""
+    return (abs(rx_clock_ps) + abs(tx_data_ps)) / supply_us + abs(temperature_ps) / temperature_us
+
+
+def training_phases():
+    """Word clocks of each phase (glarcwire datasheet, Sequence and Registers)."""
+    return {
+        "wake": RESET_WAIT + WAKE_SETTLE,
+        "calibration": CAL_SETTLE + CAL_STEPS * CAL_STEP,
+        "search": (COARSE_CODES + FINE_CODES) * CODE_WORD_CLOCKS,
+    }
+
+
+def cpu_minutes(seconds):
+    return float(np.sum(seconds)) / 60.0
+
+
+def largest(values):
+    """Largest magnitude."""
+    return float(np.max(np.abs(list(values))))
+
+
+def eye_budget():
+    swing_tt_mv = slicer_swing_mv(FAR_SWING_MV["tt"], AFE_GAIN["tt"])
+    swing_mv = slicer_swing_mv(FAR_SWING_MV["ss"], AFE_GAIN["ss"])
+    isi_frac = isi_fraction(FAR_EYE_MV["ss"], FAR_SWING_MV["ss"])
+    training_droop = largest([droop_fraction(TRAINING_RUN_UI, AFE_TAU_UI["ss"]), AFE_DROOP_7UI_FRAC["ss"]])
+    payload_droop = droop_fraction(PAYLOAD_RUN_UI, AFE_TAU_UI["ss"])
+    offset_mv = largest(OFFSET_MV.values())
+
+    # Refer the pads' offset to the slicer input, and carry the crosstalk allowance
+    offset_input_mv = offset_mv * AFE_GAIN["ss"]
+    training_mv = eye_height_mv(swing_mv, isi_frac + training_droop, XTALK_MAX_FRAC, offset_input_mv)
+    payload_mv = eye_height_mv(swing_mv, isi_frac + payload_droop, XTALK_MAX_FRAC, offset_input_mv)
+    open_mv = eye_height_mv(swing_mv, isi_frac + training_droop, XTALK_MAX_FRAC, 0.0)
+    lane_mv = min(LANE_EYE_MV.values())
+    floor_mv = EYE_SPEC_MV + EYE_SPARE_MV
+    return [
+        Line("eye.swing_tt", "swing at the slicer input, tt", swing_tt_mv, "mVpp", SWING_MIN_MV["tt"], "min"),
+        Line("eye.swing_ss", "swing at the slicer input, ss", swing_mv, "mVpp", SWING_MIN_MV["ss"], "min"),
+        Line("eye.isi", "ISI of the data path, far-end pads", 100 * isi_frac, "%"),
+        Line("eye.droop_training", "droop over 7-UI runs (PRBS7 in training)", 100 * training_droop, "%",
+             note=f"worse of the equation at tau {AFE_TAU_UI['ss']:g} UI and the rx_afe deck's "
+                  f"{100 * AFE_DROOP_7UI_FRAC['ss']:.1f}%"),
+        Line("eye.isi_training", "ISI with the 7-UI droop", 100 * (isi_frac + training_droop), "%",
+             100 * ISI_MAX_FRAC, "max"),
+        Line("eye.droop_payload", "droop over 23-UI runs (scrambled payload)", 100 * payload_droop, "%",
+             100 * DROOP_MAX_FRAC, "max", "the payload eye carries it beside the ISI"),
+        Line("eye.crosstalk", "residual crosstalk", None, "%", 100 * XTALK_MAX_FRAC, "max",
+             "no crosstalk figure in the datasheet; the eye carries the 5% allowance"),
+        Line("eye.offset", "offset after trim at the pads, worst seed", offset_mv, "mV", OFFSET_SPEC_MV, "max"),
+        Line("eye.training_ss", "eye left at ss, training", training_mv, "mV", floor_mv, "min",
+             f"specification {EYE_SPEC_MV:g} mV with {EYE_SPARE_MV:g} to spare"),
+        Line("eye.payload_ss", "eye left at ss, payload", payload_mv, "mV", floor_mv, "min"),
+        Line("eye.lane_ss", "lane eye at ss and ss x2, measured", lane_mv, "mV", EYE_SPEC_MV, "min"),
+        Line("eye.lane_budget", "budget's open eye at ss, at most the lane's", open_mv, "mV", lane_mv, "max"),
+    ]
+
+
+def timing_budget():
+    half_ps = half_eye_ps(LANE_WIDTH_UI)
+    rate = drift_rate_ps_per_us(RX_CLOCK_DRIFT_PS, TX_DATA_DRIFT_PS, SUPPLY_SLEW_US,
+                                TEMPERATURE_DRIFT_PS, TEMPERATURE_SLEW_US)
+    interval_us = RECENTRE_WORD_CLOCKS * WORD_CLOCK_NS / 1000.0
+    figures = {
+        "duty": largest(CKB_OFFSET_PS.values()),
+        "quantisation": largest(DELAY_STEP_PS.values()) / 2.0,
+        "phase": largest(PHASE_ERROR_PS),
+        "aperture": None,
+        "drift": rate * interval_us,
+    }
+    allowed = sum(TIMING_PS.values())
+    measured = sum(TIMING_PS[name] if value is None else value for name, value in figures.items())
+    labels = {
+        "duty": ("duty error of the slicer clocks", ""),
+        "quantisation": ("delay quantisation, half the largest step", ""),
+        "phase": ("trained instant against the transistor eye", ""),
+        "aperture": ("slicer aperture", "no aperture uncertainty in the datasheet; the 4 ps allowance is carried"),
+        "drift": ("drift between re-centrings", f"{rate:.4f} ps/us over {interval_us:g} us; "
+                  f"{TIMING_PS['drift']:g} ps holds up to {TIMING_PS['drift'] / rate:.2f} us"),
+    }
+    lines = [Line(f"timing.{name}", labels[name][0], figures[name], "ps", TIMING_PS[name], "max", labels[name][1])
+             for name in TIMING_PS]
+    return lines + [
+        Line("timing.total", "sum of the allowances, designed eye at ss", allowed, "ps", half_ps, "max",
+             f"{LANE_WIDTH_UI} UI leaves +-{half_ps:.2f} ps"),
+        Line("timing.figures", "sum of the figures, allowance where none", measured, "ps", half_ps, "max"),
+    ]
+
+
+def energy_budget():
+    rows = [
+        ("tx_clock", "TX clock path", TX_CLOCK_FJ, ""),
+        ("serialiser", "serialiser 4:2:1", SERIALISER_FJ, ""),
+        ("driver", "tx_drv, crdw and crdw_bias", TX_DRIVER_FJ, ""),
+        ("rx_clock", "RX clock path", CLK_DLY_FJ, "clk_dly at code 32 only; RX clk_rcv and div2 have no figure"),
+        ("rx_afe", "rx_afe", RX_AFE_FJ, ""),
+        ("slicers", "slicers and latches", SLICER_FJ + SR_LATCH_FJ, ""),
+        ("demux", "demux", DEMUX_FJ, ""),
+    ]
+    lines = [Line(f"energy.{key}", label, value, "fJ/b", ENERGY_SHARE_FJ[key], "max", note)
+             for key, label, value, note in rows]
+    blocks = sum(line.value for line in lines)
+    return lines + [
+        Line("energy.blocks", "sum of the block figures", blocks, "fJ/b", sum(ENERGY_SHARE_FJ.values()), "max"),
+        Line("energy.lane", "lane at tt, measured", LANE_ENERGY_FJ, "fJ/b", ENERGY_SPEC_FJ, "max"),
+        Line("energy.stretch", "lane at tt against the stretch", LANE_ENERGY_FJ, "fJ/b", ENERGY_STRETCH_FJ, "max"),
+        Line("energy.remainder", "lane less the block figures", LANE_ENERGY_FJ - blocks, "fJ/b",
+             note="not split by block; RX clk_rcv and div2 lie in it"),
+    ]
+
+
+def training_budget():
+    phases = training_phases()
+    counted = {**phases, "align": None, "check": CHECK_WORDS, "sideband": None}
+    labels = {
+        "wake": ("reset and wake", ""),
+        "calibration": ("offset calibration, both slicers at once", ""),
+        "search": ("delay search", f"no fine-code count in the datasheet; {FINE_CODES} carried"),
+        "align": ("alignment", "no count in the datasheet; the allowance is carried"),
+        "check": ("check", ""),
+        "sideband": ("four sideband round trips", "no count in the datasheet beyond the 8 of settle; "
+                     "the allowance is carried"),
+    }
+    total = sum(TRAINING_SHARE[name] if value is None else value for name, value in counted.items())
+    measured = max(TRAINING_WORD_CLOCKS.values())
+    lines = [Line(f"training.{name}", labels[name][0], counted[name], "clocks", TRAINING_SHARE[name], "max",
+                  labels[name][1]) for name in TRAINING_SHARE]
+    return lines + [
+        Line("training.total", "sum of the phases", total, "clocks", TRAINING_SPEC_WORD_CLOCKS, "max"),
+        Line("training.measured", "training from cold, worst corner", measured, "clocks",
+             TRAINING_SPEC_WORD_CLOCKS, "max"),
+        Line("training.unaccounted", "measured less the sum of the phases", measured - total, "clocks"),
+    ]
+
+
+def ci_budget():
+    minutes = {name: cpu_minutes(seconds) for name, seconds in CPU_SECONDS.items()}
+    lines = [Line(f"ci.{name}_share", CPU_LABELS[name], minutes[name], "CPU-min", CPU_SHARE_MIN[name], "max")
+             for name in CPU_SECONDS]
+    for name in ("flow", "faults"):
+        lines.append(Line(f"ci.{name}_share", name, None, "CPU-min", CPU_SHARE_MIN[name], "max",
+                          "not built, no figure; the share is carried into the total"))
+    total = sum(minutes.values()) + CPU_SHARE_MIN["flow"] + CPU_SHARE_MIN["faults"]
+    lines.append(Line("ci.total", "signoff run with its flow and faults", total, "CPU-min", CPU_MAX_MIN, "max",
+                      f"{sum(minutes.values()):.2f} measured and the flow's and faults' shares"))
+    return lines
+
+
+def read_pending(path):
+    """Keys of the rows of a pending file."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise PendingError(f"{path}: can't be read ({error})") from None
+    keys = []
+    for number, row in enumerate(text.splitlines(), start=1):
+        if not row.strip() or row.startswith("#"):
+            continue
+        match = ROW.fullmatch(row)
+        if match is None:
+            raise PendingError(f"{path}:{number}: unreadable row {row!r}")
+        keys.append(match.group(1))
+    return keys
+
+
+def judge(line, pending):
+    """Status of a line, and whether it fails the budget."""
+    if line.value is None:
+        return "NO FIGURE", False
+    if not line.bound:
+        return "--", False
+    met = line.value <= line.limit if line.bound == "max" else line.value >= line.limit
+    if met:
+        return "PASS", False
+    for key in pending:
+        if fnmatch.fnmatchcase(line.key, key):
+            return f"MISS, listed in signoff/pending as {key}", False
+    return "MISS", True
+
+
+def margin(line):
+    if line.value is None or not line.bound:
+        return None
+    return line.limit - line.value if line.bound == "max" else line.value - line.limit
+
+
+def show(line, status):
+    value = "-" if line.value is None else f"{line.value:.2f}"
+    limit = f"{line.bound} {round(line.limit, 2):g}" if line.bound else ""
+    spare = margin(line)
+    spare = "" if spare is None else f"{spare:+.2f}"
+    text = f"  {line.key:<22} {line.label:<46} {value:>9} {line.unit:<8} {limit:<12} {spare:>9}  {status}"
+    return text + (f"\n  {'':<22} {line.note}" if line.note else "")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Link budget of the lane against its limits.")
+    parser.add_argument("--pending", default=str(PENDING), help="the pending list (default signoff/pending)")
+    args = parser.parse_args(argv)
+    try:
+        pending = read_pending(args.pending)
+    except PendingError as error:
+        print(f"link budget: {error}", file=sys.stderr)
+        return 2
+
+    # Judge each section
+    sections = [
+        ("Swing and eye at the slicer input, ss", eye_budget),
+        ("Timing against the designed eye at ss", timing_budget),
+        ("Energy at tt", energy_budget),
+        ("Training from cold (word clocks)", training_budget),
+        ("CI run table", ci_budget),
+    ]
+    failures, listed = [], 0
+    for title, budget in sections:
+        print(title, flush=True)
+        for line in budget():
+            status, failed = judge(line, pending)
+            print(show(line, status))
+            listed += status.startswith("MISS, listed")
+            if failed:
+                failures.append(line.key)
+        print()
+
+    # Summarise
+    if failures:
+        print(f"link budget: MISS on {', '.join(failures)} ({listed} more listed in signoff/pending)")
+        return 1
+    print(f"link budget: PASS ({listed} misses listed in signoff/pending)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

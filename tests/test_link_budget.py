@@ -1,0 +1,170 @@
+"""Link budget tests"""
+
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+SCRIPT = Path(__file__).resolve().parent.parent / "budget" / "link_budget.py"
+SPEC = importlib.util.spec_from_file_location("link_budget", SCRIPT)
+budget = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(budget)
+
+STATUS = re.compile(r"^  (\S+) .* (PASS|NO FIGURE|--|MISS(, listed in signoff/pending as \S+)?)$")
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], capture_output=True, text=True, timeout=60)
+
+
+def test_eye_height_known_answer():
+    # 200 * (1 - 0.20 - 0.05) - 2 * 8 = 134; a lost factor of 2 on the offset gives 142, a swapped sign 166
+    assert budget.eye_height_mv(200.0, 0.20, 0.05, 8.0) == pytest.approx(134.0, abs=1e-9)
+    assert budget.eye_height_mv(150.0, 0.25, 0.05, 8.0) == pytest.approx(89.0, abs=1e-9)
+
+
+def test_droop_known_answer():
+    # 1 - exp(-23 / 81) = 0.24720; swapping run and tau gives 0.97, doubling the run 0.43
+    assert budget.droop_fraction(23, 81.0) == pytest.approx(0.247196, abs=1e-6)
+    assert budget.droop_fraction(7, 80.5) == pytest.approx(0.083283, abs=1e-6)
+    assert budget.droop_fraction(0, 80.5) == 0.0
+
+
+def test_swing_and_isi_known_answer():
+    assert budget.slicer_swing_mv(230.0, 1.02) == pytest.approx(234.6, abs=1e-9)
+    assert budget.isi_fraction(197.0, 230.0) == pytest.approx(33.0 / 230.0, abs=1e-12)
+
+
+def test_drift_known_answer():
+    # (25.86 + 6.07) / 100 + 16.1 / 10000 = 0.32091 ps/us, so 4 ps lasts 12.46 us
+    rate = budget.drift_rate_ps_per_us(25.86, 6.07, 100.0, 16.1, 10_000.0)
+    assert rate == pytest.approx(0.32091, abs=1e-6)
+    assert budget.drift_rate_ps_per_us(-25.86, 6.07, 100.0, 16.1, 10_000.0) == pytest.approx(rate, abs=1e-12)
+    assert 4.0 / rate == pytest.approx(12.4645, abs=1e-3)
+
+
+def test_training_phases_and_cpu_minutes():
+    phases = budget.training_phases()
+    assert phases["calibration"] == 16 + 6 * 8
+    assert phases["wake"] == 80
+    assert phases["search"] == 40 * 20
+    assert budget.cpu_minutes([60, 120, 30]) == pytest.approx(3.5, abs=1e-12)
+
+
+def test_half_eye_known_answer():
+    assert budget.half_eye_ps(0.867) == pytest.approx(27.09375, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [[0.93, -1.19, 0.16], [0.16, -1.19, 0.93], [-1.19, 0.93, 0.16]])
+def test_largest_takes_the_magnitude_in_any_order(values):
+    assert budget.largest(values) == 1.19
+
+
+@pytest.mark.parametrize("values", [[0.083, 0.074], [0.074, 0.083]])
+def test_largest_droop_in_both_orders(values):
+    assert budget.largest(values) == 0.083
+
+
+def test_lane_eye_takes_the_smaller(monkeypatch):
+    for order in ({"ss": 150.0, "ss x2": 180.0}, {"ss x2": 150.0, "ss": 180.0}):
+        monkeypatch.setattr(budget, "LANE_EYE_MV", order)
+        lines = {line.key: line for line in budget.eye_budget()}
+        assert lines["eye.lane_ss"].value == 150.0
+        assert lines["eye.lane_budget"].limit == 150.0
+
+
+def test_training_takes_the_slowest_corner(monkeypatch):
+    for order in ({"tt": 1900, "ss": 2100}, {"tt": 2100, "ss": 1900}):
+        monkeypatch.setattr(budget, "TRAINING_WORD_CLOCKS", order)
+        lines = {line.key: line for line in budget.training_budget()}
+        assert lines["training.measured"].value == 2100
+        assert budget.judge(lines["training.measured"], []) == ("MISS", True)
+
+
+@pytest.mark.parametrize("bound, value, status", [
+    ("max", 7.9, "PASS"), ("max", 8.1, "MISS"), ("min", 8.1, "PASS"), ("min", 7.9, "MISS"),
+])
+def test_judge_and_margin(bound, value, status):
+    line = budget.Line("eye.offset", "offset", value, "mV", 8.0, bound)
+    assert budget.judge(line, []) == (status, status == "MISS")
+    assert budget.margin(line) == pytest.approx(0.1 if status == "PASS" else -0.1, abs=1e-12)
+
+
+def test_listed_miss_does_not_fail():
+    line = budget.Line("ci.total", "total", 231.0, "CPU-min", 200.0, "max")
+    assert budget.judge(line, ["ci.model_share", "ci.total"]) == ("MISS, listed in signoff/pending as ci.total", False)
+    assert budget.judge(line, ["ci.*"]) == ("MISS, listed in signoff/pending as ci.*", False)
+    assert budget.judge(line, ["ci.total_share"]) == ("MISS", True)
+
+
+def test_missing_figure_is_no_pass():
+    line = budget.Line("eye.crosstalk", "crosstalk", None, "%", 5.0, "max")
+    assert budget.judge(line, []) == ("NO FIGURE", False)
+    assert budget.margin(line) is None
+
+
+def test_pending_rows(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# comment\n\nci.total  about 189 CPU-min\nlane:spec:flow_period  not built\n")
+    assert budget.read_pending(pending) == ["ci.total", "lane:spec:flow_period"]
+
+
+@pytest.mark.parametrize("row", ["ci.total", "ci.total  ", "  ci.total  indented", "ci,total  comma", "\u2014  dash"])
+def test_garbled_pending_row_fails(tmp_path, row):
+    pending = tmp_path / "pending"
+    pending.write_text(f"ci.model_share  over its share\n{row}\n")
+    with pytest.raises(budget.PendingError, match=":2: unreadable row"):
+        budget.read_pending(pending)
+
+
+def test_missing_pending_fails(tmp_path):
+    with pytest.raises(budget.PendingError):
+        budget.read_pending(tmp_path / "pending")
+    done = run("--pending", str(tmp_path / "pending"))
+    assert done.returncode == 2
+    assert "can't be read" in done.stderr
+    assert "PASS" not in done.stdout
+
+
+def test_garbled_pending_fails_the_run(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("ci.total\n")
+    done = run("--pending", str(pending))
+    assert done.returncode == 2
+    assert "unreadable row" in done.stderr
+
+
+def test_whole_run_on_the_committed_figures(tmp_path):
+    done = run()
+    print(done.stdout)
+    assert done.returncode in (0, 1), done.stderr
+    for title in ("Swing and eye", "Timing", "Energy", "Training", "CI run table"):
+        assert title in done.stdout
+
+    # Every line carries a status, and the exit agrees with the misses not listed
+    statuses = {}
+    for row in done.stdout.splitlines():
+        match = STATUS.match(row)
+        if match:
+            statuses[match.group(1)] = match.group(2)
+    assert len(statuses) >= 40
+    for key in ("eye.training_ss", "eye.payload_ss", "timing.total", "energy.lane", "training.measured", "ci.total"):
+        assert key in statuses
+    failing = [key for key, status in statuses.items() if status == "MISS"]
+    assert done.returncode == (1 if failing else 0)
+    assert ("MISS on " + ", ".join(failing) in done.stdout) if failing else ("link budget: PASS" in done.stdout)
+
+    # The same run with every miss listed passes, and with none listed fails
+    misses = [key for key, status in statuses.items() if status.startswith("MISS")]
+    pending = tmp_path / "pending"
+    pending.write_text("".join(f"{key}  listed\n" for key in misses))
+    again = run("--pending", str(pending))
+    assert again.returncode == 0, again.stdout
+    assert "link budget: PASS" in again.stdout
+    assert again.stdout.count("MISS, listed in signoff/pending as") == len(misses)
+    pending.write_text("# nothing listed\n")
+    bare = run("--pending", str(pending))
+    assert bare.returncode == (1 if misses else 0)

@@ -70,7 +70,7 @@ The datasheet (`doc/datasheet.md`) gives the blocks, the logic, the model and th
 
 ## Using the project
 
-You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 or newer (iverilog and vvp), patch, Python 3 with venv, make, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. The Python packages that the benches import (numpy, matplotlib, pytest, pinned in `requirements.txt`) go into a virtual environment inside the clone, which both commands below set up.
+You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 or newer (iverilog and vvp), patch, Python 3 with venv, make, OpenROAD and Yosys with the OpenROAD flow scripts and their asap7 platform under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. The Python packages that the benches import (numpy, matplotlib, pytest, pinned in `requirements.txt`) go into a virtual environment inside the clone, which both commands below set up.
 
 | Command | What it does |
 |---|---|
@@ -82,6 +82,11 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `make margins` | 100 mismatch seeds through the slicer bench at ss; writes `doc/results/slicer_margin_ss.md` (outside CI) |
 | `make crossed` | every bench with corners at the four crossed corners; writes `doc/results/crossed.md` and `crossed.csv` (outside CI) |
 | `make margin-plot` | the lane at tt, ss, ff and ss×2, plotted with the crossed corners in `doc/plots/margins.png` (outside CI); `python3 benches/margin_plot.py --from-signoff build/signoff/lane/spec` takes the four lane points from a whole signoff run instead |
+| `make flow` | both dies' logic through the kit's OpenROAD flow (`flow/run.py`), as the flow bench runs it |
+| `make layout-plot` | draws the routed logic of both dies from `make flow`'s GDS into `doc/plots/logic_layout.png` (KLayout's Python, `$PYTHON_EXE`) |
+| `make budget` | the link budget (`budget/link_budget.py`) against the limits; CI runs it after the measurement tests |
+| `make prbs31` | 10^6 bits of scrambled PRBS31 payload on the model at tt, ss and ff, with stated noise and jitter; writes `doc/results/prbs31.md` (outside CI) |
+| `make two-cores` | the whole `signoff run` with its flow and faults pinned to two cores, timed; writes `doc/results/two_cores.md` (outside CI) |
 | `make unit` | the RTL's own development testbench (outside CI) |
 | `make test` | the measurement tests, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
 
@@ -95,8 +100,10 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `channel/` | the interposer route and its fit |
 | `benches/` | the lane and model bench, the block runs behind the model, the slicer, idle and logic benches, the block decks, the crossed-corner runner, and the measurement code in `measure/` |
 | `rtl/` | the logic of both dies: gearboxes, TX and RX controllers, sideband |
+| `flow/` | the OpenROAD flow's configuration, the SDC of each die (ps), the die tops, the flow bench's script and the layout plot |
+| `budget/` | the link budget |
 | `model/` | the real-number model of every block and the route, its fit to the block runs, and the training runner |
 | `tb/` | the testbenches around the model: training, replay of the lane, the logic bench's cases, the reset test, the RTL's development testbench |
 | `signoff/` | `lane.toml`, the locked `lane.limits.toml`, and `pending` |
-| `tests/` | tests of the measurement code, of the reset test and of the slicer bench's calibration search against the RTL's; `cases/` holds the logic bench's model parameters, `faults/` a deliberate-bug patch |
+| `tests/` | tests of the measurement code, the flow bench's report reading, the link budget, the reset test and the slicer bench's calibration search against the RTL's; `cases/` holds the logic bench's model parameters, `faults/` the deliberate-bug patches |
 | `doc/` | datasheet, design notes, review table, plots; `results/` holds the tables that the make targets outside CI write |

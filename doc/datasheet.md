@@ -215,7 +215,7 @@ The drift term holds if re-centring runs often enough. Each die's supply is take
 
 | Port | Die | Direction | Function |
 |---|---|---|---|
-| d0 to d3 | TX | in | quarter-rate data, 4 Gb/s each, change halfway between rising edges of ck4 |
+| d0 to d3 | TX | in | quarter-rate data, 4 Gb/s each, taken at the rising edge of ck4; the gearbox launches each nibble at the rising edge before, and its SDC holds the change between 10 ps after that edge and 25 ps before the next (the lane bench drives them halfway between rising edges) |
 | ck4 | TX | out | quarter-rate clock from div2, for the 16:4 gearbox |
 | ckinp, ckinn | both | in | 8 GHz clock, each pin through 50 Ω and a 150 fF pad, 0.2 V peak-to-peak a side to full swing |
 | rstb | both | in | active-low reset, retimed inside div2 |
@@ -349,6 +349,19 @@ The lane draws 0.1150 pJ/b at tt from both dies' supplies on its trained codes (
 | sr_latch and demux2 | 2.7 | rx_demux.sp (1.9 and 0.8) |
 
 The RX clock receiver and divider are not in a deck of their own and are left out of the split.
+
+## Planted faults
+
+Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each is a slip that a designer could make, and each is aimed at a short bench, so that rerunning its row stays inside the CI budget.
+
+| Patch | Slip | Row that must fail | Seen on the slip (development run, 2026-12-21) |
+|---|---|---|---|
+| `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.194 fF instead of 1.94 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps instead of 147.64 ps, and training stops in SEARCH |
+| `ser_mux2_d1_latch_on_d0.patch` | ser_mux2's d1 master latch wired to d0, as a copy of the d0 latch left unrenamed | `serialiser_errors` (serialiser deck) | 28 errors in 80 bits at tt |
+| `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 39 of 43 cases fail on the assertion that a kept run touches neither end of the table |
+| `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_derate` (flow bench) | 0.5% read back from the flow's final SDC (expected from the patch; signoff's run below) |
+
+The clk_dly slip is the one in a circuit that must move a row of the model: the model takes its delay table from its own block run at the corner, so the slip reaches the model's rows. The planted fault that the review first asked for, 20 ps added to tx_drv against the lane's phase error, was not built, because the model measures the data path's latency in situ and follows such a slip, and a lane row reruns the lane at every corner. The `register_without_reset.patch` of the reset test is applied by a test of its own (`tests/test_reset_test.py`).
 
 ## Run times
 

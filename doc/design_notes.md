@@ -249,7 +249,7 @@ ngspice's transient operating point leaves rx_afe's outputs near 0.69 V, against
 
 ### Demux capture taken at its clock node
 
-The model first took demux2's capture at the mid-supply fall of its capture clock ckb_l, 26 ps after ck4r rises at tt. At ss with doubled wire loads that put slicer B's new decision 7 ps ahead of the capture, so the model's receiver read its four bits in another order than the RX gearbox assumes, and training stopped in SEARCH with errors at every delay code. A deck of sixteen demux2 units with their data 3 ps apart shows that the latch takes its input 11 ps (tt) to 22 ps (ss with doubled loads) before that node crosses mid-supply, because the pass gates stop conducting while the clock is still falling. The model now adds this to the node timing of the rx_clock run, training finishes at ss with doubled loads, and the transistor lane there reads no error on the trained word boundaries. The capture still lies only about 13 ps ahead of slicer B's next decision at that corner (datasheet, doubled wire loads).
+The model first took demux2's capture at the mid-supply fall of its capture clock ckb_l, 26 ps after ck4r rises at tt. At ss with doubled wire loads that put slicer B's new decision 7 ps ahead of the capture, so the model's receiver read its four bits in another order than the RX gearbox assumes, and training stopped in SEARCH with errors at every delay code. A deck of sixteen demux2 units with their data 3 ps apart shows that the latch takes its input 11 ps (tt) to 22 ps (ss with doubled loads) before that node crosses mid-supply, because the pass gates stop conducting while the clock is still falling. The model now adds this to the node timing of the rx_clock run, training finishes at ss with doubled loads, and the transistor lane there reads no error on the trained word boundaries. With the first slicer sizing the capture lay only about 13 ps ahead of slicer B's next decision at that corner; the present slicer decides about 4 ps later at ss (datasheet, doubled wire loads).
 
 ## Slicer bench
 
@@ -297,6 +297,40 @@ With the larger slots, the clk_dly deck at ss×2 lost the falling edge of codes 
 
 At the slow and cold crossing the block runs stopped because the RX reset crossed mid-supply 32.7 ps from a delay-line edge, closer than 40 ps. The release time came from a table keyed by the corner's name, while the delay line's speed follows the crossing's temperature and supply. The block runs now find the gap between two code-0 edges with a short run of the clock path and centre the release in it; the margin is 62.4 to 62.5 ps everywhere, and the locked corners' figures did not move.
 
+### Clock receiver deck at ss with fast passives
+
+The clk_rcv deck stops at its first time step at ss with rscale and cscale 0.8 (every node nan, "Transient op failed, timestep too small"), while the serialiser deck and the lane, which hold the same clk_rcv, run clean there. Four changes to the deck's solver were tried at that crossing with `benches/corner.py` on 2026-12-21. KLU ran the whole deck (duty error 0.20%, the divider's phase kept at both offsets) and kept the locked ss figures, but then the crossing of ff with rscale and cscale 1.2, which passes with Sparse 1.3, lost its stopped-clock transient. Gear integration, a 1e12 ohm shunt on every node (rshunt) and a gmin of 1e-11 all failed as before. The deck keeps Sparse 1.3 and the finding stays open.
+
 ### Crossed corners run on a moving tree
 
 The first crossed-corner runs started while the slicer, rx_afe and the residual-offset bisection were still changing, and their lanes at ss failed in the bisection that was being rewritten. All crossings were run again on the circuits as they now stand, and `doc/results/crossed.md` holds only those runs.
+
+## Logic flow
+
+### Timing-driven placement stopped on an assertion
+
+With both corners loaded (CORNERS = slow fast), global placement of the TX die stopped twice on an OpenSTA assertion (`RequiredCmp::requiredsSave`, a required-time vector indexed past its end) inside the resizer's timing-driven pass; the RX die went through. The same assertion stopped a TX run in the repairs after global routing once the clock was made impossible to meet (below). Timing-driven global placement is off (GPL_TIMING_DRIVEN = 0); the repairs after placement and after the clock tree still time both corners, and no run since has stopped.
+
+### Fast XOR arcs unlike the slow ones
+
+The kit's fast SIMPLE Liberty is a newer release than the slow one, and its HAxp5, XOR2 and XNOR2 cells carry other timing arcs (STA-1111 on every read). Their fast-corner timing can't be trusted against the slow one, so XOR2x* and XNOR2x* join the platform's cells not to use (the xp5 sizes were excluded already).
+
+### Planted period in ns stopped the flow
+
+A clock period written in ns (0.25 where the SDC is in ps) was the first layout slip tried. The flow's repairs then met the assertion above in global routing, and a crash catches nothing, so the planted layout slip is a derate written ten times too small, which the flow's own SDC shows to the flow bench.
+
+## Planted faults
+
+### Serialiser deck lost its run on a planted slip
+
+With the d1 latch of ser_mux2 wired to d0, the serialiser deck voided its run instead of counting errors: the output's edge search (`tq`) and stage C's (`ta`) found no later edge near the end of the record, and a failed measure that other lines use voids a run. Each search now starts at -1, a bit with no later edge is skipped, and the bench lists `tq`, `ta` and `tb` as measures that may fail. The slip then reads 28 errors in 80 bits at tt, and the deck's figures on the clean circuit did not move.
+
+### Search slip not seen by the logic bench
+
+A search that keeps a clean run starting at code 0 passed all 43 cases, because a run clipped by an end of the table is always shorter than the whole eye that the delay range holds, so the longest run never was the clipped one. The slip breaks the stated rule all the same, and a narrower eye or a shorter range would train on it. The logic bench now asserts, whenever the search keeps a run, that it touches neither end of the table; with the slip 39 of 43 cases fail.
+
+## Run time
+
+### Delay deck step
+
+The clk_dly deck ran at a 1 ps step limit. At ss, normal and doubled wire loads together, a 2 ps limit took 478 CPU-s against 649 (`signoff sim` of each on 2026-12-21, schematic), and moved the largest step from 3.267 to 3.296 ps, its value with doubled loads from 3.050 to 3.038 ps, and the range by 0.2 ps. The deck now runs at 2 ps.
