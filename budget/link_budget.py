@@ -56,8 +56,8 @@ OFFSET_MV = {
 
 # Sampling instant
 CKB_OFFSET_PS = {"tt": -0.05, "ss": -0.14, "ff": -0.02}      # block run rx_clock, whole signoff run of 2026-12-21
-DELAY_STEP_PS = {"tt": 3.26, "ss": 3.27, "ff": 3.06,         # clk_dly deck of 2026-12-21
-                 "ss x2": 3.05}                               # clk_dly, whole signoff run of 2026-12-21
+DELAY_STEP_PS = {"tt": 3.26, "ss": 3.296, "ff": 3.09,        # clk_dly deck of 2026-12-21 (tt at 1 ps)
+                 "ss x2": 3.038}                              # clk_dly, whole signoff run of 2026-12-21
 PHASE_ERROR_PS = [0.16, 0.13, 0.93, 0.80, -1.19, -1.18, -1.06, -1.16]  # lane bench, A and B, whole signoff run
 RX_CLOCK_DRIFT_PS = 25.86                                    # drift bench at tt, make drift of 2026-12-21
 TX_DATA_DRIFT_PS = 6.07                                      # drift bench at tt, make drift of 2026-12-21
@@ -84,16 +84,19 @@ WAKE_SETTLE = 64
 CAL_SETTLE, CAL_STEPS, CAL_STEP = 16, 6, 4 + 4
 COARSE_CODES, CODE_WORD_CLOCKS = 32, 4 + 16
 CHECK_WORDS = 64
-TRAINING_WORD_CLOCKS = {"tt": 1191, "ss": 1180, "ff": 1212}
+TRAINING_WORD_CLOCKS = {"tt": 1309, "ss": 1298, "ff": 1330}
 
-# CPU seconds of each run, whole signoff run of 2026-12-21 (decks: make crossed of 2026-12-21)
+# CPU seconds of each run, whole signoff run of 2026-12-21 on commit 4690da7 (decks: signoff sim
+# of clk_dly at ss and make crossed of 2026-12-21; faults: the runs of the rows that they rerun)
 CPU_SECONDS = {
-    "lane": [1005, 941, 1065, 925],
-    "model": [321, 317, 345],
-    "slicer": [540, 548, 459, 595],
-    "idle": [763, 740, 837],
-    "logic": [128],
-    "decks": [330] * 4 + [35] * 4 + [120] * 3 + [6],  # clk_dly, serialiser, clk_rcv, channel
+    "lane": [902, 892, 942, 478],
+    "model": [263, 246, 238],
+    "slicer": [555, 568, 472, 301],
+    "idle": [763, 734, 532],
+    "logic": [95],
+    "decks": [240] * 4 + [35] * 4 + [120] * 3 + [6],  # clk_dly, serialiser, clk_rcv, channel
+    "flow": [1596],
+    "faults": [238, 35 * 3, 95, 1596],  # model at ff, serialiser at tt, ss and ff, logic, flow
 }
 CPU_LABELS = {
     "lane": "lane, tt, ss, ff and ss x2",
@@ -102,6 +105,8 @@ CPU_LABELS = {
     "idle": "idle, tt, ss and ff",
     "logic": "logic bench and reset test",
     "decks": "clk_dly, serialiser, clk_rcv and channel",
+    "flow": "flow, both dies",
+    "faults": "the four planted faults",
 }
 
 ROW = re.compile(r"([A-Za-z0-9_.:*-]+)\s+(\S.*)")
@@ -288,12 +293,13 @@ def ci_budget():
     minutes = {name: cpu_minutes(seconds) for name, seconds in CPU_SECONDS.items()}
     lines = [Line(f"ci.{name}_share", CPU_LABELS[name], minutes[name], "CPU-min", CPU_SHARE_MIN[name], "max")
              for name in CPU_SECONDS]
-    for name in ("flow", "faults"):
+    carried = [name for name in CPU_SHARE_MIN if name not in CPU_SECONDS]
+    for name in carried:
         lines.append(Line(f"ci.{name}_share", name, None, "CPU-min", CPU_SHARE_MIN[name], "max",
-                          "not built, no figure; the share is carried into the total"))
-    total = sum(minutes.values()) + CPU_SHARE_MIN["flow"] + CPU_SHARE_MIN["faults"]
-    lines.append(Line("ci.total", "signoff run with its flow and faults", total, "CPU-min", CPU_MAX_MIN, "max",
-                      f"{sum(minutes.values()):.2f} measured and the flow's and faults' shares"))
+                          "no measured figure; the share is carried into the total"))
+    total = sum(minutes.values()) + sum(CPU_SHARE_MIN[name] for name in carried)
+    note = f"{sum(minutes.values()):.2f} measured" + (" and the carried shares" if carried else "")
+    lines.append(Line("ci.total", "signoff run with its flow and faults", total, "CPU-min", CPU_MAX_MIN, "max", note))
     return lines
 
 

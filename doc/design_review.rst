@@ -76,7 +76,9 @@ First review
        characterisation, about 280 CPU-min in all, or 140 minutes on two cores.
      - A run table with measured CPU time, offsets by bisection, faults aimed at short benches.
      - Every command bench prints ``cpu_seconds``, and the measured run table is in the
-       datasheet. The make target that times ``signoff run`` on two cores is not built yet.
+       datasheet. The make target that times ``signoff run`` on two cores exists
+       (``make two-cores``) but was not run; the whole run takes more than 200 CPU-min (listed
+       in signoff/pending).
    * - DR-6
      - moderate
      - The lane started from its operating point with data held, so the early compared bits
@@ -184,8 +186,8 @@ cases by hand and timed one slicer bisection. The plan was fixed as below, and n
      - Every command bench prints ``cpu_seconds``, and the run table in the datasheet holds the
        measured figures. The clk_dly interpolation was checked against the 64-code deck (see the
        datasheet). The idle bench exists with the reduced deck. The slicer and idle benches
-       take more than their shares (datasheet, run times), which signoff/pending lists. The
-       two-core timing target is not built yet.
+       take more than their shares (datasheet, run times), and so do the flow and its planted
+       fault, which signoff/pending lists. The two-core timing target exists but was not run.
    * - R3-2
      - serious
      - The calibration-failure case injected +35 mV, but the built trim spans about ±45 mV at

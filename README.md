@@ -16,7 +16,7 @@ glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwa
 
 ## Results
 
-Figures from a whole `signoff run` of 2026-12-21 on the locked corners (ss×2: the slow corner with every local wire load doubled), and from the block decks. The transistor lane runs on the codes that the logic found on the model at the same corner. The crossed corners and the 100-seed slicer run are make targets outside CI, recorded in `doc/results/`.
+Figures from a whole `signoff run` of 2026-12-21 on commit 4690da7 on the locked corners (ss×2: the slow corner with every local wire load doubled), and from the block decks. The transistor lane runs on the codes that the logic found on the model at the same corner. The crossed corners and the 100-seed slicer run are make targets outside CI, recorded in `doc/results/`.
 
 | Row of the specification | Limit | Figure | Run | Status |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ Figures from a whole `signoff run` of 2026-12-21 on the locked corners (ss×2: t
 | eye width at the slicer input, slow corner | at least 0.5 UI | 0.867 UI (0.858 at ss×2) | lane bench, ss, schematic | met |
 | energy, TX and RX with their clock buffers, typical | at most 0.6 pJ/b | 0.1150 pJ/b | lane bench, tt, schematic | met |
 | energy, stretch | at most 0.35 pJ/b | 0.1150 pJ/b | lane bench, tt, schematic | met |
-| training from cold | within 2,000 word clocks | 1191, 1180 and 1212 at tt, ss and ff | model bench, model | met |
+| training from cold | within 2,000 word clocks | 1309, 1298 and 1330 at tt, ss and ff | model bench, model | met |
 | model agreement on eye height | within 20% | -4.6 to +0.8% over tt, ss, ff and ss×2 | lane bench, model against schematic | met |
 | slicer offset after trim, 20 seeds through rx_afe | at most 8 mV | at most 4.5 mV at tt, ss and ff (3.5 at ss×2) | slicer bench, schematic | met |
 | seeds in the slicer bench, none at a rail | at least 20 | 20 of 20 at every corner | slicer bench, schematic | met |
@@ -35,7 +35,11 @@ Figures from a whole `signoff run` of 2026-12-21 on the locked corners (ss×2: t
 | logic bench, failures | 0 | 0 of 43 cases | logic bench, model | met |
 | logic bench, calibration that can't succeed caught | 1 | 1 | logic bench, model | met |
 | outputs unknown after reset | 0 | 0 | reset test, Icarus | met |
-| logic routed with no violation and no negative slack | | not run | flow, not built | unmet |
+| logic: word clock period | at most 1.0 ns | 1.0 ns | flow, both dies, routed | met |
+| logic: derate in the timing | at least 5% | 5%, early and late | flow, both dies, routed | met |
+| logic: detailed-route violations | 0 | 0 | flow, both dies, routed | met |
+| logic: setup / hold slack at the slow Liberty | at least 0 | 0.3 / 26.1 ps (worse die of each) | flow, routed | met |
+| logic: setup / hold slack at the fast Liberty | at least 0 | 118.2 / 23.9 ps | flow, routed | met |
 | route loss at 8 GHz | 2.9 to 3.1 dB | 3.00 dB | channel bench, route model | met |
 | route pulse against FFT of S21 | at most 5% | 0.47% | channel bench, route model | met |
 
@@ -47,24 +51,27 @@ Rows of the project's own configuration:
 | bit lag of the transistor lane off the trained word boundary | 0 bits | 0 at every corner | lane bench, schematic | met |
 | residual offset of each slicer at its trained trim | within ±8 mV | -2.12 to +1.88 mV | lane bench, schematic | met |
 | skew sweep: skews trained, and the worst miss of the model eye's centre | 8 of 8, at most 6 ps | 8 of 8 at tt, ss and ff, at most 3.31 ps | model bench, model | met |
-| clk_dly range at ff | at least 134 ps | 148.1 ps (139.1 at ff×2) | clk_dly deck | met |
-| clk_dly largest step at ss | at most 3.5 ps | 3.27 ps (3.05 at ss×2) | clk_dly deck | met |
+| clk_dly's range in the model's delay table at ff | at least 134 ps | 147.64 ps | model bench, model | met |
+| clk_dly range at ff | at least 134 ps | 147.5 ps (138.7 at ff×2) | clk_dly deck | met |
+| clk_dly largest step at ss | at most 3.5 ps | 3.30 ps (3.04 at ss×2) | clk_dly deck | met |
 | serialiser errors, 8 GHz clock | 0 | 0 in 80 bits at tt, ss, ff and ss×2 | serialiser deck | met |
 | divider phase kept through a 5 ns clock stop, ±10 mV offset | kept | kept at tt, ss and ff | clk_rcv deck | met |
 | clk_rcv duty-cycle error | at most 2% | under 0.5% at tt, ss and ff | clk_rcv deck | met |
 | the lane, slicer, clk_dly and serialiser rows again with doubled wire loads | as above | all met (datasheet, doubled wire loads) | lane, slicer, clk_dly and serialiser, schematic | met |
 
-The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate, and the model makes no noise or jitter. The first word after electrical idle carries 4 or 5 errors at every corner, because the driver's common mode steps when data resumes (datasheet, electrical idle).
+The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate. `make prbs31` carries 10^6 bits of scrambled PRBS31 through the model at each corner with an assumed 1 mV rms of slicer noise and 0.5 ps rms of jitter, with no error (`doc/results/prbs31.md`, model). The first word after electrical idle carries 4 or 5 errors at every corner, because the driver's common mode steps when data resumes (datasheet, electrical idle).
 
 | Block | Verified to | Missing |
 |---|---|---|
 | transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner, with doubled wire loads and at the four crossed corners; serialiser at 8 GHz | clk_rcv's deck fails numerically at ss with fast passives (the serialiser and lane run clean there); a driver common mode held through idle |
 | receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims; offset after the logic's trim over 20 seeds at every corner and with doubled loads; 200 ns of idle at every corner; 100 seeds at ss | the trim's reach at ff with slow passives (28 / 31 mV against 40) |
 | clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; trained within 1.2 ps of the eye's centre at every corner | |
-| logic (rtl/) | 43 cases around the model, reset test, training from cold at every corner and crossed corner | the OpenROAD flow and its slack |
-| model (model/) | eye within 4.6% of the transistor lane at every corner and within 7.3% at the crossed corners | runs of 10^6 bits |
+| logic (rtl/) | 43 cases around the model, reset test, training from cold at every corner; both dies through the kit's OpenROAD flow, routed with no violation and timed at the slow and fast Liberty with a 5% derate | a payload word that scrambles to the alignment word is dropped (about one in 65,536); the crossed-corner training ran on the RTL before its pipeline registers |
+| model (model/) | eye within 4.6% of the transistor lane at every corner and within 7.3% at the crossed corners; 10^6 bits of scrambled PRBS31 at tt, ss and ff with no error (assumed noise and jitter) | crosstalk, and noise and jitter figures from analysis |
 
-Every unmet row and every part not built yet stands in `signoff/pending` with its reason: the logic's OpenROAD flow, the planted faults, the link budget script, the long model runs, the two-core timing target, the two findings at the crossed corners, and the CPU shares of the model, slicer and idle benches, whose whole run already takes about 189 CPU-min before the flow and the faults.
+Four planted faults (patches under `tests/faults/`: a clk_dly slot capacitor ten times too small, a ser_mux2 latch on the wrong input, a delay search that keeps a run touching the table's start, and a derate written ten times too small in the TX SDC) must each fail their row in signoff's faults check (datasheet, planted faults).
+
+Every unmet item stands in `signoff/pending` with its reason: the two-core timing, which was not run; the two findings at the crossed corners; and the CPU shares of the model, slicer and idle benches, the flow and the faults, and the whole run's total of about 218 CPU-min against 200 (datasheet, run times). The link budget (`budget/link_budget.py`) runs after the measurement tests and prints each budget against its limit; a miss that is not in `signoff/pending` fails it.
 
 The datasheet (`doc/datasheet.md`) gives the blocks, the logic, the model and their figures. The design notes (`doc/design_notes.md`) record each failure met on the way, and the review table (`doc/design_review.rst`) lists the faults found in the plan with the test that covers each.
 

@@ -84,17 +84,19 @@ The RX requests a pattern on `req_pattern` (0 electrical idle, 1 PRBS7, 2 alignm
 |---|---|---|---|
 | RESET | wait for a stale acknowledge to arrive | 16 word clocks | |
 | WAKE | request electrical idle, then let the input stage settle | acknowledge within the wake time-out (1,024), then 64 | 1 WAKE_ACK |
-| CAL | TX in electrical idle, `cal` asserted; 6-step successive approximation per slicer, both at once, each step a majority vote over 32 decisions | 16 to settle, then 4 + 4 a step | 2 CAL (a code at 0 or 63) |
-| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); codes 0, 2, ..., 62, then the odd codes beside the longest clean run that touches neither end | acknowledge time-out (64); 4 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes) |
+| CAL | TX in electrical idle, `cal` asserted; 6-step successive approximation per slicer, both at once, each step a majority vote over 32 decisions | 16 to settle, then 6 + 4 a step | 2 CAL (a code at 0 or 63) |
+| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); codes 0, 2, ..., 62, then the odd codes beside the longest clean run that touches neither end | acknowledge time-out (64); 7 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes) |
 | ALIGN | request the alignment word 0xED14; take the slip at which it is seen 4 word clocks in a row | align time-out (64) | 5 ALIGN_ACK, 6 ALIGN |
 | CHECK | request PRBS7, count errors | 64 words, no error | 7 CHECK_ACK, 8 CHECK |
 | DONE | request payload; seed the descrambler on the first word after the alignment lead | align time-out for the lead | 9 PAYLOAD_ACK, 10 LEAD |
 | RECENTRE | at the re-centring interval: a PRBS7 burst, probe both ends of the clean run, move the delay code one step toward its centre, request payload again | acknowledge time-out; 4 steps at most at each end | 11 RECENTRE_ACK, 12 RECENTRE |
 | ERROR | hold until reset or the restart bit | | |
 
+The RX controller takes each word from its gearbox two word clocks after the handover and its PRBS7 error count three, because the slow corner's timing needs the pipeline registers (logic implementation, below). The waits in the table include them: a trial's settle is 4 word clocks and a probe's 4, each plus that latency.
+
 The delay code walks one step a word clock toward its target in every state, overrides included, because a large step that shortens the delay can cut a period of the RX quarter-rate clock and move the word boundary. The PRBS7 checker is self-synchronising (x^7 + x^6 + 1) and works on the unaligned bits, so the search needs no alignment. The TX scrambles payload with an additive x^23 + x^18 + 1 keystream, seeded with all ones on the first payload word after an alignment lead of 8 words; the RX seeds its own on the first word after the alignment words it sees, so the keystream follows the data's own latency. Re-centring is off after reset; set its interval from the timing budget below.
 
-Note that a first payload word equal to the alignment word (0xED14) after a lead makes the RX seed one word late, because the first keystream word is zero, and every payload word is then wrong until the next lead. Payload that scrambles to two equal constant words in a row (0x0000 or 0xFFFF) drops the keystream until the next lead.
+Note that the RX drops a payload word that arrives equal to the alignment word (0xED14) at the trained slip, about one word in 65,536 of scrambled payload (`payload_valid` stays low for it; three in 3 × 10^6 bits of PRBS31 payload on the model), because it can't tell it from the first word of a new lead without holding the payload back. A first payload word equal to the alignment word after a lead makes the RX seed one word late, because the first keystream word is zero, and every payload word is then wrong until the next lead. Payload that scrambles to two equal constant words in a row (0x0000 or 0xFFFF) drops the keystream until the next lead.
 
 ### Registers
 
@@ -121,17 +123,18 @@ The register port of `rx_ctrl` runs on the RX word clock. A write takes effect a
 
 ### Training on the model
 
-Figures from the model bench (`benches/lane.py --model`) at each locked corner, in the whole `signoff run` of 2026-12-21, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep shifts the forwarded clock against the data in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
+Figures from the model bench (`benches/lane.py --model`) at each locked corner, in the whole `signoff run` of 2026-12-21 on the RTL with its pipeline registers, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep shifts the forwarded clock against the data in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| training from cold (word clocks) | at most 2,000 | 1191 | 1180 | 1212 |
+| training from cold (word clocks) | at most 2,000 | 1309 | 1298 | 1330 |
 | done with no time-out or failure | 1 | 1 | 1 | 1 |
 | trims A / B, delay code, slip | | 35 / 31, 35, 7 | 35 / 30, 44, 6 | 35 / 32, 20, 8 |
-| eye at the slicer input over 320 bits of scrambled payload (mV) | | 283.87 | 169.98 | 405.74 |
+| eye at the slicer input over 320 bits of scrambled payload (mV) | | 283.87 | 169.98 | 405.73 |
 | skews trained, of 8 | 8 | 8 | 8 | 8 |
 | worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 1.08 | 2.08 | 3.31 |
-| CPU time of the run (s) | | 321 | 317 | 345 |
+| clk_dly's range in the model's delay table, code 63 less code 0 (ps) | at least 134 at ff | 167.40 | 180.62 | 147.64 |
+| CPU time of the run (s) | | 263 | 246 | 238 |
 
 ![Training from cold on the model at tt](plots/training_tt.png)
 
@@ -140,6 +143,31 @@ The trace shows the sequence at tt: the wake, the calibration with `cal` asserte
 The logic bench (`benches/logic.py`, model at tt's fitted parameters, run on 2026-12-21) runs 43 cases of both controllers around the model, each with its assertions, and the reset test: no failure, `cal_fail_caught` 1 and no unknown output (88 to 128 CPU-s, depending on the other runs beside it). The cases are training from cold; an offset 15 mV beyond the model's trim span in each polarity (both end in ERROR with the calibration cause) and one 5 mV inside it (calibrates); the eye cut by each end of the delay table; all 16 word latencies with both divider phases, with counting and all-zero payload compared word by word after the descrambler; the dies leaving reset far apart in either order and each die reset alone after DONE, with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed; a transmitter that never acknowledges; scrambled zeros before and after a re-centring burst (longest run 18 UI against the 202 UI that the coupling holds at tt); and 25 ps of clk_dly drift followed by re-centring without a payload error. An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits).
 
 The drift case applies 25 ps at 0.01 ps a word clock with a re-centring interval of 160 word clocks: 9 bursts over the 2,500 word clocks of the drift, and the delay code moved from its trained 36 to 21 with no payload error, the clean run then spanning codes 17 to 37. Note that re-centring follows the eye only within the delay table: a drift that carries the clean run to either end of the table needs a new search, which the restart bit starts.
+
+## Logic implementation
+
+Each die's logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platform) by one script, `flow/run.py` (`make flow`, and the flow bench in CI). `flow/config.mk` takes DIE = tx or rx. The die tops (`flow/tx_logic.sv`, `flow/rx_logic.sv`) hold the gearbox and the controller and drive the word clock through a kit buffer, so that the SDC defines it as a divided clock on a gate after its register. The flow synthesises at the slow corner and repairs at both (CORNERS = slow fast, the kit's SS Liberty at 0.63 V and 100 °C and its FF Liberty at 0.77 V and 0 °C). The script then times each die's routed result with the extracted parasitics once for each corner, in a session with that corner's Liberty alone (`flow/corners.tcl`), because with both loaded OpenSTA takes the divided clock's source latency from the other corner. The derate is read back from the SDC that the flow wrote, and the route violations from the router's metrics and its report.
+
+The SDCs (`flow/tx.sdc`, `flow/rx.sdc`) are in ps and fF. ck4 and ck4r run at 250 ps and the word clocks at 1,000 ps, with 5% derate early and late on cells and nets. The gearbox hand-overs are multicycle paths: a TX word reaches the gearbox two ck4 cycles after the word clock rises, and the RX word clock takes raw two ck4r cycles after it was loaded, neither changing again until two cycles after that. The nibbles to the serialiser are launched at a rising edge of ck4 and taken at the next, 25 ps before it and not before 10 ps after the launching edge. The sideband inputs and the resets enter through two-flop synchronisers and are bounded by one word clock.
+
+Figures from the flow bench in the whole `signoff run` of 2026-12-21 on commit 4690da7 (routed logic, OpenROAD with the kit's Liberty):
+
+| Figure | Limit | TX die | RX die |
+|---|---|---|---|
+| word clock period (ns) | at most 1.0 | 1.0 | 1.0 |
+| derate, early and late (%) | at least 5 | 5.0 | 5.0 |
+| detailed-route violations | 0 | 0 | 0 |
+| setup / hold slack, slow Liberty (ps) | at least 0 | 0.3 / 52.2 | 3.8 / 26.1 |
+| setup / hold slack, fast Liberty (ps) | at least 0 | 118.2 / 23.9 | 133.0 / 24.5 |
+| standard cells | | 721 | 5398 |
+| standard-cell area (µm²) | | 83.0 | 640.1 |
+| flow and timing, both dies side by side (CPU-s) | | 1596 in all | |
+
+The TX die's setup slack at the slow corner is only 0.3 ps, on its nibble outputs to the serialiser, whose 225 ps from the launching edge hold the ck4 tree, the flop and the port buffer. The RX die takes most of the flow's time: its detailed route runs about 20 minutes on one thread.
+
+![Routed logic of both dies](plots/logic_layout.png)
+
+The picture shows the TX die (left) and the RX die (right) from the flow's GDS, with the cell rows and metals 1 to 6 (`make layout-plot`). XOR2 and XNOR2 cells are not used, because the kit's fast SIMPLE Liberty is a later release whose XOR arcs differ from the slow one's, and timing-driven global placement is off, because it stopped on an OpenSTA assertion with both corners loaded (design notes).
 
 ## Real-number model
 
@@ -162,7 +190,7 @@ The data path from the driver to the slicer input is linear, so the model builds
 
 The offset O puts the model's calibration on the code that a successive approximation on transistors found with `cal` asserted (one decision a step, at the lane's mismatch draw), halfway between the trim table's shifts of that code and the next. The model therefore resolves the offset to one trim step (about 2 mV at the slicer input).
 
-The model has no noise, no jitter and no crosstalk: its eye is the deterministic eye of the data path, and its decisions are exact. An error rate taken from it would be an estimate that assumes none of these; the project quotes none. The slicers' clocks in the transmit block run are held low, so their kickback is not in the fitted data path.
+The model has no crosstalk, and no noise or jitter unless a run asks for them: its eye is the deterministic eye of the data path. `make prbs31` adds an assumed 1 mV rms of input-referred noise to each slicer decision and 0.5 ps rms of random jitter to each sampling instant, and carries 10^6 bits of PRBS31 payload through the scrambler at each corner (`doc/results/prbs31.md`); its error rate is a model estimate under those assumptions, not a measurement of the transistor lane. The slicers' clocks in the transmit block run are held low, so their kickback is not in the fitted data path.
 
 ### Fitted parameters
 
@@ -203,7 +231,7 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 | Term | ps | Source |
 |---|---|---|
 | duty error of the slicer clocks | 2.5 | budget; ckb rises -0.14 ps from half a period after ck at ss (block run rx_clock) |
-| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.27 ps at ss (clk_dly deck) |
+| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.30 ps at ss (clk_dly deck) |
 | trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 1.19 ps over the corners above |
 | slicer aperture | 4 | budget; the aperture's offset itself (6.5 to 9.4 ps) is part of the model's sampling instant |
 | drift between re-centrings | 4 | set by the re-centring interval below |
@@ -273,11 +301,11 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | slicer 10 mV to a tenth of the supply (ps) | 34.4 | 42.8 | 28.7 | slicer_dev.sp |
 | demux errors in 148 bits | 0 | 0 | 0 | rx_demux.sp |
 | demux outputs stable before / after ckp rising (ps) | 89.1 / 152.9 | 74.2 / 163.3 | 97.9 / 146.1 | rx_demux.sp |
-| clk_dly range, code 63 less code 0 (ps) | 167.7 | 180.9 | 148.1 | clk_dly.sp |
-| clk_dly largest step (ps) | 3.26 | 3.27 | 3.06 | clk_dly.sp |
+| clk_dly range, code 63 less code 0 (ps) | 167.7 | 180.7 | 147.5 | clk_dly.sp |
+| clk_dly largest step (ps) | 3.26 | 3.30 | 3.09 | clk_dly.sp |
 | clk_dly duty-cycle error, worst code (%) | 0.83 | 0.73 | 0.75 | clk_dly.sp |
 
-The rx_afe, slicer and clk_dly figures are from runs of their decks on 2026-12-21 with the circuits as they stand; the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
+The rx_afe, slicer and clk_dly figures are from runs of their decks on 2026-12-21 with the circuits as they stand (clk_dly at ss and ff from the whole signoff run at its 2 ps step, at tt from a 1 ps run); the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
 
 ## Route
 
@@ -327,8 +355,8 @@ ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) sta
 | model against schematic, eye height (%) | within ±20 | -3.39 | -4.60 | lane, ss |
 | worst residual offset after the logic's search (mV) | at most 8 | 3.50 | 3.50 | slicer, ss |
 | smallest trim span up / down over 20 seeds (mV) | at least 40 | 48.0 / 53.0 | 47.0 / 52.0 | slicer, ss |
-| clk_dly range, code 63 less code 0 (ps) | at least 134 | 148.1 | 139.1 | clk_dly, ff |
-| clk_dly largest step (ps) | at most 3.5 | 3.27 | 3.05 | clk_dly, ss |
+| clk_dly range, code 63 less code 0 (ps) | at least 134 | 147.5 | 138.7 | clk_dly, ff |
+| clk_dly largest step (ps) | at most 3.5 | 3.30 | 3.04 | clk_dly, ss |
 | serialiser errors in 80 bits | 0 | 0 | 0 | serialiser, ss |
 | energy, TX and RX with clock buffers (pJ/b) | | 0.0908 | 0.0867 | lane, ss |
 
@@ -354,31 +382,32 @@ The RX clock receiver and divider are not in a deck of their own and are left ou
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each is a slip that a designer could make, and each is aimed at a short bench, so that rerunning its row stays inside the CI budget.
 
-| Patch | Slip | Row that must fail | Seen on the slip (development run, 2026-12-21) |
+| Patch | Slip | Row that must fail | Seen on the slip (faults check of the whole signoff run of 2026-12-21 on commit 4690da7) |
 |---|---|---|---|
-| `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.194 fF instead of 1.94 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps instead of 147.64 ps, and training stops in SEARCH |
-| `ser_mux2_d1_latch_on_d0.patch` | ser_mux2's d1 master latch wired to d0, as a copy of the d0 latch left unrenamed | `serialiser_errors` (serialiser deck) | 28 errors in 80 bits at tt |
-| `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 39 of 43 cases fail on the assertion that a kept run touches neither end of the table |
-| `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_derate` (flow bench) | 0.5% read back from the flow's final SDC (expected from the patch; signoff's run below) |
+| `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.194 fF instead of 1.94 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps at ff instead of 147.64 ps (row failed; a bench run of the slip also saw training stop in SEARCH) |
+| `ser_mux2_d1_latch_on_d0.patch` | ser_mux2's d1 master latch wired to d0, as a copy of the d0 latch left unrenamed | `serialiser_errors` (serialiser deck) | 28 errors in 80 bits at tt, ss and ff |
+| `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 40 failures, on the assertion that a kept run touches neither end of the table |
+| `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_derate` (flow bench) | the patch sets derates of 0.995 and 1.005 (0.5%); that run's check of this fault had not finished when this was written, and CI's run judges it |
 
 The clk_dly slip is the one in a circuit that must move a row of the model: the model takes its delay table from its own block run at the corner, so the slip reaches the model's rows. The planted fault that the review first asked for, 20 ps added to tx_drv against the lane's phase error, was not built, because the model measures the data path's latency in situ and follows such a slip, and a lane row reruns the lane at every corner. The `register_without_reset.patch` of the reset test is applied by a test of its own (`tests/test_reset_test.py`).
 
 ## Run times
 
-Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The command benches' figures are their own `cpu_seconds` in the whole `signoff run` of 2026-12-21, made with the crossed-corner runs and the 100-seed slicer run beside it, so they read high by perhaps a fifth. The deck benches print no CPU time to signoff; their figures are from the crossed-corner runs of the same circuits (`doc/results/crossed.md`). The lane, the model bench and the idle bench each start with the same block simulations, fit and training. The plan's share of each run is beside it.
+Measured CPU time of each run that `signoff run` makes, one ngspice thread a run and one OpenROAD thread a die. The command benches' figures are their own `cpu_seconds` in the whole `signoff run` of 2026-12-21 on commit 4690da7, made with the PRBS31 run and a flow experiment beside it for part of the time, so they read somewhat high. The deck benches print no CPU time to signoff; the clk_dly figure is from `signoff sim` of its deck at ss on 2026-12-21, the others from the crossed-corner runs of the same circuits (`doc/results/crossed.md`). The faults' figure is the sum of their rows' runs in that signoff run, each fault rerunning its row. The lane, the model bench and the idle bench each start with the same block simulations, fit and training. The plan's share of each run is beside it.
 
 | Run | Corners | CPU time each (s) | Total (min) | Planned total (min) |
 |---|---|---|---|---|
-| lane, model part and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 925 to 1065 | 66 | 76 |
-| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 317 to 345 | 16 | 12 |
-| slicer, 20 seeds | tt, ss, ff, ss×2 | 459 to 595 | 36 | 16 |
-| idle, model part and 200 ns of idle | tt, ss, ff | 740 to 837 | 39 | 24 |
-| logic bench and reset test | once | 128 | 2 | 2 |
-| clk_dly, 64 codes | ss, ff, ss×2, ff×2 | about 330 | 22 | 27 with the next three |
+| lane, model part and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 478 to 942 | 54 | 76 |
+| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 238 to 263 | 12 | 12 |
+| slicer, 20 seeds | tt, ss, ff, ss×2 | 301 to 568 | 32 | 16 |
+| idle, model part and 200 ns of idle | tt, ss, ff | 532 to 763 | 34 | 24 |
+| logic bench and reset test | once | 95 | 1.6 | 2 |
+| clk_dly, 64 codes at a 2 ps step | ss, ff, ss×2, ff×2 | about 240 | 16 | 27 with the next three |
 | serialiser, 80 bits | tt, ss, ff, ss×2 | about 35 | 2 | |
 | clk_rcv, duty and clock stops | tt, ss, ff | about 120 | 6 | |
 | channel | tt | 6 | 0.1 | |
-| flow, faults | | not built yet | | 42 |
-| total | | | 189 | 199 |
+| flow, both dies | once | 1596 | 27 | 12 |
+| faults: model at ff, serialiser at tt, ss and ff, logic bench, flow | | 238, 105, 95, 1596 | 34 | 30 |
+| total | | | 218 | 199 |
 
-The slicer, idle and model benches take more than their shares, and the whole run already stands at about 189 CPU-min before the flow and the faults, against 200 for everything; signoff/pending lists each. The slicer bench spends its time in some 670 short transients a corner (120 for the calibration search, about 160 for the residuals and about 330 for the trim spans), each about 0.7 CPU-s for a receiver. The idle bench spends about 5 CPU-min in its model part and the rest in the 200 ns deck at a 4 ps step.
+The whole run stands at about 218 CPU-min against 200; the slicer and idle benches, the flow and the faults take more than their shares, and signoff/pending lists each. The flow's time is mostly the RX die's detailed route, and its planted fault reruns the whole flow. The slicer bench spends its time in some 670 short transients a corner (120 for the calibration search, about 160 for the residuals and about 330 for the trim spans), each about 0.7 CPU-s for a receiver. The idle bench spends about 5 CPU-min in its model part and the rest in the 200 ns deck at a 4 ps step. `make two-cores` times the whole run pinned to two cores; it was not run, and with more than 200 CPU-min the run can't finish within 100 minutes there.

@@ -319,6 +319,22 @@ The kit's fast SIMPLE Liberty is a newer release than the slow one, and its HAxp
 
 A clock period written in ns (0.25 where the SDC is in ps) was the first layout slip tried. The flow's repairs then met the assertion above in global routing, and a crash catches nothing, so the planted layout slip is a derate written ten times too small, which the flow's own SDC shows to the flow bench.
 
+### RTL too slow for the slow Liberty
+
+The first pass through the flow missed by 1.2 ns on the RX die at the kit's slow corner (0.63 V, 100 °C) with the 5% derate: every decision of rx_ctrl ran combinationally from des4to16's raw word, and the PRBS7 error count alone (mismatch, 16-bit popcount, saturating accumulate) took about 1.5 ns. The RX gearbox's 32:16 slip multiplexer missed its 250 ps cycle by about 250 ps. The RX now registers raw and word on the word clock first, registers the error bits, ones and flags in a second stage and the error count in a third (an adder tree), adds the count in a 5-bit carry chain with registered carries above it, keeps registered group carries in its 16-bit timers, and registers the search's run centre and length (one more wait step in SEARCH and RECENTRE). Every decision on line data comes two word clocks later than before and the error count three; the settle and probe waits grew to match (TRIAL_WORDS 4 to 6, PROBE_SETTLE 4 to 7), and training from cold at tt takes 1309 word clocks instead of 1191 on the model. des4to16's word is now a combinational function of raw, raw_prev and slip, which the word clock takes two cycles after raw was loaded. Both gearboxes count in a two-bit twisted ring with registered enables, and each word clock comes from a register of its own.
+
+### Nibbles launched on the falling edge
+
+ser16to4 launched its nibbles on the falling edge of ck4, half a cycle before the serialiser takes them. At the slow corner the flop alone takes 87 ps and the port buffer 38 ps, and the ck4 tree another 107 ps, so the nibbles changed after the next rising edge and the d ports missed setup by 127 ps. The gearbox now launches each nibble at the rising edge and the serialiser takes it at the next one. The model's serialiser reads d at the rising edge before the gearbox's update, as it read the falling-edge register before, so the nibble at each edge is the same: training on the model at tt finds the same trims, delay code and slip (35 / 31, 35, 7) as before.
+
+### Crossing hold checked at the wrong edge
+
+The RX SDC first gave the ck4r to word-clock crossing a hold multicycle of 1, which checks hold as if raw could change at the word clock's own edge. The word clock reaches its registers 127 to 270 ps after ck4r, so every crossing path needed that much padding, and the flow added about 440 buffers and still left -19 ps. raw and raw_prev change only two and three cycles before the word clock rises, so the hold multicycle is 2.
+
+### Two corners in one timing session
+
+With both corners loaded, OpenSTA times the word clock's source path (the divider flop) at the other corner: a slow-corner check used the fast 41.9 ps clock-to-output of the count flop, where a session with the slow Liberty alone gives 91.8 ps. The flow's own final report then disagrees with each corner, and its hold repair gives up on checks that don't exist. The flow bench therefore times each die's routed result once for each corner, in a session with that corner's Liberty alone (`flow/corners.tcl`), with the extracted parasitics.
+
 ## Planted faults
 
 ### Serialiser deck lost its run on a planted slip
@@ -327,7 +343,7 @@ With the d1 latch of ser_mux2 wired to d0, the serialiser deck voided its run in
 
 ### Search slip not seen by the logic bench
 
-A search that keeps a clean run starting at code 0 passed all 43 cases, because a run clipped by an end of the table is always shorter than the whole eye that the delay range holds, so the longest run never was the clipped one. The slip breaks the stated rule all the same, and a narrower eye or a shorter range would train on it. The logic bench now asserts, whenever the search keeps a run, that it touches neither end of the table; with the slip 39 of 43 cases fail.
+A search that keeps a clean run starting at code 0 passed all 43 cases, because a run clipped by an end of the table is always shorter than the whole eye that the delay range holds, so the longest run never was the clipped one. The slip breaks the stated rule all the same, and a narrower eye or a shorter range would train on it. The logic bench now asserts, whenever the search keeps a run, that it touches neither end of the table; with the slip 39 of 43 cases failed on the RTL before its pipeline registers, and the faults check of the whole signoff run counts 40 failures on the RTL as it stands.
 
 ## Run time
 

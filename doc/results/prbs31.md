@@ -10,18 +10,18 @@ The model adds noise and jitter that are assumed, not simulated. Each slicer dec
 | bit errors | 0 | 0 | 0 |
 | payload words dropped by the RX as the alignment word | 1 | 1 | 1 |
 | 95% upper bound on the error rate from the bits compared | 3.00e-06 | 3.00e-06 | 3.00e-06 |
-| training from cold (word clocks) | 1190 | 1180 | 1208 |
+| training from cold (word clocks) | 1308 | 1298 | 1330 |
 | trims A / B, delay code | 35 / 31, 34 | 35 / 30, 44 | 35 / 32, 20 |
 | eye height at the sampling instant, A / B (mV) | 224.0 / 226.0 | 133.9 / 132.2 | 325.3 / 320.6 |
-| eye width, A / B (UI) | 0.873 / 0.874 | 0.847 / 0.842 | 0.892 / 0.897 |
+| eye width, A / B (UI) | 0.870 / 0.871 | 0.843 / 0.838 | 0.888 / 0.892 |
 | margin from the threshold at the instant, A / B (mV) | 107.3 / 109.9 | 63.8 / 62.7 | 158.1 / 154.2 |
-| timing margin to the nearer crossing of the threshold, A / B (ps) | 24.9 / 25.4 | 26.0 / 25.1 | 26.3 / 26.3 |
+| timing margin to the nearer crossing of the threshold, A / B (ps) | 24.5 / 25.2 | 25.5 / 24.4 | 26.2 / 26.3 |
 | Q of the voltage margin against the noise, worse slicer | 107.3 | 62.7 | 154.2 |
-| Q of the timing margin against the jitter, worse slicer | 49.8 | 50.2 | 52.6 |
-| error-rate estimate, worse slicer | 1e-541 | 1e-549 | 1e-603 |
+| Q of the timing margin against the jitter, worse slicer | 48.9 | 48.8 | 52.4 |
+| error-rate estimate, worse slicer | 1e-522 | 1e-520 | 1e-599 |
 | noise alone for 1e-12 (mV rms) | 15.3 | 8.9 | 21.9 |
-| jitter alone for 1e-12 (ps rms) | 3.54 | 3.57 | 3.74 |
-| CPU time, block runs / PRBS31 run (s) | 244 / 229 | 209 / 221 | 256 / 213 |
+| jitter alone for 1e-12 (ps rms) | 3.48 | 3.47 | 3.73 |
+| CPU time, block runs / PRBS31 run (s) | 282 / 206 | 275 / 267 | 236 / 208 |
 
 The eye height and the margin from the threshold are taken at the nominal sampling instant (clock edge plus the slicer's aperture) on the noiseless slicer input, over every decision of the run (at least 500,035 a slicer). Each decision is labelled by the noiseless side of its slicer's threshold, which is the sent bit while the eye is open. The width and the timing margins come from a scan of ±40 ps in 2.5 ps steps around one decision in 32 of each slicer (at least 15,627), with the crossings placed by linear interpolation between steps.
 
@@ -39,7 +39,7 @@ This file and `doc/results/prbs31.csv` were written by `benches/prbs31.py` at th
 |---|---|
 | date | 2026-12-21 |
 | command | `python benches/prbs31.py --folder build/prbs31` |
-| commit | b8e51992faa8 |
-| tree | not clean: 10 paths changed or untracked (Makefile, benches/prbs31.py, budget/, flow/, model/lane_rx.sv, model/params.sv, tb/prbs31_tb.sv, tests/faults/search_keeps_run_at_table_start.patch, tests/test_link_budget.py, tests/test_prbs31.py) |
+| commit | 4690da7b4c93 |
+| tree | clean |
 | block decks at once | 2 |
-| CPU time of the whole run (s) | 1391 |
+| CPU time of the whole run (s) | 1504 |
