@@ -36,9 +36,16 @@ TRIM_CODE = 32
 LAUNCH_AFTER_CK4 = WORD_PERIOD / 2
 SERIAL_ORDER = [(0, 0), (1, 0), (2, 0), (3, 0)]
 TX_PIPELINE = 190e-12
-RANDOM_BITS = (8, 12, 12)
-RUN_BITS = 24
 TAIL_BITS = 2
+
+# Transmit stimulus: a lead, a run of ones, a middle part, a run of zeros and a last part, then
+# zeros. It is the same at every mismatch draw. The short parts hold isolated bits of both signs
+# on a settled level, pairs and triples, so that the slicer input carries about 20 edges for the
+# route's taps and the serialiser order whatever the draw's offsets.
+STIMULUS_LEAD = "10110010"
+STIMULUS_MIDDLE = "011010011101"
+STIMULUS_LAST = "100110101110"
+RUN_BITS = 24
 
 # Receiver clock: the delay code steps up through codes whose bits only ever get set, so no
 # intermediate value is lower than the last. At ss a stage does not settle within a half period,
@@ -178,20 +185,16 @@ def tx_clock(run, draw):
 
 # ---- B1: transmitter data path with the route and the receiver input
 
-def serial_sequence(seed, first, count):
-    """Serial bits: random with one run of ones and one of zeros. The designed part starts
-    at index first; it is preceded by random bits that the idle hides and followed by zeros."""
-    generator = np.random.default_rng(seed)
-    lead, middle, last = RANDOM_BITS
-    sequence = generator.integers(0, 2, count, dtype=np.uint8)
-    ones = first + lead
-    zeros = ones + RUN_BITS + middle
-    end = zeros + RUN_BITS + last
-    sequence[ones:ones + RUN_BITS] = 1
-    sequence[[ones - 1, ones + RUN_BITS]] = 0
-    sequence[zeros:zeros + RUN_BITS] = 0
-    sequence[[zeros - 1, zeros + RUN_BITS]] = 1
-    sequence[end:] = 0
+def serial_sequence(first, count):
+    """Serial bits of the transmit run: zeros that the idle hides, then the designed part from
+    index first, then zeros. Returns the bits and the index just after the designed part."""
+    ones, zeros = "1" * RUN_BITS, "0" * RUN_BITS
+    designed = STIMULUS_LEAD + ones + STIMULUS_MIDDLE + zeros + STIMULUS_LAST
+    end = first + len(designed)
+    if end > count:
+        raise ValueError(f"the stimulus needs {end} bits, not {count}")
+    sequence = np.zeros(count, dtype=np.uint8)
+    sequence[first:end] = np.frombuffer(designed.encode(), dtype=np.uint8) - ord("0")
     return sequence, end
 
 
@@ -269,7 +272,7 @@ def transmit(run, draw, ck4_phase):
     launch = ck4_phase + LAUNCH_AFTER_CK4
     first = int(np.ceil((IDLE_RELEASE + UI - launch - TX_PIPELINE) / UI))
     count = 4 * int((IDLE_RELEASE + 8e-9) / WORD_PERIOD)
-    sequence, end = serial_sequence(deck.DRAW_SEED, first, count)
+    sequence, end = serial_sequence(first, count)
     stop = launch + TX_PIPELINE + (end + TAIL_BITS) * UI
     words = int(stop / WORD_PERIOD) + 2
     quarter = streams(sequence, SERIAL_ORDER, words)
@@ -910,6 +913,8 @@ def main():
     parser.add_argument("--wirescale", type=float)
     parser.add_argument("--folder")
     parser.add_argument("--jobs", type=int, default=3, help="decks run at once")
+    parser.add_argument("--draw", type=int, default=deck.DRAW_SEED,
+                        help=f"mismatch draw's seed (default the lane's own, {deck.DRAW_SEED})")
     parser.add_argument("--clk-dly-log", help="compare the delay table of a finished run in --folder with this "
                                               "clk_dly deck log, without simulating")
     args = parser.parse_args()
@@ -921,8 +926,9 @@ def main():
         return
     started = time.time()
     setting = deck.setting(args.corner, folder, wirescale=args.wirescale)
-    draw = deck.mismatch_draw()
-    print(f"{BENCH}: corner {setting.corner}, vdd {setting.vdd} V, {args.jobs} decks at once", flush=True)
+    draw = deck.mismatch_draw(args.draw)
+    print(f"{BENCH}: corner {setting.corner}, vdd {setting.vdd} V, mismatch draw {args.draw}, "
+          f"{args.jobs} decks at once", flush=True)
     results = run(setting, draw, jobs=args.jobs)
     print(f"{BENCH}: done in {time.time() - started:.0f} s wall", flush=True)
     for name, value in flatten(results):

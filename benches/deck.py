@@ -94,9 +94,10 @@ def subckt_parameters(path, name):
     return re.findall(r"\b(mm_\w+)\s*=", match[1])
 
 
-def mismatch_draw(seed=DRAW_SEED):
-    """One fixed draw over every matched device of both dies."""
-    generator = np.random.default_rng(seed)
+def mismatch_draw(seed=None):
+    """One fixed draw over every matched device of both dies, the lane's own unless a seed is given.
+    The draw sets device offsets only: no bench takes a stimulus from its seed."""
+    generator = np.random.default_rng(DRAW_SEED if seed is None else seed)
     draw = {}
     for level in ("lane_tx", "lane_rx"):
         for name in subckt_parameters(ROOT / "circuits" / f"{level}.sp", level):

@@ -219,6 +219,8 @@ def main():
     parser.add_argument("--folder")
     parser.add_argument("--model", action="store_true", help="stop after the model: block runs, fit, training "
                                                              "and the skew sweep")
+    parser.add_argument("--draw", type=int, default=deck.DRAW_SEED,
+                        help=f"mismatch draw's seed, outside signoff (default the lane's own, {deck.DRAW_SEED})")
     args = parser.parse_args()
     started = time.time()
     twins = deck.CELLS if args.twins == "all" else [name for name in (args.twins or "").split(",") if name]
@@ -226,8 +228,8 @@ def main():
                        wirescale=args.wirescale, twins=twins)
     vdd = run.vdd
     deck.kit_cells(run)
-    draw = deck.mismatch_draw()
-    print(f"{BENCH}: corner {run.corner}, vdd {vdd} V, mismatch draw {deck.DRAW_SEED} over {len(draw)} devices",
+    draw = deck.mismatch_draw(args.draw)
+    print(f"{BENCH}: corner {run.corner}, vdd {vdd} V, mismatch draw {args.draw} over {len(draw)} devices",
           flush=True)
 
     # Model: block runs, fit, training. The model bench reports a training that never
