@@ -127,6 +127,8 @@ Rinn inn vh {20k*rscale}
 * far-end differential probe
 Efar far 0 fp fn 1
 
+* KLU: the default sparse solver stops at 8.87 ns at ss with the time step too small
+.option klu
 .tran 1p 38.5n
 
 .control
