@@ -39,46 +39,54 @@ CPU_SHARE_MIN = {"lane": 76.0, "model": 12.0, "slicer": 16.0, "idle": 24.0, "log
                  "flow": 12.0, "faults": 30.0}
 CPU_MAX_MIN = 200.0
 
-# Data path, schematic
-FAR_SWING_MV = {"tt": 299.0, "ss": 230.0}                    # tx_driver deck, Rp code 4, first lane's runs
-FAR_EYE_MV = {"tt": 262.0, "ss": 197.0}                      # tx_driver deck, PRBS7, first lane's runs
-AFE_GAIN = {"tt": 1.24, "ss": 1.02}                         # rx_afe deck, one UI after a step, run of 2026-12-21
-AFE_TAU_UI = {"ss": 80.5}                                   # rx_afe deck, coupling, run of 2026-12-21
-AFE_DROOP_7UI_FRAC = {"ss": 0.074}                          # rx_afe deck, 7-UI run, run of 2026-12-21
-LANE_EYE_MV = {"ss": 194.45, "ss x2": 196.32}                # lane bench, whole signoff run of 2026-12-21
-LANE_WIDTH_UI = 0.867                                        # lane bench at ss, whole signoff run of 2026-12-21
+# Runs behind the figures below, all on transistors (schematic) unless named model:
+#   whole run    the whole signoff run of 2026-12-21 on commit 4690da7
+#   deck run     python3 benches/corner.py benches/DECK.sp --corner C, 2026-12-21 on commit 40261e9
+#                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
+#   drift run    make drift (benches/drift.py, tt process, block runs at the lane's draw), 2026-12-21
+#                from the working tree of commit 35175ac
+#   margins run  make margins (slicer bench, 100 seeds at ss), 2026-12-21, working tree on commit 1a759df
 
-# Worst residual offset at the pads after the logic's search, schematic
+# Data path
+FAR_SWING_MV = {"tt": 298.5, "ss": 230.1}                    # tx_driver deck run, tt and ss, Rp code 4
+FAR_EYE_MV = {"tt": 262.3, "ss": 196.5}                      # tx_driver deck run, tt and ss, PRBS7
+AFE_GAIN = {"tt": 1.239, "ss": 1.020}                        # rx_afe deck run, tt and ss, one UI after a step
+AFE_TAU_UI = {"ss": 80.53}                                   # rx_afe deck run, ss, coupling
+AFE_DROOP_7UI_FRAC = {"ss": 0.0740}                          # rx_afe deck run, ss, 7-UI run
+LANE_EYE_MV = {"ss": 194.45, "ss x2": 196.32}                # lane bench, ss and ss x2, whole run
+LANE_WIDTH_UI = 0.867                                        # lane bench, ss, whole run
+
+# Worst residual offset at the pads after the logic's search
 OFFSET_MV = {
-    "tt": 4.50, "ss": 3.50, "ff": 3.00, "ss x2": 3.50,  # slicer bench, 20 seeds, whole signoff run of 2026-12-21
-    "ss, 100 seeds": 5.0,                                # slicer bench, make margins of 2026-12-21
+    "tt": 4.50, "ss": 3.50, "ff": 3.00, "ss x2": 3.50,  # slicer bench, 20 seeds, each corner, whole run
+    "ss, 100 seeds": 5.0,                                # slicer bench, margins run
 }
 
 # Sampling instant
-CKB_OFFSET_PS = {"tt": -0.05, "ss": -0.14, "ff": -0.02}      # block run rx_clock, whole signoff run of 2026-12-21
-DELAY_STEP_PS = {"tt": 3.26, "ss": 3.296, "ff": 3.09,        # clk_dly deck of 2026-12-21 (tt at 1 ps)
-                 "ss x2": 3.038}                              # clk_dly, whole signoff run of 2026-12-21
-PHASE_ERROR_PS = [0.16, 0.13, 0.93, 0.80, -1.19, -1.18, -1.06, -1.16]  # lane bench, A and B, whole signoff run
-RX_CLOCK_DRIFT_PS = 25.86                                    # drift bench at tt, make drift of 2026-12-21
-TX_DATA_DRIFT_PS = 6.07                                      # drift bench at tt, make drift of 2026-12-21
+CKB_OFFSET_PS = {"tt": -0.05, "ss": -0.14, "ff": -0.02}      # model bench's block run rx_clock, each corner, whole run
+DELAY_STEP_PS = {"tt": 3.312, "ss": 3.296, "ff": 3.09,         # clk_dly deck: tt deck run, ss and ff whole run
+                 "ss x2": 3.038}                              # clk_dly deck, ss x2, whole run
+PHASE_ERROR_PS = [0.16, 0.13, 0.93, 0.80, -1.19, -1.18, -1.06, -1.16]  # lane bench, A and B, each corner, whole run
+RX_CLOCK_DRIFT_PS = 25.86                                    # drift run, clk_rcv and clk_dly at code 32, 0.665 to 0.735 V
+TX_DATA_DRIFT_PS = 6.02                                      # drift run, eye at the slicer input, 0.665 to 0.735 V
 SUPPLY_SLEW_US = 100.0                                       # 70 mV (glarcwire datasheet, Timing budget)
-TEMPERATURE_DRIFT_PS = 16.1                                  # clk_dly deck over 100 C, before its slots grew
+TEMPERATURE_DRIFT_PS = 16.77                                 # drift run, clk_rcv and clk_dly at code 32, 0 to 100 C
 TEMPERATURE_SLEW_US = 10_000.0                               # 100 C (glarcwire datasheet, Timing budget)
 RECENTRE_WORD_CLOCKS = 10_000                                # interval set in the Timing budget
 
-# Energy at tt, fJ/b, schematic
-TX_DRIVER_FJ = 51.9          # tx_driver deck
-TX_CLOCK_FJ = 7.0            # serialiser deck, clk_rcv and div2
-SERIALISER_FJ = 1.4          # serialiser deck, three ser_mux2
-CLK_DLY_FJ = 33.8            # clk_dly deck at code 32
-RX_AFE_FJ = 3.6              # rx_afe deck
-SLICER_FJ = 6.2              # slicer_dev deck
-SR_LATCH_FJ = 1.9            # rx_demux deck
-DEMUX_FJ = 0.8               # rx_demux deck
-LANE_ENERGY_FJ = 115.0       # lane bench at tt, whole signoff run of 2026-12-21
+# Energy at tt, fJ/b
+TX_DRIVER_FJ = 51.9          # tx_driver deck run
+TX_CLOCK_FJ = 7.0            # serialiser deck run, clk_rcv and div2
+SERIALISER_FJ = 1.4          # serialiser deck run, three ser_mux2
+CLK_DLY_FJ = 33.9            # clk_dly deck run, code 32 (542.1 uW)
+RX_AFE_FJ = 3.6              # rx_afe deck run
+SLICER_FJ = 6.2              # slicer_dev deck run, one decision
+SR_LATCH_FJ = 0.8            # rx_demux deck run, both sr_latch
+DEMUX_FJ = 1.9               # rx_demux deck run, both demux2
+LANE_ENERGY_FJ = 115.0       # lane bench, tt, whole run
 
 # Counts of the training logic (glarcwire datasheet, Sequence), and training from cold
-# (model bench, whole signoff run of 2026-12-21)
+# (model bench, each corner, whole run, model)
 RESET_WAIT = 16
 WAKE_SETTLE = 64
 CAL_SETTLE, CAL_STEPS, CAL_STEP = 16, 6, 4 + 4
