@@ -202,7 +202,7 @@ def kit_cells(run):
 
 
 def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=False, max_step=None,
-             progress=None):
+             progress=None, quiet=False):
     """Run one transient deck, check that it reached its end, and return its vectors as arrays.
 
     The transient starts from ngspice's transient operating point (1 ns with the sources held),
@@ -210,7 +210,8 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=F
     operating point instead: rx_afe's self-bias settles over several nanoseconds, and optran
     leaves its outputs near 0.69 V against 0.44 V at DC, so decks with rx_afe and few latches
     use it. max_step (step when None) is the largest time step, and progress (s) prints a line
-    each time the simulated time passes another multiple of it."""
+    each time the simulated time passes another multiple of it. quiet leaves out the line that
+    announces the run, for benches that report many short runs themselves."""
     data = run.folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     operating_point = "" if from_dc else "optran 0 0 0 5p 1n 0\n"
@@ -218,7 +219,8 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=F
              f"set wr_vecnames\noption numdgt=9\n{operating_point}run\nwrdata {data} {' '.join(vectors)}\n"
              ".endc\n.end\n")
     (run.folder / f"{name}.sp").write_text(deck)
-    print(f"{bench}: simulating {name} to {stop * 1e9:.2f} ns at {run.corner}", flush=True)
+    if not quiet:
+        print(f"{bench}: simulating {name} to {stop * 1e9:.2f} ns at {run.corner}", flush=True)
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT)
     chunks = []
@@ -261,6 +263,45 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=F
     if not np.all(np.isfinite(table)) or table[-1, 0] < stop - step / 10:
         fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.4f} ns", bench)
     return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
+
+
+def operating_point(run, name, deck, bench="bench"):
+    """Run a deck whose control section prints every vector of its operating point into
+    name.txt, and return the node voltages by name. Device-internal nodes and branch currents,
+    whose names hold '#', are left out."""
+    listing = run.folder / f"{name}.txt"
+    listing.unlink(missing_ok=True)
+    (run.folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (run.folder / f"{name}.log").write_text(log)
+    try:
+        corner.check_log(log, analysis=None)
+    except RuntimeError as error:
+        fail(f"{name}: {error}; see {run.folder / (name + '.log')}", bench)
+    if done.returncode != 0:
+        fail(f"{name}: ngspice exit code {done.returncode}", bench)
+    if not listing.is_file():
+        fail(f"{name}: ngspice printed no operating point", bench)
+    values = {}
+    for line in listing.read_text().splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            fail(f"{name}: unexpected line in the operating point: {line!r}", bench)
+        if "#" in found[1]:
+            continue
+        try:
+            value = float(found[2])
+        except ValueError:
+            fail(f"{name}: {found[1]} is not a number: {found[2]!r}", bench)
+        if not np.isfinite(value):
+            fail(f"{name}: {found[1]} is {value}", bench)
+        values[found[1]] = value
+    if not values:
+        fail(f"{name}: the operating point holds no node voltages", bench)
+    return values
 
 
 def crossings(time_axis, signal, level, rising=True):

@@ -41,6 +41,7 @@ EARLY_DECISION = CLOCK_EDGE / 2
 # 0.5 mV and one calibration code by one step.
 STEP = 1e-12
 COARSE_STEP = 2e-12
+OPTIONS = ".option method=gear klu gminfactor=1000"
 
 
 # Each clock is low at the operating point and crosses mid-supply at the moments listed,
@@ -67,13 +68,19 @@ CALIBRATION = Timing((EARLY_DECISION, FIRST_SAMPLE - HALF_PERIOD, FIRST_SAMPLE, 
 PAD_SOURCE = 100
 PAD_CAPACITANCE = 150e-15
 
-# Searches at the pads (V). The nominal receiver's trips give each seed's starting brackets;
-# a bracket that misses moves, so they only set the number of transients.
+# Searches at the pads (V). Every search brackets its trip on a fixed grid: whole millivolts for
+# the nominal receiver, multiples of the resolution for the residuals, and for a seed's trips the
+# nominal table shifted to the seed's trim. Where a bracket starts only sets the number of
+# transients, because a bracket that misses moves along the grid. The residuals' centres lay at
+# -1 mV on average at every corner.
+NOMINAL_CENTRES = (-0.056, 0.0, 0.056)
+NOMINAL_HALF_WIDTH = 8e-3
 NOMINAL_SPAN = 0.128
 NOMINAL_RESOLUTION = 1e-3
+RESIDUAL_CENTRE = -1e-3
 RESIDUAL_HALF_WIDTH = 2e-3
 RESIDUAL_RESOLUTION = 0.5e-3
-TRIP_HALF_WIDTH = 8e-3
+TRIP_HALF_WIDTH = 2e-3
 TRIP_RESOLUTION = 2e-3
 SEARCH_LIMIT = 0.256
 SPAN_CODES = (0, 32, 63)
@@ -130,7 +137,7 @@ def receiver(name, draw, cal, codes, level, vdd):
     return "\n".join(parts)
 
 
-def decision(data, name, slot, vdd, moment=None):
+def decision(data, name, slot, vdd, moment=None, label=None):
     """One slicer's decision, read at moment (the end when None): 1 when outp leads. Close to
     its trip point a slicer is still regenerating when it is read, and the way its outputs have
     split is taken as its decision. Its SR latch is only its load here, because at ss the latch
@@ -138,7 +145,7 @@ def decision(data, name, slot, vdd, moment=None):
     index = -1 if moment is None else int(np.searchsorted(data["time"], moment)) - 1
     high, low = data[f"v({name}_{slot}_op)"][index], data[f"v({name}_{slot}_on)"][index]
     if min(high, low) > 0.9 * vdd:
-        fail(f"{name} {slot} has not started to evaluate at {data['time'][index] * 1e12:.1f} ps")
+        fail(f"{label or name} {slot} has not started to evaluate at {data['time'][index] * 1e12:.1f} ps")
 
     # An input within microvolts of the trip point can leave the outputs still together; either
     # answer then keeps the trip point inside the bisection's last step
@@ -146,10 +153,53 @@ def decision(data, name, slot, vdd, moment=None):
 
 
 class Rounds:
-    """One transient a round, every pending receiver of a phase in it."""
+    """One round a step of the searches, one transient a receiver in it.
+
+    Each receiver runs in a deck of its own, because a deck of many receivers shares one time
+    step and one Newton loop between them: at ss a trip round of 120 receivers took 0.77 CPU-s a
+    receiver and the same receivers one a deck 0.41. Each transient starts from its own DC
+    operating point, given as nodesets from an operating point of the same draw, cal and slicer
+    order solved once a run, with the trim bits set to the trial's codes. Newton then converges
+    in a few iterations instead of about a hundred, to the same solution."""
+
+    NAME = "rx"
 
     def __init__(self, run, prefix="round"):
         self.run, self.prefix, self.count, self.receivers = run, prefix, 0, 0
+        self.points = {}
+
+    def operating_point(self, draw, cal, codes):
+        """Node voltages (V) of a receiver at its DC operating point, solved once a run for each
+        draw, cal and pair of units, at the codes first asked for."""
+        key = (tuple(sorted(draw.items())), bool(cal), codes["first"][0], codes["second"][0])
+        if key not in self.points:
+            index = len(self.points) + 1
+            name = f"{self.prefix}_op{index:02d}"
+            vdd = self.run.vdd
+            text = "\n".join([f"* slicer bench, operating point {index}\n.include {self.run.header}\n"
+                              f".include {self.run.netlist}",
+                              OPTIONS,
+                              "Vdd vdd 0 {vdd}",
+                              clock_source("first", (), vdd),
+                              clock_source("second", (), vdd),
+                              receiver(self.NAME, draw, cal, codes, 0.0, vdd),
+                              f".control\nop\nprint all > {name}.txt\n.endc\n.end\n"])
+            self.points[key] = deck.operating_point(self.run, name, text, bench=BENCH)
+        return self.points[key]
+
+    def nodesets(self, draw, cal, codes):
+        """Nodesets for a receiver from its operating point, with each slot's trim bits, both
+        inverter outputs and the bit lines, at the rail that the slot's code puts them."""
+        values = dict(self.operating_point(draw, cal, codes))
+        vdd = self.run.vdd
+        for slot, (_, code) in codes.items():
+            for bit in range(6):
+                level = vdd if (code >> bit) & 1 else 0.0
+                values[f"{self.NAME}_{slot}_t{bit}_source"] = level
+                values[f"{self.NAME}_{slot}_t{bit}"] = level
+                values[f"xs_{self.NAME}_{slot}.tbar{bit}"] = vdd - level
+                values[f"xs_{self.NAME}_{slot}.tbuf{bit}"] = level
+        return "\n".join(f".nodeset v({node})={value:.10e}" for node, value in sorted(values.items()))
 
     def __call__(self, timing, receivers, reads, step):
         """receivers maps a name to (draw, cal, codes, level) and reads a name to the slots whose
@@ -157,17 +207,7 @@ class Rounds:
         self.count += 1
         self.receivers += len(receivers)
         vdd = self.run.vdd
-        parts = [f"* slicer bench, round {self.count}\n.include {self.run.header}\n.include {self.run.netlist}",
-                 ".option method=gear klu gminfactor=1000",
-                 "Vdd vdd 0 {vdd}",
-                 clock_source("first", timing.first_clock, vdd),
-                 clock_source("second", timing.second_clock, vdd)]
-        vectors = []
-        for name, (draw, cal, codes, level) in receivers.items():
-            parts.append(receiver(name, draw, cal, codes, level, vdd))
-            vectors += [f"v({name}_{slot}_{node})" for slot in reads[name] for node in ("op", "on")]
-        data = deck.simulate(self.run, f"{self.prefix}_{self.count:02d}", "\n".join(parts), timing.stop, vectors,
-                             step=step, bench=BENCH, from_dc=True)
+        print(f"{BENCH}: {self.prefix} {self.count}, {len(receivers)} receivers", flush=True)
 
         # a slicer precharges again when its clock falls, so it is read just before
         def read_at(slot):
@@ -176,8 +216,21 @@ class Rounds:
             falls = [moment for moment in clock[1::2] if moment > sample]
             return falls[0] - CLOCK_EDGE / 2 if falls else None
 
-        return {name: tuple(decision(data, name, slot, vdd, read_at(slot)) for slot in slots)
-                for name, slots in reads.items()}
+        decided = {}
+        for name, (draw, cal, codes, level) in receivers.items():
+            text = "\n".join([f"* slicer bench, round {self.count}, {name}\n.include {self.run.header}\n"
+                              f".include {self.run.netlist}",
+                              OPTIONS,
+                              "Vdd vdd 0 {vdd}",
+                              clock_source("first", timing.first_clock, vdd),
+                              clock_source("second", timing.second_clock, vdd),
+                              receiver(self.NAME, draw, cal, codes, level, vdd),
+                              self.nodesets(draw, cal, codes)])
+            vectors = [f"v({self.NAME}_{slot}_{node})" for slot in reads[name] for node in ("op", "on")]
+            data = deck.simulate(self.run, f"{self.prefix}_{self.count:02d}_{name}", text, timing.stop, vectors,
+                                 step=step, bench=BENCH, from_dc=True, quiet=True)
+            decided[name] = tuple(decision(data, self.NAME, slot, vdd, read_at(slot), name) for slot in reads[name])
+        return decided
 
 
 def pair(first, second):
@@ -208,10 +261,14 @@ def run_searches(rounds, timing, searches, layout, step=STEP):
         answers = rounds(timing, receivers, reads, step)
         return {name: answer if len(answer) > 1 else answer[0] for name, answer in answers.items()}
 
+    started, rounds_before, receivers_before = deck_cpu(), rounds.count, rounds.receivers
     try:
-        return trim.lockstep(searches, evaluate)[0]
+        found = trim.lockstep(searches, evaluate)[0]
     except ValueError as error:
         fail(str(error))
+    print(f"{BENCH}: {len(searches)} searches in {rounds.count - rounds_before} rounds, "
+          f"{rounds.receivers - receivers_before} transients, {deck_cpu() - started:.1f} CPU-s", flush=True)
+    return found
 
 
 def main():
@@ -234,8 +291,8 @@ def main():
     print(f"{BENCH}: corner {run.corner}, vdd {run.vdd} V, seeds {seeds[0]} to {seeds[-1]}", flush=True)
 
     # Bisect the nominal receiver's trips at the pads
-    searches = {f"n{code}": trim.bisection_steps(-NOMINAL_SPAN, NOMINAL_SPAN, NOMINAL_RESOLUTION)
-                for code in SPAN_CODES}
+    searches = {f"n{code}": trim.moving_bisection_steps(centre, NOMINAL_HALF_WIDTH, NOMINAL_RESOLUTION, NOMINAL_SPAN)
+                for code, centre in zip(SPAN_CODES, NOMINAL_CENTRES)}
     found = run_searches(rounds, SINGLE, searches, lambda name, trial: (
         (nominal, False, {"first": ("sa", int(name[1:])), "second": ("sb", MID_CODE)}, trial), ("first",)), COARSE_STEP)
     table = [sum(found[f"n{code}"]) / 2 for code in SPAN_CODES]
@@ -254,8 +311,12 @@ def main():
         print(f"{BENCH}: seed {seed} trims to {codes[(seed, 'sa')]} and {codes[(seed, 'sb')]}", flush=True)
     railed = sorted({seed for (seed, unit), code in codes.items() if code in (0, 63)})
 
-    # Bisect each slicer's residual at its code, and then its trips at the table's codes from
-    # brackets about the nominal table shifted to the seed's trim, one slicer a receiver
+    # Bisect each slicer's residual at its code, then its trip at code 32, then its trips at codes
+    # 0 and 63, one slicer a receiver. Each trip's grid is the nominal table shifted to the
+    # slicer's trim, and each bracket starts on that grid at the trip that the slicer's results
+    # so far predict: the residual for code 32, code 32 and the nominal table for slicer A's
+    # other codes, and slicer A's steps from code 32 for slicer B's, because both slicers sit
+    # behind the same rx_afe.
     def nominal_trip(code):
         return float(np.interp(code, SPAN_CODES, table))
 
@@ -264,17 +325,40 @@ def main():
         return ((draws[seed], False, {"first": (unit, code), "second": (other[unit], codes[(seed, other[unit])])},
                  trial), ("first",))
 
+    def trip_searches(keys, code, predict):
+        searches = {}
+        for key in keys:
+            grid = nominal_trip(code) - nominal_trip(codes[key])
+            start = trim.on_grid(predict(key), grid, TRIP_RESOLUTION)
+            searches[f"t{key[0]}{key[1]}{code}"] = trim.moving_bisection_steps(
+                start, TRIP_HALF_WIDTH, TRIP_RESOLUTION, SEARCH_LIMIT)
+        return searches
+
     searches = {f"r{seed}{unit}{found_code}": trim.moving_bisection_steps(
-        0.0, RESIDUAL_HALF_WIDTH, RESIDUAL_RESOLUTION, SEARCH_LIMIT) for (seed, unit), found_code in codes.items()}
+        RESIDUAL_CENTRE, RESIDUAL_HALF_WIDTH, RESIDUAL_RESOLUTION, SEARCH_LIMIT)
+        for (seed, unit), found_code in codes.items()}
     residual = run_searches(rounds, SINGLE, searches, pad_layout)
-    searches = {f"t{seed}{unit}{code}": trim.moving_bisection_steps(
-        nominal_trip(code) - nominal_trip(found_code), TRIP_HALF_WIDTH, TRIP_RESOLUTION, SEARCH_LIMIT)
-        for (seed, unit), found_code in codes.items() for code in SPAN_CODES}
-    found = run_searches(rounds, SINGLE, searches, pad_layout, COARSE_STEP)
     residual = {key: residual[f"r{key[0]}{key[1]}{codes[key]}"] for key in codes}
+    found = run_searches(rounds, SINGLE, trip_searches(codes, MID_CODE, lambda key: sum(residual[key]) / 2
+                                                       + nominal_trip(MID_CODE) - nominal_trip(codes[key])),
+                         pad_layout, COARSE_STEP)
+    trips = {(key, MID_CODE): sum(found[f"t{key[0]}{key[1]}{MID_CODE}"]) / 2 for key in codes}
+    for unit, model in (("sa", None), ("sb", "sa")):
+        keys = [key for key in codes if key[1] == unit]
+        searches = {}
+        for code in SPAN_CODES:
+            if code == MID_CODE:
+                continue
+            if model is None:
+                step = {key: nominal_trip(code) - nominal_trip(MID_CODE) for key in keys}
+            else:
+                step = {key: trips[((key[0], model), code)] - trips[((key[0], model), MID_CODE)] for key in keys}
+            searches.update(trip_searches(keys, code, lambda key: trips[(key, MID_CODE)] + step[key]))
+        found = run_searches(rounds, SINGLE, searches, pad_layout, COARSE_STEP)
+        trips.update({(key, code): sum(found[f"t{key[0]}{key[1]}{code}"]) / 2
+                      for key in keys for code in SPAN_CODES if code != MID_CODE})
 
     # Residuals at their worse bracket end; spans between bracket centres less a resolution
-    trips = {(key, code): sum(found[f"t{key[0]}{key[1]}{code}"]) / 2 for key in codes for code in SPAN_CODES}
     worst = max(max(abs(value) for value in bracket) for bracket in residual.values())
     up = {key: abs(trips[(key, 63)] - trips[(key, MID_CODE)]) - TRIP_RESOLUTION for key in codes}
     down = {key: abs(trips[(key, MID_CODE)] - trips[(key, 0)]) - TRIP_RESOLUTION for key in codes}

@@ -55,6 +55,14 @@ def bisection_steps(low, high, resolution):
     return low, high
 
 
+def on_grid(value, origin, spacing):
+    """The point of the grid origin + k * spacing nearest to value."""
+    value, origin, spacing = float(value), float(origin), float(spacing)
+    if not all(math.isfinite(number) for number in (value, origin, spacing)) or spacing <= 0:
+        raise ValueError(f"a grid needs finite values and a positive spacing, got {value}, {origin}, {spacing}")
+    return origin + spacing * round((value - origin) / spacing)
+
+
 def moving_bisection_steps(centre, half_width, resolution, limit):
     """Bisection for a flip point expected near centre, as a generator like bisection_steps.
 
