@@ -202,7 +202,7 @@ def kit_cells(run):
 
 
 def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=False, max_step=None,
-             progress=None, quiet=False):
+             progress=None, quiet=False, halt=None):
     """Run one transient deck, check that it reached its end, and return its vectors as arrays.
 
     The transient starts from ngspice's transient operating point (1 ns with the sources held),
@@ -211,13 +211,16 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=F
     leaves its outputs near 0.69 V against 0.44 V at DC, so decks with rx_afe and few latches
     use it. max_step (step when None) is the largest time step, and progress (s) prints a line
     each time the simulated time passes another multiple of it. quiet leaves out the line that
-    announces the run, for benches that report many short runs themselves."""
+    announces the run, for benches that report many short runs themselves. halt is an ngspice
+    condition (such as "v(done) > 0.3") that ends the run early once it holds; the data then end
+    at the first time point where it held."""
     data = run.folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     operating_point = "" if from_dc else "optran 0 0 0 5p 1n 0\n"
+    condition = f"stop when {halt}\n" if halt else ""
     deck += (f"\n.tran {step:.3e} {stop:.9e} 0 {(max_step or step):.3e}\n.control\nset wr_singlescale\n"
-             f"set wr_vecnames\noption numdgt=9\n{operating_point}run\nwrdata {data} {' '.join(vectors)}\n"
-             ".endc\n.end\n")
+             f"set wr_vecnames\noption numdgt=9\n{operating_point}{condition}run\n"
+             f"wrdata {data} {' '.join(vectors)}\n.endc\n.end\n")
     (run.folder / f"{name}.sp").write_text(deck)
     if not quiet:
         print(f"{bench}: simulating {name} to {stop * 1e9:.2f} ns at {run.corner}", flush=True)
@@ -260,15 +263,41 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=F
     names = data.read_text().split("\n", 1)[0].split()
     if table.ndim != 2 or table.shape[1] != len(names) or len(names) != len(vectors) + 1:
         fail(f"{name}: data file has an unexpected shape", bench)
-    if not np.all(np.isfinite(table)) or table[-1, 0] < stop - step / 10:
+    halted = bool(halt) and re.search(r"condition met: stop\s+when", log) is not None
+    if not np.all(np.isfinite(table)) or (table[-1, 0] < stop - step / 10 and not halted):
         fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.4f} ns", bench)
     return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
 
 
+def node_voltages(listing):
+    """Node voltages by name from the lines that ngspice's print all writes after an operating
+    point. Device-internal nodes and branch currents, whose names hold '#', are left out."""
+    values = {}
+    for line in listing.splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise ValueError(f"unexpected line in the operating point: {line!r}")
+        name, text = found.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {text!r}") from None
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is {value}")
+        if name in values:
+            raise ValueError(f"{name} is listed twice")
+        if "#" not in name:
+            values[name] = value
+    if not values:
+        raise ValueError("the operating point holds no node voltages")
+    return values
+
+
 def operating_point(run, name, deck, bench="bench"):
     """Run a deck whose control section prints every vector of its operating point into
-    name.txt, and return the node voltages by name. Device-internal nodes and branch currents,
-    whose names hold '#', are left out."""
+    name.txt, and return its node voltages by name."""
     listing = run.folder / f"{name}.txt"
     listing.unlink(missing_ok=True)
     (run.folder / f"{name}.sp").write_text(deck)
@@ -283,25 +312,10 @@ def operating_point(run, name, deck, bench="bench"):
         fail(f"{name}: ngspice exit code {done.returncode}", bench)
     if not listing.is_file():
         fail(f"{name}: ngspice printed no operating point", bench)
-    values = {}
-    for line in listing.read_text().splitlines():
-        if not line.strip():
-            continue
-        found = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
-        if not found:
-            fail(f"{name}: unexpected line in the operating point: {line!r}", bench)
-        if "#" in found[1]:
-            continue
-        try:
-            value = float(found[2])
-        except ValueError:
-            fail(f"{name}: {found[1]} is not a number: {found[2]!r}", bench)
-        if not np.isfinite(value):
-            fail(f"{name}: {found[1]} is {value}", bench)
-        values[found[1]] = value
-    if not values:
-        fail(f"{name}: the operating point holds no node voltages", bench)
-    return values
+    try:
+        return node_voltages(listing.read_text())
+    except ValueError as error:
+        fail(f"{name}: {error}", bench)
 
 
 def crossings(time_axis, signal, level, rising=True):

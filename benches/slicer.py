@@ -35,6 +35,11 @@ FIRST_SAMPLE = PAD_STEP + PAD_EDGE + 70e-12
 SECOND_SAMPLE = FIRST_SAMPLE + HALF_PERIOD
 EARLY_DECISION = CLOCK_EDGE / 2
 
+# A run ends once the last slicer it reads has split its outputs by half the supply after its
+# sampling edge: a StrongARM that far into regeneration, with its input settled, keeps its
+# decision until its clock falls. A monitor source reads the split and loads nothing.
+HALT_SPLIT = 0.5
+
 # Time steps: 1 ps for the residuals, 2 ps for the calibration search, whose code the residual
 # then judges, and for the trips that set the span. On an earlier clocking of this bench at tt
 # (two seeds), 0.5 ps gave the same codes and trips as 1 ps, while 2 ps moved trips by up to
@@ -142,6 +147,8 @@ def decision(data, name, slot, vdd, moment=None, label=None):
     its trip point a slicer is still regenerating when it is read, and the way its outputs have
     split is taken as its decision. Its SR latch is only its load here, because at ss the latch
     can still be following a late decision when the clock falls."""
+    if moment is not None and moment > data["time"][-1]:
+        fail(f"{label or name} {slot} is read at {moment * 1e12:.1f} ps, after its run ended")
     index = -1 if moment is None else int(np.searchsorted(data["time"], moment)) - 1
     high, low = data[f"v({name}_{slot}_op)"][index], data[f"v({name}_{slot}_on)"][index]
     if min(high, low) > 0.9 * vdd:
@@ -218,6 +225,8 @@ class Rounds:
 
         decided = {}
         for name, (draw, cal, codes, level) in receivers.items():
+            slot, sample = max(((slot, FIRST_SAMPLE if slot == "first" else SECOND_SAMPLE) for slot in reads[name]),
+                               key=lambda pair: pair[1])
             text = "\n".join([f"* slicer bench, round {self.count}, {name}\n.include {self.run.header}\n"
                               f".include {self.run.netlist}",
                               OPTIONS,
@@ -225,10 +234,13 @@ class Rounds:
                               clock_source("first", timing.first_clock, vdd),
                               clock_source("second", timing.second_clock, vdd),
                               receiver(self.NAME, draw, cal, codes, level, vdd),
+                              f"Bdone {self.NAME}_done 0 V=abs(v({self.NAME}_{slot}_op)-v({self.NAME}_{slot}_on))"
+                              f"*u(time-{sample + CLOCK_EDGE / 2:.4e})",
                               self.nodesets(draw, cal, codes)])
             vectors = [f"v({self.NAME}_{slot}_{node})" for slot in reads[name] for node in ("op", "on")]
             data = deck.simulate(self.run, f"{self.prefix}_{self.count:02d}_{name}", text, timing.stop, vectors,
-                                 step=step, bench=BENCH, from_dc=True, quiet=True)
+                                 step=step, bench=BENCH, from_dc=True, quiet=True,
+                                 halt=f"v({self.NAME}_done) > {HALT_SPLIT * vdd:.4f}")
             decided[name] = tuple(decision(data, self.NAME, slot, vdd, read_at(slot), name) for slot in reads[name])
         return decided
 
