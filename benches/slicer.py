@@ -33,6 +33,7 @@ PAD_STEP = 0.0
 PAD_EDGE = 20e-12
 FIRST_SAMPLE = PAD_STEP + PAD_EDGE + 70e-12
 SECOND_SAMPLE = FIRST_SAMPLE + HALF_PERIOD
+SAMPLES = {"first": FIRST_SAMPLE, "second": SECOND_SAMPLE}
 EARLY_DECISION = CLOCK_EDGE / 2
 
 # A run ends once the last slicer it reads has split its outputs by half the supply after its
@@ -162,12 +163,11 @@ def decision(data, name, slot, vdd, moment=None, label=None):
 class Rounds:
     """One round a step of the searches, one transient a receiver in it.
 
-    Each receiver runs in a deck of its own, because a deck of many receivers shares one time
-    step and one Newton loop between them: at ss a trip round of 120 receivers took 0.77 CPU-s a
-    receiver and the same receivers one a deck 0.41. Each transient starts from its own DC
-    operating point, given as nodesets from an operating point of the same draw, cal and slicer
-    order solved once a run, with the trim bits set to the trial's codes. Newton then converges
-    in a few iterations instead of about a hundred, to the same solution."""
+    Each receiver runs in a deck of its own, because receivers in one deck share its time steps
+    and Newton iterations: at ss a receiver took 0.77 CPU-s in a deck of 120 and 0.41 alone.
+    Its DC operating point starts from nodesets, taken from one operating point a run of the
+    same draw, cal and slicer order with the trim bits moved to the trial's codes, so that Newton
+    converges to the same point in a few iterations instead of about a hundred."""
 
     NAME = "rx"
 
@@ -218,15 +218,13 @@ class Rounds:
 
         # a slicer precharges again when its clock falls, so it is read just before
         def read_at(slot):
-            clock, sample = ((timing.first_clock, FIRST_SAMPLE) if slot == "first"
-                             else (timing.second_clock, SECOND_SAMPLE))
-            falls = [moment for moment in clock[1::2] if moment > sample]
+            clock = timing.first_clock if slot == "first" else timing.second_clock
+            falls = [moment for moment in clock[1::2] if moment > SAMPLES[slot]]
             return falls[0] - CLOCK_EDGE / 2 if falls else None
 
         decided = {}
         for name, (draw, cal, codes, level) in receivers.items():
-            slot, sample = max(((slot, FIRST_SAMPLE if slot == "first" else SECOND_SAMPLE) for slot in reads[name]),
-                               key=lambda pair: pair[1])
+            last = max(reads[name], key=SAMPLES.get)
             text = "\n".join([f"* slicer bench, round {self.count}, {name}\n.include {self.run.header}\n"
                               f".include {self.run.netlist}",
                               OPTIONS,
@@ -234,8 +232,8 @@ class Rounds:
                               clock_source("first", timing.first_clock, vdd),
                               clock_source("second", timing.second_clock, vdd),
                               receiver(self.NAME, draw, cal, codes, level, vdd),
-                              f"Bdone {self.NAME}_done 0 V=abs(v({self.NAME}_{slot}_op)-v({self.NAME}_{slot}_on))"
-                              f"*u(time-{sample + CLOCK_EDGE / 2:.4e})",
+                              f"Bdone {self.NAME}_done 0 V=abs(v({self.NAME}_{last}_op)-v({self.NAME}_{last}_on))"
+                              f"*u(time-{SAMPLES[last] + CLOCK_EDGE / 2:.4e})",
                               self.nodesets(draw, cal, codes)])
             vectors = [f"v({self.NAME}_{slot}_{node})" for slot in reads[name] for node in ("op", "on")]
             data = deck.simulate(self.run, f"{self.prefix}_{self.count:02d}_{name}", text, timing.stop, vectors,
@@ -362,10 +360,10 @@ def main():
             if code == MID_CODE:
                 continue
             if model is None:
-                step = {key: nominal_trip(code) - nominal_trip(MID_CODE) for key in keys}
+                shift = {key: nominal_trip(code) - nominal_trip(MID_CODE) for key in keys}
             else:
-                step = {key: trips[((key[0], model), code)] - trips[((key[0], model), MID_CODE)] for key in keys}
-            searches.update(trip_searches(keys, code, lambda key: trips[(key, MID_CODE)] + step[key]))
+                shift = {key: trips[((key[0], model), code)] - trips[((key[0], model), MID_CODE)] for key in keys}
+            searches.update(trip_searches(keys, code, lambda key: trips[(key, MID_CODE)] + shift[key]))
         found = run_searches(rounds, SINGLE, searches, pad_layout, COARSE_STEP)
         trips.update({(key, code): sum(found[f"t{key[0]}{key[1]}{code}"]) / 2
                       for key in keys for code in SPAN_CODES if code != MID_CODE})
