@@ -263,10 +263,15 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=F
     names = data.read_text().split("\n", 1)[0].split()
     if table.ndim != 2 or table.shape[1] != len(names) or len(names) != len(vectors) + 1:
         fail(f"{name}: data file has an unexpected shape", bench)
-    halted = bool(halt) and re.search(r"condition met: stop\s+when", log) is not None
+    halted = bool(halt) and stopped_on_condition(log)
     if not np.all(np.isfinite(table)) or (table[-1, 0] < stop - step / 10 and not halted):
         fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.4f} ns", bench)
     return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
+
+
+def stopped_on_condition(log):
+    """Whether ngspice's log says that a stop when condition ended the run."""
+    return re.search(r"(?:^|\r)\s*\d+\s*:\s*condition met: stop\s+when\b", log, re.M) is not None
 
 
 def node_voltages(listing):
