@@ -271,13 +271,13 @@ def run_searches(rounds, timing, searches, layout, step=STEP):
         answers = rounds(timing, receivers, reads, step)
         return {name: answer if len(answer) > 1 else answer[0] for name, answer in answers.items()}
 
-    started, rounds_before, receivers_before = deck_cpu(), rounds.count, rounds.receivers
+    started, rounds_before, receivers_before = bench_cpu(), rounds.count, rounds.receivers
     try:
         found = trim.lockstep(searches, evaluate)[0]
     except ValueError as error:
         fail(str(error))
     print(f"{BENCH}: {len(searches)} searches in {rounds.count - rounds_before} rounds, "
-          f"{rounds.receivers - receivers_before} transients, {deck_cpu() - started:.1f} CPU-s", flush=True)
+          f"{rounds.receivers - receivers_before} transients, {bench_cpu() - started:.1f} CPU-s", flush=True)
     return found
 
 
@@ -402,12 +402,14 @@ def main():
     print(f"offset_untrimmed_worst_mv = {np.max(np.abs(untrimmed)) * MV:.2f}")
     print(f"transients = {rounds.count}")
     print(f"receiver_runs = {rounds.receivers}")
-    print(f"cpu_seconds = {deck_cpu():.0f}")
+    print(f"cpu_seconds = {bench_cpu():.0f}")
 
 
-def deck_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def bench_cpu():
+    """CPU time (s) of the bench and of every run it has waited for. The bench's own share counts,
+    because it starts a few hundred runs."""
+    return sum(usage.ru_utime + usage.ru_stime
+               for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
 
 
 if __name__ == "__main__":
