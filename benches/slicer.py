@@ -37,8 +37,8 @@ SAMPLES = {"first": FIRST_SAMPLE, "second": SECOND_SAMPLE}
 EARLY_DECISION = CLOCK_EDGE / 2
 
 # A run ends once the last slicer it reads has split its outputs by half the supply after its
-# sampling edge: a StrongARM that far into regeneration, with its input settled, keeps its
-# decision until its clock falls. A monitor source reads the split and loads nothing.
+# sampling edge. A StrongARM that far into regeneration keeps its decision until its clock falls,
+# because its input has settled. The source that watches the split loads nothing.
 HALT_SPLIT = 0.5
 
 # Time steps: 1 ps for the residuals, 2 ps for the calibration search, whose code the residual
@@ -164,7 +164,7 @@ class Rounds:
     """One round a step of the searches, one transient a receiver in it.
 
     Each receiver runs in a deck of its own, because receivers in one deck share its time steps
-    and Newton iterations: at ss a receiver took 0.77 CPU-s in a deck of 120 and 0.41 alone.
+    and Newton iterations. At ss a receiver took 0.77 CPU-s in a deck of 120 and 0.41 alone.
     Its DC operating point starts from nodesets, taken from one operating point a run of the
     same draw, cal and slicer order with the trim bits moved to the trial's codes, so that Newton
     converges to the same point in a few iterations instead of about a hundred."""
