@@ -387,7 +387,7 @@ def main():
                                                   up[key], down[key])]) + "\n")
     worst_key = max(residual, key=lambda key: max(abs(value) for value in residual[key]))
     print(f"{BENCH}: worst residual at seed {worst_key[0]} slicer {worst_key[1][1].upper()}; "
-          f"{rounds.count} rounds, {rounds.receivers} receiver runs, {time.time() - started:.0f} s wall", flush=True)
+          f"{rounds.count} rounds, {rounds.receivers} transients, {time.time() - started:.0f} s wall", flush=True)
     if railed:
         print(f"{BENCH}: a code at a rail at seeds {', '.join(str(seed) for seed in railed)}", flush=True)
 
@@ -400,8 +400,9 @@ def main():
     print(f"nominal_trim_down_mv = {(table[1] - table[0]) * MV:.2f}")
     print(f"offset_untrimmed_sigma_mv = {np.std(untrimmed, ddof=1) * MV:.2f}")
     print(f"offset_untrimmed_worst_mv = {np.max(np.abs(untrimmed)) * MV:.2f}")
-    print(f"transients = {rounds.count}")
-    print(f"receiver_runs = {rounds.receivers}")
+    print(f"rounds = {rounds.count}")
+    print(f"transients = {rounds.receivers}")
+    print(f"operating_points = {len(rounds.points)}")
     print(f"cpu_seconds = {bench_cpu():.0f}")
 
 
