@@ -8,7 +8,7 @@ PARAMS := build/params/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all lane model logic params drift unit test tests signoff venv clean crossed margin-plot margins budget prbs31 \
-        flow layout-plot two-cores
+        flow flow-tx layout-plot two-cores
 
 all: test
 
@@ -74,6 +74,10 @@ prbs31: venv
 # both dies' logic through the kit's OpenROAD flow, then the routed layout as a picture
 flow: venv
 	python flow/run.py --folder build/flow
+
+# the TX die's logic alone through the same flow
+flow-tx: venv
+	python flow/run.py --dies tx --folder build/flow_tx
 
 layout-plot:
 	$${PYTHON_EXE:?KLayout's Python is needed} flow/plot.py build/flow doc/plots/logic_layout.png

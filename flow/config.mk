@@ -27,7 +27,8 @@ export HOLD_SLACK_MARGIN = 5
 # on reading), so their fast timing can't be trusted and neither is used
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* XOR2x* XNOR2x*
 
-# One thread each, so that the two dies run side by side on two cores
+# One thread unless NUM_CORES is given on the make command line; flow/run.py shares the
+# cores that it may run on between the dies that run side by side
 export NUM_CORES = 1
 
 # Floorplan

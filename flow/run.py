@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic flow: both dies through the kit's stock OpenROAD flow"""
+"""Logic flow: the dies through the kit's stock OpenROAD flow"""
 
 import argparse
 import json
@@ -23,6 +23,8 @@ CLOCK_LINE = re.compile(r"^clock (\S+) period_ps (-?[\d.]+)$")
 CORNER_LINE = re.compile(r"^corner (\S+) (setup|hold)_slack_ps (-?[\d.]+)$")
 DERATE_LINE = re.compile(r"^set_timing_derate\s+(.*)$")
 VIOLATION_LINE = re.compile(r"^\s*violation type:", re.I)
+PASS_KEY = re.compile(r"^detailedroute__route__drc_errors__iter:(\d+)$")
+TIME_LINE = re.compile(r"^Elapsed time: ([\d:.]+)\[h:\]min:sec\. CPU time: user ([\d.]+) sys ([\d.]+)")
 
 
 class FlowError(RuntimeError):
@@ -40,12 +42,27 @@ def tools():
     return Path(home)
 
 
-def run_die(home, die, folder, results):
+def threads_per_die(cores, dies):
+    """OpenROAD threads for each die when the dies share the cores side by side."""
+    if cores < 1 or dies < 1:
+        raise FlowError(f"can't share {cores} cores between {dies} dies")
+    return max(1, cores // dies)
+
+
+def free_cores():
+    """Cores that this process may run on (a taskset or a container narrows them)."""
+    return len(os.sched_getaffinity(0))
+
+
+def make_command(home, die, folder, threads):
+    return ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"DIE={die}", f"WORK_HOME={folder / die}",
+            f"NUM_CORES={threads}"]
+
+
+def run_die(home, die, folder, threads, results):
     """Run one die through the flow and report each stage as it starts."""
-    work = folder / die
     log_path = folder / f"{die}.log"
-    command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"DIE={die}",
-               f"WORK_HOME={work}"]
+    command = make_command(home, die, folder, threads)
     start = time.time()
     with open(log_path, "w") as log:
         process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -140,17 +157,56 @@ def read_derate(sdc):
     return min(early + late)
 
 
+def read_json(path):
+    try:
+        data = json.loads(path.read_text())
+    except ValueError as error:
+        raise FlowError(f"unreadable {path}: {error}") from None
+    if not isinstance(data, dict):
+        raise FlowError(f"{path} holds no metrics")
+    return data
+
+
 def read_route(folder_paths):
     """Detailed-route violations from the router's metrics and its report."""
     metrics = folder_paths["logs"] / "5_2_route.json"
     report = folder_paths["reports"] / "5_route_drc.rpt"
     if not metrics.is_file() or not report.is_file():
         raise FlowError(f"missing {metrics if not metrics.is_file() else report}")
-    data = json.loads(metrics.read_text())
+    data = read_json(metrics)
     if "detailedroute__route__drc_errors" not in data:
         raise FlowError(f"{metrics} has no detailedroute__route__drc_errors")
+    counted = data["detailedroute__route__drc_errors"]
+    if isinstance(counted, bool) or not isinstance(counted, int):
+        raise FlowError(f"{metrics} gives no count of route violations")
     listed = sum(1 for line in report.read_text().splitlines() if VIOLATION_LINE.match(line))
-    return max(int(data["detailedroute__route__drc_errors"]), listed)
+    return max(counted, listed)
+
+
+def read_route_effort(folder_paths):
+    """Detailed-route passes, violations after the first, and the stage's wall and CPU seconds."""
+    metrics = folder_paths["logs"] / "5_2_route.json"
+    log = folder_paths["logs"] / "5_2_route.log"
+    if not metrics.is_file() or not log.is_file():
+        raise FlowError(f"missing {metrics if not metrics.is_file() else log}")
+    passes = {}
+    for key, value in read_json(metrics).items():
+        match = PASS_KEY.match(key)
+        if match:
+            if isinstance(value, bool) or not isinstance(value, int):
+                raise FlowError(f"{metrics} gives no count for {key}")
+            passes[int(match.group(1))] = value
+    if 0 not in passes or sorted(passes) != list(range(len(passes))):
+        raise FlowError(f"{metrics} lacks the violations after some detailed-route pass")
+    times = [TIME_LINE.match(line) for line in log.read_text().splitlines()]
+    times = [match for match in times if match]
+    if len(times) != 1:
+        raise FlowError(f"{log} gives the stage's time {len(times)} times")
+    wall = 0.0
+    for part in times[0].group(1).split(":"):
+        wall = wall * 60 + float(part)
+    return {"passes": len(passes), "first_pass": passes[0], "wall_s": wall,
+            "cpu_s": float(times[0].group(2)) + float(times[0].group(3))}
 
 
 def read_size(folder_paths):
@@ -158,11 +214,13 @@ def read_size(folder_paths):
     metrics = folder_paths["logs"] / "6_report.json"
     if not metrics.is_file():
         raise FlowError(f"missing {metrics}")
-    data = json.loads(metrics.read_text())
+    data = read_json(metrics)
     try:
         return int(data["finish__design__instance__count__stdcell"]), float(data["finish__design__instance__area__stdcell"])
     except KeyError as key:
         raise FlowError(f"{metrics} has no {key}") from None
+    except (TypeError, ValueError):
+        raise FlowError(f"{metrics} gives no number of cells or area") from None
 
 
 def read_die(home, folder, die):
@@ -173,7 +231,8 @@ def read_die(home, folder, die):
         raise FlowError(f"missing {where['results'] / '6_final.gds'}")
     cells, area = read_size(where)
     figures = {"period_ns": clocks[WORD_CLOCK] / 1000, "derate_pct": read_derate(where["results"] / "6_final.sdc"),
-               "route_violations": read_route(where), "cells": cells, "area_um2": area}
+               "route_violations": read_route(where), "cells": cells, "area_um2": area,
+               "route": read_route_effort(where)}
     for corner in CORNERS:
         for kind in ("setup", "hold"):
             figures[f"{kind}_slack_{corner}_ns"] = slack[(corner, kind)] / 1000
@@ -195,30 +254,59 @@ def combine(per_die):
     return judged
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Both dies' logic through the kit's stock OpenROAD flow.")
+def parse(argv=None):
+    parser = argparse.ArgumentParser(description="The dies' logic through the kit's stock OpenROAD flow.")
     parser.add_argument("--folder", default="build/flow", help="run folder, unless signoff gives one")
-    args = parser.parse_args()
+    parser.add_argument("--dies", nargs="+", choices=DIES, default=list(DIES),
+                        help="dies to run side by side (default: both)")
+    args = parser.parse_args(argv)
+    if len(set(args.dies)) != len(args.dies):
+        parser.error("each die may be named once")
+    args.dies = [die for die in DIES if die in args.dies]
+    return args
+
+
+def report_die(die, figures):
+    print(f"flow: {die}: {figures['cells']} cells, {figures['area_um2']:.1f} um2, word clock "
+          f"{figures['period_ns'] * 1000:.0f} ps, derate {figures['derate_pct']:.1f} %, "
+          f"{figures['route_violations']} route violations, setup/hold slack "
+          f"{figures['setup_slack_slow_ns'] * 1000:.1f}/{figures['hold_slack_slow_ns'] * 1000:.1f} ps slow, "
+          f"{figures['setup_slack_fast_ns'] * 1000:.1f}/{figures['hold_slack_fast_ns'] * 1000:.1f} ps fast",
+          flush=True)
+    route = figures["route"]
+    print(f"flow: {die}: detailed route {route['passes']} passes, {route['first_pass']} violations after the first, "
+          f"{route['wall_s']:.0f} s wall, {route['cpu_s']:.0f} CPU-s", flush=True)
+    print(f"{die}_cells = {figures['cells']}")
+    print(f"{die}_area_um2 = {figures['area_um2']:.2f}")
+    print(f"{die}_route_first_pass_violations = {route['first_pass']}")
+    print(f"{die}_route_cpu_seconds = {route['cpu_s']:.0f}")
+
+
+def main(argv=None):
+    args = parse(argv)
     folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / args.folder
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
         home = tools()
+        cores = free_cores()
+        threads = threads_per_die(cores, len(args.dies))
     except FlowError as error:
         print(f"flow: {error}")
         return 1
 
-    # Run both dies side by side, one thread each
-    print(f"flow: running {', '.join(DIES)} in {folder}", flush=True)
+    # Run the dies side by side, sharing the cores
+    print(f"flow: running {', '.join(args.dies)} in {folder}, {threads} OpenROAD thread(s) a die on {cores} core(s)",
+          flush=True)
     start = time.time()
     results = {}
-    threads = [threading.Thread(target=run_die, args=(home, die, folder, results)) for die in DIES]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    failed = [die for die in DIES if results.get(die) != 0]
+    workers = [threading.Thread(target=run_die, args=(home, die, folder, threads, results)) for die in args.dies]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    failed = [die for die in args.dies if results.get(die) != 0]
     if failed:
         for die in failed:
             print(f"flow: {die} stopped with status {results.get(die)}; see {folder / (die + '.log')}")
@@ -227,24 +315,18 @@ def main():
     # Read each die's reports
     per_die = []
     try:
-        for die in DIES:
+        for die in args.dies:
             figures = read_die(home, folder, die)
             per_die.append(figures)
-            print(f"flow: {die}: {figures['cells']} cells, {figures['area_um2']:.1f} um2, word clock "
-                  f"{figures['period_ns'] * 1000:.0f} ps, derate {figures['derate_pct']:.1f} %, "
-                  f"{figures['route_violations']} route violations, setup/hold slack "
-                  f"{figures['setup_slack_slow_ns'] * 1000:.1f}/{figures['hold_slack_slow_ns'] * 1000:.1f} ps slow, "
-                  f"{figures['setup_slack_fast_ns'] * 1000:.1f}/{figures['hold_slack_fast_ns'] * 1000:.1f} ps fast",
-                  flush=True)
-            print(f"{die}_cells = {figures['cells']}")
-            print(f"{die}_area_um2 = {figures['area_um2']:.2f}")
-    except (FlowError, ValueError) as error:
+            report_die(die, figures)
+        judged = combine(per_die)
+    except FlowError as error:
         print(f"flow: {error}")
         return 1
 
     # Judge the worse die on each figure
-    print(f"flow: both dies done in {time.time() - start:.0f} s wall")
-    for name, value in combine(per_die).items():
+    print(f"flow: {', '.join(args.dies)} done in {time.time() - start:.0f} s wall")
+    for name, value in judged.items():
         print(f"{name} = {value}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -141,3 +141,131 @@ def test_worse_die_judged_in_either_order():
 def test_no_die_fails():
     with pytest.raises(flow.FlowError):
         flow.combine([])
+
+
+@pytest.mark.parametrize("cores, dies, expected", [(2, 2, 1), (3, 2, 1), (8, 2, 4), (1, 2, 1), (2, 1, 2), (8, 1, 8)])
+def test_cores_shared_between_the_dies(cores, dies, expected):
+    assert flow.threads_per_die(cores, dies) == expected
+
+
+@pytest.mark.parametrize("cores, dies", [(0, 2), (4, 0)])
+def test_no_cores_or_no_die_fails(cores, dies):
+    with pytest.raises(flow.FlowError):
+        flow.threads_per_die(cores, dies)
+
+
+def test_thread_count_reaches_the_make_command(tmp_path):
+    command = flow.make_command(tmp_path, "rx", tmp_path / "run", 3)
+    assert "NUM_CORES=3" in command
+    assert "DIE=rx" in command
+    assert f"WORK_HOME={tmp_path / 'run' / 'rx'}" in command
+
+
+def test_both_dies_by_default_and_the_tx_die_alone():
+    assert flow.parse([]).dies == ["tx", "rx"]
+    assert flow.parse(["--dies", "tx"]).dies == ["tx"]
+    assert flow.parse(["--dies", "rx", "tx"]).dies == ["tx", "rx"]
+
+
+@pytest.mark.parametrize("argv", [["--dies", "nokit"], ["--dies", "tx", "tx"], ["--dies"]])
+def test_unknown_repeated_or_missing_die_fails(argv):
+    with pytest.raises(SystemExit):
+        flow.parse(argv)
+
+
+def test_one_die_judged_alone():
+    judged = flow.combine([die(setup_slack_slow_ns=0.0003, derate_pct=5.0, route_violations=0)])
+    assert judged == {"period_ns": "1.0000", "derate_pct": "5.00", "route_violations": "0",
+                      "setup_slack_slow_ns": "0.0003", "hold_slack_slow_ns": "0.0400",
+                      "setup_slack_fast_ns": "0.1300", "hold_slack_fast_ns": "0.0080"}
+
+
+def size_folder(tmp_path, text):
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    (logs / "6_report.json").write_text(text)
+    return {"logs": logs}
+
+
+def test_cells_and_area_from_the_final_metrics(tmp_path):
+    metrics = {"finish__design__instance__count__stdcell": 721, "finish__design__instance__area__stdcell": 81.5}
+    assert flow.read_size(size_folder(tmp_path, json.dumps(metrics))) == (721, 81.5)
+
+
+@pytest.mark.parametrize("text", [
+    '{"finish__design__instance__count__stdcell": 721',
+    '{"finish__design__instance__count__stdcell": 721}',
+    '{"finish__design__instance__count__stdcell": "many", "finish__design__instance__area__stdcell": 81.5}',
+    "[]",
+    "",
+])
+def test_garbled_or_short_final_metrics_fail(tmp_path, text):
+    with pytest.raises(flow.FlowError):
+        flow.read_size(size_folder(tmp_path, text))
+
+
+def test_missing_final_metrics_fail(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.read_size({"logs": tmp_path})
+
+
+def test_garbled_route_metrics_fail(tmp_path):
+    folder = route_folder(tmp_path, {}, "")
+    (folder["logs"] / "5_2_route.json").write_text("{not json")
+    with pytest.raises(flow.FlowError):
+        flow.read_route(folder)
+
+
+def test_tx_alone_without_the_flow_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    assert flow.main(["--dies", "tx", "--folder", str(tmp_path / "run")]) == 1
+    printed = capsys.readouterr().out
+    assert "FLOW_HOME" in printed
+    assert " = " not in printed
+
+
+@pytest.mark.parametrize("errors", ["none", None, 1.5])
+def test_route_metric_that_is_no_count_fails(tmp_path, errors):
+    with pytest.raises(flow.FlowError):
+        flow.read_route(route_folder(tmp_path, {"detailedroute__route__drc_errors": errors}, ""))
+
+
+ROUTE_LOG = ("[INFO DRT-0199]   Number of violations = 0.\n"
+             "Elapsed time: 7:03.22[h:]min:sec. CPU time: user 1214.13 sys 56.11 (300%). Peak memory: 4361408KB.\n")
+
+
+def effort_folder(tmp_path, metrics, log=ROUTE_LOG):
+    logs = tmp_path / "logs"
+    logs.mkdir()
+    (logs / "5_2_route.json").write_text(json.dumps(metrics))
+    (logs / "5_2_route.log").write_text(log)
+    return {"logs": logs}
+
+
+def test_route_effort_from_the_router_metrics_and_log(tmp_path):
+    metrics = {"detailedroute__route__drc_errors__iter:0": 1218, "detailedroute__route__drc_errors__iter:1": 68,
+               "detailedroute__route__drc_errors__iter:2": 0, "detailedroute__route__drc_errors": 0}
+    effort = flow.read_route_effort(effort_folder(tmp_path, metrics))
+    assert effort["passes"] == 3
+    assert effort["first_pass"] == 1218
+    assert effort["wall_s"] == pytest.approx(423.22)
+    assert effort["cpu_s"] == pytest.approx(1270.24)
+
+
+@pytest.mark.parametrize("metrics, log", [
+    ({"detailedroute__route__drc_errors": 0}, ROUTE_LOG),
+    ({"detailedroute__route__drc_errors__iter:0": 3, "detailedroute__route__drc_errors__iter:2": 0}, ROUTE_LOG),
+    ({"detailedroute__route__drc_errors__iter:0": "few"}, ROUTE_LOG),
+    ({"detailedroute__route__drc_errors__iter:0": 0}, "Elapsed time: soon\n"),
+    ({"detailedroute__route__drc_errors__iter:0": 0}, ROUTE_LOG + ROUTE_LOG),
+])
+def test_garbled_or_short_route_effort_fails(tmp_path, metrics, log):
+    with pytest.raises(flow.FlowError):
+        flow.read_route_effort(effort_folder(tmp_path, metrics, log))
+
+
+def test_hours_in_the_route_time(tmp_path):
+    log = "Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 3000.00 sys 10.00 (100%). Peak memory: 1KB.\n"
+    effort = flow.read_route_effort(effort_folder(tmp_path, {"detailedroute__route__drc_errors__iter:0": 0}, log))
+    assert effort["wall_s"] == pytest.approx(3723.5)
