@@ -25,7 +25,14 @@ export HOLD_SLACK_MARGIN = 5
 
 # The fast SIMPLE Liberty has other arcs on XOR2 and XNOR2 than the slow one (STA-1111
 # on reading), so their fast timing can't be trusted and neither is used
-override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* XOR2x* XNOR2x*
+DONT_USE_XOR = XOR2x* XNOR2x*
+
+# The router reaches the pins of these wide AND-OR and OR-AND gates badly: on the RX
+# die's first routing pass each drew 0.5 to 2.5 violations, against 0.03 for an inverter
+# or a NAND2
+DONT_USE_PIN_ACCESS = AO221x* AO222x* AO32x* AO33x* OA33x* OA211x* OA222x* AND5x*
+
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* $(DONT_USE_XOR) $(DONT_USE_PIN_ACCESS)
 
 # One thread unless NUM_CORES is given on the make command line; flow/run.py shares the
 # cores that it may run on between the dies that run side by side
@@ -33,8 +40,14 @@ export NUM_CORES = 1
 
 # Floorplan
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
 export CORE_MARGIN      = 2
+
+# Spread the cells over the whole core. A fixed PLACE_DENSITY of 0.60 packed them at 50
+# to 65% in the middle of the RX die and left its corners empty.
+export PLACE_DENSITY_LB_ADDON = 0.10
+
+# Global-route layer capacities
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Timing-driven global placement stopped on an OpenSTA assertion on the TX die with both
 # corners loaded; the repairs after placement and after the tree still see both corners

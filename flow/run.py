@@ -18,6 +18,10 @@ CONFIG = ROOT / "flow" / "config.mk"
 DIES = ("tx", "rx")
 CORNERS = ("slow", "fast")
 WORD_CLOCK = "word_clk"
+
+# Eight threads took twice the CPU time of four in the RX die's detailed route and
+# finished no sooner, so a die gets four at most
+MOST_THREADS = 4
 STAGE = re.compile(r"^Running (\S+)\.tcl, stage (\S+)")
 CLOCK_LINE = re.compile(r"^clock (\S+) period_ps (-?[\d.]+)$")
 CORNER_LINE = re.compile(r"^corner (\S+) (setup|hold)_slack_ps (-?[\d.]+)$")
@@ -46,7 +50,7 @@ def threads_per_die(cores, dies):
     """OpenROAD threads for each die when the dies share the cores side by side."""
     if cores < 1 or dies < 1:
         raise FlowError(f"can't share {cores} cores between {dies} dies")
-    return max(1, cores // dies)
+    return max(1, min(MOST_THREADS, cores // dies))
 
 
 def free_cores():

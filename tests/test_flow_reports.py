@@ -143,7 +143,8 @@ def test_no_die_fails():
         flow.combine([])
 
 
-@pytest.mark.parametrize("cores, dies, expected", [(2, 2, 1), (3, 2, 1), (8, 2, 4), (1, 2, 1), (2, 1, 2), (8, 1, 8)])
+@pytest.mark.parametrize("cores, dies, expected", [(2, 2, 1), (3, 2, 1), (8, 2, 4), (1, 2, 1), (2, 1, 2), (8, 1, 4),
+                                                   (64, 2, 4)])
 def test_cores_shared_between_the_dies(cores, dies, expected):
     assert flow.threads_per_die(cores, dies) == expected
 
