@@ -34,7 +34,7 @@ def main():
     parser = argparse.ArgumentParser(description="Draw both dies' routed logic from the flow's GDS.")
     parser.add_argument("folder", help="the flow bench's run folder (build/flow)")
     parser.add_argument("output", help="PNG to write")
-    parser.add_argument("--width", type=int, default=1400)
+    parser.add_argument("--width", type=int, default=1000)
     args = parser.parse_args()
 
     # Place the two dies side by side in one layout
