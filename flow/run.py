@@ -22,6 +22,7 @@ WORD_CLOCK = "word_clk"
 # Eight threads took twice the CPU time of four in the RX die's detailed route and
 # finished no sooner, so a die gets four at most
 MOST_THREADS = 4
+
 STAGE = re.compile(r"^Running (\S+)\.tcl, stage (\S+)")
 CLOCK_LINE = re.compile(r"^clock (\S+) period_ps (-?[\d.]+)$")
 CORNER_LINE = re.compile(r"^corner (\S+) (setup|hold)_slack_ps (-?[\d.]+)$")
