@@ -65,6 +65,8 @@ CKB_RISE = 10e-12
 CK_RISE = 70e-12
 CLOCK_EDGE = 15e-12
 TRIM_TABLE = [0, 16, 32, 48, 63]
+TRIM_ENDS = [0, 32, 63]
+BETWEEN_HALF_WIDTH = 1.6e-3
 TRIM_SLOPE = (1.0e-3, 3.5e-3)
 TRIP_OFFSET = 4e-3
 TRIP_RESOLUTION = 0.2e-3
@@ -73,6 +75,10 @@ APERTURE_RESOLUTION = 0.4e-12
 STEP_SIZE = 50e-3
 STEP_EDGE = 10e-12
 SLICER_SOURCE = 1.2e3
+
+# A slicer run ends once the slicer on ck has split its outputs by half the supply and its SR
+# latch agrees by as much, which holds until the end of the run at SLICER_STOP.
+HALT_SPLIT = 0.5
 
 
 def fail(message):
@@ -95,13 +101,15 @@ def reset_release_rx(run, draw):
     """The receiver's reset release, placed so that rstb_rx crosses mid-supply halfway between two
     code-0 edges of the delay line. The corner's table value only picks which gap. A crossed corner
     keeps its locked corner's name while the delay line's speed follows its own conditions, so the
-    gap is found by a short run of the rx_clock deck itself up to a little past the release."""
+    gap is found by a short run of the rx_clock deck itself up to a little past the release. The
+    run ends two periods after the release: the middle nearest the crossing lies within half a
+    period of it, and the edge after that middle within a period and a half."""
     if run.corner not in deck.RESET_RELEASE_RX:
         fail(f"no receiver reset release time for corner {run.corner}")
     anchor = deck.RESET_RELEASE_RX[run.corner]
-    stop = anchor + 3 * CLOCK_PERIOD
+    stop = anchor + 2 * CLOCK_PERIOD
     parts = rx_clock_parts(run, draw, anchor, delay_schedule(anchor))
-    data = deck.simulate(run, "rx_release", parts, stop, ["v(xrx.ck)", "v(rstb_rx)"], bench=BENCH)
+    data = transient_cpu(deck.simulate, run, "rx_release", parts, stop, ["v(xrx.ck)", "v(rstb_rx)"], bench=BENCH)
     ck = edges_of(data, "v(xrx.ck)", run.vdd / 2)
     reset = edges_of(data, "v(rstb_rx)", run.vdd / 2)
     if reset.size != 1 or ck.size < 4:
@@ -155,8 +163,8 @@ def tx_clock(run, draw):
              "Cpadp tx_vp 0 150f", "Cpadn tx_vn 0 150f",
              "Xtx 0 0 0 0 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn ck4 vdd_tx 0 lane_tx "
              + deck.instance_parameters(draw, "lane_tx")]
-    data = deck.simulate(run, "tx_clock", "\n".join(parts), stop, ["v(xtx.ck8)", "v(ck4)", "v(rstb_tx)"],
-                         bench=BENCH)
+    data = transient_cpu(deck.simulate, run, "tx_clock", "\n".join(parts), stop,
+                         ["v(xtx.ck8)", "v(ck4)", "v(rstb_tx)"], bench=BENCH)
     ck8 = edges_of(data, "v(xtx.ck8)", vdd / 2)
     ck4 = edges_of(data, "v(ck4)", vdd / 2)
     reset = edges_of(data, "v(rstb_tx)", vdd / 2)
@@ -294,16 +302,16 @@ def transmit(run, draw, ck4_phase):
               "Xafe rx_vp rx_vn ap an cal vdd_rx 0 rx_afe " + deck.block_parameters(draw, "lane_rx", "afe"),
               deck.code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
               deck.code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
+              # Hold both slicers in precharge as rx_afe's load. Their SR latches are left out:
+              # outputs that never move can't reach the inputs.
               "Vckoff ckoff 0 0", "Rcka ckoff cka 200", "Rckb ckoff ckb 200",
               "Xsa ap an cka ta0 ta1 ta2 ta3 ta4 ta5 sap san vdd_rx 0 slicer "
               + deck.block_parameters(draw, "lane_rx", "sa"),
               "Xsb ap an ckb tb0 tb1 tb2 tb3 tb4 tb5 sbp sbn vdd_rx 0 slicer "
-              + deck.block_parameters(draw, "lane_rx", "sb"),
-              "Xla san sap da dab vdd_rx 0 sr_latch",
-              "Xlb sbn sbp db dbb vdd_rx 0 sr_latch"]
+              + deck.block_parameters(draw, "lane_rx", "sb")]
     vectors = ["v(xtx.ck8)", "v(ck4)", "v(rstb_tx)", "v(xtx.ser)", "v(xtx.dp)", "v(xtx.dn)",
                "v(tx_vp)", "v(tx_vn)", "v(rx_vp)", "v(rx_vn)", "v(ap)", "v(an)"]
-    data = deck.simulate(run, "transmit", "\n".join(parts), stop, vectors, bench=BENCH)
+    data = transient_cpu(deck.simulate, run, "transmit", "\n".join(parts), stop, vectors, bench=BENCH)
     t = data["time"]
 
     # Time the clock path under the real load
@@ -462,7 +470,7 @@ def rx_clock(run, draw):
     stages = [f"v(xrx.xdly.{stage})" for stage in DELAY_STAGES]
     demux = [f"v(xrx.{unit}.{node})" for unit in ("xdma", "xdmb") for node in ("ckb_l", "ck_l")]
     vectors = ["v(xrx.ckr)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck4r)", "v(rstb_rx)"] + stages + demux
-    data = deck.simulate(run, "rx_clock", parts, stop, vectors, bench=BENCH)
+    data = transient_cpu(deck.simulate, run, "rx_clock", parts, stop, vectors, bench=BENCH)
     ckr = edges_of(data, "v(xrx.ckr)", vdd / 2)
     ck = edges_of(data, "v(xrx.ck)", vdd / 2)
     ckb = edges_of(data, "v(xrx.ckb)", vdd / 2)
@@ -623,105 +631,224 @@ def trip_bracket(code):
     return (low + high - width) / 2, (low + high + width) / 2
 
 
+def trim_nodesets(values, nodes, slicers, code, vdd):
+    """Operating point values with a trim code's bits moved to the rails that the code puts them
+    at: the code lines and each slicer's inverted and buffered bit lines."""
+    values = dict(values)
+    for bit, node in enumerate(nodes):
+        level = vdd if (code >> bit) & 1 else 0.0
+        values[node] = level
+        for instance in slicers:
+            values[f"{instance}.tbar{bit}"] = vdd - level
+            values[f"{instance}.tbuf{bit}"] = level
+    return values
+
+
+def held_nodes(text):
+    """Nodes that a voltage source in the deck text holds against ground, in lower case."""
+    held = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][:1] in "Vv" and fields[2] == "0":
+            held.add(fields[1].lower())
+    return held
+
+
+def nodeset_lines(values, held, leave_out=()):
+    """.nodeset lines for every node but those held by a source and the nodes and instances (a
+    name ending in a full stop) in leave_out. A nodeset on a node that only a voltage source
+    touches stops KLU, which has no diagonal element there to load."""
+    if not values:
+        raise ValueError("no node voltages to set")
+    kept = {node: value for node, value in values.items()
+            if node not in held and node not in leave_out
+            and not any(node.startswith(name) for name in leave_out if name.endswith("."))}
+    return "\n".join(f".nodeset v({node})={value:.10e}" for node, value in sorted(kept.items()))
+
+
+def settled(name, positive, negative, q, qb, after, vdd):
+    """A source that holds the smaller of a slicer's output split and its SR latch's output split
+    while both go the same way, and a negative value while they disagree, from the moment given
+    on. It loads nothing."""
+    return (f"B{name} {name} 0 V=u(time-{after:.4e})*max(min(v({positive})-v({negative}),v({q})-v({qb})),"
+            f"min(v({negative})-v({positive}),v({qb})-v({q})))")
+
+
+class SlicerDecks:
+    """The slicer block's decks, one receiver each.
+
+    A receiver in a deck of its own steps and iterates for itself alone, where a shared deck
+    stepped at the smallest step any receiver needed and iterated until all had converged. Each
+    deck starts from nodesets taken from one operating point of its kind with the trim bits
+    moved to the trial's code, which Newton then meets in a few iterations instead of ending in
+    gmin stepping. A transient ends once the slicer on ck and its SR latch have decided."""
+
+    def __init__(self, run):
+        self.run, self.vdd = run, run.vdd
+        self.count, self.points = 0, 0
+
+    def text(self, title, body, values=None, leave_out=(), done=None):
+        parts = [deck.preamble(self.run, f"* blocks: {title}"), SLICER_OPTIONS, deck.supplies(),
+                 *slicer_clocks(self.vdd), body]
+        if done:
+            parts.append(done)
+        if values:
+            parts.append(nodeset_lines(values, held_nodes("\n".join(parts)), leave_out))
+        return "\n".join(parts)
+
+    def operating_point(self, name, body):
+        self.points += 1
+        control = f".control\nop\nprint all > {name}.txt\n.endc\n.end\n"
+        return transient_cpu(deck.operating_point, self.run, name, self.text(name, body) + "\n" + control,
+                             bench=BENCH)
+
+    def transient(self, name, body, values, done_after, outputs, vectors, leave_out=()):
+        self.count += 1
+        vdd = self.vdd
+        text = self.text(name, body, values, leave_out, settled("done", *outputs, done_after, vdd))
+        return transient_cpu(deck.simulate, self.run, name, text, SLICER_STOP, vectors, step=SLICER_STEP,
+                             bench=BENCH, from_dc=True, quiet=True, halt=f"v(done) > {HALT_SPLIT * vdd:.4f}")
+
+
+def pair_levels(common, level):
+    """A nominal pair's two inputs (V), level apart around common."""
+    return common + level / 2, common - level / 2
+
+
+def between_searches(results):
+    """Trip searches for the codes between TRIM_ENDS, each started on its own bracket's grid at
+    the trip that the ends' trips interpolate to, so that it ends in the same grid cell as a
+    search over the whole bracket in fewer steps."""
+    ends = {code: sum(results[f"t{code}"]) / 2 for code in TRIM_ENDS}
+    searches = {}
+    for code in TRIM_TABLE:
+        if code in TRIM_ENDS:
+            continue
+        low, high = trip_bracket(code)
+        guess = np.interp(code, list(ends), list(ends.values()))
+        searches[f"t{code}"] = inside_bracket(trim.moving_bisection_steps(
+            trim.on_grid(guess, low, TRIP_RESOLUTION), BETWEEN_HALF_WIDTH, TRIP_RESOLUTION, high - low), low, high)
+    return searches
+
+
+def inside_bracket(search, low, high):
+    """Pass a search on, and raise ValueError, as a bisection over (low, high) would, when its
+    final bracket is not strictly inside."""
+    found = yield from search
+    tolerance = 1e-6 * (high - low)
+    if found[0] < low + tolerance or found[1] > high - tolerance:
+        side = "below" if found[0] < low + tolerance else "above"
+        raise ValueError(f"the flip point lies {side} the bracket {low:g} to {high:g}")
+    return found
+
+
 def slicer(run, draw):
     vdd = run.vdd
-    clocks = slicer_clocks(vdd)
-
-    # Read the rx_afe output common mode under cal from the operating point
-    parts = [deck.preamble(run, "* blocks: slicer operating point"), SLICER_OPTIONS, deck.supplies(), *clocks,
-             *calibration_parts(run, draw, {"a": TRIM_CODE, "b": TRIM_CODE})]
-    data = deck.simulate(run, "slicer_op", "\n".join(parts), 2e-12, ["v(ap)", "v(an)"], step=SLICER_STEP,
-                         bench=BENCH, from_dc=True)
-    common = float((data["v(ap)"][0] + data["v(an)"][0]) / 2)
-
+    decks = SlicerDecks(run)
+    pair_code = [f"pair_t{bit}" for bit in range(6)]
     centre = CK_RISE + CLOCK_EDGE / 2
+
+    # Solve the calibration receiver once and read its rx_afe output common mode
+    calibration = decks.operating_point("slicer_op_cal", "\n".join(
+        calibration_parts(run, draw, {"a": TRIM_CODE, "b": TRIM_CODE})))
+    common = (calibration["ap"] + calibration["an"]) / 2
+
+    def pair_body(code, positive, negative, extra=()):
+        return "\n".join([deck.code("t", pair_code, code, vdd), driven_inputs("pair", positive, negative),
+                          slicer_pair("pair", ("pair_ip", "pair_in"), pair_code), *extra])
+
+    # Solve a nominal pair once at the common mode
+    levels = pair_levels(common, 0.0)
+    nominal = decks.operating_point("slicer_op_pair", pair_body(TRIM_CODE, *(f"{value:.6f}" for value in levels)))
+
+    # Run a nominal pair from the nodesets of its code and its inputs' values at time 0
+    def pair_run(name, code, level=0.0, step_at=None, extra=(), vectors=(), leave_out=()):
+        values = trim_nodesets(nominal, pair_code, ["xs_pair", "xp_pair"], code, vdd)
+        if step_at is None:
+            inputs, after = [f"{value:.6f}" for value in pair_levels(common, level)], centre
+            values["pair_ip"], values["pair_in"] = pair_levels(common, level)
+        else:
+            inputs, after = step_source(common, step_at), max(centre, step_at + STEP_EDGE)
+            values["pair_ip"], values["pair_in"] = pair_levels(common, -STEP_SIZE)
+        return decks.transient(name, pair_body(code, *inputs, extra), values, after,
+                               ("pair_op", "pair_on", "pair_q", "pair_qb"),
+                               ["v(pair_q)", "v(pair_op)", "v(pair_on)", *vectors], leave_out)
+
     searches = {"a": trim.successive_approximation_steps(), "b": trim.successive_approximation_steps()}
-    for code in TRIM_TABLE:
+    for code in TRIM_ENDS:
         searches[f"t{code}"] = trim.bisection_steps(*trip_bracket(code), TRIP_RESOLUTION)
     searches["aperture"] = trim.bisection_steps(centre + APERTURE_SPAN[0], centre + APERTURE_SPAN[1],
                                                 APERTURE_RESOLUTION)
-    runs = {"count": 0}
+    rounds = {"count": 0}
     shifts, decision_times = [], {}
-    code_nodes = {code: [f"tt{code}_{bit}" for bit in range(6)] for code in TRIM_TABLE}
 
     def evaluate(trials):
-        runs["count"] += 1
-        step = runs["count"]
-        parts = [deck.preamble(run, f"* blocks: slicer step {step}"), SLICER_OPTIONS, deck.supplies(), *clocks]
-        vectors = []
+        rounds["count"] += 1
+        step = rounds["count"]
+        started, before = child_seconds(), decks.count
+        answers = {}
 
-        # Add the calibration pair on the lane's draw
+        # Run the calibration pair on the lane's draw. Slicer B precharges again when ckb falls,
+        # so it is read just before.
         if "a" in trials:
-            parts += calibration_parts(run, draw, trials)
-            vectors += ["v(da)", "v(sap)", "v(san)", "v(db)", "v(sbp)", "v(sbn)"]
+            codes = {"a": trials["a"], "b": trials["b"]}
+            values = calibration
+            for unit in ("a", "b"):
+                values = trim_nodesets(values, [f"t{unit}{bit}" for bit in range(6)], [f"xs{unit}"], codes[unit], vdd)
+            data = decks.transient(f"slicer_{step:02d}_cal", "\n".join(calibration_parts(run, draw, codes)), values,
+                                   centre, ("sap", "san", "da", "dab"),
+                                   ["v(da)", "v(sap)", "v(san)", "v(db)", "v(sbp)", "v(sbn)"])
+            answers["a"] = decision_of(data, "slicer A", "v(da)", "v(sap)", "v(san)", vdd)
+            answers["b"] = decision_of(data, "slicer B", "v(db)", "v(sbp)", "v(sbn)", vdd, CK_RISE)
 
-        # Add the nominal pairs: trim table and aperture
+        # Run the nominal pairs of the trim table
         for code in TRIM_TABLE:
             name = f"t{code}"
-            if name not in trials:
-                continue
-            level = trials[name]
-            parts += [deck.code(f"c{code}_", code_nodes[code], code, vdd),
-                      driven_inputs(name, f"{common + level / 2:.6f}", f"{common - level / 2:.6f}"),
-                      slicer_pair(name, (f"{name}_ip", f"{name}_in"), code_nodes[code])]
-            vectors += [f"v({name}_q)", f"v({name}_op)", f"v({name}_on)"]
-        if f"t{TRIM_CODE}" not in trials and (step == 1 or "aperture" in trials):
-            parts.append(deck.code(f"c{TRIM_CODE}_", code_nodes[TRIM_CODE], TRIM_CODE, vdd))
+            if name in trials:
+                data = pair_run(f"slicer_{step:02d}_{name}", code, trials[name])
+                answers[name] = decision_of(data, name, "v(pair_q)", "v(pair_op)", "v(pair_on)", vdd)
+
+        # Run the aperture pair. A step after the sampling instant leaves the slicer on the step's
+        # old level, and the run goes on until the step has crossed zero.
         if "aperture" in trials:
-            positive, negative = step_source(common, trials["aperture"])
-            parts += [driven_inputs("aperture", positive, negative),
-                      slicer_pair("aperture", ("aperture_ip", "aperture_in"), code_nodes[TRIM_CODE])]
-            vectors += [f"v(aperture_{node})" for node in ("q", "op", "on", "ip", "in", "ck")]
+            trial = trials["aperture"]
+            data = pair_run(f"slicer_{step:02d}_aperture", TRIM_CODE, step_at=trial,
+                            vectors=["v(pair_ip)", "v(pair_in)", "v(pair_ck)"])
+            answers["aperture"] = decision_of(data, "aperture", "v(pair_q)", "v(pair_op)", "v(pair_on)", vdd) == 0
+            crossing = timing.crossings(data["time"], data["v(pair_ip)"] - data["v(pair_in)"], 0.0)
+            crossing = crossing[np.abs(crossing - trial) < STEP_EDGE]
+            if crossing.size != 1:
+                fail(f"slicer: the input step does not cross zero once near {trial * PS:.1f} ps")
+            shifts.append(crossing[0] - trial)
+            if step == 1:
+                clock_crossing = timing.crossings(data["time"], data["v(pair_ck)"], vdd / 2)
+                if clock_crossing.size != 1:
+                    fail("slicer: the sampling clock crosses mid-supply more than once")
+                rounds["clock"] = clock_crossing[0]
+
+        # Time the decisions from the clock crossing on steady inputs. Their latches are held in
+        # the other state by .ic for the operating point: with a nodeset, ss settled on the latch's
+        # midpoint.
         if step == 1:
-            # Add the decision-time pairs on steady inputs. Their latches are held in the other state
-            # by .ic for the operating point: with a nodeset, ss settled on the latch's midpoint.
             for name, sign in (("dpos", 1), ("dneg", -1)):
-                level = sign * STEP_SIZE
-                parts += [driven_inputs(name, f"{common + level / 2:.6f}", f"{common - level / 2:.6f}"),
-                          slicer_pair(name, (f"{name}_ip", f"{name}_in"), code_nodes[TRIM_CODE]),
-                          f".ic v({name}_q)={0 if sign > 0 else vdd} v({name}_qb)={vdd if sign > 0 else 0}"]
-                vectors += [f"v({name}_q)", f"v({name}_op)", f"v({name}_on)", f"v({name}_ck)"]
-        data = deck.simulate(run, f"slicer_{step:02d}", "\n".join(parts), SLICER_STOP, vectors,
-                             step=SLICER_STEP, bench=BENCH, from_dc=True)
-        t = data["time"]
-
-        # Read each pair's decision
-        answers = {}
-        for name, trial in trials.items():
-            if name in ("a", "b"):
-                q, outp, outn = (("v(da)", "v(sap)", "v(san)") if name == "a" else ("v(db)", "v(sbp)", "v(sbn)"))
-                # slicer B precharges again when ckb falls, so it is read just before
-                answers[name] = decision_of(data, f"slicer {name.upper()}", q, outp, outn, vdd,
-                                            None if name == "a" else CK_RISE)
-            elif name.startswith("t"):
-                answers[name] = decision_of(data, name, f"v({name}_q)", f"v({name}_op)", f"v({name}_on)", vdd)
-            else:
-                # a step after the sampling instant leaves the slicer on the step's old level
-                answers[name] = decision_of(data, name, f"v({name}_q)", f"v({name}_op)", f"v({name}_on)", vdd) == 0
-                crossing = timing.crossings(t, data["v(aperture_ip)"] - data["v(aperture_in)"], 0.0)
-                crossing = crossing[np.abs(crossing - trial) < STEP_EDGE]
-                if crossing.size != 1:
-                    fail(f"slicer: the input step does not cross zero once near {trial * PS:.1f} ps")
-                shifts.append(crossing[0] - trial)
-
-        # Time the decisions from the clock crossing
-        if step == 1:
-            for name, rising in (("dpos", True), ("dneg", False)):
-                if abs(data[f"v({name}_q)"][0] - (0 if rising else vdd)) > 0.05 * vdd:
+                rising = sign > 0
+                preset = f".ic v(pair_q)={0 if rising else vdd} v(pair_qb)={vdd if rising else 0}"
+                data = pair_run(f"slicer_{step:02d}_{name}", TRIM_CODE, sign * STEP_SIZE, extra=[preset],
+                                vectors=["v(pair_ck)"], leave_out=("pair_q", "pair_qb", "xl_pair."))
+                if abs(data["v(pair_q)"][0] - (0 if rising else vdd)) > 0.05 * vdd:
                     fail(f"slicer: the latch of {name} does not start from its preset state")
-                clock = timing.crossings(t, data[f"v({name}_ck)"], vdd / 2)
-                output = timing.crossings(t, data[f"v({name}_q)"], vdd / 2, rising)
+                clock = timing.crossings(data["time"], data["v(pair_ck)"], vdd / 2)
+                output = timing.crossings(data["time"], data["v(pair_q)"], vdd / 2, rising)
                 if clock.size != 1 or output.size != 1:
                     fail(f"slicer: {name} gives {clock.size} clock edges and {output.size} output edges")
                 decision_times[name] = output[0] - clock[0]
-            clock_crossing = timing.crossings(t, data["v(aperture_ck)"], vdd / 2)
-            if clock_crossing.size != 1:
-                fail("slicer: the sampling clock crosses mid-supply more than once")
-            runs["clock"] = clock_crossing[0]
+        print(f"{BENCH}: slicer round {step}, {decks.count - before} transients, "
+              f"{child_seconds() - started:.1f} CPU-s", flush=True)
         return answers
 
     try:
         results, steps = trim.lockstep(searches, evaluate)
+        results.update(trim.lockstep(between_searches(results), evaluate)[0])
     except ValueError as error:
         fail(f"slicer: {error}")
 
@@ -732,7 +859,7 @@ def slicer(run, draw):
         fail(f"slicer: the trim table does not rise with the code: {table}")
 
     # Place the aperture on the input's own zero crossing
-    aperture = sum(results["aperture"]) / 2 + float(np.mean(shifts)) - runs["clock"]
+    aperture = sum(results["aperture"]) / 2 + float(np.mean(shifts)) - rounds["clock"]
     sar = {unit: [[trial, int(decision)] for step in steps for name, (trial, decision) in step.items()
                   if name == unit] for unit in ("a", "b")}
     return {"output_common_mode_v": round(common, 4),
@@ -747,7 +874,9 @@ def slicer(run, draw):
             "slicer_decision_ps": ps((decision_times["dpos"] + decision_times["dneg"]) / 2),
             "slicer_decision_rise_ps": ps(decision_times["dpos"]),
             "slicer_decision_fall_ps": ps(decision_times["dneg"]),
-            "transients": runs["count"] + 1}
+            "rounds": rounds["count"],
+            "transients": decks.count,
+            "operating_points": decks.points}
 
 
 # ---- B4: demux capture instant
@@ -760,52 +889,87 @@ DEMUX_EARLIEST = -8e-12
 DEMUX_STOP = 420e-12
 
 
-def demux_capture(run):
-    """Where demux2 takes its data, against the mid-supply fall of its own capture clock ckb_l.
+def demux_unit(run, unit):
+    """One unit of the demux sweep: whether its capture took the new level, when its data rose
+    against the mid-supply fall of its own ckb_l, and that fall against ckp's rise.
 
-    Twelve demux2 units share one ckp/ckn pair. Each takes its data from an sr_latch whose
-    output rises at its own time, 3 ps apart across the capture, and shows after ckp's fall
-    whether its rising-edge capture took the new level. The capture instant lies between the
-    last unit that took it and the first that did not. The lane's own ckb_l timing comes from
-    the rx_clock deck, so the model adds the two."""
+    The unit's data comes from an sr_latch whose output rises at DEMUX_EARLIEST plus the unit's
+    index times DEMUX_SPACING after ckp starts to rise, and q0 shows after ckp's fall whether
+    the rising-edge capture took it. ckp and ckn reach the unit through DEMUX_UNITS times the
+    clock source's 100 ohm, which gives its clock pins the waveform that they had when the
+    units shared one source."""
     vdd = run.vdd
-    parts = [f"* blocks: demux capture\n.include {run.header}\n.include {run.netlist}",
+    moment = DEMUX_CLOCK + DEMUX_EARLIEST + unit * DEMUX_SPACING
+    resistance = 100 * DEMUX_UNITS
+    parts = [f"* blocks: demux capture, unit {unit}\n.include {run.header}\n.include {run.netlist}",
              ".option method=gear klu", "Vdd vdd 0 {vdd}",
              f"Vckp ckp_source 0 PWL(0 0 {deck.grid(DEMUX_CLOCK)} 0 {deck.grid(DEMUX_CLOCK + DEMUX_EDGE)} {vdd} "
              f"{deck.grid(DEMUX_CLOCK + CLOCK_PERIOD)} {vdd} {deck.grid(DEMUX_CLOCK + CLOCK_PERIOD + DEMUX_EDGE)} 0)",
              f"Vckn ckn_source 0 PWL(0 {vdd} {deck.grid(DEMUX_CLOCK)} {vdd} {deck.grid(DEMUX_CLOCK + DEMUX_EDGE)} 0 "
              f"{deck.grid(DEMUX_CLOCK + CLOCK_PERIOD)} 0 {deck.grid(DEMUX_CLOCK + CLOCK_PERIOD + DEMUX_EDGE)} {vdd})",
-             "Rckp ckp_source ckp 100", "Rckn ckn_source ckn 100"]
-    for unit in range(DEMUX_UNITS):
-        moment = DEMUX_CLOCK + DEMUX_EARLIEST + unit * DEMUX_SPACING
-        parts += [f"Vr{unit} r{unit}_source 0 PWL(0 0 40p 0 55p {vdd})",
-                  f"Vs{unit} s{unit}_source 0 PWL(0 {vdd} {deck.grid(moment - 20e-12)} {vdd} "
-                  f"{deck.grid(moment - 5e-12)} 0)",
-                  f"Rr{unit} r{unit}_source r{unit} 200", f"Rs{unit} s{unit}_source s{unit} 200",
-                  f"Xlatch{unit} s{unit} r{unit} d{unit} db{unit} vdd 0 sr_latch",
-                  f"Xdm{unit} d{unit} ckp ckn q0_{unit} q1_{unit} vdd 0 demux2",
-                  f"Cq0_{unit} q0_{unit} 0 {{0.6f*cscale}}", f"Cq1_{unit} q1_{unit} 0 {{0.6f*cscale}}"]
-    vectors = ["v(ckp)", "v(xdm0.ckb_l)"] + [f"v(d{unit})" for unit in range(DEMUX_UNITS)] + \
-              [f"v(q0_{unit})" for unit in range(DEMUX_UNITS)]
-    data = deck.simulate(run, "demux", "\n".join(parts), DEMUX_STOP, vectors, step=SLICER_STEP, bench=BENCH)
+             f"Rckp ckp_source ckp {resistance}", f"Rckn ckn_source ckn {resistance}",
+             f"Vr{unit} r{unit}_source 0 PWL(0 0 40p 0 55p {vdd})",
+             f"Vs{unit} s{unit}_source 0 PWL(0 {vdd} {deck.grid(moment - 20e-12)} {vdd} {deck.grid(moment - 5e-12)} 0)",
+             f"Rr{unit} r{unit}_source r{unit} 200", f"Rs{unit} s{unit}_source s{unit} 200",
+             f"Xlatch{unit} s{unit} r{unit} d{unit} db{unit} vdd 0 sr_latch",
+             f"Xdm{unit} d{unit} ckp ckn q0_{unit} q1_{unit} vdd 0 demux2",
+             f"Cq0_{unit} q0_{unit} 0 {{0.6f*cscale}}", f"Cq1_{unit} q1_{unit} 0 {{0.6f*cscale}}"]
+    vectors = ["v(ckp)", f"v(xdm{unit}.ckb_l)", f"v(d{unit})", f"v(q0_{unit})"]
+    data = transient_cpu(deck.simulate, run, f"demux_u{unit:02d}", "\n".join(parts), DEMUX_STOP, vectors,
+                         step=SLICER_STEP, bench=BENCH, quiet=True)
     t = data["time"]
-    node = timing.crossings(t, data["v(xdm0.ckb_l)"], vdd / 2, rising=False)
+    node = timing.crossings(t, data[f"v(xdm{unit}.ckb_l)"], vdd / 2, rising=False)
     node = node[(node > DEMUX_CLOCK) & (node < DEMUX_CLOCK + CLOCK_PERIOD / 2)]
     if node.size != 1:
-        fail(f"demux: ckb_l falls {node.size} times after ckp rises")
-    taken, arrivals = [], []
-    for unit in range(DEMUX_UNITS):
-        rise = timing.crossings(t, data[f"v(d{unit})"], vdd / 2)
-        if rise.size != 1:
-            fail(f"demux: unit {unit}'s data rises {rise.size} times")
-        arrivals.append(rise[0] - node[0])
-        taken.append(data[f"v(q0_{unit})"][-1] > vdd / 2)
-    if not taken[0] or taken[-1] or any(taken[index + 1] and not taken[index] for index in range(DEMUX_UNITS - 1)):
-        fail(f"demux: the units do not change over once inside the sweep: {taken}")
-    last = max(index for index, value in enumerate(taken) if value)
-    return {"capture_after_node_ps": ps((arrivals[last] + arrivals[last + 1]) / 2),
-            "capture_resolution_ps": ps(arrivals[last + 1] - arrivals[last]),
-            "node_after_ckp_ps": ps(node[0] - timing.crossings(t, data["v(ckp)"], vdd / 2)[0])}
+        fail(f"demux: unit {unit}'s ckb_l falls {node.size} times after ckp rises")
+    rise = timing.crossings(t, data[f"v(d{unit})"], vdd / 2)
+    if rise.size != 1:
+        fail(f"demux: unit {unit}'s data rises {rise.size} times")
+    clock = timing.crossings(t, data["v(ckp)"], vdd / 2)
+    print(f"{BENCH}: demux unit {unit}, data {(rise[0] - node[0]) * PS:+.1f} ps from ckb_l, "
+          f"{'taken' if data[f'v(q0_{unit})'][-1] > vdd / 2 else 'not taken'}", flush=True)
+    return data[f"v(q0_{unit})"][-1] > vdd / 2, rise[0] - node[0], node[0] - clock[0]
+
+
+def change_over(count, holds):
+    """The last index of range(count) for which holds(index) is true and the first after it for
+    which it is false, by bisection. The first index must hold and the last must not; ValueError
+    is raised otherwise. holds is called once for each index tried."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 2:
+        raise ValueError(f"a change-over needs at least two indices, got {count!r}")
+    first, last = 0, count - 1
+    if not holds(first) or holds(last):
+        raise ValueError(f"no change-over inside indices 0 to {last}")
+    while last - first > 1:
+        middle = (first + last) // 2
+        if holds(middle):
+            first = middle
+        else:
+            last = middle
+    return first, last
+
+
+def demux_capture(run):
+    """Where demux2 takes its data, against the mid-supply fall of its own capture clock ckb_l.
+
+    The first unit of the sweep must take the new level and the last must not. The capture
+    instant then lies between the last unit that took it and the first that did not, found by
+    bisection over the units between. The lane's own ckb_l timing comes from the rx_clock deck,
+    so the model adds the two."""
+    units = {}
+
+    def taken(index):
+        units[index] = demux_unit(run, index)
+        return units[index][0]
+
+    try:
+        first, last = change_over(DEMUX_UNITS, taken)
+    except ValueError as error:
+        fail(f"demux: {error}; the capture lies outside the sweep")
+    return {"capture_after_node_ps": ps((units[first][1] + units[last][1]) / 2),
+            "capture_resolution_ps": ps(units[last][1] - units[first][1]),
+            "node_after_ckp_ps": ps(units[first][2]),
+            "units_run": len(units)}
 
 
 # ---- Runs
@@ -815,37 +979,60 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+# CPU time of each run of the task in hand, by run name
+RUN_SECONDS = {}
+
+
+def transient_cpu(function, run, name, *arguments, **options):
+    """Call deck.simulate or deck.operating_point and book the CPU time of its ngspice run."""
+    before = child_seconds()
+    result = function(run, name, *arguments, **options)
+    RUN_SECONDS[name] = round(child_seconds() - before, 2)
+    return result
+
+
 def timed(function, *arguments):
+    RUN_SECONDS.clear()
     before = child_seconds()
     result = function(*arguments)
-    return result, round(child_seconds() - before, 1)
+    return result, round(child_seconds() - before, 1), dict(RUN_SECONDS)
+
+
+def report(name, seconds, runs):
+    listed = ", ".join(f"{label} {cpu:.1f}" for label, cpu in runs.items()) if len(runs) <= 3 else f"{len(runs)} runs"
+    print(f"{BENCH}: {name} took {seconds:.1f} CPU-s ({listed})", flush=True)
 
 
 def transmitter_task(run, draw):
-    clock, clock_seconds = timed(tx_clock, run, draw)
+    clock, clock_seconds, clock_runs = timed(tx_clock, run, draw)
     print(f"{BENCH}: tx_clock done, ck4 at {clock['ck4_phase_ps']:.1f} ps, reset margin "
           f"{clock['reset_margin_ps']:.1f} ps", flush=True)
-    (data, waves), data_seconds = timed(transmit, run, draw, clock["ck4_phase_ps"] / PS)
+    report("tx_clock", clock_seconds, clock_runs)
+    (data, waves), data_seconds, data_runs = timed(transmit, run, draw, clock["ck4_phase_ps"] / PS)
     print(f"{BENCH}: transmit done, {data['bits_sent']} bits", flush=True)
-    return {"tx_clock": (clock, clock_seconds), "transmit": (data, data_seconds)}, waves
+    report("transmit", data_seconds, data_runs)
+    return {"tx_clock": (clock, clock_seconds, clock_runs), "transmit": (data, data_seconds, data_runs)}, waves
 
 
 def receiver_task(run, draw):
-    result, seconds = timed(rx_clock, run, draw)
+    result, seconds, runs = timed(rx_clock, run, draw)
     print(f"{BENCH}: rx_clock done, reset margin {result['reset_margin_ps']:.1f} ps", flush=True)
-    return {"rx_clock": (result, seconds)}, None
+    report("rx_clock", seconds, runs)
+    return {"rx_clock": (result, seconds, runs)}, None
 
 
 def demux_task(run, draw):
-    result, seconds = timed(demux_capture, run)
+    result, seconds, runs = timed(demux_capture, run)
     print(f"{BENCH}: demux done, capture {result['capture_after_node_ps']:+.1f} ps from ckb_l", flush=True)
-    return {"demux": (result, seconds)}, None
+    report("demux", seconds, runs)
+    return {"demux": (result, seconds, runs)}, None
 
 
 def slicer_task(run, draw):
-    result, seconds = timed(slicer, run, draw)
+    result, seconds, runs = timed(slicer, run, draw)
     print(f"{BENCH}: slicer done, codes {result['sar_code_a']} and {result['sar_code_b']}", flush=True)
-    return {"slicer": (result, seconds)}, None
+    report("slicer", seconds, runs)
+    return {"slicer": (result, seconds, runs)}, None
 
 
 def run(setting, draw, jobs=None):
@@ -854,7 +1041,7 @@ def run(setting, draw, jobs=None):
     jobs = jobs or int(os.environ.get("BLOCKS_JOBS", 3))
     deck.kit_cells(setting)
     results = {"corner": setting.corner, "vdd": setting.vdd}
-    seconds, waves = {}, None
+    seconds, runs, waves = {}, {}, None
     with ProcessPoolExecutor(max_workers=max(1, int(jobs))) as pool:
         futures = [pool.submit(task, setting, draw)
                    for task in (transmitter_task, receiver_task, slicer_task, demux_task)]
@@ -869,13 +1056,15 @@ def run(setting, draw, jobs=None):
                 raise RuntimeError(f"{BENCH}: a deck failed") from error
         for future in futures:
             blocks, block_waves = future.result()
-            for name, (result, cpu) in blocks.items():
+            for name, (result, cpu, run_cpu) in blocks.items():
                 results[name] = result
                 seconds[name] = cpu
+                runs.update(run_cpu)
             if block_waves is not None:
                 waves = block_waves
     results["cpu_seconds"] = {name: seconds[name] for name in ("tx_clock", "transmit", "rx_clock", "slicer", "demux")}
     results["cpu_seconds_total"] = round(sum(seconds.values()), 1)
+    results["run_cpu_seconds"] = runs
     folder = Path(setting.folder)
     (folder / "blocks.json").write_text(json.dumps(results, indent=1) + "\n")
     np.savez(folder / "blocks.npz", **waves, ui=UI, corner=setting.corner)
