@@ -21,38 +21,83 @@ import train  # noqa: E402
 
 BENCH = "logic"
 PARAMETERS = ROOT / "tests" / "cases" / "model_tt.params"
+PARAMETERS_SS = ROOT / "tests" / "cases" / "model_ss.params"
 PROCESSES = 4
+BLOCK_WORDS = 256
 
-# Clock sources and reset crossings of the lane bench at tt (its block runs measure the
-# crossings), with the logic released at 2 ns as in the lane bench's training
+# Clock sources and reset crossings of the lane bench at tt and ss (its block runs measure
+# the crossings), with the logic released at 2 ns as in the lane bench's training
 TIMING = {"tx_clock_start_ps": "100", "rx_clock_start_ps": "127", "tx_reset_ps": "566.318",
           "rx_reset_ps": "595.318", "tx_logic_reset_ps": "2000", "rx_logic_reset_ps": "2000"}
+TIMING_SS = dict(TIMING, tx_reset_ps="566.272", rx_reset_ps="630.171")
+
+# Drift of the sampling instant that the timing budget states: 31.93 ps with the two supplies
+# moving apart over their 70 mV, and 16.1 ps over 0 to 100 C. A burst moves the delay code by one
+# step at most (2.6 ps at tt), and a burst with its payload session takes about 420 word clocks,
+# so the bench's slew keeps the drift between two bursts under a step: 2.5 ps.
+DRIFT_PS = 48.0
+DRIFT_SLEW_PS = 0.006
+
+# Slots of a block at which the latency cases ask for their burst, one a latency and divider
+# phase: both ends of a block, then every ninth slot from 5
+LATENCY_SLOTS = [0, 1, 254, 255] + [5 + 9 * index for index in range(28)]
 
 
 @dataclass
 class Run:
     name: str
     plusargs: dict
+    parameters: str = "tt"
     passed: bool = False
     violations: int = 0
     reason: str = ""
     cpu: float = 0.0
     lines: list = field(default_factory=list)
+    slots: list = field(default_factory=list)
 
     @property
     def failures(self):
         return self.violations if self.violations else (0 if self.passed else 1)
 
 
+def drift_runs():
+    """The budget's drift in each direction at the parameters of tt and of ss. Each run asks
+    for its bursts at its own slots of a block, from slot 24 on: a lower slot would already
+    have passed when the session is seen to start, and the burst would wait a block more."""
+    runs = []
+    for number, (corner, sign) in enumerate((("tt", 1), ("tt", -1), ("ss", 1), ("ss", -1))):
+        runs.append(Run(f"drift_{corner}_{'plus' if sign > 0 else 'minus'}",
+                        {"case": "drift", "drift_full_ps": f"{sign * DRIFT_PS:.1f}",
+                         "drift_slew_ps": f"{DRIFT_SLEW_PS}", "burst_first": 5 * number, "burst_step": 19,
+                         "burst_low": 24},
+                        parameters=corner))
+    return runs
+
+
 def cases():
     """Every run of the bench, the longest first so that four processes finish together."""
-    runs = [Run(name, {"case": name}) for name in
-            ("drift", "resets_tx_first", "resets_tx_late", "zeros", "cold", "cal_inside", "ends_low",
-             "ends_high", "no_ack", "cal_high", "cal_low")]
+    runs = drift_runs()
+    runs += [Run(name, {"case": name}) for name in
+             ("resets_tx_late", "errors", "framing_words", "resets_tx_first", "zeros", "cold", "cal_inside",
+              "ends_low", "ends_high", "no_ack", "cal_high", "cal_low")]
     for phase in (0, 1):
         for latency in range(16):
             runs.insert(len(runs) - 3, Run(f"latency_ui{latency:02d}_phase{phase}",
-                                           {"case": "latency", "latency_ui": latency, "divider_phase": phase}))
+                                           {"case": "latency", "latency_ui": latency, "divider_phase": phase,
+                                            "burst_first": LATENCY_SLOTS[16 * phase + latency], "burst_count": 1}))
+    return runs
+
+
+def sweep_runs(every_latency):
+    """Bursts at every slot of a block, in four runs of 64 slots, at latency 0 and divider
+    phase 0 or at every latency and phase."""
+    runs = []
+    settings = [(latency, phase) for phase in (0, 1) for latency in range(16)] if every_latency else [(0, 0)]
+    for latency, phase in settings:
+        for quarter in range(4):
+            runs.append(Run(f"sweep_ui{latency:02d}_phase{phase}_slots{64 * quarter:03d}",
+                            {"case": "bursts", "latency_ui": latency, "divider_phase": phase,
+                             "burst_first": 64 * quarter, "burst_count": 64, "burst_step": 1}))
     return runs
 
 
@@ -120,6 +165,7 @@ def judge(run, status, log):
     verdicts = re.findall(rf"(?m)^logic_tb: case {re.escape(run.name)} (passed|FAILED: (.*))$", log)
     counts = re.findall(rf"(?m)^logic_tb: case {re.escape(run.name)}: (\d+) assertion violations$", log)
     run.lines = re.findall(r"(?m)^logic_tb: ((?!case ).*)$", log)
+    run.slots = [int(slot) for slot in re.findall(r"(?m)^logic_tb: request taken by the TX at slot (\d+) of a block$", log)]
     if status != 0 or "$finish called" not in log or len(verdicts) != 1 or len(counts) != 1:
         run.passed = False
         run.violations = int(counts[0]) if len(counts) == 1 else 0
@@ -132,11 +178,53 @@ def judge(run, status, log):
         run.reason = "passed with assertion violations"
 
 
+def report_coverage(runs):
+    """Say which slots of a block saw a request in a payload session, and where."""
+    covered = set()
+    for run in runs:
+        covered.update(run.slots)
+    latency_runs = [run for run in runs if run.plusargs["case"] in ("latency", "bursts")]
+    settings = {(run.plusargs["latency_ui"], run.plusargs["divider_phase"]) for run in latency_runs if run.slots}
+    print(f"{BENCH}: requests taken by the TX in a payload session at {len(covered)} of {BLOCK_WORDS} slots of a "
+          f"block over all runs", flush=True)
+    for run in latency_runs:
+        if run.slots:
+            print(f"{BENCH}: {run.name}: slots {compact(run.slots)}", flush=True)
+    other = sorted(set().union(*[run.slots for run in runs if run not in latency_runs]))
+    if other:
+        print(f"{BENCH}: other runs (at latency 0, divider phase 0 or the case's own): slots {compact(other)}",
+              flush=True)
+    missing = sorted(set(range(BLOCK_WORDS)) - covered)
+    if missing:
+        print(f"{BENCH}: not covered by this run: slots {compact(missing)}; every slot is covered by "
+              f"'benches/logic.py --sweep one' (latency 0, phase 0) and 'benches/logic.py --sweep all' "
+              f"(every latency and phase), outside signoff", flush=True)
+    print(f"{BENCH}: latencies and divider phases with a burst: {len(settings)} of 32", flush=True)
+
+
+def compact(slots):
+    """Slots as ranges, such as 0-3 5 14."""
+    values = sorted(set(slots))
+    parts = []
+    start = None
+    for index, value in enumerate(values):
+        if start is None:
+            start = value
+        if index + 1 == len(values) or values[index + 1] != value + 1:
+            parts.append(f"{start}-{value}" if value > start else f"{value}")
+            start = None
+    return " ".join(parts)
+
+
 def main():
     parser = argparse.ArgumentParser(description="The logic of both dies around the lane model, and the reset test.")
     parser.add_argument("--folder", help="build folder outside signoff (default build/dev/logic)")
-    parser.add_argument("--params", default=str(PARAMETERS), help="model parameter file")
+    parser.add_argument("--params", default=str(PARAMETERS), help="model parameter file at tt")
+    parser.add_argument("--params-ss", default=str(PARAMETERS_SS), help="model parameter file at ss, for the drift")
     parser.add_argument("--only", help="comma-separated case names, outside signoff")
+    parser.add_argument("--sweep", choices=("one", "all"),
+                        help="instead of the cases, bursts at every slot of a block at latency 0 and divider "
+                             "phase 0 (one) or at every latency and phase (all), outside signoff")
     args = parser.parse_args()
     started = time.time()
 
@@ -147,16 +235,18 @@ def main():
         folder = Path(args.folder) if args.folder else ROOT / "build" / "dev" / BENCH
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    parameters = Path(args.params).resolve()
-    if not parameters.is_file():
-        fail(f"no model parameter file {parameters}")
+    parameters = {"tt": Path(args.params).resolve(), "ss": Path(args.params_ss).resolve()}
 
-    runs = cases()
+    runs = sweep_runs(args.sweep == "all") if args.sweep else cases()
     if args.only:
         wanted = set(args.only.split(","))
         runs = [run for run in runs if run.name in wanted or run.plusargs["case"] in wanted]
         if not runs:
             fail(f"no case named {args.only}")
+    for corner in sorted({run.parameters for run in runs}):
+        if not parameters[corner].is_file():
+            fail(f"no model parameter file {parameters[corner]} for the cases at {corner}; "
+                 f"'make params' writes the one at tt, and the same block runs and fit at {corner} the other")
 
     # Compile both testbenches
     image = folder / "logic_tb.vvp"
@@ -165,14 +255,17 @@ def main():
     except RuntimeError as error:
         fail(str(error))
     print(f"{BENCH}: compiled the model, both dies' logic and logic_tb; {len(runs)} cases on {PROCESSES} processes, "
-          f"parameters {parameters.name}", flush=True)
+          f"parameters " + ", ".join(f"{parameters[corner].name} ({corner})"
+                                     for corner in sorted({run.parameters for run in runs})), flush=True)
 
     # Run the cases
     lock = threading.Lock()
     finished = [0]
 
     def execute(run):
-        arguments = [f"+params={parameters}"] + [f"+{key}={value}" for key, value in TIMING.items()] + \
+        timing = TIMING_SS if run.parameters == "ss" else TIMING
+        arguments = [f"+params={parameters[run.parameters]}", f"+name={run.name}"] + \
+                    [f"+{key}={value}" for key, value in timing.items()] + \
                     [f"+{key}={value}" for key, value in run.plusargs.items()]
         status, log, run.cpu = simulate(image, arguments, folder / f"{run.name}.log")
         judge(run, status, log)
@@ -183,6 +276,8 @@ def main():
 
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         list(pool.map(execute, runs))
+
+    report_coverage(runs)
 
     # Reset test
     x_outputs = None

@@ -24,7 +24,7 @@ set_multicycle_path -hold -end 1 -from [get_clocks word_clk] -to [get_clocks ck4
 set_output_delay -max 25 -clock ck4 [get_ports {d[*]}]
 set_output_delay -min -10 -clock ck4 [get_ports {d[*]}]
 set_input_delay 200 -clock word_clk [get_ports {payload_word[*]}]
-set_output_delay 200 -clock word_clk [get_ports {payload_ready idle rp[*] ack_toggle}]
+set_output_delay 200 -clock word_clk [get_ports {tx_ready idle rp[*] ack_toggle}]
 
 # The sideband request and the reset arrive from the other die or the pad unclocked;
 # each enters through a two-flop synchroniser, bounded by one word clock

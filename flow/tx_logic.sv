@@ -11,7 +11,7 @@ module tx_logic (
   output logic [2:0]  rp,
   output logic [3:0]  d,
   input  logic [15:0] payload_word,
-  output logic        payload_ready
+  output logic        tx_ready
 );
 
   logic        word_clk_q;
@@ -27,6 +27,6 @@ module tx_logic (
   tx_ctrl control (
     .word_clk(word_clk), .rst_n(rst_n),
     .req_pattern(req_pattern), .req_rp(req_rp), .req_toggle(req_toggle), .ack_toggle(ack_toggle),
-    .word(word), .idle(idle), .rp(rp), .payload_word(payload_word), .payload_ready(payload_ready));
+    .word(word), .idle(idle), .rp(rp), .payload_word(payload_word), .tx_ready(tx_ready));
 
 endmodule

@@ -2,6 +2,9 @@
 
 package link_pkg;
 
+  // Each die uses only some of these
+  /* verilator lint_off UNUSEDPARAM */
+
   // Sideband pattern codes
   localparam logic [1:0] PATTERN_IDLE    = 2'd0;
   localparam logic [1:0] PATTERN_PRBS7   = 2'd1;
@@ -12,6 +15,21 @@ package link_pkg;
   // eight bits between it and each of its rotations
   localparam logic [15:0] ALIGN_WORD = 16'hED14;
 
+  // Payload framing words. SOP lies 14 bits from the alignment word and at least 6
+  // from each of its rotations. The two headers are complements with eight ones each,
+  // and every rotation of either lies 6 to 10 bits from the alignment word and SOP.
+  localparam logic [15:0] SOP_WORD      = 16'h92E3;
+  localparam logic [15:0] CONTINUE_WORD = 16'h66E4;
+  localparam logic [15:0] END_WORD      = 16'h991B;
+
+  // Words in a payload block, the header included
+  localparam int BLOCK_WORDS = 256;
+
+  // Alignment words ahead of SOP
+  localparam int LEAD_WORDS = 8;
+
   localparam logic [2:0]  RP_DEFAULT = 3'd4;
+
+  /* verilator lint_on UNUSEDPARAM */
 
 endpackage

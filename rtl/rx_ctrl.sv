@@ -152,6 +152,9 @@ module rx_ctrl (
   logic [5:0]  run_length;
   logic [4:0]  best_start;
   logic [5:0]  best_length;
+  logic [6:0]  run_offset;
+  logic [6:0]  best_offset;
+  logic        run_nearer;
   logic [5:0]  low;
   logic [5:0]  high;
   logic [5:0]  operating;
@@ -174,7 +177,7 @@ module rx_ctrl (
   // Engines
   logic [1:0]  request_step;
   count_t      request_timer;
-  logic [15:0] request_limit;
+  logic [16:0] request_limit;
   logic        request_ok;
   logic        request_fail;
   logic [1:0]  probe_step;
@@ -190,7 +193,6 @@ module rx_ctrl (
   logic [15:0] word_in;
   logic [15:0] raw_prev;
   logic [15:0] word_late;
-  logic        word_aligned;
   logic [3:0]  hit_slip;
   logic [15:0] mismatch;
   logic [15:0] error_bits;
@@ -206,11 +208,19 @@ module rx_ctrl (
   logic [3:0]  run_next;
   logic        run_locked;
   logic        align_found;
-  logic        line_quiet;
-  logic        lead_ready;
-  logic        seeded;
-  logic        seed_now;
-  logic [15:0] keystream;
+  logic        ack_seen;
+  logic        ack_change;
+  logic        take_slip;
+  logic        framing_on;
+  logic        seek;
+  logic        asked;
+  logic        started;
+  logic        lost;
+  logic        started_seen;
+  logic        lost_seen;
+  logic        turning;
+  logic [7:0]  losses;
+  logic        clear_losses;
   logic [5:0]  walk_target;
   logic        delay_reached;
   logic        margin_on;
@@ -272,6 +282,7 @@ module rx_ctrl (
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) begin
       restart                <= 1'b0;
+      clear_losses           <= 1'b0;
       trim_a_override_enable <= 1'b0;
       trim_a_override        <= 6'd32;
       trim_b_override_enable <= 1'b0;
@@ -289,10 +300,14 @@ module rx_ctrl (
       search_margin          <= 6'd10;
       settle_words           <= 8'd8;
     end else begin
-      restart <= 1'b0;
+      restart      <= 1'b0;
+      clear_losses <= 1'b0;
       if (reg_write) begin
         case (reg_addr)
-          REG_CONTROL: restart <= reg_wdata[0];
+          REG_CONTROL: begin
+            restart      <= reg_wdata[0];
+            clear_losses <= reg_wdata[1];
+          end
           REG_TRIM_A: begin
             trim_a_override_enable <= reg_wdata[15];
             trim_a_override        <= reg_wdata[5:0];
@@ -328,6 +343,7 @@ module rx_ctrl (
   // Read registers
   always_comb begin
     case (reg_addr)
+      REG_CONTROL:  reg_rdata = {8'd0, losses};
       REG_STATUS:   reg_rdata = {6'd0, error, done, cause, state};
       REG_ERRORS:   reg_rdata = error_count;
       REG_TRIM_A:   reg_rdata = {trim_a_override_enable, 9'd0, trim_a};
@@ -388,8 +404,6 @@ module rx_ctrl (
       ones_b       <= 4'd0;
       any_hit      <= 1'b0;
       first_slip   <= 4'd0;
-      line_quiet   <= 1'b0;
-      word_aligned <= 1'b0;
       word_late    <= '0;
     end else begin
       error_bits   <= mismatch;
@@ -401,69 +415,58 @@ module rx_ctrl (
                                      raw_in[2], raw_in[0]}));
       any_hit      <= |hit;
       first_slip   <= hit_slip;
-      line_quiet   <= (raw_in == 16'h0000 || raw_in == 16'hffff) && raw_in == raw_prev;
-      word_aligned <= word_in == ALIGN_WORD;
       word_late    <= word_in;
     end
   end
 
-  // Count alignment words at one slip. A word that equals the alignment word is the hit
-  // at the slip that built it, and is never taken as payload.
+  // Count alignment words at one slip
   assign run_next    = !any_hit ? 4'd0 :
                        (run_count != 4'd0 && first_slip == run_slip) ? run_count + 4'd1 : 4'd1;
   assign run_locked  = run_next >= ALIGN_REPEATS;
   assign align_found = state == STATE_ALIGN && step == 4'd2 && run_locked;
-  assign seed_now    = state == STATE_DONE && !run_locked && !line_quiet && lead_ready && !word_aligned;
 
-  scrambler descrambler (
-    .clk       (word_clk),
-    .rst_n     (reset_n),
-    .seed      (seed_now),
-    .advance   (seeded),
-    .keystream (keystream)
+  // Note each change of the acknowledge, which the framer reads in a payload session
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n)
+      ack_seen <= 1'b0;
+    else
+      ack_seen <= ack_sync;
+  end
+
+  assign ack_change = ack_sync != ack_seen;
+  assign framing_on = state == STATE_DONE || state == STATE_RECENTRE;
+  assign seek       = request_go && request_next == PATTERN_PAYLOAD;
+  assign asked      = request_go && request_next != PATTERN_PAYLOAD;
+
+  rx_framer framer (
+    .clk           (word_clk),
+    .rst_n         (reset_n),
+    .enable        (framing_on),
+    .seek          (seek),
+    .asked         (asked),
+    .ack_change    (ack_change),
+    .clear_losses  (clear_losses),
+    .word          (word_late),
+    .run_locked    (run_locked),
+    .take_slip     (take_slip),
+    .started       (started),
+    .lost          (lost),
+    .losses        (losses),
+    .payload_word  (payload_word),
+    .payload_valid (payload_valid)
   );
 
-  // Track alignment runs, take the slip and descramble payload
+  // Track alignment runs and take the slip, in ALIGN and from a payload lead
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) begin
-      run_slip      <= 4'd0;
-      run_count     <= 4'd0;
-      slip          <= 4'd0;
-      lead_ready    <= 1'b0;
-      seeded        <= 1'b0;
-      payload_word  <= '0;
-      payload_valid <= 1'b0;
+      run_slip  <= 4'd0;
+      run_count <= 4'd0;
+      slip      <= 4'd0;
     end else begin
       run_slip  <= any_hit ? first_slip : run_slip;
       run_count <= run_locked ? ALIGN_REPEATS : run_next;
-
-      if (align_found)
+      if (align_found || take_slip)
         slip <= first_slip;
-
-      // Follow a lead seen at another slip, as after a TX reset alone
-      if (state != STATE_DONE) begin
-        lead_ready    <= 1'b0;
-        seeded        <= 1'b0;
-        payload_valid <= 1'b0;
-      end else if (run_locked) begin
-        slip          <= first_slip;
-        lead_ready    <= 1'b1;
-        seeded        <= 1'b0;
-        payload_valid <= 1'b0;
-      end else if (line_quiet) begin
-        // Drop the keystream when the line holds still for two words, which
-        // scrambled payload all but never does, because the TX has stopped
-        lead_ready    <= 1'b0;
-        seeded        <= 1'b0;
-        payload_valid <= 1'b0;
-      end else if (seed_now || seeded) begin
-        lead_ready    <= 1'b0;
-        seeded        <= 1'b1;
-        payload_word  <= word_late ^ keystream;
-        payload_valid <= !word_aligned;
-      end else begin
-        payload_valid <= 1'b0;
-      end
     end
   end
 
@@ -507,7 +510,9 @@ module rx_ctrl (
     end
   end
 
-  assign request_limit = state == STATE_WAKE ? wake_timeout : ack_timeout;
+  // A request made in a payload session is answered only after END, at the block's end
+  assign request_limit = state == STATE_WAKE ? 17'(wake_timeout) :
+                         framing_on ? 17'(ack_timeout) + 17'(BLOCK_WORDS) : 17'(ack_timeout);
 
   // Send a request: hold the code one word clock before the toggle flips, wait
   // for the echo, then let the new pattern cross the gearboxes and the route
@@ -545,7 +550,7 @@ module rx_ctrl (
             if (ack_sync == req_toggle) begin
               request_timer <= COUNT_ZERO;
               request_step  <= REQUEST_SETTLE;
-            end else if (request_timer.value >= request_limit) begin
+            end else if (17'(request_timer.value) >= request_limit) begin
               request_fail <= 1'b1;
               request_step <= REQUEST_IDLE;
             end else begin
@@ -625,6 +630,23 @@ module rx_ctrl (
   assign keep_a      = vote_a_next > 6'd16;
   assign keep_b      = vote_b_next > 6'd16;
 
+  // Register how far the open run's centre lies from the middle of the table, in quarter
+  // codes: the run covers even codes 2 * run_start to 2 * (run_start + run_length - 1), and
+  // the middle is code 31.5. The value is ready long before the probe that ends the run.
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n) begin
+      run_offset <= 7'd0;
+    end else begin
+      run_offset <= {run_start, 2'd0} + {run_length, 1'b0} >= 8'd65 ?
+                    7'({run_start, 2'd0} + {run_length, 1'b0} - 8'd65) :
+                    7'(8'd65 - {run_start, 2'd0} - {run_length, 1'b0});
+    end
+  end
+
+  // Keep the run whose centre lies nearest the middle of the table, so that drift has the
+  // most room both ways, and the longer of two as near
+  assign run_nearer = run_offset < best_offset || (run_offset == best_offset && run_length > best_length);
+
   // Register the clean run's length and centre, each valid a word clock after low or high moves
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) begin
@@ -665,6 +687,7 @@ module rx_ctrl (
       run_length    <= 6'd0;
       best_start    <= 5'd0;
       best_length   <= 6'd0;
+      best_offset   <= 7'd0;
       low           <= 6'd0;
       high          <= 6'd0;
       operating     <= 6'd0;
@@ -677,10 +700,17 @@ module rx_ctrl (
       request_next  <= PATTERN_IDLE;
       probe_go      <= 1'b0;
       probe_length  <= 16'd0;
+      turning       <= 1'b0;
+      started_seen  <= 1'b0;
+      lost_seen     <= 1'b0;
     end else begin
       request_go   <= 1'b0;
       request_copy <= 1'b0;
       probe_go     <= 1'b0;
+      if (started)
+        started_seen <= 1'b1;
+      if (lost)
+        lost_seen <= 1'b1;
 
       if (restart) begin
         state <= STATE_RESET;
@@ -787,7 +817,7 @@ module rx_ctrl (
             endcase
           end
 
-          // Sweep the even codes, keep the longest clean run inside the table,
+          // Sweep the even codes, keep the clean run inside the table nearest its middle,
           // widen it by the odd codes beside it and centre on it
           STATE_SEARCH: begin
             case (step)
@@ -817,9 +847,10 @@ module rx_ctrl (
                       run_start <= index;
                     run_length <= run_length + 6'd1;
                   end else begin
-                    if (run_length != 6'd0 && run_start != 5'd0 && run_length > best_length) begin
+                    if (run_length != 6'd0 && run_start != 5'd0 && (best_length == 6'd0 || run_nearer)) begin
                       best_start  <= run_start;
                       best_length <= run_length;
+                      best_offset <= run_offset;
                     end
                     run_length <= 6'd0;
                   end
@@ -946,18 +977,24 @@ module rx_ctrl (
             endcase
           end
 
-          // Run payload and start a re-centring burst at every interval
+          // Run payload and start a re-centring burst at every interval. Payload is asked
+          // for with the toggle left high, so that a TX die reset, which clears the
+          // acknowledge, shows as a change; a request for PRBS7 turns a high toggle first.
+          // A loss of framing asks again.
           STATE_DONE: begin
             case (step)
               4'd0: begin
-                request_next <= PATTERN_PAYLOAD;
+                request_next <= req_toggle ? PATTERN_PRBS7 : PATTERN_PAYLOAD;
+                turning      <= req_toggle;
                 request_go   <= 1'b1;
+                started_seen <= 1'b0;
+                lost_seen    <= 1'b0;
                 step         <= 4'd1;
               end
               4'd1: begin
                 if (request_ok) begin
                   timer <= COUNT_ZERO;
-                  step  <= 4'd2;
+                  step  <= turning || lost_seen ? 4'd0 : 4'd2;
                 end else if (request_fail) begin
                   state <= STATE_ERROR;
                   cause <= CAUSE_PAYLOAD_ACK;
@@ -965,7 +1002,9 @@ module rx_ctrl (
               end
               4'd2: begin
                 timer <= count_up(timer);
-                if (seeded) begin
+                if (lost_seen) begin
+                  step <= 4'd0;
+                end else if (started_seen) begin
                   timer <= count_of(16'd1);
                   step  <= 4'd3;
                 end else if (timer.value >= align_timeout) begin
@@ -975,7 +1014,10 @@ module rx_ctrl (
               end
               // Count from one, so that the interval is compared as it is written
               default: begin
-                if (recentre_interval != 16'd0) begin
+                if (lost_seen) begin
+                  timer <= COUNT_ZERO;
+                  step  <= 4'd0;
+                end else if (recentre_interval != 16'd0) begin
                   timer <= count_up(timer);
                   if (timer.value >= recentre_interval) begin
                     timer <= COUNT_ZERO;

@@ -3,7 +3,7 @@
 module scrambler (
   input  logic        clk,
   input  logic        rst_n,
-  input  logic        seed,
+  input  logic        restart,
   input  logic        advance,
   output logic [15:0] keystream
 );
@@ -11,19 +11,22 @@ module scrambler (
   logic [22:0] history;
   logic [38:0] stream;
 
-  // Extend the register by one word, oldest bit first, from all ones on a seed
+  // Extend the register by one word, oldest bit first
   always_comb begin
-    stream = {16'b0, seed ? 23'h7fffff : history};
+    stream = {16'b0, history};
     for (int i = 23; i < 39; i++)
       stream[i] = stream[i - 23] ^ stream[i - 18];
   end
 
   assign keystream = stream[38:23];
 
+  // Restart from all ones, or step one word
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       history <= '1;
-    else if (seed || advance)
+    else if (restart)
+      history <= '1;
+    else if (advance)
       history <= stream[38:16];
   end
 

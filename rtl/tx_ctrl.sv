@@ -11,12 +11,10 @@ module tx_ctrl (
   output logic        idle,
   output logic [2:0]  rp,
   input  logic [15:0] payload_word,
-  output logic        payload_ready
+  output logic        tx_ready
 );
 
   import link_pkg::*;
-
-  localparam logic [3:0] ALIGN_LEAD = 4'd8;
 
   logic        reset_n;
   logic [1:0]  request_pattern;
@@ -24,12 +22,19 @@ module tx_ctrl (
   logic        request_toggle;
   logic [1:0]  startup;
   logic        served;
-  logic        ack_due;
+  logic        waiting;
+  logic [1:0]  next_pattern;
+  logic [2:0]  next_rp;
+  logic        next_toggle;
+  logic        switching;
+  logic        opening;
+  logic        closing;
+  logic        acked;
   logic [1:0]  pattern;
-  logic [3:0]  lead;
-  logic        first;
   logic [15:0] prbs_bits;
-  logic [15:0] keystream;
+  logic [15:0] framed_word;
+  logic        session;
+  logic        ending;
 
   reset_sync word_reset (
     .clk        (word_clk),
@@ -50,48 +55,58 @@ module tx_ctrl (
     .bits  (prbs_bits)
   );
 
-  assign payload_ready = pattern == PATTERN_PAYLOAD && lead == 4'd0;
+  // A request waits while a payload session runs, until END goes out
+  assign switching = waiting && (!session || ending);
+  assign opening   = switching && next_pattern == PATTERN_PAYLOAD;
+  assign closing   = switching && next_pattern != PATTERN_PAYLOAD;
 
-  scrambler payload_scrambler (
-    .clk       (word_clk),
-    .rst_n     (reset_n),
-    .seed      (payload_ready && first),
-    .advance   (payload_ready),
-    .keystream (keystream)
+  tx_framer framer (
+    .clk          (word_clk),
+    .rst_n        (reset_n),
+    .start        (opening),
+    .halt         (closing),
+    .finish       (waiting),
+    .payload_word (payload_word),
+    .word         (framed_word),
+    .tx_ready     (tx_ready),
+    .session      (session),
+    .ending       (ending)
   );
 
-  // Serve requests and count the alignment lead
+  // Take requests, switch patterns and echo the toggle of the pattern on the wire
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n) begin
-      startup    <= 2'd0;
-      served     <= 1'b0;
-      ack_due    <= 1'b0;
-      ack_toggle <= 1'b0;
-      pattern    <= PATTERN_IDLE;
-      rp         <= RP_DEFAULT;
-      lead       <= 4'd0;
-      first      <= 1'b0;
+      startup      <= 2'd0;
+      served       <= 1'b0;
+      waiting      <= 1'b0;
+      next_pattern <= PATTERN_IDLE;
+      next_rp      <= RP_DEFAULT;
+      next_toggle  <= 1'b0;
+      acked        <= 1'b0;
+      ack_toggle   <= 1'b0;
+      pattern      <= PATTERN_IDLE;
+      rp           <= RP_DEFAULT;
     end else begin
-      ack_due <= 1'b0;
-      if (ack_due)
-        ack_toggle <= served;
+      ack_toggle <= acked;
+
+      if (switching) begin
+        pattern <= next_pattern;
+        rp      <= next_rp;
+        acked   <= next_toggle;
+      end
 
       // Treat the standing request as new once the synchroniser has filled
       if (startup != 2'd3) begin
         startup <= startup + 2'd1;
         served  <= ~request_toggle;
       end else if (request_toggle != served) begin
-        served  <= request_toggle;
-        pattern <= request_pattern;
-        rp      <= request_rp;
-        lead    <= ALIGN_LEAD;
-        first   <= 1'b1;
-        ack_due <= 1'b1;
-      end else if (pattern == PATTERN_PAYLOAD) begin
-        if (lead != 4'd0)
-          lead <= lead - 4'd1;
-        else
-          first <= 1'b0;
+        served       <= request_toggle;
+        waiting      <= 1'b1;
+        next_pattern <= request_pattern;
+        next_rp      <= request_rp;
+        next_toggle  <= request_toggle;
+      end else if (switching) begin
+        waiting <= 1'b0;
       end
     end
   end
@@ -106,7 +121,7 @@ module tx_ctrl (
       case (pattern)
         PATTERN_PRBS7:   word <= prbs_bits;
         PATTERN_ALIGN:   word <= ALIGN_WORD;
-        PATTERN_PAYLOAD: word <= lead != 4'd0 ? ALIGN_WORD : payload_word ^ keystream;
+        PATTERN_PAYLOAD: word <= framed_word;
         default:         word <= '0;
       endcase
     end

@@ -12,7 +12,7 @@ module lane_system (
   input  logic        sync_random,
   input  logic        ack_cut,
   input  logic [15:0] payload_in,
-  output logic        payload_ready,
+  output logic        tx_ready,
   output logic [15:0] payload_out,
   output logic        payload_valid,
   input  logic [3:0]  reg_addr,
@@ -39,7 +39,7 @@ module lane_system (
     .word_clk(word_clk_tx), .rst_n(rst_n_tx),
     .req_pattern(req_pattern_wire), .req_rp(req_rp_wire), .req_toggle(req_toggle_wire),
     .ack_toggle(ack_toggle), .word(tx_word), .idle(idle), .rp(rp),
-    .payload_word(payload_in), .payload_ready(payload_ready));
+    .payload_word(payload_in), .tx_ready(tx_ready));
   ser16to4 tx_gearbox (.ck4(ck4), .rst_n(rst_n_tx), .word(tx_word), .word_clk(word_clk_tx), .d(d));
   lane_tx_model tx (
     .ckin(tck), .rstb(rstb_tx), .d(d), .idle(idle), .rp(rp), .ck4(ck4),

@@ -16,17 +16,28 @@ module logic_tb;
   localparam logic [3:0] CAUSE_WAKE_ACK = 4'd1;
   localparam logic [3:0] CAUSE_CAL      = 4'd2;
 
+  localparam logic [3:0] REG_CONTROL  = 4'd0;
   localparam logic [3:0] REG_STATUS   = 4'd1;
+  localparam logic [3:0] REG_ACK      = 4'd8;
   localparam logic [3:0] REG_INTERVAL = 4'd10;
+  localparam logic [3:0] REG_WORDS    = 4'd11;
   localparam logic [3:0] REG_SLIP     = 4'd14;
 
-  localparam int SENT_WORDS = 32768;
-  localparam int SEGMENTS   = 1024;
+  localparam int TAKEN_WORDS = 65536;
   localparam int TRAIN_LIMIT = 2000;
+  localparam int MOST_BURSTS = 512;
+
+  // Payload sources: a count of the words taken, all-zero words, words whose line word
+  // (after scrambling) is a given word, and a given payload word
+  localparam int KIND_COUNTER = 0;
+  localparam int KIND_ZERO    = 1;
+  localparam int KIND_LINE    = 2;
+  localparam int KIND_INPUT   = 3;
 
   // Set-up from the runner
   reg [8*256-1:0] parameter_file;
   reg [8*64-1:0]  case_argument;
+  reg [8*64-1:0]  name_argument;
   string case_kind, case_name;
   real    tx_clock_start_ps = 100.0;
   real    rx_clock_start_ps = 127.0;
@@ -38,6 +49,12 @@ module logic_tb;
   integer latency_ui = 0;
   integer divider_phase = 0;
   integer limit = 0;
+  integer burst_first = 0;
+  integer burst_count = 0;
+  integer burst_step = 1;
+  integer burst_low = 0;
+  real    drift_full_ps = 48.0;
+  real    drift_slew_ps = 0.009;
 
   // Bench controls
   logic        tck = 0, fck = 0;
@@ -46,7 +63,7 @@ module logic_tb;
   real         drift_ps = 0.0;
   logic        sync_random = 0, ack_cut = 0;
   logic [15:0] payload_in = 16'h0000;
-  logic        payload_ready, payload_valid;
+  logic        tx_ready, payload_valid;
   logic [15:0] payload_out;
   logic [3:0]  reg_addr = 4'd0;
   logic        reg_write = 0;
@@ -57,7 +74,7 @@ module logic_tb;
   lane_system system (
     .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(data_delay_ps), .drift_ps(drift_ps), .sync_random(sync_random), .ack_cut(ack_cut),
-    .payload_in(payload_in), .payload_ready(payload_ready), .payload_out(payload_out),
+    .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
     .payload_valid(payload_valid), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata));
 
@@ -146,11 +163,14 @@ module logic_tb;
     end
   end
 
-  // Follow the sequencer
+  // Follow the sequencer, and in the drift case the sampling instant after each burst
+  bit     tracking = 0;
+  real    burst_error = 0.0;
+  real    worst_error = 0.0;
   logic [3:0] last_state = STATE_RESET;
   integer state_entries [0:15];
   integer bursts = 0;
-  integer burst_end [0:63];
+  integer burst_end [0:MOST_BURSTS-1];
   bit     check_passed = 0;
   initial for (int index = 0; index < 16; index++) state_entries[index] = 0;
 
@@ -160,9 +180,14 @@ module logic_tb;
       if (last_state == STATE_CHECK && system.state == STATE_DONE)
         check_passed = 1;
       if (last_state == STATE_RECENTRE && system.state == STATE_DONE) begin
-        if (bursts < 64)
+        if (bursts < MOST_BURSTS)
           burst_end[bursts] = rx_words;
         bursts = bursts + 1;
+        if (tracking) begin
+          burst_error = centre_error_ps(system.delay);
+          if (burst_error > worst_error || -burst_error > worst_error)
+            worst_error = burst_error < 0.0 ? -burst_error : burst_error;
+        end
       end
       if (last_state != STATE_RECENTRE && system.state != STATE_RECENTRE || system.state == STATE_ERROR)
         $display("logic_tb: word clock %0d: state %0d, cause %0d, delay %0d", rx_words, system.state,
@@ -190,86 +215,193 @@ module logic_tb;
     return map;
   endfunction
 
-  // Payload source: a counter, or all-zero words
-  bit          zero_payload = 0;
-  logic [15:0] sent_word [0:SENT_WORDS-1];
-  bit          sent_zero [0:SENT_WORDS-1];
-  integer      sent_count = 0;
-  integer      segment_start [0:SEGMENTS-1];
-  integer      segments = 0;
-  logic [15:0] counter = 16'h0000;
+  // Payload source and the record of every word that the TX takes. A counter word holds the
+  // number of words taken before it, so that each delivered one names its own place.
+  integer      kind = KIND_COUNTER;
+  logic [15:0] target_word = 16'h0000;
+  integer      taken = 0;
+  logic [15:0] taken_word [0:TAKEN_WORDS-1];
+  bit          taken_first [0:TAKEN_WORDS-1];
+  bit          session_opening = 0;
+  bit          just_taken = 0;
+  integer      just_kind = KIND_COUNTER;
+  integer      tx_sessions = 0;
+  integer      line_matches = 0;
 
-  // Record each word the TX takes, and where each keystream starts
+  // TX behaviour around a request made in a payload session (R4-1): tx_ready stays high to
+  // the block's last payload word, END goes out at the next header slot, and no word is
+  // taken from END to the next SOP. The slot is the TX's when it takes the request.
+  integer request_slots [0:MOST_BURSTS-1];
+  integer requests = 0;
+  integer request_taken = 0;
+  integer request_expect = 0;
+  bit     request_open = 0;
+  bit     ended = 0;
+
   always @(posedge system.word_clk_tx) begin
-    if (system.tx_control.payload_ready) begin
-      if (system.tx_control.first) begin
-        if (segments < SEGMENTS)
-          segment_start[segments] = sent_count;
-        segments = segments + 1;
+    just_taken = 0;
+    if (system.tx_control.reset_n !== 1'b1) begin
+      request_open = 0;
+      ended = 0;
+    end else begin
+      if (system.tx_control.framer.phase == system.tx_control.framer.PHASE_SOP) begin
+        session_opening = 1;
+        ended = 0;
+        tx_sessions = tx_sessions + 1;
       end
-      if (sent_count < SENT_WORDS) begin
-        sent_word[sent_count] = payload_in;
-        sent_zero[sent_count] = zero_payload;
+      if (ended)
+        require(!system.tx_control.tx_ready, "the TX took a word between END and SOP");
+      if (system.tx_control.tx_ready) begin
+        if (taken < TAKEN_WORDS) begin
+          taken_word[taken] = payload_in;
+          taken_first[taken] = session_opening;
+        end
+        session_opening = 0;
+        just_taken = 1;
+        just_kind = kind;
+        taken = taken + 1;
       end
-      sent_count = sent_count + 1;
-      counter = counter + 16'd1;
+      if (!system.tx_control.waiting && system.tx_control.startup == 2'd3 &&
+          system.tx_control.request_toggle != system.tx_control.served &&
+          system.tx_control.framer.phase == system.tx_control.framer.PHASE_BLOCK) begin
+        if (requests < MOST_BURSTS)
+          request_slots[requests] = system.tx_control.framer.slot;
+        requests = requests + 1;
+        request_open = 1;
+        request_taken = taken;
+        request_expect = system.tx_control.framer.slot == 0 ? 255 : 255 - system.tx_control.framer.slot;
+        $display("logic_tb: request taken by the TX at slot %0d of a block", system.tx_control.framer.slot);
+      end
+      if (system.tx_control.framer.ending) begin
+        if (request_open)
+          require(taken - request_taken == request_expect,
+                  $sformatf("%0d words taken after the request, %0d expected", taken - request_taken, request_expect));
+        request_open = 0;
+        ended = 1;
+      end
     end
-    payload_in <= zero_payload ? 16'h0000 : counter;
   end
 
-  // Compare the RX's payload with the words sent, word by word. A word slot is every word
-  // clock of DONE that the descrambler advances, and its word shows one clock later. Each
-  // keystream start is paired with the TX's latest one. A slot that is not valid is a word that
-  // matched the alignment word and is skipped.
-  bit     slot_pending = 0;
-  integer slot_index = 0;
-  bit     armed = 0;
-  integer rx_position = 0;
-  integer compared_counter = 0, compared_zero = 0, mismatches = 0, skipped = 0, seeds = 0;
+  // Set the next payload word once the edge has moved the TX keystream on, and check that
+  // a word meant to appear on the line did
+  always @(posedge system.word_clk_tx) begin
+    #1;
+    if (just_taken && just_kind == KIND_LINE) begin
+      if (system.tx_control.word === target_word)
+        line_matches = line_matches + 1;
+      else
+        violation($sformatf("line word %04h where %04h was meant", system.tx_control.word, target_word));
+    end
+    case (kind)
+      KIND_ZERO:  payload_in = 16'h0000;
+      KIND_LINE:  payload_in = target_word ^ system.tx_control.framer.keystream;
+      KIND_INPUT: payload_in = target_word;
+      default:    payload_in = 16'(taken);
+    endcase
+  end
+
+  // Compare every delivered word with the words taken, one for one and in order. Words may
+  // be skipped only once after each loss of framing or reset of the RX die, and delivery must
+  // then resume at the first word of a later payload session.
+  integer delivered = 0, position = 0, dropped = 0, jumps = 0, wrong = 0, rx_losses = 0, rx_starts = 0;
+  bit     allow_jump = 0;
+
+  task automatic check_word(input logic [15:0] value);
+    integer found;
+    if (position < taken && position < TAKEN_WORDS && value === taken_word[position]) begin
+      position = position + 1;
+      delivered = delivered + 1;
+    end else begin
+      found = -1;
+      if (allow_jump)
+        for (int index = position + 1; index < taken && index < TAKEN_WORDS && found < 0; index++)
+          if (taken_first[index] && taken_word[index] === value)
+            found = index;
+      if (found >= 0) begin
+        $display("logic_tb: delivery resumed at word %0d after a loss, %0d words taken and never delivered",
+                 found, found - position);
+        dropped = dropped + found - position;
+        position = found + 1;
+        delivered = delivered + 1;
+        jumps = jumps + 1;
+        allow_jump = 0;
+      end else begin
+        wrong = wrong + 1;
+        if (position >= taken)
+          violation($sformatf("word %04h delivered before the TX took word %0d", value, position));
+        else
+          violation($sformatf("word %04h delivered where word %0d (%04h) was next", value, position,
+                              taken_word[position]));
+      end
+    end
+  endtask
 
   always @(posedge system.word_clk_rx) begin
     if (system.rx_control.reset_n !== 1'b1) begin
-      slot_pending = 0;
-      armed = 0;
+      allow_jump = 1;
     end else begin
-      if (slot_pending) begin
-        if (payload_valid && armed) begin
-          if (slot_index >= sent_count || slot_index >= SENT_WORDS) begin
-            violation($sformatf("payload word %0d arrived before it was sent", slot_index));
-          end else begin
-            assert (payload_out === sent_word[slot_index])
-            else begin
-              mismatches = mismatches + 1;
-              violation($sformatf("payload word %0d is %04h, sent %04h", slot_index, payload_out,
-                                  sent_word[slot_index]));
-            end
-            if (sent_zero[slot_index])
-              compared_zero = compared_zero + 1;
-            else
-              compared_counter = compared_counter + 1;
-          end
-        end else if (!payload_valid) begin
-          skipped = skipped + 1;
-        end
-      end else begin
-        assert (!payload_valid) else violation("payload valid outside a descrambled word slot");
+      if (system.rx_control.lost) begin
+        rx_losses = rx_losses + 1;
+        allow_jump = 1;
+        $display("logic_tb: word clock %0d: loss of framing", rx_words);
       end
+      if (system.rx_control.started)
+        rx_starts = rx_starts + 1;
+      if (payload_valid)
+        check_word(payload_out);
+    end
+  end
 
-      slot_pending = 0;
-      if (system.state == STATE_DONE && !system.rx_control.run_locked && !system.rx_control.line_quiet
-          && (system.rx_control.seed_now || system.rx_control.seeded)) begin
-        if (system.rx_control.seed_now) begin
-          seeds = seeds + 1;
-          armed = segments > 0 && segments <= SEGMENTS;
-          assert (segments > 0) else violation("the RX started a keystream before the TX sent payload");
-          if (armed)
-            rx_position = segment_start[segments - 1];
-        end else begin
-          rx_position = rx_position + 1;
-        end
-        slot_pending = 1;
-        slot_index = rx_position;
+  // Words taken but not yet delivered must stay within the pipeline's depth
+  task automatic check_tail(input string when);
+    require(taken - position <= 48, $sformatf("%0d words taken but not delivered %0s", taken - position, when));
+  endtask
+
+  // A case without a loss of framing delivers every word that the TX took
+  task automatic check_nothing_lost();
+    logic [15:0] control;
+    read_register(REG_CONTROL, control);
+    $display("logic_tb: %0d words taken, %0d delivered, %0d dropped, %0d wrong, losses of framing %0d (register %0d)",
+             taken, delivered, dropped, wrong, rx_losses, control[7:0]);
+    require(rx_losses == 0 && control[7:0] == 8'd0, $sformatf("%0d losses of framing", rx_losses));
+    require(dropped == 0, $sformatf("%0d words dropped", dropped));
+    check_tail("at the end");
+  endtask
+
+  // Corrupt the TX word register for one word clock, from just after the edge that loads
+  // it to just before the next
+  logic [15:0] sop_mask = 16'h0000;
+  logic [15:0] header_mask = 16'h0000;
+  logic [15:0] end_mask = 16'h0000;
+  integer      corrupted = 0;
+
+  always @(posedge system.word_clk_tx) begin
+    logic [15:0] mask;
+    string       what;
+    mask = 16'h0000;
+    if (system.tx_control.reset_n === 1'b1) begin
+      if (system.tx_control.framer.phase == system.tx_control.framer.PHASE_SOP && sop_mask != 0) begin
+        mask = sop_mask;
+        sop_mask = 16'h0000;
+        what = "SOP";
+      end else if (system.tx_control.framer.ending && end_mask != 0) begin
+        mask = end_mask;
+        end_mask = 16'h0000;
+        what = "END";
+      end else if (system.tx_control.framer.session && system.tx_control.framer.header &&
+                   !system.tx_control.framer.finish && header_mask != 0) begin
+        mask = header_mask;
+        header_mask = 16'h0000;
+        what = "CONTINUE";
       end
+    end
+    if (mask != 16'h0000) begin
+      #1;
+      $display("logic_tb: %0s sent as %04h (%0d bits in error)", what, system.tx_control.word ^ mask, $countones(mask));
+      force system.tx_control.word = system.tx_control.word ^ mask;
+      corrupted = corrupted + 1;
+      #(16.0 * ui_ps - 2.0);
+      release system.tx_control.word;
     end
   end
 
@@ -281,7 +413,7 @@ module logic_tb;
   always @(system.tx_level) begin
     integer run;
     real    moment;
-    if (system.tx_control.payload_ready) begin
+    if (system.tx_control.tx_ready) begin
       moment = $realtime;
       if (payload_at_change && last_level != 0.0) begin
         run = $rtoi((moment - last_change_ps) / ui_ps + 0.5);
@@ -291,7 +423,7 @@ module logic_tb;
       last_change_ps = moment;
       last_level = system.tx_level;
     end
-    payload_at_change = system.tx_control.payload_ready;
+    payload_at_change = system.tx_control.tx_ready;
   end
 
   // Register access on the RX die, between word clock edges
@@ -365,7 +497,6 @@ module logic_tb;
   task automatic reset_die(input bit transmitter, input integer hold_words, input integer periods);
     real analog_release, logic_release;
     if (transmitter) begin
-      armed = 0;
       rstb_tx = 0;
       rst_n_tx = 0;
     end else begin
@@ -404,27 +535,89 @@ module logic_tb;
                       system.cause, taken));
   endtask
 
-  // Send payload of one kind until the given number of those words has been compared
-  function automatic integer compared(input bit zeros);
-    return zeros ? compared_zero : compared_counter;
-  endfunction
-
+  // Send counter or all-zero payload until the given number of words has been delivered
   task automatic expect_payload(input integer words, input bit zeros);
     integer start, waited, earlier;
-    string kind;
-    kind = zeros ? "all-zero" : "counter";
-    zero_payload = zeros;
-    start = compared(zeros);
-    earlier = mismatches;
+    kind = zeros ? KIND_ZERO : KIND_COUNTER;
+    start = delivered;
+    earlier = wrong;
     waited = 0;
-    while (compared(zeros) - start < words && waited < 2 * words + 400) begin
+    while (delivered - start < words && waited < 2 * words + 800) begin
       @(posedge system.word_clk_rx);
       waited = waited + 1;
     end
-    require(compared(zeros) - start >= words,
-            $sformatf("only %0d of %0d %0s payload words compared", compared(zeros) - start, words, kind));
-    $display("logic_tb: %0d %0s payload words compared, %0d mismatches", compared(zeros) - start, kind,
-             mismatches - earlier);
+    require(delivered - start >= words,
+            $sformatf("only %0d of %0d payload words delivered", delivered - start, words));
+    $display("logic_tb: %0d %0s payload words delivered, %0d wrong", delivered - start, zeros ? "all-zero" : "counter",
+             wrong - earlier);
+  endtask
+
+  // Wait until a payload session runs: DONE with blocks under way
+  task automatic wait_session(input integer most);
+    integer waited;
+    waited = 0;
+    while (!(system.state == STATE_DONE && system.rx_control.step == 4'd3) && waited < most) begin
+      @(posedge system.word_clk_rx);
+      waited = waited + 1;
+    end
+    require(system.state == STATE_DONE && system.rx_control.step == 4'd3,
+            $sformatf("no payload session within %0d word clocks: state %0d step %0d", most, system.state,
+                      system.rx_control.step));
+  endtask
+
+  // The slot of a block for the given burst of a list: from burst_first in steps of
+  // burst_step, kept at burst_low or above
+  function automatic integer planned_slot(input integer index);
+    return burst_low + (burst_first + index * burst_step) % (256 - burst_low);
+  endfunction
+
+  // Ask for a re-centring burst so that the TX takes the request at the given slot of a
+  // block. The re-centring interval is written 1 at the moment that lands there and 0 again
+  // once the burst has begun; the delay from the write to the TX is learnt as bursts go.
+  integer burst_delay = 8;
+
+  task automatic request_burst_at(input integer slot);
+    integer waited, asked, reached, miss;
+    wait_session(3000);
+    waited = 0;
+    forever begin
+      @(negedge system.word_clk_rx);
+      waited = waited + 1;
+      if (system.tx_control.framer.session && waited > 2 &&
+          (int'(system.tx_control.framer.slot) + burst_delay) % 256 == slot)
+        break;
+      if (waited > 1200) begin
+        violation($sformatf("slot %0d of a block not reached", slot));
+        return;
+      end
+    end
+    asked = requests;
+    write_register(REG_INTERVAL, 16'd1);
+    waited = 0;
+    while (system.state != STATE_RECENTRE && waited < 64) begin
+      @(posedge system.word_clk_rx);
+      waited = waited + 1;
+    end
+    write_register(REG_INTERVAL, 16'd0);
+    waited = 0;
+    while (requests == asked && waited < 64) begin
+      @(posedge system.word_clk_tx);
+      waited = waited + 1;
+    end
+    if (requests == asked) begin
+      violation("the TX took no request for the burst in a payload session");
+      return;
+    end
+    reached = request_slots[(requests - 1) % MOST_BURSTS];
+    miss = (reached - slot + 384) % 256 - 128;
+    burst_delay = burst_delay - miss;
+    $display("logic_tb: burst asked for at slot %0d, taken at slot %0d", slot, reached);
+    waited = 0;
+    while (system.state != STATE_DONE && waited < 2000) begin
+      @(posedge system.word_clk_rx);
+      waited = waited + 1;
+    end
+    require(system.state == STATE_DONE, $sformatf("state %0d cause %0d after a burst", system.state, system.cause));
   endtask
 
   // Runs of one level must stay well inside the coupling's memory. The bound is the run over
@@ -435,7 +628,7 @@ module logic_tb;
     bound = afe_highpass_ps / ui_ps * $ln(10.0);
     $display("logic_tb: longest run of one level in payload %0d UI, bound %0.1f UI (afe_highpass_ps %0.1f)",
              longest_run, bound, afe_highpass_ps);
-    if (sent_count > 0)
+    if (taken > 0)
       require(longest_run > 0 && longest_run < bound,
               $sformatf("longest run of one level %0d UI against a bound of %0.1f UI", longest_run, bound));
   endtask
@@ -479,13 +672,58 @@ module logic_tb;
     return skew;
   endfunction
 
+  // Word clocks from a change of the acknowledge in a session to END, the most seen
+  integer end_after_ack = 0;
+  always @(posedge system.word_clk_rx)
+    if (system.rx_control.reset_n === 1'b1 && system.rx_control.framer.end_taken &&
+        system.rx_control.framer.end_due != 0 &&
+        system.rx_control.framer.END_WAIT + 1 - system.rx_control.framer.end_due > end_after_ack)
+      end_after_ack = system.rx_control.framer.END_WAIT + 1 - system.rx_control.framer.end_due;
+
+  // Longest wait for an acknowledge
+  integer ack_wait = 0;
+  integer longest_ack_wait = 0;
+  always @(posedge system.word_clk_rx) begin
+    if (system.rx_control.reset_n === 1'b1 && system.rx_control.request_step == 2'd2) begin
+      ack_wait = ack_wait + 1;
+      if (ack_wait > longest_ack_wait)
+        longest_ack_wait = ack_wait;
+    end else begin
+      ack_wait = 0;
+    end
+  end
+
+  // The sampling instant of a delay code against the model eye's centre with the drift now
+  // applied, in ps and within half a UI, positive when the instant is early
+  function automatic real centre_error_ps(input integer code);
+    real error;
+    error = skew_for_centre(real'(code)) - skew_ps - drift_ps;
+    return error - ui_ps * $floor(error / ui_ps + 0.5);
+  endfunction
+
   // Cases
 
+  // Training from cold, then a burst asked for at slot 1 of a block with every register at
+  // its reset value but the re-centring interval (R4-3): the TX sends 254 more payload words
+  // before END, so the acknowledge comes long after the 64 word clocks of the time-out register
   task automatic case_cold();
+    logic [15:0] value;
     expect_done(TRAIN_LIMIT);
     $display("logic_tb: search over the even codes, clean as +: %0s", search_map());
     require(check_passed, "DONE without a passed CHECK");
     expect_payload(200, 0);
+
+    read_register(REG_ACK, value);
+    $display("logic_tb: acknowledge time-out register %0d, longest acknowledge so far %0d word clocks", value,
+             longest_ack_wait);
+    request_burst_at(1);
+    require(requests == 1 && request_slots[0] == 1, "the burst was not taken by the TX at slot 1");
+    expect_payload(300, 0);
+    $display("logic_tb: longest acknowledge %0d word clocks", longest_ack_wait);
+    require(longest_ack_wait > int'(value), "no acknowledge waited longer than the time-out register");
+    require(state_entries[STATE_ERROR] == 0 && bursts == 1, $sformatf("%0d bursts, %0d ERROR entries", bursts,
+                                                                      state_entries[STATE_ERROR]));
+    check_nothing_lost();
   endtask
 
   task automatic case_calibration(input real added_mv, input bit succeeds);
@@ -496,6 +734,7 @@ module logic_tb;
       require(system.trim_a != 0 && system.trim_a != 63 && system.trim_b != 0 && system.trim_b != 63,
               $sformatf("trims %0d/%0d at a rail", system.trim_a, system.trim_b));
       expect_payload(100, 0);
+      check_nothing_lost();
     end else begin
       expect_error(TRAIN_LIMIT, CAUSE_CAL, "calibration");
       $display("logic_tb: calibration trims %0d/%0d", system.rx_control.cal_a, system.rx_control.cal_b);
@@ -514,21 +753,59 @@ module logic_tb;
             $sformatf("trained delay code %0d within two codes of an end", system.delay));
     $display("logic_tb: eye centred at code %0d by the skew, trained at code %0d", end_code, system.delay);
     expect_payload(100, 0);
+    check_nothing_lost();
   endtask
 
+  // One word latency and divider phase, then bursts asked for at the given slots. The search
+  // counts 4 words a code here to save time; alignment does not depend on it, and the other
+  // cases train with the reset value.
   task automatic case_latency();
     logic [15:0] slip_register;
+    write_register(REG_WORDS, 16'h0804);
     expect_done(TRAIN_LIMIT);
     require(check_passed, "DONE without a passed CHECK");
     read_register(REG_SLIP, slip_register);
     $display("logic_tb: extra data delay %0d UI, divider phase %0d: slip %0d, trained delay %0d", latency_ui,
              divider_phase, slip_register[3:0], slip_register[13:8]);
+    expect_payload(48, 0);
+    expect_payload(48, 1);
+    for (int index = 0; index < burst_count; index++) begin
+      request_burst_at(planned_slot(index));
+      expect_payload(16, index % 2 == 0);
+    end
+    expect_payload(48, 0);
+    check_nothing_lost();
+  endtask
+
+  // Bursts asked for at a list of slots, for a sweep outside the default set
+  task automatic case_bursts();
+    expect_done(TRAIN_LIMIT);
     expect_payload(64, 0);
-    expect_payload(64, 1);
+    for (int index = 0; index < burst_count; index++) begin
+      request_burst_at(planned_slot(index));
+      if (index % 16 == 15)
+        $display("logic_tb: %0d of %0d bursts done, %0d words delivered", index + 1, burst_count, delivered);
+    end
+    expect_payload(64, 0);
+    require(state_entries[STATE_ERROR] == 0, $sformatf("ERROR with cause %0d", system.cause));
+    check_nothing_lost();
+  endtask
+
+  // Wait at the TX for a given slot of a block in a payload session
+  task automatic wait_tx_slot(input integer slot);
+    integer waited;
+    waited = 0;
+    do begin
+      @(posedge system.word_clk_tx);
+      waited = waited + 1;
+    end while (!(system.tx_control.framer.session && int'(system.tx_control.framer.slot) == slot) && waited < 3000);
+    require(waited < 3000, $sformatf("the TX never reached slot %0d", slot));
   endtask
 
   task automatic case_resets_tx_late();
-    logic [15:0] slip_before;
+    logic [15:0] slip_before, control;
+    integer slots [0:2] = '{1, 128, 255};
+    integer losses_before;
     sync_random = 1;
     release_resets(tx_reset_ps + 1.0e6 + 3 * clock_period_ps, rx_reset_ps,
                    tx_logic_reset_ps + 1.0e6 + 7 * clock_period_ps, rx_logic_reset_ps);
@@ -542,6 +819,25 @@ module logic_tb;
     expect_payload(150, 0);
     require(state_entries[STATE_ERROR] == 0 && system.done, "the RX left DONE after the TX die's reset");
     $display("logic_tb: slip %0d before the TX die's reset, %0d after it", slip_before, system.slip);
+
+    // The TX die reset alone at given slots of a block: each is a counted loss of framing,
+    // no wrong word is delivered, and payload resumes
+    for (int index = 0; index < 3; index++) begin
+      wait_session(3000);
+      wait_tx_slot(slots[index]);
+      losses_before = rx_losses;
+      reset_die(1, 40, 6 + index);
+      $display("logic_tb: TX die reset alone at slot %0d of a block for 40 word periods", slots[index]);
+      expect_payload(150, 0);
+      require(rx_losses > losses_before, $sformatf("the TX die's reset at slot %0d was not counted as a loss of framing",
+                                                   slots[index]));
+      require(state_entries[STATE_ERROR] == 0 && system.done, "the RX left DONE after the TX die's reset");
+    end
+    read_register(REG_CONTROL, control);
+    $display("logic_tb: %0d losses of framing counted over four TX die resets (register %0d), %0d words dropped, %0d wrong",
+             rx_losses, control[7:0], dropped, wrong);
+    require(control[7:0] == 8'(rx_losses) && rx_losses >= 4, "loss of framing register disagrees with the losses seen");
+    check_tail("at the end");
   endtask
 
   task automatic case_resets_tx_first();
@@ -560,6 +856,7 @@ module logic_tb;
     expect_done(TRAIN_LIMIT);
     require(state_entries[STATE_DONE] > entries, "the RX did not train again after its reset");
     expect_payload(150, 0);
+    check_tail("at the end");
   endtask
 
   task automatic case_no_ack();
@@ -569,10 +866,12 @@ module logic_tb;
     require(state_entries[STATE_CAL] == 0, "calibration started without an acknowledge");
   endtask
 
+  // Scrambled zeros before and after a burst, whose END goes out with two bits in error
   task automatic case_zeros();
     integer waited;
     expect_done(TRAIN_LIMIT);
     expect_payload(100, 1);
+    end_mask = 16'h0810;
     write_register(REG_INTERVAL, 16'd150);
     waited = 0;
     while (bursts == 0 && waited < 1000) begin
@@ -582,46 +881,166 @@ module logic_tb;
     require(bursts > 0, "no re-centring burst within 1000 word clocks");
     write_register(REG_INTERVAL, 16'd0);
     $display("logic_tb: re-centring burst done, delay %0d", system.delay);
+    require(end_mask == 16'h0000, "END was not sent with bits in error");
     expect_payload(200, 1);
+    check_nothing_lost();
+  endtask
+
+  // Payload whose line words, then whose payload words, equal the alignment word, SOP and
+  // both headers at every payload slot of a block, one block each
+  function automatic logic [15:0] framing_word(input integer index);
+    case (index)
+      0:       return link_pkg::ALIGN_WORD;
+      1:       return link_pkg::SOP_WORD;
+      2:       return link_pkg::CONTINUE_WORD;
+      default: return link_pkg::END_WORD;
+    endcase
+  endfunction
+
+  task automatic case_framing_words();
+    expect_done(TRAIN_LIMIT);
+    expect_payload(64, 0);
+    wait_session(3000);
+    for (int block = 0; block < 9; block++) begin
+      do @(posedge system.word_clk_tx);
+      while (!(system.tx_control.framer.session && system.tx_control.framer.header));
+      if (block == 8) begin
+        kind = KIND_COUNTER;
+      end else begin
+        kind = block < 4 ? KIND_LINE : KIND_INPUT;
+        target_word = framing_word(block % 4);
+        $display("logic_tb: block of %0s words %04h", block < 4 ? "line" : "payload", target_word);
+      end
+    end
+    expect_payload(300, 0);
+    $display("logic_tb: %0d line words equal to a framing word", line_matches);
+    require(line_matches == 4 * 255, $sformatf("%0d line words equal to a framing word, %0d meant", line_matches,
+                                               4 * 255));
+    check_nothing_lost();
+  endtask
+
+  // Bit errors in SOP and in CONTINUE. One and two are taken; three in SOP and four in a
+  // header are a counted loss of framing, after which payload resumes with no wrong word.
+  task automatic wait_applied(input string what);
+    integer waited;
+    waited = 0;
+    while ((sop_mask != 0 || header_mask != 0) && waited < 4000) begin
+      @(posedge system.word_clk_rx);
+      waited = waited + 1;
+    end
+    require(sop_mask == 0 && header_mask == 0, $sformatf("%0s never sent", what));
+    repeat (24) @(posedge system.word_clk_rx);
+  endtask
+
+  task automatic expect_losses(input integer count, input string what);
+    integer waited;
+    waited = 0;
+    while (rx_losses < count && waited < 2000) begin
+      @(posedge system.word_clk_rx);
+      waited = waited + 1;
+    end
+    repeat (8) @(posedge system.word_clk_rx);
+    require(rx_losses == count, $sformatf("%0d losses of framing after %0s, %0d expected", rx_losses, what, count));
+  endtask
+
+  task automatic case_errors();
+    integer starts;
+    logic [15:0] control;
+    expect_done(TRAIN_LIMIT);
+    wait_session(3000);
+    require(rx_starts == 1 && rx_losses == 0, "SOP with one bit in error not taken");
+    expect_payload(64, 0);
+
+    header_mask = 16'h0002;
+    wait_applied("CONTINUE with one bit in error");
+    expect_losses(0, "CONTINUE with one bit in error");
+    header_mask = 16'h0204;
+    wait_applied("CONTINUE with two bits in error");
+    expect_losses(0, "CONTINUE with two bits in error");
+
+    starts = rx_starts;
+    sop_mask = 16'h8001;
+    header_mask = 16'h1248;
+    wait_applied("CONTINUE with four bits in error");
+    expect_losses(1, "CONTINUE with four bits in error");
+    wait_session(3000);
+    require(rx_starts == starts + 1 && rx_losses == 1, "SOP with two bits in error not taken");
+    expect_payload(64, 0);
+
+    sop_mask = 16'h0490;
+    header_mask = 16'h4821;
+    wait_applied("CONTINUE with four bits in error and SOP with three");
+    expect_losses(3, "CONTINUE with four bits in error and SOP with three");
+    wait_session(3000);
+    expect_payload(200, 0);
+    read_register(REG_CONTROL, control);
+    $display("logic_tb: %0d words corrupted on the line, %0d losses of framing (register %0d), %0d sessions, %0d words dropped, %0d wrong",
+             corrupted, rx_losses, control[7:0], rx_starts, dropped, wrong);
+    require(control[7:0] == 8'd3, "loss of framing register does not read 3");
+    require(corrupted == 7, $sformatf("%0d words corrupted, 7 meant", corrupted));
+    check_tail("at the end");
   endtask
 
   // Drift of the RX clock path after DONE, followed by re-centring. The drift rises by a fixed
-  // step every word period up to its full value, then holds.
-  task automatic case_drift(input real full_ps, input real slew_ps, input integer interval);
-    integer trained, start, ramp, first_burst;
-    real cycle;
+  // step every word period up to its full value, while bursts are asked for at a list of slots.
+  // After every burst the sampling instant must lie within 6 ps of the model eye's centre, as
+  // a trained one must. Training counts 4 words a search code here to save time.
+  bit drifting = 0;
+
+  task automatic case_drift();
+    integer trained, ramp, first_burst, index, after;
+    real cycle, trained_error;
+    write_register(REG_WORDS, 16'h0804);
     expect_done(TRAIN_LIMIT);
     trained = system.delay;
+    trained_error = centre_error_ps(trained);
     expect_payload(64, 0);
-    write_register(REG_INTERVAL, interval[15:0]);
-    ramp = $rtoi(full_ps / slew_ps + 0.5);
-    $display("logic_tb: drift of %0.1f ps at %0.4f ps a word clock over %0d word clocks", full_ps, slew_ps, ramp);
-    $display("logic_tb: re-centring interval %0d word clocks, %0.2f ps of drift an interval", interval,
-             slew_ps * interval);
-    start = compared_counter;
+    ramp = $rtoi((drift_full_ps < 0.0 ? -drift_full_ps : drift_full_ps) / drift_slew_ps + 0.5);
+    $display("logic_tb: drift of %0.1f ps at %0.4f ps a word clock over %0d word clocks, trained delay %0d, %0.2f ps from the model eye's centre",
+             drift_full_ps, drift_slew_ps, ramp, trained, trained_error);
     first_burst = bursts;
-    for (int step = 1; step <= ramp; step++) begin
-      #(16.0 * ui_ps);
-      drift_ps = full_ps * step / ramp;
-      if (step % 250 == 0)
-        $display("logic_tb: drift %0.2f ps, delay %0d, %0d bursts, %0d words compared", drift_ps, system.delay,
-                 bursts, compared_counter - start);
-    end
+    drifting = 1;
+    tracking = 1;
+    fork
+      begin
+        for (int step = 1; step <= ramp; step++) begin
+          #(16.0 * ui_ps);
+          drift_ps = drift_full_ps * step / ramp;
+          if (step % 1000 == 0)
+            $display("logic_tb: drift %0.2f ps, delay %0d, run %0d..%0d, %0d bursts, %0d words delivered, worst %0.2f ps",
+                     drift_ps, system.delay, system.rx_control.low, system.rx_control.high, bursts - first_burst,
+                     delivered, worst_error);
+        end
+        drifting = 0;
+      end
+      begin
+        index = 0;
+        after = 0;
+        while (drifting || after < 2) begin
+          if (!drifting)
+            after = after + 1;
+          request_burst_at(planned_slot(index));
+          index = index + 1;
+        end
+      end
+    join
+    tracking = 0;
     cycle = 1.0 * ramp;
-    if (bursts - first_burst >= 2 && bursts <= 64)
+    if (bursts - first_burst >= 2 && bursts <= MOST_BURSTS)
       cycle = 1.0 * (burst_end[bursts - 1] - burst_end[first_burst]) / (bursts - 1 - first_burst);
-    $display("logic_tb: %0d bursts during the ramp, one every %0.0f word clocks, %0.2f ps of drift between bursts",
-             bursts - first_burst, cycle, slew_ps * cycle);
-    require(slew_ps * interval <= 4.0 && slew_ps * cycle <= 4.0,
-            $sformatf("%0.2f ps of drift between bursts", slew_ps * cycle));
-    repeat (4 * interval) @(posedge system.word_clk_rx);
-    $display("logic_tb: drift held at %0.2f ps: delay %0d (trained %0d), run %0d..%0d, %0d bursts", drift_ps,
-             system.delay, trained, system.rx_control.low, system.rx_control.high, bursts);
+    $display("logic_tb: %0d bursts, one every %0.0f word clocks, %0.2f ps of drift between bursts",
+             bursts - first_burst, cycle, drift_slew_ps * cycle);
+    require(drift_slew_ps * cycle <= 4.0, $sformatf("%0.2f ps of drift between bursts", drift_slew_ps * cycle));
+    $display("logic_tb: drift held at %0.2f ps: delay %0d (trained %0d), run %0d..%0d%0s", drift_ps, system.delay,
+             trained, system.rx_control.low, system.rx_control.high,
+             system.rx_control.low == 0 || system.rx_control.high == 63 ? ", cut by an end of the delay table" : "");
+    $display("logic_tb: sampling instant against the model eye's centre: %0.2f ps trained, %0.2f ps at the end, %0.2f ps at worst after a burst",
+             trained_error, centre_error_ps(system.delay), worst_error);
+    require(worst_error <= 6.0, $sformatf("sampling instant %0.2f ps from the model eye's centre after a burst, 6 ps allowed",
+                                          worst_error));
     require(state_entries[STATE_ERROR] == 0, $sformatf("ERROR with cause %0d during the drift", system.cause));
-    require(bursts >= ramp / (interval + 200), $sformatf("only %0d re-centring bursts", bursts));
-    require(compared_counter - start >= ramp / 2, $sformatf("only %0d payload words compared during the drift",
-                                                            compared_counter - start));
     expect_payload(100, 0);
+    check_nothing_lost();
   endtask
 
   // Run one case
@@ -630,6 +1049,9 @@ module logic_tb;
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "logic_tb: give +params=FILE");
     if (!$value$plusargs("case=%s", case_argument)) $fatal(1, "logic_tb: give +case=NAME");
     case_kind = case_argument;
+    case_name = case_kind;
+    if ($value$plusargs("name=%s", name_argument))
+      case_name = name_argument;
     void'($value$plusargs("tx_clock_start_ps=%f", tx_clock_start_ps));
     void'($value$plusargs("rx_clock_start_ps=%f", rx_clock_start_ps));
     void'($value$plusargs("tx_reset_ps=%f", tx_reset_ps));
@@ -638,8 +1060,14 @@ module logic_tb;
     void'($value$plusargs("rx_logic_reset_ps=%f", rx_logic_reset_ps));
     void'($value$plusargs("latency_ui=%d", latency_ui));
     void'($value$plusargs("divider_phase=%d", divider_phase));
+    void'($value$plusargs("burst_first=%d", burst_first));
+    void'($value$plusargs("burst_count=%d", burst_count));
+    void'($value$plusargs("burst_step=%d", burst_step));
+    void'($value$plusargs("burst_low=%d", burst_low));
+    void'($value$plusargs("burst_delay=%d", burst_delay));
+    void'($value$plusargs("drift_full_ps=%f", drift_full_ps));
+    void'($value$plusargs("drift_slew_ps=%f", drift_slew_ps));
     load(parameter_file);
-    case_name = case_kind;
 
     // Case set-up before time runs. Icarus cannot select on a string in a case statement.
     if (case_kind == "cal_high")
@@ -648,20 +1076,22 @@ module logic_tb;
       for (int side = 0; side < 2; side++) slicer_offset_mv[side] += trim_at(0.0) - 15.0;
     else if (case_kind == "cal_inside")
       for (int side = 0; side < 2; side++) slicer_offset_mv[side] += trim_at(63.0) - 5.0;
-    else if (case_kind == "latency") begin
+    else if (case_kind == "latency" || case_kind == "bursts")
       data_delay_ps = latency_ui * ui_ps;
-      case_name = $sformatf("latency_ui%02d_phase%0d", latency_ui, divider_phase);
-    end
+    else if (case_kind == "errors")
+      sop_mask = 16'h0100;
     wait (system.rx_ready);
     if (case_kind == "ends_low")
       skew_ps = skew_for_centre(0.0);
     else if (case_kind == "ends_high")
       skew_ps = skew_for_centre(63.0);
     if (!$value$plusargs("limit=%d", limit)) begin
-      if (case_kind == "resets_tx_late" || case_kind == "resets_tx_first" || case_kind == "drift")
+      if (case_kind == "drift")
+        limit = 20000;
+      else if (case_kind == "resets_tx_late" || case_kind == "resets_tx_first" || case_kind == "errors")
         limit = 8000;
       else
-        limit = 4000;
+        limit = 4000 + 600 * burst_count;
     end
     // Assert every reset with an edge before the clocks start. A reset held low from time zero
     // reaches no flop of a die whose divider is held too, and its unknown sideband outputs
@@ -699,6 +1129,9 @@ module logic_tb;
     end else if (case_kind == "latency") begin
       power_up();
       case_latency();
+    end else if (case_kind == "bursts") begin
+      power_up();
+      case_bursts();
     end else if (case_kind == "resets_tx_late") begin
       case_resets_tx_late();
     end else if (case_kind == "resets_tx_first") begin
@@ -708,16 +1141,26 @@ module logic_tb;
     end else if (case_kind == "zeros") begin
       power_up();
       case_zeros();
+    end else if (case_kind == "framing_words") begin
+      power_up();
+      case_framing_words();
+    end else if (case_kind == "errors") begin
+      power_up();
+      case_errors();
     end else if (case_kind == "drift") begin
       power_up();
-      case_drift(25.0, 0.01, 160);
+      case_drift();
     end else begin
       $fatal(1, "logic_tb: no case %0s", case_kind);
     end
     check_runs();
-    $display("logic_tb: %0d payload words compared (%0d counter, %0d all-zero), %0d skipped", compared_counter +
-             compared_zero, compared_counter, compared_zero, skipped);
-    $display("logic_tb: %0d keystream starts, %0d delay steps", seeds, delay_steps);
+    $display("logic_tb: %0d payload words taken, %0d delivered one for one, %0d dropped after a loss, %0d wrong",
+             taken, delivered, dropped, wrong);
+    $display("logic_tb: %0d TX payload sessions, %0d RX session starts, %0d losses of framing, %0d delay steps",
+             tx_sessions, rx_starts, rx_losses, delay_steps);
+    if (end_after_ack > 0)
+      $display("logic_tb: END came at most %0d word clocks after the acknowledge changed (%0d allowed)", end_after_ack,
+               system.rx_control.framer.END_WAIT);
     finish_case();
   end
 

@@ -5,7 +5,6 @@ module prbs31_tb;
 
   localparam int MOST_WORDS = 131072;
   localparam int MOST_OFFSETS = 64;
-  localparam logic [3:0] STATE_DONE = 4'd6;
 
   reg [8*256-1:0] parameter_file, prefix;
   real    tx_clock_start_ps = 100.0;
@@ -24,12 +23,12 @@ module prbs31_tb;
   logic tck = 0, fck = 0;
   logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
   logic [15:0] payload_in, payload_out, reg_rdata;
-  logic payload_ready, payload_valid;
+  logic tx_ready, payload_valid;
 
   lane_system system (
     .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
-    .payload_in(payload_in), .payload_ready(payload_ready), .payload_out(payload_out),
+    .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
     .payload_valid(payload_valid), .reg_addr(4'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
     .reg_rdata(reg_rdata));
 
@@ -102,10 +101,10 @@ module prbs31_tb;
   integer      sent = 0;
   integer      segments = 0;
   bit          stopped = 0;
-  always @(posedge system.word_clk_tx)
-    if (system.tx_control.payload_ready && !stopped) begin
-      if (system.tx_control.first)
-        segments = segments + 1;
+  always @(posedge system.word_clk_tx) if (!stopped) begin
+    if (system.tx_control.framer.phase == system.tx_control.framer.PHASE_SOP)
+      segments = segments + 1;
+    if (system.tx_control.tx_ready) begin
       if (sent < MOST_WORDS) begin
         sent_word[sent] = payload_in;
         $fwrite(sent_file, "%0d %04h\n", sent, payload_in);
@@ -113,20 +112,21 @@ module prbs31_tb;
       sent = sent + 1;
       history <= stream[46:16];
     end
+  end
 
-  // Pair each descrambled word slot with the word sent at the same position of the keystream.
-  // The slot's word shows one word clock after the descrambler advances. A slot that is not
-  // valid held a word that scrambled to the alignment word, which the RX drops.
-  bit     slot_pending = 0;
+  // Pair each delivered word with the word sent at the same position. The framing delivers
+  // every word that the TX took, in order, so the n-th valid word is the n-th word sent.
   integer slot = -1;
   integer compared = 0, bit_errors = 0, word_errors = 0, skipped = 0, seeds = 0, early = 0;
   bit     scanning = 0;
   always @(posedge system.word_clk_rx) if (!stopped) begin
-    if (slot_pending) begin
-      $fwrite(received_file, "%0d %0d %04h\n", slot, payload_valid, payload_out);
-      if (!payload_valid) begin
-        skipped = skipped + 1;
-      end else if (slot >= sent) begin
+    if (system.rx_control.started)
+      seeds = seeds + 1;
+    if (payload_valid && slot + 1 < MOST_WORDS) begin
+      slot = slot + 1;
+      scanning = 1;
+      $fwrite(received_file, "%0d 1 %04h\n", slot, payload_out);
+      if (slot >= sent) begin
         early = early + 1;
       end else begin
         compared = compared + 1;
@@ -140,18 +140,6 @@ module prbs31_tb;
           $display("prbs31_tb: %0d bits compared, %0d bit errors, %0d words skipped, word clock %0d",
                    16 * compared, bit_errors, skipped, word_clocks);
       end
-    end
-    slot_pending = 0;
-    if (system.state == STATE_DONE && !system.rx_control.run_locked && !system.rx_control.line_quiet
-        && (system.rx_control.seed_now || system.rx_control.seeded) && slot + 1 < MOST_WORDS) begin
-      if (system.rx_control.seed_now) begin
-        seeds = seeds + 1;
-        slot = 0;
-      end else begin
-        slot = slot + 1;
-      end
-      slot_pending = 1;
-      scanning = 1;
     end
   end
 

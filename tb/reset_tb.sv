@@ -15,7 +15,7 @@ module reset_tb;
   logic        tx_word_clk;
   logic [15:0] tx_word;
   logic [3:0]  d;
-  logic        ack_toggle, idle, payload_ready;
+  logic        ack_toggle, idle, tx_ready;
   logic [2:0]  rp;
   logic [15:0] payload_word = 16'h0000;
 
@@ -36,7 +36,7 @@ module reset_tb;
   tx_ctrl tx_control (
     .word_clk(tx_word_clk), .rst_n(rst_n), .req_pattern(req_pattern), .req_rp(req_rp), .req_toggle(req_toggle),
     .ack_toggle(ack_toggle), .word(tx_word), .idle(idle), .rp(rp), .payload_word(payload_word),
-    .payload_ready(payload_ready));
+    .tx_ready(tx_ready));
 
   // The line and the sideband are looped back from die to die
   des4to16 rx_gearbox (.ck4r(ck4r), .rst_n(rst_n), .q(d), .slip(slip), .word_clk(rx_word_clk), .raw(raw),
@@ -68,7 +68,7 @@ module reset_tb;
   // Every output port of the four blocks, in one vector
   logic [OUTPUT_BITS-1:0] outputs;
   assign outputs = {tx_word_clk, d,
-                    ack_toggle, tx_word, idle, rp, payload_ready,
+                    ack_toggle, tx_word, idle, rp, tx_ready,
                     rx_word_clk, raw, rx_word,
                     slip, cal, trim_a, trim_b, delay, req_pattern, req_rp, req_toggle, payload_out,
                     payload_valid, reg_rdata, state, cause, done, error};
@@ -123,7 +123,7 @@ module reset_tb;
     report_port("tx_ctrl.word", 125, 110);
     report_port("tx_ctrl.idle", 109, 109);
     report_port("tx_ctrl.rp", 108, 106);
-    report_port("tx_ctrl.payload_ready", 105, 105);
+    report_port("tx_ctrl.tx_ready", 105, 105);
     report_port("des4to16.word_clk", 104, 104);
     report_port("des4to16.raw", 103, 88);
     report_port("des4to16.word", 87, 72);

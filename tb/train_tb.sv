@@ -17,12 +17,12 @@ module train_tb;
   logic tck = 0, fck = 0;
   logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
   logic [15:0] payload_in = 16'h0000, payload_out, reg_rdata;
-  logic payload_ready, payload_valid;
+  logic tx_ready, payload_valid;
 
   lane_system system (
     .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
-    .payload_in(payload_in), .payload_ready(payload_ready), .payload_out(payload_out),
+    .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
     .payload_valid(payload_valid), .reg_addr(4'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
     .reg_rdata(reg_rdata));
 
