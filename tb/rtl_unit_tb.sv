@@ -88,7 +88,7 @@ module rtl_unit_tb;
   logic        tx_idle;
   logic [2:0]  tx_rp;
   logic [15:0] tx_payload;
-  logic        tx_payload_ready;
+  logic        tx_ready;
   logic        tx_ack;
   logic [5:0]  request_at_tx;
 
@@ -136,7 +136,7 @@ module rtl_unit_tb;
     .idle          (tx_idle),
     .rp            (tx_rp),
     .payload_word  (tx_payload),
-    .payload_ready (tx_payload_ready)
+    .tx_ready      (tx_ready)
   );
 
   des4to16 rx_gearbox (
@@ -269,68 +269,53 @@ module rtl_unit_tb;
   // Payload source and check
 
   logic [15:0] key_word [KEY_WORDS];
-  int          tx_index;
-  int          rx_index;
-  int          rx_gap;
-  bit          rx_had_valid;
-  logic [15:0] rx_word_before [3];
+  int          tx_taken = 0;
+  int          rx_last = -1;
+  bit          rx_may_skip = 1'b1;
   int          payload_checked;
   int          payload_errors;
 
-  function automatic logic [15:0] payload_value(int index);
-    if (zero_payload)
-      return 16'h0000;
-    return 16'(index * 40503 + 12345) ^ 16'(index >> 5);
+  // Counting words are a bijection of the count of words taken, so that each delivered word
+  // names its own place. 30599 is the inverse of 40503 modulo 2^16.
+  function automatic int payload_index(logic [15:0] value);
+    return int'(16'((value - 16'd12345) * 16'd30599));
   endfunction
 
-  assign tx_payload = payload_value(tx_index);
+  assign tx_payload = zero_payload ? 16'h0000 : 16'(tx_taken * 40503 + 12345);
 
-  always @(posedge tx_word_clk or negedge tx_rst_n) begin
-    if (!tx_rst_n)
-      tx_index <= 0;
-    else if (tx_payload_ready)
-      tx_index <= tx_index + 1;
-    else
-      tx_index <= 0;
-  end
+  always @(posedge tx_word_clk)
+    if (tx_rst_n && tx_ready)
+      tx_taken <= tx_taken + 1;
 
   task automatic restart_payload_check();
-    rx_had_valid    = 1'b0;
-    rx_gap          = 0;
-    rx_index        = 0;
     payload_checked = 0;
     payload_errors  = 0;
   endtask
 
-  // Compare the descrambled word and the aligned word behind it, which des4to16 handed
-  // over three word clocks earlier (two input registers in rx_ctrl, then the payload
-  // register). A gap of two words or more means a new lead, after which both dies
-  // restart the keystream.
+  // Check each delivered word against the words taken: the next one in order, or after a
+  // loss of framing or a reset a later one
+  always @(negedge rx_rst_n)
+    rx_may_skip = 1'b1;
+
   always @(posedge rx_word_clk) begin
-    if (check_payload) begin
-      if (rx_payload_valid) begin
-        if (!rx_had_valid || rx_gap >= 2)
-          rx_index = 0;
-        else
-          rx_index = rx_index + rx_gap + 1;
-        rx_had_valid = 1'b1;
-        rx_gap       = 0;
-        if (rx_index >= KEY_WORDS) begin
-          payload_errors++;
-        end else begin
-          if (rx_payload !== payload_value(rx_index))
-            payload_errors++;
-          if (rx_word_before[2] !== (payload_value(rx_index) ^ key_word[rx_index]))
-            payload_errors++;
-        end
-        payload_checked++;
-      end else if (rx_had_valid) begin
-        rx_gap++;
+    int index;
+    if (rx.lost)
+      rx_may_skip = 1'b1;
+    if (rx_payload_valid) begin
+      if (zero_payload) begin
+        if (rx_payload !== 16'h0000)
+          payload_errors += check_payload;
+      end else begin
+        index = payload_index(rx_payload);
+        if (16'(index - rx_last) != 16'd1 && !(rx_may_skip && 16'(tx_taken - index) != 16'd0 &&
+                                                16'(tx_taken - index) < 16'(tx_taken - rx_last)))
+          payload_errors += check_payload;
+        if (16'(index - rx_last) != 16'd1)
+          rx_may_skip = 1'b0;
+        rx_last = index;
       end
+      payload_checked += check_payload;
     end
-    rx_word_before[2] = rx_word_before[1];
-    rx_word_before[1] = rx_word_before[0];
-    rx_word_before[0] = rx_word;
   end
 
   // Standing checks
@@ -420,8 +405,8 @@ module rtl_unit_tb;
 
   task automatic check_known(string when);
     // Reduce by XOR: Icarus misreads $isunknown of a concatenation
-    if ((^{tx_word_clk, tx_d, tx_word, tx_idle, tx_rp, tx_ack, tx_payload_ready}) === 1'bx)
-      fail($sformatf("unknown TX output at %s: %b %b %h %b %b %b %b", when, tx_word_clk, tx_d, tx_word, tx_idle, tx_rp, tx_ack, tx_payload_ready));
+    if ((^{tx_word_clk, tx_d, tx_word, tx_idle, tx_rp, tx_ack, tx_ready}) === 1'bx)
+      fail($sformatf("unknown TX output at %s: %b %b %h %b %b %b %b", when, tx_word_clk, tx_d, tx_word, tx_idle, tx_rp, tx_ack, tx_ready));
     if ((^{rx_word_clk, rx_raw, rx_word, rx_slip, rx_cal, rx_trim_a, rx_trim_b, rx_delay,
                     rx_req_pattern, rx_req_rp, rx_req_toggle, rx_payload, rx_payload_valid,
                     reg_rdata, rx_state, rx_cause, rx_done, rx_error}) === 1'bx)
@@ -530,7 +515,7 @@ module rtl_unit_tb;
   logic [15:0] check_keystream;
   logic        check_clk;
   logic        check_rst_n;
-  logic        check_seed;
+  logic        check_restart;
 
   prbs7 check_prbs (
     .clk   (check_clk),
@@ -541,7 +526,7 @@ module rtl_unit_tb;
   scrambler check_scrambler (
     .clk       (check_clk),
     .rst_n     (check_rst_n),
-    .seed      (check_seed),
+    .restart   (check_restart),
     .advance   (1'b1),
     .keystream (check_keystream)
   );
@@ -584,7 +569,7 @@ module rtl_unit_tb;
       prbs[n] = prbs[n - 7] ^ prbs[n - 6];
 
     check_clk   = 1'b0;
-    check_seed  = 1'b1;
+    check_restart = 1'b0;
     check_rst_n = 1'b0;
     #1 check_rst_n = 1'b1;
     for (int w = 0; w < 64; w++) begin
@@ -597,7 +582,6 @@ module rtl_unit_tb;
         fail($sformatf("keystream word %0d is %04h, expected %04h", w, check_keystream, key_word[w]));
       #1 check_clk = 1'b1;
       #1 check_clk = 1'b0;
-      check_seed = 1'b0;
     end
     for (int i = 0; i < 16; i++) begin
       first_prbs[i]  = prbs[7 + i];
@@ -737,6 +721,8 @@ module rtl_unit_tb;
 
   task automatic case_resets();
     logic [3:0] slip_before;
+    logic [15:0] losses;
+    logic [15:0] value_after_clear;
     int moved;
     begin_case("one die reset alone, dies leaving reset far apart");
 
@@ -750,8 +736,9 @@ module rtl_unit_tb;
       slip_before = rx_slip;
       tx_rst_n = 1'b0;
 
-      // Six word clocks on the line, and two for rx_ctrl's input registers
-      rx_words(8);
+      // Six word clocks on the line, two for rx_ctrl's input registers, then the framer's
+      // pipeline and the words it holds back
+      rx_words(24);
       if (rx_payload_valid)
         fail("payload still valid with the TX in reset");
       restart_payload_check();
@@ -768,8 +755,15 @@ module rtl_unit_tb;
         fail($sformatf("TX reset alone: state %0d", rx_state));
       if (rx_slip != slip_before)
         moved++;
-      $display("  TX reset alone (%0d): slip %0d to %0d, %0d payload words compared after it",
-               i, slip_before, rx_slip, payload_checked);
+      read_reg(4'd0, losses);
+      if (losses[7:0] == 8'd0)
+        fail("TX reset alone not counted as a loss of framing");
+      write_reg(4'd0, 16'd2);
+      read_reg(4'd0, value_after_clear);
+      if (value_after_clear != 16'd0)
+        fail($sformatf("loss of framing count reads %04h after its clear", value_after_clear));
+      $display("  TX reset alone (%0d): slip %0d to %0d, %0d payload words compared after it, %0d losses of framing",
+               i, slip_before, rx_slip, payload_checked, losses[7:0]);
     end
     if (moved == 0)
       fail("no TX reset moved the word boundary");
@@ -857,7 +851,7 @@ module rtl_unit_tb;
       wait_state(awaited, 2000);
       ack_frozen = ack_at_rx;
       ack_cut    = 1'b1;
-      expect_error(word_clocks + 200, late_causes[i], taken);
+      expect_error(word_clocks + 400, late_causes[i], taken);
       $display("  acknowledge lost in state %0d: ERROR with cause %0d", late_states[i], rx_cause);
     end
 
@@ -901,6 +895,8 @@ module rtl_unit_tb;
     begin_case("registers and overrides");
     defaults();
     reset_both(0);
+    read_reg(4'd0, value);
+    if (value != 16'd0) fail($sformatf("loss of framing count reads %04h after reset", value));
     read_reg(4'd6, value);
     if (value != 16'd4) fail($sformatf("rp reads %04h after reset", value));
     read_reg(4'd7, value);
@@ -1040,7 +1036,7 @@ module rtl_unit_tb;
     .idle          (held_idle),
     .rp            (held_rp),
     .payload_word  (16'h0000),
-    .payload_ready (held_ready)
+    .tx_ready      (held_ready)
   );
 
   des4to16 held_rx_gearbox (
