@@ -27,10 +27,11 @@ module tx_framer (
   logic [15:0] keystream;
 
   // A session runs from SOP to END. A change of pattern waits for the next header slot,
-  // where END goes out in place of CONTINUE, so every word already taken is sent.
-  assign session  = phase == PHASE_BLOCK;
-  assign tx_ready = session && !header;
-  assign ending   = session && header && finish;
+  // where END goes out in place of CONTINUE, so every word already taken is sent and SOP
+  // is never followed by anything but a header.
+  assign session  = phase == PHASE_SOP || phase == PHASE_BLOCK;
+  assign tx_ready = phase == PHASE_BLOCK && !header;
+  assign ending   = phase == PHASE_BLOCK && header && finish;
 
   scrambler payload_scrambler (
     .clk       (clk),

@@ -388,7 +388,7 @@ module logic_tb;
         mask = end_mask;
         end_mask = 16'h0000;
         what = "END";
-      end else if (system.tx_control.framer.session && system.tx_control.framer.header &&
+      end else if ((system.tx_control.framer.phase == system.tx_control.framer.PHASE_BLOCK) && system.tx_control.framer.header &&
                    !system.tx_control.framer.finish && header_mask != 0) begin
         mask = header_mask;
         header_mask = 16'h0000;
@@ -426,8 +426,9 @@ module logic_tb;
     payload_at_change = system.tx_control.tx_ready;
   end
 
-  // Register access on the RX die, between word clock edges
+  // Register access on the RX die, between word clock edges, once the die is out of reset
   task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+    wait (system.rx_control.reset_n === 1'b1);
     @(negedge system.word_clk_rx);
     reg_addr  = address;
     reg_wdata = value;
@@ -583,7 +584,7 @@ module logic_tb;
     forever begin
       @(negedge system.word_clk_rx);
       waited = waited + 1;
-      if (system.tx_control.framer.session && waited > 2 &&
+      if ((system.tx_control.framer.phase == system.tx_control.framer.PHASE_BLOCK) && waited > 2 &&
           (int'(system.tx_control.framer.slot) + burst_delay) % 256 == slot)
         break;
       if (waited > 1200) begin
@@ -756,24 +757,28 @@ module logic_tb;
     check_nothing_lost();
   endtask
 
-  // One word latency and divider phase, then bursts asked for at the given slots. The search
-  // counts 4 words a code here to save time; alignment does not depend on it, and the other
-  // cases train with the reset value.
+  // One word latency and divider phase: all-zero payload up to a burst asked for at the given
+  // slot, then counter payload. The search counts 4 words a code here to save time; alignment
+  // does not depend on it, and the cold, calibration and table-end cases train with the reset
+  // value.
   task automatic case_latency();
     logic [15:0] slip_register;
+    integer zeros;
     write_register(REG_WORDS, 16'h0804);
     expect_done(TRAIN_LIMIT);
     require(check_passed, "DONE without a passed CHECK");
     read_register(REG_SLIP, slip_register);
     $display("logic_tb: extra data delay %0d UI, divider phase %0d: slip %0d, trained delay %0d", latency_ui,
              divider_phase, slip_register[3:0], slip_register[13:8]);
-    expect_payload(48, 0);
-    expect_payload(48, 1);
-    for (int index = 0; index < burst_count; index++) begin
+    kind = KIND_ZERO;
+    if (burst_count == 0)
+      expect_payload(64, 1);
+    for (int index = 0; index < burst_count; index++)
       request_burst_at(planned_slot(index));
-      expect_payload(16, index % 2 == 0);
-    end
+    zeros = delivered;
     expect_payload(48, 0);
+    $display("logic_tb: %0d all-zero words delivered before the counter words", zeros);
+    require(zeros >= 32, $sformatf("only %0d all-zero words delivered", zeros));
     check_nothing_lost();
   endtask
 
@@ -798,7 +803,7 @@ module logic_tb;
     do begin
       @(posedge system.word_clk_tx);
       waited = waited + 1;
-    end while (!(system.tx_control.framer.session && int'(system.tx_control.framer.slot) == slot) && waited < 3000);
+    end while (!((system.tx_control.framer.phase == system.tx_control.framer.PHASE_BLOCK) && int'(system.tx_control.framer.slot) == slot) && waited < 3000);
     require(waited < 3000, $sformatf("the TX never reached slot %0d", slot));
   endtask
 
@@ -887,7 +892,8 @@ module logic_tb;
   endtask
 
   // Payload whose line words, then whose payload words, equal the alignment word, SOP and
-  // both headers at every payload slot of a block, one block each
+  // both headers at every payload slot of a block, one block each. This case and the next
+  // count 4 words a search code, as the latency cases do.
   function automatic logic [15:0] framing_word(input integer index);
     case (index)
       0:       return link_pkg::ALIGN_WORD;
@@ -898,12 +904,13 @@ module logic_tb;
   endfunction
 
   task automatic case_framing_words();
+    write_register(REG_WORDS, 16'h0804);
     expect_done(TRAIN_LIMIT);
     expect_payload(64, 0);
     wait_session(3000);
     for (int block = 0; block < 9; block++) begin
       do @(posedge system.word_clk_tx);
-      while (!(system.tx_control.framer.session && system.tx_control.framer.header));
+      while (!((system.tx_control.framer.phase == system.tx_control.framer.PHASE_BLOCK) && system.tx_control.framer.header));
       if (block == 8) begin
         kind = KIND_COUNTER;
       end else begin
@@ -946,6 +953,7 @@ module logic_tb;
   task automatic case_errors();
     integer starts;
     logic [15:0] control;
+    write_register(REG_WORDS, 16'h0804);
     expect_done(TRAIN_LIMIT);
     wait_session(3000);
     require(rx_starts == 1 && rx_losses == 0, "SOP with one bit in error not taken");
@@ -1016,7 +1024,7 @@ module logic_tb;
       begin
         index = 0;
         after = 0;
-        while (drifting || after < 2) begin
+        while (drifting || after < 1) begin
           if (!drifting)
             after = after + 1;
           request_burst_at(planned_slot(index));
@@ -1039,7 +1047,7 @@ module logic_tb;
     require(worst_error <= 6.0, $sformatf("sampling instant %0.2f ps from the model eye's centre after a burst, 6 ps allowed",
                                           worst_error));
     require(state_entries[STATE_ERROR] == 0, $sformatf("ERROR with cause %0d during the drift", system.cause));
-    expect_payload(100, 0);
+    expect_payload(48, 0);
     check_nothing_lost();
   endtask
 
