@@ -630,7 +630,7 @@ module rx_ctrl (
   assign keep_a      = vote_a_next > 6'd16;
   assign keep_b      = vote_b_next > 6'd16;
 
-  // Register how far the open run's centre lies from the middle of the table, in quarter
+  // Register how far the open run's centre lies from the middle of the table, in half
   // codes: the run covers even codes 2 * run_start to 2 * (run_start + run_length - 1), and
   // the middle is code 31.5. The value is ready long before the probe that ends the run.
   always_ff @(posedge word_clk or negedge reset_n) begin
