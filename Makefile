@@ -7,8 +7,8 @@ MODEL := build/model/tt
 PARAMS := build/params/tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all lane model logic params drift unit test tests signoff venv clean crossed margin-plot margins budget prbs31 \
-        flow layout-plot two-cores
+.PHONY: all lane model logic logic-sweep params drift unit test tests signoff venv clean crossed margin-plot margins \
+        budget prbs31 flow layout-plot two-cores
 
 all: test
 
@@ -33,6 +33,10 @@ model: venv
 # logic bench: both controllers around the model, and the reset test
 logic: venv
 	python benches/logic.py --folder build/logic
+
+# re-centring bursts asked for at every slot of a payload block, at latency 0 and divider phase 0 (not in CI)
+logic-sweep: venv
+	python benches/logic.py --sweep one --folder build/logic_sweep
 
 # the logic bench's model parameters, from fresh block runs at tt
 params: venv

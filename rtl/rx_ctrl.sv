@@ -214,6 +214,7 @@ module rx_ctrl (
   logic        framing_on;
   logic        seek;
   logic        asked;
+  logic        pending;
   logic        started;
   logic        lost;
   logic        started_seen;
@@ -437,6 +438,7 @@ module rx_ctrl (
   assign framing_on = state == STATE_DONE || state == STATE_RECENTRE;
   assign seek       = request_go && request_next == PATTERN_PAYLOAD;
   assign asked      = request_go && request_next != PATTERN_PAYLOAD;
+  assign pending    = request_step != REQUEST_IDLE;
 
   rx_framer framer (
     .clk           (word_clk),
@@ -444,6 +446,7 @@ module rx_ctrl (
     .enable        (framing_on),
     .seek          (seek),
     .asked         (asked),
+    .pending       (pending),
     .ack_change    (ack_change),
     .clear_losses  (clear_losses),
     .word          (word_late),

@@ -9,6 +9,7 @@ module rx_framer #(
   input  logic        enable,
   input  logic        seek,
   input  logic        asked,
+  input  logic        pending,
   input  logic        ack_change,
   input  logic        clear_losses,
   input  logic [15:0] word,
@@ -195,17 +196,20 @@ module rx_framer #(
     end
   end
 
-  // Allow END after a request for another pattern, and wait for it after the acknowledge
-  // changes in a session
+  // Allow END after a request for another pattern until END comes, or until a session
+  // starts with no request waiting for its acknowledge, and wait for END after the
+  // acknowledge changes in a session
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       end_allowed <= 1'b0;
       end_due     <= 4'd0;
     end else begin
-      if (!enable || end_taken)
+      if (!enable)
         end_allowed <= 1'b0;
       else if (asked)
         end_allowed <= 1'b1;
+      else if (end_taken || sop_good && !pending)
+        end_allowed <= 1'b0;
 
       if (!enable || flush)
         end_due <= 4'd0;
