@@ -108,7 +108,13 @@ module train_tb;
   // Record the slicer input on a 1 ps grid over eye_bits bits of payload, the bits the
   // driver sent over the same time, and the slicers' sampling instants.
   task automatic dump_eye();
-    repeat (32) @(posedge system.word_clk_rx);
+    // Start once the TX has taken 18 payload words, so that the window holds scrambled
+    // payload and no lead, SOP or header, from the same keystream word as before blocks
+    for (int taken = 0; taken < 18; ) begin
+      @(posedge system.word_clk_tx);
+      if (system.tx_control.tx_ready)
+        taken = taken + 1;
+    end
     @(system.tx_level);
     first_change = $realtime;
     start = first_change + 4 * ui_ps;
