@@ -513,9 +513,18 @@ module rx_ctrl (
     end
   end
 
-  // A request made in a payload session is answered only after END, at the block's end
-  assign request_limit = state == STATE_WAKE ? 17'(wake_timeout) :
-                         framing_on ? 17'(ack_timeout) + 17'(BLOCK_WORDS) : 17'(ack_timeout);
+  // Register the acknowledge's time-out, out of the timer's path. A request made in a
+  // payload session is answered only after END, at the block's end, so it waits a block more.
+  always_ff @(posedge word_clk or negedge reset_n) begin
+    if (!reset_n)
+      request_limit <= 17'd0;
+    else if (state == STATE_WAKE)
+      request_limit <= 17'(wake_timeout);
+    else if (framing_on)
+      request_limit <= 17'(ack_timeout) + 17'(BLOCK_WORDS);
+    else
+      request_limit <= 17'(ack_timeout);
+  end
 
   // Send a request: hold the code one word clock before the toggle flips, wait
   // for the echo, then let the new pattern cross the gearboxes and the route
