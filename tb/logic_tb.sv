@@ -992,13 +992,12 @@ module logic_tb;
   // Drift of the RX clock path after DONE, followed by re-centring. The drift rises by a fixed
   // step every word period up to its full value, while bursts are asked for at a list of slots.
   // After every burst the sampling instant must lie within 6 ps of the model eye's centre, as
-  // a trained one must. Training counts 4 words a search code here to save time.
+  // a trained one must.
   bit drifting = 0;
 
   task automatic case_drift();
     integer trained, ramp, first_burst, index, after;
     real cycle, trained_error;
-    write_register(REG_WORDS, 16'h0804);
     expect_done(TRAIN_LIMIT);
     trained = system.delay;
     trained_error = centre_error_ps(trained);
