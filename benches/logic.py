@@ -42,6 +42,10 @@ DRIFT_SLEW_PS = 0.006
 # phase: both ends of a block, then every ninth slot from 5
 LATENCY_SLOTS = [0, 1, 254, 255] + [5 + 9 * index for index in range(28)]
 
+# Word clocks from the bench's write of the re-centring interval to the TX taking the request,
+# at each divider phase (measured; the bench corrects it from each burst's miss)
+BURST_DELAY = (8, 7)
+
 
 @dataclass
 class Run:
@@ -84,7 +88,8 @@ def cases():
         for latency in range(16):
             runs.insert(len(runs) - 3, Run(f"latency_ui{latency:02d}_phase{phase}",
                                            {"case": "latency", "latency_ui": latency, "divider_phase": phase,
-                                            "burst_first": LATENCY_SLOTS[16 * phase + latency], "burst_count": 1}))
+                                            "burst_first": LATENCY_SLOTS[16 * phase + latency], "burst_count": 1,
+                                            "burst_delay": BURST_DELAY[phase]}))
     return runs
 
 
@@ -97,7 +102,8 @@ def sweep_runs(every_latency):
         for quarter in range(4):
             runs.append(Run(f"sweep_ui{latency:02d}_phase{phase}_slots{64 * quarter:03d}",
                             {"case": "bursts", "latency_ui": latency, "divider_phase": phase,
-                             "burst_first": 64 * quarter, "burst_count": 64, "burst_step": 1}))
+                             "burst_first": 64 * quarter, "burst_count": 64, "burst_step": 1,
+                             "burst_delay": BURST_DELAY[phase]}))
     return runs
 
 

@@ -611,7 +611,7 @@ module logic_tb;
     end
     reached = request_slots[(requests - 1) % MOST_BURSTS];
     miss = (reached - slot + 384) % 256 - 128;
-    burst_delay = burst_delay - miss;
+    burst_delay = burst_delay + miss;
     $display("logic_tb: burst asked for at slot %0d, taken at slot %0d", slot, reached);
     waited = 0;
     while (system.state != STATE_DONE && waited < 2000) begin
