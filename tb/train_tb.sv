@@ -17,12 +17,12 @@ module train_tb;
   logic tck = 0, fck = 0;
   logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
   logic [15:0] payload_in = 16'h0000, payload_out, reg_rdata;
-  logic payload_ready, payload_valid;
+  logic tx_ready, payload_valid;
 
   lane_system system (
     .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
-    .payload_in(payload_in), .payload_ready(payload_ready), .payload_out(payload_out),
+    .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
     .payload_valid(payload_valid), .reg_addr(4'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
     .reg_rdata(reg_rdata));
 
@@ -108,7 +108,13 @@ module train_tb;
   // Record the slicer input on a 1 ps grid over eye_bits bits of payload, the bits the
   // driver sent over the same time, and the slicers' sampling instants.
   task automatic dump_eye();
-    repeat (32) @(posedge system.word_clk_rx);
+    // Start once the TX has taken 18 payload words, so that the window holds scrambled
+    // payload and no lead, SOP or header, from the same keystream word as before blocks
+    for (int taken = 0; taken < 18; ) begin
+      @(posedge system.word_clk_tx);
+      if (system.tx_control.tx_ready)
+        taken = taken + 1;
+    end
     @(system.tx_level);
     first_change = $realtime;
     start = first_change + 4 * ui_ps;
