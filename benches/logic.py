@@ -31,11 +31,11 @@ TIMING = {"tx_clock_start_ps": "100", "rx_clock_start_ps": "127", "tx_reset_ps":
           "rx_reset_ps": "595.318", "tx_logic_reset_ps": "2000", "rx_logic_reset_ps": "2000"}
 TIMING_SS = dict(TIMING, tx_reset_ps="566.272", rx_reset_ps="630.171")
 
-# Drift of the sampling instant that the timing budget states: 31.93 ps with the two supplies
-# moving apart over their 70 mV, and 16.1 ps over 0 to 100 C. A burst moves the delay code by one
+# Drift of the sampling instant that the timing budget states: 31.88 ps with the two supplies
+# moving apart over their 70 mV, and 16.77 ps over 0 to 100 C. A burst moves the delay code by one
 # step at most (2.6 ps at tt), and a burst with its payload session takes about 420 word clocks,
 # so the bench's slew keeps the drift between two bursts under a step: 2.5 ps.
-DRIFT_PS = 48.0
+DRIFT_PS = 48.7
 DRIFT_SLEW_PS = 0.006
 
 # Slots of a block at which the latency cases ask for their burst, one a latency and divider
