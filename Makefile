@@ -73,7 +73,8 @@ margins: venv
 	python benches/slicer_margin.py $(MARGINS) doc/results/slicer_margin_ss.md \
 	  --title "Slicer offsets over 100 mismatch seeds at ss"
 
-# 10^6 bits of PRBS31 payload on the model trained at tt, ss and ff, with assumed noise and jitter (not in CI)
+# 10^6 bits of PRBS31 payload with re-centring bursts on the model trained at tt, ss and ff, words compared
+# one for one, the framing overhead and an error-rate estimate from assumed noise and jitter (not in CI)
 prbs31: venv
 	python benches/prbs31.py --folder build/prbs31
 

@@ -32,7 +32,6 @@ CORNERS = ("tt", "ss", "ff")
 WORD_BITS = 16
 BITS = 1_000_000
 PROGRESS_BITS = 100_000
-STATE_DONE = 6
 
 # Assumed noise and jitter, with a fixed seed
 NOISE_MV = 1.0
@@ -53,11 +52,33 @@ CONFIDENCE = 0.95
 # Block decks run at once, to leave the rest of the machine to other work
 DECKS = 2
 
+# Re-centring interval in word clocks, the one that the datasheet's timing budget sets
+INTERVAL = 10_000
+
+# Word clocks that the run goes on after its last word is accepted, well past the pipeline's
+# depth, and the most it waits for the RX to be back in a payload session
+DRAIN_WORDS = 128
+RESUME_LIMIT = 4096
+
+# An unplaced delivered word equal to one of this many accepted words before the word
+# expected next is taken as repeated. It covers the RX pipeline's depth several times over,
+# and a wrong word falls on one of them by chance about once in a thousand.
+REPEAT_REACH = 64
+
+# Largest gap between placed words that is paired by the fewest changes; a larger one is
+# paired in order
+ALIGN_CELLS = 250_000
+
+STATE_DONE = 6
+STEP_SESSION = 3
+PACKAGE = ROOT / "rtl" / "link_pkg.sv"
+
 FIGURES = ("train_word_clocks", "train_done", "trim_a_code", "trim_b_code", "delay_code", "slip", "noise_mv",
-           "jitter_ps", "noise_seed", "words_sent", "words_compared", "bits_compared", "bit_errors", "word_errors",
-           "words_skipped", "words_early", "keystream_starts", "payload_segments", "word_clocks", "final_state",
-           "ui_ps", "threshold_a_mv", "threshold_b_mv", "decisions_a", "ones_a", "scanned_a", "decisions_b",
-           "ones_b", "scanned_b")
+           "jitter_ps", "noise_seed", "recentre_interval", "words_accepted", "words_cut", "words_delivered",
+           "bursts", "end_words", "tx_sessions", "rx_sessions", "losses_seen", "loss_register", "word_clocks",
+           "tx_word_clocks", "final_state", "final_step", "final_delay", "ui_ps", "threshold_a_mv", "threshold_b_mv",
+           "decisions_a", "ones_a", "scanned_a", "decisions_b", "ones_b", "scanned_b")
+SLOT_KINDS = "LSHEP-"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SCAN = re.compile(r"^scan ([ab]) (\S+) (\S+) (\S+)$")
 INSTANT = re.compile(r"^instant ([ab]) (\S+) (\S+)$")
@@ -117,33 +138,54 @@ def read_log(log):
 
 
 def read_words(path):
-    """Words sent, from lines 'index word' (hex) with the indices 0, 1, 2, ... in order."""
-    words = []
+    """Word clocks and words, from lines 'index word_clock word' (word in hex) with the indices
+    0, 1, 2, ... in order and the word clocks rising."""
+    clocks, words = [], []
     for line in Path(path).read_text().splitlines():
         if not line or line.startswith("#"):
             continue
         parts = line.split()
-        if len(parts) != 2 or not parts[0].isdigit() or int(parts[0]) != len(words):
+        if len(parts) != 3 or not parts[0].isdigit() or not parts[1].isdigit() or int(parts[0]) != len(words):
             raise ValueError(f"{path}: unreadable or out-of-order line {line!r}")
-        words.append(hex_word(parts[1], path))
+        if clocks and int(parts[1]) <= clocks[-1]:
+            raise ValueError(f"{path}: word clock {parts[1]} does not rise")
+        clocks.append(int(parts[1]))
+        words.append(hex_word(parts[2], path))
     if not words:
         raise ValueError(f"{path} holds no words")
-    return np.array(words, dtype=np.int64)
+    return np.array(clocks, dtype=np.int64), np.array(words, dtype=np.int64)
 
 
-def read_slots(path):
-    """Received slots as rows (slot, valid, word), from lines 'slot valid word' (hex)."""
-    rows = []
+def read_framing(path):
+    """First word clock and the kind of each TX slot from it on (one of L, S, H, E, P, -), from
+    lines 'word_clock kind' at consecutive word clocks."""
+    first, kinds = None, []
     for line in Path(path).read_text().splitlines():
         if not line or line.startswith("#"):
             continue
         parts = line.split()
-        if len(parts) != 3 or not parts[0].isdigit() or parts[1] not in ("0", "1"):
+        if len(parts) != 2 or not parts[0].isdigit() or len(parts[1]) != 1 or parts[1] not in SLOT_KINDS:
             raise ValueError(f"{path}: unreadable line {line!r}")
-        rows.append((int(parts[0]), int(parts[1]), hex_word(parts[2], path)))
-    if not rows:
+        if first is None:
+            first = int(parts[0])
+        elif int(parts[0]) != first + len(kinds):
+            raise ValueError(f"{path}: word clock {parts[0]} follows {first + len(kinds) - 1}")
+        kinds.append(parts[1])
+    if first is None:
         raise ValueError(f"{path} holds no slots")
-    return np.array(rows, dtype=np.int64)
+    return first, "".join(kinds)
+
+
+def read_package(path=PACKAGE):
+    """Words in a payload block and alignment words in a lead, from the RTL's package."""
+    text = Path(path).read_text()
+    values = {}
+    for name in ("BLOCK_WORDS", "LEAD_WORDS"):
+        found = re.findall(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text)
+        if len(found) != 1:
+            raise ValueError(f"{path}: {name} is not given exactly once")
+        values[name] = int(found[0])
+    return values["BLOCK_WORDS"], values["LEAD_WORDS"]
 
 
 def hex_word(text, path):
@@ -169,26 +211,249 @@ def check_prbs31(words):
         raise ValueError(f"the words sent leave PRBS31 at bit {first} (word {first // WORD_BITS})")
 
 
-def compare_payload(sent, slots):
-    """Compare each valid received slot with the word sent at the same keystream position.
-    Slots must run 0, 1, 2, ... without a gap and lie within the words sent. Returns the words and
-    bits compared, the bit and word errors, and the slots dropped (not valid)."""
-    sent = np.asarray(sent, dtype=np.int64)
-    slots = np.asarray(slots, dtype=np.int64)
-    if slots.ndim != 2 or slots.shape[1] != 3 or slots.shape[0] == 0:
-        raise ValueError("slots must be rows of (slot, valid, word)")
-    if not np.array_equal(slots[:, 0], np.arange(slots.shape[0])):
-        raise ValueError("the received slots skip or repeat a position")
-    if slots[-1, 0] >= sent.size:
-        raise ValueError(f"slot {slots[-1, 0]} lies beyond the {sent.size} words sent")
-    if np.any((slots[:, 1] != 0) & (slots[:, 1] != 1)) or np.any((slots[:, 2] < 0) | (slots[:, 2] > 0xFFFF)):
-        raise ValueError("a slot's valid flag or word is out of range")
-    valid = slots[:, 1] == 1
-    difference = slots[valid, 2] ^ sent[slots[valid, 0]]
-    flipped = word_bits(difference)
-    compared = int(np.count_nonzero(valid))
-    return {"words": compared, "bits": WORD_BITS * compared, "bit_errors": int(flipped.sum()),
-            "word_errors": int(np.count_nonzero(difference)), "dropped": int(np.count_nonzero(~valid))}
+def place_words(accepted, delivered):
+    """Place in the accepted stream each delivered word that matches two consecutive accepted
+    words together with the word before or after it, at the only place where that pair is
+    accepted. Two PRBS31 words hold 32 bits, and every 31 bits of PRBS31 occur once in its
+    period. Returns the place of each delivered word, -1 where none, with the pair before a
+    word preferred."""
+    accepted = [int(word) for word in accepted]
+    delivered = [int(word) for word in delivered]
+    places = {}
+    for index in range(len(accepted) - 1):
+        key = accepted[index] << 16 | accepted[index + 1]
+        places[key] = -1 if key in places else index
+    placed = np.full(len(delivered), -1, dtype=np.int64)
+    for index in range(len(delivered) - 1):
+        place = places.get(delivered[index] << 16 | delivered[index + 1], -1)
+        if place < 0:
+            continue
+        if placed[index] < 0:
+            placed[index] = place
+        placed[index + 1] = place + 1
+    return placed
+
+
+def pair_gap(gap, span):
+    """Pair a run of delivered words with the run of accepted words where it belongs, by the
+    fewest words left unpaired or paired with a word they differ from, then the fewest bits in
+    error. Returns (delivered index, accepted index) pairs, indices into gap and span."""
+    rows, columns = len(gap), len(span)
+    if rows == 0 or columns == 0:
+        return []
+    if rows * columns > ALIGN_CELLS:
+        return [(index, index) for index in range(min(rows, columns))]
+    distance = [[bin(int(word) ^ int(other)).count("1") for other in span] for word in gap]
+
+    # fewest unpaired or wrong words, then fewest bits, for the first r delivered and c accepted words
+    cost = [[(row + column, 0) for column in range(columns + 1)] for row in range(rows + 1)]
+    move = [[0] * (columns + 1) for _ in range(rows + 1)]
+    for row in range(1, rows + 1):
+        move[row][0] = 1
+    for column in range(1, columns + 1):
+        move[0][column] = 2
+    for row in range(1, rows + 1):
+        for column in range(1, columns + 1):
+            paired = cost[row - 1][column - 1]
+            flipped = distance[row - 1][column - 1]
+            paired = (paired[0] + (flipped > 0), paired[1] + flipped)
+            extra = cost[row - 1][column]
+            extra = (extra[0] + 1, extra[1])
+            missing = cost[row][column - 1]
+            missing = (missing[0] + 1, missing[1])
+            cost[row][column], move[row][column] = min((paired, 0), (extra, 1), (missing, 2))
+    pairs, row, column = [], rows, columns
+    while row > 0 or column > 0:
+        step = move[row][column]
+        if step == 0:
+            pairs.append((row - 1, column - 1))
+            row, column = row - 1, column - 1
+        elif step == 1:
+            row -= 1
+        else:
+            column -= 1
+    return pairs[::-1]
+
+
+def compare_streams(accepted, delivered, cut):
+    """Compare the words delivered at the RX with the words accepted at the TX, one for one.
+
+    Placed delivered words (place_words) are paired with their place. The unplaced words
+    between two placed ones are paired with the accepted words between their places, or, where
+    the stream went back, with the words that follow the last place (pair_gap). A delivered
+    word paired with an accepted word is compared bit by bit, and it is wrong if it differs. A
+    delivered word placed before the next expected place is repeated, and so is an unplaced
+    one that equals one of the REPEAT_REACH accepted words before that place; such words are
+    not paired. Any other unpaired delivered word is extra. An accepted word before the cut that was never delivered is
+    dropped, and one from the cut on that was not delivered is still in flight."""
+    accepted = np.asarray(accepted, dtype=np.int64)
+    delivered = np.asarray(delivered, dtype=np.int64)
+    if accepted.ndim != 1 or delivered.ndim != 1 or accepted.size == 0:
+        raise ValueError("give the accepted and the delivered words as 1-D arrays, at least one accepted")
+    for words in (accepted, delivered):
+        if np.any((words < 0) | (words > 0xFFFF)):
+            raise ValueError("a word is out of the 16-bit range")
+    if isinstance(cut, bool) or int(cut) != cut or not 0 < cut <= accepted.size:
+        raise ValueError(f"the cut must lie in 1 .. {accepted.size}, got {cut!r}")
+    cut = int(cut)
+
+    placed = place_words(accepted, delivered)
+    arrived = np.zeros(accepted.size, dtype=bool)
+    counts = {"words": 0, "bit_errors": 0, "wrong": 0, "repeated": 0, "extra": 0}
+    events = []
+    expected = 0
+
+    def note(text):
+        if len(events) < 20:
+            events.append(text)
+
+    def take(index, place):
+        nonlocal expected
+        arrived[place] = True
+        counts["words"] += 1
+        flipped = bin(int(delivered[index]) ^ int(accepted[place])).count("1")
+        if flipped:
+            counts["wrong"] += 1
+            counts["bit_errors"] += flipped
+            note(f"delivered word {index} is {delivered[index]:04x}, accepted word {place} {accepted[place]:04x}")
+        if place > expected:
+            note(f"accepted words {expected} to {place - 1} skipped before delivered word {index}")
+        expected = max(expected, place + 1)
+
+    def repeat_of(index, before):
+        earlier = [place for place in range(before - 1, max(-1, before - 1 - REPEAT_REACH), -1)
+                   if accepted[place] == delivered[index]]
+        if not earlier:
+            return -1
+        return next((place for place in earlier if not arrived[place]), earlier[0])
+
+    def unpaired(index, before):
+        place = repeat_of(index, before)
+        if place >= 0:
+            arrived[place] = True
+            counts["repeated"] += 1
+            note(f"delivered word {index} ({delivered[index]:04x}) repeats accepted word {place}")
+        else:
+            counts["extra"] += 1
+            note(f"delivered word {index} ({delivered[index]:04x}) was never accepted")
+
+    index = 0
+    while index < delivered.size:
+        place = int(placed[index])
+        if place >= expected:
+            take(index, place)
+            index += 1
+            continue
+        if place >= 0:
+            arrived[place] = True
+            counts["repeated"] += 1
+            note(f"delivered word {index} repeats accepted word {place}")
+            index += 1
+            continue
+
+        # take out the repeats of a run of unplaced words, and pair the rest
+        end = index
+        while end < delivered.size and placed[end] < 0:
+            end += 1
+        start = expected
+        repeats = {offset for offset in range(end - index) if repeat_of(index + offset, start) >= 0}
+        rest = [offset for offset in range(end - index) if offset not in repeats]
+        following = int(placed[end]) if end < delivered.size else -1
+        last = following if following >= start else min(accepted.size, start + len(rest))
+        gap = delivered[[index + offset for offset in rest]]
+        pairs = {rest[row]: column for row, column in pair_gap(gap, accepted[start:last])}
+        for offset in range(end - index):
+            if offset in pairs:
+                take(index + offset, start + pairs[offset])
+            else:
+                unpaired(index + offset, start if offset in repeats else expected)
+        index = end
+
+    dropped = int(np.count_nonzero(~arrived[:cut]))
+    if dropped:
+        first = int(np.flatnonzero(~arrived[:cut])[0])
+        note(f"{dropped} accepted words before the cut never delivered, the first {first}")
+    return {"words": counts["words"], "bits": WORD_BITS * counts["words"], "bit_errors": counts["bit_errors"],
+            "word_errors": counts["wrong"], "dropped": dropped, "repeated": counts["repeated"],
+            "extra": counts["extra"], "in_flight": int(np.count_nonzero(~arrived[cut:])), "cut": cut,
+            "delivered": int(delivered.size), "events": events}
+
+
+def framing_overhead(first_clock, kinds, sent_clocks, cut, dropped):
+    """Word clocks of the TX from the first SOP to the run's last accepted word (word cut - 1),
+    split by slot: payload, headers (CONTINUE), session starts (lead and SOP), and re-centring
+    bursts (END and every slot outside a session). Payload delivered is the payload less the
+    words dropped. Also the span of each burst, from END to the next payload word."""
+    sent_clocks = np.asarray(sent_clocks, dtype=np.int64)
+    if not 0 < cut <= sent_clocks.size:
+        raise ValueError(f"the cut must lie in 1 .. {sent_clocks.size}, got {cut}")
+    if not 0 <= dropped <= cut:
+        raise ValueError(f"{dropped} words dropped of {cut}")
+    slots = np.frombuffer(kinds.encode(), dtype="S1")
+    if slots.size == 0 or not set(kinds) <= set(SLOT_KINDS):
+        raise ValueError("the framing record is empty or holds an unknown slot")
+    payload_clocks = first_clock + np.flatnonzero(slots == b"P")
+    if not np.array_equal(payload_clocks, sent_clocks):
+        raise ValueError("the payload slots of the framing record are not the word clocks of the words accepted")
+    starts = np.flatnonzero(slots == b"S")
+    if starts.size == 0:
+        raise ValueError("the framing record holds no SOP")
+    begin = int(starts[0])
+    end = int(sent_clocks[cut - 1] - first_clock)
+    if end < begin:
+        raise ValueError("the run's last word precedes the first SOP")
+    window = slots[begin:end + 1]
+    count = {kind: int(np.count_nonzero(window == kind.encode())) for kind in SLOT_KINDS}
+    if count["P"] != cut:
+        raise ValueError(f"{count['P']} payload slots from the first SOP to word {cut - 1}, expected {cut}")
+    payload_at = np.flatnonzero(window == b"P")
+    spans = [int(payload_at[np.searchsorted(payload_at, at)] - at) for at in np.flatnonzero(window == b"E")]
+    total = int(window.size)
+    result = {"word_clocks": total, "payload": count["P"], "delivered": count["P"] - dropped,
+              "headers": count["H"], "starts": count["L"] + count["S"], "bursts": count["E"] + count["-"],
+              "ends": count["E"], "sessions": count["S"], "spans": spans,
+              "span_mean": float(np.mean(spans)) if spans else 0.0, "span_most": max(spans) if spans else 0}
+    for name in ("delivered", "headers", "starts", "bursts"):
+        result[f"{name}_share"] = result[name] / total
+    result["dropped_share"] = dropped / total
+    return result
+
+
+def designed_overhead(block_words, lead_words, interval):
+    """Share of word clocks that framing takes by design: one header a block, and the lead and
+    SOP once a session, with a session every interval word clocks."""
+    if block_words < 2 or lead_words < 1 or interval < 1:
+        raise ValueError("the block, the lead and the interval must be positive")
+    headers = 1 / block_words
+    starts = (lead_words + 1) / interval
+    return {"headers_share": headers, "start_words": lead_words + 1, "starts_share": starts,
+            "share": headers + starts}
+
+
+def judge(figures, compared, overhead, interval):
+    """Reasons why a corner's run fails: words dropped, repeated or added, a loss of framing,
+    too few bursts, framing counts that disagree, or a run that did not end in a payload session."""
+    reasons = []
+    for name, what in (("dropped", "dropped"), ("repeated", "repeated"), ("extra", "delivered but never accepted")):
+        if compared[name]:
+            reasons.append(f"{compared[name]} payload word{'s' if compared[name] != 1 else ''} {what}")
+    if figures["loss_register"] or figures["losses_seen"]:
+        reasons.append(f"{figures['loss_register']:.0f} losses of framing in register 0 "
+                       f"({figures['losses_seen']:.0f} seen)")
+    fewest = overhead["word_clocks"] // (2 * interval)
+    if figures["bursts"] < max(1, fewest):
+        reasons.append(f"{figures['bursts']:.0f} re-centring bursts over {overhead['word_clocks']} word clocks, "
+                       f"fewer than {max(1, fewest)}")
+    if figures["recentre_interval"] != interval:
+        reasons.append(f"the re-centring interval reads {figures['recentre_interval']:.0f}, not {interval}")
+    sessions = figures["bursts"] + 1 + figures["loss_register"]
+    if not (figures["end_words"] == figures["bursts"] and figures["tx_sessions"] == figures["rx_sessions"] == sessions):
+        reasons.append(f"{figures['bursts']:.0f} bursts, {figures['end_words']:.0f} END words sent, "
+                       f"{figures['tx_sessions']:.0f} sessions sent and {figures['rx_sessions']:.0f} taken")
+    if figures["final_state"] != STATE_DONE or figures["final_step"] != STEP_SESSION:
+        reasons.append(f"the RX ended in state {figures['final_state']:.0f} step {figures['final_step']:.0f}, "
+                       "not in a payload session")
+    return reasons
 
 
 def poisson_cdf(errors, mean):
@@ -355,7 +620,7 @@ def simulate(image, arguments, log_path, corner):
     return text, usage.ru_utime + usage.ru_stime
 
 
-def corner_run(corner, image, folder, bits, noise_mv, jitter_ps, seed):
+def corner_run(corner, image, folder, bits, noise_mv, jitter_ps, seed, interval):
     """Block runs, fit, training from cold and the PRBS31 payload at one corner."""
     started = time.time()
     run = deck.setting(corner, folder / corner)
@@ -364,39 +629,48 @@ def corner_run(corner, image, folder, bits, noise_mv, jitter_ps, seed):
     measured = blocks.run(run, draw, jobs=DECKS)
     fit.parameters(measured, run.folder / "blocks.npz", run.folder / "model.params")
 
-    # Train from cold, then send PRBS31 payload
+    # Train from cold, then send PRBS31 payload with re-centring bursts
     words = -(-bits // WORD_BITS)
     prefix = run.folder / "prbs31"
     plusargs = dict(lane.bench_timing(measured), out=prefix, words=words,
                     progress_words=PROGRESS_BITS // WORD_BITS, slicer_noise_mv=noise_mv, jitter_ps=jitter_ps,
-                    noise_seed=seed, scan_reach_ps=SCAN_REACH_PS, scan_step_ps=SCAN_STEP_PS, scan_every=SCAN_EVERY)
+                    noise_seed=seed, scan_reach_ps=SCAN_REACH_PS, scan_step_ps=SCAN_STEP_PS, scan_every=SCAN_EVERY,
+                    recentre_interval=interval, drain_words=DRAIN_WORDS, resume_limit=RESUME_LIMIT)
     arguments = [f"+params={run.folder / 'model.params'}"] + [f"+{key}={value}" for key, value in plusargs.items()]
     print(f"{BENCH}: {corner}: training from cold, then {words * WORD_BITS} bits of PRBS31 payload with "
-          f"{noise_mv:g} mV rms slicer noise and {jitter_ps:g} ps rms jitter", flush=True)
+          f"{noise_mv:g} mV rms slicer noise and {jitter_ps:g} ps rms jitter, re-centring every {interval} "
+          f"word clocks", flush=True)
     log, cpu = simulate(image, arguments, run.folder / "prbs31.log", corner)
 
     # Read the run and check it end to end
     try:
         figures, instants, scans = read_log(log)
-        sent = read_words(f"{prefix}.sent")
-        slots = read_slots(f"{prefix}.received")
+        if figures["train_done"] != 1:
+            fail(f"{corner}: training did not finish; see {run.folder / 'prbs31.log'}")
+        sent_clocks, sent = read_words(f"{prefix}.sent")
+        _, delivered = read_words(f"{prefix}.received")
+        first_clock, kinds = read_framing(f"{prefix}.framing")
+        block_words, _ = read_package()
         check_prbs31(sent)
-        compared = compare_payload(sent, slots)
+        for name, count in (("words_accepted", sent.size), ("words_delivered", delivered.size)):
+            if figures[name] != count:
+                raise ValueError(f"the testbench counts {name} {figures[name]:g}, its file {count}")
+        cut = int(figures["words_cut"])
+        print(f"{BENCH}: {corner}: pairing {delivered.size} delivered words with {sent.size} accepted", flush=True)
+        compared = compare_streams(sent, delivered, cut)
+        overhead = framing_overhead(first_clock, kinds, sent_clocks, cut, compared["dropped"])
     except (OSError, ValueError) as error:
         fail(f"{corner}: {error}")
-    if figures["train_done"] != 1:
-        fail(f"{corner}: training did not finish; see {run.folder / 'prbs31.log'}")
-    checks = {"final_state": STATE_DONE, "keystream_starts": 1, "payload_segments": 1, "words_early": 0,
-              "noise_mv": noise_mv, "jitter_ps": jitter_ps, "noise_seed": seed}
-    for name, expected in checks.items():
+    for name, expected in {"noise_mv": noise_mv, "jitter_ps": jitter_ps, "noise_seed": seed}.items():
         if abs(figures[name] - expected) > 1e-6:
             fail(f"{corner}: {name} is {figures[name]:g}, expected {expected:g}")
-    for name, key in (("bits_compared", "bits"), ("bit_errors", "bit_errors"), ("word_errors", "word_errors"),
-                      ("words_skipped", "dropped")):
-        if figures[name] != compared[key]:
-            fail(f"{corner}: the testbench counts {name} {figures[name]:g}, the files {compared[key]}")
     if compared["bits"] < bits:
         fail(f"{corner}: only {compared['bits']} bits compared")
+    for event in compared["events"]:
+        print(f"{BENCH}: {corner}: {event}", flush=True)
+    reasons = judge(figures, compared, overhead, interval)
+    for reason in reasons:
+        print(f"{BENCH}: {corner}: FAIL: {reason}", flush=True)
 
     # Eye and estimate of each slicer
     slicers = {}
@@ -407,13 +681,21 @@ def corner_run(corner, image, folder, bits, noise_mv, jitter_ps, seed):
                                                  jitter_ps), side=side)
         except ValueError as error:
             fail(f"{corner}: slicer {side.upper()}: {error}")
-    result = {"corner": corner, "figures": figures, "compared": compared, "slicers": slicers,
+    result = {"corner": corner, "figures": figures, "compared": compared, "overhead": overhead,
+              "reasons": reasons, "slicers": slicers, "block_words": block_words,
               "bound": rate_bound(compared["bit_errors"], compared["bits"]),
               "worst": worst(slicers.values(), "log10_rate"),
               "blocks_cpu": float(measured["cpu_seconds_total"]), "run_cpu": cpu,
               "wall": time.time() - started}
-    print(f"{BENCH}: {corner}: {compared['bits']} bits compared, {compared['bit_errors']} errors, bound "
-          f"{result['bound']:.2e}, estimate 1e{result['worst']['log10_rate']:.0f} (model)", flush=True)
+    print(f"{BENCH}: {corner}: {compared['bits']} bits compared, {compared['bit_errors']} bit errors, "
+          f"{compared['dropped']} words dropped, {compared['repeated']} repeated, {compared['word_errors']} wrong, "
+          f"{compared['extra']} extra, {figures['bursts']:.0f} bursts, {overhead['delivered_share']:.2%} of the "
+          f"word clocks delivered payload, bound {result['bound']:.2e}, estimate "
+          f"1e{result['worst']['log10_rate']:.0f} (model)", flush=True)
+    for name, value in (("words_dropped", compared["dropped"]), ("words_repeated", compared["repeated"]),
+                        ("words_wrong", compared["word_errors"]), ("words_extra", compared["extra"]),
+                        ("losses_of_framing", int(figures["loss_register"])), ("bursts", int(figures["bursts"]))):
+        print(f"{name}_{corner} = {value}", flush=True)
     return result
 
 
@@ -423,17 +705,47 @@ def pair(slicers, key, form):
     return f"{format(slicers['a'][key], form)} / {format(slicers['b'][key], form)}"
 
 
-def report(results, origin, noise_mv, jitter_ps, seed, target_q):
+def percent(share):
+    return f"{100 * share:.2f}%"
+
+
+def verdict(results):
+    """A plain statement of whether the run passed, with every corner's reasons when not."""
+    failed = [result for result in results if result["reasons"]]
+    if not failed:
+        return ("The run passed. At every corner no payload word was dropped, repeated or delivered without being "
+                "accepted, register 0 counted no loss of framing, and every re-centring burst ended with the RX back "
+                "in a payload session.")
+    parts = []
+    for result in failed:
+        reasons = result["reasons"]
+        listed = reasons[0] if len(reasons) == 1 else ", ".join(reasons[:-1]) + " and " + reasons[-1]
+        parts.append(f"At {result['corner']}, {listed}.")
+    return "**The run failed.** " + " ".join(parts) + " `make prbs31` exits with an error."
+
+
+def report(results, origin, settings, target_q):
     corners = [result["corner"] for result in results]
+    noise_mv, jitter_ps, seed, interval = (settings[key] for key in ("noise_mv", "jitter_ps", "seed", "interval"))
+    block_words, lead_words = settings["block_words"], settings["lead_words"]
+    design = designed_overhead(block_words, lead_words, interval)
     rows = [
+        ("payload words accepted by the TX in the run", lambda r: f"{r['compared']['cut']:,}"),
+        ("payload words compared (the run's, and later ones delivered before the end)",
+         lambda r: f"{r['compared']['words']:,}"),
+        ("words dropped", lambda r: f"{r['compared']['dropped']}"),
+        ("words repeated", lambda r: f"{r['compared']['repeated']}"),
+        ("words wrong", lambda r: f"{r['compared']['word_errors']}"),
+        ("words delivered but never accepted (extra)", lambda r: f"{r['compared']['extra']}"),
         ("bits compared", lambda r: f"{r['compared']['bits']:,}"),
         ("bit errors", lambda r: f"{r['compared']['bit_errors']}"),
-        ("payload words dropped by the RX as the alignment word", lambda r: f"{r['compared']['dropped']}"),
         ("95% upper bound on the error rate from the bits compared", lambda r: f"{r['bound']:.2e}"),
+        ("losses of framing (register 0)", lambda r: f"{r['figures']['loss_register']:.0f}"),
+        ("re-centring bursts made", lambda r: f"{r['figures']['bursts']:.0f}"),
+        ("delay code after training / at the end",
+         lambda r: f"{r['figures']['delay_code']:.0f} / {r['figures']['final_delay']:.0f}"),
         ("training from cold (word clocks)", lambda r: f"{r['figures']['train_word_clocks']:.0f}"),
-        ("trims A / B, delay code",
-         lambda r: f"{r['figures']['trim_a_code']:.0f} / {r['figures']['trim_b_code']:.0f}, "
-                   f"{r['figures']['delay_code']:.0f}"),
+        ("trims A / B", lambda r: f"{r['figures']['trim_a_code']:.0f} / {r['figures']['trim_b_code']:.0f}"),
         ("eye height at the sampling instant, A / B (mV)", lambda r: pair(r["slicers"], "height_mv", ".1f")),
         ("eye width, A / B (UI)", lambda r: pair(r["slicers"], "width_ui", ".3f")),
         ("margin from the threshold at the instant, A / B (mV)",
@@ -451,17 +763,35 @@ def report(results, origin, noise_mv, jitter_ps, seed, target_q):
          lambda r: f"{min(s['timing_margin_ps'] for s in r['slicers'].values()) / target_q:.2f}"),
         ("CPU time, block runs / PRBS31 run (s)", lambda r: f"{r['blocks_cpu']:.0f} / {r['run_cpu']:.0f}"),
     ]
+    framing_rows = [
+        ("word clocks from the first SOP to the run's last word", lambda o: f"{o['word_clocks']:,}"),
+        ("payload words delivered", lambda o: percent(o["delivered_share"])),
+        ("lost to headers", lambda o: percent(o["headers_share"])),
+        ("lost to session starts (lead and SOP)", lambda o: percent(o["starts_share"])),
+        ("lost to re-centring bursts (END and the slots outside a session)", lambda o: percent(o["bursts_share"])),
+        ("END words / sessions in the span", lambda o: f"{o['ends']} / {o['sessions']}"),
+        ("word clocks from END to the next payload word, mean / most",
+         lambda o: f"{o['span_mean']:.1f} / {o['span_most']}" if o["spans"] else "none"),
+    ]
+    if any(result["overhead"]["dropped_share"] for result in results):
+        framing_rows.insert(5, ("lost to words dropped", lambda o: percent(o["dropped_share"])))
     scanned = min(int(r["figures"][f"scanned_{side}"]) for r in results for side in "ab")
     decided = min(int(r["figures"][f"decisions_{side}"]) for r in results for side in "ab")
-    dropped = sum(r["compared"]["dropped"] for r in results)
     errors = sum(r["compared"]["bit_errors"] for r in results)
+    words = max(r["compared"]["words"] for r in results)
+    interval_source = ("the interval that the datasheet's timing budget sets" if interval == INTERVAL else
+                       f"where the datasheet's timing budget sets {INTERVAL:,}")
+    header = "| Figure | " + " | ".join(corners) + " |"
+    rule = "|---" * (len(corners) + 1) + "|"
     lines = ["# PRBS31 payload on the model", "",
-             "The RTL of both dies trains from cold on the model fitted at each corner, and the TX controller then "
-             "carries PRBS31 (x^31 + x^28 + 1 from all ones, bit 0 of a word first) as payload through its "
-             "additive scrambler. Every word that the RX descrambles is compared with the word sent at the same "
-             "keystream position. The block runs, the fit and the bench timing are those of the model bench "
-             "(`benches/lane.py --model`). Every figure below comes from the model, and the error rates are model "
-             "estimates, not measurements of the transistor lane.", "",
+             "The RTL of both dies trains from cold on the model fitted at each corner. The bench then sets the "
+             f"re-centring interval (register 10) to {interval:,} word clocks, {interval_source}, and the TX carries "
+             "PRBS31 (x^31 + x^28 + 1 from all ones, bit 0 of a word first) as framed payload through its additive "
+             f"scrambler until the RX has delivered {settings['words']:,} words. Every word accepted at the TX and "
+             "every word delivered at the RX is compared one for one. The block runs, the fit and the bench timing "
+             "are those of the model bench (`benches/lane.py --model`). Every figure below comes from the model, and "
+             "the error rates are model estimates, not measurements of the transistor lane.", "",
+             verdict(results), "",
              "The model adds noise and jitter that are assumed, not simulated. Each slicer decision sees "
              f"{noise_mv:g} mV rms of Gaussian input-referred noise at the slicer input, and each sampling instant "
              f"{jitter_ps:g} ps rms of Gaussian random jitter, both drawn from seed {seed} and present from the "
@@ -469,32 +799,69 @@ def report(results, origin, noise_mv, jitter_ps, seed, target_q):
              "slicers or the clock path has been run, so both values stand in for one. The jitter stands for the "
              "part of the RX clock path's jitter that the forwarded clock does not share with the data. Crosstalk "
              "from the neighbouring pairs, jitter at the transmitter and supply noise are not modelled.", "",
-             "| Figure | " + " | ".join(corners) + " |", "|---" * (len(corners) + 1) + "|"]
+             header, rule]
     lines += [f"| {name} | " + " | ".join(form(result) for result in results) + " |" for name, form in rows]
-    lines += ["",
+    lines += ["", "## Payload words", "",
+              "A word is accepted when `tx_ready` is high at the TX's word clock, and delivered when "
+              "`payload_valid` is high at the RX's. Two consecutive PRBS31 words hold 32 bits, and every 31 bits "
+              "of PRBS31 occur once in its period of 2^31 - 1 bits, so a delivered word that matches two "
+              "consecutive accepted words together with the word before or after it has exactly one place in the "
+              "accepted stream. A delivered word without such a place (a wrong word or its neighbour) is paired "
+              "with the accepted words between the places of the words around it, by the fewest words left "
+              "unpaired or paired wrong, and then the fewest bits in error. The two streams are never assumed to "
+              "stay aligned after a fault.", "",
+              "| Count | Delivered or accepted word |", "|---|---|",
+              "| dropped | accepted in the run and never delivered |",
+              "| repeated | delivered with a place before the word expected next (delivered twice, or late and out "
+              f"of order), or without a place and equal to one of the {REPEAT_REACH} accepted words before the word "
+              "expected next |",
+              "| wrong | paired with an accepted word that it differs from, with its bits in error counted |",
+              "| extra | delivered, and neither paired nor repeated |", "",
+              f"The reach of {REPEAT_REACH} words covers the RX pipeline several times over. A wrong word can fall "
+              "on one of those words by chance, about once in a thousand wrong words, and is then counted as "
+              "repeated.", "",
+              f"The run's words are those accepted by the time the RX has delivered {settings['words']:,}. The run "
+              f"then goes on for at least {DRAIN_WORDS} word clocks, several times the pipeline's depth, and until "
+              "the RX is back in a payload session, so a word of the run that has not arrived by then counts as "
+              "dropped. Words accepted after the run's last are compared when they arrive before the end. The bench "
+              "fails when a word is dropped, repeated or extra, on a loss of framing, with fewer than one burst in "
+              "two intervals, when the bursts, END words and sessions do not agree, and when the RX does not end "
+              "in a payload session. A wrong word shows as bit errors, which enter the bound in the table.", ""]
+    lines += ["## Framing overhead", "",
+              f"Each block of {block_words} words starts with a header, so by design payload takes "
+              f"{block_words - 1} of every {block_words} word clocks of a session ({percent(design['headers_share'])} "
+              f"overhead). Each session starts with the lead of {lead_words} alignment words and SOP, "
+              f"{design['start_words']} word clocks, which is {percent(design['starts_share'])} with a session every "
+              f"{interval:,} word clocks, so the framing takes {percent(design['share'])} by design. Re-centring "
+              "bursts come on top, and the design does not fix their length.", "",
+              "The measured overhead counts the TX's slots from the first SOP to the word clock of the run's last "
+              "accepted word. A burst's share holds its END and every word clock outside a payload session, and "
+              "the lead, SOP and header that follow it count as a session start and a header. The span from END to "
+              "the next payload word holds all of these.", "",
+              header, rule]
+    lines += [f"| {name} | " + " | ".join(form(result["overhead"]) for result in results) + " |"
+              for name, form in framing_rows]
+    lines += ["", "## Eye and error-rate estimate", "",
               f"The eye height and the margin from the threshold are taken at the nominal sampling instant (clock "
-              f"edge plus the slicer's aperture) on the noiseless slicer input, over every decision of the run (at "
-              f"least {decided:,} a slicer). Each decision is labelled by the noiseless side of its slicer's "
-              f"threshold, which is the sent bit while the eye is open. The width and the timing margins come "
-              f"from a scan of ±{SCAN_REACH_PS:g} ps in {SCAN_STEP_PS:g} ps steps around one decision in "
-              f"{SCAN_EVERY} of each slicer (at least {scanned:,}), with the crossings placed by linear "
-              f"interpolation between steps.", "",
+              f"edge plus the slicer's aperture) on the noiseless slicer input, over every decision made in DONE at "
+              f"the calibrated trims (at least {decided:,} a slicer). The decisions of a re-centring burst are left "
+              f"out, because its probes move the trims and the delay code onto the eye's edges on purpose. Each "
+              f"decision is labelled by the noiseless side of its slicer's threshold, which is the sent bit while the "
+              f"eye is open. The width and the timing margins come from a scan of ±{SCAN_REACH_PS:g} ps in "
+              f"{SCAN_STEP_PS:g} ps steps around one decision in {SCAN_EVERY} of each slicer (at least {scanned:,}), "
+              f"with the crossings placed by linear interpolation between steps.", "",
               "The estimate takes the worst pattern of the run as present at every bit. The voltage margin against "
               "the noise and the timing margin against the jitter each give a Q, and the estimate is the sum of "
               "their two Gaussian tails, so it ignores how noise and jitter combine near the eye's corners. "
               f"At {TARGET_RATE:.0e} the tail is at Q = {target_q:.2f}, and the last rows give the noise or the "
               "jitter that alone would bring the worse slicer there.", ""]
     if errors == 0:
-        lines += [f"No bit error was found at any corner. From the bits compared alone, the error rate lies below "
-                  f"the bound in the table with {CONFIDENCE:.0%} confidence, which says nothing about rates near "
-                  f"{TARGET_RATE:.0e}.", ""]
+        lines += [f"No bit error was found at any corner in up to {words:,} words. From the bits compared alone, "
+                  f"the error rate lies below the bound in the table with {CONFIDENCE:.0%} confidence, which says "
+                  f"nothing about rates near {TARGET_RATE:.0e}.", ""]
     else:
         lines += [f"The run found {errors} bit errors over the corners, so the eye and the estimate above do not "
                   "describe the errors seen; read the run's log before using them.", ""]
-    if dropped:
-        lines += [f"Over the corners, {dropped} payload words scrambled to the alignment word (0xED14) at the "
-                  "trained slip, and the RX drops such a word without passing it on. They are counted apart and "
-                  "not compared.", ""]
     lines += ["## Run", "",
               "This file and `doc/results/prbs31.csv` were written by `benches/prbs31.py` at the end of the run "
               "below. Run `make prbs31` to repeat it. Each corner's block runs, parameters, log and word files are "
@@ -505,20 +872,40 @@ def report(results, origin, noise_mv, jitter_ps, seed, target_q):
               f"| commit | {origin['commit']} |",
               f"| tree | {origin['state']} |",
               f"| block decks at once | {DECKS} |",
-              f"| CPU time of the whole run (s) | {origin['cpu']:.0f} |", ""]
+              f"| CPU time of the whole run (s) | {origin['cpu']:.0f} |",
+              f"| wall time of the whole run (s) | {origin['wall']:.0f} |", ""]
     return "\n".join(lines)
 
 
-def table_rows(results, noise_mv, jitter_ps, seed):
+def table_rows(results, settings):
     rows = []
+    design = designed_overhead(settings["block_words"], settings["lead_words"], settings["interval"])
     for result in results:
-        corner, compared = result["corner"], result["compared"]
-        common = [("noise_mv_rms", noise_mv), ("jitter_ps_rms", jitter_ps), ("noise_seed", seed),
+        corner, compared, overhead = result["corner"], result["compared"], result["overhead"]
+        common = [("noise_mv_rms", settings["noise_mv"]), ("jitter_ps_rms", settings["jitter_ps"]),
+                  ("noise_seed", settings["seed"]), ("recentre_interval", settings["interval"]),
+                  ("words_accepted_in_run", compared["cut"]), ("words_compared", compared["words"]),
+                  ("words_dropped", compared["dropped"]), ("words_repeated", compared["repeated"]),
+                  ("words_wrong", compared["word_errors"]), ("words_extra", compared["extra"]),
+                  ("words_in_flight_at_end", compared["in_flight"]),
                   ("bits_compared", compared["bits"]), ("bit_errors", compared["bit_errors"]),
-                  ("word_errors", compared["word_errors"]), ("words_dropped", compared["dropped"]),
                   ("rate_bound_95", f"{result['bound']:.4e}"),
+                  ("losses_of_framing", int(result["figures"]["loss_register"])),
+                  ("bursts", int(result["figures"]["bursts"])),
+                  ("sessions", int(result["figures"]["rx_sessions"])),
                   ("train_word_clocks", int(result["figures"]["train_word_clocks"])),
                   ("delay_code", int(result["figures"]["delay_code"])),
+                  ("delay_code_at_end", int(result["figures"]["final_delay"])),
+                  ("overhead_designed_headers", f"{design['headers_share']:.6f}"),
+                  ("overhead_designed_session_starts", f"{design['starts_share']:.6f}"),
+                  ("framing_word_clocks", overhead["word_clocks"]),
+                  ("payload_delivered_share", f"{overhead['delivered_share']:.6f}"),
+                  ("headers_share", f"{overhead['headers_share']:.6f}"),
+                  ("session_starts_share", f"{overhead['starts_share']:.6f}"),
+                  ("bursts_share", f"{overhead['bursts_share']:.6f}"),
+                  ("dropped_share", f"{overhead['dropped_share']:.6f}"),
+                  ("burst_span_mean", f"{overhead['span_mean']:.2f}"), ("burst_span_most", overhead["span_most"]),
+                  ("passed", 0 if result["reasons"] else 1),
                   ("blocks_cpu_s", round(result["blocks_cpu"], 1)), ("run_cpu_s", round(result["run_cpu"], 1))]
         rows += [(corner, "", name, value) for name, value in common]
         for side, slicer in result["slicers"].items():
@@ -530,12 +917,15 @@ def table_rows(results, noise_mv, jitter_ps, seed):
 
 def main():
     parser = argparse.ArgumentParser(description="PRBS31 payload over the model trained from cold at each corner, "
-                                                 "with an error-rate estimate from assumed noise and jitter.")
+                                                 "with re-centring bursts, a one-for-one word comparison, the "
+                                                 "framing overhead and an error-rate estimate from assumed noise "
+                                                 "and jitter.")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--bits", type=int, default=BITS)
     parser.add_argument("--noise-mv", type=float, default=NOISE_MV, help="slicer noise at its input (mV rms)")
     parser.add_argument("--jitter-ps", type=float, default=JITTER_PS, help="sampling instant jitter (ps rms)")
     parser.add_argument("--seed", type=int, default=NOISE_SEED)
+    parser.add_argument("--interval", type=int, default=INTERVAL, help="re-centring interval (word clocks)")
     parser.add_argument("--folder", default=str(ROOT / "build" / "prbs31"))
     parser.add_argument("--results", default=str(ROOT / "doc" / "results" / "prbs31"),
                         help="path of the results without its .md and .csv suffixes")
@@ -545,11 +935,20 @@ def main():
     corners = [name for name in args.corners.split(",") if name]
     if not corners or args.bits < WORD_BITS or args.noise_mv <= 0 or args.jitter_ps <= 0:
         fail("give at least one corner, at least one word of bits and a positive noise and jitter")
+    if not 0 < args.interval <= 0xFFFF:
+        fail("the re-centring interval must lie in 1 .. 65535 word clocks")
     for tool in ("iverilog", "vvp", "ngspice"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not installed")
-    print(f"{BENCH}: {args.bits} bits at {', '.join(corners)}, tree at {origin['commit']} ({origin['state']})",
-          flush=True)
+    try:
+        block_words, lead_words = read_package()
+    except (OSError, ValueError) as error:
+        fail(str(error))
+    settings = {"noise_mv": args.noise_mv, "jitter_ps": args.jitter_ps, "seed": args.seed,
+                "interval": args.interval, "block_words": block_words, "lead_words": lead_words,
+                "words": -(-args.bits // WORD_BITS)}
+    print(f"{BENCH}: {args.bits} bits at {', '.join(corners)}, re-centring every {args.interval} word clocks, "
+          f"tree at {origin['commit']} ({origin['state']})", flush=True)
 
     # Compile once, run each corner in turn
     folder = Path(args.folder).resolve()
@@ -558,30 +957,39 @@ def main():
         image = train.compile_testbench(folder, "prbs31_tb")
     except RuntimeError as error:
         fail(str(error))
-    results = [corner_run(corner, image, folder, args.bits, args.noise_mv, args.jitter_ps, args.seed)
+    results = [corner_run(corner, image, folder, args.bits, args.noise_mv, args.jitter_ps, args.seed, args.interval)
                for corner in corners]
 
-    # Write the results
+    # Write the results, failed or not
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     origin["cpu"] = sum(item.ru_utime + item.ru_stime for item in usage)
+    origin["wall"] = time.time() - started
     target_q = inverse_tail(TARGET_RATE)
     results_path = Path(args.results)
     results_path.parent.mkdir(parents=True, exist_ok=True)
-    results_path.with_suffix(".md").write_text(report(results, origin, args.noise_mv, args.jitter_ps, args.seed,
-                                                      target_q))
+    results_path.with_suffix(".md").write_text(report(results, origin, settings, target_q))
     with open(results_path.with_suffix(".csv"), "w", newline="") as handle:
         handle.write(f"# Written by benches/prbs31.py (make prbs31) on {origin['date']}, from the tree at commit "
                      f"{origin['commit']}, {origin['state']}. Command: {origin['command']}. Model estimates.\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "slicer", "figure", "value"])
-        writer.writerows(table_rows(results, args.noise_mv, args.jitter_ps, args.seed))
+        writer.writerows(table_rows(results, settings))
 
     print(f"{BENCH}: wrote {results_path.with_suffix('.md')} and {results_path.with_suffix('.csv')}", flush=True)
-    print(f"{BENCH}: done in {time.time() - started:.0f} s wall", flush=True)
+    print(f"{BENCH}: done in {origin['wall']:.0f} s wall", flush=True)
     print(f"bits_compared = {min(result['compared']['bits'] for result in results)}")
     print(f"bit_errors = {sum(result['compared']['bit_errors'] for result in results)}")
+    for name in ("dropped", "repeated", "extra"):
+        print(f"words_{name} = {sum(result['compared'][name] for result in results)}")
+    print(f"words_wrong = {sum(result['compared']['word_errors'] for result in results)}")
+    print(f"losses_of_framing = {sum(int(result['figures']['loss_register']) for result in results)}")
+    print(f"bursts = {sum(int(result['figures']['bursts']) for result in results)}")
+    print(f"payload_share_lowest = {min(result['overhead']['delivered_share'] for result in results):.6f}")
     print(f"log10_rate_estimate = {max(result['worst']['log10_rate'] for result in results):.1f}")
     print(f"cpu_seconds = {origin['cpu']:.0f}")
+    if any(result["reasons"] for result in results):
+        fail("the run failed: " + "; ".join(f"{result['corner']}: {', '.join(result['reasons'])}"
+                                            for result in results if result["reasons"]))
 
 
 if __name__ == "__main__":

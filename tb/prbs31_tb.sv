@@ -19,21 +19,27 @@ module prbs31_tb;
   real    scan_reach_ps = 40.0;
   real    scan_step_ps = 2.5;
   integer scan_every = 32;
+  integer recentre_interval = 10000;
+  integer drain_words = 128;
+  integer resume_limit = 4096;
 
   logic tck = 0, fck = 0;
   logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
   logic [15:0] payload_in, payload_out, reg_rdata;
   logic tx_ready, payload_valid;
+  logic [3:0]  reg_addr = 4'd0;
+  logic        reg_write = 0;
+  logic [15:0] reg_wdata = 16'h0000;
 
   lane_system system (
     .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
     .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
-    .payload_valid(payload_valid), .reg_addr(4'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
+    .payload_valid(payload_valid), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata));
 
   // Read the set-up
-  integer sent_file, received_file, offsets;
+  integer sent_file, received_file, framing_file, offsets;
   initial begin
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "prbs31_tb: give +params=FILE");
     if (!$value$plusargs("out=%s", prefix)) $fatal(1, "prbs31_tb: give +out=PREFIX");
@@ -49,19 +55,28 @@ module prbs31_tb;
     void'($value$plusargs("scan_reach_ps=%f", scan_reach_ps));
     void'($value$plusargs("scan_step_ps=%f", scan_step_ps));
     void'($value$plusargs("scan_every=%d", scan_every));
+    void'($value$plusargs("recentre_interval=%d", recentre_interval));
+    void'($value$plusargs("drain_words=%d", drain_words));
+    void'($value$plusargs("resume_limit=%d", resume_limit));
     load(parameter_file);
     offsets = 2 * $rtoi(scan_reach_ps / scan_step_ps + 0.5) + 1;
     if (words < 1 || words > MOST_WORDS) $fatal(1, "prbs31_tb: words must lie in 1 .. %0d", MOST_WORDS);
     if (progress_words < 1) $fatal(1, "prbs31_tb: progress_words must be positive");
+    if (recentre_interval < 0 || recentre_interval > 65535) $fatal(1, "prbs31_tb: recentre_interval must fit 16 bits");
+    if (drain_words < 1 || resume_limit < drain_words)
+      $fatal(1, "prbs31_tb: drain_words must be positive and resume_limit at least as large");
     if (scan_step_ps <= 0.0 || scan_every < 1 || offsets > MOST_OFFSETS
         || (offsets / 2) * scan_step_ps != scan_reach_ps || slicer_aperture_ps + scan_reach_ps <= 0.0)
       $fatal(1, "prbs31_tb: the scan's reach must be a whole number of steps, at most %0d offsets",
              MOST_OFFSETS);
     sent_file = $fopen({prefix, ".sent"}, "w");
     received_file = $fopen({prefix, ".received"}, "w");
-    if (sent_file == 0 || received_file == 0) $fatal(1, "prbs31_tb: cannot write %0s.*", prefix);
-    $fwrite(sent_file, "# index word\n");
-    $fwrite(received_file, "# slot valid word\n");
+    framing_file = $fopen({prefix, ".framing"}, "w");
+    if (sent_file == 0 || received_file == 0 || framing_file == 0)
+      $fatal(1, "prbs31_tb: cannot write %0s.*", prefix);
+    $fwrite(sent_file, "# index word_clock word\n");
+    $fwrite(received_file, "# index word_clock word\n");
+    $fwrite(framing_file, "# word_clock slot\n");
   end
 
   // Bench clocks, rising source crossings at start + k * period
@@ -82,9 +97,12 @@ module prbs31_tb;
   initial begin #1; #(tx_logic_reset_ps - 1.0) rst_n_tx = 1; end
   initial begin #1; #(rx_logic_reset_ps - 1.0) rst_n_rx = 1; end
 
-  // Count word clocks from the RX die's reset release
+  // Count word clocks of each die from its logic's reset release. The counts move after
+  // the edge, so that every block on the same edge reads the same count.
   integer word_clocks = 0;
-  always @(posedge system.word_clk_rx) if (rst_n_rx) word_clocks = word_clocks + 1;
+  integer tx_word_clocks = 0;
+  always @(posedge system.word_clk_rx) if (rst_n_rx) word_clocks <= word_clocks + 1;
+  always @(posedge system.word_clk_tx) if (rst_n_tx) tx_word_clocks <= tx_word_clocks + 1;
 
   // PRBS31 source, x^31 + x^28 + 1 from all ones, oldest bit in bit 0 of a word
   logic [30:0] history = '1;
@@ -96,52 +114,91 @@ module prbs31_tb;
   end
   assign payload_in = stream[46:31];
 
-  // Record each word the TX takes and move the source on
+  // Record each word that the TX accepts, and the kind of every TX slot from the first lead
+  // on: L lead, S SOP, H CONTINUE header, E END, P payload, - any other pattern
   logic [15:0] sent_word [0:MOST_WORDS-1];
   integer      sent = 0;
-  integer      segments = 0;
+  integer      tx_sessions = 0;
+  integer      end_words = 0;
+  bit          framing = 0;
   bit          stopped = 0;
-  always @(posedge system.word_clk_tx) if (!stopped) begin
-    if (system.tx_control.framer.phase == system.tx_control.framer.PHASE_SOP)
-      segments = segments + 1;
+  always @(posedge system.word_clk_tx) if (!stopped && rst_n_tx) begin
+    byte kind;
+    if (system.tx_control.framer.phase == system.tx_control.framer.PHASE_LEAD)
+      kind = "L";
+    else if (system.tx_control.framer.phase == system.tx_control.framer.PHASE_SOP)
+      kind = "S";
+    else if (system.tx_control.tx_ready)
+      kind = "P";
+    else if (system.tx_control.framer.ending)
+      kind = "E";
+    else if (system.tx_control.framer.phase == system.tx_control.framer.PHASE_BLOCK)
+      kind = "H";
+    else
+      kind = "-";
+    if (kind == "S")
+      tx_sessions = tx_sessions + 1;
+    if (kind == "E")
+      end_words = end_words + 1;
+    if (kind == "L")
+      framing = 1;
+    if (framing)
+      $fwrite(framing_file, "%0d %c\n", tx_word_clocks, kind);
     if (system.tx_control.tx_ready) begin
-      if (sent < MOST_WORDS) begin
+      if (sent < MOST_WORDS)
         sent_word[sent] = payload_in;
-        $fwrite(sent_file, "%0d %04h\n", sent, payload_in);
-      end
+      $fwrite(sent_file, "%0d %0d %04h\n", sent, tx_word_clocks, payload_in);
       sent = sent + 1;
       history <= stream[46:16];
     end
   end
 
-  // Pair each delivered word with the word sent at the same position. The framing delivers
-  // every word that the TX took, in order, so the n-th valid word is the n-th word sent.
-  integer slot = -1;
-  integer compared = 0, bit_errors = 0, word_errors = 0, skipped = 0, seeds = 0, early = 0;
+  // Record each word that the RX delivers. The bench reads the files and pairs the two
+  // streams by content; the count here pairs the n-th delivered word with the n-th
+  // accepted one only to show progress.
+  integer delivered = 0, differing = 0, rx_sessions = 0, losses_seen = 0, bursts = 0;
+  logic [3:0] last_state = 4'd0;
   bit     scanning = 0;
-  always @(posedge system.word_clk_rx) if (!stopped) begin
+  always @(posedge system.word_clk_rx) if (!stopped && rst_n_rx) begin
     if (system.rx_control.started)
-      seeds = seeds + 1;
-    if (payload_valid && slot + 1 < MOST_WORDS) begin
-      slot = slot + 1;
+      rx_sessions = rx_sessions + 1;
+    if (system.rx_control.lost) begin
+      losses_seen = losses_seen + 1;
+      $display("prbs31_tb: loss of framing at word clock %0d", word_clocks);
+    end
+    if (system.state == system.rx_control.STATE_RECENTRE && last_state != system.rx_control.STATE_RECENTRE) begin
+      bursts = bursts + 1;
+      $display("prbs31_tb: re-centring burst %0d at word clock %0d, delay code %0d, %0d words delivered",
+               bursts, word_clocks, system.delay, delivered);
+    end
+    last_state = system.state;
+    if (payload_valid) begin
       scanning = 1;
-      $fwrite(received_file, "%0d 1 %04h\n", slot, payload_out);
-      if (slot >= sent) begin
-        early = early + 1;
-      end else begin
-        compared = compared + 1;
-        if (payload_out !== sent_word[slot]) begin
-          word_errors = word_errors + 1;
-          bit_errors = bit_errors + $countones(payload_out ^ sent_word[slot]);
-          if (word_errors <= 10)
-            $display("prbs31_tb: word %0d received %04h, sent %04h", slot, payload_out, sent_word[slot]);
-        end
-        if (compared % progress_words == 0)
-          $display("prbs31_tb: %0d bits compared, %0d bit errors, %0d words skipped, word clock %0d",
-                   16 * compared, bit_errors, skipped, word_clocks);
-      end
+      $fwrite(received_file, "%0d %0d %04h\n", delivered, word_clocks, payload_out);
+      if (delivered >= sent || delivered >= MOST_WORDS || payload_out !== sent_word[delivered])
+        differing = differing + 1;
+      delivered = delivered + 1;
+      if (delivered % progress_words == 0)
+        $display("prbs31_tb: %0d words delivered, %0d unlike the n-th word accepted, %0d bursts, word clock %0d",
+                 delivered, differing, bursts, word_clocks);
     end
   end
+
+  // Register access on the RX die, between word clock edges
+  task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+    @(negedge system.word_clk_rx);
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_write = 1;
+    @(negedge system.word_clk_rx);
+    reg_write = 0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+    @(negedge system.word_clk_rx);
+    reg_addr = address;
+    #1 value = reg_rdata;
+  endtask
 
   // Measure the noiseless slicer input at every nominal sampling instant (edge plus
   // aperture) while payload is compared, and scan it around every scan_every-th instant of
@@ -196,19 +253,32 @@ module prbs31_tb;
     decisions[side] = decisions[side] + 1;
   endtask
 
+  // Measure only in DONE at the calibrated trims. A re-centring burst probes the edges of
+  // the eye with the trims offset and the delay code moved, which payload never sees.
+  function automatic bit payload_eye();
+    return scanning && system.state == system.rx_control.STATE_DONE && system.trim_a == system.rx_control.cal_a
+           && system.trim_b == system.rx_control.cal_b;
+  endfunction
+
   // wait until the last offset has passed, so that every sample lies in the past
-  always @(posedge system.rx.ck) if (scanning) begin
+  always @(posedge system.rx.ck) if (payload_eye()) begin
     #(slicer_aperture_ps + scan_reach_ps + 1.0);
     measure(0, $realtime - scan_reach_ps - 1.0);
   end
 
-  always @(posedge system.rx.ckb) if (scanning) begin
+  always @(posedge system.rx.ckb) if (payload_eye()) begin
     #(slicer_aperture_ps + scan_reach_ps + 1.0);
     measure(1, $realtime - scan_reach_ps - 1.0);
   end
 
-  // Train, then compare payload up to the word count
+  // Train, set the re-centring interval, and run payload until the word count is delivered.
+  // The words accepted by then are the run's. The run goes on until every one of them has
+  // had time to arrive and the RX is back in a payload session, so that no burst is cut.
+  integer      cut = 0;
+  logic [15:0] loss_register = 16'hffff;
+  logic [15:0] interval_register = 16'hffff;
   initial begin
+    integer waited;
     wait (rst_n_rx);
     wait (system.done || system.error || word_clocks >= train_limit);
     $display("prbs31_tb: %0s after %0d word clocks, state %0d cause %0d", system.done ? "done" : "stopped",
@@ -223,10 +293,24 @@ module prbs31_tb;
     $display("jitter_ps = %0.4f", system.rx.jitter_ps);
     $display("noise_seed = %0d", system.rx.noise_seed);
     if (system.done) begin
-      $display("prbs31_tb: sending PRBS31 payload until %0d words are compared", words);
-      while (compared < words && word_clocks < train_limit + 2 * words + 1000)
+      write_register(system.rx_control.REG_INTERVAL, 16'(recentre_interval));
+      read_register(system.rx_control.REG_INTERVAL, interval_register);
+      $display("prbs31_tb: re-centring every %0d word clocks; sending PRBS31 payload until %0d words are delivered",
+               interval_register, words);
+      while (delivered < words && !system.error && word_clocks < train_limit + 2 * words + 1000)
         @(posedge system.word_clk_rx);
-      repeat (2) @(posedge system.word_clk_rx);
+      cut = sent;
+      $display("prbs31_tb: %0d words accepted by the TX when %0d were delivered, word clock %0d", cut, delivered,
+               word_clocks);
+      // step 3 of DONE counts the interval in a running session
+      waited = 0;
+      while (!system.error && waited < resume_limit
+             && (waited < drain_words || !(system.state == system.rx_control.STATE_DONE
+                                           && system.rx_control.step == 4'd3))) begin
+        @(posedge system.word_clk_rx);
+        waited = waited + 1;
+      end
+      read_register(system.rx_control.REG_CONTROL, loss_register);
     end
     @(negedge system.word_clk_rx);
     finish();
@@ -236,17 +320,22 @@ module prbs31_tb;
     stopped = 1;
     $fclose(sent_file);
     $fclose(received_file);
-    $display("words_sent = %0d", sent);
-    $display("words_compared = %0d", compared);
-    $display("bits_compared = %0d", 16 * compared);
-    $display("bit_errors = %0d", bit_errors);
-    $display("word_errors = %0d", word_errors);
-    $display("words_skipped = %0d", skipped);
-    $display("words_early = %0d", early);
-    $display("keystream_starts = %0d", seeds);
-    $display("payload_segments = %0d", segments);
+    $fclose(framing_file);
+    $display("recentre_interval = %0d", interval_register);
+    $display("words_accepted = %0d", sent);
+    $display("words_cut = %0d", cut);
+    $display("words_delivered = %0d", delivered);
+    $display("bursts = %0d", bursts);
+    $display("end_words = %0d", end_words);
+    $display("tx_sessions = %0d", tx_sessions);
+    $display("rx_sessions = %0d", rx_sessions);
+    $display("losses_seen = %0d", losses_seen);
+    $display("loss_register = %0d", loss_register[7:0]);
     $display("word_clocks = %0d", word_clocks);
+    $display("tx_word_clocks = %0d", tx_word_clocks);
     $display("final_state = %0d", system.state);
+    $display("final_step = %0d", system.rx_control.step);
+    $display("final_delay = %0d", system.delay);
     $display("ui_ps = %0.4f", ui_ps);
     $display("threshold_a_mv = %0.4f", slicer_offset_mv[0] + trim_at(real'(system.trim_a)));
     $display("threshold_b_mv = %0.4f", slicer_offset_mv[1] + trim_at(real'(system.trim_b)));

@@ -134,18 +134,229 @@ def test_worst_picks_the_largest_rate_in_either_order():
 
 # Payload comparison
 
-def test_payload_compare_counts_bits_words_and_drops():
-    sent = np.array([0x0000, 0x7000, 0x1234, 0xFFFF, 0x8001])
-    slots = np.array([[0, 1, 0x0000], [1, 1, 0x7007], [2, 0, 0xED14], [3, 1, 0xFFFF], [4, 1, 0x8000]])
-    result = prbs31.compare_payload(sent, slots)
-    assert result == {"words": 4, "bits": 64, "bit_errors": 4, "word_errors": 2, "dropped": 1}
+def prbs_words(count):
+    return packed(prbs(31, 16 * count))
 
 
-@pytest.mark.parametrize("slots", [[[0, 1, 0], [2, 1, 0]], [[1, 1, 0]], [[0, 1, 0], [1, 1, 0], [2, 1, 0]],
-                                   [[0, 2, 0]], [[0, 1, 0x10000]]])
-def test_payload_compare_refuses_bad_slots(slots):
+def unused_word(words):
+    return next(value for value in range(0x10000) if value not in set(int(word) for word in words))
+
+
+def test_clean_streams_pair_one_for_one_and_leave_the_tail_in_flight():
+    accepted = prbs_words(300)
+    result = prbs31.compare_streams(accepted, accepted[:295], 290)
+    assert {key: result[key] for key in ("words", "bits", "bit_errors", "word_errors", "dropped", "repeated",
+                                         "extra", "in_flight")} == \
+        {"words": 295, "bits": 4720, "bit_errors": 0, "word_errors": 0, "dropped": 0, "repeated": 0, "extra": 0,
+         "in_flight": 5}
+    assert result["events"] == []
+
+
+def test_a_dropped_a_repeated_and_an_extra_word_are_counted_as_such():
+    accepted = prbs_words(300)
+    extra = unused_word(accepted)
+    delivered = np.concatenate([accepted[:50], accepted[51:120], [accepted[119]], accepted[120:200], [extra],
+                                accepted[200:290]])
+    result = prbs31.compare_streams(accepted, delivered, 290)
+    assert (result["dropped"], result["repeated"], result["extra"], result["word_errors"]) == (1, 1, 1, 0)
+    assert result["words"] == 289 and result["bit_errors"] == 0 and result["in_flight"] == 10
+    assert any("accepted words 50 to 50 skipped" in event for event in result["events"])
+
+
+def test_the_same_faults_in_the_other_order_count_the_same():
+    accepted = prbs_words(300)
+    extra = unused_word(accepted)
+    delivered = np.concatenate([accepted[:40], [extra], accepted[40:150], [accepted[149]], accepted[150:250],
+                                accepted[251:290]])
+    result = prbs31.compare_streams(accepted, delivered, 290)
+    assert (result["dropped"], result["repeated"], result["extra"], result["word_errors"]) == (1, 1, 1, 0)
+
+
+def test_a_wrong_word_counts_its_bits_and_nothing_else():
+    accepted = prbs_words(200)
+    delivered = accepted.copy()
+    delivered[100] ^= 0x8421
+    result = prbs31.compare_streams(accepted, delivered, 200)
+    assert (result["word_errors"], result["bit_errors"], result["dropped"], result["repeated"], result["extra"]) == \
+        (1, 4, 0, 0, 0)
+    assert result["words"] == 200
+
+
+def test_wrong_words_side_by_side_pair_in_order():
+    accepted = prbs_words(200)
+    delivered = accepted.copy()
+    delivered[160:163] ^= 0x0001
+    result = prbs31.compare_streams(accepted, delivered, 200)
+    assert (result["word_errors"], result["bit_errors"], result["dropped"], result["extra"]) == (3, 3, 0, 0)
+
+
+def test_a_run_delivered_again_is_repeated_word_by_word():
+    accepted = prbs_words(300)
+    delivered = np.concatenate([accepted[:100], accepted[90:100], accepted[100:300]])
+    result = prbs31.compare_streams(accepted, delivered, 300)
+    assert (result["repeated"], result["dropped"], result["extra"], result["word_errors"]) == (10, 0, 0, 0)
+
+
+def test_two_words_swapped_are_one_repeated_and_none_dropped():
+    accepted = prbs_words(200)
+    delivered = np.concatenate([accepted[:110], [accepted[111], accepted[110]], accepted[112:]])
+    result = prbs31.compare_streams(accepted, delivered, 200)
+    assert (result["repeated"], result["dropped"], result["extra"], result["word_errors"]) == (1, 0, 0, 0)
+
+
+def test_a_word_held_in_place_of_the_next_is_repeated_and_the_next_dropped():
+    accepted = prbs_words(200)
+    delivered = np.concatenate([accepted[:150], [accepted[149]], accepted[151:]])
+    result = prbs31.compare_streams(accepted, delivered, 200)
+    assert (result["repeated"], result["dropped"], result["word_errors"], result["extra"]) == (1, 1, 0, 0)
+
+
+def test_a_wrong_word_beside_a_drop_pairs_with_its_nearer_word():
+    accepted = prbs_words(100)
+    delivered = np.concatenate([accepted[:50], [accepted[51] ^ 0x0004], accepted[52:]])
+    result = prbs31.compare_streams(accepted, delivered, 100)
+    assert (result["dropped"], result["word_errors"], result["bit_errors"], result["extra"]) == (1, 1, 1, 0)
+
+
+def test_a_garbled_stream_is_wrong_word_for_word():
+    accepted = prbs_words(120)
+    result = prbs31.compare_streams(accepted, accepted ^ 0x0100, 120)
+    assert (result["word_errors"], result["bit_errors"], result["dropped"], result["extra"]) == (120, 120, 0, 0)
+
+
+def test_words_missing_before_the_cut_are_dropped_and_after_it_in_flight():
+    accepted = prbs_words(200)
+    result = prbs31.compare_streams(accepted, accepted[:185], 190)
+    assert (result["dropped"], result["in_flight"], result["words"]) == (5, 10, 185)
+
+
+def test_an_extra_word_ahead_of_the_stream_is_extra():
+    accepted = prbs_words(100)
+    delivered = np.concatenate([[unused_word(accepted)], accepted])
+    result = prbs31.compare_streams(accepted, delivered, 100)
+    assert (result["extra"], result["dropped"], result["words"]) == (1, 0, 100)
+
+
+def test_nothing_delivered_drops_the_whole_run():
+    accepted = prbs_words(50)
+    result = prbs31.compare_streams(accepted, np.array([], dtype=np.int64), 40)
+    assert (result["dropped"], result["in_flight"], result["words"]) == (40, 10, 0)
+
+
+@pytest.mark.parametrize("accepted, delivered, cut", [([0, 1, 2], [0, 0x10000], 3), ([0, 1, 2], [0, -1], 3),
+                                                      ([0, 1, 2], [0, 1], 0), ([0, 1, 2], [0, 1], 4),
+                                                      ([], [0], 1), ([0, 1, 2], [0, 1], 1.5)])
+def test_compare_refuses_bad_input(accepted, delivered, cut):
     with pytest.raises(ValueError):
-        prbs31.compare_payload(np.array([0, 0]), np.array(slots))
+        prbs31.compare_streams(np.array(accepted), np.array(delivered), cut)
+
+
+def test_pair_gap_takes_the_fewest_unpaired_then_the_fewest_bits():
+    assert prbs31.pair_gap([0x00F0], [0x0F00, 0x00F1]) == [(0, 1)]
+    assert prbs31.pair_gap([0x0F01, 0x00F0], [0x0F00, 0x00F1, 0x1234]) == [(0, 0), (1, 1)]
+    assert prbs31.pair_gap([], [1, 2]) == []
+
+
+def test_place_words_places_only_words_in_a_matching_pair():
+    accepted = prbs_words(50)
+    delivered = np.concatenate([accepted[:5], [accepted[5] ^ 1], accepted[6:10]])
+    placed = prbs31.place_words(accepted, delivered)
+    assert placed.tolist() == [0, 1, 2, 3, 4, -1, 6, 7, 8, 9]
+
+
+# Framing overhead
+
+def framing(kinds, first=1000):
+    clocks = [first + index for index, kind in enumerate(kinds) if kind == "P"]
+    return first, kinds, np.array(clocks)
+
+
+SESSIONS = "L" * 8 + "S" + "H" + "P" * 255 + "H" + "P" * 10 + "E" + "-" * 20 + "L" * 8 + "S" + "H" + "P" * 5
+
+
+def test_overhead_splits_the_span_from_the_first_sop():
+    first, kinds, clocks = framing(SESSIONS)
+    result = prbs31.framing_overhead(first, kinds, clocks, 270, 0)
+    assert (result["word_clocks"], result["payload"], result["headers"], result["starts"], result["bursts"]) == \
+        (304, 270, 3, 10, 21)
+    assert (result["ends"], result["sessions"], result["spans"]) == (1, 2, [31])
+    assert result["delivered_share"] == pytest.approx(270 / 304)
+    assert result["headers_share"] + result["starts_share"] + result["bursts_share"] + \
+        result["delivered_share"] == pytest.approx(1.0)
+
+
+def test_overhead_ends_at_the_run_s_last_word_and_counts_drops_apart():
+    first, kinds, clocks = framing(SESSIONS)
+    result = prbs31.framing_overhead(first, kinds, clocks, 265, 2)
+    assert (result["word_clocks"], result["payload"], result["delivered"], result["ends"]) == (268, 265, 263, 0)
+    assert result["dropped_share"] == pytest.approx(2 / 268)
+    assert result["spans"] == [] and result["span_most"] == 0
+
+
+def test_overhead_refuses_a_record_that_disagrees_with_the_words():
+    first, kinds, clocks = framing(SESSIONS)
+    with pytest.raises(ValueError):
+        prbs31.framing_overhead(first, kinds, clocks[1:], 260, 0)
+    with pytest.raises(ValueError):
+        prbs31.framing_overhead(first, kinds.replace("S", "L"), clocks, 270, 0)
+    with pytest.raises(ValueError):
+        prbs31.framing_overhead(first, kinds, clocks, 271, 0)
+    with pytest.raises(ValueError):
+        prbs31.framing_overhead(first, kinds, clocks, 270, 271)
+
+
+def test_designed_overhead_is_one_header_a_block_and_a_lead_and_sop_a_session():
+    design = prbs31.designed_overhead(256, 8, 10_000)
+    assert design["headers_share"] == pytest.approx(1 / 256)
+    assert (design["start_words"], design["starts_share"]) == (9, pytest.approx(9e-4))
+    assert design["share"] == pytest.approx(1 / 256 + 9e-4)
+    with pytest.raises(ValueError):
+        prbs31.designed_overhead(256, 8, 0)
+
+
+def test_block_and_lead_come_from_the_package(tmp_path):
+    assert prbs31.read_package() == (256, 8)
+    garbled = tmp_path / "link_pkg.sv"
+    garbled.write_text(prbs31.PACKAGE.read_text().replace("BLOCK_WORDS = 256", "BLOCK_WORDS = 0x100"))
+    with pytest.raises(ValueError, match="BLOCK_WORDS"):
+        prbs31.read_package(garbled)
+
+
+# Judging a corner
+
+PASSING = {"loss_register": 0, "losses_seen": 0, "bursts": 6, "recentre_interval": 10_000, "end_words": 6,
+           "tx_sessions": 7, "rx_sessions": 7, "final_state": 6, "final_step": 3}
+CLEAN = {"dropped": 0, "repeated": 0, "extra": 0}
+SPAN = {"word_clocks": 66_000}
+
+
+def test_judge_passes_a_clean_run():
+    assert prbs31.judge(PASSING, CLEAN, SPAN, 10_000) == []
+
+
+@pytest.mark.parametrize("figures, compared, words", [
+    ({}, {"dropped": 2}, "2 payload words dropped"),
+    ({}, {"repeated": 1}, "1 payload word repeated"),
+    ({}, {"extra": 3}, "3 payload words delivered but never accepted"),
+    ({"loss_register": 1, "losses_seen": 1, "tx_sessions": 8, "rx_sessions": 8}, {}, "losses of framing"),
+    ({"bursts": 2, "end_words": 2, "tx_sessions": 3, "rx_sessions": 3}, {}, "fewer than 3"),
+    ({"recentre_interval": 0}, {}, "reads 0"),
+    ({"end_words": 5}, {}, "5 END words"),
+    ({"tx_sessions": 8}, {}, "8 sessions sent and 7 taken"),
+    ({"final_state": 8}, {}, "not in a payload session"),
+    ({"final_step": 2}, {}, "not in a payload session")])
+def test_judge_names_each_failure(figures, compared, words):
+    reasons = prbs31.judge(dict(PASSING, **figures), dict(CLEAN, **compared), SPAN, 10_000)
+    assert len(reasons) == 1 and words in reasons[0]
+
+
+def test_verdict_says_plainly_that_a_run_failed():
+    results = [{"corner": "tt", "reasons": []}, {"corner": "ss", "reasons": ["1 payload word dropped"]},
+               {"corner": "ff", "reasons": ["2 payload words dropped", "1 payload word repeated", "3 bursts"]}]
+    assert prbs31.verdict(results) == ("**The run failed.** At ss, 1 payload word dropped. At ff, 2 payload words "
+                                       "dropped, 1 payload word repeated and 3 bursts. `make prbs31` exits with an "
+                                       "error.")
+    assert prbs31.verdict(results[:1]).startswith("The run passed.")
 
 
 def test_sent_words_are_prbs31_bit_zero_first():
@@ -159,18 +370,18 @@ def test_sent_words_are_prbs31_bit_zero_first():
 # Reading the testbench's output
 
 def test_read_log_takes_figures_instants_and_scans():
-    figures, instants, scans = prbs31.read_log(log_text({"bit_errors": 3, "ui_ps": 62.5}))
-    assert figures["bit_errors"] == 3 and figures["ui_ps"] == 62.5
+    figures, instants, scans = prbs31.read_log(log_text({"bursts": 3, "ui_ps": 62.5}))
+    assert figures["bursts"] == 3 and figures["ui_ps"] == 62.5
     assert instants["b"] == (115.0, -118.0) and scans["a"].shape == (3, 3) and scans["b"][1, 1] == 20.0
 
 
 def test_read_log_fails_on_a_missing_figure():
-    text = log_text().replace("bit_errors = 0\n", "")
-    with pytest.raises(ValueError, match="bit_errors"):
+    text = log_text().replace("bursts = 0\n", "")
+    with pytest.raises(ValueError, match="bursts"):
         prbs31.read_log(text)
 
 
-@pytest.mark.parametrize("old, new", [("bit_errors = 0", "bit_errors = x"), ("bit_errors = 0", "bit_errors = nan"),
+@pytest.mark.parametrize("old, new", [("bursts = 0", "bursts = x"), ("bursts = 0", "bursts = nan"),
                                       ("scan a 0.0 20.0 -18.0", "scan a 0.0 20.0"),
                                       ("scan b 5.0 9.0 -8.0", "scan b -5.0 9.0 -8.0"),
                                       ("instant a 120.0 -110.0", "instant a 120.0 -110.0\ninstant a 1 2")])
@@ -183,24 +394,30 @@ def test_read_log_fails_on_a_garbled_line(old, new):
 
 def test_read_log_fails_on_a_repeated_figure():
     with pytest.raises(ValueError):
-        prbs31.read_log(log_text() + "bit_errors = 0\n")
+        prbs31.read_log(log_text() + "bursts = 0\n")
 
 
 def test_word_files_read_and_refuse_garbled_lines(tmp_path):
     sent = tmp_path / "run.sent"
-    sent.write_text("# index word\n0 0000\n1 7000\n")
-    assert list(prbs31.read_words(sent)) == [0x0000, 0x7000]
-    sent.write_text("# index word\n0 0000\n2 7000\n")
-    with pytest.raises(ValueError):
-        prbs31.read_words(sent)
-    sent.write_text("# index word\n")
-    with pytest.raises(ValueError):
-        prbs31.read_words(sent)
-    received = tmp_path / "run.received"
-    received.write_text("# slot valid word\n0 1 0000\n1 0 ed14\n")
-    assert prbs31.read_slots(received).tolist() == [[0, 1, 0], [1, 0, 0xED14]]
-    received.write_text("# slot valid word\n0 1 00x0\n")
-    with pytest.raises(ValueError):
-        prbs31.read_slots(received)
+    sent.write_text("# index word_clock word\n0 1330 0000\n1 1331 7000\n")
+    clocks, words = prbs31.read_words(sent)
+    assert clocks.tolist() == [1330, 1331] and words.tolist() == [0x0000, 0x7000]
+    for garbled in ("0 1330 0000\n2 1331 7000\n", "0 1330 0000\n1 1330 7000\n", "0 1330 00x0\n",
+                    "0 0000\n", "", "0 -5 0000\n"):
+        sent.write_text("# index word_clock word\n" + garbled)
+        with pytest.raises(ValueError):
+            prbs31.read_words(sent)
     with pytest.raises(OSError):
-        prbs31.read_slots(tmp_path / "absent.received")
+        prbs31.read_words(tmp_path / "absent.received")
+
+
+def test_framing_record_reads_and_refuses_garbled_lines(tmp_path):
+    record = tmp_path / "run.framing"
+    record.write_text("# word_clock slot\n1320 L\n1321 S\n1322 H\n1323 P\n1324 -\n")
+    assert prbs31.read_framing(record) == (1320, "LSHP-")
+    for garbled in ("1320 L\n1322 S\n", "1320 X\n", "1320 LL\n", "1320\n", ""):
+        record.write_text("# word_clock slot\n" + garbled)
+        with pytest.raises(ValueError):
+            prbs31.read_framing(record)
+    with pytest.raises(OSError):
+        prbs31.read_framing(tmp_path / "absent.framing")
