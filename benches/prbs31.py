@@ -53,7 +53,7 @@ CONFIDENCE = 0.95
 DECKS = 2
 
 # Re-centring interval in word clocks, the one that the datasheet's timing budget sets
-INTERVAL = 10_000
+INTERVAL = 5_000
 
 # Word clocks that the run goes on after its last word is accepted, well past the pipeline's
 # depth, and the most it waits for the RX to be back in a payload session

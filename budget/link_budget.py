@@ -45,6 +45,7 @@ CPU_MAX_MIN = 200.0
 #                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
 #   drift run    make drift (benches/drift.py, tt process, block runs at the lane's draw), 2026-12-21
 #                from the working tree of commit 35175ac
+#   prbs31 run   make prbs31 (model, tt, ss and ff), 2026-12-21 on commit 6471690
 #   margins run  make margins (slicer bench, 100 seeds at ss), 2026-12-21, working tree on commit 1a759df
 
 # Data path
@@ -72,7 +73,9 @@ TX_DATA_DRIFT_PS = 6.02                                      # drift run, eye at
 SUPPLY_SLEW_US = 100.0                                       # 70 mV (glarcwire datasheet, Timing budget)
 TEMPERATURE_DRIFT_PS = 16.77                                 # drift run, clk_rcv and clk_dly at code 32, 0 to 100 C
 TEMPERATURE_SLEW_US = 10_000.0                               # 100 C (glarcwire datasheet, Timing budget)
-RECENTRE_WORD_CLOCKS = 10_000                                # interval set in the Timing budget
+RECENTRE_WORD_CLOCKS = 5_000                                 # interval set in the Timing budget
+BURST_WORD_CLOCKS = 256 + 175                                # a block's end, then END to payload again, ff (prbs31 run)
+DELAY_RANGE_FF_PS = 147.5                                    # clk_dly deck, ff, whole run
 
 # Energy at tt, fJ/b
 TX_DRIVER_FJ = 51.9          # tx_driver deck run
@@ -224,13 +227,14 @@ def timing_budget():
     half_ps = half_eye_ps(LANE_WIDTH_UI)
     rate = drift_rate_ps_per_us(RX_CLOCK_DRIFT_PS, TX_DATA_DRIFT_PS, SUPPLY_SLEW_US,
                                 TEMPERATURE_DRIFT_PS, TEMPERATURE_SLEW_US)
-    interval_us = RECENTRE_WORD_CLOCKS * WORD_CLOCK_NS / 1000.0
+    cycle_us = (RECENTRE_WORD_CLOCKS + BURST_WORD_CLOCKS) * WORD_CLOCK_NS / 1000.0
+    step_ps = DELAY_RANGE_FF_PS / 63
     figures = {
         "duty": largest(CKB_OFFSET_PS.values()),
         "quantisation": largest(DELAY_STEP_PS.values()) / 2.0,
         "phase": largest(PHASE_ERROR_PS),
         "aperture": None,
-        "drift": rate * interval_us,
+        "drift": rate * cycle_us,
     }
     allowed = sum(TIMING_PS.values())
     measured = sum(TIMING_PS[name] if value is None else value for name, value in figures.items())
@@ -239,12 +243,15 @@ def timing_budget():
         "quantisation": ("delay quantisation, half the largest step", ""),
         "phase": ("trained instant against the transistor eye", ""),
         "aperture": ("slicer aperture", "no aperture uncertainty in the datasheet; the 4 ps allowance is carried"),
-        "drift": ("drift between re-centrings", f"{rate:.4f} ps/us over {interval_us:g} us; "
+        "drift": ("drift between re-centrings", f"{rate:.4f} ps/us over a {cycle_us:g} us cycle; "
                   f"{TIMING_PS['drift']:g} ps holds up to {TIMING_PS['drift'] / rate:.2f} us"),
     }
     lines = [Line(f"timing.{name}", labels[name][0], figures[name], "ps", TIMING_PS[name], "max", labels[name][1])
              for name in TIMING_PS]
     return lines + [
+        Line("timing.tracking", "drift of a cycle against a mean step at ff", rate * cycle_us,
+             "ps", step_ps, "max", "a burst moves the delay code by one step at most, so re-centring keeps up "
+             "only while the drift of a cycle stays under a step"),
         Line("timing.total", "sum of the allowances, designed eye at ss", allowed, "ps", half_ps, "max",
              f"{LANE_WIDTH_UI} UI leaves +-{half_ps:.2f} ps"),
         Line("timing.figures", "sum of the figures, allowance where none", measured, "ps", half_ps, "max"),

@@ -253,3 +253,78 @@ cases by hand and timed one slicer bisection. The plan was fixed as below, and n
      - Logic bench case ``zeros``: the longest run on the line during scrambled all-zero payload
        against the bound that the model's coupling time constant gives, and the budget script's
        swing lines, which budget the payload eye with the 23-UI droop on top of the ISI.
+
+Review of the framing, clock-lane and bundle plan
+-------------------------------------------------
+
+After the first release the plan gained payload framing in blocks, a forwarded clock on its own
+wire, the 16-lane bundle and a shorter CI run. One reviewer who had no part in it read the
+specification, the plan and the release's datasheet, circuits and logic, and worked cases by hand.
+The plan was fixed as below, and no limit was eased. The findings on the clock lane and the bundle
+(R4-4, R4-6 and R4-8) belong to work that is not built yet and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 28 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R4-1
+     - serious
+     - The transmitter dropped its ready output at a burst request but still had to fill the
+       block before its END header. A request at slot 40 of 256 then sends 215 words that the
+       user never gave, about 1.3% of the payload at a 10 µs burst interval.
+     - The ready output stays high until the transmitter has taken the block's last payload
+       word, and is low only from END to the next SOP.
+     - Logic bench: each of the 32 latency and divider-phase cases asks for a burst at its own
+       slot (both ends of a block and every ninth slot from 5), and every case compares the
+       words taken at the transmitter with those delivered one for one. ``make logic-sweep``
+       asks for a burst at every slot at latency 0 and divider phase 0, and
+       ``benches/logic.py --sweep all`` at every slot, latency and divider phase (8,192
+       bursts, recorded in ``doc/results/logic_sweep.md``; outside CI).
+   * - R4-2
+     - serious
+     - A transmitter die reset alone in mid-block sends idle and then a fresh lead while the
+       receiver keeps counting its block. Idle words tie the headers' majority, the new lead
+       and wrongly descrambled payload are delivered, and an END that the receiver never
+       asked for leaves it in DONE with no payload.
+     - A header is taken only within 3 bits of CONTINUE or END. Any other word at a header
+       slot, or an END that was not asked for, is a counted loss of framing that stops
+       delivery and asks for payload again. Because a header slot may lie up to 255 words
+       away, the receiver also holds 12 words back and drops them when the acknowledge
+       changes in a session without an END after it, which is what a transmitter reset does.
+     - Logic bench case ``resets_tx_late``: the transmitter die reset alone once at random and
+       at slots 1, 128 and 255 of a block, each a counted loss, no wrong word delivered, and
+       payload resumed.
+   * - R4-3
+     - serious
+     - The acknowledge of a request made during payload waits for the block's end, 9 to 264
+       word clocks, against a 64-word-clock time-out, so most re-centring bursts end in ERROR.
+     - A request made in DONE or RECENTRE times out after the acknowledge time-out plus 256
+       word clocks (320 at the reset values).
+     - Logic bench case ``cold``: after training, a burst asked for at slot 1 with every
+       register but the re-centring interval at its reset value; the acknowledge came after
+       261 word clocks with no ERROR and no word lost.
+   * - R4-5
+     - serious
+     - With the repairs CI still came to about 171 CPU-min before the clock lane, and the
+       layout fault reran both dies' flow, the RX die's detailed route for about 20 minutes
+       on one thread. CI took 71 minutes on 8 cores.
+     - The layout fault reruns a flow of the TX die alone (bench ``flow_tx``); the flow runs
+       with the cores it may use; the RX die's route was mended at its cause (design notes,
+       Logic flow); the slicer bench and the block runs repeat less work.
+     - ``make two-cores`` (the whole signoff run with its faults under two cores) and the run
+       table of CI's own run, both in the datasheet's Run times.
+   * - R4-7
+     - moderate
+     - One bit in error in SOP leaves the receiver waiting for a lead until its time-out, then
+       ERROR and a full training of about 1,300 word clocks.
+     - The first word after a locked alignment run is taken as SOP within 2 bits of it. A
+       word further off is a counted loss of framing that asks for payload again, never an
+       ERROR.
+     - Logic bench case ``errors``: SOP with one and two bits in error taken, SOP with three
+       a counted loss; CONTINUE with one and two taken, with four a counted loss; END with
+       two (case ``zeros``) taken; payload resumed with no wrong word.
