@@ -85,18 +85,36 @@ The RX requests a pattern on `req_pattern` (0 electrical idle, 1 PRBS7, 2 alignm
 | RESET | wait for a stale acknowledge to arrive | 16 word clocks | |
 | WAKE | request electrical idle, then let the input stage settle | acknowledge within the wake time-out (1,024), then 64 | 1 WAKE_ACK |
 | CAL | TX in electrical idle, `cal` asserted; 6-step successive approximation per slicer, both at once, each step a majority vote over 32 decisions | 16 to settle, then 6 + 4 a step | 2 CAL (a code at 0 or 63) |
-| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); codes 0, 2, ..., 62, then the odd codes beside the longest clean run that touches neither end | acknowledge time-out (64); 7 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes) |
+| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); codes 0, 2, ..., 62, then the odd codes beside the clean run that touches neither end and lies nearest the table's middle | acknowledge time-out (64); 7 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes) |
 | ALIGN | request the alignment word 0xED14; take the slip at which it is seen 4 word clocks in a row | align time-out (64) | 5 ALIGN_ACK, 6 ALIGN |
 | CHECK | request PRBS7, count errors | 64 words, no error | 7 CHECK_ACK, 8 CHECK |
-| DONE | request payload; seed the descrambler on the first word after the alignment lead | align time-out for the lead | 9 PAYLOAD_ACK, 10 LEAD |
-| RECENTRE | at the re-centring interval: a PRBS7 burst, probe both ends of the clean run, move the delay code one step toward its centre, request payload again | acknowledge time-out; 4 steps at most at each end | 11 RECENTRE_ACK, 12 RECENTRE |
+| DONE | request payload; deliver it in blocks from SOP on (payload framing, below) | acknowledge time-out plus 256; align time-out for the lead and SOP | 9 PAYLOAD_ACK, 10 LEAD |
+| RECENTRE | at the re-centring interval: a PRBS7 burst, probe both ends of the clean run, move the delay code one step toward its centre, request payload again | acknowledge time-out plus 256; 4 steps at most at each end | 11 RECENTRE_ACK, 12 RECENTRE |
 | ERROR | hold until reset or the restart bit | | |
 
 The RX controller takes each word from its gearbox two word clocks after the handover and its PRBS7 error count three, because the slow corner's timing needs the pipeline registers (logic implementation, below). The waits in the table include them: a trial's settle is 4 word clocks and a probe's 4, each plus that latency.
 
-The delay code walks one step a word clock toward its target in every state, overrides included, because a large step that shortens the delay can cut a period of the RX quarter-rate clock and move the word boundary. The PRBS7 checker is self-synchronising (x^7 + x^6 + 1) and works on the unaligned bits, so the search needs no alignment. The TX scrambles payload with an additive x^23 + x^18 + 1 keystream, seeded with all ones on the first payload word after an alignment lead of 8 words; the RX seeds its own on the first word after the alignment words it sees, so the keystream follows the data's own latency. Re-centring is off after reset; set its interval from the timing budget below.
+The delay code walks one step a word clock toward its target in every state, overrides included, because a large step that shortens the delay can cut a period of the RX quarter-rate clock and move the word boundary. The PRBS7 checker is self-synchronising (x^7 + x^6 + 1) and works on the unaligned bits, so the search needs no alignment. Among the clean runs of the search that touch neither end of the delay table, the one whose centre lies nearest the table's middle is kept (the longer on a tie), so that the trained code has the most room for drift both ways. Re-centring is off after reset; set its interval from the timing budget below.
 
-Note that the RX drops a payload word that arrives equal to the alignment word (0xED14) at the trained slip, about one word in 65,536 of scrambled payload (`payload_valid` stays low for it; three in 3 × 10^6 bits of PRBS31 payload on the model), because it can't tell it from the first word of a new lead without holding the payload back. A first payload word equal to the alignment word after a lead makes the RX seed one word late, because the first keystream word is zero, and every payload word is then wrong until the next lead. Payload that scrambles to two equal constant words in a row (0x0000 or 0xFFFF) drops the keystream until the next lead.
+### Payload framing
+
+Payload travels in sessions. When the RX asks for payload, the TX sends a lead of 8 alignment words (0xED14), one start word (SOP), and then blocks of 256 words. The first word of a block is a header, sent unscrambled: CONTINUE (0x66E4) while payload goes on, END (0x991B) when the session ends. The other 255 words of a block carry payload through an additive x^23 + x^18 + 1 scrambler, which both dies restart from all ones at SOP and step on payload words only. The TX takes a user word on every word clock in which `tx_ready` is high, which is exactly the payload slots of a block.
+
+| Word | Value | Ones | Distance from the alignment word (as sent; over its 16 rotations) | Distance from SOP (as sent; over its rotations) |
+|---|---|---|---|---|
+| SOP | 0x92E3 | 8 | 14; 6 to 14 | |
+| CONTINUE | 0x66E4 | 8 | 8; 6 to 10 | 8; 6 to 10 |
+| END | 0x991B | 8 | 8; 6 to 10 | 8; 6 to 10 |
+
+CONTINUE and END are complements, 16 bits apart, and each lies 8 bits from 0x0000, 0xFFFF, 0x5555 and 0xAAAA. `tests/test_framing_words.py` checks every distance in the table.
+
+The RX looks for the alignment word and SOP only while it expects a lead. The first word after 4 alignment words at one slip is taken as SOP if it lies within 2 bits of SOP. From SOP on, the RX knows every word's slot, so a word is a header or payload by its position alone and no payload word is ever compared with a framing word. A header is taken within 3 bits of CONTINUE or END. Any other word in SOP's place or at a header slot, and an END that the RX did not ask for, is a loss of framing: delivery stops, the loss is counted (register 0), and the RX asks for payload again. A loss of framing never leads to ERROR.
+
+A pattern change during payload, such as a re-centring burst, waits for the block's end. The TX keeps `tx_ready` high until it has taken the block's last payload word, sends END at the next header slot, and only then switches, so every word that it took is delivered and none that it did not take. `tx_ready` stays low from END to the next SOP. The acknowledge of such a request comes up to a block later than usual, so requests made in DONE and RECENTRE time out after the acknowledge time-out plus 256 word clocks.
+
+A TX die reset alone in mid-block would otherwise go unseen until the next header slot, up to 254 words later. The RX therefore holds every payload word back for 12 word clocks before `payload_valid`, and asks for payload only with its request toggle high (sending a PRBS7 request first where the toggle would otherwise end low). A TX die reset clears the TX's acknowledge, so it shows as an acknowledge change in a session. If END does not follow within 8 word clocks, the RX drops the words that it holds and counts a loss. Payload leaves the RX 14 word clocks later than it did before framing. END has been seen at most 5 word clocks after the acknowledge change, and a hold of 6 words was enough in the logic bench.
+
+Framing costs one word in 256 (0.39%) in headers and 9 word clocks a session for the lead and SOP. Each re-centring burst adds the time from END to the next payload word, about 150 to 175 word clocks (`make prbs31`, model).
 
 ### Registers
 
@@ -104,7 +122,7 @@ The register port of `rx_ctrl` runs on the RX word clock. A write takes effect a
 
 | Address | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
-| 0 | control | [0] restart | W, self-clearing | 0 | restart training from RESET |
+| 0 | control and losses | write [0] restart, [1] clear the loss count; read [7:0] losses of framing | W self-clearing, R | 0x0000 | restart training from RESET; the loss count saturates at 255 |
 | 1 | status | [3:0] state, [7:4] cause, [8] done, [9] error | R | 0x0000 | sequencer state |
 | 2 | error count | [15:0] | R | 0 | PRBS7 errors of the last count, saturating |
 | 3 | trim A | [5:0] value, [15] override enable | R driven value, W override | 0x0020 | slicer A trim (offset binary, 32 = none) |
@@ -112,8 +130,8 @@ The register port of `rx_ctrl` runs on the RX word clock. A write takes effect a
 | 5 | delay | [5:0] driven code, [13:8] target, [15] override enable | R, W override | 0x0000 | clk_dly code; the driven code walks to an override one step a word clock |
 | 6 | rp | [2:0] | RW | 4 | Rp code, sent to the TX with every request |
 | 7 | wake time-out | [15:0] | RW | 1024 | word clocks |
-| 8 | acknowledge time-out | [15:0] | RW | 64 | word clocks, every later request |
-| 9 | align time-out | [15:0] | RW | 64 | word clocks, ALIGN and the payload lead |
+| 8 | acknowledge time-out | [15:0] | RW | 64 | word clocks, every later request; 256 more for a request made in DONE or RECENTRE |
+| 9 | align time-out | [15:0] | RW | 64 | word clocks, ALIGN, and the lead and SOP of a session |
 | 10 | re-centring interval | [15:0] | RW | 0 (off) | word clocks of payload between bursts |
 | 11 | word counts | [7:0] search, [15:8] probe | RW | 0x0810 | words counted at each search code and each re-centring probe |
 | 12 | check words | [15:0] | RW | 64 | words counted in CHECK |
@@ -140,9 +158,30 @@ Figures from the model bench (`benches/lane.py --model`) at each locked corner, 
 
 The trace shows the sequence at tt: the wake, the calibration with `cal` asserted and both trims searched at once, the search with both trims raised by the margin, the coarse codes and the odd codes beside the clean run, then alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
 
-The logic bench (`benches/logic.py`, model at tt's fitted parameters, run on 2026-12-21) runs 43 cases of both controllers around the model, each with its assertions, and the reset test: no failure, `cal_fail_caught` 1 and no unknown output (88 to 128 CPU-s, depending on the other runs beside it). The cases are training from cold; an offset 15 mV beyond the model's trim span in each polarity (both end in ERROR with the calibration cause) and one 5 mV inside it (calibrates); the eye cut by each end of the delay table; all 16 word latencies with both divider phases, with counting and all-zero payload compared word by word after the descrambler; the dies leaving reset far apart in either order and each die reset alone after DONE, with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed; a transmitter that never acknowledges; scrambled zeros before and after a re-centring burst (longest run 18 UI against the 202 UI that the coupling holds at tt); and 25 ps of clk_dly drift followed by re-centring without a payload error. An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits).
+The logic bench (`benches/logic.py`, model) runs 48 cases of both controllers around the model, each with its assertions, and the reset test. The cases run at tt's fitted parameters (`tests/cases/model_tt.params`) unless named, and every case that carries payload compares the words taken at the TX with the words delivered at the RX one for one, so a dropped, repeated, wrong or extra word fails it. The cases are:
 
-The drift case applies 25 ps at 0.01 ps a word clock with a re-centring interval of 160 word clocks: 9 bursts over the 2,500 word clocks of the drift, and the delay code moved from its trained 36 to 21 with no payload error, the clean run then spanning codes 17 to 37. Note that re-centring follows the eye only within the delay table: a drift that carries the clean run to either end of the table needs a new search, which the restart bit starts.
+- training from cold, then a burst asked for at slot 1 of a block with every register but the re-centring interval at its reset value (the acknowledge came after 261 word clocks against a time-out of 320);
+- an offset 15 mV beyond the model's trim span in each polarity (both end in ERROR with the calibration cause), and one 5 mV inside it (calibrates);
+- the eye cut by each end of the delay table;
+- all 16 word latencies with both divider phases, each with all-zero payload up to a burst asked for at its own slot of a block (both ends of a block and every ninth slot from 5), then counting payload;
+- payload whose line words equal the alignment word, SOP, CONTINUE and END at every payload slot of a block (1,020 words), then payload inputs equal to those words;
+- SOP and CONTINUE with one and two bits in error (taken), CONTINUE with four and SOP with three (each a counted loss of framing, after which payload resumes with no wrong word), and END with two (taken, in the zeros case);
+- the dies leaving reset far apart in either order, each die reset alone after DONE, and the TX die reset alone at slots 1, 128 and 255 of a block (each a counted loss, no wrong word), with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed;
+- a transmitter that never acknowledges;
+- scrambled zeros before and after a re-centring burst (longest run 17 UI against the 202 UI that the coupling holds at tt);
+- the whole drift of the timing budget, 48.7 ps, in each direction at the parameters of tt and of ss (`tests/cases/model_ss.params`), followed by re-centring.
+
+An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits). Over the default cases the bursts are taken by the TX at 101 of the 256 slots of a block. `make logic-sweep` asks for a burst at every slot at latency 0 and divider phase 0, and `python benches/logic.py --sweep all` at every slot, every latency and both divider phases (`doc/results/logic_sweep.md`).
+
+The drift cases move the sampling instant by 0.006 ps a word clock, so that the drift between two bursts (2.4 to 2.6 ps) stays under one delay step, as the re-centring interval below keeps it at the budget's slew. After every burst the trained instant must lie within 6 ps of the model eye's centre.
+
+| Drift case (model, logic bench of 2026-12-21 on commit bc81fd7) | tt, +48.7 ps | tt, -48.7 ps | ss, +48.7 ps | ss, -48.7 ps |
+|---|---|---|---|---|
+| trained delay code | 34 | 34 | 22 | 22 |
+| delay code and clean run at the end | 16, 6 to 26 | 52, 43 to 62 | 7, 0 to 14 | 39, 31 to 47 |
+| instant against the eye's centre, trained / at the end / worst after a burst (ps) | 3.90 / 3.88 / 3.97 | 3.90 / 3.43 / 5.18 | 3.66 / -2.49 / 5.45 | 3.66 / 2.78 / 5.73 |
+
+Note that re-centring follows the eye only within the delay table. At ss the whole budgeted drift toward shorter delays carries the clean run to code 0, so any further drift that way needs a new search, which the restart bit starts. The table (167 ps at tt and 181 ps at ss in the model) can't hold the budget's whole drift both ways from every trained code, because the eye nearest the table's middle can lie up to half a UI from it.
 
 ## Logic implementation
 
@@ -237,7 +276,9 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 | drift between re-centrings | 4 | set by the re-centring interval below |
 | total | 18.25 | ±27.1 ps available, so 8.8 ps spare |
 
-The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path (clk_rcv and clk_dly at code 32) moved 25.86 ps and the eye at the slicer input, behind the TX data path, moved 6.07 ps. With the two supplies moving apart, the sampling instant moves 31.93 ps against the eye for 70 mV, or 0.319 ps a microsecond at the stated slew. Temperature adds 16.1 ps over 100 °C (clk_dly deck, run before its slots grew by 4%, which moves this by about as much), 0.0016 ps a microsecond, which is negligible. The 4 ps term therefore allows 12.5 µs between bursts. Set the re-centring interval to 10,000 word clocks (10 µs, 3.2 ps of drift). A burst takes about 128 word clocks in the logic bench's drift case, so re-centring takes about 1.3% of the payload time.
+The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt on the working tree of commit 35175ac, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path (clk_rcv and clk_dly at code 32) moved 25.86 ps and the eye at the slicer input, behind the TX data path, moved 6.02 ps. With the two supplies moving apart, the sampling instant moves 31.88 ps against the eye for 70 mV, or 0.319 ps a microsecond at the stated slew. From 0 to 100 °C the RX clock path moves 16.77 ps (the same run), 0.0017 ps a microsecond, which is negligible.
+
+A burst moves the delay code by one step at most, so re-centring keeps up only while the drift between two bursts stays under one step. The smallest mean step is at ff (147.5 ps over 63 steps, 2.34 ps). A re-centring cycle is the interval plus the burst: up to 256 word clocks for the block to end, then 148 to 175 word clocks from END to the next payload word (`make prbs31`, model). Set the re-centring interval to 5,000 word clocks. A cycle then takes at most 5.43 µs and carries 1.74 ps of drift, under both the 4 ps term and a step. The link budget (`budget/link_budget.py`) checks both. The lost payload time is about 150 to 175 word clocks a cycle, 3% of the payload time, beside 0.48% for the framing (`doc/results/prbs31.md`).
 
 ## Interface
 

@@ -72,6 +72,10 @@ With both driver outputs low, Rp pulls both wires towards ground. The push-pull 
 
 The bench stopped with "timestep too small" at the Rp code inputs when those inputs were driven directly by ideal sources and the step was 1 ps or 0.8 ps. Driving the code inputs through 1 kohm, as a logic output would, removes the failure.
 
+### Driver deck stopped at ss
+
+Rerun for the link budget's figures, the tx_driver deck stopped at ss with "timestep too small" at 8.869 ns, while the same deck as it stood before its bench buffer moved into the shared stand-in file ran through. Gear integration stopped at the same point. The deck now runs under KLU, which gives the same figures as the earlier deck to 1e-9 (far-end swing 298.5 and 230.1 mVpp, eye 262.3 and 196.5 mV at tt and ss).
+
 ## Receiver input and slicer
 
 ### Trim capacitors behind switches lost their binary weighting
@@ -251,6 +255,22 @@ ngspice's transient operating point leaves rx_afe's outputs near 0.69 V, against
 
 The model first took demux2's capture at the mid-supply fall of its capture clock ckb_l, 26 ps after ck4r rises at tt. At ss with doubled wire loads that put slicer B's new decision 7 ps ahead of the capture, so the model's receiver read its four bits in another order than the RX gearbox assumes, and training stopped in SEARCH with errors at every delay code. A deck of sixteen demux2 units with their data 3 ps apart shows that the latch takes its input 11 ps (tt) to 22 ps (ss with doubled loads) before that node crosses mid-supply, because the pass gates stop conducting while the clock is still falling. The model now adds this to the node timing of the rx_clock run, training finishes at ss with doubled loads, and the transistor lane there reads no error on the trained word boundaries. With the first slicer sizing the capture lay only about 13 ps ahead of slicer B's next decision at that corner; the present slicer decides about 4 ps later at ss (datasheet, doubled wire loads).
 
+### Transmit stimulus taken from the mismatch draw
+
+The transmit block run took its random bits from the mismatch draw's own seed, so a lane run at another draw changed its stimulus too. At draws 10 and 15 the bits gave only 12 and 11 data edges at the slicer input against the 16 that the fit needs, and the block runs stopped (tx_clock and transmit at tt, commit 0b191b6); the lane's own draw had exactly 16. The transmit run now sends a fixed designed sequence (an 8-bit lead, 24 ones, a 12-bit middle, 24 zeros and a 12-bit tail, 20 edges at the slicer input), no seed reaches a stimulus, and `--draw` picks the draw alone. The lane's model part then ran at draws 1, 2, 4, 10 and 15 at tt with 1308 word clocks of training at each. At the lane's own draw the fitted crdw zero moved from 70.0 to 64.1 ps and the driver's edge from 14.5 to 13.5 ps, training at tt moved one delay code (35 to 34), and the transistor lane's trained instant moved from 0.16 to -2.77 ps off the eye's centre, within the 6 ps row.
+
+### Nodesets on nodes that only a source holds
+
+The slicer and demux block runs start each transient from `.nodeset` lines taken from one operating point. The first such deck stopped under KLU ("The needed element doesn't exist in the matrix"), because nodesets were written for supply nodes that only a grounded voltage source touches, where the matrix has no diagonal element. Nodes held by a grounded source are now left out.
+
+### A lone demux unit on the shared source
+
+The demux capture deck ran sixteen demux2 units on one 100 ohm clock source. Run one unit a deck, a lone unit on 100 ohm saw a faster clock edge and its capture moved by about 0.5 ps. Each unit's clock now comes through 16 x 100 ohm, and the capture lies 0.26 to 0.30 ps from the sixteen-unit deck's, against the 3 ps spacing of the units.
+
+### Trips off by a time step in a shared deck
+
+With nine slicer pairs in one deck at 1 ps, two trim-table trips at ff lay 0.2 to 0.4 mV from the values that the same deck gives at 0.25 ps (code 0 at -98.2 against -97.8 mV). Each slicer pair now runs in a deck of its own, which gives the same trips at 1, 0.5 and 0.25 ps and with a reltol of 1e-5.
+
 ## Slicer bench
 
 ### Trim span short of 40 mV with mismatch
@@ -305,6 +325,32 @@ The clk_rcv deck stops at its first time step at ss with rscale and cscale 0.8 (
 
 The first crossed-corner runs started while the slicer, rx_afe and the residual-offset bisection were still changing, and their lanes at ss failed in the bisection that was being rewritten. All crossings were run again on the circuits as they now stand, and `doc/results/crossed.md` holds only those runs.
 
+## Payload framing
+
+### TX framer that never started
+
+The TX framer first never left its idle phase in Icarus, and training ended in ERROR with the lead's cause. A port of the framer was connected to an expression of package constants, which Icarus evaluated as unknown. The ports are now driven from named assigns.
+
+### Wrong words after a TX die reset at a block's end
+
+With the TX die reset alone at slot 255 of a block, two wrong words were delivered. The next header slot came before the acknowledge's change had been acted on, the bad header ended the session, and the words already held back were not dropped there. A bad header now drops the held words as an acknowledge change without END does.
+
+### END allowed into the next session
+
+Reading the RX framer showed that after a PRBS7 request that only turns the request toggle, made while the TX was outside a session, END stayed allowed into the next session, where an unrequested END must be a loss of framing. No run had failed on it. The allowance now ends when a session starts with no request waiting.
+
+### Re-centring behind the drift
+
+The first drift cases moved the sampling instant by 3.8 to 4.1 ps between bursts. A burst moves the delay code one step (about 2.6 ps at tt), so the code fell behind and the instant ended 8.8 to 16.2 ps from the eye's centre. The cases now drift 2.4 to 2.6 ps between bursts, and the datasheet's re-centring interval was cut from 10,000 to 5,000 word clocks, so that the budget's fastest drift stays under a step a cycle (the link budget's tracking line).
+
+### Training eye window on the lead
+
+The model bench's eye is taken over scrambled payload in a fixed window after DONE. With the lead and SOP in front of payload, the window fell on the alignment words and read 298.61 mV at tt against 283.87 mV. The window now starts at the 18th payload word.
+
+### Repeated words that read as wrong
+
+The first one-for-one compare of `make prbs31` counted a word delivered in place of the next as a wrong word, so a repeated word would not have failed the run. A delivered word that matches none of its neighbours but equals one of the 64 words before the one expected now counts as repeated, and a planted drop, repeat, extra and wrong word in a copy of the testbench were each counted as such.
+
 ## Logic flow
 
 ### Timing-driven placement stopped on an assertion
@@ -335,6 +381,14 @@ The RX SDC first gave the ck4r to word-clock crossing a hold multicycle of 1, wh
 
 With both corners loaded, OpenSTA times the word clock's source path (the divider flop) at the other corner: a slow-corner check used the fast 41.9 ps clock-to-output of the count flop, where a session with the slow Liberty alone gives 91.8 ps. The flow's own final report then disagrees with each corner, and its hold repair gives up on checks that don't exist. The flow bench therefore times each die's routed result once for each corner, in a session with that corner's Liberty alone (`flow/corners.tcl`), with the extracted parasitics.
 
+### RX detailed route of twenty minutes
+
+The RX die's detailed route took 19.4 minutes on one thread in six passes (1,218 violations after the first, then 68, 49, 1, 1 and 0), most of it in passes that chase the last violation. Of the 748 real violations of the first pass (470 more were the router's recheck markers), 384 were end-of-line keep-outs on M2, 85 shorts on M2 and 64 spacings on M3. The pins were not the cause (54 violations lay within 4 um of the die's edge, which holds 20% of the core), nor was congestion (the global route had no overflow, M2 26% and M3 22% used). Two causes were found. A fixed PLACE_DENSITY of 0.60 against a lower bound of 0.47 packed the cells at 50 to 65% in the middle of the die and left its corners empty, and bins at 40 to 80% drew 2.5 to 3 violations each against about 1 below 40%. And the router reaches the pins of wide AND-OR gates badly: AO33, OA33 and AO221 drew 2 to 2.5 violations a cell on the first pass, AO32, AO222, OA211, AND5 and OA222 0.5 to 0.8, and inverters, NAND2 and buffers 0.03 or fewer. The density is now relative to the die's own lower bound (PLACE_DENSITY_LB_ADDON = 0.10), those eight gate families are not used, and the global router leaves half of M2 and 40% of M3 for pin access (`flow/fastroute.tcl`). On the RTL of the first release the route then took four passes (825, 53, 28, 0) and 634 CPU-s on one thread, and the RX die grew 2.7% in area. Eleven configurations were tried (utilisation 30%, the top layer at M5, one site of cell padding, the clock from M2, sparser rail vias); none did better. A full pass costs about 55 to 60 ms a cell on this kit, and the first two passes touch almost every tile, so a few minutes on one thread is out of reach by configuration alone. The flow also gives each die up to four threads from the cores that it may run on.
+
+### RX setup through the acknowledge time-out
+
+With payload framing the RX die first missed setup at the slow Liberty by 42.3 ps, on a path from the sequencer's state through the 256 added to the acknowledge time-out into the request timer's compare. The time-out of each request is now registered when the request starts.
+
 ## Planted faults
 
 ### Serialiser deck lost its run on a planted slip
@@ -350,3 +404,15 @@ A search that keeps a clean run starting at code 0 passed all 43 cases, because 
 ### Delay deck step
 
 The clk_dly deck ran at a 1 ps step limit. At ss, normal and doubled wire loads together, a 2 ps limit took 478 CPU-s against 649 (`signoff sim` of each on 2026-12-21, schematic), and moved the largest step from 3.267 to 3.296 ps, its value with doubled loads from 3.050 to 3.038 ps, and the range by 0.2 ps. The deck now runs at 2 ps.
+
+### Slicer bench receivers sharing one deck
+
+The slicer bench put many receivers into one deck a round. The whole matrix then steps at the smallest step that any receiver needs and Newton iterates until all converge (568 iterations a point with 120 receivers against 371 for one), so a receiver cost 0.77 CPU-s in a deck of 120 against 0.41 alone at ss. The operating point, solved again for every transient, took 88 to 155 Newton iterations, about a quarter of a trial. Each receiver now runs in a deck of its own, from nodesets of an operating point solved once for its draw, `cal` setting and slicer order with the trim bits set to the trial's code (4 iterations), and each run stops once its last slicer has latched. Each search starts from the trip that the seed's own results predict, on the same grid as before. The bench went from 624 to 198 CPU-s at ss with every code, residual and span unchanged. At ss a 1 ps step agreed with 0.5 ps within 0.02 mV, while 2 ps moved residual-level trips by up to 0.04 mV and a code-0 trip by 0.16 mV, so the residuals keep 1 ps.
+
+### Idle bench over its share
+
+The idle bench takes 548 to 782 CPU-s a corner against its 480: about 190 to 250 for the block runs, fit and training, 30 to 40 for the prerun, and 320 to 490 for the 200 ns deck at a 4 ps step, where 87% of the time is device evaluation at 3.8 Newton iterations a point and the step always sits at its limit. Three attempts at a longer step failed, each on the deck alone with ss's trained codes and 10 ns of idle. Tanh clocks at 8 ps ran at ss (1.56 against 1.96 CPU-s a ns, with the same decisions) but stopped with "timestep too small" at tt after 0.81 ns, on a singular matrix at a varactor's internal node, also with a 1e12 ohm shunt (0.44 ns) and the sparse solver (14.8 ns), and at ff after 11.7 ns. PULSE clocks with straight 15 ps edges stopped at 8 ps (ss at 14.2 ns, tt with trtol 1 at 21.8 ns) and 16 ps, and at 6 ps took 2.00 CPU-s a ns at tt. Tanh clocks at 12 and 16 ps stopped within 15 ns, and at 6 ps took 1.90 CPU-s a ns. The block runs were then cut by about a fifth (below), and the bench stays listed.
+
+### Block runs repeated ten times
+
+Every model, lane and idle bench starts with the same block runs. Run one slicer pair or demux unit a deck from nodesets, stopped once decided, with the trim table's middle codes bisected from the end codes' interpolation, the block runs went from 114 to 92 CPU-s at ss and from 114 to 88 at tt, with the same trims, delay codes, slips and training word clocks at tt, ss and ff. The transmit and rx_clock runs now take about 80% of what remains. Both are whole-die decks held at a 1 ps step, and a longer step moved the RX reset release by 1.6 to 5.2 ps at ss.
