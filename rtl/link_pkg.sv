@@ -32,4 +32,18 @@ package link_pkg;
 
   /* verilator lint_on UNUSEDPARAM */
 
+  // Count ones in a tree of adders, so that the sum takes a few adder delays and not sixteen
+  function automatic logic [4:0] count_ones(input logic [15:0] bits);
+    logic [1:0] pairs [8];
+    logic [2:0] quads [4];
+    logic [3:0] halves [2];
+    for (int i = 0; i < 8; i++)
+      pairs[i] = {1'b0, bits[2 * i]} + {1'b0, bits[2 * i + 1]};
+    for (int i = 0; i < 4; i++)
+      quads[i] = {1'b0, pairs[2 * i]} + {1'b0, pairs[2 * i + 1]};
+    for (int i = 0; i < 2; i++)
+      halves[i] = {1'b0, quads[2 * i]} + {1'b0, quads[2 * i + 1]};
+    return {1'b0, halves[0]} + {1'b0, halves[1]};
+  endfunction
+
 endpackage
