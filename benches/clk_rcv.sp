@@ -29,6 +29,13 @@ Cpad_n inn 0 150f
 * Mismatch drawn from numpy default_rng(7), sigma 7.07 mV a device.
 Xrcv inp inn ck8 ck8b vddck 0 clk_rcv mm_inp_n={mm1} mm_inp_p={mm2} mm_inn_n={mm3} mm_inn_p={mm4}
 
+* initial state of the receiver
+* Hold the outputs in the state that a low clock leaves while the operating point is found.
+* The coupling hides the sources' level from the operating point and the hysteresis holds
+* either state, so it has two stable solutions and an unstable one between them. Left free,
+* Newton found none at ss with fast passives.
+.ic v(ck8)=0 v(ck8b)={vdd}
+
 * transmitter clock load: divider and 8 GHz multiplexer
 * Static inputs are tied through 1 kohm, as from a logic output.
 Rrst rstb vddld 1k
