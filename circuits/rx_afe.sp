@@ -1,5 +1,6 @@
 * rx_afe
 .subckt rx_afe inp inn outp outn cal vdd vss mm_sinkp=0 mm_sinkn=0 mm_sourcep=0 mm_sourcen=0
++ mm_loadsinkp=0 mm_loadsinkn=0 mm_loadsourcep=0 mm_loadsourcen=0
 
 * coupling capacitors
 * 100 fF, about 35 times the amplifier input, so the divider keeps 97% of the pad swing
@@ -16,18 +17,29 @@ Rbn gn bias {50k*rscale}
 
 * inverting amplifiers, p input to outn and n input to outp
 * 16 fins: the slvt pull-up against the sram pull-down puts the trip point near 0.44 V,
-* which suits the slicer pair, and gives about 80 uA for a gain of about 1.0 to 1.5 into the load below.
+* which suits the slicer pair, and gives about 80 uA a side.
 Nsourcep outn gp vdd vdd pmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sourcep}
 Nsinkp outn gp vss vss nmos_sram nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sinkp}
 Nsourcen outp gn vdd vdd pmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sourcen}
 Nsinkn outp gn vss vss nmos_sram nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sinkn}
 
-* differential load and common-mode sense
-* 1.0 kohm a side sets the gain and keeps the output pole above 10 GHz with both slicers on it.
-* 1.2 kohm gave more gain than the eye needs, and the slicer trim's reach referred to the
-* pads then fell to 43 mV at tt, too close to 40 mV once mismatch lowers it further.
-Rlp outp bias {1.0k*rscale}
-Rln outn bias {1.0k*rscale}
+* diode-connected loads
+* The amplifiers' own devices at 7 of their 16 fins, so each output sits at the same trip point.
+* The loads carry about 60% of the output conductance, a share that tracks the amplifiers'
+* transconductance and not the passives: the gain at ff rises from 1.28 to 1.46 with the
+* resistors 20% high. With 1.0 kohm resistors alone it rose from 1.53 to 2.24, and the
+* slicer trim's reach at the pads fell to 28 mV.
+Nloadsourcep outn outn vdd vdd pmos_slvt nfin=7 asej=8.33e-15 adej=8.33e-15 psej=4.66e-07 pdej=4.66e-07 delvtrand={mm_loadsourcep}
+Nloadsinkp outn outn vss vss nmos_sram nfin=7 asej=8.33e-15 adej=8.33e-15 psej=4.66e-07 pdej=4.66e-07 delvtrand={mm_loadsinkp}
+Nloadsourcen outp outp vdd vdd pmos_slvt nfin=7 asej=8.33e-15 adej=8.33e-15 psej=4.66e-07 pdej=4.66e-07 delvtrand={mm_loadsourcen}
+Nloadsinkn outp outp vss vss nmos_sram nfin=7 asej=8.33e-15 adej=8.33e-15 psej=4.66e-07 pdej=4.66e-07 delvtrand={mm_loadsinkn}
+
+* resistive load and common-mode sense
+* 2.2 kohm a side carries the rest of the output conductance, for a gain of 1.07 at ss and
+* 1.18 at tt, and its midpoint gives the bias above. At 1.8 kohm the offset sigma at the
+* pads reached 16 mV at ss.
+Rlp outp bias {2.2k*rscale}
+Rln outn bias {2.2k*rscale}
 
 * calibration short
 * 1 fin for the static inverter, 2 fins for the gate that only has to beat 50 kohm
