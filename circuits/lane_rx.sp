@@ -6,13 +6,10 @@
 + mm_sa_inp=0 mm_sa_inn=0 mm_sa_nlatchp=0 mm_sa_nlatchn=0 mm_sa_platchp=0 mm_sa_platchn=0
 + mm_sb_inp=0 mm_sb_inn=0 mm_sb_nlatchp=0 mm_sb_nlatchn=0 mm_sb_platchp=0 mm_sb_platchn=0
 + mm_rcv_inp_n=0 mm_rcv_inp_p=0 mm_rcv_inn_n=0 mm_rcv_inn_p=0
-+ mm_afe_loadsinkp=0 mm_afe_loadsinkn=0 mm_afe_loadsourcep=0 mm_afe_loadsourcen=0
 
 * input stage
 Xafe inp inn ap an cal vdd vss rx_afe
 + mm_sinkp={mm_afe_sinkp} mm_sinkn={mm_afe_sinkn} mm_sourcep={mm_afe_sourcep} mm_sourcen={mm_afe_sourcen}
-+ mm_loadsinkp={mm_afe_loadsinkp} mm_loadsinkn={mm_afe_loadsinkn}
-+ mm_loadsourcep={mm_afe_loadsourcep} mm_loadsourcen={mm_afe_loadsourcen}
 
 * forwarded clock and its delay
 Xrcv ckinp ckinn ckr ckrb vdd vss clk_rcv

@@ -1,6 +1,5 @@
 * rx_afe
 .subckt rx_afe inp inn outp outn cal vdd vss mm_sinkp=0 mm_sinkn=0 mm_sourcep=0 mm_sourcen=0
-+ mm_loadsinkp=0 mm_loadsinkn=0 mm_loadsourcep=0 mm_loadsourcen=0
 
 * coupling capacitors
 * 100 fF, about 35 times the amplifier input, so the divider keeps 97% of the pad swing
@@ -23,21 +22,18 @@ Nsinkp outn gp vss vss nmos_sram nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52
 Nsourcen outp gn vdd vdd pmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sourcen}
 Nsinkn outp gn vss vss nmos_sram nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_sinkn}
 
-* diode-connected loads
-* The amplifiers' own devices at 7 of their 16 fins, so each output sits at the same trip point.
-* The loads carry about 60% of the output conductance, a share that tracks the amplifiers'
-* transconductance and not the passives: the gain at ff rises from 1.28 to 1.46 with the
-* resistors 20% high. With 1.0 kohm resistors alone it rose from 1.53 to 2.24, and the
-* slicer trim's reach at the pads fell to 28 mV.
-Nloadsourcep outn outn vdd vdd pmos_slvt nfin=7 asej=8.33e-15 adej=8.33e-15 psej=4.66e-07 pdej=4.66e-07 delvtrand={mm_loadsourcep}
-Nloadsinkp outn outn vss vss nmos_sram nfin=7 asej=8.33e-15 adej=8.33e-15 psej=4.66e-07 pdej=4.66e-07 delvtrand={mm_loadsinkp}
-Nloadsourcen outp outp vdd vdd pmos_slvt nfin=7 asej=8.33e-15 adej=8.33e-15 psej=4.66e-07 pdej=4.66e-07 delvtrand={mm_loadsourcen}
-Nloadsinkn outp outp vss vss nmos_sram nfin=7 asej=8.33e-15 adej=8.33e-15 psej=4.66e-07 pdej=4.66e-07 delvtrand={mm_loadsinkn}
+* differential load
+* The 2+2-fin transmission gate across the outputs carries about 60% of the output conductance.
+* Its conductance follows the transistors and not the passives: the gain at ff moves from 1.31
+* to 1.50 with the resistors 20% high, where 1.0 kohm resistors alone gave 1.53 to 2.24 and cut
+* the slicer trim's reach at the pads to 28 mV. Across the outputs it adds no offset and leaves
+* the common mode to the resistors.
+Ntgn outp vdd outn vss nmos_slvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
+Ntgp outp vss outn vdd pmos_slvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
 
 * resistive load and common-mode sense
-* 2.2 kohm a side carries the rest of the output conductance, for a gain of 1.07 at ss and
-* 1.18 at tt, and its midpoint gives the bias above. At 1.8 kohm the offset sigma at the
-* pads reached 16 mV at ss.
+* 2.2 kohm a side carries the rest of the output conductance, for a gain of 1.09 at ss and
+* 1.17 at tt, and its midpoint gives the bias above.
 Rlp outp bias {2.2k*rscale}
 Rln outn bias {2.2k*rscale}
 

@@ -1,6 +1,5 @@
 * rx_afe behavioural twin
 .subckt rx_afe inp inn outp outn cal vdd vss mm_sinkp=0 mm_sinkn=0 mm_sourcep=0 mm_sourcen=0
-+ mm_loadsinkp=0 mm_loadsinkn=0 mm_loadsourcep=0 mm_loadsourcen=0
 * AC coupling onto a 0.45 V bias, tau 5 ns
 Bbias bias vss V = 0.45
 Ccp inp xp 200f
