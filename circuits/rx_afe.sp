@@ -24,16 +24,16 @@ Nsinkn outp gn vss vss nmos_sram nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52
 
 * differential load
 * The 2+2-fin transmission gate across the outputs carries about 60% of the output conductance.
-* Its conductance follows the transistors and not the passives: the gain at ff moves from 1.31
-* to 1.50 with the resistors 20% high, where 1.0 kohm resistors alone gave 1.53 to 2.24 and cut
-* the slicer trim's reach at the pads to 28 mV. Across the outputs it adds no offset and leaves
-* the common mode to the resistors.
+* Its conductance follows the transistors and not the passives: one UI after a step the gain at
+* ff moves from 1.29 to 1.49 with the resistors 20% high, where 1.0 kohm resistors alone gave
+* 1.50 to 2.18 and cut the slicer trim's reach at the pads to 28 mV. Across the outputs it adds
+* no offset and leaves the common mode to the resistors.
 Ntgn outp vdd outn vss nmos_slvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
 Ntgp outp vss outn vdd pmos_slvt nfin=2 asej=2.38e-15 adej=2.38e-15 psej=1.96e-07 pdej=1.96e-07
 
 * resistive load and common-mode sense
-* 2.2 kohm a side carries the rest of the output conductance, for a gain of 1.09 at ss and
-* 1.17 at tt, and its midpoint gives the bias above.
+* 2.2 kohm a side carries the rest of the output conductance, for a gain of 1.06 at ss and
+* 1.15 at tt, and its midpoint gives the bias above.
 Rlp outp bias {2.2k*rscale}
 Rln outn bias {2.2k*rscale}
 
