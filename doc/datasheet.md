@@ -168,18 +168,18 @@ The logic bench (`benches/logic.py`, model) runs 48 cases of both controllers ar
 - SOP and CONTINUE with one and two bits in error (taken), CONTINUE with four and SOP with three (each a counted loss of framing, after which payload resumes with no wrong word), and END with two (taken, in the zeros case);
 - the dies leaving reset far apart in either order, each die reset alone after DONE, and the TX die reset alone at slots 1, 128 and 255 of a block (each a counted loss, no wrong word), with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed;
 - a transmitter that never acknowledges;
-- scrambled zeros before and after a re-centring burst (longest run 17 UI against the 202 UI that the coupling holds at tt);
+- scrambled zeros before and after a re-centring burst (longest run 19 UI against the 197 UI that the coupling holds at tt);
 - the whole drift of the timing budget, 48.7 ps, in each direction at the parameters of tt and of ss (`tests/cases/model_ss.params`), followed by re-centring.
 
 An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits). Over the default cases the bursts are taken by the TX at 101 of the 256 slots of a block. `make logic-sweep` asks for a burst at every slot at latency 0 and divider phase 0, and `python benches/logic.py --sweep all` at every slot, every latency and both divider phases (`doc/results/logic_sweep.md`).
 
 The drift cases move the sampling instant by 0.006 ps a word clock, so that the drift between two bursts (2.4 to 2.6 ps) stays under one delay step, as the re-centring interval below keeps it at the budget's slew. After every burst the trained instant must lie within 6 ps of the model eye's centre.
 
-| Drift case (model, logic bench of 2026-12-21 on commit bc81fd7) | tt, +48.7 ps | tt, -48.7 ps | ss, +48.7 ps | ss, -48.7 ps |
+| Drift case (model, logic bench of 2026-12-21 on commit d22cd02) | tt, +48.7 ps | tt, -48.7 ps | ss, +48.7 ps | ss, -48.7 ps |
 |---|---|---|---|---|
 | trained delay code | 34 | 34 | 22 | 22 |
 | delay code and clean run at the end | 16, 6 to 26 | 52, 43 to 62 | 7, 0 to 14 | 39, 31 to 47 |
-| instant against the eye's centre, trained / at the end / worst after a burst (ps) | 3.90 / 3.88 / 3.97 | 3.90 / 3.43 / 5.18 | 3.66 / -2.49 / 5.45 | 3.66 / 2.78 / 5.73 |
+| instant against the eye's centre, trained / at the end / worst after a burst (ps) | 3.90 / 3.88 / 4.14 | 3.90 / 3.43 / 5.33 | 3.66 / -2.49 / 4.75 | 3.66 / 2.78 / 5.32 |
 
 Note that re-centring follows the eye only within the delay table. At ss the whole budgeted drift toward shorter delays carries the clean run to code 0, so any further drift that way needs a new search, which the restart bit starts. The table (167 ps at tt and 181 ps at ss in the model) can't hold the budget's whole drift both ways from every trained code, because the eye nearest the table's middle can lie up to half a UI from it.
 
