@@ -84,20 +84,22 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `make lane` | the lane bench at tt: block runs, fit, training on the model, then the transistor lane on the trained codes; writes `doc/plots/eye_tt.png` |
 | `make model` | the model bench at tt, with the skew sweep; writes `doc/plots/training_tt.png` |
 | `make logic` | the logic bench (both controllers around the model) and the reset test |
-| `make params` | regenerates the logic bench's model parameters (`tests/cases/model_tt.params`) from fresh block runs at tt |
-| `make drift` | the sampling point's drift with the two dies' supplies, for the timing budget (outside CI) |
+| `make logic-sweep` | re-centring bursts asked for at every slot of a payload block, at latency 0 and divider phase 0 (outside CI); `python benches/logic.py --sweep all` does so at every latency and divider phase and was recorded in `doc/results/logic_sweep.md` |
+| `make params` | regenerates the logic bench's model parameters (`tests/cases/model_tt.params`, or another corner's with `CORNER=ss`) from fresh block runs |
+| `make drift` | the sampling point's drift with the two dies' supplies and with temperature, for the timing budget (outside CI) |
 | `make margins` | 100 mismatch seeds through the slicer bench at ss; writes `doc/results/slicer_margin_ss.md` (outside CI) |
 | `make crossed` | every bench with corners at the four crossed corners; writes `doc/results/crossed.md` and `crossed.csv` (outside CI) |
 | `make margin-plot` | the lane at tt, ss, ff and ss×2, plotted with the crossed corners in `doc/plots/margins.png` (outside CI); `python3 benches/margin_plot.py --from-signoff build/signoff/lane/spec` takes the four lane points from a whole signoff run instead |
-| `make flow` | both dies' logic through the kit's OpenROAD flow (`flow/run.py`), as the flow bench runs it |
+| `make flow` | both dies' logic through the kit's OpenROAD flow (`flow/run.py`), as the flow bench runs it, with up to four threads a die from the cores that it may use |
+| `make flow-tx` | the TX die's logic alone through the flow, as the `flow_tx` bench runs it |
 | `make layout-plot` | draws the routed logic of both dies from `make flow`'s GDS into `doc/plots/logic_layout.png` (KLayout's Python, `$PYTHON_EXE`) |
 | `make budget` | the link budget (`budget/link_budget.py`) against the limits; CI runs it after the measurement tests |
-| `make prbs31` | 10^6 bits of scrambled PRBS31 payload on the model at tt, ss and ff, with stated noise and jitter; writes `doc/results/prbs31.md` (outside CI) |
+| `make prbs31` | 10^6 bits of PRBS31 payload in framed blocks on the model at tt, ss and ff, with re-centring bursts every 5,000 word clocks and stated noise and jitter; counts words dropped, repeated, wrong and extra, and the framing's overhead; writes `doc/results/prbs31.md` (outside CI) |
 | `make two-cores` | the whole `signoff run` with its flow and faults pinned to two cores, timed; writes `doc/results/two_cores.md` (outside CI) |
 | `make unit` | the RTL's own development testbench (outside CI) |
 | `make test` | the measurement tests, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
 
-`.ci/run` is the check that CI runs on every landing. It installs what it needs, then runs `make test`, and fails when signoff ends in FAIL or ERROR. A block deck runs at one corner outside signoff with `python3 benches/corner.py benches/DECK.sp --corner ss`.
+`.ci/run` is the check that CI runs on every landing. It installs what it needs, then runs `make test`, fails when signoff ends in FAIL or ERROR, and prints its own wall time at the end. A block deck runs at one corner outside signoff with `python3 benches/corner.py benches/DECK.sp --corner ss`.
 
 ## Layout
 

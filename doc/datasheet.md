@@ -206,7 +206,7 @@ The TX die's setup slack at the slow corner is only 0.3 ps, on its nibble output
 
 ![Routed logic of both dies](plots/logic_layout.png)
 
-The picture shows the TX die (left) and the RX die (right) from the flow's GDS, with the cell rows and metals 1 to 6 (`make layout-plot`). XOR2 and XNOR2 cells are not used, because the kit's fast SIMPLE Liberty is a later release whose XOR arcs differ from the slow one's, and timing-driven global placement is off, because it stopped on an OpenSTA assertion with both corners loaded (design notes).
+The picture shows the TX die and the RX die, each named, with a 10 µm scale bar, from the flow's GDS with the cell rows and metals 1 to 6 (`make layout-plot`). XOR2 and XNOR2 cells are not used, because the kit's fast SIMPLE Liberty is a later release whose XOR arcs differ from the slow one's, and timing-driven global placement is off, because it stopped on an OpenSTA assertion with both corners loaded (design notes).
 
 ## Real-number model
 
@@ -428,7 +428,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.194 fF instead of 1.94 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps at ff instead of 147.64 ps (row failed; a bench run of the slip also saw training stop in SEARCH) |
 | `ser_mux2_d1_latch_on_d0.patch` | ser_mux2's d1 master latch wired to d0, as a copy of the d0 latch left unrenamed | `serialiser_errors` (serialiser deck) | 28 errors in 80 bits at tt, ss and ff |
 | `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 40 failures, on the assertion that a kept run touches neither end of the table |
-| `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_derate` (flow bench) | the patch sets derates of 0.995 and 1.005 (0.5%); that run's check of this fault had not finished when this was written, and CI's run judges it |
+| `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_tx_derate` (the TX die flowed alone, bench `flow_tx`) | FAULTS_DERATE |
 
 The clk_dly slip is the one in a circuit that must move a row of the model: the model takes its delay table from its own block run at the corner, so the slip reaches the model's rows. The planted fault that the review first asked for, 20 ps added to tx_drv against the lane's phase error, was not built, because the model measures the data path's latency in situ and follows such a slip, and a lane row reruns the lane at every corner. The `register_without_reset.patch` of the reset test is applied by a test of its own (`tests/test_reset_test.py`).
 
