@@ -45,7 +45,7 @@ CPU_MAX_MIN = 200.0
 #                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
 #   drift run    make drift (benches/drift.py, tt process, block runs at the lane's draw), 2026-12-21
 #                from the working tree of commit 35175ac
-#   prbs31 run   make prbs31 (model, tt, ss and ff), 2026-12-21 on commit 6471690
+#   prbs31 run   make prbs31 (model, tt, ss and ff, re-centring every 5,000 word clocks), 2026-12-21 on f17c423
 #   margins run  make margins (slicer bench, 100 seeds at ss), 2026-12-21, working tree on commit 1a759df
 
 # Data path
@@ -74,7 +74,7 @@ SUPPLY_SLEW_US = 100.0                                       # 70 mV (glarcwire 
 TEMPERATURE_DRIFT_PS = 16.77                                 # drift run, clk_rcv and clk_dly at code 32, 0 to 100 C
 TEMPERATURE_SLEW_US = 10_000.0                               # 100 C (glarcwire datasheet, Timing budget)
 RECENTRE_WORD_CLOCKS = 5_000                                 # interval set in the Timing budget
-BURST_WORD_CLOCKS = 256 + 175                                # a block's end, then END to payload again, ff (prbs31 run)
+BURST_WORD_CLOCKS = 256 + 176                                # a block's end, then END to payload again, ff (prbs31 run)
 DELAY_RANGE_FF_PS = 147.5                                    # clk_dly deck, ff, whole run
 
 # Energy at tt, fJ/b

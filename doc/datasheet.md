@@ -114,7 +114,7 @@ A pattern change during payload, such as a re-centring burst, waits for the bloc
 
 A TX die reset alone in mid-block would otherwise go unseen until the next header slot, up to 254 words later. The RX therefore holds every payload word back for 12 word clocks before `payload_valid`, and asks for payload only with its request toggle high (sending a PRBS7 request first where the toggle would otherwise end low). A TX die reset clears the TX's acknowledge, so it shows as an acknowledge change in a session. If END does not follow within 8 word clocks, the RX drops the words that it holds and counts a loss. Payload leaves the RX 14 word clocks later than it did before framing. END has been seen at most 5 word clocks after the acknowledge change, and a hold of 6 words was enough in the logic bench.
 
-Framing costs one word in 256 (0.39%) in headers and 9 word clocks a session for the lead and SOP. Each re-centring burst adds the time from END to the next payload word, about 150 to 175 word clocks (`make prbs31`, model).
+Framing costs one word in 256 (0.39%) in headers and 9 word clocks a session for the lead and SOP, 0.57% in all with a session every 5,000 word clocks. Each re-centring burst adds the time from END to the next payload word, 144 to 176 word clocks (`make prbs31`, model). Over 62,520 words of PRBS31 payload a corner with a burst every 5,000 word clocks, no word was dropped, repeated, wrong or extra at tt, ss or ff, and 96.6 to 97.0% of the word clocks from the first SOP on delivered payload (`doc/results/prbs31.md`, model).
 
 ### Registers
 
@@ -229,7 +229,7 @@ The data path from the driver to the slicer input is linear, so the model builds
 
 The offset O puts the model's calibration on the code that a successive approximation on transistors found with `cal` asserted (one decision a step, at the lane's mismatch draw), halfway between the trim table's shifts of that code and the next. The model therefore resolves the offset to one trim step (about 2 mV at the slicer input).
 
-The model has no crosstalk, and no noise or jitter unless a run asks for them: its eye is the deterministic eye of the data path. `make prbs31` adds an assumed 1 mV rms of input-referred noise to each slicer decision and 0.5 ps rms of random jitter to each sampling instant, and carries 10^6 bits of PRBS31 payload through the scrambler at each corner (`doc/results/prbs31.md`); its error rate is a model estimate under those assumptions, not a measurement of the transistor lane. The slicers' clocks in the transmit block run are held low, so their kickback is not in the fitted data path.
+The model has no crosstalk, and no noise or jitter unless a run asks for them: its eye is the deterministic eye of the data path. `make prbs31` adds an assumed 1 mV rms of input-referred noise to each slicer decision and 0.5 ps rms of random jitter to each sampling instant, and carries 10^6 bits of PRBS31 payload in framed blocks, with a re-centring burst every 5,000 word clocks, at each corner (`doc/results/prbs31.md`); its error rate is a model estimate under those assumptions, not a measurement of the transistor lane. The slicers' clocks in the transmit block run are held low, so their kickback is not in the fitted data path.
 
 ### Fitted parameters
 
@@ -278,7 +278,7 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 
 The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt on the working tree of commit 35175ac, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path (clk_rcv and clk_dly at code 32) moved 25.86 ps and the eye at the slicer input, behind the TX data path, moved 6.02 ps. With the two supplies moving apart, the sampling instant moves 31.88 ps against the eye for 70 mV, or 0.319 ps a microsecond at the stated slew. From 0 to 100 °C the RX clock path moves 16.77 ps (the same run), 0.0017 ps a microsecond, which is negligible.
 
-A burst moves the delay code by one step at most, so re-centring keeps up only while the drift between two bursts stays under one step. The smallest mean step is at ff (147.5 ps over 63 steps, 2.34 ps). A re-centring cycle is the interval plus the burst: up to 256 word clocks for the block to end, then 148 to 175 word clocks from END to the next payload word (`make prbs31`, model). Set the re-centring interval to 5,000 word clocks. A cycle then takes at most 5.43 µs and carries 1.74 ps of drift, under both the 4 ps term and a step. The link budget (`budget/link_budget.py`) checks both. The lost payload time is about 150 to 175 word clocks a cycle, 3% of the payload time, beside 0.48% for the framing (`doc/results/prbs31.md`).
+A burst moves the delay code by one step at most, so re-centring keeps up only while the drift between two bursts stays under one step. The smallest mean step is at ff (147.5 ps over 63 steps, 2.34 ps). A re-centring cycle is the interval plus the burst: up to 256 word clocks for the block to end, then 144 to 176 word clocks from END to the next payload word (`make prbs31`, model). Set the re-centring interval to 5,000 word clocks. A cycle then takes at most 5.43 µs and carries 1.74 ps of drift, under both the 4 ps term and a step. The link budget (`budget/link_budget.py`) checks both. Re-centring then takes 2.5 to 2.9% of the word clocks, beside 0.57% for the framing (`doc/results/prbs31.md`, model).
 
 ## Interface
 
