@@ -356,26 +356,28 @@ The route model (`channel/interposer.sp`) holds six wires, 3 mm long, as coupled
 
 ## Crossed corners
 
-The locked corners pair slow transistors with the low supply, the high temperature and the slow passives, and fast with fast. Every bench with corners also ran once, outside CI, at four crossings that the specification's ranges allow (`make crossed`, 2026-12-21, schematic and model as each bench is): slow and cold (ss models, 0.665 V, 0 °C), fast and hot at the low supply (ff models, 0.665 V, 100 °C), and the passives against the transistors (ss with rscale and cscale 0.8, ff with both at 1.2). The whole table, with every row and the CPU time of each run, is in `doc/results/crossed.md`. The slicer bench first stopped at ss with fast passives on a slicer whose input lay at its trip point and whose outputs had not split when read; the bench now takes the way the outputs have split as the decision, and its rerun there is the one in the table.
+The locked corners pair slow transistors with the low supply, the high temperature and the slow passives, and fast with fast. Every bench with corners also ran once, outside CI, at four crossings that the specification's ranges allow (`make crossed`, 2026-12-21, on commits 8b72232 and d41d977, which differ only in documents, schematic and model as each bench is): slow and cold (ss models, 0.665 V, 0 °C), fast and hot at the low supply (ff models, 0.665 V, 100 °C), and the passives against the transistors (ss with rscale and cscale 0.8, ff with both at 1.2). The whole table, with every row and the CPU time of each run, is in `doc/results/crossed.md`. Every row holds at every crossing.
 
 | Figure | Limit | slow and cold | fast and hot, low supply | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|---|
 | lane errors in 254 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
-| lane eye height / width at the slicer input (mV / UI, schematic) | at least 60 / 0.5 at ss | 182.0 / 0.885 | 295.6 / 0.903 | 123.0 / 0.875 | 568.4 / 0.905 |
-| trained instant against the eye's centre (ps) | at most 6 | 0.66 | 2.28 | 0.99 | 0.63 |
-| model against schematic, eye height (%) | within ±20 | -6.01 | -2.55 | 0.39 | -7.24 |
-| training from cold, model bench (word clocks) | at most 2,000 | 1198 | 1212 | 1202 | 1209 |
-| slicer bench, worst residual (mV) | at most 8 | 4.0 | 4.5 | 5.5 | 4.0 |
-| slicer bench, smallest trim span up / down (mV) | at least 40 | 44 / 51 | 56 / 58 | 70 / 76 | **28 / 31** |
-| first clean word after 200 ns idle | at most 3 | 2 | 2 | 2 | 2 |
-| clk_dly range / largest step (ps) | | 174.0 / 3.18 | 178.1 / 3.41 | as ss | as ff |
+| lane eye height / width at the slicer input (mV / UI, schematic) | at least 60 / 0.5 at ss | 181.9 / 0.885 | 300.1 / 0.902 | 155.4 / 0.875 | 427.9 / 0.907 |
+| trained instant against the eye's centre (ps) | at most 6 | 0.40 | 0.27 | 2.54 | 0.03 |
+| model against schematic, eye height (%) | within ±20 | -7.15 | -2.28 | -0.21 | -9.06 |
+| training from cold, model bench (word clocks) | at most 2,000 | 1320 | 1313 | 1323 | 1331 |
+| slicer bench, worst residual (mV) | at most 8 | 3.5 | 4.0 | 3.0 | 3.5 |
+| slicer bench, smallest trim span up / down (mV) | at least 40 | 49 / 55 | 59 / 63 | 60 / 66 | 45 / 49 |
+| first clean word after 200 ns idle | at most 3 | 2 | 2 | 2 | 3 |
+| clk_dly range / largest step (ps) | | 173.7 / 3.23 | 177.7 / 3.42 | 180.7 / 3.30 | 147.5 / 3.09 |
 | serialiser errors in 80 bits | 0 | 0 | 0 | 0 | 0 |
-| clk_rcv duty-cycle error (%) and divider phase kept | at most 2, kept | 0.05, kept | 0.05, kept | deck fails | 0.14, kept |
+| clk_rcv duty-cycle error (%) and divider phase kept | at most 2, kept | 0.05, kept | 0.05, kept | 0.20, kept | 0.14, kept |
 
-Two things failed at the crossings, and both stand in signoff/pending:
+Two findings of the first crossed-corner runs were mended at their cause (design notes):
 
-- With ff transistors and both passives 1.2 the slicer trim's reach at the pads falls to 28 and 31 mV from mid-code. rx_afe's gain grows with its load resistors to about 1.8 there, and the trim sits behind rx_afe, so its reach referred to the pads shrinks by the same factor. The offset after trim still holds (4.0 mV), because the draws there need less than the reach. A trim whose reach follows rx_afe's gain, or a gain that moves less with the passives, would mend it; neither is built.
-- With ss transistors and both passives 0.8 the clk_rcv deck fails numerically on its first time step (every node goes to nan; the deck passes at rscale 0.9 and at 90 °C). The serialiser deck, which holds the same clk_rcv and div2, and the whole lane both run clean at that crossing, so the receiver itself works there.
+- With ff transistors and both passives 1.2 the slicer trim's reach at the pads fell to 28 and 31 mV from mid-code, because rx_afe's gain rose with its load resistors to about 1.8 there and the trim sits behind rx_afe. A transmission gate across rx_afe's outputs now carries about 60% of its output conductance, and its conductance follows the transistors, not the passives. rx_afe's gain one UI after a step at that crossing fell from 2.18 to 1.49 (rx_afe deck), and the smallest span is 45 and 49 mV.
+- With ss transistors and both passives 0.8 the clk_rcv deck failed on its first time step. Its operating point has three solutions (the AC coupling hides the sources' DC level, and the hysteresis holds either output state), and Newton found the unstable one at mid-supply there. The deck now holds ck8 low and ck8b high while the operating point is found, the state that a low clock leaves, and runs at every corner and crossing with the locked corners' figures unchanged.
+
+At ff with passives 1.2 the first clean word after idle is word 3, the limit, where the locked corners give word 2.
 
 clk_dly and its deck hold no resistor, so the two crossings of the passives run it exactly as at ss and ff. signoff refuses a parameter that a deck's own text never names, although a block that the deck instantiates uses it, so the serialiser, clk_rcv and clk_dly decks ran at those crossings through `benches/corner.py` with the same header.
 
