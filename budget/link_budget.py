@@ -51,9 +51,9 @@ CPU_MAX_MIN = 200.0
 # Data path
 FAR_SWING_MV = {"tt": 298.5, "ss": 230.1}                    # tx_driver deck run, tt and ss, Rp code 4
 FAR_EYE_MV = {"tt": 262.3, "ss": 196.5}                      # tx_driver deck run, tt and ss, PRBS7
-AFE_GAIN = {"tt": 1.239, "ss": 1.020}                        # rx_afe deck run, tt and ss, one UI after a step
-AFE_TAU_UI = {"ss": 80.53}                                   # rx_afe deck run, ss, coupling
-AFE_DROOP_7UI_FRAC = {"ss": 0.0740}                          # rx_afe deck run, ss, 7-UI run
+AFE_GAIN = {"tt": 1.147, "ss": 1.059}                        # rx_afe deck run on ecf1215, tt and ss, one UI after a step
+AFE_TAU_UI = {"ss": 81.99}                                   # rx_afe deck run on ecf1215, ss, coupling
+AFE_DROOP_7UI_FRAC = {"ss": 0.0641}                          # rx_afe deck run on ecf1215, ss, 7-UI run
 LANE_EYE_MV = {"ss": 194.45, "ss x2": 196.32}                # lane bench, ss and ss x2, whole run
 LANE_WIDTH_UI = 0.867                                        # lane bench, ss, whole run
 

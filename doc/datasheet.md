@@ -312,7 +312,7 @@ The forwarded clock keeps running through electrical idle, and only the data sto
 | tx_drv | d idle outp outn vdd vss | complement generator and tapered chains, both outputs low in idle |
 | crdw | dp dn wp wn rp0 rp1 rp2 vdd vss | 100 Ω series, Cs 250 fF, Rp a fixed transmission gate in series with coded gates of 1, 2 and 4 fins |
 | crdw_bias | dp dn wp wn vdd vss | 2 kΩ from each wire to a centre tap held by a push-pull transconductor, pull-up active in idle |
-| rx_afe | inp inn outp outn cal vdd vss | 100 fF coupling, 50 kΩ bias to the load midpoint, one 16-fin inverter a side into 1.0 kΩ loads, cal gate between the inputs |
+| rx_afe | inp inn outp outn cal vdd vss | 100 fF coupling, 50 kΩ bias to the load midpoint, one 16-fin inverter a side, a 2+2-fin transmission gate across the outputs beside 2.2 kΩ loads, cal gate between the inputs |
 | slicer | inp inn ck t0..t5 outp outn vdd vss | StrongARM with a 12-fin SLVT pair, trim by varactors of 1, 3, 6, 12, 24 and 48 fins on the X nodes |
 | sr_latch | s r q qb vdd vss | NAND latch, active-low inputs from the slicer |
 | demux2 | d ckp ckn q0 q1 vdd vss | static latches, q0 takes d at the rising edge of ckp and q1 at the falling edge |
@@ -331,13 +331,13 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | divider phase kept through a 5 ns stop, +10 / -10 mV offset | kept / kept | kept / kept | kept / kept | clk_rcv.sp |
 | serialiser errors in 80 bits, 8 GHz clock | 0 | 0 | 0 | serialiser.sp |
 | serialiser 8 GHz stage setup / hold slack (ps) | 69.5 / 53.3 | 46.9 / 74.6 | 81.5 / 41.7 | serialiser.sp |
-| far-end swing, Rp code 4 (mVpp) | 299 | 230 | 378 | tx_driver.sp |
-| far-end eye, PRBS7 (mV) | 262 | 197 | 320 | tx_driver.sp |
+| far-end swing, Rp code 4 (mVpp) | 298.5 | 230.1 | 378 | tx_driver.sp |
+| far-end eye, PRBS7 (mV) | 262.3 | 196.5 | 320 | tx_driver.sp |
 | driver p/n skew (ps) | 0.63 | 0.68 | 0.52 | tx_driver.sp |
 | far-end differential in idle (mV) | 1.1 | 1.2 | 1.2 | tx_driver.sp |
-| rx_afe coupling time constant (UI) | 84.3 | 80.5 | 81.2 | rx_afe.sp |
-| rx_afe droop over a 7-UI run (%) | 6.9 | 7.4 | 7.1 | rx_afe.sp |
-| rx_afe gain one UI after a step | 1.24 | 1.02 | 1.50 | rx_afe.sp |
+| rx_afe coupling time constant (UI) | 85.1 | 82.0 | 80.8 | rx_afe.sp |
+| rx_afe droop over a 7-UI run (%) | 5.6 | 6.4 | 6.0 | rx_afe.sp |
+| rx_afe gain one UI after a step | 1.15 | 1.06 | 1.29 | rx_afe.sp |
 | slicer trim span up / down of the nominal receiver, at the pads (mV) | 51.0 / 52.0 | 56.0 / 59.0 | 49.0 / 57.0 | slicer.py |
 | slicer 10 mV to a tenth of the supply (ps) | 34.4 | 42.8 | 28.7 | slicer_dev.sp |
 | demux errors in 148 bits | 0 | 0 | 0 | rx_demux.sp |
@@ -346,7 +346,7 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | clk_dly largest step (ps) | 3.26 | 3.30 | 3.09 | clk_dly.sp |
 | clk_dly duty-cycle error, worst code (%) | 0.83 | 0.73 | 0.75 | clk_dly.sp |
 
-The rx_afe, slicer and clk_dly figures are from runs of their decks on 2026-12-21 with the circuits as they stand (clk_dly at ss and ff from the whole signoff run at its 2 ps step, at tt from a 1 ps run); the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
+The rx_afe figures are from runs of its deck on 2026-12-21 on commit ecf1215, the tx_driver deck's swing and eye at tt and ss from runs on commit d19d422, and the slicer and clk_dly figures from runs of their decks on 2026-12-21 with the circuits as they stand (clk_dly at ss and ff from the whole signoff run at its 2 ps step, at tt from a 1 ps run); the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
 
 ## Route
 
@@ -414,10 +414,10 @@ The lane draws 0.1150 pJ/b at tt from both dies' supplies on its trained codes (
 | tx_drv, crdw and crdw_bias | 51.9 | tx_driver.sp |
 | clk_rcv and div2, TX clock path | 7.0 | serialiser.sp |
 | serialiser, three ser_mux2 | 1.4 | serialiser.sp |
-| clk_dly at code 32 | 33.8 | clk_dly.sp (541 µW) |
+| clk_dly at code 32 | 33.9 | clk_dly.sp (542 µW) |
 | rx_afe | 3.6 | rx_afe.sp |
 | slicer, one decision a bit | 6.2 | slicer_dev.sp |
-| sr_latch and demux2 | 2.7 | rx_demux.sp (1.9 and 0.8) |
+| sr_latch and demux2 | 2.7 | rx_demux.sp (0.8 and 1.9) |
 
 The RX clock receiver and divider are not in a deck of their own and are left out of the split.
 
