@@ -47,11 +47,12 @@ def tools():
     return Path(home)
 
 
-def threads_per_die(cores, dies):
-    """OpenROAD threads for each die when the dies share the cores side by side."""
-    if cores < 1 or dies < 1:
-        raise FlowError(f"can't share {cores} cores between {dies} dies")
-    return max(1, min(MOST_THREADS, cores // dies))
+def threads_per_die(cores):
+    """OpenROAD threads for each die. Each die may take every core, because the dies overlap only
+    in their single-threaded stages: the TX die's detailed route ends before the RX die's starts."""
+    if cores < 1:
+        raise FlowError(f"can't run on {cores} cores")
+    return min(MOST_THREADS, cores)
 
 
 def free_cores():
@@ -296,12 +297,12 @@ def main(argv=None):
     try:
         home = tools()
         cores = free_cores()
-        threads = threads_per_die(cores, len(args.dies))
+        threads = threads_per_die(cores)
     except FlowError as error:
         print(f"flow: {error}")
         return 1
 
-    # Run the dies side by side, sharing the cores
+    # Run the dies side by side
     print(f"flow: running {', '.join(args.dies)} in {folder}, {threads} OpenROAD thread(s) a die on {cores} core(s)",
           flush=True)
     start = time.time()

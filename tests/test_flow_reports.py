@@ -143,16 +143,15 @@ def test_no_die_fails():
         flow.combine([])
 
 
-@pytest.mark.parametrize("cores, dies, expected", [(2, 2, 1), (3, 2, 1), (8, 2, 4), (1, 2, 1), (2, 1, 2), (8, 1, 4),
-                                                   (64, 2, 4)])
-def test_cores_shared_between_the_dies(cores, dies, expected):
-    assert flow.threads_per_die(cores, dies) == expected
+@pytest.mark.parametrize("cores, expected", [(1, 1), (2, 2), (3, 3), (4, 4), (6, 4), (8, 4), (64, 4)])
+def test_threads_follow_the_cores_up_to_four(cores, expected):
+    assert flow.threads_per_die(cores) == expected
 
 
-@pytest.mark.parametrize("cores, dies", [(0, 2), (4, 0)])
-def test_no_cores_or_no_die_fails(cores, dies):
+@pytest.mark.parametrize("cores", [0, -1])
+def test_no_cores_fails(cores):
     with pytest.raises(flow.FlowError):
-        flow.threads_per_die(cores, dies)
+        flow.threads_per_die(cores)
 
 
 def test_thread_count_reaches_the_make_command(tmp_path):
