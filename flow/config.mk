@@ -34,8 +34,8 @@ DONT_USE_PIN_ACCESS = AO221x* AO222x* AO32x* AO33x* OA33x* OA211x* OA222x* AND5x
 
 override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* $(DONT_USE_XOR) $(DONT_USE_PIN_ACCESS)
 
-# One thread unless NUM_CORES is given on the make command line; flow/run.py shares the
-# cores that it may run on between the dies that run side by side
+# One thread unless NUM_CORES is given on the make command line; flow/run.py gives each die
+# up to four threads from the cores that it may run on
 export NUM_CORES = 1
 
 # Floorplan
