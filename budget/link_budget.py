@@ -35,18 +35,18 @@ ENERGY_SHARE_FJ = {"tx_clock": 90.0, "serialiser": 60.0, "driver": 110.0, "rx_cl
                    "rx_afe": 30.0, "slicers": 50.0, "demux": 30.0}
 TRAINING_SHARE = {"wake": 128, "calibration": 240, "search": 960, "align": 32, "check": 64, "sideband": 48}
 FINE_CODES = 8
-CPU_SHARE_MIN = {"lane": 76.0, "model": 12.0, "slicer": 16.0, "idle": 24.0, "logic": 2.0, "decks": 27.0,
-                 "flow": 12.0, "faults": 30.0}
+CPU_SHARE_MIN = {"lane": 76.0, "model": 12.0, "slicer": 16.0, "idle": 24.0, "logic": 3.0, "decks": 27.0,
+                 "flow": 12.0, "flow_tx": 6.0, "faults": 30.0}
 CPU_MAX_MIN = 200.0
 
 # Runs behind the figures below, all on transistors (schematic) unless named model:
-#   whole run    the whole signoff run of 2026-12-21 on commit 4690da7
+#   whole run    CI's whole signoff run of 2026-12-21 on commit ecf1215
 #   deck run     python3 benches/corner.py benches/DECK.sp --corner C, 2026-12-21 on commit 40261e9
 #                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
 #   drift run    make drift (benches/drift.py, tt process, block runs at the lane's draw), 2026-12-21
 #                from the working tree of commit 35175ac
 #   prbs31 run   make prbs31 (model, tt, ss and ff, re-centring every 5,000 word clocks), 2026-12-21 on f17c423
-#   margins run  make margins (slicer bench, 100 seeds at ss), 2026-12-21, working tree on commit 1a759df
+#   margins run  make margins (slicer bench, 100 seeds at ss), 2026-12-21 on commit ecf1215
 
 # Data path
 FAR_SWING_MV = {"tt": 298.5, "ss": 230.1}                    # tx_driver deck run, tt and ss, Rp code 4
@@ -54,20 +54,20 @@ FAR_EYE_MV = {"tt": 262.3, "ss": 196.5}                      # tx_driver deck ru
 AFE_GAIN = {"tt": 1.147, "ss": 1.059}                        # rx_afe deck run on ecf1215, tt and ss, one UI after a step
 AFE_TAU_UI = {"ss": 81.99}                                   # rx_afe deck run on ecf1215, ss, coupling
 AFE_DROOP_7UI_FRAC = {"ss": 0.0641}                          # rx_afe deck run on ecf1215, ss, 7-UI run
-LANE_EYE_MV = {"ss": 194.45, "ss x2": 196.32}                # lane bench, ss and ss x2, whole run
-LANE_WIDTH_UI = 0.867                                        # lane bench, ss, whole run
+LANE_EYE_MV = {"ss": 204.75, "ss x2": 203.00}                # lane bench, ss and ss x2, whole run
+LANE_WIDTH_UI = 0.868                                        # lane bench, ss, whole run
 
 # Worst residual offset at the pads after the logic's search
 OFFSET_MV = {
-    "tt": 4.50, "ss": 3.50, "ff": 3.00, "ss x2": 3.50,  # slicer bench, 20 seeds, each corner, whole run
-    "ss, 100 seeds": 5.0,                                # slicer bench, margins run
+    "tt": 3.50, "ss": 3.50, "ff": 4.00, "ss x2": 3.00,  # slicer bench, 20 seeds, each corner, whole run
+    "ss, 100 seeds": 4.5,                                # slicer bench, margins run
 }
 
 # Sampling instant
 CKB_OFFSET_PS = {"tt": -0.05, "ss": -0.14, "ff": -0.02}      # model bench's block run rx_clock, each corner, whole run
 DELAY_STEP_PS = {"tt": 3.312, "ss": 3.296, "ff": 3.09,         # clk_dly deck: tt deck run, ss and ff whole run
                  "ss x2": 3.038}                              # clk_dly deck, ss x2, whole run
-PHASE_ERROR_PS = [0.16, 0.13, 0.93, 0.80, -1.19, -1.18, -1.06, -1.16]  # lane bench, A and B, each corner, whole run
+PHASE_ERROR_PS = [-2.79, -2.83, -1.20, -1.28, -1.10, -1.10, -0.17, -0.31]  # lane bench, A and B, each corner, whole run
 RX_CLOCK_DRIFT_PS = 25.86                                    # drift run, clk_rcv and clk_dly at code 32, 0.665 to 0.735 V
 TX_DATA_DRIFT_PS = 6.02                                      # drift run, eye at the slicer input, 0.665 to 0.735 V
 SUPPLY_SLEW_US = 100.0                                       # 70 mV (glarcwire datasheet, Timing budget)
@@ -86,7 +86,7 @@ RX_AFE_FJ = 3.6              # rx_afe deck run
 SLICER_FJ = 6.2              # slicer_dev deck run, one decision
 SR_LATCH_FJ = 0.8            # rx_demux deck run, both sr_latch
 DEMUX_FJ = 1.9               # rx_demux deck run, both demux2
-LANE_ENERGY_FJ = 115.0       # lane bench, tt, whole run
+LANE_ENERGY_FJ = 114.5       # lane bench, tt, whole run
 
 # Counts of the training logic (glarcwire datasheet, Sequence), and training from cold
 # (model bench, each corner, whole run, model)
@@ -95,19 +95,21 @@ WAKE_SETTLE = 64
 CAL_SETTLE, CAL_STEPS, CAL_STEP = 16, 6, 4 + 4
 COARSE_CODES, CODE_WORD_CLOCKS = 32, 4 + 16
 CHECK_WORDS = 64
-TRAINING_WORD_CLOCKS = {"tt": 1309, "ss": 1298, "ff": 1330}
+TRAINING_WORD_CLOCKS = {"tt": 1312, "ss": 1324, "ff": 1334}
 
-# CPU seconds of each run, whole signoff run of 2026-12-21 on commit 4690da7 (decks: signoff sim
-# of clk_dly at ss and make crossed of 2026-12-21; faults: the runs of the rows that they rerun)
+# CPU seconds of each run, CI's whole signoff run of 2026-12-21 on commit ecf1215 (decks: make crossed of
+# 2026-12-21 on commit 8b72232, the same circuits; faults: the runs of the rows that they rerun, the serialiser's
+# from make crossed)
 CPU_SECONDS = {
-    "lane": [902, 892, 942, 478],
-    "model": [263, 246, 238],
-    "slicer": [555, 568, 472, 301],
-    "idle": [763, 734, 532],
-    "logic": [95],
-    "decks": [240] * 4 + [35] * 4 + [120] * 3 + [6],  # clk_dly, serialiser, clk_rcv, channel
-    "flow": [1596],
-    "faults": [238, 35 * 3, 95, 1596],  # model at ff, serialiser at tt, ss and ff, logic, flow
+    "lane": [516, 502, 544, 466],
+    "model": [126, 128, 131],
+    "slicer": [148, 138, 157, 133],
+    "idle": [362, 363, 370],
+    "logic": [141],
+    "decks": [170] * 4 + [21] * 4 + [69] * 3 + [6],  # clk_dly, serialiser, clk_rcv, channel
+    "flow": [1357],
+    "flow_tx": [228],
+    "faults": [100, 21 * 3, 128, 235],  # model at ff, serialiser at tt, ss and ff, logic, TX flow
 }
 CPU_LABELS = {
     "lane": "lane, tt, ss, ff and ss x2",
@@ -117,6 +119,7 @@ CPU_LABELS = {
     "logic": "logic bench and reset test",
     "decks": "clk_dly, serialiser, clk_rcv and channel",
     "flow": "flow, both dies",
+    "flow_tx": "flow, TX die alone",
     "faults": "the four planted faults",
 }
 

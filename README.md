@@ -1,6 +1,6 @@
 # glarcwire
 
-glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwarded 8 GHz half-rate clock over a 3 mm silicon-interposer route, on the ASAP7 predictive kit at 0.70 V ±5% from 0 to 100 °C. The design is pre-layout. The transmitter is a capacitive-resistively driven wire: an inverter-chain driver feeds each wire through a series capacitor shunted by a triode resistor, which turns each transition into a low-swing pulse. The receiver is AC coupled and self-biased, with half-rate StrongARM slicers, and the forwarded clock passes a 6-bit switched-load delay that sets the sampling instant. Logic on each die trains the lane: it calibrates the slicers' offsets, finds the sampling instant and aligns the words, on a real-number model of the blocks whose parameters come from block simulations at the same corner, and the transistor lane runs on the codes it found.
+glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwarded 8 GHz half-rate clock over a 3 mm silicon-interposer route, on the ASAP7 predictive kit at 0.70 V ±5% from 0 to 100 °C. The design is pre-layout. The transmitter is a capacitive-resistively driven wire: an inverter-chain driver feeds each wire through a series capacitor shunted by a triode resistor, which turns each transition into a low-swing pulse. The receiver is AC coupled and self-biased, with half-rate StrongARM slicers, and the forwarded clock passes a 6-bit switched-load delay that sets the sampling instant. Logic on each die trains the lane: it calibrates the slicers' offsets, finds the sampling instant and aligns the words, on a real-number model of the blocks whose parameters come from block simulations at the same corner, and the transistor lane runs on the codes it found. Payload crosses the lane in framed blocks, so no payload word is lost, repeated or corrupted by the framing itself.
 
 ```
  TX die                                                                   RX die
@@ -16,30 +16,30 @@ glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwa
 
 ## Results
 
-Figures from a whole `signoff run` of 2026-12-21 on commit 4690da7 on the locked corners (ss×2: the slow corner with every local wire load doubled), and from the block decks. The transistor lane runs on the codes that the logic found on the model at the same corner. The crossed corners and the 100-seed slicer run are make targets outside CI, recorded in `doc/results/`.
+Figures from CI's whole `signoff run` of commit ecf1215 on 2026-12-21 on the locked corners (ss×2: the slow corner with every local wire load doubled), and from the block decks. The transistor lane runs on the codes that the logic found on the model at the same corner. The crossed corners, the 100-seed slicer run, PRBS31 on the model, the burst sweep and the two-core run are make targets outside CI, recorded in `doc/results/`.
 
 | Row of the specification | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | PRBS7 errors, both neighbouring pairs switching, typical | 0 | 0 in 254 bits | lane bench, tt, schematic | met |
 | the same at every corner | 0 | 0 in 254 bits at tt, ss, ff and ss×2 | lane bench, schematic | met |
-| eye height at the slicer input, slow corner | at least 60 mV | 194.45 mV (196.32 at ss×2) | lane bench, ss, schematic | met |
-| eye width at the slicer input, slow corner | at least 0.5 UI | 0.867 UI (0.858 at ss×2) | lane bench, ss, schematic | met |
-| energy, TX and RX with their clock buffers, typical | at most 0.6 pJ/b | 0.1150 pJ/b | lane bench, tt, schematic | met |
-| energy, stretch | at most 0.35 pJ/b | 0.1150 pJ/b | lane bench, tt, schematic | met |
-| training from cold | within 2,000 word clocks | 1309, 1298 and 1330 at tt, ss and ff | model bench, model | met |
-| model agreement on eye height | within 20% | -4.6 to +0.8% over tt, ss, ff and ss×2 | lane bench, model against schematic | met |
-| slicer offset after trim, 20 seeds through rx_afe | at most 8 mV | at most 4.5 mV at tt, ss and ff (3.5 at ss×2) | slicer bench, schematic | met |
+| eye height at the slicer input, slow corner | at least 60 mV | 204.75 mV (203.00 at ss×2) | lane bench, ss, schematic | met |
+| eye width at the slicer input, slow corner | at least 0.5 UI | 0.868 UI (0.857 at ss×2) | lane bench, ss, schematic | met |
+| energy, TX and RX with their clock buffers, typical | at most 0.6 pJ/b | 0.1145 pJ/b | lane bench, tt, schematic | met |
+| energy, stretch | at most 0.35 pJ/b | 0.1145 pJ/b | lane bench, tt, schematic | met |
+| training from cold | within 2,000 word clocks | 1312, 1324 and 1334 at tt, ss and ff | model bench, model | met |
+| model agreement on eye height | within 20% | -6.04 to -0.99% over tt, ss, ff and ss×2 | lane bench, model against schematic | met |
+| slicer offset after trim, 20 seeds through rx_afe | at most 8 mV | at most 4.0 mV at tt, ss and ff (3.0 at ss×2) | slicer bench, schematic | met |
 | seeds in the slicer bench, none at a rail | at least 20 | 20 of 20 at every corner | slicer bench, schematic | met |
-| trim span up / down from mid-code, smallest over the seeds | at least 40 mV | 41.0 / 46.0 at tt, 48.0 / 53.0 at ss, 43.0 / 47.0 at ff | slicer bench, schematic | met |
+| trim span up / down from mid-code, smallest over the seeds | at least 40 mV | 47 / 52 at tt, 48 / 53 at ss, 51 / 57 at ff | slicer bench, schematic | met |
 | error-free from the third word after 200 ns idle | word 3 | from word 2 at tt, ss and ff, 8 words compared | idle bench, schematic | met |
-| logic bench, failures | 0 | 0 of 43 cases | logic bench, model | met |
+| logic bench, failures | 0 | 0 of 48 cases | logic bench, model | met |
 | logic bench, calibration that can't succeed caught | 1 | 1 | logic bench, model | met |
 | outputs unknown after reset | 0 | 0 | reset test, Icarus | met |
 | logic: word clock period | at most 1.0 ns | 1.0 ns | flow, both dies, routed | met |
 | logic: derate in the timing | at least 5% | 5%, early and late | flow, both dies, routed | met |
 | logic: detailed-route violations | 0 | 0 | flow, both dies, routed | met |
-| logic: setup / hold slack at the slow Liberty | at least 0 | 0.3 / 26.1 ps (worse die of each) | flow, routed | met |
-| logic: setup / hold slack at the fast Liberty | at least 0 | 118.2 / 23.9 ps | flow, routed | met |
+| logic: setup / hold slack at the slow Liberty | at least 0 | 0.4 / 24.5 ps (worse die of each) | flow, routed | met |
+| logic: setup / hold slack at the fast Liberty | at least 0 | 118.4 / 17.8 ps (worse die of each) | flow, routed | met |
 | route loss at 8 GHz | 2.9 to 3.1 dB | 3.00 dB | channel bench, route model | met |
 | route pulse against FFT of S21 | at most 5% | 0.47% | channel bench, route model | met |
 
@@ -47,33 +47,34 @@ Rows of the project's own configuration:
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| trained sampling instant against the transistor eye's centre | at most 6 ps | at most 1.19 ps at tt, ss, ff and ss×2 | lane bench, schematic | met |
+| trained sampling instant against the transistor eye's centre | at most 6 ps | at most 2.83 ps at tt, ss, ff and ss×2 | lane bench, schematic | met |
 | bit lag of the transistor lane off the trained word boundary | 0 bits | 0 at every corner | lane bench, schematic | met |
-| residual offset of each slicer at its trained trim | within ±8 mV | -2.12 to +1.88 mV | lane bench, schematic | met |
-| skew sweep: skews trained, and the worst miss of the model eye's centre | 8 of 8, at most 6 ps | 8 of 8 at tt, ss and ff, at most 3.31 ps | model bench, model | met |
+| residual offset of each slicer at its trained trim | within ±8 mV | -2.12 to +0.88 mV | lane bench, schematic | met |
+| skew sweep: skews trained, and the worst miss of the model eye's centre | 8 of 8, at most 6 ps | 8 of 8 at tt, ss and ff, at most 2.18 ps | model bench, model | met |
 | clk_dly's range in the model's delay table at ff | at least 134 ps | 147.64 ps | model bench, model | met |
 | clk_dly range at ff | at least 134 ps | 147.5 ps (138.7 at ff×2) | clk_dly deck | met |
 | clk_dly largest step at ss | at most 3.5 ps | 3.30 ps (3.04 at ss×2) | clk_dly deck | met |
 | serialiser errors, 8 GHz clock | 0 | 0 in 80 bits at tt, ss, ff and ss×2 | serialiser deck | met |
 | divider phase kept through a 5 ns clock stop, ±10 mV offset | kept | kept at tt, ss and ff | clk_rcv deck | met |
-| clk_rcv duty-cycle error | at most 2% | under 0.5% at tt, ss and ff | clk_rcv deck | met |
+| clk_rcv duty-cycle error | at most 2% | under 0.2% at tt, ss and ff | clk_rcv deck | met |
+| TX die's derate, the TX die flowed alone | at least 5% | 5%, early and late | flow_tx, routed | met |
 | the lane, slicer, clk_dly and serialiser rows again with doubled wire loads | as above | all met (datasheet, doubled wire loads) | lane, slicer, clk_dly and serialiser, schematic | met |
 
-The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate. `make prbs31` carries 10^6 bits of scrambled PRBS31 through the model at each corner with an assumed 1 mV rms of slicer noise and 0.5 ps rms of jitter, with no error (`doc/results/prbs31.md`, model). The first word after electrical idle carries 4 or 5 errors at every corner, because the driver's common mode steps when data resumes (datasheet, electrical idle).
+The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate. `make prbs31` carries 10^6 bits of PRBS31 payload a corner through the model at tt, ss and ff in framed blocks, with a re-centring burst every 5,000 word clocks and an assumed 1 mV rms of slicer noise and 0.5 ps rms of jitter: no bit error, and no payload word dropped, repeated, wrong or extra (`doc/results/prbs31.md`, model). The first word after electrical idle carries 5 errors at every corner, because the driver's common mode steps when data resumes (datasheet, electrical idle).
 
 | Block | Verified to | Missing |
 |---|---|---|
-| transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner, with doubled wire loads and at the four crossed corners; serialiser at 8 GHz | clk_rcv's deck fails numerically at ss with fast passives (the serialiser and lane run clean there); a driver common mode held through idle |
-| receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims; offset after the logic's trim over 20 seeds at every corner and with doubled loads; 200 ns of idle at every corner; 100 seeds at ss | the trim's reach at ff with slow passives (28 / 31 mV against 40) |
-| clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; trained within 1.2 ps of the eye's centre at every corner | |
-| logic (rtl/) | 43 cases around the model, reset test, training from cold at every corner; both dies through the kit's OpenROAD flow, routed with no violation and timed at the slow and fast Liberty with a 5% derate | a payload word that scrambles to the alignment word is dropped (about one in 65,536); the crossed-corner training ran on the RTL before its pipeline registers |
-| model (model/) | eye within 4.6% of the transistor lane at every corner and within 7.3% at the crossed corners; 10^6 bits of scrambled PRBS31 at tt, ss and ff with no error (assumed noise and jitter) | crosstalk, and noise and jitter figures from analysis |
+| transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner, with doubled wire loads and at the four crossed corners; serialiser at 8 GHz; clk_rcv's deck at every corner and crossing | a driver common mode held through idle |
+| receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims; offset after the logic's trim over 20 seeds at every corner, with doubled loads and at the crossed corners; trim reach of 45 mV or more at every corner and crossing; 200 ns of idle at every corner; 100 seeds at ss | the whole path's untrimmed offset sigma lies above the plan's 13 mV at ss (13.2 mV) |
+| clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; trained within 2.9 ps of the eye's centre at every corner | |
+| logic (rtl/) | 48 cases around the model, payload framing among them, reset test, training from cold at every corner; bursts at every slot of a block, every latency and divider phase (8,192, outside CI); both dies through the kit's OpenROAD flow, routed with no violation and timed at the slow and fast Liberty with a 5% derate | the TX die's slow-corner setup slack is only 0.4 ps |
+| model (model/) | eye within 6.1% of the transistor lane at every corner and within 9.1% at the crossed corners; 10^6 bits of framed PRBS31 at tt, ss and ff with no error and no word lost (assumed noise and jitter) | crosstalk, and noise and jitter figures from analysis |
 
-Four planted faults (patches under `tests/faults/`: a clk_dly slot capacitor ten times too small, a ser_mux2 latch on the wrong input, a delay search that keeps a run touching the table's start, and a derate written ten times too small in the TX SDC) must each fail their row in signoff's faults check (datasheet, planted faults).
+Four planted faults (patches under `tests/faults/`: a clk_dly slot capacitor ten times too small, a ser_mux2 latch on the wrong input, a delay search that keeps a run touching the table's start, and a derate written ten times too small in the TX SDC) must each fail their row in signoff's faults check (datasheet, planted faults). The derate slip is caught by a flow of the TX die alone, so the faults check never reruns the RX die's route.
 
-Every unmet item stands in `signoff/pending` with its reason: the two-core timing, which was not run; the two findings at the crossed corners; and the CPU shares of the model, slicer and idle benches, the flow and the faults, and the whole run's total of about 218 CPU-min against 200 (datasheet, run times). The link budget (`budget/link_budget.py`) runs after the measurement tests and prints each budget against its limit; a miss that is not in `signoff/pending` fails it.
+CI's whole `signoff run` takes about 122 CPU-min against 200, and `make two-cores` ran it on two cores in 60.4 minutes against 100 (datasheet, run times). The one unmet item stands in `signoff/pending` with its reason: the flow's share of the CPU, 22.6 CPU-min against 12, which is mostly the RX die's detailed route. The link budget (`budget/link_budget.py`) runs after the measurement tests and prints each budget against its limit; a miss that is not in `signoff/pending` fails it.
 
-The datasheet (`doc/datasheet.md`) gives the blocks, the logic, the model and their figures. The design notes (`doc/design_notes.md`) record each failure met on the way, and the review table (`doc/design_review.rst`) lists the faults found in the plan with the test that covers each.
+The datasheet (`doc/datasheet.md`) gives the blocks, the logic, the payload framing, the model and their figures. The design notes (`doc/design_notes.md`) record each failure met on the way, and the review table (`doc/design_review.rst`) lists the faults found in the plan with the test that covers each.
 
 ## Using the project
 
@@ -108,11 +109,11 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `circuits/` | one leaf block a file, `lane_tx.sp` and `lane_rx.sp` above them; `behavioural/` holds twins used only for bring-up |
 | `channel/` | the interposer route and its fit |
 | `benches/` | the lane and model bench, the block runs behind the model, the slicer, idle and logic benches, the block decks, the crossed-corner runner, and the measurement code in `measure/` |
-| `rtl/` | the logic of both dies: gearboxes, TX and RX controllers, sideband |
-| `flow/` | the OpenROAD flow's configuration, the SDC of each die (ps), the die tops, the flow bench's script and the layout plot |
+| `rtl/` | the logic of both dies: gearboxes, TX and RX controllers, the payload framers of each die, scrambler, sideband |
+| `flow/` | the OpenROAD flow's configuration and global-route layer settings, the SDC of each die (ps), the die tops, the flow bench's script and the layout plot |
 | `budget/` | the link budget |
 | `model/` | the real-number model of every block and the route, its fit to the block runs, and the training runner |
 | `tb/` | the testbenches around the model: training, replay of the lane, the logic bench's cases, the reset test, the RTL's development testbench |
 | `signoff/` | `lane.toml`, the locked `lane.limits.toml`, and `pending` |
-| `tests/` | tests of the measurement code, the flow bench's report reading, the link budget, the reset test and the slicer bench's calibration search against the RTL's; `cases/` holds the logic bench's model parameters, `faults/` the deliberate-bug patches |
+| `tests/` | tests of the measurement code, the flow bench's report reading, the link budget, the reset test, the framing words' distances, the block runs' stimulus and searches, and the slicer bench's calibration search against the RTL's; `cases/` holds the logic bench's model parameters at tt and ss, `faults/` the deliberate-bug patches |
 | `doc/` | datasheet, design notes, review table, plots; `results/` holds the tables that the make targets outside CI write |

@@ -6,24 +6,24 @@ The transmitter is a capacitive-resistively driven wire after J. Bae, J.-Y. Kim 
 
 ## Lane
 
-Figures from the lane bench (`benches/lane.py`) at each locked corner, from a whole `signoff run` of the tree that CI checks, on 2026-12-21. ss×2 is the slow corner with every local wire load doubled. The transistor figures are schematic. The codes come from the logic trained on the model at the same corner, and the model's eye is the model's over the same bits.
+Figures from the lane bench (`benches/lane.py`) at each locked corner, from CI's whole `signoff run` of commit ecf1215 on 2026-12-21. ss×2 is the slow corner with every local wire load doubled. The transistor figures are schematic. The codes come from the logic trained on the model at the same corner, and the model's eye is the model's over the same bits.
 
 | Figure | Limit | tt | ss | ff | ss×2 |
 |---|---|---|---|---|---|
 | bit errors, PRBS7 with both neighbouring pairs switching, on word boundaries (schematic) | 0 | 0 | 0 | 0 | 0 |
 | bits compared | at least 254 | 254 | 254 | 254 | 254 |
 | best bit lag off the trained word boundary (schematic) | 0 | 0 | 0 | 0 | 0 |
-| edges of pair A / pair B in the window | at least 100 | 128 / 128 | 128 / 129 | 129 / 129 | 129 / 129 |
-| eye height at the slicer input (mV, schematic) | at least 60 at ss | 316.90 | 194.45 | 442.64 | 196.32 |
-| eye width at the slicer input (UI, schematic) | at least 0.5 at ss | 0.906 | 0.867 | 0.922 | 0.858 |
-| eye over the first / last PRBS7 period (mV, schematic) |  | 318.72 / 317.12 | 195.21 / 194.63 | 449.95 / 443.42 | 197.18 / 196.32 |
-| eye height over the same bits (mV, model) |  | 312.65 | 187.86 | 446.07 | 187.29 |
-| model against schematic, eye height (%) | within ±20 | -1.34 | -3.39 | 0.77 | -4.60 |
-| trained sampling instant against the eye's centre, slicer A / B (ps) | at most 6 | 0.16 / 0.13 | 0.93 / 0.80 | -1.19 / -1.18 | -1.06 / -1.16 |
-| residual offset at the pads with the trained trim, slicer A / B (mV, schematic) | within ±8 | -2.12 / -1.13 | -1.88 / -1.13 | -0.88 / 1.88 | -2.12 / -1.13 |
-| energy, TX and RX with clock buffers (pJ/b, schematic) | at most 0.6 at tt | 0.1150 | 0.0908 | 0.1434 | 0.0867 |
-| trained trims A / B, delay code, Rp code (model) |  | 35 / 31, 35, 4 | 35 / 30, 44, 4 | 35 / 32, 20, 4 | 35 / 30, 15, 4 |
-| CPU time of the run (s) |  | 1005 | 941 | 1065 | 925 |
+| edges of pair A / pair B in the window | at least 100 | 128 / 128 | 129 / 129 | 129 / 129 | 128 / 129 |
+| eye height at the slicer input (mV, schematic) | at least 60 at ss | 298.48 | 204.75 | 404.42 | 203.00 |
+| eye width at the slicer input (UI, schematic) | at least 0.5 at ss | 0.907 | 0.868 | 0.922 | 0.857 |
+| eye over the first / last PRBS7 period (mV, schematic) |  | 298.48 / 302.79 | 206.98 / 205.28 | 406.23 / 407.90 | 205.20 / 203.59 |
+| eye height over the same bits (mV, model) |  | 293.09 | 192.38 | 400.40 | 192.76 |
+| model against schematic, eye height (%) | within ±20 | -1.81 | -6.04 | -0.99 | -5.04 |
+| trained sampling instant against the eye's centre, slicer A / B (ps) | at most 6 | -2.79 / -2.83 | -1.20 / -1.28 | -1.10 / -1.10 | -0.17 / -0.31 |
+| residual offset at the pads with the trained trim, slicer A / B (mV, schematic) | within ±8 | -1.63 / -0.62 | -2.12 / -1.13 | 0.62 / 0.88 | -2.12 / -1.13 |
+| energy, TX and RX with clock buffers (pJ/b, schematic) | at most 0.6 at tt | 0.1145 | 0.0844 | 0.1435 | 0.0931 |
+| trained trims A / B, delay code, Rp code (model) |  | 35 / 31, 34, 4 | 35 / 30, 22, 4 | 35 / 31, 20, 4 | 35 / 30, 39, 4 |
+| CPU time of the run (s) |  | 516 | 502 | 544 | 466 |
 
 ![Slicer input eye at tt](plots/eye_tt.png)
 
@@ -33,31 +33,31 @@ The lane bench first runs the model bench's part: the block simulations, the fit
 
 A run starts in electrical idle, leaves it, and compares 254 bits after a warm-up of at least 64. The receiver's bit order within each ck4r cycle comes from the receiver's own timing in the model's parameters, and the words are framed with the slip and the word phases that the logic found on the model, so the compared bits must lie on the trained word boundaries: the errors are counted at the best lag that keeps a word boundary on a word boundary, and the bench also prints how far the best free lag lies from one. The same stimulus replayed on the model gives the model's eye over the same bits and its own bit compare (no error at any corner). The eye is the inner opening at the slicer input, the energy comes from the TX and RX supplies over the same window, clock buffers included, and the trained sampling instant is each slicer's clock crossing plus its measured aperture. The residual offsets come from a separate bisection of each slicer's trip point at the pads with its trained trim, through rx_afe at the lane's draw; `cal` is low there, because its short after the coupling capacitors removes any test step at the pads. The run uses one fixed mismatch draw (seed 1, 7.07 mV on each device of each matched pair).
 
-At ss the eye over the first compared PRBS7 period lies 0.58 mV above the eye over the last (0.86 mV at ss×2), within the 3 mV that the warm-up was sized for. With rx_afe's earlier 1.2 kΩ loads the two lay 6.6 mV apart at ss: ngspice's transient operating point leaves rx_afe's common mode above its DC point, and the lower gain of the present loads passes less of its settling to the slicer input. At ff they still lie 6.5 mV apart.
+The eye over the first compared PRBS7 period and the eye over the last agree within 1.7 mV at ss, ff and ss×2, within the 3 mV that the warm-up was sized for. At tt the last lies 4.3 mV above the first. ngspice's transient operating point leaves rx_afe's common mode above its DC point, and the lane's warm-up lets it settle. With rx_afe's earlier resistive loads the two lay 6.5 mV apart at ff, and with diode-connected loads, tried for the trim's reach at the crossed corners, 5.6 mV apart at ss (design notes).
 
 ## Offset calibration
 
-Figures from the slicer bench (`benches/slicer.py`) at each locked corner, schematic, in the whole `signoff run` of 2026-12-21. The bench draws 20 named mismatch seeds (101 to 120) over rx_afe and both slicers, 7.07 mV on each device of each matched pair as the lane's draw does, and builds one receiver a seed: the pads, rx_afe and both slicers with their SR latches. With `cal` asserted, both slicers of a receiver run the logic's calibration, a successive approximation with one decision a step on the noiseless transistors, clocked as in the lane: each slicer precharges for half a clock period and samples as the other starts to precharge. A code at 0 or 63 counts as a failed sample. With `cal` low, each slicer's trip point at the pads is then bisected at its code to 0.5 mV, and at codes 0, 32 and 63 to 2 mV, with the other slicer's clock held low so that its kickback stays out of the trip point. The residual is reported at its bracket's worse end, and each span at its brackets' centres less one resolution.
+Figures from the slicer bench (`benches/slicer.py`) at each locked corner, schematic, in CI's whole `signoff run` of commit ecf1215 on 2026-12-21. The bench draws 20 named mismatch seeds (101 to 120) over rx_afe and both slicers, 7.07 mV on each device of each matched pair as the lane's draw does, and builds one receiver a seed: the pads, rx_afe and both slicers with their SR latches. With `cal` asserted, both slicers of a receiver run the logic's calibration, a successive approximation with one decision a step on the noiseless transistors, clocked as in the lane: each slicer precharges for half a clock period and samples as the other starts to precharge. A code at 0 or 63 counts as a failed sample. With `cal` low, each slicer's trip point at the pads is then bisected at its code to 0.5 mV, and at codes 0, 32 and 63 to 2 mV, with the other slicer's clock held low so that its kickback stays out of the trip point. The residual is reported at its bracket's worse end, and each span at its brackets' centres less one resolution. Each trial is a transient of its own receiver, started from the operating point of its draw, `cal` setting and slicer order with the trim bits set to the trial's code, and stopped once its last slicer has latched. Each search starts from the trip that the seed's earlier results predict, on the same grid.
 
 | Figure | Limit | tt | ss | ff | ss×2 |
 |---|---|---|---|---|---|
-| worst residual offset at the pads after the logic's search, bracket end (mV) | at most 8 | 4.50 | 3.50 | 3.00 | 3.50 |
+| worst residual offset at the pads after the logic's search, bracket end (mV) | at most 8 | 3.50 | 3.50 | 4.00 | 3.00 |
 | seeds trimmed without a code at a rail | at least 20 | 20 of 20 | 20 of 20 | 20 of 20 | 20 of 20 |
-| smallest trim span up / down over the seeds (mV) | at least 40 | 41.0 / 46.0 | 48.0 / 53.0 | 43.0 / 47.0 | 47.0 / 52.0 |
-| nominal receiver's trim span up / down (mV) |  | 51.0 / 52.0 | 56.0 / 59.0 | 49.0 / 57.0 | 55.0 / 58.0 |
-| untrimmed offset at code 32, sigma / worst (mV) |  | 11.29 / 26.39 | 13.59 / 30.29 | 11.13 / 25.55 | 13.85 / 29.61 |
-| transients / receiver runs |  | 28 / 689 | 25 / 662 | 25 / 674 | 25 / 671 |
-| CPU time of the run (s) |  | 540 | 548 | 459 | 595 |
+| smallest trim span up / down over the seeds (mV) | at least 40 | 47.0 / 52.0 | 48.0 / 53.0 | 51.0 / 57.0 | 47.0 / 52.0 |
+| nominal receiver's trim span up / down (mV) |  | 57.0 / 58.0 | 56.0 / 59.0 | 59.0 / 67.0 | 55.0 / 58.0 |
+| untrimmed offset at code 32, sigma / worst (mV) |  | 11.98 / 26.90 | 13.20 / 28.29 | 12.24 / 27.94 | 13.64 / 29.61 |
+| transients / operating points |  | 573 / 61 | 543 / 61 | 668 / 61 | 543 / 61 |
+| CPU time of the run (s) |  | 148 | 138 | 157 | 133 |
 
 The bench's search and the RTL's calibration are the same algorithm: a short test (`tests/test_sar_search.py`) runs both against shared tables of decisions, with uneven steps, codes out of order and both rails, and asserts the same codes and, at a rail, the calibration's error state. The majority vote of the RTL decides nothing on noiseless transistors, because every decision of a step is the same.
 
-The residuals' centres lie between -4.25 and +1.75 mV, and their mean is -0.8 to -1.1 mV at every corner (about three quarters of the slicers read below zero), because the code is found with `cal` shorting the pair after the coupling capacitors and both slicers clocked, while the residual is taken from a step at the pads with the other slicer idle. Every other code step is about 3 mV at the pads (the varactors go 1, 3, 6, 12, 24 and 48 fins).
+The residuals' centres lie between -3.75 and +2.25 mV, and their mean is -0.7 to -1.1 mV at every corner (two thirds to four fifths of the slicers read below zero), because the code is found with `cal` shorting the pair after the coupling capacitors and both slicers clocked, while the residual is taken from a step at the pads with the other slicer idle. Every other code step is about 3 mV at the pads (the varactors go 1, 3, 6, 12, 24 and 48 fins).
 
-The make target `margins` runs the same bench over 100 seeds (101 to 200) at ss (2026-12-21, schematic, 3,804 CPU-s; `doc/results/slicer_margin_ss.md` holds the histogram). None of its 200 slicers trimmed to a rail: the codes lie between 17 and 51. The worst residual is 5.0 mV at its bracket's end, and the residuals' mean and sigma are -1.07 and 1.16 mV. The untrimmed offset at code 32 has a sigma of 13.5 mV at the pads, a little above the 13 mV that the plan budgeted for the whole path, and a worst of 41.3 mV, still inside the trim's reach at ss. The smallest spans are 48 and 49 mV.
+The make target `margins` runs the same bench over 100 seeds (101 to 200) at ss (2026-12-21 on commit ecf1215, schematic, 714 CPU-s; `doc/results/slicer_margin_ss.md` holds the histogram). None of its 200 slicers trimmed to a rail: the codes lie between 16 and 51. The worst residual is 4.5 mV at its bracket's end, and the residuals' mean and sigma are -1.02 and 1.01 mV. The untrimmed offset at code 32 has a sigma of 13.1 mV at the pads, a little above the 13 mV that the plan budgeted for the whole path, and a worst of 39.3 mV, still inside the trim's reach at ss. The smallest spans are 48 and 51 mV.
 
 ## Electrical idle
 
-Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic, in the whole `signoff run` of 2026-12-21. The bench makes its own block runs, fit and training on the model, as the lane bench does, and takes the trims and Rp code that the logic found there. Its deck holds the data path only: serial data from a kit BUFx2 cell into tx_drv, crdw and crdw_bias, the route with both neighbouring pairs held static behind their nominal network, and rx_afe, both slicers and their SR latches at the lane's draw. The slicer clocks come from the bench, rail to rail through 200 Ω, and run throughout. They are placed at the sampling instant that the logic trained on the model, taken against this deck's own eye centre, which a short run of the data path alone gives. PRBS7 runs for a warm-up of 64 bits and 127 compared bits, then tx_drv's `idle` holds the wires for 200 ns, then PRBS7 resumes with a run of seven ones in word 3, and eight words are compared at the bit lag found before idle. The serialiser, the TX clock path, clk_rcv, clk_dly and the aggressors' switching stay out of the deck, which takes about 1.5 CPU-s a simulated nanosecond at a 4 ps time step.
+Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic, in CI's whole `signoff run` of commit ecf1215 on 2026-12-21. The bench makes its own block runs, fit and training on the model, as the lane bench does, and takes the trims and Rp code that the logic found there. Its deck holds the data path only: serial data from a kit BUFx2 cell into tx_drv, crdw and crdw_bias, the route with both neighbouring pairs held static behind their nominal network, and rx_afe, both slicers and their SR latches at the lane's draw. The slicer clocks come from the bench, rail to rail through 200 Ω, and run throughout. They are placed at the sampling instant that the logic trained on the model, taken against this deck's own eye centre, which a short run of the data path alone gives. PRBS7 runs for a warm-up of 64 bits and 127 compared bits, then tx_drv's `idle` holds the wires for 200 ns, then PRBS7 resumes with a run of seven ones in word 3, and eight words are compared at the bit lag found before idle. The serialiser, the TX clock path, clk_rcv, clk_dly and the aggressors' switching stay out of the deck, which takes about 1.5 CPU-s a simulated nanosecond at a 4 ps time step.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -65,8 +65,8 @@ Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic
 | electrical idle (ns) | at least 200 | 200.0 | 200.0 | 200.0 |
 | words compared after idle | at least 8 | 8 | 8 | 8 |
 | errors before idle, in bits |  | 0 in 127 | 0 in 127 | 0 in 127 |
-| errors after idle, all in word 1 |  | 5 | 4 | 4 |
-| CPU time of the run (s) |  | 763 | 740 | 837 |
+| errors after idle, all in word 1 |  | 5 | 5 | 5 |
+| CPU time of the run (s) |  | 362 | 363 | 370 |
 
 Word 1 after idle carries errors at every corner. tx_drv holds both outputs low in idle, so the driver's common mode steps from 0 to mid-supply when data resumes, crdw's series capacitors carry the step onto the wires, and rx_afe, whose common-mode rejection is poor, pulls the slicer inputs' common mode far below its operating point for about nine bits. Both slicer outputs then stay high, and the SR latches keep their last state, although the differential input is already there. Every later word is clean. A driver that holds its common mode at mid-supply in idle, or an input stage with common-mode feedback, would remove the word-1 errors. Neither is built, so send no payload in the first word after electrical idle.
 
@@ -141,18 +141,18 @@ The register port of `rx_ctrl` runs on the RX word clock. A write takes effect a
 
 ### Training on the model
 
-Figures from the model bench (`benches/lane.py --model`) at each locked corner, in the whole `signoff run` of 2026-12-21 on the RTL with its pipeline registers, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep shifts the forwarded clock against the data in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
+Figures from the model bench (`benches/lane.py --model`) at each locked corner, in CI's whole `signoff run` of commit ecf1215 on 2026-12-21, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep shifts the forwarded clock against the data in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| training from cold (word clocks) | at most 2,000 | 1309 | 1298 | 1330 |
+| training from cold (word clocks) | at most 2,000 | 1312 | 1324 | 1334 |
 | done with no time-out or failure | 1 | 1 | 1 | 1 |
-| trims A / B, delay code, slip | | 35 / 31, 35, 7 | 35 / 30, 44, 6 | 35 / 32, 20, 8 |
-| eye at the slicer input over 320 bits of scrambled payload (mV) | | 283.87 | 169.98 | 405.73 |
+| trims A / B, delay code, slip | | 35 / 31, 34, 7 | 35 / 30, 22, 7 | 35 / 31, 20, 8 |
+| eye at the slicer input over 320 bits of scrambled payload (mV) | | 265.87 | 178.61 | 360.41 |
 | skews trained, of 8 | 8 | 8 | 8 | 8 |
-| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 1.08 | 2.08 | 3.31 |
+| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 2.18 | 1.49 | 2.04 |
 | clk_dly's range in the model's delay table, code 63 less code 0 (ps) | at least 134 at ff | 167.40 | 180.62 | 147.64 |
-| CPU time of the run (s) | | 263 | 246 | 238 |
+| CPU time of the run (s) | | 126 | 128 | 131 |
 
 ![Training from cold on the model at tt](plots/training_tt.png)
 
@@ -189,20 +189,25 @@ Each die's logic goes through the kit's stock OpenROAD flow (ORFS, asap7 platfor
 
 The SDCs (`flow/tx.sdc`, `flow/rx.sdc`) are in ps and fF. ck4 and ck4r run at 250 ps and the word clocks at 1,000 ps, with 5% derate early and late on cells and nets. The gearbox hand-overs are multicycle paths: a TX word reaches the gearbox two ck4 cycles after the word clock rises, and the RX word clock takes raw two ck4r cycles after it was loaded, neither changing again until two cycles after that. The nibbles to the serialiser are launched at a rising edge of ck4 and taken at the next, 25 ps before it and not before 10 ps after the launching edge. The sideband inputs and the resets enter through two-flop synchronisers and are bounded by one word clock.
 
-Figures from the flow bench in the whole `signoff run` of 2026-12-21 on commit 4690da7 (routed logic, OpenROAD with the kit's Liberty):
+The floorplan leaves the cells 40% of the core, and the placer's density follows each die's own lower bound (PLACE_DENSITY_LB_ADDON 0.10) so that the cells spread over the whole core. The wide AND-OR and OR-AND gates whose pins the router reaches badly (AO221, AO222, AO32, AO33, OA33, OA211, OA222 and AND5) are not used, and the global router leaves half of M2 and 40% of M3 for pin access (`flow/fastroute.tcl`). The script gives each die up to four OpenROAD threads from the cores that it may run on, because the dies overlap only in their single-threaded stages: the TX die's detailed route ends before the RX die's starts. `flow/run.py --dies tx` (the `flow_tx` bench, `make flow-tx`) runs the TX die alone, for the planted layout fault.
+
+Figures from the flow bench in CI's whole `signoff run` of commit ecf1215 on 2026-12-21, run on six cores with three threads a die, as the script then shared them (routed logic, OpenROAD with the kit's Liberty):
 
 | Figure | Limit | TX die | RX die |
 |---|---|---|---|
 | word clock period (ns) | at most 1.0 | 1.0 | 1.0 |
 | derate, early and late (%) | at least 5 | 5.0 | 5.0 |
 | detailed-route violations | 0 | 0 | 0 |
-| setup / hold slack, slow Liberty (ps) | at least 0 | 0.3 / 52.2 | 3.8 / 26.1 |
-| setup / hold slack, fast Liberty (ps) | at least 0 | 118.2 / 23.9 | 133.0 / 24.5 |
-| standard cells | | 721 | 5398 |
-| standard-cell area (µm²) | | 83.0 | 640.1 |
-| flow and timing, both dies side by side (CPU-s) | | 1596 in all | |
+| setup / hold slack, slow Liberty (ps) | at least 0 | 0.4 / 60.8 | 2.1 / 24.5 |
+| setup / hold slack, fast Liberty (ps) | at least 0 | 118.4 / 27.4 | 131.0 / 17.8 |
+| standard cells | | 848 | 6634 |
+| standard-cell area (µm²) | | 98.9 | 818.6 |
+| detailed route: passes, violations after the first | | 3, 141 | 6, 1084 |
+| detailed route (CPU-s, three threads) | | 91 | 798 |
+| flow and timing, both dies side by side (CPU-s) | | 1357 in all, 667 s wall | |
+| TX die alone, bench `flow_tx` (CPU-s) | | 228, 203 s wall | |
 
-The TX die's setup slack at the slow corner is only 0.3 ps, on its nibble outputs to the serialiser, whose 225 ps from the launching edge hold the ck4 tree, the flop and the port buffer. The RX die takes most of the flow's time: its detailed route runs about 20 minutes on one thread.
+The TX die's setup slack at the slow corner is only 0.4 ps, on its nibble outputs to the serialiser, whose 225 ps from the launching edge hold the ck4 tree, the flop and the port buffer. The RX die's worst slow path lies in its gearbox. The RX die takes most of the flow's time. On one thread (the two-core run of commit f17c423 under Run times) its detailed route took 810 s, 9.1 minutes of it in the first two passes, which touch almost every tile, and the whole flow bench 1,286 s of its 40-minute limit (design notes). Payload framing grew the RX die from 5398 to 6634 cells and the TX die from 721 to 848.
 
 ![Routed logic of both dies](plots/logic_layout.png)
 
@@ -233,33 +238,33 @@ The model has no crosstalk, and no noise or jitter unless a run asks for them: i
 
 ### Fitted parameters
 
-From the model bench (`benches/lane.py --model`) in the whole `signoff run` of 2026-12-21, model.
+From the model bench (`benches/lane.py --model`) in CI's whole `signoff run` of commit ecf1215 on 2026-12-21, model.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
 | TX clk_rcv latency (ps) | 24.9 | 29.4 | 21.9 |
-| TX div2 latency (ps) | 40.2 | 54.7 | 31.5 |
-| ser_mux2 latency (ps) | 13.4 | 18.5 | 10.4 |
-| tx_drv latency (ps) | 39.4 | 51.6 | 32.8 |
-| tx_drv amplitude (V) | 0.674 | 0.644 | 0.705 |
-| tx_drv edge time constant (ps) | 14.5 | 19.0 | 12.0 |
-| crdw gain | 0.201 | 0.167 | 0.231 |
-| crdw zero / pole (ps) | 70 / 109 | 70 / 109 | 64 / 100 |
-| rx_afe gain | 1.26 | 0.98 | 1.50 |
-| rx_afe pole (ps) | 2.5 | 3.5 | 2.0 |
-| rx_afe coupling time constant (ns) | 5.50 | 5.50 | 5.35 |
+| TX div2 latency (ps) | 40.3 | 54.7 | 31.5 |
+| ser_mux2 latency (ps) | 13.0 | 17.3 | 10.3 |
+| tx_drv latency (ps) | 39.1 | 51.2 | 32.6 |
+| tx_drv amplitude (V) | 0.666 | 0.637 | 0.697 |
+| tx_drv edge time constant (ps) | 13.5 | 18.0 | 11.5 |
+| crdw gain | 0.206 | 0.171 | 0.234 |
+| crdw zero / pole (ps) | 64 / 109 | 64 / 109 | 70 / 109 |
+| rx_afe gain | 1.18 | 1.00 | 1.35 |
+| rx_afe pole (ps) | 2.5 | 3.5 | 1.5 |
+| rx_afe coupling time constant (ns) | 5.34 | 5.82 | 5.04 |
 | RX clk_rcv latency (ps) | 23.3 | 27.5 | 20.5 |
 | ckb offset (ps) | -0.05 | -0.14 | -0.02 |
 | RX div2 latency (ps) | 42.0 | 56.8 | 33.0 |
 | slicer aperture (ps) | 7.9 | 9.4 | 6.5 |
 | slicer and latch decision time at 50 mV (ps) | 32.1 | 40.5 | 26.3 |
-| whole-path offset, slicer A / B (mV at the slicer input) | -8.9 / 1.3 | -8.1 / 3.4 | -10.4 / -1.5 |
-| demux capture after ck4r rises (ps) | 14.9 | 18.9 | 10.9 |
+| whole-path offset, slicer A / B (mV at the slicer input) | -8.9 / 1.3 | -8.1 / 3.4 | -10.4 / 1.5 |
+| demux capture after ck4r rises (ps) | 14.6 | 18.7 | 10.6 |
 | clk_dly delay at codes 0 / 15 / 47 / 63 (ps) | 121.4 / 157.4 / 244.0 / 288.8 | 163.1 / 204.6 / 297.9 / 343.8 | 95.6 / 125.9 / 202.4 / 243.3 |
-| trim shift at codes 0 / 16 / 48 / 63 (mV at the slicer input) | -83.6 / -41.0 / +40.8 / +80.2 | -74.6 / -36.6 / +37.0 / +72.0 | -98.2 / -47.6 / +47.6 / +93.8 |
-| fit of the chain to the transmit run, rms (mV) | 12.6 | 19.2 | 11.9 |
+| trim shift at codes 0 / 16 / 48 / 63 (mV at the slicer input) | -83.6 / -41.0 / +40.8 / +80.2 | -74.6 / -36.6 / +37.0 / +72.0 | -97.8 / -47.6 / +47.4 / +93.8 |
+| fit of the chain to the transmit run, rms (mV) | 10.1 | 20.8 | 11.8 |
 
-The fitted zero and pole of crdw lie near 70 and 110 ps. The single pair that fits the near-end pads best is the wire charging through the source resistance, because Rp's own pair nearly cancels (Cs over the route's load and the load resistor over Rp plus that resistor are both about 0.2). The route's taps, fitted from the crdw model's output to the far-end pads, take up what the pair leaves out, so the chain from the driver to the slicer input fits the transmit run as the last row shows. The coupling's time constant is fitted from a 5 ns record with two 24-bit runs and lies within 9% of the rx_afe deck's (5.27, 5.03 and 5.07 ns at tt, ss and ff).
+The fitted zero and pole of crdw lie near 64 to 70 and 109 ps. The single pair that fits the near-end pads best is the wire charging through the source resistance, because Rp's own pair nearly cancels (Cs over the route's load and the load resistor over Rp plus that resistor are both about 0.2). The route's taps, fitted from the crdw model's output to the far-end pads, take up what the pair leaves out, so the chain from the driver to the slicer input fits the transmit run as the last row shows. The coupling's time constant is fitted from the transmit run's record with its two 24-bit runs and lies within 14% of the rx_afe deck's (5.32, 5.12 and 5.05 ns at tt, ss and ff, deck runs on commit ecf1215).
 
 The delay table interpolated between codes 0, 15, 47 and 63 was checked once against the 64-code clk_dly deck: it lies within 0.91 ps at tt and 0.79 ps at ss (block run rx_clock against clk_dly.sp, schematic, 2026-12-21), and the table itself, less the lane's heavier load (2.5 ps at tt, 4.1 ps at ss), within 0.79 and 0.93 ps.
 
@@ -271,7 +276,7 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 |---|---|---|
 | duty error of the slicer clocks | 2.5 | budget; ckb rises -0.14 ps from half a period after ck at ss (block run rx_clock) |
 | delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.30 ps at ss (clk_dly deck) |
-| trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 1.19 ps over the corners above |
+| trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 2.83 ps over the corners above |
 | slicer aperture | 4 | budget; the aperture's offset itself (6.5 to 9.4 ps) is part of the model's sampling instant |
 | drift between re-centrings | 4 | set by the re-centring interval below |
 | total | 18.25 | ±27.1 ps available, so 8.8 ps spare |
@@ -338,7 +343,7 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | rx_afe coupling time constant (UI) | 85.1 | 82.0 | 80.8 | rx_afe.sp |
 | rx_afe droop over a 7-UI run (%) | 5.6 | 6.4 | 6.0 | rx_afe.sp |
 | rx_afe gain one UI after a step | 1.15 | 1.06 | 1.29 | rx_afe.sp |
-| slicer trim span up / down of the nominal receiver, at the pads (mV) | 51.0 / 52.0 | 56.0 / 59.0 | 49.0 / 57.0 | slicer.py |
+| slicer trim span up / down of the nominal receiver, at the pads (mV) | 57.0 / 58.0 | 56.0 / 59.0 | 59.0 / 67.0 | slicer.py |
 | slicer 10 mV to a tenth of the supply (ps) | 34.4 | 42.8 | 28.7 | slicer_dev.sp |
 | demux errors in 148 bits | 0 | 0 | 0 | rx_demux.sp |
 | demux outputs stable before / after ckp rising (ps) | 89.1 / 152.9 | 74.2 / 163.3 | 97.9 / 146.1 | rx_demux.sp |
@@ -346,7 +351,7 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | clk_dly largest step (ps) | 3.26 | 3.30 | 3.09 | clk_dly.sp |
 | clk_dly duty-cycle error, worst code (%) | 0.83 | 0.73 | 0.75 | clk_dly.sp |
 
-The rx_afe figures are from runs of its deck on 2026-12-21 on commit ecf1215, the tx_driver deck's swing and eye at tt and ss from runs on commit d19d422, and the slicer and clk_dly figures from runs of their decks on 2026-12-21 with the circuits as they stand (clk_dly at ss and ff from the whole signoff run at its 2 ps step, at tt from a 1 ps run); the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
+The rx_afe figures are from runs of its deck on 2026-12-21 on commit ecf1215, the tx_driver deck's swing and eye at tt and ss from runs on commit d19d422, the slicer bench's nominal spans from CI's whole signoff run of commit ecf1215, and the clk_dly figures from runs of its deck on 2026-12-21 with the circuits as they stand (clk_dly at ss and ff from the whole signoff run at its 2 ps step, at tt from a 1 ps run); the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
 
 ## Route
 
@@ -387,27 +392,27 @@ The plot (`make margin-plot`) shows the lane's eye height and width on the train
 
 ## Doubled wire loads
 
-ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. Each bench that judges a margin runs again with doubled loads at its binding corner, as rows of the project's configuration: the lane and the slicer bench at ss, clk_dly's range at ff and its step at ss, and the serialiser at ss. The codes are those that the logic trained at the same loads. The figures are from the whole `signoff run` of 2026-12-21, schematic.
+ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. Each bench that judges a margin runs again with doubled loads at its binding corner, as rows of the project's configuration: the lane and the slicer bench at ss, clk_dly's range at ff and its step at ss, and the serialiser at ss. The codes are those that the logic trained at the same loads. The figures are from CI's whole `signoff run` of commit ecf1215 on 2026-12-21, schematic.
 
 | Figure | Limit | normal loads | doubled loads | Bench, corner |
 |---|---|---|---|---|
 | PRBS7 errors in 254 bits on the trained codes | 0 | 0 | 0 | lane, ss |
-| eye height at the slicer input (mV) | at least 60 | 194.45 | 196.32 | lane, ss |
-| eye width at the slicer input (UI) | at least 0.5 | 0.867 | 0.858 | lane, ss |
-| trained instant against the eye's centre, worse slicer (ps) | at most 6 | 0.93 | 1.16 | lane, ss |
-| model against schematic, eye height (%) | within ±20 | -3.39 | -4.60 | lane, ss |
-| worst residual offset after the logic's search (mV) | at most 8 | 3.50 | 3.50 | slicer, ss |
+| eye height at the slicer input (mV) | at least 60 | 204.75 | 203.00 | lane, ss |
+| eye width at the slicer input (UI) | at least 0.5 | 0.868 | 0.857 | lane, ss |
+| trained instant against the eye's centre, worse slicer (ps) | at most 6 | 1.28 | 0.31 | lane, ss |
+| model against schematic, eye height (%) | within ±20 | -6.04 | -5.04 | lane, ss |
+| worst residual offset after the logic's search (mV) | at most 8 | 3.50 | 3.00 | slicer, ss |
 | smallest trim span up / down over 20 seeds (mV) | at least 40 | 48.0 / 53.0 | 47.0 / 52.0 | slicer, ss |
 | clk_dly range, code 63 less code 0 (ps) | at least 134 | 147.5 | 138.7 | clk_dly, ff |
 | clk_dly largest step (ps) | at most 3.5 | 3.30 | 3.04 | clk_dly, ss |
 | serialiser errors in 80 bits | 0 | 0 | 0 | serialiser, ss |
-| energy, TX and RX with clock buffers (pJ/b) | | 0.0908 | 0.0867 | lane, ss |
+| energy, TX and RX with clock buffers (pJ/b) | | 0.0844 | 0.0931 | lane, ss |
 
-The doubled loads eat into the demux's timing. demux2 takes its input 11.1 ps before its capture clock's mid-supply fall at tt and 22.5 ps before it at ss×2 (block run demux, whole signoff run). With the first slicer sizing, slicer B's next decision reached its SR latch output only 13 ps after that capture at ss×2; the present slicer decides about 4 ps later at ss, which widens the gap by as much. The order of the receiver's four bits holds at every corner, but a capture centred between the two slicers' decisions would leave about 31 ps on each side.
+The doubled loads eat into the demux's timing. demux2 takes its input 11.1 ps before its capture clock's mid-supply fall at tt and 22.5 ps before it at ss×2 (block run demux, whole signoff run of commit 4690da7). With the first slicer sizing, slicer B's next decision reached its SR latch output only 13 ps after that capture at ss×2; the present slicer decides about 4 ps later at ss, which widens the gap by as much. The order of the receiver's four bits holds at every corner, but a capture centred between the two slicers' decisions would leave about 31 ps on each side.
 
 ## Energy
 
-The lane draws 0.1150 pJ/b at tt from both dies' supplies on its trained codes (delay code 35), clock buffers included, against a limit of 0.6 pJ/b and a stretch goal of 0.35 pJ/b (lane bench, tt, schematic). The delay line draws more at a higher delay code, so the figure moves with the trained code (0.1037 pJ/b at code 12 before the slicer and rx_afe changes of this run). The block decks split it roughly as below at tt.
+The lane draws 0.1145 pJ/b at tt from both dies' supplies on its trained codes (delay code 34), clock buffers included, against a limit of 0.6 pJ/b and a stretch goal of 0.35 pJ/b (lane bench, tt, schematic). The delay line draws more at a higher delay code, so the figure moves with the trained code (at ss 0.0844 pJ/b at code 22, and 0.0931 pJ/b at code 39 with doubled wire loads). The block decks split it roughly as below at tt.
 
 | Part | fJ/b | Deck |
 |---|---|---|
@@ -425,32 +430,35 @@ The RX clock receiver and divider are not in a deck of their own and are left ou
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each is a slip that a designer could make, and each is aimed at a short bench, so that rerunning its row stays inside the CI budget.
 
-| Patch | Slip | Row that must fail | Seen on the slip (faults check of the whole signoff run of 2026-12-21 on commit 4690da7) |
+| Patch | Slip | Row that must fail | Seen on the slip (faults check of CI's whole signoff run of 2026-12-21 on commit ecf1215) |
 |---|---|---|---|
 | `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.194 fF instead of 1.94 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps at ff instead of 147.64 ps (row failed; a bench run of the slip also saw training stop in SEARCH) |
 | `ser_mux2_d1_latch_on_d0.patch` | ser_mux2's d1 master latch wired to d0, as a copy of the d0 latch left unrenamed | `serialiser_errors` (serialiser deck) | 28 errors in 80 bits at tt, ss and ff |
-| `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 40 failures, on the assertion that a kept run touches neither end of the table |
-| `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_tx_derate` (the TX die flowed alone, bench `flow_tx`) | FAULTS_DERATE |
+| `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 46 failures, on the assertion that a kept run touches neither end of the table |
+| `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_tx_derate` (the TX die flowed alone, bench `flow_tx`) | the flow's SDC reads back 0.5%, and the RX die's route is never rerun (235 CPU-s) |
 
 The clk_dly slip is the one in a circuit that must move a row of the model: the model takes its delay table from its own block run at the corner, so the slip reaches the model's rows. The planted fault that the review first asked for, 20 ps added to tx_drv against the lane's phase error, was not built, because the model measures the data path's latency in situ and follows such a slip, and a lane row reruns the lane at every corner. The `register_without_reset.patch` of the reset test is applied by a test of its own (`tests/test_reset_test.py`).
 
 ## Run times
 
-Measured CPU time of each run that `signoff run` makes, one ngspice thread a run and one OpenROAD thread a die. The command benches' figures are their own `cpu_seconds` in the whole `signoff run` of 2026-12-21 on commit 4690da7, made with the PRBS31 run and a flow experiment beside it for part of the time, so they read somewhat high. The deck benches print no CPU time to signoff; the clk_dly figure is from `signoff sim` of its deck at ss on 2026-12-21, the others from the crossed-corner runs of the same circuits (`doc/results/crossed.md`). The faults' figure is the sum of their rows' runs in that signoff run, each fault rerunning its row. The lane, the model bench and the idle bench each start with the same block simulations, fit and training. The plan's share of each run is beside it.
+Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The command benches' figures are their own `cpu_seconds` in CI's whole `signoff run` of commit ecf1215 on 2026-12-21 (a clean clone's `.ci/run` with an empty HOME, pinned to six of the eight cores while the two-core run below used the other two). The deck benches print no CPU time to signoff, so their figures come from `make crossed` of the same circuits (commit 8b72232), which runs each deck once at each crossing. The faults' figure is the sum of the runs of the rows that they rerun. The lane, the model bench and the idle bench each start with the same block runs, fit and training. The plan's share of each run is beside it.
 
-| Run | Corners | CPU time each (s) | Total (min) | Planned total (min) |
+| Run | Corners | CPU time each (s) | Total (min) | Planned share (min) |
 |---|---|---|---|---|
-| lane, model part and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 478 to 942 | 54 | 76 |
-| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 238 to 263 | 12 | 12 |
-| slicer, 20 seeds | tt, ss, ff, ss×2 | 301 to 568 | 32 | 16 |
-| idle, model part and 200 ns of idle | tt, ss, ff | 532 to 763 | 34 | 24 |
-| logic bench and reset test | once | 95 | 1.6 | 2 |
-| clk_dly, 64 codes at a 2 ps step | ss, ff, ss×2, ff×2 | about 240 | 16 | 27 with the next three |
-| serialiser, 80 bits | tt, ss, ff, ss×2 | about 35 | 2 | |
-| clk_rcv, duty and clock stops | tt, ss, ff | about 120 | 6 | |
+| lane, model part and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 516, 502, 544, 466 | 33.8 | 76 |
+| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 126, 128, 131 | 6.4 | 12 |
+| slicer, 20 seeds | tt, ss, ff, ss×2 | 148, 138, 157, 133 | 9.6 | 16 |
+| idle, model part and 200 ns of idle | tt, ss, ff | 362, 363, 370 | 18.3 | 24 |
+| logic bench, 48 cases, and reset test | once | 141 | 2.4 | 3 |
+| clk_dly, 64 codes at a 2 ps step | ss, ff, ss×2, ff×2 | about 170 | 11.3 | 27 with the next three |
+| serialiser, 80 bits | tt, ss, ff, ss×2 | about 21 | 1.4 | |
+| clk_rcv, duty and clock stops | tt, ss, ff | about 69 | 3.5 | |
 | channel | tt | 6 | 0.1 | |
-| flow, both dies | once | 1596 | 27 | 12 |
-| faults: model at ff, serialiser at tt, ss and ff, logic bench, flow | | 238, 105, 95, 1596 | 34 | 30 |
-| total | | | 218 | 199 |
+| flow, both dies, three threads a die | once | 1357 | 22.6 | 12 |
+| flow, TX die alone (`flow_tx`) | once | 228 | 3.8 | 6 |
+| faults: model at ff, serialiser at tt, ss and ff, logic bench, TX die's flow | | 100, about 63, 128, 235 | 8.8 | 30 |
+| total | | | 121.9 | 200 |
 
-The whole run stands at about 218 CPU-min against 200; the slicer and idle benches, the flow and the faults take more than their shares, and signoff/pending lists each. The flow's time is mostly the RX die's detailed route, and its planted fault reruns the whole flow. The slicer bench spends its time in some 670 short transients a corner (120 for the calibration search, about 160 for the residuals and about 330 for the trim spans), each about 0.7 CPU-s for a receiver. The idle bench spends about 5 CPU-min in its model part and the rest in the 200 ns deck at a 4 ps step. `make two-cores` times the whole run pinned to two cores; it was not run, and with more than 200 CPU-min the run can't finish within 100 minutes there.
+The whole run takes about 122 CPU-min against 200. Only the flow takes more than its share, because of the RX die's detailed route (design notes), and signoff/pending lists it. That CI run's spec check took 1,260 s and its faults check 170 s, and the whole `.ci/run` 24 min 8 s on six cores.
+
+`make two-cores` ran the whole `signoff run` with its faults pinned to two cores, on commit f17c423 (`doc/results/two_cores.md`): 60.4 minutes of wall time and 118.0 CPU-min, against the 100 minutes that CI on two cores allows for it, with SIGNOFF PASS. Its spec check took 3,317 s and its faults check 309 s. The flow bench there ran one thread a die and took 1,286 s of wall time, 810 s of it in the RX die's detailed route. The script has since given each die up to four threads from every core that it may use, so that on two cores the RX die's route takes both. With that change (commit c39337d), the flow bench alone on two cores (`taskset -c 0,1 signoff sim signoff/lane.toml flow --corner tt`, 2026-12-21) took 687 s of wall time and 1,292 CPU-s, the RX die's detailed route 395 s with two threads, and gave the same figures.

@@ -409,9 +409,9 @@ The clk_dly deck ran at a 1 ps step limit. At ss, normal and doubled wire loads 
 
 The slicer bench put many receivers into one deck a round. The whole matrix then steps at the smallest step that any receiver needs and Newton iterates until all converge (568 iterations a point with 120 receivers against 371 for one), so a receiver cost 0.77 CPU-s in a deck of 120 against 0.41 alone at ss. The operating point, solved again for every transient, took 88 to 155 Newton iterations, about a quarter of a trial. Each receiver now runs in a deck of its own, from nodesets of an operating point solved once for its draw, `cal` setting and slicer order with the trim bits set to the trial's code (4 iterations), and each run stops once its last slicer has latched. Each search starts from the trip that the seed's own results predict, on the same grid as before. The bench went from 624 to 198 CPU-s at ss with every code, residual and span unchanged. At ss a 1 ps step agreed with 0.5 ps within 0.02 mV, while 2 ps moved residual-level trips by up to 0.04 mV and a code-0 trip by 0.16 mV, so the residuals keep 1 ps.
 
-### Idle bench over its share
+### Idle bench's step
 
-The idle bench takes 548 to 782 CPU-s a corner against its 480: about 190 to 250 for the block runs, fit and training, 30 to 40 for the prerun, and 320 to 490 for the 200 ns deck at a 4 ps step, where 87% of the time is device evaluation at 3.8 Newton iterations a point and the step always sits at its limit. Three attempts at a longer step failed, each on the deck alone with ss's trained codes and 10 ns of idle. Tanh clocks at 8 ps ran at ss (1.56 against 1.96 CPU-s a ns, with the same decisions) but stopped with "timestep too small" at tt after 0.81 ns, on a singular matrix at a varactor's internal node, also with a 1e12 ohm shunt (0.44 ns) and the sparse solver (14.8 ns), and at ff after 11.7 ns. PULSE clocks with straight 15 ps edges stopped at 8 ps (ss at 14.2 ns, tt with trtol 1 at 21.8 ns) and 16 ps, and at 6 ps took 2.00 CPU-s a ns at tt. Tanh clocks at 12 and 16 ps stopped within 15 ns, and at 6 ps took 1.90 CPU-s a ns. The block runs were then cut by about a fifth (below), and the bench stays listed.
+Measured with other runs beside it, the idle bench took 548 to 782 CPU-s a corner against its 480: about 190 to 250 for the block runs, fit and training, 30 to 40 for the prerun, and 320 to 490 for the 200 ns deck at a 4 ps step, where 87% of the time is device evaluation at 3.8 Newton iterations a point and the step always sits at its limit. Three attempts at a longer step failed, each on the deck alone with ss's trained codes and 10 ns of idle. Tanh clocks at 8 ps ran at ss (1.56 against 1.96 CPU-s a ns, with the same decisions) but stopped with "timestep too small" at tt after 0.81 ns, on a singular matrix at a varactor's internal node, also with a 1e12 ohm shunt (0.44 ns) and the sparse solver (14.8 ns), and at ff after 11.7 ns. PULSE clocks with straight 15 ps edges stopped at 8 ps (ss at 14.2 ns, tt with trtol 1 at 21.8 ns) and 16 ps, and at 6 ps took 2.00 CPU-s a ns at tt. Tanh clocks at 12 and 16 ps stopped within 15 ns, and at 6 ps took 1.90 CPU-s a ns. The block runs were then cut by about a fifth (below). In CI's run of commit ecf1215, with no other work on its cores, the bench took 362 to 370 CPU-s a corner, within its share; the figures above were measured with other runs beside them, which raises the CPU time of each.
 
 ### Block runs repeated ten times
 
