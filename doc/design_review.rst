@@ -204,7 +204,9 @@ cases by hand and timed one slicer bisection. The plan was fixed as below, and n
        moves with the slip and the divider phase. At some latencies the keystream starts a word
        off and every payload bit is wrong.
      - The alignment word runs until payload starts. The transmitter seeds on the first payload
-       word and the receiver on the first word after the alignment words.
+       word and the receiver on the first word after the alignment words. Payload framing
+       (R4-1 to R4-3, R4-7) later replaced this with a start word (SOP) after the lead, at which
+       both dies restart the scrambler.
      - Logic bench case ``latency``: scrambled all-zero and counting payload compared word by word
        after the descrambler at all 16 latencies and both divider phases, and after a
        re-centring burst.

@@ -397,7 +397,7 @@ With the d1 latch of ser_mux2 wired to d0, the serialiser deck voided its run in
 
 ### Search slip not seen by the logic bench
 
-A search that keeps a clean run starting at code 0 passed all 43 cases, because a run clipped by an end of the table is always shorter than the whole eye that the delay range holds, so the longest run never was the clipped one. The slip breaks the stated rule all the same, and a narrower eye or a shorter range would train on it. The logic bench now asserts, whenever the search keeps a run, that it touches neither end of the table; with the slip 39 of 43 cases failed on the RTL before its pipeline registers, and the faults check of the whole signoff run counts 40 failures on the RTL as it stands.
+A search that keeps a clean run starting at code 0 passed all 43 cases, because a run clipped by an end of the table is always shorter than the whole eye that the delay range holds, so the longest run never was the clipped one. The slip breaks the stated rule all the same, and a narrower eye or a shorter range would train on it. The logic bench now asserts, whenever the search keeps a run, that it touches neither end of the table; with the slip 39 of 43 cases failed on the RTL before its pipeline registers, the faults check of the whole signoff run of commit 4690da7 counted 40 failures, and that of CI's run of commit ecf1215, on the framed RTL with the search that keeps the run nearest the table's middle, 46.
 
 ## Run time
 
