@@ -74,7 +74,8 @@ margins: venv
 	  --title "Slicer offsets over 100 mismatch seeds at ss"
 
 # 10^6 bits of PRBS31 payload with re-centring bursts on the model trained at tt, ss and ff, words compared
-# one for one, the framing overhead and an error-rate estimate from assumed noise and jitter (not in CI)
+# one for one, the framing overhead and an error-rate estimate from the noise bench's noise and jitter at
+# each corner (not in CI)
 prbs31: venv
 	python benches/prbs31.py --folder build/prbs31
 

@@ -33,10 +33,11 @@ WORD_BITS = 16
 BITS = 1_000_000
 PROGRESS_BITS = 100_000
 
-# Assumed noise and jitter, with a fixed seed
-NOISE_MV = 1.0
-JITTER_PS = 0.5
+# Noise and jitter come from the noise bench at each corner, drawn from a fixed seed
 NOISE_SEED = 1
+NOISE_BENCH = ROOT / "benches" / "noise.py"
+NOISE_FIGURES = ("afe_noise_mv", "slicer_pair_noise_mv", "slicer_noise_mv", "slicer_window_ps", "rx_clock_jitter_ps",
+                 "tx_shared_jitter_ps", "tx_lane_jitter_ps", "sampling_jitter_ps", "delay_code", "cpu_seconds")
 
 # Scan of the noiseless slicer input around the sampling instants, +-40 ps in 2.5 ps steps.
 # Scanning every decision would take about eight times the model's own run time, so one
@@ -135,6 +136,21 @@ def read_log(log):
             raise ValueError(f"the scan of slicer {side} holds {table.shape[0]} offsets or is out of order")
         tables[side] = table
     return figures, instants, tables
+
+
+def read_figures(text, names):
+    """The figures of a bench's output, lines 'name = number', each of names exactly once."""
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE.match(line)
+        if found and found[1] in names:
+            if found[1] in figures:
+                raise ValueError(f"figure {found[1]} appears twice")
+            figures[found[1]] = number(found[2], found[1])
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise ValueError(f"the output lacks {', '.join(missing)}")
+    return figures
 
 
 def read_words(path):
@@ -620,11 +636,44 @@ def simulate(image, arguments, log_path, corner):
     return text, usage.ru_utime + usage.ru_stime
 
 
-def corner_run(corner, image, folder, bits, noise_mv, jitter_ps, seed, interval):
-    """Block runs, fit, training from cold and the PRBS31 payload at one corner."""
+def noise_run(corner, folder):
+    """The noise bench at one corner in its own folder: its figures, command and CPU seconds."""
+    command = [sys.executable, str(NOISE_BENCH), "--corner", corner, "--folder", str(folder)]
+    print(f"{BENCH}: {corner}: noise and jitter from the noise bench", flush=True)
+    lines = []
+    process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, cwd=ROOT)
+    for line in process.stdout:
+        lines.append(line)
+        if line.startswith("noise:") and " fs rms " not in line:
+            print(f"{BENCH}: {corner}: {line.rstrip()}", flush=True)
+    if process.wait() != 0:
+        fail(f"the noise bench failed at {corner}:\n{''.join(lines[-5:])}")
+    try:
+        figures = read_figures("".join(lines), NOISE_FIGURES)
+    except ValueError as error:
+        fail(f"{corner}: noise bench: {error}")
+    for name in ("slicer_noise_mv", "sampling_jitter_ps"):
+        if figures[name] <= 0:
+            fail(f"{corner}: the noise bench gives {name} = {figures[name]:g}")
+    shown = " ".join([Path(sys.executable).name, os.path.relpath(NOISE_BENCH, ROOT)] + command[2:])
+    return dict(figures, command=shown.replace(str(ROOT) + "/", ""))
+
+
+def corner_run(corner, image, folder, bits, assumed, seed, interval):
+    """Noise bench, block runs, fit, training from cold and the PRBS31 payload at one corner.
+    assumed is None, or the (noise, jitter) to use in place of the noise bench's."""
     started = time.time()
     run = deck.setting(corner, folder / corner)
     draw = deck.mismatch_draw()
+    if assumed is None:
+        analysis = noise_run(corner, folder / corner / "noise")
+        noise_mv, jitter_ps = analysis["slicer_noise_mv"], analysis["sampling_jitter_ps"]
+    else:
+        analysis = None
+        noise_mv, jitter_ps = assumed
+
+    # The testbench echoes both to four decimals, so they are passed at that precision
+    noise_mv, jitter_ps = round(noise_mv, 4), round(jitter_ps, 4)
     print(f"{BENCH}: {corner}: block runs, {DECKS} decks at once", flush=True)
     measured = blocks.run(run, draw, jobs=DECKS)
     fit.parameters(measured, run.folder / "blocks.npz", run.folder / "model.params")
@@ -681,7 +730,8 @@ def corner_run(corner, image, folder, bits, noise_mv, jitter_ps, seed, interval)
                                                  jitter_ps), side=side)
         except ValueError as error:
             fail(f"{corner}: slicer {side.upper()}: {error}")
-    result = {"corner": corner, "figures": figures, "compared": compared, "overhead": overhead,
+    result = {"corner": corner, "noise_mv": noise_mv, "jitter_ps": jitter_ps, "analysis": analysis,
+              "figures": figures, "compared": compared, "overhead": overhead,
               "reasons": reasons, "slicers": slicers, "block_words": block_words,
               "bound": rate_bound(compared["bit_errors"], compared["bits"]),
               "worst": worst(slicers.values(), "log10_rate"),
@@ -726,10 +776,12 @@ def verdict(results):
 
 def report(results, origin, settings, target_q):
     corners = [result["corner"] for result in results]
-    noise_mv, jitter_ps, seed, interval = (settings[key] for key in ("noise_mv", "jitter_ps", "seed", "interval"))
+    seed, interval = settings["seed"], settings["interval"]
     block_words, lead_words = settings["block_words"], settings["lead_words"]
     design = designed_overhead(block_words, lead_words, interval)
     rows = [
+        ("slicer noise at its input in the model (mV rms)", lambda r: f"{r['noise_mv']:.3f}"),
+        ("sampling jitter in the model (ps rms)", lambda r: f"{r['jitter_ps']:.3f}"),
         ("payload words accepted by the TX in the run", lambda r: f"{r['compared']['cut']:,}"),
         ("payload words compared (the run's, and later ones delivered before the end)",
          lambda r: f"{r['compared']['words']:,}"),
@@ -791,15 +843,8 @@ def report(results, origin, settings, target_q):
              "every word delivered at the RX is compared one for one. The block runs, the fit and the bench timing "
              "are those of the model bench (`benches/lane.py --model`). Every figure below comes from the model, and "
              "the error rates are model estimates, not measurements of the transistor lane.", "",
-             verdict(results), "",
-             "The model adds noise and jitter that are assumed, not simulated. Each slicer decision sees "
-             f"{noise_mv:g} mV rms of Gaussian input-referred noise at the slicer input, and each sampling instant "
-             f"{jitter_ps:g} ps rms of Gaussian random jitter, both drawn from seed {seed} and present from the "
-             "start of training. ngspice's transient carries no device noise and no noise analysis of rx_afe, the "
-             "slicers or the clock path has been run, so both values stand in for one. The jitter stands for the "
-             "part of the RX clock path's jitter that the forwarded clock does not share with the data. Crosstalk "
-             "from the neighbouring pairs, jitter at the transmitter and supply noise are not modelled.", "",
-             header, rule]
+             verdict(results), ""]
+    lines += noise_text(results, settings) + [header, rule]
     lines += [f"| {name} | " + " | ".join(form(result) for result in results) + " |" for name, form in rows]
     lines += ["", "## Payload words", "",
               "A word is accepted when `tx_ready` is high at the TX's word clock, and delivered when "
@@ -877,12 +922,53 @@ def report(results, origin, settings, target_q):
     return "\n".join(lines)
 
 
+def noise_text(results, settings):
+    """Where the model's noise and jitter come from, with the noise bench's figures."""
+    seed = settings["seed"]
+    if settings["assumed"] is not None:
+        noise_mv, jitter_ps = settings["assumed"]
+        return [f"The model adds noise and jitter that are assumed for this run, not taken from the noise bench. "
+                f"Each slicer decision sees {noise_mv:g} mV rms of Gaussian input-referred noise at the slicer input, "
+                f"and each sampling instant {jitter_ps:g} ps rms of Gaussian random jitter, both drawn from seed "
+                f"{seed} and present from the start of training. Crosstalk from the neighbouring pairs, jitter of "
+                "the TX bench clock and supply noise are not modelled.", ""]
+    rows = [("rx_afe output noise as the slicer's window sees it (mV rms)", "afe_noise_mv", ".3f"),
+            ("slicer input pair over its integration window (mV rms)", "slicer_pair_noise_mv", ".3f"),
+            ("slicer integration window (ps)", "slicer_window_ps", ".1f"),
+            ("slicer noise at its input, both together (mV rms)", "slicer_noise_mv", ".3f"),
+            ("RX clock path, clk_rcv and clk_dly at code 32 (ps rms)", "rx_clock_jitter_ps", ".3f"),
+            ("TX clk_rcv, shared by both lanes (ps rms)", "tx_shared_jitter_ps", ".3f"),
+            ("TX ser_mux2 and tx_drv of one lane (ps rms)", "tx_lane_jitter_ps", ".3f"),
+            ("sampling jitter against the data (ps rms)", "sampling_jitter_ps", ".3f"),
+            ("CPU time of the noise bench (s)", "cpu_seconds", ".0f")]
+    commands = sorted({result["analysis"]["command"] for result in results})
+    lines = ["The model's noise and jitter come from ngspice noise analyses of the schematic at the same corner, "
+             f"which this run made with the noise bench before each corner's block runs (`{commands[0]}`"
+             + (f" and {len(commands) - 1} more" if len(commands) > 1 else "") + "). Each slicer decision sees "
+             "the corner's slicer noise as Gaussian noise at the slicer input, and each sampling instant the "
+             f"corner's sampling jitter as Gaussian random jitter, both drawn from seed {seed} and present from the "
+             "start of training.", "",
+             "The slicer noise adds rx_afe's output noise, weighted by the slicer's integration window, to the "
+             "slicer input pair's own noise over that window. The sampling jitter adds the RX clock path's, the "
+             "TX ser_mux2 and tx_drv of both the data lane and the clock lane (the same cells), and twice the "
+             "variance of the TX clk_rcv that both lanes share, because white jitter is uncorrelated over the "
+             "delay between the two paths. The clock path is clk_rcv as the receiver, driven with 40 mV a side, "
+             "and clk_dly at code 32. Crosstalk from the neighbouring pairs, jitter of the TX bench clock, the "
+             "thermal noise of the route and supply noise are not modelled.", "",
+             "| Noise bench figure | " + " | ".join(result["corner"] for result in results) + " |",
+             "|---" * (len(results) + 1) + "|"]
+    lines += [f"| {label} | " + " | ".join(format(result["analysis"][key], form) for result in results) + " |"
+              for label, key, form in rows]
+    return lines + [""]
+
+
 def table_rows(results, settings):
     rows = []
     design = designed_overhead(settings["block_words"], settings["lead_words"], settings["interval"])
     for result in results:
         corner, compared, overhead = result["corner"], result["compared"], result["overhead"]
-        common = [("noise_mv_rms", settings["noise_mv"]), ("jitter_ps_rms", settings["jitter_ps"]),
+        common = [("noise_mv_rms", result["noise_mv"]), ("jitter_ps_rms", result["jitter_ps"]),
+                  ("noise_source", "assumed" if result["analysis"] is None else "noise bench"),
                   ("noise_seed", settings["seed"]), ("recentre_interval", settings["interval"]),
                   ("words_accepted_in_run", compared["cut"]), ("words_compared", compared["words"]),
                   ("words_dropped", compared["dropped"]), ("words_repeated", compared["repeated"]),
@@ -922,8 +1008,9 @@ def main():
                                                  "and jitter.")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--bits", type=int, default=BITS)
-    parser.add_argument("--noise-mv", type=float, default=NOISE_MV, help="slicer noise at its input (mV rms)")
-    parser.add_argument("--jitter-ps", type=float, default=JITTER_PS, help="sampling instant jitter (ps rms)")
+    parser.add_argument("--noise-mv", type=float, help="assumed slicer noise at its input (mV rms), in place of "
+                                                       "the noise bench's; give --jitter-ps with it")
+    parser.add_argument("--jitter-ps", type=float, help="assumed sampling instant jitter (ps rms)")
     parser.add_argument("--seed", type=int, default=NOISE_SEED)
     parser.add_argument("--interval", type=int, default=INTERVAL, help="re-centring interval (word clocks)")
     parser.add_argument("--folder", default=str(ROOT / "build" / "prbs31"))
@@ -933,7 +1020,10 @@ def main():
     started = time.time()
     origin = provenance()
     corners = [name for name in args.corners.split(",") if name]
-    if not corners or args.bits < WORD_BITS or args.noise_mv <= 0 or args.jitter_ps <= 0:
+    if (args.noise_mv is None) != (args.jitter_ps is None):
+        fail("give both --noise-mv and --jitter-ps, or neither")
+    assumed = None if args.noise_mv is None else (args.noise_mv, args.jitter_ps)
+    if not corners or args.bits < WORD_BITS or (assumed and min(assumed) <= 0):
         fail("give at least one corner, at least one word of bits and a positive noise and jitter")
     if not 0 < args.interval <= 0xFFFF:
         fail("the re-centring interval must lie in 1 .. 65535 word clocks")
@@ -944,7 +1034,7 @@ def main():
         block_words, lead_words = read_package()
     except (OSError, ValueError) as error:
         fail(str(error))
-    settings = {"noise_mv": args.noise_mv, "jitter_ps": args.jitter_ps, "seed": args.seed,
+    settings = {"assumed": assumed, "seed": args.seed,
                 "interval": args.interval, "block_words": block_words, "lead_words": lead_words,
                 "words": -(-args.bits // WORD_BITS)}
     print(f"{BENCH}: {args.bits} bits at {', '.join(corners)}, re-centring every {args.interval} word clocks, "
@@ -957,8 +1047,7 @@ def main():
         image = train.compile_testbench(folder, "prbs31_tb")
     except RuntimeError as error:
         fail(str(error))
-    results = [corner_run(corner, image, folder, args.bits, args.noise_mv, args.jitter_ps, args.seed, args.interval)
-               for corner in corners]
+    results = [corner_run(corner, image, folder, args.bits, assumed, args.seed, args.interval) for corner in corners]
 
     # Write the results, failed or not
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]

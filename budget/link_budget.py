@@ -3,6 +3,7 @@
 
 import argparse
 import fnmatch
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -76,6 +77,30 @@ TEMPERATURE_SLEW_US = 10_000.0                               # 100 C (glarcwire 
 RECENTRE_WORD_CLOCKS = 5_000                                 # interval set in the Timing budget
 BURST_WORD_CLOCKS = 256 + 176                                # a block's end, then END to payload again, ff (prbs31 run)
 DELAY_RANGE_FF_PS = 147.5                                    # clk_dly deck, ff, whole run
+
+# Clock-to-data delay D: the RX clock path (clk_rcv, clk_dly at the trained code, the slicer's
+# aperture) less rx_afe (its fitted pole) and half a UI, the TX part and the route being common to
+# both lanes. tt and ss from the logic bench's parameters (tests/cases/model_*.params, written by
+# make params on commit d22cd02, model) and the codes trained on them (logic bench of 2026-12-21
+# on d22cd02, model); ff from the model bench and its training in the whole run (model).
+RX_CLK_RCV_PS = {"tt": 23.286, "ss": 27.533, "ff": 20.5}
+DELAY_TABLE_PS = {"tt": {0: 121.405, 15: 157.427, 47: 243.961, 63: 288.809},
+                  "ss": {0: 163.130, 15: 204.618, 47: 297.949, 63: 343.754},
+                  "ff": {0: 95.6, 15: 125.9, 47: 202.4, 63: 243.3}}
+APERTURE_PS = {"tt": 7.907, "ss": 9.419, "ff": 6.5}
+AFE_POLE_PS = {"tt": 2.5, "ss": 3.5, "ff": 1.5}
+TRAINED_CODE = {"tt": 34, "ss": 22, "ff": 20}
+
+# Jitter of the TX bench clock, the PLL stand-in (assumed): white random jitter and one tone
+PLL_RANDOM_PS = 0.3
+PLL_TONE_PS = 5.0                                            # amplitude
+PLL_TONE_HZ = 100e6
+
+# The lane's own random jitter at the sampler against the data, from ngspice noise analyses
+# (noise run: python benches/noise.py --corner C, schematic, clk_rcv as the receiver, clk_dly at
+# code 32), and the error rate at which random jitter is taken as a peak
+SAMPLING_JITTER_PS = {"tt": 0.7308, "ss": 0.9621, "ff": 0.6697}
+TARGET_RATE = 1e-12
 
 # Energy at tt, fJ/b
 TX_DRIVER_FJ = 51.9          # tx_driver deck run
@@ -171,6 +196,49 @@ def drift_rate_ps_per_us(rx_clock_ps, tx_data_ps, supply_us, temperature_ps, tem
     return (abs(rx_clock_ps) + abs(tx_data_ps)) / supply_us + abs(temperature_ps) / temperature_us
 
 
+def delay_at(table, code):
+    """clk_dly's delay at a code, linear between the table's codes, as the model takes it."""
+    codes = sorted(table)
+    if not codes[0] <= code <= codes[-1]:
+        raise ValueError(f"code {code} lies outside the table")
+    return float(np.interp(code, codes, [table[key] for key in codes]))
+
+
+def clock_to_data_delay_ps(receiver_ps, delay_ps, aperture_ps, afe_ps, ui_ps=UI_PS):
+    """D, the time by which the TX clock edge that samples a bit precedes the edge that sent it
+    (glarcwire architecture, The forwarded clock on its own wire)."""
+    return receiver_ps + delay_ps + aperture_ps - afe_ps - ui_ps / 2.0
+
+
+def shared_gain(frequency_hz, delay_ps):
+    """Gain 2 |sin(pi f D)| from a jitter that both paths share to the sampling instant against the data."""
+    return 2.0 * abs(math.sin(math.pi * frequency_hz * delay_ps * 1e-12))
+
+
+def tail_q(rate):
+    """Q at which the Gaussian tail 0.5 erfc(Q / sqrt 2) equals rate."""
+    if not 0 < rate < 0.5:
+        raise ValueError(f"rate must lie between 0 and 0.5, got {rate}")
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        if 0.5 * math.erfc(middle / math.sqrt(2)) > rate:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def sampler_jitter_ps(delay_ps, tone_ps, tone_hz, random_ps, lane_ps, q):
+    """Peak timing error at the sampler from the TX clock's tone and random jitter and the lane's
+    own random jitter. The tone passes with 2 |sin(pi f D)|. White random jitter of the TX clock
+    is uncorrelated over D, so its difference has twice its variance, and the random parts add
+    as variances before they are taken at Q. Returns (tone, random) in ps."""
+    tone = shared_gain(tone_hz, delay_ps) * tone_ps
+    random = q * math.sqrt(lane_ps ** 2 + 2.0 * random_ps ** 2)
+    return tone, random
+
+
 def training_phases():
     """Word clocks of each phase (glarcwire datasheet, Sequence and Registers)."""
     return {
@@ -241,6 +309,23 @@ def timing_budget():
     }
     allowed = sum(TIMING_PS.values())
     measured = sum(TIMING_PS[name] if value is None else value for name, value in figures.items())
+
+    # Clock-to-data delay and the jitter that reaches the sampler, worst corner
+    delays = {name: clock_to_data_delay_ps(RX_CLK_RCV_PS[name], delay_at(DELAY_TABLE_PS[name], TRAINED_CODE[name]),
+                                           APERTURE_PS[name], AFE_POLE_PS[name]) for name in TRAINED_CODE}
+    q = tail_q(TARGET_RATE)
+    jitter = {name: sampler_jitter_ps(delays[name], PLL_TONE_PS, PLL_TONE_HZ, PLL_RANDOM_PS,
+                                      SAMPLING_JITTER_PS[name], q) for name in delays}
+    worst = max(jitter, key=lambda name: sum(jitter[name]))
+    tone, random = jitter[worst]
+    spare = half_ps - allowed - random
+    ceiling = max(delays.values())
+    if spare >= 2 * PLL_TONE_PS:
+        reach = "at any frequency"
+    elif spare <= 0:
+        reach = "at no frequency"
+    else:
+        reach = f"up to {math.asin(spare / (2 * PLL_TONE_PS)) / (math.pi * ceiling * 1e-12) / 1e6:.0f} MHz"
     labels = {
         "duty": ("duty error of the slicer clocks", ""),
         "quantisation": ("delay quantisation, half the largest step", ""),
@@ -251,6 +336,18 @@ def timing_budget():
     }
     lines = [Line(f"timing.{name}", labels[name][0], figures[name], "ps", TIMING_PS[name], "max", labels[name][1])
              for name in TIMING_PS]
+    lines += [Line(f"timing.delay_{name}", f"clock-to-data delay D, {name}", delays[name], "ps",
+                   note=f"clk_dly at the trained code {TRAINED_CODE[name]}") for name in delays]
+    lines += [
+        Line("timing.tone", f"TX clock tone at the sampler, {worst}", tone, "ps",
+             note=f"{PLL_TONE_PS:g} ps at {PLL_TONE_HZ / 1e6:g} MHz through 2 sin(pi f D) = "
+                  f"{shared_gain(PLL_TONE_HZ, delays[worst]):.3f}"),
+        Line("timing.random", f"random jitter at {TARGET_RATE:.0e}, {worst}", random, "ps",
+             note=f"Q {q:.2f} on the lane's {SAMPLING_JITTER_PS[worst]:g} ps rms and twice the variance of the "
+                  f"TX clock's {PLL_RANDOM_PS:g} ps rms"),
+        Line("timing.jitter", "jitter at the sampler, worst corner", tone + random, "ps", half_ps - allowed, "max",
+             f"the spare of the allowances; a {PLL_TONE_PS:g} ps tone fits {reach} at D = {ceiling:.0f} ps"),
+    ]
     return lines + [
         Line("timing.tracking", "drift of a cycle against a mean step at ff", rate * cycle_us,
              "ps", step_ps, "max", "a burst moves the delay code by one step at most, so re-centring keeps up "
@@ -258,6 +355,10 @@ def timing_budget():
         Line("timing.total", "sum of the allowances, designed eye at ss", allowed, "ps", half_ps, "max",
              f"{LANE_WIDTH_UI} UI leaves +-{half_ps:.2f} ps"),
         Line("timing.figures", "sum of the figures, allowance where none", measured, "ps", half_ps, "max"),
+        Line("timing.total_jitter", "allowances and jitter, designed eye at ss", allowed + tone + random, "ps",
+             half_ps, "max"),
+        Line("timing.figures_jitter", "figures and jitter, designed eye at ss", measured + tone + random, "ps",
+             half_ps, "max"),
     ]
 
 

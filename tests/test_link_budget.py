@@ -1,6 +1,7 @@
 """Link budget tests"""
 
 import importlib.util
+import math
 import re
 import subprocess
 import sys
@@ -44,6 +45,54 @@ def test_drift_known_answer():
     assert rate == pytest.approx(0.32091, abs=1e-6)
     assert budget.drift_rate_ps_per_us(-25.86, 6.07, 100.0, 16.1, 10_000.0) == pytest.approx(rate, abs=1e-12)
     assert 4.0 / rate == pytest.approx(12.4645, abs=1e-3)
+
+
+def test_delay_table_known_answer():
+    table = {0: 100.0, 16: 132.0, 63: 250.0}
+    assert budget.delay_at(table, 8) == pytest.approx(116.0, abs=1e-12)
+    assert budget.delay_at(table, 16) == 132.0
+    with pytest.raises(ValueError):
+        budget.delay_at(table, 64)
+
+
+def test_clock_to_data_delay_known_answer():
+    # tt of the release: 23.286 + 208.807 + 7.907 - 2.5 - 31.25; a whole UI in place of half gives 175
+    assert budget.clock_to_data_delay_ps(23.286, 208.807, 7.907, 2.5) == pytest.approx(206.25, abs=1e-9)
+    assert budget.clock_to_data_delay_ps(0.0, 100.0, 0.0, 10.0, ui_ps=50.0) == pytest.approx(65.0, abs=1e-12)
+
+
+def test_shared_gain_known_answers():
+    # 2 at 1 / (2 D); 0.18 at 100 MHz and 0.88 at 500 MHz for 290 ps; 0.65 at 500 MHz for 210 ps
+    assert budget.shared_gain(1 / (2 * 290e-12), 290.0) == pytest.approx(2.0, abs=1e-12)
+    assert budget.shared_gain(100e6, 290.0) == pytest.approx(0.1820, abs=1e-4)
+    assert budget.shared_gain(500e6, 290.0) == pytest.approx(0.8799, abs=1e-4)
+    assert budget.shared_gain(500e6, 210.0) == pytest.approx(0.6478, abs=1e-4)
+    assert budget.shared_gain(0.0, 290.0) == 0.0
+
+
+def test_tail_q_known_answer():
+    assert budget.tail_q(1e-12) == pytest.approx(7.0345, abs=1e-3)
+    assert budget.tail_q(0.158655) == pytest.approx(1.0, abs=1e-4)
+    with pytest.raises(ValueError):
+        budget.tail_q(0.0)
+
+
+def test_sampler_jitter_known_answer():
+    # a 5 ps tone at 1 / (2 D) arrives as 10 ps; sqrt(0.3^2 + 2 * 0.2^2) = 0.4123 ps rms at Q 7
+    tone, random = budget.sampler_jitter_ps(250.0, 5.0, 2e9, 0.2, 0.3, 7.0)
+    assert tone == pytest.approx(10.0, abs=1e-9)
+    assert random == pytest.approx(7.0 * 0.412311, abs=1e-5)
+
+
+def test_jitter_takes_the_worst_corner(monkeypatch):
+    for order in ({"tt": 0.5, "ss": 2.0, "ff": 0.4}, {"ff": 2.0, "tt": 0.5, "ss": 0.4}):
+        monkeypatch.setattr(budget, "SAMPLING_JITTER_PS", order)
+        lines = {line.key: line for line in budget.timing_budget()}
+        worst = max(order, key=order.get)
+        assert lines["timing.random"].label.endswith(worst)
+        assert lines["timing.random"].value == pytest.approx(budget.tail_q(1e-12) * math.sqrt(4.0 + 2 * 0.3 ** 2))
+        assert lines["timing.total_jitter"].value == pytest.approx(
+            18.25 + lines["timing.tone"].value + lines["timing.random"].value)
 
 
 def test_training_phases_and_cpu_minutes():

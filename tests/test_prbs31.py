@@ -421,3 +421,19 @@ def test_framing_record_reads_and_refuses_garbled_lines(tmp_path):
             prbs31.read_framing(record)
     with pytest.raises(OSError):
         prbs31.read_framing(tmp_path / "absent.framing")
+
+
+# Figures of the noise bench
+
+def test_noise_figures_are_read_by_name():
+    text = "noise: corner tt\nslicer_noise_mv = 1.4057\nsampling_jitter_ps = 0.7308\nother = 3\n"
+    assert prbs31.read_figures(text, ("slicer_noise_mv", "sampling_jitter_ps")) == {
+        "slicer_noise_mv": 1.4057, "sampling_jitter_ps": 0.7308}
+
+
+@pytest.mark.parametrize("text", ["slicer_noise_mv = 1.4\n", "slicer_noise_mv = 1.4\nsampling_jitter_ps = x\n",
+                                  "slicer_noise_mv = 1.4\nsampling_jitter_ps = nan\n",
+                                  "slicer_noise_mv = 1.4\nslicer_noise_mv = 1.5\nsampling_jitter_ps = 0.7\n"])
+def test_missing_or_garbled_noise_figures_fail(text):
+    with pytest.raises(ValueError):
+        prbs31.read_figures(text, ("slicer_noise_mv", "sampling_jitter_ps"))
