@@ -10,7 +10,7 @@ PARAMS := build/params/$(CORNER)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all lane model logic logic-sweep params drift unit test tests signoff venv clean crossed margin-plot margins \
-        budget prbs31 flow flow-tx layout-plot two-cores
+        budget prbs31 jitter noise flow flow-tx layout-plot two-cores
 
 all: test
 
@@ -78,6 +78,15 @@ margins: venv
 # each corner (not in CI)
 prbs31: venv
 	python benches/prbs31.py --folder build/prbs31
+
+# input-referred noise and clock-path jitter from ngspice noise analyses at one corner (make noise CORNER=ss)
+noise: venv
+	python benches/noise.py --corner $(CORNER) --folder build/noise/$(CORNER)
+
+# jitter transfer from a phase modulation of the TX bench clock to the sampling instant, on the model with
+# the forwarded clock at tt, ss and ff, with its plot (not in CI)
+jitter: venv
+	python benches/jitter.py --folder build/jitter
 
 # both dies' logic through the kit's OpenROAD flow, then the routed layout as a picture
 flow: venv

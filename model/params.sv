@@ -43,6 +43,9 @@ package model_params;
   real afe_pole_ps;
   real afe_highpass_ps;
 
+  // forwarded clock lane, TX ck8 to the RX clock pad; negative when the file does not give it
+  real clock_lane_ps = -1.0;
+
   // RX clock path
   real rx_clk_rcv_ps;
   int  delay_points;
@@ -107,6 +110,7 @@ package model_params;
           "afe_gain": afe_gain = first;
           "afe_pole_ps": afe_pole_ps = first;
           "afe_highpass_ps": afe_highpass_ps = first;
+          "clock_lane_ps": clock_lane_ps = first;
           "rx_clk_rcv_ps": rx_clk_rcv_ps = first;
           "clk_dly": begin
             if (count != 3 || delay_points >= MAX_CODES) $fatal(1, "model: bad clk_dly line");

@@ -1,6 +1,6 @@
 // Both dies' logic around the lane model
 `timescale 1ps/1fs
-module lane_system (
+module lane_system #(parameter bit FORWARDED = 0) (
   input  logic        tck,
   input  logic        fck,
   input  logic        rstb_tx,
@@ -57,8 +57,16 @@ module lane_system (
   logic [3:0]  state, cause;
   logic        done, error;
 
+  // forwarded clock: the bench's, or the TX die's ck8 through the clock lane and the route
+  logic rx_clock;
+  if (FORWARDED) begin : clock_lane
+    clock_lane_model lane (.ck8(tx.ck8), .pad(rx_clock));
+  end else begin : bench_clock
+    assign rx_clock = fck;
+  end
+
   lane_rx_model rx (
-    .pad_step(pad_step), .pad_ready(pad_ready), .level(rx_level), .ckin(fck), .rstb(rstb_rx),
+    .pad_step(pad_step), .pad_ready(pad_ready), .level(rx_level), .ckin(rx_clock), .rstb(rstb_rx),
     .cal(cal), .trim_a(trim_a), .trim_b(trim_b), .delay_code(delay), .drift_ps(drift_ps),
     .q(q), .ck4r(ck4r), .ready(rx_ready));
   des4to16 rx_gearbox (.ck4r(ck4r), .rst_n(rst_n_rx), .q(q), .slip(slip), .word_clk(word_clk_rx),
