@@ -246,13 +246,15 @@ def main():
         print(f"cpu_seconds = {train.cpu_seconds():.0f}")
         return
     codes = {name: int(training.figures[name]) for name in
-             ("trim_a_code", "trim_b_code", "delay_code", "rp_code", "slip", "tx_word_phase", "rx_word_phase")}
+             ("trim_a_code", "trim_b_code", "delay_code", "duty_code", "rp_code", "slip", "tx_word_phase",
+              "rx_word_phase")}
     print(f"{BENCH}: trained in {training.figures['train_word_clocks']:.0f} word clocks: trims "
-          f"{codes['trim_a_code']} and {codes['trim_b_code']}, delay code {codes['delay_code']}, Rp code "
+          f"{codes['trim_a_code']} and {codes['trim_b_code']}, delay code {codes['delay_code']}, duty code "
+          f"{codes['duty_code']}, Rp code "
           f"{codes['rp_code']}, slip {codes['slip']}, model eye {model_height * 1e3:.1f} mV", flush=True)
     print(f"train_word_clocks = {training.figures['train_word_clocks']:.0f}")
     print(f"train_done = {training.figures['train_done']:.0f}")
-    for name in ("trim_a_code", "trim_b_code", "delay_code", "rp_code", "slip"):
+    for name in ("trim_a_code", "trim_b_code", "delay_code", "duty_code", "rp_code", "slip"):
         print(f"{name} = {codes[name]}")
     print(f"model_eye_mv = {model_height * 1e3:.2f}")
     if args.model:

@@ -38,6 +38,13 @@ TIMING_SS = dict(TIMING, tx_reset_ps="566.272", rx_reset_ps="630.171")
 DRIFT_PS = 48.7
 DRIFT_SLEW_PS = 0.006
 
+# Duty errors of the RX clock in the duty cases (% of the 125 ps clock period), and the duty
+# trim's step in them: 1.0 ps lies inside clk_fwd's range of at least 9% over 16 codes (0.70 ps)
+# and its largest step of 1% (1.25 ps). The trim then reaches -16 to +15 ps, short of 20%.
+DUTY_PCT = 8.0
+DUTY_BEYOND_PCT = 20.0
+DUTY_STEP_PS = 1.0
+
 # Slots of a block at which the latency cases ask for their burst, one a latency and divider
 # phase: both ends of a block, then every ninth slot from 5
 LATENCY_SLOTS = [0, 1, 254, 255] + [5 + 9 * index for index in range(28)]
@@ -78,12 +85,28 @@ def drift_runs():
     return runs
 
 
+def duty_runs():
+    """Duty errors put into the model's duty table: 8% each way at tt and at ss, corrected in
+    training, one beyond the trim's reach, and the duty code's override."""
+    runs = []
+    for corner in ("tt", "ss"):
+        for sign in (1, -1):
+            runs.append(Run(f"duty_{'plus' if sign > 0 else 'minus'}_{corner}",
+                            {"case": "duty", "duty_pct": f"{sign * DUTY_PCT:.1f}", "duty_step_ps": DUTY_STEP_PS},
+                            parameters=corner))
+    runs.append(Run("duty_range", {"case": "duty_range", "duty_pct": f"{DUTY_BEYOND_PCT:.1f}",
+                                   "duty_step_ps": DUTY_STEP_PS}))
+    runs.append(Run("duty_override", {"case": "duty_override", "duty_step_ps": DUTY_STEP_PS}))
+    return runs
+
+
 def cases():
     """Every run of the bench, the longest first so that four processes finish together."""
     runs = drift_runs()
     runs += [Run(name, {"case": name}) for name in
              ("resets_tx_late", "errors", "framing_words", "resets_tx_first", "zeros", "cold", "cal_inside",
               "ends_low", "ends_high", "no_ack", "cal_high", "cal_low")]
+    runs += duty_runs()
     for phase in (0, 1):
         for latency in range(16):
             runs.insert(len(runs) - 3, Run(f"latency_ui{latency:02d}_phase{phase}",

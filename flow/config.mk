@@ -11,7 +11,7 @@ export DESIGN_NICKNAME = glarcwire_$(DIE)
 # Sources, read together by the slang front end
 COMMON_FILES  = $(RTL_DIR)/link_pkg.sv $(RTL_DIR)/reset_sync.sv $(RTL_DIR)/sideband.sv $(RTL_DIR)/scrambler.sv
 TX_FILES      = $(RTL_DIR)/prbs7.sv $(RTL_DIR)/tx_framer.sv $(RTL_DIR)/tx_ctrl.sv $(RTL_DIR)/ser16to4.sv
-RX_FILES      = $(RTL_DIR)/align_detect.sv $(RTL_DIR)/rx_framer.sv $(RTL_DIR)/rx_ctrl.sv $(RTL_DIR)/des4to16.sv
+RX_FILES      = $(RTL_DIR)/align_detect.sv $(RTL_DIR)/rx_framer.sv $(RTL_DIR)/rx_duty.sv $(RTL_DIR)/rx_ctrl.sv $(RTL_DIR)/des4to16.sv
 export VERILOG_FILES      = $(COMMON_FILES) $(if $(filter tx,$(DIE)),$(TX_FILES),$(RX_FILES)) $(FLOW_DIR)/$(DIE)_logic.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(FLOW_DIR)/$(DIE).sdc

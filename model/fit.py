@@ -187,6 +187,19 @@ def data_path(waves):
             "chain_rms_mv": 1e3 * float(np.sqrt(np.mean((slicer - waves["slicer"]) ** 2)))}
 
 
+def duty_table(receiver):
+    """(code, ckb offset in ps) rows of the RX clock's duty trim from the rx_clock block run. A
+    run that predates the trim gives one offset, which is kept at code 16 with no slope."""
+    if "duty_codes" not in receiver:
+        print("fit: the rx_clock block run has no duty table; rx_duty holds its single ckb offset at "
+              "code 16 with no slope", flush=True)
+        return [(16, float(receiver["ckb_offset_ps"]))]
+    codes, offsets = list(receiver["duty_codes"]), list(receiver["ckb_offset_ps"])
+    if len(codes) < 2 or len(codes) != len(offsets) or sorted(codes) != codes or len(set(codes)) != len(codes):
+        raise ValueError(f"the rx_clock duty table is unusable: codes {codes}, offsets {offsets}")
+    return [(int(code), float(offset)) for code, offset in zip(codes, offsets)]
+
+
 def parameters(measured, waves_path, destination, note=()):
     """The model's parameters from the block runs at one corner, written to destination in
     the form model/params.sv reads, after any note lines. Returns the values, the route taps
@@ -214,7 +227,6 @@ def parameters(measured, waves_path, destination, note=()):
         "afe_pole_ps": chain["afe"]["afe_pole_ps"],
         "afe_highpass_ps": chain["afe"]["afe_highpass_ps"],
         "rx_clk_rcv_ps": receiver["clock_rcv_ps"],
-        "ckb_offset_ps": receiver["ckb_offset_ps"],
         "rx_div2_ps": receiver["div2_ps"],
         "rx_div2_reset_edges": receiver["div2_reset_edges"],
         "slicer_aperture_ps": slicer["slicer_aperture_ps"],
@@ -225,6 +237,7 @@ def parameters(measured, waves_path, destination, note=()):
         "demux_output_ps": receiver["demux_capture_ps"] + 1.0,
     }
     knots = chain["route"]["knots"]
+    duty = duty_table(receiver)
     lines = [f"# {line}" for line in note]
     lines += [f"# glarcwire model parameters, corner {measured['corner']}",
               "# written by model/fit.py from the block runs of the bench that runs the model"]
@@ -232,7 +245,11 @@ def parameters(measured, waves_path, destination, note=()):
     lines += [f"route_tap {index} {knot:.6g}" for index, knot in enumerate(knots)]
     lines += [f"clk_dly {code} {delay:.4f}" for code, delay in zip(receiver["delay_codes"], receiver["delay_ps"])]
     lines += [f"trim {code} {shift:.4f}" for code, shift in zip(slicer["trim_codes"], slicer["trim_mv"])]
+    lines += [f"rx_duty {code} {offset:.4f}" for code, offset in duty]
     destination.write_text("\n".join(lines) + "\n")
+
+    # The receiver's bit order needs ckb's offset at the code that the lane runs with
+    values["ckb_offset_ps"] = float(np.interp(16, [code for code, _ in duty], [offset for _, offset in duty]))
     quality = {"driver_rms_mv": chain["driver"]["rms_mv"], "crdw_rms_mv": chain["crdw"]["rms_mv"],
                "route_rms_mv": chain["route"]["rms_mv"], "afe_rms_mv": chain["afe"]["rms_mv"],
                "chain_rms_mv": chain["chain_rms_mv"]}

@@ -10,6 +10,7 @@ module lane_rx_model (
   input  logic [5:0] trim_a,
   input  logic [5:0] trim_b,
   input  logic [5:0] delay_code,
+  input  logic [4:0] duty_code,
   input  real        drift_ps,
   output logic [3:0] q,
   output logic       ck4r,
@@ -46,7 +47,7 @@ module lane_rx_model (
 
   // forwarded clock and its delay
   clk_rcv_model #(.RECEIVER(1)) receiver (.in(ckin), .out(ckr));
-  clk_dly_model delay (.in(ckr), .code(delay_code), .drift_ps(drift_ps), .outp(ck), .outn(ckb));
+  clk_dly_model delay (.in(ckr), .code(delay_code), .duty(duty_code), .drift_ps(drift_ps), .outp(ck), .outn(ckb));
 
   // half-rate slicers, A on ck and B on ckb
   slicer_model #(.SIDE(0)) slicer_a (.trim(trim_a), .q(decision_a));

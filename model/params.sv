@@ -48,7 +48,9 @@ package model_params;
   int  delay_points;
   real delay_code [0:MAX_CODES-1];
   real delay_ps [0:MAX_CODES-1];
-  real ckb_offset_ps;
+  int  duty_points;
+  real duty_code [0:MAX_CODES-1];
+  real duty_offset_ps [0:MAX_CODES-1];
   real rx_div2_ps;
   int  rx_div2_reset_edges;
 
@@ -70,11 +72,14 @@ package model_params;
     reg [8*40-1:0] name;
     reg [8*512-1:0] line;
     real first, second;
+    bit single_offset;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "model: cannot open the parameter file %0s", path);
     route_taps = 0;
     delay_points = 0;
     trim_points = 0;
+    duty_points = 0;
+    single_offset = 0;
     while (!$feof(file)) begin
       line = 0;
       count = $fgets(line, file);
@@ -114,7 +119,20 @@ package model_params;
             delay_ps[delay_points] = second;
             delay_points = delay_points + 1;
           end
-          "ckb_offset_ps": ckb_offset_ps = first;
+          "rx_duty": begin
+            if (count != 3 || single_offset || duty_points >= MAX_CODES) $fatal(1, "model: bad rx_duty line");
+            duty_code[duty_points] = first;
+            duty_offset_ps[duty_points] = second;
+            duty_points = duty_points + 1;
+          end
+          // A file written before the duty table gives one offset, taken as code 16's with no slope
+          "ckb_offset_ps": begin
+            if (duty_points != 0) $fatal(1, "model: ckb_offset_ps beside an rx_duty table");
+            duty_code[0] = 16.0;
+            duty_offset_ps[0] = first;
+            duty_points = 1;
+            single_offset = 1;
+          end
           "rx_div2_ps": rx_div2_ps = first;
           "rx_div2_reset_edges": rx_div2_reset_edges = $rtoi(first);
           "slicer_aperture_ps": slicer_aperture_ps = first;
@@ -134,8 +152,8 @@ package model_params;
       end
     end
     $fclose(file);
-    if (route_taps < 8 || delay_points < 2 || trim_points < 2)
-      $fatal(1, "model: the parameter file lacks its route, delay or trim table");
+    if (route_taps < 8 || delay_points < 2 || trim_points < 2 || duty_points < 1)
+      $fatal(1, "model: the parameter file lacks its route, delay, trim or duty table");
     loaded = 1;
   endtask
 
@@ -147,6 +165,17 @@ package model_params;
         return delay_ps[index-1] + (delay_ps[index] - delay_ps[index-1])
                                    * (code - delay_code[index-1]) / (delay_code[index] - delay_code[index-1]);
     return delay_ps[delay_points-1];
+  endfunction
+
+  // ckb's offset from half a period after ck at a duty code (ps), linear between the measured
+  // codes, held at the ends
+  function automatic real duty_offset_at(input real code);
+    if (code <= duty_code[0]) return duty_offset_ps[0];
+    for (int index = 1; index < duty_points; index++)
+      if (code <= duty_code[index])
+        return duty_offset_ps[index-1] + (duty_offset_ps[index] - duty_offset_ps[index-1])
+                                         * (code - duty_code[index-1]) / (duty_code[index] - duty_code[index-1]);
+    return duty_offset_ps[duty_points-1];
   endfunction
 
   // trip-point shift of a trim code at the slicer input (mV), linear between measured codes

@@ -10,13 +10,14 @@ module rx_ctrl (
   output logic [5:0]  trim_a,
   output logic [5:0]  trim_b,
   output logic [5:0]  delay,
+  output logic [4:0]  dc,
   output logic [1:0]  req_pattern,
   output logic [2:0]  req_rp,
   output logic        req_toggle,
   input  logic        ack_toggle,
   output logic [15:0] payload_word,
   output logic        payload_valid,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic        reg_write,
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata,
@@ -53,24 +54,27 @@ module rx_ctrl (
   localparam logic [3:0] CAUSE_LEAD         = 4'd10;
   localparam logic [3:0] CAUSE_RECENTRE_ACK = 4'd11;
   localparam logic [3:0] CAUSE_RECENTRE     = 4'd12;
+  localparam logic [3:0] CAUSE_DUTY         = 4'd13;
 
   // Register addresses
-  localparam logic [3:0] REG_CONTROL   = 4'd0;
-  localparam logic [3:0] REG_STATUS    = 4'd1;
-  localparam logic [3:0] REG_ERRORS    = 4'd2;
-  localparam logic [3:0] REG_TRIM_A    = 4'd3;
-  localparam logic [3:0] REG_TRIM_B    = 4'd4;
-  localparam logic [3:0] REG_DELAY     = 4'd5;
-  localparam logic [3:0] REG_RP        = 4'd6;
-  localparam logic [3:0] REG_WAKE      = 4'd7;
-  localparam logic [3:0] REG_ACK       = 4'd8;
-  localparam logic [3:0] REG_ALIGN     = 4'd9;
-  localparam logic [3:0] REG_INTERVAL  = 4'd10;
-  localparam logic [3:0] REG_WORDS     = 4'd11;
-  localparam logic [3:0] REG_CHECK     = 4'd12;
-  localparam logic [3:0] REG_MARGIN    = 4'd13;
-  localparam logic [3:0] REG_SLIP      = 4'd14;
-  localparam logic [3:0] REG_TRAINED   = 4'd15;
+  localparam logic [4:0] REG_CONTROL   = 5'd0;
+  localparam logic [4:0] REG_STATUS    = 5'd1;
+  localparam logic [4:0] REG_ERRORS    = 5'd2;
+  localparam logic [4:0] REG_TRIM_A    = 5'd3;
+  localparam logic [4:0] REG_TRIM_B    = 5'd4;
+  localparam logic [4:0] REG_DELAY     = 5'd5;
+  localparam logic [4:0] REG_RP        = 5'd6;
+  localparam logic [4:0] REG_WAKE      = 5'd7;
+  localparam logic [4:0] REG_ACK       = 5'd8;
+  localparam logic [4:0] REG_ALIGN     = 5'd9;
+  localparam logic [4:0] REG_INTERVAL  = 5'd10;
+  localparam logic [4:0] REG_WORDS     = 5'd11;
+  localparam logic [4:0] REG_CHECK     = 5'd12;
+  localparam logic [4:0] REG_MARGIN    = 5'd13;
+  localparam logic [4:0] REG_SLIP      = 5'd14;
+  localparam logic [4:0] REG_TRAINED   = 5'd15;
+  localparam logic [4:0] REG_DUTY      = 5'd16;
+  localparam logic [4:0] REG_DUTY_GAIN = 5'd17;
 
   // Fixed counts in word clocks. A word reaches the sequencer two word clocks after
   // des4to16 hands it over, and its error count one more, so the settling waits before a
@@ -87,6 +91,10 @@ module rx_ctrl (
   localparam logic [3:0]  ALIGN_REPEATS = 4'd4;
   localparam logic [2:0]  END_STEPS     = 3'd4;
   localparam logic [6:0]  MIN_RUN       = 7'd4;
+
+  // Trim codes per half code of delay, in sixteenths: a delay step of 2.6 ps (the mean of
+  // the corners' 2.34 to 2.87 ps) over a duty trim step of 1.0 ps
+  localparam logic [7:0]  DUTY_GAIN     = 8'd21;
 
   // A 16-bit count with the carries into its upper three groups of four bits kept in
   // registers, each flag true when every bit below its group is a one. The count then steps
@@ -133,6 +141,9 @@ module rx_ctrl (
   logic [5:0]  search_margin;
   logic [7:0]  settle_words;
   logic [15:0] error_count;
+  logic        duty_override_enable;
+  logic [4:0]  duty_override;
+  logic [7:0]  duty_gain;
 
   // Sequencer
   logic [3:0]  step;
@@ -150,7 +161,6 @@ module rx_ctrl (
   logic [4:0]  index;
   logic [4:0]  run_start;
   logic [5:0]  run_length;
-  logic [4:0]  best_start;
   logic [5:0]  best_length;
   logic [6:0]  run_offset;
   logic [6:0]  best_offset;
@@ -173,6 +183,22 @@ module rx_ctrl (
   logic [1:0]  request_next;
   logic        probe_go;
   logic [15:0] probe_length;
+  logic [4:0]  run_start_a;
+  logic [4:0]  run_start_b;
+  logic        run_open_a;
+  logic        run_open_b;
+  logic [4:0]  best_start_a;
+  logic [4:0]  best_start_b;
+  logic [4:0]  best_end_a;
+  logic [4:0]  best_end_b;
+  logic        best_open_a;
+  logic        best_open_b;
+  logic [5:0]  low_a;
+  logic [5:0]  high_a;
+  logic [5:0]  low_b;
+  logic [5:0]  high_b;
+  logic        search_clean;
+  logic        duty_start;
 
   // Engines
   logic [1:0]  request_step;
@@ -187,6 +213,18 @@ module rx_ctrl (
   logic [15:0] probe_sum_next;
   logic        probe_done;
   logic        probe_clean;
+  logic        probe_dirty_a;
+  logic        probe_dirty_b;
+  logic        probe_clean_a;
+  logic        probe_clean_b;
+  logic        duty_probe_go;
+  logic [5:0]  duty_target;
+  logic        duty_active;
+  logic [4:0]  duty_trained;
+  logic        duty_finished;
+  logic        duty_failed;
+  logic [5:0]  duty_low;
+  logic [5:0]  duty_high;
 
   // Data path
   logic [15:0] raw_in;
@@ -198,6 +236,12 @@ module rx_ctrl (
   logic [15:0] error_bits;
   logic        all_zero;
   logic [4:0]  word_errors;
+  logic [15:0] side_mismatch;
+  logic [15:0] side_bits;
+  logic        zero_a;
+  logic        zero_b;
+  logic        errors_a;
+  logic        errors_b;
   logic [3:0]  ones_a;
   logic [3:0]  ones_b;
   logic [15:0] hit;
@@ -286,6 +330,9 @@ module rx_ctrl (
       check_words            <= 16'd64;
       search_margin          <= 6'd10;
       settle_words           <= 8'd8;
+      duty_override_enable   <= 1'b0;
+      duty_override          <= 5'd16;
+      duty_gain              <= DUTY_GAIN;
     end else begin
       restart      <= 1'b0;
       clear_losses <= 1'b0;
@@ -321,6 +368,11 @@ module rx_ctrl (
             search_margin <= reg_wdata[5:0];
             settle_words  <= reg_wdata[15:8];
           end
+          REG_DUTY: begin
+            duty_override_enable <= reg_wdata[15];
+            duty_override        <= reg_wdata[4:0];
+          end
+          REG_DUTY_GAIN: duty_gain <= reg_wdata[7:0];
           default: ;
         endcase
       end
@@ -346,6 +398,8 @@ module rx_ctrl (
       REG_MARGIN:   reg_rdata = {settle_words, 2'd0, search_margin};
       REG_SLIP:     reg_rdata = {2'd0, trained_delay, 4'd0, slip};
       REG_TRAINED:  reg_rdata = {2'd0, cal_b, 2'd0, cal_a};
+      REG_DUTY:     reg_rdata = {duty_override_enable, 2'd0, duty_trained, 3'd0, dc};
+      REG_DUTY_GAIN: reg_rdata = {8'd0, duty_gain};
       default:      reg_rdata = 16'd0;
     endcase
   end
@@ -367,6 +421,12 @@ module rx_ctrl (
   // all-zero word counts as sixteen errors, because PRBS7 never holds seven zeros.
   assign mismatch = raw_in ^ {raw_in[9:0], raw_prev[15:10]} ^ {raw_in[8:0], raw_prev[15:9]};
 
+  // Check each slicer's own bits, slicer A's odd and B's even, against the bits 12 and 14
+  // before them. Every other bit of PRBS7 is PRBS7 again, so it obeys the square of the
+  // polynomial (x^14 + x^12 + 1), and an error on one slicer never shows on the other's bits.
+  // A slicer's eight bits all zero count as errors, which that check alone would pass.
+  assign side_mismatch = raw_in ^ {raw_in[3:0], raw_prev[15:4]} ^ {raw_in[1:0], raw_prev[15:2]};
+
   align_detect #(.PATTERN(ALIGN_WORD)) detector (
     .raw      (raw_in),
     .raw_prev (raw_prev),
@@ -387,6 +447,11 @@ module rx_ctrl (
       error_bits   <= '0;
       all_zero     <= 1'b0;
       word_errors  <= 5'd0;
+      side_bits    <= '0;
+      zero_a       <= 1'b0;
+      zero_b       <= 1'b0;
+      errors_a     <= 1'b0;
+      errors_b     <= 1'b0;
       ones_a       <= 4'd0;
       ones_b       <= 4'd0;
       any_hit      <= 1'b0;
@@ -396,6 +461,11 @@ module rx_ctrl (
       error_bits   <= mismatch;
       all_zero     <= raw_in == 16'd0;
       word_errors  <= all_zero ? 5'd16 : count_ones(error_bits);
+      side_bits    <= side_mismatch;
+      zero_a       <= (raw_in & 16'haaaa) == 16'd0;
+      zero_b       <= (raw_in & 16'h5555) == 16'd0;
+      errors_a     <= zero_a || (side_bits & 16'haaaa) != 16'd0;
+      errors_b     <= zero_b || (side_bits & 16'h5555) != 16'd0;
       ones_a       <= 4'(count_ones({8'd0, raw_in[15], raw_in[13], raw_in[11], raw_in[9], raw_in[7], raw_in[5],
                                      raw_in[3], raw_in[1]}));
       ones_b       <= 4'(count_ones({8'd0, raw_in[14], raw_in[12], raw_in[10], raw_in[8], raw_in[6], raw_in[4],
@@ -459,7 +529,7 @@ module rx_ctrl (
     end
   end
 
-  assign walk_target   = delay_override_enable ? delay_override : target;
+  assign walk_target   = delay_override_enable ? delay_override : duty_active ? duty_target : target;
   assign delay_reached = delay == walk_target;
 
   // Walk one code a word clock, because a jump can make the divider miss a count
@@ -580,6 +650,10 @@ module rx_ctrl (
       probe_done  <= 1'b0;
       probe_clean <= 1'b0;
       error_count <= 16'd0;
+      probe_dirty_a <= 1'b0;
+      probe_dirty_b <= 1'b0;
+      probe_clean_a <= 1'b0;
+      probe_clean_b <= 1'b0;
     end else begin
       probe_done <= 1'b0;
       if (restart) begin
@@ -587,7 +661,7 @@ module rx_ctrl (
       end else begin
         case (probe_step)
           PROBE_IDLE: begin
-            if (probe_go)
+            if (probe_go || duty_probe_go)
               probe_step <= PROBE_WALK;
           end
           PROBE_WALK: begin
@@ -601,6 +675,8 @@ module rx_ctrl (
               probe_timer <= COUNT_ZERO;
               probe_sum   <= 16'd0;
               probe_ones  <= 3'd0;
+              probe_dirty_a <= 1'b0;
+              probe_dirty_b <= 1'b0;
               probe_step  <= PROBE_COUNT;
             end else begin
               probe_timer <= count_up(probe_timer);
@@ -610,11 +686,15 @@ module rx_ctrl (
             if (probe_timer.value >= probe_length) begin
               probe_done  <= 1'b1;
               probe_clean <= probe_sum == 16'd0;
+              probe_clean_a <= !probe_dirty_a;
+              probe_clean_b <= !probe_dirty_b;
               error_count <= probe_sum;
               probe_step  <= PROBE_IDLE;
             end else begin
               probe_timer <= count_up(probe_timer);
               probe_sum   <= probe_sum_next;
+              probe_dirty_a <= probe_dirty_a || errors_a;
+              probe_dirty_b <= probe_dirty_b || errors_b;
               probe_ones  <= {&probe_sum_next[15:5], &probe_sum_next[12:5], &probe_sum_next[8:5]};
             end
           end
@@ -662,6 +742,34 @@ module rx_ctrl (
   assign at_outer_rail = end_high ? target == 6'd63 : target == 6'd0;
   assign at_inner_rail = end_high ? target == 6'd0 : target == 6'd63;
 
+  assign search_clean = probe_clean_a && probe_clean_b;
+
+  rx_duty duty (
+    .clk             (word_clk),
+    .rst_n           (reset_n),
+    .restart         (restart),
+    .start           (duty_start),
+    .low_a           (low_a),
+    .high_a          (high_a),
+    .low_b           (low_b),
+    .high_b          (high_b),
+    .gain            (duty_gain),
+    .override_enable (duty_override_enable),
+    .override_code   (duty_override),
+    .probe_done      (probe_done),
+    .clean_a         (probe_clean_a),
+    .clean_b         (probe_clean_b),
+    .probe_go        (duty_probe_go),
+    .probe_target    (duty_target),
+    .active          (duty_active),
+    .dc              (dc),
+    .trained         (duty_trained),
+    .run_low         (duty_low),
+    .run_high        (duty_high),
+    .finished        (duty_finished),
+    .failed          (duty_failed)
+  );
+
   // Keep done through re-centring bursts
   assign done  = state == STATE_DONE || state == STATE_RECENTRE;
   assign error = state == STATE_ERROR;
@@ -683,7 +791,6 @@ module rx_ctrl (
       index         <= 5'd0;
       run_start     <= 5'd0;
       run_length    <= 6'd0;
-      best_start    <= 5'd0;
       best_length   <= 6'd0;
       best_offset   <= 7'd0;
       low           <= 6'd0;
@@ -701,10 +808,26 @@ module rx_ctrl (
       turning       <= 1'b0;
       started_seen  <= 1'b0;
       lost_seen     <= 1'b0;
+      run_start_a   <= 5'd0;
+      run_start_b   <= 5'd0;
+      run_open_a    <= 1'b0;
+      run_open_b    <= 1'b0;
+      best_start_a  <= 5'd0;
+      best_start_b  <= 5'd0;
+      best_end_a    <= 5'd0;
+      best_end_b    <= 5'd0;
+      best_open_a   <= 1'b0;
+      best_open_b   <= 1'b0;
+      low_a         <= 6'd0;
+      high_a        <= 6'd0;
+      low_b         <= 6'd0;
+      high_b        <= 6'd0;
+      duty_start    <= 1'b0;
     end else begin
       request_go   <= 1'b0;
       request_copy <= 1'b0;
       probe_go     <= 1'b0;
+      duty_start   <= 1'b0;
       if (started)
         started_seen <= 1'b1;
       if (lost)
@@ -815,8 +938,9 @@ module rx_ctrl (
             endcase
           end
 
-          // Sweep the even codes, keep the clean run inside the table nearest its middle,
-          // widen it by the odd codes beside it and centre on it
+          // Sweep the even codes and keep the clean run inside the table nearest its middle,
+          // with the run of each slicer that holds it. Set the duty code from the two and
+          // centre on the corrected run.
           STATE_SEARCH: begin
             case (step)
               4'd0: begin
@@ -825,6 +949,10 @@ module rx_ctrl (
                 index        <= 5'd0;
                 run_length   <= 6'd0;
                 best_length  <= 6'd0;
+                run_open_a   <= 1'b0;
+                run_open_b   <= 1'b0;
+                best_open_a  <= 1'b0;
+                best_open_b  <= 1'b0;
                 step         <= 4'd1;
               end
               4'd1: begin
@@ -840,15 +968,44 @@ module rx_ctrl (
               end
               4'd2: begin
                 if (probe_done) begin
-                  if (probe_clean) begin
+                  // Follow each slicer's own run, and close the one that holds the kept run
+                  if (probe_clean_a) begin
+                    if (!run_open_a)
+                      run_start_a <= index;
+                    run_open_a <= 1'b1;
+                  end else begin
+                    run_open_a <= 1'b0;
+                    if (best_open_a) begin
+                      best_end_a  <= index - 5'd1;
+                      best_open_a <= 1'b0;
+                    end
+                  end
+                  if (probe_clean_b) begin
+                    if (!run_open_b)
+                      run_start_b <= index;
+                    run_open_b <= 1'b1;
+                  end else begin
+                    run_open_b <= 1'b0;
+                    if (best_open_b) begin
+                      best_end_b  <= index - 5'd1;
+                      best_open_b <= 1'b0;
+                    end
+                  end
+
+                  if (search_clean) begin
                     if (run_length == 6'd0)
                       run_start <= index;
                     run_length <= run_length + 6'd1;
                   end else begin
                     if (run_length != 6'd0 && run_start != 5'd0 && (best_length == 6'd0 || run_nearer)) begin
-                      best_start  <= run_start;
-                      best_length <= run_length;
-                      best_offset <= run_offset;
+                      best_length  <= run_length;
+                      best_offset  <= run_offset;
+                      best_start_a <= run_start_a;
+                      best_start_b <= run_start_b;
+                      best_end_a   <= index - 5'd1;
+                      best_end_b   <= index - 5'd1;
+                      best_open_a  <= probe_clean_a;
+                      best_open_b  <= probe_clean_b;
                     end
                     run_length <= 6'd0;
                   end
@@ -867,43 +1024,41 @@ module rx_ctrl (
                 if (best_length == 6'd0) begin
                   state <= STATE_ERROR;
                   cause <= CAUSE_SEARCH;
+                end else if (best_open_a || best_open_b || best_start_a == 5'd0 || best_start_b == 5'd0) begin
+                  // A slicer's run that reaches an end of the table has no centre
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_DUTY;
                 end else begin
-                  low          <= {best_start, 1'b0};
-                  high         <= {best_start + 5'(best_length) - 5'd1, 1'b0} + 6'd1;
-                  target       <= {best_start + 5'(best_length) - 5'd1, 1'b0} + 6'd1;
-                  probe_length <= 16'(search_words);
-                  probe_go     <= 1'b1;
-                  step         <= 4'd4;
+                  low_a      <= {best_start_a, 1'b0};
+                  high_a     <= {best_end_a, 1'b0};
+                  low_b      <= {best_start_b, 1'b0};
+                  high_b     <= {best_end_b, 1'b0};
+                  duty_start <= 1'b1;
+                  step       <= 4'd4;
                 end
               end
               4'd4: begin
-                if (probe_done) begin
-                  if (!probe_clean)
-                    high <= high - 6'd1;
-                  target   <= low - 6'd1;
-                  probe_go <= 1'b1;
-                  step     <= 4'd5;
+                if (duty_failed) begin
+                  state <= STATE_ERROR;
+                  cause <= CAUSE_DUTY;
+                end else if (duty_finished) begin
+                  low  <= duty_low;
+                  high <= duty_high;
+                  step <= 4'd5;
                 end
               end
               4'd5: begin
-                if (probe_done) begin
-                  if (probe_clean)
-                    low <= low - 6'd1;
-                  step <= 4'd6;
-                end
+                step <= 4'd6;
               end
               4'd6: begin
-                step <= 4'd7;
-              end
-              4'd7: begin
-                if (run_codes < MIN_RUN) begin
+                if (run_codes < MIN_RUN || high < low) begin
                   state <= STATE_ERROR;
                   cause <= CAUSE_SEARCH;
                 end else begin
                   target        <= centre;
                   operating     <= centre;
                   trained_delay <= centre;
-                  step          <= 4'd8;
+                  step          <= 4'd7;
                 end
               end
               default: begin

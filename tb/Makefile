@@ -7,10 +7,10 @@ COMMON    := $(RTL_DIR)/reset_sync.sv $(RTL_DIR)/sideband.sv
 TX_FILES  := $(PACKAGE) $(COMMON) $(RTL_DIR)/prbs7.sv $(RTL_DIR)/scrambler.sv $(RTL_DIR)/tx_framer.sv $(RTL_DIR)/tx_ctrl.sv \
              $(RTL_DIR)/ser16to4.sv
 RX_FILES  := $(PACKAGE) $(COMMON) $(RTL_DIR)/scrambler.sv $(RTL_DIR)/align_detect.sv $(RTL_DIR)/rx_framer.sv \
-             $(RTL_DIR)/rx_ctrl.sv $(RTL_DIR)/des4to16.sv
+             $(RTL_DIR)/rx_duty.sv $(RTL_DIR)/rx_ctrl.sv $(RTL_DIR)/des4to16.sv
 ALL_FILES := $(PACKAGE) $(COMMON) $(RTL_DIR)/prbs7.sv $(RTL_DIR)/scrambler.sv $(RTL_DIR)/align_detect.sv \
              $(RTL_DIR)/ser16to4.sv $(RTL_DIR)/des4to16.sv $(RTL_DIR)/tx_framer.sv $(RTL_DIR)/rx_framer.sv \
-             $(RTL_DIR)/tx_ctrl.sv $(RTL_DIR)/rx_ctrl.sv
+             $(RTL_DIR)/tx_ctrl.sv $(RTL_DIR)/rx_duty.sv $(RTL_DIR)/rx_ctrl.sv
 
 .PHONY: unit lint synth
 

@@ -15,7 +15,7 @@ module lane_system (
   output logic        tx_ready,
   output logic [15:0] payload_out,
   output logic        payload_valid,
-  input  logic [3:0]  reg_addr,
+  input  logic [4:0]  reg_addr,
   input  logic        reg_write,
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata
@@ -54,18 +54,20 @@ module lane_system (
   logic [3:0]  q, slip;
   logic [15:0] raw, rx_word;
   logic [5:0]  trim_a, trim_b, delay;
+  logic [4:0]  dc;
   logic [3:0]  state, cause;
   logic        done, error;
 
   lane_rx_model rx (
     .pad_step(pad_step), .pad_ready(pad_ready), .level(rx_level), .ckin(fck), .rstb(rstb_rx),
-    .cal(cal), .trim_a(trim_a), .trim_b(trim_b), .delay_code(delay), .drift_ps(drift_ps),
+    .cal(cal), .trim_a(trim_a), .trim_b(trim_b), .delay_code(delay), .duty_code(dc),
+    .drift_ps(drift_ps),
     .q(q), .ck4r(ck4r), .ready(rx_ready));
   des4to16 rx_gearbox (.ck4r(ck4r), .rst_n(rst_n_rx), .q(q), .slip(slip), .word_clk(word_clk_rx),
                        .raw(raw), .word(rx_word));
   rx_ctrl rx_control (
     .word_clk(word_clk_rx), .rst_n(rst_n_rx), .raw(raw), .word(rx_word), .slip(slip), .cal(cal),
-    .trim_a(trim_a), .trim_b(trim_b), .delay(delay),
+    .trim_a(trim_a), .trim_b(trim_b), .delay(delay), .dc(dc),
     .req_pattern(req_pattern), .req_rp(req_rp), .req_toggle(req_toggle), .ack_toggle(ack_toggle_wire),
     .payload_word(payload_out), .payload_valid(payload_valid),
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),

@@ -15,13 +15,15 @@ module logic_tb;
 
   localparam logic [3:0] CAUSE_WAKE_ACK = 4'd1;
   localparam logic [3:0] CAUSE_CAL      = 4'd2;
+  localparam logic [3:0] CAUSE_DUTY     = 4'd13;
 
-  localparam logic [3:0] REG_CONTROL  = 4'd0;
-  localparam logic [3:0] REG_STATUS   = 4'd1;
-  localparam logic [3:0] REG_ACK      = 4'd8;
-  localparam logic [3:0] REG_INTERVAL = 4'd10;
-  localparam logic [3:0] REG_WORDS    = 4'd11;
-  localparam logic [3:0] REG_SLIP     = 4'd14;
+  localparam logic [4:0] REG_CONTROL  = 5'd0;
+  localparam logic [4:0] REG_STATUS   = 5'd1;
+  localparam logic [4:0] REG_ACK      = 5'd8;
+  localparam logic [4:0] REG_INTERVAL = 5'd10;
+  localparam logic [4:0] REG_WORDS    = 5'd11;
+  localparam logic [4:0] REG_SLIP     = 5'd14;
+  localparam logic [4:0] REG_DUTY     = 5'd16;
 
   localparam int TAKEN_WORDS = 65536;
   localparam int TRAIN_LIMIT = 2000;
@@ -55,6 +57,8 @@ module logic_tb;
   integer burst_low = 0;
   real    drift_full_ps = 48.0;
   real    drift_slew_ps = 0.009;
+  real    duty_pct = 0.0;
+  real    duty_step_ps = 1.0;
 
   // Bench controls
   logic        tck = 0, fck = 0;
@@ -65,7 +69,7 @@ module logic_tb;
   logic [15:0] payload_in = 16'h0000;
   logic        tx_ready, payload_valid;
   logic [15:0] payload_out;
-  logic [3:0]  reg_addr = 4'd0;
+  logic [4:0]  reg_addr = 5'd0;
   logic        reg_write = 0;
   logic [15:0] reg_wdata = 16'h0000;
   logic [15:0] reg_rdata;
@@ -149,13 +153,17 @@ module logic_tb;
   end
 
   // Search: a kept run touches neither end of the delay table. Index 0 is code 0 and
-  // index 31 is code 62, the last even code, where a run still open is dropped.
+  // index 31 is code 62, the last even code, where a run still open is dropped. The kept run
+  // starts where the later of the two slicers' runs that hold it starts.
   integer kept_start = -1;
   integer kept_length = 0;
   always @(posedge system.word_clk_rx) begin
+    integer start;
+    start = system.rx_control.best_start_a > system.rx_control.best_start_b ?
+            int'(system.rx_control.best_start_a) : int'(system.rx_control.best_start_b);
     if (system.rx_control.reset_n === 1'b1 && system.rx_control.best_length != 0 &&
-        (int'(system.rx_control.best_start) != kept_start || int'(system.rx_control.best_length) != kept_length)) begin
-      kept_start = int'(system.rx_control.best_start);
+        (start != kept_start || int'(system.rx_control.best_length) != kept_length)) begin
+      kept_start = start;
       kept_length = int'(system.rx_control.best_length);
       assert (kept_start > 0 && kept_start + kept_length - 1 < 31)
       else violation($sformatf("the search kept a run of %0d even codes from index %0d, touching an end of the table",
@@ -427,7 +435,7 @@ module logic_tb;
   end
 
   // Register access on the RX die, between word clock edges, once the die is out of reset
-  task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+  task automatic write_register(input logic [4:0] address, input logic [15:0] value);
     wait (system.rx_control.reset_n === 1'b1);
     @(negedge system.word_clk_rx);
     reg_addr  = address;
@@ -437,7 +445,7 @@ module logic_tb;
     reg_write = 0;
   endtask
 
-  task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+  task automatic read_register(input logic [4:0] address, output logic [15:0] value);
     @(negedge system.word_clk_rx);
     reg_addr = address;
     #1 value = reg_rdata;
@@ -1050,6 +1058,94 @@ module logic_tb;
     check_nothing_lost();
   endtask
 
+  // Duty error of the RX clock, put into the model's duty table as a line through code 16's
+  // measured offset plus the error, rising one trim step a code
+  function automatic real duty_error_ps();
+    return duty_pct / 100.0 * clock_period_ps;
+  endfunction
+
+  task automatic set_duty_table();
+    real offset;
+    offset = duty_offset_at(16.0) + duty_error_ps();
+    duty_points = 2;
+    duty_code[0] = 0.0;
+    duty_offset_ps[0] = offset - 16.0 * duty_step_ps;
+    duty_code[1] = 31.0;
+    duty_offset_ps[1] = offset + 15.0 * duty_step_ps;
+    $display("logic_tb: duty error %0.1f%% (%0.2f ps) at code 16, trim step %0.2f ps, so code %0.1f corrects it",
+             duty_pct, duty_error_ps(), duty_step_ps, 16.0 - offset / duty_step_ps);
+  endtask
+
+  // Each slicer's sampling instant against the model eye's centre, in ps and within half a UI,
+  // positive when early. Slicer A's moves with ck's rising edge and B's with ckb's, which the
+  // duty code moves apart by half the change from code 16 each.
+  function automatic real slicer_error_ps(input integer code, input integer duty, input bit side_b);
+    real shift, error;
+    shift = 0.5 * (duty_offset_at(real'(duty)) - duty_offset_at(16.0));
+    error = centre_error_ps(code) + (side_b ? -duty_offset_at(16.0) - shift : shift);
+    return error - ui_ps * $floor(error / ui_ps + 0.5);
+  endfunction
+
+  // Training corrects the duty to within one trim step and centres both slicers on the eye
+  task automatic case_duty();
+    real residual, error_a, error_b;
+    logic [15:0] value;
+    expect_done(TRAIN_LIMIT);
+    $display("logic_tb: search over the even codes, clean as +: %0s", search_map());
+    require(check_passed, "DONE without a passed CHECK");
+    residual = duty_offset_at(real'(system.dc));
+    error_a = slicer_error_ps(system.delay, system.dc, 0);
+    error_b = slicer_error_ps(system.delay, system.dc, 1);
+    $display("logic_tb: duty code %0d leaves ckb %0.2f ps from half a period; delay %0d samples %0.2f ps (A) and %0.2f ps (B) from the model eye's centre",
+             system.dc, residual, system.delay, error_a, error_b);
+    require(residual <= duty_step_ps && -residual <= duty_step_ps,
+            $sformatf("duty code %0d leaves %0.2f ps, more than one trim step", system.dc, residual));
+    require(error_a <= 6.0 && -error_a <= 6.0 && error_b <= 6.0 && -error_b <= 6.0,
+            $sformatf("sampling instants %0.2f ps and %0.2f ps from the model eye's centre, 6 ps allowed", error_a,
+                      error_b));
+    read_register(REG_DUTY, value);
+    require(value[4:0] == system.dc && value[12:8] == system.dc && !value[15],
+            $sformatf("duty register reads %04h with duty code %0d", value, system.dc));
+    expect_payload(100, 0);
+    check_nothing_lost();
+  endtask
+
+  task automatic case_duty_range();
+    expect_error(TRAIN_LIMIT, CAUSE_DUTY, "duty");
+    $display("logic_tb: duty code %0d in ERROR", system.dc);
+    require(system.dc == 5'd16, $sformatf("duty code %0d in ERROR, 16 expected", system.dc));
+  endtask
+
+  // The override holds the duty code through training, and the trained code returns when
+  // it is released
+  bit     holding = 0;
+  integer held_wrong = 0;
+  always @(posedge system.word_clk_rx)
+    if (holding && system.dc !== 5'd20)
+      held_wrong = held_wrong + 1;
+
+  task automatic case_duty_override();
+    logic [15:0] value;
+    write_register(REG_DUTY, 16'h8014);
+    repeat (2) @(posedge system.word_clk_rx);
+    holding = 1;
+    expect_done(TRAIN_LIMIT);
+    holding = 0;
+    require(held_wrong == 0, $sformatf("duty code left the override for %0d word clocks", held_wrong));
+    read_register(REG_DUTY, value);
+    $display("logic_tb: duty register %04h with the override", value);
+    require(value == 16'h9014, $sformatf("duty register reads %04h with the override, 9014 expected", value));
+    expect_payload(100, 0);
+    write_register(REG_DUTY, 16'h0000);
+    repeat (2) @(posedge system.word_clk_rx);
+    read_register(REG_DUTY, value);
+    $display("logic_tb: duty register %04h after the override", value);
+    require(value == 16'h1010 && system.dc == 5'd16,
+            $sformatf("duty register reads %04h after the override, 1010 expected", value));
+    expect_payload(100, 0);
+    check_nothing_lost();
+  endtask
+
   // Run one case
 
   initial begin
@@ -1074,6 +1170,8 @@ module logic_tb;
     void'($value$plusargs("burst_delay=%d", burst_delay));
     void'($value$plusargs("drift_full_ps=%f", drift_full_ps));
     void'($value$plusargs("drift_slew_ps=%f", drift_slew_ps));
+    void'($value$plusargs("duty_pct=%f", duty_pct));
+    void'($value$plusargs("duty_step_ps=%f", duty_step_ps));
     load(parameter_file);
 
     // Case set-up before time runs. Icarus cannot select on a string in a case statement.
@@ -1087,6 +1185,8 @@ module logic_tb;
       data_delay_ps = latency_ui * ui_ps;
     else if (case_kind == "errors")
       sop_mask = 16'h0100;
+    if (case_kind == "duty" || case_kind == "duty_range" || case_kind == "duty_override")
+      set_duty_table();
     wait (system.rx_ready);
     if (case_kind == "ends_low")
       skew_ps = skew_for_centre(0.0);
@@ -1157,6 +1257,15 @@ module logic_tb;
     end else if (case_kind == "drift") begin
       power_up();
       case_drift();
+    end else if (case_kind == "duty") begin
+      power_up();
+      case_duty();
+    end else if (case_kind == "duty_range") begin
+      power_up();
+      case_duty_range();
+    end else if (case_kind == "duty_override") begin
+      power_up();
+      case_duty_override();
     end else begin
       $fatal(1, "logic_tb: no case %0s", case_kind);
     end

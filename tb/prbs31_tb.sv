@@ -27,7 +27,7 @@ module prbs31_tb;
   logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
   logic [15:0] payload_in, payload_out, reg_rdata;
   logic tx_ready, payload_valid;
-  logic [3:0]  reg_addr = 4'd0;
+  logic [4:0]  reg_addr = 5'd0;
   logic        reg_write = 0;
   logic [15:0] reg_wdata = 16'h0000;
 
@@ -185,7 +185,7 @@ module prbs31_tb;
   end
 
   // Register access on the RX die, between word clock edges
-  task automatic write_register(input logic [3:0] address, input logic [15:0] value);
+  task automatic write_register(input logic [4:0] address, input logic [15:0] value);
     @(negedge system.word_clk_rx);
     reg_addr  = address;
     reg_wdata = value;
@@ -194,7 +194,7 @@ module prbs31_tb;
     reg_write = 0;
   endtask
 
-  task automatic read_register(input logic [3:0] address, output logic [15:0] value);
+  task automatic read_register(input logic [4:0] address, output logic [15:0] value);
     @(negedge system.word_clk_rx);
     reg_addr = address;
     #1 value = reg_rdata;

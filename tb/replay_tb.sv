@@ -21,7 +21,7 @@ module replay_tb;
                     .level(level), .wire_step(wire_step), .wire_ready(wire_ready));
   route_model route (.near(wire_step), .near_ready(wire_ready), .far(pad_step), .far_ready(pad_ready));
   lane_rx_model rx (.pad_step(pad_step), .pad_ready(pad_ready), .level(level), .ckin(fck), .rstb(rstb_rx),
-                    .cal(1'b0), .trim_a(trim_a_value[5:0]), .trim_b(trim_b_value[5:0]), .delay_code(delay_code),
+                    .cal(1'b0), .trim_a(trim_a_value[5:0]), .trim_b(trim_b_value[5:0]), .delay_code(delay_code), .duty_code(5'd16),
                     .drift_ps(0.0), .q(q), .ck4r(ck4r), .ready(ready));
 
   // read the lane's timing, codes and four quarter-rate streams, one line a word period

@@ -7,7 +7,7 @@ module reset_tb;
   localparam real ASSERT_PS      = 3001.0;
   localparam real RELEASE_PS     = 13001.0;
   localparam int  RUN_WORDS      = 400;
-  localparam int  OUTPUT_BITS    = 132;
+  localparam int  OUTPUT_BITS    = 137;
 
   logic ck4 = 0, ck4r = 0, rst_n = 1;
 
@@ -25,9 +25,10 @@ module reset_tb;
   logic [3:0]  slip, state, cause;
   logic        cal, req_toggle, payload_valid, done, error;
   logic [5:0]  trim_a, trim_b, delay;
+  logic [4:0]  dc;
   logic [1:0]  req_pattern;
   logic [2:0]  req_rp;
-  logic [3:0]  reg_addr = 4'd0;
+  logic [4:0]  reg_addr = 5'd0;
   logic        reg_write = 0;
   logic [15:0] reg_wdata = 16'h0000;
 
@@ -44,7 +45,7 @@ module reset_tb;
 
   rx_ctrl rx_control (
     .word_clk(rx_word_clk), .rst_n(rst_n), .raw(raw), .word(rx_word), .slip(slip), .cal(cal),
-    .trim_a(trim_a), .trim_b(trim_b), .delay(delay), .req_pattern(req_pattern), .req_rp(req_rp),
+    .trim_a(trim_a), .trim_b(trim_b), .delay(delay), .dc(dc), .req_pattern(req_pattern), .req_rp(req_rp),
     .req_toggle(req_toggle), .ack_toggle(ack_toggle), .payload_word(payload_out), .payload_valid(payload_valid),
     .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
     .state(state), .cause(cause), .done(done), .error(error));
@@ -60,8 +61,8 @@ module reset_tb;
   always @(posedge tx_word_clk) payload_word <= payload_word + 16'h3a5b;
 
   always @(negedge rx_word_clk) begin
-    reg_addr  <= reg_addr + 4'd1;
-    reg_write <= reg_addr == 4'd9;
+    reg_addr  <= reg_addr + 5'd1;
+    reg_write <= reg_addr == 5'd9;
     reg_wdata <= {reg_wdata[14:0], ~reg_wdata[15]};
   end
 
@@ -70,7 +71,7 @@ module reset_tb;
   assign outputs = {tx_word_clk, d,
                     ack_toggle, tx_word, idle, rp, tx_ready,
                     rx_word_clk, raw, rx_word,
-                    slip, cal, trim_a, trim_b, delay, req_pattern, req_rp, req_toggle, payload_out,
+                    slip, cal, trim_a, trim_b, delay, dc, req_pattern, req_rp, req_toggle, payload_out,
                     payload_valid, reg_rdata, state, cause, done, error};
 
   // Mark each bit that is unknown or floating at any clock edge after the reset's assertion,
@@ -117,21 +118,22 @@ module reset_tb;
     $display("reset_tb: %0d word clocks after the release: RX state %0d, cause %0d, TX rp %0d, %0d samples",
              RUN_WORDS, state, cause, rp, samples);
 
-    report_port("ser16to4.word_clk", 131, 131);
-    report_port("ser16to4.d", 130, 127);
-    report_port("tx_ctrl.ack_toggle", 126, 126);
-    report_port("tx_ctrl.word", 125, 110);
-    report_port("tx_ctrl.idle", 109, 109);
-    report_port("tx_ctrl.rp", 108, 106);
-    report_port("tx_ctrl.tx_ready", 105, 105);
-    report_port("des4to16.word_clk", 104, 104);
-    report_port("des4to16.raw", 103, 88);
-    report_port("des4to16.word", 87, 72);
-    report_port("rx_ctrl.slip", 71, 68);
-    report_port("rx_ctrl.cal", 67, 67);
-    report_port("rx_ctrl.trim_a", 66, 61);
-    report_port("rx_ctrl.trim_b", 60, 55);
-    report_port("rx_ctrl.delay", 54, 49);
+    report_port("ser16to4.word_clk", 136, 136);
+    report_port("ser16to4.d", 135, 132);
+    report_port("tx_ctrl.ack_toggle", 131, 131);
+    report_port("tx_ctrl.word", 130, 115);
+    report_port("tx_ctrl.idle", 114, 114);
+    report_port("tx_ctrl.rp", 113, 111);
+    report_port("tx_ctrl.tx_ready", 110, 110);
+    report_port("des4to16.word_clk", 109, 109);
+    report_port("des4to16.raw", 108, 93);
+    report_port("des4to16.word", 92, 77);
+    report_port("rx_ctrl.slip", 76, 73);
+    report_port("rx_ctrl.cal", 72, 72);
+    report_port("rx_ctrl.trim_a", 71, 66);
+    report_port("rx_ctrl.trim_b", 65, 60);
+    report_port("rx_ctrl.delay", 59, 54);
+    report_port("rx_ctrl.dc", 53, 49);
     report_port("rx_ctrl.req_pattern", 48, 47);
     report_port("rx_ctrl.req_rp", 46, 44);
     report_port("rx_ctrl.req_toggle", 43, 43);

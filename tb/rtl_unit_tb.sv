@@ -101,6 +101,7 @@ module rtl_unit_tb;
   logic [5:0]  rx_trim_a;
   logic [5:0]  rx_trim_b;
   logic [5:0]  rx_delay;
+  logic [4:0]  rx_dc;
   logic [1:0]  rx_req_pattern;
   logic [2:0]  rx_req_rp;
   logic        rx_req_toggle;
@@ -108,7 +109,7 @@ module rtl_unit_tb;
   logic        ack_frozen;
   logic [15:0] rx_payload;
   logic        rx_payload_valid;
-  logic [3:0]  reg_addr;
+  logic [4:0]  reg_addr;
   logic        reg_write;
   logic [15:0] reg_wdata;
   logic [15:0] reg_rdata;
@@ -159,6 +160,7 @@ module rtl_unit_tb;
     .trim_a        (rx_trim_a),
     .trim_b        (rx_trim_b),
     .delay         (rx_delay),
+    .dc            (rx_dc),
     .req_pattern   (rx_req_pattern),
     .req_rp        (rx_req_rp),
     .req_toggle    (rx_req_toggle),
@@ -362,7 +364,7 @@ module rtl_unit_tb;
     force_errors    = 1'b0;
     zero_payload    = 1'b0;
     check_payload   = 1'b0;
-    reg_addr        = 4'd0;
+    reg_addr        = 5'd0;
     reg_write       = 1'b0;
     reg_wdata       = 16'd0;
   endtask
@@ -371,7 +373,7 @@ module rtl_unit_tb;
     repeat (count) @(posedge rx_word_clk);
   endtask
 
-  task automatic write_reg(logic [3:0] address, logic [15:0] value);
+  task automatic write_reg(logic [4:0] address, logic [15:0] value);
     @(negedge rx_word_clk);
     reg_addr  = address;
     reg_wdata = value;
@@ -380,7 +382,7 @@ module rtl_unit_tb;
     reg_write = 1'b0;
   endtask
 
-  task automatic read_reg(logic [3:0] address, output logic [15:0] value);
+  task automatic read_reg(logic [4:0] address, output logic [15:0] value);
     @(negedge rx_word_clk);
     reg_addr = address;
     #1 value = reg_rdata;
@@ -1006,6 +1008,7 @@ module rtl_unit_tb;
   logic [5:0]  held_trim_a;
   logic [5:0]  held_trim_b;
   logic [5:0]  held_delay;
+  logic [4:0]  held_dc;
   logic [1:0]  held_pattern;
   logic [2:0]  held_req_rp;
   logic        held_toggle;
@@ -1059,13 +1062,14 @@ module rtl_unit_tb;
     .trim_a        (held_trim_a),
     .trim_b        (held_trim_b),
     .delay         (held_delay),
+    .dc            (held_dc),
     .req_pattern   (held_pattern),
     .req_rp        (held_req_rp),
     .req_toggle    (held_toggle),
     .ack_toggle    (held_ack),
     .payload_word  (held_payload),
     .payload_valid (held_valid),
-    .reg_addr      (4'd1),
+    .reg_addr      (5'd1),
     .reg_write     (1'b0),
     .reg_wdata     (16'h0000),
     .reg_rdata     (held_rdata),

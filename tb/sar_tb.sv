@@ -28,9 +28,9 @@ module sar_tb;
   // Register 15 holds the codes that calibration found
   rx_ctrl dut (
     .word_clk(word_clk), .rst_n(rst_n), .raw(raw), .word(16'd0), .slip(slip), .cal(cal),
-    .trim_a(trim_a), .trim_b(trim_b), .delay(delay), .req_pattern(req_pattern), .req_rp(req_rp),
+    .trim_a(trim_a), .trim_b(trim_b), .delay(delay), .dc(), .req_pattern(req_pattern), .req_rp(req_rp),
     .req_toggle(req_toggle), .ack_toggle(ack_toggle), .payload_word(payload_word),
-    .payload_valid(payload_valid), .reg_addr(4'd15), .reg_write(1'b0), .reg_wdata(16'd0),
+    .payload_valid(payload_valid), .reg_addr(5'd15), .reg_write(1'b0), .reg_wdata(16'd0),
     .reg_rdata(reg_rdata), .state(state), .cause(cause), .done(done), .error(error));
 
   // Slicer A on the odd raw bits, B on the even

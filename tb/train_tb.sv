@@ -23,7 +23,7 @@ module train_tb;
     .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
     .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
-    .payload_valid(payload_valid), .reg_addr(4'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
+    .payload_valid(payload_valid), .reg_addr(5'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
     .reg_rdata(reg_rdata));
 
   // read the set-up
@@ -96,6 +96,7 @@ module train_tb;
     $display("trim_a_code = %0d", system.trim_a);
     $display("trim_b_code = %0d", system.trim_b);
     $display("delay_code = %0d", system.delay);
+    $display("duty_code = %0d", system.dc);
     $display("rp_code = %0d", system.rp);
     $display("slip = %0d", system.slip);
     $display("tx_word_phase = %0d", tx_word_edge % 4);

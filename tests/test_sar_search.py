@@ -12,7 +12,8 @@ import slicer
 from measure import trim
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ["link_pkg.sv", "reset_sync.sv", "sideband.sv", "scrambler.sv", "align_detect.sv", "rx_framer.sv", "rx_ctrl.sv"]
+RTL = ["link_pkg.sv", "reset_sync.sv", "sideband.sv", "scrambler.sv", "align_detect.sv", "rx_framer.sv",
+       "rx_duty.sv", "rx_ctrl.sv"]
 STATE_ERROR = 8
 CAUSE_CAL = 2
 
