@@ -757,11 +757,11 @@ module rtl_unit_tb;
         fail($sformatf("TX reset alone: state %0d", rx_state));
       if (rx_slip != slip_before)
         moved++;
-      read_reg(4'd0, losses);
+      read_reg(5'd0, losses);
       if (losses[7:0] == 8'd0)
         fail("TX reset alone not counted as a loss of framing");
-      write_reg(4'd0, 16'd2);
-      read_reg(4'd0, value_after_clear);
+      write_reg(5'd0, 16'd2);
+      read_reg(5'd0, value_after_clear);
       if (value_after_clear != 16'd0)
         fail($sformatf("loss of framing count reads %04h after its clear", value_after_clear));
       $display("  TX reset alone (%0d): slip %0d to %0d, %0d payload words compared after it, %0d losses of framing",
@@ -848,9 +848,11 @@ module rtl_unit_tb;
       reset_both(0);
       rx_words(4);
       if (i == 3)
-        write_reg(4'd10, 16'd200);
+        write_reg(5'd10, 16'd200);
       awaited = late_states[i];
-      wait_state(awaited, 2000);
+
+      // RECENTRE follows DONE, the lead and the interval
+      wait_state(awaited, i == 3 ? 2500 : 2000);
       ack_frozen = ack_at_rx;
       ack_cut    = 1'b1;
       expect_error(word_clocks + 400, late_causes[i], taken);
@@ -884,7 +886,7 @@ module rtl_unit_tb;
     // Restart through the control register
     force_errors = 1'b0;
     word_clocks  = 0;
-    write_reg(4'd0, 16'd1);
+    write_reg(5'd0, 16'd1);
     rx_words(2);
     expect_done(2000, 30, taken);
     $display("  restart bit: DONE again after %0d word clocks", taken);
@@ -897,51 +899,51 @@ module rtl_unit_tb;
     begin_case("registers and overrides");
     defaults();
     reset_both(0);
-    read_reg(4'd0, value);
+    read_reg(5'd0, value);
     if (value != 16'd0) fail($sformatf("loss of framing count reads %04h after reset", value));
-    read_reg(4'd6, value);
+    read_reg(5'd6, value);
     if (value != 16'd4) fail($sformatf("rp reads %04h after reset", value));
-    read_reg(4'd7, value);
+    read_reg(5'd7, value);
     if (value != 16'd1024) fail($sformatf("wake time-out reads %0d", value));
-    read_reg(4'd8, value);
+    read_reg(5'd8, value);
     if (value != 16'd64) fail($sformatf("acknowledge time-out reads %0d", value));
-    read_reg(4'd11, value);
+    read_reg(5'd11, value);
     if (value != 16'h0810) fail($sformatf("word counts read %04h", value));
-    read_reg(4'd13, value);
+    read_reg(5'd13, value);
     if (value != 16'h080a) fail($sformatf("margin and settle read %04h", value));
 
     // rp travels with every request
-    write_reg(4'd6, 16'd6);
+    write_reg(5'd6, 16'd6);
     expect_done(2000, 30, taken);
     if (tx_rp != 3'd6)
       fail($sformatf("TX rp %0d, expected 6", tx_rp));
-    read_reg(4'd1, value);
+    read_reg(5'd1, value);
     if (value != {6'd0, 1'b0, 1'b1, 4'd0, STATE_DONE})
       fail($sformatf("status reads %04h in DONE", value));
-    read_reg(4'd15, value);
+    read_reg(5'd15, value);
     if (value != {2'd0, 6'(expected_trim(1'b0)), 2'd0, 6'(expected_trim(1'b1))})
       fail($sformatf("trained trims read %04h", value));
-    read_reg(4'd14, value);
+    read_reg(5'd14, value);
     if (value[13:8] != 6'd30 || value[3:0] != rx_slip)
       fail($sformatf("slip register reads %04h", value));
 
     // Trim override and its release
-    write_reg(4'd3, 16'h8014);
+    write_reg(5'd3, 16'h8014);
     rx_words(2);
     if (rx_trim_a != 6'd20) fail($sformatf("trim A override gives %0d", rx_trim_a));
-    read_reg(4'd3, value);
+    read_reg(5'd3, value);
     if (value != 16'h8014) fail($sformatf("trim A reads %04h", value));
-    write_reg(4'd3, 16'h0000);
+    write_reg(5'd3, 16'h0000);
     rx_words(2);
     if (rx_trim_a != 6'(expected_trim(1'b1))) fail("trim A does not return after the override");
 
     // Delay override walks one code a word clock, there and back
-    write_reg(4'd5, 16'h803c);
+    write_reg(5'd5, 16'h803c);
     rx_words(10);
     if (rx_delay == 6'd60 || rx_delay < 6'd38) fail($sformatf("delay %0d ten word clocks after the override", rx_delay));
     rx_words(40);
     if (rx_delay != 6'd60) fail($sformatf("delay override reached %0d", rx_delay));
-    write_reg(4'd5, 16'h0000);
+    write_reg(5'd5, 16'h0000);
     rx_words(40);
     if (rx_delay != 6'd30) fail($sformatf("delay returned to %0d", rx_delay));
     expect_steps();
@@ -955,7 +957,7 @@ module rtl_unit_tb;
     defaults();
     reset_both(0);
     expect_done(2000, 30, taken);
-    write_reg(4'd10, 16'd400);
+    write_reg(5'd10, 16'd400);
     eye_low  = 24;
     eye_high = 42;
     for (int burst = 0; burst < 4; burst++) begin
