@@ -55,6 +55,8 @@ module rx_duty (
   logic [1:0][5:0]    edge_code;
   logic               clean;
   logic               higher;
+  logic               higher_b;
+  logic               shared;
   logic               inside_low;
   logic               inside_high;
 
@@ -70,7 +72,8 @@ module rx_duty (
   // A higher code moves slicer A's run up and slicer B's down by half the change each. Go up
   // while slicer A is clean at the low edge or B at the high edge, or while the other is not.
   assign clean  = side_b ? clean_b : clean_a;
-  assign higher = clean ^ side_b ^ high_edge;
+  assign higher   = clean ^ side_b ^ high_edge;
+  assign higher_b = !clean_b ^ high_edge;
 
   assign estimate_wide = 13'(signed'({8'd0, trained})) - 13'((product + 17'sd8) >>> 4);
   assign active        = step == DUTY_TRIAL || step == DUTY_WAIT;
@@ -94,6 +97,7 @@ module rx_duty (
       high_edge    <= 1'b0;
       side_b       <= 1'b0;
       result       <= 5'd0;
+      shared       <= 1'b0;
       result_a     <= '0;
       result_b     <= '0;
       saturated    <= 2'b00;
@@ -156,6 +160,11 @@ module rx_duty (
             if (probe_done) begin
               if (higher)
                 result <= trial;
+
+              // Slicer B's first trial is slicer A's, so take its decision from the same probe
+              if (!side_b && bit_index == 3'd4)
+                shared <= higher_b;
+
               if (bit_index == 3'd0) begin
                 step <= DUTY_EDGE;
               end else begin
@@ -171,8 +180,8 @@ module rx_duty (
               result_b[high_edge] <= result;
             else
               result_a[high_edge] <= result;
-            result    <= 5'd0;
-            bit_index <= 3'd4;
+            result    <= !side_b && shared ? 5'd16 : 5'd0;
+            bit_index <= side_b ? 3'd4 : 3'd3;
             side_b    <= !side_b;
             if (side_b)
               high_edge <= !high_edge;

@@ -766,13 +766,14 @@ module logic_tb;
   endtask
 
   // One word latency and divider phase: all-zero payload up to a burst asked for at the given
-  // slot, then counter payload. The search counts 4 words a code here to save time; alignment
-  // does not depend on it, and the cold, calibration and table-end cases train with the reset
-  // value.
+  // slot, then counter payload. The search counts 4 words a code here and the duty override
+  // skips the duty step, to save time. Alignment depends on neither, and the cold, calibration,
+  // table-end and duty cases train with the reset values.
   task automatic case_latency();
     logic [15:0] slip_register;
     integer zeros;
     write_register(REG_WORDS, 16'h0804);
+    write_register(REG_DUTY, 16'h8010);
     expect_done(TRAIN_LIMIT);
     require(check_passed, "DONE without a passed CHECK");
     read_register(REG_SLIP, slip_register);
