@@ -34,8 +34,9 @@ DECKS = 2
 # model's paths are pure delays, so a larger difference is a fault of the model or the bench.
 TOLERANCE = 0.03
 
-FIGURES = ("train_word_clocks", "train_done", "delay_code", "clock_lane_ps", "pad_latency_ps", "data_latency_ps",
-           "clock_latency_a_ps", "clock_latency_b_ps", "amplitude_ps", "final_delay", "tones")
+FIGURES = ("train_word_clocks", "train_done", "delay_code", "duty_code", "clock_lane_ps", "pad_latency_ps",
+           "data_latency_ps", "clock_latency_a_ps", "clock_latency_b_ps", "amplitude_ps", "final_delay", "final_duty",
+           "tones")
 TONE = re.compile(r"^tone (\d+) (\S+) (\S+) (\S+) (\S+)$")
 EDGE = re.compile(r"^edge ([xab]) (\S+)$")
 
@@ -58,7 +59,7 @@ def read_parameters(path):
             if len(words) != 3 or int(words[1]) != len(taps):
                 raise ValueError(f"{path}: route taps out of order at {line!r}")
             taps.append(float(words[2]))
-        elif words[0] in ("clk_dly", "trim"):
+        elif words[0] in ("clk_dly", "trim", "rx_duty"):
             continue
         elif len(words) == 2:
             scalars[words[0]] = float(words[1])
@@ -224,8 +225,10 @@ def corner_run(corner, image, folder, amplitude):
         figures = prbs31.read_figures(log, FIGURES)
         if figures["train_done"] != 1:
             raise ValueError("training did not finish")
-        if figures["final_delay"] != figures["delay_code"]:
-            raise ValueError(f"the delay code moved from {figures['delay_code']:.0f} to {figures['final_delay']:.0f}")
+        for name in ("delay", "duty"):
+            if figures[f"final_{name}"] != figures[f"{name}_code"]:
+                raise ValueError(f"the {name} code moved from {figures[name + '_code']:.0f} to "
+                                 f"{figures['final_' + name]:.0f} during the tones")
         if abs(figures["pad_latency_ps"] - lane_ps) > 0.5:
             raise ValueError(f"the model's pad latency {figures['pad_latency_ps']:.2f} ps differs from the "
                              f"clock lane's {lane_ps:.2f} ps")

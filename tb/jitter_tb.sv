@@ -132,7 +132,7 @@ module jitter_tb;
 
   // Train with the clock clean, then send each tone in turn
   initial begin
-    real span;
+    real span, reference, shift;
     integer periods;
     wait (rst_n_rx);
     wait (system.done || system.error || word_clocks >= limit);
@@ -146,10 +146,14 @@ module jitter_tb;
              ser_mux2_ps + tx_drv_ps - 0.6931 * tx_drv_edge_ps + half_peak(0));
     $display("data_latency_ps = %0.4f",
              ser_mux2_ps + tx_drv_ps - 0.6931 * tx_drv_edge_ps + half_peak(1));
+    // ck rises on a rising ck8 edge and ckb on a falling one, each moved by the duty trim
+    reference = duty_offset_at(16.0);
+    shift = 0.5 * (duty_offset_at(real'(system.dc)) - reference);
+    $display("duty_code = %0d", system.dc);
     $display("clock_latency_a_ps = %0.4f",
-             clock_lane_ps + rx_clk_rcv_ps + delay_at(real'(system.delay)) + slicer_aperture_ps);
+             clock_lane_ps + rx_clk_rcv_ps + delay_at(real'(system.delay)) - shift + slicer_aperture_ps);
     $display("clock_latency_b_ps = %0.4f",
-             clock_lane_ps + rx_clk_rcv_ps + delay_at(real'(system.delay)) + ckb_offset_ps + slicer_aperture_ps);
+             clock_lane_ps + rx_clk_rcv_ps + delay_at(real'(system.delay)) + reference + shift + slicer_aperture_ps);
     $display("amplitude_ps = %0.4f", amplitude_ps);
     if (system.done) begin
       recording = 1;
@@ -168,6 +172,7 @@ module jitter_tb;
       recording = 0;
     end
     $display("final_delay = %0d", system.delay);
+    $display("final_duty = %0d", system.dc);
     $display("tones = %0d", tones);
     $fclose(edges_file);
     $finish;
