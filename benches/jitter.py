@@ -255,13 +255,15 @@ def plot(results, path):
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     curve = np.geomspace(TONES[0], TONES[-1], 400)
-    colours = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+    # Draw each corner in its own line style and marker, because corners with the same D overlap
+    styles = {"tt": ("tab:blue", "-", "o", 7), "ss": ("tab:red", "--", "s", 5), "ff": ("tab:green", ":", "^", 4)}
     for result in results:
-        colour = colours.get(result["corner"], "black")
-        axes.plot(curve, noise.shared_gain(curve, result["delay_ps"] * 1e-12), color=colour, linewidth=1,
-                  label=f"2 sin(\u03c0 f D), {result['corner']}, D = {result['delay_ps']:.0f} ps")
+        colour, line, marker, size = styles.get(result["corner"], ("black", "-", "x", 5))
+        axes.plot(curve, noise.shared_gain(curve, result["delay_ps"] * 1e-12), color=colour, linestyle=line,
+                  linewidth=1.2, label=f"2 sin(\u03c0 f D), {result['corner']}, D = {result['delay_ps']:.1f} ps")
         axes.plot([point["frequency"] for point in result["points"]], [point["gain"] for point in result["points"]],
-                  "o", color=colour, markersize=4, label=f"model, {result['corner']}")
+                  marker, color=colour, markersize=size, markerfacecolor="none", linestyle="none",
+                  label=f"model, {result['corner']}")
     axes.set_xscale("log")
     axes.set_xlabel("TX clock phase modulation frequency (Hz)")
     axes.set_ylabel("sampling instant against data / TX modulation")
@@ -292,7 +294,10 @@ def report(results, origin, amplitude, failures):
              "slicers is taken against the centre of the bit it samples (the bit's ck8 edge plus the data path's "
              "latency to the slicer input and half a UI). The gain is the amplitude of that error's sinusoid at "
              "the tone over the amplitude of the modulation on the ck8 edges. D is the mean time by which the ck8 "
-             "edge that clocks a sample precedes the edge that sent its bit. Every figure below comes from the "
+             "edge that clocks a sample precedes the edge that sent its bit. It is a whole number of UI, because "
+             "every ck8 edge sends a bit and the sampler sits near the bit's centre, so the formula of the "
+             "datasheet's timing budget (clk_rcv, clk_dly at the code, aperture, less rx_afe and half a UI) gives "
+             "it only to within half a UI. Every figure below comes from the "
              f"model. A point is off the curve when its gain differs from 2 sin(\u03c0 f D) by more than "
              f"{TOLERANCE:g}.", ""]
     if failures:

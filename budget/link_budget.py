@@ -97,8 +97,9 @@ PLL_TONE_PS = 5.0                                            # amplitude
 PLL_TONE_HZ = 100e6
 
 # The lane's own random jitter at the sampler against the data, from ngspice noise analyses
-# (noise run: python benches/noise.py --corner C, schematic, clk_rcv as the receiver, clk_dly at
-# code 32), and the error rate at which random jitter is taken as a peak
+# (python benches/noise.py --corner C at each corner, 2026-12-22 on commit 6cd1498, schematic,
+# clk_rcv as the receiver, clk_dly at code 32), and the error rate at which random jitter is
+# taken as a peak
 SAMPLING_JITTER_PS = {"tt": 0.7308, "ss": 0.9621, "ff": 0.6697}
 TARGET_RATE = 1e-12
 
@@ -210,6 +211,13 @@ def clock_to_data_delay_ps(receiver_ps, delay_ps, aperture_ps, afe_ps, ui_ps=UI_
     return receiver_ps + delay_ps + aperture_ps - afe_ps - ui_ps / 2.0
 
 
+def edge_delay_ps(delay_ps, ui_ps=UI_PS):
+    """The time between the two TX clock edges that the sampler compares: every ck8 edge sends a
+    bit, so the edge that clocks a sample at the bit's centre lies a whole number of UI before
+    the edge that sent the bit."""
+    return ui_ps * round(delay_ps / ui_ps)
+
+
 def shared_gain(frequency_hz, delay_ps):
     """Gain 2 |sin(pi f D)| from a jitter that both paths share to the sampling instant against the data."""
     return 2.0 * abs(math.sin(math.pi * frequency_hz * delay_ps * 1e-12))
@@ -314,12 +322,13 @@ def timing_budget():
     delays = {name: clock_to_data_delay_ps(RX_CLK_RCV_PS[name], delay_at(DELAY_TABLE_PS[name], TRAINED_CODE[name]),
                                            APERTURE_PS[name], AFE_POLE_PS[name]) for name in TRAINED_CODE}
     q = tail_q(TARGET_RATE)
-    jitter = {name: sampler_jitter_ps(delays[name], PLL_TONE_PS, PLL_TONE_HZ, PLL_RANDOM_PS,
+    edges = {name: edge_delay_ps(delay) for name, delay in delays.items()}
+    jitter = {name: sampler_jitter_ps(edges[name], PLL_TONE_PS, PLL_TONE_HZ, PLL_RANDOM_PS,
                                       SAMPLING_JITTER_PS[name], q) for name in delays}
     worst = max(jitter, key=lambda name: sum(jitter[name]))
     tone, random = jitter[worst]
     spare = half_ps - allowed - random
-    ceiling = max(delays.values())
+    ceiling = max(edges.values())
     if spare >= 2 * PLL_TONE_PS:
         reach = "at any frequency"
     elif spare <= 0:
@@ -337,11 +346,12 @@ def timing_budget():
     lines = [Line(f"timing.{name}", labels[name][0], figures[name], "ps", TIMING_PS[name], "max", labels[name][1])
              for name in TIMING_PS]
     lines += [Line(f"timing.delay_{name}", f"clock-to-data delay D, {name}", delays[name], "ps",
-                   note=f"clk_dly at the trained code {TRAINED_CODE[name]}") for name in delays]
+                   note=f"clk_dly at the trained code {TRAINED_CODE[name]}; the edges compared lie "
+                        f"{edges[name] / UI_PS:.0f} UI ({edges[name]:g} ps) apart") for name in delays]
     lines += [
         Line("timing.tone", f"TX clock tone at the sampler, {worst}", tone, "ps",
              note=f"{PLL_TONE_PS:g} ps at {PLL_TONE_HZ / 1e6:g} MHz through 2 sin(pi f D) = "
-                  f"{shared_gain(PLL_TONE_HZ, delays[worst]):.3f}"),
+                  f"{shared_gain(PLL_TONE_HZ, edges[worst]):.3f} at D = {edges[worst]:g} ps"),
         Line("timing.random", f"random jitter at {TARGET_RATE:.0e}, {worst}", random, "ps",
              note=f"Q {q:.2f} on the lane's {SAMPLING_JITTER_PS[worst]:g} ps rms and twice the variance of the "
                   f"TX clock's {PLL_RANDOM_PS:g} ps rms"),

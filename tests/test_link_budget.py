@@ -61,6 +61,11 @@ def test_clock_to_data_delay_known_answer():
     assert budget.clock_to_data_delay_ps(0.0, 100.0, 0.0, 10.0, ui_ps=50.0) == pytest.approx(65.0, abs=1e-12)
 
 
+@pytest.mark.parametrize("delay, edges", [(206.25, 187.5), (227.24, 250.0), (132.1, 125.0), (250.0, 250.0)])
+def test_edge_delay_is_a_whole_number_of_ui(delay, edges):
+    assert budget.edge_delay_ps(delay) == edges
+
+
 def test_shared_gain_known_answers():
     # 2 at 1 / (2 D); 0.18 at 100 MHz and 0.88 at 500 MHz for 290 ps; 0.65 at 500 MHz for 210 ps
     assert budget.shared_gain(1 / (2 * 290e-12), 290.0) == pytest.approx(2.0, abs=1e-12)
