@@ -160,8 +160,8 @@ def tx_clock(run, draw):
              deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
              deck.code("idle", ["idle"], 1, vdd),
              deck.code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd),
-             "Cpadp tx_vp 0 150f", "Cpadn tx_vn 0 150f",
-             "Xtx 0 0 0 0 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn ck4 vdd_tx 0 lane_tx "
+             "Cpadp tx_vp 0 150f", "Cpadn tx_vn 0 150f", "Cpadcp tx_cp 0 150f", "Cpadcn tx_cn 0 150f",
+             "Xtx 0 0 0 0 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx 0 lane_tx "
              + deck.instance_parameters(draw, "lane_tx")]
     data = transient_cpu(deck.simulate, run, "tx_clock", "\n".join(parts), stop,
                          ["v(xtx.ck8)", "v(ck4)", "v(rstb_tx)"], bench=BENCH)
@@ -295,9 +295,9 @@ def transmit(run, draw, ck4_phase):
         parts += [deck.pwl(f"d{index}", f"d{index}_source", None, stream, launch, WORD_PERIOD, 15e-12, 0.0, vdd),
                   f"Rd{index} d{index}_source d{index}_buffer 50",
                   f"Xbuf{index} d{index}_buffer vdd_bench 0 d{index} BUFx2_ASAP7_75t_R"]
-    parts += ["Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn ck4 vdd_tx 0 lane_tx "
+    parts += ["Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx 0 lane_tx "
               + deck.instance_parameters(draw, "lane_tx"),
-              "Xroute 0 0 tx_vp tx_vn 0 0 0 0 rx_vp rx_vn 0 0 0 interposer",
+              "Xroute 0 0 tx_vp tx_vn 0 0 tx_cp tx_cn 0 0 rx_vp rx_vn 0 0 rx_cp rx_cn 0 interposer",
               deck.code("cal", ["cal"], 0, vdd),
               "Xafe rx_vp rx_vn ap an cal vdd_rx 0 rx_afe " + deck.block_parameters(draw, "lane_rx", "afe"),
               deck.code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),

@@ -15,6 +15,8 @@ VICTIM_SWEEP = (50e6, 200e9)
 CROSSTALK_SWEEP = (50e6, 40e9)
 PULSE_END = 2e-9
 SIGNALS = ["v(svp)", "v(svn)", "v(v_p_rx)", "v(v_n_rx)"]
+CLOCK_SIGNALS = ["v(scp)", "v(scn)", "v(c_p_rx)", "v(c_n_rx)"]
+CLOCK_CROSSTALK_BAND = (1e9, 12e9)
 
 
 def crosstalk(folder, pair):
@@ -26,6 +28,22 @@ def crosstalk(folder, pair):
     far = channel.sdd(*source, data["v(v_p_rx)"], data["v(v_n_rx)"])
     near = channel.sdd(*source, data["v(v_p_tx)"], data["v(v_n_tx)"])
     return data["frequency"], far, near
+
+
+def clock_pair(folder):
+    """The clock pair's loss at LOSS_HZ (dB) and the worst far-end and near-end crosstalk from
+    pair B onto it over CLOCK_CROSSTALK_BAND (dB)."""
+    clock = channel.read_columns(folder / "channel_clock_ac.txt", CLOCK_SIGNALS)
+    channel.check_grid(clock["frequency"], *CROSSTALK_SWEEP)
+    loss = channel.loss_db(clock["frequency"], channel.sdd(*(clock[name] for name in CLOCK_SIGNALS)), LOSS_HZ)
+    data = channel.read_columns(folder / "channel_clock_xtalk_b_ac.txt",
+                                ["v(sbp)", "v(sbn)", "v(c_p_tx)", "v(c_n_tx)", "v(c_p_rx)", "v(c_n_rx)"])
+    channel.check_grid(data["frequency"], *CROSSTALK_SWEEP)
+    source = data["v(sbp)"], data["v(sbn)"]
+    worst = {end: channel.worst_db(data["frequency"], channel.sdd(*source, data[f"v(c_p_{side})"],
+                                                                  data[f"v(c_n_{side})"]), *CLOCK_CROSSTALK_BAND)
+             for end, side in (("far", "rx"), ("near", "tx"))}
+    return loss, worst["far"], worst["near"]
 
 
 def figures(folder):
@@ -53,7 +71,13 @@ def figures(folder):
         at = {name: 20 * math.log10(abs(channel.value_at(xfreq, values, LOSS_HZ)))
               for name, values in (("far", far), ("near", near))}
         print(f"pair {pair.upper()} onto victim at 8 GHz: far end {at['far']:.1f} dB, near end {at['near']:.1f} dB")
-    return loss, error
+
+    # Clock pair
+    clock_loss, clock_far, clock_near = clock_pair(folder)
+    print(f"clock SDD21 at 8 GHz: -{clock_loss:.3f} dB; pair B onto the clock pair, worst over 1-12 GHz: "
+          f"far end {clock_far:.1f} dB, near end {clock_near:.1f} dB")
+    return {"loss_8ghz_db": loss, "pulse_fft_error_pct": error, "clock_loss_8ghz_db": clock_loss,
+            "clock_xtalk_b_far_db": clock_far, "clock_xtalk_b_near_db": clock_near}
 
 
 def main():
@@ -62,15 +86,18 @@ def main():
         print("channel_post: no run folder (SIGNOFF_DIR or an argument)", file=sys.stderr)
         return 2
     try:
-        loss, error = figures(Path(folder))
+        found = figures(Path(folder))
     except channel.DataError as problem:
         print(f"channel_post: {problem}", file=sys.stderr)
         return 1
-    if not (math.isfinite(loss) and math.isfinite(error)):
+    if not all(math.isfinite(value) for value in found.values()):
         print("channel_post: figure not finite", file=sys.stderr)
         return 1
-    print(f"loss_8ghz_db = {loss:.4f}")
-    print(f"pulse_fft_error_pct = {error:.3f}")
+    print(f"loss_8ghz_db = {found['loss_8ghz_db']:.4f}")
+    print(f"pulse_fft_error_pct = {found['pulse_fft_error_pct']:.3f}")
+    print(f"clock_loss_8ghz_db = {found['clock_loss_8ghz_db']:.4f}")
+    print(f"clock_xtalk_b_far_db = {found['clock_xtalk_b_far_db']:.2f}")
+    print(f"clock_xtalk_b_near_db = {found['clock_xtalk_b_near_db']:.2f}")
     return 0
 
 

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ["clk_rcv", "div2", "ser_mux2", "tx_drv", "crdw", "crdw_bias", "rx_afe", "slicer", "sr_latch",
          "demux2", "clk_dly"]
-KIT_CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
+KIT_CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
 
 UI = 62.5e-12
 CLOCK_PERIOD = 2 * UI

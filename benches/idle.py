@@ -152,7 +152,10 @@ def idle_deck(run, draw, codes, sequence, idle_schedule, clocks, vdd, title):
     return "\n".join([deck.preamble(run, title), deck.supplies(),
                       transmitter(sequence, codes["rp_code"], vdd, idle_schedule),
                       quiet_aggressors(vdd),
-                      "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn 0 interposer",
+                      # There is no TX clock path here, so the clock lane is left out and its pair is grounded
+                      # at the TX end. Its only neighbour, pair B, holds still.
+                      "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn 0 0 rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
+                      "interposer",
                       clocks, receiver(draw, codes, vdd)])
 
 

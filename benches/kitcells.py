@@ -10,7 +10,8 @@ from pathlib import Path
 LIBRARY = "asap7/netlist/asap7sc7p5t_28_R.cdl"
 
 # Port order of the schematic view
-PORTS = {"BUFx2_ASAP7_75t_R": "A VDD VSS Y", "DFFHQNx1_ASAP7_75t_R": "CLK D QN VDD VSS"}
+PORTS = {"BUFx2_ASAP7_75t_R": "A VDD VSS Y", "DFFHQNx1_ASAP7_75t_R": "CLK D QN VDD VSS",
+         "TIEHIx1_ASAP7_75t_R": "H VDD VSS", "TIELOx1_ASAP7_75t_R": "L VDD VSS"}
 
 
 def extract(cells, destination):

@@ -149,7 +149,7 @@ def transmitter(draw, quarter, launch, rp_code, vdd):
         parts.append(deck.pwl(f"d{index}", f"d{index}_source", None, stream, launch, WORD_PERIOD, 15e-12, 0.0, vdd))
         parts.append(f"Rd{index} d{index}_source d{index}_buffer 50")
         parts.append(f"Xbuf{index} d{index}_buffer vdd_bench 0 d{index} BUFx2_ASAP7_75t_R")
-    parts.append(f"Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn ck4 vdd_tx 0 lane_tx "
+    parts.append(f"Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx 0 lane_tx "
                  f"{deck.instance_parameters(draw, 'lane_tx')}")
     return "\n".join(parts)
 
@@ -179,7 +179,9 @@ def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, v
     parts = [deck.preamble(run, "* glarcwire lane"), deck.supplies(),
              transmitter(draw, quarter, launch, codes["rp_code"], vdd),
              aggressor,
-             "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn 0 interposer",
+             # The clock pair ends on its RX pads: the RX clock is still the bench's.
+             "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
+             "interposer",
              deck.clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
              deck.control("rstrx", "rstb_rx", 0, 1, release, vdd),
              deck.code("cal", ["cal"], 0, vdd),

@@ -6,6 +6,7 @@ Serialiser 4:2:1 at 16 Gb/s
 Vck vddck 0 {vdd}
 Vser vddser 0 {vdd}
 Vbuf vddbuf 0 {vdd}
+Vclk vddclk 0 {vdd}
 
 * 8 GHz bench clock
 * Edge k is the rising mean crossing at k*125 ps. The source starts at its mean, so the
@@ -69,8 +70,13 @@ Xmxa s0 s2 ck4 ck4b e0 vddser 0 ser_mux2
 Xmxb s1 s3 ck4 ck4b e1 vddser 0 ser_mux2
 Xmxc e0 e1 ck8 ck8b dout vddser 0 ser_mux2
 
-* transmitter input stand-in
+* forwarded clock's multiplexer, a further load on ck8
+* Its inputs sit on its own supply's rails in place of lane_tx's tie cells.
+Xmxk vddclk 0 ck8 ck8b kout vddclk 0 ser_mux2
+
+* transmitter input stand-ins
 Cdrv dout 0 1.15f
+Ckdrv kout 0 1.15f
 
 .control
 save ck8 ck8b ck4 ck4b e0 e1 dout s0 s1 s2 s3 rstb inp inn vddck vddser vck#branch vser#branch

@@ -107,16 +107,20 @@ Xdrv d idle dp dn vtx 0 tx_drv
 Xcrdw dp dn wp wn rp0 rp1 rp2 vtx 0 crdw
 Xbias dp dn wp wn vtx 0 crdw_bias
 
-* route, victim pair driven, aggressors quiet behind 50 ohm
-Xroute atp atn wp wn btp btn arp arn fp fn brp brn 0 interposer
+* route, victim pair driven, aggressors and clock pair quiet behind 50 ohm
+Xroute atp atn wp wn btp btn ctp ctn arp arn fp fn brp brn crp crn 0 interposer
 Ratp atp vh 50
 Ratn atn vh 50
 Rbtp btp vh 50
 Rbtn btn vh 50
+Rctp ctp vh 50
+Rctn ctn vh 50
 Rarp arp vh 50
 Rarn arn vh 50
 Rbrp brp vh 50
 Rbrn brn vh 50
+Rcrp crp vh 50
+Rcrn crn vh 50
 
 * receiver input stand-in
 Cinp fp inp {100f*cscale}

@@ -70,15 +70,19 @@ def loss_at(rdc, folder):
     """Victim SDD21 loss in dB at FIT_HZ, pads removed, 50 ohm a side."""
     deck = folder / "fit.sp"
     deck.write_text("interposer loss fit\n" + route_text(rdc) + """
-Xroute ap an svp svn bp bn ap_rx an_rx v_p_rx v_n_rx bp_rx bn_rx 0 interposer cpad=0
+Xroute ap an svp svn bp bn cp cn ap_rx an_rx v_p_rx v_n_rx bp_rx bn_rx cp_rx cn_rx 0 interposer cpad=0
 Rap ap 0 50
 Ran an 0 50
 Rbp bp 0 50
 Rbn bn 0 50
+Rcp cp 0 50
+Rcn cn 0 50
 Rap_rx ap_rx 0 50
 Ran_rx an_rx 0 50
 Rbp_rx bp_rx 0 50
 Rbn_rx bn_rx 0 50
+Rcp_rx cp_rx 0 50
+Rcn_rx cn_rx 0 50
 Vvp dvp 0 dc 0 ac 0.5
 Vvn dvn 0 dc 0 ac 0.5 180
 Rvp dvp svp 50

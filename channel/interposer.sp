@@ -1,7 +1,7 @@
-* Interposer route, 3 mm, six wires
+* Interposer route, 3 mm, eight wires
 
-* One sixteenth of the route, six coupled wires on tracks 1 to 6
-.subckt interposer_section i1 i2 i3 i4 i5 i6 o1 o2 o3 o4 o5 o6 gnd
+* One sixteenth of the route, eight coupled wires on tracks 1 to 8
+.subckt interposer_section i1 i2 i3 i4 i5 i6 i7 i8 o1 o2 o3 o4 o5 o6 o7 o8 gnd
 .param seg=0.1875 ; section length, mm
 
 * conductor, per mm
@@ -105,17 +105,48 @@ Rb6 x6 s6b {rb}
 Lb6 s6b o6 {rb/(6.2832*fb)}
 Rc6 x6 s6c {rc}
 Lc6 s6c o6 {rc/(6.2832*fc)}
-Cg6 o6 gnd {cgout*seg}
+Cg6 o6 gnd {cgin*seg}
 Rd6 o6 d6a {1/(6.2832*fda*cda)}
 Cd6 d6a gnd {cda}
 Re6 o6 d6b {1/(6.2832*fdb*cdb)}
 Ce6 d6b gnd {cdb}
+
+* track 7
+Lx7 i7 x7 {lext*seg}
+Ra7 x7 s7a {ra}
+La7 s7a o7 {ra/(6.2832*fa)}
+Rb7 x7 s7b {rb}
+Lb7 s7b o7 {rb/(6.2832*fb)}
+Rc7 x7 s7c {rc}
+Lc7 s7c o7 {rc/(6.2832*fc)}
+Cg7 o7 gnd {cgin*seg}
+Rd7 o7 d7a {1/(6.2832*fda*cda)}
+Cd7 d7a gnd {cda}
+Re7 o7 d7b {1/(6.2832*fdb*cdb)}
+Ce7 d7b gnd {cdb}
+
+* track 8
+Lx8 i8 x8 {lext*seg}
+Ra8 x8 s8a {ra}
+La8 s8a o8 {ra/(6.2832*fa)}
+Rb8 x8 s8b {rb}
+Lb8 s8b o8 {rb/(6.2832*fb)}
+Rc8 x8 s8c {rc}
+Lc8 s8c o8 {rc/(6.2832*fc)}
+Cg8 o8 gnd {cgout*seg}
+Rd8 o8 d8a {1/(6.2832*fda*cda)}
+Cd8 d8a gnd {cda}
+Re8 o8 d8b {1/(6.2832*fdb*cdb)}
+Ce8 d8b gnd {cdb}
+
 * mutual capacitance
 Cm12 o1 o2 {cpair*seg}
 Cm23 o2 o3 {cadj*seg}
 Cm34 o3 o4 {cpair*seg}
 Cm45 o4 o5 {cadj*seg}
 Cm56 o5 o6 {cpair*seg}
+Cm67 o6 o7 {cadj*seg}
+Cm78 o7 o8 {cpair*seg}
 
 * mutual inductance
 K12 Lx1 Lx2 {kpair}
@@ -123,18 +154,22 @@ K23 Lx2 Lx3 {kadj}
 K34 Lx3 Lx4 {kpair}
 K45 Lx4 Lx5 {kadj}
 K56 Lx5 Lx6 {kpair}
+K67 Lx6 Lx7 {kadj}
+K78 Lx7 Lx8 {kpair}
 K13 Lx1 Lx3 {knext}
 K24 Lx2 Lx4 {knext}
 K35 Lx3 Lx5 {knext}
 K46 Lx4 Lx6 {knext}
+K57 Lx5 Lx7 {knext}
+K68 Lx6 Lx8 {knext}
 .ends interposer_section
 
-* The route: aggressor pair A on tracks 1-2, the victim on 3-4 and aggressor
-* pair B on 5-6 at the transmitter end. The aggressors swap their tracks at
-* 0.75 mm and 2.25 mm and the victim at 1.5 mm, so the coupling of each
-* quarter cancels that of the next. Nets are named by signal: ap4 is A+ after
-* section 4, whichever track it is on.
-.subckt interposer a_p_tx a_n_tx v_p_tx v_n_tx b_p_tx b_n_tx a_p_rx a_n_rx v_p_rx v_n_rx b_p_rx b_n_rx gnd cpad=150f
+* The route: aggressor pair A on tracks 1-2, the victim on 3-4, aggressor
+* pair B on 5-6 and the forwarded clock on 7-8 at the transmitter end. The
+* aggressors swap their tracks at 0.75 mm and 2.25 mm and the victim and the
+* clock at 1.5 mm, so the coupling of each quarter cancels that of the next.
+* Nets are named by signal: ap4 is A+ after section 4, whichever track it is on.
+.subckt interposer a_p_tx a_n_tx v_p_tx v_n_tx b_p_tx b_n_tx c_p_tx c_n_tx a_p_rx a_n_rx v_p_rx v_n_rx b_p_rx b_n_rx c_p_rx c_n_rx gnd cpad=150f
 * pad and ESD, transmitter end
 Cpad_a_p_tx a_p_tx gnd {cpad}
 Cpad_a_n_tx a_n_tx gnd {cpad}
@@ -142,30 +177,32 @@ Cpad_v_p_tx v_p_tx gnd {cpad}
 Cpad_v_n_tx v_n_tx gnd {cpad}
 Cpad_b_p_tx b_p_tx gnd {cpad}
 Cpad_b_n_tx b_n_tx gnd {cpad}
+Cpad_c_p_tx c_p_tx gnd {cpad}
+Cpad_c_n_tx c_n_tx gnd {cpad}
 
-* 0 to 0.75 mm, tracks A+ A- V+ V- B+ B-
-Xs1 a_p_tx a_n_tx v_p_tx v_n_tx b_p_tx b_n_tx ap1 an1 vp1 vn1 bp1 bn1 gnd interposer_section
-Xs2 ap1 an1 vp1 vn1 bp1 bn1 ap2 an2 vp2 vn2 bp2 bn2 gnd interposer_section
-Xs3 ap2 an2 vp2 vn2 bp2 bn2 ap3 an3 vp3 vn3 bp3 bn3 gnd interposer_section
-Xs4 ap3 an3 vp3 vn3 bp3 bn3 ap4 an4 vp4 vn4 bp4 bn4 gnd interposer_section
+* 0 to 0.75 mm, tracks A+ A- V+ V- B+ B- C+ C-
+Xs1 a_p_tx a_n_tx v_p_tx v_n_tx b_p_tx b_n_tx c_p_tx c_n_tx ap1 an1 vp1 vn1 bp1 bn1 cp1 cn1 gnd interposer_section
+Xs2 ap1 an1 vp1 vn1 bp1 bn1 cp1 cn1 ap2 an2 vp2 vn2 bp2 bn2 cp2 cn2 gnd interposer_section
+Xs3 ap2 an2 vp2 vn2 bp2 bn2 cp2 cn2 ap3 an3 vp3 vn3 bp3 bn3 cp3 cn3 gnd interposer_section
+Xs4 ap3 an3 vp3 vn3 bp3 bn3 cp3 cn3 ap4 an4 vp4 vn4 bp4 bn4 cp4 cn4 gnd interposer_section
 
-* 0.75 to 1.5 mm, tracks A- A+ V+ V- B- B+
-Xs5 an4 ap4 vp4 vn4 bn4 bp4 an5 ap5 vp5 vn5 bn5 bp5 gnd interposer_section
-Xs6 an5 ap5 vp5 vn5 bn5 bp5 an6 ap6 vp6 vn6 bn6 bp6 gnd interposer_section
-Xs7 an6 ap6 vp6 vn6 bn6 bp6 an7 ap7 vp7 vn7 bn7 bp7 gnd interposer_section
-Xs8 an7 ap7 vp7 vn7 bn7 bp7 an8 ap8 vp8 vn8 bn8 bp8 gnd interposer_section
+* 0.75 to 1.5 mm, tracks A- A+ V+ V- B- B+ C+ C-
+Xs5 an4 ap4 vp4 vn4 bn4 bp4 cp4 cn4 an5 ap5 vp5 vn5 bn5 bp5 cp5 cn5 gnd interposer_section
+Xs6 an5 ap5 vp5 vn5 bn5 bp5 cp5 cn5 an6 ap6 vp6 vn6 bn6 bp6 cp6 cn6 gnd interposer_section
+Xs7 an6 ap6 vp6 vn6 bn6 bp6 cp6 cn6 an7 ap7 vp7 vn7 bn7 bp7 cp7 cn7 gnd interposer_section
+Xs8 an7 ap7 vp7 vn7 bn7 bp7 cp7 cn7 an8 ap8 vp8 vn8 bn8 bp8 cp8 cn8 gnd interposer_section
 
-* 1.5 to 2.25 mm, tracks A+ A- V- V+ B+ B-
-Xs9 ap8 an8 vn8 vp8 bp8 bn8 ap9 an9 vn9 vp9 bp9 bn9 gnd interposer_section
-Xs10 ap9 an9 vn9 vp9 bp9 bn9 ap10 an10 vn10 vp10 bp10 bn10 gnd interposer_section
-Xs11 ap10 an10 vn10 vp10 bp10 bn10 ap11 an11 vn11 vp11 bp11 bn11 gnd interposer_section
-Xs12 ap11 an11 vn11 vp11 bp11 bn11 ap12 an12 vn12 vp12 bp12 bn12 gnd interposer_section
+* 1.5 to 2.25 mm, tracks A+ A- V- V+ B+ B- C- C+
+Xs9 ap8 an8 vn8 vp8 bp8 bn8 cn8 cp8 ap9 an9 vn9 vp9 bp9 bn9 cn9 cp9 gnd interposer_section
+Xs10 ap9 an9 vn9 vp9 bp9 bn9 cn9 cp9 ap10 an10 vn10 vp10 bp10 bn10 cn10 cp10 gnd interposer_section
+Xs11 ap10 an10 vn10 vp10 bp10 bn10 cn10 cp10 ap11 an11 vn11 vp11 bp11 bn11 cn11 cp11 gnd interposer_section
+Xs12 ap11 an11 vn11 vp11 bp11 bn11 cn11 cp11 ap12 an12 vn12 vp12 bp12 bn12 cn12 cp12 gnd interposer_section
 
-* 2.25 to 3 mm, tracks A- A+ V- V+ B- B+
-Xs13 an12 ap12 vn12 vp12 bn12 bp12 an13 ap13 vn13 vp13 bn13 bp13 gnd interposer_section
-Xs14 an13 ap13 vn13 vp13 bn13 bp13 an14 ap14 vn14 vp14 bn14 bp14 gnd interposer_section
-Xs15 an14 ap14 vn14 vp14 bn14 bp14 an15 ap15 vn15 vp15 bn15 bp15 gnd interposer_section
-Xs16 an15 ap15 vn15 vp15 bn15 bp15 a_n_rx a_p_rx v_n_rx v_p_rx b_n_rx b_p_rx gnd interposer_section
+* 2.25 to 3 mm, tracks A- A+ V- V+ B- B+ C- C+
+Xs13 an12 ap12 vn12 vp12 bn12 bp12 cn12 cp12 an13 ap13 vn13 vp13 bn13 bp13 cn13 cp13 gnd interposer_section
+Xs14 an13 ap13 vn13 vp13 bn13 bp13 cn13 cp13 an14 ap14 vn14 vp14 bn14 bp14 cn14 cp14 gnd interposer_section
+Xs15 an14 ap14 vn14 vp14 bn14 bp14 cn14 cp14 an15 ap15 vn15 vp15 bn15 bp15 cn15 cp15 gnd interposer_section
+Xs16 an15 ap15 vn15 vp15 bn15 bp15 cn15 cp15 a_n_rx a_p_rx v_n_rx v_p_rx b_n_rx b_p_rx c_n_rx c_p_rx gnd interposer_section
 
 * pad and ESD, receiver end
 Cpad_a_p_rx a_p_rx gnd {cpad}
@@ -174,4 +211,6 @@ Cpad_v_p_rx v_p_rx gnd {cpad}
 Cpad_v_n_rx v_n_rx gnd {cpad}
 Cpad_b_p_rx b_p_rx gnd {cpad}
 Cpad_b_n_rx b_n_rx gnd {cpad}
+Cpad_c_p_rx c_p_rx gnd {cpad}
+Cpad_c_n_rx c_n_rx gnd {cpad}
 .ends interposer

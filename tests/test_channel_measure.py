@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import channel_post  # noqa: E402
 from measure import channel  # noqa: E402
 
 TAU = 10e-12
@@ -68,6 +69,53 @@ def test_pulse_through_delayed_rc_low_pass():
 def test_group_delay_of_pure_delay():
     freq = np.arange(1, 801) * 50e6
     assert channel.group_delay(freq, np.exp(-2j * np.pi * freq * DELAY), 1e9, 8e9) == pytest.approx(DELAY)
+
+
+def test_worst_db_over_band():
+    freq = np.arange(1, 801) * 50e6
+    response = np.full(freq.size, 1e-3, dtype=complex)
+    response[freq == 5e9] = -0.01j
+    response[freq == 20e9] = 0.5
+    assert channel.worst_db(freq, response, 1e9, 12e9) == pytest.approx(-40.0, abs=1e-9)
+    assert channel.worst_db(freq, response, 6e9, 12e9) == pytest.approx(-60.0, abs=1e-9)
+
+
+def test_worst_db_outside_sweep_fails():
+    with pytest.raises(channel.DataError):
+        channel.worst_db(np.arange(1, 801) * 50e6, np.ones(800), 41e9, 50e9)
+
+
+def write_complex(path, names, freq, columns):
+    """A wrdata file of complex vectors, each as two columns under its name."""
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    rows = [[f"{f:.6e}"] + [f"{part:.9e}" for value in values for part in (value.real, value.imag)]
+            for f, values in zip(freq, zip(*columns))]
+    return write_table(path, header, rows)
+
+
+def test_clock_pair_figures(tmp_path):
+    # 50 ohm series between 50 ohm ends passes a third: 3.52 dB. Pair B reaches the far end
+    # at 1% and the near end at 10% of the differential drive, with the wires swapped.
+    freq = np.arange(1, 801) * 50e6
+    ones = np.ones(freq.size, dtype=complex)
+    write_complex(tmp_path / "channel_clock_ac.txt", channel_post.CLOCK_SIGNALS, freq,
+                  [0.5 * ones, -0.5 * ones, ones / 6, -ones / 6])
+    write_complex(tmp_path / "channel_clock_xtalk_b_ac.txt",
+                  ["v(sbp)", "v(sbn)", "v(c_p_tx)", "v(c_n_tx)", "v(c_p_rx)", "v(c_n_rx)"], freq,
+                  [0.5 * ones, -0.5 * ones, -0.025 * ones, 0.025 * ones, -0.0025 * ones, 0.0025 * ones])
+    loss, far, near = channel_post.clock_pair(tmp_path)
+    assert loss == pytest.approx(3.5218, abs=1e-4)
+    assert far == pytest.approx(-40.0, abs=1e-6)
+    assert near == pytest.approx(-20.0, abs=1e-6)
+
+
+def test_clock_pair_without_crosstalk_file_fails(tmp_path):
+    freq = np.arange(1, 801) * 50e6
+    ones = np.ones(freq.size, dtype=complex)
+    write_complex(tmp_path / "channel_clock_ac.txt", channel_post.CLOCK_SIGNALS, freq,
+                  [0.5 * ones, -0.5 * ones, ones / 6, -ones / 6])
+    with pytest.raises(channel.DataError):
+        channel_post.clock_pair(tmp_path)
 
 
 def test_read_complex_and_real_columns(tmp_path):

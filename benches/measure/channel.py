@@ -94,6 +94,15 @@ def loss_db(freq, response, at):
     return -20 * np.log10(abs(value_at(freq, response, at)))
 
 
+def worst_db(freq, response, low, high):
+    """Largest magnitude (dB) of a response between two frequencies, both included."""
+    freq = np.asarray(freq)
+    band = (freq >= low) & (freq <= high)
+    if np.count_nonzero(band) < 2:
+        raise DataError("fewer than two points in the band")
+    return float(20 * np.log10(np.max(np.abs(np.asarray(response)[band]))))
+
+
 def group_delay(freq, response, low, high):
     """Mean group delay (s) between two frequencies, from the slope of the unwrapped phase."""
     freq = np.asarray(freq)
