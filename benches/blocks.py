@@ -453,10 +453,12 @@ def rx_clock_parts(run, draw, release, schedule):
              deck.code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
              deck.code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
              deck.register("c", [f"c{bit}" for bit in range(6)], schedule, vdd),
+             deck.code("dc", [f"dc{bit}" for bit in range(5)], deck.DUTY_CODE, vdd),
              "Vmid pad_mid 0 {vdd/2}", "Rmidp pad_mid rx_vp 10k", "Rmidn pad_mid rx_vn 10k",
              "Cpadp rx_vp 0 150f", "Cpadn rx_vn 0 150f",
              "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
-             "c0 c1 c2 c3 c4 c5 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx " + deck.instance_parameters(draw, "lane_rx")]
+             "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx "
+             + deck.instance_parameters(draw, "lane_rx")]
     parts += [f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R" for index in range(4)]
     return "\n".join(parts)
 

@@ -16,7 +16,7 @@ import kitcells
 ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ["clk_rcv", "div2", "ser_mux2", "tx_drv", "crdw", "crdw_bias", "rx_afe", "slicer", "sr_latch",
-         "demux2", "clk_dly"]
+         "demux2", "clk_dly", "clk_fwd"]
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
 
 UI = 62.5e-12
@@ -43,6 +43,9 @@ IDLE_RELEASE = 1.0e-9
 # conditions.
 RESET_RELEASE_TX = 0.556e-9
 RESET_RELEASE_RX = {"tt": 0.585e-9, "ss": 0.635e-9, "ff": 0.553e-9}
+
+# The RX clock receiver's duty trim, at mid-code until training sets it
+DUTY_CODE = 16
 
 # The lane's one mismatch draw: 7.07 mV on each device of each matched pair.
 DRAW_SEED = 1

@@ -185,9 +185,11 @@ def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, v
              deck.code("cal", ["cal"], 0, vdd),
              deck.code("ta", [f"ta{bit}" for bit in range(6)], codes["trim_a_code"], vdd),
              deck.code("tb", [f"tb{bit}" for bit in range(6)], codes["trim_b_code"], vdd),
+             deck.code("dc", [f"dc{bit}" for bit in range(5)], deck.DUTY_CODE, vdd),
              deck.register("c", delay_nodes, [(0.0, 0), (DELAY_SWITCH, codes["delay_code"])], vdd),
              "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
-             "c0 c1 c2 c3 c4 c5 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx " + deck.instance_parameters(draw, "lane_rx")]
+             "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx "
+             + deck.instance_parameters(draw, "lane_rx")]
     for index in range(4):
         parts.append(f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R")
     return "\n".join(parts), aggressor_start
