@@ -40,6 +40,8 @@ module rx_duty (
 
   logic [2:0]         step;
   logic signed [7:0]  difference;
+  logic signed [16:0] addend;
+  logic [7:0]         multiplier;
   logic signed [16:0] product;
   logic signed [12:0] estimate_wide;
   logic [4:0]         estimate;
@@ -90,6 +92,8 @@ module rx_duty (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       step         <= DUTY_IDLE;
+      addend       <= '0;
+      multiplier   <= 8'd0;
       product      <= '0;
       estimate     <= CODE_NONE;
       trial        <= CODE_NONE;
@@ -123,15 +127,25 @@ module rx_duty (
                 run_high <= high_a < high_b ? high_a : high_b;
                 finished <= 1'b1;
               end else begin
-                step <= DUTY_PRODUCT;
+                addend     <= 17'(difference);
+                multiplier <= gain;
+                product    <= '0;
+                step       <= DUTY_PRODUCT;
               end
             end
           end
 
-          // Scale the centre difference to trim codes
+          // Scale the centre difference to trim codes, one bit of the gain a clock, because a
+          // whole multiply after the centre sums does not fit one word clock at the slow corner
           DUTY_PRODUCT: begin
-            product <= 17'(difference) * 17'(signed'({1'b0, gain}));
-            step    <= DUTY_ESTIMATE;
+            if (multiplier == 8'd0) begin
+              step <= DUTY_ESTIMATE;
+            end else begin
+              if (multiplier[0])
+                product <= product + addend;
+              addend     <= addend <<< 1;
+              multiplier <= multiplier >> 1;
+            end
           end
 
           // A code past either end of the trim can't be reached
