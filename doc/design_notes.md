@@ -351,6 +351,60 @@ The model bench's eye is taken over scrambled payload in a fixed window after DO
 
 The first one-for-one compare of `make prbs31` counted a word delivered in place of the next as a wrong word, so a repeated word would not have failed the run. A delivered word that matches none of its neighbours but equals one of the 64 words before the one expected now counts as repeated, and a planted drop, repeat, extra and wrong word in a copy of the testbench were each counted as such.
 
+## Forwarded clock
+
+### Tie cells in the wrong port order
+
+The kit's SPICE view lists the tie cells' ports as `VSS VDD H`, but the benches copy the schematic (CDL) view, whose order is `H VDD VSS`. The clock lane instantiates TIEHIx1 and TIELOx1 in the CDL order, and benches/kitcells.py checks every copied cell's ports against the order it expects.
+
+### Clock pads' common mode starts low
+
+From ngspice's transient operating point the clock pads' common mode starts at 140 mV at tt and settles through crdw_bias with a time constant of about 10 ns, so at 6 ns it had reached only 256 mV. The pad deck starts from the DC operating point, which lies 9 mV below the level at 6 ns.
+
+### Transmit block run slower with the clock lane
+
+With the clock lane and its routed pair in, the transmit block run took 61.1 CPU-s against 41.3 before. The clock lane there drives only its 150 fF pads and the route's clock tracks are grounded at the TX end, which brings it to 53.3 CPU-s. The slicer-input and far-end waveforms move by less than 0.4 mV at tt.
+
+### Receiver output duty of 47% from rectification
+
+The first clk_fwd stage rectified the 40 mV clock, so its output mean sat 47 mV above the next stage's trip point and outp's duty fell to 47.0% at tt. Each first-stage output now returns to vb through 5 kohm, and a weak cross-coupled pair sits on the gain stage, which gives 49.4 to 49.6%.
+
+### Duty creeping after the first cycles
+
+With 20 kohm bias resistors behind the 40 fF coupling capacitors the input settled with 0.8 ns, and the duty still moved 0.1% a cycle after five cycles. With 2.5 kohm (a 1.6 GHz corner) it settles within 0.05% by 0.65 ns.
+
+### Trim steps larger at the ends of the code range
+
+The receiver chain's DC gain was higher than its gain at 8 GHz, so a trim offset grew faster along the chain than the clock. At ss the end steps reached 1.53% against 0.9% at mid-code, and the range reached 15%. Loads of 10 kohm from each gain-stage output to vb make the response linear, with end steps of 0.86%.
+
+### Trim step flat over corners
+
+A trim reference set by a voltage over a resistor gave a step of 1.18 to 1.25 mV at every corner, and 1.06% of duty at ss with doubled wire loads, where the receiver is most sensitive to offset. The reference is now a one-fin copy of the replica's nmos, so the step is 0.87 times the tt step at ss and 1.18 times at ff, and 0.87% at ss with doubled loads.
+
+### Upper trim bits short
+
+The one-fin steering switches had about 0.35 V of gate drive, which pushed the 8- and 16-unit sources into triode, so the upper bits were 7.5% short. The switches are now 1, 1, 2, 4 and 8 fins.
+
+### Training near its limit with the duty step
+
+The first duty step measured each slicer's run edges with four odd-code probes and then ran a 20-probe successive approximation, so training from cold took 1,984 word clocks against the specification's 2,000. The probes now start within one code of where the coarse edges meet, the corrected run's ends come from the same probes, and the two slicers share their first trial. Training takes 1,796 word clocks at tt.
+
+### Duty gain multiply missed setup
+
+The duty step multiplied the centre difference by its gain register in the same word clock as the sums that form the difference. The routed RX logic missed setup at the slow corner by 744 ps on that path. The multiply now takes one bit of the gain a word clock, which costs up to eight word clocks once per training.
+
+### Noise analysis refused under KLU
+
+The lane decks select KLU, and ngspice then stops a `.noise` analysis with "Noise simulation is not (yet) supported with 'option KLU'". The noise decks select the sparse solver by name.
+
+### Clock jitter through frozen loops
+
+The jitter of each node is read from a noise analysis at the node's operating point at its crossing, with every other net of the chain held at its transient value. Without the hold, the receiver's input noise passed through its hysteresis and cross-coupled pairs frozen at their highest gain. Each node's own noise current is now read with every other net tied at AC.
+
+### Clock-to-data delay in whole UI
+
+The plan gave the clock-to-data delay D as the receiver, clk_dly, aperture less rx_afe and half a UI, 130 to 290 ps. On the model the TX clock edge that clocks a sample and the edge that sent its bit lie a whole number of UI apart, because every ck8 edge sends a bit and the sampler sits near the bit's centre. D is therefore 187.5 ps at tt and ff and 250 ps at ss, and the budget's jitter term uses the nearest whole UI.
+
 ## Logic flow
 
 ### Timing-driven placement stopped on an assertion
