@@ -55,6 +55,7 @@ module rx_duty (
   logic [1:0]         saturated;
   logic [1:0][5:0]    pair;
   logic [1:0][5:0]    edge_code;
+  logic [1:0][5:0]    probe_code;
   logic               clean;
   logic               higher;
   logic               higher_b;
@@ -69,7 +70,7 @@ module rx_duty (
   // even codes put each edge up to two codes inside the run
   assign edge_code[0]  = 6'((7'(low_a) + 7'(low_b)) >> 1) - 6'd1;
   assign edge_code[1]  = 6'((7'(high_a) + 7'(high_b)) >> 1) + 6'd1;
-  assign probe_target  = edge_code[high_edge];
+  assign probe_target  = probe_code[high_edge];
 
   // A higher code moves slicer A's run up and slicer B's down by half the change each. Go up
   // while slicer A is clean at the low edge or B at the high edge, or while the other is not.
@@ -104,6 +105,7 @@ module rx_duty (
       shared       <= 1'b0;
       result_a     <= '0;
       result_b     <= '0;
+      probe_code   <= '0;
       saturated    <= 2'b00;
       trained      <= CODE_NONE;
       run_low      <= 6'd0;
@@ -129,6 +131,7 @@ module rx_duty (
               end else begin
                 addend     <= 17'(difference);
                 multiplier <= gain;
+                probe_code <= edge_code;
                 product    <= '0;
                 step       <= DUTY_PRODUCT;
               end
@@ -222,8 +225,8 @@ module rx_duty (
           // Take each end of the corrected run from its edge's probes, or a code inside the
           // probed code where those crossings left the trim
           DUTY_RUN: begin
-            run_low  <= !saturated[0] && inside_low ? edge_code[0] : edge_code[0] + 6'd1;
-            run_high <= !saturated[1] && inside_high ? edge_code[1] : edge_code[1] - 6'd1;
+            run_low  <= !saturated[0] && inside_low ? probe_code[0] : probe_code[0] + 6'd1;
+            run_high <= !saturated[1] && inside_high ? probe_code[1] : probe_code[1] - 6'd1;
             finished <= 1'b1;
             step     <= DUTY_IDLE;
           end
