@@ -391,7 +391,7 @@ The first duty step measured each slicer's run edges with four odd-code probes a
 
 ### Duty gain multiply missed setup
 
-The duty step multiplied the centre difference by its gain register in the same word clock as the sums that form the difference. The routed RX logic missed setup at the slow corner by 744 ps on that path. The multiply now takes one bit of the gain a word clock, which costs up to eight word clocks once per training.
+The duty step multiplied the centre difference by its gain register in the same word clock as the sums that form the difference. The routed RX logic missed setup at the slow corner by 744 ps on that path. The multiply now takes one bit of the gain a word clock, which costs up to eight word clocks once per training. The next run missed by 300 ps on a path from the same sums through the probe's delay code into the delay walk's compare. The probe codes are now registered when the duty step starts, and the routed RX logic meets setup at the slow corner (flow bench, commit 9c59094's RTL, 8,286 RX cells).
 
 ### Noise analysis refused under KLU
 
