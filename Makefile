@@ -84,7 +84,8 @@ noise: venv
 	python benches/noise.py --corner $(CORNER) --folder build/noise/$(CORNER)
 
 # jitter transfer from a phase modulation of the TX bench clock to the sampling instant, on the model with
-# the forwarded clock at tt, ss and ff, with its plot (not in CI)
+# the forwarded clock at tt, ss and ff, with its plot, then on the transistor lane at tt with and without
+# the tone (not in CI)
 jitter: venv
 	python benches/jitter.py --folder build/jitter
 

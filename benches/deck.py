@@ -118,12 +118,15 @@ def grid(moment):
     return f"{round(moment * 1e13) / 10:.1f}p"
 
 
-def pwl(name, positive, negative, sequence, start, period, edge, low, high):
-    """A PWL source pair from a bit sequence: value changes at start + k * period, linear edges."""
+def pwl(name, positive, negative, sequence, start, period, edge, low, high, shift=None):
+    """A PWL source pair from a bit sequence: value changes at start + k * period, linear edges.
+    shift, a function of that moment, moves each change by the time it returns."""
     points = [(0.0, sequence[0])]
     for index in range(1, len(sequence)):
         if sequence[index] != sequence[index - 1]:
             moment = start + index * period
+            if shift is not None:
+                moment += shift(moment)
             points += [(moment, sequence[index - 1]), (moment + edge, sequence[index])]
     lines = []
     for node, invert in ((positive, False), (negative, True)):
@@ -135,15 +138,21 @@ def pwl(name, positive, negative, sequence, start, period, edge, low, high):
     return "\n".join(lines)
 
 
-def clock(name, positive, negative, delay, vdd):
+def clock(name, positive, negative, delay, vdd, tone=None):
     """A differential bench clock: a square wave of odd harmonics 1, 3 and 5 with Lanczos factors,
     15 ps from 10% to 90%. The source has no corners, because a pulse source's breakpoints
-    stalled the time step next to the kit's buffer cells."""
+    stalled the time step next to the kit's buffer cells. tone, (amplitude s, frequency Hz,
+    phase rad), moves every edge by amplitude * sin(2 pi frequency t + phase): the modulation
+    is taken into each harmonic's phase times its order, so the edges keep their shape."""
     omega = 2 * np.pi / CLOCK_PERIOD
     weights = {k: 4 / np.pi / k * np.sinc(k / 7) for k in (1, 3, 5)}
     phases = np.linspace(0, CLOCK_PERIOD, 4001)
     peak = max(sum(w * np.sin(k * omega * phases) for k, w in weights.items()))
-    terms = "+".join(f"{CLOCK_SWING / 2 * w / peak:.6f}*sin({k * omega:.6e}*(time-{delay:.4e}))"
+    moment = f"time-{delay:.4e}"
+    if tone is not None:
+        amplitude, frequency, phase = tone
+        moment += f"-{amplitude:.4e}*sin({2 * np.pi * frequency:.6e}*time+{phase:.6f})"
+    terms = "+".join(f"{CLOCK_SWING / 2 * w / peak:.6f}*sin({k * omega:.6e}*({moment}))"
                      for k, w in weights.items())
     return "\n".join([
         f"B{name}p {positive}_source 0 V={vdd / 2}+({terms})",

@@ -3,11 +3,13 @@
 
 import argparse
 import math
+import os
 import re
 import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +40,15 @@ FIGURES = ("train_word_clocks", "train_done", "delay_code", "duty_code", "clock_
            "data_latency_ps", "clock_latency_a_ps", "clock_latency_b_ps", "amplitude_ps", "final_delay", "final_duty",
            "tones")
 TONE = re.compile(r"^tone (\d+) (\S+) (\S+) (\S+) (\S+)$")
+
+# Transistor lanes: the plain lane, then each tone of the TX bench clock as (ps, MHz), two at once
+LANE_CORNER = "tt"
+LANE_TONES = ((5.0, 100.0), (1.0, 1000.0))
+LANE_SEED = 1
+LANE_JOBS = 2
+LANE_FIGURES = ("errors", "bits", "model_errors", "eye_height_mv", "eye_width_ui", "phase_error_a_ps",
+                "phase_error_b_ps", "stream_setup_ps", "stream_hold_ps", "cpu_seconds")
+LANE_CODES = ("trim_a_code", "trim_b_code", "delay_code", "duty_code", "rp_code", "slip")
 EDGE = re.compile(r"^edge ([xab]) (\S+)$")
 
 
@@ -189,6 +200,85 @@ def read_edges(path):
     return tones, {kind: np.array(times) for kind, times in edges.items()}
 
 
+def matched(base, moved, tolerance):
+    """Each edge of moved paired with the nearest edge of base, kept where the two are each
+    other's nearest and less than tolerance apart. Returns the base edges and the shifts."""
+    base, moved = np.asarray(base, dtype=float), np.asarray(moved, dtype=float)
+    if base.size < 2 or moved.size < 2:
+        raise ValueError("too few edges to pair")
+
+    def nearest(points, targets):
+        index = np.clip(np.searchsorted(points, targets), 1, points.size - 1)
+        return np.where(targets - points[index - 1] < points[index] - targets, index - 1, index)
+
+    forward = nearest(base, moved)
+    backward = nearest(moved, base[forward])
+    shift = moved - base[forward]
+    keep = (backward == np.arange(moved.size)) & (np.abs(shift) < tolerance)
+    return base[forward][keep], shift[keep]
+
+
+def phasor(moments, values, frequency):
+    """Complex amplitude P of values = Re(P exp(2j pi f t)) + c by least squares, and the
+    residual's rms."""
+    moments, values = np.asarray(moments, dtype=float), np.asarray(values, dtype=float)
+    if moments.size < 8:
+        raise ValueError("a fit needs at least 8 points")
+    angle = 2 * np.pi * frequency * moments
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(moments)])
+    solution, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+    residual = values - basis @ solution
+    return complex(solution[0], -solution[1]), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def lane_transfer(plain, toned, ui):
+    """The tone's transfer from ck8 to the sampling instant against the data, from the edges of a
+    plain lane and a toned lane (tone.npz of lane.py, times in s). Every edge of the toned run is
+    taken against the same edge of the plain run, so that the deterministic jitter of both runs
+    cancels. The data's shift at a sample is that of its bit's leading crossing, half a UI
+    earlier, as in the model's measure, taken from the sinusoid fitted to the crossings' shifts
+    because a bit without a change has no crossing of its own. Returns amplitudes and latencies
+    in ps."""
+    frequency = float(toned["tone"][1])
+    start, stop = (float(value) for value in plain["window"])
+    if np.max(np.abs(np.asarray(toned["window"]) - plain["window"])) > 1e-12:
+        raise ValueError("the toned lane's compared window differs from the plain lane's")
+    tolerance = ui / 4
+
+    def inside(moments, shifts, margin=0.0):
+        keep = (moments >= start - margin) & (moments <= stop + margin)
+        return moments[keep], shifts[keep]
+
+    sent, sent_shift = inside(*matched(plain["ck8"], toned["ck8"], tolerance))
+    crossing, crossing_shift = inside(*matched(plain["slicer"], toned["slicer"], tolerance), 2 * ui)
+    pairs = [inside(*matched(plain[f"sample_{side}"], toned[f"sample_{side}"], tolerance)) for side in ("a", "b")]
+    samples = np.concatenate([moments for moments, _ in pairs])
+    sample_shift = np.concatenate([shifts for _, shifts in pairs])
+    if samples.size < 0.9 * (stop - start) / ui:
+        raise ValueError(f"only {samples.size} sampling instants pair up between the two lanes")
+    omega = 2 * np.pi * frequency
+    applied, applied_rms = phasor(sent, sent_shift, frequency)
+    clock, _ = phasor(samples, sample_shift, frequency)
+    data, data_rms = phasor(crossing, crossing_shift, frequency)
+    offset = float(np.mean(crossing_shift - np.real(data * np.exp(1j * omega * crossing))))
+    errors = sample_shift - (np.real(data * np.exp(1j * omega * (samples - ui / 2))) + offset)
+    error, residual = phasor(samples, errors, frequency)
+
+    # A path that the tone does not reach has no latency
+    def latency(moved):
+        if abs(moved) < 1e-3 * abs(applied):
+            return float("nan")
+        return float((np.angle(applied / moved) / omega) % (1 / frequency)) * 1e12
+
+    clock_ps, data_ps = latency(clock), latency(data)
+    return {"frequency": frequency, "applied_ps": abs(applied) * 1e12, "applied_rms_ps": applied_rms * 1e12,
+            "sample_ps": abs(clock) * 1e12, "data_ps": abs(data) * 1e12, "data_rms_ps": data_rms * 1e12,
+            "error_ps": abs(error) * 1e12,
+            "error_pp_ps": float(np.ptp(errors)) * 1e12, "residual_ps": residual * 1e12,
+            "gain": abs(error) / abs(applied), "clock_latency_ps": clock_ps, "data_latency_ps": data_ps,
+            "delay_ps": clock_ps - data_ps - ui / 2 * 1e12, "samples": int(samples.size)}
+
+
 # ---- Runs
 
 def children_cpu():
@@ -249,6 +339,74 @@ def corner_run(corner, image, folder, amplitude):
             "cpu": children_cpu() - cpu_before}
 
 
+def lane_run(label, amplitude_ps, megahertz, folder):
+    """One transistor lane through lane.py with its progress echoed; its figures and edges, or
+    the reason it failed."""
+    command = [sys.executable, str(ROOT / "benches" / "lane.py"), "--corner", LANE_CORNER, "--folder",
+               str(folder / label), "--tone-ps", f"{amplitude_ps:g}", "--tone-mhz", f"{megahertz:g}",
+               "--tone-seed", str(LANE_SEED)]
+    result = {"label": label, "tone_ps": amplitude_ps, "mhz": megahertz}
+    started = time.time()
+    print(f"{BENCH}: lane {label}: started", flush=True)
+    lines = []
+    with open(folder / f"{label}.log", "w") as log:
+        # Run each lane's block decks one at a time, because two lanes run at once.
+        process = subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                                   env=dict(os.environ, BLOCKS_JOBS="1"))
+        for line in process.stdout:
+            log.write(line)
+            lines.append(line)
+            if line.startswith("lane: "):
+                print(f"{BENCH}: lane {label}: {line[6:].rstrip()}", flush=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    result["cpu"] = usage.ru_utime + usage.ru_stime
+    result["wall"] = time.time() - started
+    code = os.waitstatus_to_exitcode(status)
+    if code != 0:
+        last = [line.strip() for line in lines if line.strip()]
+        result["failure"] = f"lane.py exited with code {code}" + (f" ({last[-1]})" if last else "")
+        return result
+    try:
+        result["figures"] = prbs31.read_figures("".join(lines), LANE_FIGURES + LANE_CODES)
+        with np.load(folder / label / "tone.npz") as edges:
+            result["edges"] = {name: edges[name] for name in edges.files}
+    except (OSError, ValueError) as error:
+        result["failure"] = str(error)
+    print(f"{BENCH}: lane {label}: " + (f"failed: {result['failure']}" if "failure" in result else
+                                        f"done in {result['wall']:.0f} s wall"), flush=True)
+    return result
+
+
+def lane_part(folder, ui):
+    """The plain lane and each tone on transistors; the runs, the transfer of each tone and the
+    failures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    specifications = [("plain", 0.0, LANE_TONES[0][1])] + [(f"tone_{megahertz:g}mhz", amplitude, megahertz)
+                                                         for amplitude, megahertz in LANE_TONES]
+    print(f"{BENCH}: {len(specifications)} transistor lanes at {LANE_CORNER}, {LANE_JOBS} at once", flush=True)
+    with ThreadPoolExecutor(max_workers=LANE_JOBS) as pool:
+        runs = list(pool.map(lambda item: lane_run(*item, folder), specifications))
+    failures = [f"the lane {run['label']} failed: {run['failure']}" for run in runs if "failure" in run]
+    good = [run for run in runs if "failure" not in run]
+    for run in good:
+        if run["figures"]["errors"] != 0:
+            failures.append(f"the lane {run['label']} has {run['figures']['errors']:.0f} errors")
+        moved = [name for name in LANE_CODES if run["figures"][name] != good[0]["figures"][name]]
+        if moved:
+            failures.append(f"the lane {run['label']} trained to other codes ({', '.join(moved)}) than "
+                            f"the lane {good[0]['label']}")
+    transfers = {}
+    plain = runs[0]
+    for run in runs[1:]:
+        if "failure" in plain or "failure" in run:
+            continue
+        try:
+            transfers[run["label"]] = lane_transfer(plain["edges"], run["edges"], ui)
+        except ValueError as error:
+            failures.append(f"the transfer of {run['label']} could not be measured: {error}")
+    return runs, transfers, failures
+
+
 def plot(results, path):
     import matplotlib
     matplotlib.use("Agg")
@@ -277,11 +435,84 @@ def plot(results, path):
     plt.close(figure)
 
 
-def report(results, origin, amplitude, failures):
+def lane_section(lanes, results):
+    """The transistor lanes' part of the results."""
+    runs, transfers, _ = lanes
+    model = {result["corner"]: result["delay_ps"] for result in results}
+    lines = [f"## Transistor lane at {LANE_CORNER}", "",
+             f"The whole lane runs on transistors at {LANE_CORNER} on the same tree, once plain and once with each "
+             "tone below on the TX bench clock. A tone moves every edge of the bench clock by "
+             f"A sin(2\u03c0 f t + \u03c6), with \u03c6 drawn from seed {LANE_SEED}, and the aggressors' edges "
+             "move with it. Block runs, fit and training see the clean clock, so every run trains to the same "
+             "codes. The model's replay of the same bits (model errors) has no tone.", "",
+             "Each edge of a toned run is compared with the same edge of the plain run, so the deterministic jitter "
+             "(ISI, crosstalk, duty cycle) cancels and only the tone's effect remains. The applied modulation is "
+             "read at ck8 on the TX die, the data at the zero crossings of the slicer input, and each slicer's "
+             "sampling instant at its clock's crossing plus the aperture. A sample's error is its shift less the "
+             "shift of its bit's leading crossing half a UI earlier, as on the model, and the gain is the error's "
+             "sinusoid over the applied one. D is the clock path's latency from ck8 to the sampling instant less "
+             "the data path's latency from ck8 to the slicer input and half a UI, both from the phases of the "
+             "fitted sinusoids.", "",
+             "The data streams come from the bench and are taken by the serialiser's input latches at the ck4 "
+             "rises, which move with the tone. The margins below give how close their edges come to those rises.",
+             ""]
+    labels = [run["label"] for run in runs]
+    header = "| Figure | " + " | ".join(labels) + " |"
+    rule = "|---" * (len(runs) + 1) + "|"
+
+    def cell(run, form):
+        return "failed" if "failure" in run else form(run)
+
+    rows = [("tone on the TX bench clock", lambda r: "none" if r["tone_ps"] == 0 else
+             f"{r['tone_ps']:g} ps at {r['mhz']:g} MHz"),
+            ("errors / bits", lambda r: f"{r['figures']['errors']:.0f} / {r['figures']['bits']:.0f}"),
+            ("model errors", lambda r: f"{r['figures']['model_errors']:.0f}"),
+            ("eye height (mV)", lambda r: f"{r['figures']['eye_height_mv']:.2f}"),
+            ("eye width (UI)", lambda r: f"{r['figures']['eye_width_ui']:.3f}"),
+            ("phase error of slicer A (ps)", lambda r: f"{r['figures']['phase_error_a_ps']:.2f}"),
+            ("phase error of slicer B (ps)", lambda r: f"{r['figures']['phase_error_b_ps']:.2f}"),
+            ("data streams' edges before every ck4 rise, least (ps)",
+             lambda r: f"{r['figures']['stream_setup_ps']:.1f}"),
+            ("data streams' edges after every ck4 rise, least (ps)",
+             lambda r: f"{r['figures']['stream_hold_ps']:.1f}"),
+            ("trims A and B, delay, duty and Rp codes, slip",
+             lambda r: ", ".join(f"{r['figures'][name]:.0f}" for name in LANE_CODES)),
+            ("CPU time (s)", lambda r: f"{r['cpu']:.0f}"),
+            ("wall time (s)", lambda r: f"{r['wall']:.0f}")]
+    lines += [header, rule] + [f"| {name} | " + " | ".join(cell(run, form) for run in runs) + " |"
+                               for name, form in rows]
+    if not transfers:
+        return lines + ["", "No tone's transfer was measured.", ""]
+    delay = model.get(LANE_CORNER)
+    labels = list(transfers)
+    lines += ["", "| Transfer | " + " | ".join(labels) + " |", "|---" * (len(labels) + 1) + "|"]
+    rows = [("applied modulation at ck8 (ps)", lambda t: f"{t['applied_ps']:.3f}"),
+            ("residual of its fit (ps rms)", lambda t: f"{t['applied_rms_ps']:.3f}"),
+            ("sampling instants' shift (ps)", lambda t: f"{t['sample_ps']:.3f}"),
+            ("data's shift at the slicer input (ps)", lambda t: f"{t['data_ps']:.3f}"),
+            ("residual of its fit (ps rms)", lambda t: f"{t['data_rms_ps']:.3f}"),
+            ("sampling instant against the data (ps)", lambda t: f"{t['error_ps']:.3f}"),
+            ("the same, peak to peak over the compared bits (ps)", lambda t: f"{t['error_pp_ps']:.3f}"),
+            ("residual of its fit (ps rms)", lambda t: f"{t['residual_ps']:.3f}"),
+            ("gain, measured", lambda t: f"{t['gain']:.4f}"),
+            ("clock path, ck8 to the sampling instant (ps)", lambda t: f"{t['clock_latency_ps']:.1f}"),
+            ("data path, ck8 to the slicer input (ps)", lambda t: f"{t['data_latency_ps']:.1f}"),
+            ("D from these latencies (ps)", lambda t: f"{t['delay_ps']:.1f}"),
+            ("2 sin(\u03c0 f D) at that D",
+             lambda t: f"{noise.shared_gain(t['frequency'], t['delay_ps'] * 1e-12):.4f}")]
+    if delay is not None:
+        rows.append((f"2 sin(\u03c0 f D) at the model's D at {LANE_CORNER}, {delay:.1f} ps",
+                     lambda t: f"{noise.shared_gain(t['frequency'], delay * 1e-12):.4f}"))
+    rows.append(("sampling instants compared", lambda t: f"{t['samples']}"))
+    lines += [f"| {name} | " + " | ".join(form(transfers[label]) for label in labels) + " |" for name, form in rows]
+    return lines + [""]
+
+
+def report(results, origin, amplitude, failures, lanes=None):
     corners = [result["corner"] for result in results]
     header = "| Figure | " + " | ".join(corners) + " |"
     rule = "|---" * (len(corners) + 1) + "|"
-    lines = ["# Jitter transfer of the forwarded clock on the model", "",
+    lines = ["# Jitter transfer of the forwarded clock", "",
              "The TX bench clock (the PLL stand-in) carries a sinusoidal phase modulation, and the RX clock is "
              "the TX die's ck8 sent through the clock lane and the route, so both paths share the modulated edges. "
              "The model's clock lane passes every ck8 edge to the RX clock pad after `clock_lane_ps`, read from "
@@ -297,11 +528,14 @@ def report(results, origin, amplitude, failures):
              "edge that clocks a sample precedes the edge that sent its bit. It is a whole number of UI, because "
              "every ck8 edge sends a bit and the sampler sits near the bit's centre, so the formula of the "
              "datasheet's timing budget (clk_rcv, clk_dly at the code, aperture, less rx_afe and half a UI) gives "
-             "it only to within half a UI. Every figure below comes from the "
+             "it only to within half a UI. Every figure of this part and of the Transfer section comes from the "
              f"model. A point is off the curve when its gain differs from 2 sin(\u03c0 f D) by more than "
              f"{TOLERANCE:g}.", ""]
     if failures:
         lines += [f"**The run failed.** {'; '.join(failures)}. `make jitter` exits with an error.", ""]
+    elif lanes:
+        lines += ["The run passed: every point lies on its corner's curve, and every transistor lane ran "
+                  "without errors on the same codes.", ""]
     else:
         lines += ["The run passed: every point lies on its corner's curve.", ""]
     rows = [("delay code trained on the forwarded clock", lambda r: f"{r['figures']['delay_code']:.0f}"),
@@ -326,8 +560,10 @@ def report(results, origin, amplitude, failures):
         lines.append(f"| {frequency / 1e6:.1f} | " + " | ".join(cells) + " |")
     lines += ["", "![Jitter transfer of the forwarded clock on the model](../plots/jitter_transfer.png)", "",
               "With an independent RX clock the gain would be 1 at every frequency. Below about 1 / (6 D) the "
-              "shared clock's jitter is mostly cancelled, and near 1 / (2 D) it reaches the sampler doubled.", "",
-              "## Run", "",
+              "shared clock's jitter is mostly cancelled, and near 1 / (2 D) it reaches the sampler doubled.", ""]
+    if lanes:
+        lines += lane_section(lanes, results)
+    lines += ["## Run", "",
               "This file and `doc/plots/jitter_transfer.png` were written by `benches/jitter.py` at the end of "
               "the run below. Run `make jitter` to repeat it.", "",
               "| Item | Value |", "|---|---|",
@@ -347,6 +583,7 @@ def main():
     parser.add_argument("--folder", default=str(ROOT / "build" / BENCH))
     parser.add_argument("--results", default=str(ROOT / "doc" / "results" / "jitter.md"))
     parser.add_argument("--plot", default=str(ROOT / "doc" / "plots" / "jitter_transfer.png"))
+    parser.add_argument("--no-lane", action="store_true", help="leave out the transistor lanes")
     args = parser.parse_args()
     started = time.time()
     origin = prbs31.provenance()
@@ -362,17 +599,24 @@ def main():
     except RuntimeError as error:
         fail(str(error))
     results = [corner_run(corner, image, folder, args.amplitude_ps) for corner in corners]
-
-    # Write the results, failed or not
     failures = [f"at {result['corner']} the point at {point['frequency'] / 1e6:.1f} MHz is off the curve "
                 f"({point['gain']:.4f} against {point['expected']:.4f})"
                 for result in results for point in result["points"] if point["off"]]
+    off_curve = len(failures)
+
+    # Run the transistor lanes on the same tree
+    lanes = None
+    if not args.no_lane:
+        lanes = lane_part(folder / "lane", deck.UI)
+        failures += lanes[2]
+
+    # Write the results, failed or not
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     origin["cpu"] = sum(item.ru_utime + item.ru_stime for item in usage)
     origin["wall"] = time.time() - started
     plot(results, args.plot)
     Path(args.results).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.results).write_text(report(results, origin, args.amplitude_ps, failures))
+    Path(args.results).write_text(report(results, origin, args.amplitude_ps, failures, lanes))
     print(f"{BENCH}: wrote {args.results} and {args.plot}", flush=True)
     print(f"\n{'MHz':>9} " + " ".join(f"{corner + ' model':>10} {corner + ' curve':>10}" for corner in corners))
     for index, frequency in enumerate(TONES):
@@ -380,7 +624,12 @@ def main():
                                                     f"{r['points'][index]['expected']:10.4f}" for r in results))
     for result in results:
         print(f"delay_ps_{result['corner']} = {result['delay_ps']:.2f}")
-    print(f"points_off_curve = {len(failures)}")
+    if lanes:
+        for label, point in lanes[1].items():
+            print(f"lane_gain_{label} = {point['gain']:.4f}")
+    print(f"points_off_curve = {off_curve}")
+    if lanes:
+        print(f"lane_failures = {len(lanes[2])}")
     print(f"cpu_seconds = {origin['cpu']:.0f}")
     if failures:
         fail("; ".join(failures))

@@ -2,6 +2,7 @@
 """Lane and model bench"""
 
 import argparse
+import os
 import resource
 import sys
 import time
@@ -140,8 +141,8 @@ def skew_sweep(run, measured):
 
 # ---- Lane deck on transistors
 
-def transmitter(draw, quarter, launch, rp_code, vdd):
-    parts = [deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd),
+def transmitter(draw, quarter, launch, rp_code, vdd, tone=None):
+    parts = [deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd, tone=tone),
              deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
              deck.control("idle", "idle", 1, 0, IDLE_RELEASE, vdd),
              deck.code("rp", ["rp0", "rp1", "rp2"], rp_code, vdd)]
@@ -154,14 +155,22 @@ def transmitter(draw, quarter, launch, rp_code, vdd):
     return "\n".join(parts)
 
 
-def aggressors(victim_phase, count, vdd):
+def aggressors(victim_phase, count, vdd, tone=None):
     """Pairs A and B: PRBS9 and PRBS11 behind the nominal network, edges half a UI after the victim's."""
     parts = [f"Vbias_agg agg_bias 0 {NOMINAL_TAP}", "Vrx_agg agg_rx 0 {vdd/2}"]
     start = victim_phase + UI / 2
+    shift = None
+    if tone is not None:
+        # Move the aggressors' edges with the TX clock's tone, as lanes on the same clock would: each
+        # by the shift of the bench clock edge that launched the victim's edge half a UI before. The
+        # TX's own latency is taken as under one UI.
+        amplitude, frequency, phase = tone
+        lag = (victim_phase - CLOCK_START) % UI + UI / 2
+        shift = lambda moment: amplitude * np.sin(2 * np.pi * frequency * (moment - lag) + phase)  # noqa: E731
     for pair, order in (("a", 9), ("b", 11)):
         sequence = prbs(order, count)
         parts.append(deck.pwl(f"agg{pair}", f"agg_{pair}p", f"agg_{pair}n", sequence, start, UI, AGGRESSOR_EDGE,
-                              0.0, vdd))
+                              0.0, vdd, shift=shift))
         for side in "pn":
             drive, wire = f"agg_{pair}{side}", f"tx_{pair}{side}"
             parts += [f"Rs_{pair}{side} {drive} {drive}_x {NOMINAL_RS:.4e}",
@@ -173,11 +182,11 @@ def aggressors(victim_phase, count, vdd):
     return "\n".join(parts), start
 
 
-def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, vdd):
-    aggressor, aggressor_start = aggressors(victim_phase, count, vdd)
+def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, vdd, tone=None):
+    aggressor, aggressor_start = aggressors(victim_phase, count, vdd, tone)
     delay_nodes = [f"c{bit}" for bit in range(6)]
     parts = [deck.preamble(run, "* glarcwire lane"), deck.supplies(),
-             transmitter(draw, quarter, launch, codes["rp_code"], vdd),
+             transmitter(draw, quarter, launch, codes["rp_code"], vdd, tone),
              aggressor,
              # The clock pair ends on its RX pads: the RX clock is still the bench's.
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
@@ -215,6 +224,34 @@ def replay(run, measured, codes, quarter, launch, window):
     return wave[:, 0] * 1e-12, wave[:, 1], words.read_edges(folder / "replay.edges")
 
 
+def record_edges(run, data, ck4_rises, aperture, window, tone, vdd):
+    """Write the edges that the jitter bench compares between lanes with and without the TX clock's
+    tone (tone.npz), and print how close the data streams' edges come to the ck4 rises, at which
+    the serialiser's input latches close."""
+    moments = data["time"]
+
+    def both(signal, level):
+        return np.sort(np.concatenate([deck.crossings(moments, signal, level, rising) for rising in (True, False)]))
+
+    streams = np.sort(np.concatenate([both(data[f"v(d{index})"], vdd / 2) for index in range(4)]))
+    rises = ck4_rises[ck4_rises > IDLE_RELEASE]
+    before = np.searchsorted(streams, rises) - 1
+    inside = (before >= 0) & (before + 1 < streams.size)
+    setup = rises[inside] - streams[before[inside]]
+    hold = streams[before[inside] + 1] - rises[inside]
+    if setup.size < 16:
+        fail("too few ck4 rises between the data streams' edges")
+    np.savez(run.folder / "tone.npz", ck8=both(data["v(xtx.ck8)"] - data["v(xtx.ck8b)"], 0.0),
+             sample_a=deck.crossings(moments, data["v(xrx.ck)"], vdd / 2) + aperture,
+             sample_b=deck.crossings(moments, data["v(xrx.ckb)"], vdd / 2) + aperture,
+             slicer=both(data["v(xrx.ap)"] - data["v(xrx.an)"], 0.0), ck4=ck4_rises, streams=streams,
+             window=np.array(window), tone=np.array(tone or (0.0, 0.0, 0.0)))
+    print(f"{BENCH}: data streams' edges at least {setup.min() * 1e12:.1f} ps before and "
+          f"{hold.min() * 1e12:.1f} ps after every ck4 rise over {setup.size} rises", flush=True)
+    print(f"stream_setup_ps = {setup.min() * 1e12:.2f}")
+    print(f"stream_hold_ps = {hold.min() * 1e12:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="The lane's model and the whole lane on transistors at one corner.")
     parser.add_argument("--corner", default="tt")
@@ -225,6 +262,11 @@ def main():
                                                              "and the skew sweep")
     parser.add_argument("--draw", type=int, default=deck.DRAW_SEED,
                         help=f"mismatch draw's seed, outside signoff (default the lane's own, {deck.DRAW_SEED})")
+    parser.add_argument("--tone-ps", type=float,
+                        help="peak phase modulation of the TX bench clock in the transistor deck (ps), outside "
+                             "signoff; 0 runs the plain deck. Either records the edges for the jitter bench")
+    parser.add_argument("--tone-mhz", type=float, default=100.0, help="modulation frequency (MHz)")
+    parser.add_argument("--tone-seed", type=int, default=1, help="seed of the modulation's phase")
     args = parser.parse_args()
     started = time.time()
     twins = deck.CELLS if args.twins == "all" else [name for name in (args.twins or "").split(",") if name]
@@ -235,6 +277,20 @@ def main():
     draw = deck.mismatch_draw(args.draw)
     print(f"{BENCH}: corner {run.corner}, vdd {vdd} V, mismatch draw {args.draw} over {len(draw)} devices",
           flush=True)
+
+    # Draw the tone's phase. Block runs, fit and training keep the clean clock, so the codes are
+    # the plain lane's.
+    tone = None
+    if args.tone_ps is not None:
+        if "SIGNOFF_HEADER" in os.environ:
+            fail("the tone options are for runs outside signoff")
+        if args.tone_ps < 0 or args.tone_mhz <= 0:
+            fail("the tone needs an amplitude of 0 or more and a positive frequency")
+        phase = float(np.random.default_rng(args.tone_seed).uniform(0.0, 2 * np.pi))
+        if args.tone_ps > 0:
+            tone = (args.tone_ps * 1e-12, args.tone_mhz * 1e6, phase)
+            print(f"{BENCH}: TX bench clock in the transistor deck moved by {args.tone_ps:g} ps at "
+                  f"{args.tone_mhz:g} MHz, phase {phase:.4f} rad from seed {args.tone_seed}", flush=True)
 
     # Model: block runs, fit, training. The model bench reports a training that never
     # finishes as a figure; the lane can't run without its codes.
@@ -280,10 +336,14 @@ def main():
     quarter = words.streams(sequence, order, count)
     release = measured["rx_clock"]["reset_release_ps"] * 1e-12
     deck_text, aggressor_start = lane_deck(run, draw, quarter, launch, victim_phase, len(sequence), codes, release,
-                                           vdd)
+                                           vdd, tone)
     vectors = ["v(ck4)", "v(ck4r)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xrx.ap)", "v(xrx.an)",
                "v(xrx.ck)", "v(xrx.ckb)", "i(vtx)", "i(vrx)"]
-    data = deck.simulate(run, "lane", deck_text, stop, vectors, bench=BENCH)
+    progress = None
+    if args.tone_ps is not None:
+        vectors += ["v(xtx.ck8)", "v(xtx.ck8b)"] + [f"v(d{index})" for index in range(4)]
+        progress = 2e-9
+    data = deck.simulate(run, "lane", deck_text, stop, vectors, bench=BENCH, progress=progress)
 
     # Compare the bits after the warm-up, on word boundaries
     receiver = words.receiver_order(parameters["values"])
@@ -324,6 +384,8 @@ def main():
     misses = [words.phase_miss(deck.crossings(data["time"][inside], data[vector][inside], vdd / 2) + aperture,
                                centre, UI) for vector in ("v(xrx.ck)", "v(xrx.ckb)")]
     phase_error = max(abs(miss) for miss in misses)
+    if args.tone_ps is not None:
+        record_edges(run, data, ck4_rises, aperture, (start, stop_window), tone, vdd)
 
     # The model's eye over the same bits
     model_time, model_slicer, model_edges = replay(run, measured, codes, quarter, launch,

@@ -106,3 +106,61 @@ def test_parameters_and_edges_refuse_garbled_files(tmp_path):
     edges.write_text("tone 0 1e7 0 10 50\nedge y 1\n")
     with pytest.raises(ValueError, match="unreadable"):
         jitter.read_edges(edges)
+
+
+def lane_edges(tone, clock_latency, data_latency, seed=3):
+    """Edges of a lane as tone.npz holds them, in s: ck8 every UI, slicer crossings at the bit
+    boundaries where the data changes, and each slicer's sampling instants every other UI."""
+    ui = UI * 1e-12
+    amplitude, frequency, phase = tone
+
+    def shift(moments, latency):
+        return amplitude * np.sin(2 * np.pi * frequency * (moments - latency) + phase)
+
+    sent = 1e-9 + ui * np.arange(400)
+    changes = np.random.default_rng(seed).random(sent.size) < 0.5
+    crossing = sent[changes] + data_latency
+    sample = sent + data_latency + ui / 2
+    return {"ck8": sent + shift(sent, 0.0), "slicer": crossing + shift(crossing, data_latency),
+            "sample_a": sample[0::2] + shift(sample[0::2], clock_latency),
+            "sample_b": sample[1::2] + shift(sample[1::2], clock_latency),
+            "window": np.array([sent[20] + data_latency, sent[380] + data_latency]), "tone": np.array(tone)}
+
+
+@pytest.mark.parametrize("frequency, delay", [(100e6, 187.5e-12), (1e9, 187.5e-12), (1e9, 250e-12)])
+def test_lane_transfer_follows_the_shared_clock(frequency, delay):
+    data_latency = 89e-12
+    clock_latency = data_latency + UI * 1e-12 / 2 + delay
+    plain = lane_edges((0.0, frequency, 0.0), clock_latency, data_latency)
+    toned = lane_edges((5e-12, frequency, 0.7), clock_latency, data_latency)
+    result = jitter.lane_transfer(plain, toned, UI * 1e-12)
+    assert result["applied_ps"] == pytest.approx(5.0, abs=1e-6)
+    assert result["gain"] == pytest.approx(2 * math.sin(math.pi * frequency * delay), abs=2e-3)
+    assert result["delay_ps"] == pytest.approx(delay * 1e12, abs=0.5)
+    assert result["clock_latency_ps"] == pytest.approx(clock_latency * 1e12, abs=0.5)
+
+
+def test_lane_transfer_with_an_independent_clock():
+    plain = lane_edges((0.0, 1e8, 0.0), 300e-12, 89e-12)
+    toned = lane_edges((5e-12, 1e8, 0.7), 300e-12, 89e-12)
+    for side in ("a", "b"):
+        toned[f"sample_{side}"] = plain[f"sample_{side}"]
+    result = jitter.lane_transfer(plain, toned, UI * 1e-12)
+    assert result["gain"] == pytest.approx(1.0, abs=2e-3)
+    assert result["sample_ps"] < 1e-6
+
+
+def test_lane_transfer_refuses_other_windows():
+    plain = lane_edges((0.0, 1e8, 0.0), 300e-12, 89e-12)
+    toned = lane_edges((5e-12, 1e8, 0.7), 300e-12, 89e-12)
+    toned["window"] = toned["window"] + 62.5e-12
+    with pytest.raises(ValueError):
+        jitter.lane_transfer(plain, toned, UI * 1e-12)
+
+
+def test_matched_leaves_out_lone_edges():
+    base = np.array([0.0, 62.5, 125.0, 187.5])
+    moved = np.array([1.0, 63.0, 100.0, 126.0, 188.0])
+    moments, shifts = jitter.matched(base, moved, 15.0)
+    assert list(moments) == [0.0, 62.5, 125.0, 187.5]
+    assert list(shifts) == [1.0, 0.5, 1.0, 0.5]
