@@ -264,9 +264,9 @@ def lane_transfer(plain, toned, ui):
     errors = sample_shift - (np.real(data * np.exp(1j * omega * (samples - ui / 2))) + offset)
     error, residual = phasor(samples, errors, frequency)
 
-    # A path that the tone does not reach has no latency
+    # Give no latency to a path that carries under a tenth of the tone, because its phase is noise
     def latency(moved):
-        if abs(moved) < 1e-3 * abs(applied):
+        if abs(moved) < 0.1 * abs(applied):
             return float("nan")
         return float((np.angle(applied / moved) / omega) % (1 / frequency)) * 1e12
 
@@ -370,6 +370,7 @@ def lane_run(label, amplitude_ps, megahertz, folder):
         result["figures"] = prbs31.read_figures("".join(lines), LANE_FIGURES + LANE_CODES)
         with np.load(folder / label / "tone.npz") as edges:
             result["edges"] = {name: edges[name] for name in edges.files}
+        result["bench_rx_clock"] = re.search(r"(?m)^Brck[pn] ", (folder / label / "lane.sp").read_text()) is not None
     except (OSError, ValueError) as error:
         result["failure"] = str(error)
     print(f"{BENCH}: lane {label}: " + (f"failed: {result['failure']}" if "failure" in result else
@@ -384,8 +385,11 @@ def lane_part(folder, ui):
     specifications = [("plain", 0.0, LANE_TONES[0][1])] + [(f"tone_{megahertz:g}mhz", amplitude, megahertz)
                                                          for amplitude, megahertz in LANE_TONES]
     print(f"{BENCH}: {len(specifications)} transistor lanes at {LANE_CORNER}, {LANE_JOBS} at once", flush=True)
+    # Start the last tone beside the plain lane, because a fast tone's deck takes the longest
+    order = [0] + list(range(len(specifications) - 1, 0, -1))
     with ThreadPoolExecutor(max_workers=LANE_JOBS) as pool:
-        runs = list(pool.map(lambda item: lane_run(*item, folder), specifications))
+        futures = {index: pool.submit(lane_run, *specifications[index], folder) for index in order}
+        runs = [futures[index].result() for index in range(len(specifications))]
     failures = [f"the lane {run['label']} failed: {run['failure']}" for run in runs if "failure" in run]
     good = [run for run in runs if "failure" not in run]
     for run in good:
@@ -456,6 +460,9 @@ def lane_section(lanes, results):
              "The data streams come from the bench and are taken by the serialiser's input latches at the ck4 "
              "rises, which move with the tone. The margins below give how close their edges come to those rises.",
              ""]
+    if any(run.get("bench_rx_clock") for run in runs):
+        lines += ["**These lanes do not forward their clock.** Their RX clock is the bench's own source, which "
+                  "carries no tone, so the sampler sees the whole modulation and a gain near 1 is expected.", ""]
     labels = [run["label"] for run in runs]
     header = "| Figure | " + " | ".join(labels) + " |"
     rule = "|---" * (len(runs) + 1) + "|"
