@@ -374,7 +374,7 @@ def lane_run(label, amplitude_ps, megahertz, folder):
     except (OSError, ValueError) as error:
         result["failure"] = str(error)
     print(f"{BENCH}: lane {label}: " + (f"failed: {result['failure']}" if "failure" in result else
-                                        f"done in {result['wall']:.0f} s wall"), flush=True)
+                                        f"finished, {result['cpu']:.0f} CPU-s"), flush=True)
     return result
 
 
