@@ -365,14 +365,15 @@ def lane_run(label, amplitude_ps, megahertz, folder):
     if code != 0:
         last = [line.strip() for line in lines if line.strip()]
         result["failure"] = f"lane.py exited with code {code}" + (f" ({last[-1]})" if last else "")
-        return result
-    try:
-        result["figures"] = prbs31.read_figures("".join(lines), LANE_FIGURES + LANE_CODES)
-        with np.load(folder / label / "tone.npz") as edges:
-            result["edges"] = {name: edges[name] for name in edges.files}
-        result["bench_rx_clock"] = re.search(r"(?m)^Brck[pn] ", (folder / label / "lane.sp").read_text()) is not None
-    except (OSError, ValueError) as error:
-        result["failure"] = str(error)
+    else:
+        try:
+            result["figures"] = prbs31.read_figures("".join(lines), LANE_FIGURES + LANE_CODES)
+            with np.load(folder / label / "tone.npz") as edges:
+                result["edges"] = {name: edges[name] for name in edges.files}
+            deck_text = (folder / label / "lane.sp").read_text()
+            result["bench_rx_clock"] = re.search(r"(?m)^Brck[pn] ", deck_text) is not None
+        except (OSError, ValueError) as error:
+            result["failure"] = str(error)
     print(f"{BENCH}: lane {label}: " + (f"failed: {result['failure']}" if "failure" in result else
                                         f"finished, {result['cpu']:.0f} CPU-s"), flush=True)
     return result
