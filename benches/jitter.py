@@ -459,8 +459,9 @@ def lane_section(lanes, results):
              "the data path's latency from ck8 to the slicer input and half a UI, both from the phases of the "
              "fitted sinusoids.", "",
              "The data streams come from the bench and are taken by the serialiser's input latches at the ck4 "
-             "rises, which move with the tone. The margins below give how close their edges come to those rises.",
-             ""]
+             "rises, which move with the tone. The margins below give how close their edges come to those rises. "
+             "Note that the lane bench folds its eye on a fixed UI grid, so the data's own wander with a slow tone "
+             "narrows the eye height and width below even where the sampler follows the data.", ""]
     if any(run.get("bench_rx_clock") for run in runs):
         lines += ["**These lanes do not forward their clock.** Their RX clock is the bench's own source, which "
                   "carries no tone, so the sampler sees the whole modulation and a gain near 1 is expected.", ""]
