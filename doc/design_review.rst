@@ -262,8 +262,8 @@ Review of the framing, clock-lane and bundle plan
 After the first release the plan gained payload framing in blocks, a forwarded clock on its own
 wire, the 16-lane bundle and a shorter CI run. One reviewer who had no part in it read the
 specification, the plan and the release's datasheet, circuits and logic, and worked cases by hand.
-The plan was fixed as below, and no limit was eased. The findings on the clock lane and the bundle
-(R4-4, R4-6 and R4-8) belong to work that is not built yet and are not listed here.
+The plan was fixed as below, and no limit was eased. The finding on the bundle (R4-8) belongs to
+work that is not built yet and is not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -310,6 +310,20 @@ The plan was fixed as below, and no limit was eased. The findings on the clock l
      - Logic bench case ``cold``: after training, a burst asked for at slot 1 with every
        register but the re-centring interval at its reset value; the acknowledge came after
        261 word clocks with no ERROR and no word lost.
+   * - R4-4
+     - serious
+     - The forwarded clock reaches the receiver with 40 to 57 mV a side at ss. An input offset
+       dV moves the high time by dV / (2 pi f A), so the receiver's own untrimmed offset gives
+       2 to 2.8% of duty error at 1 sigma and 6 to 8% at 3 sigma, against the 2% row and the
+       2.5 ps duty term. A gain stage can't remove it, because the offset belongs to the pair.
+     - The forwarded-clock receiver (clk_fwd) has a 5-bit offset trim on its input pair. Training
+       counts each slicer's errors apart in the delay search and sets the trim from the
+       difference of the two slicers' run centres, then by a successive approximation at each
+       edge of the run, before the delay code is centred.
+     - The duty deck ``clk_fwd`` driven by the route's own clock at every corner, at the lane's
+       draw and with 21 mV of input-referred offset of each sign, corrected to within 2%;
+       logic bench cases ``duty_plus``, ``duty_minus`` (8% each way at tt and ss, corrected to
+       within one trim step), ``duty_range`` (ERROR with its own cause) and ``duty_override``.
    * - R4-5
      - serious
      - With the repairs CI still came to about 171 CPU-min before the clock lane, and the
@@ -320,6 +334,16 @@ The plan was fixed as below, and no limit was eased. The findings on the clock l
        Logic flow); the slicer bench and the block runs repeat less work.
      - ``make two-cores`` (the whole signoff run with its faults under two cores) and the run
        table of CI's own run, both in the datasheet's Run times.
+   * - R4-6
+     - moderate
+     - The clock and data paths differ by a delay D of one to two hundred ps, not the 60 ps
+       first assumed, so the sampler sees 2 sin(pi f D) of the TX clock's jitter: 0.65 to 0.88
+       at 500 MHz. The timing budget had no jitter term.
+     - D from the measured latencies at each corner, a jitter term in the timing budget with a
+       stated PLL stand-in, and a sweep of the modulation frequency on the model.
+     - The budget script's jitter and D lines; ``make jitter`` (the model's transfer from 10 MHz
+       to 2 GHz at tt, ss and ff against 2 sin(pi f D), and one transistor lane at tt with a
+       5 ps tone at 100 MHz), recorded in the datasheet.
    * - R4-7
      - moderate
      - One bit in error in SOP leaves the receiver waiting for a lead until its time-out, then
