@@ -1,0 +1,575 @@
+#!/usr/bin/env python3
+"""Forwarded clock duty cycle from the route"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import blocks  # noqa: E402
+import clock_pads  # noqa: E402
+import corner  # noqa: E402
+import crossed  # noqa: E402
+import deck  # noqa: E402
+import lane  # noqa: E402
+import train  # noqa: E402
+from deck import CLOCK_PERIOD, UI  # noqa: E402
+from measure import timing  # noqa: E402
+
+BENCH = "clock_duty"
+CIRCUIT = ROOT / "circuits" / "clk_fwd.sp"
+
+# Offset that the trim must cover: three sigma of the input pair, whose devices have 7.07 mV each
+OFFSET = 21e-3
+
+# The bench clock starts on a zero crossing, so the TX receiver's coupling starts at the clock's mean
+CLOCK_DELAY = CLOCK_PERIOD
+
+# Trim code and clk_dly load as in lane_rx. clk_dly sits at mid-code with 4 fF on each output
+# for the slicers' clocks and div2.
+CENTRE = 16
+TOP = 31
+DELAY_CODE = 32
+DELAY_LOAD = 4e-15
+
+# Time step. 2 ps moved the duty by under 0.03 % against 1 ps at tt and costs two thirds as much.
+STEP = 2e-12
+
+# Segments of one run: the first code settles for START, every later one for SETTLE plus
+# SETTLE_CODE a code moved, up to SETTLE_MOST, and the duty is the mean over CYCLES cycles.
+# The coupling into ap settles with about 110 ps (150 ps with both passives high).
+START = 1.25e-9
+SETTLE = 0.25e-9
+SETTLE_CODE = 0.03e-9
+SETTLE_MOST = 0.75e-9
+CYCLES = 2
+SEGMENTS = 8
+STOP = START + SEGMENTS * (SETTLE_MOST + (CYCLES + 2) * CLOCK_PERIOD)
+
+# Prerun of the TX alone for the clock driver's phase, its wires on the pads' capacitance
+PRERUN_STOP = 1.2e-9
+PRERUN_SETTLE = 0.6e-9
+PAD = 150e-15
+
+SEGMENT = re.compile(r"^segment (\d+) code (\d+) duty ([-+.\deE]+) from ([-+.\deE]+)\s*$", re.M)
+SWING = re.compile(r"^pad swing ([-+.\deE]+)\s*$", re.M)
+
+
+def fail(message):
+    deck.fail(message, BENCH)
+
+
+def say(message):
+    print(f"{BENCH}: {message}", flush=True)
+
+
+def run_setting(args):
+    """Corner set-up from signoff, from a locked corner, or from a crossed corner outside signoff."""
+    if args.crossing:
+        name, conditions = crossed.CROSSINGS[args.crossing]
+        label = args.crossing
+    else:
+        name, conditions = args.corner, {}
+        label = args.corner
+    if args.wirescale:
+        label += f"_wire{args.wirescale:g}"
+    run = deck.setting(name, args.folder or ROOT / "build" / "dev" / BENCH / label, wirescale=args.wirescale)
+    if conditions and "SIGNOFF_HEADER" not in os.environ:
+        overrides = {key: value for key, value in conditions.items() if key not in ("vdd", "temp")}
+        if args.wirescale:
+            overrides["wirescale"] = args.wirescale
+        Path(run.header).write_text(corner.header(name, vdd=conditions["vdd"], temp=conditions["temp"], **overrides))
+        run.vdd = conditions["vdd"]
+    return run, label
+
+
+def device_lines(names):
+    """clk_fwd's own device lines without their mismatch, so that copies keep its sizes."""
+    text = CIRCUIT.read_text()
+    lines = {}
+    for name in names:
+        found = re.search(rf"(?m)^{name}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+([^;\n]*)", text)
+        if not found:
+            fail(f"no device {name} in circuits/{CIRCUIT.name}")
+        sizes = re.sub(r"\s*delvtrand=\S+", "", found[6]).strip()
+        lines[name] = (found[5], sizes)
+    return lines
+
+
+def ngspice(run, name, text, label=None):
+    """Run a deck whose control section echoes its results, passing on its progress lines."""
+    (run.folder / f"{name}.sp").write_text(text)
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, text=True, errors="replace")
+    lines = []
+    for line in process.stdout:
+        lines.append(line)
+        if label and line.startswith("segment "):
+            say(f"{label}: {line.strip()}")
+    code = process.wait()
+    log = "".join(lines)
+    (run.folder / f"{name}.log").write_text(log)
+    try:
+        corner.check_log(log, analysis=None)
+    except RuntimeError as error:
+        fail(f"{name}: {error}; see {run.folder / (name + '.log')}")
+    if code != 0:
+        fail(f"{name}: ngspice exit code {code}")
+    if f"{name} complete" not in log:
+        fail(f"{name}: the control section did not finish; see {run.folder / (name + '.log')}")
+    return log
+
+
+# ---- DC calibration: input-referred trip points and the trim's offset at every code
+
+def trip_deck(run, inverters):
+    """Copies of clk_fwd's input inverter on its bias replica. Each trip point is the input,
+    against vb, at which the copy's output reaches vb, where the next stage trips."""
+    devices = device_lines(["Nrep_n", "Nrep_p", "Nn1p", "Np1p"])
+    parts = [f"* input inverter trip points\n.include {run.header}", "Vdd vdd 0 {vdd}",
+             f"Nrep_n vb vb 0 0 {devices['Nrep_n'][0]} {devices['Nrep_n'][1]}",
+             f"Nrep_p vb vb vdd vdd {devices['Nrep_p'][0]} {devices['Nrep_p'][1]}",
+             "Vdx dx 0 0", "Bin in 0 V=v(vb)+v(dx)"]
+    for index, (shift_n, shift_p) in enumerate(inverters):
+        parts += [f"Nn{index} out{index} in 0 0 {devices['Nn1p'][0]} {devices['Nn1p'][1]} delvtrand={shift_n:.6g}",
+                  f"Np{index} out{index} in vdd vdd {devices['Np1p'][0]} {devices['Np1p'][1]} delvtrand={shift_p:.6g}",
+                  f"Bd{index} d{index} 0 V=v(out{index})-v(vb)"]
+    control = [".control", "dc Vdx -80m 80m 0.1m", "let vbias = v(vb)[0]", "echo \"vb $&vbias\""]
+    for index in range(len(inverters)):
+        control += [f"let trip{index} = 1", f"meas dc trip{index} when v(d{index})=0",
+                    f"echo \"trip {index} $&trip{index}\""]
+    control += ["echo \"trips complete\"", ".endc", ".end"]
+    return "\n".join(parts + control) + "\n"
+
+
+def trips(run, inverters):
+    log = ngspice(run, "trips", trip_deck(run, inverters))
+    found = dict((int(index), float(value)) for index, value in re.findall(r"^trip (\d+) (\S+)\s*$", log, re.M))
+    vbias = re.search(r"^vb (\S+)\s*$", log, re.M)
+    if len(found) != len(inverters) or not vbias or any(abs(value) > 0.079 for value in found.values()):
+        fail(f"trips: a trip point was not found inside the sweep; see {run.folder / 'trips.log'}")
+    return [found[index] for index in range(len(inverters))], float(vbias[1])
+
+
+def trim_deck(run):
+    """clk_fwd with floating inputs, its code swept at DC: tp - tn equals ap - an there."""
+    bits = [f"Bc{bit} c{bit}_source 0 V={{vdd}}*(floor((v(code)+0.5)/{2 ** bit}) - 2*floor((v(code)+0.5)/{2 ** (bit + 1)}))\n"
+            f"Rc{bit} c{bit}_source c{bit} 1k" for bit in range(5)]
+    parts = [f"* trim offset at DC\n.include {run.header}\n.include {run.netlist}", "Vdd vdd 0 {vdd}",
+             "Vcm cm 0 0.39", "Rp cm inp 1g", "Rn cm inn 1g", "Vcode code 0 0"] + bits + [
+             "X0 inp inn c0 c1 c2 c3 c4 outp outn vdd 0 clk_fwd",
+             ".nodeset v(outp)=0 v(outn)={vdd}",
+             ".control", f"dc Vcode 0 {TOP} 1", "let trim = v(x0.tp) - v(x0.tn)", "let k = 0",
+             f"while k <= {TOP}", "  let value = trim[k]", "  echo \"code $&k trim $&value\"", "  let k = k + 1", "end",
+             "echo \"trim complete\"", ".endc", ".end"]
+    return "\n".join(parts) + "\n"
+
+
+def trim_curve(run):
+    log = ngspice(run, "trim", trim_deck(run))
+    found = dict((int(code), float(value)) for code, value in re.findall(r"^code (\d+) trim (\S+)\s*$", log, re.M))
+    if sorted(found) != list(range(TOP + 1)):
+        fail(f"trim: {len(found)} of {TOP + 1} codes read; see {run.folder / 'trim.log'}")
+    return np.array([found[code] for code in range(TOP + 1)])
+
+
+def offsets(run, draw):
+    """The receiver's mismatch for the lane's draw and for +-21 mV, each with its input-referred
+    offset (the p side's trip point less the n side's). The injected offset moves both devices
+    of the p side's inverter, calibrated here by a DC sweep and checked by a second one."""
+    lane_draw = {name: value for (owner, name), value in draw.items() if owner == "lane_rx" and name.startswith("mm_rcv_")}
+    device = {name.removeprefix("mm_rcv_"): value for name, value in lane_draw.items()}
+    trial = OFFSET
+    found, vbias = trips(run, [(0.0, 0.0), (device["inp_n"], device["inp_p"]), (device["inn_n"], device["inn_p"]),
+                               (-trial, trial)])
+    nominal, p_side, n_side, shifted = found
+    scale = (shifted - nominal) / trial
+    if not 0.5 < scale < 2:
+        fail(f"trips: {trial * 1e3:.1f} mV on both p-side devices moved the trip point by {(shifted - nominal) * 1e3:.2f} mV")
+    shift = OFFSET / scale
+    checked, _ = trips(run, [(0.0, 0.0), (-shift, shift), (shift, -shift)])
+    cases = {
+        "draw": ({"inp_n": device["inp_n"], "inp_p": device["inp_p"], "inn_n": device["inn_n"], "inn_p": device["inn_p"]},
+                 p_side - n_side),
+        "pos": ({"inp_n": -shift, "inp_p": shift, "inn_n": 0.0, "inn_p": 0.0}, checked[1] - checked[0]),
+        "neg": ({"inp_n": shift, "inp_p": -shift, "inn_n": 0.0, "inn_p": 0.0}, checked[2] - checked[0]),
+    }
+    return cases, vbias, shift
+
+
+# ---- The route-driven runs
+
+def transmitter(draw, vdd):
+    """lane_tx's clock path and clock lane, with the data's last stage as ck8's other load."""
+    return "\n".join([
+        deck.clock("tck", "tckp", "tckn", CLOCK_DELAY, vdd),
+        deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
+        deck.code("rp", ["rp0", "rp1", "rp2"], blocks.RP_CODE, vdd),
+        deck.code("ser", ["s0", "s1"], 1, vdd),
+        "Xrcv tckp tckn ck8 ck8b vdd_tx 0 clk_rcv " + deck.block_parameters(draw, "lane_tx", "rcv"),
+        "Xdiv ck8 ck8b rstb_tx ck4 ck4b vdd_tx 0 div2",
+        "Xmux2 s0 s1 ck8 ck8b ser vdd_tx 0 ser_mux2",
+        f"Cdrv ser 0 {clock_pads.DRIVER_INPUT:.3e}",
+        "Vclk vdd_clk 0 {vdd}",
+        "Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_clk 0 tx_clock_lane"])
+
+
+def driver_phase(run, draw, vdd, vbias):
+    """Phase (s, modulo a UI) of the clock lane's driver crossings, from a short run of the TX alone."""
+    text = "\n".join([deck.preamble(run, "* clock lane driver phase"), deck.supplies(), transmitter(draw, vdd),
+                      f"Cpadp tx_cp 0 {PAD:.3e}", f"Cpadn tx_cn 0 {PAD:.3e}",
+                      f".ic v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}"])
+    data = deck.simulate(run, "prerun", text, PRERUN_STOP, ["v(xclock.dp)", "v(xclock.dn)"], step=STEP, bench=BENCH,
+                         from_dc=True, quiet=True)
+    drive = data["v(xclock.dp)"] - data["v(xclock.dn)"]
+    edges = np.sort(np.concatenate([timing.crossings(data["time"], drive, 0.0, rising) for rising in (True, False)]))
+    edges = edges[edges > PRERUN_SETTLE]
+    if edges.size < 8:
+        fail(f"prerun: only {edges.size} driver crossings after {PRERUN_SETTLE * 1e9:.1f} ns")
+    return timing.phase(edges, UI)
+
+
+def control(name, vdd, first, probe):
+    """The run's control section. It pauses at the end of each segment, measures the duty at
+    clk_fwd's outp over whole cycles and picks the next code: first the probe code, then the
+    code that the two give for 50 %, then neighbours until two adjacent codes lie either side
+    of 50 % or a rail is reached."""
+    half = vdd / 2
+    lines = f"""
+.control
+* Vectors made before the analysis live in the constant plot and keep their values across pauses.
+let half = {half:.6f}
+let failed = 0
+let segment = 0
+let finished = 0
+let code = {CENTRE}
+let next = {CENTRE}
+let codes = vector({SEGMENTS})
+let duties = vector({SEGMENTS})
+let starts = vector({SEGMENTS})
+let tmeasure = {first:.6e}
+let tend = tmeasure + {(CYCLES + 1.1) * CLOCK_PERIOD:.6e}
+let tnow = 0
+let tfirst = -1
+let tr = -1
+let tf = -1
+let tn = -1
+let high = 0
+let n = 0
+let k = 0
+let b = 0
+let level = 0
+let duty = 0
+let slope = 0
+let guess = 0
+let best = 0
+let bestduty = 0
+let weight = 1
+let bestcode = 0
+let seen = 0
+let pmax = 0
+let pmin = 0
+let swing = 0
+let settle = 0
+
+while finished eq 0
+  if segment eq 0
+    stop when time > $&tend
+    tran {STEP:.3e} {STOP:.6e} 0 {STEP:.3e}
+  else
+    * set the new code on the register's bits
+    let k = 0
+    let weight = 1
+    while k < 5
+      let level = {vdd:.4f}*(floor(code/weight) - 2*floor(code/(2*weight)))
+      alter vdc{{$&k}} dc = $&level
+      let weight = 2*weight
+      let k = k + 1
+    end
+    stop when time > $&tend
+    resume
+  end
+  delete all
+
+  * duty over whole cycles from the end of the settling
+  let tr = -1
+  meas tran tr when v(ckr)=$&half rise=1 td=$&tmeasure > /dev/null
+  if tr lt 0
+    let failed = failed + 1
+  end
+  let tfirst = tr
+  let high = 0
+  let n = 0
+  while n < {CYCLES}
+    let tf = -1
+    let tn = -1
+    meas tran tf when v(ckr)=$&half fall=1 td=$&tr > /dev/null
+    meas tran tn when v(ckr)=$&half rise=1 td=$&tf > /dev/null
+    if tf le tr | tn le tf
+      let failed = failed + 1
+    end
+    let high = high + tf - tr
+    let tr = tn
+    let n = n + 1
+  end
+  let duty = high/(tr - tfirst)*100
+
+  * pad swing in the first segment
+  if segment eq 0
+    let paddiff = v(rx_cp) - v(rx_cn)
+    let pmax = 0
+    let pmin = 0
+    meas tran pmax max paddiff from=$&tfirst to=$&tr > /dev/null
+    meas tran pmin min paddiff from=$&tfirst to=$&tr > /dev/null
+    if pmax le 0 | pmin ge 0
+      let failed = failed + 1
+    end
+    let swing = (pmax - pmin)*1000
+    echo "pad swing $&swing"
+  end
+
+  let codes[segment] = code
+  let duties[segment] = duty
+  let starts[segment] = tfirst
+  echo "segment $&segment code $&code duty $&duty from $&tfirst"
+  if failed > 0
+    let finished = 1
+  end
+
+  * next code
+  if segment eq 0
+    if duty lt 50
+      let next = {CENTRE} + {probe}
+    else
+      let next = {CENTRE} - {probe}
+    end
+  end
+  if segment ge 1
+    let best = 1000
+    let k = 0
+    while k <= segment
+      if abs(duties[k] - 50) lt best
+        let best = abs(duties[k] - 50)
+        let bestcode = codes[k]
+        let bestduty = duties[k]
+      end
+      let k = k + 1
+    end
+    let next = -1
+    if segment eq 1
+      let slope = (duties[1] - duties[0])/(codes[1] - codes[0])
+      if slope gt 0
+        let guess = floor(codes[0] + (50 - duties[0])/slope + 0.5)
+        let next = min(max(guess, 0), {TOP})
+      end
+    end
+    let seen = 0
+    let k = 0
+    while k <= segment
+      if codes[k] eq next
+        let seen = 1
+      end
+      let k = k + 1
+    end
+    if next lt 0 | seen eq 1
+      if bestduty gt 50
+        let next = bestcode - 1
+      else
+        let next = bestcode + 1
+      end
+      * at a rail, run the code inside it for the end step
+      if next lt 0
+        let next = 1
+      end
+      if next gt {TOP}
+        let next = {TOP - 1}
+      end
+      let seen = 0
+      let k = 0
+      while k <= segment
+        if codes[k] eq next
+          let seen = 1
+        end
+        let k = k + 1
+      end
+      if seen eq 1
+        let finished = 1
+      end
+    end
+  end
+  if segment ge {SEGMENTS - 1}
+    let finished = 1
+    echo "search stopped after {SEGMENTS} segments"
+  end
+
+  * settle in proportion to the step
+  if finished eq 0
+    let settle = min({SETTLE:.4e} + {SETTLE_CODE:.4e}*abs(next - code), {SETTLE_MOST:.4e})
+    let tnow = time[length(time) - 1]
+    let tmeasure = tnow + settle
+    let tend = tmeasure + {(CYCLES + 1.1) * CLOCK_PERIOD:.6e}
+    let code = next
+  end
+  let segment = segment + 1
+end
+if failed > 0
+  echo "error: $&failed crossings or measures failed"
+else
+  echo "{name} complete"
+end
+.endc
+.end
+"""
+    return lines
+
+
+def neighbours(phase, vdd):
+    """Pairs A, V and B behind their nominal networks. Without a phase they rest on the first bit
+    of their patterns: their PRBS edges moved single cycles' duty by up to 0.3 % at tt, which
+    hides the trim's step, and their breakpoints made the run half as slow again."""
+    count = 1 if phase is None else int(STOP / UI) + 4
+    aggressors, _ = lane.aggressors(phase or 0.0, count, vdd)
+    return aggressors + "\n" + clock_pads.victim(phase or 0.0, count, vdd)
+
+
+def case_deck(run, draw, mismatch, phase, vbias, probe, name):
+    parts = [deck.preamble(run, "* forwarded clock duty from the route"), deck.supplies(), transmitter(draw, run.vdd),
+             neighbours(phase, run.vdd),
+             "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
+             "interposer",
+             deck.code("dc", [f"dc{bit}" for bit in range(5)], CENTRE, run.vdd),
+             deck.code("cd", [f"c{bit}" for bit in range(6)], DELAY_CODE, run.vdd),
+             "Xfwd rx_cp rx_cn dc0 dc1 dc2 dc3 dc4 ckr ckrb vdd_rx 0 clk_fwd "
+             + " ".join(f"mm_{key}={value:.6g}" for key, value in mismatch.items()),
+             "Xdly ckr ckrb ck ckb c0 c1 c2 c3 c4 c5 vdd_rx 0 clk_dly",
+             f"Cck ck 0 {DELAY_LOAD:.3e}", f"Cckb ckb 0 {DELAY_LOAD:.3e}",
+             # Hold the receivers' cross-coupled pairs off their balance while the operating
+             # point is found, and start the TX receiver's coupling at its bias: the hysteresis
+             # pulls it 46 mV apart at DC, which took 2 ns to decay.
+             f".ic v(ckr)=0 v(ckrb)={run.vdd} v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}",
+             f".nodeset v(ckr)=0 v(ckrb)={run.vdd}"]
+    return "\n".join(parts) + control(name, run.vdd, START, probe)
+
+
+def case_run(run, draw, mismatch, phase, vbias, probe, name):
+    log = ngspice(run, name, case_deck(run, draw, mismatch, phase, vbias, probe, name), label=name)
+    segments = [(int(code), float(duty)) for _, code, duty, _ in SEGMENT.findall(log)]
+    swing = SWING.search(log)
+    if len(segments) < 2 or not swing:
+        fail(f"{name}: {len(segments)} segments measured; see {run.folder / (name + '.log')}")
+    return segments, float(swing[1])
+
+
+def nearest(segments):
+    return min(segments, key=lambda item: abs(item[1] - 50))
+
+
+def bracketed(segments):
+    """Whether two adjacent codes run lie either side of 50 %, or the best code sits at a rail."""
+    code, duty = nearest(segments)
+    duties = dict(segments)
+    other = code - 1 if duty > 50 else code + 1
+    return other in duties or other < 0 or other > TOP
+
+
+def monotonic(segments):
+    ordered = sorted(dict(segments).items())
+    return all(later > earlier for (_, earlier), (_, later) in zip(ordered, ordered[1:]))
+
+
+def steps(segments):
+    ordered = sorted(dict(segments).items())
+    return [later - earlier for (code, earlier), (following, later) in zip(ordered, ordered[1:]) if following == code + 1]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Duty cycle of the forwarded clock at clk_fwd's output, driven "
+                                                 "from the TX through the route, with its trim, at one corner.")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--crossing", choices=sorted(crossed.CROSSINGS), help="a crossed corner, outside signoff")
+    parser.add_argument("--wirescale", type=float)
+    parser.add_argument("--aggressors", action="store_true", help="run PRBS on the neighbouring pairs")
+    parser.add_argument("--folder")
+    args = parser.parse_args()
+    started = time.time()
+    run, label = run_setting(args)
+    vdd = run.vdd
+    deck.kit_cells(run)
+    draw = deck.mismatch_draw()
+    say(f"{label}: corner {run.corner}, vdd {vdd} V, mismatch draw {deck.DRAW_SEED}")
+
+    # Calibrate the offsets and read the trim at DC
+    cases, vbias, shift = offsets(run, draw)
+    for name, (_, value) in cases.items():
+        say(f"{name}: input-referred offset {value * 1e3:+.3f} mV")
+    say(f"+-{OFFSET * 1e3:.0f} mV takes {shift * 1e3:.3f} mV on both p-side input devices, vb {vbias * 1e3:.1f} mV")
+    trim = trim_curve(run) * 1e3
+    dc_steps = np.diff(trim)
+    say(f"trim at DC: {trim[0]:+.2f} mV at code 0, {trim[CENTRE]:+.2f} at {CENTRE}, {trim[TOP]:+.2f} at {TOP}, "
+        f"steps {dc_steps.min():.3f} to {dc_steps.max():.3f} mV")
+
+    # Place the neighbours' edges half a UI after the clock lane's
+    phase = None
+    if args.aggressors:
+        phase = driver_phase(run, draw, vdd, vbias)
+        say(f"clock driver crossings at {phase * 1e12:.2f} ps modulo a UI")
+
+    # Run the three receivers, each from code 16. The offset receivers probe the rail on their
+    # side and the lane's draw four codes.
+    probes = {"draw": 4, "pos": TOP - CENTRE, "neg": CENTRE}
+    jobs = int(os.environ.get("BLOCKS_JOBS", 2))
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {name: pool.submit(case_run, run, draw, mismatch, phase, vbias, probes[name], name)
+                   for name, (mismatch, _) in cases.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    # Figures
+    for name, (segments, _) in results.items():
+        if not bracketed(segments):
+            fail(f"{name}: the search ended before two adjacent codes lay either side of 50 %")
+    every_step = [step for segments, _ in results.values() for step in steps(segments)]
+    if not every_step:
+        fail("no two adjacent codes were run")
+    by_code = {name: dict(segments) for name, (segments, _) in results.items()}
+    up = [codes[TOP] - codes[CENTRE] for codes in by_code.values() if TOP in codes]
+    down = [codes[CENTRE] - codes[0] for codes in by_code.values() if 0 in codes]
+    if not up or not down:
+        fail("neither rail was run")
+    flat = all(monotonic(segments) for segments, _ in results.values()) and bool(np.all(dc_steps > 0))
+    say(f"{label}: done in {time.time() - started:.0f} s wall")
+
+    for name, (segments, swing) in results.items():
+        text = ", ".join(f"{code} {duty:.3f}%" for code, duty in segments)
+        say(f"{name}: codes run {text}")
+    draw_segments, swing = results["draw"]
+    print(f"pad_swing_mvpp = {swing:.2f}")
+    for name, suffix in (("draw", ""), ("pos", "_pos"), ("neg", "_neg")):
+        segments, _ = results[name]
+        code, duty = nearest(segments)
+        print(f"offset{suffix or '_draw'}_mv = {cases[name][1] * 1e3:.3f}")
+        print(f"duty{suffix}_pct = {dict(segments)[CENTRE]:.3f}")
+        print(f"code_trimmed{suffix} = {code}")
+        print(f"duty_trimmed{suffix}_pct = {duty:.3f}")
+    print(f"duty_error_pct = {abs(dict(draw_segments)[CENTRE] - 50):.3f}")
+    print(f"trim_step_pct = {max(every_step):.3f}")
+    print(f"trim_step_min_pct = {min(every_step):.3f}")
+    print(f"trim_range_up_pct = {min(up):.3f}")
+    print(f"trim_range_down_pct = {min(down):.3f}")
+    print(f"trim_step_mv = {dc_steps.max():.3f}")
+    print(f"trim_range_mv = {min(trim[TOP] - trim[CENTRE], trim[CENTRE] - trim[0]):.3f}")
+    print(f"monotonic = {int(flat)}")
+    print(f"cpu_seconds = {train.cpu_seconds():.0f}")
+
+
+if __name__ == "__main__":
+    main()
