@@ -61,6 +61,9 @@ PRERUN_STOP = 1.2e-9
 PRERUN_SETTLE = 0.6e-9
 PAD = 150e-15
 
+# Dwell of each code in the DC trim run
+TRIM_DWELL = 80e-12
+
 SEGMENT = re.compile(r"^segment (\d+) code (\d+) duty ([-+.\deE]+) from ([-+.\deE]+)\s*$", re.M)
 SWING = re.compile(r"^pad swing ([-+.\deE]+)\s*$", re.M)
 
@@ -162,15 +165,25 @@ def trips(run, inverters):
 
 
 def trim_deck(run):
-    """clk_fwd with floating inputs, its code swept at DC: tp - tn equals ap - an there."""
+    """clk_fwd without a clock, its code stepped every TRIM_DWELL: tp - tn, which equals ap - an
+    at DC, is read at the end of each step. A DC sweep of the code lost its operating point at
+    code 14 at ss with fast passives. The inputs float on 1 Gohm, because the trim nodes then
+    follow each step within a few picoseconds."""
+    points = ["0 0"] + [f"{code * TRIM_DWELL * 1e12:.1f}p {code - 1} {code * TRIM_DWELL * 1e12 + 2:.1f}p {code}"
+                        for code in range(1, TOP + 1)]
     bits = [f"Bc{bit} c{bit}_source 0 V={{vdd}}*(floor((v(code)+0.5)/{2 ** bit}) - 2*floor((v(code)+0.5)/{2 ** (bit + 1)}))\n"
             f"Rc{bit} c{bit}_source c{bit} 1k" for bit in range(5)]
+    stop = (TOP + 1) * TRIM_DWELL
     parts = [f"* trim offset at DC\n.include {run.header}\n.include {run.netlist}", "Vdd vdd 0 {vdd}",
-             "Vcm cm 0 0.39", "Rp cm inp 1g", "Rn cm inn 1g", "Vcode code 0 0"] + bits + [
+             "Vcm cm 0 0.39", "Rp cm inp 1g", "Rn cm inn 1g",
+             "Vcode code 0 PWL(" + " ".join(points) + ")"] + bits + [
              "X0 inp inn c0 c1 c2 c3 c4 outp outn vdd 0 clk_fwd",
-             ".nodeset v(outp)=0 v(outn)={vdd}",
-             ".control", f"dc Vcode 0 {TOP} 1", "let trim = v(x0.tp) - v(x0.tn)", "let k = 0",
-             f"while k <= {TOP}", "  let value = trim[k]", "  echo \"code $&k trim $&value\"", "  let k = k + 1", "end",
+             ".ic v(outp)=0 v(outn)={vdd}", ".nodeset v(outp)=0 v(outn)={vdd}",
+             ".control", f"tran 1p {stop:.4e} 0 1p", "let trim = v(x0.tp) - v(x0.tn)", "let k = 0",
+             "let value = 0", "let from = 0", "let to = 0",
+             f"while k <= {TOP}", f"  let to = (k + 1)*{TRIM_DWELL:.4e}", "  let from = to - 15e-12", "  let value = 1",
+             "  meas tran value avg trim from=$&from to=$&to > /dev/null",
+             "  echo \"code $&k trim $&value\"", "  let k = k + 1", "end",
              "echo \"trim complete\"", ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
@@ -178,7 +191,7 @@ def trim_deck(run):
 def trim_curve(run):
     log = ngspice(run, "trim", trim_deck(run))
     found = dict((int(code), float(value)) for code, value in re.findall(r"^code (\d+) trim (\S+)\s*$", log, re.M))
-    if sorted(found) != list(range(TOP + 1)):
+    if sorted(found) != list(range(TOP + 1)) or any(abs(value) >= 1 for value in found.values()):
         fail(f"trim: {len(found)} of {TOP + 1} codes read; see {run.folder / 'trim.log'}")
     return np.array([found[code] for code in range(TOP + 1)])
 
