@@ -48,7 +48,7 @@ STEP = 2e-12
 # Segments of one run: the first code settles for START, every later one for SETTLE plus
 # SETTLE_CODE a code moved, up to SETTLE_MOST, and the duty is the mean over CYCLES cycles.
 # The coupling into ap settles with about 110 ps (150 ps with both passives high).
-START = 1.25e-9
+START = 1.0e-9
 SETTLE = 0.25e-9
 SETTLE_CODE = 0.03e-9
 SETTLE_MOST = 0.75e-9
@@ -235,6 +235,21 @@ def transmitter(draw, vdd):
         f"Cdrv ser 0 {clock_pads.DRIVER_INPUT:.3e}",
         "Vclk vdd_clk 0 {vdd}",
         "Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_clk 0 tx_clock_lane"])
+
+
+def wire_level(run, draw, vbias):
+    """The clock wires' common level at the TX's DC operating point, from the TX alone. The route
+    and clk_fwd's coupling carry no DC, so the whole pair sits there at DC."""
+    text = "\n".join([deck.preamble(run, "* clock wires at DC"), deck.supplies(), transmitter(draw, run.vdd),
+                      f"Cpadp tx_cp 0 {PAD:.3e}", f"Cpadn tx_cn 0 {PAD:.3e}",
+                      f".ic v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}",
+                      ".control", "tran 1p 2p", "let level = (v(tx_cp)[0] + v(tx_cn)[0])/2", "echo \"wires $&level\"",
+                      "echo \"wires complete\"", ".endc", ".end"])
+    log = ngspice(run, "wires", text + "\n")
+    found = re.search(r"^wires (\S+)\s*$", log, re.M)
+    if not found or not 0 < float(found[1]) < run.vdd:
+        fail(f"wires: no common level; see {run.folder / 'wires.log'}")
+    return float(found[1])
 
 
 def driver_phase(run, draw, vdd, vbias):
@@ -455,7 +470,7 @@ def neighbours(phase, vdd):
     return aggressors + "\n" + clock_pads.victim(phase or 0.0, count, vdd)
 
 
-def case_deck(run, draw, mismatch, phase, vbias, probe, name):
+def case_deck(run, draw, mismatch, phase, vbias, wires, probe, name):
     parts = [deck.preamble(run, "* forwarded clock duty from the route"), deck.supplies(), transmitter(draw, run.vdd),
              neighbours(phase, run.vdd),
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
@@ -469,13 +484,17 @@ def case_deck(run, draw, mismatch, phase, vbias, probe, name):
              # Hold the receivers' cross-coupled pairs off their balance while the operating
              # point is found, and start the TX receiver's coupling at its bias: the hysteresis
              # pulls it 46 mV apart at DC, which took 2 ns to decay.
+             # Hold the clock wires together at their level too. The driver stands still at DC,
+             # so the wires sat up to 130 mV apart, and that decayed through the CRDW's bias
+             # with 2 ns and more, moving the duty by 0.4 % at ff with slow passives.
              f".ic v(ckr)=0 v(ckrb)={run.vdd} v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}",
+             f".ic v(tx_cp)={wires:.5f} v(tx_cn)={wires:.5f} v(xclock.xcrdw.xp)={run.vdd / 2:.5f} v(xclock.xcrdw.xn)={run.vdd / 2:.5f}",
              f".nodeset v(ckr)=0 v(ckrb)={run.vdd}"]
     return "\n".join(parts) + control(name, run.vdd, START, probe)
 
 
-def case_run(run, draw, mismatch, phase, vbias, probe, name):
-    log = ngspice(run, name, case_deck(run, draw, mismatch, phase, vbias, probe, name), label=name)
+def case_run(run, draw, mismatch, phase, vbias, wires, probe, name):
+    log = ngspice(run, name, case_deck(run, draw, mismatch, phase, vbias, wires, probe, name), label=name)
     segments = [(int(code), float(duty)) for _, code, duty, _ in SEGMENT.findall(log)]
     swing = SWING.search(log)
     if len(segments) < 2 or not swing:
@@ -531,6 +550,10 @@ def main():
     say(f"trim at DC: {trim[0]:+.2f} mV at code 0, {trim[CENTRE]:+.2f} at {CENTRE}, {trim[TOP]:+.2f} at {TOP}, "
         f"steps {dc_steps.min():.3f} to {dc_steps.max():.3f} mV")
 
+    # Read the wires' level at DC
+    wires = wire_level(run, draw, vbias)
+    say(f"clock wires at {wires * 1e3:.1f} mV at DC")
+
     # Place the neighbours' edges half a UI after the clock lane's
     phase = None
     if args.aggressors:
@@ -542,7 +565,7 @@ def main():
     probes = {"draw": 4, "pos": TOP - CENTRE, "neg": CENTRE}
     jobs = int(os.environ.get("BLOCKS_JOBS", 2))
     with ThreadPoolExecutor(jobs) as pool:
-        futures = {name: pool.submit(case_run, run, draw, mismatch, phase, vbias, probes[name], name)
+        futures = {name: pool.submit(case_run, run, draw, mismatch, phase, vbias, wires, probes[name], name)
                    for name, (mismatch, _) in cases.items()}
         results = {name: future.result() for name, future in futures.items()}
 
