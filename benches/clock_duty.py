@@ -7,7 +7,6 @@ import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -42,8 +41,8 @@ TOP = 31
 DELAY_CODE = 32
 DELAY_LOAD = 4e-15
 
-# Time step. 2 ps moved the duty by under 0.03 % against 1 ps at tt and costs two thirds as much.
-STEP = 2e-12
+# Time step. With 2 ps the duty of single cycles scattered by 0.1 % after each change of code.
+STEP = 1e-12
 
 # Segments of one run: the first code settles for START, every later one for SETTLE plus
 # SETTLE_CODE a code moved, up to SETTLE_MOST, and the duty is the mean over CYCLES cycles.
@@ -64,7 +63,7 @@ PAD = 150e-15
 # Dwell of each code in the DC trim run
 TRIM_DWELL = 80e-12
 
-SEGMENT = re.compile(r"^segment (\d+) code (\d+) duty ([-+.\deE]+) from ([-+.\deE]+)\s*$", re.M)
+SEGMENT = re.compile(r"^segment (\w+) (\d+) code (\d+) duty ([-+.\deE]+) from ([-+.\deE]+)\s*$", re.M)
 SWING = re.compile(r"^pad swing ([-+.\deE]+)\s*$", re.M)
 
 
@@ -117,7 +116,7 @@ def ngspice(run, name, text, label=None):
     lines = []
     for line in process.stdout:
         lines.append(line)
-        if label and line.startswith("segment "):
+        if label and line.startswith(("segment ", "pad swing")):
             say(f"{label}: {line.strip()}")
     code = process.wait()
     log = "".join(lines)
@@ -267,25 +266,164 @@ def driver_phase(run, draw, vdd, vbias):
     return timing.phase(edges, UI)
 
 
-def control(name, vdd, first, probe):
-    """The run's control section. It pauses at the end of each segment, measures the duty at
-    clk_fwd's outp over whole cycles and picks the next code: first the probe code, then the
-    code that the two give for 50 %, then neighbours until two adjacent codes lie either side
-    of 50 % or a rail is reached."""
-    half = vdd / 2
-    lines = f"""
+def receiver_state(tag):
+    """Vectors of one receiver's search. Those made before the analysis live in the constant plot
+    and keep their values across the pauses."""
+    return f"""
+let code_{tag} = {CENTRE}
+let next_{tag} = {CENTRE}
+let count_{tag} = 0
+let done_{tag} = 0
+let codes_{tag} = vector({SEGMENTS})
+let duties_{tag} = vector({SEGMENTS})
+let duty_{tag} = 0
+let best_{tag} = 0
+let bestcode_{tag} = 0
+let bestduty_{tag} = 0
+let seen_{tag} = 0
+let slope_{tag} = 0
+let guess_{tag} = 0
+"""
+
+
+def receiver_bits(tag, vdd):
+    return f"""
+  if done_{tag} eq 0
+    let k = 0
+    let weight = 1
+    while k < 5
+      let level = {vdd:.4f}*(floor(code_{tag}/weight) - 2*floor(code_{tag}/(2*weight)))
+      alter vdc_{tag}{{$&k}} dc = $&level
+      let weight = 2*weight
+      let k = k + 1
+    end
+  end
+"""
+
+
+def receiver_step(tag, probe):
+    """Measure one receiver's duty over whole cycles and pick its next code: first the probe, then
+    the code that the two give for 50 %, then neighbours until two adjacent codes lie either side
+    of 50 % or a rail is reached, whose inner neighbour is run for the end step."""
+    last = SEGMENTS - 1
+    return f"""
+  if done_{tag} eq 0
+    * duty over whole cycles from the end of the settling
+    let tr = -1
+    meas tran tr when v(ckr_{tag})=$&half rise=1 td=$&tmeasure > /dev/null
+    if tr lt 0
+      let failed = failed + 1
+    end
+    let tfirst = tr
+    let high = 0
+    let n = 0
+    while n < {CYCLES}
+      let tf = -1
+      let tn = -1
+      meas tran tf when v(ckr_{tag})=$&half fall=1 td=$&tr > /dev/null
+      meas tran tn when v(ckr_{tag})=$&half rise=1 td=$&tf > /dev/null
+      if tf le tr | tn le tf
+        let failed = failed + 1
+      end
+      let high = high + tf - tr
+      let tr = tn
+      let n = n + 1
+    end
+    let duty_{tag} = high/(tr - tfirst)*100
+    let codes_{tag}[count_{tag}] = code_{tag}
+    let duties_{tag}[count_{tag}] = duty_{tag}
+    echo "segment {tag} $&segment code $&code_{tag} duty $&duty_{tag} from $&tfirst"
+    if failed > 0
+      let done_{tag} = 1
+    end
+
+    * next code
+    if count_{tag} eq 0
+      if duty_{tag} lt 50
+        let next_{tag} = {CENTRE + probe}
+      else
+        let next_{tag} = {CENTRE - probe}
+      end
+    else
+      let best_{tag} = 1000
+      let k = 0
+      while k <= count_{tag}
+        if abs(duties_{tag}[k] - 50) lt best_{tag}
+          let best_{tag} = abs(duties_{tag}[k] - 50)
+          let bestcode_{tag} = codes_{tag}[k]
+          let bestduty_{tag} = duties_{tag}[k]
+        end
+        let k = k + 1
+      end
+      let next_{tag} = -1
+      if count_{tag} eq 1
+        let slope_{tag} = (duties_{tag}[1] - duties_{tag}[0])/(codes_{tag}[1] - codes_{tag}[0])
+        if slope_{tag} gt 0
+          let guess_{tag} = floor(codes_{tag}[0] + (50 - duties_{tag}[0])/slope_{tag} + 0.5)
+          let next_{tag} = min(max(guess_{tag}, 0), {TOP})
+        end
+      end
+      let seen_{tag} = 0
+      let k = 0
+      while k <= count_{tag}
+        if codes_{tag}[k] eq next_{tag}
+          let seen_{tag} = 1
+        end
+        let k = k + 1
+      end
+      if next_{tag} lt 0 | seen_{tag} eq 1
+        if bestduty_{tag} gt 50
+          let next_{tag} = bestcode_{tag} - 1
+        else
+          let next_{tag} = bestcode_{tag} + 1
+        end
+        if next_{tag} lt 0
+          let next_{tag} = 1
+        end
+        if next_{tag} gt {TOP}
+          let next_{tag} = {TOP - 1}
+        end
+        let seen_{tag} = 0
+        let k = 0
+        while k <= count_{tag}
+          if codes_{tag}[k] eq next_{tag}
+            let seen_{tag} = 1
+          end
+          let k = k + 1
+        end
+        if seen_{tag} eq 1
+          let done_{tag} = 1
+        end
+      end
+    end
+    if count_{tag} ge {last}
+      let done_{tag} = 1
+      echo "search {tag} stopped after {SEGMENTS} segments"
+    end
+    let count_{tag} = count_{tag} + 1
+    if done_{tag} eq 0
+      let settle = max(settle, min({SETTLE:.4e} + {SETTLE_CODE:.4e}*abs(next_{tag} - code_{tag}), {SETTLE_MOST:.4e}))
+      let code_{tag} = next_{tag}
+    end
+  end
+"""
+
+
+def control(name, vdd, probes):
+    """The run's control section. It pauses at the end of each segment, measures every searching
+    receiver, sets their next codes, and resumes until every search has ended."""
+    tags = list(probes)
+    state = "".join(receiver_state(tag) for tag in tags)
+    bits = "".join(receiver_bits(tag, vdd) for tag in tags)
+    steps = "".join(receiver_step(tag, probe) for tag, probe in probes.items())
+    remaining = " + ".join(f"(1 - done_{tag})" for tag in tags)
+    return f"""
 .control
-* Vectors made before the analysis live in the constant plot and keep their values across pauses.
-let half = {half:.6f}
+let half = {vdd / 2:.6f}
 let failed = 0
 let segment = 0
-let finished = 0
-let code = {CENTRE}
-let next = {CENTRE}
-let codes = vector({SEGMENTS})
-let duties = vector({SEGMENTS})
-let starts = vector({SEGMENTS})
-let tmeasure = {first:.6e}
+let searching = {len(tags)}
+let tmeasure = {START:.6e}
 let tend = tmeasure + {(CYCLES + 1.1) * CLOCK_PERIOD:.6e}
 let tnow = 0
 let tfirst = -1
@@ -295,70 +433,32 @@ let tn = -1
 let high = 0
 let n = 0
 let k = 0
-let b = 0
-let level = 0
-let duty = 0
-let slope = 0
-let guess = 0
-let best = 0
-let bestduty = 0
 let weight = 1
-let bestcode = 0
-let seen = 0
+let level = 0
 let pmax = 0
 let pmin = 0
 let swing = 0
 let settle = 0
-
-while finished eq 0
+{state}
+while searching > 0
   if segment eq 0
     stop when time > $&tend
     tran {STEP:.3e} {STOP:.6e} 0 {STEP:.3e}
   else
-    * set the new code on the register's bits
-    let k = 0
-    let weight = 1
-    while k < 5
-      let level = {vdd:.4f}*(floor(code/weight) - 2*floor(code/(2*weight)))
-      alter vdc{{$&k}} dc = $&level
-      let weight = 2*weight
-      let k = k + 1
-    end
+    * set each searching receiver's code on its register
+{bits}
     stop when time > $&tend
     resume
   end
   delete all
-
-  * duty over whole cycles from the end of the settling
-  let tr = -1
-  meas tran tr when v(ckr)=$&half rise=1 td=$&tmeasure > /dev/null
-  if tr lt 0
-    let failed = failed + 1
-  end
-  let tfirst = tr
-  let high = 0
-  let n = 0
-  while n < {CYCLES}
-    let tf = -1
-    let tn = -1
-    meas tran tf when v(ckr)=$&half fall=1 td=$&tr > /dev/null
-    meas tran tn when v(ckr)=$&half rise=1 td=$&tf > /dev/null
-    if tf le tr | tn le tf
-      let failed = failed + 1
-    end
-    let high = high + tf - tr
-    let tr = tn
-    let n = n + 1
-  end
-  let duty = high/(tr - tfirst)*100
 
   * pad swing in the first segment
   if segment eq 0
     let paddiff = v(rx_cp) - v(rx_cn)
     let pmax = 0
     let pmin = 0
-    meas tran pmax max paddiff from=$&tfirst to=$&tr > /dev/null
-    meas tran pmin min paddiff from=$&tfirst to=$&tr > /dev/null
+    meas tran pmax max paddiff from=$&tmeasure to=$&tend > /dev/null
+    meas tran pmin min paddiff from=$&tmeasure to=$&tend > /dev/null
     if pmax le 0 | pmin ge 0
       let failed = failed + 1
     end
@@ -366,88 +466,17 @@ while finished eq 0
     echo "pad swing $&swing"
   end
 
-  let codes[segment] = code
-  let duties[segment] = duty
-  let starts[segment] = tfirst
-  echo "segment $&segment code $&code duty $&duty from $&tfirst"
+  let settle = 0
+{steps}
+  let searching = {remaining}
   if failed > 0
-    let finished = 1
+    let searching = 0
   end
 
-  * next code
-  if segment eq 0
-    if duty lt 50
-      let next = {CENTRE} + {probe}
-    else
-      let next = {CENTRE} - {probe}
-    end
-  end
-  if segment ge 1
-    let best = 1000
-    let k = 0
-    while k <= segment
-      if abs(duties[k] - 50) lt best
-        let best = abs(duties[k] - 50)
-        let bestcode = codes[k]
-        let bestduty = duties[k]
-      end
-      let k = k + 1
-    end
-    let next = -1
-    if segment eq 1
-      let slope = (duties[1] - duties[0])/(codes[1] - codes[0])
-      if slope gt 0
-        let guess = floor(codes[0] + (50 - duties[0])/slope + 0.5)
-        let next = min(max(guess, 0), {TOP})
-      end
-    end
-    let seen = 0
-    let k = 0
-    while k <= segment
-      if codes[k] eq next
-        let seen = 1
-      end
-      let k = k + 1
-    end
-    if next lt 0 | seen eq 1
-      if bestduty gt 50
-        let next = bestcode - 1
-      else
-        let next = bestcode + 1
-      end
-      * at a rail, run the code inside it for the end step
-      if next lt 0
-        let next = 1
-      end
-      if next gt {TOP}
-        let next = {TOP - 1}
-      end
-      let seen = 0
-      let k = 0
-      while k <= segment
-        if codes[k] eq next
-          let seen = 1
-        end
-        let k = k + 1
-      end
-      if seen eq 1
-        let finished = 1
-      end
-    end
-  end
-  if segment ge {SEGMENTS - 1}
-    let finished = 1
-    echo "search stopped after {SEGMENTS} segments"
-  end
-
-  * settle in proportion to the step
-  if finished eq 0
-    let settle = min({SETTLE:.4e} + {SETTLE_CODE:.4e}*abs(next - code), {SETTLE_MOST:.4e})
-    let tnow = time[length(time) - 1]
-    let tmeasure = tnow + settle
-    let tend = tmeasure + {(CYCLES + 1.1) * CLOCK_PERIOD:.6e}
-    let code = next
-  end
+  * settle for the largest step
+  let tnow = time[length(time) - 1]
+  let tmeasure = tnow + settle
+  let tend = tmeasure + {(CYCLES + 1.1) * CLOCK_PERIOD:.6e}
   let segment = segment + 1
 end
 if failed > 0
@@ -458,7 +487,6 @@ end
 .endc
 .end
 """
-    return lines
 
 
 def neighbours(phase, vdd):
@@ -470,35 +498,52 @@ def neighbours(phase, vdd):
     return aggressors + "\n" + clock_pads.victim(phase or 0.0, count, vdd)
 
 
-def case_deck(run, draw, mismatch, phase, vbias, wires, probe, name):
+def receivers(cases, vdd):
+    """One clk_fwd with its clk_dly for each case, all on the clock pads."""
+    parts = [deck.code("cd", [f"c{bit}" for bit in range(6)], DELAY_CODE, vdd)]
+    for tag, mismatch in cases.items():
+        parts += [deck.code(f"dc_{tag}", [f"dc_{tag}{bit}" for bit in range(5)], CENTRE, vdd),
+                  f"Xfwd_{tag} rx_cp rx_cn " + " ".join(f"dc_{tag}{bit}" for bit in range(5))
+                  + f" ckr_{tag} ckrb_{tag} vdd_rx 0 clk_fwd " + receiver_parameters(mismatch),
+                  f"Xdly_{tag} ckr_{tag} ckrb_{tag} ck_{tag} ckb_{tag} c0 c1 c2 c3 c4 c5 vdd_rx 0 clk_dly",
+                  f"Cck_{tag} ck_{tag} 0 {DELAY_LOAD:.3e}", f"Cckb_{tag} ckb_{tag} 0 {DELAY_LOAD:.3e}",
+                  f".ic v(ckr_{tag})=0 v(ckrb_{tag})={vdd}", f".nodeset v(ckr_{tag})=0 v(ckrb_{tag})={vdd}"]
+    return "\n".join(parts)
+
+
+def receiver_parameters(mismatch):
+    return " ".join(f"mm_{key}={value:.6g}" for key, value in mismatch.items())
+
+
+def duty_deck(run, draw, cases, phase, vbias, wires, probes, name):
     parts = [deck.preamble(run, "* forwarded clock duty from the route"), deck.supplies(), transmitter(draw, run.vdd),
              neighbours(phase, run.vdd),
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
              "interposer",
-             deck.code("dc", [f"dc{bit}" for bit in range(5)], CENTRE, run.vdd),
-             deck.code("cd", [f"c{bit}" for bit in range(6)], DELAY_CODE, run.vdd),
-             "Xfwd rx_cp rx_cn dc0 dc1 dc2 dc3 dc4 ckr ckrb vdd_rx 0 clk_fwd "
-             + " ".join(f"mm_{key}={value:.6g}" for key, value in mismatch.items()),
-             "Xdly ckr ckrb ck ckb c0 c1 c2 c3 c4 c5 vdd_rx 0 clk_dly",
-             f"Cck ck 0 {DELAY_LOAD:.3e}", f"Cckb ckb 0 {DELAY_LOAD:.3e}",
-             # Hold the receivers' cross-coupled pairs off their balance while the operating
-             # point is found, and start the TX receiver's coupling at its bias: the hysteresis
-             # pulls it 46 mV apart at DC, which took 2 ns to decay.
-             # Hold the clock wires together at their level too. The driver stands still at DC,
-             # so the wires sat up to 130 mV apart, and that decayed through the CRDW's bias
-             # with 2 ns and more, moving the duty by 0.4 % at ff with slow passives.
-             f".ic v(ckr)=0 v(ckrb)={run.vdd} v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}",
-             f".ic v(tx_cp)={wires:.5f} v(tx_cn)={wires:.5f} v(xclock.xcrdw.xp)={run.vdd / 2:.5f} v(xclock.xcrdw.xn)={run.vdd / 2:.5f}",
-             f".nodeset v(ckr)=0 v(ckrb)={run.vdd}"]
-    return "\n".join(parts) + control(name, run.vdd, START, probe)
+             receivers(cases, run.vdd),
+             # Start the TX receiver's coupling at its bias: the hysteresis pulls it 46 mV apart
+             # at DC, which took 2 ns to decay. Hold the clock wires together at their level and
+             # the CRDW's series capacitors at mid-supply on the driver's side too. The driver
+             # stands still at DC, so the wires sat up to 130 mV apart, and that decayed through
+             # the CRDW's bias with 2 ns and more, moving the duty by 0.5 % at ff with slow passives.
+             f".ic v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}",
+             f".ic v(tx_cp)={wires:.5f} v(tx_cn)={wires:.5f} v(xclock.xcrdw.xp)={run.vdd / 2:.5f} "
+             f"v(xclock.xcrdw.xn)={run.vdd / 2:.5f}"]
+    return "\n".join(parts) + control(name, run.vdd, probes)
 
 
-def case_run(run, draw, mismatch, phase, vbias, wires, probe, name):
-    log = ngspice(run, name, case_deck(run, draw, mismatch, phase, vbias, wires, probe, name), label=name)
-    segments = [(int(code), float(duty)) for _, code, duty, _ in SEGMENT.findall(log)]
+def duty_run(run, draw, cases, phase, vbias, wires, probes, name="duty"):
+    """The searches of every case from one run; a list of (code, duty) for each."""
+    log = ngspice(run, name, duty_deck(run, draw, cases, phase, vbias, wires, probes, name), label=name)
+    segments = {tag: [] for tag in cases}
+    for tag, _, code, duty, _ in SEGMENT.findall(log):
+        segments[tag].append((int(code), float(duty)))
     swing = SWING.search(log)
-    if len(segments) < 2 or not swing:
-        fail(f"{name}: {len(segments)} segments measured; see {run.folder / (name + '.log')}")
+    for tag, found in segments.items():
+        if len(found) < 2:
+            fail(f"{name}: {len(found)} segments of {tag} measured; see {run.folder / (name + '.log')}")
+    if not swing:
+        fail(f"{name}: no pad swing; see {run.folder / (name + '.log')}")
     return segments, float(swing[1])
 
 
@@ -531,6 +576,7 @@ def main():
     parser.add_argument("--crossing", choices=sorted(crossed.CROSSINGS), help="a crossed corner, outside signoff")
     parser.add_argument("--wirescale", type=float)
     parser.add_argument("--aggressors", action="store_true", help="run PRBS on the neighbouring pairs")
+    parser.add_argument("--alone", choices=["draw", "pos", "neg"], help="run this receiver alone on the pads")
     parser.add_argument("--folder")
     args = parser.parse_args()
     started = time.time()
@@ -560,47 +606,45 @@ def main():
         phase = driver_phase(run, draw, vdd, vbias)
         say(f"clock driver crossings at {phase * 1e12:.2f} ps modulo a UI")
 
-    # Run the three receivers, each from code 16. The offset receivers probe the rail on their
-    # side and the lane's draw four codes.
+    # Run the receivers, each from code 16. The offset receivers probe the rail on their side and
+    # the lane's draw four codes.
     probes = {"draw": 4, "pos": TOP - CENTRE, "neg": CENTRE}
-    jobs = int(os.environ.get("BLOCKS_JOBS", 2))
-    with ThreadPoolExecutor(jobs) as pool:
-        futures = {name: pool.submit(case_run, run, draw, mismatch, phase, vbias, wires, probes[name], name)
-                   for name, (mismatch, _) in cases.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    if args.alone:
+        cases = {args.alone: cases[args.alone]}
+        probes = {args.alone: probes[args.alone]}
+    results, swing = duty_run(run, draw, {tag: mismatch for tag, (mismatch, _) in cases.items()}, phase, vbias,
+                              wires, probes)
 
     # Figures
-    for name, (segments, _) in results.items():
+    for tag, segments in results.items():
         if not bracketed(segments):
-            fail(f"{name}: the search ended before two adjacent codes lay either side of 50 %")
-    every_step = [step for segments, _ in results.values() for step in steps(segments)]
-    if not every_step:
-        fail("no two adjacent codes were run")
-    by_code = {name: dict(segments) for name, (segments, _) in results.items()}
+            fail(f"{tag}: the search ended before two adjacent codes lay either side of 50 %")
+        text = ", ".join(f"{code} {duty:.3f}%" for code, duty in segments)
+        say(f"{tag}: codes run {text}")
+    say(f"{label}: done in {time.time() - started:.0f} s wall")
+    every_step = [step for segments in results.values() for step in steps(segments)]
+    by_code = {tag: dict(segments) for tag, segments in results.items()}
     up = [codes[TOP] - codes[CENTRE] for codes in by_code.values() if TOP in codes]
     down = [codes[CENTRE] - codes[0] for codes in by_code.values() if 0 in codes]
-    if not up or not down:
-        fail("neither rail was run")
-    flat = all(monotonic(segments) for segments, _ in results.values()) and bool(np.all(dc_steps > 0))
-    say(f"{label}: done in {time.time() - started:.0f} s wall")
-
-    for name, (segments, swing) in results.items():
-        text = ", ".join(f"{code} {duty:.3f}%" for code, duty in segments)
-        say(f"{name}: codes run {text}")
-    draw_segments, swing = results["draw"]
+    flat = all(monotonic(segments) for segments in results.values()) and bool(np.all(dc_steps > 0))
     print(f"pad_swing_mvpp = {swing:.2f}")
-    for name, suffix in (("draw", ""), ("pos", "_pos"), ("neg", "_neg")):
-        segments, _ = results[name]
-        code, duty = nearest(segments)
-        print(f"offset{suffix or '_draw'}_mv = {cases[name][1] * 1e3:.3f}")
-        print(f"duty{suffix}_pct = {dict(segments)[CENTRE]:.3f}")
+    for tag, suffix in (("draw", ""), ("pos", "_pos"), ("neg", "_neg")):
+        if tag not in results:
+            continue
+        code, duty = nearest(results[tag])
+        print(f"offset{suffix or '_draw'}_mv = {cases[tag][1] * 1e3:.3f}")
+        print(f"duty{suffix}_pct = {by_code[tag][CENTRE]:.3f}")
         print(f"code_trimmed{suffix} = {code}")
         print(f"duty_trimmed{suffix}_pct = {duty:.3f}")
-    print(f"duty_error_pct = {abs(dict(draw_segments)[CENTRE] - 50):.3f}")
-    print(f"trim_step_pct = {max(every_step):.3f}")
-    print(f"trim_step_min_pct = {min(every_step):.3f}")
-    print(f"trim_range_up_pct = {min(up):.3f}")
-    print(f"trim_range_down_pct = {min(down):.3f}")
+    if "draw" in results:
+        print(f"duty_error_pct = {abs(by_code['draw'][CENTRE] - 50):.3f}")
+    if every_step:
+        print(f"trim_step_pct = {max(every_step):.3f}")
+        print(f"trim_step_min_pct = {min(every_step):.3f}")
+    if up:
+        print(f"trim_range_up_pct = {min(up):.3f}")
+    if down:
+        print(f"trim_range_down_pct = {min(down):.3f}")
     print(f"trim_step_mv = {dc_steps.max():.3f}")
     print(f"trim_range_mv = {min(trim[TOP] - trim[CENTRE], trim[CENTRE] - trim[0]):.3f}")
     print(f"monotonic = {int(flat)}")
