@@ -37,6 +37,7 @@ CLOCK_DELAY = CLOCK_PERIOD
 # Trim code and clk_dly load as in lane_rx. clk_dly sits at mid-code with 4 fF on each output
 # for the slicers' clocks and div2.
 CENTRE = 16
+RECEIVERS = ["draw", "pos", "neg"]
 TOP = 31
 DELAY_CODE = 32
 DELAY_LOAD = 4e-15
@@ -44,15 +45,16 @@ DELAY_LOAD = 4e-15
 # Time step. With 2 ps the duty of single cycles scattered by 0.1 % after each change of code.
 STEP = 1e-12
 
-# Segments of one run: the first code settles for START, every later one for SETTLE plus
-# SETTLE_CODE a code moved, up to SETTLE_MOST, and the duty is the mean over CYCLES cycles.
-# The coupling into ap settles with about 110 ps (150 ps with both passives high).
+# Segments of one run: the first code settles for START, every later one for SETTLE_TAUS time
+# constants of the coupling into ap (110 ps at tt, with rscale times cscale) and one more for
+# each doubling of the codes moved, and the duty is the mean over CYCLES cycles. An even
+# number of cycles cancels the two-cycle ripple that the TX's div2 leaves on the clock.
 START = 1.0e-9
-SETTLE = 0.25e-9
-SETTLE_CODE = 0.03e-9
-SETTLE_MOST = 0.75e-9
+COUPLING = 110e-12
+SETTLE_TAUS = 2.7
 CYCLES = 2
 SEGMENTS = 8
+SETTLE_MOST = 8 * COUPLING * 1.44
 STOP = START + SEGMENTS * (SETTLE_MOST + (CYCLES + 2) * CLOCK_PERIOD)
 
 # Prerun of the TX alone for the clock driver's phase, its wires on the pads' capacitance
@@ -281,8 +283,6 @@ let best_{tag} = 0
 let bestcode_{tag} = 0
 let bestduty_{tag} = 0
 let seen_{tag} = 0
-let slope_{tag} = 0
-let guess_{tag} = 0
 """
 
 
@@ -301,14 +301,10 @@ def receiver_bits(tag, vdd):
 """
 
 
-def receiver_step(tag, probe):
-    """Measure one receiver's duty over whole cycles and pick its next code: first the probe, then
-    the code that the two give for 50 %, then neighbours until two adjacent codes lie either side
-    of 50 % or a rail is reached, whose inner neighbour is run for the end step."""
-    last = SEGMENTS - 1
+def receiver_measure(tag):
     return f"""
   if done_{tag} eq 0
-    * duty over whole cycles from the end of the settling
+    * duty of {tag} over whole cycles from the end of the settling
     let tr = -1
     meas tran tr when v(ckr_{tag})=$&half rise=1 td=$&tmeasure > /dev/null
     if tr lt 0
@@ -332,90 +328,96 @@ def receiver_step(tag, probe):
     let duty_{tag} = high/(tr - tfirst)*100
     let codes_{tag}[count_{tag}] = code_{tag}
     let duties_{tag}[count_{tag}] = duty_{tag}
-    echo "segment {tag} $&segment code $&code_{tag} duty $&duty_{tag} from $&tfirst"
-    if failed > 0
-      let done_{tag} = 1
-    end
-
-    * next code
-    if count_{tag} eq 0
-      if duty_{tag} lt 50
-        let next_{tag} = {CENTRE + probe}
-      else
-        let next_{tag} = {CENTRE - probe}
-      end
-    else
-      let best_{tag} = 1000
-      let k = 0
-      while k <= count_{tag}
-        if abs(duties_{tag}[k] - 50) lt best_{tag}
-          let best_{tag} = abs(duties_{tag}[k] - 50)
-          let bestcode_{tag} = codes_{tag}[k]
-          let bestduty_{tag} = duties_{tag}[k]
-        end
-        let k = k + 1
-      end
-      let next_{tag} = -1
-      if count_{tag} eq 1
-        let slope_{tag} = (duties_{tag}[1] - duties_{tag}[0])/(codes_{tag}[1] - codes_{tag}[0])
-        if slope_{tag} gt 0
-          let guess_{tag} = floor(codes_{tag}[0] + (50 - duties_{tag}[0])/slope_{tag} + 0.5)
-          let next_{tag} = min(max(guess_{tag}, 0), {TOP})
-        end
-      end
-      let seen_{tag} = 0
-      let k = 0
-      while k <= count_{tag}
-        if codes_{tag}[k] eq next_{tag}
-          let seen_{tag} = 1
-        end
-        let k = k + 1
-      end
-      if next_{tag} lt 0 | seen_{tag} eq 1
-        if bestduty_{tag} gt 50
-          let next_{tag} = bestcode_{tag} - 1
-        else
-          let next_{tag} = bestcode_{tag} + 1
-        end
-        if next_{tag} lt 0
-          let next_{tag} = 1
-        end
-        if next_{tag} gt {TOP}
-          let next_{tag} = {TOP - 1}
-        end
-        let seen_{tag} = 0
-        let k = 0
-        while k <= count_{tag}
-          if codes_{tag}[k] eq next_{tag}
-            let seen_{tag} = 1
-          end
-          let k = k + 1
-        end
-        if seen_{tag} eq 1
-          let done_{tag} = 1
-        end
-      end
-    end
-    if count_{tag} ge {last}
-      let done_{tag} = 1
-      echo "search {tag} stopped after {SEGMENTS} segments"
-    end
     let count_{tag} = count_{tag} + 1
-    if done_{tag} eq 0
-      let settle = max(settle, min({SETTLE:.4e} + {SETTLE_CODE:.4e}*abs(next_{tag} - code_{tag}), {SETTLE_MOST:.4e}))
-      let code_{tag} = next_{tag}
+    echo "segment {tag} $&segment code $&code_{tag} duty $&duty_{tag} from $&tfirst"
+  end
+"""
+
+
+def receiver_prediction(tag):
+    """The code whose DC trim brings the receiver's duty at code 16 to 50 %, at the sensitivity
+    that the two offset receivers show. Code 16 itself leads on to its neighbour."""
+    return f"""
+  let best_{tag} = 1000
+  let k = 0
+  while k <= {TOP}
+    let guess = abs(duty_{tag} + sensitivity*(trim[k] - trim[{CENTRE}]) - 50)
+    if guess lt best_{tag}
+      let best_{tag} = guess
+      let next_{tag} = k
+    end
+    let k = k + 1
+  end
+  if next_{tag} eq {CENTRE}
+    if duty_{tag} gt 50
+      let next_{tag} = {CENTRE - 1}
+    else
+      let next_{tag} = {CENTRE + 1}
     end
   end
 """
 
 
-def control(name, vdd, probes):
+def receiver_choice(tag):
+    """The neighbour of the code nearest 50 % on the far side of 50 %. At a rail, the code inside
+    it is run for the end step. The search ends on a code already run."""
+    return f"""
+  if done_{tag} eq 0 & segment gt 0
+    let best_{tag} = 1000
+    let k = 0
+    while k < count_{tag}
+      if abs(duties_{tag}[k] - 50) lt best_{tag}
+        let best_{tag} = abs(duties_{tag}[k] - 50)
+        let bestcode_{tag} = codes_{tag}[k]
+        let bestduty_{tag} = duties_{tag}[k]
+      end
+      let k = k + 1
+    end
+    if bestduty_{tag} gt 50
+      let next_{tag} = bestcode_{tag} - 1
+    else
+      let next_{tag} = bestcode_{tag} + 1
+    end
+    if next_{tag} lt 0
+      let next_{tag} = 1
+    end
+    if next_{tag} gt {TOP}
+      let next_{tag} = {TOP - 1}
+    end
+    let seen_{tag} = 0
+    let k = 0
+    while k < count_{tag}
+      if codes_{tag}[k] eq next_{tag}
+        let seen_{tag} = 1
+      end
+      let k = k + 1
+    end
+    if seen_{tag} eq 1
+      let done_{tag} = 1
+    end
+    if count_{tag} ge {SEGMENTS} & done_{tag} eq 0
+      let done_{tag} = 1
+      echo "search {tag} stopped after {SEGMENTS} segments"
+    end
+  end
+  if done_{tag} eq 0
+    let settle = max(settle, settles[abs(next_{tag} - code_{tag})])
+    let code_{tag} = next_{tag}
+  end
+"""
+
+
+def control(name, vdd, trim, settles):
     """The run's control section. It pauses at the end of each segment, measures every searching
     receiver, sets their next codes, and resumes until every search has ended."""
-    tags = list(probes)
+    tags = RECEIVERS
     state = "".join(receiver_state(tag) for tag in tags)
+    table = "".join(f"let trim[{code}] = {value:.5f}\n" for code, value in enumerate(trim))
+    table += "".join(f"let settles[{steps}] = {value:.4e}\n" for steps, value in enumerate(settles))
     bits = "".join(receiver_bits(tag, vdd) for tag in tags)
-    steps = "".join(receiver_step(tag, probe) for tag, probe in probes.items())
+    measures = "".join(receiver_measure(tag) for tag in tags)
+    predictions = "".join(receiver_prediction(tag) for tag in tags)
+    choices = "".join(receiver_choice(tag) for tag in tags)
     remaining = " + ".join(f"(1 - done_{tag})" for tag in tags)
     return f"""
 .control
@@ -439,7 +441,11 @@ let pmax = 0
 let pmin = 0
 let swing = 0
 let settle = 0
-{state}
+let guess = 0
+let sensitivity = 0
+let trim = vector({TOP + 1})
+let settles = vector({TOP + 1})
+{table}{state}
 while searching > 0
   if segment eq 0
     stop when time > $&tend
@@ -465,9 +471,19 @@ while searching > 0
     let swing = (pmax - pmin)*1000
     echo "pad swing $&swing"
   end
+{measures}
+  * predict every code from the first segment, in %/mV of input-referred offset
+  if segment eq 0
+    let sensitivity = (duty_neg - duty_pos)/{2 * OFFSET * 1e3:.4f}
+    echo "sensitivity $&sensitivity"
+    if sensitivity le 0
+      let failed = failed + 1
+    end
+{predictions}
+  end
 
   let settle = 0
-{steps}
+{choices}
   let searching = {remaining}
   if failed > 0
     let searching = 0
@@ -511,11 +527,23 @@ def receivers(cases, vdd):
     return "\n".join(parts)
 
 
+def settle_times(run):
+    """Settling after a change of code by 0 to 31 codes, at the corner's passives."""
+    text = Path(run.header).read_text()
+    scale = 1.0
+    for name in ("rscale", "cscale"):
+        found = re.search(rf"(?m)^\.param\s+{name}\s*=\s*(\S+)", text)
+        if not found:
+            fail(f"no {name} in the header")
+        scale *= float(found[1])
+    return [COUPLING * scale * (SETTLE_TAUS + np.log(max(moved, 1))) for moved in range(TOP + 1)]
+
+
 def receiver_parameters(mismatch):
     return " ".join(f"mm_{key}={value:.6g}" for key, value in mismatch.items())
 
 
-def duty_deck(run, draw, cases, phase, vbias, wires, probes, name):
+def duty_deck(run, draw, cases, phase, vbias, wires, trim, name):
     parts = [deck.preamble(run, "* forwarded clock duty from the route"), deck.supplies(), transmitter(draw, run.vdd),
              neighbours(phase, run.vdd),
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
@@ -529,12 +557,12 @@ def duty_deck(run, draw, cases, phase, vbias, wires, probes, name):
              f".ic v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}",
              f".ic v(tx_cp)={wires:.5f} v(tx_cn)={wires:.5f} v(xclock.xcrdw.xp)={run.vdd / 2:.5f} "
              f"v(xclock.xcrdw.xn)={run.vdd / 2:.5f}"]
-    return "\n".join(parts) + control(name, run.vdd, probes)
+    return "\n".join(parts) + control(name, run.vdd, trim, settle_times(run))
 
 
-def duty_run(run, draw, cases, phase, vbias, wires, probes, name="duty"):
+def duty_run(run, draw, cases, phase, vbias, wires, trim, name="duty"):
     """The searches of every case from one run; a list of (code, duty) for each."""
-    log = ngspice(run, name, duty_deck(run, draw, cases, phase, vbias, wires, probes, name), label=name)
+    log = ngspice(run, name, duty_deck(run, draw, cases, phase, vbias, wires, trim, name), label=name)
     segments = {tag: [] for tag in cases}
     for tag, _, code, duty, _ in SEGMENT.findall(log):
         segments[tag].append((int(code), float(duty)))
@@ -576,7 +604,6 @@ def main():
     parser.add_argument("--crossing", choices=sorted(crossed.CROSSINGS), help="a crossed corner, outside signoff")
     parser.add_argument("--wirescale", type=float)
     parser.add_argument("--aggressors", action="store_true", help="run PRBS on the neighbouring pairs")
-    parser.add_argument("--alone", choices=["draw", "pos", "neg"], help="run this receiver alone on the pads")
     parser.add_argument("--folder")
     args = parser.parse_args()
     started = time.time()
@@ -606,14 +633,9 @@ def main():
         phase = driver_phase(run, draw, vdd, vbias)
         say(f"clock driver crossings at {phase * 1e12:.2f} ps modulo a UI")
 
-    # Run the receivers, each from code 16. The offset receivers probe the rail on their side and
-    # the lane's draw four codes.
-    probes = {"draw": 4, "pos": TOP - CENTRE, "neg": CENTRE}
-    if args.alone:
-        cases = {args.alone: cases[args.alone]}
-        probes = {args.alone: probes[args.alone]}
+    # Run the three receivers, each from code 16
     results, swing = duty_run(run, draw, {tag: mismatch for tag, (mismatch, _) in cases.items()}, phase, vbias,
-                              wires, probes)
+                              wires, trim)
 
     # Figures
     for tag, segments in results.items():
@@ -629,14 +651,12 @@ def main():
     flat = all(monotonic(segments) for segments in results.values()) and bool(np.all(dc_steps > 0))
     print(f"pad_swing_mvpp = {swing:.2f}")
     for tag, suffix in (("draw", ""), ("pos", "_pos"), ("neg", "_neg")):
-        if tag not in results:
-            continue
         code, duty = nearest(results[tag])
         print(f"offset{suffix or '_draw'}_mv = {cases[tag][1] * 1e3:.3f}")
         print(f"duty{suffix}_pct = {by_code[tag][CENTRE]:.3f}")
         print(f"code_trimmed{suffix} = {code}")
         print(f"duty_trimmed{suffix}_pct = {duty:.3f}")
-    if "draw" in results:
+    if True:
         print(f"duty_error_pct = {abs(by_code['draw'][CENTRE] - 50):.3f}")
     if every_step:
         print(f"trim_step_pct = {max(every_step):.3f}")
