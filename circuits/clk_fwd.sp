@@ -13,16 +13,18 @@ Nrep_p vb vb vdd vdd pmos_slvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 
 Cb vb vss {20f*cscale} ; holds vb against the trim nodes' ripple
 
 * trim nodes
-Rtp tp vb {500*rscale} ; about 1.35 mV a code at tt, under 1 % of duty at 40 mV a side
-Rtn tn vb {500*rscale} ; about 1.35 mV a code at tt, under 1 % of duty at 40 mV a side
+Rtp tp vb {500*rscale} ; about 1.68 mV a code at tt, 0.2 to 0.5 % of duty at the route's swing
+Rtn tn vb {500*rscale} ; about 1.68 mV a code at tt, 0.2 to 0.5 % of duty at the route's swing
 Ctp tp vss {20f*cscale} ; filters the clock that leaks through Rbp
 Ctn tn vss {20f*cscale} ; filters the clock that leaks through Rbn
 
 * trim reference
-* The reference is a copy of the replica's nmos, so the trim step follows the receiver's own
-* drive. It is smallest at ss, where an offset moves the duty most.
-Nref_n iref vb vss vss nmos_slvt nfin=1 asej=1.19e-15 adej=1.19e-15 psej=1.42e-07 pdej=1.42e-07 ; a quarter of the replica's current
-Nref_p iref iref vdd vdd pmos_lvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07 ; eight units, about 1.3 uA a fin at tt
+* The reference current is set by a resistor of the same kind as Rtp and Rtn, so the trim's
+* voltage does not follow the resistors' spread. With a copy of the replica's nmos in place of
+* Rref, the reach from code 16 fell to 11.6 mV at ss with fast passives and 14.7 mV at ss cold,
+* short of the pair's 21 mV.
+Rref iref vss {30k*rscale} ; 22 to 30 mV of reach over the corners and crossings
+Nref_p iref iref vdd vdd pmos_lvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07 ; eight units, about 1.7 uA a fin at tt
 Nmir_p imir iref vdd vdd pmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; four units for the sinks
 Nmir_n imir imir vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; four units, the sinks' reference
 

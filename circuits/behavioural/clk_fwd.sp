@@ -4,9 +4,9 @@
 Bcode code vss V = 0.5*(1+tanh((v(d0,vss)-v(vdd,vss)/2)/0.02)) + (1+tanh((v(d1,vss)-v(vdd,vss)/2)/0.02))
 + + 2*(1+tanh((v(d2,vss)-v(vdd,vss)/2)/0.02)) + 4*(1+tanh((v(d3,vss)-v(vdd,vss)/2)/0.02))
 + + 8*(1+tanh((v(d4,vss)-v(vdd,vss)/2)/0.02)) - 16
-* limiting comparator with 1.33 mV of input offset a code, 6 ps output pole
-Bp xp vss V = v(vdd,vss)*0.5*(1+tanh((v(inp)-v(inn)+1.33m*v(code))/0.005))
-Bn xn vss V = v(vdd,vss)*0.5*(1-tanh((v(inp)-v(inn)+1.33m*v(code))/0.005))
+* limiting comparator with 1.68 mV of input offset a code, 6 ps output pole
+Bp xp vss V = v(vdd,vss)*0.5*(1+tanh((v(inp)-v(inn)+1.68m*v(code))/0.005))
+Bn xn vss V = v(vdd,vss)*0.5*(1-tanh((v(inp)-v(inn)+1.68m*v(code))/0.005))
 Rp xp outp 1k
 Rn xn outn 1k
 Cp outp vss 6f
