@@ -54,6 +54,15 @@ COUPLING = 110e-12
 SETTLE_TAUS = 2.7
 CYCLES = 2
 SEGMENTS = 8
+
+# Every receiver's rises lie within a few picoseconds of the others', so a later segment starts
+# EARLY periods before the earliest receiver's next rise and ends LATE periods after its last.
+EARLY = 0.1
+LATE = 0.25
+
+# The trim moved the duty 5 to 6 % less than the same input-referred offset did (tt, ss and ff),
+# so the first prediction scales the trim by this much.
+TRIM_EFFECT = 0.95
 SETTLE_MOST = 8 * COUPLING * 1.44
 STOP = START + SEGMENTS * (SETTLE_MOST + (CYCLES + 2) * CLOCK_PERIOD)
 
@@ -113,6 +122,7 @@ def device_lines(names):
 def ngspice(run, name, text, label=None):
     """Run a deck whose control section echoes its results, passing on its progress lines."""
     (run.folder / f"{name}.sp").write_text(text)
+    spent = train.cpu_seconds()
     process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, stdout=subprocess.PIPE,
                                stderr=subprocess.STDOUT, text=True, errors="replace")
     lines = []
@@ -131,6 +141,7 @@ def ngspice(run, name, text, label=None):
         fail(f"{name}: ngspice exit code {code}")
     if f"{name} complete" not in log:
         fail(f"{name}: the control section did not finish; see {run.folder / (name + '.log')}")
+    say(f"{name} took {train.cpu_seconds() - spent:.1f} CPU s")
     return log
 
 
@@ -326,6 +337,7 @@ def receiver_measure(tag):
       let n = n + 1
     end
     let duty_{tag} = high/(tr - tfirst)*100
+    let lastrise = min(lastrise, tr)
     let codes_{tag}[count_{tag}] = code_{tag}
     let duties_{tag}[count_{tag}] = duty_{tag}
     let count_{tag} = count_{tag} + 1
@@ -341,7 +353,7 @@ def receiver_prediction(tag):
   let best_{tag} = 1000
   let k = 0
   while k <= {TOP}
-    let guess = abs(duty_{tag} + sensitivity*(trim[k] - trim[{CENTRE}]) - 50)
+    let guess = abs(duty_{tag} + {TRIM_EFFECT}*sensitivity*(trim[k] - trim[{CENTRE}]) - 50)
     if guess lt best_{tag}
       let best_{tag} = guess
       let next_{tag} = k
@@ -443,6 +455,7 @@ let swing = 0
 let settle = 0
 let guess = 0
 let sensitivity = 0
+let lastrise = 1
 let trim = vector({TOP + 1})
 let settles = vector({TOP + 1})
 {table}{state}
@@ -457,6 +470,7 @@ while searching > 0
     resume
   end
   delete all
+  let lastrise = 1
 
   * pad swing in the first segment
   if segment eq 0
@@ -489,10 +503,11 @@ while searching > 0
     let searching = 0
   end
 
-  * settle for the largest step
+  * settle for the largest step, then start just before the earliest receiver's next rise
   let tnow = time[length(time) - 1]
   let tmeasure = tnow + settle
-  let tend = tmeasure + {(CYCLES + 1.1) * CLOCK_PERIOD:.6e}
+  let tmeasure = lastrise + (floor((tmeasure - lastrise)/{CLOCK_PERIOD:.6e}) + 1)*{CLOCK_PERIOD:.6e} - {EARLY * CLOCK_PERIOD:.6e}
+  let tend = tmeasure + {(CYCLES + EARLY + LATE) * CLOCK_PERIOD:.6e}
   let segment = segment + 1
 end
 if failed > 0
