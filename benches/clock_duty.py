@@ -654,12 +654,15 @@ def main():
 
     # Figures
     for tag, segments in results.items():
-        if not bracketed(segments):
-            fail(f"{tag}: the search ended before two adjacent codes lay either side of 50 %")
         text = ", ".join(f"{code} {duty:.3f}%" for code, duty in segments)
         say(f"{tag}: codes run {text}")
     say(f"{label}: done in {time.time() - started:.0f} s wall")
+    for tag, segments in results.items():
+        if not bracketed(segments):
+            fail(f"{tag}: the search ended before two adjacent codes lay either side of 50 %")
     every_step = [step for segments in results.values() for step in steps(segments)]
+    if not every_step:
+        fail("no two adjacent codes were run")
     by_code = {tag: dict(segments) for tag, segments in results.items()}
     up = [codes[TOP] - codes[CENTRE] for codes in by_code.values() if TOP in codes]
     down = [codes[CENTRE] - codes[0] for codes in by_code.values() if 0 in codes]
@@ -671,11 +674,9 @@ def main():
         print(f"duty{suffix}_pct = {by_code[tag][CENTRE]:.3f}")
         print(f"code_trimmed{suffix} = {code}")
         print(f"duty_trimmed{suffix}_pct = {duty:.3f}")
-    if True:
-        print(f"duty_error_pct = {abs(by_code['draw'][CENTRE] - 50):.3f}")
-    if every_step:
-        print(f"trim_step_pct = {max(every_step):.3f}")
-        print(f"trim_step_min_pct = {min(every_step):.3f}")
+    print(f"duty_error_pct = {abs(by_code['draw'][CENTRE] - 50):.3f}")
+    print(f"trim_step_pct = {max(every_step):.3f}")
+    print(f"trim_step_min_pct = {min(every_step):.3f}")
     if up:
         print(f"trim_range_up_pct = {min(up):.3f}")
     if down:
@@ -684,6 +685,7 @@ def main():
     print(f"trim_range_mv = {min(trim[TOP] - trim[CENTRE], trim[CENTRE] - trim[0]):.3f}")
     print(f"monotonic = {int(flat)}")
     print(f"cpu_seconds = {train.cpu_seconds():.0f}")
+    say(f"{label}: every search ended and every figure is printed")
 
 
 if __name__ == "__main__":
