@@ -522,8 +522,8 @@ end
 
 def neighbours(phase, vdd):
     """Pairs A, V and B behind their nominal networks. Without a phase they rest on the first bit
-    of their patterns: their PRBS edges moved single cycles' duty by up to 0.3 % at tt, which
-    hides the trim's step, and their breakpoints made the run half as slow again."""
+    of their patterns. With PRBS on them (--aggressors) at ss every search found the same codes
+    and every duty moved by 0.06 % or less, at a third more CPU time."""
     count = 1 if phase is None else int(STOP / UI) + 4
     aggressors, _ = lane.aggressors(phase or 0.0, count, vdd)
     return aggressors + "\n" + clock_pads.victim(phase or 0.0, count, vdd)
