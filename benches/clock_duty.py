@@ -63,8 +63,9 @@ LATE = 0.25
 # The trim moved the duty 5 to 6 % less than the same input-referred offset did (tt, ss and ff),
 # so the first prediction scales the trim by this much.
 TRIM_EFFECT = 0.95
-SETTLE_MOST = 8 * COUPLING * 1.44
-STOP = START + SEGMENTS * (SETTLE_MOST + (CYCLES + 2) * CLOCK_PERIOD)
+
+# The transient's stop time only bounds it: the searches leave it paused well before.
+STOP = START + SEGMENTS * 1.5e-9
 
 # Prerun of the TX alone for the clock driver's phase, its wires on the pads' capacitance
 PRERUN_STOP = 1.2e-9
@@ -191,7 +192,7 @@ def trim_deck(run):
              "Vcode code 0 PWL(" + " ".join(points) + ")"] + bits + [
              "X0 inp inn c0 c1 c2 c3 c4 outp outn vdd 0 clk_fwd",
              ".ic v(outp)=0 v(outn)={vdd}", ".nodeset v(outp)=0 v(outn)={vdd}",
-             ".control", f"tran 1p {stop:.4e} 0 1p", "let trim = v(x0.tp) - v(x0.tn)", "let k = 0",
+             ".control", f"tran 2p {stop:.4e} 0 2p", "let trim = v(x0.tp) - v(x0.tn)", "let k = 0",
              "let value = 0", "let from = 0", "let to = 0",
              f"while k <= {TOP}", f"  let to = (k + 1)*{TRIM_DWELL:.4e}", "  let from = to - 15e-12", "  let value = 1",
              "  meas tran value avg trim from=$&from to=$&to > /dev/null",
