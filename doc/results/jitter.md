@@ -1,21 +1,21 @@
-# Jitter transfer of the forwarded clock on the model
+# Jitter transfer of the forwarded clock
 
 The TX bench clock (the PLL stand-in) carries a sinusoidal phase modulation, and the RX clock is the TX die's ck8 sent through the clock lane and the route, so both paths share the modulated edges. The model's clock lane passes every ck8 edge to the RX clock pad after `clock_lane_ps`, read from the parameter file. No block run measures that latency in situ yet, so this run takes it as the data path's own latency from a TX ck8 edge to the half-peak crossing of its step at the far pads (ser_mux2, tx_drv, crdw and the route, from the same parameter file), because the clock lane is built of the same cells. The RX clock then passes clk_rcv and clk_dly as before.
 
-The RTL trains from cold on the model fitted at each corner with the clock clean. Then each tone of 2 ps amplitude runs for whole periods, at least 300 ns, and each sampling instant of both slicers is taken against the centre of the bit it samples (the bit's ck8 edge plus the data path's latency to the slicer input and half a UI). The gain is the amplitude of that error's sinusoid at the tone over the amplitude of the modulation on the ck8 edges. D is the mean time by which the ck8 edge that clocks a sample precedes the edge that sent its bit. It is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre, so the formula of the datasheet's timing budget (clk_rcv, clk_dly at the code, aperture, less rx_afe and half a UI) gives it only to within half a UI. Every figure below comes from the model. A point is off the curve when its gain differs from 2 sin(π f D) by more than 0.03.
+The RTL trains from cold on the model fitted at each corner with the clock clean. Then each tone of 2 ps amplitude runs for whole periods, at least 300 ns, and each sampling instant of both slicers is taken against the centre of the bit it samples (the bit's ck8 edge plus the data path's latency to the slicer input and half a UI). The gain is the amplitude of that error's sinusoid at the tone over the amplitude of the modulation on the ck8 edges. D is the mean time by which the ck8 edge that clocks a sample precedes the edge that sent its bit. It is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre, so the formula of the datasheet's timing budget (clk_rcv, clk_dly at the code, aperture, less rx_afe and half a UI) gives it only to within half a UI. Every figure of this part and of the Transfer section comes from the model. A point is off the curve when its gain differs from 2 sin(π f D) by more than 0.03.
 
-The run passed: every point lies on its corner's curve.
+The run passed: every point lies on its corner's curve, and every transistor lane ran without errors on the same codes.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| delay code trained on the forwarded clock | 27 | 29 | 42 |
-| clock lane, TX ck8 to RX clock pad (ps) | 86.89 | 103.25 | 77.27 |
-| data path, TX ck8 to the slicer input (ps) | 89.21 | 106.47 | 78.81 |
-| clock path, TX ck8 to slicer A's sampling instant (ps) | 307.96 | 385.65 | 294.74 |
+| delay code trained on the forwarded clock | 25 | 28 | 41 |
+| clock lane, TX ck8 to RX clock pad (ps) | 87.19 | 103.76 | 77.52 |
+| data path, TX ck8 to the slicer input (ps) | 89.51 | 107.13 | 79.06 |
+| clock path, TX ck8 to slicer A's sampling instant (ps) | 305.83 | 388.19 | 294.43 |
 | clock-to-data delay D (ps) | 187.5 | 250.0 | 187.5 |
 | frequency of the largest gain, 1 / (2 D) (GHz) | 2.67 | 2.00 | 2.67 |
-| training from cold (word clocks) | 1804 | 1794 | 1793 |
-| CPU time, block runs / whole corner (s) | 113 / 121 | 136 / 145 | 143 / 156 |
+| training from cold (word clocks) | 1811 | 1804 | 1803 |
+| CPU time, block runs / whole corner (s) | 162 / 174 | 149 / 157 | 169 / 178 |
 
 ## Transfer
 
@@ -38,6 +38,49 @@ The run passed: every point lies on its corner's curve.
 
 With an independent RX clock the gain would be 1 at every frequency. Below about 1 / (6 D) the shared clock's jitter is mostly cancelled, and near 1 / (2 D) it reaches the sampler doubled.
 
+## Transistor lane at tt
+
+The whole lane runs on transistors at tt on the same tree, once plain and once with each tone below on the TX bench clock. A tone moves every edge of the bench clock by A sin(2π f t + φ), with φ drawn from seed 1, and the aggressors' edges move with it. Block runs, fit and training see the clean clock, so every run trains to the same codes. The model's replay of the same bits (model errors) has no tone.
+
+Each edge of a toned run is compared with the same edge of the plain run, so the deterministic jitter (ISI, crosstalk, duty cycle) cancels and only the tone's effect remains. The applied modulation is read at ck8 on the TX die, the data at the zero crossings of the slicer input, and each slicer's sampling instant at its clock's crossing plus the aperture. A sample's error is its shift less the shift of its bit's leading crossing half a UI earlier, as on the model, and the gain is the error's sinusoid over the applied one. D is the clock path's latency from ck8 to the sampling instant less the data path's latency from ck8 to the slicer input and half a UI, both from the phases of the fitted sinusoids.
+
+The data streams come from the bench and are taken by the serialiser's input latches at the ck4 rises, which move with the tone. The margins below give how close their edges come to those rises. Note that the lane bench folds its eye on a fixed UI grid, so the data's own wander with a slow tone narrows the eye height and width below even where the sampler follows the data.
+
+**These lanes do not forward their clock.** Their RX clock is the bench's own source, which carries no tone, so the sampler sees the whole modulation and a gain near 1 is expected. The forwarded-clock lane had not reached main when this run started, so the run was made on the lane as it was then, and the forwarded clock's transfer on transistors is still to be measured.
+
+| Figure | plain | tone_100mhz | tone_1000mhz |
+|---|---|---|---|
+| tone on the TX bench clock | none | 5 ps at 100 MHz | 1 ps at 1000 MHz |
+| errors / bits | 0 / 254 | 0 / 254 | 0 / 254 |
+| model errors | 0 | 0 | 0 |
+| eye height (mV) | 298.99 | 297.75 | 298.69 |
+| eye width (UI) | 0.906 | 0.762 | 0.886 |
+| phase error of slicer A (ps) | -0.83 | -1.07 | -0.88 |
+| phase error of slicer B (ps) | -0.85 | -1.08 | -0.89 |
+| data streams' edges before every ck4 rise, least (ps) | 101.8 | 97.0 | 101.1 |
+| data streams' edges after every ck4 rise, least (ps) | 146.0 | 141.7 | 145.9 |
+| trims A and B, delay, duty and Rp codes, slip | 35, 31, 34, 16, 4, 7 | 35, 31, 34, 16, 4, 7 | 35, 31, 34, 16, 4, 7 |
+| CPU time (s) | 648 | 704 | 690 |
+| wall time (s) | 650 | 705 | 692 |
+
+| Transfer | tone_100mhz | tone_1000mhz |
+|---|---|---|
+| applied modulation at ck8 (ps) | 5.002 | 1.002 |
+| residual of its fit (ps rms) | 0.015 | 0.006 |
+| sampling instants' shift (ps) | 0.015 | 0.019 |
+| data's shift at the slicer input (ps) | 5.017 | 1.001 |
+| residual of its fit (ps rms) | 0.046 | 0.024 |
+| sampling instant against the data (ps) | 5.002 | 0.991 |
+| the same, peak to peak over the compared bits (ps) | 10.079 | 2.011 |
+| residual of its fit (ps rms) | 0.029 | 0.010 |
+| gain, measured | 1.0000 | 0.9886 |
+| clock path, ck8 to the sampling instant (ps) | nan | nan |
+| data path, ck8 to the slicer input (ps) | 86.5 | 88.8 |
+| D from these latencies (ps) | nan | nan |
+| 2 sin(π f D) at that D | nan | nan |
+| 2 sin(π f D) at the model's D at tt, 187.5 ps | 0.1177 | 1.1111 |
+| sampling instants compared | 254 | 254 |
+
 ## Run
 
 This file and `doc/plots/jitter_transfer.png` were written by `benches/jitter.py` at the end of the run below. Run `make jitter` to repeat it.
@@ -46,7 +89,7 @@ This file and `doc/plots/jitter_transfer.png` were written by `benches/jitter.py
 |---|---|
 | date | 2026-12-22 |
 | command | `python benches/jitter.py --folder build/jitter` |
-| commit | 9d5776aba318 |
+| commit | cfb5303db729 |
 | tree | clean |
-| CPU time of the whole run (s) | 443 |
-| wall time of the whole run (s) | 255 |
+| CPU time of the whole run (s) | 2572 |
+| wall time of the whole run (s) | 1640 |
