@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import deck  # noqa: E402
-from deck import CLOCK_PERIOD, CLOCK_START, FORWARD_SKEW, IDLE_RELEASE, UI, WORD_PERIOD  # noqa: E402
+from deck import CLOCK_PERIOD, CLOCK_START, IDLE_RELEASE, UI, WORD_PERIOD  # noqa: E402
 from measure import bits as bitcompare  # noqa: E402
 from measure import timing, trim  # noqa: E402
 
@@ -50,13 +50,25 @@ RUN_BITS = 24
 # Receiver clock: the delay code steps up through codes whose bits only ever get set, so no
 # intermediate value is lower than the last. At ss a stage does not settle within a half period,
 # so an edge's delay depends on the edges before it: after a step the first two edges through
-# the chain are up to 2.7 ps off. Edges launched within CODE_SETTLE of a step are left out, and
-# each code is held (in periods) until at least one later edge has crossed the whole chain.
+# the chain are up to 2.7 ps off, so edges launched within 2.4 periods of a step are left out,
+# and each code is held until at least one later edge has crossed the whole chain. The same
+# effect makes the delay at the upper codes follow the duty cycle (1.7 ps at code 63 for 4 ps of
+# ckr's high time at tt) and multiplies a duty error about twofold from code 0 to code 63, so the
+# delay table is read at duty code 16 and the duty table at one delay code. The duty trim's nodes
+# settle with clk_fwd's coupling time constant, about 130 ps at tt and 180 at ss, so ckb's
+# offset is read from 3 periods after a step of 8 codes and 5 after one of 24. Each hold after
+# the first is the delay code, the duty code, the periods held and the periods left out.
 DELAY_CODES = [0, 15, 47, 63]
-DELAY_HOLDS = [5, 6, 6]
-DELAY_LEAD = 40e-12
-CODE_SETTLE = 2 * CLOCK_PERIOD + 50e-12
+DUTY_CODES = [0, 8, 16, 24, 31]
+DUTY_DELAY_CODE = 15
+FIRST_STEP = 5
+CODE_HOLDS = [(15, 16, 6, 2.4), (15, 8, 5, 3), (15, 0, 5, 3), (15, 24, 7, 5), (15, 31, 7, 3), (47, 16, 8, 4.5),
+              (63, 16, 7, 2.4)]
 DELAY_STAGES = ["p4", "p8", "p12", "p16"]
+
+# The receiver's reset is released at the corner's table time, and the run is made again with the
+# release centred when its crossing lies further than this from the middle between ck's edges.
+RELEASE_TOLERANCE = 15e-12
 
 # Slicer: one sampling edge a transient, ckb's before ck's
 SLICER_STEP = 1e-12
@@ -95,26 +107,6 @@ def edges_of(data, vector, level, rising=True):
 
 def source_crossings(delay, stop):
     return delay + np.arange(int(stop / CLOCK_PERIOD) + 1) * CLOCK_PERIOD
-
-
-def reset_release_rx(run, draw):
-    """The receiver's reset release, placed so that rstb_rx crosses mid-supply halfway between two
-    code-0 edges of the delay line. The corner's table value only picks which gap. A crossed corner
-    keeps its locked corner's name while the delay line's speed follows its own conditions, so the
-    gap is found by a short run of the rx_clock deck itself up to a little past the release. The
-    run ends two periods after the release: the middle nearest the crossing lies within half a
-    period of it, and the edge after that middle within a period and a half."""
-    if run.corner not in deck.RESET_RELEASE_RX:
-        fail(f"no receiver reset release time for corner {run.corner}")
-    anchor = deck.RESET_RELEASE_RX[run.corner]
-    stop = anchor + 2 * CLOCK_PERIOD
-    parts = rx_clock_parts(run, draw, anchor, delay_schedule(anchor))
-    data = transient_cpu(deck.simulate, run, "rx_release", parts, stop, ["v(xrx.ck)", "v(rstb_rx)"], bench=BENCH)
-    ck = edges_of(data, "v(xrx.ck)", run.vdd / 2)
-    reset = edges_of(data, "v(rstb_rx)", run.vdd / 2)
-    if reset.size != 1 or ck.size < 4:
-        fail("rx_release: no reset crossing or too few clock edges")
-    return centred_release(anchor, reset[0], ck)
 
 
 def centred_release(release, crossing, edges):
@@ -161,7 +153,7 @@ def tx_clock(run, draw):
              deck.code("idle", ["idle"], 1, vdd),
              deck.code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd),
              "Cpadp tx_vp 0 150f", "Cpadn tx_vn 0 150f", "Cpadcp tx_cp 0 150f", "Cpadcn tx_cn 0 150f",
-             "Xtx 0 0 0 0 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx 0 lane_tx "
+             "Xtx 0 0 0 0 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx vdd_tx 0 lane_tx "
              + deck.instance_parameters(draw, "lane_tx")]
     data = transient_cpu(deck.simulate, run, "tx_clock", "\n".join(parts), stop,
                          ["v(xtx.ck8)", "v(ck4)", "v(rstb_tx)"], bench=BENCH)
@@ -295,7 +287,7 @@ def transmit(run, draw, ck4_phase):
         parts += [deck.pwl(f"d{index}", f"d{index}_source", None, stream, launch, WORD_PERIOD, 15e-12, 0.0, vdd),
                   f"Rd{index} d{index}_source d{index}_buffer 50",
                   f"Xbuf{index} d{index}_buffer vdd_bench 0 d{index} BUFx2_ASAP7_75t_R"]
-    parts += ["Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx 0 lane_tx "
+    parts += ["Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx vdd_tx 0 lane_tx "
               + deck.instance_parameters(draw, "lane_tx"),
               # The clock lane drives only its pads: its pair's one neighbour, B, is grounded here,
               # and routing it cost 15% more CPU time and moved the slicer input by under 0.4 mV at tt.
@@ -435,92 +427,142 @@ def transmit(run, draw, ck4_phase):
     return result, waves
 
 
-# ---- B2: receiver clock path
+# ---- B2: forwarded clock path, from the TX bench clock through the clock lane and the route
 
-def delay_schedule(release):
-    """Delay code steps, each DELAY_LEAD before a forwarded clock edge at the bench."""
-    edge = int(np.ceil((release + 4 * CLOCK_PERIOD + DELAY_LEAD - CLOCK_START - FORWARD_SKEW) / CLOCK_PERIOD))
-    schedule = [(0.0, DELAY_CODES[0])]
-    for code, hold in zip(DELAY_CODES[1:], [0] + DELAY_HOLDS[:-1]):
-        edge += hold
-        schedule.append((CLOCK_START + FORWARD_SKEW + edge * CLOCK_PERIOD - DELAY_LEAD, code))
-    return schedule
+def code_schedule(release):
+    """(moment, delay code, duty code, moment from which the hold is settled) of each hold, the
+    first from time 0 at code 0 and mid-code."""
+    holds = [(0.0, 0, deck.DUTY_CODE, 0.0)]
+    moment = release + FIRST_STEP * CLOCK_PERIOD
+    for delay, duty, periods, settle in CODE_HOLDS:
+        holds.append((moment, delay, duty, moment + settle * CLOCK_PERIOD))
+        moment += periods * CLOCK_PERIOD
+    return holds, moment
 
 
-def rx_clock_parts(run, draw, release, schedule):
+def rx_clock_parts(run, draw, release, schedule, duty_schedule=((0.0, deck.DUTY_CODE),)):
     vdd = run.vdd
-    parts = [deck.preamble(run, "* blocks: receiver clock path"), deck.supplies(),
-             deck.clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
+    parts = [deck.preamble(run, "* blocks: forwarded clock path"), deck.supplies(),
+             deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd),
+             deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
+             deck.code("idle", ["idle"], 1, vdd),
+             deck.code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd),
+             "Cpadp tx_vp 0 150f", "Cpadn tx_vn 0 150f",
+             "Xtx 0 0 0 0 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx vdd_tx 0 lane_tx "
+             + deck.instance_parameters(draw, "lane_tx"),
+             # Only the clock pair carries a signal. Its one neighbour, B, is grounded, as the transmit
+             # deck grounds the data pair's.
+             "Xroute 0 0 0 0 0 0 tx_cp tx_cn 0 0 0 0 0 0 rx_cp rx_cn 0 interposer",
              deck.control("rstrx", "rstb_rx", 0, 1, release, vdd),
              deck.code("cal", ["cal"], 0, vdd),
              deck.code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
              deck.code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
              deck.register("c", [f"c{bit}" for bit in range(6)], schedule, vdd),
-             deck.code("dc", [f"dc{bit}" for bit in range(5)], deck.DUTY_CODE, vdd),
+             deck.register("dc", [f"dc{bit}" for bit in range(5)], list(duty_schedule), vdd),
              "Vmid pad_mid 0 {vdd/2}", "Rmidp pad_mid rx_vp 10k", "Rmidn pad_mid rx_vn 10k",
-             "Cpadp rx_vp 0 150f", "Cpadn rx_vn 0 150f",
-             "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
-             "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx "
+             "Cpadp_rx rx_vp 0 150f", "Cpadn_rx rx_vn 0 150f",
+             "Xrx rx_vp rx_vn rx_cp rx_cn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
+             "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rx vdd_rx 0 lane_rx "
              + deck.instance_parameters(draw, "lane_rx")]
     parts += [f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R" for index in range(4)]
     return "\n".join(parts)
 
 
-def rx_clock(run, draw):
-    vdd = run.vdd
-    release = reset_release_rx(run, draw)
-    schedule = delay_schedule(release)
-    stop = schedule[-1][0] + DELAY_HOLDS[-1] * CLOCK_PERIOD
-    parts = rx_clock_parts(run, draw, release, schedule)
+def rx_clock_run(run, draw, release, name):
+    holds, stop = code_schedule(release)
+    parts = rx_clock_parts(run, draw, release, [(moment, delay) for moment, delay, _, _ in holds],
+                           [(moment, duty) for moment, _, duty, _ in holds])
     stages = [f"v(xrx.xdly.{stage})" for stage in DELAY_STAGES]
     demux = [f"v(xrx.{unit}.{node})" for unit in ("xdma", "xdmb") for node in ("ckb_l", "ck_l")]
-    vectors = ["v(xrx.ckr)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck4r)", "v(rstb_rx)"] + stages + demux
-    data = transient_cpu(deck.simulate, run, "rx_clock", parts, stop, vectors, bench=BENCH)
+    vectors = (["v(xtx.ck8)", "v(rx_cp)", "v(rx_cn)", "v(xrx.ckr)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck4r)",
+                "v(rstb_rx)"] + stages + demux)
+    data = transient_cpu(deck.simulate, run, name, parts, stop, vectors, bench=BENCH, progress=1e-9)
+    return data, holds, stop
+
+
+def rx_clock(run, draw):
+    vdd = run.vdd
+    if run.corner not in deck.RESET_RELEASE_RX:
+        fail(f"no receiver reset release time for corner {run.corner}")
+
+    # Run at the table's release, and again with the release centred between ck's edges when the
+    # crossing strays, as it can at a crossed corner, which keeps its locked corner's name
+    release = deck.RESET_RELEASE_RX[run.corner]
+    for attempt in range(2):
+        data, holds, stop = rx_clock_run(run, draw, release, "rx_clock_centred" if attempt else "rx_clock")
+        first_step = holds[1][0]
+        ck = edges_of(data, "v(xrx.ck)", vdd / 2)
+        reset = edges_of(data, "v(rstb_rx)", vdd / 2)
+        if reset.size != 1:
+            fail(f"rx_clock: rstb_rx crosses mid-supply {reset.size} times")
+        reset = reset[0]
+        centred = centred_release(release, reset, ck[ck < first_step])
+        if abs(centred - release) <= RELEASE_TOLERANCE:
+            break
+        print(f"{BENCH}: rx_clock: the reset crosses {(centred - release) * PS:+.1f} ps from the middle between "
+              "ck's edges; running again with the release centred", flush=True)
+        release = centred
+    else:
+        fail("rx_clock: the reset's crossing is still off the middle after centring")
+    ck8 = edges_of(data, "v(xtx.ck8)", vdd / 2)
+    pad = timing.crossings(data["time"], data["v(rx_cp)"] - data["v(rx_cn)"], 0.0)
     ckr = edges_of(data, "v(xrx.ckr)", vdd / 2)
-    ck = edges_of(data, "v(xrx.ck)", vdd / 2)
     ckb = edges_of(data, "v(xrx.ckb)", vdd / 2)
     ck4r = edges_of(data, "v(ck4r)", vdd / 2)
-    reset = edges_of(data, "v(rstb_rx)", vdd / 2)
-    if reset.size != 1:
-        fail(f"rx_clock: rstb_rx crosses mid-supply {reset.size} times")
-    reset = reset[0]
 
     # Check the divider's start at code 0
     edges, margin = divider_start("rx_clock", reset, ck, ck4r)
-    if ck4r[0] > schedule[1][0]:
+    if ck4r[0] > first_step:
         fail("rx_clock: the divider starts after the first code step")
 
-    # Time the forwarded clock to ckr
-    settled = ckr[ckr > ck4r[0]]
-    receiver = latency_summary("rx_clock clk_rcv", source_crossings(CLOCK_START + FORWARD_SKEW, stop), settled,
-                               CLOCK_PERIOD)
-
     # Follow each edge stage by stage through the delay line, so that no hop is longer than a period
-    stage_edges = [edges_of(data, vector, vdd / 2) for vector in stages] + [ck]
+    stage_edges = [edges_of(data, f"v(xrx.xdly.{stage})", vdd / 2) for stage in DELAY_STAGES] + [ck]
     arrival = timing.follow(ckr, stage_edges, CLOCK_PERIOD)
-    table, offsets = [], []
-    bounds = [reset] + [moment for moment, _ in schedule[1:]] + [stop]
-    for index, code in enumerate(DELAY_CODES):
-        begin = bounds[index] + (CODE_SETTLE if index else 0.0)
-        clean = (ckr >= begin) & np.isfinite(arrival) & (arrival <= bounds[index + 1])
+    ends = [moment for moment, _, _, _ in holds[1:]] + [stop]
+    delays, offsets, settled_edges = {}, {}, []
+    for index, ((_, delay, duty, settled), end) in enumerate(zip(holds, ends)):
+        begin = reset if index == 0 else settled
+        clean = (ckr >= begin) & np.isfinite(arrival) & (arrival <= end)
         if not np.any(clean):
-            fail(f"rx_clock: no edge crosses the delay line under code {code} alone")
-        delays = timing.mean_spread(arrival[clean] - ckr[clean], f"delay at code {code}")
+            fail(f"rx_clock: no edge crosses the delay line under delay code {delay} and duty code {duty} alone")
+        if duty == deck.DUTY_CODE:
+            delays[delay] = timing.mean_spread(arrival[clean] - ckr[clean], f"delay at code {delay}")
+            settled_edges.append(clean)
+        if delay != DUTY_DELAY_CODE:
+            continue
+
+        # Pair each ck edge with the ckb edge after it, both launched before the duty code moves
+        # again and arriving before the delay code does
+        leaves = next((moment for moment, later, _, _ in holds[index + 1:] if later != delay), stop)
         partners = []
-        for moment in arrival[clean]:
+        for launch, moment in zip(ckr, arrival):
+            if not (np.isfinite(moment) and begin <= launch <= end - CLOCK_PERIOD):
+                continue
             later = ckb[(ckb > moment) & (ckb < moment + CLOCK_PERIOD)]
-            if later.size and later[0] <= bounds[index + 1]:
+            if later.size and later[0] <= leaves:
                 partners.append(later[0] - moment - UI)
         if not partners:
-            fail(f"rx_clock: no ckb edge under code {code} alone")
-        offset = timing.mean_spread(partners, f"ckb at code {code}")
-        table.append({"code": code, "delay_ps": ps(delays[0]), "delay_spread_ps": ps(delays[1]),
-                      "edges": int(np.count_nonzero(clean)), "ckb_offset_ps": ps(offset[0])})
-        offsets += partners
-    delays = [row["delay_ps"] for row in table]
-    if np.any(np.diff(delays) <= 0):
+            fail(f"rx_clock: no ckb edge under duty code {duty} alone")
+        offsets[duty] = (timing.mean_spread(partners, f"ckb at duty code {duty}"), len(partners))
+        print(f"{BENCH}: rx_clock: duty code {duty} at delay code {delay}: ckb {offsets[duty][0][0] * PS:+.2f} ps "
+              f"from half a period over {len(partners)} pairs", flush=True)
+    if sorted(delays) != DELAY_CODES or sorted(offsets) != DUTY_CODES:
+        fail("rx_clock: the sweep misses a delay or a duty code")
+    if np.any(np.diff([delays[code][0] for code in DELAY_CODES]) <= 0):
         fail(f"rx_clock: the delay does not rise with the code: {delays}")
-    duty = timing.mean_spread(offsets, "ckb offset")
+
+    # Follow each bench clock edge to the RX pads and to ckr at duty code 16
+    sources = source_crossings(CLOCK_START, stop)
+    at_ck8 = timing.follow(sources, [ck8], CLOCK_PERIOD)
+    at_pad = timing.follow(sources, [ck8, pad], CLOCK_PERIOD)
+    at_ckr = timing.follow(sources, [ck8, pad, ckr], CLOCK_PERIOD)
+    launched = ckr[np.any(settled_edges[1:], axis=0)]
+    steady = np.isin(at_ckr, launched) & np.isfinite(at_pad) & np.isfinite(at_ck8)
+    if np.count_nonzero(steady) < 4:
+        fail("rx_clock: fewer than four bench clock edges reach ckr at duty code 16 after the first step")
+    transmitter = timing.mean_spread(at_ck8[steady] - sources[steady], "rx_clock TX clk_rcv")
+    lane = timing.mean_spread(at_pad[steady] - at_ck8[steady], "rx_clock clock lane")
+    receiver = timing.mean_spread(at_ckr[steady] - at_pad[steady], "rx_clock clk_fwd")
 
     # Time the divider and the demux capture clocks
     divider = latency_summary("rx_clock div2", ck, ck4r, CLOCK_PERIOD)
@@ -532,12 +574,20 @@ def rx_clock(run, draw):
     return {"reset_release_ps": ps(release),
             "reset_crossing_ps": ps(reset),
             "ck4r_first_ps": ps(ck4r[0]),
-            "delay_steps_ps": [ps(moment) for moment, _ in schedule[1:]],
+            "code_steps_ps": [ps(moment) for moment, _, _, _ in holds[1:]],
+            "tx_clock_rcv_ps": ps(transmitter[0]), "tx_clock_rcv_spread_ps": ps(transmitter[1]),
+            "clock_lane_ps": ps(lane[0]), "clock_lane_spread_ps": ps(lane[1]),
+            "pad_after_source_ps": ps(transmitter[0] + lane[0]),
             "clock_rcv_ps": ps(receiver[0]), "clock_rcv_spread_ps": ps(receiver[1]),
+            "clock_edges": int(np.count_nonzero(steady)),
             "delay_codes": DELAY_CODES,
-            "delay_ps": delays,
-            "delay_table": table,
-            "ckb_offset_ps": ps(duty[0]), "ckb_offset_spread_ps": ps(duty[1]),
+            "delay_ps": [ps(delays[code][0]) for code in DELAY_CODES],
+            "delay_spread_ps": [ps(delays[code][1]) for code in DELAY_CODES],
+            "duty_delay_code": DUTY_DELAY_CODE,
+            "duty_codes": DUTY_CODES,
+            "ckb_offset_ps": [ps(offsets[duty][0][0]) for duty in DUTY_CODES],
+            "ckb_offset_spread_ps": [ps(offsets[duty][0][1]) for duty in DUTY_CODES],
+            "ckb_offset_pairs": [offsets[duty][1] for duty in DUTY_CODES],
             "div2_ps": ps(divider[0]), "div2_spread_ps": ps(divider[1]),
             "div2_reset_edges": edges,
             "reset_margin_ps": ps(abs(margin)),

@@ -24,25 +24,23 @@ CLOCK_PERIOD = 2 * UI
 WORD_PERIOD = 4 * UI
 STEP = 1e-12
 
-# Bench clocks: 0.3 V a side around mid-supply, 15 ps 10-90% edges, 50 ohm and a 150 fF pad.
+# Bench clock: 0.3 V a side around mid-supply, 15 ps 10-90% edges, 50 ohm and a 150 fF pad.
 # The positive side crosses mid-supply upwards at CLOCK_START.
-# The forwarded clock leaves the bench one route flight time after the transmitter's clock.
 CLOCK_START = 100e-12
 CLOCK_SWING = 0.3
-FORWARD_SKEW = 27e-12
 
 # Sequence: reset and electrical idle, then data
 RESET_RELEASE = 0.5e-9
 IDLE_RELEASE = 1.0e-9
 
 # Reset release of each die, placed between the divider's clock edges (tx_clock and rx_clock
-# block decks). The receiver's divider runs on the delay line's output, whose code-0 delay moves
-# by about 70 ps between ff and ss, so the table only picks a gap between its edges for each
-# corner. The block runs centre the release in that gap from a short run of the clock path,
-# because a crossed corner keeps its locked corner's name while the delay follows its own
-# conditions.
+# block decks). The receiver's divider runs on the forwarded clock after the TX clock receiver,
+# the clock lane, the route, clk_fwd and the delay line's code 0, whose delay moves by about
+# 50 ps between ff and ss, so the table picks a gap between its edges for each corner. The
+# receiver's release comes after the forwarded clock has settled: from ngspice's transient
+# operating point its edges at ck come within 0.7 ps of their final timing by 1 ns.
 RESET_RELEASE_TX = 0.556e-9
-RESET_RELEASE_RX = {"tt": 0.585e-9, "ss": 0.635e-9, "ff": 0.553e-9}
+RESET_RELEASE_RX = {"tt": 1.031e-9, "ss": 0.978e-9, "ff": 0.987e-9}
 
 # The RX clock receiver's duty trim, at mid-code until training sets it
 DUTY_CODE = 16

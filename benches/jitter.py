@@ -202,16 +202,17 @@ def corner_run(corner, image, folder, amplitude):
     draw = deck.mismatch_draw()
     print(f"{BENCH}: {corner}: block runs, {DECKS} decks at once", flush=True)
     measured = blocks.run(run, draw, jobs=DECKS)
-    fit.parameters(measured, run.folder / "blocks.npz", run.folder / "fitted.params")
-
-    # Give the clock lane the data path's own latency until block runs measure it
-    scalars, taps = read_parameters(run.folder / "fitted.params")
-    lane_ps = data_pad_latency_ps(scalars, taps)
     parameters = run.folder / "model.params"
-    parameters.write_text((run.folder / "fitted.params").read_text() + f"clock_lane_ps {lane_ps:.4f}\n")
+    fit.parameters(measured, run.folder / "blocks.npz", parameters)
+
+    # Compare the clock lane's measured latency with the data path's to the same pads
+    scalars, taps = read_parameters(parameters)
+    lane_ps = scalars["clock_lane_ps"]
+    pad_ps = data_pad_latency_ps(scalars, taps)
     tones = run.folder / "tones.txt"
     tones.write_text("".join(f"{frequency:.6e}\n" for frequency in TONES))
-    print(f"{BENCH}: {corner}: clock lane taken as the data path's TX ck8 to pad latency, {lane_ps:.2f} ps", flush=True)
+    print(f"{BENCH}: {corner}: clock lane {lane_ps:.2f} ps from the TX ck8 to the RX clock pads, the data path "
+          f"{pad_ps:.2f} ps to its own", flush=True)
 
     # Train from cold on the forwarded clock, then send each tone
     plusargs = dict(lane.bench_timing(measured), out=run.folder / "jitter", tones=tones, amplitude_ps=amplitude)
@@ -229,9 +230,9 @@ def corner_run(corner, image, folder, amplitude):
             if figures[f"final_{name}"] != figures[f"{name}_code"]:
                 raise ValueError(f"the {name} code moved from {figures[name + '_code']:.0f} to "
                                  f"{figures['final_' + name]:.0f} during the tones")
-        if abs(figures["pad_latency_ps"] - lane_ps) > 0.5:
-            raise ValueError(f"the model's pad latency {figures['pad_latency_ps']:.2f} ps differs from the "
-                             f"clock lane's {lane_ps:.2f} ps")
+        if abs(figures["pad_latency_ps"] - pad_ps) > 0.5 or abs(figures["clock_lane_ps"] - lane_ps) > 0.01:
+            raise ValueError(f"the model's latencies to the pads ({figures['pad_latency_ps']:.2f} and "
+                             f"{figures['clock_lane_ps']:.2f} ps) differ from the parameter file's")
         tone_list, edges = read_edges(run.folder / "jitter.edges")
         latency = {"a": figures["clock_latency_a_ps"], "b": figures["clock_latency_b_ps"]}
         points = [transfer(tone, edges["x"], {"a": edges["a"], "b": edges["b"]}, figures["data_latency_ps"],
@@ -245,6 +246,7 @@ def corner_run(corner, image, folder, amplitude):
         print(f"{BENCH}: {corner}: {point['frequency'] / 1e6:8.1f} MHz  gain {point['gain']:.4f}  "
               f"2 sin(pi f D) {point['expected']:.4f}" + ("  OFF THE CURVE" if point["off"] else ""), flush=True)
     return {"corner": corner, "figures": figures, "points": points, "delay_ps": delay, "lane_ps": lane_ps,
+            "pad_ps": pad_ps,
             "blocks_cpu": float(measured["cpu_seconds_total"]), "wall": time.time() - started,
             "cpu": children_cpu() - cpu_before}
 
@@ -284,11 +286,10 @@ def report(results, origin, amplitude, failures):
     lines = ["# Jitter transfer of the forwarded clock on the model", "",
              "The TX bench clock (the PLL stand-in) carries a sinusoidal phase modulation, and the RX clock is "
              "the TX die's ck8 sent through the clock lane and the route, so both paths share the modulated edges. "
-             "The model's clock lane passes every ck8 edge to the RX clock pad after `clock_lane_ps`, read from "
-             "the parameter file. No block run measures that latency in situ yet, so this run takes it as the data "
-             "path's own latency from a TX ck8 edge to the half-peak crossing of its step at the far pads "
-             "(ser_mux2, tx_drv, crdw and the route, from the same parameter file), because the clock lane is "
-             "built of the same cells. The RX clock then passes clk_rcv and clk_dly as before.", "",
+             "The model's clock lane passes every ck8 edge to the RX clock pad after `clock_lane_ps`, which the "
+             "rx_clock block run measures in situ: the TX bench clock through clk_rcv, the clock lane and the "
+             "route's clock pair to the RX pads, less the TX clock receiver's latency of the transmit run. The RX "
+             "clock then passes clk_fwd and clk_dly.", "",
              f"The RTL trains from cold on the model fitted at each corner with the clock clean. Then each tone of "
              f"{amplitude:g} ps amplitude runs for whole periods, at least 300 ns, and each sampling instant of both "
              "slicers is taken against the centre of the bit it samples (the bit's ck8 edge plus the data path's "
@@ -306,6 +307,7 @@ def report(results, origin, amplitude, failures):
         lines += ["The run passed: every point lies on its corner's curve.", ""]
     rows = [("delay code trained on the forwarded clock", lambda r: f"{r['figures']['delay_code']:.0f}"),
             ("clock lane, TX ck8 to RX clock pad (ps)", lambda r: f"{r['lane_ps']:.2f}"),
+            ("data path, TX ck8 to the half-peak crossing at the far pads (ps)", lambda r: f"{r['pad_ps']:.2f}"),
             ("data path, TX ck8 to the slicer input (ps)", lambda r: f"{r['figures']['data_latency_ps']:.2f}"),
             ("clock path, TX ck8 to slicer A's sampling instant (ps)",
              lambda r: f"{r['figures']['clock_latency_a_ps']:.2f}"),

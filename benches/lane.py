@@ -18,7 +18,7 @@ import offsets  # noqa: E402
 import deck  # noqa: E402
 import fit  # noqa: E402
 import train  # noqa: E402
-from deck import CLOCK_PERIOD, CLOCK_START, FORWARD_SKEW, IDLE_RELEASE, UI, WORD_PERIOD  # noqa: E402
+from deck import CLOCK_PERIOD, CLOCK_START, IDLE_RELEASE, UI, WORD_PERIOD  # noqa: E402
 from measure import bits as bitcompare  # noqa: E402
 from measure import energy, eye, words  # noqa: E402
 from measure.prbs import prbs  # noqa: E402
@@ -36,14 +36,18 @@ LAUNCH_AFTER_CK4 = WORD_PERIOD / 2
 
 # The delay code stays at its reset value until both dividers run, then takes the trained
 # code in one step. A step up only lengthens one clock period, so the divider cannot lose
-# a count, as it can when the delay shrinks by a large step.
-DELAY_SWITCH = 1.2e-9
+# a count, as it can when the delay shrinks by a large step. The receiver's divider starts
+# about 0.4 ns after its release near 1 ns.
+DELAY_SWITCH = 1.7e-9
 
 # Logic leaves reset after the dividers and the input stage have settled.
 LOGIC_RESET = 2.0e-9
 
-# Clock-to-data skews of the model bench's sweep, over one UI
+# Data delays of the model bench's skew sweep, over one UI
 SKEWS = 8
+
+# The bundle shares one clock lane between 16 data lanes
+BUNDLE_LANES = 16
 
 # Aggressors: ideal drivers behind the nominal crdw network, edges half a UI after the victim's.
 # Rp is the large-signal value of the triode resistor at code 4; the bias tap is the wires' level.
@@ -68,8 +72,8 @@ def ps(value):
 # ---- Model: block runs, fit and training
 
 def bench_timing(measured):
-    """The bench's clock sources and reset crossings, shared by the model and the lane deck."""
-    return {"tx_clock_start_ps": ps(CLOCK_START), "rx_clock_start_ps": ps(CLOCK_START + FORWARD_SKEW),
+    """The bench's clock source and reset crossings, shared by the model and the lane deck."""
+    return {"tx_clock_start_ps": ps(CLOCK_START),
             "tx_reset_ps": f"{measured['tx_clock']['reset_crossing_ps']:.4f}",
             "rx_reset_ps": f"{measured['rx_clock']['reset_crossing_ps']:.4f}",
             "tx_logic_reset_ps": ps(LOGIC_RESET), "rx_logic_reset_ps": ps(LOGIC_RESET)}
@@ -117,15 +121,16 @@ def delay_range(measured):
 
 
 def skew_sweep(run, measured):
-    """Train at clock-to-data skews over one UI; the worst miss of the model eye's centre (s)."""
+    """Train with the data delayed against the forwarded clock by steps over one UI; the worst
+    miss of the model eye's centre (s)."""
     image = run.folder / "training" / "train_tb.vvp"
     worst, trained = 0.0, 0
     for index in range(SKEWS):
         skew = index * UI / SKEWS
         result = train.run(image, run.folder / "model.params", run.folder / "training", f"skew{index}",
-                           eye=f"skew{index}_eye", skew_ps=ps(skew), **bench_timing(measured))
+                           eye=f"skew{index}_eye", data_delay_ps=ps(skew), **bench_timing(measured))
         if result.figures.get("train_done") != 1:
-            print(f"{BENCH}: skew {skew * 1e12:.1f} ps did not train (cause {result.figures.get('cause')})",
+            print(f"{BENCH}: data delay {skew * 1e12:.1f} ps did not train (cause {result.figures.get('cause')})",
                   flush=True)
             continue
         _, centre, miss = model_eye(result.eye)
@@ -133,7 +138,7 @@ def skew_sweep(run, measured):
             continue
         trained += 1
         worst = max(worst, abs(miss))
-        print(f"{BENCH}: skew {skew * 1e12:.1f} ps trains to delay code {result.figures['delay_code']:.0f}, "
+        print(f"{BENCH}: data delay {skew * 1e12:.1f} ps trains to delay code {result.figures['delay_code']:.0f}, "
               f"{miss * 1e12:+.1f} ps from the model eye's centre", flush=True)
     return worst, trained
 
@@ -149,7 +154,7 @@ def transmitter(draw, quarter, launch, rp_code, vdd):
         parts.append(deck.pwl(f"d{index}", f"d{index}_source", None, stream, launch, WORD_PERIOD, 15e-12, 0.0, vdd))
         parts.append(f"Rd{index} d{index}_source d{index}_buffer 50")
         parts.append(f"Xbuf{index} d{index}_buffer vdd_bench 0 d{index} BUFx2_ASAP7_75t_R")
-    parts.append(f"Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx 0 lane_tx "
+    parts.append(f"Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_txc vdd_tx 0 lane_tx "
                  f"{deck.instance_parameters(draw, 'lane_tx')}")
     return "\n".join(parts)
 
@@ -177,20 +182,19 @@ def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, v
     aggressor, aggressor_start = aggressors(victim_phase, count, vdd)
     delay_nodes = [f"c{bit}" for bit in range(6)]
     parts = [deck.preamble(run, "* glarcwire lane"), deck.supplies(),
+             "Vtxc vdd_txc 0 {vdd}\nVrxc vdd_rxc 0 {vdd}",
              transmitter(draw, quarter, launch, codes["rp_code"], vdd),
              aggressor,
-             # The clock pair ends on its RX pads: the RX clock is still the bench's.
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
              "interposer",
-             deck.clock("rck", "rckp", "rckn", CLOCK_START + FORWARD_SKEW, vdd),
              deck.control("rstrx", "rstb_rx", 0, 1, release, vdd),
              deck.code("cal", ["cal"], 0, vdd),
              deck.code("ta", [f"ta{bit}" for bit in range(6)], codes["trim_a_code"], vdd),
              deck.code("tb", [f"tb{bit}" for bit in range(6)], codes["trim_b_code"], vdd),
-             deck.code("dc", [f"dc{bit}" for bit in range(5)], deck.DUTY_CODE, vdd),
+             deck.code("dc", [f"dc{bit}" for bit in range(5)], codes["duty_code"], vdd),
              deck.register("c", delay_nodes, [(0.0, 0), (DELAY_SWITCH, codes["delay_code"])], vdd),
-             "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
-             "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx "
+             "Xrx rx_vp rx_vn rx_cp rx_cn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
+             "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rxc vdd_rx 0 lane_rx "
              + deck.instance_parameters(draw, "lane_rx")]
     for index in range(4):
         parts.append(f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R")
@@ -203,16 +207,44 @@ def replay(run, measured, codes, quarter, launch, window):
     folder = run.folder / "training"
     stream_file = folder / "replay.streams"
     timing = bench_timing(measured)
-    header = [timing["tx_clock_start_ps"], timing["rx_clock_start_ps"], timing["tx_reset_ps"], timing["rx_reset_ps"],
-              ps(IDLE_RELEASE), ps(launch), ps(DELAY_SWITCH), ps(window[0]), ps(window[1])]
+    header = [timing["tx_clock_start_ps"], timing["tx_reset_ps"], timing["rx_reset_ps"], ps(IDLE_RELEASE), ps(launch),
+              ps(DELAY_SWITCH), ps(window[0]), ps(window[1])]
     lines = [" ".join(header), f"{codes['rp_code']} {codes['trim_a_code']} {codes['trim_b_code']} "
-                               f"{codes['delay_code']} {len(quarter[0])}"]
+                               f"{codes['delay_code']} {codes['duty_code']} {len(quarter[0])}"]
     lines += ["".join(str(int(quarter[stream][word])) for stream in (3, 2, 1, 0)) for word in range(len(quarter[0]))]
     stream_file.write_text("\n".join(lines) + "\n")
     image = train.compile_testbench(folder, "replay_tb")
     train.run(image, run.folder / "model.params", folder, "replay", streams=stream_file, out="replay")
     wave = np.loadtxt(folder / "replay.wave")
     return wave[:, 0] * 1e-12, wave[:, 1], words.read_edges(folder / "replay.edges")
+
+
+def forwarded_clock(data, release, warmup_end, window, vdd):
+    """The worst distance (s) of ckr's rising edges from their phase over the compared window,
+    from the receiver divider's reset release on and from the end of the warm-up on. Prints that
+    and the clock pads' common mode at those moments and over the window."""
+    t = data["time"]
+    ckr = deck.crossings(t, data["v(xrx.ckr)"], vdd / 2)
+    inside = ckr[(ckr >= window[0]) & (ckr < window[1])]
+    if inside.size < 8 or not np.any(ckr < release):
+        fail("the forwarded clock has too few ckr edges before the release or inside the window")
+    phase = deck.phase_of(inside, CLOCK_PERIOD)
+    miss = (ckr - phase + CLOCK_PERIOD / 2) % CLOCK_PERIOD - CLOCK_PERIOD / 2
+    worst = {"release": float(np.max(np.abs(miss[ckr >= release]))),
+             "warmup": float(np.max(np.abs(miss[ckr >= warmup_end])))}
+    common = (data["v(rx_cp)"] + data["v(rx_cn)"]) / 2
+
+    def level(moment):
+        grid = np.arange(moment, moment + CLOCK_PERIOD, 1e-12)
+        return float(np.mean(np.interp(grid, t, common))) * 1e3
+
+    print(f"{BENCH}: forwarded clock at ckr within {worst['release'] * 1e12:.2f} ps of its phase over the compared "
+          f"bits from the receiver's divider release at {release * 1e9:.3f} ns, within {worst['warmup'] * 1e12:.2f} ps "
+          f"from the warm-up's end at {warmup_end * 1e9:.3f} ns", flush=True)
+    print(f"{BENCH}: clock pads' common mode {level(0.0):.0f} mV at the start, {level(release):.0f} mV at the divider "
+          f"release, {level(warmup_end):.0f} mV at the warm-up's end, {level(window[0]):.0f} to "
+          f"{level(window[1] - CLOCK_PERIOD):.0f} mV over the compared bits", flush=True)
+    return worst
 
 
 def main():
@@ -282,7 +314,8 @@ def main():
     deck_text, aggressor_start = lane_deck(run, draw, quarter, launch, victim_phase, len(sequence), codes, release,
                                            vdd)
     vectors = ["v(ck4)", "v(ck4r)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xrx.ap)", "v(xrx.an)",
-               "v(xrx.ck)", "v(xrx.ckb)", "i(vtx)", "i(vrx)"]
+               "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.ckr)", "v(rx_cp)", "v(rx_cn)", "i(vtx)", "i(vrx)", "i(vtxc)",
+               "i(vrxc)"]
     data = deck.simulate(run, "lane", deck_text, stop, vectors, bench=BENCH)
 
     # Compare the bits after the warm-up, on word boundaries
@@ -336,10 +369,20 @@ def main():
         sequence.size - COMPARED_BITS, words.sent_word_offset(launch, model_edges["tx"], WORD_PERIOD,
                                                               codes["tx_word_phase"]), received_offset, first))
 
-    # Integrate both supplies over the window
-    spent = [energy.supply_energy(data["time"], data[f"i({source})"], vdd, start, stop_window)
-             for source in ("vtx", "vrx")]
+    # Check that the forwarded clock had settled when the divider started and the warm-up ended
+    settling = forwarded_clock(data, measured["rx_clock"]["reset_crossing_ps"] * 1e-12,
+                               IDLE_RELEASE + WARMUP_BITS * UI, (start, stop_window), vdd)
+
+    # Integrate every supply over the window, the clock lane's on its own
+    spent = {source: energy.supply_energy(data["time"], data[f"i({source})"], vdd, start, stop_window)
+             for source in ("vtx", "vrx", "vtxc", "vrxc")}
     per_bit = energy.energy_per_bit(spent, COMPARED_BITS)
+    clock_lane = energy.energy_per_bit([spent["vtxc"], spent["vrxc"]], COMPARED_BITS)
+    bundle = energy.energy_per_bit([spent["vtx"], spent["vrx"], spent["vtxc"] / BUNDLE_LANES,
+                                    spent["vrxc"] / BUNDLE_LANES], COMPARED_BITS)
+    print(f"{BENCH}: energy a bit {spent['vtx'] / COMPARED_BITS * 1e15:.1f} fJ TX, {spent['vrx'] / COMPARED_BITS * 1e15:.1f} "
+          f"fJ RX, {spent['vtxc'] / COMPARED_BITS * 1e15:.1f} fJ in the TX clock lane and "
+          f"{spent['vrxc'] / COMPARED_BITS * 1e15:.1f} fJ in clk_fwd", flush=True)
 
     # Count aggressor edges that reach the victim's far end inside the window
     edges = {}
@@ -376,6 +419,10 @@ def main():
     print(f"offset_residual_a_mv = {residual['a']:.2f}")
     print(f"offset_residual_b_mv = {residual['b']:.2f}")
     print(f"energy_pj_per_bit = {per_bit * 1e12:.4f}")
+    print(f"energy_bundle_pj_per_bit = {bundle * 1e12:.4f}")
+    print(f"energy_clock_lane_pj_per_bit = {clock_lane * 1e12:.4f}")
+    print(f"clock_settle_release_ps = {settling['release'] * 1e12:.2f}")
+    print(f"clock_settle_warmup_ps = {settling['warmup'] * 1e12:.2f}")
     print(f"cpu_seconds = {train.cpu_seconds():.0f}")
 
 

@@ -29,9 +29,11 @@ SENSE_OHMS = 1.0
 OPEN_OHMS = 1e12
 
 # The forwarded clock reaches the receiver with 40 mV of amplitude a side at ss, the least the
-# route leaves; the same amplitude is used at every corner. clk_dly is held at code 32.
+# route leaves; the same amplitude is used at every corner. clk_dly is held at code 32 and
+# clk_fwd's duty trim at mid-code.
 RX_AMPLITUDE = 0.04
 DELAY_CODE = 32
+DUTY_CODE = 16
 TRIM_CODE = 32
 
 # Transients: settle, then read the last two clock periods
@@ -48,8 +50,9 @@ WIRE_LOAD = 0.9e-12
 
 # Chains of the sampling clock ck and of the data edge on dp, each node by the instance whose
 # net it is. The first node of each chain has no active driver: its noise is the stationary
-# noise of its resistors.
-RX_CHAIN = ([("xrx.xrcv", "an"), ("xrx.xrcv", "bn"), ("xrx.xrcv", "cn"), ("xrx", "ckr")]
+# noise of its resistors. clk_fwd's outp (ckr) follows its p-side input through four inverting
+# stages.
+RX_CHAIN = ([("xrx.xrcv", "ap"), ("xrx.xrcv", "bp"), ("xrx.xrcv", "cp"), ("xrx.xrcv", "ep"), ("xrx", "ckr")]
             + [("xrx.xdly", f"p{stage}") for stage in range(1, 17)] + [("xrx.xdly", "pb"), ("xrx", "ck")])
 TX_SHARED = [("xtx.xrcv", "an"), ("xtx.xrcv", "bn"), ("xtx.xrcv", "cn"), ("xtx", "ck8")]
 TX_LANE = ([("xtx.xmux2", "m"), ("xtx", "ser")]
@@ -87,25 +90,45 @@ def spice(run, name, text, marker):
 
 def header(run, title, netlist):
     # Set the solver by name: the lane decks pick KLU, which refuses a noise analysis.
-    return (f"{title}\n.include {run.header}\n.include {netlist}\n"
+    return (f"{title}\n.include {run.header}\n.include {netlist}\n.include {run.folder}/kitcells.sp\n"
             f".include {ROOT}/circuits/lane_tx.sp\n.include {ROOT}/circuits/lane_rx.sp\n.option sparse\n")
 
 
 def frozen_cells(run, name, level):
-    """The corner's cells and one lane level in which every block of the level and the level
-    itself hold every internal net. Returns the netlist's path and the held nets as
-    (instance path, net) pairs."""
-    cells = Path(run.netlist).read_text()
-    level_text = (ROOT / "circuits" / f"{level}.sp").read_text()
-    held = []
-    blocks = sorted({block for _, block in noise.instances(level_text, level)})
-    for block in blocks:
-        cells = noise.freeze(cells, block, {net: SENSE_OHMS for net in noise.internal_nets(cells, block)})
-    nets = noise.internal_nets(level_text, level)
-    text = cells + noise.freeze(level_text, level, {net: SENSE_OHMS for net in nets})
+    """The corner's cells and one lane level in which every block of the level, every
+    subcircuit that the level's file defines below it (the TX clock lane) with its blocks, and
+    the level itself hold every internal net. Kit cells are left as they are. Returns the
+    netlist's path and the held nets as (instance path, net) pairs."""
     original = Path(run.netlist).read_text()
-    for instance, block in noise.instances(level_text, level):
-        held += [(f"{LEVELS[level]}.{instance}", net) for net in noise.internal_nets(original, block)]
+    level_text = (ROOT / "circuits" / f"{level}.sp").read_text()
+    cells, frozen, held = original, level_text, []
+    leaves = {line.split()[1].lower() for line in noise.logical_lines(original) if line.lower().startswith(".subckt")}
+    defined_here = {line.split()[1].lower() for line in noise.logical_lines(level_text) if line.lower().startswith(".subckt")}
+    done = set()
+
+    # Hold the nets of each instance, its own blocks' first
+    def visit(scope, subcircuit):
+        nonlocal cells, frozen
+        for instance, block in noise.instances(level_text, subcircuit):
+            if block in defined_here:
+                visit(f"{scope}.{instance}", block)
+                nets = noise.internal_nets(level_text, block)
+            elif block in leaves:
+                nets = noise.internal_nets(original, block)
+            else:
+                continue
+            if block not in done:
+                done.add(block)
+                holds = {net: SENSE_OHMS for net in nets}
+                if block in defined_here:
+                    frozen = noise.freeze(frozen, block, holds)
+                else:
+                    cells = noise.freeze(cells, block, holds)
+            held.extend((f"{scope}.{instance}", net) for net in nets)
+
+    visit(LEVELS[level], level)
+    nets = noise.internal_nets(level_text, level)
+    text = cells + noise.freeze(frozen, level, {net: SENSE_OHMS for net in nets})
     held += [(LEVELS[level], net) for net in nets]
     path = run.folder / f"{name}_cells.sp"
     path.write_text(text)
@@ -115,7 +138,8 @@ def frozen_cells(run, name, level):
 def frozen_header(run, title, netlist):
     # Go straight to gmin stepping. With every net held, Newton from zero spends its whole
     # iteration limit and fails before gmin stepping finds the same point in a few steps.
-    return f"{title}\n.include {run.header}\n.include {netlist}\n.option sparse noopiter\n"
+    return (f"{title}\n.include {run.header}\n.include {netlist}\n.include {run.folder}/kitcells.sp\n"
+            ".option sparse noopiter\n")
 
 
 # ---- Receiver input and slicer
@@ -227,10 +251,12 @@ def rx_parts(run, draw, source):
         deck.code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
         deck.code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
         deck.code("c", [f"c{bit}" for bit in range(6)], DELAY_CODE, vdd),
+        deck.code("dc", [f"dc{bit}" for bit in range(5)], DUTY_CODE, vdd),
         "Vmid pad_mid 0 {vdd/2}", "Rmidp pad_mid rx_vp 10k", "Rmidn pad_mid rx_vn 10k",
         "Cpadp rx_vp 0 150f", "Cpadn rx_vn 0 150f",
         "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
-        "c0 c1 c2 c3 c4 c5 q0 q1 q2 q3 ck4r vdd_rx 0 lane_rx " + deck.instance_parameters(draw, "lane_rx")])
+        "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rx vdd_rx 0 lane_rx "
+        + deck.instance_parameters(draw, "lane_rx")])
 
 
 def tx_parts(run, draw, source, transient):
@@ -244,8 +270,8 @@ def tx_parts(run, draw, source, transient):
         "Vtx vdd_tx 0 {vdd}", source,
         deck.code("d", ["d0", "d1", "d2", "d3"], 0b0101, vdd), reset,
         deck.code("idle", ["idle"], 0, vdd), deck.code("rp", ["rp0", "rp1", "rp2"], 4, vdd),
-        f"Cwp wp 0 {WIRE_LOAD:g}", f"Cwn wn 0 {WIRE_LOAD:g}",
-        "Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 wp wn ck4 vdd_tx 0 lane_tx "
+        f"Cwp wp 0 {WIRE_LOAD:g}", f"Cwn wn 0 {WIRE_LOAD:g}", f"Cwcp cp 0 {WIRE_LOAD:g}", f"Cwcn cn 0 {WIRE_LOAD:g}",
+        "Xtx d0 d1 d2 d3 tckp tckn rstb_tx idle rp0 rp1 rp2 wp wn cp cn ck4 vdd_tx vdd_tx 0 lane_tx "
         + deck.instance_parameters(draw, "lane_tx")])
 
 
@@ -371,6 +397,7 @@ def main():
     args = parser.parse_args()
     started = time.time()
     run = deck.setting(args.corner, args.folder or ROOT / "build" / "dev" / BENCH / args.corner)
+    deck.kit_cells(run)
     draw = deck.mismatch_draw()
     parts = set(args.parts.split(","))
     print(f"{BENCH}: corner {run.corner}, vdd {run.vdd} V, clk_dly at code {DELAY_CODE}", flush=True)

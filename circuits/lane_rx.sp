@@ -1,7 +1,7 @@
 * glarcwire receiver
 .subckt lane_rx inp inn ckinp ckinn rstb cal
 + ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 c0 c1 c2 c3 c4 c5
-+ dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd vss
++ dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vddc vdd vss
 + mm_afe_sinkp=0 mm_afe_sinkn=0 mm_afe_sourcep=0 mm_afe_sourcen=0
 + mm_sa_inp=0 mm_sa_inn=0 mm_sa_nlatchp=0 mm_sa_nlatchn=0 mm_sa_platchp=0 mm_sa_platchn=0
 + mm_sb_inp=0 mm_sb_inn=0 mm_sb_nlatchp=0 mm_sb_nlatchn=0 mm_sb_platchp=0 mm_sb_platchn=0
@@ -12,7 +12,8 @@ Xafe inp inn ap an cal vdd vss rx_afe
 + mm_sinkp={mm_afe_sinkp} mm_sinkn={mm_afe_sinkn} mm_sourcep={mm_afe_sourcep} mm_sourcen={mm_afe_sourcen}
 
 * forwarded clock with its duty trim, and its delay
-Xrcv ckinp ckinn dc0 dc1 dc2 dc3 dc4 ckr ckrb vdd vss clk_fwd
+* clk_fwd has a supply pin of its own, because the bundle shares it between 16 lanes.
+Xrcv ckinp ckinn dc0 dc1 dc2 dc3 dc4 ckr ckrb vddc vss clk_fwd
 + mm_inp_n={mm_rcv_inp_n} mm_inp_p={mm_rcv_inp_p} mm_inn_n={mm_rcv_inn_n} mm_inn_p={mm_rcv_inn_p}
 Xdly ckr ckrb ck ckb c0 c1 c2 c3 c4 c5 vdd vss clk_dly
 

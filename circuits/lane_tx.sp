@@ -1,5 +1,5 @@
 * glarcwire transmitter
-.subckt lane_tx d0 d1 d2 d3 ckinp ckinn rstb idle rp0 rp1 rp2 wp wn cp cn ck4 vdd vss
+.subckt lane_tx d0 d1 d2 d3 ckinp ckinn rstb idle rp0 rp1 rp2 wp wn cp cn ck4 vddc vdd vss
 + mm_rcv_inp_n=0 mm_rcv_inp_p=0 mm_rcv_inn_n=0 mm_rcv_inn_p=0
 
 * clock receiver and quarter-rate divider
@@ -18,7 +18,8 @@ Xcrdw dp dn wp wn rp0 rp1 rp2 vdd vss crdw
 Xbias dp dn wp wn vdd vss crdw_bias
 
 * forwarded clock
-Xclock ck8 ck8b rp0 rp1 rp2 cp cn vdd vss tx_clock_lane
+* The clock lane has a supply pin of its own, because the bundle shares it between 16 lanes.
+Xclock ck8 ck8b rp0 rp1 rp2 cp cn vddc vss tx_clock_lane
 .ends lane_tx
 
 * Forwarded clock lane

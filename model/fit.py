@@ -200,6 +200,15 @@ def duty_table(receiver):
     return [(int(code), float(offset)) for code, offset in zip(codes, offsets)]
 
 
+def clock_lane_latency(transmit, receiver):
+    """The forwarded clock's latency (ps) from the TX die's ck8 to the RX clock pads, taken from
+    the bench clock's edge to the pads in the rx_clock run less the TX clock receiver's latency of
+    the transmit run, so that the model's clock reaches the pads exactly when the run's did."""
+    if "pad_after_source_ps" not in receiver:
+        raise ValueError("the rx_clock block run does not follow the forwarded clock from the TX bench clock")
+    return receiver["pad_after_source_ps"] - transmit["clock_rcv_ps"]
+
+
 def parameters(measured, waves_path, destination, note=()):
     """The model's parameters from the block runs at one corner, written to destination in
     the form model/params.sv reads, after any note lines. Returns the values, the route taps
@@ -226,6 +235,7 @@ def parameters(measured, waves_path, destination, note=()):
         "afe_gain": chain["afe"]["afe_gain"],
         "afe_pole_ps": chain["afe"]["afe_pole_ps"],
         "afe_highpass_ps": chain["afe"]["afe_highpass_ps"],
+        "clock_lane_ps": clock_lane_latency(transmit, receiver),
         "rx_clk_rcv_ps": receiver["clock_rcv_ps"],
         "rx_div2_ps": receiver["div2_ps"],
         "rx_div2_reset_edges": receiver["div2_reset_edges"],
@@ -248,7 +258,8 @@ def parameters(measured, waves_path, destination, note=()):
     lines += [f"rx_duty {code} {offset:.4f}" for code, offset in duty]
     destination.write_text("\n".join(lines) + "\n")
 
-    # The receiver's bit order needs ckb's offset at the code that the lane runs with
+    # The receiver's bit order needs ckb's offset, taken at mid-code: a duty code moves it by a
+    # few ps at most, far inside the quarter period that the order allows
     values["ckb_offset_ps"] = float(np.interp(16, [code for code, _ in duty], [offset for _, offset in duty]))
     quality = {"driver_rms_mv": chain["driver"]["rms_mv"], "crdw_rms_mv": chain["crdw"]["rms_mv"],
                "route_rms_mv": chain["route"]["rms_mv"], "afe_rms_mv": chain["afe"]["rms_mv"],

@@ -43,7 +43,7 @@ package model_params;
   real afe_pole_ps;
   real afe_highpass_ps;
 
-  // forwarded clock lane, TX ck8 to the RX clock pad; negative when the file does not give it
+  // forwarded clock lane, TX ck8 to the RX clock pad
   real clock_lane_ps = -1.0;
 
   // RX clock path
@@ -158,6 +158,7 @@ package model_params;
     $fclose(file);
     if (route_taps < 8 || delay_points < 2 || trim_points < 2 || duty_points < 1)
       $fatal(1, "model: the parameter file lacks its route, delay, trim or duty table");
+    if (clock_lane_ps < 0.0) $fatal(1, "model: the parameter file gives no clock_lane_ps");
     loaded = 1;
   endtask
 

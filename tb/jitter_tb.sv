@@ -22,8 +22,8 @@ module jitter_tb;
   logic [15:0] payload_out, reg_rdata;
   logic tx_ready, payload_valid;
 
-  lane_system #(.FORWARDED(1)) system (
-    .tck(tck), .fck(1'b0), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
+  lane_system system (
+    .tck(tck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
     .payload_in(16'h0000), .tx_ready(tx_ready), .payload_out(payload_out),
     .payload_valid(payload_valid), .reg_addr(4'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
@@ -49,7 +49,6 @@ module jitter_tb;
     void'($value$plusargs("settle_ps=%f", settle_ps));
     void'($value$plusargs("least_span_ps=%f", least_span_ps));
     load(parameter_file);
-    if (clock_lane_ps < 0.0) $fatal(1, "jitter_tb: the parameter file gives no clock_lane_ps");
     if (amplitude_ps <= 0.0 || amplitude_ps > clock_period_ps / 8) $fatal(1, "jitter_tb: amplitude out of range");
     file = $fopen(tone_file, "r");
     if (file == 0) $fatal(1, "jitter_tb: cannot open %0s", tone_file);

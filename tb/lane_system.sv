@@ -1,8 +1,7 @@
 // Both dies' logic around the lane model
 `timescale 1ps/1fs
-module lane_system #(parameter bit FORWARDED = 0) (
+module lane_system (
   input  logic        tck,
-  input  logic        fck,
   input  logic        rstb_tx,
   input  logic        rstb_rx,
   input  logic        rst_n_tx,
@@ -58,13 +57,9 @@ module lane_system #(parameter bit FORWARDED = 0) (
   logic [3:0]  state, cause;
   logic        done, error;
 
-  // forwarded clock: the bench's, or the TX die's ck8 through the clock lane and the route
+  // forwarded clock: the TX die's ck8 through the clock lane and the route
   logic rx_clock;
-  if (FORWARDED) begin : clock_lane
-    clock_lane_model lane (.ck8(tx.ck8), .pad(rx_clock));
-  end else begin : bench_clock
-    assign rx_clock = fck;
-  end
+  clock_lane_model clock_lane (.ck8(tx.ck8), .pad(rx_clock));
 
   lane_rx_model rx (
     .pad_step(pad_step), .pad_ready(pad_ready), .level(rx_level), .ckin(rx_clock), .rstb(rstb_rx),

@@ -42,12 +42,10 @@ module logic_tb;
   reg [8*64-1:0]  name_argument;
   string case_kind, case_name;
   real    tx_clock_start_ps = 100.0;
-  real    rx_clock_start_ps = 127.0;
   real    tx_reset_ps = 566.318;
   real    rx_reset_ps = 584.319;
   real    tx_logic_reset_ps = 2000.0;
   real    rx_logic_reset_ps = 2000.0;
-  real    skew_ps = 0.0;
   integer latency_ui = 0;
   integer divider_phase = 0;
   integer limit = 0;
@@ -59,9 +57,10 @@ module logic_tb;
   real    drift_slew_ps = 0.009;
   real    duty_pct = 0.0;
   real    duty_step_ps = 1.0;
+  real    end_skew_ps = 0.0;
 
   // Bench controls
-  logic        tck = 0, fck = 0;
+  logic        tck = 0;
   logic        rstb_tx = 1, rstb_rx = 1, rst_n_tx = 1, rst_n_rx = 1;
   real         data_delay_ps = 0.0;
   real         drift_ps = 0.0;
@@ -76,7 +75,7 @@ module logic_tb;
   bit          configured = 0;
 
   lane_system system (
-    .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
+    .tck(tck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(data_delay_ps), .drift_ps(drift_ps), .sync_random(sync_random), .ack_cut(ack_cut),
     .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
     .payload_valid(payload_valid), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
@@ -108,17 +107,11 @@ module logic_tb;
     $finish;
   endtask
 
-  // Bench clocks, rising source crossings at start + k * period
+  // Bench clock, rising source crossings at start + k * period
   initial begin
     wait (configured);
     #(tx_clock_start_ps - $realtime);
     forever begin tck = 1; #(clock_period_ps / 2); tck = 0; #(clock_period_ps / 2); end
-  end
-
-  initial begin
-    wait (configured);
-    #(rx_clock_start_ps + skew_ps - $realtime);
-    forever begin fck = 1; #(clock_period_ps / 2); fck = 0; #(clock_period_ps / 2); end
   end
 
   // Stop a run at its limit in bench word periods
@@ -486,10 +479,8 @@ module logic_tb;
     end
   endtask
 
-  // The RX divider's reset moves with the forwarded clock's shift, so that it stays between the
-  // divider's clock edges
   task automatic power_up();
-    release_resets(tx_reset_ps, rx_reset_ps + skew_ps + divider_phase * clock_period_ps,
+    release_resets(tx_reset_ps, rx_reset_ps + divider_phase * clock_period_ps,
                    tx_logic_reset_ps, rx_logic_reset_ps);
   endtask
 
@@ -675,7 +666,7 @@ module logic_tb;
     real centre, sample, skew;
     centre = tx_clock_start_ps + tx_clk_rcv_ps + ser_mux2_ps + tx_drv_ps - 0.6931 * tx_drv_edge_ps
              + step_half_ps() + ui_ps / 2.0 + data_delay_ps;
-    sample = rx_clock_start_ps + rx_clk_rcv_ps + delay_at(code) + slicer_aperture_ps;
+    sample = tx_clock_start_ps + tx_clk_rcv_ps + clock_lane_ps + rx_clk_rcv_ps + delay_at(code) + slicer_aperture_ps;
     skew = centre - sample;
     skew = skew - ui_ps * $floor(skew / ui_ps + 0.5);
     return skew;
@@ -706,7 +697,7 @@ module logic_tb;
   // applied, in ps and within half a UI, positive when the instant is early
   function automatic real centre_error_ps(input integer code);
     real error;
-    error = skew_for_centre(real'(code)) - skew_ps - drift_ps;
+    error = skew_for_centre(real'(code)) - drift_ps;
     return error - ui_ps * $floor(error / ui_ps + 0.5);
   endfunction
 
@@ -1157,7 +1148,6 @@ module logic_tb;
     if ($value$plusargs("name=%s", name_argument))
       case_name = name_argument;
     void'($value$plusargs("tx_clock_start_ps=%f", tx_clock_start_ps));
-    void'($value$plusargs("rx_clock_start_ps=%f", rx_clock_start_ps));
     void'($value$plusargs("tx_reset_ps=%f", tx_reset_ps));
     void'($value$plusargs("rx_reset_ps=%f", rx_reset_ps));
     void'($value$plusargs("tx_logic_reset_ps=%f", tx_logic_reset_ps));
@@ -1189,10 +1179,12 @@ module logic_tb;
     if (case_kind == "duty" || case_kind == "duty_range" || case_kind == "duty_override")
       set_duty_table();
     wait (system.rx_ready);
-    if (case_kind == "ends_low")
-      skew_ps = skew_for_centre(0.0);
-    else if (case_kind == "ends_high")
-      skew_ps = skew_for_centre(63.0);
+    // Delay the data so that the eye's centre falls on an end of the delay table. The forwarded
+    // clock can't be shifted on its own, and a delay of the data by a UI less the skew does the same.
+    if (case_kind == "ends_low" || case_kind == "ends_high") begin
+      end_skew_ps = skew_for_centre(case_kind == "ends_low" ? 0.0 : 63.0);
+      data_delay_ps = -end_skew_ps - ui_ps * $floor(-end_skew_ps / ui_ps);
+    end
     if (!$value$plusargs("limit=%d", limit)) begin
       if (case_kind == "drift")
         limit = 20000;
@@ -1212,8 +1204,8 @@ module logic_tb;
 
     $display("logic_tb: case %0s, word-clock limit %0d, predicted eye centre at skew 0 near delay %0.1f ps",
              case_name, limit, delay_at(0.0) + skew_for_centre(0.0));
-    if (skew_ps != 0.0)
-      $display("logic_tb: forwarded clock shifted by %0.2f ps", skew_ps);
+    if (data_delay_ps != 0.0)
+      $display("logic_tb: data delayed by %0.2f ps", data_delay_ps);
     configured = 1;
 
     if (case_kind == "cold") begin

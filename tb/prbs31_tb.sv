@@ -8,7 +8,6 @@ module prbs31_tb;
 
   reg [8*256-1:0] parameter_file, prefix;
   real    tx_clock_start_ps = 100.0;
-  real    rx_clock_start_ps = 127.0;
   real    tx_reset_ps = 572.0;
   real    rx_reset_ps = 572.0;
   real    tx_logic_reset_ps = 2000.0;
@@ -23,7 +22,7 @@ module prbs31_tb;
   integer drain_words = 128;
   integer resume_limit = 4096;
 
-  logic tck = 0, fck = 0;
+  logic tck = 0;
   logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
   logic [15:0] payload_in, payload_out, reg_rdata;
   logic tx_ready, payload_valid;
@@ -32,7 +31,7 @@ module prbs31_tb;
   logic [15:0] reg_wdata = 16'h0000;
 
   lane_system system (
-    .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
+    .tck(tck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
     .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
     .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
     .payload_valid(payload_valid), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
@@ -44,7 +43,6 @@ module prbs31_tb;
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "prbs31_tb: give +params=FILE");
     if (!$value$plusargs("out=%s", prefix)) $fatal(1, "prbs31_tb: give +out=PREFIX");
     void'($value$plusargs("tx_clock_start_ps=%f", tx_clock_start_ps));
-    void'($value$plusargs("rx_clock_start_ps=%f", rx_clock_start_ps));
     void'($value$plusargs("tx_reset_ps=%f", tx_reset_ps));
     void'($value$plusargs("rx_reset_ps=%f", rx_reset_ps));
     void'($value$plusargs("tx_logic_reset_ps=%f", tx_logic_reset_ps));
@@ -79,16 +77,11 @@ module prbs31_tb;
     $fwrite(framing_file, "# word_clock slot\n");
   end
 
-  // Bench clocks, rising source crossings at start + k * period
+  // Bench clock, rising source crossings at start + k * period
   initial begin
     #1;
     #(tx_clock_start_ps - 1.0);
     forever begin tck = 1; #(clock_period_ps / 2); tck = 0; #(clock_period_ps / 2); end
-  end
-  initial begin
-    #1;
-    #(rx_clock_start_ps - 1.0);
-    forever begin fck = 1; #(clock_period_ps / 2); fck = 0; #(clock_period_ps / 2); end
   end
 
   // Resets

@@ -4,11 +4,11 @@ module replay_tb;
   import model_params::*;
 
   reg [8*256-1:0] parameter_file, stream_file, output_prefix;
-  real tx_clock_start_ps, rx_clock_start_ps, tx_reset_ps, rx_reset_ps, idle_release_ps, launch_ps;
+  real tx_clock_start_ps, tx_reset_ps, rx_reset_ps, idle_release_ps, launch_ps;
   real delay_switch_ps, start_ps, stop_ps;
-  integer words, file, count, rp_value, trim_a_value, trim_b_value, delay_value;
+  integer words, file, count, rp_value, trim_a_value, trim_b_value, delay_value, duty_value;
 
-  logic tck = 0, fck = 0, rstb_tx = 0, rstb_rx = 0, idle = 1;
+  logic tck = 0, rx_clock, rstb_tx = 0, rstb_rx = 0, idle = 1;
   logic ck4, ck4r, wire_ready, pad_ready, ready;
   logic [3:0] d = 4'b0000, q;
   logic [5:0] delay_code = 6'd0;
@@ -20,9 +20,10 @@ module replay_tb;
   lane_tx_model tx (.ckin(tck), .rstb(rstb_tx), .d(d), .idle(idle), .rp(rp_value[2:0]), .ck4(ck4),
                     .level(level), .wire_step(wire_step), .wire_ready(wire_ready));
   route_model route (.near(wire_step), .near_ready(wire_ready), .far(pad_step), .far_ready(pad_ready));
-  lane_rx_model rx (.pad_step(pad_step), .pad_ready(pad_ready), .level(level), .ckin(fck), .rstb(rstb_rx),
-                    .cal(1'b0), .trim_a(trim_a_value[5:0]), .trim_b(trim_b_value[5:0]), .delay_code(delay_code), .duty_code(5'd16),
-                    .drift_ps(0.0), .q(q), .ck4r(ck4r), .ready(ready));
+  clock_lane_model clock_lane (.ck8(tx.ck8), .pad(rx_clock));
+  lane_rx_model rx (.pad_step(pad_step), .pad_ready(pad_ready), .level(level), .ckin(rx_clock), .rstb(rstb_rx),
+                    .cal(1'b0), .trim_a(trim_a_value[5:0]), .trim_b(trim_b_value[5:0]), .delay_code(delay_code),
+                    .duty_code(duty_value[4:0]), .drift_ps(0.0), .q(q), .ck4r(ck4r), .ready(ready));
 
   // read the lane's timing, codes and four quarter-rate streams, one line a word period
   initial begin
@@ -32,25 +33,21 @@ module replay_tb;
     load(parameter_file);
     file = $fopen(stream_file, "r");
     if (file == 0) $fatal(1, "replay_tb: cannot open %0s", stream_file);
-    count = $fscanf(file, "%f %f %f %f %f %f %f %f %f\n", tx_clock_start_ps, rx_clock_start_ps, tx_reset_ps,
-                    rx_reset_ps, idle_release_ps, launch_ps, delay_switch_ps, start_ps, stop_ps);
-    count = count + $fscanf(file, "%d %d %d %d %d\n", rp_value, trim_a_value, trim_b_value, delay_value, words);
+    count = $fscanf(file, "%f %f %f %f %f %f %f %f\n", tx_clock_start_ps, tx_reset_ps, rx_reset_ps,
+                    idle_release_ps, launch_ps, delay_switch_ps, start_ps, stop_ps);
+    count = count + $fscanf(file, "%d %d %d %d %d %d\n", rp_value, trim_a_value, trim_b_value, delay_value,
+                            duty_value, words);
     if (count != 14 || words > 8192) $fatal(1, "replay_tb: bad header in %0s", stream_file);
     for (int word = 0; word < words; word++)
       if ($fscanf(file, "%b\n", streams[word]) != 1) $fatal(1, "replay_tb: short stream file");
     $fclose(file);
   end
 
-  // bench clocks, resets, idle, the delay code and the streams at the lane's times
+  // bench clock, resets, idle, the delay code and the streams at the lane's times
   initial begin
     #1;
     #(tx_clock_start_ps - 1.0);
     forever begin tck = 1; #(clock_period_ps / 2); tck = 0; #(clock_period_ps / 2); end
-  end
-  initial begin
-    #1;
-    #(rx_clock_start_ps - 1.0);
-    forever begin fck = 1; #(clock_period_ps / 2); fck = 0; #(clock_period_ps / 2); end
   end
   initial begin #1; #(tx_reset_ps - 1.0) rstb_tx = 1; end
   initial begin #1; #(rx_reset_ps - 1.0) rstb_rx = 1; end

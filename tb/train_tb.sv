@@ -5,8 +5,7 @@ module train_tb;
 
   reg [8*256-1:0] parameter_file, eye_prefix;
   real  tx_clock_start_ps = 100.0;
-  real  rx_clock_start_ps = 127.0;
-  real  skew_ps = 0.0;
+  real  data_delay_ps = 0.0;
   real  tx_reset_ps = 572.0;
   real  rx_reset_ps = 572.0;
   real  tx_logic_reset_ps = 2000.0;
@@ -14,14 +13,14 @@ module train_tb;
   integer limit = 4000;
   integer eye_bits = 320;
 
-  logic tck = 0, fck = 0;
+  logic tck = 0;
   logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
   logic [15:0] payload_in = 16'h0000, payload_out, reg_rdata;
   logic tx_ready, payload_valid;
 
   lane_system system (
-    .tck(tck), .fck(fck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
-    .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
+    .tck(tck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
+    .data_delay_ps(data_delay_ps), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
     .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
     .payload_valid(payload_valid), .reg_addr(5'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
     .reg_rdata(reg_rdata));
@@ -30,8 +29,7 @@ module train_tb;
   initial begin
     if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "train_tb: give +params=FILE");
     void'($value$plusargs("tx_clock_start_ps=%f", tx_clock_start_ps));
-    void'($value$plusargs("rx_clock_start_ps=%f", rx_clock_start_ps));
-    void'($value$plusargs("skew_ps=%f", skew_ps));
+    void'($value$plusargs("data_delay_ps=%f", data_delay_ps));
     void'($value$plusargs("tx_reset_ps=%f", tx_reset_ps));
     void'($value$plusargs("rx_reset_ps=%f", rx_reset_ps));
     void'($value$plusargs("tx_logic_reset_ps=%f", tx_logic_reset_ps));
@@ -41,16 +39,11 @@ module train_tb;
     load(parameter_file);
   end
 
-  // bench clocks: rising source crossings at start + k * period
+  // bench clock: rising source crossings at start + k * period
   initial begin
     #1;
     #(tx_clock_start_ps - 1.0);
     forever begin tck = 1; #(clock_period_ps / 2); tck = 0; #(clock_period_ps / 2); end
-  end
-  initial begin
-    #1;
-    #(rx_clock_start_ps + skew_ps - 1.0);
-    forever begin fck = 1; #(clock_period_ps / 2); fck = 0; #(clock_period_ps / 2); end
   end
 
   // resets
