@@ -25,11 +25,11 @@ PARAMETERS_SS = ROOT / "tests" / "cases" / "model_ss.params"
 PROCESSES = 4
 BLOCK_WORDS = 256
 
-# Clock sources and reset crossings of the lane bench at tt and ss (its block runs measure
+# Clock source and reset crossings of the lane bench at tt and ss (its block runs measure
 # the crossings), with the logic released at 2 ns as in the lane bench's training
-TIMING = {"tx_clock_start_ps": "100", "rx_clock_start_ps": "127", "tx_reset_ps": "566.318",
-          "rx_reset_ps": "595.318", "tx_logic_reset_ps": "2000", "rx_logic_reset_ps": "2000"}
-TIMING_SS = dict(TIMING, tx_reset_ps="566.272", rx_reset_ps="630.171")
+TIMING = {"tx_clock_start_ps": "100", "tx_reset_ps": "566.318", "rx_reset_ps": "1041.32",
+          "tx_logic_reset_ps": "2000", "rx_logic_reset_ps": "2000"}
+TIMING_SS = dict(TIMING, tx_reset_ps="566.271", rx_reset_ps="988.271")
 
 # Drift of the sampling instant that the timing budget states: 31.88 ps with the two supplies
 # moving apart over their 70 mV, and 16.77 ps over 0 to 100 C. A burst moves the delay code by one

@@ -751,7 +751,7 @@ module logic_tb;
     require(check_passed, "DONE without a passed CHECK");
     require(system.delay > 2 && system.delay < 61,
             $sformatf("trained delay code %0d within two codes of an end", system.delay));
-    $display("logic_tb: eye centred at code %0d by the skew, trained at code %0d", end_code, system.delay);
+    $display("logic_tb: eye centred at code %0d by the data delay, trained at code %0d", end_code, system.delay);
     expect_payload(100, 0);
     check_nothing_lost();
   endtask
