@@ -56,15 +56,22 @@ RUN_BITS = 24
 # ckr's high time at tt) and multiplies a duty error about twofold from code 0 to code 63, so the
 # delay table is read at duty code 16 and the duty table at one delay code. The duty trim's nodes
 # settle with clk_fwd's coupling time constant, about 130 ps at tt and 180 at ss, so ckb's
-# offset is read from 3 periods after a step of 8 codes and 5 after one of 24. Each hold after
-# the first is the delay code, the duty code, the periods held and the periods left out.
+# offset is read from 4.5 periods after a step of 16 codes and 6 after one of 31. Each hold
+# after the first is the delay code, the duty code, the periods held and the periods left out.
+# Three duty codes cost 0.75 ns less than five, and at tt the five-code table lay within 0.3 ps
+# of the line through the three.
 DELAY_CODES = [0, 15, 47, 63]
-DUTY_CODES = [0, 8, 16, 24, 31]
+DUTY_CODES = [0, 16, 31]
 DUTY_DELAY_CODE = 15
-FIRST_STEP = 5
-CODE_HOLDS = [(15, 16, 6, 2.4), (15, 8, 5, 3), (15, 0, 5, 3), (15, 24, 7, 5), (15, 31, 7, 3), (47, 16, 8, 4.5),
-              (63, 16, 7, 2.4)]
+FIRST_STEP = 4
+CODE_HOLDS = [(15, 0, 7, 4.5), (15, 31, 9, 6), (15, 16, 9, 4.5), (47, 16, 7, 2.4), (63, 16, 7, 2.4)]
 DELAY_STAGES = ["p4", "p8", "p12", "p16"]
+
+# The TX side of the forwarded clock deck is lane_tx's clock path: clk_rcv, div2, the data's last
+# serialiser stage with its inputs held, its output loaded by the driver's input, and the clock
+# lane. The rest of the data path moved the forwarded clock by under 0.1 ps at tt and cost 15% of
+# the run.
+DRIVER_INPUT = 1.15e-15
 
 # The receiver's reset is released at the corner's table time, and the run is made again with the
 # release centred when its crossing lies further than this from the middle between ck's edges.
@@ -440,16 +447,18 @@ def code_schedule(release):
     return holds, moment
 
 
-def rx_clock_parts(run, draw, release, schedule, duty_schedule=((0.0, deck.DUTY_CODE),)):
+def rx_clock_parts(run, draw, release, schedule, duty_schedule):
     vdd = run.vdd
     parts = [deck.preamble(run, "* blocks: forwarded clock path"), deck.supplies(),
              deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd),
              deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
-             deck.code("idle", ["idle"], 1, vdd),
              deck.code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd),
-             "Cpadp tx_vp 0 150f", "Cpadn tx_vn 0 150f",
-             "Xtx 0 0 0 0 tckp tckn rstb_tx idle rp0 rp1 rp2 tx_vp tx_vn tx_cp tx_cn ck4 vdd_tx vdd_tx 0 lane_tx "
-             + deck.instance_parameters(draw, "lane_tx"),
+             deck.code("ser", ["s0", "s1"], 1, vdd),
+             "Xrcv tckp tckn ck8 ck8b vdd_tx 0 clk_rcv " + deck.block_parameters(draw, "lane_tx", "rcv"),
+             "Xdiv ck8 ck8b rstb_tx ck4 ck4b vdd_tx 0 div2",
+             "Xmux2 s0 s1 ck8 ck8b ser vdd_tx 0 ser_mux2",
+             f"Cdrv ser 0 {DRIVER_INPUT:.3e}",
+             "Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_tx 0 tx_clock_lane",
              # Only the clock pair carries a signal. Its one neighbour, B, is grounded, as the transmit
              # deck grounds the data pair's.
              "Xroute 0 0 0 0 0 0 tx_cp tx_cn 0 0 0 0 0 0 rx_cp rx_cn 0 interposer",
@@ -458,7 +467,7 @@ def rx_clock_parts(run, draw, release, schedule, duty_schedule=((0.0, deck.DUTY_
              deck.code("ta", [f"ta{bit}" for bit in range(6)], TRIM_CODE, vdd),
              deck.code("tb", [f"tb{bit}" for bit in range(6)], TRIM_CODE, vdd),
              deck.register("c", [f"c{bit}" for bit in range(6)], schedule, vdd),
-             deck.register("dc", [f"dc{bit}" for bit in range(5)], list(duty_schedule), vdd),
+             deck.register("dc", [f"dc{bit}" for bit in range(5)], duty_schedule, vdd),
              "Vmid pad_mid 0 {vdd/2}", "Rmidp pad_mid rx_vp 10k", "Rmidn pad_mid rx_vn 10k",
              "Cpadp_rx rx_vp 0 150f", "Cpadn_rx rx_vn 0 150f",
              "Xrx rx_vp rx_vn rx_cp rx_cn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
@@ -474,7 +483,7 @@ def rx_clock_run(run, draw, release, name):
                            [(moment, duty) for moment, _, duty, _ in holds])
     stages = [f"v(xrx.xdly.{stage})" for stage in DELAY_STAGES]
     demux = [f"v(xrx.{unit}.{node})" for unit in ("xdma", "xdmb") for node in ("ckb_l", "ck_l")]
-    vectors = (["v(xtx.ck8)", "v(rx_cp)", "v(rx_cn)", "v(xrx.ckr)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck4r)",
+    vectors = (["v(ck8)", "v(rx_cp)", "v(rx_cn)", "v(xrx.ckr)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck4r)",
                 "v(rstb_rx)"] + stages + demux)
     data = transient_cpu(deck.simulate, run, name, parts, stop, vectors, bench=BENCH, progress=1e-9)
     return data, holds, stop
@@ -482,12 +491,13 @@ def rx_clock_run(run, draw, release, name):
 
 def rx_clock(run, draw):
     vdd = run.vdd
-    if run.corner not in deck.RESET_RELEASE_RX:
-        fail(f"no receiver reset release time for corner {run.corner}")
+    key = (run.corner, run.wirescale)
+    if key not in deck.RESET_RELEASE_RX:
+        fail(f"no receiver reset release time for corner {run.corner} at wirescale {run.wirescale:g}")
 
     # Run at the table's release, and again with the release centred between ck's edges when the
     # crossing strays, as it can at a crossed corner, which keeps its locked corner's name
-    release = deck.RESET_RELEASE_RX[run.corner]
+    release = deck.RESET_RELEASE_RX[key]
     for attempt in range(2):
         data, holds, stop = rx_clock_run(run, draw, release, "rx_clock_centred" if attempt else "rx_clock")
         first_step = holds[1][0]
@@ -504,7 +514,7 @@ def rx_clock(run, draw):
         release = centred
     else:
         fail("rx_clock: the reset's crossing is still off the middle after centring")
-    ck8 = edges_of(data, "v(xtx.ck8)", vdd / 2)
+    ck8 = edges_of(data, "v(ck8)", vdd / 2)
     pad = timing.crossings(data["time"], data["v(rx_cp)"] - data["v(rx_cn)"], 0.0)
     ckr = edges_of(data, "v(xrx.ckr)", vdd / 2)
     ckb = edges_of(data, "v(xrx.ckb)", vdd / 2)

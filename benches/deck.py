@@ -36,11 +36,12 @@ IDLE_RELEASE = 1.0e-9
 # Reset release of each die, placed between the divider's clock edges (tx_clock and rx_clock
 # block decks). The receiver's divider runs on the forwarded clock after the TX clock receiver,
 # the clock lane, the route, clk_fwd and the delay line's code 0, whose delay moves by about
-# 50 ps between ff and ss, so the table picks a gap between its edges for each corner. The
-# receiver's release comes after the forwarded clock has settled: from ngspice's transient
-# operating point its edges at ck come within 0.7 ps of their final timing by 1 ns.
+# 50 ps between ff and ss and again with doubled wire loads, so the table picks a gap between
+# its edges for each corner and wire scale. The receiver's release comes after the forwarded
+# clock has settled: from ngspice's transient operating point its edges at ck come within
+# 0.7 ps of their final timing by 1 ns.
 RESET_RELEASE_TX = 0.556e-9
-RESET_RELEASE_RX = {"tt": 1.031e-9, "ss": 0.978e-9, "ff": 0.987e-9}
+RESET_RELEASE_RX = {("tt", 1.0): 1.031e-9, ("ss", 1.0): 0.978e-9, ("ff", 1.0): 0.987e-9, ("ss", 2.0): 1.018e-9}
 
 # The RX clock receiver's duty trim, at mid-code until training sets it
 DUTY_CODE = 16
@@ -57,6 +58,7 @@ class Setting:
     header: str
     netlist: str
     folder: Path
+    wirescale: float = 1.0
 
 
 def fail(message, name="bench"):
@@ -71,7 +73,8 @@ def setting(corner_name, folder, wirescale=None, twins=()):
             if not os.environ.get(name):
                 fail(f"{name} is not set")
         return Setting(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]))
+                       os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                       header_wirescale(os.environ["SIGNOFF_HEADER"]))
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     overrides = {"wirescale": wirescale} if wirescale else {}
@@ -83,7 +86,13 @@ def setting(corner_name, folder, wirescale=None, twins=()):
         (ROOT / "circuits" / ("behavioural" if cell in twins else "") / f"{cell}.sp").read_text() for cell in CELLS))
     os.environ.update(corner.spice_environment(folder / "spice"))
     return Setting(corner_name, corner.corners()[corner_name]["vdd"], str(folder / "header.spice"),
-                   str(folder / "cells.spice"), folder)
+                   str(folder / "cells.spice"), folder, header_wirescale(folder / "header.spice"))
+
+
+def header_wirescale(path):
+    """The local wire load's scale that a corner header sets, 1 when it sets none."""
+    found = re.findall(r"(?im)^\.param\s+wirescale\s*=\s*\{?\s*([-+.\deE]+)", Path(path).read_text())
+    return float(found[-1]) if found else 1.0
 
 
 def subckt_parameters(path, name):
