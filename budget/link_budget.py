@@ -97,10 +97,10 @@ PLL_TONE_PS = 5.0                                            # amplitude
 PLL_TONE_HZ = 100e6
 
 # The lane's own random jitter at the sampler against the data, from ngspice noise analyses
-# (python benches/noise.py --corner C at each corner, 2026-12-22 on commit 6cd1498, schematic,
-# clk_rcv as the receiver, clk_dly at code 32), and the error rate at which random jitter is
+# (python benches/noise.py --corner C at each corner, 2026-12-22 on commit 1d52d44, schematic,
+# clk_fwd as the receiver, clk_dly at code 32), and the error rate at which random jitter is
 # taken as a peak
-SAMPLING_JITTER_PS = {"tt": 0.7308, "ss": 0.9621, "ff": 0.6697}
+SAMPLING_JITTER_PS = {"tt": 1.8097, "ss": 2.2791, "ff": 1.7058}
 TARGET_RATE = 1e-12
 
 # Energy at tt, fJ/b
