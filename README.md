@@ -10,8 +10,10 @@ glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwa
  ser_mux2 x2 (ck4) -> ser_mux2 (ck8) -> tx_drv -> crdw ==== 3 mm route ==== rx_afe -> slicer x2 -> sr_latch x2
                                                   crdw_bias  (pads, twists,  (AC, self-bias)  (ck, ckb, 6-bit trim)
                                                              pairs A and B)
- 8 GHz clock -> clk_rcv -> ck8 -> div2 -> ck4            forwarded 8 GHz -> clk_rcv -> clk_dly (6-bit) -> ck, ckb
-                                                                                                 -> div2 -> ck4r
+ 8 GHz bench clock -> clk_rcv -> ck8 -> div2 -> ck4
+                                   |
+                                   +-> ser_mux2 (1, 0) -> tx_drv -> crdw ==== clock pair ==== clk_fwd -> clk_dly -> ck, ckb
+                                       (clock lane)              crdw_bias                (5-bit duty trim)  (6-bit)  -> div2 -> ck4r
 ```
 
 ## Results
@@ -32,7 +34,7 @@ Figures from CI's whole `signoff run` of commit ecf1215 on 2026-12-21 on the loc
 | seeds in the slicer bench, none at a rail | at least 20 | 20 of 20 at every corner | slicer bench, schematic | met |
 | trim span up / down from mid-code, smallest over the seeds | at least 40 mV | 47 / 52 at tt, 48 / 53 at ss, 51 / 57 at ff | slicer bench, schematic | met |
 | error-free from the third word after 200 ns idle | word 3 | from word 2 at tt, ss and ff, 8 words compared | idle bench, schematic | met |
-| logic bench, failures | 0 | 0 of 48 cases | logic bench, model | met |
+| logic bench, failures | 0 | 0 of 54 cases | logic bench, model | met |
 | logic bench, calibration that can't succeed caught | 1 | 1 | logic bench, model | met |
 | outputs unknown after reset | 0 | 0 | reset test, Icarus | met |
 | logic: word clock period | at most 1.0 ns | 1.0 ns | flow, both dies, routed | met |
@@ -67,7 +69,7 @@ The lane bench compares 254 bits after a warm-up of 64, which proves no low erro
 | transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner, with doubled wire loads and at the four crossed corners; serialiser at 8 GHz; clk_rcv's deck at every corner and crossing | a driver common mode held through idle |
 | receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims; offset after the logic's trim over 20 seeds at every corner, with doubled loads and at the crossed corners; trim reach of 45 mV or more at every corner and crossing; 200 ns of idle at every corner; 100 seeds at ss | the whole path's untrimmed offset sigma lies above the plan's 13 mV at ss (13.2 mV) |
 | clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; trained within 2.9 ps of the eye's centre at every corner | |
-| logic (rtl/) | 48 cases around the model, payload framing among them, reset test, training from cold at every corner; bursts at every slot of a block, every latency and divider phase (8,192, outside CI); both dies through the kit's OpenROAD flow, routed with no violation and timed at the slow and fast Liberty with a 5% derate | the TX die's slow-corner setup slack is only 0.4 ps |
+| logic (rtl/) | 54 cases around the model, payload framing among them, reset test, training from cold at every corner; bursts at every slot of a block, every latency and divider phase (8,192, outside CI); both dies through the kit's OpenROAD flow, routed with no violation and timed at the slow and fast Liberty with a 5% derate | the TX die's slow-corner setup slack is only 0.4 ps |
 | model (model/) | eye within 6.1% of the transistor lane at every corner and within 9.1% at the crossed corners; 10^6 bits of framed PRBS31 at tt, ss and ff with no error and no word lost (assumed noise and jitter) | crosstalk, and noise and jitter figures from analysis |
 
 Four planted faults (patches under `tests/faults/`: a clk_dly slot capacitor ten times too small, a ser_mux2 latch on the wrong input, a delay search that keeps a run touching the table's start, and a derate written ten times too small in the TX SDC) must each fail their row in signoff's faults check (datasheet, planted faults). The derate slip is caught by a flow of the TX die alone, so the faults check never reruns the RX die's route.

@@ -2,7 +2,7 @@
 
 glarcwire is one die-to-die data lane for chiplets on a silicon interposer. It carries 16 Gb/s NRZ on a differential pair (UI 62.5 ps) beside a forwarded 8 GHz half-rate clock over a 3 mm route, on the ASAP7 predictive kit at 0.70 V ±5% from 0 to 100 °C. The design is pre-layout. The lane trains itself: logic on each die calibrates the slicers' offsets, finds the sampling instant and aligns the words, and the transistor lane runs on the codes that this logic found on a real-number model of the blocks. Every figure below names the bench and corner that made it and says whether it comes from the schematic or the model.
 
-The transmitter is a capacitive-resistively driven wire after J. Bae, J.-Y. Kim and H.-J. Yoo, "A 0.6pJ/b 3Gb/s/ch Transceiver in 0.18 um CMOS for 10mm On-chip Interconnects", sections II.A and III. An inverter-chain driver feeds each wire through a series capacitor Cs shunted by a triode resistor Rp. The zero-pole pair turns each transition into a low-swing pulse, and a load resistor with a small transconductor sets the wires' DC level. The receiver is AC coupled and self-biased (the same paper, section II.B), followed by two half-rate StrongARM slicers with SR latches and a 1:2 demux each. The forwarded clock passes a clock receiver and a 6-bit switched-load delay that places the slicers' sampling instant.
+The transmitter is a capacitive-resistively driven wire after J. Bae, J.-Y. Kim and H.-J. Yoo, "A 0.6pJ/b 3Gb/s/ch Transceiver in 0.18 um CMOS for 10mm On-chip Interconnects", sections II.A and III. An inverter-chain driver feeds each wire through a series capacitor Cs shunted by a triode resistor Rp. The zero-pole pair turns each transition into a low-swing pulse, and a load resistor with a small transconductor sets the wires' DC level. The receiver is AC coupled and self-biased (the same paper, section II.B), followed by two half-rate StrongARM slicers with SR latches and a 1:2 demux each. The clock is forwarded on its own pair of the route from a clock lane of the transmitter's own cells, and at the receiver it passes a clock receiver with a trimmed duty cycle and a 6-bit switched-load delay that places the slicers' sampling instant.
 
 ## Lane
 
@@ -85,7 +85,7 @@ The RX requests a pattern on `req_pattern` (0 electrical idle, 1 PRBS7, 2 alignm
 | RESET | wait for a stale acknowledge to arrive | 16 word clocks | |
 | WAKE | request electrical idle, then let the input stage settle | acknowledge within the wake time-out (1,024), then 64 | 1 WAKE_ACK |
 | CAL | TX in electrical idle, `cal` asserted; 6-step successive approximation per slicer, both at once, each step a majority vote over 32 decisions | 16 to settle, then 6 + 4 a step | 2 CAL (a code at 0 or 63) |
-| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); codes 0, 2, ..., 62, then the odd codes beside the clean run that touches neither end and lies nearest the table's middle | acknowledge time-out (64); 7 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes) |
+| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); codes 0, 2, ..., 62, each slicer's errors counted apart; keep the clean run that touches neither end and lies nearest the table's middle; set the duty code from the two slicers' runs and centre the delay code on the corrected run (duty-cycle correction, under Forwarded clock) | acknowledge time-out (64); 7 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes), 13 DUTY (a duty code out of range, or a slicer's run at an end of the table) |
 | ALIGN | request the alignment word 0xED14; take the slip at which it is seen 4 word clocks in a row | align time-out (64) | 5 ALIGN_ACK, 6 ALIGN |
 | CHECK | request PRBS7, count errors | 64 words, no error | 7 CHECK_ACK, 8 CHECK |
 | DONE | request payload; deliver it in blocks from SOP on (payload framing, below) | acknowledge time-out plus 256; align time-out for the lead and SOP | 9 PAYLOAD_ACK, 10 LEAD |
@@ -118,7 +118,7 @@ Framing costs one word in 256 (0.39%) in headers and 9 word clocks a session for
 
 ### Registers
 
-The register port of `rx_ctrl` runs on the RX word clock. A write takes effect at the next word clock.
+The register port of `rx_ctrl` runs on the RX word clock, with a 5-bit address. A write takes effect at the next word clock. Addresses 18 to 31 read 0.
 
 | Address | Name | Bits | Access | Reset | Meaning |
 |---|---|---|---|---|---|
@@ -138,10 +138,12 @@ The register port of `rx_ctrl` runs on the RX word clock. A write takes effect a
 | 13 | margin and settle | [5:0] search trim margin, [15:8] settle | RW | 0x080A | margin in trim codes, settle in word clocks |
 | 14 | slip | [3:0] slip, [13:8] search result | R | 0x0000 | |
 | 15 | trained trims | [5:0] A, [13:8] B | R | 0x2020 | calibrated codes |
+| 16 | duty | write [15] override enable, [4:0] override code; read [15] enable, [12:8] trained code, [4:0] driven code | RW | 0x1010 | clk_fwd duty code (offset binary, 16 = none); the override skips the duty step |
+| 17 | duty gain | [7:0] | RW | 21 | trim codes per half-code of delay, in sixteenths, for the duty step's first estimate |
 
 ### Training on the model
 
-Figures from the model bench (`benches/lane.py --model`) at each locked corner, in CI's whole `signoff run` of commit ecf1215 on 2026-12-21, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep shifts the forwarded clock against the data in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
+Figures from the model bench (`benches/lane.py --model`) at each locked corner, in CI's whole `signoff run` of commit ecf1215 on 2026-12-21, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep delays the data against the forwarded clock in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -158,7 +160,7 @@ Figures from the model bench (`benches/lane.py --model`) at each locked corner, 
 
 The trace shows the sequence at tt: the wake, the calibration with `cal` asserted and both trims searched at once, the search with both trims raised by the margin, the coarse codes and the odd codes beside the clean run, then alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
 
-The logic bench (`benches/logic.py`, model) runs 48 cases of both controllers around the model, each with its assertions, and the reset test. The cases run at tt's fitted parameters (`tests/cases/model_tt.params`) unless named, and every case that carries payload compares the words taken at the TX with the words delivered at the RX one for one, so a dropped, repeated, wrong or extra word fails it. The cases are:
+The logic bench (`benches/logic.py`, model) runs 54 cases of both controllers around the model, each with its assertions, and the reset test. The cases run at tt's fitted parameters (`tests/cases/model_tt.params`) unless named, and every case that carries payload compares the words taken at the TX with the words delivered at the RX one for one, so a dropped, repeated, wrong or extra word fails it. The cases are:
 
 - training from cold, then a burst asked for at slot 1 of a block with every register but the re-centring interval at its reset value (the acknowledge came after 261 word clocks against a time-out of 320);
 - an offset 15 mV beyond the model's trim span in each polarity (both end in ERROR with the calibration cause), and one 5 mV inside it (calibrates);
@@ -169,7 +171,8 @@ The logic bench (`benches/logic.py`, model) runs 48 cases of both controllers ar
 - the dies leaving reset far apart in either order, each die reset alone after DONE, and the TX die reset alone at slots 1, 128 and 255 of a block (each a counted loss, no wrong word), with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed;
 - a transmitter that never acknowledges;
 - scrambled zeros before and after a re-centring burst (longest run 19 UI against the 197 UI that the coupling holds at tt);
-- the whole drift of the timing budget, 48.7 ps, in each direction at the parameters of tt and of ss (`tests/cases/model_ss.params`), followed by re-centring.
+- the whole drift of the timing budget, 48.7 ps, in each direction at the parameters of tt and of ss (`tests/cases/model_ss.params`), followed by re-centring;
+- a duty error of +8% and of -8% injected into the model's duty table at tt and at ss, each corrected to within one trim step with the delay code at the eye's centre (`duty_plus`, `duty_minus`), an error beyond the trim's reach, which ends in ERROR with the duty cause (`duty_range`), and the duty register's override (`duty_override`).
 
 An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits). Over the default cases the bursts are taken by the TX at 101 of the 256 slots of a block. `make logic-sweep` asks for a burst at every slot at latency 0 and divider phase 0, and `python benches/logic.py --sweep all` at every slot, every latency and both divider phases (`doc/results/logic_sweep.md`).
 
@@ -291,27 +294,32 @@ A burst moves the delay code by one step at most, so re-centring keeps up only w
 |---|---|---|---|
 | d0 to d3 | TX | in | quarter-rate data, 4 Gb/s each, taken at the rising edge of ck4; the gearbox launches each nibble at the rising edge before, and its SDC holds the change between 10 ps after that edge and 25 ps before the next (the lane bench drives them halfway between rising edges) |
 | ck4 | TX | out | quarter-rate clock from div2, for the 16:4 gearbox |
-| ckinp, ckinn | both | in | 8 GHz clock, each pin through 50 Ω and a 150 fF pad, 0.2 V peak-to-peak a side to full swing |
+| ckinp, ckinn | TX | in | 8 GHz clock from the PLL stand-in, each pin through 50 Ω and a 150 fF pad, 0.2 V peak-to-peak a side to full swing |
+| ckinp, ckinn | RX | in | the forwarded clock from the route's clock pair, about 52 mV a side at ss |
 | rstb | both | in | active-low reset, retimed inside div2 |
 | idle | TX | in | electrical idle: both driver outputs low, zero differential on the wires |
 | rp0 to rp2 | TX | in | Rp code, rp2 the MSB, 4 by default |
 | wp, wn | TX | out | the wires, to the route's pads |
+| cp, cn | TX | out | the forwarded clock's wires, to the route's clock pair |
+| vddc | both | supply | the clock lane's own supply: tx_clock_lane at the TX, clk_fwd at the RX |
 | inp, inn | RX | in | the wires from the route's far-end pads |
 | cal | RX | in | shorts the receiver pair after its coupling capacitors for offset calibration |
 | ta0 to ta5, tb0 to tb5 | RX | in | trim of slicer A and slicer B, offset binary, 32 = no trim |
 | c0 to c5 | RX | in | clock delay code, c5 the MSB |
+| dc0 to dc4 | RX | in | duty code of clk_fwd, offset binary, 16 = no trim, dc4 the MSB |
 | q0 to q3 | RX | out | four 4 Gb/s streams, stable around the rising edge of ck4r |
 | ck4r | RX | out | RX quarter-rate clock, for the 4:16 gearbox |
 
 The serialiser sends d0, d1, d2 and d3 of one word in that order. The receiver's 16 Gb/s order at each rising edge of ck4r is q2, q0, q3, q1, oldest first, at every corner and with doubled wire loads; the lane bench reads it from the receiver's timing in the model's parameters, and the RX gearbox assumes it.
 
-The forwarded clock keeps running through electrical idle, and only the data stops. The dividers then never see a false edge and the word boundary holds. clk_rcv also holds its last state if its clock stops at its mean (about 27 mV of hysteresis a side).
+The forwarded clock keeps running through electrical idle, and only the data stops. The dividers then never see a false edge and the word boundary holds. The TX's clk_rcv also holds its last state if the bench clock stops at its mean (about 27 mV of hysteresis a side).
 
 ## Blocks
 
 | Block | Ports | Design |
 |---|---|---|
-| clk_rcv | inp inn outp outn vdd vss | 40 fF AC coupling onto a replica-inverter bias, gain stage, weak cross-coupled pair, 6/8-fin LVT drivers, 120 kΩ hysteresis feedback |
+| clk_rcv | inp inn outp outn vdd vss | TX only: 40 fF AC coupling onto a replica-inverter bias, gain stage, weak cross-coupled pair, 6/8-fin LVT drivers, 120 kΩ hysteresis feedback |
+| clk_fwd | inp inn d0..d4 outp outn vdd vss | RX: 40 fF AC coupling onto a replica-inverter bias through 2.5 kΩ, first stage with 5 kΩ loads, two gain stages with 10 kΩ loads and weak cross-coupled pairs, 6/8-fin LVT drivers; 5-bit offset trim by binary-weighted currents into 500 Ω, unit set by 30 kΩ |
 | div2 | ckp ckn rstb q qb vdd vss | static master-slave toggle, reset released through two flops clocked by ckp |
 | ser_mux2 | d0 d1 ckp ckn q vdd vss | both inputs sampled on the rising edge of ckp, d0 out while ckp is high, d1 while low |
 | tx_drv | d idle outp outn vdd vss | complement generator and tapered chains, both outputs low in idle |
@@ -323,7 +331,7 @@ The forwarded clock keeps running through electrical idle, and only the data sto
 | demux2 | d ckp ckn q0 q1 vdd vss | static latches, q0 takes d at the rising edge of ckp and q1 at the falling edge |
 | clk_dly | inp inn outp outn c0..c5 vdd vss | two 16-stage inverter chains with switched capacitors on every stage, cross-coupled every four stages |
 
-Every designed resistor and capacitor carries the corner's ±20% spread, every local net carries 0.15 fF of wire load, and every device carries its junction geometry. Each matched pair (clk_rcv inputs, rx_afe, slicer input and latch pairs) carries its own threshold offset parameter.
+Every designed resistor and capacitor carries the corner's ±20% spread, every local net carries 0.15 fF of wire load, and every device carries its junction geometry. Each matched pair (clk_rcv and clk_fwd inputs, rx_afe, slicer input and latch pairs) carries its own threshold offset parameter. The lane's TX clock lane (`tx_clock_lane` in `circuits/lane_tx.sp`) is a ser_mux2, tx_drv, crdw and crdw_bias with kit tie cells on the mux's inputs.
 
 ### Block figures
 
@@ -355,13 +363,13 @@ The rx_afe figures are from runs of its deck on 2026-12-21 on commit ecf1215, th
 
 ## Route
 
-The route model (`channel/interposer.sp`) holds six wires, 3 mm long, as coupled RLGC ladders of 16 sections with skin-effect and dielectric branches. The victim pair twists at 1.5 mm and both neighbouring pairs at 0.75 and 2.25 mm, and a 150 fF pad sits at each end of every wire. Its differential insertion loss at 8 GHz is 3.00 dB with a 100 Ω reference and the pads removed, and its simulated pulse response lies within 0.47% of an FFT of its S21 (channel bench, route model). The flight time is 28 ps.
+The route model (`channel/interposer.sp`) holds eight wires, 3 mm long, as coupled RLGC ladders of 16 sections with skin-effect and dielectric branches: pair A, the victim, pair B and the clock pair. The victim and the clock pair twist at 1.5 mm and pairs A and B at 0.75 and 2.25 mm, and a 150 fF pad sits at each end of every wire. Its differential insertion loss at 8 GHz is 3.00 dB with a 100 Ω reference and the pads removed, and its simulated pulse response lies within 0.47% of an FFT of its S21 (channel bench, route model). The flight time is 28 ps. The clock pair's loss at 8 GHz is 2.99 dB, and pair B's residual crosstalk onto it over 1 to 12 GHz is at worst -50.8 dB at the far end and -36.4 dB at the near end, as each neighbour's onto the victim.
 
 ![Route loss and crosstalk](plots/route_loss.png)
 
 ## Crossed corners
 
-The locked corners pair slow transistors with the low supply, the high temperature and the slow passives, and fast with fast. Every bench with corners also ran once, outside CI, at four crossings that the specification's ranges allow (`make crossed`, 2026-12-21, on commits 8b72232 and d41d977, which differ only in documents, schematic and model as each bench is): slow and cold (ss models, 0.665 V, 0 °C), fast and hot at the low supply (ff models, 0.665 V, 100 °C), and the passives against the transistors (ss with rscale and cscale 0.8, ff with both at 1.2). The whole table, with every row and the CPU time of each run, is in `doc/results/crossed.md`. Every row holds at every crossing.
+The locked corners pair slow transistors with the low supply, the high temperature and the slow passives, and fast with fast. Every bench with corners also ran once, outside CI, at four crossings that the specification's ranges allow (`make crossed`, 2026-12-21, on commits 8b72232 and d41d977, which differ only in documents, schematic and model as each bench is): slow and cold (ss models, 0.665 V, 0 °C), fast and hot at the low supply (ff models, 0.665 V, 100 °C), and the passives against the transistors (ss with rscale and cscale 0.8, ff with both at 1.2). The whole table, with every row and the CPU time of each run, is in `doc/results/crossed.md`. Every row holds at every crossing. Those runs were made on the release's circuits, before the forwarded clock: the lane there still had a bench RX clock and clk_rcv at the RX, and `make crossed` has not been rerun since. The two rows of the forwarded clock's duty deck come from `python3 benches/clock_duty.py --crossing NAME` on commit 330d64a (2026-12-22, schematic), with the receiver as it stands.
 
 | Figure | Limit | slow and cold | fast and hot, low supply | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|---|
@@ -376,6 +384,8 @@ The locked corners pair slow transistors with the low supply, the high temperatu
 | clk_dly range / largest step (ps) | | 173.7 / 3.23 | 177.7 / 3.42 | 180.7 / 3.30 | 147.5 / 3.09 |
 | serialiser errors in 80 bits | 0 | 0 | 0 | 0 | 0 |
 | clk_rcv duty-cycle error (%) and divider phase kept | at most 2, kept | 0.05, kept | 0.05, kept | 0.20, kept | 0.14, kept |
+| forwarded clock's duty after the trim at the lane's draw / +21 mV / -21 mV (%) | 48 to 52 | 49.94 / 50.06 / 50.44 | 50.04 / 50.08 / 49.95 | 50.18 / 50.17 / 50.69 | 50.08 / 50.00 / 49.92 |
+| trim reach of clk_fwd, smaller side (mV) | at least 21 | 22.1 | 25.3 | 22.8 | 28.3 |
 
 Two findings of the first crossed-corner runs were mended at their cause (design notes):
 

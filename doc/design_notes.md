@@ -377,9 +377,9 @@ With 20 kohm bias resistors behind the 40 fF coupling capacitors the input settl
 
 The receiver chain's DC gain was higher than its gain at 8 GHz, so a trim offset grew faster along the chain than the clock. At ss the end steps reached 1.53% against 0.9% at mid-code, and the range reached 15%. Loads of 10 kohm from each gain-stage output to vb make the response linear, with end steps of 0.86%.
 
-### Trim step flat over corners
+### Trim reference and the trim's reach
 
-A trim reference set by a voltage over a resistor gave a step of 1.18 to 1.25 mV at every corner, and 1.06% of duty at ss with doubled wire loads, where the receiver is most sensitive to offset. The reference is now a one-fin copy of the replica's nmos, so the step is 0.87 times the tt step at ss and 1.18 times at ff, and 0.87% at ss with doubled loads.
+A trim reference set by a voltage over a resistor gave a step of 1.18 to 1.25 mV at every corner, and 1.06% of duty at ss with doubled wire loads, where the receiver is most sensitive to offset. A one-fin copy of the replica's nmos then made the step follow the receiver (0.87 times the tt step at ss), but the reference current now followed both the process and the resistors' spread, and the route-driven duty deck found the trim's reach at 11.6 mV at ss with fast passives, 14.7 mV slow and cold and 17.3 mV at ss, against the 21 mV (three sigma of the input pair) that it must correct. The unit current is now set by a 30 kohm resistor of the trim resistors' kind, so the trim's offset, current times resistance, no longer follows the resistors, and the reach holds 22.1 to 28.3 mV over the corners and crossings. The end steps at 40 mV a side from a bench sine rose to 1.0 to 1.7%, but at the route's own swing the largest step is 0.54% and the duty after correction lies within 0.7% of 50% everywhere.
 
 ### Upper trim bits short
 
@@ -392,6 +392,22 @@ The first duty step measured each slicer's run edges with four odd-code probes a
 ### Duty gain multiply missed setup
 
 The duty step multiplied the centre difference by its gain register in the same word clock as the sums that form the difference. The routed RX logic missed setup at the slow corner by 744 ps on that path. The multiply now takes one bit of the gain a word clock, which costs up to eight word clocks once per training. The next run missed by 300 ps on a path from the same sums through the probe's delay code into the delay walk's compare. The probe codes are now registered when the duty step starts, and the routed RX logic meets setup at the slow corner (flow bench, commit 9c59094's RTL, 8,286 RX cells).
+
+### Duty deck's operating point and start
+
+With clk_fwd on the clock pads the operating point failed, and the deck now sets `.ic` and `.nodeset` on the cross-coupled outputs. The TX side started slowly: clk_rcv's hysteresis holds its inputs 46 mV apart at DC, which takes about 2 ns to decay, and the stationary driver left the clock wires up to 130 mV apart, which moved the first duty readings by up to 0.5%. The bench clock now starts on a zero crossing with `.ic` on the TX coupling nodes, the wires and crdw's series-capacitor nodes. A 2 ps step scattered single cycles' duty by 0.1% after each change of code, so the deck runs at 1 ps. A DC sweep of the trim code lost its operating point at code 14 at ss with fast passives, so the trim's offset is read from a code staircase in a transient.
+
+### Duty table read along the delay table
+
+The first in-situ clock block run stepped the duty code along with the delay code. clk_dly's delay at code 63 moved 1.7 ps between duty codes 24 and 31, and ckb's offset at code 63 is about twice that at code 0, so the table was wrong. The delay table is now read at duty code 16 and the duty table at delay code 15, in one transient with the TX clock path alone in front of the clock lane.
+
+### Receiver reset next to a clock edge with doubled loads
+
+At ss with doubled wire loads the RX reset landed 40 ps from the middle between ck edges at ss's release time, which forced a second 140 CPU-s clock run. The release table is keyed by corner and wire scale (ss×2 at 1.018 ns).
+
+### Noise bench after the clock lane
+
+After the clock lane and clk_fwd were merged the noise decks lacked the new ports, the kit's tie cells and the clock lane's nets among those held at their transient values. The bench now writes and includes the kit cells, ties the duty code to 16 and holds the nested subcircuits' nets.
 
 ### Noise analysis refused under KLU
 
