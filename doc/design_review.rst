@@ -320,8 +320,10 @@ work that is not built yet and is not listed here.
        counts each slicer's errors apart in the delay search and sets the trim from the
        difference of the two slicers' run centres, then by a successive approximation at each
        edge of the run, before the delay code is centred.
-     - The duty deck ``clk_fwd`` driven by the route's own clock at every corner, at the lane's
-       draw and with 21 mV of input-referred offset of each sign, corrected to within 2%;
+     - The duty bench ``clock_duty`` driven by the route's own clock at every corner, at the
+       lane's draw and with 21 mV of input-referred offset of each sign, corrected to within 2%
+       (rows ``forwarded_duty_trimmed``, ``_pos`` and ``_neg``, and the trim's reach, step and
+       monotonicity), and at the four crossed corners outside CI;
        logic bench cases ``duty_plus``, ``duty_minus`` (8% each way at tt and ss, corrected to
        within one trim step), ``duty_range`` (ERROR with its own cause) and ``duty_override``.
    * - R4-5
@@ -341,9 +343,11 @@ work that is not built yet and is not listed here.
        at 500 MHz. The timing budget had no jitter term.
      - D from the measured latencies at each corner, a jitter term in the timing budget with a
        stated PLL stand-in, and a sweep of the modulation frequency on the model.
-     - The budget script's jitter and D lines; ``make jitter`` (the model's transfer from 10 MHz
-       to 2 GHz at tt, ss and ff against 2 sin(pi f D), and one transistor lane at tt with a
-       5 ps tone at 100 MHz), recorded in the datasheet.
+     - The budget script's jitter and D lines and the noise bench's row ``sampling_jitter`` (not
+       met, listed in signoff/pending); ``make jitter``: the model's transfer from 10 MHz to
+       2 GHz at tt, ss and ff against 2 sin(pi f D), and transistor lanes at tt with a 5 ps tone
+       at 100 MHz and a 1 ps tone at 1 GHz against the same lane without one
+       (``doc/results/jitter.md``).
    * - R4-7
      - moderate
      - One bit in error in SOP leaves the receiver waiting for a lead until its time-out, then
