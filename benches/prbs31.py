@@ -936,7 +936,7 @@ def noise_text(results, settings):
             ("slicer input pair over its integration window (mV rms)", "slicer_pair_noise_mv", ".3f"),
             ("slicer integration window (ps)", "slicer_window_ps", ".1f"),
             ("slicer noise at its input, both together (mV rms)", "slicer_noise_mv", ".3f"),
-            ("RX clock path, clk_rcv and clk_dly at code 32 (ps rms)", "rx_clock_jitter_ps", ".3f"),
+            ("RX clock path, clk_fwd and clk_dly at code 32 (ps rms)", "rx_clock_jitter_ps", ".3f"),
             ("TX clk_rcv, shared by both lanes (ps rms)", "tx_shared_jitter_ps", ".3f"),
             ("TX ser_mux2 and tx_drv of one lane (ps rms)", "tx_lane_jitter_ps", ".3f"),
             ("sampling jitter against the data (ps rms)", "sampling_jitter_ps", ".3f"),
@@ -952,7 +952,7 @@ def noise_text(results, settings):
              "slicer input pair's own noise over that window. The sampling jitter adds the RX clock path's, the "
              "TX ser_mux2 and tx_drv of both the data lane and the clock lane (the same cells), and twice the "
              "variance of the TX clk_rcv that both lanes share, because white jitter is uncorrelated over the "
-             "delay between the two paths. The clock path is clk_rcv as the receiver, driven with 40 mV a side, "
+             "delay between the two paths. The clock path is clk_fwd as the receiver, driven with 40 mV a side, "
              "and clk_dly at code 32. Crosstalk from the neighbouring pairs, jitter of the TX bench clock, the "
              "thermal noise of the route and supply noise are not modelled.", "",
              "| Noise bench figure | " + " | ".join(result["corner"] for result in results) + " |",

@@ -6,38 +6,96 @@ The transmitter is a capacitive-resistively driven wire after J. Bae, J.-Y. Kim 
 
 ## Lane
 
-Figures from the lane bench (`benches/lane.py`) at each locked corner, from CI's whole `signoff run` of commit ecf1215 on 2026-12-21. ss×2 is the slow corner with every local wire load doubled. The transistor figures are schematic. The codes come from the logic trained on the model at the same corner, and the model's eye is the model's over the same bits.
+Figures from the lane bench (`benches/lane.py`) at each locked corner, from CI's whole `signoff run` of commit 576eded on 2026-12-22. ss×2 is the slow corner with every local wire load doubled. The transistor figures are schematic. The codes come from the logic trained on the model at the same corner, and the model's eye is the model's over the same bits. The RX clock is the forwarded one, from the TX clock lane through the route.
 
 | Figure | Limit | tt | ss | ff | ss×2 |
 |---|---|---|---|---|---|
 | bit errors, PRBS7 with both neighbouring pairs switching, on word boundaries (schematic) | 0 | 0 | 0 | 0 | 0 |
 | bits compared | at least 254 | 254 | 254 | 254 | 254 |
 | best bit lag off the trained word boundary (schematic) | 0 | 0 | 0 | 0 | 0 |
-| edges of pair A / pair B in the window | at least 100 | 128 / 128 | 129 / 129 | 129 / 129 | 128 / 129 |
-| eye height at the slicer input (mV, schematic) | at least 60 at ss | 298.48 | 204.75 | 404.42 | 203.00 |
-| eye width at the slicer input (UI, schematic) | at least 0.5 at ss | 0.907 | 0.868 | 0.922 | 0.857 |
-| eye over the first / last PRBS7 period (mV, schematic) |  | 298.48 / 302.79 | 206.98 / 205.28 | 406.23 / 407.90 | 205.20 / 203.59 |
-| eye height over the same bits (mV, model) |  | 293.09 | 192.38 | 400.40 | 192.76 |
-| model against schematic, eye height (%) | within ±20 | -1.81 | -6.04 | -0.99 | -5.04 |
-| trained sampling instant against the eye's centre, slicer A / B (ps) | at most 6 | -2.79 / -2.83 | -1.20 / -1.28 | -1.10 / -1.10 | -0.17 / -0.31 |
+| edges of pair A / pair B in the window | at least 100 | 129 / 129 | 129 / 129 | 128 / 129 | 128 / 128 |
+| eye height at the slicer input (mV, schematic) | at least 60 at ss | 299.08 | 202.01 | 405.49 | 199.81 |
+| eye width at the slicer input (UI, schematic) | at least 0.5 at ss | 0.906 | 0.866 | 0.921 | 0.855 |
+| eye over the first / last PRBS7 period (mV, schematic) |  | 299.08 / 303.30 | 204.35 / 202.16 | 406.85 / 408.38 | 201.61 / 199.81 |
+| eye height over the same bits (mV, model) |  | 293.12 | 193.88 | 400.42 | 192.66 |
+| model against schematic, eye height (%) | within ±20 | -1.99 | -4.03 | -1.25 | -3.57 |
+| trained sampling instant against the eye's centre, slicer A / B (ps) | at most 6 | -0.40 / -0.38 | 0.65 / 0.89 | -0.98 / -0.86 | 2.23 / 3.22 |
 | residual offset at the pads with the trained trim, slicer A / B (mV, schematic) | within ±8 | -1.63 / -0.62 | -2.12 / -1.13 | 0.62 / 0.88 | -2.12 / -1.13 |
-| energy, TX and RX with clock buffers (pJ/b, schematic) | at most 0.6 at tt | 0.1145 | 0.0844 | 0.1435 | 0.0931 |
-| trained trims A / B, delay code, Rp code (model) |  | 35 / 31, 34, 4 | 35 / 30, 22, 4 | 35 / 31, 20, 4 | 35 / 30, 39, 4 |
-| CPU time of the run (s) |  | 516 | 502 | 544 | 466 |
+| forwarded clock's edges from their final phase after the RX divider's release (ps, schematic) | at most 2 | 0.45 | 0.71 | 0.35 | 0.73 |
+| energy, TX and RX with their clock buffers and the whole clock lane (pJ/b, schematic) | at most 0.6 at tt | 0.2090 | 0.1580 | 0.2734 | 0.1662 |
+| energy with a sixteenth of the clock lane, the bundle's share (pJ/b, schematic) | at most 0.6 at tt | 0.1132 | 0.0872 | 0.1438 | 0.0948 |
+| the clock lane alone, TX tx_clock_lane and RX clk_fwd (pJ/b, schematic) |  | 0.1021 | 0.0755 | 0.1383 | 0.0762 |
+| trained trims A / B, delay code, duty code, Rp code (model) |  | 35 / 31, 28, 15, 4 | 35 / 30, 29, 15, 4 | 35 / 31, 19, 16, 4 | 35 / 30, 44, 15, 4 |
+| CPU time of the run (s) |  | 814 | 766 | 884 | 744 |
 
 ![Slicer input eye at tt](plots/eye_tt.png)
 
 A run of 254 bits proves no low error rate: ngspice's devices make no noise in a transient, and the only jitter is what the circuits' own edges carry. The lane takes 1 ps time steps. Over the first 4 ns at tt, the slicer-input waveform of a 1 ps run lies within 13.5 mV (2.9 mV rms) of a 0.5 ps run, which takes twice the CPU time.
 
-The lane bench first runs the model bench's part: the block simulations, the fit, and the RTL of both controllers trained from cold on the model at the bench's own timing. It then builds the corner's whole transistor deck with the trims, delay code and Rp code that the logic found. Four quarter-rate PRBS7 streams reach the serialiser through buffers of the kit's BUFx2 cell on a bench supply, and the two neighbouring pairs carry PRBS9 and PRBS11 from ideal drivers behind the nominal Cs, Rp and bias network, with edges half a UI after the victim's. Both dies run from their own supply at the corner's voltage and leave reset at the same instants as in the model, halfway between their dividers' clock edges. The delay code is 0 through the RX reset, as in the logic, and steps up to the trained code at 1.2 ns, once both dividers run (a step that lengthens the delay only stretches one clock period, so no divider count is lost).
+The lane bench first runs the model bench's part: the block simulations, the fit, and the RTL of both controllers trained from cold on the model at the bench's own timing. It then builds the corner's whole transistor deck with the trims, delay code, duty code and Rp code that the logic found. Four quarter-rate PRBS7 streams reach the serialiser through buffers of the kit's BUFx2 cell on a bench supply, and the two neighbouring pairs carry PRBS9 and PRBS11 from ideal drivers behind the nominal Cs, Rp and bias network, with edges half a UI after the victim's. Both dies run from their own supply at the corner's voltage, the clock lane of each die from a supply of its own so that its energy can be read apart, and leave reset at the same instants as in the model, halfway between their dividers' clock edges. The RX clock comes only from the route's clock pair. Its pads' common mode starts low from ngspice's transient operating point and climbs through crdw_bias with a time constant of about 10 ns, which clk_fwd's AC coupling (about 100 ps) ignores: the forwarded clock's edges lie within 0.73 ps of their final phase from the RX divider's release on. The delay code is 0 through the RX reset, as in the logic, and steps up to the trained code at 1.7 ns, once both dividers run (a step that lengthens the delay only stretches one clock period, so no divider count is lost).
 
 A run starts in electrical idle, leaves it, and compares 254 bits after a warm-up of at least 64. The receiver's bit order within each ck4r cycle comes from the receiver's own timing in the model's parameters, and the words are framed with the slip and the word phases that the logic found on the model, so the compared bits must lie on the trained word boundaries: the errors are counted at the best lag that keeps a word boundary on a word boundary, and the bench also prints how far the best free lag lies from one. The same stimulus replayed on the model gives the model's eye over the same bits and its own bit compare (no error at any corner). The eye is the inner opening at the slicer input, the energy comes from the TX and RX supplies over the same window, clock buffers included, and the trained sampling instant is each slicer's clock crossing plus its measured aperture. The residual offsets come from a separate bisection of each slicer's trip point at the pads with its trained trim, through rx_afe at the lane's draw; `cal` is low there, because its short after the coupling capacitors removes any test step at the pads. The run uses one fixed mismatch draw (seed 1, 7.07 mV on each device of each matched pair).
 
-The eye over the first compared PRBS7 period and the eye over the last agree within 1.7 mV at ss, ff and ss×2, within the 3 mV that the warm-up was sized for. At tt the last lies 4.3 mV above the first. ngspice's transient operating point leaves rx_afe's common mode above its DC point, and the lane's warm-up lets it settle. With rx_afe's earlier resistive loads the two lay 6.5 mV apart at ff, and with diode-connected loads, tried for the trim's reach at the crossed corners, 5.6 mV apart at ss (design notes).
+The eye over the first compared PRBS7 period and the eye over the last agree within 2.2 mV at ss, ff and ss×2, within the 3 mV that the warm-up was sized for. At tt the last lies 4.2 mV above the first. ngspice's transient operating point leaves rx_afe's common mode above its DC point, and the lane's warm-up lets it settle. With rx_afe's earlier resistive loads the two lay 6.5 mV apart at ff, and with diode-connected loads, tried for the trim's reach at the crossed corners, 5.6 mV apart at ss (design notes).
+
+## Forwarded clock
+
+The clock crosses the interposer on its own pair, from the TX die's own cells. A fourth ser_mux2 on ck8, with its inputs held at 1 and 0 by the kit's tie cells, sends 1010 at 16 Gb/s, that is the 8 GHz clock, through its own tx_drv, crdw and crdw_bias (subcircuit `tx_clock_lane` in `circuits/lane_tx.sp`). It shares the data's Rp code, so the clock leaves with the data's own clock-to-output delay and both drift together on the TX supply. The clock's positive wire rises with ck8's rising edge, as a 1 on d0 of the data's last stage does. The clock runs through electrical idle. Only the TX clock comes from the bench (the PLL stand-in), through 50 Ω a side and the pad.
+
+The route's clock pair is a fourth pair of the same per-mm values and pads, on tracks 7 and 8 beside pair B and outside the victim's two neighbours, so the crosstalk figures of the victim keep their meaning. It twists at 1.5 mm like the victim, against pair B's twists at 0.75 and 2.25 mm. At the RX the clock pads feed the forwarded-clock receiver clk_fwd, then clk_dly and div2 as before. The lane has no bench clock at the RX.
+
+Figures of the clock at the RX pads, from `benches/clock_pads.py` (TX clock lane from the bench clock through the route, aggressors running, the pads loaded by a clock receiver's input network, 2026-12-22 on commit 38df891, schematic):
+
+| Figure | tt | ss | ff | ss×2 |
+|---|---|---|---|---|
+| differential swing at the RX pads (mVpp) | 280.3 | 208.3 | 363.2 | 208.1 |
+| amplitude a side, p / n (mV) | 70.0 / 70.2 | 52.2 / 52.0 | 90.6 / 91.0 | 52.2 / 51.9 |
+| common mode, p / n (mV) | 379.9 / 376.4 | 342.8 / 337.7 | 410.5 / 408.9 | 343.5 / 337.8 |
+| duty cycle at the pads' differential crossing (%) | 50.62 | 51.45 | 50.20 | 51.73 |
+| TX bench clock to RX pad crossing (ps) | 108.3 | 128.2 | 96.5 | 136.2 |
+| clock lane's TX energy a cycle (fJ) | 176.8 | 129.3 | 238.8 | 130.3 |
+
+The duty error at the pads comes from the TX: ck8 sits at 49.5 to 49.65%, the clock mux adds up to 1.2 points at ss (1.4 at ss×2) and tx_drv 0.4 to 0.6. The data's last mux has the same asymmetry, so its slots move with it. The clock pair's differential loss at 8 GHz is 2.99 dB (the victim's 3.00 dB), and pair B's residual crosstalk onto it over 1 to 12 GHz is at worst -50.8 dB far end and -36.4 dB near end, the same as each neighbour's onto the victim (channel bench, route model).
+
+### Receiver and duty-cycle trim
+
+At about 52 mV a side at ss, an input offset moves the clock's crossings by a fraction of a period that a gain stage can't remove, because the offset belongs to the input pair. clk_fwd (`circuits/clk_fwd.sp`) is therefore an AC-coupled, self-biased receiver with an offset trim on its input pair. The 40 fF coupling capacitors feed SLVT 4/5-fin input inverters biased at a replica's trip point through 2.5 kΩ. Each first-stage output returns to the bias through 5 kΩ, and each of the two gain stages has 10 kΩ loads and a weak cross-coupled pair, which keep the chain linear so that a trim offset moves the duty evenly along it. The trim steers binary-weighted pmos currents (1 to 16 units) into 500 Ω resistors between the bias resistors and the replica, against fixed sinks. The unit current is set by a 30 kΩ resistor of the same kind, so the trim's offset (current times resistance) does not move with the resistors' spread. The code is 5 bits, offset binary, 16 for no trim, and a higher code lengthens outp's high time.
+
+| Figure | tt | ss | ff | ss×2 |
+|---|---|---|---|---|
+| duty-cycle error at code 16 with no offset, 40 mV a side (%) | 0.20 | 0.07 | 0.35 | 0.07 |
+| trim reach from code 16, smaller side (mV at the input) | 25.1 | 24.9 | 26.7 | 24.8 |
+| largest duty step at 40 mV a side (%) | 1.09 | 1.45 | 1.01 | 1.73 |
+| latency, pad crossing to outp (ps) | 30.4 | 39.4 | 25.0 | 42.8 |
+
+These are from the block deck `benches/clk_fwd.sp` (bench sine of 40 mV a side behind 50 Ω and the pads, clk_dly load, `python3 benches/corner.py benches/clk_fwd.sp --corner C`, commit 2181a5e, schematic; the latency from the same deck on commit 5fadc73, whose signal path is the same). The receiver draws 335 µA at tt (29.3 fJ a cycle). The steps above 1% are the end steps at 40 mV a side. At the route's own swing the largest step is at most 0.54% (below).
+
+The duty row is judged on the route's own clock (`benches/clock_duty.py`, bench `clock_duty`): the TX bench clock through the TX's clk_rcv, the clock lane and the route into three clk_fwd receivers on the same pads, each loaded by clk_dly. One carries the lane's mismatch draw, the other two 21 mV of input-referred offset of each sign (three sigma of the pair), set on both devices of one input inverter and checked by an operating point. One transient pauses after each segment, measures each receiver's duty over two cycles and picks its next code, until each receiver has found the code nearest 50%.
+
+Figures from the `clock_duty` bench in CI's whole `signoff run` of commit 576eded (tt, ss, ff) and from `python3 benches/clock_duty.py --corner ss --wirescale 2` on commit 330d64a (ss×2), 2026-12-22, schematic. The crossed corners are under Crossed corners.
+
+| Figure | Limit | tt | ss | ff | ss×2 |
+|---|---|---|---|---|---|
+| clock swing at the RX pads (mVpp) |  | 273.0 | 204.6 | 351.1 | |
+| duty at code 16, lane's draw (%) |  | 50.36 | 50.88 | 50.14 | 51.04 |
+| duty after the trim, lane's draw (%) and code | 48 to 52 | 49.91 (14) | 49.96 (14) | 50.01 (15) | 50.03 (14) |
+| duty at code 16 with +21 / -21 mV input-referred (%) |  | 46.64 / 53.94 | 43.80 / 57.74 | 47.71 / 52.45 | 43.27 / 58.51 |
+| duty after the trim with +21 mV (%) and code | 48 to 52 | 49.92 (28) | 50.06 (28) | 49.94 (28) | 50.13 (28) |
+| duty after the trim with -21 mV (%) and code | 48 to 52 | 50.07 (1) | 49.96 (0) | 49.96 (2) | 50.04 (0) |
+| largest duty step between codes run (%) | at most 1 | 0.27 | 0.49 | 0.20 | 0.54 |
+| trim reach from code 16, smaller side (mV) | at least 21 | 25.1 | 24.8 | 26.7 | 24.8 |
+| duty rises with the code, offset with every code | 1 | 1 | 1 | 1 | 1 |
+| CPU time (s) |  | 77 | 62 | 70 | 60 |
+
+Every code beside the trained one also leaves the duty within 48 to 52% (at worst 51.05%, ss with fast passives and -21 mV), so the logic's one-code error still meets the row. The three receivers share the pads, which takes 1.7% off the swing at tt against a lone receiver and moves the duty at a code by at most 0.025%. The neighbouring pairs hold still in the bench; with them switching at ss (`--aggressors`) every receiver found the same code and every duty moved by under 0.06%.
+
+### Duty-cycle correction in training
+
+Slicer A samples on ck's rising edge and slicer B on ck's falling edge, so a duty error moves B's sampling instant against A's. The search counts each slicer's errors apart (each slicer's bits are PRBS7 again, checked against its own bits 12 and 14 before), and keeps for each slicer the clean run that holds the kept run of both. The difference of the two centres, scaled by a gain register (trim codes per half-code of delay, 21/16 by default from the corners' mean delay step over the trim's step), gives a first estimate of the duty code. An estimate outside 0 to 31 ends training in ERROR with cause 13 (DUTY). Then, at each edge of the run, the delay code is held one code outside where the two slicers' edges meet, and a 5-step successive approximation over the duty code finds where each slicer's edge crosses it. Because the trim moves A's and B's edges by half its change each in opposite directions, the aligned code is the mean of the two crossings, and the trained code is the mean over both edges. The same probes give the corrected run's ends, and the delay code is centred on that run. The step costs 18 probes of 16 words, and training from cold takes 1,803 to 1,827 word clocks on the model (model bench), against 1,312 to 1,334 before the duty step. A duty error of ±8% injected into the model, on a duty table of 1.0 ps a code, is corrected to within one trim step at tt and at ss (logic bench cases `duty_plus` and `duty_minus`). The duty register (16) holds the driven and trained codes and an override, which skips the step.
 
 ## Offset calibration
 
-Figures from the slicer bench (`benches/slicer.py`) at each locked corner, schematic, in CI's whole `signoff run` of commit ecf1215 on 2026-12-21. The bench draws 20 named mismatch seeds (101 to 120) over rx_afe and both slicers, 7.07 mV on each device of each matched pair as the lane's draw does, and builds one receiver a seed: the pads, rx_afe and both slicers with their SR latches. With `cal` asserted, both slicers of a receiver run the logic's calibration, a successive approximation with one decision a step on the noiseless transistors, clocked as in the lane: each slicer precharges for half a clock period and samples as the other starts to precharge. A code at 0 or 63 counts as a failed sample. With `cal` low, each slicer's trip point at the pads is then bisected at its code to 0.5 mV, and at codes 0, 32 and 63 to 2 mV, with the other slicer's clock held low so that its kickback stays out of the trip point. The residual is reported at its bracket's worse end, and each span at its brackets' centres less one resolution. Each trial is a transient of its own receiver, started from the operating point of its draw, `cal` setting and slicer order with the trim bits set to the trial's code, and stopped once its last slicer has latched. Each search starts from the trip that the seed's earlier results predict, on the same grid.
+Figures from the slicer bench (`benches/slicer.py`) at each locked corner, schematic, in CI's whole `signoff run` of commit 576eded on 2026-12-22 (the same figures as the release's run of ecf1215). The bench draws 20 named mismatch seeds (101 to 120) over rx_afe and both slicers, 7.07 mV on each device of each matched pair as the lane's draw does, and builds one receiver a seed: the pads, rx_afe and both slicers with their SR latches. With `cal` asserted, both slicers of a receiver run the logic's calibration, a successive approximation with one decision a step on the noiseless transistors, clocked as in the lane: each slicer precharges for half a clock period and samples as the other starts to precharge. A code at 0 or 63 counts as a failed sample. With `cal` low, each slicer's trip point at the pads is then bisected at its code to 0.5 mV, and at codes 0, 32 and 63 to 2 mV, with the other slicer's clock held low so that its kickback stays out of the trip point. The residual is reported at its bracket's worse end, and each span at its brackets' centres less one resolution. Each trial is a transient of its own receiver, started from the operating point of its draw, `cal` setting and slicer order with the trim bits set to the trial's code, and stopped once its last slicer has latched. Each search starts from the trip that the seed's earlier results predict, on the same grid.
 
 | Figure | Limit | tt | ss | ff | ss×2 |
 |---|---|---|---|---|---|
@@ -47,7 +105,7 @@ Figures from the slicer bench (`benches/slicer.py`) at each locked corner, schem
 | nominal receiver's trim span up / down (mV) |  | 57.0 / 58.0 | 56.0 / 59.0 | 59.0 / 67.0 | 55.0 / 58.0 |
 | untrimmed offset at code 32, sigma / worst (mV) |  | 11.98 / 26.90 | 13.20 / 28.29 | 12.24 / 27.94 | 13.64 / 29.61 |
 | transients / operating points |  | 573 / 61 | 543 / 61 | 668 / 61 | 543 / 61 |
-| CPU time of the run (s) |  | 148 | 138 | 157 | 133 |
+| CPU time of the run (s) |  | 159 | 151 | 174 | 146 |
 
 The bench's search and the RTL's calibration are the same algorithm: a short test (`tests/test_sar_search.py`) runs both against shared tables of decisions, with uneven steps, codes out of order and both rails, and asserts the same codes and, at a rail, the calibration's error state. The majority vote of the RTL decides nothing on noiseless transistors, because every decision of a step is the same.
 
@@ -57,7 +115,7 @@ The make target `margins` runs the same bench over 100 seeds (101 to 200) at ss 
 
 ## Electrical idle
 
-Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic, in CI's whole `signoff run` of commit ecf1215 on 2026-12-21. The bench makes its own block runs, fit and training on the model, as the lane bench does, and takes the trims and Rp code that the logic found there. Its deck holds the data path only: serial data from a kit BUFx2 cell into tx_drv, crdw and crdw_bias, the route with both neighbouring pairs held static behind their nominal network, and rx_afe, both slicers and their SR latches at the lane's draw. The slicer clocks come from the bench, rail to rail through 200 Ω, and run throughout. They are placed at the sampling instant that the logic trained on the model, taken against this deck's own eye centre, which a short run of the data path alone gives. PRBS7 runs for a warm-up of 64 bits and 127 compared bits, then tx_drv's `idle` holds the wires for 200 ns, then PRBS7 resumes with a run of seven ones in word 3, and eight words are compared at the bit lag found before idle. The serialiser, the TX clock path, clk_rcv, clk_dly and the aggressors' switching stay out of the deck, which takes about 1.5 CPU-s a simulated nanosecond at a 4 ps time step.
+Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic, in CI's whole `signoff run` of commit 576eded on 2026-12-22. The bench makes its own block runs, fit and training on the model, as the lane bench does, and takes the trims and Rp code that the logic found there. Its deck holds the data path only: serial data from a kit BUFx2 cell into tx_drv, crdw and crdw_bias, the route with both neighbouring pairs held static behind their nominal network, and rx_afe, both slicers and their SR latches at the lane's draw. The slicer clocks come from the bench, rail to rail through 200 Ω, and run throughout. They are placed at the sampling instant that the logic trained on the model, taken against this deck's own eye centre, which a short run of the data path alone gives. PRBS7 runs for a warm-up of 64 bits and 127 compared bits, then tx_drv's `idle` holds the wires for 200 ns, then PRBS7 resumes with a run of seven ones in word 3, and eight words are compared at the bit lag found before idle. The serialiser, the TX clock path, the clock lane, clk_fwd, clk_dly and the aggressors' switching stay out of the deck, which takes about 1.5 CPU-s a simulated nanosecond at a 4 ps time step.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -66,7 +124,7 @@ Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic
 | words compared after idle | at least 8 | 8 | 8 | 8 |
 | errors before idle, in bits |  | 0 in 127 | 0 in 127 | 0 in 127 |
 | errors after idle, all in word 1 |  | 5 | 5 | 5 |
-| CPU time of the run (s) |  | 362 | 363 | 370 |
+| CPU time of the run (s) |  | 587 | 566 | 584 |
 
 Word 1 after idle carries errors at every corner. tx_drv holds both outputs low in idle, so the driver's common mode steps from 0 to mid-supply when data resumes, crdw's series capacitors carry the step onto the wires, and rx_afe, whose common-mode rejection is poor, pulls the slicer inputs' common mode far below its operating point for about nine bits. Both slicer outputs then stay high, and the SR latches keep their last state, although the differential input is already there. Every later word is clean. A driver that holds its common mode at mid-supply in idle, or an input stage with common-mode feedback, would remove the word-1 errors. Neither is built, so send no payload in the first word after electrical idle.
 
@@ -143,22 +201,22 @@ The register port of `rx_ctrl` runs on the RX word clock, with a 5-bit address. 
 
 ### Training on the model
 
-Figures from the model bench (`benches/lane.py --model`) at each locked corner, in CI's whole `signoff run` of commit ecf1215 on 2026-12-21, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep delays the data against the forwarded clock in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
+Figures from the model bench (`benches/lane.py --model`) at each locked corner, in CI's whole `signoff run` of commit 576eded on 2026-12-22, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep delays the data against the forwarded clock in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| training from cold (word clocks) | at most 2,000 | 1312 | 1324 | 1334 |
+| training from cold (word clocks) | at most 2,000 | 1810 | 1803 | 1827 |
 | done with no time-out or failure | 1 | 1 | 1 | 1 |
-| trims A / B, delay code, slip | | 35 / 31, 34, 7 | 35 / 30, 22, 7 | 35 / 31, 20, 8 |
-| eye at the slicer input over 320 bits of scrambled payload (mV) | | 265.87 | 178.61 | 360.41 |
+| trims A / B, delay code, duty code, slip | | 35 / 31, 28, 15, 8 | 35 / 30, 29, 15, 9 | 35 / 31, 19, 16, 9 |
+| eye at the slicer input over 320 bits of scrambled payload (mV) | | 265.95 | 177.44 | 360.43 |
 | skews trained, of 8 | 8 | 8 | 8 | 8 |
-| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 2.18 | 1.49 | 2.04 |
-| clk_dly's range in the model's delay table, code 63 less code 0 (ps) | at least 134 at ff | 167.40 | 180.62 | 147.64 |
-| CPU time of the run (s) | | 126 | 128 | 131 |
+| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 2.36 | 2.62 | 2.05 |
+| clk_dly's range in the model's delay table, code 63 less code 0 (ps) | at least 134 at ff | 167.15 | 177.49 | 147.54 |
+| CPU time of the run (s) | | 261 | 235 | 270 |
 
 ![Training from cold on the model at tt](plots/training_tt.png)
 
-The trace shows the sequence at tt: the wake, the calibration with `cal` asserted and both trims searched at once, the search with both trims raised by the margin, the coarse codes and the odd codes beside the clean run, then alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
+The trace is from the release's run (commit ecf1215), before the duty step, and shows the sequence at tt: the wake, the calibration with `cal` asserted and both trims searched at once, the search with both trims raised by the margin, the coarse codes and the odd codes beside the clean run, then alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
 
 The logic bench (`benches/logic.py`, model) runs 54 cases of both controllers around the model, each with its assertions, and the reset test. The cases run at tt's fitted parameters (`tests/cases/model_tt.params`) unless named, and every case that carries payload compares the words taken at the TX with the words delivered at the RX one for one, so a dropped, repeated, wrong or extra word fails it. The cases are:
 
@@ -172,7 +230,7 @@ The logic bench (`benches/logic.py`, model) runs 54 cases of both controllers ar
 - a transmitter that never acknowledges;
 - scrambled zeros before and after a re-centring burst (longest run 19 UI against the 197 UI that the coupling holds at tt);
 - the whole drift of the timing budget, 48.7 ps, in each direction at the parameters of tt and of ss (`tests/cases/model_ss.params`), followed by re-centring;
-- a duty error of +8% and of -8% injected into the model's duty table at tt and at ss, each corrected to within one trim step with the delay code at the eye's centre (`duty_plus`, `duty_minus`), an error beyond the trim's reach, which ends in ERROR with the duty cause (`duty_range`), and the duty register's override (`duty_override`).
+- a duty error of +8% and of -8% at the parameters of tt and of ss, each corrected to within one trim step with the delay code at the eye's centre (`duty_plus`, `duty_minus`), an error of 20%, beyond the trim's reach, which ends in ERROR with the duty cause (`duty_range`), and the duty register's override (`duty_override`). These cases replace the model's duty table with one of 1.0 ps a code around the injected error. The circuit's own table at the route's swing moves 0.33 ps a code at tt and 0.68 ps at ss, and reaches ±4% of duty at tt and ±8.5% at ss, which covers the receiver's three-sigma offset (±3.7% at tt, ±7% at ss, duty bench) but not an 8% error at tt.
 
 An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits). Over the default cases the bursts are taken by the TX at 101 of the 256 slots of a block. `make logic-sweep` asks for a burst at every slot at latency 0 and divider phase 0, and `python benches/logic.py --sweep all` at every slot, every latency and both divider phases (`doc/results/logic_sweep.md`).
 
@@ -194,23 +252,23 @@ The SDCs (`flow/tx.sdc`, `flow/rx.sdc`) are in ps and fF. ck4 and ck4r run at 25
 
 The floorplan leaves the cells 40% of the core, and the placer's density follows each die's own lower bound (PLACE_DENSITY_LB_ADDON 0.10) so that the cells spread over the whole core. The wide AND-OR and OR-AND gates whose pins the router reaches badly (AO221, AO222, AO32, AO33, OA33, OA211, OA222 and AND5) are not used, and the global router leaves half of M2 and 40% of M3 for pin access (`flow/fastroute.tcl`). The script gives each die up to four OpenROAD threads from the cores that it may run on, because the dies overlap only in their single-threaded stages: the TX die's detailed route ends before the RX die's starts. `flow/run.py --dies tx` (the `flow_tx` bench, `make flow-tx`) runs the TX die alone, for the planted layout fault.
 
-Figures from the flow bench in CI's whole `signoff run` of commit ecf1215 on 2026-12-21, run on six cores with three threads a die, as the script then shared them (routed logic, OpenROAD with the kit's Liberty):
+Figures from the flow bench in CI's whole `signoff run` of commit 576eded on 2026-12-22, with up to four threads a die (routed logic, OpenROAD with the kit's Liberty):
 
 | Figure | Limit | TX die | RX die |
 |---|---|---|---|
 | word clock period (ns) | at most 1.0 | 1.0 | 1.0 |
 | derate, early and late (%) | at least 5 | 5.0 | 5.0 |
 | detailed-route violations | 0 | 0 | 0 |
-| setup / hold slack, slow Liberty (ps) | at least 0 | 0.4 / 60.8 | 2.1 / 24.5 |
-| setup / hold slack, fast Liberty (ps) | at least 0 | 118.4 / 27.4 | 131.0 / 17.8 |
-| standard cells | | 848 | 6634 |
-| standard-cell area (µm²) | | 98.9 | 818.6 |
-| detailed route: passes, violations after the first | | 3, 141 | 6, 1084 |
-| detailed route (CPU-s, three threads) | | 91 | 798 |
-| flow and timing, both dies side by side (CPU-s) | | 1357 in all, 667 s wall | |
-| TX die alone, bench `flow_tx` (CPU-s) | | 228, 203 s wall | |
+| setup / hold slack, slow Liberty (ps) | at least 0 | 0.4 / 60.8 | 6.1 / 19.2 |
+| setup / hold slack, fast Liberty (ps) | at least 0 | 118.4 / 27.4 | 134.3 / 14.8 |
+| standard cells | | 848 | 8286 |
+| standard-cell area (µm²) | | 98.9 | 1039.9 |
+| detailed route: passes, violations after the first | | 3, 141 | 5, 1344 |
+| detailed route (CPU-s) | | 111 | 1159 |
+| flow and timing, both dies side by side (CPU-s) | | 1981 in all, 1006 s wall | |
+| TX die alone, bench `flow_tx` (CPU-s) | | 249, 228 s wall | |
 
-The TX die's setup slack at the slow corner is only 0.4 ps, on its nibble outputs to the serialiser, whose 225 ps from the launching edge hold the ck4 tree, the flop and the port buffer. The RX die's worst slow path lies in its gearbox. The RX die takes most of the flow's time. On one thread (the two-core run of commit f17c423 under Run times) its detailed route took 810 s, 9.1 minutes of it in the first two passes, which touch almost every tile, and the whole flow bench 1,286 s of its 40-minute limit (design notes). Payload framing grew the RX die from 5398 to 6634 cells and the TX die from 721 to 848.
+The TX die's setup slack at the slow corner is only 0.4 ps, on its nibble outputs to the serialiser, whose 225 ps from the launching edge hold the ck4 tree, the flop and the port buffer. The RX die's worst slow path lies in its gearbox. The RX die takes most of the flow's time. On one thread (the two-core run of commit f17c423 under Run times) its detailed route took 810 s, 9.1 minutes of it in the first two passes, which touch almost every tile, and the whole flow bench 1,286 s of its 40-minute limit (design notes). Payload framing grew the RX die from 5398 to 6634 cells and the TX die from 721 to 848, and the duty-cycle step with each slicer's own error check grew the RX die to 8286. The duty step's gain multiply and its probe codes first missed setup at the slow corner by 744 and 300 ps, and are now spread over word clocks and registered (design notes). The flow ran beside other runs at a load of about 12 on eight cores, which lengthens its CPU time.
 
 ![Routed logic of both dies](plots/logic_layout.png)
 
@@ -222,14 +280,14 @@ The logic trains on a real-number SystemVerilog model of every block and of the 
 
 | Block | Model | Parameters, and the block run that gives them |
 |---|---|---|
-| clk_rcv | out(t) = in(t − L) | L, source crossing to ck8 (transmit) or ckr (rx_clock) |
+| clk_rcv, clock lane and clk_fwd | out(t) = in(t − L); the RX clock is the TX ck8 after the clock lane's and clk_fwd's latencies | L of each, source crossing to ck8 (transmit), ck8 to the RX clock pads and pads to ckr (rx_clock) |
 | div2 | q starts on the N-th rising edge after the reset crossing, then toggles on each rising edge, L later | N (3 at every corner) and L, tx_clock and rx_clock |
 | ser_mux2 | q = d0 while ckp is high and d1 while low, both taken at the rising edge, L later | L = serialiser latency − one 8 GHz period + div2's L, transmit |
 | tx_drv | level −1, +1 with data, 0 in electrical idle; v(t) = A Σ Δk (1 − e^(−(t − tk)/τ)) | latency, A and τ, transmit |
 | crdw | W(s) = G (1 + s τz) / (1 + s τp) | G, τz, τp fitted to the near-end pads, transmit |
 | route and pads | far(t) = Σk hk near(t − 4k ps), linear between taps, 128 taps | hk fitted from the crdw model's output to the far-end pads, transmit |
 | rx_afe | y = g LP(x) − LPh(g LP(x)): gain, first-order pole, first-order coupling high pass; y = 0 while `cal` is asserted | g, pole, high-pass time constant fitted to the slicer input, transmit |
-| clk_dly | delay(code) linear between measured codes (0, 15, 47, 63), plus any applied drift; ckb rises at ck's fall plus the measured duty offset | rx_clock |
+| clk_dly | delay(code) linear between measured codes (0, 15, 47, 63), plus any applied drift; ck's rise and ckb's rise move by half the duty table's offset at the duty code each, in opposite directions | rx_clock |
 | slicer and sr_latch | q = [v(tck + a) − O − trim(code) > 0], held from tck + td | whole-path offset O of each slicer, measured with `cal` asserted at the lane's mismatch draw; trim table at 5 codes; aperture a; decision time td; slicer |
 | demux2 | q0, q2 take the latches a capture delay after ck4r rises, q1, q3 after it falls; all four change after the fall | capture delay, rx_clock |
 
@@ -241,31 +299,34 @@ The model has no crosstalk, and no noise or jitter unless a run asks for them: i
 
 ### Fitted parameters
 
-From the model bench (`benches/lane.py --model`) in CI's whole `signoff run` of commit ecf1215 on 2026-12-21, model.
+From the model bench (`benches/lane.py --model`) in CI's whole `signoff run` of commit 576eded on 2026-12-22, model.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| TX clk_rcv latency (ps) | 24.9 | 29.4 | 21.9 |
-| TX div2 latency (ps) | 40.3 | 54.7 | 31.5 |
-| ser_mux2 latency (ps) | 13.0 | 17.3 | 10.3 |
-| tx_drv latency (ps) | 39.1 | 51.2 | 32.6 |
-| tx_drv amplitude (V) | 0.666 | 0.637 | 0.697 |
-| tx_drv edge time constant (ps) | 13.5 | 18.0 | 11.5 |
-| crdw gain | 0.206 | 0.171 | 0.234 |
-| crdw zero / pole (ps) | 64 / 109 | 64 / 109 | 70 / 109 |
+| TX clk_rcv latency (ps) | 25.6 | 30.3 | 22.5 |
+| TX div2 latency (ps) | 40.6 | 55.1 | 31.8 |
+| ser_mux2 latency (ps) | 13.3 | 18.2 | 10.5 |
+| tx_drv latency (ps) | 39.1 | 51.3 | 32.6 |
+| tx_drv amplitude (V) | 0.666 | 0.639 | 0.697 |
+| tx_drv edge time constant (ps) | 13.5 | 18.5 | 11.5 |
+| crdw gain | 0.206 | 0.168 | 0.234 |
+| crdw zero / pole (ps) | 64 / 109 | 70 / 109 | 70 / 109 |
 | rx_afe gain | 1.18 | 1.00 | 1.35 |
 | rx_afe pole (ps) | 2.5 | 3.5 | 1.5 |
 | rx_afe coupling time constant (ns) | 5.34 | 5.82 | 5.04 |
-| RX clk_rcv latency (ps) | 23.3 | 27.5 | 20.5 |
-| ckb offset (ps) | -0.05 | -0.14 | -0.02 |
-| RX div2 latency (ps) | 42.0 | 56.8 | 33.0 |
+| clock lane, TX ck8 to the RX clock pads (ps) | 82.9 | 98.1 | 74.0 |
+| clk_fwd latency (ps) | 22.6 | 32.7 | 17.2 |
+| ckb offset at duty codes 0 / 16 / 31 (ps) | -5.00 / 0.37 / 5.22 | -10.26 / 0.84 / 11.02 | -3.51 / 0.16 / 3.44 |
+| RX div2 latency (ps) | 42.0 | 56.8 | 33.1 |
 | slicer aperture (ps) | 7.9 | 9.4 | 6.5 |
 | slicer and latch decision time at 50 mV (ps) | 32.1 | 40.5 | 26.3 |
 | whole-path offset, slicer A / B (mV at the slicer input) | -8.9 / 1.3 | -8.1 / 3.4 | -10.4 / 1.5 |
-| demux capture after ck4r rises (ps) | 14.6 | 18.7 | 10.6 |
-| clk_dly delay at codes 0 / 15 / 47 / 63 (ps) | 121.4 / 157.4 / 244.0 / 288.8 | 163.1 / 204.6 / 297.9 / 343.8 | 95.6 / 125.9 / 202.4 / 243.3 |
+| demux capture after ck4r rises (ps) | 14.6 | 18.8 | 10.6 |
+| clk_dly delay at codes 0 / 15 / 47 / 63 (ps) | 121.4 / 157.4 / 243.9 / 288.6 | 163.2 / 204.5 / 297.3 / 340.7 | 95.6 / 125.9 / 202.4 / 243.2 |
 | trim shift at codes 0 / 16 / 48 / 63 (mV at the slicer input) | -83.6 / -41.0 / +40.8 / +80.2 | -74.6 / -36.6 / +37.0 / +72.0 | -97.8 / -47.6 / +47.4 / +93.8 |
-| fit of the chain to the transmit run, rms (mV) | 10.1 | 20.8 | 11.8 |
+| fit of the chain to the transmit run, rms (mV) | 11.7 | 20.7 | 9.8 |
+
+The clock lane's latency is measured in situ: the block run rx_clock sends the TX bench clock through the TX's clk_rcv, the clock lane and the route's clock pair into clk_fwd and clk_dly at the lane's draw, and reads the delay table at duty code 16 and ckb's offset at duty codes 0, 16 and 31 at delay code 15, in one transient. The model's RX clock is the TX die's ck8 delayed by the clock lane and clk_fwd, so both paths share the TX clock's edges as on transistors. The duty table is linear between its three codes (the five-code table at tt lay within 0.3 ps of it). At the route's swing one duty code moves ckb by 0.33 ps at tt and 0.68 ps at ss.
 
 The fitted zero and pole of crdw lie near 64 to 70 and 109 ps. The single pair that fits the near-end pads best is the wire charging through the source resistance, because Rp's own pair nearly cancels (Cs over the route's load and the load resistor over Rp plus that resistor are both about 0.2). The route's taps, fitted from the crdw model's output to the far-end pads, take up what the pair leaves out, so the chain from the driver to the slicer input fits the transmit run as the last row shows. The coupling's time constant is fitted from the transmit run's record with its two 24-bit runs and lies within 14% of the rx_afe deck's (5.32, 5.12 and 5.05 ns at tt, ss and ff, deck runs on commit ecf1215).
 
@@ -277,16 +338,45 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 
 | Term | ps | Source |
 |---|---|---|
-| duty error of the slicer clocks | 2.5 | budget; ckb rises -0.14 ps from half a period after ck at ss (block run rx_clock) |
+| duty error of the slicer clocks | 2.5 | budget; training trims the forwarded clock's duty, and the duty deck leaves it within 0.69% of 50% at every corner and crossing, with ±21 mV of input-referred offset (forwarded clock, above) |
 | delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.30 ps at ss (clk_dly deck) |
-| trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 2.83 ps over the corners above |
+| trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 3.22 ps over the corners above |
 | slicer aperture | 4 | budget; the aperture's offset itself (6.5 to 9.4 ps) is part of the model's sampling instant |
 | drift between re-centrings | 4 | set by the re-centring interval below |
 | total | 18.25 | ±27.1 ps available, so 8.8 ps spare |
 
-The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt on the working tree of commit 35175ac, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path (clk_rcv and clk_dly at code 32) moved 25.86 ps and the eye at the slicer input, behind the TX data path, moved 6.02 ps. With the two supplies moving apart, the sampling instant moves 31.88 ps against the eye for 70 mV, or 0.319 ps a microsecond at the stated slew. From 0 to 100 °C the RX clock path moves 16.77 ps (the same run), 0.0017 ps a microsecond, which is negligible.
+The spare is what jitter may take. The TX clock's jitter reaches the sampler through 2 sin(π f D) (noise and jitter, below), with D = 250 ps at ss. The budget assumes a PLL stand-in with 0.3 ps rms of random jitter and a 5 ps tone at 100 MHz, which reaches the sampler as 0.78 ps, and adds the lane's own random jitter from the noise bench at Q = 7.03 (an error rate of 1e-12). With the noise bench's 2.28 ps rms at ss that comes to 17.1 ps against the 8.9 ps spare, so the budget's jitter lines are not met and signoff/pending lists them. Random jitter of 1.07 ps rms at the sampler would fit. The budget script's D lines still take the release's block-run latencies and trained codes (206, 227 and 132 ps at tt, ss and ff, each edge pair a whole number of UI apart); the model's D with the forwarded clock's measured latencies is in the jitter transfer below.
+
+The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt on the working tree of commit 35175ac, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path as it then was (clk_rcv and clk_dly at code 32) moved 25.86 ps and the eye at the slicer input, behind the TX data path, moved 6.02 ps. With the two supplies moving apart, the sampling instant moves 31.88 ps against the eye for 70 mV, or 0.319 ps a microsecond at the stated slew. From 0 to 100 °C the RX clock path moves 16.77 ps (the same run), 0.0017 ps a microsecond, which is negligible. The drift bench has not been rerun with clk_fwd in the RX clock path. Note that the forwarded clock's own TX path (the clock lane) now drifts with the data's on the TX supply, so the TX part of the drift partly cancels.
 
 A burst moves the delay code by one step at most, so re-centring keeps up only while the drift between two bursts stays under one step. The smallest mean step is at ff (147.5 ps over 63 steps, 2.34 ps). A re-centring cycle is the interval plus the burst: up to 256 word clocks for the block to end, then 144 to 176 word clocks from END to the next payload word (`make prbs31`, model). Set the re-centring interval to 5,000 word clocks. A cycle then takes at most 5.43 µs and carries 1.74 ps of drift, under both the 4 ps term and a step. The link budget (`budget/link_budget.py`) checks both. Re-centring then takes 2.5 to 2.9% of the word clocks, beside 0.57% for the framing (`doc/results/prbs31.md`, model).
+
+## Noise and jitter
+
+ngspice's transient carries no device noise, so the lane's noise and random jitter come from noise analyses (`benches/noise.py`, bench `noise`, sparse solver, because KLU refuses a noise analysis). The slicer's input-referred noise is rx_afe's output noise with both slicers precharging, weighted by the StrongARM's integration window (sinc² of the window from the clock's crossing until the outputs' common mode has fallen by a fifth of the supply), plus the slicer pair's own noise at the start of evaluation over the window's noise bandwidth. The sampling clock's random jitter is each node's own noise at its crossing over its slew: a transient gives every node's crossing, an operating point holds every other net of the chain at its transient value there, and the node's noise, integrated on its capacitance from the last tenth of its swing to its crossing, is divided by its charging current. The nodes add in rms, the RX chain is clk_fwd and clk_dly at code 32 with 40 mV a side at the input, and the TX's own cells add the part that the clock and data do not share (each lane's ser_mux2 and tx_drv, and the shared clk_rcv).
+
+Figures from the noise bench in CI's whole `signoff run` of commit 576eded on 2026-12-22, schematic.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| rx_afe output noise, whole band / weighted by the slicer's window (mV rms) |  | 2.52 / 1.14 | 2.80 / 1.33 | 2.48 / 1.08 |
+| slicer integration window (ps) |  | 19.9 | 22.9 | 17.0 |
+| slicer pair's own noise (mV rms) |  | 0.82 | 1.00 | 0.76 |
+| input-referred noise at the slicer (mV rms) |  | 1.41 | 1.66 | 1.32 |
+| RX clock path jitter, clk_fwd and clk_dly (ps rms) |  | 1.79 | 2.23 | 1.69 |
+| TX jitter, shared clk_rcv / each lane's ser_mux2 and tx_drv (ps rms) |  | 0.12 / 0.17 | 0.15 / 0.30 | 0.10 / 0.13 |
+| random jitter of the sampling instant against the data (ps rms) | at most 1.07 | 1.81 | 2.28 | 1.71 |
+| CPU time (s) |  | 47 | 48 | 51 |
+
+The RX clock's jitter comes almost wholly from clk_fwd's first stage. Its 5 kΩ loads keep the stage linear for the duty trim, which slows its edge on a 40 to 52 mV clock, and the stage integrates its own noise over that edge. The same analysis gave 0.59 ps for the first stage of clk_rcv, which the RX used before at 0.3 V a side. The timing budget holds random jitter of 1.07 ps rms at the sampler at 1e-12, so the row `sampling_jitter` is not met and signoff/pending lists it. `make prbs31` takes its noise and jitter from this bench at each corner.
+
+### Jitter transfer
+
+Both paths share the TX clock's edges, so the sampler sees only the change of the TX clock's phase between the edge that sent a bit and the edge that samples it, a gain of 2 sin(π f D) for a tone at f. D is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre: 187.5 ps at tt and ff and 250 ps at ss on the model (the datasheet's timing formula, clock receiver plus clk_dly at the code plus aperture less rx_afe and half a UI, gives it only to within half a UI). Below about 1/(6D) the shared jitter is mostly cancelled, and near 1/(2D), 2 to 2.7 GHz, it reaches the sampler doubled. With an independent RX clock the gain would be 1 at every frequency.
+
+![Jitter transfer of the forwarded clock on the model](plots/jitter_transfer.png)
+
+JITTER_TEXT
 
 ## Interface
 

@@ -4,34 +4,50 @@ The RTL of both dies trains from cold on the model fitted at each corner. The be
 
 The run passed. At every corner no payload word was dropped, repeated or delivered without being accepted, register 0 counted no loss of framing, and every re-centring burst ended with the RX back in a payload session.
 
-The model adds noise and jitter that are assumed, not simulated. Each slicer decision sees 1 mV rms of Gaussian input-referred noise at the slicer input, and each sampling instant 0.5 ps rms of Gaussian random jitter, both drawn from seed 1 and present from the start of training. ngspice's transient carries no device noise and no noise analysis of rx_afe, the slicers or the clock path has been run, so both values stand in for one. The jitter stands for the part of the RX clock path's jitter that the forwarded clock does not share with the data. Crosstalk from the neighbouring pairs, jitter at the transmitter and supply noise are not modelled.
+The model's noise and jitter come from ngspice noise analyses of the schematic at the same corner, which this run made with the noise bench before each corner's block runs (`python benches/noise.py --corner ff --folder build/prbs31/ff/noise` and 2 more). Each slicer decision sees the corner's slicer noise as Gaussian noise at the slicer input, and each sampling instant the corner's sampling jitter as Gaussian random jitter, both drawn from seed 1 and present from the start of training.
+
+The slicer noise adds rx_afe's output noise, weighted by the slicer's integration window, to the slicer input pair's own noise over that window. The sampling jitter adds the RX clock path's, the TX ser_mux2 and tx_drv of both the data lane and the clock lane (the same cells), and twice the variance of the TX clk_rcv that both lanes share, because white jitter is uncorrelated over the delay between the two paths. The clock path is clk_fwd as the receiver, driven with 40 mV a side, and clk_dly at code 32. Crosstalk from the neighbouring pairs, jitter of the TX bench clock, the thermal noise of the route and supply noise are not modelled.
+
+| Noise bench figure | tt | ss | ff |
+|---|---|---|---|
+| rx_afe output noise as the slicer's window sees it (mV rms) | 1.140 | 1.330 | 1.079 |
+| slicer input pair over its integration window (mV rms) | 0.823 | 1.001 | 0.758 |
+| slicer integration window (ps) | 19.9 | 22.9 | 17.0 |
+| slicer noise at its input, both together (mV rms) | 1.406 | 1.664 | 1.318 |
+| RX clock path, clk_fwd and clk_dly at code 32 (ps rms) | 1.786 | 2.231 | 1.691 |
+| TX clk_rcv, shared by both lanes (ps rms) | 0.116 | 0.155 | 0.102 |
+| TX ser_mux2 and tx_drv of one lane (ps rms) | 0.173 | 0.301 | 0.127 |
+| sampling jitter against the data (ps rms) | 1.810 | 2.282 | 1.706 |
+| CPU time of the noise bench (s) | 48 | 43 | 47 |
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| payload words accepted by the TX in the run | 62,520 | 62,520 | 62,520 |
-| payload words compared (the run's, and later ones delivered before the end) | 62,630 | 62,630 | 62,630 |
+| slicer noise at its input in the model (mV rms) | 1.406 | 1.664 | 1.318 |
+| sampling jitter in the model (ps rms) | 1.810 | 2.282 | 1.706 |
+| payload words accepted by the TX in the run | 62,520 | 62,520 | 62,518 |
+| payload words compared (the run's, and later ones delivered before the end) | 62,630 | 62,630 | 62,629 |
 | words dropped | 0 | 0 | 0 |
 | words repeated | 0 | 0 | 0 |
 | words wrong | 0 | 0 | 0 |
 | words delivered but never accepted (extra) | 0 | 0 | 0 |
-| bits compared | 1,002,080 | 1,002,080 | 1,002,080 |
+| bits compared | 1,002,080 | 1,002,080 | 1,002,064 |
 | bit errors | 0 | 0 | 0 |
 | 95% upper bound on the error rate from the bits compared | 2.99e-06 | 2.99e-06 | 2.99e-06 |
 | losses of framing (register 0) | 0 | 0 | 0 |
 | re-centring bursts made | 12 | 12 | 12 |
-| delay code after training / at the end | 34 / 34 | 22 / 22 | 20 / 20 |
-| training from cold (word clocks) | 1312 | 1324 | 1334 |
+| delay code after training / at the end | 28 / 28 | 29 / 29 | 19 / 18 |
+| training from cold (word clocks) | 1804 | 1799 | 1823 |
 | trims A / B | 35 / 31 | 35 / 30 | 35 / 31 |
-| eye height at the sampling instant, A / B (mV) | 205.6 / 206.5 | 137.4 / 140.9 | 282.5 / 281.7 |
-| eye width, A / B (UI) | 0.867 / 0.860 | 0.836 / 0.828 | 0.854 / 0.852 |
-| margin from the threshold at the instant, A / B (mV) | 99.9 / 101.0 | 65.3 / 68.0 | 138.7 / 137.3 |
-| timing margin to the nearer crossing of the threshold, A / B (ps) | 25.2 / 24.9 | 24.8 / 24.3 | 24.6 / 24.2 |
-| Q of the voltage margin against the noise, worse slicer | 99.9 | 65.3 | 137.3 |
-| Q of the timing margin against the jitter, worse slicer | 49.7 | 48.6 | 48.5 |
-| error-rate estimate, worse slicer | 1e-539 | 1e-516 | 1e-512 |
-| noise alone for 1e-12 (mV rms) | 14.2 | 9.3 | 19.5 |
-| jitter alone for 1e-12 (ps rms) | 3.53 | 3.46 | 3.44 |
-| CPU time, block runs / PRBS31 run (s) | 92 / 156 | 94 / 161 | 106 / 156 |
+| eye height at the sampling instant, A / B (mV) | 207.7 / 206.1 | 134.6 / 138.6 | 282.4 / 281.6 |
+| eye width, A / B (UI) | 0.806 / 0.794 | 0.772 / 0.769 | 0.856 / 0.854 |
+| margin from the threshold at the instant, A / B (mV) | 101.6 / 100.4 | 64.3 / 67.5 | 137.7 / 138.9 |
+| timing margin to the nearer crossing of the threshold, A / B (ps) | 24.8 / 24.7 | 23.8 / 22.7 | 25.3 / 24.2 |
+| Q of the voltage margin against the noise, worse slicer | 71.4 | 38.6 | 104.4 |
+| Q of the timing margin against the jitter, worse slicer | 13.6 | 10.0 | 14.2 |
+| error-rate estimate, worse slicer | 1e-42 | 1e-23 | 1e-45 |
+| noise alone for 1e-12 (mV rms) | 14.3 | 9.1 | 19.6 |
+| jitter alone for 1e-12 (ps rms) | 3.51 | 3.23 | 3.45 |
+| CPU time, block runs / PRBS31 run (s) | 239 / 195 | 240 / 139 | 260 / 193 |
 
 ## Payload words
 
@@ -56,17 +72,17 @@ The measured overhead counts the TX's slots from the first SOP to the word clock
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| word clocks from the first SOP to the run's last word | 64,531 | 64,483 | 64,717 |
-| payload words delivered | 96.88% | 96.96% | 96.61% |
+| word clocks from the first SOP to the run's last word | 64,661 | 64,539 | 64,747 |
+| payload words delivered | 96.69% | 96.87% | 96.56% |
 | lost to headers | 0.38% | 0.38% | 0.38% |
 | lost to session starts (lead and SOP) | 0.17% | 0.17% | 0.17% |
-| lost to re-centring bursts (END and the slots outside a session) | 2.57% | 2.49% | 2.85% |
+| lost to re-centring bursts (END and the slots outside a session) | 2.76% | 2.58% | 2.89% |
 | END words / sessions in the span | 12 / 13 | 12 / 13 | 12 / 13 |
-| word clocks from END to the next payload word, mean / most | 148.0 / 148 | 144.0 / 144 | 163.5 / 176 |
+| word clocks from END to the next payload word, mean / most | 158.8 / 182 | 148.7 / 178 | 166.2 / 192 |
 
 ## Eye and error-rate estimate
 
-The eye height and the margin from the threshold are taken at the nominal sampling instant (clock edge plus the slicer's aperture) on the noiseless slicer input, over every decision made in DONE at the calibrated trims (at least 493,779 a slicer). The decisions of a re-centring burst are left out, because its probes move the trims and the delay code onto the eye's edges on purpose. Each decision is labelled by the noiseless side of its slicer's threshold, which is the sent bit while the eye is open. The width and the timing margins come from a scan of ±40 ps in 2.5 ps steps around one decision in 32 of each slicer (at least 15,431), with the crossings placed by linear interpolation between steps.
+The eye height and the margin from the threshold are taken at the nominal sampling instant (clock edge plus the slicer's aperture) on the noiseless slicer input, over every decision made in DONE at the calibrated trims (at least 493,675 a slicer). The decisions of a re-centring burst are left out, because its probes move the trims and the delay code onto the eye's edges on purpose. Each decision is labelled by the noiseless side of its slicer's threshold, which is the sent bit while the eye is open. The width and the timing margins come from a scan of ±40 ps in 2.5 ps steps around one decision in 32 of each slicer (at least 15,428), with the crossings placed by linear interpolation between steps.
 
 The estimate takes the worst pattern of the run as present at every bit. The voltage margin against the noise and the timing margin against the jitter each give a Q, and the estimate is the sum of their two Gaussian tails, so it ignores how noise and jitter combine near the eye's corners. At 1e-12 the tail is at Q = 7.03, and the last rows give the noise or the jitter that alone would bring the worse slicer there.
 
@@ -78,10 +94,10 @@ This file and `doc/results/prbs31.csv` were written by `benches/prbs31.py` at th
 
 | Item | Value |
 |---|---|
-| date | 2026-12-21 |
+| date | 2026-12-22 |
 | command | `python benches/prbs31.py --folder build/prbs31` |
-| commit | f17c4237660f |
+| commit | 1a24269c2279 |
 | tree | clean |
 | block decks at once | 2 |
-| CPU time of the whole run (s) | 782 |
-| wall time of the whole run (s) | 643 |
+| CPU time of the whole run (s) | 1421 |
+| wall time of the whole run (s) | 1628 |
