@@ -37,11 +37,16 @@ ENERGY_SHARE_FJ = {"tx_clock": 90.0, "serialiser": 60.0, "driver": 110.0, "rx_cl
 TRAINING_SHARE = {"wake": 128, "calibration": 240, "search": 960, "align": 32, "check": 64, "sideband": 48}
 FINE_CODES = 8
 CPU_SHARE_MIN = {"lane": 76.0, "model": 12.0, "slicer": 16.0, "idle": 24.0, "logic": 3.0, "decks": 27.0,
-                 "flow": 12.0, "flow_tx": 6.0, "faults": 30.0}
+                 "clock_duty": 3.0, "noise": 3.0, "flow": 12.0, "flow_tx": 6.0, "faults": 30.0}
+
+# The four lane runs before the clock lane (CI's whole signoff run of 2026-12-21 on commit ecf1215), and what the
+# clock lane may add to them
+LANE_BEFORE_CLOCK_S = [516, 502, 544, 466]
+CLOCK_LANE_SHARE_MIN = 10.0
 CPU_MAX_MIN = 200.0
 
 # Runs behind the figures below, all on transistors (schematic) unless named model:
-#   whole run    CI's whole signoff run of 2026-12-21 on commit ecf1215
+#   whole run    CI's whole signoff run of 2026-12-22 on commit 576eded
 #   deck run     python3 benches/corner.py benches/DECK.sp --corner C, 2026-12-21 on commit 40261e9
 #                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
 #   drift run    make drift (benches/drift.py, tt process, block runs at the lane's draw), 2026-12-21
@@ -55,8 +60,8 @@ FAR_EYE_MV = {"tt": 262.3, "ss": 196.5}                      # tx_driver deck ru
 AFE_GAIN = {"tt": 1.147, "ss": 1.059}                        # rx_afe deck run on ecf1215, tt and ss, one UI after a step
 AFE_TAU_UI = {"ss": 81.99}                                   # rx_afe deck run on ecf1215, ss, coupling
 AFE_DROOP_7UI_FRAC = {"ss": 0.0641}                          # rx_afe deck run on ecf1215, ss, 7-UI run
-LANE_EYE_MV = {"ss": 204.75, "ss x2": 203.00}                # lane bench, ss and ss x2, whole run
-LANE_WIDTH_UI = 0.868                                        # lane bench, ss, whole run
+LANE_EYE_MV = {"ss": 202.01, "ss x2": 199.81}                # lane bench, ss and ss x2, whole run
+LANE_WIDTH_UI = 0.866                                        # lane bench, ss, whole run
 
 # Worst residual offset at the pads after the logic's search
 OFFSET_MV = {
@@ -65,10 +70,10 @@ OFFSET_MV = {
 }
 
 # Sampling instant
-CKB_OFFSET_PS = {"tt": -0.05, "ss": -0.14, "ff": -0.02}      # model bench's block run rx_clock, each corner, whole run
+CKB_OFFSET_PS = {"tt": -0.114, "ss": -0.055, "ff": 0.013}    # clock_duty bench, lane's draw after the trim, whole run
 DELAY_STEP_PS = {"tt": 3.312, "ss": 3.296, "ff": 3.09,         # clk_dly deck: tt deck run, ss and ff whole run
                  "ss x2": 3.038}                              # clk_dly deck, ss x2, whole run
-PHASE_ERROR_PS = [-2.79, -2.83, -1.20, -1.28, -1.10, -1.10, -0.17, -0.31]  # lane bench, A and B, each corner, whole run
+PHASE_ERROR_PS = [-0.40, -0.38, 0.65, 0.89, -0.98, -0.86, 2.23, 3.22]  # lane bench, A and B, each corner, whole run
 RX_CLOCK_DRIFT_PS = 25.86                                    # drift run, clk_rcv and clk_dly at code 32, 0.665 to 0.735 V
 TX_DATA_DRIFT_PS = 6.02                                      # drift run, eye at the slicer input, 0.665 to 0.735 V
 SUPPLY_SLEW_US = 100.0                                       # 70 mV (glarcwire datasheet, Timing budget)
@@ -112,7 +117,7 @@ RX_AFE_FJ = 3.6              # rx_afe deck run
 SLICER_FJ = 6.2              # slicer_dev deck run, one decision
 SR_LATCH_FJ = 0.8            # rx_demux deck run, both sr_latch
 DEMUX_FJ = 1.9               # rx_demux deck run, both demux2
-LANE_ENERGY_FJ = 114.5       # lane bench, tt, whole run
+LANE_ENERGY_FJ = 209.0       # lane bench, tt, whole run of 576eded, with the whole clock lane
 
 # Counts of the training logic (glarcwire datasheet, Sequence), and training from cold
 # (model bench, each corner, whole run, model)
@@ -121,21 +126,24 @@ WAKE_SETTLE = 64
 CAL_SETTLE, CAL_STEPS, CAL_STEP = 16, 6, 4 + 4
 COARSE_CODES, CODE_WORD_CLOCKS = 32, 4 + 16
 CHECK_WORDS = 64
-TRAINING_WORD_CLOCKS = {"tt": 1312, "ss": 1324, "ff": 1334}
+TRAINING_WORD_CLOCKS = {"tt": 1810, "ss": 1803, "ff": 1827}
 
-# CPU seconds of each run, CI's whole signoff run of 2026-12-21 on commit ecf1215 (decks: make crossed of
-# 2026-12-21 on commit 8b72232, the same circuits; faults: the runs of the rows that they rerun, the serialiser's
-# from make crossed)
+# CPU seconds of each run, CI's whole signoff run of 2026-12-22 on commit 576eded, which ran beside make prbs31
+# and make jitter at a load of about 12 on eight cores (decks: make crossed of 2026-12-21 on commit 8b72232, whose
+# clk_dly, serialiser, clk_rcv and channel decks hold the same circuits; faults: the runs of the rows that they
+# rerun in the same CI run, the serialiser's from make crossed)
 CPU_SECONDS = {
-    "lane": [516, 502, 544, 466],
-    "model": [126, 128, 131],
-    "slicer": [148, 138, 157, 133],
-    "idle": [362, 363, 370],
-    "logic": [141],
+    "lane": [814, 766, 884, 744],
+    "model": [261, 235, 270],
+    "slicer": [159, 151, 174, 146],
+    "idle": [587, 566, 584],
+    "logic": [168],
     "decks": [170] * 4 + [21] * 4 + [69] * 3 + [6],  # clk_dly, serialiser, clk_rcv, channel
-    "flow": [1357],
-    "flow_tx": [228],
-    "faults": [100, 21 * 3, 128, 235],  # model at ff, serialiser at tt, ss and ff, logic, TX flow
+    "clock_duty": [77, 62, 70],
+    "noise": [47, 48, 51],
+    "flow": [1981],
+    "flow_tx": [249],
+    "faults": [270, 21 * 3, 168, 249],  # model at ff, serialiser at tt, ss and ff, logic, TX flow
 }
 CPU_LABELS = {
     "lane": "lane, tt, ss, ff and ss x2",
@@ -144,6 +152,8 @@ CPU_LABELS = {
     "idle": "idle, tt, ss and ff",
     "logic": "logic bench and reset test",
     "decks": "clk_dly, serialiser, clk_rcv and channel",
+    "clock_duty": "forwarded clock's duty, tt, ss and ff",
+    "noise": "noise analyses, tt, ss and ff",
     "flow": "flow, both dies",
     "flow_tx": "flow, TX die alone",
     "faults": "the four planted faults",
@@ -390,7 +400,7 @@ def energy_budget():
         Line("energy.lane", "lane at tt, measured", LANE_ENERGY_FJ, "fJ/b", ENERGY_SPEC_FJ, "max"),
         Line("energy.stretch", "lane at tt against the stretch", LANE_ENERGY_FJ, "fJ/b", ENERGY_STRETCH_FJ, "max"),
         Line("energy.remainder", "lane less the block figures", LANE_ENERGY_FJ - blocks, "fJ/b",
-             note="not split by block; RX clk_rcv and div2 lie in it"),
+             note="not split by block; the clock lane, clk_fwd and the RX div2 lie in it"),
     ]
 
 
@@ -426,6 +436,9 @@ def ci_budget():
     for name in carried:
         lines.append(Line(f"ci.{name}_share", name, None, "CPU-min", CPU_SHARE_MIN[name], "max",
                           "no measured figure; the share is carried into the total"))
+    added = cpu_minutes(CPU_SECONDS["lane"]) - cpu_minutes(LANE_BEFORE_CLOCK_S)
+    lines.append(Line("ci.clock_lane_share", "what the clock lane adds to the four lane runs", added, "CPU-min",
+                      CLOCK_LANE_SHARE_MIN, "max", f"against {cpu_minutes(LANE_BEFORE_CLOCK_S):.2f} before it"))
     total = sum(minutes.values()) + sum(CPU_SHARE_MIN[name] for name in carried)
     note = f"{sum(minutes.values()):.2f} measured" + (" and the carried shares" if carried else "")
     lines.append(Line("ci.total", "signoff run with its flow and faults", total, "CPU-min", CPU_MAX_MIN, "max", note))

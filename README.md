@@ -1,6 +1,6 @@
 # glarcwire
 
-glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwarded 8 GHz half-rate clock over a 3 mm silicon-interposer route, on the ASAP7 predictive kit at 0.70 V ±5% from 0 to 100 °C. The design is pre-layout. The transmitter is a capacitive-resistively driven wire: an inverter-chain driver feeds each wire through a series capacitor shunted by a triode resistor, which turns each transition into a low-swing pulse. The receiver is AC coupled and self-biased, with half-rate StrongARM slicers, and the forwarded clock passes a 6-bit switched-load delay that sets the sampling instant. Logic on each die trains the lane: it calibrates the slicers' offsets, finds the sampling instant and aligns the words, on a real-number model of the blocks whose parameters come from block simulations at the same corner, and the transistor lane runs on the codes it found. Payload crosses the lane in framed blocks, so no payload word is lost, repeated or corrupted by the framing itself.
+glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwarded 8 GHz half-rate clock over a 3 mm silicon-interposer route, on the ASAP7 predictive kit at 0.70 V ±5% from 0 to 100 °C. The design is pre-layout. The transmitter is a capacitive-resistively driven wire: an inverter-chain driver feeds each wire through a series capacitor shunted by a triode resistor, which turns each transition into a low-swing pulse. The receiver is AC coupled and self-biased, with half-rate StrongARM slicers. The clock is forwarded on its own pair of the route from a clock lane of the transmitter's own cells, and at the receiver it passes a clock receiver whose duty cycle training trims and a 6-bit switched-load delay that sets the sampling instant. Logic on each die trains the lane: it calibrates the slicers' offsets, finds the sampling instant and aligns the words, on a real-number model of the blocks whose parameters come from block simulations at the same corner, and the transistor lane runs on the codes it found. Payload crosses the lane in framed blocks, so no payload word is lost, repeated or corrupted by the framing itself.
 
 ```
  TX die                                                                   RX die
@@ -18,18 +18,18 @@ glarcwire is die-to-die link IP: one 16 Gb/s differential data lane with a forwa
 
 ## Results
 
-Figures from CI's whole `signoff run` of commit ecf1215 on 2026-12-21 on the locked corners (ss×2: the slow corner with every local wire load doubled), and from the block decks. The transistor lane runs on the codes that the logic found on the model at the same corner. The crossed corners, the 100-seed slicer run, PRBS31 on the model, the burst sweep and the two-core run are make targets outside CI, recorded in `doc/results/`.
+Figures from CI's whole `signoff run` of commit 576eded on 2026-12-22 on the locked corners (ss×2: the slow corner with every local wire load doubled), and from the block decks. The transistor lane runs on the codes that the logic found on the model at the same corner. The crossed corners, the 100-seed slicer run, PRBS31 on the model, the burst sweep and the two-core run are make targets outside CI, recorded in `doc/results/`.
 
 | Row of the specification | Limit | Figure | Run | Status |
 |---|---|---|---|---|
 | PRBS7 errors, both neighbouring pairs switching, typical | 0 | 0 in 254 bits | lane bench, tt, schematic | met |
 | the same at every corner | 0 | 0 in 254 bits at tt, ss, ff and ss×2 | lane bench, schematic | met |
-| eye height at the slicer input, slow corner | at least 60 mV | 204.75 mV (203.00 at ss×2) | lane bench, ss, schematic | met |
-| eye width at the slicer input, slow corner | at least 0.5 UI | 0.868 UI (0.857 at ss×2) | lane bench, ss, schematic | met |
-| energy, TX and RX with their clock buffers, typical | at most 0.6 pJ/b | 0.1145 pJ/b | lane bench, tt, schematic | met |
-| energy, stretch | at most 0.35 pJ/b | 0.1145 pJ/b | lane bench, tt, schematic | met |
-| training from cold | within 2,000 word clocks | 1312, 1324 and 1334 at tt, ss and ff | model bench, model | met |
-| model agreement on eye height | within 20% | -6.04 to -0.99% over tt, ss, ff and ss×2 | lane bench, model against schematic | met |
+| eye height at the slicer input, slow corner | at least 60 mV | 202.01 mV (199.81 at ss×2) | lane bench, ss, schematic | met |
+| eye width at the slicer input, slow corner | at least 0.5 UI | 0.866 UI (0.855 at ss×2) | lane bench, ss, schematic | met |
+| energy, TX and RX with their clock buffers, typical | at most 0.6 pJ/b | 0.2090 pJ/b with the whole clock lane (0.1132 with a sixteenth of it) | lane bench, tt, schematic | met |
+| energy, stretch | at most 0.35 pJ/b | 0.2090 pJ/b | lane bench, tt, schematic | met |
+| training from cold | within 2,000 word clocks | 1810, 1803 and 1827 at tt, ss and ff | model bench, model | met |
+| model agreement on eye height | within 20% | -4.03 to -1.25% over tt, ss, ff and ss×2 | lane bench, model against schematic | met |
 | slicer offset after trim, 20 seeds through rx_afe | at most 8 mV | at most 4.0 mV at tt, ss and ff (3.0 at ss×2) | slicer bench, schematic | met |
 | seeds in the slicer bench, none at a rail | at least 20 | 20 of 20 at every corner | slicer bench, schematic | met |
 | trim span up / down from mid-code, smallest over the seeds | at least 40 mV | 47 / 52 at tt, 48 / 53 at ss, 51 / 57 at ff | slicer bench, schematic | met |
@@ -40,8 +40,8 @@ Figures from CI's whole `signoff run` of commit ecf1215 on 2026-12-21 on the loc
 | logic: word clock period | at most 1.0 ns | 1.0 ns | flow, both dies, routed | met |
 | logic: derate in the timing | at least 5% | 5%, early and late | flow, both dies, routed | met |
 | logic: detailed-route violations | 0 | 0 | flow, both dies, routed | met |
-| logic: setup / hold slack at the slow Liberty | at least 0 | 0.4 / 24.5 ps (worse die of each) | flow, routed | met |
-| logic: setup / hold slack at the fast Liberty | at least 0 | 118.4 / 17.8 ps (worse die of each) | flow, routed | met |
+| logic: setup / hold slack at the slow Liberty | at least 0 | 0.4 / 19.2 ps (worse die of each) | flow, routed | met |
+| logic: setup / hold slack at the fast Liberty | at least 0 | 118.4 / 14.8 ps (worse die of each) | flow, routed | met |
 | route loss at 8 GHz | 2.9 to 3.1 dB | 3.00 dB | channel bench, route model | met |
 | route pulse against FFT of S21 | at most 5% | 0.47% | channel bench, route model | met |
 
@@ -49,32 +49,38 @@ Rows of the project's own configuration:
 
 | Row | Limit | Figure | Run | Status |
 |---|---|---|---|---|
-| trained sampling instant against the transistor eye's centre | at most 6 ps | at most 2.83 ps at tt, ss, ff and ss×2 | lane bench, schematic | met |
+| trained sampling instant against the transistor eye's centre | at most 6 ps | at most 3.22 ps at tt, ss, ff and ss×2 | lane bench, schematic | met |
 | bit lag of the transistor lane off the trained word boundary | 0 bits | 0 at every corner | lane bench, schematic | met |
 | residual offset of each slicer at its trained trim | within ±8 mV | -2.12 to +0.88 mV | lane bench, schematic | met |
-| skew sweep: skews trained, and the worst miss of the model eye's centre | 8 of 8, at most 6 ps | 8 of 8 at tt, ss and ff, at most 2.18 ps | model bench, model | met |
-| clk_dly's range in the model's delay table at ff | at least 134 ps | 147.64 ps | model bench, model | met |
+| skew sweep: skews trained, and the worst miss of the model eye's centre | 8 of 8, at most 6 ps | 8 of 8 at tt, ss and ff, at most 2.62 ps | model bench, model | met |
+| clk_dly's range in the model's delay table at ff | at least 134 ps | 147.54 ps | model bench, model | met |
 | clk_dly range at ff | at least 134 ps | 147.5 ps (138.7 at ff×2) | clk_dly deck | met |
 | clk_dly largest step at ss | at most 3.5 ps | 3.30 ps (3.04 at ss×2) | clk_dly deck | met |
 | serialiser errors, 8 GHz clock | 0 | 0 in 80 bits at tt, ss, ff and ss×2 | serialiser deck | met |
 | divider phase kept through a 5 ns clock stop, ±10 mV offset | kept | kept at tt, ss and ff | clk_rcv deck | met |
-| clk_rcv duty-cycle error | at most 2% | under 0.2% at tt, ss and ff | clk_rcv deck | met |
+| clk_rcv duty-cycle error (TX, bench clock) | at most 2% | under 0.2% at tt, ss and ff | clk_rcv deck | met |
+| forwarded clock's duty after the trim, at the lane's draw and with ±21 mV input-referred | 48 to 52% | 49.91 to 50.07% at tt, ss and ff | clock_duty, route's own clock, schematic | met |
+| clk_fwd trim: largest step, reach, monotonic | at most 1%, at least 21 mV, 1 | 0.49%, 24.8 mV, 1 (worst corner) | clock_duty, schematic | met |
+| forwarded clock settled after the RX divider's release | at most 2 ps | at most 0.71 ps | lane bench, schematic | met |
+| energy with a sixteenth of the clock lane, typical | at most 0.6 pJ/b | 0.1132 pJ/b | lane bench, tt, schematic | met |
+| random jitter of the sampling instant (noise analyses) | at most 1.07 ps | 1.81, 2.28 and 1.71 ps at tt, ss and ff | noise bench, schematic | not met, in signoff/pending |
 | TX die's derate, the TX die flowed alone | at least 5% | 5%, early and late | flow_tx, routed | met |
 | the lane, slicer, clk_dly and serialiser rows again with doubled wire loads | as above | all met (datasheet, doubled wire loads) | lane, slicer, clk_dly and serialiser, schematic | met |
 
-The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate. `make prbs31` carries 10^6 bits of PRBS31 payload a corner through the model at tt, ss and ff in framed blocks, with a re-centring burst every 5,000 word clocks and an assumed 1 mV rms of slicer noise and 0.5 ps rms of jitter: no bit error, and no payload word dropped, repeated, wrong or extra (`doc/results/prbs31.md`, model). The first word after electrical idle carries 5 errors at every corner, because the driver's common mode steps when data resumes (datasheet, electrical idle).
+The lane bench compares 254 bits after a warm-up of 64, which proves no low error rate. `make prbs31` carries 10^6 bits of PRBS31 payload a corner through the model at tt, ss and ff in framed blocks, with a re-centring burst every 5,000 word clocks and the noise and random jitter that the noise bench's analyses give at each corner: no bit error, and no payload word dropped, repeated, wrong or extra (`doc/results/prbs31.md`, model). The first word after electrical idle carries 5 errors at every corner, because the driver's common mode steps when data resumes (datasheet, electrical idle).
 
 | Block | Verified to | Missing |
 |---|---|---|
-| transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner, with doubled wire loads and at the four crossed corners; serialiser at 8 GHz; clk_rcv's deck at every corner and crossing | a driver common mode held through idle |
-| receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims; offset after the logic's trim over 20 seeds at every corner, with doubled loads and at the crossed corners; trim reach of 45 mV or more at every corner and crossing; 200 ns of idle at every corner; 100 seeds at ss | the whole path's untrimmed offset sigma lies above the plan's 13 mV at ss (13.2 mV) |
-| clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; trained within 2.9 ps of the eye's centre at every corner | |
-| logic (rtl/) | 54 cases around the model, payload framing among them, reset test, training from cold at every corner; bursts at every slot of a block, every latency and divider phase (8,192, outside CI); both dies through the kit's OpenROAD flow, routed with no violation and timed at the slow and fast Liberty with a 5% derate | the TX die's slow-corner setup slack is only 0.4 ps |
-| model (model/) | eye within 6.1% of the transistor lane at every corner and within 9.1% at the crossed corners; 10^6 bits of framed PRBS31 at tt, ss and ff with no error and no word lost (assumed noise and jitter) | crosstalk, and noise and jitter figures from analysis |
+| transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner and with doubled wire loads; serialiser at 8 GHz; clk_rcv's deck at every corner and crossing | a driver common mode held through idle |
+| clock lane (tx_clock_lane, clock pair, clk_fwd) | the lane on its forwarded clock at every corner; the clock at the RX pads at every corner; duty after the trim within 0.7% of 50% at every corner and crossing with ±21 mV of offset | clk_fwd's random jitter (1.7 to 2.3 ps rms) is twice what the timing budget holds |
+| receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims; offset after the logic's trim over 20 seeds at every corner, with doubled loads and at the crossed corners; 200 ns of idle at every corner; 100 seeds at ss | the whole path's untrimmed offset sigma lies above the plan's 13 mV at ss (13.2 mV) |
+| clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; trained within 3.3 ps of the eye's centre at every corner | |
+| logic (rtl/) | 54 cases around the model, payload framing and the duty step among them, reset test, training from cold at every corner; both dies through the kit's OpenROAD flow, routed with no violation and timed at the slow and fast Liberty with a 5% derate | the TX die's slow-corner setup slack is only 0.4 ps |
+| model (model/) | eye within 4.1% of the transistor lane at every corner, on the forwarded clock measured in situ; 10^6 bits of framed PRBS31 at tt, ss and ff with no error and no word lost, with noise and jitter from analysis; jitter transfer from 10 MHz to 2 GHz against 2 sin(π f D) | crosstalk; `make crossed` (but for the duty bench) and `make two-cores` were run before the forwarded clock and have not been rerun |
 
 Four planted faults (patches under `tests/faults/`: a clk_dly slot capacitor ten times too small, a ser_mux2 latch on the wrong input, a delay search that keeps a run touching the table's start, and a derate written ten times too small in the TX SDC) must each fail their row in signoff's faults check (datasheet, planted faults). The derate slip is caught by a flow of the TX die alone, so the faults check never reruns the RX die's route.
 
-CI's whole `signoff run` takes about 122 CPU-min against 200, and `make two-cores` ran it on two cores in 60.4 minutes against 100 (datasheet, run times). The one unmet item stands in `signoff/pending` with its reason: the flow's share of the CPU, 22.6 CPU-min against 12, which is mostly the RX die's detailed route. The link budget (`budget/link_budget.py`) runs after the measurement tests and prints each budget against its limit; a miss that is not in `signoff/pending` fails it.
+CI's whole `signoff run` took about 180 CPU-min against 200 in a run beside other work (datasheet, run times). signoff ends OPEN, not PASS, because one row is not met: the random jitter of the sampling instant from the noise analyses, which comes almost wholly from the forwarded-clock receiver's first stage and which the timing budget can't hold. `signoff/pending` lists it with the budget lines that follow from it, and the CPU shares that the flow, the model and idle benches, the duty bench and the clock lane take beyond their plan in that run. The link budget (`budget/link_budget.py`) runs after the measurement tests and prints each budget against its limit; a miss that is not in `signoff/pending` fails it.
 
 The datasheet (`doc/datasheet.md`) gives the blocks, the logic, the payload framing, the model and their figures. The design notes (`doc/design_notes.md`) record each failure met on the way, and the review table (`doc/design_review.rst`) lists the faults found in the plan with the test that covers each.
 
@@ -97,8 +103,10 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `make flow-tx` | the TX die's logic alone through the flow, as the `flow_tx` bench runs it |
 | `make layout-plot` | draws the routed logic of both dies from `make flow`'s GDS into `doc/plots/logic_layout.png` (KLayout's Python, `$PYTHON_EXE`) |
 | `make budget` | the link budget (`budget/link_budget.py`) against the limits; CI runs it after the measurement tests |
-| `make prbs31` | 10^6 bits of PRBS31 payload in framed blocks on the model at tt, ss and ff, with re-centring bursts every 5,000 word clocks and stated noise and jitter; counts words dropped, repeated, wrong and extra, and the framing's overhead; writes `doc/results/prbs31.md` (outside CI) |
+| `make prbs31` | 10^6 bits of PRBS31 payload in framed blocks on the model at tt, ss and ff, with re-centring bursts every 5,000 word clocks and the noise bench's noise and jitter; counts words dropped, repeated, wrong and extra, and the framing's overhead; writes `doc/results/prbs31.md` (outside CI) |
 | `make two-cores` | the whole `signoff run` with its flow and faults pinned to two cores, timed; writes `doc/results/two_cores.md` (outside CI) |
+| `make jitter` | the jitter transfer of the forwarded clock on the model at tt, ss and ff, plotted in `doc/plots/jitter_transfer.png`, then transistor lanes at tt with a tone on the TX bench clock against the same lane without one; writes `doc/results/jitter.md` (outside CI) |
+| `make noise` | the noise bench at one corner (`CORNER=ss`) |
 | `make unit` | the RTL's own development testbench (outside CI) |
 | `make test` | the measurement tests, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
 

@@ -295,7 +295,7 @@ The data path from the driver to the slicer input is linear, so the model builds
 
 The offset O puts the model's calibration on the code that a successive approximation on transistors found with `cal` asserted (one decision a step, at the lane's mismatch draw), halfway between the trim table's shifts of that code and the next. The model therefore resolves the offset to one trim step (about 2 mV at the slicer input).
 
-The model has no crosstalk, and no noise or jitter unless a run asks for them: its eye is the deterministic eye of the data path. `make prbs31` adds an assumed 1 mV rms of input-referred noise to each slicer decision and 0.5 ps rms of random jitter to each sampling instant, and carries 10^6 bits of PRBS31 payload in framed blocks, with a re-centring burst every 5,000 word clocks, at each corner (`doc/results/prbs31.md`); its error rate is a model estimate under those assumptions, not a measurement of the transistor lane. The slicers' clocks in the transmit block run are held low, so their kickback is not in the fitted data path.
+The model has no crosstalk, and no noise or jitter unless a run asks for them: its eye is the deterministic eye of the data path. `make prbs31` runs the noise bench at each corner and adds its input-referred noise (1.41, 1.66 and 1.32 mV rms at tt, ss and ff) to each slicer decision and its random sampling jitter (1.81, 2.28 and 1.71 ps rms) to each sampling instant, and carries 10^6 bits of PRBS31 payload in framed blocks, with a re-centring burst every 5,000 word clocks, at each corner (`doc/results/prbs31.md`, commit 1a24269, whose code is that of 576eded). No bit error and no payload word dropped, repeated, wrong or extra was seen at any corner. Its error rate (about 1e-23 at ss, from a timing margin of 22.7 ps against the jitter) is a model estimate, not a measurement of the transistor lane, and it leaves out crosstalk, the TX bench clock's jitter and supply noise. The timing budget, which holds the margin against its allowances rather than the model's eye, does not close with that jitter (timing budget, above). The slicers' clocks in the transmit block run are held low, so their kickback is not in the fitted data path.
 
 ### Fitted parameters
 
@@ -376,7 +376,19 @@ Both paths share the TX clock's edges, so the sampler sees only the change of th
 
 ![Jitter transfer of the forwarded clock on the model](plots/jitter_transfer.png)
 
-JITTER_TEXT
+The model's sweep (`make jitter`, `python benches/jitter.py --no-lane` on commit cf4ff87, 2026-12-22, model; `doc/results/jitter.md`) trains at each corner with a clean clock, then runs a 2 ps tone at twelve frequencies from 10 MHz to 2 GHz and takes each sampling instant against the centre of the bit it samples. Every point lies within 0.03 of 2 sin(π f D), with D a whole number of UI. The clock lane's latency in the model is the in-situ one of the block run rx_clock.
+
+The transistor lane carries a tone through `python benches/lane.py --tone-ps A --tone-mhz F` (outside CI): each harmonic of the TX bench clock's source is phase-modulated, the aggressors' edges move with it, and block runs, fit and training see the clean clock, so every run trains to the same codes. `make jitter` then runs the plain lane and lanes with 5 ps at 100 MHz and 1 ps at 1 GHz at tt, and compares each edge with the same edge of the plain run. The run of that target on the final tree was stopped to leave the machine to CI, so its transistor part has not been run on the forwarded clock as committed. Two earlier runs stand in for it, and neither is on the committed tree:
+
+| Run (tt, schematic) | tone | errors / bits | gain, sampling instant against the data | 2 sin(π f D) at 187.5 ps | eye height (mV) / width (UI) |
+|---|---|---|---|---|---|
+| forwarded clock, a merge of the clock lane's and the lane's branches before the duty trim was widened (commits 6cb71f4 and 080bd45), 2026-12-22 | none | 0 / 254 | | | 299.5 / 0.905 |
+| the same | 5 ps at 100 MHz | 0 / 254 | 0.117 | 0.118 | 287.8 / 0.762 |
+| the same | 1 ps at 1 GHz | 0 / 254 | 1.109 | 1.111 | |
+| RX clock from the bench, no forwarding (`make jitter` on commit cfb5303, 2026-12-22) | 5 ps at 100 MHz | 0 / 254 | 1.000 | | 297.75 / 0.762 |
+| the same | 1 ps at 1 GHz | 0 / 254 | 0.989 | | 298.69 / 0.886 |
+
+With the forwarded clock the sampler followed the data to within 0.59 ps of the 5 ps tone at 100 MHz, as 2 sin(π f D) says, and D from the measured latencies was 186.6 and 184.5 ps. With the bench's own RX clock the whole tone reached the sampler. The eye's width falls with a slow tone in both, because the lane bench folds the eye on a fixed UI grid while the data wander with the tone. The 5 ps tone took 4.8 ps from the data streams' setup margin at the serialiser's input latches (97.0 ps left) and 4.3 ps from their hold margin (141.7 ps left).
 
 ## Interface
 
@@ -492,45 +504,48 @@ The plot (`make margin-plot`) shows the lane's eye height and width on the train
 
 ## Doubled wire loads
 
-ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. Each bench that judges a margin runs again with doubled loads at its binding corner, as rows of the project's configuration: the lane and the slicer bench at ss, clk_dly's range at ff and its step at ss, and the serialiser at ss. The codes are those that the logic trained at the same loads. The figures are from CI's whole `signoff run` of commit ecf1215 on 2026-12-21, schematic.
+ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) stands in for a layout view. Each bench that judges a margin runs again with doubled loads at its binding corner, as rows of the project's configuration: the lane and the slicer bench at ss, clk_dly's range at ff and its step at ss, and the serialiser at ss. The codes are those that the logic trained at the same loads. The figures are from CI's whole `signoff run` of commit 576eded on 2026-12-22, schematic.
 
 | Figure | Limit | normal loads | doubled loads | Bench, corner |
 |---|---|---|---|---|
 | PRBS7 errors in 254 bits on the trained codes | 0 | 0 | 0 | lane, ss |
-| eye height at the slicer input (mV) | at least 60 | 204.75 | 203.00 | lane, ss |
-| eye width at the slicer input (UI) | at least 0.5 | 0.868 | 0.857 | lane, ss |
-| trained instant against the eye's centre, worse slicer (ps) | at most 6 | 1.28 | 0.31 | lane, ss |
-| model against schematic, eye height (%) | within ±20 | -6.04 | -5.04 | lane, ss |
+| eye height at the slicer input (mV) | at least 60 | 202.01 | 199.81 | lane, ss |
+| eye width at the slicer input (UI) | at least 0.5 | 0.866 | 0.855 | lane, ss |
+| trained instant against the eye's centre, worse slicer (ps) | at most 6 | 0.89 | 3.22 | lane, ss |
+| model against schematic, eye height (%) | within ±20 | -4.03 | -3.57 | lane, ss |
 | worst residual offset after the logic's search (mV) | at most 8 | 3.50 | 3.00 | slicer, ss |
 | smallest trim span up / down over 20 seeds (mV) | at least 40 | 48.0 / 53.0 | 47.0 / 52.0 | slicer, ss |
 | clk_dly range, code 63 less code 0 (ps) | at least 134 | 147.5 | 138.7 | clk_dly, ff |
 | clk_dly largest step (ps) | at most 3.5 | 3.30 | 3.04 | clk_dly, ss |
 | serialiser errors in 80 bits | 0 | 0 | 0 | serialiser, ss |
-| energy, TX and RX with clock buffers (pJ/b) | | 0.0844 | 0.0931 | lane, ss |
+| energy, TX and RX with clock buffers and the clock lane (pJ/b) | | 0.1580 | 0.1662 | lane, ss |
+| forwarded clock's duty after the trim, lane's draw / ±21 mV (%) | 48 to 52 | 49.96 / 50.06, 49.96 | 50.03 / 50.13, 50.04 | clock_duty, ss (doubled loads: commit 330d64a) |
 
 The doubled loads eat into the demux's timing. demux2 takes its input 11.1 ps before its capture clock's mid-supply fall at tt and 22.5 ps before it at ss×2 (block run demux, whole signoff run of commit 4690da7). With the first slicer sizing, slicer B's next decision reached its SR latch output only 13 ps after that capture at ss×2; the present slicer decides about 4 ps later at ss, which widens the gap by as much. The order of the receiver's four bits holds at every corner, but a capture centred between the two slicers' decisions would leave about 31 ps on each side.
 
 ## Energy
 
-The lane draws 0.1145 pJ/b at tt from both dies' supplies on its trained codes (delay code 34), clock buffers included, against a limit of 0.6 pJ/b and a stretch goal of 0.35 pJ/b (lane bench, tt, schematic). The delay line draws more at a higher delay code, so the figure moves with the trained code (at ss 0.0844 pJ/b at code 22, and 0.0931 pJ/b at code 39 with doubled wire loads). The block decks split it roughly as below at tt.
+The lane draws 0.2090 pJ/b at tt from both dies' supplies on its trained codes, clock buffers and the whole clock lane included, the figure of a one-lane link, against a limit of 0.6 pJ/b and a stretch goal of 0.35 pJ/b (lane bench, tt, schematic, CI's run of 576eded). The clock lane alone (the TX tx_clock_lane and the RX clk_fwd, each on its own supply) takes 0.1021 pJ/b of it, 88 fJ/b of that in the TX clock lane, which switches every UI. In the bundle one clock lane serves 16 data lanes, and a data lane with a sixteenth of the clock lane draws 0.1132 pJ/b (`energy_bundle_pj_per_bit`, with its own row at 0.6 pJ/b). At ss the figures are 0.1580 and 0.0872 pJ/b, at ff 0.2734 and 0.1438. The delay line draws more at a higher delay code, so the figures move with the trained code. The block decks split the data lane roughly as below at tt.
 
 | Part | fJ/b | Deck |
 |---|---|---|
 | tx_drv, crdw and crdw_bias | 51.9 | tx_driver.sp |
-| clk_rcv and div2, TX clock path | 7.0 | serialiser.sp |
+| clk_rcv and div2, TX clock path | 7.2 | serialiser.sp |
 | serialiser, three ser_mux2 | 1.4 | serialiser.sp |
 | clk_dly at code 32 | 33.9 | clk_dly.sp (542 µW) |
 | rx_afe | 3.6 | rx_afe.sp |
 | slicer, one decision a bit | 6.2 | slicer_dev.sp |
 | sr_latch and demux2 | 2.7 | rx_demux.sp (0.8 and 1.9) |
+| TX clock lane | 88.4 | clock_pads.py (176.8 fJ a cycle) |
+| clk_fwd | 14.7 | clk_fwd.sp (29.3 fJ a cycle) |
 
-The RX clock receiver and divider are not in a deck of their own and are left out of the split.
+The RX divider is not in a deck of its own and is left out of the split.
 
 ## Planted faults
 
 Each fault is a patch under `tests/faults/` that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug. Each is a slip that a designer could make, and each is aimed at a short bench, so that rerunning its row stays inside the CI budget.
 
-| Patch | Slip | Row that must fail | Seen on the slip (faults check of CI's whole signoff run of 2026-12-21 on commit ecf1215) |
+| Patch | Slip | Row that must fail | Seen on the slip (faults check of CI's whole signoff run of 2026-12-21 on commit ecf1215; CI's run of 576eded caught all four again in 221 s) |
 |---|---|---|---|
 | `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.194 fF instead of 1.94 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps at ff instead of 147.64 ps (row failed; a bench run of the slip also saw training stop in SEARCH) |
 | `ser_mux2_d1_latch_on_d0.patch` | ser_mux2's d1 master latch wired to d0, as a copy of the d0 latch left unrenamed | `serialiser_errors` (serialiser deck) | 28 errors in 80 bits at tt, ss and ff |
@@ -541,24 +556,26 @@ The clk_dly slip is the one in a circuit that must move a row of the model: the 
 
 ## Run times
 
-Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The command benches' figures are their own `cpu_seconds` in CI's whole `signoff run` of commit ecf1215 on 2026-12-21 (a clean clone's `.ci/run` with an empty HOME, pinned to six of the eight cores while the two-core run below used the other two). The deck benches print no CPU time to signoff, so their figures come from `make crossed` of the same circuits (commit 8b72232), which runs each deck once at each crossing. The faults' figure is the sum of the runs of the rows that they rerun. The lane, the model bench and the idle bench each start with the same block runs, fit and training. The plan's share of each run is beside it.
+Measured CPU time of each run that `signoff run` makes, one ngspice thread a run. The command benches' figures are their own `cpu_seconds` in CI's whole `signoff run` of commit 576eded on 2026-12-22 (a clean clone's `.ci/run` with an empty HOME on eight cores, which ran beside `make prbs31` and `make jitter` at a load of about 12, so every figure is longer than on a quiet machine). The deck benches print no CPU time to signoff, so their figures come from `make crossed` of the same circuits (commit 8b72232), which runs each deck once at each crossing. The faults' figure is the sum of the runs of the rows that they rerun. The lane, the model bench and the idle bench each start with the same block runs, fit and training. The plan's share of each run is beside it.
 
 | Run | Corners | CPU time each (s) | Total (min) | Planned share (min) |
 |---|---|---|---|---|
-| lane, model part and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 516, 502, 544, 466 | 33.8 | 76 |
-| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 126, 128, 131 | 6.4 | 12 |
-| slicer, 20 seeds | tt, ss, ff, ss×2 | 148, 138, 157, 133 | 9.6 | 16 |
-| idle, model part and 200 ns of idle | tt, ss, ff | 362, 363, 370 | 18.3 | 24 |
-| logic bench, 48 cases, and reset test | once | 141 | 2.4 | 3 |
+| lane, model part, clock lane and 254 bits after 64 of warm-up | tt, ss, ff, ss×2 | 814, 766, 884, 744 | 53.5 | 76, of which the clock lane 10 |
+| model bench, block runs, fit, training and skew sweep | tt, ss, ff | 261, 235, 270 | 12.8 | 12 |
+| slicer, 20 seeds | tt, ss, ff, ss×2 | 159, 151, 174, 146 | 10.5 | 16 |
+| idle, model part and 200 ns of idle | tt, ss, ff | 587, 566, 584 | 29.0 | 24 |
+| logic bench, 54 cases, and reset test | once | 168 | 2.8 | 3 |
 | clk_dly, 64 codes at a 2 ps step | ss, ff, ss×2, ff×2 | about 170 | 11.3 | 27 with the next three |
 | serialiser, 80 bits | tt, ss, ff, ss×2 | about 21 | 1.4 | |
 | clk_rcv, duty and clock stops | tt, ss, ff | about 69 | 3.5 | |
 | channel | tt | 6 | 0.1 | |
-| flow, both dies, three threads a die | once | 1357 | 22.6 | 12 |
-| flow, TX die alone (`flow_tx`) | once | 228 | 3.8 | 6 |
-| faults: model at ff, serialiser at tt, ss and ff, logic bench, TX die's flow | | 100, about 63, 128, 235 | 8.8 | 30 |
-| total | | | 121.9 | 200 |
+| forwarded clock's duty (`clock_duty`) | tt, ss, ff | 77, 62, 70 | 3.5 | 3 |
+| noise analyses (`noise`) | tt, ss, ff | 47, 48, 51 | 2.4 | 3 |
+| flow, both dies, up to four threads a die | once | 1981 | 33.0 | 12 |
+| flow, TX die alone (`flow_tx`) | once | 249 | 4.2 | 6 |
+| faults: model at ff, serialiser at tt, ss and ff, logic bench, TX die's flow | | 270, about 63, 168, 249 | 12.5 | 30 |
+| total | | | 180.4 | 200 |
 
-The whole run takes about 122 CPU-min against 200. Only the flow takes more than its share, because of the RX die's detailed route (design notes), and signoff/pending lists it. That CI run's spec check took 1,260 s and its faults check 170 s, and the whole `.ci/run` 24 min 8 s on six cores.
+The whole run takes about 180 CPU-min against 200. That CI run's spec check took 1,739 s, its faults check 221 s, and the whole `.ci/run` 33 min 3 s under that load. The flow, the model bench, the idle bench, the duty bench and what the clock lane adds to the lane runs take more than their shares there, and signoff/pending lists each. The clock lane adds 19.7 CPU-min to the four lane runs against the 10 planned. Run side by side at tt, the lane took 753 CPU-s against 654 for the same lane before the forwarded clock, and almost all of the difference is in the in-situ clock block run (190 against 112 CPU-s for all the block runs), so much of the rest is that run's load. The model and idle benches each repeat that block run.
 
-`make two-cores` ran the whole `signoff run` with its faults pinned to two cores, on commit f17c423 (`doc/results/two_cores.md`): 60.4 minutes of wall time and 118.0 CPU-min, against the 100 minutes that CI on two cores allows for it, with SIGNOFF PASS. Its spec check took 3,317 s and its faults check 309 s. The flow bench there ran one thread a die and took 1,286 s of wall time, 810 s of it in the RX die's detailed route. The script has since given each die up to four threads from every core that it may use, so that on two cores the RX die's route takes both. With that change (commit c39337d), the flow bench alone on two cores (`taskset -c 0,1 signoff sim signoff/lane.toml flow --corner tt`, 2026-12-21) took 687 s of wall time and 1,292 CPU-s, the RX die's detailed route 395 s with two threads, and gave the same figures.
+`make two-cores` ran the whole `signoff run` with its faults pinned to two cores, on commit f17c423 before the forwarded clock (`doc/results/two_cores.md`): 60.4 minutes of wall time and 118.0 CPU-min, against the 100 minutes that CI on two cores allows for it, with SIGNOFF PASS. It has not been rerun since. At about 180 CPU-min the whole run would take about 90 minutes on two cores if it kept both busy.

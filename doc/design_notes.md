@@ -399,7 +399,7 @@ With clk_fwd on the clock pads the operating point failed, and the deck now sets
 
 ### Duty table read along the delay table
 
-The first in-situ clock block run stepped the duty code along with the delay code. clk_dly's delay at code 63 moved 1.7 ps between duty codes 24 and 31, and ckb's offset at code 63 is about twice that at code 0, so the table was wrong. The delay table is now read at duty code 16 and the duty table at delay code 15, in one transient with the TX clock path alone in front of the clock lane.
+The first in-situ clock block run stepped the duty code along with the delay code. clk_dly's delay at code 63 moved 1.7 ps between duty codes 24 and 31, and ckb's offset at code 63 is about twice that at code 0, so the table was wrong. The delay table is now read at duty code 16 and the duty table at delay code 15, in one transient with the TX clock path alone in front of the clock lane. Three versions of the run were timed at tt: the whole lane_tx with the duty code stepped along the delay code, 127 CPU-s for 5.3 ns (the wrong table above); five duty codes in turn at delay code 15, 147 CPU-s for 7.3 ns; and the TX clock path alone with three duty codes, 115 CPU-s, which is kept. The five-code table lay within 0.3 ps of the line through three codes, and the reduced TX moved ck by 0.02 ps. The release's rx_clock run took 39 CPU-s, so each model part now costs about 75 CPU-s more.
 
 ### Receiver reset next to a clock edge with doubled loads
 
