@@ -372,11 +372,11 @@ The RX clock's jitter comes almost wholly from clk_fwd's first stage. Its 5 kΩ 
 
 ### Jitter transfer
 
-Both paths share the TX clock's edges, so the sampler sees only the change of the TX clock's phase between the edge that sent a bit and the edge that samples it, a gain of 2 sin(π f D) for a tone at f. D is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre: 187.5 ps at tt and ff and 250 ps at ss on the model (the datasheet's timing formula, clock receiver plus clk_dly at the code plus aperture less rx_afe and half a UI, gives it only to within half a UI). Below about 1/(6D) the shared jitter is mostly cancelled, and near 1/(2D), 2 to 2.7 GHz, it reaches the sampler doubled. With an independent RX clock the gain would be 1 at every frequency.
+Both paths share the TX clock's edges, so the sampler sees only the change of the TX clock's phase between the edge that sent a bit and the edge that samples it, a gain of 2 sin(π f D) for a tone at f. D is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre: 187.5 ps at tt, 250 ps at ss and 125 ps at ff on the model with the trained delay codes 28, 29 and 19 (the datasheet's timing formula, clock receiver plus clk_dly at the code plus aperture less rx_afe and half a UI, gives it only to within half a UI). D moves by a UI with the eye that the search keeps, so a code one eye further along the table would double the gain at low frequencies. Below about 1/(6D) the shared jitter is mostly cancelled, and near 1/(2D), 2 to 4 GHz, it reaches the sampler doubled. With an independent RX clock the gain would be 1 at every frequency.
 
 ![Jitter transfer of the forwarded clock on the model](plots/jitter_transfer.png)
 
-The model's sweep (`make jitter`, `python benches/jitter.py --no-lane` on commit cf4ff87, 2026-12-22, model; `doc/results/jitter.md`) trains at each corner with a clean clock, then runs a 2 ps tone at twelve frequencies from 10 MHz to 2 GHz and takes each sampling instant against the centre of the bit it samples. Every point lies within 0.03 of 2 sin(π f D), with D a whole number of UI. The clock lane's latency in the model is the in-situ one of the block run rx_clock.
+The model's sweep (`make jitter`, `python benches/jitter.py --no-lane` on commit cf4ff87, 2026-12-22, model; `doc/results/jitter.md`) trains at each corner with a clean clock, then runs a 2 ps tone at twelve frequencies from 10 MHz to 2 GHz and takes each sampling instant against the centre of the bit it samples. Every point lies within 0.03 of 2 sin(π f D), with D a whole number of UI (no point off its curve, 601 CPU-s). The clock lane's latency in the model is the in-situ one of the block run rx_clock.
 
 The transistor lane carries a tone through `python benches/lane.py --tone-ps A --tone-mhz F` (outside CI): each harmonic of the TX bench clock's source is phase-modulated, the aggressors' edges move with it, and block runs, fit and training see the clean clock, so every run trains to the same codes. `make jitter` then runs the plain lane and lanes with 5 ps at 100 MHz and 1 ps at 1 GHz at tt, and compares each edge with the same edge of the plain run. The run of that target on the final tree was stopped to leave the machine to CI, so its transistor part has not been run on the forwarded clock as committed. Two earlier runs stand in for it, and neither is on the committed tree:
 
