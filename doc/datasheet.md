@@ -372,7 +372,7 @@ The RX clock's jitter comes almost wholly from clk_fwd's first stage. Its 5 kΩ 
 
 ### Jitter transfer
 
-Both paths share the TX clock's edges, so the sampler sees only the change of the TX clock's phase between the edge that sent a bit and the edge that samples it, a gain of 2 sin(π f D) for a tone at f. D is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre: 187.5 ps at tt, 250 ps at ss and 125 ps at ff on the model with the trained delay codes 28, 29 and 19 (the datasheet's timing formula, clock receiver plus clk_dly at the code plus aperture less rx_afe and half a UI, gives it only to within half a UI). D moves by a UI with the eye that the search keeps, so a code one eye further along the table would double the gain at low frequencies. Below about 1/(6D) the shared jitter is mostly cancelled, and near 1/(2D), 2 to 4 GHz, it reaches the sampler doubled. With an independent RX clock the gain would be 1 at every frequency.
+Both paths share the TX clock's edges, so the sampler sees only the change of the TX clock's phase between the edge that sent a bit and the edge that samples it, a gain of 2 sin(π f D) for a tone at f. D is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre: 187.5 ps at tt, 250 ps at ss and 125 ps at ff on the model with the trained delay codes 28, 29 and 19 (the datasheet's timing formula, clock receiver plus clk_dly at the code plus aperture less rx_afe and half a UI, gives it only to within half a UI). D moves by a UI with the eye that the search keeps, and the gain at low frequencies grows in proportion to D. Below about 1/(6D) the shared jitter is mostly cancelled, and near 1/(2D), 2 to 4 GHz, it reaches the sampler doubled. With an independent RX clock the gain would be 1 at every frequency.
 
 ![Jitter transfer of the forwarded clock on the model](plots/jitter_transfer.png)
 
