@@ -409,6 +409,22 @@ At ss with doubled wire loads the RX reset landed 40 ps from the middle between 
 
 After the clock lane and clk_fwd were merged the noise decks lacked the new ports, the kit's tie cells and the clock lane's nets among those held at their transient values. The bench now writes and includes the kit cells, ties the duty code to 16 and holds the nested subcircuits' nets.
 
+### Icarus stopped on the duty step's arrays
+
+Icarus 13 stopped with "cannot evaluate VEC4 expression" on the reset of an unpacked array in the duty step's `always_ff`. The step's per-edge results are packed arrays.
+
+### Development testbench waited too short for re-centring
+
+With the duty step training takes about 1,800 word clocks, and the RTL's development testbench gave up waiting for RECENTRE after 2,000. Its wait for that state alone is now 2,500 word clocks; the 2,000-word-clock limit on training itself is unchanged.
+
+### Noise analyses slow and ambiguous per device
+
+Per-device noise summaries cost about 0.5 s a job and repeat the OSDI component names, so a node's noise is now read as its own current with every other net tied at AC. The held operating point failed its Newton iterations before gmin stepping found it, so the decks set `noopiter` (about 0.15 s a job); with gmin and source stepping off it hung. The whole-lane transient that gives the crossings stopped with "timestep too small" from a DC start and now starts from optran, and the TX divider is released in it, because the multiplexers kept their start-up state while it was held in reset.
+
+### Jitter transfer read low at 1 GHz
+
+The transistor jitter measurement first interpolated the data's crossing shifts across bits with no transition, which flattened a 1 GHz tone and read the gain 7% low in a unit test (1.028 against 1.111). The data's shift is now taken from the sinusoid fitted to its crossings. Where a path carries under a tenth of the tone, no latency is given, because the phase of a flat sinusoid divided by zero.
+
 ### Noise analysis refused under KLU
 
 The lane decks select KLU, and ngspice then stops a `.noise` analysis with "Noise simulation is not (yet) supported with 'option KLU'". The noise decks select the sparse solver by name.
