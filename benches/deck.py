@@ -270,13 +270,7 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=F
     code = process.wait()
     reader.join()
     log = b"".join(chunks).decode(errors="replace")
-    (run.folder / f"{name}.log").write_text(log)
-    try:
-        corner.check_log(log, analysis=None)
-    except RuntimeError as error:
-        fail(f"{name}: {error}; see {run.folder / (name + '.log')}", bench)
-    if code != 0:
-        fail(f"{name}: ngspice exit code {code}", bench)
+    check_run(run, name, log, code, bench)
     if not data.is_file():
         fail(f"{name}: ngspice wrote no data", bench)
     table = np.loadtxt(data, skiprows=1)
@@ -287,6 +281,31 @@ def simulate(run, name, deck, stop, vectors, step=STEP, bench="bench", from_dc=F
     if not np.all(np.isfinite(table)) or (table[-1, 0] < stop - step / 10 and not halted):
         fail(f"{name}: ngspice stopped short at {table[-1, 0] * 1e9:.4f} ns", bench)
     return {"time": table[:, 0], **{vector: table[:, index + 1] for index, vector in enumerate(vectors)}}
+
+
+def check_run(run, name, log, code, bench="bench", marker=None):
+    """Keep an ngspice run's log beside its deck, and stop the bench unless the run ended cleanly.
+    ngspice can abort with exit code 0, so the log is read as well, and a deck whose control
+    section ends by echoing marker must have echoed it."""
+    path = run.folder / f"{name}.log"
+    path.write_text(log)
+    try:
+        corner.check_log(log, analysis=None)
+    except RuntimeError as error:
+        fail(f"{name}: {error}; see {path}", bench)
+    if code != 0:
+        fail(f"{name}: ngspice exit code {code}", bench)
+    if marker is not None and marker not in log:
+        fail(f"{name}: the control section did not finish; see {path}", bench)
+
+
+def ngspice(run, name, deck, bench="bench", marker=None):
+    """Run one deck in the run's folder and return its log, checked as check_run does."""
+    (run.folder / f"{name}.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    check_run(run, name, log, done.returncode, bench, marker)
+    return log
 
 
 def stopped_on_condition(log):
@@ -325,16 +344,7 @@ def operating_point(run, name, deck, bench="bench"):
     name.txt, and return its node voltages by name."""
     listing = run.folder / f"{name}.txt"
     listing.unlink(missing_ok=True)
-    (run.folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run.folder / f"{name}.log").write_text(log)
-    try:
-        corner.check_log(log, analysis=None)
-    except RuntimeError as error:
-        fail(f"{name}: {error}; see {run.folder / (name + '.log')}", bench)
-    if done.returncode != 0:
-        fail(f"{name}: ngspice exit code {done.returncode}", bench)
+    ngspice(run, name, deck, bench)
     if not listing.is_file():
         fail(f"{name}: ngspice printed no operating point", bench)
     try:

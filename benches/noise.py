@@ -3,7 +3,6 @@
 
 import argparse
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -13,7 +12,6 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import corner  # noqa: E402
 import deck  # noqa: E402
 from deck import CLOCK_PERIOD, CLOCK_START  # noqa: E402
 from measure import noise  # noqa: E402
@@ -70,22 +68,6 @@ def fail(message):
 def child_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
-
-
-def spice(run, name, text, marker):
-    """Run a deck whose control section ends by echoing marker, and return its log. ngspice can
-    abort with exit code 0, so the marker must be in the log."""
-    (run.folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run.folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (run.folder / f"{name}.log").write_text(log)
-    try:
-        corner.check_log(log, analysis=None)
-    except RuntimeError as error:
-        fail(f"{name}: {error}; see {run.folder / (name + '.log')}")
-    if done.returncode != 0 or marker not in log:
-        fail(f"{name}: ngspice did not finish (exit code {done.returncode}); see {run.folder / (name + '.log')}")
-    return log
 
 
 def header(run, title, netlist):
@@ -187,7 +169,7 @@ def afe_noise(run, draw, window):
               f"noise v(ap,an) vsrcp dec 20 {WIDE_BAND[0]:g} {WIDE_BAND[1]:g}\n"
               f"setplot noise1\nwrdata afe_noise.txt onoise_spectrum\necho \"{BENCH}: afe done\"\n"
               ".endc\n.end\n")
-    spice(run, "afe_noise", text, f"{BENCH}: afe done")
+    deck.ngspice(run, "afe_noise", text, BENCH, f"{BENCH}: afe done")
     table = noise.read_table(run.folder / "afe_noise.txt")
     spectrum = (table["frequency"], table["onoise_spectrum"])
     return noise.windowed_noise(*spectrum, window), noise.windowed_noise(*spectrum)
@@ -218,7 +200,7 @@ def slicer_noise(run, draw, common):
         f"noise v(xsa.xp,xsa.xn) vinp lin 19 {CURRENT_BAND[0]:g} {CURRENT_BAND[1]:g}",
         "setplot noise1", "wrdata slicer_noise.txt inoise_spectrum", f"echo \"{BENCH}: slicer done\"",
         ".endc", ".end", ""])
-    spice(run, "slicer_noise", text, f"{BENCH}: slicer done")
+    deck.ngspice(run, "slicer_noise", text, BENCH, f"{BENCH}: slicer done")
     table = noise.read_table(run.folder / "slicer_noise.txt")
     return float(np.mean(table["inoise_spectrum"] ** 2))
 
@@ -345,7 +327,7 @@ def path_jitter(run, name, level, chain, parts_transient, parts_held, sources):
     marker = f"{BENCH}: {name} jobs done"
     text = (frozen_header(run, f"* noise: {name} at its crossings", netlist) + parts_held
             + "\n.control\n" + "\n".join(lines) + f"\necho \"{marker}\"\n.endc\n.end\n")
-    spice(run, f"{name}_noise", text, marker)
+    deck.ngspice(run, f"{name}_noise", text, BENCH, marker)
 
     # Turn each crossing's noise into jitter
     per_node = []
