@@ -15,15 +15,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-import blocks  # noqa: E402
-import clock_pads  # noqa: E402
+import clock_route  # noqa: E402
 import corner  # noqa: E402
 import crossed  # noqa: E402
 import deck  # noqa: E402
-import lane  # noqa: E402
 import train  # noqa: E402
 from deck import CLOCK_PERIOD, UI  # noqa: E402
-from measure import timing  # noqa: E402
 
 BENCH = "clock_duty"
 CIRCUIT = ROOT / "circuits" / "clk_fwd.sp"
@@ -67,9 +64,7 @@ TRIM_EFFECT = 0.95
 # The transient's stop time only bounds it: the searches leave it paused well before.
 STOP = START + SEGMENTS * 1.5e-9
 
-# Prerun of the TX alone for the clock driver's phase, its wires on the pads' capacitance
-PRERUN_STOP = 1.2e-9
-PRERUN_SETTLE = 0.6e-9
+# The clock wires' load in the runs of the TX alone
 PAD = 150e-15
 
 # Dwell of each code in the DC trim run
@@ -133,15 +128,7 @@ def ngspice(run, name, text, label=None):
             say(f"{label}: {line.strip()}")
     code = process.wait()
     log = "".join(lines)
-    (run.folder / f"{name}.log").write_text(log)
-    try:
-        corner.check_log(log, analysis=None)
-    except RuntimeError as error:
-        fail(f"{name}: {error}; see {run.folder / (name + '.log')}")
-    if code != 0:
-        fail(f"{name}: ngspice exit code {code}")
-    if f"{name} complete" not in log:
-        fail(f"{name}: the control section did not finish; see {run.folder / (name + '.log')}")
+    deck.check_run(run, name, log, code, BENCH, f"{name} complete")
     say(f"{name} took {train.cpu_seconds() - spent:.1f} CPU s")
     return log
 
@@ -235,27 +222,18 @@ def offsets(run, draw):
 
 # ---- The route-driven runs
 
-def transmitter(draw, vdd):
-    """lane_tx's clock path and clock lane, with the data's last stage as ck8's other load."""
-    return "\n".join([
-        deck.clock("tck", "tckp", "tckn", CLOCK_DELAY, vdd),
-        deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
-        deck.code("rp", ["rp0", "rp1", "rp2"], blocks.RP_CODE, vdd),
-        deck.code("ser", ["s0", "s1"], 1, vdd),
-        "Xrcv tckp tckn ck8 ck8b vdd_tx 0 clk_rcv " + deck.block_parameters(draw, "lane_tx", "rcv"),
-        "Xdiv ck8 ck8b rstb_tx ck4 ck4b vdd_tx 0 div2",
-        "Xmux2 s0 s1 ck8 ck8b ser vdd_tx 0 ser_mux2",
-        f"Cdrv ser 0 {clock_pads.DRIVER_INPUT:.3e}",
-        "Vclk vdd_clk 0 {vdd}",
-        "Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_clk 0 tx_clock_lane"])
+def tx_alone(run, draw, vbias, title):
+    """The TX's clock path and clock lane alone, the clock wires on the pads' capacitance and the
+    clock receiver's coupling at its bias."""
+    return [deck.preamble(run, title), deck.supplies(), clock_route.transmitter(draw, run.vdd, CLOCK_DELAY),
+            f"Cpadp tx_cp 0 {PAD:.3e}", f"Cpadn tx_cn 0 {PAD:.3e}",
+            f".ic v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}"]
 
 
 def wire_level(run, draw, vbias):
     """The clock wires' common level at the TX's DC operating point, from the TX alone. The route
     and clk_fwd's coupling carry no DC, so the whole pair sits there at DC."""
-    text = "\n".join([deck.preamble(run, "* clock wires at DC"), deck.supplies(), transmitter(draw, run.vdd),
-                      f"Cpadp tx_cp 0 {PAD:.3e}", f"Cpadn tx_cn 0 {PAD:.3e}",
-                      f".ic v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}",
+    text = "\n".join(tx_alone(run, draw, vbias, "* clock wires at DC") + [
                       ".control", "tran 1p 2p", "let level = (v(tx_cp)[0] + v(tx_cn)[0])/2", "echo \"wires $&level\"",
                       "echo \"wires complete\"", ".endc", ".end"])
     log = ngspice(run, "wires", text + "\n")
@@ -265,19 +243,10 @@ def wire_level(run, draw, vbias):
     return float(found[1])
 
 
-def driver_phase(run, draw, vdd, vbias):
+def driver_phase(run, draw, vbias):
     """Phase (s, modulo a UI) of the clock lane's driver crossings, from a short run of the TX alone."""
-    text = "\n".join([deck.preamble(run, "* clock lane driver phase"), deck.supplies(), transmitter(draw, vdd),
-                      f"Cpadp tx_cp 0 {PAD:.3e}", f"Cpadn tx_cn 0 {PAD:.3e}",
-                      f".ic v(xrcv.ap)={vbias:.5f} v(xrcv.an)={vbias:.5f}"])
-    data = deck.simulate(run, "prerun", text, PRERUN_STOP, ["v(xclock.dp)", "v(xclock.dn)"], step=STEP, bench=BENCH,
-                         from_dc=True, quiet=True)
-    drive = data["v(xclock.dp)"] - data["v(xclock.dn)"]
-    edges = np.sort(np.concatenate([timing.crossings(data["time"], drive, 0.0, rising) for rising in (True, False)]))
-    edges = edges[edges > PRERUN_SETTLE]
-    if edges.size < 8:
-        fail(f"prerun: only {edges.size} driver crossings after {PRERUN_SETTLE * 1e9:.1f} ns")
-    return timing.phase(edges, UI)
+    return clock_route.driver_phase(run, "\n".join(tx_alone(run, draw, vbias, "* clock lane driver phase")), BENCH,
+                                    quiet=True)
 
 
 def receiver_state(tag):
@@ -522,12 +491,11 @@ end
 
 
 def neighbours(phase, vdd):
-    """Pairs A, V and B behind their nominal networks. Without a phase they rest on the first bit
-    of their patterns. With PRBS on them (--aggressors) at ss every search found the same codes
-    and every duty moved by 0.06 % or less, at a third more CPU time."""
+    """The route with pairs A, V and B behind their nominal networks. Without a phase they rest on
+    the first bit of their patterns. With PRBS on them (--aggressors) at ss every search found the
+    same codes and every duty moved by 0.06 % or less, at a third more CPU time."""
     count = 1 if phase is None else int(STOP / UI) + 4
-    aggressors, _ = lane.aggressors(phase or 0.0, count, vdd)
-    return aggressors + "\n" + clock_pads.victim(phase or 0.0, count, vdd)
+    return clock_route.route(phase or 0.0, count, vdd)
 
 
 def receivers(cases, vdd):
@@ -560,10 +528,8 @@ def receiver_parameters(mismatch):
 
 
 def duty_deck(run, draw, cases, phase, vbias, wires, trim, name):
-    parts = [deck.preamble(run, "* forwarded clock duty from the route"), deck.supplies(), transmitter(draw, run.vdd),
-             neighbours(phase, run.vdd),
-             "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
-             "interposer",
+    parts = [deck.preamble(run, "* forwarded clock duty from the route"), deck.supplies(),
+             clock_route.transmitter(draw, run.vdd, CLOCK_DELAY), neighbours(phase, run.vdd),
              receivers(cases, run.vdd),
              # Start the TX receiver's coupling at its bias: the hysteresis pulls it 46 mV apart
              # at DC, which took 2 ns to decay. Hold the clock wires together at their level and
@@ -646,7 +612,7 @@ def main():
     # Place the neighbours' edges half a UI after the clock lane's
     phase = None
     if args.aggressors:
-        phase = driver_phase(run, draw, vdd, vbias)
+        phase = driver_phase(run, draw, vbias)
         say(f"clock driver crossings at {phase * 1e12:.2f} ps modulo a UI")
 
     # Run the three receivers, each from code 16

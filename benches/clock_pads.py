@@ -12,13 +12,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
-import blocks  # noqa: E402
+import clock_route  # noqa: E402
 import deck  # noqa: E402
-import lane  # noqa: E402
 import train  # noqa: E402
 from deck import CLOCK_PERIOD, CLOCK_START, UI  # noqa: E402
 from measure import energy, timing  # noqa: E402
-from measure.prbs import prbs  # noqa: E402
 
 BENCH = "clock_pads"
 
@@ -27,76 +25,29 @@ BENCH = "clock_pads"
 # operating point, 9 mV under the level at 6 ns, and the figures come from the last 2 ns.
 STOP = 6e-9
 WINDOW = 2e-9
-PRERUN_STOP = 1.2e-9
-PRERUN_SETTLE = 0.6e-9
-
-# The data's last serialiser stage loads ck8 as in lane_tx. Its inputs carry 1 and 0, the
-# pattern with the most edges, and its output sees the driver input's 1.15 fF.
-DRIVER_INPUT = 1.15e-15
 
 
 def fail(message):
     deck.fail(message, BENCH)
 
 
-def transmitter(draw, vdd):
-    """lane_tx's clock path with the data's last stage as ck8's other load, and the clock lane on a
-    supply of its own."""
-    return "\n".join([
-        deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd),
-        deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
-        deck.code("rp", ["rp0", "rp1", "rp2"], blocks.RP_CODE, vdd),
-        deck.code("ser", ["s0", "s1"], 1, vdd),
-        "Xrcv tckp tckn ck8 ck8b vdd_tx 0 clk_rcv " + deck.block_parameters(draw, "lane_tx", "rcv"),
-        "Xdiv ck8 ck8b rstb_tx ck4 ck4b vdd_tx 0 div2",
-        "Xmux2 s0 s1 ck8 ck8b ser vdd_tx 0 ser_mux2",
-        f"Cdrv ser 0 {DRIVER_INPUT:.3e}",
-        "Vclk vdd_clk 0 {vdd}",
-        "Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_clk 0 tx_clock_lane"])
-
-
-def victim(phase, count, vdd):
-    """PRBS7 on the victim pair from an ideal driver behind the aggressors' nominal network, its
-    edges in step with the clock lane's as the data lane's would be."""
-    parts = [deck.pwl("vic", "vic_p", "vic_n", prbs(7, count), phase, UI, lane.AGGRESSOR_EDGE, 0.0, vdd)]
-    for side in "pn":
-        drive, wire = f"vic_{side}", f"tx_v{side}"
-        parts += [f"Rs_v{side} {drive} {drive}_x {lane.NOMINAL_RS:.4e}",
-                  f"Cs_v{side} {drive}_x {wire} {lane.NOMINAL_CS:.4e}",
-                  f"Rp_v{side} {drive}_x {wire} {lane.NOMINAL_RP:.4e}",
-                  f"Rl_v{side} {wire} agg_bias {lane.NOMINAL_RL:.4e}",
-                  f"Cc_v{side} rx_v{side} afe_v{side} {lane.NOMINAL_RX_COUPLING:.4e}",
-                  f"Rb_v{side} afe_v{side} agg_rx {lane.NOMINAL_RX_BIAS:.4e}"]
-    return "\n".join(parts)
-
-
 def pad_deck(run, draw, phase, vdd, neighbours=True):
     """The TX clock lane through the route to the RX pads, loaded there by clk_rcv's input."""
     count = int(STOP / UI) + 4
-    parts = [deck.preamble(run, "* forwarded clock at the RX pads"), deck.supplies(), transmitter(draw, vdd)]
+    parts = [deck.preamble(run, "* forwarded clock at the RX pads"), deck.supplies(),
+             clock_route.transmitter(draw, vdd, CLOCK_START)]
     if neighbours:
-        aggressors, _ = lane.aggressors(phase, count, vdd)
-        parts += [aggressors, victim(phase, count, vdd)]
-        route = "tx_ap tx_an tx_vp tx_vn tx_bp tx_bn"
-        far = "rx_ap rx_an rx_vp rx_vn rx_bp rx_bn"
+        parts.append(clock_route.route(phase, count, vdd))
     else:
-        route, far = "0 0 0 0 0 0", "rx_ap rx_an rx_vp rx_vn rx_bp rx_bn"
-    parts += [f"Xroute {route} tx_cp tx_cn {far} rx_cp rx_cn 0 interposer",
-              "Xload rx_cp rx_cn rck8 rck8b vdd_rx 0 clk_rcv"]
+        parts.append("Xroute 0 0 0 0 0 0 tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 interposer")
+    parts.append("Xload rx_cp rx_cn rck8 rck8b vdd_rx 0 clk_rcv")
     return "\n".join(parts)
 
 
 def driver_phase(run, draw, vdd):
     """Phase (s, modulo a UI) of the clock lane's driver crossings, from a short run without the
     neighbouring pairs."""
-    data = deck.simulate(run, "prerun", pad_deck(run, draw, 0.0, vdd, neighbours=False), PRERUN_STOP,
-                         ["v(xclock.dp)", "v(xclock.dn)"], bench=BENCH, from_dc=True)
-    drive = data["v(xclock.dp)"] - data["v(xclock.dn)"]
-    edges = np.sort(np.concatenate([timing.crossings(data["time"], drive, 0.0, rising) for rising in (True, False)]))
-    edges = edges[edges > PRERUN_SETTLE]
-    if edges.size < 8:
-        fail(f"prerun: only {edges.size} driver crossings after {PRERUN_SETTLE * 1e9:.1f} ns")
-    return timing.phase(edges, UI)
+    return clock_route.driver_phase(run, pad_deck(run, draw, 0.0, vdd, neighbours=False), BENCH)
 
 
 def per_cycle(t, signal, starts):

@@ -1,0 +1,70 @@
+"""TX clock lane and the route to the RX clock pads"""
+
+import numpy as np
+
+import blocks
+import deck
+import lane
+from deck import UI
+from measure import timing
+from measure.prbs import prbs
+
+# Short run of the clock lane for its driver's phase
+PRERUN_STOP = 1.2e-9
+PRERUN_SETTLE = 0.6e-9
+
+
+def transmitter(draw, vdd, delay):
+    """lane_tx's clock path from the bench clock, whose positive side rises at delay, through
+    clk_rcv to the clock lane, with the data's last stage as ck8's other load and the clock lane
+    on a supply of its own."""
+    return "\n".join([
+        deck.clock("tck", "tckp", "tckn", delay, vdd),
+        deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
+        deck.code("rp", ["rp0", "rp1", "rp2"], blocks.RP_CODE, vdd),
+        deck.code("ser", ["s0", "s1"], 1, vdd),
+        "Xrcv tckp tckn ck8 ck8b vdd_tx 0 clk_rcv " + deck.block_parameters(draw, "lane_tx", "rcv"),
+        "Xdiv ck8 ck8b rstb_tx ck4 ck4b vdd_tx 0 div2",
+        # The data's last serialiser stage loads ck8 as in lane_tx. Its inputs carry 1 and 0, the
+        # pattern with the most edges, and its output sees the driver's input.
+        "Xmux2 s0 s1 ck8 ck8b ser vdd_tx 0 ser_mux2",
+        f"Cdrv ser 0 {blocks.DRIVER_INPUT:.3e}",
+        "Vclk vdd_clk 0 {vdd}",
+        "Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_clk 0 tx_clock_lane"])
+
+
+def victim(phase, count, vdd):
+    """PRBS7 on the victim pair from an ideal driver behind the aggressors' nominal network, its
+    edges in step with the clock lane's as the data lane's would be."""
+    parts = [deck.pwl("vic", "vic_p", "vic_n", prbs(7, count), phase, UI, lane.AGGRESSOR_EDGE, 0.0, vdd)]
+    for side in "pn":
+        drive, wire = f"vic_{side}", f"tx_v{side}"
+        parts += [f"Rs_v{side} {drive} {drive}_x {lane.NOMINAL_RS:.4e}",
+                  f"Cs_v{side} {drive}_x {wire} {lane.NOMINAL_CS:.4e}",
+                  f"Rp_v{side} {drive}_x {wire} {lane.NOMINAL_RP:.4e}",
+                  f"Rl_v{side} {wire} agg_bias {lane.NOMINAL_RL:.4e}",
+                  f"Cc_v{side} rx_v{side} afe_v{side} {lane.NOMINAL_RX_COUPLING:.4e}",
+                  f"Rb_v{side} afe_v{side} agg_rx {lane.NOMINAL_RX_BIAS:.4e}"]
+    return "\n".join(parts)
+
+
+def route(phase, count, vdd):
+    """The route from the clock wires to the RX clock pads, with pairs A, V and B beside them
+    carrying count bits of PRBS from phase (s) on."""
+    aggressors, _ = lane.aggressors(phase, count, vdd)
+    return "\n".join([aggressors, victim(phase, count, vdd),
+                      "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn "
+                      "rx_cp rx_cn 0 interposer"])
+
+
+def driver_phase(run, text, bench, quiet=False):
+    """Phase (s, modulo a UI) of the clock lane's driver crossings, from a short run of a deck
+    that holds the clock lane as Xclock."""
+    data = deck.simulate(run, "prerun", text, PRERUN_STOP, ["v(xclock.dp)", "v(xclock.dn)"], bench=bench,
+                         from_dc=True, quiet=quiet)
+    drive = data["v(xclock.dp)"] - data["v(xclock.dn)"]
+    edges = np.sort(np.concatenate([timing.crossings(data["time"], drive, 0.0, rising) for rising in (True, False)]))
+    edges = edges[edges > PRERUN_SETTLE]
+    if edges.size < 8:
+        deck.fail(f"prerun: only {edges.size} driver crossings after {PRERUN_SETTLE * 1e9:.1f} ns", bench)
+    return timing.phase(edges, UI)
