@@ -23,6 +23,7 @@ import deck  # noqa: E402
 import fit  # noqa: E402
 import lane  # noqa: E402
 import prbs31  # noqa: E402
+import records  # noqa: E402
 import train  # noqa: E402
 from measure import noise  # noqa: E402
 
@@ -307,10 +308,9 @@ def corner_run(corner, image, folder, amplitude):
     # Train from cold on the forwarded clock, then send each tone
     plusargs = dict(lane.bench_timing(measured), out=run.folder / "jitter", tones=tones, amplitude_ps=amplitude)
     arguments = [f"+params={parameters}"] + [f"+{key}={value}" for key, value in plusargs.items()]
-    done = subprocess.run(["vvp", "-n", str(image)] + arguments, capture_output=True, text=True, cwd=run.folder)
-    log = done.stdout + done.stderr
-    (run.folder / "jitter.log").write_text(log)
-    if done.returncode != 0 or "$finish called" not in log or re.search(r"(?m)^(ERROR|FATAL|.*error:)", log):
+    try:
+        log, _ = train.run_testbench(image, arguments, run.folder / "jitter.log", run.folder)
+    except RuntimeError:
         fail(f"{corner}: the model run failed; see {run.folder / 'jitter.log'}")
     try:
         figures = prbs31.read_figures(log, FIGURES)
@@ -468,8 +468,6 @@ def lane_section(lanes, results):
         lines += ["**These lanes do not forward their clock.** Their RX clock is the bench's own source, which "
                   "carries no tone, so the sampler sees the whole modulation and a gain near 1 is expected.", ""]
     labels = [run["label"] for run in runs]
-    header = "| Figure | " + " | ".join(labels) + " |"
-    rule = "|---" * (len(runs) + 1) + "|"
 
     def cell(run, form):
         return "failed" if "failure" in run else form(run)
@@ -490,13 +488,12 @@ def lane_section(lanes, results):
              lambda r: ", ".join(f"{r['figures'][name]:.0f}" for name in LANE_CODES)),
             ("CPU time (s)", lambda r: f"{r['cpu']:.0f}"),
             ("wall time (s)", lambda r: f"{r['wall']:.0f}")]
-    lines += [header, rule] + [f"| {name} | " + " | ".join(cell(run, form) for run in runs) + " |"
-                               for name, form in rows]
+    lines += records.table("Figure", labels, [(name, lambda run, form=form: cell(run, form)) for name, form in rows],
+                           runs)
     if not transfers:
         return lines + ["", "No tone's transfer was measured.", ""]
     delay = model.get(LANE_CORNER)
     labels = list(transfers)
-    lines += ["", "| Transfer | " + " | ".join(labels) + " |", "|---" * (len(labels) + 1) + "|"]
     rows = [("applied modulation at ck8 (ps)", lambda t: f"{t['applied_ps']:.3f}"),
             ("residual of its fit (ps rms)", lambda t: f"{t['applied_rms_ps']:.3f}"),
             ("sampling instants' shift (ps)", lambda t: f"{t['sample_ps']:.3f}"),
@@ -515,14 +512,12 @@ def lane_section(lanes, results):
         rows.append((f"2 sin(\u03c0 f D) at the model's D at {LANE_CORNER}, {delay:.1f} ps",
                      lambda t: f"{noise.shared_gain(t['frequency'], delay * 1e-12):.4f}"))
     rows.append(("sampling instants compared", lambda t: f"{t['samples']}"))
-    lines += [f"| {name} | " + " | ".join(form(transfers[label]) for label in labels) + " |" for name, form in rows]
+    lines += [""] + records.table("Transfer", labels, rows, [transfers[label] for label in labels])
     return lines + [""]
 
 
 def report(results, origin, amplitude, failures, lanes=None):
     corners = [result["corner"] for result in results]
-    header = "| Figure | " + " | ".join(corners) + " |"
-    rule = "|---" * (len(corners) + 1) + "|"
     lines = ["# Jitter transfer of the forwarded clock", "",
              "The TX bench clock (the PLL stand-in) carries a sinusoidal phase modulation, and the RX clock is "
              "the TX die's ck8 sent through the clock lane and the route, so both paths share the modulated edges. "
@@ -559,7 +554,7 @@ def report(results, origin, amplitude, failures, lanes=None):
             ("training from cold (word clocks)", lambda r: f"{r['figures']['train_word_clocks']:.0f}"),
             ("CPU time, block runs / whole corner (s)",
              lambda r: f"{r['blocks_cpu']:.0f} / {r['cpu']:.0f}")]
-    lines += [header, rule] + [f"| {name} | " + " | ".join(form(r) for r in results) + " |" for name, form in rows]
+    lines += records.table("Figure", corners, rows, results)
     lines += ["", "## Transfer", "",
               "| Frequency (MHz) | " + " | ".join(f"{corner} model | {corner} 2 sin(\u03c0 f D)" for corner in corners)
               + " |", "|---" * (2 * len(corners) + 1) + "|"]
@@ -574,14 +569,9 @@ def report(results, origin, amplitude, failures, lanes=None):
               "shared clock's jitter is mostly cancelled, and near 1 / (2 D) it reaches the sampler doubled.", ""]
     if lanes:
         lines += lane_section(lanes, results)
-    lines += ["## Run", "",
-              "This file and `doc/plots/jitter_transfer.png` were written by `benches/jitter.py` at the end of "
-              "the run below. Run `make jitter` to repeat it.", "",
-              "| Item | Value |", "|---|---|",
-              f"| date | {origin['date']} |", f"| command | `{origin['command']}` |",
-              f"| commit | {origin['commit']} |", f"| tree | {origin['state']} |",
-              f"| CPU time of the whole run (s) | {origin['cpu']:.0f} |",
-              f"| wall time of the whole run (s) | {origin['wall']:.0f} |", ""]
+    lines += records.run_section(
+        origin, "This file and `doc/plots/jitter_transfer.png` were written by `benches/jitter.py` at the end of "
+        "the run below. Run `make jitter` to repeat it.")
     return "\n".join(lines)
 
 
@@ -597,7 +587,7 @@ def main():
     parser.add_argument("--no-lane", action="store_true", help="leave out the transistor lanes")
     args = parser.parse_args()
     started = time.time()
-    origin = prbs31.provenance()
+    origin = records.provenance(BENCH)
     corners = [name for name in args.corners.split(",") if name]
     if not corners or args.amplitude_ps <= 0:
         fail("give at least one corner and a positive amplitude")
@@ -622,9 +612,7 @@ def main():
         failures += lanes[2]
 
     # Write the results, failed or not
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    origin["cpu"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    origin["wall"] = time.time() - started
+    records.close(origin, started)
     plot(results, args.plot)
     Path(args.results).parent.mkdir(parents=True, exist_ok=True)
     Path(args.results).write_text(report(results, origin, args.amplitude_ps, failures, lanes))

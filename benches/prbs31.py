@@ -3,11 +3,9 @@
 
 import argparse
 import csv
-import datetime
 import math
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -24,6 +22,7 @@ import blocks  # noqa: E402
 import deck  # noqa: E402
 import fit  # noqa: E402
 import lane  # noqa: E402
+import records  # noqa: E402
 import train  # noqa: E402
 from measure.prbs import prbs  # noqa: E402
 
@@ -603,37 +602,16 @@ def worst(entries, key):
 
 # ---- Runs
 
-def provenance():
-    """Commit and state of the tree, and the command, at the start of the run."""
-    head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    status = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0 or status.returncode != 0:
-        fail("git cannot describe the tree")
-    changed = [line[3:] for line in status.stdout.splitlines() if line.strip()]
-    state = "clean" if not changed else (f"not clean: {len(changed)} paths changed or untracked "
-                                         f"({', '.join(sorted(changed))})")
-    command = " ".join([Path(sys.executable).name, os.path.relpath(sys.argv[0], ROOT)] + sys.argv[1:])
-    return {"date": datetime.date.today().isoformat(), "commit": head.stdout.strip(), "state": state,
-            "clean": not changed, "command": command}
-
-
 def simulate(image, arguments, log_path, corner):
     """Run vvp, echo the testbench's progress lines and return its log and CPU seconds."""
-    lines = []
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["vvp", "-n", str(image)] + arguments, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, cwd=Path(image).parent)
-        for line in process.stdout:
-            log.write(line)
-            lines.append(line)
-            if line.startswith("prbs31_tb:") or line.startswith("train_word_clocks"):
-                print(f"{BENCH}: {corner}: {line.rstrip()}", flush=True)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = "".join(lines)
-    if os.waitstatus_to_exitcode(status) != 0 or "$finish called" not in text or \
-            re.search(r"(?m)^(ERROR|FATAL|.*error:)", text):
+    def show(line):
+        if line.startswith("prbs31_tb:") or line.startswith("train_word_clocks"):
+            print(f"{BENCH}: {corner}: {line.rstrip()}", flush=True)
+
+    try:
+        return train.run_testbench(image, arguments, log_path, Path(image).parent, show)
+    except RuntimeError:
         fail(f"the PRBS31 run at {corner} failed; see {log_path}")
-    return text, usage.ru_utime + usage.ru_stime
 
 
 def noise_run(corner, folder):
@@ -833,8 +811,6 @@ def report(results, origin, settings, target_q):
     words = max(r["compared"]["words"] for r in results)
     interval_source = ("the interval that the datasheet's timing budget sets" if interval == INTERVAL else
                        f"where the datasheet's timing budget sets {INTERVAL:,}")
-    header = "| Figure | " + " | ".join(corners) + " |"
-    rule = "|---" * (len(corners) + 1) + "|"
     lines = ["# PRBS31 payload on the model", "",
              "The RTL of both dies trains from cold on the model fitted at each corner. The bench then sets the "
              f"re-centring interval (register 10) to {interval:,} word clocks, {interval_source}, and the TX carries "
@@ -844,8 +820,7 @@ def report(results, origin, settings, target_q):
              "are those of the model bench (`benches/lane.py --model`). Every figure below comes from the model, and "
              "the error rates are model estimates, not measurements of the transistor lane.", "",
              verdict(results), ""]
-    lines += noise_text(results, settings) + [header, rule]
-    lines += [f"| {name} | " + " | ".join(form(result) for result in results) + " |" for name, form in rows]
+    lines += noise_text(results, settings) + records.table("Figure", corners, rows, results)
     lines += ["", "## Payload words", "",
               "A word is accepted when `tx_ready` is high at the TX's word clock, and delivered when "
               "`payload_valid` is high at the RX's. Two consecutive PRBS31 words hold 32 bits, and every 31 bits "
@@ -882,10 +857,8 @@ def report(results, origin, settings, target_q):
               "The measured overhead counts the TX's slots from the first SOP to the word clock of the run's last "
               "accepted word. A burst's share holds its END and every word clock outside a payload session, and "
               "the lead, SOP and header that follow it count as a session start and a header. The span from END to "
-              "the next payload word holds all of these.", "",
-              header, rule]
-    lines += [f"| {name} | " + " | ".join(form(result["overhead"]) for result in results) + " |"
-              for name, form in framing_rows]
+              "the next payload word holds all of these.", ""]
+    lines += records.table("Figure", corners, framing_rows, [result["overhead"] for result in results])
     lines += ["", "## Eye and error-rate estimate", "",
               f"The eye height and the margin from the threshold are taken at the nominal sampling instant (clock "
               f"edge plus the slicer's aperture) on the noiseless slicer input, over every decision made in DONE at "
@@ -907,18 +880,10 @@ def report(results, origin, settings, target_q):
     else:
         lines += [f"The run found {errors} bit errors over the corners, so the eye and the estimate above do not "
                   "describe the errors seen; read the run's log before using them.", ""]
-    lines += ["## Run", "",
-              "This file and `doc/results/prbs31.csv` were written by `benches/prbs31.py` at the end of the run "
-              "below. Run `make prbs31` to repeat it. Each corner's block runs, parameters, log and word files are "
-              "kept under the run's folder.", "",
-              "| Item | Value |", "|---|---|",
-              f"| date | {origin['date']} |",
-              f"| command | `{origin['command']}` |",
-              f"| commit | {origin['commit']} |",
-              f"| tree | {origin['state']} |",
-              f"| block decks at once | {DECKS} |",
-              f"| CPU time of the whole run (s) | {origin['cpu']:.0f} |",
-              f"| wall time of the whole run (s) | {origin['wall']:.0f} |", ""]
+    lines += records.run_section(
+        origin, "This file and `doc/results/prbs31.csv` were written by `benches/prbs31.py` at the end of the run "
+        "below. Run `make prbs31` to repeat it. Each corner's block runs, parameters, log and word files are kept "
+        "under the run's folder.", [("block decks at once", DECKS)])
     return "\n".join(lines)
 
 
@@ -954,11 +919,10 @@ def noise_text(results, settings):
              "variance of the TX clk_rcv that both lanes share, because white jitter is uncorrelated over the "
              "delay between the two paths. The clock path is clk_fwd as the receiver, driven with 40 mV a side, "
              "and clk_dly at code 32. Crosstalk from the neighbouring pairs, jitter of the TX bench clock, the "
-             "thermal noise of the route and supply noise are not modelled.", "",
-             "| Noise bench figure | " + " | ".join(result["corner"] for result in results) + " |",
-             "|---" * (len(results) + 1) + "|"]
-    lines += [f"| {label} | " + " | ".join(format(result["analysis"][key], form) for result in results) + " |"
-              for label, key, form in rows]
+             "thermal noise of the route and supply noise are not modelled.", ""]
+    lines += records.table("Noise bench figure", [result["corner"] for result in results],
+                           [(label, lambda result, key=key, form=form: format(result["analysis"][key], form))
+                            for label, key, form in rows], results)
     return lines + [""]
 
 
@@ -1018,7 +982,7 @@ def main():
                         help="path of the results without its .md and .csv suffixes")
     args = parser.parse_args()
     started = time.time()
-    origin = provenance()
+    origin = records.provenance(BENCH)
     corners = [name for name in args.corners.split(",") if name]
     if (args.noise_mv is None) != (args.jitter_ps is None):
         fail("give both --noise-mv and --jitter-ps, or neither")
@@ -1050,9 +1014,7 @@ def main():
     results = [corner_run(corner, image, folder, args.bits, assumed, args.seed, args.interval) for corner in corners]
 
     # Write the results, failed or not
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    origin["cpu"] = sum(item.ru_utime + item.ru_stime for item in usage)
-    origin["wall"] = time.time() - started
+    records.close(origin, started)
     target_q = inverse_tail(TARGET_RATE)
     results_path = Path(args.results)
     results_path.parent.mkdir(parents=True, exist_ok=True)

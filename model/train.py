@@ -1,5 +1,6 @@
 """Training runs of the logic on the model"""
 
+import os
 import re
 import resource
 import shutil
@@ -39,12 +40,34 @@ def compile_testbench(folder, testbench="train_tb"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{testbench}.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image)] + [str(path) for path in sources(testbench)]
+    command = (["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(image)]
+               + [str(path) for path in sources(testbench)])
     done = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{testbench}.compile.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not image.is_file():
         raise RuntimeError(f"iverilog failed:\n{done.stdout}{done.stderr}")
     return image
+
+
+def run_testbench(image, arguments, log_path, folder, show=None):
+    """Run a compiled testbench with vvp in folder, writing its log as it comes and handing each
+    line to show; return the log and the run's CPU seconds. Raises unless the testbench
+    finished without an error."""
+    lines = []
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["vvp", "-n", str(image)] + arguments, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, cwd=folder)
+        for line in process.stdout:
+            log.write(line)
+            lines.append(line)
+            if show is not None:
+                show(line)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = "".join(lines)
+    if os.waitstatus_to_exitcode(status) != 0 or "$finish called" not in text or \
+            re.search(r"(?m)^(ERROR|FATAL|.*error:)", text):
+        raise RuntimeError(f"the testbench failed; see {log_path}")
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def run(image, parameters, folder, name, **plusargs):

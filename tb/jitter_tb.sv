@@ -6,28 +6,18 @@ module jitter_tb;
   localparam int MOST_TONES = 32;
   localparam real PI = 3.141592653589793;
 
-  reg [8*256-1:0] parameter_file, prefix, tone_file;
-  real    tx_clock_start_ps = 100.0;
-  real    tx_reset_ps = 572.0;
-  real    rx_reset_ps = 572.0;
-  real    tx_logic_reset_ps = 2000.0;
-  real    rx_logic_reset_ps = 2000.0;
+  reg [8*256-1:0] tone_file;
   integer limit = 4000;
   real    amplitude_ps = 2.0;
   real    settle_ps = 2000.0;
   real    least_span_ps = 300000.0;
 
-  logic tck = 0;
-  logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
-  logic [15:0] payload_out, reg_rdata;
-  logic tx_ready, payload_valid;
+  logic [15:0] payload_in = 16'h0000;
+  logic [4:0]  reg_addr = 5'd0;
+  logic        reg_write = 0;
+  logic [15:0] reg_wdata = 16'h0000;
 
-  lane_system system (
-    .tck(tck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
-    .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
-    .payload_in(16'h0000), .tx_ready(tx_ready), .payload_out(payload_out),
-    .payload_valid(payload_valid), .reg_addr(4'd0), .reg_write(1'b0), .reg_wdata(16'h0000),
-    .reg_rdata(reg_rdata));
+  `include "lane_bench.svh"
 
   // Read the set-up and the tones, one frequency in Hz a line
   real    tone_hz [0:MOST_TONES-1];
@@ -36,19 +26,12 @@ module jitter_tb;
   initial begin
     integer file, count;
     real frequency;
-    if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "jitter_tb: give +params=FILE");
-    if (!$value$plusargs("out=%s", prefix)) $fatal(1, "jitter_tb: give +out=PREFIX");
+    read_setup("jitter_tb");
     if (!$value$plusargs("tones=%s", tone_file)) $fatal(1, "jitter_tb: give +tones=FILE");
-    void'($value$plusargs("tx_clock_start_ps=%f", tx_clock_start_ps));
-    void'($value$plusargs("tx_reset_ps=%f", tx_reset_ps));
-    void'($value$plusargs("rx_reset_ps=%f", rx_reset_ps));
-    void'($value$plusargs("tx_logic_reset_ps=%f", tx_logic_reset_ps));
-    void'($value$plusargs("rx_logic_reset_ps=%f", rx_logic_reset_ps));
     void'($value$plusargs("limit=%d", limit));
     void'($value$plusargs("amplitude_ps=%f", amplitude_ps));
     void'($value$plusargs("settle_ps=%f", settle_ps));
     void'($value$plusargs("least_span_ps=%f", least_span_ps));
-    load(parameter_file);
     if (amplitude_ps <= 0.0 || amplitude_ps > clock_period_ps / 8) $fatal(1, "jitter_tb: amplitude out of range");
     file = $fopen(tone_file, "r");
     if (file == 0) $fatal(1, "jitter_tb: cannot open %0s", tone_file);
@@ -94,12 +77,6 @@ module jitter_tb;
       edge_index = edge_index + 1;
     end
   end
-
-  // resets
-  initial begin #1; #(tx_reset_ps - 1.0) rstb_tx = 1; end
-  initial begin #1; #(rx_reset_ps - 1.0) rstb_rx = 1; end
-  initial begin #1; #(tx_logic_reset_ps - 1.0) rst_n_tx = 1; end
-  initial begin #1; #(rx_logic_reset_ps - 1.0) rst_n_rx = 1; end
 
   // count word clocks from the RX die's reset release
   integer word_clocks = 0;

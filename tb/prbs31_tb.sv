@@ -6,12 +6,6 @@ module prbs31_tb;
   localparam int MOST_WORDS = 131072;
   localparam int MOST_OFFSETS = 64;
 
-  reg [8*256-1:0] parameter_file, prefix;
-  real    tx_clock_start_ps = 100.0;
-  real    tx_reset_ps = 572.0;
-  real    rx_reset_ps = 572.0;
-  real    tx_logic_reset_ps = 2000.0;
-  real    rx_logic_reset_ps = 2000.0;
   integer train_limit = 4000;
   integer words = 62500;
   integer progress_words = 6250;
@@ -22,31 +16,17 @@ module prbs31_tb;
   integer drain_words = 128;
   integer resume_limit = 4096;
 
-  logic tck = 0;
-  logic rstb_tx = 0, rstb_rx = 0, rst_n_tx = 0, rst_n_rx = 0;
-  logic [15:0] payload_in, payload_out, reg_rdata;
-  logic tx_ready, payload_valid;
+  logic [15:0] payload_in;
   logic [4:0]  reg_addr = 5'd0;
   logic        reg_write = 0;
   logic [15:0] reg_wdata = 16'h0000;
 
-  lane_system system (
-    .tck(tck), .rstb_tx(rstb_tx), .rstb_rx(rstb_rx), .rst_n_tx(rst_n_tx), .rst_n_rx(rst_n_rx),
-    .data_delay_ps(0.0), .drift_ps(0.0), .sync_random(1'b0), .ack_cut(1'b0),
-    .payload_in(payload_in), .tx_ready(tx_ready), .payload_out(payload_out),
-    .payload_valid(payload_valid), .reg_addr(reg_addr), .reg_write(reg_write), .reg_wdata(reg_wdata),
-    .reg_rdata(reg_rdata));
+  `include "lane_bench.svh"
 
   // Read the set-up
   integer sent_file, received_file, framing_file, offsets;
   initial begin
-    if (!$value$plusargs("params=%s", parameter_file)) $fatal(1, "prbs31_tb: give +params=FILE");
-    if (!$value$plusargs("out=%s", prefix)) $fatal(1, "prbs31_tb: give +out=PREFIX");
-    void'($value$plusargs("tx_clock_start_ps=%f", tx_clock_start_ps));
-    void'($value$plusargs("tx_reset_ps=%f", tx_reset_ps));
-    void'($value$plusargs("rx_reset_ps=%f", rx_reset_ps));
-    void'($value$plusargs("tx_logic_reset_ps=%f", tx_logic_reset_ps));
-    void'($value$plusargs("rx_logic_reset_ps=%f", rx_logic_reset_ps));
+    read_setup("prbs31_tb");
     void'($value$plusargs("train_limit=%d", train_limit));
     void'($value$plusargs("words=%d", words));
     void'($value$plusargs("progress_words=%d", progress_words));
@@ -56,7 +36,6 @@ module prbs31_tb;
     void'($value$plusargs("recentre_interval=%d", recentre_interval));
     void'($value$plusargs("drain_words=%d", drain_words));
     void'($value$plusargs("resume_limit=%d", resume_limit));
-    load(parameter_file);
     offsets = 2 * $rtoi(scan_reach_ps / scan_step_ps + 0.5) + 1;
     if (words < 1 || words > MOST_WORDS) $fatal(1, "prbs31_tb: words must lie in 1 .. %0d", MOST_WORDS);
     if (progress_words < 1) $fatal(1, "prbs31_tb: progress_words must be positive");
@@ -83,12 +62,6 @@ module prbs31_tb;
     #(tx_clock_start_ps - 1.0);
     forever begin tck = 1; #(clock_period_ps / 2); tck = 0; #(clock_period_ps / 2); end
   end
-
-  // Resets
-  initial begin #1; #(tx_reset_ps - 1.0) rstb_tx = 1; end
-  initial begin #1; #(rx_reset_ps - 1.0) rstb_rx = 1; end
-  initial begin #1; #(tx_logic_reset_ps - 1.0) rst_n_tx = 1; end
-  initial begin #1; #(rx_logic_reset_ps - 1.0) rst_n_rx = 1; end
 
   // Count word clocks of each die from its logic's reset release. The counts move after
   // the edge, so that every block on the same edge reads the same count.
