@@ -1,7 +1,5 @@
 """TX clock lane and the route to the RX clock pads"""
 
-import numpy as np
-
 import blocks
 import deck
 import lane
@@ -63,7 +61,7 @@ def driver_phase(run, text, bench, quiet=False):
     data = deck.simulate(run, "prerun", text, PRERUN_STOP, ["v(xclock.dp)", "v(xclock.dn)"], bench=bench,
                          from_dc=True, quiet=quiet)
     drive = data["v(xclock.dp)"] - data["v(xclock.dn)"]
-    edges = np.sort(np.concatenate([timing.crossings(data["time"], drive, 0.0, rising) for rising in (True, False)]))
+    edges = timing.all_crossings(data["time"], drive, 0.0)
     edges = edges[edges > PRERUN_SETTLE]
     if edges.size < 8:
         deck.fail(f"prerun: only {edges.size} driver crossings after {PRERUN_SETTLE * 1e9:.1f} ns", bench)

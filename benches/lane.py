@@ -23,6 +23,7 @@ from deck import CLOCK_PERIOD, CLOCK_START, IDLE_RELEASE, UI, WORD_PERIOD  # noq
 from measure import bits as bitcompare  # noqa: E402
 from measure import energy, eye, words  # noqa: E402
 from measure.prbs import prbs  # noqa: E402
+from measure.timing import all_crossings  # noqa: E402
 
 BENCH = "lane"
 
@@ -233,11 +234,8 @@ def record_edges(run, data, ck4_rises, aperture, window, tone, vdd):
     tone (tone.npz), and print how close the data streams' edges come to the ck4 rises, at which
     the serialiser's input latches close."""
     moments = data["time"]
-
-    def both(signal, level):
-        return np.sort(np.concatenate([deck.crossings(moments, signal, level, rising) for rising in (True, False)]))
-
-    streams = np.sort(np.concatenate([both(data[f"v(d{index})"], vdd / 2) for index in range(4)]))
+    streams = np.sort(np.concatenate([all_crossings(moments, data[f"v(d{index})"], vdd / 2)
+                                      for index in range(4)]))
     rises = ck4_rises[ck4_rises > IDLE_RELEASE]
     before = np.searchsorted(streams, rises) - 1
     inside = (before >= 0) & (before + 1 < streams.size)
@@ -245,10 +243,12 @@ def record_edges(run, data, ck4_rises, aperture, window, tone, vdd):
     hold = streams[before[inside] + 1] - rises[inside]
     if setup.size < 16:
         fail("too few ck4 rises between the data streams' edges")
-    np.savez(run.folder / "tone.npz", ck8=both(data["v(xtx.ck8)"] - data["v(xtx.ck8b)"], 0.0),
+    ck8 = all_crossings(moments, data["v(xtx.ck8)"] - data["v(xtx.ck8b)"], 0.0)
+    slicer = all_crossings(moments, data["v(xrx.ap)"] - data["v(xrx.an)"], 0.0)
+    np.savez(run.folder / "tone.npz", ck8=ck8,
              sample_a=deck.crossings(moments, data["v(xrx.ck)"], vdd / 2) + aperture,
              sample_b=deck.crossings(moments, data["v(xrx.ckb)"], vdd / 2) + aperture,
-             slicer=both(data["v(xrx.ap)"] - data["v(xrx.an)"], 0.0), ck4=ck4_rises, streams=streams,
+             slicer=slicer, ck4=ck4_rises, streams=streams,
              window=np.array(window), tone=np.array(tone or (0.0, 0.0, 0.0)))
     print(f"{BENCH}: data streams' edges at least {setup.min() * 1e12:.1f} ps before and "
           f"{hold.min() * 1e12:.1f} ps after every ck4 rise over {setup.size} rises", flush=True)

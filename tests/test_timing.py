@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.timing import count_between, crossings, follow, latencies, mean_spread, nearest, phase
+from measure.timing import all_crossings, count_between, crossings, follow, latencies, mean_spread, nearest, phase
 
 PERIOD = 125e-12
 
@@ -34,6 +34,14 @@ def test_crossing_between_samples_is_interpolated():
     t = np.array([0.0, 10e-12, 20e-12])
     assert crossings(t, [0.0, 0.2, 1.0], 0.6) == picoseconds([15e-12])
     assert crossings(t, [1.0, 0.8, 0.0], 0.6, rising=False) == picoseconds([12.5e-12])
+
+
+def test_all_crossings_merge_both_ways_in_order():
+    t = np.arange(0, 1e-9, 1e-12)
+    v = clock(t, 30.3e-12)
+    edges = all_crossings(t, v, 0.5)
+    assert edges == picoseconds(30.3e-12 + np.arange(16) * PERIOD / 2)
+    assert np.all(np.diff(edges) > 0)
 
 
 @pytest.mark.parametrize("t, v, level", [

@@ -47,6 +47,11 @@ def crossings(t, v, level, rising=True):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
+def all_crossings(t, v, level):
+    """Times (s) at which v crosses level either way, in time order."""
+    return np.sort(np.concatenate([crossings(t, v, level, rising) for rising in (True, False)]))
+
+
 def latencies(sources, targets, longest):
     """Pair each target edge with the latest source edge before it and return
     (target times, delays), both in s.
