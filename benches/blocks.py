@@ -9,6 +9,8 @@ import resource
 import sys
 import time
 from concurrent.futures import FIRST_EXCEPTION, ProcessPoolExecutor, wait
+from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -60,11 +62,28 @@ RUN_BITS = 24
 # after the first is the delay code, the duty code, the periods held and the periods left out.
 # Three duty codes cost 0.75 ns less than five, and at tt the five-code table lay within 0.3 ps
 # of the line through the three.
-DELAY_CODES = [0, 15, 47, 63]
-DUTY_CODES = [0, 16, 31]
-DUTY_DELAY_CODE = 15
+@dataclass(frozen=True)
+class Sweep:
+    holds: tuple
+    delay_codes: tuple
+    duty_codes: tuple
+    duty_delay_code: int
+
+
+# Codes 47 and 63 are held until one or two edges are through, whose mean lay within 0.05 ps of
+# two or three at tt and ss. Code 15 keeps its nine periods, which give the settled edges at duty
+# code 16 that time the clock lane a margin over the four that it needs at ss.
+FULL_SWEEP = Sweep(holds=((15, 0, 7, 4.5), (15, 31, 9, 6), (15, 16, 9, 4.5), (47, 16, 6, 2.4), (63, 16, 6.5, 2.4)),
+                   delay_codes=(0, 15, 47, 63), duty_codes=(0, 16, 31), duty_delay_code=15)
+
+# Benches that train on the model but never run the clock path take codes 0, 15 and 63 of the
+# delay table and ckb's offset at duty code 16 alone, read at code 15 as in the full sweep: read at
+# code 63 it was 5.1 ps at ss against 0.8, and the trained instant moved by 4.7 ps. Both holds
+# together give at least four settled edges at ss.
+TRAINING_SWEEP = Sweep(holds=((15, 16, 6, 2.4), (63, 16, 8, 2.4)), delay_codes=(0, 15, 63), duty_codes=(16,),
+                       duty_delay_code=15)
+
 FIRST_STEP = 4
-CODE_HOLDS = [(15, 0, 7, 4.5), (15, 31, 9, 6), (15, 16, 9, 4.5), (47, 16, 7, 2.4), (63, 16, 7, 2.4)]
 DELAY_STAGES = ["p4", "p8", "p12", "p16"]
 
 # The TX side of the forwarded clock deck is lane_tx's clock path: clk_rcv, div2, the data's last
@@ -436,12 +455,14 @@ def transmit(run, draw, ck4_phase):
 
 # ---- B2: forwarded clock path, from the TX bench clock through the clock lane and the route
 
-def code_schedule(release):
+def code_schedule(release, sweep=FULL_SWEEP):
     """(moment, delay code, duty code, moment from which the hold is settled) of each hold, the
     first from time 0 at code 0 and mid-code."""
     holds = [(0.0, 0, deck.DUTY_CODE, 0.0)]
     moment = release + FIRST_STEP * CLOCK_PERIOD
-    for delay, duty, periods, settle in CODE_HOLDS:
+    for delay, duty, periods, settle in sweep.holds:
+        if delay & holds[-1][1] != holds[-1][1]:
+            raise ValueError(f"delay code {delay} clears a bit of code {holds[-1][1]}")
         holds.append((moment, delay, duty, moment + settle * CLOCK_PERIOD))
         moment += periods * CLOCK_PERIOD
     return holds, moment
@@ -477,8 +498,8 @@ def rx_clock_parts(run, draw, release, schedule, duty_schedule):
     return "\n".join(parts)
 
 
-def rx_clock_run(run, draw, release, name):
-    holds, stop = code_schedule(release)
+def rx_clock_run(run, draw, release, name, sweep):
+    holds, stop = code_schedule(release, sweep)
     parts = rx_clock_parts(run, draw, release, [(moment, delay) for moment, delay, _, _ in holds],
                            [(moment, duty) for moment, _, duty, _ in holds])
     stages = [f"v(xrx.xdly.{stage})" for stage in DELAY_STAGES]
@@ -489,7 +510,7 @@ def rx_clock_run(run, draw, release, name):
     return data, holds, stop
 
 
-def rx_clock(run, draw):
+def rx_clock(run, draw, sweep=FULL_SWEEP):
     vdd = run.vdd
     key = (run.corner, run.wirescale)
     if key not in deck.RESET_RELEASE_RX:
@@ -499,7 +520,7 @@ def rx_clock(run, draw):
     # crossing strays, as it can at a crossed corner, which keeps its locked corner's name
     release = deck.RESET_RELEASE_RX[key]
     for attempt in range(2):
-        data, holds, stop = rx_clock_run(run, draw, release, "rx_clock_centred" if attempt else "rx_clock")
+        data, holds, stop = rx_clock_run(run, draw, release, "rx_clock_centred" if attempt else "rx_clock", sweep)
         first_step = holds[1][0]
         ck = edges_of(data, "v(xrx.ck)", vdd / 2)
         reset = edges_of(data, "v(rstb_rx)", vdd / 2)
@@ -538,7 +559,7 @@ def rx_clock(run, draw):
         if duty == deck.DUTY_CODE:
             delays[delay] = timing.mean_spread(arrival[clean] - ckr[clean], f"delay at code {delay}")
             settled_edges.append(clean)
-        if delay != DUTY_DELAY_CODE:
+        if delay != sweep.duty_delay_code:
             continue
 
         # Pair each ck edge with the ckb edge after it, both launched before the duty code moves
@@ -556,9 +577,10 @@ def rx_clock(run, draw):
         offsets[duty] = (timing.mean_spread(partners, f"ckb at duty code {duty}"), len(partners))
         print(f"{BENCH}: rx_clock: duty code {duty} at delay code {delay}: ckb {offsets[duty][0][0] * PS:+.2f} ps "
               f"from half a period over {len(partners)} pairs", flush=True)
-    if sorted(delays) != DELAY_CODES or sorted(offsets) != DUTY_CODES:
+    delay_codes, duty_codes = list(sweep.delay_codes), list(sweep.duty_codes)
+    if sorted(delays) != delay_codes or sorted(offsets) != duty_codes:
         fail("rx_clock: the sweep misses a delay or a duty code")
-    if np.any(np.diff([delays[code][0] for code in DELAY_CODES]) <= 0):
+    if np.any(np.diff([delays[code][0] for code in delay_codes]) <= 0):
         fail(f"rx_clock: the delay does not rise with the code: {delays}")
 
     # Follow each bench clock edge to the RX pads and to ckr at duty code 16
@@ -590,14 +612,14 @@ def rx_clock(run, draw):
             "pad_after_source_ps": ps(transmitter[0] + lane[0]),
             "clock_rcv_ps": ps(receiver[0]), "clock_rcv_spread_ps": ps(receiver[1]),
             "clock_edges": int(np.count_nonzero(steady)),
-            "delay_codes": DELAY_CODES,
-            "delay_ps": [ps(delays[code][0]) for code in DELAY_CODES],
-            "delay_spread_ps": [ps(delays[code][1]) for code in DELAY_CODES],
-            "duty_delay_code": DUTY_DELAY_CODE,
-            "duty_codes": DUTY_CODES,
-            "ckb_offset_ps": [ps(offsets[duty][0][0]) for duty in DUTY_CODES],
-            "ckb_offset_spread_ps": [ps(offsets[duty][0][1]) for duty in DUTY_CODES],
-            "ckb_offset_pairs": [offsets[duty][1] for duty in DUTY_CODES],
+            "delay_codes": delay_codes,
+            "delay_ps": [ps(delays[code][0]) for code in delay_codes],
+            "delay_spread_ps": [ps(delays[code][1]) for code in delay_codes],
+            "duty_delay_code": sweep.duty_delay_code,
+            "duty_codes": duty_codes,
+            "ckb_offset_ps": [ps(offsets[duty][0][0]) for duty in duty_codes],
+            "ckb_offset_spread_ps": [ps(offsets[duty][0][1]) for duty in duty_codes],
+            "ckb_offset_pairs": [offsets[duty][1] for duty in duty_codes],
             "div2_ps": ps(divider[0]), "div2_spread_ps": ps(divider[1]),
             "div2_reset_edges": edges,
             "reset_margin_ps": ps(abs(margin)),
@@ -1079,8 +1101,8 @@ def transmitter_task(run, draw):
     return {"tx_clock": (clock, clock_seconds, clock_runs), "transmit": (data, data_seconds, data_runs)}, waves
 
 
-def receiver_task(run, draw):
-    result, seconds, runs = timed(rx_clock, run, draw)
+def receiver_task(run, draw, sweep=FULL_SWEEP):
+    result, seconds, runs = timed(rx_clock, run, draw, sweep)
     print(f"{BENCH}: rx_clock done, reset margin {result['reset_margin_ps']:.1f} ps", flush=True)
     report("rx_clock", seconds, runs)
     return {"rx_clock": (result, seconds, runs)}, None
@@ -1100,16 +1122,17 @@ def slicer_task(run, draw):
     return {"slicer": (result, seconds, runs)}, None
 
 
-def run(setting, draw, jobs=None):
+def run(setting, draw, jobs=None, sweep=FULL_SWEEP):
     """Run the block decks at one corner, write blocks.json and blocks.npz and return the results.
-    BLOCKS_JOBS in the environment sets the decks run at once when the caller is signoff."""
+    BLOCKS_JOBS in the environment sets the decks run at once when the caller is signoff. sweep
+    sets the codes that the forwarded clock deck reads."""
     jobs = jobs or int(os.environ.get("BLOCKS_JOBS", 3))
     deck.kit_cells(setting)
     results = {"corner": setting.corner, "vdd": setting.vdd}
     seconds, runs, waves = {}, {}, None
     with ProcessPoolExecutor(max_workers=max(1, int(jobs))) as pool:
         futures = [pool.submit(task, setting, draw)
-                   for task in (transmitter_task, receiver_task, slicer_task, demux_task)]
+                   for task in (transmitter_task, partial(receiver_task, sweep=sweep), slicer_task, demux_task)]
         wait(futures, return_when=FIRST_EXCEPTION)
         for future in futures:
             if future.done() and future.exception() is not None:

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import blocks  # noqa: E402
 import deck  # noqa: E402
 import lane  # noqa: E402
 import train  # noqa: E402
@@ -259,8 +260,10 @@ def main():
     print(f"{BENCH}: corner {run.corner}, vdd {vdd} V, mismatch draw {deck.DRAW_SEED} over {len(draw)} devices",
           flush=True)
 
-    # Train on the model as the lane bench does
-    measured, parameters, training, model_height, model_miss = lane.model_part(run, draw)
+    # Train on the model as the lane bench does, with the forwarded clock deck on its training
+    # sweep. This deck has no clock path, and the offset calibration that sets the trims does not
+    # time its decisions, so the full sweep's delay and duty tables would only cost CPU time here.
+    measured, parameters, training, model_height, model_miss = lane.model_part(run, draw, blocks.TRAINING_SWEEP)
     codes = {name: int(training.figures[name]) for name in ("trim_a_code", "trim_b_code", "rp_code")}
     if model_miss is None:
         fail("the model's eye is closed, so the trained sampling instant is unknown")

@@ -96,9 +96,10 @@ def model_eye(eye_data):
     return opening.height, centre, max(misses, key=abs)
 
 
-def model_part(run, draw):
-    """Block runs, the fit, and the RTL of both dies trained on the model at the bench's timing."""
-    measured = blocks.run(run, draw)
+def model_part(run, draw, sweep=blocks.FULL_SWEEP):
+    """Block runs, the fit, and the RTL of both dies trained on the model at the bench's timing.
+    sweep sets the codes that the forwarded clock deck reads."""
+    measured = blocks.run(run, draw, sweep=sweep)
     parameters = fit.parameters(measured, run.folder / "blocks.npz", run.folder / "model.params")
     for name, value in parameters["quality"].items():
         print(f"{BENCH}: fit {name} {value:.3f}", flush=True)

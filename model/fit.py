@@ -189,13 +189,14 @@ def data_path(waves):
 
 def duty_table(receiver):
     """(code, ckb offset in ps) rows of the RX clock's duty trim from the rx_clock block run. A
-    run that predates the trim gives one offset, which is kept at code 16 with no slope."""
+    run that predates the trim gives one offset, which is kept at code 16 with no slope, and a
+    run of the training sweep gives one row, which has none either."""
     if "duty_codes" not in receiver:
         print("fit: the rx_clock block run has no duty table; rx_duty holds its single ckb offset at "
               "code 16 with no slope", flush=True)
         return [(16, float(receiver["ckb_offset_ps"]))]
     codes, offsets = list(receiver["duty_codes"]), list(receiver["ckb_offset_ps"])
-    if len(codes) < 2 or len(codes) != len(offsets) or sorted(codes) != codes or len(set(codes)) != len(codes):
+    if not codes or len(codes) != len(offsets) or sorted(codes) != codes or len(set(codes)) != len(codes):
         raise ValueError(f"the rx_clock duty table is unusable: codes {codes}, offsets {offsets}")
     return [(int(code), float(offset)) for code, offset in zip(codes, offsets)]
 
