@@ -1130,6 +1130,10 @@ def run(setting, draw, jobs=None, sweep=FULL_SWEEP):
     BLOCKS_JOBS in the environment sets the decks run at once when the caller is signoff. sweep
     sets the codes that the forwarded clock deck reads."""
     jobs = jobs or int(os.environ.get("BLOCKS_JOBS", 3))
+
+    # Stop before any deck runs when the forwarded clock deck has no reset release for the corner
+    if (setting.corner, setting.wirescale) not in deck.RESET_RELEASE_RX:
+        fail(f"no receiver reset release time for corner {setting.corner} at wirescale {setting.wirescale:g}")
     deck.kit_cells(setting)
     results = {"corner": setting.corner, "vdd": setting.vdd}
     seconds, runs, waves = {}, {}, None

@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 import blocks
+import deck
 from deck import CLOCK_PERIOD, DUTY_CODE
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
@@ -68,3 +69,13 @@ def test_duty_table_of_the_training_sweep_has_one_row():
 def test_unusable_duty_table_raises(receiver):
     with pytest.raises(ValueError):
         fit.duty_table(receiver)
+
+
+# ---- Corners
+
+def test_block_runs_stop_at_a_corner_without_a_release_time(tmp_path, capsys):
+    setting = deck.Setting("tt", 0.7, str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), tmp_path, 2.0)
+    with pytest.raises(SystemExit):
+        blocks.run(setting, {}, jobs=1)
+    assert "no receiver reset release time for corner tt at wirescale 2" in capsys.readouterr().err
+    assert not (tmp_path / "kitcells.sp").exists()
