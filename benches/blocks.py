@@ -471,18 +471,31 @@ def code_schedule(release, sweep=FULL_SWEEP):
     return holds, moment
 
 
-def rx_clock_parts(run, draw, release, schedule, duty_schedule):
-    vdd = run.vdd
-    parts = [deck.preamble(run, "* blocks: forwarded clock path"), deck.supplies(),
-             deck.clock("tck", "tckp", "tckn", CLOCK_START, vdd),
+def clock_transmitter(draw, vdd, delay, own_supply=False):
+    """lane_tx's clock path from the bench clock, whose positive side rises at delay, through
+    clk_rcv to the clock lane, with the data's last stage as ck8's other load. With its own supply
+    the clock lane runs from vdd_clk through Vclk."""
+    parts = [deck.clock("tck", "tckp", "tckn", delay, vdd),
              deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
              deck.code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd),
              deck.code("ser", ["s0", "s1"], 1, vdd),
              "Xrcv tckp tckn ck8 ck8b vdd_tx 0 clk_rcv " + deck.block_parameters(draw, "lane_tx", "rcv"),
              "Xdiv ck8 ck8b rstb_tx ck4 ck4b vdd_tx 0 div2",
+             # The data's last serialiser stage loads ck8 as in lane_tx. Its inputs carry 1 and 0, the
+             # pattern with the most edges, and its output sees the driver's input.
              "Xmux2 s0 s1 ck8 ck8b ser vdd_tx 0 ser_mux2",
-             f"Cdrv ser 0 {DRIVER_INPUT:.3e}",
-             "Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_tx 0 tx_clock_lane",
+             f"Cdrv ser 0 {DRIVER_INPUT:.3e}"]
+    if own_supply:
+        parts.append("Vclk vdd_clk 0 {vdd}")
+    supply = "vdd_clk" if own_supply else "vdd_tx"
+    parts.append(f"Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn {supply} 0 tx_clock_lane")
+    return "\n".join(parts)
+
+
+def rx_clock_parts(run, draw, release, schedule, duty_schedule):
+    vdd = run.vdd
+    parts = [deck.preamble(run, "* blocks: forwarded clock path"), deck.supplies(),
+             clock_transmitter(draw, vdd, CLOCK_START),
              # Only the clock pair carries a signal. Its one neighbour, B, is grounded, as the transmit
              # deck grounds the data pair's.
              "Xroute 0 0 0 0 0 0 tx_cp tx_cn 0 0 0 0 0 0 rx_cp rx_cn 0 interposer",

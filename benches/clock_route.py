@@ -13,22 +13,8 @@ PRERUN_SETTLE = 0.6e-9
 
 
 def transmitter(draw, vdd, delay):
-    """lane_tx's clock path from the bench clock, whose positive side rises at delay, through
-    clk_rcv to the clock lane, with the data's last stage as ck8's other load and the clock lane
-    on a supply of its own."""
-    return "\n".join([
-        deck.clock("tck", "tckp", "tckn", delay, vdd),
-        deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
-        deck.code("rp", ["rp0", "rp1", "rp2"], blocks.RP_CODE, vdd),
-        deck.code("ser", ["s0", "s1"], 1, vdd),
-        "Xrcv tckp tckn ck8 ck8b vdd_tx 0 clk_rcv " + deck.block_parameters(draw, "lane_tx", "rcv"),
-        "Xdiv ck8 ck8b rstb_tx ck4 ck4b vdd_tx 0 div2",
-        # The data's last serialiser stage loads ck8 as in lane_tx. Its inputs carry 1 and 0, the
-        # pattern with the most edges, and its output sees the driver's input.
-        "Xmux2 s0 s1 ck8 ck8b ser vdd_tx 0 ser_mux2",
-        f"Cdrv ser 0 {blocks.DRIVER_INPUT:.3e}",
-        "Vclk vdd_clk 0 {vdd}",
-        "Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_clk 0 tx_clock_lane"])
+    """lane_tx's clock path with the clock lane on a supply of its own."""
+    return blocks.clock_transmitter(draw, vdd, delay, own_supply=True)
 
 
 def victim(phase, count, vdd):
