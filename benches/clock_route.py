@@ -20,16 +20,8 @@ def transmitter(draw, vdd, delay):
 def victim(phase, count, vdd):
     """PRBS7 on the victim pair from an ideal driver behind the aggressors' nominal network, its
     edges in step with the clock lane's as the data lane's would be."""
-    parts = [deck.pwl("vic", "vic_p", "vic_n", prbs(7, count), phase, UI, lane.AGGRESSOR_EDGE, 0.0, vdd)]
-    for side in "pn":
-        drive, wire = f"vic_{side}", f"tx_v{side}"
-        parts += [f"Rs_v{side} {drive} {drive}_x {lane.NOMINAL_RS:.4e}",
-                  f"Cs_v{side} {drive}_x {wire} {lane.NOMINAL_CS:.4e}",
-                  f"Rp_v{side} {drive}_x {wire} {lane.NOMINAL_RP:.4e}",
-                  f"Rl_v{side} {wire} agg_bias {lane.NOMINAL_RL:.4e}",
-                  f"Cc_v{side} rx_v{side} afe_v{side} {lane.NOMINAL_RX_COUPLING:.4e}",
-                  f"Rb_v{side} afe_v{side} agg_rx {lane.NOMINAL_RX_BIAS:.4e}"]
-    return "\n".join(parts)
+    return "\n".join([deck.pwl("vic", "vic_p", "vic_n", prbs(7, count), phase, UI, lane.AGGRESSOR_EDGE, 0.0, vdd),
+                      lane.nominal_network("v", "vic_")])
 
 
 def route(phase, count, vdd):

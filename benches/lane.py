@@ -178,15 +178,23 @@ def aggressors(victim_phase, count, vdd, tone=None):
         sequence = prbs(order, count)
         parts.append(deck.pwl(f"agg{pair}", f"agg_{pair}p", f"agg_{pair}n", sequence, start, UI, AGGRESSOR_EDGE,
                               0.0, vdd, shift=shift))
-        for side in "pn":
-            drive, wire = f"agg_{pair}{side}", f"tx_{pair}{side}"
-            parts += [f"Rs_{pair}{side} {drive} {drive}_x {NOMINAL_RS:.4e}",
-                      f"Cs_{pair}{side} {drive}_x {wire} {NOMINAL_CS:.4e}",
-                      f"Rp_{pair}{side} {drive}_x {wire} {NOMINAL_RP:.4e}",
-                      f"Rl_{pair}{side} {wire} agg_bias {NOMINAL_RL:.4e}",
-                      f"Cc_{pair}{side} rx_{pair}{side} afe_{pair}{side} {NOMINAL_RX_COUPLING:.4e}",
-                      f"Rb_{pair}{side} afe_{pair}{side} agg_rx {NOMINAL_RX_BIAS:.4e}"]
+        parts.append(nominal_network(pair, f"agg_{pair}"))
     return "\n".join(parts), start
+
+
+def nominal_network(pair, drive):
+    """The nominal Cs, Rp and bias network from an ideal driver's nodes drive+p and drive+n to
+    pair's wires, and the RX coupling and bias at their far end."""
+    parts = []
+    for side in "pn":
+        source, wire = f"{drive}{side}", f"tx_{pair}{side}"
+        parts += [f"Rs_{pair}{side} {source} {source}_x {NOMINAL_RS:.4e}",
+                  f"Cs_{pair}{side} {source}_x {wire} {NOMINAL_CS:.4e}",
+                  f"Rp_{pair}{side} {source}_x {wire} {NOMINAL_RP:.4e}",
+                  f"Rl_{pair}{side} {wire} agg_bias {NOMINAL_RL:.4e}",
+                  f"Cc_{pair}{side} rx_{pair}{side} afe_{pair}{side} {NOMINAL_RX_COUPLING:.4e}",
+                  f"Rb_{pair}{side} afe_{pair}{side} agg_rx {NOMINAL_RX_BIAS:.4e}"]
+    return "\n".join(parts)
 
 
 def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, vdd, tone=None):
