@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time
 from pathlib import Path
