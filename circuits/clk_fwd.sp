@@ -2,14 +2,14 @@
 .subckt clk_fwd inp inn d0 d1 d2 d3 d4 outp outn vdd vss mm_inp_n=0 mm_inp_p=0 mm_inn_n=0 mm_inn_p=0
 
 * AC coupling
-Ccp inp ap {40f*cscale} ; loses under 5 % to the input gates
-Ccn inn an {40f*cscale} ; loses under 5 % to the input gates
+Ccp inp ap {40f*cscale} ; loses 9 % of the clock to the input gates at ss
+Ccn inn an {40f*cscale} ; loses 9 % of the clock to the input gates at ss
 Rbp ap tp {2.5k*rscale} ; 1.6 GHz corner, settles within five cycles of a start
 Rbn an tn {2.5k*rscale} ; 1.6 GHz corner, settles within five cycles of a start
 
 * bias replica
-Nrep_n vb vb vss vss nmos_slvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; same 4/5 inverter as the inputs, so vb sits on their trip point
-Nrep_p vb vb vdd vdd pmos_slvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; same 4/5 inverter as the inputs, so vb sits on their trip point
+Nrep_n vb vb vss vss nmos_slvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; the inputs' 4/5 ratio at a quarter of their size, so vb sits on their trip point
+Nrep_p vb vb vdd vdd pmos_slvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 ; the inputs' 4/5 ratio at a quarter of their size, so vb sits on their trip point
 Cb vb vss {20f*cscale} ; holds vb against the trim nodes' ripple
 
 * trim nodes
@@ -67,17 +67,22 @@ Nswp4 tp db4 s4 vdd pmos_lvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pde
 Nswn4 tn d4 s4 vdd pmos_lvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07 ; a fin for every two units keeps its source in saturation
 
 * input inverters
-Nn1p bp ap vss vss nmos_slvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 delvtrand={mm_inp_n} ; SLVT 4/5 trips within 8 mV of mid-rail
-Np1p bp ap vdd vdd pmos_slvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 delvtrand={mm_inp_p} ; SLVT 4/5 trips within 8 mV of mid-rail
-Nn1n bn an vss vss nmos_slvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 delvtrand={mm_inn_n} ; SLVT 4/5 trips within 8 mV of mid-rail
-Np1n bn an vdd vdd pmos_slvt nfin=5 asej=5.95e-15 adej=5.95e-15 psej=3.58e-07 pdej=3.58e-07 delvtrand={mm_inn_p} ; SLVT 4/5 trips within 8 mV of mid-rail
+Nn1p bp ap vss vss nmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_inp_n} ; SLVT 4/5 trips within 8 mV of mid-rail, four times the replica to halve the stage's jitter
+Np1p bp ap vdd vdd pmos_slvt nfin=20 asej=2.38e-14 adej=2.38e-14 psej=1.168e-06 pdej=1.168e-06 delvtrand={mm_inp_p} ; SLVT 4/5 trips within 8 mV of mid-rail, four times the replica to halve the stage's jitter
+Nn1n bn an vss vss nmos_slvt nfin=16 asej=1.904e-14 adej=1.904e-14 psej=9.52e-07 pdej=9.52e-07 delvtrand={mm_inn_n} ; SLVT 4/5 trips within 8 mV of mid-rail, four times the replica to halve the stage's jitter
+Np1n bn an vdd vdd pmos_slvt nfin=20 asej=2.38e-14 adej=2.38e-14 psej=1.168e-06 pdej=1.168e-06 delvtrand={mm_inn_p} ; SLVT 4/5 trips within 8 mV of mid-rail, four times the replica to halve the stage's jitter
 
 * first-stage loads
-* Each output returns to vb through 5 kohm, which holds its mean on the next stage's trip point
-* and keeps the stage linear. Without them, rectification lifts bp by 47 mV and outp's duty
-* falls to 47 %.
-Rlp bp vb {5k*rscale}
-Rln bn vb {5k*rscale}
+* Each output returns to vb through a resistor, which holds its mean on the next stage's trip
+* point and keeps the stage linear. Without loads, rectification lifted bp by 47 mV and outp's
+* duty fell to 47 %. The capacitor puts the output's pole near 12 GHz, so at 8 GHz the stage
+* charges bp mostly through its capacitance and integrates little of its own noise over the
+* edge. A lower pole raises the DC gain against the gain at 8 GHz, and with it the duty trim's
+* step.
+Rlp bp vb {1.25k*rscale} ; a quarter of 5 kohm keeps the stage's DC gain of about 2
+Rln bn vb {1.25k*rscale} ; a quarter of 5 kohm keeps the stage's DC gain of about 2
+Clp bp vss {13f*cscale} ; pole near 12 GHz at ss, where the trim's step stays under 0.8 %
+Cln bn vss {13f*cscale} ; pole near 12 GHz at ss, where the trim's step stays under 0.8 %
 
 * gain stage
 Nn2p cp bp vss vss nmos_slvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; same ratio, so its trip point tracks the bias
