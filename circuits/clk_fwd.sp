@@ -74,15 +74,17 @@ Np1n bn an vdd vdd pmos_slvt nfin=20 asej=2.38e-14 adej=2.38e-14 psej=1.168e-06 
 
 * first-stage loads
 * Each output returns to vb through a resistor, which holds its mean on the next stage's trip
-* point and keeps the stage linear. Without loads, rectification lifted bp by 47 mV and outp's
-* duty fell to 47 %. The capacitor puts the output's pole near 12 GHz, so at 8 GHz the stage
-* charges bp mostly through its capacitance and integrates little of its own noise over the
-* edge. A lower pole raises the DC gain against the gain at 8 GHz, and with it the duty trim's
-* step.
-Rlp bp vb {1.25k*rscale} ; a quarter of 5 kohm keeps the stage's DC gain of about 2
-Rln bn vb {1.25k*rscale} ; a quarter of 5 kohm keeps the stage's DC gain of about 2
-Clp bp vss {13f*cscale} ; pole near 12 GHz at ss, where the trim's step stays under 0.8 %
-Cln bn vss {13f*cscale} ; pole near 12 GHz at ss, where the trim's step stays under 0.8 %
+* point against rectification. Without loads, rectification lifted bp by 47 mV and outp's
+* duty fell to 47 %. The capacitor puts the output's pole near 15 GHz, so that at 8 GHz the
+* stage charges bp partly through its capacitance and integrates less of its own noise over
+* the edge. A lower pole delays the clock and raises the DC gain against the gain at 8 GHz,
+* and with it the duty trim's step. With 1.25 kohm and 13 fF (a pole near 12 GHz) the
+* receiver's latency at ss grew by 10 ps, and the model's clock block run lost its only clean
+* edge at duty code 0.
+Rlp bp vb {3.75k*rscale} ; DC gain about 5 at ss, 130 mV a side at bp from a 40 mV clock
+Rln bn vb {3.75k*rscale} ; DC gain about 5 at ss, 130 mV a side at bp from a 40 mV clock
+Clp bp vss {3f*cscale} ; with the devices' own capacitance, pole near 15 GHz at ss
+Cln bn vss {3f*cscale} ; with the devices' own capacitance, pole near 15 GHz at ss
 
 * gain stage
 Nn2p cp bp vss vss nmos_slvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; same ratio, so its trip point tracks the bias
