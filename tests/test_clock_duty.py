@@ -36,7 +36,7 @@ def test_device_lines_keep_sizes_and_drop_mismatch():
     lines = clock_duty.device_lines(["Nn1p", "Np1p", "Nrep_n"])
     model, sizes = lines["Nn1p"]
     assert model == "nmos_slvt"
-    assert "nfin=4" in sizes and "delvtrand" not in sizes and ";" not in sizes
+    assert "nfin=16" in sizes and "delvtrand" not in sizes and ";" not in sizes
     assert lines["Np1p"][0] == "pmos_slvt"
 
 
