@@ -2,8 +2,8 @@
 .subckt clk_fwd inp inn d0 d1 d2 d3 d4 outp outn vdd vss mm_inp_n=0 mm_inp_p=0 mm_inn_n=0 mm_inn_p=0
 
 * AC coupling
-Ccp inp ap {40f*cscale} ; loses 9 % of the clock to the input gates at ss
-Ccn inn an {40f*cscale} ; loses 9 % of the clock to the input gates at ss
+Ccp inp ap {40f*cscale} ; loses 11 % of the clock to the input gates at ss
+Ccn inn an {40f*cscale} ; loses 11 % of the clock to the input gates at ss
 Rbp ap tp {2.5k*rscale} ; 1.6 GHz corner, settles within five cycles of a start
 Rbn an tn {2.5k*rscale} ; 1.6 GHz corner, settles within five cycles of a start
 
