@@ -31,8 +31,8 @@ TIMING = {"tx_clock_start_ps": "100", "tx_reset_ps": "566.318", "rx_reset_ps": "
           "tx_logic_reset_ps": "2000", "rx_logic_reset_ps": "2000"}
 TIMING_SS = dict(TIMING, tx_reset_ps="566.271", rx_reset_ps="988.271")
 
-# Drift of the sampling instant that the timing budget states: 31.88 ps with the two supplies
-# moving apart over their 70 mV, and 16.77 ps over 0 to 100 C. A burst moves the delay code by one
+# Drift of the sampling instant, more than the timing budget's 28.02 ps with the two supplies
+# moving apart over their 70 mV and 17.49 ps over 0 to 100 C on the forwarded clock. A burst moves the delay code by one
 # step at most (2.6 ps at tt), and a burst with its payload session takes about 420 word clocks,
 # so the bench's slew keeps the drift between two bursts under a step: 2.5 ps.
 DRIFT_PS = 48.7

@@ -49,8 +49,8 @@ CPU_MAX_MIN = 200.0
 #   whole run    CI's whole signoff run of 2026-12-22 on commit 576eded
 #   deck run     python3 benches/corner.py benches/DECK.sp --corner C, 2026-12-21 on commit 40261e9
 #                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
-#   drift run    make drift (benches/drift.py, tt process, block runs at the lane's draw), 2026-12-21
-#                from the working tree of commit 35175ac
+#   drift run    make drift (benches/drift.py, tt process, block runs at the lane's draw), 2026-12-22
+#                from the working tree of commit b0845ec, forwarded clock
 #   prbs31 run   make prbs31 (model, tt, ss and ff, re-centring every 5,000 word clocks), 2026-12-21 on f17c423
 #   margins run  make margins (slicer bench, 100 seeds at ss), 2026-12-21 on commit ecf1215
 
@@ -74,10 +74,10 @@ CKB_OFFSET_PS = {"tt": -0.114, "ss": -0.055, "ff": 0.013}    # clock_duty bench,
 DELAY_STEP_PS = {"tt": 3.312, "ss": 3.296, "ff": 3.09,         # clk_dly deck: tt deck run, ss and ff whole run
                  "ss x2": 3.038}                              # clk_dly deck, ss x2, whole run
 PHASE_ERROR_PS = [-0.40, -0.38, 0.65, 0.89, -0.98, -0.86, 2.23, 3.22]  # lane bench, A and B, each corner, whole run
-RX_CLOCK_DRIFT_PS = 25.86                                    # drift run, clk_rcv and clk_dly at code 32, 0.665 to 0.735 V
-TX_DATA_DRIFT_PS = 6.02                                      # drift run, eye at the slicer input, 0.665 to 0.735 V
+RX_CLOCK_DRIFT_PS = 27.47                                    # drift run, clk_fwd and clk_dly at code 32, 0.665 to 0.735 V
+TX_DATA_DRIFT_PS = 0.55                                      # drift run, eye against the clock lane, 0.665 to 0.735 V
 SUPPLY_SLEW_US = 100.0                                       # 70 mV (glarcwire datasheet, Timing budget)
-TEMPERATURE_DRIFT_PS = 16.77                                 # drift run, clk_rcv and clk_dly at code 32, 0 to 100 C
+TEMPERATURE_DRIFT_PS = 17.49                                 # drift run, eye against the forwarded clock, 0 to 100 C
 TEMPERATURE_SLEW_US = 10_000.0                               # 100 C (glarcwire datasheet, Timing budget)
 RECENTRE_WORD_CLOCKS = 5_000                                 # interval set in the Timing budget
 BURST_WORD_CLOCKS = 256 + 176                                # a block's end, then END to payload again, ff (prbs31 run)
@@ -102,10 +102,10 @@ PLL_TONE_PS = 5.0                                            # amplitude
 PLL_TONE_HZ = 100e6
 
 # The lane's own random jitter at the sampler against the data, from ngspice noise analyses
-# (python benches/noise.py --corner C at each corner, 2026-12-22 on commit 1d52d44, schematic,
+# (python benches/noise.py --corner C at each corner, 2026-12-22 on commit f9cee0b, schematic,
 # clk_fwd as the receiver, clk_dly at code 32), and the error rate at which random jitter is
 # taken as a peak
-SAMPLING_JITTER_PS = {"tt": 1.8097, "ss": 2.2791, "ff": 1.7058}
+SAMPLING_JITTER_PS = {"tt": 0.6196, "ss": 0.8828, "ff": 0.5378}
 TARGET_RATE = 1e-12
 
 # Energy at tt, fJ/b

@@ -59,16 +59,17 @@ The duty error at the pads comes from the TX: ck8 sits at 49.5 to 49.65%, the cl
 
 ### Receiver and duty-cycle trim
 
-At about 52 mV a side at ss, an input offset moves the clock's crossings by a fraction of a period that a gain stage can't remove, because the offset belongs to the input pair. clk_fwd (`circuits/clk_fwd.sp`) is therefore an AC-coupled, self-biased receiver with an offset trim on its input pair. The 40 fF coupling capacitors feed SLVT 4/5-fin input inverters biased at a replica's trip point through 2.5 kΩ. Each first-stage output returns to the bias through 5 kΩ, and each of the two gain stages has 10 kΩ loads and a weak cross-coupled pair, which keep the chain linear so that a trim offset moves the duty evenly along it. The trim steers binary-weighted pmos currents (1 to 16 units) into 500 Ω resistors between the bias resistors and the replica, against fixed sinks. The unit current is set by a 30 kΩ resistor of the same kind, so the trim's offset (current times resistance) does not move with the resistors' spread. The code is 5 bits, offset binary, 16 for no trim, and a higher code lengthens outp's high time.
+At about 52 mV a side at ss, an input offset moves the clock's crossings by a fraction of a period that a gain stage can't remove, because the offset belongs to the input pair. clk_fwd (`circuits/clk_fwd.sp`) is therefore an AC-coupled, self-biased receiver with an offset trim on its input pair. The 40 fF coupling capacitors feed SLVT 16/20-fin input inverters biased at a 4/5-fin replica's trip point through 2.5 kΩ. Each first-stage output returns to the bias through 3.75 kΩ and carries 3 fF to ground, which puts its pole near 15 GHz at ss. The stage's gain is about 5 at DC and 4.4 at 8 GHz, and its size sets the clock's random jitter (Noise and jitter, below). Each of the two gain stages has 10 kΩ loads and a weak cross-coupled pair. The loads keep the chain linear, so that a trim offset moves the duty evenly along it. The trim steers binary-weighted pmos currents (1 to 16 units) into 500 Ω resistors between the bias resistors and the replica, against fixed sinks. The unit current is set by a 30 kΩ resistor of the same kind, so the trim's offset (current times resistance) does not move with the resistors' spread. The code is 5 bits, offset binary, 16 for no trim, and a higher code lengthens outp's high time.
 
-| Figure | tt | ss | ff | ss×2 |
-|---|---|---|---|---|
-| duty-cycle error at code 16 with no offset, 40 mV a side (%) | 0.20 | 0.07 | 0.35 | 0.07 |
-| trim reach from code 16, smaller side (mV at the input) | 25.1 | 24.9 | 26.7 | 24.8 |
-| largest duty step at 40 mV a side (%) | 1.09 | 1.45 | 1.01 | 1.73 |
-| latency, pad crossing to outp (ps) | 30.4 | 39.4 | 25.0 | 42.8 |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| duty-cycle error at code 16 with no offset, 40 mV a side (%) | 0.13 | 0.02 | 0.29 |
+| trim reach from code 16, smaller side (mV at the input) | 25.1 | 24.8 | 26.7 |
+| largest duty step at 40 mV a side (%) | 1.09 | 1.27 | 1.06 |
+| latency, pad crossing to outp (ps) | 30.4 | 37.8 | 25.2 |
+| supply current (µA) | 561 | 429 | 796 |
 
-These are from the block deck `benches/clk_fwd.sp` (bench sine of 40 mV a side behind 50 Ω and the pads, clk_dly load, `python3 benches/corner.py benches/clk_fwd.sp --corner C`, commit 2181a5e, schematic; the latency from the same deck on commit 5fadc73, whose signal path is the same). The receiver draws 335 µA at tt (29.3 fJ a cycle). The steps above 1% are the end steps at 40 mV a side. At the route's own swing the largest step is at most 0.54% (below).
+These are from the block deck `benches/clk_fwd.sp` (bench sine of 40 mV a side behind 50 Ω and the pads, clk_dly load, `python3 benches/corner.py benches/clk_fwd.sp --corner C`, 2026-12-22 on commit f9cee0b, whose receiver is the one above, schematic). The receiver draws 561 µA at tt (49.1 fJ a cycle). The steps above 1% are the end steps at 40 mV a side. At the route's own swing the largest step is at most 0.54% (below).
 
 The duty row is judged on the route's own clock (`benches/clock_duty.py`, bench `clock_duty`): the TX bench clock through the TX's clk_rcv, the clock lane and the route into three clk_fwd receivers on the same pads, each loaded by clk_dly. One carries the lane's mismatch draw, the other two 21 mV of input-referred offset of each sign (three sigma of the pair), set on both devices of one input inverter and checked by an operating point. One transient pauses after each segment, measures each receiver's duty over two cycles and picks its next code, until each receiver has found the code nearest 50%.
 
@@ -229,7 +230,7 @@ The logic bench (`benches/logic.py`, model) runs 54 cases of both controllers ar
 - the dies leaving reset far apart in either order, each die reset alone after DONE, and the TX die reset alone at slots 1, 128 and 255 of a block (each a counted loss, no wrong word), with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed;
 - a transmitter that never acknowledges;
 - scrambled zeros before and after a re-centring burst (longest run 19 UI against the 197 UI that the coupling holds at tt);
-- the whole drift of the timing budget, 48.7 ps, in each direction at the parameters of tt and of ss (`tests/cases/model_ss.params`), followed by re-centring;
+- a drift of 48.7 ps in each direction, more than the timing budget's whole drift of 45.5 ps (supplies apart and temperature), at the parameters of tt and of ss (`tests/cases/model_ss.params`), followed by re-centring;
 - a duty error of +8% and of -8% at the parameters of tt and of ss, each corrected to within one trim step with the delay code at the eye's centre (`duty_plus`, `duty_minus`), an error of 20%, beyond the trim's reach, which ends in ERROR with the duty cause (`duty_range`), and the duty register's override (`duty_override`). These cases replace the model's duty table with one of 1.0 ps a code around the injected error. The circuit's own table at the route's swing moves 0.33 ps a code at tt and 0.68 ps at ss, and reaches ±4% of duty at tt and ±8.5% at ss, which covers the receiver's three-sigma offset (±3.7% at tt, ±7% at ss, duty bench) but not an 8% error at tt.
 
 An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits). Over the default cases the bursts are taken by the TX at 101 of the 256 slots of a block. `make logic-sweep` asks for a burst at every slot at latency 0 and divider phase 0, and `python benches/logic.py --sweep all` at every slot, every latency and both divider phases (`doc/results/logic_sweep.md`).
@@ -347,9 +348,9 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 
 The spare is what jitter may take. The TX clock's jitter reaches the sampler through 2 sin(π f D) (noise and jitter, below), with D = 250 ps at ss. The budget assumes a PLL stand-in with 0.3 ps rms of random jitter and a 5 ps tone at 100 MHz, which reaches the sampler as 0.78 ps, and adds the lane's own random jitter from the noise bench at Q = 7.03 (an error rate of 1e-12). With the noise bench's 2.28 ps rms at ss that comes to 17.1 ps against the 8.9 ps spare, so the budget's jitter lines are not met and signoff/pending lists them. Random jitter of 1.07 ps rms at the sampler would fit. The budget script's D lines still take the release's block-run latencies and trained codes (206, 227 and 132 ps at tt, ss and ff, each edge pair a whole number of UI apart); the model's D with the forwarded clock's measured latencies is in the jitter transfer below.
 
-The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-21 at tt on the working tree of commit 35175ac, schematic) moved each die's supply from 0.665 to 0.735 V: the RX clock path as it then was (clk_rcv and clk_dly at code 32) moved 25.86 ps and the eye at the slicer input, behind the TX data path, moved 6.02 ps. With the two supplies moving apart, the sampling instant moves 31.88 ps against the eye for 70 mV, or 0.319 ps a microsecond at the stated slew. From 0 to 100 °C the RX clock path moves 16.77 ps (the same run), 0.0017 ps a microsecond, which is negligible. The drift bench has not been rerun with clk_fwd in the RX clock path. Note that the forwarded clock's own TX path (the clock lane) now drifts with the data's on the TX supply, so the TX part of the drift partly cancels.
+The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-22 at tt on the working tree of commit b0845ec, schematic) runs the transmit and in-situ clock block runs with the supply at 0.665 and 0.735 V and at 0 and 100 °C. The TX supply moves the eye at the slicer input by 6.29 ps and the forwarded clock's TX side (clk_rcv and the clock lane) by 5.74 ps, so the eye moves only 0.55 ps against the clock. The RX supply moves clk_fwd and clk_dly at code 32 by 27.47 ps. With the two supplies moving apart, the sampling instant moves 28.02 ps against the eye for 70 mV, or 0.280 ps a microsecond at the stated slew. From 0 to 100 °C the eye moves 6.36 ps and the forwarded clock 23.85 ps (clk_dly 15.43 ps of it), 17.49 ps apart, 0.0017 ps a microsecond, which is negligible. The eye's own RX part (rx_afe) is counted with the TX supply's move, as both come from one block run.
 
-A burst moves the delay code by one step at most, so re-centring keeps up only while the drift between two bursts stays under one step. The smallest mean step is at ff (147.5 ps over 63 steps, 2.34 ps). A re-centring cycle is the interval plus the burst: up to 256 word clocks for the block to end, then 144 to 176 word clocks from END to the next payload word (`make prbs31`, model). Set the re-centring interval to 5,000 word clocks. A cycle then takes at most 5.43 µs and carries 1.74 ps of drift, under both the 4 ps term and a step. The link budget (`budget/link_budget.py`) checks both. Re-centring then takes 2.5 to 2.9% of the word clocks, beside 0.57% for the framing (`doc/results/prbs31.md`, model).
+A burst moves the delay code by one step at most, so re-centring keeps up only while the drift between two bursts stays under one step. The smallest mean step is at ff (147.5 ps over 63 steps, 2.34 ps). A re-centring cycle is the interval plus the burst: up to 256 word clocks for the block to end, then 144 to 176 word clocks from END to the next payload word (`make prbs31`, model). Set the re-centring interval to 5,000 word clocks. A cycle then takes at most 5.43 µs and carries 1.53 ps of drift, under both the 4 ps term and a step. The link budget (`budget/link_budget.py`) checks both. Re-centring then takes 2.5 to 2.9% of the word clocks, beside 0.57% for the framing (`doc/results/prbs31.md`, model).
 
 ## Noise and jitter
 
@@ -578,4 +579,4 @@ Measured CPU time of each run that `signoff run` makes, one ngspice thread a run
 
 The whole run takes about 180 CPU-min against 200. That CI run's spec check took 1,739 s, its faults check 221 s, and the whole `.ci/run` 33 min 3 s under that load. The flow, the model bench, the idle bench, the duty bench and what the clock lane adds to the lane runs take more than their shares there, and signoff/pending lists each. The clock lane adds 19.7 CPU-min to the four lane runs against the 10 planned. Run side by side at tt, the lane took 753 CPU-s against 654 for the same lane before the forwarded clock, and almost all of the difference is in the in-situ clock block run (190 against 112 CPU-s for all the block runs), so much of the rest is that run's load. The model and idle benches each repeat that block run.
 
-`make two-cores` ran the whole `signoff run` with its faults pinned to two cores, on commit f17c423 before the forwarded clock (`doc/results/two_cores.md`): 60.4 minutes of wall time and 118.0 CPU-min, against the 100 minutes that CI on two cores allows for it, with SIGNOFF PASS. It has not been rerun since. At about 180 CPU-min the whole run would take about 90 minutes on two cores if it kept both busy.
+`make two-cores` ran the whole `signoff run` with its faults pinned to two cores on commit 6815a43, with the forwarded clock and the receiver before its first stage was resized for jitter (`doc/results/two_cores.md`): 83.9 minutes of wall time and 165.0 CPU-min, against the 100 minutes that CI on two cores allows for it. Its verdict was SIGNOFF OPEN, on the sampling-jitter row that the resized receiver now meets. The run shared the machine with other work on the other six cores.

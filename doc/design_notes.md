@@ -437,6 +437,22 @@ The jitter of each node is read from a noise analysis at the node's operating po
 
 The plan gave the clock-to-data delay D as the receiver, clk_dly, aperture less rx_afe and half a UI, 130 to 290 ps. On the model the TX clock edge that clocks a sample and the edge that sent its bit lie a whole number of UI apart, because every ck8 edge sends a bit and the sampler sits near the bit's centre. D is therefore 187.5 ps at tt and ff and 250 ps at ss, and the budget's jitter term uses the nearest whole UI.
 
+### Receiver jitter from a resistive first stage
+
+The noise bench gave 1.81, 2.28 and 1.71 ps rms of sampling jitter at tt, ss and ff against the budget's 1.07, 2.16 ps of it at ss from the first stage's outputs. With 5 kohm loads and 4/5-fin inverters those nodes were mostly resistive at 8 GHz, so only about 4.7 µA charged their capacitance at the crossing while the stage's noise gathered over an 18 ps edge. The input inverters are now 16/20 fins with 3.75 kohm loads and 3 fF from each output to ground. The output pole sits near 15 GHz at ss, and the stage's gain is 5.3 at DC and 4.4 at 8 GHz, so about 32 µA charges the node. The first stage's term fell to 0.56 ps at ss and the sampling jitter to 0.62, 0.88 and 0.54 ps. The receiver draws 561 µA at tt against 335.
+
+### Trim step above 1% with a low first-stage pole
+
+A first stage of 12/15 fins with 1.67 kohm and 15 fF put the output pole near 9 GHz. The stage's DC gain then rose against its gain at 8 GHz, so the duty trim's step reached 1.003% at ss on the route's clock, and the block deck at 40 mV a side lost its crossings at codes 0 and 31. The kept stage has its pole near 15 GHz.
+
+### Clock block run lost its edge at ss
+
+A first stage of 16/20 fins with 1.25 kohm and 13 fF met the jitter and duty rows but added 10.3 ps to the receiver's latency, and the trim at code 0 moved ckr's rise another 4 ps. The model's in-situ clock run at ss then found no clean edge under delay code 15 and duty code 0, whose hold fits one edge with 6.5 ps of margin at ss. The kept stage has 3.75 kohm and 3 fF, which returns the latency to 30.4 ps at tt and the margin to 6.4 ps at ss (9.3 ps at ss with doubled wire loads). Note that a receiver whose rising edge moves more than about 6 ps later needs a longer hold there.
+
+### Noise over a resistive node's edge
+
+The noise bench gathers a node's noise current on its capacitance over the edge and divides by the current that charges the capacitance. On a node whose time constant (about 3.5 ps at the old first stage) is short against the edge (18 ps), this overstates the jitter. At the old first stage's output the bench gave 2.08 and 2.23 ps on the two edges, while the node's stationary noise from a noise analysis at the same operating point, over its slew, gave 0.97 and 1.00 ps. At the kept stage the two give 0.53 and 0.60 ps against 0.32 and 0.36 ps. The bench keeps the larger figure, and the old stage missed the budget by either measure.
+
 ## Logic flow
 
 ### Timing-driven placement stopped on an assertion
@@ -502,3 +518,11 @@ Measured with other runs beside it, the idle bench took 548 to 782 CPU-s a corne
 ### Block runs repeated ten times
 
 Every model, lane and idle bench starts with the same block runs. Run one slicer pair or demux unit a deck from nodesets, stopped once decided, with the trim table's middle codes bisected from the end codes' interpolation, the block runs went from 114 to 92 CPU-s at ss and from 114 to 88 at tt, with the same trims, delay codes, slips and training word clocks at tt, ss and ff. The transmit and rx_clock runs now take about 80% of what remains. Both are whole-die decks held at a 1 ps step, and a longer step moved the RX reset release by 1.6 to 5.2 ps at ss.
+
+### Clock block run
+
+The in-situ clock block run takes about 107 CPU-s at tt and ss, 88% of it in device evaluation at its 1 ps step, and it runs in every model, lane and idle bench. Three cuts were tried against its figures at tt and ss (within 0.1 ps of the run before, same trained codes). A 2 ps step took 65 and 59 CPU-s but moved the delay at code 0 by 1.7 ps and the clock lane by 1.4 ps. Shorter holds at codes 15, 47 and 63 cut 4.8% of the time points but left four settled clock edges at ss, the check's least. Shorter holds at codes 47 and 63 only (6 and 6.5 periods against 7) cut 2.9% with every figure within 0.05 ps, and are kept. The reset release, which the lane deck shares, fixes the first 1.53 ns. A 0.5 ps step moved the delay table by up to 0.58 ps and the clock lane by 0.48 ps, so the 1 ps figures carry about half a picosecond of step error, which the model and the lane deck share.
+
+### Idle bench's training sweep
+
+The idle deck holds the data path only, and the bench takes from its model part the trims and the Rp code, with the sampling instant against its own eye centre. Its clock block run now reads delay codes 0, 15 and 63 at duty code 16 and ckb's offset at code 15 only, which cut the model part from 201, 182 and 221 CPU-s to 161, 141 and 155 at tt, ss and ff. The trims and Rp code are those of the full run at every corner, and the trained instant lies 3.2, 2.3 and 0.2 ps from it. A first version read ckb's offset at code 63, where the duty is still moving after start-up, and moved the instant 4.7 ps at ss.
