@@ -343,10 +343,11 @@ work that is not built yet and is not listed here.
        at 500 MHz. The timing budget had no jitter term.
      - D from the measured latencies at each corner, a jitter term in the timing budget with a
        stated PLL stand-in, and a sweep of the modulation frequency on the model.
-     - The budget script's jitter and D lines and the noise bench's row ``sampling_jitter`` (not
-       met, listed in signoff/pending); ``make jitter``: the model's transfer from 10 MHz to
-       2 GHz at tt, ss and ff against 2 sin(pi f D), and transistor lanes at tt with a 5 ps tone
-       at 100 MHz and a 1 ps tone at 1 GHz against the same lane without one
+     - The budget script's jitter and D lines and the noise bench's row ``sampling_jitter`` (met
+       at tt, ss and ff after clk_fwd's first stage was resized, missed at one crossed corner and
+       listed in signoff/pending); ``make jitter``: the model's transfer from 10 MHz to 2 GHz at
+       tt, ss and ff against 2 sin(pi f D), and transistor lanes at tt with a 5 ps tone at
+       100 MHz and a 1 ps tone at 1 GHz against the same lane without one
        (``doc/results/jitter.md``).
    * - R4-7
      - moderate

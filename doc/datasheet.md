@@ -116,7 +116,7 @@ The make target `margins` runs the same bench over 100 seeds (101 to 200) at ss 
 
 ## Electrical idle
 
-Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic, in CI's whole `signoff run` of commit 576eded on 2026-12-22. The bench makes its own block runs, fit and training on the model, as the lane bench does, and takes the trims and Rp code that the logic found there. Its deck holds the data path only: serial data from a kit BUFx2 cell into tx_drv, crdw and crdw_bias, the route with both neighbouring pairs held static behind their nominal network, and rx_afe, both slicers and their SR latches at the lane's draw. The slicer clocks come from the bench, rail to rail through 200 Ω, and run throughout. They are placed at the sampling instant that the logic trained on the model, taken against this deck's own eye centre, which a short run of the data path alone gives. PRBS7 runs for a warm-up of 64 bits and 127 compared bits, then tx_drv's `idle` holds the wires for 200 ns, then PRBS7 resumes with a run of seven ones in word 3, and eight words are compared at the bit lag found before idle. The serialiser, the TX clock path, the clock lane, clk_fwd, clk_dly and the aggressors' switching stay out of the deck, which takes about 1.5 CPU-s a simulated nanosecond at a 4 ps time step.
+Figures from the idle bench (`benches/idle.py`) at each locked corner, schematic, in CI's whole `signoff run` of commit 576eded on 2026-12-22. The bench makes its own block runs, fit and training on the model, as the lane bench does, and takes the trims and Rp code that the logic found there. Its in-situ clock run reads clk_dly only at codes 0, 15 and 63 and the duty table only at code 16, which is all that its deck needs: the trims and Rp code are those of the full run at every corner, and its trained instant lies within 3.2 ps of the full run's (design notes). Its deck holds the data path only: serial data from a kit BUFx2 cell into tx_drv, crdw and crdw_bias, the route with both neighbouring pairs held static behind their nominal network, and rx_afe, both slicers and their SR latches at the lane's draw. The slicer clocks come from the bench, rail to rail through 200 Ω, and run throughout. They are placed at the sampling instant that the logic trained on the model, taken against this deck's own eye centre, which a short run of the data path alone gives. PRBS7 runs for a warm-up of 64 bits and 127 compared bits, then tx_drv's `idle` holds the wires for 200 ns, then PRBS7 resumes with a run of seven ones in word 3, and eight words are compared at the bit lag found before idle. The serialiser, the TX clock path, the clock lane, clk_fwd, clk_dly and the aggressors' switching stay out of the deck, which takes about 1.5 CPU-s a simulated nanosecond at a 4 ps time step.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -373,23 +373,25 @@ The RX clock's jitter comes almost wholly from clk_fwd's first stage. Its 5 kΩ 
 
 ### Jitter transfer
 
-Both paths share the TX clock's edges, so the sampler sees only the change of the TX clock's phase between the edge that sent a bit and the edge that samples it, a gain of 2 sin(π f D) for a tone at f. D is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre: 187.5 ps at tt, 250 ps at ss and 125 ps at ff on the model with the trained delay codes 28, 29 and 19 (the datasheet's timing formula, clock receiver plus clk_dly at the code plus aperture less rx_afe and half a UI, gives it only to within half a UI). D moves by a UI with the eye that the search keeps, and the gain at low frequencies grows in proportion to D. Below about 1/(6D) the shared jitter is mostly cancelled, and near 1/(2D), 2 to 4 GHz, it reaches the sampler doubled. With an independent RX clock the gain would be 1 at every frequency.
+Both paths share the TX clock's edges, so the sampler sees only the change of the TX clock's phase between the edge that sent a bit and the edge that samples it, a gain of 2 sin(π f D) for a tone at f. D is a whole number of UI, because every ck8 edge sends a bit and the sampler sits near the bit's centre: 187.5 ps at tt and ff and 250 ps at ss on the model with the trained delay codes 27, 29 and 44 (the datasheet's timing formula, clock receiver plus clk_dly at the code plus aperture less rx_afe and half a UI, gives it only to within half a UI). D moves by a UI with the eye that the search keeps, and the gain at low frequencies grows in proportion to D. Below about 1/(6D) the shared jitter is mostly cancelled, and near 1/(2D), 2 to 2.7 GHz, it reaches the sampler doubled. With an independent RX clock the gain would be 1 at every frequency.
 
 ![Jitter transfer of the forwarded clock on the model](plots/jitter_transfer.png)
 
-The model's sweep (`make jitter`, `python benches/jitter.py --no-lane` on commit cf4ff87, 2026-12-22, model; `doc/results/jitter.md`) trains at each corner with a clean clock, then runs a 2 ps tone at twelve frequencies from 10 MHz to 2 GHz and takes each sampling instant against the centre of the bit it samples. Every point lies within 0.03 of 2 sin(π f D), with D a whole number of UI (no point off its curve, 601 CPU-s). The clock lane's latency in the model is the in-situ one of the block run rx_clock.
+The figures below are from `make jitter` on commit b0845ec, 2026-12-22 (`doc/results/jitter.md`, 2,459 CPU-s, 27 minutes). Its model part trains at each corner with a clean clock, then runs a 2 ps tone at twelve frequencies from 10 MHz to 2 GHz and takes each sampling instant against the centre of the bit it samples. Every point lies within 0.03 of 2 sin(π f D) (model). The clock lane's latency in the model is the in-situ one of the block run rx_clock.
 
-The transistor lane carries a tone through `python benches/lane.py --tone-ps A --tone-mhz F` (outside CI): each harmonic of the TX bench clock's source is phase-modulated, the aggressors' edges move with it, and block runs, fit and training see the clean clock, so every run trains to the same codes. `make jitter` then runs the plain lane and lanes with 5 ps at 100 MHz and 1 ps at 1 GHz at tt, and compares each edge with the same edge of the plain run. The run of that target on the final tree was stopped to leave the machine to CI, so its transistor part has not been run on the forwarded clock as committed. Two earlier runs stand in for it, and neither is on the committed tree:
+Its transistor part runs the whole lane at tt three times on the same trained codes, plain and with a tone on the TX bench clock (`python benches/lane.py --tone-ps A --tone-mhz F`): each harmonic of the bench clock's source is phase-modulated, and the aggressors' edges move with it. Each edge of a toned run is compared with the same edge of the plain run, so only the tone's effect remains.
 
-| Run (tt, schematic) | tone | errors / bits | gain, sampling instant against the data | 2 sin(π f D) at 187.5 ps | eye height (mV) / width (UI) |
-|---|---|---|---|---|---|
-| forwarded clock, a merge of the clock lane's and the lane's branches before the duty trim was widened (commits 6cb71f4 and 080bd45), 2026-12-22 | none | 0 / 254 | | | 299.5 / 0.905 |
-| the same | 5 ps at 100 MHz | 0 / 254 | 0.117 | 0.118 | 287.8 / 0.762 |
-| the same | 1 ps at 1 GHz | 0 / 254 | 1.109 | 1.111 | |
-| RX clock from the bench, no forwarding (`make jitter` on commit cfb5303, 2026-12-22) | 5 ps at 100 MHz | 0 / 254 | 1.000 | | 297.75 / 0.762 |
-| the same | 1 ps at 1 GHz | 0 / 254 | 0.989 | | 298.69 / 0.886 |
+| Figure (tt, schematic) | plain | 5 ps at 100 MHz | 1 ps at 1 GHz |
+|---|---|---|---|
+| errors / bits | 0 / 254 | 0 / 254 | 0 / 254 |
+| eye height (mV) / width (UI) | 298.96 / 0.906 | 294.02 / 0.763 | 298.32 / 0.886 |
+| phase error of slicers A and B (ps) | -1.79 / -1.82 | -1.23 / -1.24 | -1.84 / -1.87 |
+| sampling instant against the data (ps) | | 0.565 | 1.080 |
+| gain, measured | | 0.113 | 1.078 |
+| D from the measured latencies (ps) | | 179.9 | 179.1 |
+| 2 sin(π f D) at that D | | 0.113 | 1.067 |
 
-With the forwarded clock the sampler followed the data to within 0.59 ps of the 5 ps tone at 100 MHz, as 2 sin(π f D) says, and D from the measured latencies was 186.6 and 184.5 ps. With the bench's own RX clock the whole tone reached the sampler. The eye's width falls with a slow tone in both, because the lane bench folds the eye on a fixed UI grid while the data wander with the tone. The 5 ps tone took 4.8 ps from the data streams' setup margin at the serialiser's input latches (97.0 ps left) and 4.3 ps from their hold margin (141.7 ps left).
+The sampler followed the data to within 0.57 ps of the 5 ps tone at 100 MHz, as 2 sin(π f D) says. With the bench's own RX clock, before the clock was forwarded (`make jitter` on commit cfb5303), the whole tone reached the sampler (gains 1.000 and 0.989). The eye's width falls with a slow tone, because the lane bench folds the eye on a fixed UI grid while the data wander with the tone. The 5 ps tone took 4.8 ps from the data streams' setup margin at the serialiser's input latches (97.0 ps left) and 4.3 ps from their hold margin (141.7 ps left).
 
 ## Interface
 
@@ -472,23 +474,25 @@ The route model (`channel/interposer.sp`) holds eight wires, 3 mm long, as coupl
 
 ## Crossed corners
 
-The locked corners pair slow transistors with the low supply, the high temperature and the slow passives, and fast with fast. Every bench with corners also ran once, outside CI, at four crossings that the specification's ranges allow (`make crossed`, 2026-12-21, on commits 8b72232 and d41d977, which differ only in documents, schematic and model as each bench is): slow and cold (ss models, 0.665 V, 0 °C), fast and hot at the low supply (ff models, 0.665 V, 100 °C), and the passives against the transistors (ss with rscale and cscale 0.8, ff with both at 1.2). The whole table, with every row and the CPU time of each run, is in `doc/results/crossed.md`. Every row holds at every crossing. Those runs were made on the release's circuits, before the forwarded clock: the lane there still had a bench RX clock and clk_rcv at the RX, and `make crossed` has not been rerun since. The two rows of the forwarded clock's duty deck come from `python3 benches/clock_duty.py --crossing NAME` on commit 330d64a (2026-12-22, schematic), with the receiver as it stands.
+The locked corners pair slow transistors with the low supply, the high temperature and the slow passives, and fast with fast. Every bench with corners also ran once, outside CI, at four crossings that the specification's ranges allow (`make crossed`, schematic and model as each bench is): slow and cold (ss models, 0.665 V, 0 °C), fast and hot at the low supply (ff models, 0.665 V, 100 °C), and the passives against the transistors (ss with rscale and cscale 0.8, ff with both at 1.2). The lane, model, idle, duty and noise benches ran on 2026-12-22 on commit 749845c, with the forwarded clock and the receiver as it stands. The slicer, clk_dly, serialiser and clk_rcv decks ran on 2026-12-21 on commits 8b72232 and d41d977, whose circuits for those decks are the same. The whole table, with every row and the CPU time of each run, is in `doc/results/crossed.md`. Every row holds at every crossing but one: the sampling jitter at ss with fast passives is 1.149 ps rms against 1.07, which signoff/pending lists. There the fast passives shrink clk_fwd's first-stage capacitors and loads (0.70 ps from its outputs against 0.56 at ss) and raise the TX driver output's term from 0.15 to 0.42 ps, which counts once for the clock lane's driver and once for the data's.
 
 | Figure | Limit | slow and cold | fast and hot, low supply | ss, passives 0.8 | ff, passives 1.2 |
 |---|---|---|---|---|---|
 | lane errors in 254 bits (schematic) | 0 | 0 | 0 | 0 | 0 |
-| lane eye height / width at the slicer input (mV / UI, schematic) | at least 60 / 0.5 at ss | 181.9 / 0.885 | 300.1 / 0.902 | 155.4 / 0.875 | 427.9 / 0.907 |
-| trained instant against the eye's centre (ps) | at most 6 | 0.40 | 0.27 | 2.54 | 0.03 |
-| model against schematic, eye height (%) | within ±20 | -7.15 | -2.28 | -0.21 | -9.06 |
-| training from cold, model bench (word clocks) | at most 2,000 | 1320 | 1313 | 1323 | 1331 |
+| lane eye height / width at the slicer input (mV / UI, schematic) | at least 60 / 0.5 at ss | 181.7 / 0.885 | 300.0 / 0.902 | 156.0 / 0.873 | 427.7 / 0.907 |
+| trained instant against the eye's centre (ps) | at most 6 | 0.57 | 0.34 | 2.03 | 0.52 |
+| forwarded clock settled after the RX divider's release (ps) | at most 2 | 0.55 | 0.41 | 0.38 | 0.56 |
+| model against schematic, eye height (%) | within ±20 | -7.03 | -2.24 | -1.56 | -8.94 |
+| training from cold, model bench (word clocks) | at most 2,000 | 1796 | 1807 | 1802 | 1796 |
 | slicer bench, worst residual (mV) | at most 8 | 3.5 | 4.0 | 3.0 | 3.5 |
 | slicer bench, smallest trim span up / down (mV) | at least 40 | 49 / 55 | 59 / 63 | 60 / 66 | 45 / 49 |
 | first clean word after 200 ns idle | at most 3 | 2 | 2 | 2 | 3 |
 | clk_dly range / largest step (ps) | | 173.7 / 3.23 | 177.7 / 3.42 | 180.7 / 3.30 | 147.5 / 3.09 |
 | serialiser errors in 80 bits | 0 | 0 | 0 | 0 | 0 |
 | clk_rcv duty-cycle error (%) and divider phase kept | at most 2, kept | 0.05, kept | 0.05, kept | 0.20, kept | 0.14, kept |
-| forwarded clock's duty after the trim at the lane's draw / +21 mV / -21 mV (%) | 48 to 52 | 49.94 / 50.06 / 50.44 | 50.04 / 50.08 / 49.95 | 50.18 / 50.17 / 50.69 | 50.08 / 50.00 / 49.92 |
-| trim reach of clk_fwd, smaller side (mV) | at least 21 | 22.1 | 25.3 | 22.8 | 28.3 |
+| forwarded clock's duty after the trim at the lane's draw / +21 mV / -21 mV (%) | 48 to 52 | 49.84 / 50.10 / 50.28 | 49.96 / 50.06 / 50.10 | 50.17 / 49.92 / 50.55 | 50.06 / 50.01 / 50.13 |
+| largest duty step / trim reach of clk_fwd, smaller side (% / mV) | at most 1 / at least 21 | 0.36 / 22.1 | 0.27 / 25.3 | 0.40 / 22.7 | 0.29 / 28.3 |
+| random jitter of the sampling instant (ps rms) | at most 1.07 | 0.66 | 0.74 | 1.15 | 0.49 |
 
 Two findings of the first crossed-corner runs were mended at their cause (design notes):
 
