@@ -24,12 +24,12 @@ venv: $(VENV)/ready
 # lane bench at the typical corner, with its eye plot
 lane: venv
 	python benches/lane.py --corner tt --folder $(LANE)
-	python benches/eye_plot.py $(LANE)/eye.npz doc/plots/eye_tt.png
+	python sweeps/eye_plot.py $(LANE)/eye.npz doc/plots/eye_tt.png
 
 # model bench at the typical corner, with the training trace
 model: venv
 	python benches/lane.py --model --corner tt --folder $(MODEL)
-	python benches/training_plot.py $(MODEL)/training/train.trace doc/plots/training_tt.png \
+	python sweeps/training_plot.py $(MODEL)/training/train.trace doc/plots/training_tt.png \
 	  "Training from cold on the model at tt (model bench)"
 
 # logic bench: both controllers around the model, and the reset test
@@ -49,7 +49,7 @@ params: venv
 
 # drift of the sampling instant with the two dies' supplies and with temperature, for the timing budget
 drift: venv
-	python benches/drift.py --folder build/drift
+	python sweeps/drift.py --folder build/drift
 
 # link budget from the datasheet's figures, against the limits and signoff/pending
 budget: venv
@@ -57,11 +57,11 @@ budget: venv
 
 # every bench with corners at the crossed corners, four runs at once (not in CI)
 crossed: venv
-	python benches/crossed.py $(BENCHES)
+	python sweeps/crossed.py $(BENCHES)
 
 # the lane's eye at tt, ss, ff and ss with doubled wire loads, plotted with the crossed corners (not in CI)
 margin-plot: venv
-	python benches/margin_plot.py
+	python sweeps/margin_plot.py
 
 # 100 mismatch seeds through the slicer bench at ss, its offset distribution recorded (not in CI)
 MARGINS := build/margins/slicer_ss
@@ -70,14 +70,14 @@ margins: venv
 	python benches/slicer.py --corner ss --seeds 100 --folder $(MARGINS) > $(MARGINS)/slicer.log 2>&1; \
 	  echo $$? > $(MARGINS)/slicer.status
 	mkdir -p doc/results
-	python benches/slicer_margin.py $(MARGINS) doc/results/slicer_margin_ss.md \
+	python sweeps/slicer_margin.py $(MARGINS) doc/results/slicer_margin_ss.md \
 	  --title "Slicer offsets over 100 mismatch seeds at ss"
 
 # 10^6 bits of PRBS31 payload with re-centring bursts on the model trained at tt, ss and ff, words compared
 # one for one, the framing overhead and an error-rate estimate from the noise bench's noise and jitter at
 # each corner (not in CI)
 prbs31: venv
-	python benches/prbs31.py --folder build/prbs31
+	python sweeps/prbs31.py --folder build/prbs31
 
 # input-referred noise and clock-path jitter from ngspice noise analyses at one corner (make noise CORNER=ss)
 noise: venv
@@ -87,7 +87,7 @@ noise: venv
 # the forwarded clock at tt, ss and ff, with its plot, then on the transistor lane at tt with and without
 # the tone (not in CI)
 jitter: venv
-	python benches/jitter.py --folder build/jitter
+	python sweeps/jitter.py --folder build/jitter
 
 # both dies' logic through the kit's OpenROAD flow, then the routed layout as a picture
 flow: venv
@@ -102,7 +102,7 @@ layout-plot:
 
 # signoff run with its flow and faults pinned to two cores, timed and recorded (not in CI)
 two-cores: venv
-	python benches/two_cores.py
+	python sweeps/two_cores.py
 
 # the RTL's own development testbench
 unit:

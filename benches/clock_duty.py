@@ -17,7 +17,6 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import clock_route  # noqa: E402
 import corner  # noqa: E402
-import crossed  # noqa: E402
 import deck  # noqa: E402
 import train  # noqa: E402
 from deck import CLOCK_PERIOD, UI  # noqa: E402
@@ -85,7 +84,7 @@ def say(message):
 def run_setting(args):
     """Corner set-up from signoff, from a locked corner, or from a crossed corner outside signoff."""
     if args.crossing:
-        name, conditions = crossed.CROSSINGS[args.crossing]
+        name, conditions = corner.CROSSINGS[args.crossing]
         label = args.crossing
     else:
         name, conditions = args.corner, {}
@@ -583,7 +582,7 @@ def main():
     parser = argparse.ArgumentParser(description="Duty cycle of the forwarded clock at clk_fwd's output, driven "
                                                  "from the TX through the route, with its trim, at one corner.")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--crossing", choices=sorted(crossed.CROSSINGS), help="a crossed corner, outside signoff")
+    parser.add_argument("--crossing", choices=sorted(corner.CROSSINGS), help="a crossed corner, outside signoff")
     parser.add_argument("--wirescale", type=float)
     parser.add_argument("--aggressors", action="store_true", help="run PRBS on the neighbouring pairs")
     parser.add_argument("--folder")

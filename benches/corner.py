@@ -16,6 +16,15 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due
                    r"timestep too small|unable to find definition|unknown model type|"
                    r"could not find include file", re.I | re.M)
 
+# Each crossing is a locked corner with some conditions moved. Only what differs from that
+# corner is passed on, so that signoff refuses a deck only for a condition that really moves.
+CROSSINGS = {
+    "slow_cold": ("ss", {"temp": 0, "vdd": 0.665, "rscale": 1.2, "cscale": 0.8}),
+    "fast_hot_low": ("ff", {"temp": 100, "vdd": 0.665, "rscale": 0.8, "cscale": 1.2}),
+    "ss_fast_passives": ("ss", {"temp": 100, "vdd": 0.665, "rscale": 0.8, "cscale": 0.8}),
+    "ff_slow_passives": ("ff", {"temp": 0, "vdd": 0.735, "rscale": 1.2, "cscale": 1.2}),
+}
+
 
 def corners():
     with open(LIMITS, "rb") as handle:

@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-# import the bench packages as top-level modules
-BENCHES = Path(__file__).resolve().parent.parent / "benches"
-if str(BENCHES) not in sys.path:
-    sys.path.insert(0, str(BENCHES))
+# import the benches and the sweeps as top-level modules
+ROOT = Path(__file__).resolve().parent.parent
+for folder in ("sweeps", "benches"):
+    if str(ROOT / folder) not in sys.path:
+        sys.path.insert(0, str(ROOT / folder))

@@ -881,7 +881,7 @@ def report(results, origin, settings, target_q):
         lines += [f"The run found {errors} bit errors over the corners, so the eye and the estimate above do not "
                   "describe the errors seen; read the run's log before using them.", ""]
     lines += records.run_section(
-        origin, "This file and `doc/results/prbs31.csv` were written by `benches/prbs31.py` at the end of the run "
+        origin, "This file and `doc/results/prbs31.csv` were written by `sweeps/prbs31.py` at the end of the run "
         "below. Run `make prbs31` to repeat it. Each corner's block runs, parameters, log and word files are kept "
         "under the run's folder.", [("block decks at once", DECKS)])
     return "\n".join(lines)
@@ -1020,7 +1020,7 @@ def main():
     results_path.parent.mkdir(parents=True, exist_ok=True)
     results_path.with_suffix(".md").write_text(report(results, origin, settings, target_q))
     with open(results_path.with_suffix(".csv"), "w", newline="") as handle:
-        handle.write(f"# Written by benches/prbs31.py (make prbs31) on {origin['date']}, from the tree at commit "
+        handle.write(f"# Written by sweeps/prbs31.py (make prbs31) on {origin['date']}, from the tree at commit "
                      f"{origin['commit']}, {origin['state']}. Command: {origin['command']}. Model estimates.\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "slicer", "figure", "value"])

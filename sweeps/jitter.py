@@ -570,7 +570,7 @@ def report(results, origin, amplitude, failures, lanes=None):
     if lanes:
         lines += lane_section(lanes, results)
     lines += records.run_section(
-        origin, "This file and `doc/plots/jitter_transfer.png` were written by `benches/jitter.py` at the end of "
+        origin, "This file and `doc/plots/jitter_transfer.png` were written by `sweeps/jitter.py` at the end of "
         "the run below. Run `make jitter` to repeat it.")
     return "\n".join(lines)
 

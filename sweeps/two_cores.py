@@ -65,7 +65,7 @@ def main():
     record.parent.mkdir(parents=True, exist_ok=True)
     record.write_text(
         "# Sign-off on two cores\n\n"
-        "Written by benches/two_cores.py (`make two-cores`) from the run that it timed.\n\n"
+        "Written by sweeps/two_cores.py (`make two-cores`) from the run that it timed.\n\n"
         "| item | value |\n|---|---|\n"
         f"| command | `{' '.join(command)}` |\n"
         f"| tree | {commit} |\n"

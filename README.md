@@ -98,7 +98,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `make drift` | the sampling point's drift with the two dies' supplies and with temperature, for the timing budget (outside CI) |
 | `make margins` | 100 mismatch seeds through the slicer bench at ss; writes `doc/results/slicer_margin_ss.md` (outside CI) |
 | `make crossed` | every bench with corners at the four crossed corners; writes `doc/results/crossed.md` and `crossed.csv` (outside CI) |
-| `make margin-plot` | the lane at tt, ss, ff and ss×2, plotted with the crossed corners in `doc/plots/margins.png` (outside CI); `python3 benches/margin_plot.py --from-signoff build/signoff/lane/spec` takes the four lane points from a whole signoff run instead |
+| `make margin-plot` | the lane at tt, ss, ff and ss×2, plotted with the crossed corners in `doc/plots/margins.png` (outside CI); `python3 sweeps/margin_plot.py --from-signoff build/signoff/lane/spec` takes the four lane points from a whole signoff run instead |
 | `make flow` | both dies' logic through the kit's OpenROAD flow (`flow/run.py`), as the flow bench runs it, with up to four threads a die from the cores that it may use |
 | `make flow-tx` | the TX die's logic alone through the flow, as the `flow_tx` bench runs it |
 | `make layout-plot` | draws the routed logic of both dies from `make flow`'s GDS into `doc/plots/logic_layout.png` (KLayout's Python, `$PYTHON_EXE`) |
@@ -118,7 +118,8 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 |---|---|
 | `circuits/` | one leaf block a file, `lane_tx.sp` and `lane_rx.sp` above them; `behavioural/` holds twins used only for bring-up |
 | `channel/` | the interposer route and its fit |
-| `benches/` | the lane and model bench, the block runs behind the model, the slicer, idle and logic benches, the block decks, the crossed-corner runner, and the measurement code in `measure/` |
+| `benches/` | what signoff runs: the lane and model bench, the slicer, idle, logic, noise and clock duty benches, the block decks, the block runs behind the model and the other helpers that the benches share, and the measurement code in `measure/` |
+| `sweeps/` | the runs outside CI behind the make targets (crossed corners, drift, jitter transfer, PRBS31, slicer margins, the two-core timing, the clock at the pads) and the eye, training and margin plots |
 | `rtl/` | the logic of both dies: gearboxes, TX and RX controllers, the payload framers of each die, scrambler, sideband |
 | `flow/` | the OpenROAD flow's configuration and global-route layer settings, the SDC of each die (ps), the die tops, the flow bench's script and the layout plot |
 | `budget/` | the link budget |

@@ -44,7 +44,7 @@ The clock crosses the interposer on its own pair, from the TX die's own cells. A
 
 The route's clock pair is a fourth pair of the same per-mm values and pads, on tracks 7 and 8 beside pair B and outside the victim's two neighbours, so the crosstalk figures of the victim keep their meaning. It twists at 1.5 mm like the victim, against pair B's twists at 0.75 and 2.25 mm. At the RX the clock pads feed the forwarded-clock receiver clk_fwd, then clk_dly and div2 as before. The lane has no bench clock at the RX.
 
-Figures of the clock at the RX pads, from `benches/clock_pads.py` (TX clock lane from the bench clock through the route, aggressors running, the pads loaded by a clock receiver's input network, 2026-12-22 on commit 38df891, schematic):
+Figures of the clock at the RX pads, from `sweeps/clock_pads.py` (TX clock lane from the bench clock through the route, aggressors running, the pads loaded by a clock receiver's input network, 2026-12-22 on commit 38df891, schematic):
 
 | Figure | tt | ss | ff | ss×2 |
 |---|---|---|---|---|
@@ -348,7 +348,7 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 
 The spare is what jitter may take. The TX clock's jitter reaches the sampler through 2 sin(π f D) (noise and jitter, below), with D = 250 ps at ss. The budget assumes a PLL stand-in with 0.3 ps rms of random jitter and a 5 ps tone at 100 MHz, which reaches the sampler as 0.78 ps, and adds the lane's own random jitter from the noise bench at Q = 7.03 (an error rate of 1e-12). With the noise bench's 2.28 ps rms at ss that comes to 17.1 ps against the 8.9 ps spare, so the budget's jitter lines are not met and signoff/pending lists them. Random jitter of 1.07 ps rms at the sampler would fit. The budget script's D lines still take the release's block-run latencies and trained codes (206, 227 and 132 ps at tt, ss and ff, each edge pair a whole number of UI apart); the model's D with the forwarded clock's measured latencies is in the jitter transfer below.
 
-The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`benches/drift.py`, `make drift`, run on 2026-12-22 at tt on the working tree of commit b0845ec, schematic) runs the transmit and in-situ clock block runs with the supply at 0.665 and 0.735 V and at 0 and 100 °C. The TX supply moves the eye at the slicer input by 6.29 ps and the forwarded clock's TX side (clk_rcv and the clock lane) by 5.74 ps, so the eye moves only 0.55 ps against the clock. The RX supply moves clk_fwd and clk_dly at code 32 by 27.47 ps. With the two supplies moving apart, the sampling instant moves 28.02 ps against the eye for 70 mV, or 0.280 ps a microsecond at the stated slew. From 0 to 100 °C the eye moves 6.36 ps and the forwarded clock 23.85 ps (clk_dly 15.43 ps of it), 17.49 ps apart, 0.0017 ps a microsecond, which is negligible. The eye's own RX part (rx_afe) is counted with the TX supply's move, as both come from one block run.
+The drift term holds if re-centring runs often enough. Each die's supply is taken to move across its whole ±5% range (70 mV) in no less than 100 µs, and the temperature across 0 to 100 °C in no less than 10 ms. The drift bench (`sweeps/drift.py`, `make drift`, run on 2026-12-22 at tt on the working tree of commit b0845ec, schematic) runs the transmit and in-situ clock block runs with the supply at 0.665 and 0.735 V and at 0 and 100 °C. The TX supply moves the eye at the slicer input by 6.29 ps and the forwarded clock's TX side (clk_rcv and the clock lane) by 5.74 ps, so the eye moves only 0.55 ps against the clock. The RX supply moves clk_fwd and clk_dly at code 32 by 27.47 ps. With the two supplies moving apart, the sampling instant moves 28.02 ps against the eye for 70 mV, or 0.280 ps a microsecond at the stated slew. From 0 to 100 °C the eye moves 6.36 ps and the forwarded clock 23.85 ps (clk_dly 15.43 ps of it), 17.49 ps apart, 0.0017 ps a microsecond, which is negligible. The eye's own RX part (rx_afe) is counted with the TX supply's move, as both come from one block run.
 
 A burst moves the delay code by one step at most, so re-centring keeps up only while the drift between two bursts stays under one step. The smallest mean step is at ff (147.5 ps over 63 steps, 2.34 ps). A re-centring cycle is the interval plus the burst: up to 256 word clocks for the block to end, then 144 to 176 word clocks from END to the next payload word (`make prbs31`, model). Set the re-centring interval to 5,000 word clocks. A cycle then takes at most 5.43 µs and carries 1.53 ps of drift, under both the 4 ps term and a step. The link budget (`budget/link_budget.py`) checks both. Re-centring then takes 2.5 to 2.9% of the word clocks, beside 0.57% for the framing (`doc/results/prbs31.md`, model).
 
@@ -541,7 +541,7 @@ The lane draws 0.2090 pJ/b at tt from both dies' supplies on its trained codes, 
 | rx_afe | 3.6 | rx_afe.sp |
 | slicer, one decision a bit | 6.2 | slicer_dev.sp |
 | sr_latch and demux2 | 2.7 | rx_demux.sp (0.8 and 1.9) |
-| TX clock lane | 88.4 | clock_pads.py (176.8 fJ a cycle) |
+| TX clock lane | 88.4 | sweeps/clock_pads.py (176.8 fJ a cycle) |
 | clk_fwd | 14.7 | clk_fwd.sp (29.3 fJ a cycle) |
 
 The RX divider is not in a deck of its own and is left out of the split.

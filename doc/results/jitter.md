@@ -82,7 +82,7 @@ The data streams come from the bench and are taken by the serialiser's input lat
 
 ## Run
 
-This file and `doc/plots/jitter_transfer.png` were written by `benches/jitter.py` at the end of the run below. Run `make jitter` to repeat it.
+This file and `doc/plots/jitter_transfer.png` were written by `benches/jitter.py` (now `sweeps/jitter.py`) at the end of the run below. Run `make jitter` to repeat it.
 
 | Item | Value |
 |---|---|

@@ -90,7 +90,7 @@ No bit error was found at any corner in up to 62,630 words. From the bits compar
 
 ## Run
 
-This file and `doc/results/prbs31.csv` were written by `benches/prbs31.py` at the end of the run below. Run `make prbs31` to repeat it. Each corner's block runs, parameters, log and word files are kept under the run's folder.
+This file and `doc/results/prbs31.csv` were written by `benches/prbs31.py` (now `sweeps/prbs31.py`) at the end of the run below. Run `make prbs31` to repeat it. Each corner's block runs, parameters, log and word files are kept under the run's folder.
 
 | Item | Value |
 |---|---|

@@ -1,6 +1,6 @@
 # Sign-off on two cores
 
-Written by benches/two_cores.py (`make two-cores`) from the run that it timed.
+Written by benches/two_cores.py (now `sweeps/two_cores.py`, `make two-cores`) from the run that it timed.
 
 | item | value |
 |---|---|
