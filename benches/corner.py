@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+KIT_MODEL = "asap7/models/osdi/bsimcmg.osdi"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to find definition|unknown model type|"
                    r"could not find include file", re.I | re.M)
@@ -26,6 +27,17 @@ CROSSINGS = {
 }
 
 
+def kit():
+    """The kit's folder from PDK_ROOT. The run stops with one line when the variable is unset or
+    does not hold the ASAP7 kit."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        sys.exit("PDK_ROOT is not set (the folder that holds the ASAP7 kit)")
+    if not (Path(root) / KIT_MODEL).is_file():
+        sys.exit(f"PDK_ROOT={root} does not hold the ASAP7 kit (no {KIT_MODEL})")
+    return Path(root)
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         return {entry["name"]: entry for entry in tomllib.load(handle)["corner"]}
@@ -37,8 +49,7 @@ def header(name, vdd=None, temp=None, **overrides):
     corner["vdd"] = corner["vdd"] if vdd is None else vdd
     corner["temp"] = corner["temp"] if temp is None else temp
     params = dict(corner.get("params", {}), **overrides)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = [f".include {pdk}/asap7/models/ngspice/{MODELS[corner['process']]}",
+    lines = [f".include {kit()}/asap7/models/ngspice/{MODELS[corner['process']]}",
              ".option seed=1",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
@@ -48,11 +59,11 @@ def header(name, vdd=None, temp=None, **overrides):
 
 def spice_environment(folder):
     """Write a start-up file that loads the kit's OSDI model and keeps ngspice on one thread."""
+    model = kit() / KIT_MODEL
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+                                       f"osdi {model}\n"
                                        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Kit standard cells for benches."""
 
-import os
 import re
 from pathlib import Path
+
+import corner
 
 # The schematic (CDL) view: the extracted SPICE view's parasitic networks made the operating
 # point fail or the transient crawl at 0.5 ps steps next to the lane's blocks.
@@ -18,7 +19,7 @@ def extract(cells, destination):
     """Write the named kit cells as a netlist that the OSDI model accepts: device names M...
     become N..., the drawn width, which BSIM-CMG does not take (nfin sets it), is dropped, and
     each device gets the junction geometry of its fins (27 nm pitch, 44 nm of diffusion)."""
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBRARY
+    path = corner.kit() / LIBRARY
     if not path.is_file():
         raise FileNotFoundError(f"kit cell library {path} is missing")
     text = path.read_text()

@@ -39,8 +39,12 @@ class FlowError(RuntimeError):
 def tools():
     """The flow's Makefile and the tools that it runs, or a clear failure."""
     home = os.environ.get("FLOW_HOME", "")
-    if not home or not (Path(home) / "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not hold the OpenROAD flow's Makefile")
+    if not home:
+        raise FlowError("FLOW_HOME is not set (the OpenROAD flow's folder)")
+    if not (Path(home) / "Makefile").is_file():
+        raise FlowError(f"FLOW_HOME={home} does not hold the OpenROAD flow's Makefile")
+    if not (Path(home) / "platforms" / "asap7").is_dir():
+        raise FlowError(f"FLOW_HOME={home} has no asap7 platform")
     for tool in ("openroad", "yosys", "make"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not installed")

@@ -86,7 +86,7 @@ The datasheet (`doc/datasheet.md`) gives the blocks, the logic, the payload fram
 
 ## Using the project
 
-You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 or newer (iverilog and vvp), patch, Python 3 with venv, make, OpenROAD and Yosys with the OpenROAD flow scripts and their asap7 platform under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. The Python packages that the benches import (numpy, matplotlib, pytest, pinned in `requirements.txt`) go into a virtual environment inside the clone, which both commands below set up.
+You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Icarus Verilog 13 or newer (iverilog and vvp), patch, Python 3 with venv, make, OpenROAD and Yosys with the OpenROAD flow scripts and their asap7 platform under `$FLOW_HOME`, and `signoff`, the sign-off command installed on the machine. Set `PDK_ROOT` and `FLOW_HOME` in the environment. A bench or the flow stops at once, with a line that names the variable, when it is unset or does not hold the kit or the flow. Only a `signoff run` whose last line reads SIGNOFF PASS is signed off. The Python packages that the benches import (numpy, matplotlib, pytest, pinned in `requirements.txt`) go into a virtual environment inside the clone, which both commands below set up.
 
 | Command | What it does |
 |---|---|
