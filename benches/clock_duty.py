@@ -20,6 +20,7 @@ import corner  # noqa: E402
 import deck  # noqa: E402
 import train  # noqa: E402
 from deck import CLOCK_PERIOD, UI  # noqa: E402
+from measure import duty as duty_cycle  # noqa: E402
 
 BENCH = "clock_duty"
 CIRCUIT = ROOT / "circuits" / "clk_fwd.sp"
@@ -285,28 +286,7 @@ def receiver_measure(tag):
     return f"""
   if done_{tag} eq 0
     * duty of {tag} over whole cycles from the end of the settling
-    let tr = -1
-    meas tran tr when v(ckr_{tag})=$&half rise=1 td=$&tmeasure > /dev/null
-    if tr lt 0
-      let failed = failed + 1
-    end
-    let tfirst = tr
-    let high = 0
-    let n = 0
-    while n < {CYCLES}
-      let tf = -1
-      let tn = -1
-      meas tran tf when v(ckr_{tag})=$&half fall=1 td=$&tr > /dev/null
-      meas tran tn when v(ckr_{tag})=$&half rise=1 td=$&tf > /dev/null
-      if tf le tr | tn le tf
-        let failed = failed + 1
-      end
-      let high = high + tf - tr
-      let tr = tn
-      let n = n + 1
-    end
-    let duty_{tag} = high/(tr - tfirst)*100
-    let lastrise = min(lastrise, tr)
+{duty_cycle.control(f"ckr_{tag}", f"duty_{tag}", CYCLES)}    let lastrise = min(lastrise, tr)
     let codes_{tag}[count_{tag}] = code_{tag}
     let duties_{tag}[count_{tag}] = duty_{tag}
     let count_{tag} = count_{tag} + 1
@@ -573,11 +553,6 @@ def monotonic(segments):
     return all(later > earlier for (_, earlier), (_, later) in zip(ordered, ordered[1:]))
 
 
-def steps(segments):
-    ordered = sorted(dict(segments).items())
-    return [later - earlier for (code, earlier), (following, later) in zip(ordered, ordered[1:]) if following == code + 1]
-
-
 def main():
     parser = argparse.ArgumentParser(description="Duty cycle of the forwarded clock at clk_fwd's output, driven "
                                                  "from the TX through the route, with its trim, at one corner.")
@@ -626,7 +601,7 @@ def main():
     for tag, segments in results.items():
         if not bracketed(segments):
             fail(f"{tag}: the search ended before two adjacent codes lay either side of 50 %")
-    every_step = [step for segments in results.values() for step in steps(segments)]
+    every_step = [step for segments in results.values() for step in duty_cycle.steps(segments)]
     if not every_step:
         fail("no two adjacent codes were run")
     by_code = {tag: dict(segments) for tag, segments in results.items()}
@@ -641,7 +616,7 @@ def main():
         print(f"code_trimmed{suffix} = {code}")
         print(f"duty_trimmed{suffix}_pct = {duty:.3f}")
     print(f"duty_error_pct = {abs(by_code['draw'][CENTRE] - 50):.3f}")
-    print(f"trim_step_pct = {max(every_step):.3f}")
+    print(f"trim_step_pct = {duty_cycle.largest_step(every_step):.3f}")
     print(f"trim_step_min_pct = {min(every_step):.3f}")
     if up:
         print(f"trim_range_up_pct = {min(up):.3f}")

@@ -22,7 +22,7 @@ from deck import CLOCK_PERIOD, CLOCK_START, IDLE_RELEASE, UI, WORD_PERIOD  # noq
 from measure import bits as bitcompare  # noqa: E402
 from measure import energy, eye, words  # noqa: E402
 from measure.prbs import prbs  # noqa: E402
-from measure.timing import all_crossings  # noqa: E402
+from measure.timing import all_crossings, clock_settling, worse_miss  # noqa: E402
 
 BENCH = "lane"
 
@@ -46,9 +46,6 @@ LOGIC_RESET = 2.0e-9
 
 # Data delays of the model bench's skew sweep, over one UI
 SKEWS = 8
-
-# The bundle shares one clock lane between 16 data lanes
-BUNDLE_LANES = 16
 
 # Aggressors: ideal drivers behind the nominal crdw network, edges half a UI after the victim's.
 # Rp is the large-signal value of the triode resistor at code 4; the bias tap is the wires' level.
@@ -270,13 +267,10 @@ def forwarded_clock(data, release, warmup_end, window, vdd):
     and the clock pads' common mode at those moments and over the window."""
     t = data["time"]
     ckr = deck.crossings(t, data["v(xrx.ckr)"], vdd / 2)
-    inside = ckr[(ckr >= window[0]) & (ckr < window[1])]
-    if inside.size < 8 or not np.any(ckr < release):
-        fail("the forwarded clock has too few ckr edges before the release or inside the window")
-    phase = deck.phase_of(inside, CLOCK_PERIOD)
-    miss = (ckr - phase + CLOCK_PERIOD / 2) % CLOCK_PERIOD - CLOCK_PERIOD / 2
-    worst = {"release": float(np.max(np.abs(miss[ckr >= release]))),
-             "warmup": float(np.max(np.abs(miss[ckr >= warmup_end])))}
+    try:
+        worst = clock_settling(ckr, CLOCK_PERIOD, window, release=release, warmup_end=warmup_end)
+    except ValueError as error:
+        fail(str(error))
     common = (data["v(rx_cp)"] + data["v(rx_cn)"]) / 2
 
     def level(moment):
@@ -424,7 +418,7 @@ def main():
     inside = (data["time"] > start) & (data["time"] < stop_window)
     misses = [words.phase_miss(deck.crossings(data["time"][inside], data[vector][inside], vdd / 2) + aperture,
                                centre, UI) for vector in ("v(xrx.ck)", "v(xrx.ckb)")]
-    phase_error = max(abs(miss) for miss in misses)
+    phase_error = worse_miss(*misses)
     if args.tone_ps is not None:
         record_edges(run, data, ck4_rises, aperture, (start, stop_window), tone, vdd)
 
@@ -448,8 +442,7 @@ def main():
              for source in ("vtx", "vrx", "vtxc", "vrxc")}
     per_bit = energy.energy_per_bit(spent, COMPARED_BITS)
     clock_lane = energy.energy_per_bit([spent["vtxc"], spent["vrxc"]], COMPARED_BITS)
-    bundle = energy.energy_per_bit([spent["vtx"], spent["vrx"], spent["vtxc"] / BUNDLE_LANES,
-                                    spent["vrxc"] / BUNDLE_LANES], COMPARED_BITS)
+    bundle = energy.bundle_energy_per_bit([spent["vtx"], spent["vrx"]], [spent["vtxc"], spent["vrxc"]], COMPARED_BITS)
     print(f"{BENCH}: energy a bit {spent['vtx'] / COMPARED_BITS * 1e15:.1f} fJ TX, {spent['vrx'] / COMPARED_BITS * 1e15:.1f} "
           f"fJ RX, {spent['vtxc'] / COMPARED_BITS * 1e15:.1f} fJ in the TX clock lane and "
           f"{spent['vrxc'] / COMPARED_BITS * 1e15:.1f} fJ in clk_fwd", flush=True)

@@ -407,11 +407,9 @@ def main():
         figures["tx_shared_jitter_ps"] = noise.root_sum_square(shared) * 1e12
         figures["tx_lane_jitter_ps"] = noise.root_sum_square(own) * 1e12
     if {"rx", "tx"} <= parts:
-        # The clock lane's own cells and the data lane's are separate noise sources, and white
-        # jitter of the shared receiver is uncorrelated over the delay between the two paths.
-        figures["sampling_jitter_ps"] = float(np.sqrt(figures["rx_clock_jitter_ps"] ** 2
-                                                      + 2 * figures["tx_lane_jitter_ps"] ** 2
-                                                      + 2 * figures["tx_shared_jitter_ps"] ** 2))
+        figures["sampling_jitter_ps"] = noise.sampling_jitter(rx_clock=figures["rx_clock_jitter_ps"],
+                                                              tx_lane=figures["tx_lane_jitter_ps"],
+                                                              tx_shared=figures["tx_shared_jitter_ps"])
     figures["delay_code"] = DELAY_CODE
     figures["cpu_seconds"] = child_cpu() + time.process_time()
     print(f"{BENCH}: done in {time.time() - started:.0f} s wall", flush=True)

@@ -23,10 +23,6 @@ def test_bracketed_at_a_rail():
     assert clock_duty.bracketed([(16, 57.7), (0, 50.4), (1, 50.8)])
 
 
-def test_steps_only_between_adjacent_codes():
-    assert clock_duty.steps([(16, 50.9), (14, 50.2), (13, 49.7)]) == pytest.approx([0.5])
-
-
 def test_monotonic():
     assert clock_duty.monotonic([(16, 50.9), (14, 50.2), (13, 49.7)])
     assert not clock_duty.monotonic([(12, 49.85), (13, 49.82)])

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.energy import energy_per_bit, supply_energy
+from measure.energy import bundle_energy_per_bit, energy_per_bit, supply_energy
 
 
 def joules(expected, rel=1e-12):
@@ -121,3 +121,29 @@ def test_garbled_input_raises(case):
 def test_energy_per_bit_rejects_garbage(energies, bits):
     with pytest.raises(ValueError):
         energy_per_bit(energies, bits)
+
+
+# ---- Bundle share
+
+def test_bundle_takes_a_sixteenth_of_the_clock_lane():
+    assert bundle_energy_per_bit([100e-15, 50e-15], [160e-15, 80e-15], 1) == joules(165e-15)
+
+
+def test_bundle_keeps_the_data_lane_whole_and_divides_by_the_bits():
+    assert bundle_energy_per_bit([254e-15], [0.0], 254) == joules(1e-15)
+    assert bundle_energy_per_bit([0.0], [254e-15 * 16], 254) == joules(1e-15)
+
+
+def test_bundle_of_the_datasheet_lane_at_tt():
+    # the whole lane 0.2090 pJ/b with 0.1021 of it in the clock lane, over one bit
+    lane, clock = 0.2090e-12 - 0.1021e-12, 0.1021e-12
+    print(f"energy: bundle share {bundle_energy_per_bit([lane], [clock], 1) * 1e12:.4f} pJ/b against 0.1132 recorded")
+    assert bundle_energy_per_bit([lane], [clock], 1) == pytest.approx(0.1132e-12, abs=0.0001e-12)
+
+
+@pytest.mark.parametrize("lane, clock, bits", [([], [1e-15], 1), ([1e-15], [], 1), ([1e-15], [float("nan")], 1),
+                                               (["1e-15"], [1e-15], 1), ([1e-15], [1e-15], 0),
+                                               ({"vtx": 1e-15}, [1e-15], 1), (1e-15, [1e-15], 1)])
+def test_bundle_of_a_garbled_input_fails(lane, clock, bits):
+    with pytest.raises(ValueError):
+        bundle_energy_per_bit(lane, clock, bits)

@@ -120,3 +120,28 @@ def test_read_table_refuses_garbled_files(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ValueError):
         noise.read_table(path)
+
+
+# ---- Sampling jitter
+
+def test_sampling_jitter_counts_each_tx_term_twice():
+    assert noise.sampling_jitter(rx_clock=3.0, tx_lane=2.0, tx_shared=1.0) == pytest.approx(np.sqrt(19.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("terms, expected", [((1.0, 0.0, 0.0), 1.0), ((0.0, 1.0, 0.0), np.sqrt(2.0)),
+                                             ((0.0, 0.0, 1.0), np.sqrt(2.0))])
+def test_sampling_jitter_weighs_only_the_tx_terms_double(terms, expected):
+    assert noise.sampling_jitter(*terms) == pytest.approx(expected, rel=1e-12)
+
+
+def test_sampling_jitter_of_the_datasheet_noise_table():
+    print("noise: tt 1.79 / 0.17 / 0.12 ps and ss 2.23 / 0.30 / 0.15 ps give 1.81 and 2.28 ps rms")
+    assert round(noise.sampling_jitter(1.79, 0.17, 0.12), 2) == 1.81
+    assert round(noise.sampling_jitter(2.23, 0.30, 0.15), 2) == 2.28
+
+
+@pytest.mark.parametrize("terms", [(-1.0, 0.1, 0.1), (1.0, float("nan"), 0.1), (1.0, 0.1, None), ("1.0", 0.1, 0.1),
+                                   (1.0, True, 0.1)])
+def test_sampling_jitter_of_a_garbled_term_fails(terms):
+    with pytest.raises(ValueError):
+        noise.sampling_jitter(*terms)

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from measure.timing import all_crossings, count_between, crossings, follow, latencies, mean_spread, nearest, phase
+from measure.timing import (all_crossings, clock_settling, count_between, crossings, follow, latencies,
+                           mean_spread, nearest, phase, worse_miss)
 
 PERIOD = 125e-12
 
@@ -151,3 +152,73 @@ def test_phase_wraps_around_the_period():
     assert phase([40e-12, 40e-12 + 3 * PERIOD], PERIOD) == picoseconds(40e-12)
     with pytest.raises(ValueError):
         phase([], PERIOD)
+
+
+# ---- Phase error pick
+
+@pytest.mark.parametrize("misses", [(1e-12, 3e-12), (3e-12, 1e-12), (-3e-12, 1e-12), (1e-12, -3e-12)])
+def test_worse_miss_is_the_larger_magnitude_in_either_order(misses):
+    assert worse_miss(*misses) == picoseconds(3.0e-12)
+
+
+@pytest.mark.parametrize("misses", [(float("nan"), 1e-12), (1e-12, None), ("1e-12", 1e-12), (True, 1e-12)])
+def test_worse_miss_of_a_garbled_miss_fails(misses):
+    with pytest.raises(ValueError):
+        worse_miss(*misses)
+
+
+# ---- Clock settling
+
+def settling_edges(displaced=None, offset=0.0):
+    """Rising edges every PERIOD from 0 to 40 periods, 10 ps past the grid, one of them moved."""
+    edges = 10e-12 + PERIOD * np.arange(41)
+    if displaced is not None:
+        edges[displaced[0]] += displaced[1]
+    return edges + offset
+
+
+WINDOW = (20 * PERIOD, 40 * PERIOD)
+RELEASE = 5 * PERIOD
+WARMUP_END = 12 * PERIOD
+
+
+def test_settling_from_the_release_sees_a_miss_before_the_warm_up_ends():
+    worst = clock_settling(settling_edges((8, 3e-12)), PERIOD, WINDOW, release=RELEASE, warmup_end=WARMUP_END)
+    assert worst["release"] == picoseconds(3.0e-12)
+    assert worst["warmup"] == picoseconds(0.0e-12)
+
+
+def test_settling_skips_edges_before_the_release_and_takes_magnitudes():
+    worst = clock_settling(settling_edges((2, 9e-12)), PERIOD, WINDOW, release=RELEASE, warmup_end=WARMUP_END)
+    assert worst["release"] == picoseconds(0.0e-12)
+    worst = clock_settling(settling_edges((15, -2e-12)), PERIOD, WINDOW, release=RELEASE, warmup_end=WARMUP_END)
+    assert worst["release"] == picoseconds(2.0e-12) and worst["warmup"] == picoseconds(2.0e-12)
+
+
+def test_settling_measures_against_the_phase_of_the_window():
+    # edges late by 4 ps outside the window only
+    edges = settling_edges()
+    edges[:20] += 4e-12
+    worst = clock_settling(edges, PERIOD, WINDOW, release=RELEASE, warmup_end=WARMUP_END)
+    assert worst["release"] == picoseconds(4.0e-12) and worst["warmup"] == picoseconds(4.0e-12)
+
+
+@pytest.mark.parametrize("edges, window, release, warmup_end", [
+    (settling_edges(), (39 * PERIOD, 40 * PERIOD), RELEASE, WARMUP_END),
+    (settling_edges(), WINDOW, 0.0, WARMUP_END),
+    (settling_edges(), WINDOW, RELEASE, 50 * PERIOD),
+    (settling_edges()[::-1], WINDOW, RELEASE, WARMUP_END),
+    (settling_edges(), (WINDOW[0],), RELEASE, WARMUP_END),
+    (settling_edges(), WINDOW, float("nan"), WARMUP_END),
+    (np.append(settling_edges(), np.nan), WINDOW, RELEASE, WARMUP_END),
+])
+def test_settling_of_missing_or_garbled_edges_fails(edges, window, release, warmup_end):
+    with pytest.raises(ValueError):
+        clock_settling(edges, PERIOD, window, release=release, warmup_end=warmup_end)
+
+
+def test_worse_miss_of_the_datasheet_lane_runs():
+    print("timing: slicer A / B at tt -0.40 / -0.38 ps, ff -0.98 / -0.86 ps, ss x2 2.23 / 3.22 ps")
+    assert worse_miss(-0.40e-12, -0.38e-12) == picoseconds(0.40e-12)
+    assert worse_miss(-0.98e-12, -0.86e-12) == picoseconds(0.98e-12)
+    assert worse_miss(2.23e-12, 3.22e-12) == picoseconds(3.22e-12)

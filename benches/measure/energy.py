@@ -7,6 +7,9 @@ import numpy as np
 
 from .eye import check_trace
 
+# The bundle shares one clock lane between 16 data lanes
+BUNDLE_LANES = 16
+
 
 def supply_energy(t, current, voltage, start, stop):
     """Energy (J) delivered by one supply over [start, stop].
@@ -67,6 +70,30 @@ def energy_per_bit(energies, bits):
     if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
         raise ValueError(f"bits must be a positive integer, got {bits!r}")
     return math.fsum(values) / int(bits)
+
+
+def bundle_energy_per_bit(lane, clock, bits):
+    """Energy per bit (J/bit) of one data lane of the bundle with its share of the clock lane:
+
+        E = (sum(lane) + sum(clock) / BUNDLE_LANES) / bits
+
+    lane holds the data lane's supply energies (J) and clock the clock lane's, both sequences."""
+    lane, clock = _energies(lane, "lane"), _energies(clock, "clock")
+    return energy_per_bit(lane + [value / BUNDLE_LANES for value in clock], bits)
+
+
+def _energies(values, name):
+    if isinstance(values, (str, bytes, Mapping)):
+        raise ValueError(f"{name} must be a sequence of energies, got {values!r}")
+    try:
+        values = list(values)
+    except TypeError:
+        raise ValueError(f"{name} must be a sequence of energies, got {values!r}") from None
+    if not values:
+        raise ValueError(f"{name} holds no energies")
+    if any(isinstance(value, (bool, str, bytes)) for value in values):
+        raise ValueError(f"{name} must hold numbers, got {values!r}")
+    return [_number(value, f"an energy of {name}") for value in values]
 
 
 def _number(value, name):

@@ -59,6 +59,24 @@ def root_sum_square(values):
     return float(np.sqrt(np.sum(values ** 2)))
 
 
+def sampling_jitter(rx_clock, tx_lane, tx_shared):
+    """Random jitter of the sampling instant against the data, in the unit of its inputs:
+
+        sigma^2 = sigma_rx^2 + 2 sigma_lane^2 + 2 sigma_shared^2
+
+    rx_clock is the RX clock path's jitter, tx_lane that of one TX lane's own cells, which the
+    data lane and the clock lane each have, and tx_shared that of the TX clock receiver both
+    lanes share. Its white jitter is uncorrelated over the delay between the two paths, so it
+    counts twice in variance too."""
+    terms = {"rx_clock": rx_clock, "tx_lane": tx_lane, "tx_shared": tx_shared}
+    for name, value in terms.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+            raise ValueError(f"{name} must be a number, got {value!r}")
+        if not np.isfinite(value) or value < 0:
+            raise ValueError(f"{name} must be finite and not negative, got {value!r}")
+    return float(np.sqrt(rx_clock ** 2 + 2 * tx_lane ** 2 + 2 * tx_shared ** 2))
+
+
 def shared_gain(frequency, delay):
     """Gain 2 |sin(pi f D)| from the jitter of a clock shared by two paths to their
     difference at the sampler, the two paths' delays D apart."""

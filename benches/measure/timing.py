@@ -133,3 +133,48 @@ def phase(moments, period):
         raise ValueError("no events")
     angles = 2 * np.pi * moments / period
     return float((np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * period) % period)
+
+
+def worse_miss(miss_a, miss_b):
+    """The worse of two slicers' sampling instants against the eye's centre, by magnitude:
+    max(|miss_a|, |miss_b|)."""
+    misses = [_finite(miss_a, "miss_a"), _finite(miss_b, "miss_b")]
+    return max(abs(miss) for miss in misses)
+
+
+def clock_settling(edges, period, window, release, warmup_end):
+    """Worst distance (s) of a clock's edges from their phase, from the release on and from the
+    end of the warm-up on, as {"release": ..., "warmup": ...}.
+
+    The phase is the circular mean of the edges t_k inside window [start, stop), and each edge
+    misses it by ((t_k - phase + T/2) mod T) - T/2 for the period T. The worst is max |miss|
+    over the edges at or after each moment. At least 8 edges must lie inside the window and
+    one before the release."""
+    edges = _edges(edges, "edges")
+    period = _positive(period, "period")
+    start, stop = (_finite(value, "window") for value in window)
+    release, warmup_end = _finite(release, "release"), _finite(warmup_end, "warmup_end")
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size < 8 or not np.any(edges < release):
+        raise ValueError("the forwarded clock has too few ckr edges before the release or inside the window")
+    centre = phase(inside, period)
+    miss = (edges - centre + period / 2) % period - period / 2
+    worst = {}
+    for name, moment in (("release", release), ("warmup", warmup_end)):
+        after = miss[edges >= moment]
+        if after.size == 0:
+            raise ValueError(f"no edge at or after the {name} moment {moment:g} s")
+        worst[name] = float(np.max(np.abs(after)))
+    return worst
+
+
+def _finite(value, name):
+    if isinstance(value, (bool, str, bytes)):
+        raise ValueError(f"{name} must be a number, got {value!r}")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} must be finite, got {value!r}")
+    return number
