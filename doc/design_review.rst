@@ -1,11 +1,10 @@
 Design review
 =============
 
-The lane plan was reviewed before design work by reviewers who had no part in it. They worked
-concrete cases through the plan by hand and with quick arithmetic, and reported only faults that
-they could show. A second review of the plan followed with five more cases. The table below
-keeps the result. Each finding names the test or run that covers it and says whether that test
-exists in the project now.
+The tables below hold the faults found in the lane's plans before each was built. Each row gives
+a failing case, worked through the plan by hand or with short arithmetic, the fix made in the
+plan, and the test or run that covers the fix, and says whether that test exists in the project
+now.
 
 First review
 ------------

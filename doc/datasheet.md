@@ -557,7 +557,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 | `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 46 failures, on the assertion that a kept run touches neither end of the table |
 | `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_tx_derate` (the TX die flowed alone, bench `flow_tx`) | the flow's SDC reads back 0.5%, and the RX die's route is never rerun (235 CPU-s) |
 
-The clk_dly slip is the one in a circuit that must move a row of the model: the model takes its delay table from its own block run at the corner, so the slip reaches the model's rows. The planted fault that the review first asked for, 20 ps added to tx_drv against the lane's phase error, was not built, because the model measures the data path's latency in situ and follows such a slip, and a lane row reruns the lane at every corner. The `register_without_reset.patch` of the reset test is applied by a test of its own (`tests/test_reset_test.py`).
+The clk_dly slip is the one in a circuit that must move a row of the model: the model takes its delay table from its own block run at the corner, so the slip reaches the model's rows. The table holds no slip of the data path's latency (20 ps added to tx_drv against the lane's phase error), because the model measures that latency in situ and follows such a slip, and a fault on a lane row would rerun the lane at every corner. The `register_without_reset.patch` of the reset test is applied by a test of its own (`tests/test_reset_test.py`).
 
 ## Run times
 
