@@ -359,9 +359,3 @@ def crossings(time_axis, signal, level, rising=True):
     index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
     fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
     return time_axis[index] + fraction * (time_axis[index + 1] - time_axis[index])
-
-
-def phase_of(moments, period):
-    """Circular mean of event times modulo a period."""
-    angles = 2 * np.pi * np.asarray(moments) / period
-    return (np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) * period) % period
