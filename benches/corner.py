@@ -12,9 +12,30 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "lane.limits.toml"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+KIT_MODEL = "asap7/models/osdi/bsimcmg.osdi"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                    r"timestep too small|unable to find definition|unknown model type|"
                    r"could not find include file", re.I | re.M)
+
+# Each crossing is a locked corner with some conditions moved. Only what differs from that
+# corner is passed on, so that signoff refuses a deck only for a condition that really moves.
+CROSSINGS = {
+    "slow_cold": ("ss", {"temp": 0, "vdd": 0.665, "rscale": 1.2, "cscale": 0.8}),
+    "fast_hot_low": ("ff", {"temp": 100, "vdd": 0.665, "rscale": 0.8, "cscale": 1.2}),
+    "ss_fast_passives": ("ss", {"temp": 100, "vdd": 0.665, "rscale": 0.8, "cscale": 0.8}),
+    "ff_slow_passives": ("ff", {"temp": 0, "vdd": 0.735, "rscale": 1.2, "cscale": 1.2}),
+}
+
+
+def kit():
+    """The kit's folder from PDK_ROOT. The run stops with one line when the variable is unset or
+    does not hold the ASAP7 kit."""
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        sys.exit("PDK_ROOT is not set (the folder that holds the ASAP7 kit)")
+    if not (Path(root) / KIT_MODEL).is_file():
+        sys.exit(f"PDK_ROOT={root} does not hold the ASAP7 kit (no {KIT_MODEL})")
+    return Path(root)
 
 
 def corners():
@@ -28,8 +49,7 @@ def header(name, vdd=None, temp=None, **overrides):
     corner["vdd"] = corner["vdd"] if vdd is None else vdd
     corner["temp"] = corner["temp"] if temp is None else temp
     params = dict(corner.get("params", {}), **overrides)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    lines = [f".include {pdk}/asap7/models/ngspice/{MODELS[corner['process']]}",
+    lines = [f".include {kit()}/asap7/models/ngspice/{MODELS[corner['process']]}",
              ".option seed=1",
              f".temp {corner['temp']}",
              f".param vdd={corner['vdd']}"]
@@ -39,11 +59,11 @@ def header(name, vdd=None, temp=None, **overrides):
 
 def spice_environment(folder):
     """Write a start-up file that loads the kit's OSDI model and keeps ngspice on one thread."""
+    model = kit() / KIT_MODEL
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-                                       f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n"
+                                       f"osdi {model}\n"
                                        f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     return dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
 
