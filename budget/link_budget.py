@@ -49,7 +49,7 @@ CPU_MAX_MIN = 200.0
 #   whole run    CI's whole signoff run of 2026-12-22 on commit 576eded
 #   deck run     python3 benches/corner.py benches/DECK.sp --corner C, 2026-12-21 on commit 40261e9
 #                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
-#   drift run    make drift (benches/drift.py, tt process, block runs at the lane's draw), 2026-12-22
+#   drift run    make drift (sweeps/drift.py, tt process, block runs at the lane's draw), 2026-12-22
 #                from the working tree of commit b0845ec, forwarded clock
 #   prbs31 run   make prbs31 (model, tt, ss and ff, re-centring every 5,000 word clocks), 2026-12-21 on f17c423
 #   margins run  make margins (slicer bench, 100 seeds at ss), 2026-12-21 on commit ecf1215

@@ -161,9 +161,9 @@ Review of the logic and model plan
 ----------------------------------
 
 The logic and the model were planned again after the first lane: two controllers joined by a
-sideband, a scrambler, re-centring, and the forwarded clock running through idle. One reviewer who
-had no part in that plan read it with the specification and the first lane's datasheet, worked
-cases by hand and timed one slicer bisection. The plan was fixed as below, and no limit was eased.
+sideband, a scrambler, re-centring, and the forwarded clock running through idle. The table holds
+the cases worked through that plan by hand against the specification and the first lane's
+datasheet, with one slicer bisection timed. The plan was fixed as below, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -259,10 +259,10 @@ Review of the framing, clock-lane and bundle plan
 -------------------------------------------------
 
 After the first release the plan gained payload framing in blocks, a forwarded clock on its own
-wire, the 16-lane bundle and a shorter CI run. One reviewer who had no part in it read the
-specification, the plan and the release's datasheet, circuits and logic, and worked cases by hand.
-The plan was fixed as below, and no limit was eased. The finding on the bundle (R4-8) belongs to
-work that is not built yet and is not listed here.
+wire, the 16-lane bundle and a shorter CI run. The table holds the cases worked through that plan
+by hand against the specification and the release's datasheet, circuits and logic. The plan was
+fixed as below, and no limit was eased. The finding on the bundle (R4-8) belongs to work that is
+not built yet and is not listed here.
 
 .. list-table::
    :header-rows: 1
