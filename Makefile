@@ -10,7 +10,7 @@ PARAMS := build/params/$(CORNER)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all lane model logic logic-sweep params drift unit test tests signoff venv clean crossed margin-plot margins \
-        budget prbs31 jitter noise flow flow-tx layout-plot two-cores
+        budget prbs31 jitter noise supply flow flow-tx layout-plot two-cores
 
 all: test
 
@@ -82,6 +82,10 @@ prbs31: venv
 # input-referred noise and clock-path jitter from ngspice noise analyses at one corner (make noise CORNER=ss)
 noise: venv
 	python benches/noise.py --corner $(CORNER) --folder build/noise/$(CORNER)
+
+# each clock- and data-path block's delay against a 10 mV step of its own supply, at one corner (make supply CORNER=ss)
+supply: venv
+	python benches/supply.py --corner $(CORNER) --folder build/supply/$(CORNER)
 
 # jitter transfer from a phase modulation of the TX bench clock to the sampling instant, on the model with
 # the forwarded clock at tt, ss and ff, with its plot, then on the transistor lane at tt with and without

@@ -107,6 +107,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `make two-cores` | the whole `signoff run` with its flow and faults pinned to two cores, timed; writes `doc/results/two_cores.md` (outside CI) |
 | `make jitter` | the jitter transfer of the forwarded clock on the model at tt, ss and ff, plotted in `doc/plots/jitter_transfer.png`, then transistor lanes at tt with a tone on the TX bench clock against the same lane without one; writes `doc/results/jitter.md` (outside CI) |
 | `make noise` | the noise bench at one corner (`CORNER=ss`) |
+| `make supply` | the supply bench at one corner (`CORNER=ss`): each clock- and data-path block's delay against a 10 mV step of its own supply |
 | `make unit` | the RTL's own development testbench (outside CI) |
 | `make test` | the measurement tests, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
 
