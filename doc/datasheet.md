@@ -352,6 +352,39 @@ The drift term holds if re-centring runs often enough. Each die's supply is take
 
 A burst moves the delay code by one step at most, so re-centring keeps up only while the drift between two bursts stays under one step. The smallest mean step is at ff (147.5 ps over 63 steps, 2.34 ps). A re-centring cycle is the interval plus the burst: up to 256 word clocks for the block to end, then 144 to 176 word clocks from END to the next payload word (`make prbs31`, model). Set the re-centring interval to 5,000 word clocks. A cycle then takes at most 5.43 µs and carries 1.53 ps of drift, under both the 4 ps term and a step. The link budget (`budget/link_budget.py`) checks both. Re-centring then takes 2.5 to 2.9% of the word clocks, beside 0.57% for the framing (`doc/results/prbs31.md`, model).
 
+### Supply sensitivity
+
+Every block's delay moves with its own supply, and the RX clock path moves far more than the data path, so supply noise moves the sampling instant against the data. The supply bench (`benches/supply.py`, `make supply CORNER=ss`) raises one block's own supply pin by 10 mV within a transient, over a 200 ps ramp that keeps the step inside the 2 GHz band of the specified noise, and compares every edge with the same edge of a run of the same deck without the step. The sensitivity is the settled change of the delay over the 10 mV, in ps/mV, and it is positive when the delay grows as the supply rises. The excursion is the largest change of any single edge from the step on, in ps for the whole 10 mV. A delay runs from the block's input crossing to its output crossing, through zero for a differential signal and through half the supply for a single-ended one, over both edges.
+
+The decks are short and give each block its real input and its real next stage, with every block but the stepped one on a clean supply of its own. clk_fwd takes an 8 GHz sine at the route's clock swing behind 50 Ω and the 150 fF pads (277, 207 and 358 mVpp at the pads at tt, ss and ff) and drives clk_dly. clk_dly is driven by clk_fwd and drives both slicers' clocks and div2, and div2 drives both demux units. rx_afe takes the same sine, which is the data lane's 1010 pattern, and drives both slicers. The slicers run on bench clocks through 200 Ω and sample rx_afe's output near its peak (156 mV at tt, 105 at ss). On the TX, clk_rcv takes the bench clock and drives div2 and both serialiser stages, and each lane's ser_mux2 drives its tx_drv, crdw, crdw_bias and the route. ss×2 is the slow corner with every local wire load doubled.
+
+Figures from `python3 benches/supply.py --corner C` (and `--wirescale 2` for ss×2) on commit a0d01bd, 2026-12-22, schematic. The bench took 103, 97, 105 and 94 CPU-s at tt, ss, ff and ss×2.
+
+| Block, what is timed | tt | ss | ff | ss×2 | excursion at ss (ps) | delay at ss (ps) |
+|---|---|---|---|---|---|---|
+| clk_fwd, RX pads to its outputs (ps/mV) | -0.0279 | -0.0379 | -0.0185 | -0.0416 | -0.39 | 35.5 |
+| clk_dly at code 0, input to outputs (ps/mV) | -0.177 | -0.270 | -0.116 | -0.322 | -2.71 | 164.7 |
+| clk_dly at code 32 (ps/mV) | -0.356 | -0.469 | -0.257 | -0.499 | -4.70 | 256.0 |
+| clk_dly at code 63 (ps/mV) | -0.490 | -0.576 | -0.376 | -0.582 | -6.01 | 344.7 |
+| div2 (RX), ck to ck4r (ps/mV) | -0.0585 | -0.0871 | -0.0403 | -0.1020 | -0.89 | 54.2 |
+| slicer, clock to decision (ps/mV) | +0.0159 | +0.0234 | +0.0146 | +0.0257 | +0.25 | 19.9 |
+| rx_afe, RX pads to its outputs (ps/mV) | -0.0078 | -0.0077 | -0.0043 | -0.0070 | -0.19 | 3.9 |
+| clk_rcv (TX), bench clock to ck8 (ps/mV) | -0.0175 | -0.0241 | -0.0119 | -0.0265 | -0.26 | 23.7 |
+| ser_mux2 of the data, ck8 to its output (ps/mV) | -0.0136 | -0.0181 | -0.0092 | -0.0208 | -0.22 | 18.1 |
+| tx_drv of the data, its input to its outputs (ps/mV) | -0.0347 | -0.0512 | -0.0215 | -0.0550 | -0.74 | 50.4 |
+| ser_mux2 of the clock lane (ps/mV) | -0.0145 | -0.0194 | -0.0097 | -0.0224 | -0.25 | 18.1 |
+| tx_drv of the clock lane (ps/mV) | -0.0347 | -0.0512 | -0.0215 | -0.0549 | -0.74 | 50.4 |
+| RX clock path, clk_fwd and clk_dly at code 32 (ps/mV) | -0.384 | -0.507 | -0.276 | -0.541 | | |
+| RX data path, rx_afe (ps/mV) | -0.0078 | -0.0077 | -0.0043 | -0.0070 | | |
+| TX data path, clk_rcv, ser_mux2 and tx_drv (ps/mV) | -0.0658 | -0.0934 | -0.0426 | -0.1023 | | |
+| TX clock path, clk_rcv and the clock lane's ser_mux2 and tx_drv (ps/mV) | -0.0667 | -0.0947 | -0.0431 | -0.1039 | | |
+
+On the RX supply the sampling instant moves against the data by the clock path less the data path. At the trained delay codes of the lane table (28, 29, 19 and 44), with clk_dly interpolated between the codes run, that is 0.35, 0.48, 0.21 and 0.57 ps/mV at tt, ss, ff and ss×2, so the ±5 mV of the specified 10 mV peak to peak moves the sampling instant by up to 1.8, 2.4, 1.1 and 2.8 ps. clk_dly carries about 94% of it at ss. The settled figures agree with the drift bench, whose 27.47 ps for 70 mV on clk_fwd and clk_dly at code 32 at tt is 0.392 ps/mV against 0.384 here. On the TX the data path and the clock path move alike within 2%, so noise common to both reaches the sampler only through 2 sin(π f D). The clock lane runs from vddc and the data from vdd, and noise between those two supplies moves the sampling instant by the whole TX path's figure.
+
+rx_afe's self-bias follows its supply through the 5 ns time constant of its input coupling. A step first moves its delay by up to -0.23 ps at tt (+0.15 ps at ff) and then settles over several nanoseconds, so its settled figure comes from a third run with the rail 10 mV high from the operating point on. Its rising and falling edges settle at different rates, and the figure is good to about ±0.003 ps/mV. The slicer's decision takes longer at a higher supply, because its outputs fall from a higher precharge to the next stage's fixed threshold. The sums leave the slicer and div2 out: the slicer's sampling instant is its aperture and not its decision, and div2 times only the demux. tx_drv's falling edges alternate between two responses from one clock cycle to the next, as ck8 sees div2's two states, so its excursion is 1.4 to 1.5 times its settled change. The excursions of tx_drv and rx_afe moved by up to 18% between a 2 ps and a 1 ps largest time step at tt, and the settled figures by under 2%.
+
+No regulated rail has been built yet. Once `circuits/clk_ldo.sp` exists (ports vreg vdd vss), `python3 benches/supply.py --regulator clk_ldo` feeds clk_fwd and clk_dly from its output, steps the die's supply behind it by 10 mV and adds the RX clock path's settled change and excursion from the RX pads to ck (`rx_clock_path_regulated_ps_per_mv`, `rx_clock_path_regulated_excursion_ps`), 2 ns after the step.
+
 ## Noise and jitter
 
 ngspice's transient carries no device noise, so the lane's noise and random jitter come from noise analyses (`benches/noise.py`, bench `noise`, sparse solver, because KLU refuses a noise analysis). The slicer's input-referred noise is rx_afe's output noise with both slicers precharging, weighted by the StrongARM's integration window (sinc² of the window from the clock's crossing until the outputs' common mode has fallen by a fifth of the supply), plus the slicer pair's own noise at the start of evaluation over the window's noise bandwidth. The sampling clock's random jitter is each node's own noise at its crossing over its slew: a transient gives every node's crossing, an operating point holds every other net of the chain at its transient value there, and the node's noise, integrated on its capacitance from the last tenth of its swing to its crossing, is divided by its charging current. The nodes add in rms, the RX chain is clk_fwd and clk_dly at code 32 with 40 mV a side at the input, and the TX's own cells add the part that the clock and data do not share (each lane's ser_mux2 and tx_drv, and the shared clk_rcv).

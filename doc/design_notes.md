@@ -453,6 +453,28 @@ A first stage of 16/20 fins with 1.25 kohm and 13 fF met the jitter and duty row
 
 The noise bench gathers a node's noise current on its capacitance over the edge and divides by the current that charges the capacitance. On a node whose time constant (about 3.5 ps at the old first stage) is short against the edge (18 ps), this overstates the jitter. At the old first stage's output the bench gave 2.08 and 2.23 ps on the two edges, while the node's stationary noise from a noise analysis at the same operating point, over its slew, gave 0.97 and 1.00 ps. At the kept stage the two give 0.53 and 0.60 ps against 0.32 and 0.36 ps. The bench keeps the larger figure, and the old stage missed the budget by either measure.
 
+## Supply sensitivity bench
+
+### Start-up drift read as a supply effect
+
+The first version of the bench took the delay before and after the step from one run. clk_rcv's delay was still settling from the start by 0.1 ps over those windows (its coupling and hysteresis settle over nanoseconds), and tx_drv's and the slicer's by 0.03 to 0.1 ps, as much as a 10 mV step moves these blocks. Each step run is now compared edge for edge with a run of the same deck without the step. Every rail's source has its corners at the step's start and end in both runs, so the two take the same time points and agree to the femtosecond before the step, which the bench checks.
+
+### rx_afe still settling after the step
+
+rx_afe's delay moved by -0.24 ps within 0.2 ns of a 10 mV step at tt and then crept back towards -0.08 ps over several nanoseconds, because its self-bias follows the supply through its 50 kohm and 100 fF input coupling. Waiting five time constants would cost about 25 ns of the deck in both runs. A third, equally short run starts from the DC operating point with rx_afe's rail 10 mV high, and its difference from the reference gives the settled change, while the step run gives the excursion.
+
+### Driver delay drifting from the transient operating point
+
+From ngspice's transient operating point the TX deck's wires start off their DC level and crdw_bias pulls them back over about 10 ns, which moved tx_drv's delay by 0.9 ps over the first 1.5 ns. The TX decks start from the DC operating point.
+
+### First edge through code 63 at ss
+
+With the step at 0.4 ns, the first edge through clk_dly at code 63 at ss had started in the run's start-up transient and departed by 8.1 ps against 6.0 ps for every later edge. The code 63 deck steps at 0.6 ns, and the other decks keep 0.4 ns, where their figures lay within 1.3% of those with a step at 0.6 ns (1.8% for the slicer).
+
+### Bench over its CPU time
+
+The first version with a reference run took 149 CPU-s at tt against 120 a corner. Every block had settled within 0.35 ns of the step's start (clk_dly at code 63 at ss to within 0.7%), so the settled windows now open then, and the step comes at 0.4 ns. The bench takes 94 to 105 CPU-s a corner.
+
 ## Logic flow
 
 ### Timing-driven placement stopped on an assertion
