@@ -61,7 +61,6 @@ AFE_GAIN = {"tt": 1.147, "ss": 1.059}                        # rx_afe deck run o
 AFE_TAU_UI = {"ss": 81.99}                                   # rx_afe deck run on ecf1215, ss, coupling
 AFE_DROOP_7UI_FRAC = {"ss": 0.0641}                          # rx_afe deck run on ecf1215, ss, 7-UI run
 LANE_EYE_MV = {"ss": 202.01, "ss x2": 199.81}                # lane bench, ss and ss x2, whole run
-LANE_WIDTH_UI = 0.866                                        # lane bench, ss, whole run
 
 # Worst residual offset at the pads after the logic's search
 OFFSET_MV = {
@@ -83,18 +82,32 @@ RECENTRE_WORD_CLOCKS = 5_000                                 # interval set in t
 BURST_WORD_CLOCKS = 256 + 176                                # a block's end, then END to payload again, ff (prbs31 run)
 DELAY_RANGE_FF_PS = 147.5                                    # clk_dly deck, ff, whole run
 
-# Clock-to-data delay D: the RX clock path (clk_rcv, clk_dly at the trained code, the slicer's
-# aperture) less rx_afe (its fitted pole) and half a UI, the TX part and the route being common to
-# both lanes. tt and ss from the logic bench's parameters (tests/cases/model_*.params, written by
-# make params on commit d22cd02, model) and the codes trained on them (logic bench of 2026-12-21
-# on d22cd02, model); ff from the model bench and its training in the whole run (model).
-RX_CLK_RCV_PS = {"tt": 23.286, "ss": 27.533, "ff": 20.5}
-DELAY_TABLE_PS = {"tt": {0: 121.405, 15: 157.427, 47: 243.961, 63: 288.809},
-                  "ss": {0: 163.130, 15: 204.618, 47: 297.949, 63: 343.754},
-                  "ff": {0: 95.6, 15: 125.9, 47: 202.4, 63: 243.3}}
-APERTURE_PS = {"tt": 7.907, "ss": 9.419, "ff": 6.5}
-AFE_POLE_PS = {"tt": 2.5, "ss": 3.5, "ff": 1.5}
-TRAINED_CODE = {"tt": 34, "ss": 22, "ff": 20}
+# Clock-to-data delay D at each corner: the RX clock path's latency from the TX ck8 to the sampling
+# instant at the trained codes, less the data path's to the slicer input and half a UI; the edges that
+# the sampler compares lie a whole number of UI apart (make jitter on commit b0845ec, model; ss x2 has
+# no figure there)
+CLOCK_TO_DATA_PS = {"tt": 187.5, "ss": 250.0, "ff": 187.5}
+
+# The lane's eye width at each corner, against which the sampling instant is budgeted
+# (lane bench, whole run)
+CORNER_WIDTH_UI = {"tt": 0.906, "ss": 0.866, "ff": 0.921, "ss x2": 0.855}
+
+# Supply noise that the lane tolerates on each die's supplies, uncorrelated between the dies
+# (glarcwire architecture, Supply noise, the clock path's delay and training time)
+SUPPLY_NOISE_MVPP = 10.0
+SUPPLY_BAND_HZ = (1e6, 2e9)
+
+# Delay sensitivity to a block's own supply (ps/mV, signed, positive when the delay grows with the
+# supply; supply bench, python3 benches/supply.py --corner C on commit a0d01bd, 2026-12-22, schematic).
+# The RX clock path is clk_fwd and clk_dly at the trained code, the data path's RX part rx_afe, and the
+# TX path the larger of the data's and the clock lane's (clk_rcv, ser_mux2 and tx_drv), which leave
+# D apart.
+CLOCK_PATH_PS_PER_MV = {"tt": {0: -0.2049, 32: -0.3839, 63: -0.5179},
+                        "ss": {0: -0.3079, 32: -0.5069, 63: -0.6139},
+                        "ff": {0: -0.1345, 32: -0.2755, 63: -0.3945}}
+RX_DATA_PS_PER_MV = {"tt": -0.0078, "ss": -0.0077, "ff": -0.0043}
+TX_PATH_PS_PER_MV = {"tt": -0.0667, "ss": -0.0947, "ff": -0.0431}
+TRAINED_DELAY_CODE = {"tt": 28, "ss": 29, "ff": 19}
 
 # Jitter of the TX bench clock, the PLL stand-in (assumed): white random jitter and one tone
 PLL_RANDOM_PS = 0.3
@@ -257,6 +270,41 @@ def sampler_jitter_ps(delay_ps, tone_ps, tone_hz, random_ps, lane_ps, q):
     return tone, random
 
 
+def band_gain(delay_ps, band_hz):
+    """Largest 2 |sin(pi f D)| over a band of frequencies: 2 where an odd multiple of 1 / (2 D)
+    lies in the band, else the larger of its ends."""
+    low, high = band_hz
+    if not 0 <= low <= high or delay_ps < 0:
+        raise ValueError(f"band {band_hz} or delay {delay_ps} ps is not a band and a delay")
+    delay = delay_ps * 1e-12
+    peak = math.ceil(low * delay - 0.5)
+    if delay > 0 and (peak + 0.5) / delay <= high:
+        return 2.0
+    return max(shared_gain(low, delay_ps), shared_gain(high, delay_ps))
+
+
+def rx_supply_ps(clock_ps_per_mv, data_ps_per_mv, noise_mvpp):
+    """Peak-to-peak move of the sampling instant against the data from noise on the RX die's
+    supplies: the clock path's sensitivity less the data path's, times the noise."""
+    return abs(clock_ps_per_mv - data_ps_per_mv) * noise_mvpp
+
+
+def tx_supply_ps(tx_ps_per_mv, noise_mvpp, delay_ps, band_hz):
+    """Peak-to-peak move of the sampling instant against the data from noise on the TX die's
+    supplies. The data and the clock leave through the same cells D apart, so a tone at f
+    reaches the sampler through 2 |sin(pi f D)|, at worst over the band."""
+    return abs(tx_ps_per_mv) * noise_mvpp * band_gain(delay_ps, band_hz)
+
+
+def tolerated_tone_ps(spare_ps, frequency_hz, delay_ps):
+    """Amplitude of a tone on the TX clock that fills the spare at the sampler; None where the
+    shared jitter cancels exactly, 0 where nothing is spare."""
+    if spare_ps <= 0:
+        return 0.0
+    gain = shared_gain(frequency_hz, delay_ps)
+    return None if gain < 1e-9 else spare_ps / gain
+
+
 def training_phases():
     """Word clocks of each phase (glarcwire datasheet, Sequence and Registers)."""
     return {
@@ -312,8 +360,19 @@ def eye_budget():
     ]
 
 
+def corner_timing(name, allowed, q):
+    """The sampling instant's terms at one corner against that corner's designed eye (ps)."""
+    half_ps = half_eye_ps(CORNER_WIDTH_UI[name])
+    edges = edge_delay_ps(CLOCK_TO_DATA_PS[name])
+    tone, random = sampler_jitter_ps(edges, PLL_TONE_PS, PLL_TONE_HZ, PLL_RANDOM_PS, SAMPLING_JITTER_PS[name], q)
+    clock = delay_at(CLOCK_PATH_PS_PER_MV[name], TRAINED_DELAY_CODE[name])
+    rx = rx_supply_ps(clock, RX_DATA_PS_PER_MV[name], SUPPLY_NOISE_MVPP)
+    tx = tx_supply_ps(TX_PATH_PS_PER_MV[name], SUPPLY_NOISE_MVPP, edges, SUPPLY_BAND_HZ)
+    return {"half": half_ps, "edges": edges, "tone": tone, "random": random, "clock": clock, "rx": rx, "tx": tx,
+            "spare": half_ps - allowed - tone - random - rx - tx}
+
+
 def timing_budget():
-    half_ps = half_eye_ps(LANE_WIDTH_UI)
     rate = drift_rate_ps_per_us(RX_CLOCK_DRIFT_PS, TX_DATA_DRIFT_PS, SUPPLY_SLEW_US,
                                 TEMPERATURE_DRIFT_PS, TEMPERATURE_SLEW_US)
     cycle_us = (RECENTRE_WORD_CLOCKS + BURST_WORD_CLOCKS) * WORD_CLOCK_NS / 1000.0
@@ -327,24 +386,6 @@ def timing_budget():
     }
     allowed = sum(TIMING_PS.values())
     measured = sum(TIMING_PS[name] if value is None else value for name, value in figures.items())
-
-    # Clock-to-data delay and the jitter that reaches the sampler, worst corner
-    delays = {name: clock_to_data_delay_ps(RX_CLK_RCV_PS[name], delay_at(DELAY_TABLE_PS[name], TRAINED_CODE[name]),
-                                           APERTURE_PS[name], AFE_POLE_PS[name]) for name in TRAINED_CODE}
-    q = tail_q(TARGET_RATE)
-    edges = {name: edge_delay_ps(delay) for name, delay in delays.items()}
-    jitter = {name: sampler_jitter_ps(edges[name], PLL_TONE_PS, PLL_TONE_HZ, PLL_RANDOM_PS,
-                                      SAMPLING_JITTER_PS[name], q) for name in delays}
-    worst = max(jitter, key=lambda name: sum(jitter[name]))
-    tone, random = jitter[worst]
-    spare = half_ps - allowed - random
-    ceiling = max(edges.values())
-    if spare >= 2 * PLL_TONE_PS:
-        reach = "at any frequency"
-    elif spare <= 0:
-        reach = "at no frequency"
-    else:
-        reach = f"up to {math.asin(spare / (2 * PLL_TONE_PS)) / (math.pi * ceiling * 1e-12) / 1e6:.0f} MHz"
     labels = {
         "duty": ("duty error of the slicer clocks", ""),
         "quantisation": ("delay quantisation, half the largest step", ""),
@@ -355,31 +396,73 @@ def timing_budget():
     }
     lines = [Line(f"timing.{name}", labels[name][0], figures[name], "ps", TIMING_PS[name], "max", labels[name][1])
              for name in TIMING_PS]
-    lines += [Line(f"timing.delay_{name}", f"clock-to-data delay D, {name}", delays[name], "ps",
-                   note=f"clk_dly at the trained code {TRAINED_CODE[name]}; the edges compared lie "
-                        f"{edges[name] / UI_PS:.0f} UI ({edges[name]:g} ps) apart") for name in delays]
     lines += [
-        Line("timing.tone", f"TX clock tone at the sampler, {worst}", tone, "ps",
-             note=f"{PLL_TONE_PS:g} ps at {PLL_TONE_HZ / 1e6:g} MHz through 2 sin(pi f D) = "
-                  f"{shared_gain(PLL_TONE_HZ, edges[worst]):.3f} at D = {edges[worst]:g} ps"),
-        Line("timing.random", f"random jitter at {TARGET_RATE:.0e}, {worst}", random, "ps",
-             note=f"Q {q:.2f} on the lane's {SAMPLING_JITTER_PS[worst]:g} ps rms and twice the variance of the "
-                  f"TX clock's {PLL_RANDOM_PS:g} ps rms"),
-        Line("timing.jitter", "jitter at the sampler, worst corner", tone + random, "ps", half_ps - allowed, "max",
-             f"the spare of the allowances; a {PLL_TONE_PS:g} ps tone fits {reach} at D = {ceiling:.0f} ps"),
-    ]
-    return lines + [
+        Line("timing.total", "sum of the allowances", allowed, "ps"),
+        Line("timing.figures", "sum of the figures, allowance where none", measured, "ps"),
         Line("timing.tracking", "drift of a cycle against a mean step at ff", rate * cycle_us,
              "ps", step_ps, "max", "a burst moves the delay code by one step at most, so re-centring keeps up "
              "only while the drift of a cycle stays under a step"),
-        Line("timing.total", "sum of the allowances, designed eye at ss", allowed, "ps", half_ps, "max",
-             f"{LANE_WIDTH_UI} UI leaves +-{half_ps:.2f} ps"),
-        Line("timing.figures", "sum of the figures, allowance where none", measured, "ps", half_ps, "max"),
-        Line("timing.total_jitter", "allowances and jitter, designed eye at ss", allowed + tone + random, "ps",
-             half_ps, "max"),
-        Line("timing.figures_jitter", "figures and jitter, designed eye at ss", measured + tone + random, "ps",
-             half_ps, "max"),
     ]
+
+    # Each corner against its own eye: jitter and supply noise beside the allowances
+    q = tail_q(TARGET_RATE)
+    noise = f"{SUPPLY_NOISE_MVPP:g} mVpp from {SUPPLY_BAND_HZ[0] / 1e6:g} MHz to {SUPPLY_BAND_HZ[1] / 1e9:g} GHz"
+    for name in CLOCK_TO_DATA_PS:
+        terms = corner_timing(name, allowed, q)
+        lines += [
+            Line(f"timing.{name}.delay", f"clock-to-data delay D, {name}", CLOCK_TO_DATA_PS[name], "ps",
+                 note=f"the edges compared lie {terms['edges'] / UI_PS:.0f} UI ({terms['edges']:g} ps) apart"),
+            Line(f"timing.{name}.tone", f"TX clock tone at the sampler, {name}", terms["tone"], "ps",
+                 note=f"{PLL_TONE_PS:g} ps at {PLL_TONE_HZ / 1e6:g} MHz through 2 sin(pi f D) = "
+                      f"{shared_gain(PLL_TONE_HZ, terms['edges']):.3f}"),
+            Line(f"timing.{name}.random", f"random jitter at {TARGET_RATE:.0e}, {name}", terms["random"], "ps",
+                 note=f"Q {q:.2f} on the lane's {SAMPLING_JITTER_PS[name]:g} ps rms and twice the variance of the "
+                      f"TX clock's {PLL_RANDOM_PS:g} ps rms"),
+            Line(f"timing.{name}.supply_rx", f"RX supply noise at the sampler, {name}", terms["rx"], "ps",
+                 note=f"{noise}; clock path {terms['clock']:.4f} ps/mV at code {TRAINED_DELAY_CODE[name]} "
+                      f"less rx_afe's {RX_DATA_PS_PER_MV[name]:.4f}"),
+            Line(f"timing.{name}.supply_tx", f"TX supply noise at the sampler, {name}", terms["tx"], "ps",
+                 note=f"{noise}; {TX_PATH_PS_PER_MV[name]:.4f} ps/mV through 2 |sin(pi f D)| at worst "
+                      f"{band_gain(terms['edges'], SUPPLY_BAND_HZ):.3f} over the band"),
+            Line(f"timing.{name}.spare", f"left of the eye's half, allowances, jitter and supply, {name}",
+                 terms["spare"], "ps", 0.0, "min",
+                 f"{CORNER_WIDTH_UI[name]} UI leaves +-{terms['half']:.2f} ps; "
+                 f"{terms['spare'] + allowed - measured:.2f} ps on the figures"),
+        ]
+    return lines
+
+
+def jitter_tolerance(frequencies=None):
+    """TX clock tone (ps, amplitude) that the timing budget tolerates at each corner and frequency:
+    the spare before the tone, through 2 sin(pi f D)."""
+    frequencies = np.geomspace(10e6, 2e9, 25) if frequencies is None else frequencies
+    allowed = sum(TIMING_PS.values())
+    q = tail_q(TARGET_RATE)
+    table = {}
+    for name in CLOCK_TO_DATA_PS:
+        terms = corner_timing(name, allowed, q)
+        spare = terms["spare"] + terms["tone"]
+        table[name] = [(float(f), tolerated_tone_ps(spare, float(f), terms["edges"])) for f in frequencies]
+    return table
+
+
+def plot_tolerance(table, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6.4, 4.0))
+    for name, points in table.items():
+        frequency = [f / 1e6 for f, tone in points if tone is not None]
+        tone = [tone for f, tone in points if tone is not None]
+        axes.loglog(frequency, [max(value, 1e-2) for value in tone], marker=".", label=name)
+    axes.axhline(PLL_TONE_PS, color="grey", linestyle=":", linewidth=1, label=f"{PLL_TONE_PS:g} ps assumed")
+    axes.set_xlabel("tone on the TX clock (MHz)")
+    axes.set_ylabel("tolerated amplitude (ps)")
+    axes.set_title("TX clock jitter that the timing budget tolerates (budget)")
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
 
 
 def energy_budget():
@@ -495,6 +578,7 @@ def show(line, status):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Link budget of the lane against its limits.")
     parser.add_argument("--pending", default=str(PENDING), help="the pending list (default signoff/pending)")
+    parser.add_argument("--plot", help="write the tolerated TX clock jitter against frequency to this PNG")
     args = parser.parse_args(argv)
     try:
         pending = read_pending(args.pending)
@@ -520,6 +604,21 @@ def main(argv=None):
             if failed:
                 failures.append(line.key)
         print()
+
+    # Tolerated TX clock jitter against frequency
+    table = jitter_tolerance()
+    print("TX clock tone tolerated at the sampler (ps amplitude; - where it cancels)")
+    print("  " + f"{'MHz':>8}" + "".join(f"{name:>10}" for name in table))
+    for index, (frequency, _) in enumerate(next(iter(table.values()))):
+        cells = []
+        for points in table.values():
+            tone = points[index][1]
+            cells.append(f"{'-':>10}" if tone is None else f"{tone:10.2f}")
+        print("  " + f"{frequency / 1e6:8.1f}" + "".join(cells))
+    print()
+    if args.plot:
+        plot_tolerance(table, args.plot)
+        print(f"link budget: tolerance plot written to {args.plot}")
 
     # Summarise
     if failures:

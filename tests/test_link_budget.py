@@ -89,15 +89,45 @@ def test_sampler_jitter_known_answer():
     assert random == pytest.approx(7.0 * 0.412311, abs=1e-5)
 
 
-def test_jitter_takes_the_worst_corner(monkeypatch):
+def test_each_corner_takes_its_own_jitter(monkeypatch):
     for order in ({"tt": 0.5, "ss": 2.0, "ff": 0.4}, {"ff": 2.0, "tt": 0.5, "ss": 0.4}):
         monkeypatch.setattr(budget, "SAMPLING_JITTER_PS", order)
         lines = {line.key: line for line in budget.timing_budget()}
-        worst = max(order, key=order.get)
-        assert lines["timing.random"].label.endswith(worst)
-        assert lines["timing.random"].value == pytest.approx(budget.tail_q(1e-12) * math.sqrt(4.0 + 2 * 0.3 ** 2))
-        assert lines["timing.total_jitter"].value == pytest.approx(
-            18.25 + lines["timing.tone"].value + lines["timing.random"].value)
+        for name, rms in order.items():
+            assert lines[f"timing.{name}.random"].value == pytest.approx(
+                budget.tail_q(1e-12) * math.sqrt(rms ** 2 + 2 * 0.3 ** 2))
+            terms = [lines[f"timing.{name}.{term}"].value for term in ("tone", "random", "supply_rx", "supply_tx")]
+            half = budget.half_eye_ps(budget.CORNER_WIDTH_UI[name])
+            assert lines[f"timing.{name}.spare"].value == pytest.approx(half - 18.25 - sum(terms))
+
+
+def test_band_gain_known_answers():
+    # 1 / (2 D) = 2 GHz for 250 ps lies in the band; for 187.5 ps it lies at 2.67 GHz, beyond it
+    assert budget.band_gain(250.0, (1e6, 2e9)) == 2.0
+    assert budget.band_gain(187.5, (1e6, 2e9)) == pytest.approx(2 * math.sin(math.pi * 2e9 * 187.5e-12), abs=1e-12)
+    assert budget.band_gain(62.5, (1e6, 2e9)) == pytest.approx(0.7654, abs=1e-4)
+    # the third peak of 1 ns lies at 2.5 GHz, inside a band from 2.2 to 2.6 GHz
+    assert budget.band_gain(1000.0, (2.2e9, 2.6e9)) == 2.0
+    assert budget.band_gain(0.0, (1e6, 2e9)) == 0.0
+    with pytest.raises(ValueError):
+        budget.band_gain(250.0, (2e9, 1e6))
+
+
+def test_supply_terms_known_answers():
+    # 0.36 ps/mV against -0.14 ps/mV's sign kept: |(-0.36) - (-0.014)| * 10 = 3.46; a sum would give 3.74
+    assert budget.rx_supply_ps(-0.36, -0.014, 10.0) == pytest.approx(3.46, abs=1e-12)
+    assert budget.rx_supply_ps(-0.014, -0.36, 10.0) == pytest.approx(3.46, abs=1e-12)
+    # 0.082 ps/mV at D = 250 ps over 1 MHz to 2 GHz: 0.082 * 10 * 2 = 1.64
+    assert budget.tx_supply_ps(-0.082, 10.0, 250.0, (1e6, 2e9)) == pytest.approx(1.64, abs=1e-12)
+    assert budget.tx_supply_ps(0.082, 10.0, 250.0, (1e6, 1e8)) == pytest.approx(0.082 * 10 * 0.157, abs=1e-3)
+
+
+def test_tolerated_tone_known_answers():
+    # 1.14 ps spare at 100 MHz and D = 250 ps: 1.14 / 0.15692 = 7.265 ps
+    assert budget.tolerated_tone_ps(1.14, 100e6, 250.0) == pytest.approx(7.2649, abs=1e-3)
+    assert budget.tolerated_tone_ps(1.14, 2e9, 250.0) == pytest.approx(0.57, abs=1e-9)
+    assert budget.tolerated_tone_ps(-0.5, 100e6, 250.0) == 0.0
+    assert budget.tolerated_tone_ps(1.0, 4e9, 250.0) is None
 
 
 def test_training_phases_and_cpu_minutes():
