@@ -76,18 +76,23 @@ module rx_ctrl (
   localparam logic [4:0] REG_DUTY      = 5'd16;
   localparam logic [4:0] REG_DUTY_GAIN = 5'd17;
 
-  // Fixed counts in word clocks. A word reaches the sequencer two word clocks after
-  // des4to16 hands it over, and its error count one more, so the settling waits before a
-  // vote and before an error count are that much longer. A slip found on the fourth
-  // alignment word of a lead applies from the seventh, inside the TX's lead of eight.
-  localparam logic [15:0] INPUT_WORDS   = 16'd2;
-  localparam logic [15:0] ERROR_WORDS   = 16'd3;
-  localparam logic [15:0] QUIET_WORDS   = 16'd16;
-  localparam logic [15:0] WAKE_WORDS    = 16'd64;
-  localparam logic [15:0] SHORT_WORDS   = 16'd16;
-  localparam logic [15:0] TRIAL_WORDS   = 16'd4 + INPUT_WORDS;
+  // Fixed counts in word clocks, each the latency that it covers (model at tt, ss and ff,
+  // every delay code). A trim acts at the slicer, and the ones count of a vote holds only
+  // decisions at the new trim from the third word clock after the trim changes. A change of
+  // the delay or duty code reaches the PRBS7 error count in the third word clock after it,
+  // and the fifth is the first that holds no bit sampled before it, because the checker
+  // takes each word against the one before. The acknowledge synchroniser fills two word
+  // clocks after the RX's reset, and a sideband wire can add one. A slip found on the
+  // fourth alignment word of a lead applies from the seventh, inside the TX's lead of eight.
+  localparam logic [15:0] QUIET_WORDS   = 16'd4;
+  localparam logic [15:0] TRIAL_WORDS   = 16'd4;
   localparam logic [15:0] VOTE_WORDS    = 16'd4;
-  localparam logic [15:0] PROBE_SETTLE  = 16'd4 + ERROR_WORDS;
+  localparam logic [15:0] PROBE_SETTLE  = 16'd4;
+
+  // The wake lets the input stage's bias settle after the TX goes idle, about five of the
+  // coupling's time constants at ss (5.8 ns)
+  localparam logic [15:0] WAKE_WORDS    = 16'd32;
+
   localparam logic [3:0]  ALIGN_REPEATS = 4'd4;
   localparam logic [2:0]  END_STEPS     = 3'd4;
   localparam logic [6:0]  MIN_RUN       = 7'd4;
@@ -118,6 +123,15 @@ module rx_ctrl (
   localparam logic [1:0] PROBE_WALK   = 2'd1;
   localparam logic [1:0] PROBE_WAIT   = 2'd2;
   localparam logic [1:0] PROBE_COUNT  = 2'd3;
+
+  // Scan steps of the search
+  localparam logic [1:0] SCAN_HUNT  = 2'd0;
+  localparam logic [1:0] SCAN_OUTER = 2'd1;
+  localparam logic [1:0] SCAN_INNER = 2'd2;
+
+  // Even codes either side of the delay table's middle (31.5), as indices of the even codes
+  localparam logic [4:0] MIDDLE_UP   = 5'd16;
+  localparam logic [4:0] MIDDLE_DOWN = 5'd15;
 
   logic        reset_n;
   logic        ack_sync;
@@ -159,12 +173,6 @@ module rx_ctrl (
   logic        keep_b;
   logic [5:0]  target;
   logic [4:0]  index;
-  logic [4:0]  run_start;
-  logic [5:0]  run_length;
-  logic [5:0]  best_length;
-  logic [6:0]  run_offset;
-  logic [6:0]  best_offset;
-  logic        run_nearer;
   logic [5:0]  low;
   logic [5:0]  high;
   logic [5:0]  operating;
@@ -183,21 +191,60 @@ module rx_ctrl (
   logic [1:0]  request_next;
   logic        probe_go;
   logic [15:0] probe_length;
-  logic [4:0]  run_start_a;
-  logic [4:0]  run_start_b;
-  logic        run_open_a;
-  logic        run_open_b;
-  logic [4:0]  best_start_a;
-  logic [4:0]  best_start_b;
-  logic [4:0]  best_end_a;
-  logic [4:0]  best_end_b;
-  logic        best_open_a;
-  logic        best_open_b;
+  logic [15:0] probe_last;
+  logic [1:0]  scan;
+  logic        probe_up;
+  logic [4:0]  up_next;
+  logic [4:0]  down_next;
+  logic        up_spent;
+  logic        down_spent;
+  logic        up_seen_a;
+  logic        up_seen_b;
+  logic        down_seen_a;
+  logic        down_seen_b;
+  logic [4:0]  up_first_a;
+  logic [4:0]  up_first_b;
+  logic [4:0]  down_first_a;
+  logic [4:0]  down_first_b;
+  logic [4:0]  up_last_a;
+  logic [4:0]  up_last_b;
+  logic [4:0]  down_last_a;
+  logic [4:0]  down_last_b;
+  logic        seed_up;
+  logic [4:0]  inner_a;
+  logic [4:0]  inner_b;
+  logic        inner_known_a;
+  logic        inner_known_b;
+  logic [4:0]  outer_a;
+  logic [4:0]  outer_b;
+  logic        outer_known_a;
+  logic        outer_known_b;
+  logic        at_top;
+  logic        at_bottom;
+  logic        at_end;
+  logic        up_spent_now;
+  logic        down_spent_now;
+  logic        wall_a;
+  logic        wall_b;
+  logic        bound_a;
+  logic        bound_b;
+  logic        scan_found;
+  logic        seed_known_a;
+  logic        seed_known_b;
+  logic        scan_duty;
+  logic        scan_next_up;
+  logic [4:0]  scan_next;
+  logic [1:0]  scan_mode;
   logic [5:0]  low_a;
   logic [5:0]  high_a;
   logic [5:0]  low_b;
   logic [5:0]  high_b;
   logic        search_clean;
+  logic        search_failed;
+  logic [4:0]  span_low_a;
+  logic [4:0]  span_high_a;
+  logic [4:0]  span_low_b;
+  logic [4:0]  span_high_b;
   logic        duty_start;
 
   // Engines
@@ -329,7 +376,7 @@ module rx_ctrl (
       probe_words            <= 8'd8;
       check_words            <= 16'd64;
       search_margin          <= 6'd10;
-      settle_words           <= 8'd8;
+      settle_words           <= 8'd2;
       duty_override_enable   <= 1'b0;
       duty_override          <= 5'd16;
       duty_gain              <= DUTY_GAIN;
@@ -646,6 +693,7 @@ module rx_ctrl (
       probe_step  <= PROBE_IDLE;
       probe_timer <= COUNT_ZERO;
       probe_sum   <= 16'd0;
+      probe_last  <= 16'd0;
       probe_ones  <= 3'd0;
       probe_done  <= 1'b0;
       probe_clean <= 1'b0;
@@ -673,6 +721,7 @@ module rx_ctrl (
           PROBE_WAIT: begin
             if (probe_timer.value >= PROBE_SETTLE - 16'd1) begin
               probe_timer <= COUNT_ZERO;
+              probe_last  <= probe_length == 16'd0 ? 16'd0 : probe_length - 16'd1;
               probe_sum   <= 16'd0;
               probe_ones  <= 3'd0;
               probe_dirty_a <= 1'b0;
@@ -683,12 +732,13 @@ module rx_ctrl (
             end
           end
           default: begin
-            if (probe_timer.value >= probe_length) begin
+            // Decide on the last word as it is added
+            if (probe_timer.value >= probe_last) begin
               probe_done  <= 1'b1;
-              probe_clean <= probe_sum == 16'd0;
-              probe_clean_a <= !probe_dirty_a;
-              probe_clean_b <= !probe_dirty_b;
-              error_count <= probe_sum;
+              probe_clean <= probe_sum == 16'd0 && word_errors == 5'd0;
+              probe_clean_a <= !probe_dirty_a && !errors_a;
+              probe_clean_b <= !probe_dirty_b && !errors_b;
+              error_count <= probe_sum_next;
               probe_step  <= PROBE_IDLE;
             end else begin
               probe_timer <= count_up(probe_timer);
@@ -708,22 +758,81 @@ module rx_ctrl (
   assign keep_a      = vote_a_next > 6'd16;
   assign keep_b      = vote_b_next > 6'd16;
 
-  // Register how far the open run's centre lies from the middle of the table, in half
-  // codes: the run covers even codes 2 * run_start to 2 * (run_start + run_length - 1), and
-  // the middle is code 31.5. The value is ready long before the probe that ends the run.
-  always_ff @(posedge word_clk or negedge reset_n) begin
-    if (!reset_n) begin
-      run_offset <= 7'd0;
-    end else begin
-      run_offset <= {run_start, 2'd0} + {run_length, 1'b0} >= 8'd65 ?
-                    7'({run_start, 2'd0} + {run_length, 1'b0} - 8'd65) :
-                    7'(8'd65 - {run_start, 2'd0} - {run_length, 1'b0});
-    end
+  // Scan the even codes outward from the table's middle, alternating sides until both
+  // slicers are clean at one code (the seed). Bound each slicer's run on the side of the
+  // middle first, from the codes already probed or by probing on past them, then outward.
+  // A run that reaches an end of the table is dropped, and the scan goes on beyond it.
+  assign at_top         = probe_up && index == 5'd31;
+  assign at_bottom      = !probe_up && index == 5'd0;
+  assign at_end         = at_top || at_bottom;
+  assign up_spent_now   = up_spent || at_top;
+  assign down_spent_now = down_spent || at_bottom;
+  assign wall_a         = !probe_clean_a;
+  assign wall_b         = !probe_clean_b;
+  assign seed_known_a   = up_seen_a || down_seen_a;
+  assign seed_known_b   = up_seen_b || down_seen_b;
+  assign bound_a        = (scan == SCAN_OUTER ? outer_known_a : inner_known_a) || wall_a;
+  assign bound_b        = (scan == SCAN_OUTER ? outer_known_b : inner_known_b) || wall_b;
+
+  always_comb begin
+    scan_mode     = scan;
+    scan_next_up  = probe_up;
+    scan_found    = 1'b0;
+    scan_duty     = 1'b0;
+    search_failed = 1'b0;
+    case (scan)
+      SCAN_HUNT: begin
+        if (search_clean && !at_end) begin
+          if (seed_known_a && seed_known_b) begin
+            scan_mode = SCAN_OUTER;
+          end else if (probe_up ? !down_spent : !up_spent) begin
+            scan_mode    = SCAN_INNER;
+            scan_next_up = !probe_up;
+          end else if (seed_known_a || seed_known_b) begin
+            scan_duty = 1'b1;
+          end
+        end else begin
+          scan_next_up  = probe_up ? down_spent_now : !up_spent_now;
+          search_failed = up_spent_now && down_spent_now;
+        end
+      end
+      SCAN_INNER: begin
+        if (bound_a && bound_b) begin
+          scan_mode    = SCAN_OUTER;
+          scan_next_up = !probe_up;
+        end else if (at_end) begin
+          if (bound_a || bound_b) begin
+            scan_duty = 1'b1;
+          end else begin
+            scan_mode     = SCAN_HUNT;
+            scan_next_up  = !probe_up;
+            search_failed = probe_up ? down_spent : up_spent;
+          end
+        end
+      end
+      default: begin
+        if (bound_a && bound_b) begin
+          scan_found = 1'b1;
+        end else if (at_end) begin
+          if (bound_a || bound_b) begin
+            scan_duty = 1'b1;
+          end else begin
+            scan_mode     = SCAN_HUNT;
+            scan_next_up  = !probe_up;
+            search_failed = probe_up ? down_spent : up_spent;
+          end
+        end
+      end
+    endcase
   end
 
-  // Keep the run whose centre lies nearest the middle of the table, so that drift has the
-  // most room both ways, and the longer of two as near
-  assign run_nearer = run_offset < best_offset || (run_offset == best_offset && run_length > best_length);
+  // Each slicer's run between its bounds, in even codes
+  assign span_low_a  = (seed_up ? inner_a : outer_a) + 5'd1;
+  assign span_high_a = (seed_up ? outer_a : inner_a) - 5'd1;
+  assign span_low_b  = (seed_up ? inner_b : outer_b) + 5'd1;
+  assign span_high_b = (seed_up ? outer_b : inner_b) - 5'd1;
+
+  assign scan_next = scan_next_up ? (probe_up ? index + 5'd1 : up_next) : (probe_up ? down_next : index - 5'd1);
 
   // Register the clean run's length and centre, each valid a word clock after low or high moves
   always_ff @(posedge word_clk or negedge reset_n) begin
@@ -749,6 +858,7 @@ module rx_ctrl (
     .rst_n           (reset_n),
     .restart         (restart),
     .start           (duty_start),
+    .high_first      (seed_up),
     .low_a           (low_a),
     .high_a          (high_a),
     .low_b           (low_b),
@@ -788,11 +898,34 @@ module rx_ctrl (
       vote_a        <= 6'd0;
       vote_b        <= 6'd0;
       target        <= 6'd0;
-      index         <= 5'd0;
-      run_start     <= 5'd0;
-      run_length    <= 6'd0;
-      best_length   <= 6'd0;
-      best_offset   <= 7'd0;
+      index         <= MIDDLE_UP;
+      scan          <= SCAN_HUNT;
+      probe_up      <= 1'b1;
+      up_next       <= MIDDLE_UP;
+      down_next     <= MIDDLE_DOWN;
+      up_spent      <= 1'b0;
+      down_spent    <= 1'b0;
+      up_seen_a     <= 1'b0;
+      up_seen_b     <= 1'b0;
+      down_seen_a   <= 1'b0;
+      down_seen_b   <= 1'b0;
+      up_first_a    <= 5'd0;
+      up_first_b    <= 5'd0;
+      down_first_a  <= 5'd0;
+      down_first_b  <= 5'd0;
+      up_last_a     <= 5'd0;
+      up_last_b     <= 5'd0;
+      down_last_a   <= 5'd0;
+      down_last_b   <= 5'd0;
+      seed_up       <= 1'b0;
+      inner_a       <= 5'd0;
+      inner_b       <= 5'd0;
+      inner_known_a <= 1'b0;
+      inner_known_b <= 1'b0;
+      outer_a       <= 5'd0;
+      outer_b       <= 5'd0;
+      outer_known_a <= 1'b0;
+      outer_known_b <= 1'b0;
       low           <= 6'd0;
       high          <= 6'd0;
       operating     <= 6'd0;
@@ -808,16 +941,6 @@ module rx_ctrl (
       turning       <= 1'b0;
       started_seen  <= 1'b0;
       lost_seen     <= 1'b0;
-      run_start_a   <= 5'd0;
-      run_start_b   <= 5'd0;
-      run_open_a    <= 1'b0;
-      run_open_b    <= 1'b0;
-      best_start_a  <= 5'd0;
-      best_start_b  <= 5'd0;
-      best_end_a    <= 5'd0;
-      best_end_b    <= 5'd0;
-      best_open_a   <= 1'b0;
-      best_open_b   <= 1'b0;
       low_a         <= 6'd0;
       high_a        <= 6'd0;
       low_b         <= 6'd0;
@@ -872,27 +995,26 @@ module rx_ctrl (
               default: begin
                 timer <= count_up(timer);
                 if (timer.value >= WAKE_WORDS - 16'd1) begin
-                  timer <= COUNT_ZERO;
-                  cal   <= 1'b1;
-                  state <= STATE_CAL;
+                  timer  <= COUNT_ZERO;
+                  cal    <= 1'b1;
+                  target <= {MIDDLE_UP, 1'b0};
+                  state  <= STATE_CAL;
                   step  <= 4'd0;
                 end
               end
             endcase
           end
 
-          // Approximate both trims bit by bit with the pair shorted
+          // Approximate both trims bit by bit with the pair shorted. The short acts within
+          // the input stage's own bandwidth, so the first trial's wait covers it.
           STATE_CAL: begin
             case (step)
               4'd0: begin
-                timer <= count_up(timer);
-                if (timer.value >= SHORT_WORDS - 16'd1) begin
-                  timer     <= COUNT_ZERO;
-                  cal_a     <= 6'b100000;
-                  cal_b     <= 6'b100000;
-                  bit_index <= 3'd5;
-                  step      <= 4'd1;
-                end
+                timer     <= COUNT_ZERO;
+                cal_a     <= 6'b100000;
+                cal_b     <= 6'b100000;
+                bit_index <= 3'd5;
+                step      <= 4'd1;
               end
               4'd1: begin
                 timer <= count_up(timer);
@@ -938,26 +1060,30 @@ module rx_ctrl (
             endcase
           end
 
-          // Sweep the even codes and keep the clean run inside the table nearest its middle,
-          // with the run of each slicer that holds it. Set the duty code from the two and
-          // centre on the corrected run.
+          // Scan outward from the table's middle for the nearest clean run, with each
+          // slicer's run that holds it. Set the duty code from the two and centre on the
+          // corrected run.
           STATE_SEARCH: begin
             case (step)
               4'd0: begin
                 request_next <= PATTERN_PRBS7;
                 request_go   <= 1'b1;
-                index        <= 5'd0;
-                run_length   <= 6'd0;
-                best_length  <= 6'd0;
-                run_open_a   <= 1'b0;
-                run_open_b   <= 1'b0;
-                best_open_a  <= 1'b0;
-                best_open_b  <= 1'b0;
+                index        <= MIDDLE_UP;
+                probe_up     <= 1'b1;
+                scan         <= SCAN_HUNT;
+                up_next      <= MIDDLE_UP;
+                down_next    <= MIDDLE_DOWN;
+                up_spent     <= 1'b0;
+                down_spent   <= 1'b0;
+                up_seen_a    <= 1'b0;
+                up_seen_b    <= 1'b0;
+                down_seen_a  <= 1'b0;
+                down_seen_b  <= 1'b0;
                 step         <= 4'd1;
               end
               4'd1: begin
                 if (request_ok) begin
-                  target       <= 6'd0;
+                  target       <= {MIDDLE_UP, 1'b0};
                   probe_length <= 16'(search_words);
                   probe_go     <= 1'b1;
                   step         <= 4'd2;
@@ -968,74 +1094,97 @@ module rx_ctrl (
               end
               4'd2: begin
                 if (probe_done) begin
-                  // Follow each slicer's own run, and close the one that holds the kept run
-                  if (probe_clean_a) begin
-                    if (!run_open_a)
-                      run_start_a <= index;
-                    run_open_a <= 1'b1;
-                  end else begin
-                    run_open_a <= 1'b0;
-                    if (best_open_a) begin
-                      best_end_a  <= index - 5'd1;
-                      best_open_a <= 1'b0;
+                  // Note where each slicer met errors on this side
+                  if (probe_up) begin
+                    up_next  <= index + 5'd1;
+                    up_spent <= up_spent_now;
+                    if (wall_a) begin
+                      up_last_a <= index;
+                      up_seen_a <= 1'b1;
+                      if (!up_seen_a)
+                        up_first_a <= index;
                     end
-                  end
-                  if (probe_clean_b) begin
-                    if (!run_open_b)
-                      run_start_b <= index;
-                    run_open_b <= 1'b1;
+                    if (wall_b) begin
+                      up_last_b <= index;
+                      up_seen_b <= 1'b1;
+                      if (!up_seen_b)
+                        up_first_b <= index;
+                    end
                   end else begin
-                    run_open_b <= 1'b0;
-                    if (best_open_b) begin
-                      best_end_b  <= index - 5'd1;
-                      best_open_b <= 1'b0;
+                    down_next  <= index - 5'd1;
+                    down_spent <= down_spent_now;
+                    if (wall_a) begin
+                      down_last_a <= index;
+                      down_seen_a <= 1'b1;
+                      if (!down_seen_a)
+                        down_first_a <= index;
+                    end
+                    if (wall_b) begin
+                      down_last_b <= index;
+                      down_seen_b <= 1'b1;
+                      if (!down_seen_b)
+                        down_first_b <= index;
                     end
                   end
 
-                  if (search_clean) begin
-                    if (run_length == 6'd0)
-                      run_start <= index;
-                    run_length <= run_length + 6'd1;
-                  end else begin
-                    if (run_length != 6'd0 && run_start != 5'd0 && (best_length == 6'd0 || run_nearer)) begin
-                      best_length  <= run_length;
-                      best_offset  <= run_offset;
-                      best_start_a <= run_start_a;
-                      best_start_b <= run_start_b;
-                      best_end_a   <= index - 5'd1;
-                      best_end_b   <= index - 5'd1;
-                      best_open_a  <= probe_clean_a;
-                      best_open_b  <= probe_clean_b;
+                  // Take the inner bounds known at the seed, and each bound as it is met
+                  if (scan == SCAN_HUNT) begin
+                    seed_up       <= probe_up;
+                    inner_a       <= probe_up ? (up_seen_a ? up_last_a : down_first_a) :
+                                                (down_seen_a ? down_last_a : up_first_a);
+                    inner_b       <= probe_up ? (up_seen_b ? up_last_b : down_first_b) :
+                                                (down_seen_b ? down_last_b : up_first_b);
+                    inner_known_a <= seed_known_a;
+                    inner_known_b <= seed_known_b;
+                    outer_known_a <= 1'b0;
+                    outer_known_b <= 1'b0;
+                  end else if (scan == SCAN_OUTER) begin
+                    if (wall_a && !outer_known_a) begin
+                      outer_a       <= index;
+                      outer_known_a <= 1'b1;
                     end
-                    run_length <= 6'd0;
+                    if (wall_b && !outer_known_b) begin
+                      outer_b       <= index;
+                      outer_known_b <= 1'b1;
+                    end
+                  end else begin
+                    if (wall_a && !inner_known_a) begin
+                      inner_a       <= index;
+                      inner_known_a <= 1'b1;
+                    end
+                    if (wall_b && !inner_known_b) begin
+                      inner_b       <= index;
+                      inner_known_b <= 1'b1;
+                    end
                   end
 
-                  // Drop a run still open at the last code, because it touches the end
-                  if (index == 5'd31) begin
+                  scan <= scan_mode;
+                  if (scan_duty) begin
+                    // A slicer's run that reaches an end of the table has no centre
+                    state <= STATE_ERROR;
+                    cause <= CAUSE_DUTY;
+                  end else if (search_failed) begin
+                    state <= STATE_ERROR;
+                    cause <= CAUSE_SEARCH;
+                  end else if (scan_found) begin
                     step <= 4'd3;
                   end else begin
-                    index    <= index + 5'd1;
-                    target   <= target + 6'd2;
+                    index    <= scan_next;
+                    probe_up <= scan_next_up;
+                    target   <= {scan_next, 1'b0};
                     probe_go <= 1'b1;
                   end
                 end
               end
               4'd3: begin
-                if (best_length == 6'd0) begin
-                  state <= STATE_ERROR;
-                  cause <= CAUSE_SEARCH;
-                end else if (best_open_a || best_open_b || best_start_a == 5'd0 || best_start_b == 5'd0) begin
-                  // A slicer's run that reaches an end of the table has no centre
-                  state <= STATE_ERROR;
-                  cause <= CAUSE_DUTY;
-                end else begin
-                  low_a      <= {best_start_a, 1'b0};
-                  high_a     <= {best_end_a, 1'b0};
-                  low_b      <= {best_start_b, 1'b0};
-                  high_b     <= {best_end_b, 1'b0};
-                  duty_start <= 1'b1;
-                  step       <= 4'd4;
-                end
+                low_a      <= {span_low_a, 1'b0};
+                high_a     <= {span_high_a, 1'b0};
+                low_b      <= {span_low_b, 1'b0};
+                high_b     <= {span_high_b, 1'b0};
+                low        <= {span_low_a > span_low_b ? span_low_a : span_low_b, 1'b0};
+                high       <= {span_high_a < span_high_b ? span_high_a : span_high_b, 1'b0};
+                duty_start <= 1'b1;
+                step       <= 4'd4;
               end
               4'd4: begin
                 if (duty_failed) begin

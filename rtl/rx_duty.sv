@@ -5,6 +5,7 @@ module rx_duty (
   input  logic       rst_n,
   input  logic       restart,
   input  logic       start,
+  input  logic       high_first,
   input  logic [5:0] low_a,
   input  logic [5:0] high_a,
   input  logic [5:0] low_b,
@@ -48,6 +49,8 @@ module rx_duty (
   logic [4:0]         trial;
   logic [2:0]         bit_index;
   logic               high_edge;
+  logic               first_edge;
+  logic [4:0]         result_next;
   logic               side_b;
   logic [4:0]         result;
   logic [1:0][4:0]    result_a;
@@ -77,6 +80,7 @@ module rx_duty (
   assign clean  = side_b ? clean_b : clean_a;
   assign higher   = clean ^ side_b ^ high_edge;
   assign higher_b = !clean_b ^ high_edge;
+  assign result_next = higher ? trial : result;
 
   assign estimate_wide = 13'(signed'({8'd0, trained})) - 13'((product + 17'sd8) >>> 4);
   assign active        = step == DUTY_TRIAL || step == DUTY_WAIT;
@@ -100,6 +104,7 @@ module rx_duty (
       trial        <= CODE_NONE;
       bit_index    <= 3'd4;
       high_edge    <= 1'b0;
+      first_edge   <= 1'b0;
       side_b       <= 1'b0;
       result       <= 5'd0;
       shared       <= 1'b0;
@@ -131,6 +136,7 @@ module rx_duty (
               end else begin
                 addend     <= 17'(difference);
                 multiplier <= gain;
+                first_edge <= high_first;
                 probe_code <= edge_code;
                 product    <= '0;
                 step       <= DUTY_PRODUCT;
@@ -160,7 +166,7 @@ module rx_duty (
               estimate  <= 5'(estimate_wide);
               result    <= 5'd0;
               bit_index <= 3'd4;
-              high_edge <= 1'b0;
+              high_edge <= first_edge;
               side_b    <= 1'b0;
               step      <= DUTY_TRIAL;
             end
@@ -173,10 +179,10 @@ module rx_duty (
             step     <= DUTY_WAIT;
           end
 
+          // Take the decision and put up the next trial at once
           DUTY_WAIT: begin
             if (probe_done) begin
-              if (higher)
-                result <= trial;
+              result <= result_next;
 
               // Slicer B's first trial is slicer A's, so take its decision from the same probe
               if (!side_b && bit_index == 3'd4)
@@ -185,8 +191,9 @@ module rx_duty (
               if (bit_index == 3'd0) begin
                 step <= DUTY_EDGE;
               end else begin
+                trial     <= result_next | (5'd1 << (bit_index - 3'd1));
+                probe_go  <= 1'b1;
                 bit_index <= bit_index - 3'd1;
-                step      <= DUTY_TRIAL;
               end
             end
           end
@@ -202,7 +209,7 @@ module rx_duty (
             side_b    <= !side_b;
             if (side_b)
               high_edge <= !high_edge;
-            step <= side_b && high_edge ? DUTY_CODE : DUTY_TRIAL;
+            step <= side_b && high_edge != first_edge ? DUTY_CODE : DUTY_TRIAL;
           end
 
           // Average the edges whose crossings both lie inside the trim, or keep the scaled

@@ -22,6 +22,7 @@ module tx_ctrl (
   logic        request_toggle;
   logic [1:0]  startup;
   logic        served;
+  logic        standing;
   logic        waiting;
   logic [1:0]  next_pattern;
   logic [2:0]  next_rp;
@@ -78,6 +79,7 @@ module tx_ctrl (
     if (!reset_n) begin
       startup      <= 2'd0;
       served       <= 1'b0;
+      standing     <= 1'b1;
       waiting      <= 1'b0;
       next_pattern <= PATTERN_IDLE;
       next_rp      <= RP_DEFAULT;
@@ -95,11 +97,13 @@ module tx_ctrl (
         acked   <= next_toggle;
       end
 
-      // Treat the standing request as new once the synchroniser has filled
+      // Serve the standing request once the synchroniser has filled, then each change. The
+      // standing request is served whatever the toggle reads, because a change that arrives
+      // on the synchroniser's last fill cycle would otherwise match it and be missed.
       if (startup != 2'd3) begin
         startup <= startup + 2'd1;
-        served  <= ~request_toggle;
-      end else if (request_toggle != served) begin
+      end else if (standing || request_toggle != served) begin
+        standing     <= 1'b0;
         served       <= request_toggle;
         waiting      <= 1'b1;
         next_pattern <= request_pattern;

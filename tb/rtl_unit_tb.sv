@@ -618,8 +618,8 @@ module rtl_unit_tb;
              phase_start[STATE_CHECK] - phase_start[STATE_ALIGN],
              phase_start[STATE_DONE] - phase_start[STATE_CHECK]);
     $display("  trims %0d/%0d, delay %0d, slip %0d, rp %0d", rx_trim_a, rx_trim_b, rx_delay, rx_slip, tx_rp);
-    if (taken > 2000)
-      fail("training took more than 2000 word clocks");
+    if (taken > 1200)
+      fail("training took more than 1200 word clocks");
     expect_payload(300, 250);
     expect_steps();
     end_case("training from cold");
@@ -910,7 +910,7 @@ module rtl_unit_tb;
     read_reg(5'd11, value);
     if (value != 16'h0810) fail($sformatf("word counts read %04h", value));
     read_reg(5'd13, value);
-    if (value != 16'h080a) fail($sformatf("margin and settle read %04h", value));
+    if (value != 16'h020a) fail($sformatf("margin and settle read %04h", value));
 
     // rp travels with every request
     write_reg(5'd6, 16'd6);
