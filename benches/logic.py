@@ -103,9 +103,12 @@ def duty_runs():
 def cases():
     """Every run of the bench, the longest first so that four processes finish together."""
     runs = drift_runs()
+    runs += [Run(name, {"case": name}) for name in ("resets_tx_late", "errors", "framing_words", "lead_errors")]
+    runs += [Run(f"resets_first_block_hold{hold}", {"case": "resets_first_block", "hold_words": hold})
+             for hold in (3, 40)]
     runs += [Run(name, {"case": name}) for name in
-             ("resets_tx_late", "errors", "framing_words", "resets_tx_first", "zeros", "cold", "cal_inside",
-              "ends_low", "ends_high", "no_ack", "cal_high", "cal_low")]
+             ("resets_tx_first", "header_release", "zeros", "cold", "cal_inside", "ends_low", "ends_high", "no_ack",
+              "cal_high", "cal_low", "search_start", "search_end")]
     runs += duty_runs()
     for phase in (0, 1):
         for latency in range(16):

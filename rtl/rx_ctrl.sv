@@ -93,6 +93,11 @@ module rx_ctrl (
   // coupling's time constants at ss (5.8 ns)
   localparam logic [15:0] WAKE_WORDS    = 16'd32;
 
+  // Shortest acknowledge time-out beyond a block for a request made in a payload session:
+  // END follows the block's last payload word, and its acknowledge comes up to 10 word
+  // clocks later
+  localparam logic [15:0] ACK_FLOOR     = 16'd64;
+
   localparam logic [3:0]  ALIGN_REPEATS = 4'd4;
   localparam logic [2:0]  END_STEPS     = 3'd4;
   localparam logic [6:0]  MIN_RUN       = 7'd4;
@@ -298,6 +303,7 @@ module rx_ctrl (
   logic [3:0]  run_count;
   logic [3:0]  run_next;
   logic        run_locked;
+  logic        align_near;
   logic        align_found;
   logic        ack_seen;
   logic        ack_change;
@@ -504,6 +510,7 @@ module rx_ctrl (
       any_hit      <= 1'b0;
       first_slip   <= 4'd0;
       word_late    <= '0;
+      align_near   <= 1'b0;
     end else begin
       error_bits   <= mismatch;
       all_zero     <= raw_in == 16'd0;
@@ -520,6 +527,7 @@ module rx_ctrl (
       any_hit      <= |hit;
       first_slip   <= hit_slip;
       word_late    <= word_in;
+      align_near   <= count_ones(word_in ^ ALIGN_WORD) <= 5'd3;
     end
   end
 
@@ -554,6 +562,7 @@ module rx_ctrl (
     .clear_losses  (clear_losses),
     .word          (word_late),
     .run_locked    (run_locked),
+    .align_near    (align_near),
     .take_slip     (take_slip),
     .started       (started),
     .lost          (lost),
@@ -617,14 +626,15 @@ module rx_ctrl (
   end
 
   // Register the acknowledge's time-out, out of the timer's path. A request made in a
-  // payload session is answered only after END, at the block's end, so it waits a block more.
+  // payload session is answered only after END, at the block's end, so it waits a block more,
+  // and never less than ACK_FLOOR beyond it whatever the register holds.
   always_ff @(posedge word_clk or negedge reset_n) begin
     if (!reset_n)
       request_limit <= 17'd0;
     else if (state == STATE_WAKE)
       request_limit <= 17'(wake_timeout);
     else if (framing_on)
-      request_limit <= 17'(ack_timeout) + 17'(BLOCK_WORDS);
+      request_limit <= 17'(ack_timeout < ACK_FLOOR ? ACK_FLOOR : ack_timeout) + 17'(BLOCK_WORDS);
     else
       request_limit <= 17'(ack_timeout);
   end

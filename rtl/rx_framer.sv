@@ -14,6 +14,7 @@ module rx_framer #(
   input  logic        clear_losses,
   input  logic [15:0] word,
   input  logic        run_locked,
+  input  logic        align_near,
   output logic        take_slip,
   output logic        started,
   output logic        lost,
@@ -68,6 +69,8 @@ module rx_framer #(
   logic        flush;
   logic        end_allowed;
   logic [3:0]  end_due;
+  logic        ack_held;
+  logic        lead_word;
   logic [15:0] keystream;
 
   // Delivery line
@@ -75,11 +78,15 @@ module rx_framer #(
   logic        hold_valid [HOLD_WORDS];
 
   // Tag the arriving word. The alignment word and SOP are looked for only while a lead
-  // is expected, and from SOP on every word is a header or payload by its slot alone.
+  // is expected, and from SOP on every word is a header or payload by its slot alone. In a
+  // locked lead a word within 3 bits of the alignment word is still the lead, so that a bit
+  // error in its last words is not taken for SOP.
+  assign lead_word = run_locked || align_near;
+
   always_comb begin
     tag = TAG_NONE;
     case (phase)
-      PHASE_LOCKED: tag.sop = !run_locked;
+      PHASE_LOCKED: tag.sop = !lead_word;
       PHASE_BLOCK: begin
         tag.header  = header_slot;
         tag.payload = !header_slot;
@@ -101,10 +108,11 @@ module rx_framer #(
 
   // A changed acknowledge in a session comes either with END or from a TX die reset,
   // which clears the acknowledge. Without END within END_WAIT word clocks the words
-  // still held back are dropped, as they are at a bad header, because a TX die reset
-  // just before the header slot shows there first.
+  // still held back are dropped. The words held at a bad header came before it and are
+  // delivered, unless the acknowledge has changed, because a TX die reset just before the
+  // header slot shows there first.
   assign gone    = end_due == 4'd1 && !end_taken;
-  assign drop    = gone || header_bad;
+  assign drop    = gone || header_bad && end_due != 4'd0;
   assign deliver = tag_second.payload && !gone;
   assign flush   = sop_bad || header_bad || end_taken || gone;
 
@@ -145,7 +153,7 @@ module rx_framer #(
             phase <= PHASE_LOCKED;
         end
         PHASE_LOCKED: begin
-          if (!run_locked) begin
+          if (!lead_word) begin
             phase       <= PHASE_BLOCK;
             slot        <= 8'd0;
             header_slot <= 1'b1;
@@ -184,11 +192,14 @@ module rx_framer #(
 
   // Allow END after a request for another pattern until END comes, or until a session
   // starts with no request waiting for its acknowledge, and wait for END after the
-  // acknowledge changes in a session
+  // acknowledge changes in a session. A change that no request of this die waits for is
+  // kept from the lead on, because a TX die reset just after SOP reaches the RX while its
+  // framer is still in the lead, and the wait for END then starts with the blocks.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       end_allowed <= 1'b0;
       end_due     <= 4'd0;
+      ack_held    <= 1'b0;
     end else begin
       if (!enable)
         end_allowed <= 1'b0;
@@ -197,11 +208,16 @@ module rx_framer #(
       else if (end_taken || sop_good && !pending)
         end_allowed <= 1'b0;
 
+      if (!enable || flush || seek || phase == PHASE_BLOCK)
+        ack_held <= 1'b0;
+      else if (ack_change && !pending)
+        ack_held <= 1'b1;
+
       if (!enable || flush)
         end_due <= 4'd0;
       else if (end_due != 4'd0)
         end_due <= end_due - 4'd1;
-      else if (ack_change && phase == PHASE_BLOCK)
+      else if ((ack_change || ack_held) && phase == PHASE_BLOCK)
         end_due <= 4'(END_WAIT);
     end
   end

@@ -15,6 +15,7 @@ module logic_tb;
 
   localparam logic [3:0] CAUSE_WAKE_ACK = 4'd1;
   localparam logic [3:0] CAUSE_CAL      = 4'd2;
+  localparam logic [3:0] CAUSE_SEARCH   = 4'd4;
   localparam logic [3:0] CAUSE_DUTY     = 4'd13;
 
   localparam logic [4:0] REG_CONTROL  = 5'd0;
@@ -26,7 +27,7 @@ module logic_tb;
   localparam logic [4:0] REG_DUTY     = 5'd16;
 
   localparam int TAKEN_WORDS = 65536;
-  localparam int TRAIN_LIMIT = 2000;
+  localparam int TRAIN_LIMIT = 1200;
   localparam int MOST_BURSTS = 512;
 
   // Payload sources: a count of the words taken, all-zero words, words whose line word
@@ -58,6 +59,7 @@ module logic_tb;
   real    duty_pct = 0.0;
   real    duty_step_ps = 1.0;
   real    end_skew_ps = 0.0;
+  integer hold_words = 40;
 
   // Bench controls
   logic        tck = 0;
@@ -145,22 +147,23 @@ module logic_tb;
     end
   end
 
-  // Search: a kept run touches neither end of the delay table. Index 0 is code 0 and
-  // index 31 is code 62, the last even code, where a run still open is dropped. The kept run
-  // starts where the later of the two slicers' runs that hold it starts.
-  integer kept_start = -1;
-  integer kept_length = 0;
+  // Search: a kept run touches neither end of the delay table, so it lies within codes 2 to
+  // 60 of the even codes, and each slicer's own run holds it and touches neither end either.
+  // The search hands the runs to the duty step as it keeps them.
+  integer kept_runs = 0;
   always @(posedge system.word_clk_rx) begin
-    integer start;
-    start = system.rx_control.best_start_a > system.rx_control.best_start_b ?
-            int'(system.rx_control.best_start_a) : int'(system.rx_control.best_start_b);
-    if (system.rx_control.reset_n === 1'b1 && system.rx_control.best_length != 0 &&
-        (start != kept_start || int'(system.rx_control.best_length) != kept_length)) begin
-      kept_start = start;
-      kept_length = int'(system.rx_control.best_length);
-      assert (kept_start > 0 && kept_start + kept_length - 1 < 31)
-      else violation($sformatf("the search kept a run of %0d even codes from index %0d, touching an end of the table",
-                               kept_length, kept_start));
+    if (system.rx_control.reset_n === 1'b1 && system.rx_control.duty_start) begin
+      kept_runs = kept_runs + 1;
+      assert (system.rx_control.low >= 2 && system.rx_control.high <= 60 && system.rx_control.low <= system.rx_control.high)
+      else violation($sformatf("the search kept a run of codes %0d to %0d, touching an end of the table",
+                               system.rx_control.low, system.rx_control.high));
+      assert (system.rx_control.low_a >= 2 && system.rx_control.high_a <= 60 &&
+              system.rx_control.low_b >= 2 && system.rx_control.high_b <= 60 &&
+              system.rx_control.low_a <= system.rx_control.low && system.rx_control.high_a >= system.rx_control.high &&
+              system.rx_control.low_b <= system.rx_control.low && system.rx_control.high_b >= system.rx_control.high)
+      else violation($sformatf("slicer runs %0d to %0d (A) and %0d to %0d (B) around the kept run %0d to %0d",
+                               system.rx_control.low_a, system.rx_control.high_a, system.rx_control.low_b,
+                               system.rx_control.high_b, system.rx_control.low, system.rx_control.high));
     end
   end
 
@@ -263,7 +266,7 @@ module logic_tb;
         taken = taken + 1;
       end
       if (!system.tx_control.waiting && system.tx_control.startup == 2'd3 &&
-          system.tx_control.request_toggle != system.tx_control.served &&
+          (system.tx_control.standing || system.tx_control.request_toggle != system.tx_control.served) &&
           system.tx_control.framer.phase == system.tx_control.framer.PHASE_BLOCK) begin
         if (requests < MOST_BURSTS)
           request_slots[requests] = system.tx_control.framer.slot;
@@ -305,6 +308,7 @@ module logic_tb;
   // be skipped only once after each loss of framing or reset of the RX die, and delivery must
   // then resume at the first word of a later payload session.
   integer delivered = 0, position = 0, dropped = 0, jumps = 0, wrong = 0, rx_losses = 0, rx_starts = 0;
+  integer jump_from = -1;
   bit     allow_jump = 0;
 
   task automatic check_word(input logic [15:0] value);
@@ -322,6 +326,7 @@ module logic_tb;
         $display("logic_tb: delivery resumed at word %0d after a loss, %0d words taken and never delivered",
                  found, found - position);
         dropped = dropped + found - position;
+        jump_from = position;
         position = found + 1;
         delivered = delivered + 1;
         jumps = jumps + 1;
@@ -374,7 +379,10 @@ module logic_tb;
   logic [15:0] sop_mask = 16'h0000;
   logic [15:0] header_mask = 16'h0000;
   logic [15:0] end_mask = 16'h0000;
+  logic [15:0] lead_mask = 16'h0000;
+  integer      lead_word = 1;
   integer      corrupted = 0;
+  integer      header_taken = -1;
 
   always @(posedge system.word_clk_tx) begin
     logic [15:0] mask;
@@ -394,10 +402,17 @@ module logic_tb;
         mask = header_mask;
         header_mask = 16'h0000;
         what = "CONTINUE";
+      end else if (system.tx_control.framer.phase == system.tx_control.framer.PHASE_LEAD &&
+                   int'(system.tx_control.framer.lead) == 8 - lead_word && lead_mask != 0) begin
+        mask = lead_mask;
+        lead_mask = 16'h0000;
+        what = $sformatf("lead word %0d", lead_word);
       end
     end
     if (mask != 16'h0000) begin
       #1;
+      if (what == "CONTINUE")
+        header_taken = taken;
       $display("logic_tb: %0s sent as %04h (%0d bits in error)", what, system.tx_control.word ^ mask, $countones(mask));
       force system.tx_control.word = system.tx_control.word ^ mask;
       corrupted = corrupted + 1;
@@ -746,8 +761,9 @@ module logic_tb;
   task automatic case_ends(input integer end_code);
     expect_done(TRAIN_LIMIT);
     $display("logic_tb: search over the even codes, clean as +: %0s", search_map());
-    require(probed[end_code - end_code % 2] && probe_clean[end_code - end_code % 2],
-            $sformatf("the eye does not reach code %0d", end_code - end_code % 2));
+    // The scan stops at the run nearest the middle, so the eye at the end is checked on the model
+    require(centre_error_ps(end_code) <= delay_at(1.0) - delay_at(0.0) && -centre_error_ps(end_code) <= delay_at(1.0) - delay_at(0.0),
+            $sformatf("the model eye's centre lies %0.2f ps from code %0d", centre_error_ps(end_code), end_code));
     require(check_passed, "DONE without a passed CHECK");
     require(system.delay > 2 && system.delay < 61,
             $sformatf("trained delay code %0d within two codes of an end", system.delay));
@@ -931,11 +947,11 @@ module logic_tb;
   task automatic wait_applied(input string what);
     integer waited;
     waited = 0;
-    while ((sop_mask != 0 || header_mask != 0) && waited < 4000) begin
+    while ((sop_mask != 0 || header_mask != 0 || lead_mask != 0) && waited < 4000) begin
       @(posedge system.word_clk_rx);
       waited = waited + 1;
     end
-    require(sop_mask == 0 && header_mask == 0, $sformatf("%0s never sent", what));
+    require(sop_mask == 0 && header_mask == 0 && lead_mask == 0, $sformatf("%0s never sent", what));
     repeat (24) @(posedge system.word_clk_rx);
   endtask
 
@@ -1138,6 +1154,122 @@ module logic_tb;
     check_nothing_lost();
   endtask
 
+  // The TX die reset alone at slots 0 to 8 of a session's first block, held for the given
+  // word clocks (R5-12). The acknowledge falls while the RX framer may still be in the lead:
+  // each reset is a counted loss of framing, no wrong word is delivered, and payload resumes.
+  // Each reset falls in the first block of the session that the last one's loss began.
+  task automatic case_resets_first_block();
+    integer losses_before, sessions;
+    logic [15:0] control;
+    sync_random = 1;
+    expect_done(TRAIN_LIMIT);
+    for (int slot = 0; slot <= 8; slot++) begin
+      sessions = tx_sessions;
+      for (int waited = 0; tx_sessions == sessions && waited < 3000; waited++)
+        @(posedge system.word_clk_tx);
+      require(tx_sessions > sessions, "no new payload session at the TX within 3000 word clocks");
+      wait_tx_slot(slot);
+      losses_before = rx_losses;
+      reset_die(1, hold_words, slot);
+      $display("logic_tb: TX die reset alone at slot %0d of a session's first block for %0d word periods", slot,
+               hold_words);
+      for (int waited = 0; rx_losses == losses_before && waited < 2000; waited++)
+        @(posedge system.word_clk_rx);
+      require(rx_losses > losses_before, $sformatf("the TX die's reset at slot %0d was not counted as a loss of framing",
+                                                   slot));
+      require(state_entries[STATE_ERROR] == 0 && system.done, "the RX left DONE after the TX die's reset");
+    end
+    expect_payload(150, 0);
+    read_register(REG_CONTROL, control);
+    $display("logic_tb: %0d losses of framing over 9 TX die resets (register %0d), %0d words dropped, %0d wrong",
+             rx_losses, control[7:0], dropped, wrong);
+    require(control[7:0] == 8'(rx_losses), "loss of framing register disagrees with the losses seen");
+    check_tail("at the end");
+  endtask
+
+  // One bit in error in each lead word in turn, one session each (R5-12). A lead word with an
+  // error before the alignment run locks only delays the lock, and one after it must not be
+  // taken for SOP: every session starts, with no loss of framing.
+  task automatic case_lead_errors();
+    integer starts;
+    write_register(REG_WORDS, 16'h0804);
+    expect_done(TRAIN_LIMIT);
+    expect_payload(64, 0);
+    starts = rx_starts;
+    for (int index = 1; index <= 8; index++) begin
+      lead_word = index;
+      lead_mask = 16'h0001 << (2 * index - 1);
+      write_register(REG_INTERVAL, 16'd1);
+      for (int waited = 0; system.state != STATE_RECENTRE && waited < 64; waited++)
+        @(posedge system.word_clk_rx);
+      write_register(REG_INTERVAL, 16'd0);
+      wait_applied($sformatf("lead word %0d with one bit in error", index));
+      wait_session(3000);
+      expect_payload(32, 0);
+      require(rx_losses == 0 && rx_starts == starts + index,
+              $sformatf("lead word %0d with one bit in error: %0d losses, %0d sessions started", index, rx_losses,
+                        rx_starts - starts));
+    end
+    $display("logic_tb: %0d lead words sent with one bit in error, %0d sessions started, %0d losses of framing",
+             corrupted, rx_starts - starts, rx_losses);
+    require(corrupted == 8, $sformatf("%0d words corrupted, 8 meant", corrupted));
+    check_nothing_lost();
+  endtask
+
+  // A bad header after good words: the words held back before it are delivered, and only the
+  // words after it are lost with the session (R5-12). Then the acknowledge time-out register
+  // written as 0, below the floor that requests in a session keep, and a burst asked for at
+  // slot 1 of a block, whose acknowledge comes a block later, with no time-out.
+  task automatic case_header_release();
+    logic [15:0] value;
+    write_register(REG_WORDS, 16'h0804);
+    expect_done(TRAIN_LIMIT);
+    expect_payload(64, 0);
+    header_mask = 16'h1248;
+    wait_applied("CONTINUE with four bits in error");
+    expect_losses(1, "CONTINUE with four bits in error");
+    wait_session(3000);
+    expect_payload(64, 0);
+    $display("logic_tb: %0d words taken before the bad header, delivery resumed after word %0d", header_taken,
+             jump_from - 1);
+    require(header_taken > 0 && jump_from == header_taken,
+            $sformatf("%0d words taken before the bad header, only %0d delivered", header_taken, jump_from));
+
+    write_register(REG_ACK, 16'd0);
+    read_register(REG_ACK, value);
+    require(value == 16'd0, $sformatf("acknowledge time-out register reads %0d after a write of 0", value));
+    request_burst_at(1);
+    expect_payload(100, 0);
+    $display("logic_tb: acknowledge time-out register %0d, longest acknowledge %0d word clocks", value,
+             longest_ack_wait);
+    require(longest_ack_wait > 256 && state_entries[STATE_ERROR] == 0 && bursts == 1,
+            $sformatf("%0d bursts, longest acknowledge %0d, %0d ERROR entries", bursts, longest_ack_wait,
+                      state_entries[STATE_ERROR]));
+    check_tail("at the end");
+  endtask
+
+  // One eye cut by an end of a delay table shortened to 28 ps, with nothing clean beyond it:
+  // the search keeps no run and ends in ERROR with the search cause. The model's eye reaches
+  // further before its centre than after it, so the eye at the table's end is moved 4 ps out.
+  task automatic set_short_table(input bit at_start);
+    real base;
+    base = delay_at(0.0);
+    delay_points = 2;
+    delay_code[0] = 0.0;
+    delay_ps[0] = base;
+    delay_code[1] = 63.0;
+    delay_ps[1] = base + 28.0;
+    end_skew_ps = skew_for_centre(at_start ? 0.0 : 63.0) - (at_start ? 0.0 : 4.0);
+    data_delay_ps = -end_skew_ps - ui_ps * $floor(-end_skew_ps / ui_ps);
+    $display("logic_tb: delay table of 28 ps, the eye's centre %0s", at_start ? "at code 0" : "4 ps past code 63");
+  endtask
+
+  task automatic case_search_cut();
+    expect_error(TRAIN_LIMIT, CAUSE_SEARCH, "search");
+    $display("logic_tb: search over the even codes, clean as +: %0s", search_map());
+    require(kept_runs == 0, $sformatf("the search kept %0d runs", kept_runs));
+  endtask
+
   // Run one case
 
   initial begin
@@ -1163,6 +1295,7 @@ module logic_tb;
     void'($value$plusargs("drift_slew_ps=%f", drift_slew_ps));
     void'($value$plusargs("duty_pct=%f", duty_pct));
     void'($value$plusargs("duty_step_ps=%f", duty_step_ps));
+    void'($value$plusargs("hold_words=%d", hold_words));
     load(parameter_file);
 
     // Case set-up before time runs. Icarus cannot select on a string in a case statement.
@@ -1181,6 +1314,8 @@ module logic_tb;
     wait (system.rx_ready);
     // Delay the data so that the eye's centre falls on an end of the delay table. The forwarded
     // clock can't be shifted on its own, and a delay of the data by a UI less the skew does the same.
+    if (case_kind == "search_start" || case_kind == "search_end")
+      set_short_table(case_kind == "search_start");
     if (case_kind == "ends_low" || case_kind == "ends_high") begin
       end_skew_ps = skew_for_centre(case_kind == "ends_low" ? 0.0 : 63.0);
       data_delay_ps = -end_skew_ps - ui_ps * $floor(-end_skew_ps / ui_ps);
@@ -1188,7 +1323,8 @@ module logic_tb;
     if (!$value$plusargs("limit=%d", limit)) begin
       if (case_kind == "drift")
         limit = 20000;
-      else if (case_kind == "resets_tx_late" || case_kind == "resets_tx_first" || case_kind == "errors")
+      else if (case_kind == "resets_tx_late" || case_kind == "resets_tx_first" || case_kind == "errors" ||
+               case_kind == "resets_first_block" || case_kind == "lead_errors" || case_kind == "header_release")
         limit = 8000;
       else
         limit = 4000 + 600 * burst_count;
@@ -1244,6 +1380,18 @@ module logic_tb;
     end else if (case_kind == "framing_words") begin
       power_up();
       case_framing_words();
+    end else if (case_kind == "resets_first_block") begin
+      power_up();
+      case_resets_first_block();
+    end else if (case_kind == "lead_errors") begin
+      power_up();
+      case_lead_errors();
+    end else if (case_kind == "header_release") begin
+      power_up();
+      case_header_release();
+    end else if (case_kind == "search_start" || case_kind == "search_end") begin
+      power_up();
+      case_search_cut();
     end else if (case_kind == "errors") begin
       power_up();
       case_errors();
