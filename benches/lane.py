@@ -358,6 +358,8 @@ def main():
         print(f"{name} = {codes[name]}")
     print(f"model_eye_mv = {model_height * 1e3:.2f}")
     if args.model:
+        for phase, clocks in train.phase_word_clocks(run.folder / "training" / "train.trace", training.log).items():
+            print(f"train_{phase}_word_clocks = {clocks}")
         worst, trained = skew_sweep(run, measured)
         print(f"skew_runs = {SKEWS}")
         print(f"skew_trained = {trained}")

@@ -15,6 +15,10 @@ ROOT = Path(__file__).resolve().parent.parent
 # package files first, then the rest of each folder
 SOURCES = ["model/params.sv", "rtl/link_pkg.sv"]
 FOLDERS = ["model", "rtl"]
+# Sequencer states of rx_ctrl, and the phase of training that each belongs to
+STATE_SEARCH = 3
+PHASES = ("wake", "calibration", "search", "duty", "align", "check")
+PHASE_OF_STATE = {0: "wake", 1: "wake", 2: "calibration", 4: "align", 5: "check"}
 FIGURE = re.compile(r"^(\w+) = (-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)$", re.M)
 
 
@@ -99,6 +103,41 @@ def read_eye(prefix):
     return {"start": float(header[2]) * 1e-12, "ui": float(header[4]) * 1e-12, "bits": bits,
             "time": wave[:, 0] * 1e-12, "slicer": wave[:, 1], "instants": instants[:, 0] * 1e-12,
             "side": instants[:, 1].astype(int)}
+
+
+def phase_word_clocks(trace, log):
+    """Word clocks of each phase of training from cold, from a training run's trace (one line a
+    word clock, the sequencer's state second) and its log (the word clocks to DONE, and the
+    line on which the duty step starts). The reset's wait counts with the wake, and the duty
+    step runs from its start to the end of SEARCH, so every word clock falls in one phase."""
+    figures = {key: float(value) for key, value in FIGURE.findall(log)}
+    if figures.get("train_done") != 1 or "train_word_clocks" not in figures:
+        raise RuntimeError("the training log shows no training from cold to DONE")
+    clocks = int(figures["train_word_clocks"])
+    rows = []
+    for line in Path(trace).read_text().splitlines():
+        if line.startswith("#") or not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 7 or not all(re.fullmatch(r"-?\d+", field) for field in fields):
+            raise RuntimeError(f"{trace}: unreadable trace line {line!r}")
+        rows.append((int(fields[0]), int(fields[1])))
+    rows = rows[:clocks]
+    if [number for number, _ in rows] != list(range(1, clocks + 1)):
+        raise RuntimeError(f"{trace}: the trace does not hold the {clocks} word clocks to DONE, one a line")
+    found = re.findall(r"(?m)^train_tb: duty step from trace line (\d+)$", log)
+    if any(state == STATE_SEARCH for _, state in rows) and len(found) != 1:
+        raise RuntimeError("the training log does not say where the duty step starts")
+    duty = int(found[0]) if found else None
+    phases = dict.fromkeys(PHASES, 0)
+    for number, state in rows:
+        if state == STATE_SEARCH:
+            phases["duty" if number >= duty else "search"] += 1
+        elif state in PHASE_OF_STATE:
+            phases[PHASE_OF_STATE[state]] += 1
+        else:
+            raise RuntimeError(f"{trace}: state {state} before DONE on line {number}")
+    return phases
 
 
 def cpu_seconds():

@@ -64,17 +64,25 @@ module train_tb;
   integer word_clocks = 0;
   always @(posedge system.word_clk_rx) if (rst_n_rx) word_clocks = word_clocks + 1;
 
-  // trace the sequencer a word clock a line when asked: state, codes, cal and PRBS7 errors
+  // trace the sequencer a word clock a line when asked: state, codes, cal and PRBS7 errors,
+  // each line numbered by its own count, and note the line on which the duty step starts
   reg [8*256-1:0] trace_file;
   integer trace = 0;
+  integer trace_lines = 0;
+  integer duty_line = -1;
   initial if ($value$plusargs("trace=%s", trace_file)) begin
     trace = $fopen(trace_file, "w");
     $fwrite(trace, "# word_clock state delay trim_a trim_b cal word_errors\n");
   end
   always @(posedge system.word_clk_rx)
-    if (trace != 0 && rst_n_rx)
-      $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d\n", word_clocks, system.state, system.delay, system.trim_a,
-              system.trim_b, system.cal, system.rx_control.word_errors);
+    if (rst_n_rx) begin
+      trace_lines = trace_lines + 1;
+      if (duty_line < 0 && system.rx_control.duty_start)
+        duty_line = trace_lines;
+      if (trace != 0)
+        $fwrite(trace, "%0d %0d %0d %0d %0d %0d %0d\n", trace_lines, system.state, system.delay, system.trim_a,
+                system.trim_b, system.cal, system.rx_control.word_errors);
+    end
 
   integer file;
   real first_change, start, stop, moment;
@@ -95,6 +103,8 @@ module train_tb;
     $display("tx_word_phase = %0d", tx_word_edge % 4);
     $display("rx_word_phase = %0d", rx_word_edge % 4);
     $display("cause = %0d", system.cause);
+    if (duty_line >= 0)
+      $display("train_tb: duty step from trace line %0d", duty_line);
     if (system.done && eye_prefix != 0) dump_eye();
     $finish;
   end
