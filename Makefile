@@ -38,7 +38,7 @@ logic: venv
 
 # re-centring bursts asked for at every slot of a payload block, at latency 0 and divider phase 0 (not in CI)
 logic-sweep: venv
-	python benches/logic.py --sweep one --folder build/logic_sweep
+	python sweeps/logic_sweep.py --folder build/logic_sweep
 
 # the logic bench's model parameters, from fresh block runs at one corner (make params CORNER=ss)
 params: venv

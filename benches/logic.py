@@ -119,20 +119,6 @@ def cases():
     return runs
 
 
-def sweep_runs(every_latency):
-    """Bursts at every slot of a block, in four runs of 64 slots, at latency 0 and divider
-    phase 0 or at every latency and phase."""
-    runs = []
-    settings = [(latency, phase) for phase in (0, 1) for latency in range(16)] if every_latency else [(0, 0)]
-    for latency, phase in settings:
-        for quarter in range(4):
-            runs.append(Run(f"sweep_ui{latency:02d}_phase{phase}_slots{64 * quarter:03d}",
-                            {"case": "bursts", "latency_ui": latency, "divider_phase": phase,
-                             "burst_first": 64 * quarter, "burst_count": 64, "burst_step": 1,
-                             "burst_delay": BURST_DELAY[phase]}))
-    return runs
-
-
 def fail(message):
     print(f"{BENCH}: {message}", file=sys.stderr)
     sys.exit(1)
@@ -229,7 +215,7 @@ def report_coverage(runs):
     missing = sorted(set(range(BLOCK_WORDS)) - covered)
     if missing:
         print(f"{BENCH}: not covered by this run: slots {compact(missing)}; every slot is covered by "
-              f"'benches/logic.py --sweep one' (latency 0, phase 0) and 'benches/logic.py --sweep all' "
+              f"'sweeps/logic_sweep.py' (latency 0, phase 0) and 'sweeps/logic_sweep.py --all' "
               f"(every latency and phase), outside signoff", flush=True)
     print(f"{BENCH}: latencies and divider phases with a burst: {len(settings)} of 32", flush=True)
 
@@ -248,39 +234,26 @@ def compact(slots):
     return " ".join(parts)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="The logic of both dies around the lane model, and the reset test.")
-    parser.add_argument("--folder", help="build folder outside signoff (default build/dev/logic)")
-    parser.add_argument("--params", default=str(PARAMETERS), help="model parameter file at tt")
-    parser.add_argument("--params-ss", default=str(PARAMETERS_SS), help="model parameter file at ss, for the drift")
-    parser.add_argument("--only", help="comma-separated case names, outside signoff")
-    parser.add_argument("--sweep", choices=("one", "all"),
-                        help="instead of the cases, bursts at every slot of a block at latency 0 and divider "
-                             "phase 0 (one) or at every latency and phase (all), outside signoff")
-    args = parser.parse_args()
-    started = time.time()
-
-    tools()
+def bench_folder(name, chosen):
+    """signoff's run folder, else the one asked for, else build/dev/NAME."""
     if os.environ.get("SIGNOFF_DIR"):
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        folder = Path(args.folder) if args.folder else ROOT / "build" / "dev" / BENCH
+        folder = Path(chosen) if chosen else ROOT / "build" / "dev" / name
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    parameters = {"tt": Path(args.params).resolve(), "ss": Path(args.params_ss).resolve()}
+    return folder
 
-    runs = sweep_runs(args.sweep == "all") if args.sweep else cases()
-    if args.only:
-        wanted = set(args.only.split(","))
-        runs = [run for run in runs if run.name in wanted or run.plusargs["case"] in wanted]
-        if not runs:
-            fail(f"no case named {args.only}")
+
+def run_cases(runs, folder, parameters):
+    """Compile the model, both dies' logic and logic_tb into folder, then run every case on
+    PROCESSES processes and judge each."""
     for corner in sorted({run.parameters for run in runs}):
         if not parameters[corner].is_file():
             fail(f"no model parameter file {parameters[corner]} for the cases at {corner}; "
                  f"'make params' writes the one at tt, and the same block runs and fit at {corner} the other")
 
-    # Compile both testbenches
+    # Compile the testbench
     image = folder / "logic_tb.vvp"
     try:
         compile_image(train.sources("logic_tb"), image)
@@ -309,6 +282,34 @@ def main():
     with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
         list(pool.map(execute, runs))
 
+
+def cpu_seconds():
+    """CPU seconds of this process and every child it waited for."""
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The logic of both dies around the lane model, and the reset test.")
+    parser.add_argument("--folder", help="build folder outside signoff (default build/dev/logic)")
+    parser.add_argument("--params", default=str(PARAMETERS), help="model parameter file at tt")
+    parser.add_argument("--params-ss", default=str(PARAMETERS_SS), help="model parameter file at ss, for the drift")
+    parser.add_argument("--only", help="comma-separated case names, outside signoff")
+    args = parser.parse_args()
+    started = time.time()
+
+    tools()
+    folder = bench_folder(BENCH, args.folder)
+    parameters = {"tt": Path(args.params).resolve(), "ss": Path(args.params_ss).resolve()}
+
+    runs = cases()
+    if args.only:
+        wanted = set(args.only.split(","))
+        runs = [run for run in runs if run.name in wanted or run.plusargs["case"] in wanted]
+        if not runs:
+            fail(f"no case named {args.only}")
+    run_cases(runs, folder, parameters)
     report_coverage(runs)
 
     # Reset test
@@ -322,8 +323,6 @@ def main():
     failures = sum(run.failures for run in runs) + (1 if x_outputs is None else 0)
     caught = all(any(run.name == name and run.passed and "calibration error caught" in run.lines for run in runs)
                  for name in ("cal_high", "cal_low"))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
     print(f"{BENCH}: {sum(run.passed for run in runs)} of {len(runs)} cases passed in {time.time() - started:.0f} s "
           f"wall", flush=True)
     print(f"failures = {failures}")
@@ -331,7 +330,7 @@ def main():
     if x_outputs is not None:
         print(f"x_outputs = {x_outputs}")
     print(f"cases = {len(runs)}")
-    print(f"cpu_seconds = {cpu.ru_utime + cpu.ru_stime + own.ru_utime + own.ru_stime:.0f}")
+    print(f"cpu_seconds = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

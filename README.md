@@ -93,7 +93,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `make lane` | the lane bench at tt: block runs, fit, training on the model, then the transistor lane on the trained codes; writes `doc/plots/eye_tt.png` |
 | `make model` | the model bench at tt, with the skew sweep; writes `doc/plots/training_tt.png` |
 | `make logic` | the logic bench (both controllers around the model) and the reset test |
-| `make logic-sweep` | re-centring bursts asked for at every slot of a payload block, at latency 0 and divider phase 0 (outside CI); `python benches/logic.py --sweep all` does so at every latency and divider phase and was recorded in `doc/results/logic_sweep.md` |
+| `make logic-sweep` | re-centring bursts asked for at every slot of a payload block, at latency 0 and divider phase 0 (outside CI); `python sweeps/logic_sweep.py --all` does so at every latency and divider phase and was recorded in `doc/results/logic_sweep.md` |
 | `make params` | regenerates the logic bench's model parameters (`tests/cases/model_tt.params`, or another corner's with `CORNER=ss`) from fresh block runs |
 | `make drift` | the sampling point's drift with the two dies' supplies and with temperature, for the timing budget (outside CI) |
 | `make margins` | 100 mismatch seeds through the slicer bench at ss; writes `doc/results/slicer_margin_ss.md` (outside CI) |
