@@ -77,7 +77,7 @@ module rx_ctrl (
   localparam logic [4:0] REG_DUTY_GAIN = 5'd17;
 
   // Fixed counts in word clocks, each the latency that it covers (model at tt, ss and ff,
-  // every delay code). A trim acts at the slicer, and the ones count of a vote holds only
+  // delay codes 2 to 54). A trim acts at the slicer, and the ones count of a vote holds only
   // decisions at the new trim from the third word clock after the trim changes. A change of
   // the delay or duty code reaches the PRBS7 error count in the third word clock after it,
   // and the fifth is the first that holds no bit sampled before it, because the checker

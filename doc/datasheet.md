@@ -92,7 +92,7 @@ Every code beside the trained one also leaves the duty within 48 to 52% (at wors
 
 ### Duty-cycle correction in training
 
-Slicer A samples on ck's rising edge and slicer B on ck's falling edge, so a duty error moves B's sampling instant against A's. The search counts each slicer's errors apart (each slicer's bits are PRBS7 again, checked against its own bits 12 and 14 before), and keeps for each slicer the clean run that holds the kept run of both. The difference of the two centres, scaled by a gain register (trim codes per half-code of delay, 21/16 by default from the corners' mean delay step over the trim's step), gives a first estimate of the duty code. An estimate outside 0 to 31 ends training in ERROR with cause 13 (DUTY). Then, at each edge of the run, the delay code is held one code outside where the two slicers' edges meet, and a 5-step successive approximation over the duty code finds where each slicer's edge crosses it. Because the trim moves A's and B's edges by half its change each in opposite directions, the aligned code is the mean of the two crossings, and the trained code is the mean over both edges. The same probes give the corrected run's ends, and the delay code is centred on that run. The step costs 18 probes of 16 words, and training from cold takes 1,803 to 1,827 word clocks on the model (model bench), against 1,312 to 1,334 before the duty step. A duty error of ±8% injected into the model, on a duty table of 1.0 ps a code, is corrected to within one trim step at tt and at ss (logic bench cases `duty_plus` and `duty_minus`). The duty register (16) holds the driven and trained codes and an override, which skips the step.
+Slicer A samples on ck's rising edge and slicer B on ck's falling edge, so a duty error moves B's sampling instant against A's. The search counts each slicer's errors apart (each slicer's bits are PRBS7 again, checked against its own bits 12 and 14 before), and keeps for each slicer the clean run that holds the kept run of both. The difference of the two centres, scaled by a gain register (trim codes per half-code of delay, 21/16 by default from the corners' mean delay step over the trim's step), gives a first estimate of the duty code. An estimate outside 0 to 31 ends training in ERROR with cause 13 (DUTY). Then, at each edge of the run, the delay code is held one code outside where the two slicers' edges meet, and a 5-step successive approximation over the duty code finds where each slicer's edge crosses it. Because the trim moves A's and B's edges by half its change each in opposite directions, the aligned code is the mean of the two crossings, and the trained code is the mean over both edges. The same probes give the corrected run's ends, and the delay code is centred on that run. The step costs 18 probes of 16 words, 455 to 468 word clocks of training from cold on the model (training on the model, below), and it starts at the edge nearer the search's last probe. A duty error of ±8% injected into the model, on a duty table of 1.0 ps a code, is corrected to within one trim step at tt and at ss (logic bench cases `duty_plus` and `duty_minus`). The duty register (16) holds the driven and trained codes and an override, which skips the step.
 
 ## Offset calibration
 
@@ -135,25 +135,27 @@ Each die has its own controller, and the two meet only through the lane and a sl
 
 ### Sideband
 
-The RX requests a pattern on `req_pattern` (0 electrical idle, 1 PRBS7, 2 alignment word, 3 payload) together with the Rp code on `req_rp`, holds both for one word clock, and then flips `req_toggle`. The TX passes every request wire through a two-flop synchroniser (`rtl/sideband.sv`), reads the code only when its synchronised toggle changes, switches its pattern at the next word boundary and echoes the toggle on `ack_toggle`, which the RX synchronises in turn. The RX waits a settle count of 8 word clocks after each acknowledge before it uses the data, because the acknowledge can arrive before the new pattern has crossed the gearboxes and the route. At reset the RX copies the synchronised acknowledge into its toggle, and the TX serves the standing request, so either die can be reset alone and the dies can leave reset at any time apart.
+The RX requests a pattern on `req_pattern` (0 electrical idle, 1 PRBS7, 2 alignment word, 3 payload) together with the Rp code on `req_rp`, holds both for one word clock, and then flips `req_toggle`. The TX passes every request wire through a two-flop synchroniser (`rtl/sideband.sv`), reads the code only when its synchronised toggle changes, switches its pattern at the next word boundary and echoes the toggle on `ack_toggle`, which the RX synchronises in turn. The acknowledge can arrive before the new pattern has crossed the gearboxes and the route, so the RX waits a settle count of 2 word clocks after each acknowledge, and each use of the new pattern waits its own latency beyond it (a probe's settle, below). At reset the RX copies the synchronised acknowledge into its toggle, and the TX serves the standing request, so either die can be reset alone and the dies can leave reset at any time apart.
 
 ### Sequence
 
 | State | What happens | Wait and time-out | Cause on time-out or failure |
 |---|---|---|---|
-| RESET | wait for a stale acknowledge to arrive | 16 word clocks | |
-| WAKE | request electrical idle, then let the input stage settle | acknowledge within the wake time-out (1,024), then 64 | 1 WAKE_ACK |
-| CAL | TX in electrical idle, `cal` asserted; 6-step successive approximation per slicer, both at once, each step a majority vote over 32 decisions | 16 to settle, then 6 + 4 a step | 2 CAL (a code at 0 or 63) |
-| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); codes 0, 2, ..., 62, each slicer's errors counted apart; keep the clean run that touches neither end and lies nearest the table's middle; set the duty code from the two slicers' runs and centre the delay code on the corrected run (duty-cycle correction, under Forwarded clock) | acknowledge time-out (64); 7 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes), 13 DUTY (a duty code out of range, or a slicer's run at an end of the table) |
+| RESET | let the acknowledge's synchroniser fill, then adopt it | 4 word clocks | |
+| WAKE | request electrical idle, then let the input stage settle | acknowledge within the wake time-out (1,024), then 32 | 1 WAKE_ACK |
+| CAL | TX in electrical idle, `cal` asserted; 6-step successive approximation per slicer, both at once, each step a majority vote over 32 decisions; the delay code walks to 32 meanwhile | 4 + 4 a step | 2 CAL (a code at 0 or 63) |
+| SEARCH | request PRBS7, both trims raised by the search margin (10 codes); scan the even codes outward from the table's middle, each slicer's errors counted apart, and stop at the first clean run that touches neither end (below); set the duty code from the two slicers' runs and centre the delay code on the corrected run (duty-cycle correction, under Forwarded clock) | acknowledge time-out (64); 4 to settle and 16 words counted a code | 3 SEARCH_ACK, 4 SEARCH (no run, or fewer than 4 codes), 13 DUTY (a duty code out of range, or a slicer's run at an end of the table) |
 | ALIGN | request the alignment word 0xED14; take the slip at which it is seen 4 word clocks in a row | align time-out (64) | 5 ALIGN_ACK, 6 ALIGN |
 | CHECK | request PRBS7, count errors | 64 words, no error | 7 CHECK_ACK, 8 CHECK |
 | DONE | request payload; deliver it in blocks from SOP on (payload framing, below) | acknowledge time-out plus 256; align time-out for the lead and SOP | 9 PAYLOAD_ACK, 10 LEAD |
 | RECENTRE | at the re-centring interval: a PRBS7 burst, probe both ends of the clean run, move the delay code one step toward its centre, request payload again | acknowledge time-out plus 256; 4 steps at most at each end | 11 RECENTRE_ACK, 12 RECENTRE |
 | ERROR | hold until reset or the restart bit | | |
 
-The RX controller takes each word from its gearbox two word clocks after the handover and its PRBS7 error count three, because the slow corner's timing needs the pipeline registers (logic implementation, below). The waits in the table include them: a trial's settle is 4 word clocks and a probe's 4, each plus that latency.
+Each fixed wait covers the latency that it stands for, measured on the model at tt, ss and ff with the delay code stepped by about one UI between clean codes from 2 to 54. A trim acts at the slicer, and the ones count of a vote holds only decisions at the new trim from the third word clock after the trim changes, so a trial settles 4 word clocks. A change of the delay or duty code reaches the PRBS7 error count in the third word clock after it, and the fifth is the first that holds no bit sampled before the change, because the checker takes each word against the one before and the controller registers each word twice on its way from the gearbox (logic implementation, below). A probe therefore counts from the fifth word clock after the walk's last step. The wake lets the input stage's bias settle after the TX goes idle, about five of the coupling's time constants at ss (5.8 ns). The calibration short acts within the input stage's own bandwidth, so the first trial's wait covers it.
 
-The delay code walks one step a word clock toward its target in every state, overrides included, because a large step that shortens the delay can cut a period of the RX quarter-rate clock and move the word boundary. The PRBS7 checker is self-synchronising (x^7 + x^6 + 1) and works on the unaligned bits, so the search needs no alignment. Among the clean runs of the search that touch neither end of the delay table, the one whose centre lies nearest the table's middle is kept (the longer on a tie), so that the trained code has the most room for drift both ways. Re-centring is off after reset; set its interval from the timing budget below.
+The delay code walks one step a word clock toward its target in every state, overrides included, because a large step that shortens the delay can cut a period of the RX quarter-rate clock and move the word boundary. The PRBS7 checker is self-synchronising (x^7 + x^6 + 1) and works on the unaligned bits, so the search needs no alignment.
+
+The search probes every other code, 16 words a code, outward from the table's middle: codes 32, 30, 34, 28 and on, alternating sides until both slicers are clean at one code. It then bounds each slicer's run around that code, first on the side of the middle, from the codes already probed or by probing on past them, and then outward, until each slicer has met errors on both sides. That run is kept and the scan stops. A run that reaches code 0 or code 62 is dropped and the scan goes on beyond it. The kept run is the clean run nearest the table's middle (its nearer end lies nearest, the upper side first on a tie), so that the trained code has room for drift both ways. The scan alternates only until the first clean code, because each walk between the two sides grows by two codes a probe, which over N probes would cost about N² word clocks of walking. On the model the scan probes 11 to 17 codes. Re-centring is off after reset; set its interval from the timing budget below.
 
 ### Payload framing
 
@@ -167,11 +169,11 @@ Payload travels in sessions. When the RX asks for payload, the TX sends a lead o
 
 CONTINUE and END are complements, 16 bits apart, and each lies 8 bits from 0x0000, 0xFFFF, 0x5555 and 0xAAAA. `tests/test_framing_words.py` checks every distance in the table.
 
-The RX looks for the alignment word and SOP only while it expects a lead. The first word after 4 alignment words at one slip is taken as SOP if it lies within 2 bits of SOP. From SOP on, the RX knows every word's slot, so a word is a header or payload by its position alone and no payload word is ever compared with a framing word. A header is taken within 3 bits of CONTINUE or END. Any other word in SOP's place or at a header slot, and an END that the RX did not ask for, is a loss of framing: delivery stops, the loss is counted (register 0), and the RX asks for payload again. A loss of framing never leads to ERROR.
+The RX looks for the alignment word and SOP only while it expects a lead. Once 4 alignment words at one slip have locked the lead, every word within 3 bits of the alignment word is still taken as lead, so that one bit in error in the lead's last words is not read as SOP. The first other word is taken as SOP if it lies within 2 bits of SOP. From SOP on, the RX knows every word's slot, so a word is a header or payload by its position alone and no payload word is ever compared with a framing word. A header is taken within 3 bits of CONTINUE or END. Any other word in SOP's place or at a header slot, and an END that the RX did not ask for, is a loss of framing: delivery stops, the loss is counted (register 0), and the RX asks for payload again. A loss of framing never leads to ERROR.
 
-A pattern change during payload, such as a re-centring burst, waits for the block's end. The TX keeps `tx_ready` high until it has taken the block's last payload word, sends END at the next header slot, and only then switches, so every word that it took is delivered and none that it did not take. `tx_ready` stays low from END to the next SOP. The acknowledge of such a request comes up to a block later than usual, so requests made in DONE and RECENTRE time out after the acknowledge time-out plus 256 word clocks.
+A pattern change during payload, such as a re-centring burst, waits for the block's end. The TX keeps `tx_ready` high until it has taken the block's last payload word, sends END at the next header slot, and only then switches, so every word that it took is delivered and none that it did not take. `tx_ready` stays low from END to the next SOP. The acknowledge of such a request comes up to a block later than usual, so requests made in DONE and RECENTRE time out after the acknowledge time-out plus 256 word clocks, and never before 320 (64 plus 256) whatever the register holds.
 
-A TX die reset alone in mid-block would otherwise go unseen until the next header slot, up to 254 words later. The RX therefore holds every payload word back for 12 word clocks before `payload_valid`, and asks for payload only with its request toggle high (sending a PRBS7 request first where the toggle would otherwise end low). A TX die reset clears the TX's acknowledge, so it shows as an acknowledge change in a session. If END does not follow within 8 word clocks, the RX drops the words that it holds and counts a loss. Payload leaves the RX 14 word clocks later than it did before framing. END has been seen at most 5 word clocks after the acknowledge change, and a hold of 6 words was enough in the logic bench.
+A TX die reset alone in mid-block would otherwise go unseen until the next header slot, up to 254 words later. The RX therefore holds every payload word back for 12 word clocks before `payload_valid`, and asks for payload only with its request toggle high (sending a PRBS7 request first where the toggle would otherwise end low). A TX die reset clears the TX's acknowledge, so it shows as an acknowledge change in a session. If END does not follow within 8 word clocks, the RX drops the words that it holds and counts a loss. A change that no request of the RX waits for is kept from the lead on, and the wait for END then starts with the blocks, because a TX die reset just after SOP reaches the RX while it still reads the lead. The words held back at a bad header came before it and are delivered, unless the acknowledge has changed, because a TX die reset just before the header slot shows there first. Payload leaves the RX 14 word clocks later than it did before framing. END has been seen at most 5 word clocks after the acknowledge change, and a hold of 6 words was enough in the logic bench.
 
 Framing costs one word in 256 (0.39%) in headers and 9 word clocks a session for the lead and SOP, 0.57% in all with a session every 5,000 word clocks. Each re-centring burst adds the time from END to the next payload word, 144 to 176 word clocks (`make prbs31`, model). Over 62,520 words of PRBS31 payload a corner with a burst every 5,000 word clocks, no word was dropped, repeated, wrong or extra at tt, ss or ff, and 96.6 to 97.0% of the word clocks from the first SOP on delivered payload (`doc/results/prbs31.md`, model).
 
@@ -189,12 +191,12 @@ The register port of `rx_ctrl` runs on the RX word clock, with a 5-bit address. 
 | 5 | delay | [5:0] driven code, [13:8] target, [15] override enable | R, W override | 0x0000 | clk_dly code; the driven code walks to an override one step a word clock |
 | 6 | rp | [2:0] | RW | 4 | Rp code, sent to the TX with every request |
 | 7 | wake time-out | [15:0] | RW | 1024 | word clocks |
-| 8 | acknowledge time-out | [15:0] | RW | 64 | word clocks, every later request; 256 more for a request made in DONE or RECENTRE |
+| 8 | acknowledge time-out | [15:0] | RW | 64 | word clocks, every later request; 256 more for a request made in DONE or RECENTRE, which takes a value under 64 as 64 |
 | 9 | align time-out | [15:0] | RW | 64 | word clocks, ALIGN, and the lead and SOP of a session |
 | 10 | re-centring interval | [15:0] | RW | 0 (off) | word clocks of payload between bursts |
 | 11 | word counts | [7:0] search, [15:8] probe | RW | 0x0810 | words counted at each search code and each re-centring probe |
 | 12 | check words | [15:0] | RW | 64 | words counted in CHECK |
-| 13 | margin and settle | [5:0] search trim margin, [15:8] settle | RW | 0x080A | margin in trim codes, settle in word clocks |
+| 13 | margin and settle | [5:0] search trim margin, [15:8] settle | RW | 0x020A | margin in trim codes, settle after each acknowledge in word clocks |
 | 14 | slip | [3:0] slip, [13:8] search result | R | 0x0000 | |
 | 15 | trained trims | [5:0] A, [13:8] B | R | 0x2020 | calibrated codes |
 | 16 | duty | write [15] override enable, [4:0] override code; read [15] enable, [12:8] trained code, [4:0] driven code | RW | 0x1010 | clk_fwd duty code (offset binary, 16 = none); the override skips the duty step |
@@ -202,38 +204,49 @@ The register port of `rx_ctrl` runs on the RX word clock, with a 5-bit address. 
 
 ### Training on the model
 
-Figures from the model bench (`benches/lane.py --model`) at each locked corner, in CI's whole `signoff run` of commit 576eded on 2026-12-22, model. The unchanged RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep delays the data against the forwarded clock in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
+Figures from the model bench (`benches/lane.py --model`) at each locked corner, on the working tree of commit 7fbc62b on 2026-12-22 (one run a corner, two block decks at once), model. The RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep delays the data against the forwarded clock in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| training from cold (word clocks) | at most 2,000 | 1810 | 1803 | 1827 |
+| training from cold (word clocks) | at most 1,200 | 980 | 948 | 1044 |
+| wake, with the reset's wait | | 52 | 52 | 52 |
+| calibration | | 50 | 50 | 50 |
+| search | | 318 | 290 | 374 |
+| duty step, and the delay code's walk to the corrected run's centre | | 459 | 455 | 468 |
+| alignment | | 16 | 16 | 15 |
+| check | | 85 | 85 | 85 |
 | done with no time-out or failure | 1 | 1 | 1 | 1 |
-| trims A / B, delay code, duty code, slip | | 35 / 31, 28, 15, 8 | 35 / 30, 29, 15, 9 | 35 / 31, 19, 16, 9 |
+| trims A / B, delay code, duty code, slip | | 35 / 31, 27, 15, 8 | 35 / 30, 29, 15, 9 | 35 / 31, 18, 16, 9 |
 | eye at the slicer input over 320 bits of scrambled payload (mV) | | 265.95 | 177.44 | 360.43 |
 | skews trained, of 8 | 8 | 8 | 8 | 8 |
-| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 2.36 | 2.62 | 2.05 |
-| clk_dly's range in the model's delay table, code 63 less code 0 (ps) | at least 134 at ff | 167.15 | 177.49 | 147.54 |
-| CPU time of the run (s) | | 261 | 235 | 270 |
+| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 2.30 | 2.71 | 3.03 |
+| training from cold over the sweep (word clocks) | | 968 to 996 | 939 to 962 | 996 to 1044 |
+| clk_dly's range in the model's delay table, code 63 less code 0 (ps) | at least 134 at ff | 167.19 | 177.88 | 147.56 |
+| CPU time of the run (s) | | 198 | 192 | 210 |
+
+The phases are read from the training's trace by the sequencer's state, the duty step from its start to the end of SEARCH, and they add up to the whole training. Each sideband round trip counts with the phase that asks for it. Before the search from the middle and the shorter waits, the same tree trained in 1,809, 1,803 and 1,798 word clocks. At ff the table's middle falls in the gap between two eyes, so the kept run lies below it (delay code 18), where the full scan of the release kept the run above it (code 44), whose centre lay one code nearer the middle. At the four crossed corners (`python benches/crossed.py model` on the same tree, two runs at once) training from cold took 942 (slow_cold), 978 (fast_hot_low), 949 (ss_fast_passives) and 1017 word clocks (ff_slow_passives), 936 to 1041 over their skew sweeps, with 8 of 8 skews trained within 2.24 ps of the eye's centre at each.
 
 ![Training from cold on the model at tt](plots/training_tt.png)
 
-The trace is from the release's run (commit ecf1215), before the duty step, and shows the sequence at tt: the wake, the calibration with `cal` asserted and both trims searched at once, the search with both trims raised by the margin, the coarse codes and the odd codes beside the clean run, then alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
+The trace is from the model bench at tt above and shows the sequence: the wake, the calibration with `cal` asserted while the delay code walks to 32, and the search with both trims raised by the margin. Code 32 is clean, so the scan bounds the run below it first (down to code 16) and then above it (code 38). The duty step then probes the run's upper edge near code 37 and its lower edge near code 17, and the delay code walks to the corrected run's centre (27) before alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
 
-The logic bench (`benches/logic.py`, model) runs 54 cases of both controllers around the model, each with its assertions, and the reset test. The cases run at tt's fitted parameters (`tests/cases/model_tt.params`) unless named, and every case that carries payload compares the words taken at the TX with the words delivered at the RX one for one, so a dropped, repeated, wrong or extra word fails it. The cases are:
+The logic bench (`benches/logic.py`, model) runs 60 cases of both controllers around the model, each with its assertions, and the reset test. Every case that trains must reach DONE within 1,200 word clocks of the RX die's release. The cases run at tt's fitted parameters (`tests/cases/model_tt.params`) unless named, and every case that carries payload compares the words taken at the TX with the words delivered at the RX one for one, so a dropped, repeated, wrong or extra word fails it. The cases are:
 
 - training from cold, then a burst asked for at slot 1 of a block with every register but the re-centring interval at its reset value (the acknowledge came after 261 word clocks against a time-out of 320);
 - an offset 15 mV beyond the model's trim span in each polarity (both end in ERROR with the calibration cause), and one 5 mV inside it (calibrates);
-- the eye cut by each end of the delay table;
+- the eye cut by each end of the delay table, and one eye cut by each end of a delay table shortened to 28 ps with nothing clean beyond it (`search_start`, `search_end`: both end in ERROR with the search cause, no run kept);
 - all 16 word latencies with both divider phases, each with all-zero payload up to a burst asked for at its own slot of a block (both ends of a block and every ninth slot from 5), then counting payload;
 - payload whose line words equal the alignment word, SOP, CONTINUE and END at every payload slot of a block (1,020 words), then payload inputs equal to those words;
 - SOP and CONTINUE with one and two bits in error (taken), CONTINUE with four and SOP with three (each a counted loss of framing, after which payload resumes with no wrong word), and END with two (taken, in the zeros case);
-- the dies leaving reset far apart in either order, each die reset alone after DONE, and the TX die reset alone at slots 1, 128 and 255 of a block (each a counted loss, no wrong word), with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed;
+- one bit in error in each of the 8 lead words in turn, one session each, with no loss of framing (`lead_errors`);
+- CONTINUE with four bits in error after a block of good words, all 255 of which are delivered, then the acknowledge time-out register written 0 and a burst asked for at slot 1 of a block, whose acknowledge came after 261 word clocks with no time-out (`header_release`);
+- the dies leaving reset far apart in either order, each die reset alone after DONE, the TX die reset alone at slots 1, 128 and 255 of a block, and at each of slots 0 to 8 of a session's first block held 3 and 40 word clocks (`resets_first_block_hold3`, `resets_first_block_hold40`), each a counted loss with no wrong word, with each sideband change held back by 0 or 1 receiving clock at random from a fixed seed;
 - a transmitter that never acknowledges;
 - scrambled zeros before and after a re-centring burst (longest run 19 UI against the 197 UI that the coupling holds at tt);
 - a drift of 48.7 ps in each direction, more than the timing budget's whole drift of 45.5 ps (supplies apart and temperature), at the parameters of tt and of ss (`tests/cases/model_ss.params`), followed by re-centring;
 - a duty error of +8% and of -8% at the parameters of tt and of ss, each corrected to within one trim step with the delay code at the eye's centre (`duty_plus`, `duty_minus`), an error of 20%, beyond the trim's reach, which ends in ERROR with the duty cause (`duty_range`), and the duty register's override (`duty_override`). These cases replace the model's duty table with one of 1.0 ps a code around the injected error. The circuit's own table at the route's swing moves 0.33 ps a code at tt and 0.68 ps at ss, and reaches ±4% of duty at tt and ±8.5% at ss, which covers the receiver's three-sigma offset (±3.7% at tt, ±7% at ss, duty bench) but not an 8% error at tt.
 
-An assertion on every word clock of every case checks that the delay code never moves more than one step. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits). Over the default cases the bursts are taken by the TX at 101 of the 256 slots of a block. `make logic-sweep` asks for a burst at every slot at latency 0 and divider phase 0, and `python benches/logic.py --sweep all` at every slot, every latency and both divider phases (`doc/results/logic_sweep.md`).
+An assertion on every word clock of every case checks that the delay code never moves more than one step, and another that every run the search keeps touches neither end of the table and lies inside each slicer's own run. The reset test counts 0 output bits of either controller or gearbox unknown after the reset's assertion, and a short test sees a register left without its reset counted (3 bits). Over the default cases the bursts are taken by the TX at 110 of the 256 slots of a block. `make logic-sweep` (`sweeps/logic_sweep.py`) asks for a burst at every slot at latency 0 and divider phase 0, and `python sweeps/logic_sweep.py --all` at every slot, every latency and both divider phases (`doc/results/logic_sweep.md`).
 
 The drift cases move the sampling instant by 0.006 ps a word clock, so that the drift between two bursts (2.4 to 2.6 ps) stays under one delay step, as the re-centring interval below keeps it at the budget's slew. After every burst the trained instant must lie within 6 ps of the model eye's centre.
 

@@ -271,6 +271,18 @@ The demux capture deck ran sixteen demux2 units on one 100 ohm clock source. Run
 
 With nine slicer pairs in one deck at 1 ps, two trim-table trips at ff lay 0.2 to 0.4 mV from the values that the same deck gives at 0.25 ps (code 0 at -98.2 against -97.8 mV). Each slicer pair now runs in a deck of its own, which gives the same trips at 1, 0.5 and 0.25 ps and with a reltol of 1e-5.
 
+### Training at 1,202 word clocks after the search from the middle
+
+The first search from the table's middle cut the scan from 32 probes to 12 at tt, but training from cold still took 1,202 word clocks (logic bench parameters at tt, working tree of commit c6b6b2e), because the duty step's 18 probes took 538 word clocks and every fixed wait was as before. Each wait was then measured on the model: a trim reaches the vote's ones count in the third word clock after it, and a change of the delay code has left the error count from the fifth, with the code stepped by about one UI between clean codes from 2 to 54 at tt, ss and ff (the delay's own length moved neither). The waits now cover those latencies and no more, a probe decides on its last word as that word is added, and the duty step puts up each next trial with the decision. Training then took 984 word clocks at tt. Alternating sides on every probe was not tried in RTL: the delay code walks one step a word clock, so the walks between sides grow by two codes a probe, about 400 word clocks over the 20 probes that an eye at the edge of the middle needs.
+
+### Scan walked across the table for one slicer's inner end
+
+With the data delayed 46.9 ps at tt, code 32 was clean for slicer A alone, so the run was seeded at code 30 and followed down to code 10 first. Slicer A's run still had no end above the middle, and the scan walked 24 codes back up to probe code 34, then 23 down again to the duty step's first edge: 1,053 word clocks against 968 to 996 at the other skews. The scan now bounds each slicer's run on the side of the middle before it follows the run outward, and the duty step starts at the edge nearer the scan's last probe, which gave 996.
+
+### Standing request missed at the TX's start
+
+With the RX's reset wait cut from 16 to 4 word clocks, the development testbench's latency cases that release the TX 5 word clocks after the RX ended in ERROR with the wake's cause. The RX's first request toggle reached the TX on the last cycle of its synchroniser's fill, which set the served toggle from the old value, so the new toggle read as already served and was never acknowledged. The same happens with the longer wait whenever the TX leaves reset about 15 word clocks after the RX. The TX now serves the standing request once its synchroniser has filled, whatever the toggle reads, and each change after it.
+
 ## Slicer bench
 
 ### Trim span short of 40 mV with mismatch
@@ -350,6 +362,22 @@ The model bench's eye is taken over scrambled payload in a fixed window after DO
 ### Repeated words that read as wrong
 
 The first one-for-one compare of `make prbs31` counted a word delivered in place of the next as a wrong word, so a repeated word would not have failed the run. A delivered word that matches none of its neighbours but equals one of the 64 words before the one expected now counts as repeated, and a planted drop, repeat, extra and wrong word in a copy of the testbench were each counted as such.
+
+### Wrong words after a TX die reset in a session's first block
+
+The review found that a TX die reset at slots 1 to 4 of a session's first block delivered the reset TX's words as payload. The acknowledge's change reached the RX while its framer still read the lead, where the wait for END was never armed. On the RTL before the repair the new logic bench cases delivered 44 wrong words with the reset held 40 word clocks and 7 with it held 3. A change of the acknowledge that no request of the RX waits for is now kept from the lead on and arms the wait for END with the first block, and the cases deliver no wrong word, each reset a counted loss.
+
+### Session lost to one bit error in the lead
+
+A bit in error in lead words 5 to 8 broke the locked run of alignment words, and the framer took that word as SOP, 14 bits from it, so the session was lost (4 of the 8 sessions of `lead_errors` on the RTL before the repair). In a locked lead a word within 3 bits of the alignment word now keeps the wait for SOP, and all 8 sessions start.
+
+### Good words dropped at a bad header
+
+A bad header dropped every word held back before it, because a TX die reset just before the header slot shows there first. Without a reset those words were good: with CONTINUE sent with four bits in error, 244 of the 255 words before it were delivered. The held words are now dropped at a bad header only when the acknowledge has changed, which a TX die reset makes it do before the reset's first word reaches the header's check (the sideband takes 2 or 3 word clocks, the line and the framer's pipeline more), and all 255 are delivered. The note on wrong words at a block's end above describes the drop that this narrows.
+
+### Acknowledge time-out under a block's floor
+
+The acknowledge time-out register takes any value, and a request made in a session waits it plus 256 word clocks. Written as 0, a burst asked for at slot 1 of a block timed out after 256 word clocks (ERROR with cause 11) before its acknowledge came at 261. The logic takes a value under 64 as 64 for those requests.
 
 ## Forwarded clock
 
@@ -500,6 +528,8 @@ With the d1 latch of ser_mux2 wired to d0, the serialiser deck voided its run in
 ### Search slip not seen by the logic bench
 
 A search that keeps a clean run starting at code 0 passed all 43 cases, because a run clipped by an end of the table is always shorter than the whole eye that the delay range holds, so the longest run never was the clipped one. The slip breaks the stated rule all the same, and a narrower eye or a shorter range would train on it. The logic bench now asserts, whenever the search keeps a run, that it touches neither end of the table; with the slip 39 of 43 cases failed on the RTL before its pipeline registers, the faults check of the whole signoff run of commit 4690da7 counted 40 failures, and that of CI's run of commit ecf1215, on the framed RTL with the search that keeps the run nearest the table's middle, 46.
+
+The search from the table's middle stops at the run nearest the middle and never reaches an end of the table in those cases, so the slip could no longer be planted in the choice of the best run. It is now planted in the scan's end test, which then follows a run past code 0 and keeps it, and two cases cut the delay table to 28 ps with one eye at each end and nothing clean beyond it. With the slip `search_start` keeps the run of codes 0 to 56 and fails on 5 assertions, and the bench reads failures = 5 (logic bench on a patched copy of the working tree of commit 7fbc62b, 2026-12-22). No other case meets a run that reaches code 0.
 
 ## Run time
 
