@@ -155,7 +155,7 @@ Each fixed wait covers the latency that it stands for, measured on the model at 
 
 The delay code walks one step a word clock toward its target in every state, overrides included, because a large step that shortens the delay can cut a period of the RX quarter-rate clock and move the word boundary. The PRBS7 checker is self-synchronising (x^7 + x^6 + 1) and works on the unaligned bits, so the search needs no alignment.
 
-The search probes every other code, 16 words a code, outward from the table's middle: codes 32, 30, 34, 28 and on, alternating sides until both slicers are clean at one code. It then bounds each slicer's run around that code, first on the side of the middle, from the codes already probed or by probing on past them, and then outward, until each slicer has met errors on both sides. That run is kept and the scan stops. A run that reaches code 0 or code 62 is dropped and the scan goes on beyond it. The kept run is the clean run nearest the table's middle (its nearer end lies nearest, the upper side first on a tie), so that the trained code has room for drift both ways. The scan alternates only until the first clean code, because each walk between the two sides grows by two codes a probe, which over N probes would cost about N² word clocks of walking. On the model the scan probes 11 to 17 codes. Re-centring is off after reset; set its interval from the timing budget below.
+The search probes every other code, 16 words a code, outward from the table's middle: codes 32, 30, 34, 28 and on, alternating sides until both slicers are clean at one code. It then bounds each slicer's run around that code, first on the side of the middle, from the codes already probed or by probing on past them, and then outward, until each slicer has met errors on both sides. That run is kept and the scan stops. A run that reaches code 0 or code 62 is dropped and the scan goes on beyond it. The kept run is the clean run nearest the table's middle (its nearer end lies nearest, the upper side first on a tie), so that the trained code has room for drift both ways. The scan alternates only until the first clean code, because each walk between the two sides grows by two codes a probe, which over N probes would cost about N² word clocks of walking. On the model the scan probes 11 to 15 codes at tt, ss and ff over the skew sweep below. Re-centring is off after reset; set its interval from the timing budget below.
 
 ### Payload framing
 
