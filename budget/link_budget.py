@@ -34,8 +34,9 @@ PAYLOAD_RUN_UI = 23
 TIMING_PS = {"duty": 2.5, "quantisation": 1.75, "phase": 6.0, "aperture": 4.0, "drift": 4.0}
 ENERGY_SHARE_FJ = {"tx_clock": 90.0, "serialiser": 60.0, "driver": 110.0, "rx_clock": 110.0,
                    "rx_afe": 30.0, "slicers": 50.0, "demux": 30.0}
-TRAINING_SHARE = {"wake": 128, "calibration": 240, "search": 960, "align": 32, "check": 64, "sideband": 48}
-FINE_CODES = 8
+TRAINING_SHARE = {"wake": 128, "calibration": 240, "search": 960, "duty": None, "align": 32, "check": 64}  # plan
+TRAINING_TARGET_WORD_CLOCKS = 1200
+UNACCOUNTED_MAX_FRAC = 0.05
 CPU_SHARE_MIN = {"lane": 76.0, "model": 12.0, "slicer": 16.0, "idle": 24.0, "logic": 3.0, "decks": 27.0,
                  "clock_duty": 3.0, "noise": 3.0, "flow": 12.0, "flow_tx": 6.0, "faults": 30.0}
 
@@ -132,14 +133,15 @@ SR_LATCH_FJ = 0.8            # rx_demux deck run, both sr_latch
 DEMUX_FJ = 1.9               # rx_demux deck run, both demux2
 LANE_ENERGY_FJ = 209.0       # lane bench, tt, whole run of 576eded, with the whole clock lane
 
-# Counts of the training logic (glarcwire datasheet, Sequence), and training from cold
-# (model bench, each corner, whole run, model)
-RESET_WAIT = 16
-WAKE_SETTLE = 64
-CAL_SETTLE, CAL_STEPS, CAL_STEP = 16, 6, 4 + 4
-COARSE_CODES, CODE_WORD_CLOCKS = 32, 4 + 16
-CHECK_WORDS = 64
-TRAINING_WORD_CLOCKS = {"tt": 1810, "ss": 1803, "ff": 1827}
+# Training from cold and the word clocks of each phase, sideband round trips included in the phase that
+# waits for them (model bench, python3 benches/lane.py --model --corner C on the working tree of 7fbc62b,
+# 2026-12-22, model)
+TRAINING_WORD_CLOCKS = {"tt": 980, "ss": 948, "ff": 1044}
+TRAINING_PHASE_WORD_CLOCKS = {
+    "tt": {"wake": 52, "calibration": 50, "search": 318, "duty": 459, "align": 16, "check": 85},
+    "ss": {"wake": 52, "calibration": 50, "search": 290, "duty": 455, "align": 16, "check": 85},
+    "ff": {"wake": 52, "calibration": 50, "search": 374, "duty": 468, "align": 15, "check": 85},
+}
 
 # CPU seconds of each run, CI's whole signoff run of 2026-12-22 on commit 576eded, which ran beside make prbs31
 # and make jitter at a load of about 12 on eight cores (decks: make crossed of 2026-12-21 on commit 8b72232, whose
@@ -303,15 +305,6 @@ def tolerated_tone_ps(spare_ps, frequency_hz, delay_ps):
         return 0.0
     gain = shared_gain(frequency_hz, delay_ps)
     return None if gain < 1e-9 else spare_ps / gain
-
-
-def training_phases():
-    """Word clocks of each phase (glarcwire datasheet, Sequence and Registers)."""
-    return {
-        "wake": RESET_WAIT + WAKE_SETTLE,
-        "calibration": CAL_SETTLE + CAL_STEPS * CAL_STEP,
-        "search": (COARSE_CODES + FINE_CODES) * CODE_WORD_CLOCKS,
-    }
 
 
 def cpu_minutes(seconds):
@@ -488,26 +481,26 @@ def energy_budget():
 
 
 def training_budget():
-    phases = training_phases()
-    counted = {**phases, "align": None, "check": CHECK_WORDS, "sideband": None}
-    labels = {
-        "wake": ("reset and wake", ""),
-        "calibration": ("offset calibration, both slicers at once", ""),
-        "search": ("delay search", f"no fine-code count in the datasheet; {FINE_CODES} carried"),
-        "align": ("alignment", "no count in the datasheet; the allowance is carried"),
-        "check": ("check", ""),
-        "sideband": ("four sideband round trips", "no count in the datasheet beyond the 8 of settle; "
-                     "the allowance is carried"),
-    }
-    total = sum(TRAINING_SHARE[name] if value is None else value for name, value in counted.items())
-    measured = max(TRAINING_WORD_CLOCKS.values())
-    lines = [Line(f"training.{name}", labels[name][0], counted[name], "clocks", TRAINING_SHARE[name], "max",
-                  labels[name][1]) for name in TRAINING_SHARE]
+    labels = {"wake": "reset and wake", "calibration": "offset calibration, both slicers at once",
+              "search": "delay search from the table's middle", "duty": "duty step",
+              "align": "alignment", "check": "check"}
+    slowest = max(TRAINING_WORD_CLOCKS, key=TRAINING_WORD_CLOCKS.get)
+    measured = TRAINING_WORD_CLOCKS[slowest]
+    lines = []
+    for name, share in TRAINING_SHARE.items():
+        worst = max(phases[name] for phases in TRAINING_PHASE_WORD_CLOCKS.values())
+        lines.append(Line(f"training.{name}", f"{labels[name]}, slowest corner", worst, "clocks",
+                          note=f"the plan's share {share}, before the sideband's round trips" if share is not None
+                          else "no share in the plan"))
+    counted = sum(TRAINING_PHASE_WORD_CLOCKS[slowest].values())
+    unaccounted = (measured - counted) / measured
     return lines + [
-        Line("training.total", "sum of the phases", total, "clocks", TRAINING_SPEC_WORD_CLOCKS, "max"),
-        Line("training.measured", "training from cold, worst corner", measured, "clocks",
+        Line("training.measured", f"training from cold, slowest corner ({slowest})", measured, "clocks",
              TRAINING_SPEC_WORD_CLOCKS, "max"),
-        Line("training.unaccounted", "measured less the sum of the phases", measured - total, "clocks"),
+        Line("training.target", "training from cold against the room that 16 lanes need", measured, "clocks",
+             TRAINING_TARGET_WORD_CLOCKS, "max"),
+        Line("training.unaccounted", f"measured less the sum of its phases, {slowest}", 100 * abs(unaccounted), "%",
+             100 * UNACCOUNTED_MAX_FRAC, "max", f"{counted} of {measured} word clocks in the phases"),
     ]
 
 

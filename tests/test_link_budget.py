@@ -130,12 +130,21 @@ def test_tolerated_tone_known_answers():
     assert budget.tolerated_tone_ps(1.0, 4e9, 250.0) is None
 
 
-def test_training_phases_and_cpu_minutes():
-    phases = budget.training_phases()
-    assert phases["calibration"] == 16 + 6 * 8
-    assert phases["wake"] == 80
-    assert phases["search"] == 40 * 20
+def test_cpu_minutes():
     assert budget.cpu_minutes([60, 120, 30]) == pytest.approx(3.5, abs=1e-12)
+
+
+def test_training_phases_must_account_for_the_total(monkeypatch):
+    phases = {"wake": 50, "calibration": 50, "search": 300, "duty": 450, "align": 16, "check": 134}
+    monkeypatch.setattr(budget, "TRAINING_WORD_CLOCKS", {"tt": 950, "ss": 1000})
+    monkeypatch.setattr(budget, "TRAINING_PHASE_WORD_CLOCKS", {"tt": dict(phases, search=250), "ss": phases})
+    lines = {line.key: line for line in budget.training_budget()}
+    assert lines["training.unaccounted"].value == pytest.approx(0.0, abs=1e-12)
+    assert lines["training.search"].value == 300
+    monkeypatch.setattr(budget, "TRAINING_PHASE_WORD_CLOCKS", {"tt": phases, "ss": dict(phases, duty=380)})
+    lines = {line.key: line for line in budget.training_budget()}
+    assert lines["training.unaccounted"].value == pytest.approx(7.0, abs=1e-12)
+    assert budget.judge(lines["training.unaccounted"], [])[0] == "MISS"
 
 
 def test_half_eye_known_answer():
