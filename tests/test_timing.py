@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from measure.timing import (all_crossings, clock_settling, count_between, crossings, follow, latencies,
-                           mean_spread, nearest, phase, worse_miss)
+from measure.timing import (all_crossings, circular_spread, clock_settling, count_between, crossings, duty_spacing,
+                           excursion, follow, latencies, mean_spread, nearest, paired_excursion, phase,
+                           sampling_errors, worse_miss)
 
 PERIOD = 125e-12
 
@@ -222,3 +223,128 @@ def test_worse_miss_of_the_datasheet_lane_runs():
     assert worse_miss(-0.40e-12, -0.38e-12) == picoseconds(0.40e-12)
     assert worse_miss(-0.98e-12, -0.86e-12) == picoseconds(0.98e-12)
     assert worse_miss(2.23e-12, 3.22e-12) == picoseconds(3.22e-12)
+
+
+# ---- Sampling instants against the data
+
+UI = 62.5e-12
+
+
+def lane_edges(count=400, wander=None, skip=()):
+    """Data crossings at the start of every bit but those in skip, and samples half a UI after each
+    bit's start, moved by wander(k) for bit k."""
+    starts = np.arange(count) * UI
+    crossings_at = np.delete(starts, list(skip))
+    moved = np.array([wander(k) if wander else 0.0 for k in range(count)])
+    return crossings_at, starts + UI / 2 + moved
+
+
+def test_sampling_errors_of_a_centred_sampler_are_zero():
+    crossings_at, samples = lane_edges()
+    instants, errors = sampling_errors(samples, crossings_at, UI, 0.0, 400 * UI)
+    assert instants.size == 400 and np.abs(errors).max() < 1e-18
+
+
+def test_sampling_errors_follow_a_late_sampler_and_skip_bits_without_a_crossing():
+    crossings_at, samples = lane_edges(wander=lambda k: 3e-12, skip=(5, 6, 7))
+    instants, errors = sampling_errors(samples, crossings_at, UI, 0.0, 400 * UI)
+    assert instants.size == 397 and errors == picoseconds(np.full(397, 3e-12))
+    assert not np.any(np.isin(instants, samples[[5, 6, 7]]))
+
+
+def test_sampling_errors_keep_only_the_window():
+    crossings_at, samples = lane_edges()
+    instants, _ = sampling_errors(samples, crossings_at, UI, 100 * UI, 200 * UI)
+    assert instants.size == 100 and instants[0] == pytest.approx(100.5 * UI)
+
+
+def test_excursion_is_the_peak_to_peak_of_a_wander():
+    crossings_at, samples = lane_edges(wander=lambda k: 2e-12 * np.sin(2 * np.pi * k / 16))
+    assert excursion(sampling_errors(samples, crossings_at, UI, 0.0, 400 * UI)) == picoseconds(4e-12)
+
+
+def test_excursion_sees_the_data_move_against_the_sampler():
+    starts = np.arange(400) * UI
+    crossings_at = starts - 1.5e-12 * np.cos(2 * np.pi * np.arange(400) / 10)
+    samples = starts + UI / 2
+    assert excursion(sampling_errors(samples, crossings_at, UI, 0.0, 400 * UI)) == picoseconds(3e-12, 1e-2)
+
+
+def test_excursion_needs_eight_errors():
+    crossings_at, samples = lane_edges(count=7)
+    with pytest.raises(ValueError):
+        excursion(sampling_errors(samples, crossings_at, UI, 0.0, 7 * UI))
+    with pytest.raises(ValueError):
+        excursion((np.zeros(9), np.full(9, np.nan)))
+
+
+@pytest.mark.parametrize("arguments", [
+    ([2e-12, 1e-12], [0.0], UI, 0.0, 1e-9), ([1e-12], [[0.0]], UI, 0.0, 1e-9), ([1e-12], [0.0], -UI, 0.0, 1e-9),
+    ([1e-12], [0.0], UI, 1e-9, 0.0), ([1e-12], [np.nan], UI, 0.0, 1e-9), ("abc", [0.0], UI, 0.0, 1e-9)])
+def test_sampling_errors_refuse_garbled_input(arguments):
+    with pytest.raises(ValueError):
+        sampling_errors(*arguments)
+
+
+def test_paired_excursion_cancels_the_pattern_and_keeps_the_change():
+    pattern = lambda k: 4e-12 * ((k * 7) % 5) / 4  # noqa: E731
+    crossings_at, plain = lane_edges(wander=pattern)
+    _, noisy = lane_edges(wander=lambda k: pattern(k) + 1e-12 * np.sin(2 * np.pi * k / 12))
+    reference = sampling_errors(plain, crossings_at, UI, 0.0, 400 * UI)
+    moved = sampling_errors(noisy, crossings_at, UI, 0.0, 400 * UI)
+    assert excursion(reference) == picoseconds(4e-12)
+    assert paired_excursion(reference, moved, UI) == picoseconds(2e-12)
+    assert paired_excursion(moved, reference, UI) == picoseconds(2e-12)
+
+
+def test_paired_excursion_pairs_only_the_same_bit():
+    crossings_at, plain = lane_edges(skip=range(0, 400, 2))
+    reference = sampling_errors(plain, crossings_at, UI, 0.0, 400 * UI)
+    shifted = (reference[0] + UI, reference[1])
+    with pytest.raises(ValueError):
+        paired_excursion(reference, shifted, UI)
+
+
+def test_paired_excursion_refuses_garbled_input():
+    crossings_at, plain = lane_edges()
+    reference = sampling_errors(plain, crossings_at, UI, 0.0, 400 * UI)
+    with pytest.raises(ValueError):
+        paired_excursion(reference, (reference[0], reference[1][:-1]), UI)
+    with pytest.raises(ValueError):
+        paired_excursion((np.array([]), np.array([])), reference, UI)
+    with pytest.raises(ValueError):
+        paired_excursion(reference, reference, 0.0)
+
+
+# ---- Duty at the slicers and spreads over stretches
+
+def test_duty_spacing_reads_the_ck_to_ckb_spacing():
+    ck = np.arange(40) * PERIOD
+    ckb = ck + 0.52 * PERIOD
+    assert duty_spacing(ck, ckb, PERIOD, 0.0, 40 * PERIOD) == pytest.approx(52.0)
+    assert duty_spacing(ckb, ck + PERIOD, PERIOD, 0.0, 40 * PERIOD) == pytest.approx(48.0)
+
+
+def test_duty_spacing_keeps_the_window_and_needs_four_rises():
+    ck = np.arange(40) * PERIOD
+    ckb = ck + np.where(np.arange(40) < 20, 0.5, 0.54) * PERIOD
+    assert duty_spacing(ck, ckb, PERIOD, 20 * PERIOD, 40 * PERIOD) == pytest.approx(54.0)
+    with pytest.raises(ValueError):
+        duty_spacing(ck, ckb, PERIOD, 0.0, 3 * PERIOD)
+    with pytest.raises(ValueError):
+        duty_spacing(ck, ckb[::-1], PERIOD, 0.0, 40 * PERIOD)
+
+
+def test_circular_spread_across_the_wrap():
+    assert circular_spread([61.5e-12, 1.0e-12], UI) == picoseconds(2e-12)
+    assert circular_spread([1.0e-12, 61.5e-12], UI) == picoseconds(2e-12)
+    assert circular_spread([10e-12, 13e-12, 11e-12], UI) == picoseconds(3e-12)
+
+
+def test_circular_spread_refuses_scattered_or_garbled_phases():
+    with pytest.raises(ValueError):
+        circular_spread([0.0, 20e-12, 40e-12], UI)
+    with pytest.raises(ValueError):
+        circular_spread([1e-12], UI)
+    with pytest.raises(ValueError):
+        circular_spread([1e-12, np.nan], UI)

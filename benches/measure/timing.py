@@ -178,3 +178,89 @@ def _finite(value, name):
     if not np.isfinite(number):
         raise ValueError(f"{name} must be finite, got {value!r}")
     return number
+
+
+def sampling_errors(samples, crossings, ui, start, stop):
+    """Each sampling instant in [start, stop) against the data: the instant less the latest data
+    crossing that lies less than one UI before it, less half a UI. An instant with no such crossing
+    samples a bit that began without one and is left out. Returns (instants, errors) in s."""
+    samples, crossings = _edges(samples, "samples"), _edges(crossings, "crossings")
+    ui = _positive(ui, "ui")
+    start, stop = _finite(start, "start"), _finite(stop, "stop")
+    if stop <= start:
+        raise ValueError(f"the window [{start:g}, {stop:g}) is empty")
+    samples = samples[(samples >= start) & (samples < stop)]
+    index = np.searchsorted(crossings, samples, side="right") - 1
+    found = index >= 0
+    leading = np.full(samples.shape, -np.inf)
+    leading[found] = crossings[index[found]]
+    keep = samples - leading < ui
+    return samples[keep], samples[keep] - leading[keep] - ui / 2
+
+
+def excursion(errors):
+    """Peak to peak (s) of one slicer's sampling errors, (instants, errors) of sampling_errors; at
+    least 8 instants must have a crossing before them."""
+    _, errors = errors
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or not np.isfinite(errors).all():
+        raise ValueError("the sampling errors must be a list of finite times")
+    if errors.size < 8:
+        raise ValueError(f"only {errors.size} sampling instants follow a data crossing in the window")
+    return float(np.ptp(errors))
+
+
+def paired_excursion(reference, moved, ui):
+    """Peak to peak (s) of the change of each sampling instant's error between two runs of the same
+    bits, from sampling_errors of each, (instants, errors). An instant is paired with the
+    reference's nearest one when both lie within a quarter UI and take the same crossing, so the
+    pattern's own timing cancels and only what moved the second run remains. At least 8 must pair."""
+    pairs = []
+    for name, (instants, errors) in (("reference", reference), ("moved", moved)):
+        instants, errors = _edges(instants, f"{name} instants"), np.asarray(errors, dtype=float)
+        if errors.shape != instants.shape or not np.isfinite(errors).all():
+            raise ValueError(f"the {name} run needs one finite error an instant")
+        pairs.append((instants, errors))
+    (base, base_error), (later, later_error) = pairs
+    if base.size == 0:
+        raise ValueError("the reference run has no sampling instant")
+    ui = _positive(ui, "ui")
+    right = np.clip(np.searchsorted(base, later), 0, base.size - 1)
+    left = np.clip(right - 1, 0, base.size - 1)
+    index = np.where(np.abs(later - base[left]) <= np.abs(later - base[right]), left, right)
+    leading_base = base[index] - base_error[index]
+    leading_later = later - later_error
+    keep = (np.abs(later - base[index]) < ui / 4) & (np.abs(leading_later - leading_base) < ui / 4)
+    if np.count_nonzero(keep) < 8:
+        raise ValueError(f"only {np.count_nonzero(keep)} sampling instants pair up between the two runs")
+    return float(np.ptp(later_error[keep] - base_error[index[keep]]))
+
+
+def duty_spacing(ck, ckb, period, start, stop):
+    """Mean spacing (%) of each ck rise in [start, stop) from the next ckb rise, as a share of the
+    period: the duty that two slicers on ck and ckb see. At least 4 rises must have a ckb rise
+    after them within a period."""
+    ck, ckb = _edges(ck, "ck"), _edges(ckb, "ckb")
+    period = _positive(period, "period")
+    rises = ck[(ck >= _finite(start, "start")) & (ck < _finite(stop, "stop"))]
+    index = np.searchsorted(ckb, rises, side="right")
+    inside = index < ckb.size
+    spacing = ckb[index[inside]] - rises[inside]
+    spacing = spacing[spacing < period]
+    if spacing.size < 4:
+        raise ValueError(f"only {spacing.size} ck rises have a ckb rise within a period after them")
+    return float(100.0 * np.mean(spacing) / period)
+
+
+def circular_spread(phases, period):
+    """Largest distance (s) between phases on a circle of the period, each taken against their
+    circular mean; the phases must lie within a quarter period of it."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.isfinite(phases).all():
+        raise ValueError("a spread needs two or more finite phases")
+    period = _positive(period, "period")
+    centre = phase(np.sort(phases), period)
+    offsets = (phases - centre + period / 2) % period - period / 2
+    if np.max(np.abs(offsets)) > period / 4:
+        raise ValueError("the phases spread over more than half a period")
+    return float(np.ptp(offsets))
