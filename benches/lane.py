@@ -20,7 +20,7 @@ import fit  # noqa: E402
 import train  # noqa: E402
 from deck import CLOCK_PERIOD, CLOCK_START, IDLE_RELEASE, UI, WORD_PERIOD  # noqa: E402
 from measure import bits as bitcompare  # noqa: E402
-from measure import energy, eye, words  # noqa: E402
+from measure import clock_delay, energy, eye, supply_noise, timing, words  # noqa: E402
 from measure.prbs import prbs  # noqa: E402
 from measure.timing import all_crossings, clock_settling, worse_miss  # noqa: E402
 
@@ -46,6 +46,10 @@ LOGIC_RESET = 2.0e-9
 
 # Data delays of the model bench's skew sweep, over one UI
 SKEWS = 8
+
+# Supply noise: seed and peak to peak by default
+NOISE_SEED = 1
+NOISE_MVPP = 10.0
 
 # Aggressors: ideal drivers behind the nominal crdw network, edges half a UI after the victim's.
 # Rp is the large-signal value of the triode resistor at code 4; the bias tap is the wires' level.
@@ -286,6 +290,83 @@ def forwarded_clock(data, release, warmup_end, window, vdd):
     return worst
 
 
+def noisy_deck(deck_text, die, seed, millivolts, stop, tone_frequency=None):
+    """The lane deck with seeded noise on every supply source of one die, each source from its own
+    stream of the seed, and with the tone, when given, on all of them in one phase. Returns the deck,
+    the supply nets of both dies and the tone's smallest peak to peak over the sources (V)."""
+    sources = supply_noise.supply_sources(deck_text)
+    nets = {side: [net for _, net, owner in sources if owner == side] for side in ("tx", "rx")}
+    chosen = [name for name, _, owner in sources if owner == die]
+    if not chosen or not nets["tx"] or not nets["rx"]:
+        fail(f"the lane deck has no supply source of the {die.upper()} die, or none of the other")
+    tone = None
+    if tone_frequency is not None:
+        tone = (tone_frequency, float(supply_noise.generator(seed, "tone").uniform(0.0, 2 * np.pi)))
+    waveforms, tone_pp = {}, []
+    for name in chosen:
+        shape = supply_noise.waveform(seed, name, stop, millivolts * 1e-3, tone=tone)
+        waveforms[name] = (shape["times"], shape["values"])
+        tone_pp.append(shape["tone_pp"])
+        print(f"{BENCH}: {name} carries {millivolts:g} mV peak to peak from seed {seed}: noise "
+              f"{shape['noise_pp'] * 1e3:.2f} mV" + (f", tone {shape['tone_pp'] * 1e3:.2f} mV at "
+                                                     f"{tone_frequency / 1e6:.1f} MHz" if tone else ""), flush=True)
+    return supply_noise.add_noise(deck_text, waveforms), nets, min(tone_pp)
+
+
+def sampling_errors(data, aperture, window, vdd):
+    """Each slicer's sampling instants against the data over the window, as timing.sampling_errors."""
+    t = data["time"]
+    crossings = all_crossings(t, data["v(xrx.ap)"] - data["v(xrx.an)"], 0.0)
+    try:
+        return {side: timing.sampling_errors(deck.crossings(t, data[vector], vdd / 2) + aperture, crossings, UI,
+                                             *window)
+                for side, vector in (("a", "v(xrx.ck)"), ("b", "v(xrx.ckb)"))}
+    except ValueError as error:
+        fail(str(error))
+
+
+def segment_timing(data, aperture, start, segments, vdd):
+    """Print each stretch of COMPARED_BITS compared bits of a longer run: the eye's centre, each
+    slicer's sampling instant against it, the duty at the slicers and the clock pads' common mode.
+    Returns the spread of each over the stretches."""
+    t = data["time"]
+    slicer = data["v(xrx.ap)"] - data["v(xrx.an)"]
+    common = (data["v(rx_cp)"] + data["v(rx_cn)"]) / 2
+    edges = {side: deck.crossings(t, data[vector], vdd / 2) for side, vector in (("a", "v(xrx.ck)"),
+                                                                                 ("b", "v(xrx.ckb)"))}
+    rows = []
+    for index in range(segments):
+        first = start + index * COMPARED_BITS * UI
+        last = first + COMPARED_BITS * UI
+        opening = eye.measure(t, slicer, UI, prbs(7, COMPARED_BITS + PERIOD_BITS), first, last, period=None)
+        if opening.centre is None:
+            fail(f"the eye is closed over stretch {index + 1}")
+        centre = (first + opening.centre) % UI
+        try:
+            instants = {side: timing.phase(moments[(moments >= first) & (moments < last)] + aperture, UI)
+                        for side, moments in edges.items()}
+            duty = timing.duty_spacing(edges["a"], edges["b"], CLOCK_PERIOD, first, last)
+        except ValueError as error:
+            fail(str(error))
+        level = float(np.mean(common[(t >= first) & (t < last)])) * 1e3
+        rows.append({"centre": centre, "instants": instants, "duty": duty, "level": level,
+                     "height": opening.height})
+        misses = {side: (moment - centre + UI / 2) % UI - UI / 2 for side, moment in instants.items()}
+        print(f"{BENCH}: bits {index * COMPARED_BITS} to {(index + 1) * COMPARED_BITS - 1}: eye "
+              f"{opening.height * 1e3:.2f} mV centred at {centre * 1e12:.2f} ps, slicers A and B "
+              f"{misses['a'] * 1e12:+.2f} and {misses['b'] * 1e12:+.2f} ps from it, duty {duty:.3f}%, clock pads' "
+              f"common mode {level:.1f} mV", flush=True)
+    try:
+        spread = {"centre": timing.circular_spread([row["centre"] for row in rows], UI),
+                  "instant": max(timing.circular_spread([row["instants"][side] for row in rows], UI)
+                                 for side in "ab")}
+    except ValueError as error:
+        fail(str(error))
+    spread["duty"] = float(np.ptp([row["duty"] for row in rows]))
+    spread["level"] = rows[-1]["level"] - rows[0]["level"]
+    return spread
+
+
 def main():
     parser = argparse.ArgumentParser(description="The lane's model and the whole lane on transistors at one corner.")
     parser.add_argument("--corner", default="tt")
@@ -301,7 +382,28 @@ def main():
                              "signoff; 0 runs the plain deck. Either records the edges for the jitter bench")
     parser.add_argument("--tone-mhz", type=float, default=100.0, help="modulation frequency (MHz)")
     parser.add_argument("--tone-seed", type=int, default=1, help="seed of the modulation's phase")
+    parser.add_argument("--supply-noise", choices=("rx", "tx"),
+                        help="band-limited noise on every supply of one die in the transistor deck; the TX run "
+                             "adds a tone at 1/(2 D)")
+    parser.add_argument("--noise-seed", type=int, default=NOISE_SEED, help="seed of the supply noise")
+    parser.add_argument("--noise-mvpp", type=float, default=NOISE_MVPP,
+                        help="peak to peak of each supply's noise over the run (mV)")
+    parser.add_argument("--noise-tone-mhz", type=float, help="the TX run's tone (MHz), in place of 1/(2 D)")
+    parser.add_argument("--no-plain", action="store_true",
+                        help="leave out the plain deck that a noise run's excursion is read against")
+    parser.add_argument("--compared-bits", type=int, default=COMPARED_BITS,
+                        help=f"bits compared, a multiple of {COMPARED_BITS}; a longer run reports each stretch "
+                             f"of {COMPARED_BITS}")
     args = parser.parse_args()
+    if args.compared_bits < COMPARED_BITS or args.compared_bits % COMPARED_BITS:
+        fail(f"the bits compared must be a multiple of {COMPARED_BITS}")
+    if args.supply_noise and args.tone_ps is not None:
+        fail("the supply noise and the clock tone are separate runs")
+    if args.supply_noise and (args.noise_seed < 0 or not args.noise_mvpp > 0):
+        fail("the supply noise needs a seed of 0 or more and a positive peak to peak")
+    if args.noise_tone_mhz is not None and (args.supply_noise != "tx" or not args.noise_tone_mhz > 0):
+        fail("the noise tone belongs to a TX noise run and needs a positive frequency")
+    compared = args.compared_bits
     started = time.time()
     twins = deck.CELLS if args.twins == "all" else [name for name in (args.twins or "").split(",") if name]
     run = deck.setting(args.corner, args.folder or ROOT / "build" / "dev" / BENCH / args.corner,
@@ -351,6 +453,14 @@ def main():
     for name in ("trim_a_code", "trim_b_code", "delay_code", "duty_code", "rp_code", "slip"):
         print(f"{name} = {codes[name]}")
     print(f"model_eye_mv = {model_height * 1e3:.2f}")
+
+    # Clock-to-data delay D of the model at the trained codes
+    try:
+        delay = clock_delay.from_file(run.folder / "model.params", codes["delay_code"], codes["duty_code"])
+    except ValueError as error:
+        fail(str(error))
+    print(f"clock_to_data_delay_ps = {delay['delay_ps']:.2f}")
+    print(f"clock_to_data_edges_ui = {delay['edges_ui']}")
     if args.model:
         worst, trained = skew_sweep(run, measured)
         print(f"skew_runs = {SKEWS}")
@@ -364,7 +474,7 @@ def main():
     order = [tuple(slot) for slot in measured["transmit"]["serial_order"]]
     launch = measured["tx_clock"]["ck4_phase_ps"] * 1e-12 + LAUNCH_AFTER_CK4
     victim_phase = measured["transmit"]["driver_edge_phase_ps"] * 1e-12
-    stop = IDLE_RELEASE + (WARMUP_BITS + 2 + PIPELINE_BITS + COMPARED_BITS + 8) * UI + TAIL
+    stop = IDLE_RELEASE + (WARMUP_BITS + 2 + PIPELINE_BITS + compared + 8) * UI + TAIL
     count = int(stop / WORD_PERIOD) + 2
     sequence = prbs(7, 4 * count + 16)
     quarter = words.streams(sequence, order, count)
@@ -374,10 +484,30 @@ def main():
     vectors = ["v(ck4)", "v(ck4r)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xrx.ap)", "v(xrx.an)",
                "v(xrx.ck)", "v(xrx.ckb)", "v(xrx.ckr)", "v(rx_cp)", "v(rx_cn)", "i(vtx)", "i(vrx)", "i(vtxc)",
                "i(vrxc)"]
-    progress = None
+    progress = 2e-9 if args.supply_noise or compared > COMPARED_BITS else None
     if args.tone_ps is not None:
         vectors += ["v(xtx.ck8)", "v(xtx.ck8b)"] + [f"v(d{index})" for index in range(4)]
         progress = 2e-9
+
+    # Add the noise, and run the plain deck first for the excursion's reference
+    plain = None
+    if args.supply_noise:
+        tone_frequency = None
+        if args.supply_noise == "tx":
+            if delay["edges_ui"] < 1:
+                fail("the clock-to-data delay is under one UI, so the TX run has no tone")
+            tone_frequency = (args.noise_tone_mhz * 1e6 if args.noise_tone_mhz is not None
+                              else 1 / (2 * delay["edges_ps"] * 1e-12))
+        try:
+            noisy_text, supply_nets, tone_pp = noisy_deck(deck_text, args.supply_noise, args.noise_seed,
+                                                          args.noise_mvpp, stop, tone_frequency)
+        except ValueError as error:
+            fail(str(error))
+        noise_vectors = [f"v({net})" for side in ("tx", "rx") for net in supply_nets[side]]
+        if not args.no_plain:
+            plain = deck.simulate(run, "lane_plain", deck_text, stop, vectors, bench=BENCH, progress=progress)
+        deck_text = noisy_text
+        vectors = vectors + noise_vectors
     data = deck.simulate(run, "lane", deck_text, stop, vectors, bench=BENCH, progress=progress)
 
     # Compare the bits after the warm-up, on word boundaries
@@ -385,15 +515,15 @@ def main():
     ck4r_rises = deck.crossings(data["time"], data["v(ck4r)"], vdd / 2)
     received, moments = words.received_bits(data, ck4r_rises, receiver, vdd)
     first = int(np.searchsorted(moments, IDLE_RELEASE + (WARMUP_BITS + 2 + PIPELINE_BITS) * UI, side="right"))
-    if moments.size - first < COMPARED_BITS:
+    if moments.size - first < compared:
         fail(f"only {moments.size - first} bits after the warm-up")
     ck4_rises = deck.crossings(data["time"], data["v(ck4)"], vdd / 2)
     sent_offset = words.sent_word_offset(launch, ck4_rises, WORD_PERIOD, codes["tx_word_phase"])
     received_offset = words.received_word_offset(codes["rx_word_phase"], codes["slip"])
-    window = received[first:first + COMPARED_BITS]
+    window = received[first:first + compared]
     free = bitcompare.compare(sequence, window)
     result = bitcompare.compare(sequence, window, lags=words.aligned_lags(
-        sequence.size - COMPARED_BITS, sent_offset, received_offset, first))
+        sequence.size - compared, sent_offset, received_offset, first))
     print(f"{BENCH}: {result.errors} errors at the word-aligned lag {result.lag}, {free.errors} at the best lag "
           f"{free.lag} ({(free.lag - result.lag) % 16} bits off a word boundary)", flush=True)
 
@@ -405,7 +535,7 @@ def main():
     start = rough_start + (result.lag - rough.lag) * UI
     if start + rough.phase - 2 * UI < IDLE_RELEASE + WARMUP_BITS * UI:
         fail("the compared bits reach into the warm-up")
-    stop_window = start + COMPARED_BITS * UI
+    stop_window = start + compared * UI
     if stop_window + UI > data["time"][-1]:
         fail("the run ends inside the compared window")
     opening = eye.measure(data["time"], slicer, UI, sequence, start, stop_window, period=PERIOD_BITS)
@@ -422,15 +552,26 @@ def main():
     if args.tone_ps is not None:
         record_edges(run, data, ck4_rises, aperture, (start, stop_window), tone, vdd)
 
+    # Each slicer's sampling instant against the data, and against the plain deck's
+    errors = sampling_errors(data, aperture, (start, stop_window), vdd)
+    try:
+        excursions = {side: timing.excursion(errors[side]) for side in "ab"}
+        if plain is not None:
+            plain_errors = sampling_errors(plain, aperture, (start, stop_window), vdd)
+            plain_excursions = {side: timing.excursion(plain_errors[side]) for side in "ab"}
+            own = {side: timing.paired_excursion(plain_errors[side], errors[side], UI) for side in "ab"}
+    except ValueError as error:
+        fail(str(error))
+
     # The model's eye over the same bits
     model_time, model_slicer, model_edges = replay(run, measured, codes, quarter, launch,
                                                    (start - 3 * UI, stop_window + 3 * UI))
     model_opening = eye.measure(model_time, model_slicer, UI, sequence, start, stop_window, period=None)
     model_error = 100.0 * (model_opening.height - opening.height) / opening.height
     model_received, _ = words.received_bits_from_edges(model_edges, receiver)
-    model_window = model_received[first:first + COMPARED_BITS]
+    model_window = model_received[first:first + compared]
     model_result = bitcompare.compare(sequence, model_window, lags=words.aligned_lags(
-        sequence.size - COMPARED_BITS, words.sent_word_offset(launch, model_edges["tx"], WORD_PERIOD,
+        sequence.size - compared, words.sent_word_offset(launch, model_edges["tx"], WORD_PERIOD,
                                                               codes["tx_word_phase"]), received_offset, first))
 
     # Check that the forwarded clock had settled when the divider started and the warm-up ended
@@ -440,12 +581,12 @@ def main():
     # Integrate every supply over the window, the clock lane's on its own
     spent = {source: energy.supply_energy(data["time"], data[f"i({source})"], vdd, start, stop_window)
              for source in ("vtx", "vrx", "vtxc", "vrxc")}
-    per_bit = energy.energy_per_bit(spent, COMPARED_BITS)
-    clock_lane = energy.energy_per_bit([spent["vtxc"], spent["vrxc"]], COMPARED_BITS)
-    bundle = energy.bundle_energy_per_bit([spent["vtx"], spent["vrx"]], [spent["vtxc"], spent["vrxc"]], COMPARED_BITS)
-    print(f"{BENCH}: energy a bit {spent['vtx'] / COMPARED_BITS * 1e15:.1f} fJ TX, {spent['vrx'] / COMPARED_BITS * 1e15:.1f} "
-          f"fJ RX, {spent['vtxc'] / COMPARED_BITS * 1e15:.1f} fJ in the TX clock lane and "
-          f"{spent['vrxc'] / COMPARED_BITS * 1e15:.1f} fJ in clk_fwd", flush=True)
+    per_bit = energy.energy_per_bit(spent, compared)
+    clock_lane = energy.energy_per_bit([spent["vtxc"], spent["vrxc"]], compared)
+    bundle = energy.bundle_energy_per_bit([spent["vtx"], spent["vrx"]], [spent["vtxc"], spent["vrxc"]], compared)
+    print(f"{BENCH}: energy a bit {spent['vtx'] / compared * 1e15:.1f} fJ TX, {spent['vrx'] / compared * 1e15:.1f} "
+          f"fJ RX, {spent['vtxc'] / compared * 1e15:.1f} fJ in the TX clock lane and "
+          f"{spent['vrxc'] / compared * 1e15:.1f} fJ in clk_fwd", flush=True)
 
     # Count aggressor edges that reach the victim's far end inside the window
     edges = {}
@@ -461,8 +602,13 @@ def main():
 
     window_mask = (data["time"] > start - 2 * UI) & (data["time"] < stop_window + 2 * UI)
     np.savez(run.folder / "eye.npz", time=data["time"][window_mask], slicer=slicer[window_mask], start=start,
-             phase=opening.centre, ui=UI, bits=COMPARED_BITS,
-             title=f"Slicer input eye, lane bench at {run.corner}, {COMPARED_BITS} bits (schematic)")
+             phase=opening.centre, ui=UI, bits=compared,
+             title=f"Slicer input eye, lane bench at {run.corner}, {compared} bits (schematic)")
+
+    # Stretches of a longer run
+    spread = None
+    if compared > COMPARED_BITS:
+        spread = segment_timing(data, aperture, start, compared // COMPARED_BITS, vdd)
     print(f"{BENCH}: done in {time.time() - started:.0f} s wall", flush=True)
     print(f"errors = {result.errors}")
     print(f"bits = {result.bits}")
@@ -486,6 +632,26 @@ def main():
     print(f"energy_clock_lane_pj_per_bit = {clock_lane * 1e12:.4f}")
     print(f"clock_settle_release_ps = {settling['release'] * 1e12:.2f}")
     print(f"clock_settle_warmup_ps = {settling['warmup'] * 1e12:.2f}")
+    print(f"sampling_excursion_ps = {worse_miss(excursions['a'], excursions['b']) * 1e12:.2f}")
+    print(f"sampling_excursion_a_ps = {excursions['a'] * 1e12:.2f}")
+    print(f"sampling_excursion_b_ps = {excursions['b'] * 1e12:.2f}")
+    if args.supply_noise:
+        for side in ("tx", "rx"):
+            applied = max(supply_noise.peak_to_peak(data["time"], data[f"v({net})"], 0.0, stop)
+                          for net in supply_nets[side])
+            print(f"supply_noise_{side}_mvpp = {applied * 1e3:.2f}")
+        if args.supply_noise == "tx":
+            print(f"supply_noise_tone_mhz = {tone_frequency / 1e6:.1f}")
+            print(f"supply_noise_tone_mvpp = {tone_pp * 1e3:.2f}")
+    if plain is not None:
+        print(f"sampling_excursion_plain_ps = {worse_miss(plain_excursions['a'], plain_excursions['b']) * 1e12:.2f}")
+        print(f"sampling_excursion_noise_ps = {worse_miss(own['a'], own['b']) * 1e12:.2f}")
+    if spread is not None:
+        print(f"stretches = {compared // COMPARED_BITS}")
+        print(f"stretch_eye_centre_ps = {spread['centre'] * 1e12:.2f}")
+        print(f"stretch_sampling_instant_ps = {spread['instant'] * 1e12:.2f}")
+        print(f"stretch_duty_pct = {spread['duty']:.3f}")
+        print(f"stretch_common_mode_mv = {spread['level']:.1f}")
     print(f"cpu_seconds = {train.cpu_seconds():.0f}")
 
 
