@@ -10,7 +10,7 @@ PARAMS := build/params/$(CORNER)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all lane model logic logic-sweep params drift unit test tests signoff venv clean crossed margin-plot margins \
-        budget prbs31 jitter noise flow flow-tx layout-plot two-cores
+        budget prbs31 jitter noise supply-noise flow flow-tx layout-plot two-cores
 
 all: test
 
@@ -88,6 +88,11 @@ noise: venv
 # the tone (not in CI)
 jitter: venv
 	python sweeps/jitter.py --folder build/jitter
+
+# the transistor lane with 10 mV of seeded supply noise on the RX and on the TX die (the TX with a tone at
+# 1/(2 D)) at tt, ss and ff, three lanes at once (not in CI)
+supply-noise: venv
+	python sweeps/supply_noise.py --folder build/supply_noise
 
 # both dies' logic through the kit's OpenROAD flow, then the routed layout as a picture
 flow: venv

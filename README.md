@@ -107,6 +107,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `make two-cores` | the whole `signoff run` with its flow and faults pinned to two cores, timed; writes `doc/results/two_cores.md` (outside CI) |
 | `make jitter` | the jitter transfer of the forwarded clock on the model at tt, ss and ff, plotted in `doc/plots/jitter_transfer.png`, then transistor lanes at tt with a tone on the TX bench clock against the same lane without one; writes `doc/results/jitter.md` (outside CI) |
 | `make noise` | the noise bench at one corner (`CORNER=ss`) |
+| `make supply-noise` | the transistor lane at tt, ss and ff with 10 mV peak to peak of seeded 1 MHz to 2 GHz noise on the RX supplies, then on the TX supplies with a tone at 1/(2 D), each beside the same deck without noise, three lanes at once; writes `doc/results/supply_noise.md` (outside CI). One such lane is `python3 benches/lane.py --supply-noise rx` (or `tx`) |
 | `make unit` | the RTL's own development testbench (outside CI) |
 | `make test` | the measurement tests, then `signoff run signoff/lane.toml` whole, then prints `signoff/pending` |
 
@@ -119,7 +120,7 @@ You need ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_RO
 | `circuits/` | one leaf block a file, `lane_tx.sp` and `lane_rx.sp` above them; `behavioural/` holds twins used only for bring-up |
 | `channel/` | the interposer route and its fit |
 | `benches/` | what signoff runs: the lane and model bench, the slicer, idle, logic, noise and clock duty benches, the block decks, the block runs behind the model and the other helpers that the benches share, and the measurement code in `measure/` |
-| `sweeps/` | the runs outside CI behind the make targets (crossed corners, drift, jitter transfer, PRBS31, slicer margins, the two-core timing, the clock at the pads) and the eye, training and margin plots |
+| `sweeps/` | the runs outside CI behind the make targets (crossed corners, drift, jitter transfer, PRBS31, slicer margins, the two-core timing, the clock at the pads, supply noise) and the eye, training and margin plots |
 | `rtl/` | the logic of both dies: gearboxes, TX and RX controllers, the payload framers of each die, scrambler, sideband |
 | `flow/` | the OpenROAD flow's configuration and global-route layer settings, the SDC of each die (ps), the die tops, the flow bench's script and the layout plot |
 | `budget/` | the link budget |
