@@ -204,6 +204,10 @@ Register bits driven straight from ideal sources onto transmission-gate gates st
 
 A lane run stopped with "timestep too small" 0.4 ps before a corner of a data source's PWL, with the source's own branch current named as the trouble. The source drove the kit buffer's gate directly, so its branch current was the gate's displacement current, which did not converge as the step shrank toward the corner. Each data source now reaches its buffer through 50 ohm, as a bench generator would.
 
+### Supply noise stalled the time step under KLU
+
+The first noise decks put a PWL source in series with each die's supply source. The TX run went through, but the RX run crawled at 1.3625 ns, and with another seed it stopped at 1.3695 ns with "Timestep too small" on the node xrx.ck, just after ck's first rises once the RX divider ran. The same instant passed without noise. A B source in place of the PWL (no breakpoints) stalled at the same place, shunt resistors on every node (`rshunt`) moved the stop to a TX driver node at 1.357 ns, and the sparse solver passed it. The stall came from the extra branch under KLU, not from the waveform. Each noisy supply is now a single PWL source whose values are the supply's level plus the noise, so the matrix keeps its plain form, and the RX deck passed 1.4 ns in 39 CPU-s under KLU.
+
 ## Measurements
 
 ### Energy checks hidden by the default tolerance of pytest.approx
@@ -360,6 +364,10 @@ The kit's SPICE view lists the tie cells' ports as `VSS VDD H`, but the benches 
 ### Clock pads' common mode starts low
 
 From ngspice's transient operating point the clock pads' common mode starts at 140 mV at tt and settles through crdw_bias with a time constant of about 10 ns, so at 6 ns it had reached only 256 mV. The pad deck starts from the DC operating point, which lies 9 mV below the level at 6 ns.
+
+### Clock pads' common mode still rising over the compared bits
+
+In the lane the clock pads' common mode climbs from 254 to 360 mV over the 254 compared bits at tt, so clk_fwd could have sampled while its bias still settled. A settled start was not tried, because the lane's latches need ngspice's transient operating point. Instead one lane at tt compared 1,016 bits (`--compared-bits 1016`) and reported each stretch of 254. The common mode rose from 320 to 394 mV over the stretches, while each slicer's sampling instant moved by at most 0.03 ps, the eye's centre by 0.04 ps and the duty at the slicers by 0.003% (49.977 to 49.974%). clk_fwd's 100 ps coupling removes the climb, so the 254-bit window needs no longer warm-up. The stretches are in `doc/results/clock_settling_tt.md` (working tree of commit 98e0d21, 2026-12-22, schematic).
 
 ### Transmit block run slower with the clock lane
 
