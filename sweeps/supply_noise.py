@@ -73,7 +73,7 @@ def failures_of(runs):
     return found
 
 
-def report(runs, origin, failures, millivolts, seed):
+def report(runs, origin, failures, millivolts, seed, jobs=JOBS):
     lines = ["# Lane with supply noise", "",
              f"Each run is the whole transistor lane (`benches/lane.py --supply-noise DIE`) with {millivolts:g} mV "
              "peak to peak of band-limited noise on every supply source of one die, the other die's supplies "
@@ -111,9 +111,14 @@ def report(runs, origin, failures, millivolts, seed):
                      f"{figures['clock_to_data_delay_ps']:.1f}, {figures['clock_to_data_edges_ui']:.0f} | "
                      f"{run['cpu']:.0f} |")
     lines += [""]
+    above = sorted({run["corner"] for run in runs if run["die"] == "tx" and "failure" not in run
+                    and run["figures"]["supply_noise_tone_mhz"] > 2000.0})
+    if above:
+        lines += [f"At {', '.join(above)} D is under 4 UI, so the tone lies above the noise's 2 GHz band, where "
+                  "2 sin(π f D) is largest. `--noise-tone-mhz 2000` puts it at the band's edge.", ""]
     lines += records.run_section(
         origin, "This file was written by `sweeps/supply_noise.py` at the end of the run below. Run `make "
-        "supply-noise` to repeat it.", [("lanes at once", str(JOBS))])
+        "supply-noise` to repeat it.", [("lanes at once", str(jobs))])
     return "\n".join(lines)
 
 
@@ -147,7 +152,7 @@ def main():
     # Write the results, failed or not
     records.close(origin, started)
     Path(args.results).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.results).write_text(report(results, origin, failures, args.noise_mvpp, args.noise_seed))
+    Path(args.results).write_text(report(results, origin, failures, args.noise_mvpp, args.noise_seed, args.jobs))
     print(f"{BENCH}: wrote {args.results}", flush=True)
     for run in results:
         if "failure" not in run:

@@ -32,6 +32,15 @@ def test_report_holds_a_row_a_run_and_the_tree():
     assert "| tt | TX | 0 / 254 |" in text and "8.07 / 7.11 / 1.63" in text
     assert "| ss | RX | failed |" in text
     assert "**The run failed.**" in text and "| commit | abc |" in text and "| tree | clean |" in text
+    assert "| lanes at once | 3 |" in text and "above the noise's 2 GHz band" not in text
+
+
+def test_report_names_a_tone_above_the_band_and_the_jobs():
+    tone = figures()
+    tone["supply_noise_tone_mhz"] = 2666.7
+    runs = [{"corner": "tt", "die": "tx", "label": "tx_tt", "figures": tone, "cpu": 1.0}]
+    text = supply_noise.report(runs, ORIGIN, [], 10.0, 1, jobs=2)
+    assert "At tt D is under 4 UI" in text and "| lanes at once | 2 |" in text
 
 
 def test_a_tx_run_without_its_tone_fails_to_read(tmp_path):
