@@ -367,7 +367,7 @@ From ngspice's transient operating point the clock pads' common mode starts at 1
 
 ### Clock pads' common mode still rising over the compared bits
 
-In the lane the clock pads' common mode climbs from 254 to 360 mV over the 254 compared bits at tt, so clk_fwd could have sampled while its bias still settled. A settled start was not tried, because the lane's latches need ngspice's transient operating point. Instead one lane at tt compared 1,016 bits (`--compared-bits 1016`) and reported each stretch of 254. The common mode rose from 320 to 394 mV over the stretches, while each slicer's sampling instant moved by at most 0.03 ps, the eye's centre by 0.04 ps and the duty at the slicers by 0.003% (49.977 to 49.974%). clk_fwd's 100 ps coupling removes the climb, so the 254-bit window needs no longer warm-up. The stretches are in `doc/results/clock_settling_tt.md` (working tree of commit 98e0d21, 2026-12-22, schematic).
+In the lane the clock pads' common mode climbs from 254 to 360 mV over the 254 compared bits at tt, so clk_fwd could have sampled while its bias still settled. A settled start was not tried, because the lane's latches need ngspice's transient operating point. Instead one lane at tt compared 1,016 bits (`--compared-bits 1016`) and reported each stretch of 254. The common mode rose from 320 to 394 mV over the stretches, while each slicer's sampling instant moved by at most 0.03 ps, the eye's centre by 0.04 ps and the duty at the slicers by 0.003% (49.977 to 49.974%). clk_fwd's 100 ps coupling removes the climb, so the 254-bit window needs no longer warm-up. The stretches are in `doc/results/clock_settling_tt.md` (working tree of commit 98e0d21 with that option, 2026-12-22, schematic).
 
 ### Transmit block run slower with the clock lane
 

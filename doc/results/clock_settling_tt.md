@@ -2,7 +2,7 @@
 
 The lane bench starts from ngspice's transient operating point, which leaves the clock pads' common mode low. It then climbs through crdw_bias with a time constant of about 10 ns, and over the 254 compared bits of a normal run it moves from 254 to 360 mV. clk_fwd is AC coupled with a time constant of about 100 ps, so its input should not see that climb. This run compares four times as many bits (1,016) and reports every stretch of 254, so you can read the sampling instant and the duty at the slicers while the pads' common mode settles.
 
-Run: `python3 benches/lane.py --corner tt --compared-bits 1016` on the working tree of commit 98e0d21 (with the `--compared-bits` option of this change), 2026-12-22, schematic, the lane's own mismatch draw and trained codes (trims 35 and 31, delay code 27, duty code 15, Rp code 4). It took 1,571 CPU-s (1,575 s wall) for 70 ns of simulated time.
+Run: `python3 benches/lane.py --corner tt --compared-bits 1016` on the working tree of commit 98e0d21 carrying the `--compared-bits` option that commit b6fae8f holds, 2026-12-22, schematic, the lane's own mismatch draw and trained codes (trims 35 and 31, delay code 27, duty code 15, Rp code 4). It took 1,571 CPU-s (1,575 s wall) for 70 ns of simulated time.
 
 | Bits | Eye height (mV) | Eye centre (ps, modulo a UI) | Slicer A / B against the centre (ps) | Duty at the slicers, ck to ckb (%) | Clock pads' common mode (mV) |
 |---|---|---|---|---|---|
