@@ -509,7 +509,7 @@ def rx_clock_parts(run, draw, release, schedule, duty_schedule):
              "Cpadp_rx rx_vp 0 150f", "Cpadn_rx rx_vn 0 150f",
              "Xrx rx_vp rx_vn rx_cp rx_cn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
              "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rx vdd_rx 0 lane_rx "
-             + deck.instance_parameters(draw, "lane_rx")]
+             + deck.instance_parameters(draw, "lane_rx"), deck.rail_start("xrx", vdd)]
     parts += [f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R" for index in range(4)]
     return "\n".join(parts)
 
@@ -521,7 +521,7 @@ def rx_clock_run(run, draw, release, name, sweep):
     stages = [f"v(xrx.xdly.{stage})" for stage in DELAY_STAGES]
     demux = [f"v(xrx.{unit}.{node})" for unit in ("xdma", "xdmb") for node in ("ckb_l", "ck_l")]
     vectors = (["v(ck8)", "v(rx_cp)", "v(rx_cn)", "v(xrx.ckr)", "v(xrx.ck)", "v(xrx.ckb)", "v(ck4r)",
-                "v(rstb_rx)"] + stages + demux)
+                "v(rstb_rx)", "v(xrx.vreg)"] + stages + demux)
     data = transient_cpu(deck.simulate, run, name, parts, stop, vectors, bench=BENCH, progress=1e-9)
     return data, holds, stop
 
@@ -551,9 +551,11 @@ def rx_clock(run, draw, sweep=FULL_SWEEP):
         release = centred
     else:
         fail("rx_clock: the reset's crossing is still off the middle after centring")
+    # clk_fwd and the delay line's chains swing to the clock rail, ck and ckb to vdd
+    rail = float(np.median(data["v(xrx.vreg)"]))
     ck8 = edges_of(data, "v(ck8)", vdd / 2)
     pad = timing.crossings(data["time"], data["v(rx_cp)"] - data["v(rx_cn)"], 0.0)
-    ckr = edges_of(data, "v(xrx.ckr)", vdd / 2)
+    ckr = edges_of(data, "v(xrx.ckr)", rail / 2)
     ckb = edges_of(data, "v(xrx.ckb)", vdd / 2)
     ck4r = edges_of(data, "v(ck4r)", vdd / 2)
 
@@ -563,7 +565,7 @@ def rx_clock(run, draw, sweep=FULL_SWEEP):
         fail("rx_clock: the divider starts after the first code step")
 
     # Follow each edge stage by stage through the delay line, so that no hop is longer than a period
-    stage_edges = [edges_of(data, f"v(xrx.xdly.{stage})", vdd / 2) for stage in DELAY_STAGES] + [ck]
+    stage_edges = [edges_of(data, f"v(xrx.xdly.{stage})", rail / 2) for stage in DELAY_STAGES] + [ck]
     arrival = timing.follow(ckr, stage_edges, CLOCK_PERIOD)
     ends = [moment for moment, _, _, _ in holds[1:]] + [stop]
     delays, offsets, settled_edges = {}, {}, []

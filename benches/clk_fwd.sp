@@ -2,11 +2,18 @@ Forwarded clock receiver at 8 GHz with its duty trim
 .param amplitude=43m vcm=0.39
 
 * supplies
-* Receiver 1 has a supply of its own for the current figure.
+* Each receiver and its clk_dly run on a clock rail of their own, as in lane_rx. Receiver 1
+* draws through Vrcv for the current figure.
 Vdd vdd 0 {vdd}
-Vrcv vrcv 0 {vdd}
 Vone one_src 0 {vdd}
 Rone one_src one 1k
+Xldo0 vreg0 vreg0 vdd 0 clk_ldo
+Xldo1 vreg1 vreg1 vdd 0 clk_ldo
+Vrcv vrcv vreg1 0
+Xldo2 vreg2 vreg2 vdd 0 clk_ldo
+Xldo3 vreg3 vreg3 vdd 0 clk_ldo
+Xldo4 vreg4 vreg4 vdd 0 clk_ldo
+Xldo5 vreg5 vreg5 vdd 0 clk_ldo
 
 * route stand-in at the RX pads
 * 43 mV a side at the source leaves 40 mV at the pads, the low end of the route's clock at
@@ -34,7 +41,7 @@ Rc1b3 c1b3_src c1b3 1k
 Bc1b4 c1b4_src 0 V={vdd}*(floor((v(code1)+0.5)/16) - 2*floor((v(code1)+0.5)/32))
 Rc1b4 c1b4_src c1b4 1k
 X1 inp1 inn1 c1b0 c1b1 c1b2 c1b3 c1b4 op1 on1 vrcv 0 clk_fwd
-Xd1 op1 on1 dp1 dn1 0 0 0 0 0 one vdd 0 clk_dly
+Xd1 op1 on1 dp1 dn1 0 0 0 0 0 one vreg1 vdd 0 clk_dly
 Cdp1 dp1 0 4f
 Cdn1 dn1 0 4f
 
@@ -53,8 +60,8 @@ Bc2b3 c2b3_src 0 V={vdd}*(floor((v(code2)+0.5)/8) - 2*floor((v(code2)+0.5)/16))
 Rc2b3 c2b3_src c2b3 1k
 Bc2b4 c2b4_src 0 V={vdd}*(floor((v(code2)+0.5)/16) - 2*floor((v(code2)+0.5)/32))
 Rc2b4 c2b4_src c2b4 1k
-X2 inp2 inn2 c2b0 c2b1 c2b2 c2b3 c2b4 op2 on2 vdd 0 clk_fwd mm_inp_n=21m
-Xd2 op2 on2 dp2 dn2 0 0 0 0 0 one vdd 0 clk_dly
+X2 inp2 inn2 c2b0 c2b1 c2b2 c2b3 c2b4 op2 on2 vreg2 0 clk_fwd mm_inp_n=21m
+Xd2 op2 on2 dp2 dn2 0 0 0 0 0 one vreg2 vdd 0 clk_dly
 Cdp2 dp2 0 4f
 Cdn2 dn2 0 4f
 
@@ -73,8 +80,8 @@ Bc3b3 c3b3_src 0 V={vdd}*(floor((v(code3)+0.5)/8) - 2*floor((v(code3)+0.5)/16))
 Rc3b3 c3b3_src c3b3 1k
 Bc3b4 c3b4_src 0 V={vdd}*(floor((v(code3)+0.5)/16) - 2*floor((v(code3)+0.5)/32))
 Rc3b4 c3b4_src c3b4 1k
-X3 inp3 inn3 c3b0 c3b1 c3b2 c3b3 c3b4 op3 on3 vdd 0 clk_fwd mm_inp_n=-21m
-Xd3 op3 on3 dp3 dn3 0 0 0 0 0 one vdd 0 clk_dly
+X3 inp3 inn3 c3b0 c3b1 c3b2 c3b3 c3b4 op3 on3 vreg3 0 clk_fwd mm_inp_n=-21m
+Xd3 op3 on3 dp3 dn3 0 0 0 0 0 one vreg3 vdd 0 clk_dly
 Cdp3 dp3 0 4f
 Cdn3 dn3 0 4f
 
@@ -93,8 +100,8 @@ Bc4b3 c4b3_src 0 V={vdd}*(floor((v(code4)+0.5)/8) - 2*floor((v(code4)+0.5)/16))
 Rc4b3 c4b3_src c4b3 1k
 Bc4b4 c4b4_src 0 V={vdd}*(floor((v(code4)+0.5)/16) - 2*floor((v(code4)+0.5)/32))
 Rc4b4 c4b4_src c4b4 1k
-X4 inp4 inn4 c4b0 c4b1 c4b2 c4b3 c4b4 op4 on4 vdd 0 clk_fwd
-Xd4 op4 on4 dp4 dn4 0 0 0 0 0 one vdd 0 clk_dly
+X4 inp4 inn4 c4b0 c4b1 c4b2 c4b3 c4b4 op4 on4 vreg4 0 clk_fwd
+Xd4 op4 on4 dp4 dn4 0 0 0 0 0 one vreg4 vdd 0 clk_dly
 Cdp4 dp4 0 4f
 Cdn4 dn4 0 4f
 
@@ -113,8 +120,8 @@ Bc5b3 c5b3_src 0 V={vdd}*(floor((v(code5)+0.5)/8) - 2*floor((v(code5)+0.5)/16))
 Rc5b3 c5b3_src c5b3 1k
 Bc5b4 c5b4_src 0 V={vdd}*(floor((v(code5)+0.5)/16) - 2*floor((v(code5)+0.5)/32))
 Rc5b4 c5b4_src c5b4 1k
-X5 inp5 inn5 c5b0 c5b1 c5b2 c5b3 c5b4 op5 on5 vdd 0 clk_fwd
-Xd5 op5 on5 dp5 dn5 0 0 0 0 0 one vdd 0 clk_dly
+X5 inp5 inn5 c5b0 c5b1 c5b2 c5b3 c5b4 op5 on5 vreg5 0 clk_fwd
+Xd5 op5 on5 dp5 dn5 0 0 0 0 0 one vreg5 vdd 0 clk_dly
 Cdp5 dp5 0 4f
 Cdn5 dn5 0 4f
 
@@ -143,17 +150,20 @@ Bc0b3 c0b3_src 0 V={vdd}*(floor((v(code0)+0.5)/8) - 2*floor((v(code0)+0.5)/16))
 Rc0b3 c0b3_src c0b3 1k
 Bc0b4 c0b4_src 0 V={vdd}*(floor((v(code0)+0.5)/16) - 2*floor((v(code0)+0.5)/32))
 Rc0b4 c0b4_src c0b4 1k
-X0 inp0 inn0 c0b0 c0b1 c0b2 c0b3 c0b4 op0 on0 vdd 0 clk_fwd
+X0 inp0 inn0 c0b0 c0b1 c0b2 c0b3 c0b4 op0 on0 vreg0 0 clk_fwd
 Cop0 op0 0 4f
 Con0 on0 0 4f
 
 * initial state
 * The pads start balanced, so the operating point would sit on the unstable balance of every
 * cross-coupled pair. Hold the outputs as a low clock leaves them while it is found.
-.ic v(op1)=0 v(on1)={vdd} v(op2)=0 v(on2)={vdd} v(op3)=0 v(on3)={vdd} v(op4)=0 v(on4)={vdd}
-.ic v(op5)=0 v(on5)={vdd} v(op0)=0 v(on0)={vdd}
-.nodeset v(op1)=0 v(on1)={vdd} v(op2)=0 v(on2)={vdd} v(op3)=0 v(on3)={vdd} v(op4)=0 v(on4)={vdd}
-.nodeset v(op5)=0 v(on5)={vdd} v(op0)=0 v(on0)={vdd}
+.ic v(op1)=0 v(on1)={0.85*vdd} v(op2)=0 v(on2)={0.85*vdd} v(op3)=0 v(on3)={0.85*vdd} v(op4)=0 v(on4)={0.85*vdd}
+.ic v(op5)=0 v(on5)={0.85*vdd} v(op0)=0 v(on0)={0.85*vdd}
+.nodeset v(op1)=0 v(on1)={0.85*vdd} v(op2)=0 v(on2)={0.85*vdd} v(op3)=0 v(on3)={0.85*vdd} v(op4)=0 v(on4)={0.85*vdd}
+.nodeset v(op5)=0 v(on5)={0.85*vdd} v(op0)=0 v(on0)={0.85*vdd}
+* The rails start at their level, which the operating point missed at tt without it.
+.nodeset v(vreg0)={0.85*vdd} v(vreg1)={0.85*vdd} v(vreg2)={0.85*vdd} v(vreg3)={0.85*vdd}
+.nodeset v(vreg4)={0.85*vdd} v(vreg5)={0.85*vdd}
 
 * KLU, as in the clk_dly deck
 .option klu
@@ -240,7 +250,7 @@ while round <= 3
   let c = 11*(round - 1)
   alter vbase0 dc = $&c
   tran 2.5p 0.98n 0 2.5p
-  let supply = v(vdd)[0]
+  let supply = v(vreg1)[0]
   let half = supply/2
 
   * trim offset of receiver 0 at the end of each 87 ps step

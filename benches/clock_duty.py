@@ -136,16 +136,18 @@ def ngspice(run, name, text, label=None):
 # ---- DC calibration: input-referred trip points and the trim's offset at every code
 
 def trip_deck(run, inverters):
-    """Copies of clk_fwd's input inverter on its bias replica. Each trip point is the input,
-    against vb, at which the copy's output reaches vb, where the next stage trips."""
+    """Copies of clk_fwd's input inverter on its bias replica, on the clock rail as in lane_rx.
+    Each trip point is the input, against vb, at which the copy's output reaches vb, where the
+    next stage trips."""
     devices = device_lines(["Nrep_n", "Nrep_p", "Nn1p", "Np1p"])
-    parts = [f"* input inverter trip points\n.include {run.header}", "Vdd vdd 0 {vdd}",
+    parts = [f"* input inverter trip points\n.include {run.header}\n.include {run.netlist}", "Vdd vdd 0 {vdd}",
+             "Xldo vreg vreg vdd 0 clk_ldo",
              f"Nrep_n vb vb 0 0 {devices['Nrep_n'][0]} {devices['Nrep_n'][1]}",
-             f"Nrep_p vb vb vdd vdd {devices['Nrep_p'][0]} {devices['Nrep_p'][1]}",
+             f"Nrep_p vb vb vreg vreg {devices['Nrep_p'][0]} {devices['Nrep_p'][1]}",
              "Vdx dx 0 0", "Bin in 0 V=v(vb)+v(dx)"]
     for index, (shift_n, shift_p) in enumerate(inverters):
         parts += [f"Nn{index} out{index} in 0 0 {devices['Nn1p'][0]} {devices['Nn1p'][1]} delvtrand={shift_n:.6g}",
-                  f"Np{index} out{index} in vdd vdd {devices['Np1p'][0]} {devices['Np1p'][1]} delvtrand={shift_p:.6g}",
+                  f"Np{index} out{index} in vreg vreg {devices['Np1p'][0]} {devices['Np1p'][1]} delvtrand={shift_p:.6g}",
                   f"Bd{index} d{index} 0 V=v(out{index})-v(vb)"]
     control = [".control", "dc Vdx -80m 80m 0.1m", "let vbias = v(vb)[0]", "echo \"vb $&vbias\""]
     for index in range(len(inverters)):
@@ -175,10 +177,11 @@ def trim_deck(run):
             f"Rc{bit} c{bit}_source c{bit} 1k" for bit in range(5)]
     stop = (TOP + 1) * TRIM_DWELL
     parts = [f"* trim offset at DC\n.include {run.header}\n.include {run.netlist}", "Vdd vdd 0 {vdd}",
+             "Xldo vreg vreg vdd 0 clk_ldo",
              "Vcm cm 0 0.39", "Rp cm inp 1g", "Rn cm inn 1g",
              "Vcode code 0 PWL(" + " ".join(points) + ")"] + bits + [
-             "X0 inp inn c0 c1 c2 c3 c4 outp outn vdd 0 clk_fwd",
-             ".ic v(outp)=0 v(outn)={vdd}", ".nodeset v(outp)=0 v(outn)={vdd}",
+             "X0 inp inn c0 c1 c2 c3 c4 outp outn vreg 0 clk_fwd",
+             ".ic v(outp)=0 v(outn)={0.85*vdd}", ".nodeset v(outp)=0 v(outn)={0.85*vdd}",
              ".control", f"tran 2p {stop:.4e} 0 2p", "let trim = v(x0.tp) - v(x0.tn)", "let k = 0",
              "let value = 0", "let from = 0", "let to = 0",
              f"while k <= {TOP}", f"  let to = (k + 1)*{TRIM_DWELL:.4e}", "  let from = to - 15e-12", "  let value = 1",
@@ -285,7 +288,9 @@ def receiver_bits(tag, vdd):
 def receiver_measure(tag):
     return f"""
   if done_{tag} eq 0
-    * duty of {tag} over whole cycles from the end of the settling
+    * duty of {tag} over whole cycles from the end of the settling, at its rail's middle
+    let rail = v(vreg_{tag})
+    let half = rail[length(rail) - 1]/2
     let tr = -1
     meas tran tr when v(ckr_{tag})=$&half rise=1 td=$&tmeasure > /dev/null
     if tr lt 0
@@ -499,15 +504,18 @@ def neighbours(phase, vdd):
 
 
 def receivers(cases, vdd):
-    """One clk_fwd with its clk_dly for each case, all on the clock pads."""
+    """One clk_fwd with its clk_dly for each case, all on the clock pads, each on a clock rail of
+    its own as in lane_rx."""
     parts = [deck.code("cd", [f"c{bit}" for bit in range(6)], DELAY_CODE, vdd)]
     for tag, mismatch in cases.items():
         parts += [deck.code(f"dc_{tag}", [f"dc_{tag}{bit}" for bit in range(5)], CENTRE, vdd),
+                  f"Xldo_{tag} vreg_{tag} vreg_{tag} vdd_rx 0 clk_ldo",
                   f"Xfwd_{tag} rx_cp rx_cn " + " ".join(f"dc_{tag}{bit}" for bit in range(5))
-                  + f" ckr_{tag} ckrb_{tag} vdd_rx 0 clk_fwd " + receiver_parameters(mismatch),
-                  f"Xdly_{tag} ckr_{tag} ckrb_{tag} ck_{tag} ckb_{tag} c0 c1 c2 c3 c4 c5 vdd_rx 0 clk_dly",
+                  + f" ckr_{tag} ckrb_{tag} vreg_{tag} 0 clk_fwd " + receiver_parameters(mismatch),
+                  f"Xdly_{tag} ckr_{tag} ckrb_{tag} ck_{tag} ckb_{tag} c0 c1 c2 c3 c4 c5 vreg_{tag} vdd_rx 0 clk_dly",
                   f"Cck_{tag} ck_{tag} 0 {DELAY_LOAD:.3e}", f"Cckb_{tag} ckb_{tag} 0 {DELAY_LOAD:.3e}",
-                  f".ic v(ckr_{tag})=0 v(ckrb_{tag})={vdd}", f".nodeset v(ckr_{tag})=0 v(ckrb_{tag})={vdd}"]
+                  f".ic v(ckr_{tag})=0 v(ckrb_{tag})={0.85 * vdd:.4f}",
+                  f".nodeset v(ckr_{tag})=0 v(ckrb_{tag})={0.85 * vdd:.4f}"]
     return "\n".join(parts)
 
 

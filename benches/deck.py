@@ -16,7 +16,7 @@ import kitcells
 ROOT = Path(__file__).resolve().parent.parent
 
 CELLS = ["clk_rcv", "div2", "ser_mux2", "tx_drv", "crdw", "crdw_bias", "rx_afe", "slicer", "sr_latch",
-         "demux2", "clk_dly", "clk_fwd"]
+         "demux2", "clk_dly", "clk_fwd", "clk_ldo"]
 KIT_CELLS = ["BUFx2_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
 
 UI = 62.5e-12
@@ -204,6 +204,18 @@ def register(name, nodes, schedule, vdd):
                 points += [f"{grid(moment)} {level[index - 1]}", f"{grid(moment + 20e-12)} {level[index]}"]
         lines += [f"V{name}{bit} {node}_source 0 PWL({' '.join(points)})", f"R{name}{bit} {node}_source {node} 1k"]
     return "\n".join(lines)
+
+
+def rail_start(receiver, vdd):
+    """Initial conditions that start lane_rx's clock rail at its level. The transient operating
+    point (1 ns with the sources held) leaves the regulator's reference filter, whose corners
+    lie near 100 kHz, and the rail's 200 pF near 0 V, and the clock path then stays dead. With
+    those set, the sense divider's 6 ns still held the rail 90 mV high for 10 ns. The levels
+    are the cell's ratios: 0.51 of vdd for the reference and the sensed rail, and 0.852 for the
+    rail, whose loop leaves it 1 to 2 mV above 0.85 of vdd."""
+    reference, rail = 0.51 * vdd, 0.852 * vdd
+    return (f".ic v({receiver}.xldo.ra)={reference:.4f} v({receiver}.xldo.vref)={reference:.4f} "
+            f"v({receiver}.xldo.fb)={reference:.4f} v({receiver}.vreg)={rail:.4f} v({receiver}.xldo.dec)={rail:.4f}")
 
 
 def supplies():

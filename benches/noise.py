@@ -238,7 +238,7 @@ def rx_parts(run, draw, source):
         "Cpadp rx_vp 0 150f", "Cpadn rx_vn 0 150f",
         "Xrx rx_vp rx_vn rckp rckn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
         "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rx vdd_rx 0 lane_rx "
-        + deck.instance_parameters(draw, "lane_rx")])
+        + deck.instance_parameters(draw, "lane_rx"), deck.rail_start("xrx", vdd)])
 
 
 def tx_parts(run, draw, source, transient):

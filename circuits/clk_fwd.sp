@@ -22,8 +22,9 @@ Ctn tn vss {20f*cscale} ; filters the clock that leaks through Rbn
 * The reference current is set by a resistor of the same kind as Rtp and Rtn, so the trim's
 * voltage does not follow the resistors' spread. With a copy of the replica's nmos in place of
 * Rref, the reach from code 16 fell to 11.6 mV at ss with fast passives and 14.7 mV at ss cold,
-* short of the pair's 21 mV.
-Rref iref vss {30k*rscale} ; 22 to 30 mV of reach over the corners and crossings
+* short of the pair's 21 mV. On the clock rail, about 0.1 V below vdd, 30 kohm gave 19.1 mV of
+* reach at tt.
+Rref iref vss {22k*rscale} ; 24.3 mV of reach at tt and ss on the rail
 Nref_p iref iref vdd vdd pmos_lvt nfin=8 asej=9.52e-15 adej=9.52e-15 psej=5.2e-07 pdej=5.2e-07 ; eight units, about 1.7 uA a fin at tt
 Nmir_p imir iref vdd vdd pmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; four units for the sinks
 Nmir_n imir imir vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; four units, the sinks' reference

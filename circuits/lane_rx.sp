@@ -11,11 +11,17 @@
 Xafe inp inn ap an cal vdd vss rx_afe
 + mm_sinkp={mm_afe_sinkp} mm_sinkn={mm_afe_sinkn} mm_sourcep={mm_afe_sourcep} mm_sourcen={mm_afe_sourcen}
 
+* clock rail
+* The regulator draws from vddc, so the clock path's draw is read on a pin of its own and the
+* regulator's input carries none of the slicers' switching current.
+Xldo vreg vreg vddc vss clk_ldo
+
 * forwarded clock with its duty trim, and its delay
-* clk_fwd has a supply pin of its own, because the bundle shares it between 16 lanes.
-Xrcv ckinp ckinn dc0 dc1 dc2 dc3 dc4 ckr ckrb vddc vss clk_fwd
+* clk_fwd and clk_dly's chains run on the rail. clk_dly's output stage is on vdd and restores
+* the clock's swing for the slicers' precharge devices and the divider.
+Xrcv ckinp ckinn dc0 dc1 dc2 dc3 dc4 ckr ckrb vreg vss clk_fwd
 + mm_inp_n={mm_rcv_inp_n} mm_inp_p={mm_rcv_inp_p} mm_inn_n={mm_rcv_inn_n} mm_inn_p={mm_rcv_inn_p}
-Xdly ckr ckrb ck ckb c0 c1 c2 c3 c4 c5 vdd vss clk_dly
+Xdly ckr ckrb ck ckb c0 c1 c2 c3 c4 c5 vreg vdd vss clk_dly
 
 * half-rate slicers, A on ck and B on ckb
 Xsa ap an ck ta0 ta1 ta2 ta3 ta4 ta5 sap san vdd vss slicer

@@ -1,5 +1,5 @@
 * clk_dly behavioural twin
-.subckt clk_dly inp inn outp outn c0 c1 c2 c3 c4 c5 vdd vss
+.subckt clk_dly inp inn outp outn c0 c1 c2 c3 c4 c5 vreg vdd vss
 * fixed 20 ps, then 2 ps per code in binary sections
 Bx0 x0 vss V = v(inp,inn)
 Rs0 x0 a0 50
