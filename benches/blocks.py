@@ -474,7 +474,8 @@ def code_schedule(release, sweep=FULL_SWEEP):
 def clock_transmitter(draw, vdd, delay, own_supply=False):
     """lane_tx's clock path from the bench clock, whose positive side rises at delay, through
     clk_rcv to the clock lane, with the data's last stage as ck8's other load. With its own supply
-    the clock lane runs from vdd_clk through Vclk."""
+    the clock lane runs from vdd_clk, joined to vdd_tx through the zero-volt source Vclk that reads
+    its current, as on the die, where the clock lane shares the data's supply."""
     parts = [deck.clock("tck", "tckp", "tckn", delay, vdd),
              deck.control("rsttx", "rstb_tx", 0, 1, deck.RESET_RELEASE_TX, vdd),
              deck.code("rp", ["rp0", "rp1", "rp2"], RP_CODE, vdd),
@@ -486,7 +487,7 @@ def clock_transmitter(draw, vdd, delay, own_supply=False):
              "Xmux2 s0 s1 ck8 ck8b ser vdd_tx 0 ser_mux2",
              f"Cdrv ser 0 {DRIVER_INPUT:.3e}"]
     if own_supply:
-        parts.append("Vclk vdd_clk 0 {vdd}")
+        parts.append("Vclk vdd_clk vdd_tx 0")
     supply = "vdd_clk" if own_supply else "vdd_tx"
     parts.append(f"Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn {supply} 0 tx_clock_lane")
     return "\n".join(parts)

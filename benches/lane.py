@@ -200,7 +200,9 @@ def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, v
     aggressor, aggressor_start = aggressors(victim_phase, count, vdd, tone)
     delay_nodes = [f"c{bit}" for bit in range(6)]
     parts = [deck.preamble(run, "* glarcwire lane"), deck.supplies(),
-             "Vtxc vdd_txc 0 {vdd}\nVrxc vdd_rxc 0 {vdd}",
+             # The TX clock lane is on the data's supply, read through a zero-volt source. The RX
+             # clock rail's regulator draws from vddc, a supply of its own.
+             "Vtxc vdd_txc vdd_tx 0\nVrxc vdd_rxc 0 {vdd}",
              transmitter(draw, quarter, launch, codes["rp_code"], vdd, tone),
              aggressor,
              "Xroute tx_ap tx_an tx_vp tx_vn tx_bp tx_bn tx_cp tx_cn rx_ap rx_an rx_vp rx_vn rx_bp rx_bn rx_cp rx_cn 0 "
@@ -213,7 +215,7 @@ def lane_deck(run, draw, quarter, launch, victim_phase, count, codes, release, v
              deck.register("c", delay_nodes, [(0.0, 0), (DELAY_SWITCH, codes["delay_code"])], vdd),
              "Xrx rx_vp rx_vn rx_cp rx_cn rstb_rx cal ta0 ta1 ta2 ta3 ta4 ta5 tb0 tb1 tb2 tb3 tb4 tb5 "
              "c0 c1 c2 c3 c4 c5 dc0 dc1 dc2 dc3 dc4 q0 q1 q2 q3 ck4r vdd_rxc vdd_rx 0 lane_rx "
-             + deck.instance_parameters(draw, "lane_rx")]
+             + deck.instance_parameters(draw, "lane_rx"), deck.rail_start("xrx", vdd)]
     for index in range(4):
         parts.append(f"Xflop{index} ck4r q{index} qn{index} vdd_bench 0 DFFHQNx1_ASAP7_75t_R")
     return "\n".join(parts), aggressor_start
@@ -443,16 +445,14 @@ def main():
     settling = forwarded_clock(data, measured["rx_clock"]["reset_crossing_ps"] * 1e-12,
                                IDLE_RELEASE + WARMUP_BITS * UI, (start, stop_window), vdd)
 
-    # Integrate every supply over the window, the clock lane's on its own
+    # Integrate every supply over the window
     spent = {source: energy.supply_energy(data["time"], data[f"i({source})"], vdd, start, stop_window)
              for source in ("vtx", "vrx", "vtxc", "vrxc")}
-    per_bit = energy.energy_per_bit(spent, COMPARED_BITS)
-    clock_lane = energy.energy_per_bit([spent["vtxc"], spent["vrxc"]], COMPARED_BITS)
-    bundle = energy.energy_per_bit([spent["vtx"], spent["vrx"], spent["vtxc"] / BUNDLE_LANES,
-                                    spent["vrxc"] / BUNDLE_LANES], COMPARED_BITS)
-    print(f"{BENCH}: energy a bit {spent['vtx'] / COMPARED_BITS * 1e15:.1f} fJ TX, {spent['vrx'] / COMPARED_BITS * 1e15:.1f} "
+    data_tx = spent["vtx"] - spent["vtxc"]
+    per_bit, clock_lane, bundle = energy.lane_split(spent, COMPARED_BITS, BUNDLE_LANES)
+    print(f"{BENCH}: energy a bit {data_tx / COMPARED_BITS * 1e15:.1f} fJ TX, {spent['vrx'] / COMPARED_BITS * 1e15:.1f} "
           f"fJ RX, {spent['vtxc'] / COMPARED_BITS * 1e15:.1f} fJ in the TX clock lane and "
-          f"{spent['vrxc'] / COMPARED_BITS * 1e15:.1f} fJ in clk_fwd", flush=True)
+          f"{spent['vrxc'] / COMPARED_BITS * 1e15:.1f} fJ on the RX clock rail", flush=True)
 
     # Count aggressor edges that reach the victim's far end inside the window
     edges = {}

@@ -18,7 +18,9 @@ Xcrdw dp dn wp wn rp0 rp1 rp2 vdd vss crdw
 Xbias dp dn wp wn vdd vss crdw_bias
 
 * forwarded clock
-* The clock lane has a supply pin of its own, because the bundle shares it between 16 lanes.
+* The clock lane is on the data's supply: vddc is joined to vdd on the die, so that supply noise
+* moves the data and the clock alike. The pin is kept apart only so that a bench can read the
+* clock lane's current through a zero-volt source from vdd.
 Xclock ck8 ck8b rp0 rp1 rp2 cp cn vddc vss tx_clock_lane
 .ends lane_tx
 

@@ -10,6 +10,7 @@ def test_transmitter_clock_starts_at_the_delay():
     text = clock_route.transmitter(deck.mismatch_draw(), 0.7, 125e-12)
     assert "time-1.2500e-10" in text
     assert re.search(r"(?m)^Xclock ck8 ck8b rp0 rp1 rp2 tx_cp tx_cn vdd_clk 0 tx_clock_lane$", text)
+    assert re.search(r"(?m)^Vclk vdd_clk vdd_tx 0$", text)
     assert re.search(r"(?m)^Xrcv tckp tckn ck8 ck8b vdd_tx 0 clk_rcv mm_", text)
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.energy import energy_per_bit, supply_energy
+from measure.energy import energy_per_bit, lane_split, supply_energy
 
 
 def joules(expected, rel=1e-12):
@@ -121,3 +121,29 @@ def test_garbled_input_raises(case):
 def test_energy_per_bit_rejects_garbage(energies, bits):
     with pytest.raises(ValueError):
         energy_per_bit(energies, bits)
+
+
+def test_lane_split_takes_the_tx_clock_lane_out_of_the_tx_supply():
+    spent = {"vtx": 10e-12, "vrx": 5e-12, "vtxc": 4e-12, "vrxc": 2e-12}
+    whole, clock_lane, bundle = lane_split(spent, 10, 16)
+    print(f"whole {whole * 1e15:.3f}, clock lane {clock_lane * 1e15:.3f}, bundle {bundle * 1e15:.3f} fJ/b")
+    assert whole == joules(1.7e-12)
+    assert clock_lane == joules(0.6e-12)
+    assert bundle == joules((6e-12 + 5e-12 + 0.25e-12 + 2e-12) / 10)
+
+
+def test_lane_split_divides_only_the_tx_clock_lane():
+    # swapping the two clock supplies' energies must move the bundle's share
+    first = lane_split({"vtx": 10e-12, "vrx": 5e-12, "vtxc": 4e-12, "vrxc": 2e-12}, 1, 16)[2]
+    second = lane_split({"vtx": 10e-12, "vrx": 5e-12, "vtxc": 2e-12, "vrxc": 4e-12}, 1, 16)[2]
+    assert first == joules(6e-12 + 5e-12 + 0.25e-12 + 2e-12)
+    assert second == joules(8e-12 + 5e-12 + 0.125e-12 + 4e-12)
+
+
+@pytest.mark.parametrize("spent", [{"vtx": 1e-12, "vrx": 1e-12, "vtxc": 0.5e-12},
+                                   {"vtx": 1e-12, "vrx": 1e-12, "vtxc": 2e-12, "vrxc": 0.0},
+                                   {"vtx": 1e-12, "vrx": "x", "vtxc": 0.5e-12, "vrxc": 0.0},
+                                   [1e-12, 1e-12, 0.5e-12, 0.0]])
+def test_lane_split_refuses_garbled_energies(spent):
+    with pytest.raises(ValueError):
+        lane_split(spent, 10, 16)

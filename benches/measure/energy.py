@@ -77,3 +77,28 @@ def _number(value, name):
     if not math.isfinite(number):
         raise ValueError(f"{name} must be finite, got {number}")
     return number
+
+
+def lane_split(spent, bits, lanes):
+    """The lane's energies per bit (J/bit): (whole lane, clock lane, bundle share).
+
+    spent maps the lane bench's supplies to their energies (J): vtx, the TX die's supply,
+    which also feeds the TX clock lane through the zero-volt source vtxc; vrx, the RX die's
+    supply; vrxc, the RX clock rail's regulator input. The whole lane counts vtx, vrx and vrxc.
+    The clock lane is vtxc and vrxc. The bundle's share counts the TX clock lane over lanes and
+    the RX clock rail whole, because the rail carries each lane's own delay line.
+    """
+    if not isinstance(spent, Mapping):
+        raise ValueError("spent must map supply names to energies")
+    missing = {"vtx", "vrx", "vtxc", "vrxc"} - set(spent)
+    if missing:
+        raise ValueError(f"spent lacks {', '.join(sorted(missing))}")
+    if isinstance(lanes, bool) or not isinstance(lanes, (int, np.integer)) or lanes < 1:
+        raise ValueError(f"lanes must be a positive integer, got {lanes!r}")
+    tx, rx, clock_tx, clock_rx = (_number(spent[name], name) for name in ("vtx", "vrx", "vtxc", "vrxc"))
+    if clock_tx > tx:
+        raise ValueError(f"the TX clock lane's {clock_tx} J exceeds the TX supply's {tx} J, which includes it")
+    whole = energy_per_bit([tx, rx, clock_rx], bits)
+    clock_lane = energy_per_bit([clock_tx, clock_rx], bits)
+    bundle = energy_per_bit([tx - clock_tx, rx, clock_tx / lanes, clock_rx], bits)
+    return whole, clock_lane, bundle
