@@ -7,8 +7,8 @@
 * the output stage on vdd, which restores the clock's swing for the slicers and the divider.
 * On the rail, about 0.1 V below vdd, lvt stages took 93 ps for four stages at ss, and more
 * than 100 ps with doubled wire loads, so the chains are slvt. The slots were then scaled for
-* the range at ff with doubled wire loads and fitted on the carry steps at ss: c0 1.04 fF,
-* c1 2.36, c2 and c3 2.11, c4 1.96 and c5 2.00.
+* the range at ff with doubled wire loads and fitted on the carry steps at ss and tt: c0 1.04 fF,
+* c1 2.36, c2 2.07, c3 2.08, c4 1.96 and c5 2.00.
 
 * chain inp to outp
 * stage 1
@@ -48,7 +48,7 @@ Cw_p4 p4 vss {0.15f*wirescale}
 Cs_p4_s5 p4 p4_s5 {2f*cscale}
 Nsw_p4_s5 p4_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p4_s5 p4_s5 vss {0.15f*wirescale}
-Cs_p4_s3 p4 p4_s3 {2.11f*cscale}
+Cs_p4_s3 p4 p4_s3 {2.08f*cscale}
 Nsw_p4_s3 p4_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p4_s3 p4_s3 vss {0.15f*wirescale}
 * stage 5
@@ -58,7 +58,7 @@ Cw_p5 p5 vss {0.15f*wirescale}
 Cs_p5_s5 p5 p5_s5 {2f*cscale}
 Nsw_p5_s5 p5_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p5_s5 p5_s5 vss {0.15f*wirescale}
-Cs_p5_s3 p5 p5_s3 {2.11f*cscale}
+Cs_p5_s3 p5 p5_s3 {2.08f*cscale}
 Nsw_p5_s3 p5_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p5_s3 p5_s3 vss {0.15f*wirescale}
 * stage 6
@@ -88,7 +88,7 @@ Cw_p8 p8 vss {0.15f*wirescale}
 Cs_p8_s5 p8 p8_s5 {2f*cscale}
 Nsw_p8_s5 p8_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p8_s5 p8_s5 vss {0.15f*wirescale}
-Cs_p8_s2 p8 p8_s2 {2.11f*cscale}
+Cs_p8_s2 p8 p8_s2 {2.07f*cscale}
 Nsw_p8_s2 p8_s2 c2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p8_s2 p8_s2 vss {0.15f*wirescale}
 * stage 9
@@ -98,7 +98,7 @@ Cw_p9 p9 vss {0.15f*wirescale}
 Cs_p9_s5 p9 p9_s5 {2f*cscale}
 Nsw_p9_s5 p9_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p9_s5 p9_s5 vss {0.15f*wirescale}
-Cs_p9_s2 p9 p9_s2 {2.11f*cscale}
+Cs_p9_s2 p9 p9_s2 {2.07f*cscale}
 Nsw_p9_s2 p9_s2 c2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p9_s2 p9_s2 vss {0.15f*wirescale}
 * stage 10
@@ -128,7 +128,7 @@ Cw_p12 p12 vss {0.15f*wirescale}
 Cs_p12_s5 p12 p12_s5 {2f*cscale}
 Nsw_p12_s5 p12_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p12_s5 p12_s5 vss {0.15f*wirescale}
-Cs_p12_s3 p12 p12_s3 {2.11f*cscale}
+Cs_p12_s3 p12 p12_s3 {2.08f*cscale}
 Nsw_p12_s3 p12_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p12_s3 p12_s3 vss {0.15f*wirescale}
 * stage 13
@@ -138,7 +138,7 @@ Cw_p13 p13 vss {0.15f*wirescale}
 Cs_p13_s5 p13 p13_s5 {2f*cscale}
 Nsw_p13_s5 p13_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p13_s5 p13_s5 vss {0.15f*wirescale}
-Cs_p13_s3 p13 p13_s3 {2.11f*cscale}
+Cs_p13_s3 p13 p13_s3 {2.08f*cscale}
 Nsw_p13_s3 p13_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_p13_s3 p13_s3 vss {0.15f*wirescale}
 * stage 14
@@ -210,7 +210,7 @@ Cw_n4 n4 vss {0.15f*wirescale}
 Cs_n4_s5 n4 n4_s5 {2f*cscale}
 Nsw_n4_s5 n4_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n4_s5 n4_s5 vss {0.15f*wirescale}
-Cs_n4_s3 n4 n4_s3 {2.11f*cscale}
+Cs_n4_s3 n4 n4_s3 {2.08f*cscale}
 Nsw_n4_s3 n4_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n4_s3 n4_s3 vss {0.15f*wirescale}
 * stage 5
@@ -220,7 +220,7 @@ Cw_n5 n5 vss {0.15f*wirescale}
 Cs_n5_s5 n5 n5_s5 {2f*cscale}
 Nsw_n5_s5 n5_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n5_s5 n5_s5 vss {0.15f*wirescale}
-Cs_n5_s3 n5 n5_s3 {2.11f*cscale}
+Cs_n5_s3 n5 n5_s3 {2.08f*cscale}
 Nsw_n5_s3 n5_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n5_s3 n5_s3 vss {0.15f*wirescale}
 * stage 6
@@ -250,7 +250,7 @@ Cw_n8 n8 vss {0.15f*wirescale}
 Cs_n8_s5 n8 n8_s5 {2f*cscale}
 Nsw_n8_s5 n8_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n8_s5 n8_s5 vss {0.15f*wirescale}
-Cs_n8_s2 n8 n8_s2 {2.11f*cscale}
+Cs_n8_s2 n8 n8_s2 {2.07f*cscale}
 Nsw_n8_s2 n8_s2 c2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n8_s2 n8_s2 vss {0.15f*wirescale}
 * stage 9
@@ -260,7 +260,7 @@ Cw_n9 n9 vss {0.15f*wirescale}
 Cs_n9_s5 n9 n9_s5 {2f*cscale}
 Nsw_n9_s5 n9_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n9_s5 n9_s5 vss {0.15f*wirescale}
-Cs_n9_s2 n9 n9_s2 {2.11f*cscale}
+Cs_n9_s2 n9 n9_s2 {2.07f*cscale}
 Nsw_n9_s2 n9_s2 c2 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n9_s2 n9_s2 vss {0.15f*wirescale}
 * stage 10
@@ -290,7 +290,7 @@ Cw_n12 n12 vss {0.15f*wirescale}
 Cs_n12_s5 n12 n12_s5 {2f*cscale}
 Nsw_n12_s5 n12_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n12_s5 n12_s5 vss {0.15f*wirescale}
-Cs_n12_s3 n12 n12_s3 {2.11f*cscale}
+Cs_n12_s3 n12 n12_s3 {2.08f*cscale}
 Nsw_n12_s3 n12_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n12_s3 n12_s3 vss {0.15f*wirescale}
 * stage 13
@@ -300,7 +300,7 @@ Cw_n13 n13 vss {0.15f*wirescale}
 Cs_n13_s5 n13 n13_s5 {2f*cscale}
 Nsw_n13_s5 n13_s5 c5 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n13_s5 n13_s5 vss {0.15f*wirescale}
-Cs_n13_s3 n13 n13_s3 {2.11f*cscale}
+Cs_n13_s3 n13 n13_s3 {2.08f*cscale}
 Nsw_n13_s3 n13_s3 c3 vss vss nmos_lvt nfin=4 asej=4.76e-15 adej=4.76e-15 psej=3.04e-07 pdej=3.04e-07 ; on-resistance adds little to the slot's charging time
 Cw_n13_s3 n13_s3 vss {0.15f*wirescale}
 * stage 14
