@@ -32,7 +32,7 @@ Figures from the lane bench (`benches/lane.py`) at each locked corner, from CI's
 
 A run of 254 bits proves no low error rate: ngspice's devices make no noise in a transient, and the only jitter is what the circuits' own edges carry. The lane takes 1 ps time steps. Over the first 4 ns at tt, the slicer-input waveform of a 1 ps run lies within 13.5 mV (2.9 mV rms) of a 0.5 ps run, which takes twice the CPU time.
 
-The lane bench first runs the model bench's part: the block simulations, the fit, and the RTL of both controllers trained from cold on the model at the bench's own timing. It then builds the corner's whole transistor deck with the trims, delay code, duty code and Rp code that the logic found. Four quarter-rate PRBS7 streams reach the serialiser through buffers of the kit's BUFx2 cell on a bench supply, and the two neighbouring pairs carry PRBS9 and PRBS11 from ideal drivers behind the nominal Cs, Rp and bias network, with edges half a UI after the victim's. Both dies run from their own supply at the corner's voltage, the clock lane of each die from a supply of its own so that its energy can be read apart, and leave reset at the same instants as in the model, halfway between their dividers' clock edges. The RX clock comes only from the route's clock pair. Its pads' common mode starts low from ngspice's transient operating point and climbs through crdw_bias with a time constant of about 10 ns, which clk_fwd's AC coupling (about 100 ps) ignores: the forwarded clock's edges lie within 0.73 ps of their final phase from the RX divider's release on. The delay code is 0 through the RX reset, as in the logic, and steps up to the trained code at 1.7 ns, once both dividers run (a step that lengthens the delay only stretches one clock period, so no divider count is lost).
+The lane bench first runs the model bench's part: the block simulations, the fit, and the RTL of both controllers trained from cold on the model at the bench's own timing. It then builds the corner's whole transistor deck with the trims, delay code, duty code and Rp code that the logic found. Four quarter-rate PRBS7 streams reach the serialiser through buffers of the kit's BUFx2 cell on a bench supply, and the two neighbouring pairs carry PRBS9 and PRBS11 from ideal drivers behind the nominal Cs, Rp and bias network, with edges half a UI after the victim's. Both dies run from their own supply at the corner's voltage. The TX clock lane draws from the TX supply through a zero-volt source and the RX clock rail's regulator from a supply of its own, so that both can be read apart. Both dies leave reset at the same instants as in the model, halfway between their dividers' clock edges. The RX clock comes only from the route's clock pair. Its pads' common mode starts low from ngspice's transient operating point and climbs through crdw_bias with a time constant of about 10 ns, which clk_fwd's AC coupling (about 100 ps) ignores: the forwarded clock's edges lie within 0.73 ps of their final phase from the RX divider's release on. The delay code is 0 through the RX reset, as in the logic, and steps up to the trained code at 1.7 ns, once both dividers run (a step that lengthens the delay only stretches one clock period, so no divider count is lost).
 
 A run starts in electrical idle, leaves it, and compares 254 bits after a warm-up of at least 64. The receiver's bit order within each ck4r cycle comes from the receiver's own timing in the model's parameters, and the words are framed with the slip and the word phases that the logic found on the model, so the compared bits must lie on the trained word boundaries: the errors are counted at the best lag that keeps a word boundary on a word boundary, and the bench also prints how far the best free lag lies from one. The same stimulus replayed on the model gives the model's eye over the same bits and its own bit compare (no error at any corner). The eye is the inner opening at the slicer input, the energy comes from the TX and RX supplies over the same window, clock buffers included, and the trained sampling instant is each slicer's clock crossing plus its measured aperture. The residual offsets come from a separate bisection of each slicer's trip point at the pads with its trained trim, through rx_afe at the lane's draw; `cal` is low there, because its short after the coupling capacitors removes any test step at the pads. The run uses one fixed mismatch draw (seed 1, 7.07 mV on each device of each matched pair).
 
@@ -59,36 +59,81 @@ The duty error at the pads comes from the TX: ck8 sits at 49.5 to 49.65%, the cl
 
 ### Receiver and duty-cycle trim
 
-At about 52 mV a side at ss, an input offset moves the clock's crossings by a fraction of a period that a gain stage can't remove, because the offset belongs to the input pair. clk_fwd (`circuits/clk_fwd.sp`) is therefore an AC-coupled, self-biased receiver with an offset trim on its input pair. The 40 fF coupling capacitors feed SLVT 16/20-fin input inverters biased at a 4/5-fin replica's trip point through 2.5 kΩ. Each first-stage output returns to the bias through 3.75 kΩ and carries 3 fF to ground, which puts its pole near 15 GHz at ss. The stage's gain is about 5 at DC and 4.4 at 8 GHz, and its size sets the clock's random jitter (Noise and jitter, below). Each of the two gain stages has 10 kΩ loads and a weak cross-coupled pair. The loads keep the chain linear, so that a trim offset moves the duty evenly along it. The trim steers binary-weighted pmos currents (1 to 16 units) into 500 Ω resistors between the bias resistors and the replica, against fixed sinks. The unit current is set by a 30 kΩ resistor of the same kind, so the trim's offset (current times resistance) does not move with the resistors' spread. The code is 5 bits, offset binary, 16 for no trim, and a higher code lengthens outp's high time.
+At about 52 mV a side at ss, an input offset moves the clock's crossings by a fraction of a period that a gain stage can't remove, because the offset belongs to the input pair. clk_fwd (`circuits/clk_fwd.sp`) is therefore an AC-coupled, self-biased receiver with an offset trim on its input pair. The 40 fF coupling capacitors feed SLVT 16/20-fin input inverters biased at a 4/5-fin replica's trip point through 2.5 kΩ. Each first-stage output returns to the bias through 3.75 kΩ and carries 3 fF to ground, which puts its pole near 15 GHz at ss. The stage's gain is about 5 at DC and 4.4 at 8 GHz, and its size sets the clock's random jitter (Noise and jitter, below). Each of the two gain stages has 10 kΩ loads and a weak cross-coupled pair. The loads keep the chain linear, so that a trim offset moves the duty evenly along it. The trim steers binary-weighted pmos currents (1 to 16 units) into 500 Ω resistors between the bias resistors and the replica, against fixed sinks. The unit current is set by a 22 kΩ resistor of the same kind, so the trim's offset (current times resistance) does not move with the resistors' spread. The code is 5 bits, offset binary, 16 for no trim, and a higher code lengthens outp's high time. clk_fwd runs on the clock rail (below), so its unit current is (vreg - Vsg) / 22 kΩ and follows the rail rather than vdd.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| duty-cycle error at code 16 with no offset, 40 mV a side (%) | 0.13 | 0.02 | 0.29 |
-| trim reach from code 16, smaller side (mV at the input) | 25.1 | 24.8 | 26.7 |
-| largest duty step at 40 mV a side (%) | 1.09 | 1.27 | 1.06 |
-| latency, pad crossing to outp (ps) | 30.4 | 37.8 | 25.2 |
-| supply current (µA) | 561 | 429 | 796 |
+| duty-cycle error at code 16 with no offset, 40 mV a side (%) | 0.07 | 0.11 | 0.00 |
+| trim reach from code 16, smaller side (mV at the input) | 24.3 | 24.4 | 25.8 |
+| largest duty step at 40 mV a side (%) | 1.12 | 1.47 | 1.12 |
+| latency, pad crossing to outp (ps) | 35.0 | 43.3 | 28.6 |
+| supply current from the rail (µA) | 370 | 303 | 514 |
 
-These are from the block deck `benches/clk_fwd.sp` (bench sine of 40 mV a side behind 50 Ω and the pads, clk_dly load, `python3 benches/corner.py benches/clk_fwd.sp --corner C`, 2026-12-22 on commit f9cee0b, whose receiver is the one above, schematic). The receiver draws 561 µA at tt (49.1 fJ a cycle). The steps above 1% are the end steps at 40 mV a side. At the route's own swing the largest step is at most 0.54% (below).
+These are from the block deck `benches/clk_fwd.sp` (bench sine of 40 mV a side behind 50 Ω and the pads, each receiver with its clk_dly load on a clock rail of its own, `python3 benches/corner.py benches/clk_fwd.sp --corner C`, 2026-12-22 on the working tree that became commit 1b50389, schematic). The receiver draws 370 µA from the rail at tt (27.6 fJ a cycle). The steps above 1% are the end steps at 40 mV a side. At the route's own swing the largest step is at most 0.56% (below). On the rail the receiver is 4.6 ps slower at tt and 5.5 ps at ss than on vdd, and its trim reach fell to 19.1 mV at tt with the former 30 kΩ (design notes).
 
 The duty row is judged on the route's own clock (`benches/clock_duty.py`, bench `clock_duty`): the TX bench clock through the TX's clk_rcv, the clock lane and the route into three clk_fwd receivers on the same pads, each loaded by clk_dly. One carries the lane's mismatch draw, the other two 21 mV of input-referred offset of each sign (three sigma of the pair), set on both devices of one input inverter and checked by an operating point. One transient pauses after each segment, measures each receiver's duty over two cycles and picks its next code, until each receiver has found the code nearest 50%.
 
-Figures from the `clock_duty` bench in CI's whole `signoff run` of commit 576eded (tt, ss, ff) and from `python3 benches/clock_duty.py --corner ss --wirescale 2` on commit 330d64a (ss×2), 2026-12-22, schematic. The crossed corners are under Crossed corners.
+Each receiver runs on a clock rail of its own, as in lane_rx, and its duty is read at the rail's middle. Figures from the `clock_duty` bench on the rail (`signoff sim` with the bench's cells and clk_ldo, tt and ss, 2026-12-22 on the working tree that became commit 1b50389, schematic). ff and ss×2 have not been run on the rail. Their columns, from CI's whole `signoff run` of commit 576eded (ff) and from commit 330d64a (ss×2), hold the receiver on vdd with the 30 kΩ reference. The crossed corners are under Crossed corners and predate the rail.
 
-| Figure | Limit | tt | ss | ff | ss×2 |
+| Figure | Limit | tt | ss | ff (on vdd) | ss×2 (on vdd) |
 |---|---|---|---|---|---|
-| clock swing at the RX pads (mVpp) |  | 273.0 | 204.6 | 351.1 | |
-| duty at code 16, lane's draw (%) |  | 50.36 | 50.88 | 50.14 | 51.04 |
-| duty after the trim, lane's draw (%) and code | 48 to 52 | 49.91 (14) | 49.96 (14) | 50.01 (15) | 50.03 (14) |
-| duty at code 16 with +21 / -21 mV input-referred (%) |  | 46.64 / 53.94 | 43.80 / 57.74 | 47.71 / 52.45 | 43.27 / 58.51 |
-| duty after the trim with +21 mV (%) and code | 48 to 52 | 49.92 (28) | 50.06 (28) | 49.94 (28) | 50.13 (28) |
-| duty after the trim with -21 mV (%) and code | 48 to 52 | 50.07 (1) | 49.96 (0) | 49.96 (2) | 50.04 (0) |
-| largest duty step between codes run (%) | at most 1 | 0.27 | 0.49 | 0.20 | 0.54 |
-| trim reach from code 16, smaller side (mV) | at least 21 | 25.1 | 24.8 | 26.7 | 24.8 |
+| clock swing at the RX pads (mVpp) |  | 272.5 | 204.3 | 351.1 | |
+| duty at code 16, lane's draw (%) |  | 50.44 | 50.89 | 50.14 | 51.04 |
+| duty after the trim, lane's draw (%) and code | 48 to 52 | 49.88 (14) | 49.84 (14) | 50.01 (15) | 50.03 (14) |
+| duty at code 16 with +21 / -21 mV input-referred (%) |  | 46.18 / 54.68 | 43.14 / 58.48 | 47.71 / 52.45 | 43.27 / 58.51 |
+| duty after the trim with +21 mV (%) and code | 48 to 52 | 50.15 (29) | 49.97 (28) | 49.94 (28) | 50.13 (28) |
+| duty after the trim with -21 mV (%) and code | 48 to 52 | 49.91 (0) | 49.99 (0) | 49.96 (2) | 50.04 (0) |
+| largest duty step between codes run (%) | at most 1 | 0.31 | 0.56 | 0.20 | 0.54 |
+| trim reach from code 16, smaller side (mV) | at least 21 | 24.4 | 24.4 | 26.7 | 24.8 |
 | duty rises with the code, offset with every code | 1 | 1 | 1 | 1 | 1 |
-| CPU time (s) |  | 77 | 62 | 70 | 60 |
+| CPU time (s) |  | 60 | 46 | 70 | 60 |
 
-Every code beside the trained one also leaves the duty within 48 to 52% (at worst 51.05%, ss with fast passives and -21 mV), so the logic's one-code error still meets the row. The three receivers share the pads, which takes 1.7% off the swing at tt against a lone receiver and moves the duty at a code by at most 0.025%. The neighbouring pairs hold still in the bench; with them switching at ss (`--aggressors`) every receiver found the same code and every duty moved by under 0.06%.
+With -21 mV the trim now ends at code 0 at tt as well as at ss, so the reach has 3.4 mV to spare there. On vdd, every code beside the trained one also left the duty within 48 to 52% (at worst 51.05%, ss with fast passives and -21 mV), so the logic's one-code error still meets the row. The three receivers share the pads, which takes 1.7% off the swing at tt against a lone receiver and moves the duty at a code by at most 0.025%. The neighbouring pairs hold still in the bench; with them switching at ss (`--aggressors`) every receiver found the same code and every duty moved by under 0.06%.
+
+### Clock rail
+
+clk_fwd and the chains of clk_dly run on a regulated rail, so that noise on the RX die's supply no longer moves the sampling clock against the data. The regulator clk_ldo (`circuits/clk_ldo.sp`) in lane_rx draws from the vddc pin and makes the rail vreg at 0.85 of its supply. Its reference is 0.51 of the supply through a divider and a second RC stage, with both corners near 100 kHz, so the rail follows slow supply drift, which re-centring tracks, and rejects the supply from 1 MHz up. A pmos pair compares 0.6 of the rail with the reference. Its nmos mirror drives a common-source stage into a pmos diode on the supply, whose gate the 2,400-fin slvt pass device shares, so the pass device's gate follows the supply and its Vsg holds. A lead capacitor across the sense divider's upper resistor and 200 pF on the rail behind 1 Ω set the loop's phase margin, and the capacitor carries the rejection above the loop's crossover. The capacitors are ideal, as the kit has none: the rail's 200 pF stands for about 10,000 µm² of nmos decap at 20 fF/µm², and the reference's 9.7 pF for about 490 µm².
+
+| Port | Direction | Function |
+|---|---|---|
+| vreg | out | the clock rail, 0.85 of vdd |
+| sense | in | the rail where the load takes it; join it to vreg there |
+| vdd | supply | the regulator's input (lane_rx's vddc) |
+| vss | supply | ground |
+
+clk_dly's output stage stays on vdd and restores the clock's swing for the slicers' precharge devices and the divider. Its input swings only to the rail, so its switching point on that input moves with vdd. The stage is therefore slvt and sized (18/28 fins behind a 12/10-fin buffer) for a fast, balanced edge whose timing moves little with vdd. While its input is high, its pull-up's gate sits only about 0.1 V below vdd, and it leaks 4.4 µA a side at ss. On the lower rail the lvt chains were too slow at ss, so they are slvt and their slots were refitted (Blocks, and design notes).
+
+The regulator's deck `benches/clk_ldo.sp` loads the rail with clk_fwd and clk_dly at code 32, driven by a 43 mV a side sine through 50 Ω and the pads, with clk_dly's output stage and the code bits on vdd. vdd steps by 10 mV at 6 ns, and each rising edge of ck is timed against the same edge of a second such instance without the step. A second regulator, its load a resistor at the clock path's mean current, gives the rejection from vdd by an ac analysis from 100 kHz to 10 GHz and takes a 0.5 mA load step. A third opens its loop by a series source at the sense input for the loop gain, and a fourth, swept at DC, gives the current that the regulator delivers within 10 mV of its level at the mean current. Figures from `python3 benches/corner.py benches/clk_ldo.sp --corner C` (with `--rscale`, `--cscale` or `--wirescale` where named) and, at ss, from `signoff sim` with the bench entry the deck is proposed under, 2026-12-22 on the working tree that became commit 1b50389, schematic. Fast and slow passives are rscale and cscale both at 0.8 and both at 1.2.
+
+| Figure | tt | ss | ff | ss, fast passives | ss, slow passives | ff, fast passives | ff, slow passives | ss×2 | ff×2 |
+|---|---|---|---|---|---|---|---|---|---|
+| rail (V) | 0.5959 | 0.5671 | 0.6257 | 0.5686 | 0.5668 | 0.6259 | 0.6247 | 0.5669 | 0.6256 |
+| dropout, vdd less the rail (mV) | 104.1 | 97.9 | 109.3 | 96.4 | 98.2 | 109.1 | 110.3 | 98.1 | 109.4 |
+| clock path's mean current (mA) | 1.04 | 0.86 | 1.32 | 0.90 | 0.98 | 1.18 | 1.27 | 0.91 | 1.37 |
+| current within 10 mV of the level (mA) | 6.32 | 3.36 | 8.50 | 3.35 | 3.52 | 8.16 | 8.52 | 3.42 | 8.62 |
+| the same over the mean current | 6.09 | 3.89 | 6.44 | 3.74 | 3.58 | 6.94 | 6.69 | 3.77 | 6.29 |
+| rail ripple with the clocked load (mVpp) | 0.4 | 0.4 | 0.4 | 0.4 | 0.3 | 0.4 | 0.5 | 0.4 | 0.4 |
+| quiescent current (µA) | 46.3 | 38.5 | 59.8 | 47.4 | 41.4 | 56.4 | 49.6 | 39.5 | 61.0 |
+| quiescent power (µW) | 32.4 | 25.6 | 44.0 | 31.5 | 27.5 | 41.5 | 36.5 | 26.3 | 44.9 |
+| worst gain from vdd to the rail, 1 MHz to 2 GHz (dB) | -35.94 | -31.81 | -36.40 | -30.22 | -31.59 | -35.28 | -34.70 | -31.74 | -36.36 |
+| frequency of the worst gain (MHz) | 4.7 | 4.2 | 5.0 | 6.0 | 2.8 | 708 | 1995 | 4.2 | 5.0 |
+| gain from vdd at 1 / 10 / 100 MHz (dB) | -40.8 / -36.4 / -39.1 | -34.7 / -32.3 / -35.0 | -42.2 / -36.8 / -39.7 | -35.9 / -30.4 / -33.6 | -32.6 / -32.6 / -35.5 | -42.8 / -36.6 / -39.5 | -39.5 / -38.1 / -40.5 | -34.6 / -32.2 / -34.8 | -42.1 / -36.7 / -39.6 |
+| gain from vdd at 1 / 2 GHz (dB) | -37.3 / -37.9 | -37.3 / -38.4 | -37.9 / -37.8 | -38.8 / -41.0 | -37.9 / -38.0 | -35.7 / -37.5 | -35.6 / -34.7 | -37.1 / -38.2 | -37.7 / -37.7 |
+| loop gain at 100 kHz (dB) | 38.2 | 33.1 | 39.1 | 32.4 | 32.6 | 39.4 | 39.3 | 32.9 | 38.9 |
+| loop crossover (MHz) | 324 | 232 | 370 | 231 | 181 | 461 | 380 | 235 | 374 |
+| phase margin (degrees) | 73.3 | 72.2 | 79.8 | 73.6 | 82.4 | 68.1 | 82.3 | 70.3 | 78.1 |
+| 0.5 mA load step: dip / DC change / past the DC level (mV) | 1.1 / 1.4 / -0.1 | 1.7 / 2.4 / -0.3 | 0.9 / 1.1 / 0.0 | 1.8 / 2.5 / -0.2 | 1.6 / 2.3 / -0.3 | 1.0 / 1.2 / 0.0 | 0.9 / 1.2 / 0.0 | 1.8 / 2.4 / -0.3 | 0.9 / 1.1 / 0.1 |
+| pads to ck at code 32 (ps) | 234.2 | 289.7 | 192.6 | 286.9 | 340.3 | 163.3 | 195.0 | 312.6 | 205.7 |
+| ck's move for a 10 mV step on vdd, settled / largest (ps) | -0.087 / -0.118 | -0.178 / -0.215 | -0.060 / -0.100 | -0.209 / -0.220 | -0.001 / -0.167 | -0.100 / -0.117 | -0.056 / -0.114 | -0.206 / -0.222 | -0.074 / -0.103 |
+| CPU time (s) | 65 | 68 | 73 | 71 | 69 | 86 | 75 | 69 | 84 |
+
+The worst gain is -30.2 dB, at ss with fast passives, against the -26 dB that the timing budget asks for, and the phase margin is at least 68 degrees. The rail approaches its DC level after a load step without overshoot: it falls to within 0.5 mV of it in about 0.5 ns and creeps the rest of the way with the lead network's pole and zero near 17 and 25 MHz. The settled move of ck is read 7 to 11 ns after the step.
+
+The same deck with clk_fwd and clk_dly on vdd, on the circuits of commit c6b6b2e, moved ck by -3.90 ps at tt and -5.20 ps at ss for the 10 mV step. On the rail the largest move is -0.118 ps at tt and -0.215 ps at ss, 33 and 24 times smaller, or -0.022 ps/mV at ss. Most of what remains is clk_dly's output stage on vdd. The data path's rx_afe moves 0.14 ps for 10 mV at tt (architecture figure) and is not on the rail.
+
+The regulator draws from vddc rather than vdd for two reasons. The RX clock path's whole draw (the regulator, clk_fwd and clk_dly's chains) is then read on a pin of its own, and the regulator's input carries none of the slicers' and the demux's switching current. On the die, vddc may be a supply of its own or joined to vdd: the regulator rejects the noise of either over the band. clk_fwd's duty trim now takes its unit current from the rail. It therefore follows 0.85 of vdd's slow drift, which moves the trim's current by a slightly larger fraction than on vdd, because the rail sits closer to the reference device's Vsg, and vdd's noise from 1 MHz up no longer reaches it (review row R5-7). The duty's drift with the supply after a trim at nominal has not been rerun on the rail.
+
+The lane bench at tt (`python benches/lane.py --corner tt --folder build/lane/tt`, 2026-12-22 on the working tree that became commit b735703, schematic, 651 CPU-s) ran with 0 errors in 254 bits on its own trained codes: trims 35 and 31, delay code 27, duty code 16, Rp code 4, slip 8, after 1,809 word clocks of training on the model. The eye at the slicer input was 298.77 mV and 0.906 UI, the trained instant lay 1.41 ps (slicer A) and 1.12 ps (slicer B) from the transistor eye's centre, the model's eye differed by -1.89%, and the forwarded clock's edges lay within 0.36 ps of their final phase from the divider's release. The lane took 0.2117 pJ/b, 0.1287 pJ/b as the bundle's share (now counting the RX clock rail whole, clk_fwd with it) and 0.1334 pJ/b in the TX clock lane and the RX clock rail. The lane bench prints no clock-to-data delay D. The noise bench at tt (`python3 benches/noise.py --corner tt`, same tree) gave 0.549 ps rms for the RX clock path and 0.623 ps rms of sampling jitter. Its method reads each node's own noise and does not see the regulator's. The lane at the other corners and at ss×2, and the model, idle, jitter, drift and crossed benches have not been rerun on the rail, and their figures elsewhere in this datasheet predate it, except where named.
 
 ### Duty-cycle correction in training
 
@@ -340,7 +385,7 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 | Term | ps | Source |
 |---|---|---|
 | duty error of the slicer clocks | 2.5 | budget; training trims the forwarded clock's duty, and the duty deck leaves it within 0.69% of 50% at every corner and crossing, with ±21 mV of input-referred offset (forwarded clock, above) |
-| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.30 ps at ss (clk_dly deck) |
+| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.15 ps at ss and 3.33 ps at tt (clk_dly deck on the clock rail) |
 | trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 3.22 ps over the corners above |
 | slicer aperture | 4 | budget; the aperture's offset itself (6.5 to 9.4 ps) is part of the model's sampling instant |
 | drift between re-centrings | 4 | set by the re-centring interval below |
@@ -406,7 +451,8 @@ The sampler followed the data to within 0.57 ps of the 5 ps tone at 100 MHz, as 
 | rp0 to rp2 | TX | in | Rp code, rp2 the MSB, 4 by default |
 | wp, wn | TX | out | the wires, to the route's pads |
 | cp, cn | TX | out | the forwarded clock's wires, to the route's clock pair |
-| vddc | both | supply | the clock lane's own supply: tx_clock_lane at the TX, clk_fwd at the RX |
+| vddc | TX | supply | tx_clock_lane's supply pin, joined to vdd on the die; benches read the clock lane's current through a zero-volt source from vdd |
+| vddc | RX | supply | the clock rail regulator's input, which feeds clk_fwd and clk_dly's chains |
 | inp, inn | RX | in | the wires from the route's far-end pads |
 | cal | RX | in | shorts the receiver pair after its coupling capacitors for offset calibration |
 | ta0 to ta5, tb0 to tb5 | RX | in | trim of slicer A and slicer B, offset binary, 32 = no trim |
@@ -424,7 +470,7 @@ The forwarded clock keeps running through electrical idle, and only the data sto
 | Block | Ports | Design |
 |---|---|---|
 | clk_rcv | inp inn outp outn vdd vss | TX only: 40 fF AC coupling onto a replica-inverter bias, gain stage, weak cross-coupled pair, 6/8-fin LVT drivers, 120 kΩ hysteresis feedback |
-| clk_fwd | inp inn d0..d4 outp outn vdd vss | RX: 40 fF AC coupling onto a replica-inverter bias through 2.5 kΩ, first stage with 5 kΩ loads, two gain stages with 10 kΩ loads and weak cross-coupled pairs, 6/8-fin LVT drivers; 5-bit offset trim by binary-weighted currents into 500 Ω, unit set by 30 kΩ |
+| clk_fwd | inp inn d0..d4 outp outn vdd vss | RX, on the clock rail: 40 fF AC coupling onto a replica-inverter bias through 2.5 kΩ, a 16/20-fin slvt first stage with 3.75 kΩ loads, two gain stages with 10 kΩ loads and weak cross-coupled pairs, 6/8-fin LVT drivers; 5-bit offset trim by binary-weighted currents into 500 Ω, unit set by 22 kΩ |
 | div2 | ckp ckn rstb q qb vdd vss | static master-slave toggle, reset released through two flops clocked by ckp |
 | ser_mux2 | d0 d1 ckp ckn q vdd vss | both inputs sampled on the rising edge of ckp, d0 out while ckp is high, d1 while low |
 | tx_drv | d idle outp outn vdd vss | complement generator and tapered chains, both outputs low in idle |
@@ -434,7 +480,8 @@ The forwarded clock keeps running through electrical idle, and only the data sto
 | slicer | inp inn ck t0..t5 outp outn vdd vss | StrongARM with a 12-fin SLVT pair, trim by varactors of 1, 3, 6, 12, 24 and 48 fins on the X nodes |
 | sr_latch | s r q qb vdd vss | NAND latch, active-low inputs from the slicer |
 | demux2 | d ckp ckn q0 q1 vdd vss | static latches, q0 takes d at the rising edge of ckp and q1 at the falling edge |
-| clk_dly | inp inn outp outn c0..c5 vdd vss | two 16-stage inverter chains with switched capacitors on every stage, cross-coupled every four stages |
+| clk_dly | inp inn outp outn c0..c5 vreg vdd vss | two 16-stage slvt inverter chains on the clock rail vreg with switched capacitors on every stage, cross-coupled every four stages; the output stage on vdd restores the swing |
+| clk_ldo | vreg sense vdd vss | clock rail regulator: 0.85 of vdd from a filtered divider, pmos pair and nmos mirror, gate driver on a pmos diode, 2,400-fin slvt pass device, 200 pF on the rail |
 
 Every designed resistor and capacitor carries the corner's ±20% spread, every local net carries 0.15 fF of wire load, and every device carries its junction geometry. Each matched pair (clk_rcv and clk_fwd inputs, rx_afe, slicer input and latch pairs) carries its own threshold offset parameter. The lane's TX clock lane (`tx_clock_lane` in `circuits/lane_tx.sp`) is a ser_mux2, tx_drv, crdw and crdw_bias with kit tie cells on the mux's inputs.
 
@@ -460,11 +507,11 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | slicer 10 mV to a tenth of the supply (ps) | 34.4 | 42.8 | 28.7 | slicer_dev.sp |
 | demux errors in 148 bits | 0 | 0 | 0 | rx_demux.sp |
 | demux outputs stable before / after ckp rising (ps) | 89.1 / 152.9 | 74.2 / 163.3 | 97.9 / 146.1 | rx_demux.sp |
-| clk_dly range, code 63 less code 0 (ps) | 167.7 | 180.7 | 147.5 | clk_dly.sp |
-| clk_dly largest step (ps) | 3.26 | 3.30 | 3.09 | clk_dly.sp |
-| clk_dly duty-cycle error, worst code (%) | 0.83 | 0.73 | 0.75 | clk_dly.sp |
+| clk_dly range, code 63 less code 0 (ps) | 165.2 | 175.3 | 147.2 | clk_dly.sp |
+| clk_dly largest step (ps) | 3.33 | 3.15 | 3.16 | clk_dly.sp |
+| clk_dly duty-cycle error, worst code (%) | 0.62 | 0.86 | 0.71 | clk_dly.sp |
 
-The rx_afe figures are from runs of its deck on 2026-12-21 on commit ecf1215, the tx_driver deck's swing and eye at tt and ss from runs on commit d19d422, the slicer bench's nominal spans from CI's whole signoff run of commit ecf1215, and the clk_dly figures from runs of its deck on 2026-12-21 with the circuits as they stand (clk_dly at ss and ff from the whole signoff run at its 2 ps step, at tt from a 1 ps run); the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
+The rx_afe figures are from runs of its deck on 2026-12-21 on commit ecf1215, the tx_driver deck's swing and eye at tt and ss from runs on commit d19d422, the slicer bench's nominal spans from CI's whole signoff run of commit ecf1215, and the clk_dly figures from runs of its deck on the clock rail (`python3 benches/corner.py benches/clk_dly.sp --corner C`, 2026-12-22 on the working tree that became commit 51f7c83, 2 ps step). The deck feeds the chains from a source at the level that a regulator of the deck gives with the lane's load, and its duty error is the worse of ck's high time and ck-to-ckb spacing; the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
 
 ## Route
 
@@ -520,8 +567,8 @@ ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) sta
 | model against schematic, eye height (%) | within ±20 | -4.03 | -3.57 | lane, ss |
 | worst residual offset after the logic's search (mV) | at most 8 | 3.50 | 3.00 | slicer, ss |
 | smallest trim span up / down over 20 seeds (mV) | at least 40 | 48.0 / 53.0 | 47.0 / 52.0 | slicer, ss |
-| clk_dly range, code 63 less code 0 (ps) | at least 134 | 147.5 | 138.7 | clk_dly, ff |
-| clk_dly largest step (ps) | at most 3.5 | 3.30 | 3.04 | clk_dly, ss |
+| clk_dly range, code 63 less code 0 (ps) | at least 134 | 147.2 | 138.5 | clk_dly, ff |
+| clk_dly largest step (ps) | at most 3.5 | 3.15 | 3.08 | clk_dly, ss |
 | serialiser errors in 80 bits | 0 | 0 | 0 | serialiser, ss |
 | energy, TX and RX with clock buffers and the clock lane (pJ/b) | | 0.1580 | 0.1662 | lane, ss |
 | forwarded clock's duty after the trim, lane's draw / ±21 mV (%) | 48 to 52 | 49.96 / 50.06, 49.96 | 50.03 / 50.13, 50.04 | clock_duty, ss (doubled loads: commit 330d64a) |
@@ -537,14 +584,17 @@ The lane draws 0.2090 pJ/b at tt from both dies' supplies on its trained codes, 
 | tx_drv, crdw and crdw_bias | 51.9 | tx_driver.sp |
 | clk_rcv and div2, TX clock path | 7.2 | serialiser.sp |
 | serialiser, three ser_mux2 | 1.4 | serialiser.sp |
-| clk_dly at code 32 | 33.9 | clk_dly.sp (542 µW) |
+| clk_dly at code 32, chains on the rail and output stage on vdd | 28.6 | clk_dly.sp (457 µW) |
 | rx_afe | 3.6 | rx_afe.sp |
 | slicer, one decision a bit | 6.2 | slicer_dev.sp |
 | sr_latch and demux2 | 2.7 | rx_demux.sp (0.8 and 1.9) |
 | TX clock lane | 88.4 | clock_pads.py (176.8 fJ a cycle) |
-| clk_fwd | 14.7 | clk_fwd.sp (29.3 fJ a cycle) |
+| clk_fwd, on the rail | 13.8 | clk_fwd.sp (27.6 fJ a cycle) |
+| clock rail regulator, quiescent | 2.0 | clk_ldo.sp (32.4 µW) |
 
-The RX divider is not in a deck of its own and is left out of the split.
+The RX divider is not in a deck of its own and is left out of the split. The clk_dly, clk_fwd and regulator rows are from their decks on the clock rail (Clock rail, above); the others predate it.
+
+On the clock rail the bench reads the RX clock path (the regulator, clk_fwd and clk_dly's chains) on vddc and counts it whole in the bundle's share, because the rail carries each lane's own delay line, so clk_fwd, which the bundle shares, is counted 16 times over there. The TX clock lane is read through a zero-volt source from the TX supply and taken out of that supply's energy.
 
 ## Planted faults
 
@@ -552,7 +602,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 
 | Patch | Slip | Row that must fail | Seen on the slip (faults check of CI's whole signoff run of 2026-12-21 on commit ecf1215; CI's run of 576eded caught all four again in 221 s) |
 |---|---|---|---|
-| `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.194 fF instead of 1.94 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps at ff instead of 147.64 ps (row failed; a bench run of the slip also saw training stop in SEARCH) |
+| `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.2 fF instead of 2.0 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps at ff instead of 147.64 ps (row failed; a bench run of the slip also saw training stop in SEARCH) |
 | `ser_mux2_d1_latch_on_d0.patch` | ser_mux2's d1 master latch wired to d0, as a copy of the d0 latch left unrenamed | `serialiser_errors` (serialiser deck) | 28 errors in 80 bits at tt, ss and ff |
 | `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 46 failures, on the assertion that a kept run touches neither end of the table |
 | `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_tx_derate` (the TX die flowed alone, bench `flow_tx`) | the flow's SDC reads back 0.5%, and the RX die's route is never rerun (235 CPU-s) |

@@ -178,6 +178,22 @@ A delay longer than a period was first measured by pairing the n-th input rise w
 
 With 64 instances, the default Sparse 1.3 solver took ten times longer than device evaluation. The deck selects KLU with `.option klu`.
 
+### Chains too slow on the clock rail
+
+Moved onto the regulated rail (0.567 V at ss against 0.665 V), the lvt chains with their slots unchanged stalled at ss: at code 52 stage 12 stopped switching within the first clock periods and the chain stayed static, and the deck reported 47 failed measurements. Slots cut to 0.78 of their size brought back every code, but four stages took up to 93 ps at ss, the largest step was 3.69 ps, and with doubled wire loads a four-stage hop passed the deck's 100 ps. The stages' own delay on the lower rail had taken the room that the slots need within a half period. The chains are now slvt, which cut the code-0 delay at ss from 198 to 159 ps and the longest four-stage hop to 82 ps (85 ps with doubled loads).
+
+### Bit weights on the rail
+
+With the chains on the rail and a larger stage driving the output buffer, c1 weighed 4.65 ps at ff against 5.95 ps for twice the least bit, and the steps where c1 turns on and c0 off fell to 1.2 to 1.5 ps while the carries into c2 reached 4.6 ps. After the change to slvt c1 weighed 6.11 ps at ss against 5.45. The slots were scaled by 1.035 for the range at ff with doubled loads (132.8 ps before), c1 was set from the mean of the two corners' ratios, and a first c2 trim of -3 % was undone when it moved the largest step to the carries into c3. That left 3.36 ps at ss but 3.54 ps at tt, where c2 turning on under c5 and c4 weighs more. c2 at -2 % with c3 at -1.4 % gives 3.15 ps at ss (3.08 ps with doubled loads), 3.33 ps at tt and a range of 147.2 ps at ff (138.5 ps).
+
+### Level restorer on vdd
+
+The output stage on vdd sees an input that swings only to the rail, so its pull-up turns on at a point of pb's edge that moves with vdd. With the 10/8-fin lvt stage and the 5/4-fin pb stage a 10 mV step on vdd moved ck by -0.39 ps at ss on its own, against -0.03 ps through the regulator. pb's stage went to 12/10 fins (-0.39 to -0.36 ps in all) and the output stage to slvt at 24/16 fins (-0.27 ps), which left ck high for 53 to 54 % of the period, because the pull-down's gate reaches only the rail. 18/28 fins bring the high time to 49.8 to 50.2 % at ss and ff with the same sensitivity.
+
+### Delay deck's operating point with the regulator
+
+The deck first fed the 64 instances from an ideal copy of a regulator's output. The operating point failed at ff, and at ss the transient operating point settled with the rail at 11 mV, so every code failed. The regulator's level is now found by an operating point with the delay stages unpowered, and a plain source at that level feeds them.
+
 ## Lane testbench
 
 ### Behavioural latches crept toward mid-supply
@@ -452,6 +468,40 @@ A first stage of 16/20 fins with 1.25 kohm and 13 fF met the jitter and duty row
 ### Noise over a resistive node's edge
 
 The noise bench gathers a node's noise current on its capacitance over the edge and divides by the current that charges the capacitance. On a node whose time constant (about 3.5 ps at the old first stage) is short against the edge (18 ps), this overstates the jitter. At the old first stage's output the bench gave 2.08 and 2.23 ps on the two edges, while the node's stationary noise from a noise analysis at the same operating point, over its slew, gave 0.97 and 1.00 ps. At the kept stage the two give 0.53 and 0.60 ps against 0.32 and 0.36 ps. The bench keeps the larger figure, and the old stage missed the budget by either measure.
+
+### Trim reach short on the clock rail
+
+On the rail the trim's unit current, (supply - Vsg) / Rref, fell with the supply, and the reach from code 16 dropped from 25.1 to 19.1 mV at tt against the 21 mV row. Rref went from 30 to 22 kohm, which gives 24.3 mV at tt and ss and 25.8 mV at ff (clk_fwd deck), and 24.4 mV at tt and ss in the duty bench.
+
+### Receiver deck's operating point with six regulators
+
+With a regulator for each receiver the clk_fwd deck's operating point failed at tt once Rref had changed, and the trim offset of every code failed. Nodesets on the six rails at 0.85 of vdd restore it.
+
+### Rail dead after the transient operating point
+
+The noise bench stopped at tt with clk_fwd's first stage not switching: the lane's transient operating point (1 ns with the sources held) had left the regulator's reference filter at 0 V and the rail at 8 mV. Initial conditions from the cell's ratios (`rail_start` in `benches/deck.py`) now start the reference and the rail at their levels in every deck that holds lane_rx. With only those nodes set, the sense divider's capacitors (6 ns) started at 162 mV, the loop drove the rail to 690 mV, and the lane at tt read a trained sampling instant 5.69 ps from the eye's centre, against 0.40 ps before, with the clock's edges moving 1.77 ps after the divider's release. The sense node is now set too, and a clocked test of the rail then moved ck by 0.45 ps from 3 to 23 ns.
+
+## Clock rail
+
+### Rejection of -24 dB near the loop's crossover
+
+The first regulator compared half the rail with the reference, with an slvt nmos mirror that held the amplifier's output at 0.15 V and a 100 pF rail capacitor. Its loop gain was 29 dB with 60 degrees of phase margin at ss, and its rejection was -30.4 dB at 1 MHz but -24.2 dB at 282 MHz, near the crossover. The amplifier's output pole lay near 300 MHz, where the loop's rejection and the capacitor's hand over, and the sense divider's capacitors in equal parts made a lag. An lvt mirror lifted the output to 0.25 V and the gain with it, the divider compares 0.6 of the rail, the second stage's input shrank from 50 to 20 fins, the capacitor grew to 200 pF, and 60 fF across the divider's upper resistor against 5 fF below gives a lead. The worst rejection at ss is now -31.8 dB. Stacked pairs in the amplifier added 2 to 4 dB of loop gain but cost 15 to 30 degrees of phase margin and gave no better worst figure.
+
+### Supply step read on a drifting clock path
+
+The deck first timed ck's edges after the 10 mV step against a grid of whole periods. At ss with slow capacitors the clock path's delay drifted by several picoseconds over the run, from clk_dly's floating slots and the rail's start, and the step read -2.3 ps. Each edge is now timed against the same edge of a second clocked instance without the step.
+
+### Operating point of the clocked load at tt and ff
+
+The ac analysis and the DC sweep of the current limit need an operating point, which failed at tt and ff with clk_fwd and clk_dly at the balance of their cross-coupled pairs. The control section switches the clocked instances' supplies off before those analyses.
+
+### Current limit read from a ramp
+
+A load ramped by 0.29 mA/ns gave a current limit of 1.42 mA at tt, where a DC sweep gives 6.3 mA: the rail's 200 pF and the lead network's slow tail lag the ramp by more than the 10 mV criterion. The limit comes from a DC sweep again.
+
+### Load step never settled within the run
+
+A settling time to within a fifth of the dip read the run's whole 12 ns at every corner. The rail falls to within 0.5 mV of its DC level in about 0.5 ns and creeps the rest of the way with the lead network's pole and zero, near 17 and 25 MHz, without overshoot. The deck now gives the dip, the DC change for the same step, and the overshoot past the DC level.
 
 ## Logic flow
 
