@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.energy import bundle_energy_per_bit, energy_per_bit, supply_energy
+from measure.energy import energy_per_bit, lane_split, supply_energy
 
 
 def joules(expected, rel=1e-12):
@@ -123,27 +123,37 @@ def test_energy_per_bit_rejects_garbage(energies, bits):
         energy_per_bit(energies, bits)
 
 
-# ---- Bundle share
-
-def test_bundle_takes_a_sixteenth_of_the_clock_lane():
-    assert bundle_energy_per_bit([100e-15, 50e-15], [160e-15, 80e-15], 1) == joules(165e-15)
-
-
-def test_bundle_keeps_the_data_lane_whole_and_divides_by_the_bits():
-    assert bundle_energy_per_bit([254e-15], [0.0], 254) == joules(1e-15)
-    assert bundle_energy_per_bit([0.0], [254e-15 * 16], 254) == joules(1e-15)
+def test_lane_split_takes_the_tx_clock_lane_out_of_the_tx_supply():
+    spent = {"vtx": 10e-12, "vrx": 5e-12, "vtxc": 4e-12, "vrxc": 2e-12}
+    whole, clock_lane, bundle = lane_split(spent, 10, 16)
+    print(f"whole {whole * 1e15:.3f}, clock lane {clock_lane * 1e15:.3f}, bundle {bundle * 1e15:.3f} fJ/b")
+    assert whole == joules(1.7e-12)
+    assert clock_lane == joules(0.6e-12)
+    assert bundle == joules((6e-12 + 5e-12 + 0.25e-12 + 2e-12) / 10)
 
 
-def test_bundle_of_the_datasheet_lane_at_tt():
-    # the whole lane 0.2090 pJ/b with 0.1021 of it in the clock lane, over one bit
-    lane, clock = 0.2090e-12 - 0.1021e-12, 0.1021e-12
-    print(f"energy: bundle share {bundle_energy_per_bit([lane], [clock], 1) * 1e12:.4f} pJ/b against 0.1132 recorded")
-    assert bundle_energy_per_bit([lane], [clock], 1) == pytest.approx(0.1132e-12, abs=0.0001e-12)
+def test_lane_split_divides_only_the_tx_clock_lane():
+    # swapping the two clock supplies' energies must move the bundle's share
+    first = lane_split({"vtx": 10e-12, "vrx": 5e-12, "vtxc": 4e-12, "vrxc": 2e-12}, 1, 16)[2]
+    second = lane_split({"vtx": 10e-12, "vrx": 5e-12, "vtxc": 2e-12, "vrxc": 4e-12}, 1, 16)[2]
+    assert first == joules(6e-12 + 5e-12 + 0.25e-12 + 2e-12)
+    assert second == joules(8e-12 + 5e-12 + 0.125e-12 + 4e-12)
 
 
-@pytest.mark.parametrize("lane, clock, bits", [([], [1e-15], 1), ([1e-15], [], 1), ([1e-15], [float("nan")], 1),
-                                               (["1e-15"], [1e-15], 1), ([1e-15], [1e-15], 0),
-                                               ({"vtx": 1e-15}, [1e-15], 1), (1e-15, [1e-15], 1)])
-def test_bundle_of_a_garbled_input_fails(lane, clock, bits):
+@pytest.mark.parametrize("spent", [{"vtx": 1e-12, "vrx": 1e-12, "vtxc": 0.5e-12},
+                                   {"vtx": 1e-12, "vrx": 1e-12, "vtxc": 2e-12, "vrxc": 0.0},
+                                   {"vtx": 1e-12, "vrx": "x", "vtxc": 0.5e-12, "vrxc": 0.0},
+                                   [1e-12, 1e-12, 0.5e-12, 0.0]])
+def test_lane_split_refuses_garbled_energies(spent):
     with pytest.raises(ValueError):
-        bundle_energy_per_bit(lane, clock, bits)
+        lane_split(spent, 10, 16)
+
+
+def test_lane_split_shares_the_tx_clock_lane_between_sixteen_lanes():
+    # the whole lane 0.2117 pJ/b at tt with 0.1334 in the clock lanes; a sixteenth of the TX clock
+    # lane's 3.2 pJ over 32 bits is 6.25 fJ/b, an eighth would be 12.5
+    spent = {"vtx": 4.0e-12, "vrx": 1.5e-12, "vtxc": 3.2e-12, "vrxc": 0.8e-12}
+    whole, clock_lane, bundle = lane_split(spent, 32)
+    assert whole == joules(6.3e-12 / 32)
+    assert clock_lane == joules(4.0e-12 / 32)
+    assert bundle == joules((0.8e-12 + 1.5e-12 + 0.2e-12 + 0.8e-12) / 32)
