@@ -72,8 +72,9 @@ class Sweep:
 
 # Codes 47 and 63 are held until one or two edges are through, whose mean lay within 0.05 ps of
 # two or three at tt and ss. Code 15 keeps its nine periods, which give the settled edges at duty
-# code 16 that time the clock lane a margin over the four that it needs at ss.
-FULL_SWEEP = Sweep(holds=((15, 0, 7, 4.5), (15, 31, 9, 6), (15, 16, 9, 4.5), (47, 16, 6, 2.4), (63, 16, 6.5, 2.4)),
+# code 16 that time the clock lane a margin over the four that it needs at ss. The duty codes 0 and
+# 31 are held long enough for an edge through code 15 at ss with the capacitors at 1.2.
+FULL_SWEEP = Sweep(holds=((15, 0, 8, 4.5), (15, 31, 10, 6), (15, 16, 9, 4.5), (47, 16, 7, 2.4), (63, 16, 7.5, 2.4)),
                    delay_codes=(0, 15, 47, 63), duty_codes=(0, 16, 31), duty_delay_code=15)
 
 # Benches that train on the model but never run the clock path take codes 0, 15 and 63 of the
@@ -87,7 +88,7 @@ TRAINING_SWEEP = Sweep(holds=((15, 16, 6, 2.4), (63, 16, 8, 2.4)), delay_codes=(
                        duty_delay_code=15)
 
 FIRST_STEP = 4
-DELAY_STAGES = ["p4", "p8", "p12", "p16"]
+DELAY_STAGES = [f"p{stage}" for stage in deck.DELAY_TAPS]
 
 # The TX side of the forwarded clock deck is lane_tx's clock path: clk_rcv, div2, the data's last
 # serialiser stage with its inputs held, its output loaded by the driver's input, and the clock

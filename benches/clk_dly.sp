@@ -8,10 +8,8 @@ Vss vss 0 0
 
 * clock rail
 * The delay stages run on the regulator's rail. The 64 instances draw about 50 mA, so they sit
-* on a bench source set to the level that the regulator gives with the lane's load of about 1 mA.
-Xldo vldo vldo vdd vss clk_ldo
-Rldo vldo vss 600
-Vrail vrail vss 0
+* on a bench source at the regulator's level with the lane's load, 0.852 of vdd.
+Vrail vrail vss {0.852*vdd}
 Vr32 vrail vrail32 0
 
 * 8 GHz complementary source on the rail's level, 12 ps edges
@@ -224,11 +222,9 @@ Cln63 on63 vss 4f
 .tran 2p 900p
 
 .control
-* the regulator's level, found with the delay stages unpowered
-op
-let level = v(vldo)
-alter vrail dc = $&level
-echo "clk_dly: rail at $&level V"
+* Start from a transient operating point. From a plain one the first time step stalled on the
+* driven inputs.
+optran 0 0 0 5p 1n 0
 run
 echo "clk_dly: transient done, measuring the 64 codes"
 let supply = v(vdd)[0]
@@ -263,10 +259,10 @@ let swing = vector(64)
 let segment = 0
 let code = 0
 while code < 64
-  * Follow each edge through stages 4, 8, 12 and 16. Every hop is shorter than a
-  * period, so a delay beyond one period is never counted a period short.
+  * Follow each edge through every fourth stage. Every hop is shorter than a period,
+  * so a delay beyond one period is never counted a period short.
   let t0 = tin
-  foreach node p4 p8 p12 p16
+  foreach node p4 p8 p12 p16 p20 p24 p28
     let t1 = -1
     meas tran t1 when v(x{$&code}.$node)=$&railhalf rise=1 td=$&t0 > /dev/null
     if t1 < 0
@@ -281,7 +277,7 @@ while code < 64
   meas tran tpf when v(op{$&code})=$&half fall=1 td=$&tp > /dev/null
 
   let t0 = tinn
-  foreach node n4 n8 n12 n16
+  foreach node n4 n8 n12 n16 n20 n24 n28
     let t1 = -1
     meas tran t1 when v(x{$&code}.$node)=$&railhalf rise=1 td=$&t0 > /dev/null
     if t1 < 0

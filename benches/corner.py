@@ -24,6 +24,7 @@ CROSSINGS = {
     "fast_hot_low": ("ff", {"temp": 100, "vdd": 0.665, "rscale": 0.8, "cscale": 1.2}),
     "ss_fast_passives": ("ss", {"temp": 100, "vdd": 0.665, "rscale": 0.8, "cscale": 0.8}),
     "ff_slow_passives": ("ff", {"temp": 0, "vdd": 0.735, "rscale": 1.2, "cscale": 1.2}),
+    "ss_slow_caps": ("ss", {"temp": 100, "vdd": 0.665, "rscale": 0.8, "cscale": 1.2}),
 }
 
 

@@ -41,7 +41,12 @@ IDLE_RELEASE = 1.0e-9
 # clock has settled: from ngspice's transient operating point its edges at ck come within
 # 0.7 ps of their final timing by 1 ns.
 RESET_RELEASE_TX = 0.556e-9
-RESET_RELEASE_RX = {("tt", 1.0): 1.031e-9, ("ss", 1.0): 0.978e-9, ("ff", 1.0): 0.987e-9, ("ss", 2.0): 1.018e-9}
+RESET_RELEASE_RX = {("tt", 1.0): 1.098e-9, ("ss", 1.0): 1.071e-9, ("ff", 1.0): 1.042e-9, ("ss", 2.0): 1.128e-9}
+
+# clk_dly's chain length, and the stages that benches follow an edge through, four at a time so
+# that no hop takes a period
+DELAY_STAGES = 28
+DELAY_TAPS = tuple(range(4, DELAY_STAGES + 1, 4))
 
 # The RX clock receiver's duty trim, at mid-code until training sets it
 DUTY_CODE = 16

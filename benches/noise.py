@@ -51,7 +51,7 @@ WIRE_LOAD = 0.9e-12
 # noise of its resistors. clk_fwd's outp (ckr) follows its p-side input through four inverting
 # stages.
 RX_CHAIN = ([("xrx.xrcv", "ap"), ("xrx.xrcv", "bp"), ("xrx.xrcv", "cp"), ("xrx.xrcv", "ep"), ("xrx", "ckr")]
-            + [("xrx.xdly", f"p{stage}") for stage in range(1, 17)] + [("xrx.xdly", "pb"), ("xrx", "ck")])
+            + [("xrx.xdly", f"p{stage}") for stage in range(1, deck.DELAY_STAGES + 1)] + [("xrx.xdly", "pb"), ("xrx", "ck")])
 TX_SHARED = [("xtx.xrcv", "an"), ("xtx.xrcv", "bn"), ("xtx.xrcv", "cn"), ("xtx", "ck8")]
 TX_LANE = ([("xtx.xmux2", "m"), ("xtx", "ser")]
            + [("xtx.xdrv", net) for net in ("x", "a", "c", "gp", "p1", "p2")] + [("xtx", "dp")])

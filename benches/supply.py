@@ -41,7 +41,7 @@ DELAY_CODE = 32
 TRIM_CODE = 32
 RP_CODE = 4
 
-# A hop through a block or a quarter of clk_dly takes under a period. Two runs' edges pair
+# A hop through a block or four stages of clk_dly takes under a period. Two runs' edges pair
 # when they start within a quarter period of each other.
 LONGEST_HOP = 0.8 * CLOCK_PERIOD
 PAIRING = CLOCK_PERIOD / 4
@@ -335,7 +335,7 @@ def both_edges(start, target, stages=()):
 RX_PADS = ("rx_cp", "rx_cn")
 RECEIVER = ("ckr", "ckrb")
 SAMPLING = ("ck", "ckb")
-DELAY_STAGES = tuple((f"xdly.p{stage}", f"xdly.n{stage}") for stage in (4, 8, 12, 16))
+DELAY_STAGES = tuple((f"xdly.p{stage}", f"xdly.n{stage}") for stage in deck.DELAY_TAPS)
 TX_INPUT = ("tckp", "tckn")
 CK8 = ("ck8", "ck8b")
 

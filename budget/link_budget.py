@@ -48,6 +48,8 @@ CPU_MAX_MIN = 200.0
 
 # Runs behind the figures below, all on transistors (schematic) unless named model:
 #   whole run    CI's whole signoff run of 2026-12-22 on commit 576eded
+#   delay run    the whole signoff run and the clk_dly deck at tt (python3 benches/corner.py benches/clk_dly.sp
+#                --corner tt) of 2026-12-23 on the working tree of the 28-stage delay line
 #   deck run     python3 benches/corner.py benches/DECK.sp --corner C, 2026-12-21 on commit 40261e9
 #                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
 #   drift run    make drift (sweeps/drift.py, tt process, block runs at the lane's draw), 2026-12-22
@@ -61,7 +63,7 @@ FAR_EYE_MV = {"tt": 262.3, "ss": 196.5}                      # tx_driver deck ru
 AFE_GAIN = {"tt": 1.147, "ss": 1.059}                        # rx_afe deck run on ecf1215, tt and ss, one UI after a step
 AFE_TAU_UI = {"ss": 81.99}                                   # rx_afe deck run on ecf1215, ss, coupling
 AFE_DROOP_7UI_FRAC = {"ss": 0.0641}                          # rx_afe deck run on ecf1215, ss, 7-UI run
-LANE_EYE_MV = {"ss": 202.01, "ss x2": 199.81}                # lane bench, ss and ss x2, whole run
+LANE_EYE_MV = {"ss": 201.96, "ss x2": 199.81}                # lane bench, ss (delay run) and ss x2 (whole run)
 
 # Worst residual offset at the pads after the logic's search
 OFFSET_MV = {
@@ -71,9 +73,9 @@ OFFSET_MV = {
 
 # Sampling instant
 CKB_OFFSET_PS = {"tt": -0.114, "ss": -0.055, "ff": 0.013}    # clock_duty bench, lane's draw after the trim, whole run
-DELAY_STEP_PS = {"tt": 3.312, "ss": 3.296, "ff": 3.09,         # clk_dly deck: tt deck run, ss and ff whole run
-                 "ss x2": 3.038}                              # clk_dly deck, ss x2, whole run
-PHASE_ERROR_PS = [-0.40, -0.38, 0.65, 0.89, -0.98, -0.86, 2.23, 3.22]  # lane bench, A and B, each corner, whole run
+DELAY_STEP_PS = {"tt": 3.076, "ss": 3.294, "ff": 2.893,        # clk_dly deck, tt, ss and ff, delay run
+                 "ss x2": 2.84}                               # clk_dly deck, ss x2, delay run
+PHASE_ERROR_PS = [-0.46, -0.16, 2.56, 2.51, -0.80, -0.73, 2.23, 3.22]  # lane bench, A and B: tt, ss, ff (delay run), ss x2 (whole run)
 RX_CLOCK_DRIFT_PS = 27.47                                    # drift run, clk_fwd and clk_dly at code 32, 0.665 to 0.735 V
 TX_DATA_DRIFT_PS = 0.55                                      # drift run, eye against the clock lane, 0.665 to 0.735 V
 SUPPLY_SLEW_US = 100.0                                       # 70 mV (glarcwire datasheet, Timing budget)
@@ -81,13 +83,13 @@ TEMPERATURE_DRIFT_PS = 17.49                                 # drift run, eye ag
 TEMPERATURE_SLEW_US = 10_000.0                               # 100 C (glarcwire datasheet, Timing budget)
 RECENTRE_WORD_CLOCKS = 5_000                                 # interval set in the Timing budget
 BURST_WORD_CLOCKS = 256 + 176                                # a block's end, then END to payload again, ff (prbs31 run)
-DELAY_RANGE_FF_PS = 147.5                                    # clk_dly deck, ff, whole run
+DELAY_RANGE_FF_PS = 151.14                                   # clk_dly deck, ff, delay run
 
 # Clock-to-data delay D at each corner: the RX clock path's latency from the TX ck8 to the sampling
 # instant at the trained codes, less the data path's to the slicer input and half a UI; the edges that
-# the sampler compares lie a whole number of UI apart (make jitter on commit b0845ec, model; ss x2 has
-# no figure there)
-CLOCK_TO_DATA_PS = {"tt": 187.5, "ss": 250.0, "ff": 187.5}
+# the sampler compares lie a whole number of UI apart (model bench's clock_to_data_edges_ui, delay run,
+# model; ss x2 has no figure there)
+CLOCK_TO_DATA_PS = {"tt": 250.0, "ss": 375.0, "ff": 187.5}
 
 # The lane's eye width at each corner, against which the sampling instant is budgeted
 # (lane bench, whole run)
@@ -102,7 +104,8 @@ SUPPLY_BAND_HZ = (1e6, 2e9)
 # supply; supply bench, python3 benches/supply.py --corner C on commit a0d01bd, 2026-12-22, schematic).
 # The RX clock path is clk_fwd and clk_dly at the trained code, the data path's RX part rx_afe, and the
 # TX path the larger of the data's and the clock lane's (clk_rcv, ser_mux2 and tx_drv), which leave
-# D apart.
+# D apart. These figures and the trained codes beside them are the 16-stage delay line's on vdd: the
+# supply bench has not been run on the clock rail.
 CLOCK_PATH_PS_PER_MV = {"tt": {0: -0.2049, 32: -0.3839, 63: -0.5179},
                         "ss": {0: -0.3079, 32: -0.5069, 63: -0.6139},
                         "ff": {0: -0.1345, 32: -0.2755, 63: -0.3945}}
@@ -116,31 +119,29 @@ PLL_TONE_PS = 5.0                                            # amplitude
 PLL_TONE_HZ = 100e6
 
 # The lane's own random jitter at the sampler against the data, from ngspice noise analyses
-# (python benches/noise.py --corner C at each corner, 2026-12-22 on commit f9cee0b, schematic,
-# clk_fwd as the receiver, clk_dly at code 32), and the error rate at which random jitter is
-# taken as a peak
-SAMPLING_JITTER_PS = {"tt": 0.6196, "ss": 0.8828, "ff": 0.5378}
+# (noise bench at each corner, delay run, schematic, clk_fwd as the receiver, clk_dly at code 32), and
+# the error rate at which random jitter is taken as a peak
+SAMPLING_JITTER_PS = {"tt": 0.6392, "ss": 0.9343, "ff": 0.5368}
 TARGET_RATE = 1e-12
 
 # Energy at tt, fJ/b
 TX_DRIVER_FJ = 51.9          # tx_driver deck run
 TX_CLOCK_FJ = 7.0            # serialiser deck run, clk_rcv and div2
 SERIALISER_FJ = 1.4          # serialiser deck run, three ser_mux2
-CLK_DLY_FJ = 33.9            # clk_dly deck run, code 32 (542.1 uW)
+CLK_DLY_FJ = 36.9            # clk_dly deck, tt, code 32, delay run (590.3 uW)
 RX_AFE_FJ = 3.6              # rx_afe deck run
 SLICER_FJ = 6.2              # slicer_dev deck run, one decision
 SR_LATCH_FJ = 0.8            # rx_demux deck run, both sr_latch
 DEMUX_FJ = 1.9               # rx_demux deck run, both demux2
-LANE_ENERGY_FJ = 209.0       # lane bench, tt, whole run of 576eded, with the whole clock lane
+LANE_ENERGY_FJ = 220.1       # lane bench, tt, delay run, with the whole clock lane
 
 # Training from cold and the word clocks of each phase, sideband round trips included in the phase that
-# waits for them (model bench, python3 benches/lane.py --model --corner C on the working tree of 7fbc62b,
-# 2026-12-22, model)
-TRAINING_WORD_CLOCKS = {"tt": 980, "ss": 948, "ff": 1044}
+# waits for them (model bench, delay run, model)
+TRAINING_WORD_CLOCKS = {"tt": 1011, "ss": 938, "ff": 1071}
 TRAINING_PHASE_WORD_CLOCKS = {
-    "tt": {"wake": 52, "calibration": 50, "search": 318, "duty": 459, "align": 16, "check": 85},
-    "ss": {"wake": 52, "calibration": 50, "search": 290, "duty": 455, "align": 16, "check": 85},
-    "ff": {"wake": 52, "calibration": 50, "search": 374, "duty": 468, "align": 15, "check": 85},
+    "tt": {"wake": 52, "calibration": 50, "search": 346, "duty": 462, "align": 16, "check": 85},
+    "ss": {"wake": 52, "calibration": 50, "search": 280, "duty": 455, "align": 16, "check": 85},
+    "ff": {"wake": 52, "calibration": 50, "search": 400, "duty": 468, "align": 16, "check": 85},
 }
 
 # CPU seconds of each run, CI's whole signoff run of 2026-12-22 on commit 576eded, which ran beside make prbs31

@@ -358,3 +358,25 @@ not built yet and is not listed here.
      - Logic bench case ``errors``: SOP with one and two bits in error taken, SOP with three
        a counted loss; CONTINUE with one and two taken, with four a counted loss; END with
        two (case ``zeros``) taken; payload resumed with no wrong word.
+
+Review of the delay line at crossed corners
+-------------------------------------------
+
+This fault was found in the built delay line, not in a plan: slow transistors with the capacitors
+at their high end, which no locked corner pairs, with the code walked as the logic walks it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R6-1
+     - serious
+     - ss with capacitors at 1.2: clk_dly's loaded stages lost swing, ck stopped from code 41,
+       and training hung.
+     - 28 stages of at most 2.6 fF; code bits through RC.
+     - Rows ``delay_walk_clocked`` and ``training_slow_high_caps``.

@@ -135,6 +135,27 @@ The regulator draws from vddc rather than vdd for two reasons. The RX clock path
 
 The lane bench at tt (`python benches/lane.py --corner tt --folder build/lane/tt`, 2026-12-22 on the working tree that became commit b735703, schematic, 651 CPU-s) ran with 0 errors in 254 bits on its own trained codes: trims 35 and 31, delay code 27, duty code 16, Rp code 4, slip 8, after 1,809 word clocks of training on the model. The eye at the slicer input was 298.77 mV and 0.906 UI, the trained instant lay 1.41 ps (slicer A) and 1.12 ps (slicer B) from the transistor eye's centre, the model's eye differed by -1.89%, and the forwarded clock's edges lay within 0.36 ps of their final phase from the divider's release. The lane took 0.2117 pJ/b, 0.1287 pJ/b as the bundle's share (now counting the RX clock rail whole, clk_fwd with it) and 0.1334 pJ/b in the TX clock lane and the RX clock rail. The lane bench prints no clock-to-data delay D. The noise bench at tt (`python3 benches/noise.py --corner tt`, same tree) gave 0.549 ps rms for the RX clock path and 0.623 ps rms of sampling jitter. Its method reads each node's own noise and does not see the regulator's. The lane at the other corners and at ss×2, and the model, idle, jitter, drift and crossed benches have not been rerun on the rail, and their figures elsewhere in this datasheet predate it, except where named.
 
+### Delay line
+
+clk_dly delays ck and ckb by switched loads on two 28-stage slvt inverter chains on the clock rail, one from each of clk_fwd's outputs. Each stage carries a slot switched by c5 and a slot of one lower bit, each a capacitor of 1.1 to 1.3 fF to a 3-fin lvt switch to ground, so that a stage carries at most 2.6 fF at code 63. Every code bit reaches its switches through 20 kΩ and 5 fF, which closes a slot over about 100 to 300 ps: a slot closed at once while its stage was high pulled the stage down by about a fifth of its swing. Cross-coupled 2-fin pairs every four stages hold the chains complementary, and an output stage on vdd restores the swing.
+
+The chain is sized for slow transistors with the capacitors at their high end, which no locked corner pairs: ss models, 0.665 V, 100 °C, capacitors at 1.2. There every stage must still swing within a half period at code 63, because a chain that falls short of that amplifies a small duty error at its input, from clk_fwd's own offset at the untrimmed duty code 16, until ck stops (design notes, Clock delay). The 16-stage chain of the first releases stopped ck from code 41 there. The delay_walk bench (`benches/delay_walk.py`) holds that case as a row: the TX bench clock through the clock lane and the route's clock pair into clk_fwd at duty code 16 and the lane's draw, on the rail from clk_ldo, with clk_dly loading both slicers and div2 and div2 both demux units. The code walks from 0 to 63, one code every 0.25 ns in the lower half, whose codes load every stage less than code 63, and one code a word clock in the upper half, as the logic walks it, and code 63 is held for 1.5 ns. A code is clocked when ck and ckb rise a period apart and ck4r two periods apart through its last two periods. Figures from `python3 benches/delay_walk.py --corner ss --cscale C --rscale R`, 2026-12-23 on the working tree of this change, schematic:
+
+| Capacitors / resistors | 0.8 / 0.8 | 1.0 / 0.8 | 1.0 / 1.2 | 1.2 / 0.8 | 1.2 / 1.2 | locked ss (0.8 / 1.2) |
+|---|---|---|---|---|---|---|
+| codes clocked, of 64 | 64 | 64 | 64 | 64 | 63 | 64 |
+| ck's high time farthest from 50%, and its code (%) | 52.98 (10) | 53.21 (10) | 52.03 (31) | 64.65 (62) | 61.08 (62) | 54.37 (12) |
+
+With the resistors at 1.2 and the capacitors at 1.2, the step from code 61 to code 62 loses one ck edge and one count of div2 about 0.6 ns after the step, and every code runs again from the next period on. A count lost in a step of re-centring would move the word boundary by two bits, so signoff/pending lists it. The 16-stage chain clocked 42 of 64 codes at capacitors 1.2 and resistors 0.8 on the same bench, all 64 at the locked ss.
+
+| Figure | tt | ss | ff | ss, capacitors 1.2, resistors 0.8 |
+|---|---|---|---|---|
+| delay at code 0, deck input to ck (ps) | 190.0 | 251.1 | 151.1 | 256.4 |
+| range, code 63 less code 0 (ps) | 170.6 | 184.9 | 151.2 | 282.4 |
+| largest step (ps) | 3.08 | 3.30 | 2.89 | 5.51 |
+
+Figures from the clk_dly deck (`python3 benches/corner.py benches/clk_dly.sp --corner C`, with `--cscale 1.2 --rscale 0.8` for the last column, 2026-12-23 on the working tree of this change, schematic). With doubled wire loads the range is 138.2 ps at ff and the largest step 2.84 ps at ss. The chain is 93 ps slower at code 0 at ss than the 16-stage chain (158 ps), so the clock-to-data delay D grew by one UI at tt and by two at ss (Jitter transfer).
+
 ### Duty-cycle correction in training
 
 Slicer A samples on ck's rising edge and slicer B on ck's falling edge, so a duty error moves B's sampling instant against A's. The search counts each slicer's errors apart (each slicer's bits are PRBS7 again, checked against its own bits 12 and 14 before), and keeps for each slicer the clean run that holds the kept run of both. The difference of the two centres, scaled by a gain register (trim codes per half-code of delay, 21/16 by default from the corners' mean delay step over the trim's step), gives a first estimate of the duty code. An estimate outside 0 to 31 ends training in ERROR with cause 13 (DUTY). Then, at each edge of the run, the delay code is held one code outside where the two slicers' edges meet, and a 5-step successive approximation over the duty code finds where each slicer's edge crosses it. Because the trim moves A's and B's edges by half its change each in opposite directions, the aligned code is the mean of the two crossings, and the trained code is the mean over both edges. The same probes give the corrected run's ends, and the delay code is centred on that run. The step costs 18 probes of 16 words, 455 to 468 word clocks of training from cold on the model (training on the model, below), and it starts at the edge nearer the search's last probe. A duty error of ±8% injected into the model, on a duty table of 1.0 ps a code, is corrected to within one trim step at tt and at ss (logic bench cases `duty_plus` and `duty_minus`). The duty register (16) holds the driven and trained codes and an override, which skips the step.
@@ -526,7 +547,7 @@ The forwarded clock keeps running through electrical idle, and only the data sto
 | slicer | inp inn ck t0..t5 outp outn vdd vss | StrongARM with a 12-fin SLVT pair, trim by varactors of 1, 3, 6, 12, 24 and 48 fins on the X nodes |
 | sr_latch | s r q qb vdd vss | NAND latch, active-low inputs from the slicer |
 | demux2 | d ckp ckn q0 q1 vdd vss | static latches, q0 takes d at the rising edge of ckp and q1 at the falling edge |
-| clk_dly | inp inn outp outn c0..c5 vreg vdd vss | two 16-stage slvt inverter chains on the clock rail vreg with switched capacitors on every stage, cross-coupled every four stages; the output stage on vdd restores the swing |
+| clk_dly | inp inn outp outn c0..c5 vreg vdd vss | two 28-stage slvt inverter chains on the clock rail vreg, each stage with two switched capacitors of 1.1 to 1.3 fF, cross-coupled every four stages; each code bit through 20 kΩ and 5 fF to its switches; the output stage on vdd restores the swing |
 | clk_ldo | vreg sense vdd vss | clock rail regulator: 0.85 of vdd from a filtered divider, pmos pair and nmos mirror, gate driver on a pmos diode, 2,400-fin slvt pass device, 200 pF on the rail |
 
 Every designed resistor and capacitor carries the corner's ±20% spread, every local net carries 0.15 fF of wire load, and every device carries its junction geometry. Each matched pair (clk_rcv and clk_fwd inputs, rx_afe, slicer input and latch pairs) carries its own threshold offset parameter. The lane's TX clock lane (`tx_clock_lane` in `circuits/lane_tx.sp`) is a ser_mux2, tx_drv, crdw and crdw_bias with kit tie cells on the mux's inputs.

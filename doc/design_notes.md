@@ -194,6 +194,29 @@ The output stage on vdd sees an input that swings only to the rail, so its pull-
 
 The deck first fed the 64 instances from an ideal copy of a regulator's output. The operating point failed at ff, and at ss the transient operating point settled with the rail at 11 mV, so every code failed. The regulator's level is now found by an operating point with the delay stages unpowered, and a plain source at that level feeds them.
 
+### Clock stopped at the upper codes with slow devices and high capacitors
+
+With ss models, 0.665 V, 100 °C, every capacitor at 1.2 and the resistors at 0.8, the 16-stage chain stopped ck at the upper codes while the code walked up one step a word clock from the route's clock through clk_fwd at duty code 16 and the lane's draw. ck's high time grew from about 52% at code 33 to 68% at code 40, ck lost edges from code 41 and stopped from code 49 (a development walk of the whole RX on the route's clock, 1 ns a code). Nominal capacitors stopped it from about code 51. At code 63 each stage took about 25 ps and carried up to 4.4 fF, so its gain at 8 GHz fell below one: the swing shrank from stage to stage while the stages' DC gain multiplied any duty error, until a stage stuck at a rail. The locked ss corner takes the capacitors at 0.8, which hid it. The chain now has 28 stages with at most 2.6 fF each (at code 63), refitted as below. The delay_walk bench holds the walk as a row at that crossing.
+
+Tried first, on a development deck of clk_fwd driven by the route's swing as a sine, clk_dly and its loads at that crossing, none of which is kept:
+
+- Cross-coupled pairs at every stage or every other stage, or 4-fin pairs every four stages: ck still stopped at codes 55 and 63. The pairs hold the chains complementary but do not restore the swing.
+- AC coupling into two to five stages, biased from a replica inverter or by a resistor from the stage's own output: with 14 mV of offset at clk_fwd's input the high time at code 47 fell from 89% to 49 to 56%, but at code 63 with no offset the chain lost most edges, because the coupling took swing from stages that had none to spare.
+- Unloaded inverters after every second or fourth loaded stage, and 10 or 20 kΩ from every node to a replica's trip point: ck stopped from code 47 with 1% of duty error at the input.
+- 24 stages: every code ran on the development deck, but the whole-RX walk dropped edges at codes 56, 58 and 62 with ck high up to 79%, and 1% of duty error at the input stopped codes 62 and 63. 28 stages left 38% at those codes, and 32 stages 35% at about 30 ps more delay at code 0 at ss.
+
+### Dropped edges at the walk's carries
+
+With 28 stages the delay_walk bench at ss with capacitors 1.2 lost a ck edge and a count of div2 at codes 54, 58, 60 and 62, each a step that closes several slots. An open slot's plate follows its stage up to the rail, so a switch closed while its stage is high pulls the stage down by about a fifth of its swing, and the disturbance grew along the chain. Each code bit now reaches its switches through 20 kΩ and 5 fF, whose edge of about 100 ps (c0) to 300 ps (c5) lets the plate discharge over a few cycles, and every code runs (ck high at most 64.7%). A slower edge (50 kΩ and 8 fF) lost code 62 again (75% high).
+
+### Slot weights of the 28-stage chain
+
+The first 28-stage fit gave the bits' weights from the code 0 to 63 delays at ss, tt and ff by least squares: against the least bit, c1 weighed 5 to 9% more than twice, and c2 to c5 5 to 9% less than their binary share, so the steps into c1 reached 3.3 ps at ss and the carries into c2 fell to 1.5 ps. Each slot was scaled by the mean of the three corners' ratios and all of them by 1.08 for the range at ff with doubled wire loads, which loses 9% of the range there against 6% with 16 stages. On the delay deck that gives 151.2 ps of range at ff (138.2 ps with doubled loads) and a largest step of 3.30 ps at ss (2.84 ps with doubled loads). 2-fin switches in place of 3 lost 9% of the range at ff.
+
+### Delay deck stalled at its first time step
+
+With 28 stages, and with 16 stages and a longer transient, the clk_dly deck stopped on its first time step ("timestep too small", on the chains' input) after its operating point with the rail source altered to the regulator's level. Gear integration and dropping KLU did not help. The deck now feeds the chains from a source at 0.852 of vdd, the regulator's level with the lane's load, and starts from a transient operating point.
+
 ## Lane testbench
 
 ### Behavioural latches crept toward mid-supply
