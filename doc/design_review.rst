@@ -380,3 +380,24 @@ at their high end, which no locked corner pairs, with the code walked as the log
        and training hung.
      - 28 stages of at most 2.6 fF; code bits through RC.
      - Rows ``delay_walk_clocked`` and ``training_slow_high_caps``.
+
+Review of the user documents
+----------------------------
+
+Statements that a user needs and that only the design notes held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - R7-1
+     - moderate
+     - Tie cells simulated with the kit's SPICE view, or the RX released soon after power-up,
+       fail the lane; the datasheet named neither.
+     - Datasheet names the CDL view; rstb low 25 µs after vddc.
+     - Start-up transient of the regulator.

@@ -131,6 +131,8 @@ The worst gain is -30.2 dB, at ss with fast passives, against the -26 dB that th
 
 The same deck with clk_fwd and clk_dly on vdd, on the circuits of commit c6b6b2e, moved ck by -3.90 ps at tt and -5.20 ps at ss for the 10 mV step. On the rail the largest move is -0.118 ps at tt and -0.215 ps at ss, 33 and 24 times smaller, or -0.022 ps/mV at ss. Most of what remains is clk_dly's output stage on vdd. The data path's rx_afe moves 0.14 ps for 10 mV at tt (architecture figure) and is not on the rail.
 
+The rail follows vddc through the reference's two RC stages, so it settles long after vddc. A start-up transient of the deck's resistor-loaded regulator (600 Ω, about the clock path's mean current), with vddc ramped from 0 to its level in 1 µs and no initial condition, brings the rail to within 1% of its level 15.2 µs after vddc is up at tt, 14.6 µs at ss and ff, and 22.1 µs at ss with the resistors and capacitors both at 1.2, the slowest filter that their spreads allow (80 µs transient of that instance alone outside the deck's control section, 2026-12-23 on the regulator of commit 5d6fd24, schematic). A slower ramp leaves the rail less far behind at its end. 1% of the rail is about 6 mV, which moves clk_fwd and clk_dly by about 2.4 ps (the drift bench's 27.47 ps for 70 mV of their supply), more than the one step a burst that re-centring follows. The RX's rstb therefore stays low for at least 25 µs after vddc is up (Interface), so that the delay code is trained on a settled rail.
+
 The regulator draws from vddc rather than vdd for two reasons. The RX clock path's whole draw (the regulator, clk_fwd and clk_dly's chains) is then read on a pin of its own, and the regulator's input carries none of the slicers' and the demux's switching current. On the die, vddc may be a supply of its own or joined to vdd: the regulator rejects the noise of either over the band. clk_fwd's duty trim now takes its unit current from the rail. It therefore follows 0.85 of vdd's slow drift, which moves the trim's current by a slightly larger fraction than on vdd, because the rail sits closer to the reference device's Vsg, and vdd's noise from 1 MHz up no longer reaches it (review row R5-7). The duty's drift with the supply after a trim at nominal has not been rerun on the rail.
 
 The lane bench at tt (`python benches/lane.py --corner tt --folder build/lane/tt`, 2026-12-22 on the working tree that became commit b735703, schematic, 651 CPU-s) ran with 0 errors in 254 bits on its own trained codes: trims 35 and 31, delay code 27, duty code 16, Rp code 4, slip 8, after 1,809 word clocks of training on the model. The eye at the slicer input was 298.77 mV and 0.906 UI, the trained instant lay 1.41 ps (slicer A) and 1.12 ps (slicer B) from the transistor eye's centre, the model's eye differed by -1.89%, and the forwarded clock's edges lay within 0.36 ps of their final phase from the divider's release. The lane took 0.2117 pJ/b, 0.1287 pJ/b as the bundle's share (now counting the RX clock rail whole, clk_fwd with it) and 0.1334 pJ/b in the TX clock lane and the RX clock rail. The lane bench prints no clock-to-data delay D. The noise bench at tt (`python3 benches/noise.py --corner tt`, same tree) gave 0.549 ps rms for the RX clock path and 0.623 ps rms of sampling jitter. Its method reads each node's own noise and does not see the regulator's. The lane at the other corners and at ss×2, and the model, idle, jitter, drift and crossed benches have not been rerun on the rail, and their figures elsewhere in this datasheet predate it, except where named.
@@ -513,7 +515,7 @@ The sampler followed the data to within 0.57 ps of the 5 ps tone at 100 MHz, as 
 | ck4 | TX | out | quarter-rate clock from div2, for the 16:4 gearbox |
 | ckinp, ckinn | TX | in | 8 GHz clock from the PLL stand-in, each pin through 50 Ω and a 150 fF pad, 0.2 V peak-to-peak a side to full swing |
 | ckinp, ckinn | RX | in | the forwarded clock from the route's clock pair, about 52 mV a side at ss |
-| rstb | both | in | active-low reset, retimed inside div2 |
+| rstb | both | in | active-low reset, retimed inside div2; on the RX, hold it low for at least 25 µs after vddc reaches its level, so that training starts on a settled clock rail (Clock rail) |
 | idle | TX | in | electrical idle: both driver outputs low, zero differential on the wires |
 | rp0 to rp2 | TX | in | Rp code, rp2 the MSB, 4 by default |
 | wp, wn | TX | out | the wires, to the route's pads |
@@ -550,7 +552,7 @@ The forwarded clock keeps running through electrical idle, and only the data sto
 | clk_dly | inp inn outp outn c0..c5 vreg vdd vss | two 28-stage slvt inverter chains on the clock rail vreg, each stage with two switched capacitors of 1.1 to 1.3 fF, cross-coupled every four stages; each code bit through 20 kΩ and 5 fF to its switches; the output stage on vdd restores the swing |
 | clk_ldo | vreg sense vdd vss | clock rail regulator: 0.85 of vdd from a filtered divider, pmos pair and nmos mirror, gate driver on a pmos diode, 2,400-fin slvt pass device, 200 pF on the rail |
 
-Every designed resistor and capacitor carries the corner's ±20% spread, every local net carries 0.15 fF of wire load, and every device carries its junction geometry. Each matched pair (clk_rcv and clk_fwd inputs, rx_afe, slicer input and latch pairs) carries its own threshold offset parameter. The lane's TX clock lane (`tx_clock_lane` in `circuits/lane_tx.sp`) is a ser_mux2, tx_drv, crdw and crdw_bias with kit tie cells on the mux's inputs.
+Every designed resistor and capacitor carries the corner's ±20% spread, every local net carries 0.15 fF of wire load, and every device carries its junction geometry. Each matched pair (clk_rcv and clk_fwd inputs, rx_afe, slicer input and latch pairs) carries its own threshold offset parameter. The lane's TX clock lane (`tx_clock_lane` in `circuits/lane_tx.sp`) is a ser_mux2, tx_drv, crdw and crdw_bias with kit tie cells on the mux's inputs. The netlists instance the kit's cells in the port order of its CDL netlist (TIEHIx1 and TIELOx1 as H or L, VDD, VSS), so simulate them with that view. The kit's SPICE netlist orders the tie cells' ports differently (VSS, VDD, H or L): with that view the clock mux's inputs sit at about 0 V, the RX clock pads see under 10 mV peak to peak and no bit arrives.
 
 ### Block figures
 

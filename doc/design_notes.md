@@ -426,7 +426,7 @@ The acknowledge time-out register takes any value, and a request made in a sessi
 
 ### Tie cells in the wrong port order
 
-The kit's SPICE view lists the tie cells' ports as `VSS VDD H`, but the benches copy the schematic (CDL) view, whose order is `H VDD VSS`. The clock lane instantiates TIEHIx1 and TIELOx1 in the CDL order, and benches/kitcells.py checks every copied cell's ports against the order it expects.
+The kit's SPICE view lists the tie cells' ports as `VSS VDD H`, but the benches copy the schematic (CDL) view, whose order is `H VDD VSS`. The clock lane instantiates TIEHIx1 and TIELOx1 in the CDL order, and benches/kitcells.py checks every copied cell's ports against the order it expects. Only these notes said so: a user who simulated lane_tx with the SPICE view saw the clock mux's inputs held near 0 V and no bit arrive at any corner. The datasheet's Blocks section now names the view.
 
 ### Clock pads' common mode starts low
 
@@ -561,6 +561,10 @@ A load ramped by 0.29 mA/ns gave a current limit of 1.42 mA at tt, where a DC sw
 ### Load step never settled within the run
 
 A settling time to within a fifth of the dip read the run's whole 12 ns at every corner. The rail falls to within 0.5 mV of its DC level in about 0.5 ns and creeps the rest of the way with the lead network's pole and zero, near 17 and 25 MHz, without overshoot. The deck now gives the dip, the DC change for the same step, and the overshoot past the DC level.
+
+### Receiver released on a rising rail
+
+The interface table gave the RX's rstb only as an active-low reset. The rail follows vddc through the reference's two RC stages near 100 kHz, so an RX released soon after power-up, as is usual, would train its delay code on a rail still rising, and the settled rail would then move the sampling instant by far more than re-centring follows. A start-up transient of the regulator deck's resistor-loaded instance, vddc ramped in 1 µs with no initial condition, put the rail within 1% of its level 14.6 to 15.2 µs after vddc at the locked corners and 22.1 µs with the passives at 1.2. The datasheet now asks rstb low for 25 µs after vddc is up.
 
 ## Supply sensitivity bench
 
