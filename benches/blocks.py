@@ -72,9 +72,11 @@ class Sweep:
 
 # Codes 47 and 63 are held until one or two edges are through, whose mean lay within 0.05 ps of
 # two or three at tt and ss. Code 15 keeps its nine periods, which give the settled edges at duty
-# code 16 that time the clock lane a margin over the four that it needs at ss. The duty codes 0 and
-# 31 are held long enough for an edge through code 15 at ss with the capacitors at 1.2.
-FULL_SWEEP = Sweep(holds=((15, 0, 8, 4.5), (15, 31, 10, 6), (15, 16, 9, 4.5), (47, 16, 7, 2.4), (63, 16, 7.5, 2.4)),
+# code 16 that time the clock lane a margin over the four that it needs at ss. Every hold is long
+# enough for an edge launched after its settling to arrive before the next step at ss with the
+# capacitors at 1.2, where the delay line takes 347 ps at code 15 and 586 ps at code 63: the
+# settling, one period and the delay.
+FULL_SWEEP = Sweep(holds=((15, 0, 9, 4.5), (15, 31, 10.5, 6), (15, 16, 9, 4.5), (47, 16, 8, 2.4), (63, 16, 8.5, 2.4)),
                    delay_codes=(0, 15, 47, 63), duty_codes=(0, 16, 31), duty_delay_code=15)
 
 # Benches that train on the model but never run the clock path take codes 0, 15 and 63 of the
@@ -84,11 +86,13 @@ FULL_SWEEP = Sweep(holds=((15, 0, 8, 4.5), (15, 31, 10, 6), (15, 16, 9, 4.5), (4
 # in the full sweep, while the forwarded clock's duty cycle still drifts from start-up (0.17 ps at
 # tt against 0.37), and with no duty table the trained instant lay 3.2, 2.3 and 0.2 ps from the
 # full sweep's at tt, ss and ff, with the same trims and Rp code.
-TRAINING_SWEEP = Sweep(holds=((15, 16, 6, 2.4), (63, 16, 8, 2.4)), delay_codes=(0, 15, 63), duty_codes=(16,),
+TRAINING_SWEEP = Sweep(holds=((15, 16, 6.5, 2.4), (63, 16, 8.5, 2.4)), delay_codes=(0, 15, 63), duty_codes=(16,),
                        duty_delay_code=15)
 
 FIRST_STEP = 4
-DELAY_STAGES = [f"p{stage}" for stage in deck.DELAY_TAPS]
+# clk_dly's divider output and every fourth stage of its I chain, which carries ck's rising
+# edges at half rate: each node crosses once a period, one edge rising and the next falling
+DELAY_STAGES = ["ya"] + [f"i{stage}" for stage in deck.DELAY_TAPS]
 
 # The TX side of the forwarded clock deck is lane_tx's clock path: clk_rcv, div2, the data's last
 # serialiser stage with its inputs held, its output loaded by the driver's input, and the clock
@@ -402,7 +406,11 @@ def transmit(run, draw, ck4_phase):
     index = np.arange(int(np.ceil((start - origin) / UI)), int(np.floor((t[-1] - UI - origin) / UI)) + 1)
     launched_at = origin + index * UI
     middle = np.interp(launched_at + UI / 2, t, drive)
-    idle = np.abs(middle) < abs(swing) / 2
+    # A bit is idle when the output stays near zero through the whole bit. A lone bit with slow
+    # transistors and the capacitors at 1.2 reaches under half the swing at its middle,
+    # so the middle alone read such bits as idle inside the sequence.
+    peak = np.array([np.max(np.abs(drive[(t >= moment) & (t <= moment + UI)]), initial=0.0) for moment in launched_at])
+    idle = peak < abs(swing) / 4
     if np.any(np.diff(idle.astype(int)) > 0):
         fail("transmit: the driver goes back to idle inside the sequence")
     launched = np.where(idle, 0.5, sequence[index].astype(float))
@@ -567,7 +575,8 @@ def rx_clock(run, draw, sweep=FULL_SWEEP):
         fail("rx_clock: the divider starts after the first code step")
 
     # Follow each edge stage by stage through the delay line, so that no hop is longer than a period
-    stage_edges = [edges_of(data, f"v(xrx.xdly.{stage})", rail / 2) for stage in DELAY_STAGES] + [ck]
+    stage_edges = [np.sort(np.concatenate([edges_of(data, f"v(xrx.xdly.{stage})", rail / 2, rising)
+                                           for rising in (True, False)])) for stage in DELAY_STAGES] + [ck]
     arrival = timing.follow(ckr, stage_edges, CLOCK_PERIOD)
     ends = [moment for moment, _, _, _ in holds[1:]] + [stop]
     delays, offsets, settled_edges = {}, {}, []

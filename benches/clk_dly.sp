@@ -217,9 +217,9 @@ Cln63 on63 vss 4f
 
 * KLU: Sparse 1.3 spends ten times longer on this matrix
 .option klu
-* 900 ps hold the falling edge of code 63 at ss with every wire load doubled. A 2 ps
+* 1000 ps hold the falling edge of code 63 at ss with the capacitors at 1.2. A 2 ps
 * step limit costs a quarter less than 1 ps and moves the largest step at ss by 0.03 ps.
-.tran 2p 900p
+.tran 2p 1000p
 
 .control
 * Start from a transient operating point. From a plain one the first time step stalled on the
@@ -259,12 +259,13 @@ let swing = vector(64)
 let segment = 0
 let code = 0
 while code < 64
-  * Follow each edge through every fourth stage. Every hop is shorter than a period,
-  * so a delay beyond one period is never counted a period short.
+  * Follow each edge through the divider and every fourth stage of the I chain, whose nodes
+  * cross once a period, one edge rising and the next falling. Every hop is shorter than a
+  * period, so a delay beyond one period is never counted a period short.
   let t0 = tin
-  foreach node p4 p8 p12 p16 p20 p24 p28
+  foreach node ya i4 i8 i12 i16 i20 i24 i28
     let t1 = -1
-    meas tran t1 when v(x{$&code}.$node)=$&railhalf rise=1 td=$&t0 > /dev/null
+    meas tran t1 when v(x{$&code}.$node)=$&railhalf cross=1 td=$&t0 > /dev/null
     if t1 < 0
       let failed = failed + 1
     end
@@ -277,9 +278,9 @@ while code < 64
   meas tran tpf when v(op{$&code})=$&half fall=1 td=$&tp > /dev/null
 
   let t0 = tinn
-  foreach node n4 n8 n12 n16 n20 n24 n28
+  foreach node yb q4 q8 q12 q16 q20 q24 q28
     let t1 = -1
-    meas tran t1 when v(x{$&code}.$node)=$&railhalf rise=1 td=$&t0 > /dev/null
+    meas tran t1 when v(x{$&code}.$node)=$&railhalf cross=1 td=$&t0 > /dev/null
     if t1 < 0
       let failed = failed + 1
     end
@@ -305,11 +306,11 @@ while code < 64
   let code = code + 1
 end
 
-* power of the code 32 instance over one settled period, from the rail and from vdd
+* power of the code 32 instance over two settled periods, the chains' own period, from the rail and vdd
 let ivdd = 0
 let irail = 0
-meas tran ivdd avg i(vd32) from=500p to=625p > /dev/null
-meas tran irail avg i(vr32) from=500p to=625p > /dev/null
+meas tran ivdd avg i(vd32) from=500p to=750p > /dev/null
+meas tran irail avg i(vr32) from=500p to=750p > /dev/null
 if ivdd = 0 | irail = 0
   let failed = failed + 1
 end

@@ -126,9 +126,9 @@ if tpad < 0
   let failed = failed + 1
 end
 let t0 = tpad
-foreach node ckr xdly.p4 xdly.p8 xdly.p12 xdly.p16 xdly.p20 xdly.p24 xdly.p28
+foreach node ckr xdly.ya xdly.i4 xdly.i8 xdly.i12 xdly.i16 xdly.i20 xdly.i24 xdly.i28
   let t1 = -1
-  meas tran t1 when v($node)=$&railhalf rise=1 td=$&t0 > /dev/null
+  meas tran t1 when v($node)=$&railhalf cross=1 td=$&t0 > /dev/null
   if t1 < 0
     let failed = failed + 1
   end

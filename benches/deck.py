@@ -41,7 +41,7 @@ IDLE_RELEASE = 1.0e-9
 # clock has settled: from ngspice's transient operating point its edges at ck come within
 # 0.7 ps of their final timing by 1 ns.
 RESET_RELEASE_TX = 0.556e-9
-RESET_RELEASE_RX = {("tt", 1.0): 1.098e-9, ("ss", 1.0): 1.071e-9, ("ff", 1.0): 1.042e-9, ("ss", 2.0): 1.128e-9}
+RESET_RELEASE_RX = {("tt", 1.0): 1.127e-9, ("ss", 1.0): 1.100e-9, ("ff", 1.0): 1.065e-9, ("ss", 2.0): 1.157e-9}
 
 # clk_dly's chain length, and the stages that benches follow an edge through, four at a time so
 # that no hop takes a period

@@ -66,11 +66,26 @@ def windows():
     return found
 
 
+def walk_draw(draw_name, offset):
+    """The lane's draw, or every mismatch parameter at 0; with an offset, clk_fwd's p-side input
+    inverter of the RX gets it on both devices, the NMOS raised and the PMOS lowered, which moves
+    its trip point by about the offset and reaches the delay line untrimmed at duty code 16."""
+    draw = deck.mismatch_draw()
+    if draw_name == "zero":
+        draw = {key: 0.0 for key in draw}
+    if offset:
+        for name, sign in (("mm_rcv_inp_n", 1.0), ("mm_rcv_inp_p", -1.0)):
+            if ("lane_rx", name) not in draw:
+                fail(f"lane_rx declares no {name}")
+            draw[("lane_rx", name)] = sign * offset
+    return draw
+
+
 def bits(prefix, count):
     return [f"{prefix}{bit}" for bit in range(count)]
 
 
-def walk_deck(run, draw, steps, release):
+def walk_deck(run, draw, steps, release, duty_code=deck.DUTY_CODE):
     """The TX clock path from the bench clock through the clock lane and the route's clock pair
     into clk_fwd on the clock rail from clk_ldo, then clk_dly, whose outputs clock both slicers
     and div2, and div2 both demux units, as in lane_rx. The route's other pairs are grounded."""
@@ -81,7 +96,7 @@ def walk_deck(run, draw, steps, release):
         blocks.clock_transmitter(draw, vdd, CLOCK_START),
         "Xroute 0 0 0 0 0 0 tx_cp tx_cn 0 0 0 0 0 0 rx_cp rx_cn 0 interposer",
         "Xldo vreg vreg vdd_rx 0 clk_ldo",
-        deck.code("dc", bits("dc", 5), deck.DUTY_CODE, vdd),
+        deck.code("dc", bits("dc", 5), duty_code, vdd),
         "Xfwd rx_cp rx_cn " + " ".join(bits("dc", 5)) + " ckr ckrb vreg 0 clk_fwd "
         + deck.block_parameters(draw, "lane_rx", "rcv"),
         deck.register("c", bits("c", 6), steps, vdd),
@@ -106,13 +121,21 @@ def main():
     parser.add_argument("--corner", default="ss")
     parser.add_argument("--cscale", type=float, help="designed capacitors' scale, outside signoff")
     parser.add_argument("--rscale", type=float, help="designed resistors' scale, outside signoff")
+    parser.add_argument("--draw", choices=("lane", "zero"), default="lane",
+                        help="the lane's mismatch draw, or every mismatch parameter at 0")
+    parser.add_argument("--fwd-offset", type=float, default=0.0,
+                        help="offset (V) on both devices of clk_fwd's p-side input inverter")
+    parser.add_argument("--duty-code", type=int, default=deck.DUTY_CODE,
+                        help="clk_fwd's duty code, 16 (no trim) as the search runs it")
     parser.add_argument("--folder")
     args = parser.parse_args()
     started = time.time()
     overrides = {name: getattr(args, name) for name in ("cscale", "rscale") if getattr(args, name) is not None}
     if overrides and "SIGNOFF_HEADER" in os.environ:
         fail("--cscale and --rscale are for runs outside signoff, whose header sets them")
-    label = args.corner + "".join(f"_{name[0]}{value:g}" for name, value in overrides.items())
+    label = (args.corner + "".join(f"_{name[0]}{value:g}" for name, value in overrides.items())
+             + ("" if args.draw == "lane" else f"_{args.draw}") + (f"_o{args.fwd_offset * 1e3:+g}" if args.fwd_offset else "")
+             + (f"_d{args.duty_code}" if args.duty_code != deck.DUTY_CODE else ""))
     run = deck.setting(args.corner, args.folder or ROOT / "build" / "dev" / BENCH / label)
     if overrides:
         Path(run.header).write_text(corner.header(args.corner, **overrides))
@@ -121,15 +144,16 @@ def main():
         fail(f"no receiver reset release time for corner {run.corner} at wirescale {run.wirescale:g}")
     vdd = run.vdd
     deck.kit_cells(run)
-    draw = deck.mismatch_draw()
+    draw = walk_draw(args.draw, args.fwd_offset)
     codes = windows()
     stop = codes[-1][2]
-    say(f"corner {run.corner}, vdd {vdd} V, mismatch draw {deck.DRAW_SEED}, duty code {deck.DUTY_CODE}, "
-        f"codes 0 to {CODES - 1} to {stop * 1e9:.2f} ns")
+    drawn = f"mismatch draw {deck.DRAW_SEED}" if args.draw == "lane" else "every mismatch parameter at 0"
+    say(f"corner {run.corner}, vdd {vdd} V, {drawn}, clk_fwd input offset {args.fwd_offset * 1e3:+.1f} mV, "
+        f"duty code {args.duty_code}, codes 0 to {CODES - 1} to {stop * 1e9:.2f} ns")
 
     # Walk the code
     steps = [(begin, code) for code, begin, _ in codes]
-    text = walk_deck(run, draw, steps, deck.RESET_RELEASE_RX[key])
+    text = walk_deck(run, draw, steps, deck.RESET_RELEASE_RX[key], args.duty_code)
     data = deck.simulate(run, "walk", text, stop, ["v(ck)", "v(ckb)", "v(ck4r)", "v(vreg)"], step=STEP,
                          bench=BENCH, max_step=MAX_STEP, progress=2e-9)
     ck = timing.crossings(data["time"], data["v(ck)"], vdd / 2)

@@ -34,9 +34,10 @@ DELAY_CODE = 32
 DUTY_CODE = 16
 TRIM_CODE = 32
 
-# Transients: settle, then read the last two clock periods
+# Transients: settle, then read the last three clock periods, in which each node of clk_dly's
+# half-rate chains crosses its mid level at least twice, once rising and once falling
 SETTLE = 1.0e-9
-READ_PERIODS = 2
+READ_PERIODS = 3
 
 # The StrongARM integrates its input from the clock's rising edge until its outputs have
 # fallen by a fifth of the supply, where the cross-coupled PMOS pair starts to regenerate.
@@ -49,9 +50,11 @@ WIRE_LOAD = 0.9e-12
 # Chains of the sampling clock ck and of the data edge on dp, each node by the instance whose
 # net it is. The first node of each chain has no active driver: its noise is the stationary
 # noise of its resistors. clk_fwd's outp (ckr) follows its p-side input through four inverting
-# stages.
+# stages, and clk_dly's rising edge of ck through its divider's latch a, the I chain and the XNOR.
 RX_CHAIN = ([("xrx.xrcv", "ap"), ("xrx.xrcv", "bp"), ("xrx.xrcv", "cp"), ("xrx.xrcv", "ep"), ("xrx", "ckr")]
-            + [("xrx.xdly", f"p{stage}") for stage in range(1, deck.DELAY_STAGES + 1)] + [("xrx.xdly", "pb"), ("xrx", "ck")])
+            + [("xrx.xdly", "xa"), ("xrx.xdly", "ya")]
+            + [("xrx.xdly", f"i{stage}") for stage in range(1, deck.DELAY_STAGES + 1)]
+            + [("xrx.xdly", "gp"), ("xrx.xdly", "pb"), ("xrx", "ck")])
 TX_SHARED = [("xtx.xrcv", "an"), ("xtx.xrcv", "bn"), ("xtx.xrcv", "cn"), ("xtx", "ck8")]
 TX_LANE = ([("xtx.xmux2", "m"), ("xtx", "ser")]
            + [("xtx.xdrv", net) for net in ("x", "a", "c", "gp", "p1", "p2")] + [("xtx", "dp")])

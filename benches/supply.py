@@ -335,7 +335,7 @@ def both_edges(start, target, stages=()):
 RX_PADS = ("rx_cp", "rx_cn")
 RECEIVER = ("ckr", "ckrb")
 SAMPLING = ("ck", "ckb")
-DELAY_STAGES = tuple((f"xdly.p{stage}", f"xdly.n{stage}") for stage in deck.DELAY_TAPS)
+DELAY_STAGES = tuple((f"xdly.i{stage}", f"xdly.ib{stage}") for stage in deck.DELAY_TAPS)
 TX_INPUT = ("tckp", "tckn")
 CK8 = ("ck8", "ck8b")
 

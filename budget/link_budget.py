@@ -38,7 +38,8 @@ TRAINING_SHARE = {"wake": 128, "calibration": 240, "search": 960, "duty": None, 
 TRAINING_TARGET_WORD_CLOCKS = 1200
 UNACCOUNTED_MAX_FRAC = 0.05
 CPU_SHARE_MIN = {"lane": 76.0, "model": 12.0, "slicer": 16.0, "idle": 24.0, "logic": 3.0, "decks": 27.0,
-                 "clock_duty": 3.0, "noise": 3.0, "flow": 12.0, "flow_tx": 6.0, "faults": 30.0}
+                 "clock_duty": 3.0, "noise": 3.0, "flow": 12.0, "flow_tx": 6.0, "faults": 30.0,
+                 "delay_walk": 0.0}  # the delay_walk benches came after the plan, which gives them no share
 
 # The four lane runs before the clock lane (CI's whole signoff run of 2026-12-21 on commit ecf1215), and what the
 # clock lane may add to them
@@ -50,6 +51,8 @@ CPU_MAX_MIN = 200.0
 #   whole run    CI's whole signoff run of 2026-12-22 on commit 576eded
 #   delay run    the whole signoff run and the clk_dly deck at tt (python3 benches/corner.py benches/clk_dly.sp
 #                --corner tt) of 2026-12-23 on the working tree of the 28-stage delay line
+#   half-rate run the clk_dly deck (python3 benches/corner.py benches/clk_dly.sp --corner C [--wirescale 2]) and
+#                the delay_walk benches, 2026-12-23 on the working tree of the half-rate delay line
 #   deck run     python3 benches/corner.py benches/DECK.sp --corner C, 2026-12-21 on commit 40261e9
 #                (clk_dly and tx_driver on d19d422, which adds only the tx_driver deck's solver option)
 #   drift run    make drift (sweeps/drift.py, tt process, block runs at the lane's draw), 2026-12-22
@@ -73,8 +76,8 @@ OFFSET_MV = {
 
 # Sampling instant
 CKB_OFFSET_PS = {"tt": -0.114, "ss": -0.055, "ff": 0.013}    # clock_duty bench, lane's draw after the trim, whole run
-DELAY_STEP_PS = {"tt": 3.076, "ss": 3.294, "ff": 2.893,        # clk_dly deck, tt, ss and ff, delay run
-                 "ss x2": 2.84}                               # clk_dly deck, ss x2, delay run
+DELAY_STEP_PS = {"tt": 3.059, "ss": 3.221, "ff": 2.838,        # clk_dly deck, tt, ss and ff, half-rate run
+                 "ss x2": 2.868}                              # clk_dly deck, ss x2, half-rate run
 PHASE_ERROR_PS = [-0.46, -0.16, 2.56, 2.51, -0.80, -0.73, 2.23, 3.22]  # lane bench, A and B: tt, ss, ff (delay run), ss x2 (whole run)
 RX_CLOCK_DRIFT_PS = 27.47                                    # drift run, clk_fwd and clk_dly at code 32, 0.665 to 0.735 V
 TX_DATA_DRIFT_PS = 0.55                                      # drift run, eye against the clock lane, 0.665 to 0.735 V
@@ -83,13 +86,13 @@ TEMPERATURE_DRIFT_PS = 17.49                                 # drift run, eye ag
 TEMPERATURE_SLEW_US = 10_000.0                               # 100 C (glarcwire datasheet, Timing budget)
 RECENTRE_WORD_CLOCKS = 5_000                                 # interval set in the Timing budget
 BURST_WORD_CLOCKS = 256 + 176                                # a block's end, then END to payload again, ff (prbs31 run)
-DELAY_RANGE_FF_PS = 151.14                                   # clk_dly deck, ff, delay run
+DELAY_RANGE_FF_PS = 150.56                                   # clk_dly deck, ff, half-rate run
 
 # Clock-to-data delay D at each corner: the RX clock path's latency from the TX ck8 to the sampling
 # instant at the trained codes, less the data path's to the slicer input and half a UI; the edges that
-# the sampler compares lie a whole number of UI apart (model bench's clock_to_data_edges_ui, delay run,
+# the sampler compares lie a whole number of UI apart (model bench's clock_to_data_edges_ui, half-rate run,
 # model; ss x2 has no figure there)
-CLOCK_TO_DATA_PS = {"tt": 250.0, "ss": 375.0, "ff": 187.5}
+CLOCK_TO_DATA_PS = {"tt": 312.5, "ss": 375.0, "ff": 250.0}
 
 # The lane's eye width at each corner, against which the sampling instant is budgeted
 # (lane bench, whole run)
@@ -119,16 +122,16 @@ PLL_TONE_PS = 5.0                                            # amplitude
 PLL_TONE_HZ = 100e6
 
 # The lane's own random jitter at the sampler against the data, from ngspice noise analyses
-# (noise bench at each corner, delay run, schematic, clk_fwd as the receiver, clk_dly at code 32), and
+# (noise bench at each corner, half-rate run, schematic, clk_fwd as the receiver, clk_dly at code 32), and
 # the error rate at which random jitter is taken as a peak
-SAMPLING_JITTER_PS = {"tt": 0.6392, "ss": 0.9343, "ff": 0.5368}
+SAMPLING_JITTER_PS = {"tt": 0.6670, "ss": 0.9782, "ff": 0.5550}
 TARGET_RATE = 1e-12
 
 # Energy at tt, fJ/b
 TX_DRIVER_FJ = 51.9          # tx_driver deck run
 TX_CLOCK_FJ = 7.0            # serialiser deck run, clk_rcv and div2
 SERIALISER_FJ = 1.4          # serialiser deck run, three ser_mux2
-CLK_DLY_FJ = 36.9            # clk_dly deck, tt, code 32, delay run (590.3 uW)
+CLK_DLY_FJ = 39.2            # clk_dly deck, tt, code 32, half-rate run (627.9 uW)
 RX_AFE_FJ = 3.6              # rx_afe deck run
 SLICER_FJ = 6.2              # slicer_dev deck run, one decision
 SR_LATCH_FJ = 0.8            # rx_demux deck run, both sr_latch
@@ -136,12 +139,12 @@ DEMUX_FJ = 1.9               # rx_demux deck run, both demux2
 LANE_ENERGY_FJ = 220.1       # lane bench, tt, delay run, with the whole clock lane
 
 # Training from cold and the word clocks of each phase, sideband round trips included in the phase that
-# waits for them (model bench, delay run, model)
-TRAINING_WORD_CLOCKS = {"tt": 1011, "ss": 938, "ff": 1071}
+# waits for them (model bench, half-rate run, model)
+TRAINING_WORD_CLOCKS = {"tt": 968, "ss": 976, "ff": 1024}
 TRAINING_PHASE_WORD_CLOCKS = {
-    "tt": {"wake": 52, "calibration": 50, "search": 346, "duty": 462, "align": 16, "check": 85},
-    "ss": {"wake": 52, "calibration": 50, "search": 280, "duty": 455, "align": 16, "check": 85},
-    "ff": {"wake": 52, "calibration": 50, "search": 400, "duty": 468, "align": 16, "check": 85},
+    "tt": {"wake": 52, "calibration": 50, "search": 306, "duty": 459, "align": 16, "check": 85},
+    "ss": {"wake": 52, "calibration": 50, "search": 314, "duty": 459, "align": 16, "check": 85},
+    "ff": {"wake": 52, "calibration": 50, "search": 356, "duty": 465, "align": 16, "check": 85},
 }
 
 # CPU seconds of each run, CI's whole signoff run of 2026-12-22 on commit 576eded, which ran beside make prbs31
@@ -154,12 +157,15 @@ CPU_SECONDS = {
     "slicer": [159, 151, 174, 146],
     "idle": [587, 566, 584],
     "logic": [168],
-    "decks": [170] * 4 + [21] * 4 + [69] * 3 + [6],  # clk_dly, serialiser, clk_rcv, channel
-    "clock_duty": [77, 62, 70],
+    # clk_dly (half-rate run, beside seven other simulations), serialiser, clk_rcv, channel
+    "decks": [1400] * 4 + [21] * 4 + [69] * 3 + [6],
+    "clock_duty": [169] * 3,  # tt, half-rate run, taken for ss and ff as well
     "noise": [47, 48, 51],
     "flow": [1981],
     "flow_tx": [249],
     "faults": [270, 21 * 3, 168, 249],  # model at ff, serialiser at tt, ss and ff, logic, TX flow
+    # lane's draw, no mismatch at resistors 0.8 and 1.2, and +14 and -14 mV at clk_fwd, half-rate run
+    "delay_walk": [640, 652, 633, 645, 688],
 }
 CPU_LABELS = {
     "lane": "lane, tt, ss, ff and ss x2",
@@ -173,6 +179,7 @@ CPU_LABELS = {
     "flow": "flow, both dies",
     "flow_tx": "flow, TX die alone",
     "faults": "the four planted faults",
+    "delay_walk": "delay walks at ss with the capacitors at 1.2, five runs",
 }
 
 ROW = re.compile(r"([A-Za-z0-9_.:*-]+)\s+(\S.*)")

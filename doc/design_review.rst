@@ -380,6 +380,12 @@ at their high end, which no locked corner pairs, with the code walked as the log
        and training hung.
      - 28 stages of at most 2.6 fF; code bits through RC.
      - Rows ``delay_walk_clocked`` and ``training_slow_high_caps``.
+   * - R6-2
+     - serious
+     - The same crossing without mismatch: a 1.7% duty error at the input stopped ck from
+       code 58, from 42 with 14 mV at clk_fwd.
+     - Half-rate chains behind a divider, XNOR recombination.
+     - Rows ``delay_walk_zero_mismatch`` and ``delay_walk_fwd_offset_*``.
 
 Review of the user documents
 ----------------------------

@@ -54,8 +54,10 @@ Rows of the project's own configuration:
 | residual offset of each slicer at its trained trim | within ±8 mV | -2.12 to +0.88 mV | lane bench, schematic | met |
 | skew sweep: skews trained, and the worst miss of the model eye's centre | 8 of 8, at most 6 ps | 8 of 8 at tt, ss and ff, at most 2.62 ps | model bench, model | met |
 | clk_dly's range in the model's delay table at ff | at least 134 ps | 147.54 ps | model bench, model | met |
-| clk_dly range at ff | at least 134 ps | 147.5 ps (138.7 at ff×2) | clk_dly deck | met |
-| clk_dly largest step at ss | at most 3.5 ps | 3.30 ps (3.04 at ss×2) | clk_dly deck | met |
+| clk_dly range at ff | at least 134 ps | 150.6 ps (137.7 at ff×2) | clk_dly deck, development runs of the half-rate chains | met |
+| clk_dly largest step at ss | at most 3.5 ps | 3.22 ps (2.87 at ss×2) | clk_dly deck, development runs of the half-rate chains | met |
+| RX clock running at every delay code, walked as the logic walks it, at ss with the capacitors at 1.2 | 64 codes | 64 on the lane's draw and without mismatch (resistors 0.8 and 1.2), and with ±14 mV at clk_fwd's input | delay_walk benches, development runs, schematic | met |
+| training from cold at ss with the capacitors at 1.2 and the resistors at 0.8 | done | done in 837 word clocks | model bench, development run, model | met |
 | serialiser errors, 8 GHz clock | 0 | 0 in 80 bits at tt, ss, ff and ss×2 | serialiser deck | met |
 | divider phase kept through a 5 ns clock stop, ±10 mV offset | kept | kept at tt, ss and ff | clk_rcv deck | met |
 | clk_rcv duty-cycle error (TX, bench clock) | at most 2% | under 0.2% at tt, ss and ff | clk_rcv deck | met |
@@ -63,7 +65,7 @@ Rows of the project's own configuration:
 | clk_fwd trim: largest step, reach, monotonic | at most 1%, at least 21 mV, 1 | 0.49%, 24.8 mV, 1 (worst corner) | clock_duty, schematic | met |
 | forwarded clock settled after the RX divider's release | at most 2 ps | at most 0.71 ps | lane bench, schematic | met |
 | energy with a sixteenth of the clock lane, typical | at most 0.6 pJ/b | 0.1132 pJ/b | lane bench, tt, schematic | met |
-| random jitter of the sampling instant (noise analyses) | at most 1.07 ps | 1.81, 2.28 and 1.71 ps at tt, ss and ff | noise bench, schematic | not met, in signoff/pending |
+| random jitter of the sampling instant (noise analyses) | at most 1.07 ps | 0.67, 0.98 and 0.56 ps at tt, ss and ff | noise bench, schematic, development runs of the half-rate delay line | met |
 | TX die's derate, the TX die flowed alone | at least 5% | 5%, early and late | flow_tx, routed | met |
 | the lane, slicer, clk_dly and serialiser rows again with doubled wire loads | as above | all met (datasheet, doubled wire loads) | lane, slicer, clk_dly and serialiser, schematic | met |
 
@@ -74,13 +76,13 @@ The lane bench compares 254 bits after a warm-up of 64, which proves no low erro
 | transmitter (clk_rcv, div2, ser_mux2, tx_drv, crdw, crdw_bias) | PRBS7 through the route at every corner and with doubled wire loads; serialiser at 8 GHz; clk_rcv's deck at every corner and crossing | a driver common mode held through idle |
 | clock lane (tx_clock_lane, clock pair, clk_fwd) | the lane on its forwarded clock at every corner; the clock at the RX pads at every corner; duty after the trim within 0.7% of 50% at every corner and crossing with ±21 mV of offset | clk_fwd's random jitter (1.7 to 2.3 ps rms) is twice what the timing budget holds |
 | receiver (rx_afe, slicer, sr_latch, demux2) | PRBS7 at every corner on trained trims; offset after the logic's trim over 20 seeds at every corner, with doubled loads and at the crossed corners; 200 ns of idle at every corner; 100 seeds at ss | the whole path's untrimmed offset sigma lies above the plan's 13 mV at ss (13.2 mV) |
-| clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; trained within 3.3 ps of the eye's centre at every corner | |
+| clk_dly | range, step and monotonic on rows, with doubled loads at the binding corners; every code clocked at ss with the capacitors at 1.2 without mismatch and with up to ±21 mV at clk_fwd's input, at duty codes 0, 16 and 31 | the lane, idle, noise and drift benches have not run on the half-rate chains outside CI |
 | logic (rtl/) | 54 cases around the model, payload framing and the duty step among them, reset test, training from cold at every corner; both dies through the kit's OpenROAD flow, routed with no violation and timed at the slow and fast Liberty with a 5% derate | the TX die's slow-corner setup slack is only 0.4 ps |
 | model (model/) | eye within 4.1% of the transistor lane at every corner, on the forwarded clock measured in situ; 10^6 bits of framed PRBS31 at tt, ss and ff with no error and no word lost, with noise and jitter from analysis; jitter transfer from 10 MHz to 2 GHz against 2 sin(π f D) | crosstalk; `make crossed` (but for the duty bench) and `make two-cores` were run before the forwarded clock and have not been rerun |
 
 Four planted faults (patches under `tests/faults/`: a clk_dly slot capacitor ten times too small, a ser_mux2 latch on the wrong input, a delay search that keeps a run touching the table's start, and a derate written ten times too small in the TX SDC) must each fail their row in signoff's faults check (datasheet, planted faults). The derate slip is caught by a flow of the TX die alone, so the faults check never reruns the RX die's route.
 
-CI's whole `signoff run` took about 180 CPU-min against 200 in a run beside other work (datasheet, run times). signoff ends OPEN, not PASS, because one row is not met: the random jitter of the sampling instant from the noise analyses, which comes almost wholly from the forwarded-clock receiver's first stage and which the timing budget can't hold. `signoff/pending` lists it with the budget lines that follow from it, and the CPU shares that the flow, the model and idle benches, the duty bench and the clock lane take beyond their plan in that run. The link budget (`budget/link_budget.py`) runs after the measurement tests and prints each budget against its limit; a miss that is not in `signoff/pending` fails it.
+CI's whole `signoff run` took about 180 CPU-min against 200 in a run beside other work before the half-rate delay line, whose deck, delay walks and heavier duty bench bring the sum to about 322 CPU-min (datasheet, run times). signoff ends OPEN, not PASS, because `signoff/pending` lists the CPU shares that the delay line's deck and walks, the flow, the model and idle benches, the duty bench and the clock lane take beyond their plan, the timing budget's spare with supply noise at tt and ss, the sampling jitter at one crossed corner, and two stale inputs (the logic bench's parameters and `make supply`). The link budget (`budget/link_budget.py`) runs after the measurement tests and prints each budget against its limit; a miss that is not in `signoff/pending` fails it.
 
 The datasheet (`doc/datasheet.md`) gives the blocks, the logic, the payload framing, the model and their figures. The design notes (`doc/design_notes.md`) record each failure met on the way, and the review table (`doc/design_review.rst`) lists the faults found in the plan with the test that covers each.
 

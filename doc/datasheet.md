@@ -139,24 +139,39 @@ The lane bench at tt (`python benches/lane.py --corner tt --folder build/lane/tt
 
 ### Delay line
 
-clk_dly delays ck and ckb by switched loads on two 28-stage slvt inverter chains on the clock rail, one from each of clk_fwd's outputs. Each stage carries a slot switched by c5 and a slot of one lower bit, each a capacitor of 1.1 to 1.3 fF to a 3-fin lvt switch to ground, so that a stage carries at most 2.6 fF at code 63. Every code bit reaches its switches through 20 kΩ and 5 fF, which closes a slot over about 100 to 300 ps: a slot closed at once while its stage was high pulled the stage down by about a fifth of its swing. Cross-coupled 2-fin pairs every four stages hold the chains complementary, and an output stage on vdd restores the swing.
+clk_dly delays ck and ckb by switched loads on the clock rail. A divide-by-two of two transmission-gate latches at its input turns clk_fwd's 8 GHz outputs into two 4 GHz clocks, I toggling at each rising edge of ckr and Q at each rising edge of ckrb, each exactly half high whatever ckr's duty. Four 28-stage slvt inverter chains delay I, Ib, Q and Qb, each stage with a slot switched by c5 and a slot of one lower bit, each a capacitor of 1.15 to 1.33 fF to a 3-fin lvt switch to ground, so that a stage carries at most 2.6 fF at code 63. Cross-coupled 2-fin pairs every four stages hold I against Ib and Q against Qb. Two transmission-gate multiplexers on each output node, one selected by I and one by Q, form the XNOR of the delayed I and Q for ck and their XOR for ckb, so ck rises with ckr's delayed rising edges and falls with ckrb's, and an output stage on vdd restores the swing. Every code bit reaches its switches through 20 kΩ and 5 fF, which closes a slot over about 100 to 300 ps: a slot closed at once while its stage was high pulled the stage down by about a fifth of its swing. The netlist is written by `circuits/gen_clk_dly.py` from its slot table.
 
-The chain is sized for slow transistors with the capacitors at their high end, which no locked corner pairs: ss models, 0.665 V, 100 °C, capacitors at 1.2. There every stage must still swing within a half period at code 63, because a chain that falls short of that amplifies a small duty error at its input, from clk_fwd's own offset at the untrimmed duty code 16, until ck stops (design notes, Clock delay). The 16-stage chain of the first releases stopped ck from code 41 there. The delay_walk bench (`benches/delay_walk.py`) holds that case as a row: the TX bench clock through the clock lane and the route's clock pair into clk_fwd at duty code 16 and the lane's draw, on the rail from clk_ldo, with clk_dly loading both slicers and div2 and div2 both demux units. The code walks from 0 to 63, one code every 0.25 ns in the lower half, whose codes load every stage less than code 63, and one code a word clock in the upper half, as the logic walks it, and code 63 is held for 1.5 ns. A code is clocked when ck and ckb rise a period apart and ck4r two periods apart through its last two periods. Figures from `python3 benches/delay_walk.py --corner ss --cscale C --rscale R`, 2026-12-23 on the working tree of this change, schematic:
+The chains carry half periods of 125 ps at exactly 50%, so a duty error at clk_fwd's output reaches ck at unit gain and never grows along them. The chains of the earlier releases carried the 8 GHz clock itself, and at slow transistors with the capacitors at their high end, which no locked corner pairs (ss models, 0.665 V, 100 °C, capacitors at 1.2), their stages fell short of their swing within a half period at the upper codes and grew a small duty error at their input until ck stopped: the 16-stage chain from code 41 on the lane's draw, the 28-stage chain from code 58 with no mismatch, where the forwarded clock arrives 51.7% high, and from code 42 with 14 mV of offset at clk_fwd's input, which the search meets untrimmed at duty code 16 (design notes, Clock delay).
 
-| Capacitors / resistors | 0.8 / 0.8 | 1.0 / 0.8 | 1.0 / 1.2 | 1.2 / 0.8 | 1.2 / 1.2 | locked ss (0.8 / 1.2) |
+The delay_walk bench (`benches/delay_walk.py`) holds that crossing as rows: the TX bench clock through the clock lane and the route's clock pair into clk_fwd at duty code 16, on the rail from clk_ldo, with clk_dly loading both slicers and div2 and div2 both demux units. The code walks from 0 to 63, one code every 0.25 ns in the lower half, whose codes load every stage less than code 63, and one code a word clock in the upper half, as the logic walks it, and code 63 is held for 1.5 ns. A code is clocked when ck and ckb rise a period apart and ck4r two periods apart through its last two periods. The rows run at ss with the capacitors at 1.2: on the lane's draw with the resistors at 0.8, with every mismatch parameter at 0 with the resistors at 0.8 and at 1.2, and with 14 mV of each sign on both devices of clk_fwd's p-side input inverter (`--draw zero --fwd-offset ±0.014`, NMOS and PMOS shifted in opposite directions, which moves its trip point by 13 to 13.5 mV). Figures from `python3 benches/delay_walk.py --corner ss --cscale C --rscale R` with the options named, 2026-12-23, schematic, development runs of this circuit, those unmarked with the slot sizes before their last refit (c0 1.092 fF against 1.218, the others within 1.3%); signoff's own runs are CI's:
+
+| Case: capacitors / resistors, draw, clk_fwd's offset, duty code | codes clocked, of 64 | ck high, least and most over the codes (%) | CPU-s |
+|---|---|---|---|
+| 1.2 / 0.8, lane's draw, none, 16 | 64 | 47.18 to 52.85 | 640 |
+| 1.2 / 0.8, no mismatch, none, 16 | 64 | 47.86 to 53.60 | 652 |
+| 1.2 / 1.2, no mismatch, none, 16 | 64 | 47.58 to 52.66 | 633 |
+| 1.2 / 0.8, no mismatch, +14 mV, 16 | 64 | 51.88 to 57.99 | 645 |
+| 1.2 / 0.8, no mismatch, -14 mV, 16 | 64 | 43.58 to 48.97 | 688 |
+| 1.2 / 0.8, no mismatch, +21 mV, 16 | 64 | 53.92 to 60.20 | 679 |
+| 1.2 / 0.8, no mismatch, -21 mV, 16 | 64 | 41.23 to 46.50 | 677 |
+| 0.8 / 1.2 (locked ss), no mismatch, +21 mV, 16 | 64 | 55.65 to 59.08 | 685 |
+| 1.2 / 1.2, lane's draw, none, 16 † | 64 | 46.91 to 51.86 | 693 |
+| 1.2 / 0.8, no mismatch, none, 0 † | 64 | 40.85 to 46.13 | 686 |
+| 1.2 / 0.8, no mismatch, none, 31 † | 64 | 54.32 to 60.44 | 691 |
+
+Rows marked † ran on the final slot sizes. Duty codes 0 and 31 are the ends of clk_fwd's trim, between which the trained duty code lies.
+
+The high time follows clk_fwd's output, which the duty step then trims. It moves over the codes by up to 6%, read over each code's last two periods, which in the lower half are the code's whole dwell of 0.25 ns, so the code lines are still settling there. On the 28-stage chain that carried the 8 GHz clock (commit 55725b9) the same bench clocked all 64 codes only on the lane's draw, whose TX clock receiver's offset happened to cancel the TX's duty error: without mismatch it clocked 58 (codes 56, 58 and 60 to 63 lost), and with +14 mV 42 (every code from 42 lost), in runs of 508 and 504 CPU-s on 2026-12-23.
+
+| Figure | tt | ss | ff | ss×2 | ff×2 | ss, capacitors 1.2, resistors 0.8 |
 |---|---|---|---|---|---|---|
-| codes clocked, of 64 | 64 | 64 | 64 | 64 | 63 | 64 |
-| ck's high time farthest from 50%, and its code (%) | 52.98 (10) | 53.21 (10) | 52.03 (31) | 64.65 (62) | 61.08 (62) | 54.37 (12) |
+| delay at code 0, deck input to ck (ps) | 213.1 | 281.7 | 169.4 | 326.9 | 195.0 | 286.8 |
+| range, code 63 less code 0 (ps) | 169.9 | 185.0 | 150.6 | 163.8 | 137.7 | 298.2 |
+| largest step (ps) | 3.06 | 3.22 | 2.84 | 2.87 | 2.48 | 5.67 |
+| duty error, worst code (%) | 0.81 | 1.32 | 0.61 | 1.35 | 0.58 | 1.32 |
+| power at code 32, rail and vdd (µW) | 627.9 | 522.5 | 780.9 | 560.4 | 834.0 | 607.3 |
 
-With the resistors at 1.2 and the capacitors at 1.2, the step from code 61 to code 62 loses one ck edge and one count of div2 about 0.6 ns after the step, and every code runs again from the next period on. A count lost in a step of re-centring would move the word boundary by two bits, so signoff/pending lists it. The 16-stage chain clocked 42 of 64 codes at capacitors 1.2 and resistors 0.8 on the same bench, all 64 at the locked ss.
-
-| Figure | tt | ss | ff | ss, capacitors 1.2, resistors 0.8 |
-|---|---|---|---|---|
-| delay at code 0, deck input to ck (ps) | 190.0 | 251.1 | 151.1 | 256.4 |
-| range, code 63 less code 0 (ps) | 170.6 | 184.9 | 151.2 | 282.4 |
-| largest step (ps) | 3.08 | 3.30 | 2.89 | 5.51 |
-
-Figures from the clk_dly deck (`python3 benches/corner.py benches/clk_dly.sp --corner C`, with `--cscale 1.2 --rscale 0.8` for the last column, 2026-12-23 on the working tree of this change, schematic). With doubled wire loads the range is 138.2 ps at ff and the largest step 2.84 ps at ss. The chain is 93 ps slower at code 0 at ss than the 16-stage chain (158 ps), so the clock-to-data delay D grew by one UI at tt and by two at ss (Jitter transfer).
+Figures from the clk_dly deck (`python3 benches/corner.py benches/clk_dly.sp --corner C`, with `--wirescale 2` for the doubled wire loads and `--cscale 1.2 --rscale 0.8` for the last column), 2026-12-23 on the working tree of this circuit, schematic; every code is monotonic. The duty error is the worse of ck's high time and the ck-to-ckb spacing against half a period, with the deck's 50% input: the divider's two latches and the multiplexers leave ck up to 1.35% from it at ss, a fixed offset that the duty step trims with clk_fwd's. At the crossing the steps reach 5.67 ps, where no row bounds them. The divider and the multiplexers make code 0 about 23 ps slower at tt and 31 ps at ss than the 28-stage chain that carried the 8 GHz clock (190.0 and 251.1 ps), and the chains draw 6% more at tt. On the half-rate chains the least bit weighed 0.90 of its binary share at ss and ff, so its slots grew from 1.092 to 1.218 fF and the others moved by up to 1.3% (design notes).
 
 ### Duty-cycle correction in training
 
@@ -272,31 +287,31 @@ The register port of `rx_ctrl` runs on the RX word clock, with a 5-bit address. 
 
 ### Training on the model
 
-Figures from the model bench (`benches/lane.py --model`) at each locked corner, on the working tree of commit 7fbc62b on 2026-12-22 (one run a corner, two block decks at once), model. The RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep delays the data against the forwarded clock in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
+Figures from the model bench (`python3 benches/lane.py --model --corner C`) at each locked corner, on the working tree of the half-rate delay line on 2026-12-23 (one run a corner beside other simulations), model. The RTL of both controllers trains from cold on the model fitted at the same corner, with both dies leaving reset together. The skew sweep delays the data against the forwarded clock in eight steps over one UI, trains from cold at each, and compares the trained sampling instant with the centre of the model's eye.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| training from cold (word clocks) | at most 1,200 | 980 | 948 | 1044 |
+| training from cold (word clocks) | at most 1,200 | 968 | 976 | 1024 |
 | wake, with the reset's wait | | 52 | 52 | 52 |
 | calibration | | 50 | 50 | 50 |
-| search | | 318 | 290 | 374 |
-| duty step, and the delay code's walk to the corrected run's centre | | 459 | 455 | 468 |
-| alignment | | 16 | 16 | 15 |
+| search | | 306 | 314 | 356 |
+| duty step, and the delay code's walk to the corrected run's centre | | 459 | 459 | 465 |
+| alignment | | 16 | 16 | 16 |
 | check | | 85 | 85 | 85 |
 | done with no time-out or failure | 1 | 1 | 1 | 1 |
-| trims A / B, delay code, duty code, slip | | 35 / 31, 27, 15, 8 | 35 / 30, 29, 15, 9 | 35 / 31, 18, 16, 9 |
-| eye at the slicer input over 320 bits of scrambled payload (mV) | | 265.95 | 177.44 | 360.43 |
+| trims A / B, delay code, duty code, slip | | 35 / 31, 39, 15, 6 | 35 / 30, 31, 15, 7 | 35 / 31, 39, 16, 7 |
+| eye at the slicer input over 320 bits of scrambled payload (mV) | | 265.95 | 177.45 | 360.44 |
 | skews trained, of 8 | 8 | 8 | 8 | 8 |
-| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 2.30 | 2.71 | 3.03 |
-| training from cold over the sweep (word clocks) | | 968 to 996 | 939 to 962 | 996 to 1044 |
-| clk_dly's range in the model's delay table, code 63 less code 0 (ps) | at least 134 at ff | 167.19 | 177.88 | 147.56 |
-| CPU time of the run (s) | | 198 | 192 | 210 |
+| worst trained instant against the eye's centre over the sweep (ps) | at most 6 | 1.82 | 3.63 | 2.34 |
+| clk_dly's range in the model's delay table, code 63 less code 0 (ps) | at least 134 at ff | 170.95 | 185.81 | 151.27 |
+| clock-to-data delay D, whole UI between the compared edges | | 5 | 6 | 4 |
+| CPU time of the run (s) | | 333 | 309 | 367 |
 
-The phases are read from the training's trace by the sequencer's state, the duty step from its start to the end of SEARCH, and they add up to the whole training. Each sideband round trip counts with the phase that asks for it. Before the search from the middle and the shorter waits, the same tree trained in 1,809, 1,803 and 1,798 word clocks. At ff the table's middle falls in the gap between two eyes, so the kept run lies below it (delay code 18), where the full scan of the release kept the run above it (code 44), whose centre lay one code nearer the middle. At the four crossed corners (`python benches/crossed.py model` on the same tree, two runs at once) training from cold took 942 (slow_cold), 978 (fast_hot_low), 949 (ss_fast_passives) and 1017 word clocks (ff_slow_passives), 936 to 1041 over their skew sweeps, with 8 of 8 skews trained within 2.24 ps of the eye's centre at each.
+The phases are read from the training's trace by the sequencer's state, the duty step from its start to the end of SEARCH, and they add up to the whole training. Each sideband round trip counts with the phase that asks for it. Before the search from the middle and the shorter waits, the tree of commit 7fbc62b trained in 1,809, 1,803 and 1,798 word clocks. On that tree, at ff the table's middle fell in the gap between two eyes, so the kept run lay below it (delay code 18), where the full scan of the release kept the run above it (code 44), whose centre lay one code nearer the middle. At the four crossed corners (`python benches/crossed.py model` on commit 7fbc62b's tree, two runs at once, before the half-rate delay line) training from cold took 942 (slow_cold), 978 (fast_hot_low), 949 (ss_fast_passives) and 1017 word clocks (ff_slow_passives), 936 to 1041 over their skew sweeps, with 8 of 8 skews trained within 2.24 ps of the eye's centre at each.
 
 ![Training from cold on the model at tt](plots/training_tt.png)
 
-The trace is from the model bench at tt above and shows the sequence: the wake, the calibration with `cal` asserted while the delay code walks to 32, and the search with both trims raised by the margin. Code 32 is clean, so the scan bounds the run below it first (down to code 16) and then above it (code 38). The duty step then probes the run's upper edge near code 37 and its lower edge near code 17, and the delay code walks to the corrected run's centre (27) before alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
+The trace is from the model bench at tt on commit 7fbc62b's tree, before the half-rate delay line, and shows the sequence: the wake, the calibration with `cal` asserted while the delay code walks to 32, and the search with both trims raised by the margin. Code 32 is clean, so the scan bounds the run below it first (down to code 16) and then above it (code 38). The duty step then probes the run's upper edge near code 37 and its lower edge near code 17, and the delay code walks to the corrected run's centre (27) before alignment, check and payload. Errors are drawn only where the transmitter sends PRBS7.
 
 The logic bench (`benches/logic.py`, model) runs 60 cases of both controllers around the model, each with its assertions, and the reset test. Every case that trains must reach DONE within 1,200 word clocks of the RX die's release. The cases run at tt's fitted parameters (`tests/cases/model_tt.params`) unless named, and every case that carries payload compares the words taken at the TX with the words delivered at the RX one for one, so a dropped, repeated, wrong or extra word fails it. The cases are:
 
@@ -421,7 +436,7 @@ The sampling instant is budgeted against the designed eye at ss, 0.867 UI on the
 | Term | ps | Source |
 |---|---|---|
 | duty error of the slicer clocks | 2.5 | budget; training trims the forwarded clock's duty, and the duty deck leaves it within 0.69% of 50% at every corner and crossing, with ±21 mV of input-referred offset (forwarded clock, above) |
-| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.15 ps at ss and 3.33 ps at tt (clk_dly deck on the clock rail) |
+| delay quantisation | 1.75 | half the 3.5 ps step limit; the largest step is 3.22 ps at ss and 3.06 ps at tt (clk_dly deck, half-rate chains, Delay line) |
 | trained instant against the transistor eye's centre | 6 | project row `phase_error`; at most 3.22 ps over the corners above |
 | slicer aperture | 4 | budget; the aperture's offset itself (6.5 to 9.4 ps) is part of the model's sampling instant |
 | drift between re-centrings | 4 | set by the re-centring interval below |
@@ -470,7 +485,7 @@ No regulated rail has been built yet. Once `circuits/clk_ldo.sp` exists (ports v
 
 ngspice's transient carries no device noise, so the lane's noise and random jitter come from noise analyses (`benches/noise.py`, bench `noise`, sparse solver, because KLU refuses a noise analysis). The slicer's input-referred noise is rx_afe's output noise with both slicers precharging, weighted by the StrongARM's integration window (sinc² of the window from the clock's crossing until the outputs' common mode has fallen by a fifth of the supply), plus the slicer pair's own noise at the start of evaluation over the window's noise bandwidth. The sampling clock's random jitter is each node's own noise at its crossing over its slew: a transient gives every node's crossing, an operating point holds every other net of the chain at its transient value there, and the node's noise, integrated on its capacitance from the last tenth of its swing to its crossing, is divided by its charging current. The nodes add in rms, the RX chain is clk_fwd and clk_dly at code 32 with 40 mV a side at the input, and the TX's own cells add the part that the clock and data do not share (each lane's ser_mux2 and tx_drv, and the shared clk_rcv).
 
-Figures from the noise bench in CI's whole `signoff run` of commit 576eded on 2026-12-22, schematic.
+Figures from the noise bench (`python3 benches/noise.py --corner C`) on 2026-12-23 on the working tree of the half-rate delay line, schematic; it reads three clock periods, so that each node of clk_dly's half-rate chains crosses its mid level rising and falling.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -478,12 +493,12 @@ Figures from the noise bench in CI's whole `signoff run` of commit 576eded on 20
 | slicer integration window (ps) |  | 19.9 | 22.9 | 17.0 |
 | slicer pair's own noise (mV rms) |  | 0.82 | 1.00 | 0.76 |
 | input-referred noise at the slicer (mV rms) |  | 1.41 | 1.66 | 1.32 |
-| RX clock path jitter, clk_fwd and clk_dly (ps rms) |  | 1.79 | 2.23 | 1.69 |
+| RX clock path jitter, clk_fwd and clk_dly (ps rms) |  | 0.60 | 0.85 | 0.51 |
 | TX jitter, shared clk_rcv / each lane's ser_mux2 and tx_drv (ps rms) |  | 0.12 / 0.17 | 0.15 / 0.30 | 0.10 / 0.13 |
-| random jitter of the sampling instant against the data (ps rms) | at most 1.07 | 1.81 | 2.28 | 1.71 |
-| CPU time (s) |  | 47 | 48 | 51 |
+| random jitter of the sampling instant against the data (ps rms) | at most 1.07 | 0.67 | 0.98 | 0.56 |
+| CPU time (s) |  | 120 | 95 | 97 |
 
-The RX clock's jitter comes almost wholly from clk_fwd's first stage. Its 5 kΩ loads keep the stage linear for the duty trim, which slows its edge on a 40 to 52 mV clock, and the stage integrates its own noise over that edge. The same analysis gave 0.59 ps for the first stage of clk_rcv, which the RX used before at 0.3 V a side. The timing budget holds random jitter of 1.07 ps rms at the sampler at 1e-12, so the row `sampling_jitter` is not met and signoff/pending lists it. `make prbs31` takes its noise and jitter from this bench at each corner.
+The timing budget holds random jitter of 1.07 ps rms at the sampler at 1e-12, which the row `sampling_jitter` bounds: it holds at the three locked corners above, and signoff/pending lists the crossing with fast passives at ss, where it was 1.149 ps before the half-rate delay line (Crossed corners). The divider's latch a, the I chain and the XNOR carry ck's rising edge in place of the 8 GHz chain; the bench reads each of their nodes' own noise. `make prbs31` takes its noise and jitter from this bench at each corner.
 
 ### Jitter transfer
 
@@ -549,7 +564,7 @@ The forwarded clock keeps running through electrical idle, and only the data sto
 | slicer | inp inn ck t0..t5 outp outn vdd vss | StrongARM with a 12-fin SLVT pair, trim by varactors of 1, 3, 6, 12, 24 and 48 fins on the X nodes |
 | sr_latch | s r q qb vdd vss | NAND latch, active-low inputs from the slicer |
 | demux2 | d ckp ckn q0 q1 vdd vss | static latches, q0 takes d at the rising edge of ckp and q1 at the falling edge |
-| clk_dly | inp inn outp outn c0..c5 vreg vdd vss | two 28-stage slvt inverter chains on the clock rail vreg, each stage with two switched capacitors of 1.1 to 1.3 fF, cross-coupled every four stages; each code bit through 20 kΩ and 5 fF to its switches; the output stage on vdd restores the swing |
+| clk_dly | inp inn outp outn c0..c5 vreg vdd vss | a divide-by-two of two transmission-gate latches into four 28-stage slvt inverter chains (I, Ib, Q, Qb) on the clock rail vreg, each stage with two switched capacitors of 1.15 to 1.33 fF, cross-coupled every four stages; transmission-gate XNOR and XOR of I and Q back to 8 GHz; each code bit through 20 kΩ and 5 fF to its switches; the output stage on vdd restores the swing; netlist written by `circuits/gen_clk_dly.py` |
 | clk_ldo | vreg sense vdd vss | clock rail regulator: 0.85 of vdd from a filtered divider, pmos pair and nmos mirror, gate driver on a pmos diode, 2,400-fin slvt pass device, 200 pF on the rail |
 
 Every designed resistor and capacitor carries the corner's ±20% spread, every local net carries 0.15 fF of wire load, and every device carries its junction geometry. Each matched pair (clk_rcv and clk_fwd inputs, rx_afe, slicer input and latch pairs) carries its own threshold offset parameter. The lane's TX clock lane (`tx_clock_lane` in `circuits/lane_tx.sp`) is a ser_mux2, tx_drv, crdw and crdw_bias with kit tie cells on the mux's inputs. The netlists instance the kit's cells in the port order of its CDL netlist (TIEHIx1 and TIELOx1 as H or L, VDD, VSS), so simulate them with that view. The kit's SPICE netlist orders the tie cells' ports differently (VSS, VDD, H or L): with that view the clock mux's inputs sit at about 0 V, the RX clock pads see under 10 mV peak to peak and no bit arrives.
@@ -576,11 +591,11 @@ Each figure is from the block's own deck in `benches/` at the named corner.
 | slicer 10 mV to a tenth of the supply (ps) | 34.4 | 42.8 | 28.7 | slicer_dev.sp |
 | demux errors in 148 bits | 0 | 0 | 0 | rx_demux.sp |
 | demux outputs stable before / after ckp rising (ps) | 89.1 / 152.9 | 74.2 / 163.3 | 97.9 / 146.1 | rx_demux.sp |
-| clk_dly range, code 63 less code 0 (ps) | 165.2 | 175.3 | 147.2 | clk_dly.sp |
-| clk_dly largest step (ps) | 3.33 | 3.15 | 3.16 | clk_dly.sp |
-| clk_dly duty-cycle error, worst code (%) | 0.62 | 0.86 | 0.71 | clk_dly.sp |
+| clk_dly range, code 63 less code 0 (ps) | 169.9 | 185.0 | 150.6 | clk_dly.sp |
+| clk_dly largest step (ps) | 3.06 | 3.22 | 2.84 | clk_dly.sp |
+| clk_dly duty-cycle error, worst code (%) | 0.81 | 1.32 | 0.61 | clk_dly.sp |
 
-The rx_afe figures are from runs of its deck on 2026-12-21 on commit ecf1215, the tx_driver deck's swing and eye at tt and ss from runs on commit d19d422, the slicer bench's nominal spans from CI's whole signoff run of commit ecf1215, and the clk_dly figures from runs of its deck on the clock rail (`python3 benches/corner.py benches/clk_dly.sp --corner C`, 2026-12-22 on the working tree that became commit 51f7c83, 2 ps step). The deck feeds the chains from a source at the level that a regulator of the deck gives with the lane's load, and its duty error is the worse of ck's high time and ck-to-ckb spacing; the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
+The rx_afe figures are from runs of its deck on 2026-12-21 on commit ecf1215, the tx_driver deck's swing and eye at tt and ss from runs on commit d19d422, the slicer bench's nominal spans from CI's whole signoff run of commit ecf1215, and the clk_dly figures from the runs named under Delay line (2 ps step). The deck feeds the chains from a source at 0.852 of vdd, the regulator's level with the lane's load, and its duty error is the worse of ck's high time and ck-to-ckb spacing; the rest are from the first lane's runs, whose decks hold none of the blocks changed since. The slicer bench gives the offsets over mismatch seeds (offset calibration, above).
 
 ## Route
 
@@ -617,7 +632,9 @@ Two findings of the first crossed-corner runs were mended at their cause (design
 
 At ff with passives 1.2 the first clean word after idle is word 3, the limit, where the locked corners give word 2.
 
-clk_dly and its deck hold no resistor, so the two crossings of the passives run it exactly as at ss and ff. signoff refuses a parameter that a deck's own text never names, although a block that the deck instantiates uses it, so the serialiser, clk_rcv and clk_dly decks ran at those crossings through `benches/corner.py` with the same header.
+signoff refuses a parameter that a deck's own text never names, although a block that the deck instantiates uses it, so the serialiser, clk_rcv and clk_dly decks ran at those crossings through `benches/corner.py` with the same header. The table above predates the 28-stage delay line (commit 55725b9) and its half-rate chains, and has not been rerun on either.
+
+A fifth crossing, ss with the capacitors at 1.2 and the resistors at 0.8 (`ss_slow_caps` in `benches/corner.py`), loads the delay line's slots the most. It is judged in CI by rows of the project's configuration: the delay_walk benches (Delay line), and the model bench's training row. The model bench there (`signoff sim signoff/lane.toml model --corner ss --at cscale=1.2 --at rscale=0.8`, 2026-12-23 on the working tree of the half-rate delay line, model, 551 CPU-s) trained from cold in 837 word clocks to delay code 32 and duty code 15, with a delay table of 299.27 ps and a clock-to-data delay of 7 UI. Its transmit block run had stopped there before: a lone bit of the TX driver reaches under half its swing at mid-bit with the capacitors at 1.2, which the run read as the driver going back to idle, so it now takes a bit as idle only when the output stays under a quarter of the swing through the whole bit. The lane and the other benches have not run at that crossing.
 
 ![Lane eye at every corner, crossed corner and wire scale](plots/margins.png)
 
@@ -636,8 +653,8 @@ ASAP7 draws no analog layout, so every local wire load doubled (wirescale 2) sta
 | model against schematic, eye height (%) | within ±20 | -4.03 | -3.57 | lane, ss |
 | worst residual offset after the logic's search (mV) | at most 8 | 3.50 | 3.00 | slicer, ss |
 | smallest trim span up / down over 20 seeds (mV) | at least 40 | 48.0 / 53.0 | 47.0 / 52.0 | slicer, ss |
-| clk_dly range, code 63 less code 0 (ps) | at least 134 | 147.2 | 138.5 | clk_dly, ff |
-| clk_dly largest step (ps) | at most 3.5 | 3.15 | 3.08 | clk_dly, ss |
+| clk_dly range, code 63 less code 0 (ps) | at least 134 | 150.6 | 137.7 | clk_dly, ff (half-rate chains, development runs, Delay line) |
+| clk_dly largest step (ps) | at most 3.5 | 3.22 | 2.87 | clk_dly, ss (half-rate chains, development runs, Delay line) |
 | serialiser errors in 80 bits | 0 | 0 | 0 | serialiser, ss |
 | energy, TX and RX with clock buffers and the clock lane (pJ/b) | | 0.1580 | 0.1662 | lane, ss |
 | forwarded clock's duty after the trim, lane's draw / ±21 mV (%) | 48 to 52 | 49.96 / 50.06, 49.96 | 50.03 / 50.13, 50.04 | clock_duty, ss (doubled loads: commit 330d64a) |
@@ -653,7 +670,7 @@ The lane draws 0.2090 pJ/b at tt from both dies' supplies on its trained codes, 
 | tx_drv, crdw and crdw_bias | 51.9 | tx_driver.sp |
 | clk_rcv and div2, TX clock path | 7.2 | serialiser.sp |
 | serialiser, three ser_mux2 | 1.4 | serialiser.sp |
-| clk_dly at code 32, chains on the rail and output stage on vdd | 28.6 | clk_dly.sp (457 µW) |
+| clk_dly at code 32, divider and chains on the rail and output stage on vdd | 39.2 | clk_dly.sp (627.9 µW, half-rate chains, Delay line) |
 | rx_afe | 3.6 | rx_afe.sp |
 | slicer, one decision a bit | 6.2 | slicer_dev.sp |
 | sr_latch and demux2 | 2.7 | rx_demux.sp (0.8 and 1.9) |
@@ -671,7 +688,7 @@ Each fault is a patch under `tests/faults/` that signoff applies to a copy of th
 
 | Patch | Slip | Row that must fail | Seen on the slip (faults check of CI's whole signoff run of 2026-12-21 on commit ecf1215; CI's run of 576eded caught all four again in 221 s) |
 |---|---|---|---|
-| `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.2 fF instead of 2.0 fF | `model_delay_range_fast` (model bench at ff) | the model's delay table spans 71.54 ps at ff instead of 147.64 ps (row failed; a bench run of the slip also saw training stop in SEARCH) |
+| `clk_dly_msb_slots_small.patch` | every c5 slot capacitor of clk_dly written 0.1263 fF instead of 1.263 fF | `model_delay_range_fast` (model bench at ff) | on the 16-stage chain the model's delay table spanned 71.54 ps at ff instead of 147.64 ps (row failed; a bench run of the slip also saw training stop in SEARCH); not yet seen on the half-rate chains, whose CI run is the first |
 | `ser_mux2_d1_latch_on_d0.patch` | ser_mux2's d1 master latch wired to d0, as a copy of the d0 latch left unrenamed | `serialiser_errors` (serialiser deck) | 28 errors in 80 bits at tt, ss and ff |
 | `search_keeps_run_at_table_start.patch` | the delay search keeps a clean run that starts at code 0 | `logic_bench` (logic bench) | 46 failures, on the assertion that a kept run touches neither end of the table |
 | `sdc_derate_tenfold_small.patch` | the TX die's derate written 0.005 instead of 0.05 | `flow_tx_derate` (the TX die flowed alone, bench `flow_tx`) | the flow's SDC reads back 0.5%, and the RX die's route is never rerun (235 CPU-s) |
@@ -689,17 +706,18 @@ Measured CPU time of each run that `signoff run` makes, one ngspice thread a run
 | slicer, 20 seeds | tt, ss, ff, ss×2 | 159, 151, 174, 146 | 10.5 | 16 |
 | idle, model part and 200 ns of idle | tt, ss, ff | 587, 566, 584 | 29.0 | 24 |
 | logic bench, 54 cases, and reset test | once | 168 | 2.8 | 3 |
-| clk_dly, 64 codes at a 2 ps step | ss, ff, ss×2, ff×2 | about 170 | 11.3 | 27 with the next three |
+| clk_dly, 64 codes at a 2 ps step, half-rate chains | ss, ff, ss×2, ff×2 | about 1,400 (development runs beside seven other simulations) | 93.3 | 27 with the next three |
 | serialiser, 80 bits | tt, ss, ff, ss×2 | about 21 | 1.4 | |
 | clk_rcv, duty and clock stops | tt, ss, ff | about 69 | 3.5 | |
 | channel | tt | 6 | 0.1 | |
-| forwarded clock's duty (`clock_duty`) | tt, ss, ff | 77, 62, 70 | 3.5 | 3 |
+| forwarded clock's duty (`clock_duty`) | tt, ss, ff | 169 at tt (development run, half-rate delay line) | 8.5 | 3 |
 | noise analyses (`noise`) | tt, ss, ff | 47, 48, 51 | 2.4 | 3 |
 | flow, both dies, up to four threads a die | once | 1981 | 33.0 | 12 |
 | flow, TX die alone (`flow_tx`) | once | 249 | 4.2 | 6 |
 | faults: model at ff, serialiser at tt, ss and ff, logic bench, TX die's flow | | 270, about 63, 168, 249 | 12.5 | 30 |
-| total | | | 180.4 | 200 |
+| delay_walk, lane's draw, no mismatch at resistors 0.8 and 1.2, ±14 mV at clk_fwd | ss, capacitors 1.2 | 640, 652, 633, 645, 688 (development runs) | 54.3 | none |
+| total | | | 321.7 | 200 |
 
-The whole run takes about 180 CPU-min against 200. That CI run's spec check took 1,739 s, its faults check 221 s, and the whole `.ci/run` 33 min 3 s under that load. The flow, the model bench, the idle bench, the duty bench and what the clock lane adds to the lane runs take more than their shares there, and signoff/pending lists each. The clock lane adds 19.7 CPU-min to the four lane runs against the 10 planned. Run side by side at tt, the lane took 753 CPU-s against 654 for the same lane before the forwarded clock, and almost all of the difference is in the in-situ clock block run (190 against 112 CPU-s for all the block runs), so much of the rest is that run's load. The model and idle benches each repeat that block run.
+With the half-rate delay line the sum comes to about 322 CPU-min against 200: its deck, the delay walks and the duty bench are from development runs of 2026-12-23, the rest from CI's run of 576eded, and signoff/pending lists the excess. Without the delay line's share the run took about 180 CPU-min. That CI run's spec check took 1,739 s, its faults check 221 s, and the whole `.ci/run` 33 min 3 s under that load. The flow, the model bench, the idle bench, the duty bench and what the clock lane adds to the lane runs take more than their shares there, and signoff/pending lists each. The clock lane adds 19.7 CPU-min to the four lane runs against the 10 planned. Run side by side at tt, the lane took 753 CPU-s against 654 for the same lane before the forwarded clock, and almost all of the difference is in the in-situ clock block run (190 against 112 CPU-s for all the block runs), so much of the rest is that run's load. The model and idle benches each repeat that block run.
 
 `make two-cores` ran the whole `signoff run` with its faults pinned to two cores on commit 6815a43, with the forwarded clock and the receiver before its first stage was resized for jitter (`doc/results/two_cores.md`): 83.9 minutes of wall time and 165.0 CPU-min, against the 100 minutes that CI on two cores allows for it. Its verdict was SIGNOFF OPEN, on the sampling-jitter row that the resized receiver now meets. The run shared the machine with other work on the other six cores.

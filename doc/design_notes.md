@@ -207,11 +207,27 @@ Tried first, on a development deck of clk_fwd driven by the route's swing as a s
 
 ### Dropped edges at the walk's carries
 
-With 28 stages the delay_walk bench at ss with capacitors 1.2 lost a ck edge and a count of div2 at codes 54, 58, 60 and 62, each a step that closes several slots. An open slot's plate follows its stage up to the rail, so a switch closed while its stage is high pulls the stage down by about a fifth of its swing, and the disturbance grew along the chain. Each code bit now reaches its switches through 20 kΩ and 5 fF, whose edge of about 100 ps (c0) to 300 ps (c5) lets the plate discharge over a few cycles, and every code runs (ck high at most 64.7%). A slower edge (50 kΩ and 8 fF) lost code 62 again (75% high).
+With 28 stages the delay_walk bench at ss with capacitors 1.2 lost a ck edge and a count of div2 at codes 54, 58, 60 and 62, each a step that closes several slots. An open slot's plate follows its stage up to the rail, so a switch closed while its stage is high pulls the stage down by about a fifth of its swing, and the disturbance grew along the chain. Each code bit now reaches its switches through 20 kΩ and 5 fF, whose edge of about 100 ps (c0) to 300 ps (c5) lets the plate discharge over a few cycles, and every code runs there (ck high at most 64.7%). A slower edge (50 kΩ and 8 fF) lost code 62 again (75% high): a half-closed switch makes its slot a lossy load, which takes gain from stages that have little. With the resistors at 1.2 as well, the steps into codes 60 and 62 still lost an edge; the half-rate chains below clock every code there.
 
 ### Slot weights of the 28-stage chain
 
 The first 28-stage fit gave the bits' weights from the code 0 to 63 delays at ss, tt and ff by least squares: against the least bit, c1 weighed 5 to 9% more than twice, and c2 to c5 5 to 9% less than their binary share, so the steps into c1 reached 3.3 ps at ss and the carries into c2 fell to 1.5 ps. Each slot was scaled by the mean of the three corners' ratios and all of them by 1.08 for the range at ff with doubled wire loads, which loses 9% of the range there against 6% with 16 stages. On the delay deck that gives 151.2 ps of range at ff (138.2 ps with doubled loads) and a largest step of 3.30 ps at ss (2.84 ps with doubled loads). 2-fin switches in place of 3 lost 9% of the range at ff.
+
+### Half-rate chains behind a divider
+
+The 28-stage chain still stopped ck at ss with the capacitors at 1.2 once the lane carried no mismatch: the forwarded clock reached clk_dly 51.45% high, and the chain grew that into a stopped ck from code 58 (from code 42 or 44 with 14 mV at clk_fwd's input, untrimmed at duty code 16). The lane's own draw had hidden it: its TX clock receiver's offset cancelled the TX's duty error, and the walk ran every code. On a development deck (one clk_dly at code 63 at that crossing, its inputs from a 4/3-fin inverter on a pulse of set duty), an input 47% or 53% high stopped ck. These attempts, none of them kept, did no better:
+
+- 32 stages with equal slots, 63 slot units at most two a stage: stopped at 47% and 53%.
+- 40 stages: 47% and 53% became 33.7% and 64.8%, 44% and 56% stopped.
+- 8/6-fin stages with the slots 1.55 times larger: stopped at 47% and 53%.
+- A 3/3 or 6/5-fin inverter after every loaded stage, so that each is driven by a sharp edge: 47% became 32.4%, 53% became 67.5%, 56% stopped, and code 0 slowed by 140 ps at that crossing.
+- The same chain without its cross-coupled pairs: stopped at 50%, because the pairs are what cancel the chains' own rise against fall.
+
+A chain whose stages settle within a half period at code 63 there needs stages far faster than a switched load of the range allows, so the chains no longer carry the 8 GHz clock. A divide-by-two of two latches on inp and inn gives I and Q at 4 GHz, each exactly half high, four chains carry I, Ib, Q and Qb with the same slots, and an XNOR of I and Q gives back ck with inp's rising and inn's rising edges. The input's duty then reaches ck at unit gain: 44% and 57% at the input gave 43.3% and 56.1% at code 63 on the same deck. A first latch with one keeper pull-down of 2 fins, to break the latches' balance at start, put 2.4 ps between alternate periods, so both halves are alike. A first XNOR of stacked pull-downs, built in both stack orders, left the delay deck's transient operating point at NaN under KLU at ff, while the old chain's deck ran; each output is now two transmission-gate multiplexers, one selected by I and one by Q, on a node that is never left floating. The divider and the multiplexers add about 30 ps to code 0 at ss. The delay_walk bench now also runs without mismatch and with ±14 mV at clk_fwd's input; on the 28-stage chain those walks clocked 58 and 42 codes, on the half-rate chains all 64, and so did ±21 mV and duty codes 0 and 31 in development runs.
+
+The model bench's block runs then needed longer holds: at that crossing the in-situ run found no edge launched after the duty code 0 hold's settling that arrived before its end, because code 15 now takes 347 ps there, so each hold gained half a period or a period. The transmit block run at that crossing had stopped on a check of its own: a lone bit of the TX driver reaches under half its swing at mid-bit there, which it read as the driver going back to idle. It now takes a bit as idle only when the output stays under a quarter of the swing through the whole bit, and the model bench trains there. The noise bench read two periods, in which a node of the half-rate chains may cross its mid level only once, and stopped at tt; it reads three.
+
+On the half-rate chains the least bit weighed 0.90 of its binary share at ss and ff against 1.01 for c4, so the carry into c4 was the largest step at ss (3.66 ps). Each slot was scaled by the mean of the two corners' ratios (c0 from 1.092 to 1.218 fF).
 
 ### Delay deck stalled at its first time step
 
