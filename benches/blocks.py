@@ -82,11 +82,12 @@ FULL_SWEEP = Sweep(holds=((15, 0, 9, 4.5), (15, 31, 10.5, 6), (15, 16, 9, 4.5), 
 # Benches that train on the model but never run the clock path take codes 0, 15 and 63 of the
 # delay table and ckb's offset at duty code 16 alone, read at code 15 as in the full sweep: read at
 # code 63 it was 5.1 ps at ss against 0.8, and the trained instant moved by 4.7 ps. Both holds
-# together give at least four settled edges at ss. ckb's offset is read about 2 ns earlier than
+# together give at least four settled edges at ss behind the half-rate delay line, which needs a
+# period and a half more in each than the chain before it. ckb's offset is read about 2 ns earlier than
 # in the full sweep, while the forwarded clock's duty cycle still drifts from start-up (0.17 ps at
 # tt against 0.37), and with no duty table the trained instant lay 3.2, 2.3 and 0.2 ps from the
 # full sweep's at tt, ss and ff, with the same trims and Rp code.
-TRAINING_SWEEP = Sweep(holds=((15, 16, 6.5, 2.4), (63, 16, 8.5, 2.4)), delay_codes=(0, 15, 63), duty_codes=(16,),
+TRAINING_SWEEP = Sweep(holds=((15, 16, 7.5, 2.4), (63, 16, 9.5, 2.4)), delay_codes=(0, 15, 63), duty_codes=(16,),
                        duty_delay_code=15)
 
 FIRST_STEP = 4

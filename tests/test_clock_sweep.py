@@ -21,10 +21,10 @@ SWEEPS = {"full": blocks.FULL_SWEEP, "training": blocks.TRAINING_SWEEP}
 def test_training_schedule_steps_to_codes_15_and_63_after_the_reset_hold():
     holds, stop = blocks.code_schedule(RELEASE, blocks.TRAINING_SWEEP)
     step = RELEASE + blocks.FIRST_STEP * CLOCK_PERIOD
-    later = step + 6.5 * CLOCK_PERIOD
+    later = step + 7.5 * CLOCK_PERIOD
     assert holds == [(0.0, 0, DUTY_CODE, 0.0), (step, 15, 16, step + 2.4 * CLOCK_PERIOD),
                      (later, 63, 16, later + 2.4 * CLOCK_PERIOD)]
-    assert stop == pytest.approx(later + 8.5 * CLOCK_PERIOD)
+    assert stop == pytest.approx(later + 9.5 * CLOCK_PERIOD)
 
 
 def test_full_schedule_ends_after_every_hold():

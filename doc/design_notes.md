@@ -225,7 +225,7 @@ The 28-stage chain still stopped ck at ss with the capacitors at 1.2 once the la
 
 A chain whose stages settle within a half period at code 63 there needs stages far faster than a switched load of the range allows, so the chains no longer carry the 8 GHz clock. A divide-by-two of two latches on inp and inn gives I and Q at 4 GHz, each exactly half high, four chains carry I, Ib, Q and Qb with the same slots, and an XNOR of I and Q gives back ck with inp's rising and inn's rising edges. The input's duty then reaches ck at unit gain: 44% and 57% at the input gave 43.3% and 56.1% at code 63 on the same deck. A first latch with one keeper pull-down of 2 fins, to break the latches' balance at start, put 2.4 ps between alternate periods, so both halves are alike. A first XNOR of stacked pull-downs, built in both stack orders, left the delay deck's transient operating point at NaN under KLU at ff, while the old chain's deck ran; each output is now two transmission-gate multiplexers, one selected by I and one by Q, on a node that is never left floating. The divider and the multiplexers add about 30 ps to code 0 at ss. The delay_walk bench now also runs without mismatch and with ±14 mV at clk_fwd's input; on the 28-stage chain those walks clocked 58 and 42 codes, on the half-rate chains all 64, and so did ±21 mV and duty codes 0 and 31 in development runs.
 
-The model bench's block runs then needed longer holds: at that crossing the in-situ run found no edge launched after the duty code 0 hold's settling that arrived before its end, because code 15 now takes 347 ps there, so each hold gained half a period or a period. The transmit block run at that crossing had stopped on a check of its own: a lone bit of the TX driver reaches under half its swing at mid-bit there, which it read as the driver going back to idle. It now takes a bit as idle only when the output stays under a quarter of the swing through the whole bit, and the model bench trains there. The noise bench read two periods, in which a node of the half-rate chains may cross its mid level only once, and stopped at tt; it reads three.
+The model bench's block runs then needed longer holds: at that crossing the in-situ run found no edge launched after the duty code 0 hold's settling that arrived before its end, because code 15 now takes 347 ps there, so each hold gained half a period or a period. The idle bench's two holds at duty code 16 then gave fewer than four settled edges at ss in CI's run of commit 9c3d3cc, after half a period more each; they now hold a period more than that, 7.5 and 9.5 periods. The transmit block run at that crossing had stopped on a check of its own: a lone bit of the TX driver reaches under half its swing at mid-bit there, which it read as the driver going back to idle. It now takes a bit as idle only when the output stays under a quarter of the swing through the whole bit, and the model bench trains there. The noise bench read two periods, in which a node of the half-rate chains may cross its mid level only once, and stopped at tt; it reads three.
 
 On the half-rate chains the least bit weighed 0.90 of its binary share at ss and ff against 1.01 for c4, so the carry into c4 was the largest step at ss (3.66 ps). Each slot was scaled by the mean of the two corners' ratios (c0 from 1.092 to 1.218 fF).
 
